@@ -1,0 +1,28 @@
+# stailgm build: xschem leaf netlists, the wake sequencer, tests and sign-off.
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LEAF_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+LEAF_NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAF_CELLS))
+
+.PHONY: all xschem test signoff clean
+all: xschem seq
+
+xschem: $(LEAF_NETLISTS)
+
+# One xschem process a cell; undo_type memory lets several start together.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o $(abspath $(@D)) -N $(notdir $@) $< > $@.log 2>&1 || { cat $@.log; exit 1; }
+	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subckt $*"; exit 1; }
+
+include seq/seq.mk
+
+test: all
+	python3 -m pytest -q tests
+
+signoff: all
+	signoff run signoff/stailgm.toml
+
+clean:
+	rm -rf build

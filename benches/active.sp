@@ -1,0 +1,29 @@
+stailgm active current: awake and ready, CLK running, X = Y = 0; VDD + VDD_LOGIC, mean from a transient
+.include benches/fixture.spice
+.include benches/seq_done.spice
+.include spice/stailgm.spice
+.include build/seq/stailgm_wake.spice
+Vxd xd 0 0
+Vyd yd 0 0
+Ven en_s 0 {vdd_logic}
+Ren en_s en 1k
+Vclk clk_s 0 pulse(0 {vdd_logic} 100n 0.5n 0.5n 9.5n 20n)
+Rclk clk_s clk 1k
+xdut vdd vddl 0 xp xn yp yn en clk outp outn ready stailgm
+.control
+set num_threads=1
+op
+if v(ready) < 0.95*v(vlogic)
+  echo "Error: READY is low in the operating point: the sequencer is not in its done state"
+end
+tran 0.5n 1.5u
+meas tran isup avg i(vsup) from=0.5u to=1.5u
+meas tran ilogic avg i(vlogic) from=0.5u to=1.5u
+meas tran rdy min v(ready) from=0.5u to=1.5u
+if rdy < 0.95*v(vlogic)[0]
+  echo "Error: READY fell during the transient"
+end
+let idd_ua = -(isup + ilogic)*1e6
+echo "idd_ua = $&idd_ua"
+.endc
+.end

@@ -1,0 +1,28 @@
+stailgm bandwidth: AC from X to out = I(OUTP) - I(OUTN) into the column diodes, Y = +200 mV, X at 0
+.include benches/fixture.spice
+.include benches/seq_done.spice
+.include spice/stailgm.spice
+.include build/seq/stailgm_wake.spice
+Vxd xd 0 dc 0 ac 1
+Vyd yd 0 0.2
+Ven en_s 0 {vdd_logic}
+Ren en_s en 1k
+Vclk clk_s 0 0
+Rclk clk_s clk 1k
+xdut vdd vddl 0 xp xn yp yn en clk outp outn ready stailgm
+.control
+set num_threads=1
+op
+if v(ready) < 0.95*v(vlogic)
+  echo "Error: READY is low in the operating point: the sequencer is not in its done state"
+end
+ac dec 40 10k 3g
+let outm = abs(i(vmp) - i(vmn))
+let outdb = db(outm/outm[0])
+meas ac f3db when outdb=-3 fall=1
+let f3db_mhz = f3db/1e6
+let peak_db = maximum(outdb)
+echo "f3db_mhz = $&f3db_mhz"
+echo "peaking_db = $&peak_db"
+.endc
+.end

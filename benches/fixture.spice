@@ -1,0 +1,28 @@
+* Bench fixture shared by the macro's decks: supplies, X and Y drivers, the summing column's load.
+* The deck sets the differential X and Y with sources Vxd (node xd) and Vyd (node yd), and EN and CLK.
+* Supplies: VDD through 0.5 Ohm of grid, VDD_LOGIC its own pin at the corner's vdd_logic.
+Vsup vsup 0 {vdd}
+Rsup vsup vdd 0.5
+Vlogic vlogic 0 {vdd_logic}
+Rlogic vlogic vddl 0.5
+* X: each side from a 1 kOhm driver about 1.10 V; Y: 1 kOhm drivers about 0.15 V.
+Vxcm xcm 0 1.1
+Exp xps xcm xd 0 0.5
+Exn xns xcm xd 0 -0.5
+Rxp xps xp 1k
+Rxn xns xn 1k
+Vycm ycm 0 0.15
+Eyp yps ycm yd 0 0.5
+Eyn yns ycm yd 0 -0.5
+Ryp yps yp 1k
+Ryn yns yn 1k
+* Summing column: each output into an NMOS diode sized for the 8-cell column (320 uA), whose gate also
+* drives the column's mirror output; the 0 V sources are the meters of the output currents.
+Vmp outp colp 0
+Vmn outn coln 0
+Xcolp colp colp 0 0 sky130_fd_pr__nfet_01v8 L=1 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+Xcolpo vsup colp 0 0 sky130_fd_pr__nfet_01v8 L=1 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+Xcoln coln coln 0 0 sky130_fd_pr__nfet_01v8 L=1 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+Xcolno vsup coln 0 0 sky130_fd_pr__nfet_01v8 L=1 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+Ccolp colp 0 50f
+Ccoln coln 0 50f

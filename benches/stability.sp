@@ -1,0 +1,65 @@
+stailgm stability: each output mirror's local loop broken at its gate line (Middlebrook double injection)
+* X and Y at 0 and +-200 mV; the other loop stays closed through its 0 V probe. Sequencer nodeset done
+* as in benches/seq_done.spice (this deck instantiates stailgm_core, one level down).
+.include benches/fixture.spice
+.nodeset v(xdut.xseq.sync_0)=1.6 v(xdut.xseq.sync_1)=1.6 v(xdut.xseq.ready_q)=1.6 v(xdut.xseq.gated_clk)=1.6
+.include spice/stailgm.spice
+.include build/seq/stailgm_wake.spice
+.param vx=0 vy=0 vacp=0 iacp=0 vacn=0 iacn=0
+Vxd xd 0 {vx}
+Vyd yd 0 {vy}
+Ven en_s 0 {vdd_logic}
+Ren en_s en 1k
+Vclk clk_s 0 0
+Rclk clk_s clk 1k
+xdut vdd vddl 0 xp xn yp yn en clk outp outn ready gpf gpm gnf gnm stailgm_core
+* probes: voltage in series from the follower output (driver) to the mirror gates (load), current into the gates
+Vinjp gpm gpf dc 0 ac {vacp}
+Iinjp 0 gpm dc 0 ac {iacp}
+Vinjn gnm gnf dc 0 ac {vacn}
+Iinjn 0 gnm dc 0 ac {iacn}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+foreach vxv -0.2 0 0.2
+  foreach vyv -0.2 0 0.2
+    alterparam vx = $vxv
+    alterparam vy = $vyv
+    * loop P: voltage injection, then current injection
+    alterparam vacp = 1
+    alterparam iacp = 0
+    reset
+    op
+    if v(ready) < 0.95*v(vlogic)
+      echo "Error: READY is low in the operating point: the sequencer is not in its done state"
+    end
+    ac dec 20 1k 10g
+    let tv = -v(gpf)/v(gpm)
+    set vplot = $curplot
+    alterparam vacp = 0
+    alterparam iacp = 1
+    reset
+    ac dec 20 1k 10g
+    let ti = i(vinjp)/(1 - i(vinjp))
+    let t = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
+    wrdata stability_p_{$vxv}_{$vyv}.txt t
+    alterparam iacp = 0
+    * loop N
+    alterparam vacn = 1
+    reset
+    ac dec 20 1k 10g
+    let tv = -v(gnf)/v(gnm)
+    set vplot = $curplot
+    alterparam vacn = 0
+    alterparam iacn = 1
+    reset
+    ac dec 20 1k 10g
+    let ti = i(vinjn)/(1 - i(vinjn))
+    let t = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
+    wrdata stability_n_{$vxv}_{$vyv}.txt t
+    alterparam iacn = 0
+  end
+end
+.endc
+.end

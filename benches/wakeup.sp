@@ -1,0 +1,43 @@
+stailgm wake-up: asleep with CLK running, EN rises at four phases of CLK; X = Y = +200 mV throughout
+* out = I(OUTP) - I(OUTN). The on-state full scale comes from this deck's operating point with EN high
+* and the sequencer done; each transient starts from the asleep operating point (EN low resets all).
+.include benches/fixture.spice
+.include benches/seq_done.spice
+.include spice/stailgm.spice
+.include build/seq/stailgm_wake.spice
+.param phase=1 enlevel=0
+Vxd xd 0 0.2
+Vyd yd 0 0.2
+* EN: 0.5 ns edge at ten through 1 kOhm; CLK: 50 MHz, 0.5 ns edges, through 1 kOhm
+Ven en_s 0 pwl(0 {enlevel} {295n+5n*phase} {enlevel} {295.5n+5n*phase} {vdd_logic})
+Ren en_s en 1k
+Vclk clk_s 0 pulse(0 {vdd_logic} 10n 0.5n 0.5n 9.5n 20n)
+Rclk clk_s clk 1k
+xdut vdd vddl 0 xp xn yp yn en clk outp outn ready stailgm
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let vl = v(vlogic)
+* on-state full scale: EN high, sequencer done
+alterparam enlevel = $&vl
+reset
+op
+if v(ready) < 0.95*v(vlogic)
+  echo "Error: READY is low in the on-state operating point: the sequencer is not in its done state"
+end
+let fs_on = i(vmp) - i(vmn)
+wrdata wakeup_fs.txt fs_on
+* wakes: EN at 300, 305, 310, 315 ns against CLK rising at 10 ns + n 20 ns
+alterparam enlevel = 0
+foreach phase 1 2 3 4
+  alterparam phase = $phase
+  reset
+  tran 0.2n 1.5u
+  let en = v(en)
+  let out = i(vmp) - i(vmn)
+  wrdata wakeup_{$phase}.txt en out
+end
+.endc
+.end

@@ -1,0 +1,71 @@
+// Wake sequencer of stailgm: gates CLK with EN at the pin, synchronises the release of EN and raises a
+// registered READY on rising CLK edge WAKE_EDGES after EN rises. EN low is the asynchronous reset.
+// Kit cells are instantiated by name where drive or clock-gate structure matters (sky130_fd_sc_hd).
+`timescale 1ns / 1ps
+
+module stailgm_wake #(
+    parameter int WAKE_EDGES = 12  // READY rises on this rising CLK edge after EN (4..14)
+) (
+    input  logic CLK,      // 50 MHz, may run while asleep
+    input  logic EN,       // asynchronous, high = awake; low until VDD_LOGIC is valid
+    output logic READY,
+    output logic SLEEP,    // header PMOS gate, ~0.3 pF
+    output logic SLEEP_B,
+    output logic FAST,     // fast-settle switch gates, ~20 fF
+    output logic FAST_B,
+    output logic CLAMP,    // output clamp transmission gate, ~30 fF each
+    output logic CLAMP_B
+);
+
+    // Sync flop 1 takes edge 1, sync flop 2 edge 2, the counter counts from edge 3 and READY is
+    // registered on edge WAKE_EDGES.
+    localparam int LAST_COUNT = WAKE_EDGES - 3;  // count held just before the READY edge
+    localparam int COUNT_BITS = $clog2(LAST_COUNT + 1);
+
+    if (WAKE_EDGES < 4 || WAKE_EDGES > 14) begin : g_bad_wake_edges
+        $error("stailgm_wake: WAKE_EDGES must be 4..14");
+    end
+
+    logic                  gated_clk;
+    logic [1:0]            sync;
+    logic [COUNT_BITS-1:0] count;
+    logic                  ready_q;
+
+    // OR-type gate, GCLK = CLK | !EN | READY. Asleep its output sits high and CLK moves no internal
+    // node of a flop or latch (a dlclkp gate toggles its own clock inverters with CLK: 0.57 uA at ff
+    // 1.98 V 85 C against the sequencer's 80 nA). EN rising with CLK high leaves GCLK high, with CLK
+    // low it falls: neither is a rising edge, so the first rising CLK edge after EN is edge 1. READY
+    // rises while CLK is high and then holds GCLK high, so every flop stops once the count is done.
+    // All flops are reset while EN is low, so the rising GCLK edge at EN's fall is ignored.
+    sky130_fd_sc_hd__or3b_1 clock_gate (.A(CLK), .B(ready_q), .C_N(EN), .X(gated_clk));
+
+    // 2-flop synchroniser: only sync[0] can see EN's release near a clock edge (its D differs from its
+    // reset value); sync[1], the counter and ready_q hold their reset value on that edge.
+    always_ff @(posedge gated_clk or negedge EN) begin
+        if (!EN) sync <= '0;
+        else     sync <= {sync[0], 1'b1};
+    end
+
+    // The clock stops after the READY edge, so the counter needs no stop logic and the terminal
+    // detect only looks at the 1 bits of LAST_COUNT: counting up from 0, LAST_COUNT is the first
+    // value that has them all.
+    always_ff @(posedge gated_clk or negedge EN) begin
+        if (!EN) begin
+            count   <= '0;
+            ready_q <= 1'b0;
+        end else begin
+            if (sync[1]) count <= count + 1'b1;
+            ready_q <= (count & COUNT_BITS'(LAST_COUNT)) == COUNT_BITS'(LAST_COUNT);
+        end
+    end
+
+    // Output drivers. SLEEP comes straight from EN so the header turns on while the count runs.
+    sky130_fd_sc_hd__inv_4  sleep_driver   (.A(EN), .Y(SLEEP));            // 0.3 pF header gate
+    sky130_fd_sc_hd__buf_2  sleep_b_driver (.A(EN), .X(SLEEP_B));
+    sky130_fd_sc_hd__nor2b_1 fast_gate     (.A(ready_q), .B_N(EN), .Y(FAST));    // EN & !READY
+    sky130_fd_sc_hd__or2b_1  fast_b_gate   (.A(ready_q), .B_N(EN), .X(FAST_B));  // !EN | READY
+    sky130_fd_sc_hd__inv_2  clamp_driver   (.A(ready_q), .Y(CLAMP));
+    sky130_fd_sc_hd__buf_2  clamp_b_driver (.A(ready_q), .X(CLAMP_B));
+    sky130_fd_sc_hd__buf_2  ready_driver   (.A(ready_q), .X(READY));
+
+endmodule

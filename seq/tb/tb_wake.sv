@@ -1,0 +1,190 @@
+// Self-checking bench of stailgm_wake: EN rising at several phases of CLK, EN falling mid-count (clock
+// running and stopped), short EN drops and re-enables; checks READY's edge count, SLEEP, FAST and CLAMP.
+`timescale 1ns / 1ps
+
+module tb_wake;
+    parameter int WAKE_EDGES = 12;
+    localparam real CLK_PERIOD = 20.0;  // 50 MHz: rising edges at 10, 30, 50 ... ns
+    localparam real SETTLE = 2.0;       // kit models: 1 ns clock-to-Q and reset-to-Q
+    localparam int MID_COUNT = WAKE_EDGES / 2;  // edges before an EN drop "mid-count"
+
+    logic clk_free = 1'b0;
+    logic clk_run = 1'b1;
+    logic clk_hold = 1'b0;
+    logic clk;
+    logic en;  // x until the supply is valid, then low (port condition)
+    wire ready, sleep, sleep_b, fast, fast_b, clamp, clamp_b;
+
+    always #(CLK_PERIOD / 2) clk_free = ~clk_free;
+    assign clk = clk_run ? clk_free : clk_hold;
+
+`ifdef NETLIST
+    stailgm_wake dut (
+`else
+    stailgm_wake #(.WAKE_EDGES(WAKE_EDGES)) dut (
+`endif
+        .CLK(clk), .EN(en), .READY(ready), .SLEEP(sleep), .SLEEP_B(sleep_b),
+        .FAST(fast), .FAST_B(fast_b), .CLAMP(clamp), .CLAMP_B(clamp_b)
+    );
+
+    int failures = 0;
+
+    task automatic check(input bit ok, input string what);
+        if (!ok) begin
+            failures++;
+            $display("FAIL at %0.3f ns: %s", $realtime, what);
+        end
+    endtask
+
+    function automatic string levels();
+        return $sformatf("EN=%b READY=%b SLEEP=%b SLEEP_B=%b FAST=%b FAST_B=%b CLAMP=%b CLAMP_B=%b",
+                         en, ready, sleep, sleep_b, fast, fast_b, clamp, clamp_b);
+    endfunction
+
+    // Edge bookkeeping, restarted at each rising EN edge. Edge 1 is the first rising CLK edge after EN.
+    int  clk_edges;        // rising CLK edges since EN rose
+    int  gated_edges;      // rising edges of the gated clock since EN rose
+    int  ready_edge;       // clk_edges when READY rose, -1 if it has not
+    int  ready_rises;
+    int  gated_edges_asleep;
+    int  gated_edges_after_ready;
+    real en_changed_at = 0.0;
+
+    always @(en) en_changed_at = $realtime;
+
+    always @(posedge en) begin
+        clk_edges = 0;
+        gated_edges = 0;
+        ready_edge = -1;
+        ready_rises = 0;
+        gated_edges_after_ready = 0;
+    end
+
+    always @(posedge clk) if (en) clk_edges++;
+
+    always @(posedge dut.gated_clk) begin
+        if (!en && $realtime - en_changed_at >= SETTLE) gated_edges_asleep++;
+        if (en && ready === 1'b1) gated_edges_after_ready++;
+        if (en) gated_edges++;
+    end
+
+    always @(posedge ready) begin
+        ready_rises++;
+        ready_edge = clk_edges;
+        check(en === 1'b1, "READY rose while EN is low");
+    end
+
+    always @(negedge ready) check(en === 1'b0, "READY fell while EN is high");
+
+    // Output relations, sampled mid-cycle once EN has settled.
+    always @(negedge clk_free) begin
+        if ($realtime - en_changed_at >= SETTLE) begin
+            check(sleep === !en && sleep_b === en, {"SLEEP follows !EN: ", levels()});
+            check(fast === (en & !ready) && fast_b === !fast, {"FAST = EN & !READY: ", levels()});
+            check(clamp === !ready && clamp_b === ready, {"CLAMP = !READY: ", levels()});
+            check(en || ready === 1'b0, {"READY low while asleep: ", levels()});
+        end
+    end
+
+    task automatic check_asleep(input string where);
+        #(SETTLE);
+        check(ready === 0 && sleep === 1 && sleep_b === 0 && fast === 0 && fast_b === 1 &&
+              clamp === 1 && clamp_b === 0, {where, ": outputs asleep: ", levels()});
+    endtask
+
+    task automatic check_counting(input string where);
+        check(ready === 0 && sleep === 0 && sleep_b === 1 && fast === 1 && fast_b === 0 &&
+              clamp === 1 && clamp_b === 0, {where, ": outputs counting: ", levels()});
+    endtask
+
+    task automatic check_awake(input string where);
+        check(ready === 1 && sleep === 0 && sleep_b === 1 && fast === 0 && fast_b === 1 &&
+              clamp === 0 && clamp_b === 1, {where, ": outputs ready: ", levels()});
+    endtask
+
+    // EN low for three periods, then EN rises `lead` ns before a rising CLK edge.
+    task automatic sleep_then_wake(input real lead);
+        en = 1'b0;
+        check_asleep("sleep");
+        repeat (3) @(posedge clk_free);
+        #(CLK_PERIOD - lead) en = 1'b1;
+    endtask
+
+    // Full wake: READY on edge WAKE_EDGES (or one later when EN meets the edge), then held.
+    task automatic full_wake(input real lead, input bit may_add_one);
+        string name = $sformatf("EN %0.2f ns before an edge", lead);
+        sleep_then_wake(lead);
+        #(SETTLE) check_counting(name);
+        repeat (WAKE_EDGES + 4) @(posedge clk_free);
+        #(SETTLE);
+        check(ready_rises == 1, $sformatf("%s: READY rose %0d times", name, ready_rises));
+        check(ready_edge == WAKE_EDGES || (may_add_one && ready_edge == WAKE_EDGES + 1),
+              $sformatf("%s: READY on edge %0d, expected %0d", name, ready_edge, WAKE_EDGES));
+        check(gated_edges_after_ready == 0,
+              $sformatf("%s: %0d gated clock edges after READY", name, gated_edges_after_ready));
+        check_awake(name);
+    endtask
+
+    real leads[] = '{19.5, 15.0, 10.5, 9.5, 5.0, 1.0, 0.1};
+
+    initial begin
+        // Power-up: EN unknown, then low once VDD_LOGIC is valid.
+        #(1.0) en = 1'b0;
+        check_asleep("power-up");
+
+        foreach (leads[i]) full_wake(leads[i], 1'b0);
+        full_wake(0.0, 1'b1);  // EN on the edge itself: may add one edge
+
+        // EN falls mid-count with the clock running: outputs asleep at once, then a full count.
+        sleep_then_wake(5.0);
+        repeat (MID_COUNT) @(posedge clk_free);
+        #(3.0) en = 1'b0;
+        check_asleep("EN low mid-count");
+        check(ready_rises == 0, "EN low mid-count: READY rose");
+        full_wake(5.0, 1'b0);
+
+        // EN falls mid-count with CLK stopped high, then low: reset does not wait for the clock.
+        sleep_then_wake(5.0);
+        repeat (MID_COUNT) @(posedge clk_free);
+        #(1.0) clk_hold = 1'b1;
+        clk_run = 1'b0;
+        #(50.0) en = 1'b0;
+        check_asleep("EN low, CLK stopped high");
+        #(50.0) clk_hold = 1'b0;
+        #(50.0) en = 1'b1;
+        #(50.0) en = 1'b0;
+        check_asleep("EN pulse, CLK stopped low");
+        check(ready_rises == 0, "EN pulse with CLK stopped: READY rose");
+        @(negedge clk_free) clk_run = 1'b1;
+        full_wake(5.0, 1'b0);
+
+        // A 2 ns EN drop mid-count and after READY restarts a full count from the new rising edge.
+        sleep_then_wake(5.0);
+        repeat (MID_COUNT) @(posedge clk_free);
+        #(4.0) en = 1'b0;
+        #(2.0) en = 1'b1;
+        #(SETTLE) check_counting("after a 2 ns EN drop mid-count");
+        repeat (WAKE_EDGES + 4) @(posedge clk_free);
+        check(ready_edge == WAKE_EDGES,
+              $sformatf("2 ns EN drop mid-count: READY on edge %0d after EN, expected %0d",
+                        ready_edge, WAKE_EDGES));
+        #(4.0) en = 1'b0;
+        #(2.0) en = 1'b1;
+        #(SETTLE) check_counting("after a 2 ns EN drop when ready");
+        repeat (WAKE_EDGES + 4) @(posedge clk_free);
+        check(ready_edge == WAKE_EDGES,
+              $sformatf("2 ns EN drop when ready: READY on edge %0d after EN, expected %0d",
+                        ready_edge, WAKE_EDGES));
+
+        // Asleep with CLK running: no flop sees a clock edge.
+        en = 1'b0;
+        repeat (20) @(posedge clk_free);
+        check(gated_edges_asleep == 0,
+              $sformatf("%0d gated clock edges while asleep", gated_edges_asleep));
+        check_asleep("end");
+
+        $display("failures = %0d", failures);
+        if (failures != 0) $stop(0);
+        $finish(0);
+    end
+endmodule

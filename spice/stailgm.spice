@@ -1,0 +1,50 @@
+* stailgm top level: four-quadrant ELTP multiplier macro. Leaf cells are xschem (build/xschem/*.spice),
+* the wake sequencer is the Yosys cell netlist (build/seq/stailgm_wake.spice) on sky130_fd_sc_hd.
+.subckt stailgm VDD VDD_LOGIC VSS XP XN YP YN EN CLK OUTP OUTN READY
+* each mirror's follower output joined to its gate line: the loops closed
+xcore VDD VDD_LOGIC VSS XP XN YP YN EN CLK OUTP OUTN READY GP GP GN GN stailgm_core
+.ends stailgm
+
+* Everything, with each output mirror's local loop open at its gate line (GPF/GNF the follower outputs,
+* GPM/GNM the mirror gates), so the stability bench can break the loops where the macro joins them.
+.subckt stailgm_core VDD VDD_LOGIC VSS XP XN YP YN EN CLK OUTP OUTN READY GPF GPM GNF GNM
+* wake sequencer, always on (VDD_LOGIC)
+xseq CLK EN READY SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B VDD_LOGIC VSS stailgm_wake
+* power gate: VDD -> VDDA
+xhdr VDD VDDA SLEEP stailgm_header
+* bias: beta-multiplier reference, cascode gate line
+xref VDDA VDD VSS SLEEP SLEEP_B FAST FAST_B NBIAS PBIAS stailgm_ref
+xcas VCAS NBIAS VDDA VSS stailgm_casbias
+* signal path: ELTP cells, Y steering, output mirrors, clamp
+xeltp XP XN DP DN TA1 TA2 TB1 TB2 VSS stailgm_eltp
+xsteer YP YN TA1 TA2 TB1 TB2 NBIAS VDDA VSS stailgm_steer
+xmirp DP OUTP GPF GPM VCAS NBIAS VDDA VSS stailgm_mirror
+xmirn DN OUTN GNF GNM VCAS NBIAS VDDA VSS stailgm_mirror
+xclamp OUTP OUTN CLAMP CLAMP_B VDD VSS stailgm_clamp
+* estimated wire loads of the schematic (dropped block by block once a block is drawn and extracted)
+xwires_core XP XN DP DN TA1 TA2 TB1 TB2 VSS stailgm_wires_core
+xwires_bias VDDA NBIAS VCAS YP YN OUTP OUTN VSS stailgm_wires_bias
+.ends stailgm_core
+
+* Wire-load estimates: about 0.1 fF/um of metal-2 route (SKY130 metal 2 over field), lengths from the
+* floorplan in doc/datasheet.rst. Parasitic models, not designed capacitors.
+.subckt stailgm_wires_core XP XN DP DN TA1 TA2 TB1 TB2 VSS
+cxp XP VSS 15f
+cxn XN VSS 15f
+cdp DP VSS 25f
+cdn DN VSS 25f
+cta1 TA1 VSS 10f
+cta2 TA2 VSS 10f
+ctb1 TB1 VSS 10f
+ctb2 TB2 VSS 10f
+.ends stailgm_wires_core
+
+.subckt stailgm_wires_bias VDDA NBIAS VCAS YP YN OUTP OUTN VSS
+cvdda VDDA VSS 50f
+cnbias NBIAS VSS 40f
+cvcas VCAS VSS 20f
+cyp YP VSS 15f
+cyn YN VSS 15f
+coutp OUTP VSS 20f
+coutn OUTN VSS 20f
+.ends stailgm_wires_bias

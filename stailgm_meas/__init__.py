@@ -1,0 +1,1 @@
+"""stailgm post-processing: figures from the ngspice benches' wrdata files."""

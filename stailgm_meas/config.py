@@ -1,0 +1,41 @@
+"""File names, column names and measurement settings of the post-processing front ends.
+
+Every name a deck must agree with is here; change them here only.
+"""
+
+# Input files, read from $SIGNOFF_DIR (default: the current folder). Column roles go by position.
+MULTIPLY_FILE = "multiply.txt"
+MULTIPLY_COLUMNS = ("x", "y", "out")
+
+LINEARITY_FILE = "linearity.txt"
+LINEARITY_COLUMNS = ("x", "out")
+
+THD_FILE = "thd.txt"
+THD_COLUMNS = ("time", "out")
+
+WAKEUP_FILES = ("wakeup_1.txt", "wakeup_2.txt", "wakeup_3.txt", "wakeup_4.txt")  # the four EN phases
+WAKEUP_COLUMNS = ("time", "en", "out")
+WAKEUP_FS_FILE = "wakeup_fs.txt"
+WAKEUP_FS_COLUMN = "fs_on"
+
+STABILITY_GLOB = "stability_*.txt"  # one file per loop and condition, any number
+STABILITY_FREQ_COLUMN = "frequency"
+STABILITY_GAIN_COLUMN = "t"  # complex return ratio
+
+# Input levels (V, differential).
+X_FS = 0.2  # FS point of the linearity sweep
+GRID_LEVELS = (-0.2, -0.1, 0.0, 0.1, 0.2)
+LEVEL_TOL = 1e-6  # a swept source value matches a level within 1 uV
+
+# Measurement settings.
+LINEARITY_MIN_POINTS = 5
+THD_HARMONICS = 9  # fundamental and harmonics 2..9
+THD_MIN_PERIODS = 8
+THD_POINTS_PER_PERIOD = 256  # uniform resampling grid
+THD_MAX_STEP_PER_PERIOD = 1 / 50  # longest transient step; at T/50 the 9th harmonic reads 0.04 dB low
+THD_MIN_CAPTURED = 0.9  # share of AC power in harmonics 1..N; less means wrong f0 or no steady state
+THD_MIN_FUNDAMENTAL = 0.5  # share of AC power in the fundamental; less means a wrong f0
+WAKE_BAND = 0.01  # 1% of final
+WAKE_FS_TOL = 0.03  # final within 3% of the on-state full scale, else no figure
+WAKE_MIN_HOLD = 0.1  # in-band share of the record after EN needed to call it settled
+PM_MAX_DC_PHASE_DEG = 30.0  # T's phase at the lowest frequency; near 180 means positive feedback

@@ -1,0 +1,350 @@
+"""Measurements on ngspice wrdata tables: linearity, grid error, THD, wake-up time, phase margin.
+
+Every function raises MeasurementError on input it cannot measure; none returns a stand-in value.
+"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+from . import config
+
+
+class MeasurementError(Exception):
+    """Input that gives no trustworthy figure."""
+
+
+def read_wrdata(path, columns, complex_columns=()):
+    """Read a wrdata table (wr_vecnames, wr_singlescale) into {name: array}.
+
+    A name in columns must appear once in the header; a name in complex_columns must appear twice
+    side by side (real, imaginary), as wrdata writes a complex vector.
+    """
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as err:
+        raise MeasurementError(f"{path}: cannot read: {err.strerror or err}") from None
+    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
+    if not lines:
+        raise MeasurementError(f"{path}: empty file")
+    _, header = lines[0]
+    if all(_is_number(field) for field in header):
+        raise MeasurementError(f"{path}: first line is not a header of column names (set wr_vecnames)")
+    rows = lines[1:]
+    if not rows:
+        raise MeasurementError(f"{path}: header only, no data rows")
+
+    width = len(header)
+    table = np.empty((len(rows), width))
+    for i, (number, fields) in enumerate(rows):
+        if len(fields) != width:
+            raise MeasurementError(
+                f"{path}:{number}: {len(fields)} fields, header has {width} (ragged or truncated row)")
+        try:
+            table[i] = np.array(fields, dtype=float)
+        except ValueError:
+            bad = next(field for field in fields if not _is_number(field))
+            raise MeasurementError(f"{path}:{number}: '{bad}' is not a number") from None
+    bad_rows, bad_cols = np.nonzero(~np.isfinite(table))
+    if bad_rows.size:
+        number, fields = rows[bad_rows[0]]
+        raise MeasurementError(f"{path}:{number}: '{fields[bad_cols[0]]}' is not a finite number")
+
+    data = {}
+    for name in columns:
+        where = [j for j, column in enumerate(header) if column == name]
+        if len(where) != 1:
+            raise MeasurementError(f"{path}: column '{name}' found {len(where)} times, expected once; "
+                                   f"header: {' '.join(header)}")
+        data[name] = table[:, where[0]].copy()
+    for name in complex_columns:
+        where = [j for j, column in enumerate(header) if column == name]
+        if len(where) != 2 or where[1] != where[0] + 1:
+            raise MeasurementError(f"{path}: complex column '{name}' needs two adjacent columns (real, "
+                                   f"imaginary), found {len(where)}; header: {' '.join(header)}")
+        data[name] = table[:, where[0]] + 1j * table[:, where[1]]
+    return data
+
+
+def write_wrdata(path, columns):
+    """Write {name: array} in wrdata's layout (a complex array as two columns), for command benches and tests."""
+    names, fields = [], []
+    for name, values in columns.items():
+        values = np.asarray(values)
+        parts = (values.real, values.imag) if np.iscomplexobj(values) else (values,)
+        for part in parts:
+            names.append(name)
+            fields.append(np.asarray(part, dtype=float))
+    lines = ["".join(f" {name:<15}" for name in names)]
+    lines += ["".join(f" {value: .8e}" for value in row) for row in np.column_stack(fields)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def _is_number(field):
+    try:
+        float(field)
+    except ValueError:
+        return False
+    return True
+
+
+def _vectors(*arrays, min_points=2):
+    """Equal-length 1-D float copies of the arrays."""
+    out = [np.array(a, dtype=float) for a in arrays]
+    n = out[0].shape
+    if any(a.ndim != 1 or a.shape != n for a in out):
+        raise MeasurementError(f"vectors of unequal length or shape: {[a.shape for a in out]}")
+    if n[0] < min_points:
+        raise MeasurementError(f"{n[0]} points, need at least {min_points}")
+    if not all(np.isfinite(a).all() for a in out):
+        raise MeasurementError("non-finite value in the data")
+    return out
+
+
+def value_at(x, y, x0, what="x", tol=config.LEVEL_TOL):
+    """y at the one sample where x == x0 (within tol)."""
+    x, y = _vectors(x, y, min_points=1)
+    hits = np.nonzero(np.abs(x - x0) <= tol)[0]
+    if hits.size != 1:
+        raise MeasurementError(f"{what} = {x0:g} found {hits.size} times in the data, expected once")
+    return float(y[hits[0]])
+
+
+# Linearity: deviation from the best-fit line.
+
+def line_deviation_pct(x, y, fs, min_points=config.LINEARITY_MIN_POINTS):
+    """max |y - (a + b x)| over the least-squares line, as % of |fs|."""
+    x, y = _vectors(x, y, min_points=min_points)
+    if not math.isfinite(fs) or fs == 0:
+        raise MeasurementError(f"full scale is {fs}: no deviation in % FS")
+    if np.ptp(x) == 0:
+        raise MeasurementError("x does not vary: no line to fit")
+    xc = x - x.mean()  # centred for conditioning
+    basis = np.column_stack([np.ones_like(xc), xc])
+    coef, *_ = np.linalg.lstsq(basis, y, rcond=None)
+    return float(np.max(np.abs(y - basis @ coef)) / abs(fs) * 100)
+
+
+def linearity(x, out, x_fs=config.X_FS):
+    """Row linearity: the sweep must reach both -x_fs and +x_fs; FS is out at x = +x_fs."""
+    value_at(x, out, -x_fs)
+    fs = value_at(x, out, x_fs)
+    return {"dev_pct_fs": line_deviation_pct(x, out, fs), "fs": fs}
+
+
+# Multiplication: grid error against out = k X Y.
+
+def grid_error(x, y, out, levels=config.GRID_LEVELS, tol=config.LEVEL_TOL):
+    """Least-squares gain k of out ~ k X Y (no offset) over a complete grid, and the worst error in % FS."""
+    x, y, out = _vectors(x, y, out, min_points=1)
+    levels = np.asarray(levels, dtype=float)
+    ix = _level_index(x, levels, tol, "x")
+    iy = _level_index(y, levels, tol, "y")
+    count = np.zeros((levels.size, levels.size), dtype=int)
+    np.add.at(count, (ix, iy), 1)
+    twice = [(float(levels[i]), float(levels[j])) for i, j in zip(*np.nonzero(count > 1))]
+    if twice:
+        raise MeasurementError(f"grid points (x, y) given more than once: {twice}")
+    missing = [(float(levels[i]), float(levels[j])) for i, j in zip(*np.nonzero(count == 0))]
+    if missing:
+        raise MeasurementError(f"grid incomplete, missing (x, y): {missing}")
+
+    xy = x * y
+    gain = float(np.sum(out * xy) / np.sum(xy * xy))
+    fs = float(out[(ix == levels.size - 1) & (iy == levels.size - 1)][0])
+    if fs == 0:
+        raise MeasurementError("full scale (out at the top grid corner) is zero")
+    error = float(np.max(np.abs(out - gain * xy)) / abs(fs) * 100)
+    return {"error_pct_fs": error, "fs": fs, "gain_k": gain}
+
+
+def _level_index(values, levels, tol, what):
+    match = np.abs(values[:, None] - levels[None, :]) <= tol
+    off = np.nonzero(~match.any(axis=1))[0]
+    if off.size:
+        raise MeasurementError(f"{what} = {values[off[0]]:g} is not a grid level {levels.tolist()}")
+    return match.argmax(axis=1)
+
+
+# THD from a transient.
+
+def thd_dbc(t, y, f0, periods, harmonics=config.THD_HARMONICS, min_periods=config.THD_MIN_PERIODS,
+            points_per_period=config.THD_POINTS_PER_PERIOD,
+            max_step_per_period=config.THD_MAX_STEP_PER_PERIOD, min_captured=config.THD_MIN_CAPTURED,
+            min_fundamental=config.THD_MIN_FUNDAMENTAL):
+    """THD over the last `periods` whole periods of f0: 10 log10(sum_{k>=2} |H_k|^2 / |H_1|^2)."""
+    t, y = _vectors(t, y)
+    if not (math.isfinite(f0) and f0 > 0):
+        raise MeasurementError(f"f0 = {f0}: must be a positive frequency")
+    if int(periods) != periods or periods < min_periods:
+        raise MeasurementError(f"periods = {periods}: need a whole number of at least {min_periods}")
+    if harmonics < 2:
+        raise MeasurementError(f"harmonics = {harmonics}: need at least the 2nd")
+    if np.any(np.diff(t) < 0):
+        raise MeasurementError("time is not increasing")
+    last = np.append(np.diff(t) > 0, True)  # of repeated time points keep the last
+    t, y = t[last], y[last]
+    periods = int(periods)
+    period = 1.0 / f0
+    span = t[-1] - t[0]
+    if span < periods * period * (1 - 1e-9):
+        raise MeasurementError(f"record holds {span / period:.3f} periods of {f0:g} Hz, need {periods}")
+
+    t_begin = t[-1] - periods * period
+    first = max(int(np.searchsorted(t, t_begin, side="right")) - 1, 0)
+    step = np.max(np.diff(t[first:]))
+    if step > max_step_per_period * period:
+        raise MeasurementError(f"time step up to {step:.3g} s in the window, at most "
+                               f"{max_step_per_period * period:.3g} s (raise the transient's resolution)")
+
+    if np.ptp(y[first:]) == 0:
+        raise MeasurementError("flat output: no signal")
+
+    # Uniform grid over whole periods, end point excluded: each k f0 falls on a DFT bin, no window needed.
+    n = periods * points_per_period
+    index = np.arange(n)
+    samples = _hermite(t_begin + index * (period / points_per_period), t, y)
+    spectrum = np.array([2.0 / n * np.sum(samples * np.exp(-2j * np.pi * k * index / points_per_period))
+                         for k in range(1, harmonics + 1)])
+    power = np.abs(spectrum) ** 2
+    ac_power = np.mean((samples - samples.mean()) ** 2)
+    captured = power.sum() / 2 / ac_power
+    if power[0] / 2 < min_fundamental * ac_power:
+        raise MeasurementError(f"the fundamental at {f0:g} Hz carries {power[0] / 2 / ac_power * 100:.1f}% of "
+                               f"the signal's AC power: wrong f0 or no signal")
+    if captured < min_captured:
+        raise MeasurementError(f"harmonics 1..{harmonics} of {f0:g} Hz carry {captured * 100:.1f}% of the "
+                               f"signal's AC power: wrong f0, drift or no steady state")
+    distortion = power[1:].sum()
+    if distortion == 0:
+        raise MeasurementError("harmonic content is exactly zero: not a simulated waveform")
+    return float(10 * math.log10(distortion / power[0]))
+
+
+def _hermite(t_new, t, y):
+    """Cubic Hermite resampling with 3-point slopes: at T/50 steps the 9th harmonic loses 0.04 dB
+    (linear interpolation: 0.5 dB)."""
+    if t.size < 3:
+        raise MeasurementError(f"{t.size} time points: too few to resample")
+    h = np.diff(t)
+    secant = np.diff(y) / h
+    slope = np.empty_like(y)
+    slope[1:-1] = (h[1:] * secant[:-1] + h[:-1] * secant[1:]) / (h[:-1] + h[1:])
+    slope[0], slope[-1] = secant[0], secant[-1]
+    i = np.clip(np.searchsorted(t, t_new, side="right") - 1, 0, t.size - 2)
+    s = (t_new - t[i]) / h[i]
+    return ((1 + 2 * s) * (1 - s) ** 2 * y[i] + s * (1 - s) ** 2 * h[i] * slope[i]
+            + s * s * (3 - 2 * s) * y[i + 1] + s * s * (s - 1) * h[i] * slope[i + 1])
+
+
+# Wake-up: last exit from a band about the final value.
+
+def rising_crossing(t, v):
+    """Time of the first rising crossing of half of v's final level (an enable's 50% point)."""
+    t, v = _vectors(t, v)
+    final = v[-1]
+    if final <= 0 or final < 0.5 * v.max():
+        raise MeasurementError(f"enable ends at {final:g} (peak {v.max():g}): it does not end high")
+    half = final / 2
+    rising = np.nonzero((v[:-1] < half) & (v[1:] >= half))[0]
+    if rising.size == 0:
+        raise MeasurementError("enable never rises through half of its final level")
+    i = rising[0]
+    return float(t[i] + (half - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]))
+
+
+def band_exit_ns(t, y, t_start, band=config.WAKE_BAND, min_hold=config.WAKE_MIN_HOLD):
+    """Time from t_start to the last exit of y from |y - final| <= band |final|, final = y at the end, in ns.
+
+    0 if y stays in the band after t_start. Fails unless y then holds in the band for min_hold of the
+    record after t_start (a record still moving at its end).
+    """
+    t, y = _vectors(t, y)
+    if np.any(np.diff(t) < 0):
+        raise MeasurementError("time is not increasing")
+    if not t[0] <= t_start < t[-1]:
+        raise MeasurementError(f"start {t_start:g} s is outside the record {t[0]:g}..{t[-1]:g} s")
+    final = y[-1]
+    if final == 0:
+        raise MeasurementError("final value is zero: no band")
+    tol = band * abs(final)
+    outside = np.nonzero(np.abs(y - final) > tol)[0]
+    if outside.size == 0:
+        return 0.0
+    i = outside[-1]  # the last sample is final itself, so i + 1 exists and is inside
+    edge = final + tol if y[i] > final else final - tol
+    t_exit = t[i] + (edge - y[i]) * (t[i + 1] - t[i]) / (y[i + 1] - y[i])
+    if t[-1] - max(t_exit, t_start) < min_hold * (t[-1] - t_start):
+        raise MeasurementError(f"output leaves the {band * 100:g}% band at {t_exit:.4g} s, too near the "
+                               f"record's end {t[-1]:.4g} s: not settled")
+    return max(t_exit - t_start, 0.0) * 1e9
+
+
+def wake_ns(t, en, out, fs_on, band=config.WAKE_BAND, fs_tol=config.WAKE_FS_TOL):
+    """Wake-up time of one record, from EN's 50% rise; no figure unless final is within fs_tol of fs_on."""
+    if not math.isfinite(fs_on) or fs_on == 0:
+        raise MeasurementError(f"on-state full scale is {fs_on}")
+    t, en, out = _vectors(t, en, out)
+    final = out[-1]
+    if abs(final - fs_on) > fs_tol * abs(fs_on):
+        raise MeasurementError(f"final output {final:.4g} is not within {fs_tol * 100:g}% of the on-state "
+                               f"full scale {fs_on:.4g}: the macro did not wake")
+    return band_exit_ns(t, out, rising_crossing(t, en), band=band)
+
+
+def worst_wake_ns(records, fs_on, **options):
+    """Largest wake-up time over records, a sequence of (label, t, en, out)."""
+    if not records:
+        raise MeasurementError("no wake-up records")
+    times = []
+    for label, t, en, out in records:
+        try:
+            times.append(wake_ns(t, en, out, fs_on, **options))
+        except MeasurementError as err:
+            raise MeasurementError(f"{label}: {err}") from None
+    return max(times)
+
+
+# Stability: phase margin of a broken loop.
+
+def crossover(f, gain, max_dc_phase_deg=config.PM_MAX_DC_PHASE_DEG):
+    """(unity-gain frequency, phase margin in degrees) of a return ratio T(f), T > 0 at DC."""
+    f = np.array(f, dtype=float)
+    gain = np.array(gain, dtype=complex)
+    if f.ndim != 1 or f.shape != gain.shape or f.size < 2:
+        raise MeasurementError("frequency and loop gain must be equal-length vectors of 2 or more points")
+    if not (np.isfinite(f).all() and np.isfinite(gain).all()):
+        raise MeasurementError("non-finite value in the data")
+    if f[0] <= 0 or np.any(np.diff(f) <= 0):
+        raise MeasurementError("frequency must be positive and increasing")
+    mag = np.abs(gain)
+    if mag[0] <= 1:
+        raise MeasurementError(f"|T| = {mag[0]:.4g} at the lowest frequency {f[0]:g} Hz: no crossover to find")
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if abs(phase[0]) > max_dc_phase_deg:
+        raise MeasurementError(f"T's phase is {phase[0]:.1f} deg at {f[0]:g} Hz, not near 0: positive "
+                               f"feedback or the return ratio's sign is reversed")
+    below = np.nonzero(mag < 1)[0]
+    if below.size == 0:
+        raise MeasurementError(f"|T| stays above 1 up to {f[-1]:g} Hz: no crossover within the data")
+    i = below[0] - 1
+    log_mag = np.log(np.maximum(mag[i:i + 2], 1e-300))
+    frac = -log_mag[0] / (log_mag[1] - log_mag[0])  # |T| = 1, linear in log f
+    f_cross = math.exp(math.log(f[i]) + frac * (math.log(f[i + 1]) - math.log(f[i])))
+    margin = 180.0 + phase[i] + frac * (phase[i + 1] - phase[i])
+    return f_cross, float(margin)
+
+
+def worst_phase_margin(loops, **options):
+    """Smallest phase margin over loops, a sequence of (label, f, T)."""
+    if not loops:
+        raise MeasurementError("no loop-gain records")
+    margins = []
+    for label, f, gain in loops:
+        try:
+            margins.append(crossover(f, gain, **options)[1])
+        except MeasurementError as err:
+            raise MeasurementError(f"{label}: {err}") from None
+    return min(margins)

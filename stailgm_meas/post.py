@@ -1,0 +1,107 @@
+"""Post-processing front ends: python3 -m stailgm_meas.post BENCH [options].
+
+Reads the bench's wrdata files in $SIGNOFF_DIR (default: the current folder) and prints `name = number`.
+"""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+from . import config
+from .measure import (MeasurementError, grid_error, linearity, read_wrdata, thd_dbc, worst_phase_margin,
+                      worst_wake_ns)
+
+
+def multiply(folder, args):
+    data = read_wrdata(folder / config.MULTIPLY_FILE, config.MULTIPLY_COLUMNS)
+    result = grid_error(*(data[name] for name in config.MULTIPLY_COLUMNS))
+    return [(name, result[name]) for name in ("error_pct_fs", "fs", "gain_k")]
+
+
+def linearity_bench(folder, args):
+    data = read_wrdata(folder / config.LINEARITY_FILE, config.LINEARITY_COLUMNS)
+    result = linearity(*(data[name] for name in config.LINEARITY_COLUMNS))
+    return [(name, result[name]) for name in ("dev_pct_fs", "fs")]
+
+
+def thd(folder, args):
+    data = read_wrdata(folder / config.THD_FILE, config.THD_COLUMNS)
+    time, out = (data[name] for name in config.THD_COLUMNS)
+    return [("thd_dbc", thd_dbc(time, out, args.f0, args.periods, harmonics=args.harmonics))]
+
+
+def wakeup(folder, args):
+    fs_path = folder / config.WAKEUP_FS_FILE
+    if args.fs_on is not None:
+        if fs_path.exists():
+            raise MeasurementError(f"on-state full scale given twice: --fs-on and {fs_path}")
+        fs_on = args.fs_on
+    else:
+        values = read_wrdata(fs_path, [config.WAKEUP_FS_COLUMN])[config.WAKEUP_FS_COLUMN]
+        if values.size != 1:
+            raise MeasurementError(f"{fs_path}: {values.size} rows, expected one value of "
+                                   f"{config.WAKEUP_FS_COLUMN}")
+        fs_on = float(values[0])
+    records = []
+    for name in config.WAKEUP_FILES:
+        data = read_wrdata(folder / name, config.WAKEUP_COLUMNS)
+        records.append((name, *(data[column] for column in config.WAKEUP_COLUMNS)))
+    return [("t_wake_ns", worst_wake_ns(records, fs_on))]
+
+
+def stability(folder, args):
+    paths = sorted(folder.glob(config.STABILITY_GLOB))
+    if not paths:
+        raise MeasurementError(f"no {config.STABILITY_GLOB} in {folder}")
+    loops = []
+    for path in paths:
+        data = read_wrdata(path, [config.STABILITY_FREQ_COLUMN], [config.STABILITY_GAIN_COLUMN])
+        loops.append((path.name, data[config.STABILITY_FREQ_COLUMN], data[config.STABILITY_GAIN_COLUMN]))
+    return [("phase_margin_deg", worst_phase_margin(loops))]
+
+
+BENCHES = {
+    "multiply": multiply,
+    "linearity": linearity_bench,
+    "thd": thd,
+    "wakeup": wakeup,
+    "stability": stability,
+}
+
+
+def parse_args(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m stailgm_meas.post")
+    benches = parser.add_subparsers(dest="bench", required=True)
+    for name in BENCHES:
+        bench = benches.add_parser(name)
+        if name == "thd":
+            bench.add_argument("--f0", type=float, required=True, help="fundamental, Hz")
+            bench.add_argument("--periods", type=int, required=True,
+                               help=f"whole periods at the end of the record (at least {config.THD_MIN_PERIODS})")
+            bench.add_argument("--harmonics", type=int, default=config.THD_HARMONICS)
+        if name == "wakeup":
+            bench.add_argument("--fs-on", type=float,
+                               help=f"on-state full scale, instead of {config.WAKEUP_FS_FILE}")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    args = parse_args(argv)
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ".")
+    try:
+        figures = BENCHES[args.bench](folder, args)
+        for name, value in figures:
+            if not math.isfinite(value):
+                raise MeasurementError(f"{name} is {value}")
+    except MeasurementError as err:
+        print(f"stailgm_meas.post {args.bench}: error: {err}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,72 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {stailgm_eltp: two ELTP cells (A, B) sharing one averaging network. Each cell is two nfet_01v8_lvt pairs,
+(XP,XM) and (XM,XN), so each pair sees X/2 and the cubic term falls about four times. Drains are
+cross-coupled as in a Gilbert cell: DP - DN = (cell B) - (cell A), XP-side minus XN-side currents.} -420 -560 0 0 0.3 0.3 {}
+T {Pairs: W=3 L=1. At 40 uA per pair (Y at full scale) Vov is about 0.2 V; at this W/L the square-law
+compression and the short-channel expansion cancel to first order: deviation 0.1% FS at tt in the
+prototype, against 0.7-0.8% at W/L=1.5 (L=1, 2) and 1.1% at W=5. L=1 keeps the gate area small
+for the common-centroid layout. lvt keeps VGS low: the drains sit under a PMOS mirror at 1.62 V.} -420 -460 0 0 0.3 0.3 {}
+T {Averaging network: 2 x res_high_po_0p69 L=90 (43 kOhm each): the X source (1 kOhm a side)
+sees 86 kOhm across, a 2.3% linear attenuation; 0p69 for matching of XM to (XP+XN)/2.} -420 -340 0 0 0.3 0.3 {}
+C {devices/ipin.sym} -400 -240 0 0 {name=p1 lab=XP}
+C {devices/ipin.sym} -400 -210 0 0 {name=p2 lab=XN}
+C {devices/iopin.sym} -400 -180 0 0 {name=p3 lab=DP}
+C {devices/iopin.sym} -400 -150 0 0 {name=p4 lab=DN}
+C {devices/iopin.sym} -400 -120 0 0 {name=p5 lab=TA1}
+C {devices/iopin.sym} -400 -90 0 0 {name=p6 lab=TA2}
+C {devices/iopin.sym} -400 -60 0 0 {name=p7 lab=TB1}
+C {devices/iopin.sym} -400 -30 0 0 {name=p8 lab=TB2}
+C {devices/iopin.sym} -400 0 0 0 {name=p9 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MA1P W=3 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=DN}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=XP}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=TA1}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 160 0 0 0 {name=MA1M W=3 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 180 -30 0 1 {name=l5 lab=DP}
+C {devices/lab_pin.sym} 140 0 0 0 {name=l6 lab=XM}
+C {devices/lab_pin.sym} 180 30 0 1 {name=l7 lab=TA1}
+C {devices/lab_pin.sym} 180 0 0 1 {name=l8 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 0 0 0 {name=MA2P W=3 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 340 -30 0 1 {name=l9 lab=DN}
+C {devices/lab_pin.sym} 300 0 0 0 {name=l10 lab=XM}
+C {devices/lab_pin.sym} 340 30 0 1 {name=l11 lab=TA2}
+C {devices/lab_pin.sym} 340 0 0 1 {name=l12 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 0 0 0 {name=MA2M W=3 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 500 -30 0 1 {name=l13 lab=DP}
+C {devices/lab_pin.sym} 460 0 0 0 {name=l14 lab=XN}
+C {devices/lab_pin.sym} 500 30 0 1 {name=l15 lab=TA2}
+C {devices/lab_pin.sym} 500 0 0 1 {name=l16 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 160 0 0 {name=MB1P W=3 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 130 0 1 {name=l17 lab=DP}
+C {devices/lab_pin.sym} -20 160 0 0 {name=l18 lab=XP}
+C {devices/lab_pin.sym} 20 190 0 1 {name=l19 lab=TB1}
+C {devices/lab_pin.sym} 20 160 0 1 {name=l20 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 160 160 0 0 {name=MB1M W=3 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 180 130 0 1 {name=l21 lab=DN}
+C {devices/lab_pin.sym} 140 160 0 0 {name=l22 lab=XM}
+C {devices/lab_pin.sym} 180 190 0 1 {name=l23 lab=TB1}
+C {devices/lab_pin.sym} 180 160 0 1 {name=l24 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 160 0 0 {name=MB2P W=3 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 340 130 0 1 {name=l25 lab=DP}
+C {devices/lab_pin.sym} 300 160 0 0 {name=l26 lab=XM}
+C {devices/lab_pin.sym} 340 190 0 1 {name=l27 lab=TB2}
+C {devices/lab_pin.sym} 340 160 0 1 {name=l28 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 160 0 0 {name=MB2M W=3 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 500 130 0 1 {name=l29 lab=DN}
+C {devices/lab_pin.sym} 460 160 0 0 {name=l30 lab=XN}
+C {devices/lab_pin.sym} 500 190 0 1 {name=l31 lab=TB2}
+C {devices/lab_pin.sym} 500 160 0 1 {name=l32 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p69.sym} 660 0 0 0 {name=RAVG1 L=90 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 660 -30 0 1 {name=l33 lab=XP}
+C {devices/lab_pin.sym} 660 30 0 1 {name=l34 lab=XM}
+C {devices/lab_pin.sym} 640 0 0 0 {name=l35 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p69.sym} 660 160 0 0 {name=RAVG2 L=90 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 660 130 0 1 {name=l36 lab=XM}
+C {devices/lab_pin.sym} 660 190 0 1 {name=l37 lab=XN}
+C {devices/lab_pin.sym} 640 160 0 0 {name=l38 lab=VSS}
