@@ -1,8 +1,9 @@
 stailgm active current: awake and ready, CLK running, X = Y = 0; VDD + VDD_LOGIC, mean from a transient
 .include benches/fixture.spice
-.include benches/seq_done.spice
+.include build/seq/seq_done.spice
 .include spice/stailgm.spice
 .include build/seq/stailgm_wake.spice
+.option method=gear
 Vxd xd 0 0
 Vyd yd 0 0
 Ven en_s 0 {vdd_logic}

@@ -1,7 +1,7 @@
 stailgm X feedthrough at Y = 0, before trim: (out(X=+200 mV) - out(X=-200 mV))/2 as % of full scale
 * full scale from the same sample: out at X = Y = +200 mV.
 .include benches/fixture.spice
-.include benches/seq_done.spice
+.include build/seq/seq_done.spice
 .include spice/stailgm.spice
 .include build/seq/stailgm_wake.spice
 Vxd xd 0 0

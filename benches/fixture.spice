@@ -1,9 +1,11 @@
 * Bench fixture shared by the macro's decks: supplies, X and Y drivers, the summing column's load.
 * The deck sets the differential X and Y with sources Vxd (node xd) and Vyd (node yd), and EN and CLK.
-* Supplies: VDD through 0.5 Ohm of grid, VDD_LOGIC its own pin at the corner's vdd_logic.
-Vsup vsup 0 {vdd}
+* Supplies: VDD through 0.5 Ohm of grid, VDD_LOGIC its own pin at the corner's vdd_logic. Both start at
+* supply_from times their level and ramp to it in supply_ramp (the start-up deck ramps them from 0).
+.param supply_from=1 supply_ramp=1n
+Vsup vsup 0 pwl(0 {vdd*supply_from} {supply_ramp} {vdd})
 Rsup vsup vdd 0.5
-Vlogic vlogic 0 {vdd_logic}
+Vlogic vlogic 0 pwl(0 {vdd_logic*supply_from} {supply_ramp} {vdd_logic})
 Rlogic vlogic vddl 0.5
 * X: each side from a 1 kOhm driver about 1.10 V; Y: 1 kOhm drivers about 0.15 V.
 Vxcm xcm 0 1.1

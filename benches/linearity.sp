@@ -1,6 +1,6 @@
 stailgm linearity: DC X sweep -200..+200 mV at Y = +200 mV, out = I(OUTP) - I(OUTN) into the column diodes
 .include benches/fixture.spice
-.include benches/seq_done.spice
+.include build/seq/seq_done.spice
 .include spice/stailgm.spice
 .include build/seq/stailgm_wake.spice
 Vxd xd 0 0

@@ -1,6 +1,6 @@
 stailgm multiply: DC 5 x 5 grid of X and Y, out = I(OUTP) - I(OUTN) into the column diodes
 .include benches/fixture.spice
-.include benches/seq_done.spice
+.include build/seq/seq_done.spice
 .include spice/stailgm.spice
 .include build/seq/stailgm_wake.spice
 Vxd xd 0 0

@@ -3,6 +3,7 @@ stailgm power-down: EN low, settled asleep, then the 50 MHz CLK running; VDD + V
 .include benches/fixture.spice
 .include spice/stailgm.spice
 .include build/seq/stailgm_wake.spice
+.option method=gear
 Vxd xd 0 0
 Vyd yd 0 0
 Ven en_s 0 0

@@ -1,8 +1,8 @@
 stailgm stability: each output mirror's local loop broken at its gate line (Middlebrook double injection)
 * X and Y at 0 and +-200 mV; the other loop stays closed through its 0 V probe. Sequencer nodeset done
-* as in benches/seq_done.spice (this deck instantiates stailgm_core, one level down).
+* for stailgm_core, one level down from the other decks.
 .include benches/fixture.spice
-.nodeset v(xdut.xseq.sync_0)=1.6 v(xdut.xseq.sync_1)=1.6 v(xdut.xseq.ready_q)=1.6 v(xdut.xseq.gated_clk)=1.6
+.include build/seq/seq_done_core.spice
 .include spice/stailgm.spice
 .include build/seq/stailgm_wake.spice
 .param vx=0 vy=0 vacp=0 iacp=0 vacn=0 iacn=0

@@ -1,7 +1,7 @@
 stailgm THD: 1 MHz, 300 mVpp differential X, Y = +200 mV; out = I(OUTP) - I(OUTN) into the column diodes
 * 14 periods; the post script takes the last 8 whole periods.
 .include benches/fixture.spice
-.include benches/seq_done.spice
+.include build/seq/seq_done.spice
 .include spice/stailgm.spice
 .include build/seq/stailgm_wake.spice
 Vxd xd 0 sin(0 0.15 1meg)

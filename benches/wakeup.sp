@@ -2,9 +2,10 @@ stailgm wake-up: asleep with CLK running, EN rises at four phases of CLK; X = Y 
 * out = I(OUTP) - I(OUTN). The on-state full scale comes from this deck's operating point with EN high
 * and the sequencer done; each transient starts from the asleep operating point (EN low resets all).
 .include benches/fixture.spice
-.include benches/seq_done.spice
+.include build/seq/seq_done.spice
 .include spice/stailgm.spice
 .include build/seq/stailgm_wake.spice
+.option method=gear
 .param phase=1 enlevel=0
 Vxd xd 0 0.2
 Vyd yd 0 0.2

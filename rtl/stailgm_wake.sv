@@ -31,12 +31,10 @@ module stailgm_wake #(
     logic [COUNT_BITS-1:0] count;
     logic                  ready_q;
 
-    // OR-type gate, GCLK = CLK | !EN | READY. Asleep its output sits high and CLK moves no internal
-    // node of a flop or latch (a dlclkp gate toggles its own clock inverters with CLK: 0.57 uA at ff
-    // 1.98 V 85 C against the sequencer's 80 nA). EN rising with CLK high leaves GCLK high, with CLK
-    // low it falls: neither is a rising edge, so the first rising CLK edge after EN is edge 1. READY
-    // rises while CLK is high and then holds GCLK high, so every flop stops once the count is done.
-    // All flops are reset while EN is low, so the rising GCLK edge at EN's fall is ignored.
+    // OR-type pin gate, GCLK = CLK | !EN | READY: asleep it sits high and CLK moves no internal node
+    // (a dlclkp toggles its own clock inverters: 0.57 uA at ff 1.98 V 85 C, budget 80 nA). At EN's rise
+    // GCLK stays high (CLK high) or falls (CLK low), never rises, so edge 1 is the first CLK rise after
+    // EN; its rise at EN's fall meets flops held in reset. READY holds it high once the count is done.
     sky130_fd_sc_hd__or3b_1 clock_gate (.A(CLK), .B(ready_q), .C_N(EN), .X(gated_clk));
 
     // 2-flop synchroniser: only sync[0] can see EN's release near a clock edge (its D differs from its

@@ -2,7 +2,7 @@
 # Included by the top Makefile and run from the repository root; outputs under build/seq/.
 
 PDK_ROOT ?= /opt/pdk
-WAKE_EDGES ?= 12
+WAKE_EDGES ?= 8
 
 SEQ_KIT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 SEQ_LIB := $(SEQ_KIT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
@@ -60,3 +60,10 @@ seq-flow: $(SEQ_OUT)/stailgm_wake.v
 
 seq-clean:
 	rm -rf $(SEQ_OUT)
+
+# Nodesets of the READY flop's done state for the macro's DC and AC decks (two hierarchy depths).
+seq: $(SEQ_OUT)/seq_done.spice $(SEQ_OUT)/seq_done_core.spice
+$(SEQ_OUT)/seq_done.spice: $(SEQ_OUT)/stailgm_wake.spice seq/done_nodeset.py
+	python3 seq/done_nodeset.py $< --prefix xdut.xcore.xseq > $@
+$(SEQ_OUT)/seq_done_core.spice: $(SEQ_OUT)/stailgm_wake.spice seq/done_nodeset.py
+	python3 seq/done_nodeset.py $< --prefix xdut.xseq > $@

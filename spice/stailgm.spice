@@ -17,13 +17,13 @@ xref VDDA VDD VSS SLEEP SLEEP_B FAST FAST_B NBIAS PBIAS stailgm_ref
 xcas VCAS NBIAS VDDA VSS stailgm_casbias
 * signal path: ELTP cells, Y steering, output mirrors, clamp
 xeltp XP XN DP DN TA1 TA2 TB1 TB2 VSS stailgm_eltp
-xsteer YP YN TA1 TA2 TB1 TB2 NBIAS VDDA VSS stailgm_steer
+xsteer YP YN TA1 TA2 TB1 TB2 NBIAS PBIAS VDDA VSS stailgm_steer
 xmirp DP OUTP GPF GPM VCAS NBIAS VDDA VSS stailgm_mirror
 xmirn DN OUTN GNF GNM VCAS NBIAS VDDA VSS stailgm_mirror
 xclamp OUTP OUTN CLAMP CLAMP_B VDD VSS stailgm_clamp
 * estimated wire loads of the schematic (dropped block by block once a block is drawn and extracted)
 xwires_core XP XN DP DN TA1 TA2 TB1 TB2 VSS stailgm_wires_core
-xwires_bias VDDA NBIAS VCAS YP YN OUTP OUTN VSS stailgm_wires_bias
+xwires_bias VDDA NBIAS PBIAS VCAS YP YN OUTP OUTN VSS stailgm_wires_bias
 .ends stailgm_core
 
 * Wire-load estimates: about 0.1 fF/um of metal-2 route (SKY130 metal 2 over field), lengths from the
@@ -39,9 +39,10 @@ ctb1 TB1 VSS 10f
 ctb2 TB2 VSS 10f
 .ends stailgm_wires_core
 
-.subckt stailgm_wires_bias VDDA NBIAS VCAS YP YN OUTP OUTN VSS
+.subckt stailgm_wires_bias VDDA NBIAS PBIAS VCAS YP YN OUTP OUTN VSS
 cvdda VDDA VSS 50f
 cnbias NBIAS VSS 40f
+cpbias PBIAS VSS 30f
 cvcas VCAS VSS 20f
 cyp YP VSS 15f
 cyn YN VSS 15f

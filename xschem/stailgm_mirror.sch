@@ -12,8 +12,10 @@ T {MIN MOUT (pfet_01v8 W=16 L=0.5 nf=2): Vdsat 0.18 V at 40 uA, 0.24 V at the 80
 that the cascode leaves; short L keeps G's capacitance (the loop's second pole) small.
 MCIN MCOUT (pfet_01v8 W=16 L=0.5 nf=2): cascodes from VCAS, so OUT (the column's diode, about 0.65 V)
 and IN (about 1 V) give MIN and MOUT the same VSD.
-MF (nfet_01v8_lvt W=10 L=0.5): VGS about 0.65 V at 24 uA puts IN about 0.65 V over G.
-MFS (nfet_01v8 W=30 L=4 nf=6): 24 uA from NBIAS; gm of MF is the second pole, G's 0.7 pF.
+MF (nfet_01v8_lvt W=40 L=0.5 nf=4): near weak inversion at 12 uA, VGS 0.50-0.55 V, so IN sits at 0.84-0.92 V at
+sf cold (lvt pair drains need 0.7 V) and 1.44-1.52 V at ff hot (the input cascode needs IN under 1.55 V);
+W=10 at 24 uA put IN at 1.55-1.63 V at ff hot, the input cascode in triode and a glitch in the X sweep.
+MFS (nfet_01v8 W=15 L=4 nf=3): 12 uA from NBIAS; gm of MF sets the loop's second pole at G (0.7 pF).
 CC (cap_mim_m3_1 13 x 13 um, 0.35 pF) from IN to VSS: the loop's dominant pole. Without it the loop
 crosses at 515 MHz with 18 deg; with it 120 MHz and 72 deg at tt (0.6 pF: 66 MHz, 80 deg).} -420 -470 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=IN}
@@ -44,12 +46,12 @@ C {devices/lab_pin.sym} 220 -90 0 1 {name=l19 lab=B}
 C {devices/lab_pin.sym} 180 -60 0 0 {name=l20 lab=VCAS}
 C {devices/lab_pin.sym} 220 -30 0 1 {name=l21 lab=OUT}
 C {devices/lab_pin.sym} 220 -60 0 1 {name=l22 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -200 0 0 {name=MF W=10 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -200 0 0 {name=MF W=40 L=0.5 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -230 0 1 {name=l23 lab=VDDA}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l24 lab=IN}
 C {devices/lab_pin.sym} 420 -170 0 1 {name=l25 lab=GF}
 C {devices/lab_pin.sym} 420 -200 0 1 {name=l26 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -60 0 0 {name=MFS W=30 L=4 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -60 0 0 {name=MFS W=15 L=4 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -90 0 1 {name=l27 lab=GF}
 C {devices/lab_pin.sym} 380 -60 0 0 {name=l28 lab=NBIAS}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l29 lab=VSS}

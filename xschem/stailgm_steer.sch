@@ -9,10 +9,11 @@ into cell A's tails) from one PMOS tail IP, folded into four NMOS tail sinks IT.
 IT - (its quad device's current), so Y steers the tail current between the two ELTP cells.} -420 -620 0 0 0.3 0.3 {}
 T {MSA1..MSB2 (nfet_01v8 W=50 L=4 nf=10, 40 uA): ten 5 um fingers at 0.8 uA/um from NBIAS; Vdsat about 0.15 V
 for the 0.25 V left under the lvt pairs at ss cold; WL = 200 um2 each for A/B tail matching (feedthrough).
-MT (pfet_01v8 W=345 L=1): IP about 2.1 IT. IP must exceed 2 IT so that the steered-off cell is fully off at
-Y = +-200 mV (a weak cell saturates inside the X sweep); 345/300 was the best deviation and grid error in the
-prototype sweep (300: 1.1% FS deviation, 360: 0.6%). Wide for Vdsat 0.09 V: its source sits 0.2 V under VDDA.
-MTD, MTB: MT's gate from NBIAS (W=10, 8 uA) into a W=30 L=1 diode, so IP/IT is set by one reference.
+MT (pfet_01v8 W=108 L=1 nf=12, from PBIAS at 0.8 uA/um): IP about 1.09 x 2 IT. IP must exceed 2 IT so that the
+steered-off cell is fully off at Y = +-200 mV (a weak cell saturates inside the X sweep); the ratio was tuned over
+the five corners (W=120: 0.3% FS at tt but 1.9% at ss/sf cold; W=108: 0.4% at ss/sf cold, 1.1-1.5% hot). Vdsat 0.15 V against 0.26 V of
+VSD at ss/sf cold. PBIAS and NBIAS come from the one reference, and PBIAS has its fast-settle path: a W=345 tail
+on a local 8 uA diode took 300 ns at ss cold to slew its 2.9 pF gate (wake-up).
 M5A..M6B (pfet_01v8 W=40 L=1, 40 um2 each, wells at QS): quad halves of 80 um2 for offset (feedthrough);
 RQ5A..RQ6B (res_high_po_1p41 L=9.5, 2.5 kOhm): source degeneration that slows the quad's weak-inversion
 steering to the law the ELTP gm needs (grid error 6.6% undegenerated, 0.8% at this value); 1.41 um wide
@@ -24,6 +25,7 @@ C {devices/iopin.sym} -400 -210 0 0 {name=p4 lab=TA2}
 C {devices/iopin.sym} -400 -180 0 0 {name=p5 lab=TB1}
 C {devices/iopin.sym} -400 -150 0 0 {name=p6 lab=TB2}
 C {devices/ipin.sym} -400 -120 0 0 {name=p7 lab=NBIAS}
+C {devices/ipin.sym} -400 -105 0 0 {name=p7b lab=PBIAS}
 C {devices/iopin.sym} -400 -90 0 0 {name=p8 lab=VDDA}
 C {devices/iopin.sym} -400 -60 0 0 {name=p9 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MSA1 W=50 L=4 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -46,19 +48,9 @@ C {devices/lab_pin.sym} 500 270 0 1 {name=l22 lab=TB2}
 C {devices/lab_pin.sym} 460 300 0 0 {name=l23 lab=NBIAS}
 C {devices/lab_pin.sym} 500 330 0 1 {name=l24 lab=VSS}
 C {devices/lab_pin.sym} 500 300 0 1 {name=l25 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 640 300 0 0 {name=MTB W=10 L=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 660 270 0 1 {name=l26 lab=PT}
-C {devices/lab_pin.sym} 620 300 0 0 {name=l27 lab=NBIAS}
-C {devices/lab_pin.sym} 660 330 0 1 {name=l28 lab=VSS}
-C {devices/lab_pin.sym} 660 300 0 1 {name=l29 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 640 -200 0 0 {name=MTD W=30 L=1 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 660 -230 0 1 {name=l30 lab=VDDA}
-C {devices/lab_pin.sym} 620 -200 0 0 {name=l31 lab=PT}
-C {devices/lab_pin.sym} 660 -170 0 1 {name=l32 lab=PT}
-C {devices/lab_pin.sym} 660 -200 0 1 {name=l33 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=MT W=345 L=1 nf=30 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=MT W=108 L=1 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -230 0 1 {name=l34 lab=VDDA}
-C {devices/lab_pin.sym} 780 -200 0 0 {name=l35 lab=PT}
+C {devices/lab_pin.sym} 780 -200 0 0 {name=l35 lab=PBIAS}
 C {devices/lab_pin.sym} 820 -170 0 1 {name=l36 lab=QS}
 C {devices/lab_pin.sym} 820 -200 0 1 {name=l37 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=M5A W=40 L=1 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}

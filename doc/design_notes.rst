@@ -1,0 +1,47 @@
+Design notes: failures met and their fixes
+==========================================
+
+Each line is a design failure met while building stailgm, its cause and the fix. "Prototype" runs are
+scratch ngspice decks of the signal path with an ideal bias current, before the reference existed;
+"bench" runs are the project's decks under ``signoff sim``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure (where seen)
+     - cause
+     - fix
+   * - grid error 6.6% FS at tt: out(Y = 100 mV) / out(Y = 200 mV) = 0.58 (prototype)
+     - the PMOS quad at Vov 0.12 V steers in weak inversion, faster than the square law that makes
+       sqrt(I5) - sqrt(I6) linear in Y
+     - source degeneration of each quad device (res_high_po, 2.5 kOhm): 0.75% FS at tt (bench)
+   * - linearity 0.83% FS at tt with the quad fully steered (prototype)
+     - IP = 76.5 uA < 2 IT = 78 uA (channel-length modulation of the quad tail): the steered-off cell
+       kept about 1 uA and saturated inside the X sweep (design review R4)
+     - quad tail W 300 -> 345 with its own diode, IP about 2.1 IT: 0.1% FS at tt (prototype)
+   * - quad tail from PBIAS (W=100 L=1) kept 0.2 V of VSD at sf cold against a Vdsat of 0.14-0.16 V,
+       and its current fell 6% (prototype)
+     - 0.8 uA/um is too dense for the 0.2 V left under VDDA by the quad's source
+     - W=345 at 0.25 uA/um (Vdsat 0.09 V), biased by its own diode from NBIAS
+   * - ELTP pairs at W/L = 1.5 (L = 1 or 2): 0.7-0.74% FS deviation at tt; W = 5: 1.1% (prototype)
+     - square-law compression of each pair, against an expansion from the short channel that grows with W
+     - W=3 L=1, where the two cancel to first order: 0.1% FS at tt (prototype), 0.35% with the mirrors (bench)
+   * - mirror loop: 18 deg phase margin at a 515 MHz crossover (prototype)
+     - no dominant pole: IN is a high-impedance node with only the pair drains on it, and the second pole
+       (follower output into the 0.7 pF of the mirror gates) sits near 500 MHz
+     - 0.35 pF MIM from IN to VSS: 72 deg at tt, 71 deg at ss hot, worst of 18 loop and input cases (bench)
+   * - feedthrough 3-sigma 4.5% FS at tt, 30 samples (bench)
+     - the quad's degeneration resistors, res_high_po 0.35 um x 1.5 um, mismatch about 3%: 1 mV of Y offset
+     - the same 2.5 kOhm as 1.41 um x 9.5 um: 1.9% FS 3-sigma (bench)
+   * - linearity 69% FS at ff hot: one point of the X sweep read 0.6 uA (bench)
+     - the mirror input IN sat at 1.55-1.63 V at ff hot, the input cascode in triode, and the DC sweep
+       found a wrong solution at one step
+     - follower MF W 10 -> 40 at 12 uA instead of 24 uA: IN 1.44-1.52 V at ff hot, 0.84-0.92 V at sf cold
+   * - wake-up deck wrote one file named wakeup_.txt (bench)
+     - ngspice vectors made with let live in one plot: a counter made before an analysis is gone after it
+     - loops run on control variables (foreach) instead of vectors
+   * - DC decks: the sequencer's nodesets were ignored ("nodeset on non-existent node") (bench)
+     - the sequencer sits one level down, in stailgm_core (xdut.xcore.xseq)
+     - nodeset paths corrected; every DC and AC deck voids its run unless READY is high after its
+       operating point
