@@ -45,3 +45,48 @@ scratch ngspice decks of the signal path with an ideal bias current, before the 
      - the sequencer sits one level down, in stailgm_core (xdut.xcore.xseq)
      - nodeset paths corrected; every DC and AC deck voids its run unless READY is high after its
        operating point
+   * - wake-up 304 ns at ss cold with the count at 8 edges: the output stayed at zero 50 ns after READY (bench)
+     - the quad tail's gate (W=345 L=1, 2.9 pF) was biased by a local 8 uA diode, and slewed down from VDDA for
+       300 ns; with no quad current both cells carry equal tails and the output is zero
+     - quad tail W=108 on PBIAS, which the reference drives through its fast-settle path: 163 ns at ss cold (bench)
+   * - DC decks at ff hot: READY low in the operating point, run voided (bench)
+     - nodesets on the flops' output nets only: the READY flop's latches can sit either way with CLK low
+     - seq/done_nodeset.py writes nodesets of the READY flop's master and slave latch nodes (as the kit layout
+       names them), found in the cell netlist by its output net
+   * - start-up deck unfinished after 30 minutes (bench)
+     - the clock source, though at 0 V amplitude, put breakpoints every 10 ns into the 1 ms ramp (0.2 ns steps)
+     - the clock starts after the ramps end: the 1 ms ramp takes seconds
+   * - headroom bench printed -370 mV of margin for every PMOS (bench)
+     - signs of VDS and Vdsat for the pfet model
+     - margins from magnitudes
+
+Linearity over temperature: attempts (row linearity, limit 1% FS at every corner)
+-------------------------------------------------------------------------------
+
+The deviation is compressive when cold and expansive when hot: the beta-multiplier current follows
+1/(mu_p R^2) and res_high_po does not track mu_p in this kit, so the lvt pairs' and the quad's overdrives grow
+about 30% from 0 to 85 C. Cold, the pairs compress; hot, the quad no longer fully steers at 200 mV and the
+steered-off cell's saturating output adds an expansion. Each knob moves cold and hot in opposite directions.
+Figures are X-sweep deviations at Y = +200 mV, schematic (tt / ss cold / sf cold / ss hot / ff hot, % FS).
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - result
+   * - 1: quad degeneration
+     - 2.5 kOhm (local 8 uA tail bias, W=345)
+     - 0.33 / 0.71 / 0.85 / 0.80 / 1.24
+   * -
+     - 1.6 kOhm; 1.6 kOhm with quad W=80
+     - 0.32 / 1.36 / 1.56 / 0.38 / 0.92; 0.82 / 1.72 / 1.82 / 0.10 / 0.57
+   * - 2: IP/IT ratio
+     - tail W=380 on its local bias (more excess current)
+     - 0.87 / 1.95 / 2.04 / 0.09 / (sweep glitch)
+   * - 3: tail on PBIAS (fast path, for wake-up)
+     - W=108; W=120
+     - 0.75 / 0.43 / 0.43 / 1.06 / 1.48; 0.28 / 1.90 / 1.85 / 1.06 / 1.13
+
+The row stays pending with W=108, which meets it at tt and cold. The fix that the analysis points to is a
+reference whose current falls with temperature (constant overdrive), not a retune of the core.

@@ -92,7 +92,8 @@ names; "later" means the part it needs is not built yet and stands in ``signoff/
      - DC and AC decks leave flops metastable; a closed clamp scales the output by 0.29
      - S
      - nodeset the sequencer done; Error unless READY > 0.95 vdd_logic
-     - every DC and AC deck (benches/seq_done.spice and the READY check after each operating point)
+     - every DC and AC deck (nodesets of the READY flop from seq/done_nodeset.py, and the READY check after
+       each operating point)
    * - R16
      - Icarus can't load the OSDI model
      - S
