@@ -45,6 +45,14 @@ scratch ngspice decks of the signal path with an ideal bias current, before the 
      - the sequencer sits one level down, in stailgm_core (xdut.xcore.xseq)
      - nodeset paths corrected; every DC and AC deck voids its run unless READY is high after its
        operating point
+   * - reference with all of its degeneration in n+ diffusion: full scale 0.9 uA at ff hot from one operating
+       point (whole-macro harness)
+     - n+ diffusion and the quad's poly degeneration go to different resistor corners: the quad's I R no longer
+       tracks and the weak cell collapses
+     - a quarter of the degeneration stays poly
+   * - res_iso_pw as the reference's degeneration: terminal currents differ by 15% (reference alone)
+     - the kit's pw2dn diode inside it has rs = 900e-12 Ohm
+     - not used
    * - wake-up 304 ns at ss cold with the count at 8 edges: the output stayed at zero 50 ns after READY (bench)
      - the quad tail's gate (W=345 L=1, 2.9 pF) was biased by a local 8 uA diode, and slewed down from VDDA for
        300 ns; with no quad current both cells carry equal tails and the output is zero
@@ -88,5 +96,13 @@ Figures are X-sweep deviations at Y = +200 mV, schematic (tt / ss cold / sf cold
      - W=108; W=120
      - 0.75 / 0.43 / 0.43 / 1.06 / 1.48; 0.28 / 1.90 / 1.85 / 1.06 / 1.13
 
-The row stays pending with W=108, which meets it at tt and cold. The fix that the analysis points to is a
-reference whose current falls with temperature (constant overdrive), not a retune of the core.
+   * - 4: reference TC
+     - degeneration 1/4 res_high_po, 3/4 res_generic_nd (+12.8% over 0..85 C against +4.6%): reference rise
+       +17% instead of +25%; then tail W=108 / 112 / 115
+     - 0.70 / 0.11 / 0.23 / 1.08 / 1.28; 0.41 / 0.47 / 0.62 / 0.89 / 1.14; 0.18 / 0.81 / 0.95 / 0.73 / 1.00
+
+The row stays pending with attempt 4 at W=115, 1.003% FS at ff hot. Analysis points to a reference whose current
+falls with temperature (constant overdrive) rather than another retune of the core: res_iso_pw has the
+temperature coefficient for it, but in this kit its pw2dn diode model (rs = 900e-12) breaks the terminal
+currents by 15%, and an all-diffusion degeneration loses tracking with the quad's poly resistor over the
+resistor corners (the ff hot grid collapsed to 0.9 uA of full scale).

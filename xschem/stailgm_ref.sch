@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {stailgm_ref: bias reference of stailgm. PMOS-degenerated beta multiplier (K = 4) with start-up,
+T {stailgm_ref: bias reference of stailgm. PMOS-degenerated beta multiplier (K = 4), degeneration 1/4 poly, 3/4 n+ diffusion, with start-up,
 sleep pull-offs (NBIAS to VSS, PBIAS to VDD) and a fast-settle path while FAST: a 4-unit copy of the core
 drives unit-matched slices onto PBIAS and NBIAS. Ports: VDDA VDD VSS SLEEP SLEEP_B FAST FAST_B NBIAS PBIAS.
 Netlist names are X + the names below (MSU is XMSU). Sizes in um.} -300 -200 0 0 0.3 0.3 {}
@@ -30,11 +30,16 @@ C {devices/lab_pin.sym} 820 80 0 0 {name=l6 lab=PCORE}
 C {devices/lab_pin.sym} 860 50 0 1 {name=l7 lab=PSRC}
 C {devices/lab_pin.sym} 860 80 0 1 {name=l8 lab=PSRC}
 T {MP2: K = 4 x MP1; well at its source, so K is pure W} 780 130 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1480 80 0 0 {name=RDEG W=1.41 L=53 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1480 80 0 0 {name=RDEG W=1.41 L=13.2 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1480 50 0 1 {name=l9 lab=VDD}
-C {devices/lab_pin.sym} 1480 110 0 1 {name=l10 lab=PSRC}
+C {devices/lab_pin.sym} 1480 110 0 1 {name=l10 lab=PSRCM}
 C {devices/lab_pin.sym} 1460 80 0 0 {name=l11 lab=VSS}
-T {RDEG: 12.7 kOhm: Vov(MP1) ~ 1/(beta R), 0.8 uA/um in MP1 at tt} 1420 130 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_generic_nd.sym} 1800 80 0 0 {name=RDEGN W=1 L=78.9 model=res_generic_nd spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1800 50 0 1 {name=lr0a lab=PSRCM}
+C {devices/lab_pin.sym} 1800 110 0 1 {name=lr0b lab=PSRC}
+C {devices/lab_pin.sym} 1780 80 0 0 {name=lr0c lab=VSS}
+T {RDEG: 3.2 kOhm poly (+4.6% 0..85 C), a quarter of the degeneration} 1420 130 0 0 0.15 0.15 {}
+T {RDEGN: 9.5 kOhm n+ diffusion (+12.8% 0..85 C): series R rises ~11%, I ~ 1/(mu_p R^2) rises ~17% not 25%} 1740 130 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2120 80 0 0 {name=MN1 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2140 50 0 1 {name=l12 lab=NCORE}
 C {devices/lab_pin.sym} 2100 80 0 0 {name=l13 lab=NCORE}
@@ -160,11 +165,16 @@ C {devices/lab_pin.sym} 820 2120 0 0 {name=l88 lab=PCF}
 C {devices/lab_pin.sym} 860 2090 0 1 {name=l89 lab=PSF}
 C {devices/lab_pin.sym} 860 2120 0 1 {name=l90 lab=PSF}
 T {MP2F1: copy unit of MP2} 780 2170 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1480 2120 0 0 {name=RDEGF1 W=1.41 L=53 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1480 2120 0 0 {name=RDEGF1 W=1.41 L=13.2 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1480 2090 0 1 {name=l91 lab=VDD}
-C {devices/lab_pin.sym} 1480 2150 0 1 {name=l92 lab=PSF}
+C {devices/lab_pin.sym} 1480 2150 0 1 {name=l92 lab=PSFM}
 C {devices/lab_pin.sym} 1460 2120 0 0 {name=l93 lab=VSS}
+C {sky130_fd_pr/res_generic_nd.sym} 1800 2120 0 0 {name=RDEGNF1 W=1 L=78.9 model=res_generic_nd spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1800 2090 0 1 {name=lr1a lab=PSFM}
+C {devices/lab_pin.sym} 1800 2150 0 1 {name=lr1b lab=PSF}
+C {devices/lab_pin.sym} 1780 2120 0 0 {name=lr1c lab=VSS}
 T {RDEGF1: copy unit of RDEG} 1420 2170 0 0 0.15 0.15 {}
+T {RDEGNF1: copy unit of RDEGN} 1740 2170 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2120 2120 0 0 {name=MN1F1 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2140 2090 0 1 {name=l94 lab=NCF}
 C {devices/lab_pin.sym} 2100 2120 0 0 {name=l95 lab=NCF}
@@ -189,11 +199,16 @@ C {devices/lab_pin.sym} 820 2380 0 0 {name=l107 lab=PCF}
 C {devices/lab_pin.sym} 860 2350 0 1 {name=l108 lab=PSF}
 C {devices/lab_pin.sym} 860 2380 0 1 {name=l109 lab=PSF}
 T {MP2F2: copy unit of MP2} 780 2430 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1480 2380 0 0 {name=RDEGF2 W=1.41 L=53 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1480 2380 0 0 {name=RDEGF2 W=1.41 L=13.2 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1480 2350 0 1 {name=l110 lab=VDD}
-C {devices/lab_pin.sym} 1480 2410 0 1 {name=l111 lab=PSF}
+C {devices/lab_pin.sym} 1480 2410 0 1 {name=l111 lab=PSFM}
 C {devices/lab_pin.sym} 1460 2380 0 0 {name=l112 lab=VSS}
+C {sky130_fd_pr/res_generic_nd.sym} 1800 2380 0 0 {name=RDEGNF2 W=1 L=78.9 model=res_generic_nd spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1800 2350 0 1 {name=lr2a lab=PSFM}
+C {devices/lab_pin.sym} 1800 2410 0 1 {name=lr2b lab=PSF}
+C {devices/lab_pin.sym} 1780 2380 0 0 {name=lr2c lab=VSS}
 T {RDEGF2: copy unit of RDEG} 1420 2430 0 0 0.15 0.15 {}
+T {RDEGNF2: copy unit of RDEGN} 1740 2430 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2120 2380 0 0 {name=MN1F2 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2140 2350 0 1 {name=l113 lab=NCF}
 C {devices/lab_pin.sym} 2100 2380 0 0 {name=l114 lab=NCF}
@@ -218,11 +233,16 @@ C {devices/lab_pin.sym} 820 2640 0 0 {name=l126 lab=PCF}
 C {devices/lab_pin.sym} 860 2610 0 1 {name=l127 lab=PSF}
 C {devices/lab_pin.sym} 860 2640 0 1 {name=l128 lab=PSF}
 T {MP2F3: copy unit of MP2} 780 2690 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1480 2640 0 0 {name=RDEGF3 W=1.41 L=53 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1480 2640 0 0 {name=RDEGF3 W=1.41 L=13.2 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1480 2610 0 1 {name=l129 lab=VDD}
-C {devices/lab_pin.sym} 1480 2670 0 1 {name=l130 lab=PSF}
+C {devices/lab_pin.sym} 1480 2670 0 1 {name=l130 lab=PSFM}
 C {devices/lab_pin.sym} 1460 2640 0 0 {name=l131 lab=VSS}
+C {sky130_fd_pr/res_generic_nd.sym} 1800 2640 0 0 {name=RDEGNF3 W=1 L=78.9 model=res_generic_nd spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1800 2610 0 1 {name=lr3a lab=PSFM}
+C {devices/lab_pin.sym} 1800 2670 0 1 {name=lr3b lab=PSF}
+C {devices/lab_pin.sym} 1780 2640 0 0 {name=lr3c lab=VSS}
 T {RDEGF3: copy unit of RDEG} 1420 2690 0 0 0.15 0.15 {}
+T {RDEGNF3: copy unit of RDEGN} 1740 2690 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2120 2640 0 0 {name=MN1F3 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2140 2610 0 1 {name=l132 lab=NCF}
 C {devices/lab_pin.sym} 2100 2640 0 0 {name=l133 lab=NCF}
@@ -247,11 +267,16 @@ C {devices/lab_pin.sym} 820 2900 0 0 {name=l145 lab=PCF}
 C {devices/lab_pin.sym} 860 2870 0 1 {name=l146 lab=PSF}
 C {devices/lab_pin.sym} 860 2900 0 1 {name=l147 lab=PSF}
 T {MP2F4: copy unit of MP2} 780 2950 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1480 2900 0 0 {name=RDEGF4 W=1.41 L=53 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1480 2900 0 0 {name=RDEGF4 W=1.41 L=13.2 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1480 2870 0 1 {name=l148 lab=VDD}
-C {devices/lab_pin.sym} 1480 2930 0 1 {name=l149 lab=PSF}
+C {devices/lab_pin.sym} 1480 2930 0 1 {name=l149 lab=PSFM}
 C {devices/lab_pin.sym} 1460 2900 0 0 {name=l150 lab=VSS}
+C {sky130_fd_pr/res_generic_nd.sym} 1800 2900 0 0 {name=RDEGNF4 W=1 L=78.9 model=res_generic_nd spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1800 2870 0 1 {name=lr4a lab=PSFM}
+C {devices/lab_pin.sym} 1800 2930 0 1 {name=lr4b lab=PSF}
+C {devices/lab_pin.sym} 1780 2900 0 0 {name=lr4c lab=VSS}
 T {RDEGF4: copy unit of RDEG} 1420 2950 0 0 0.15 0.15 {}
+T {RDEGNF4: copy unit of RDEGN} 1740 2950 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2120 2900 0 0 {name=MN1F4 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2140 2870 0 1 {name=l151 lab=NCF}
 C {devices/lab_pin.sym} 2100 2900 0 0 {name=l152 lab=NCF}

@@ -9,11 +9,11 @@ into cell A's tails) from one PMOS tail IP, folded into four NMOS tail sinks IT.
 IT - (its quad device's current), so Y steers the tail current between the two ELTP cells.} -420 -620 0 0 0.3 0.3 {}
 T {MSA1..MSB2 (nfet_01v8 W=50 L=4 nf=10, 40 uA): ten 5 um fingers at 0.8 uA/um from NBIAS; Vdsat about 0.15 V
 for the 0.25 V left under the lvt pairs at ss cold; WL = 200 um2 each for A/B tail matching (feedthrough).
-MT (pfet_01v8 W=108 L=1 nf=12, from PBIAS at 0.8 uA/um): IP about 1.09 x 2 IT. IP must exceed 2 IT so that the
-steered-off cell is fully off at Y = +-200 mV (a weak cell saturates inside the X sweep); the ratio was tuned over
-the five corners (W=120: 0.3% FS at tt but 1.9% at ss/sf cold; W=108: 0.4% at ss/sf cold, 1.1-1.5% hot). Vdsat 0.15 V against 0.26 V of
-VSD at ss/sf cold. PBIAS and NBIAS come from the one reference, and PBIAS has its fast-settle path: a W=345 tail
-on a local 8 uA diode took 300 ns at ss cold to slew its 2.9 pF gate (wake-up).
+MT (pfet_01v8 W=115 L=1 nf=12, from PBIAS at 0.8 uA/um): IP about 1.1 x 2 IT. IP must exceed 2 IT so that the
+steered-off cell is fully off at Y = +-200 mV (a weak cell saturates inside the X sweep). The ratio trades cold
+against hot: deviation at sf cold / ff hot 0.23 / 1.28% FS at W=108, 0.62 / 1.14 at W=112, 0.95 / 1.00 at W=115.
+Vdsat 0.15 V against 0.26 V of VSD at ss/sf cold. PBIAS and NBIAS come from the one reference, and PBIAS has its
+fast-settle path: a W=345 tail on a local 8 uA diode took 300 ns at ss cold to slew its 2.9 pF gate (wake-up).
 M5A..M6B (pfet_01v8 W=40 L=1, 40 um2 each, wells at QS): quad halves of 80 um2 for offset (feedthrough);
 RQ5A..RQ6B (res_high_po_1p41 L=9.5, 2.5 kOhm): source degeneration that slows the quad's weak-inversion
 steering to the law the ELTP gm needs (grid error 6.6% undegenerated, 0.8% at this value); 1.41 um wide
@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 500 270 0 1 {name=l22 lab=TB2}
 C {devices/lab_pin.sym} 460 300 0 0 {name=l23 lab=NBIAS}
 C {devices/lab_pin.sym} 500 330 0 1 {name=l24 lab=VSS}
 C {devices/lab_pin.sym} 500 300 0 1 {name=l25 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=MT W=108 L=1 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=MT W=115 L=1 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -230 0 1 {name=l34 lab=VDDA}
 C {devices/lab_pin.sym} 780 -200 0 0 {name=l35 lab=PBIAS}
 C {devices/lab_pin.sym} 820 -170 0 1 {name=l36 lab=QS}
