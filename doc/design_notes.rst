@@ -101,7 +101,12 @@ Figures are X-sweep deviations at Y = +200 mV, schematic (tt / ss cold / sf cold
        +17% instead of +25%; then tail W=108 / 112 / 115
      - 0.70 / 0.11 / 0.23 / 1.08 / 1.28; 0.41 / 0.47 / 0.62 / 0.89 / 1.14; 0.18 / 0.81 / 0.95 / 0.73 / 1.00
 
-The row stays pending with attempt 4 at W=115, 1.003% FS at ff hot. Analysis points to a reference whose current
+   * - 5: IP/IT ratio with wider pairs
+     - tail W=118 with pairs W=3.2; tail W=120 with pairs W=3.4 (pairs wider to offset the cold compression)
+     - ss cold / sf cold / ss hot / ff hot: 1.36 / 1.51 / 0.42 / 0.75; 1.79 / 1.94 / 0.16 / 0.53
+
+The row stays pending with attempt 4 at W=115: 1.003% FS at ff hot in the whole run (0.18 / 0.81 / 0.95 / 0.73 /
+1.003). Analysis points to a reference whose current
 falls with temperature (constant overdrive) rather than another retune of the core: res_iso_pw has the
 temperature coefficient for it, but in this kit its pw2dn diode model (rs = 900e-12) breaks the terminal
 currents by 15%, and an all-diffusion degeneration loses tracking with the quad's poly resistor over the

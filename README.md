@@ -30,30 +30,32 @@ From `signoff run signoff/stailgm.toml`; every figure is from the transistor sch
 with junction areas, estimated wire loads, the sequencer's kit cells extracted from the kit layout). The ELTP core
 is not drawn yet, so no figure here is from an extracted layout. Rows marked pending stand in signoff/pending.
 
-Run: `signoff run signoff/stailgm.toml` on the committed design, verdict SIGNOFF OPEN (all that failed is
-pending). Corners: tt 1.8 V 27 C; ss 1.62 V 0 C; sf 1.62 V 0 C; ss 1.62 V 85 C; ff 1.98 V 85 C.
+Run: `.ci/run` on a clean clone of this commit's design (`signoff run signoff/stailgm.toml`), verdict
+SIGNOFF OPEN: all that failed is pending. Corners: tt 1.8 V 27 C; ss 1.62 V 0 C; sf 1.62 V 0 C; ss 1.62 V 85 C;
+ff 1.98 V 85 C.
 
 | row | limit | tt | ss_cold | sf_cold | ss_hot | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|---|---|
-| multiply (5 x 5 grid error, % FS) | 2 at tt, 3 | 0.64 | 1.82 | 1.84 | 0.81 | 1.18 | schematic | met |
-| linearity (deviation, % FS) | 1 | 0.75 | 0.43 | 0.43 | 1.06 | 1.48 | schematic | pending: missed hot |
-| bandwidth X to out (MHz) | >= 20 | 157 | 120 | 121 | 119 | 193 | schematic | met |
+| multiply (5 x 5 grid error, % FS) | 2 at tt, 3 | 0.78 | 0.80 | 1.03 | 0.93 | 1.22 | schematic | met |
+| linearity (deviation, % FS) | 1 | 0.18 | 0.81 | 0.95 | 0.73 | 1.003 | schematic | pending: missed at ff_hot |
+| bandwidth X to out (MHz) | >= 20 | 150 | 121 | 120 | 115 | 171 | schematic | met |
 | wake-up, worst of 4 EN phases (ns) | 500 (stretch 200) | 162 | 163 | 163 | 163 | 162 | schematic | met, stretch met |
-| power-down current (nA) | 250 | | | | | 4.7 | schematic, kit cells extracted | met |
-| active current (uA) | 400 | 392 | | | | | schematic | met |
-| feedthrough at Y = 0, 3-sigma of 30 seeds (% FS) | 3 | -1.60 / +1.36 | | | | | schematic mismatch | met |
-| THD, 1 MHz, 300 mVpp (dBc) | -40 (stretch -50) | -48.1 | | | | | schematic | met, stretch missed |
-| start-up: reference over on-state, worst (ratio) | 0.95..1.05 | 0.99995 | 0.99995 | 0.99995 | 0.99995 | 0.99994 | schematic | met |
-| start-up injector left (% of reference) | 1 | 2e-6 | 2e-7 | 9e-7 | 4e-5 | 8e-5 | schematic | met |
-| mirror-loop phase margin, worst of 18 cases (deg) | >= 60 | 68.1 | 69.0 | 69.9 | 70.7 | 70.5 | schematic | met |
+| power-down current (nA) | 250 | | | | | 5.2 | schematic, kit cells extracted | met |
+| active current (uA) | 400 | 377 | | | | | schematic | met |
+| feedthrough at Y = 0, 3-sigma of 30 seeds (% FS) | 3 | -2.05 / +1.74 | | | | | schematic mismatch | met |
+| THD, 1 MHz, 300 mVpp (dBc) | -40 (stretch -50) | -55.0 | | | | | schematic | met, stretch met |
+| start-up: reference over on-state, worst (ratio) | 0.95..1.05 | 0.99995 | 0.99994 | 0.99994 | 0.99995 | 0.99995 | schematic | met |
+| start-up injector left (% of reference) | 1 | 2e-6 | 2e-7 | 9e-7 | 4e-5 | 9e-5 | schematic | met |
+| mirror-loop phase margin, worst of 18 cases (deg) | >= 60 | 68.1 | 69.4 | 70.1 | 70.9 | 69.4 | schematic | met |
 | sequencer reset: x or z outputs | 0 | 0 | | | | | Icarus, RTL | met |
 | sequencer flow: route DRC violations | 0 | 0 | | | | | OpenROAD, sky130hd | met |
 | sequencer slack slow / fast (ns) | >= 0 | 0.828 / 0.191 | | | | | OpenROAD, 5% derate | met |
 | model agreement, model grid error | 3, 3 | | | | | | | pending: model not built |
 | sequencer bench around the model | 0 | | | | | | | pending: model not built |
 
-Planted fault startup_gate_vdda (the start-up injector's gate on VDDA) is caught by the start-up rows. The ELTP
-core's layout, the model and three planted faults are not built yet (signoff/pending).
+The planted fault startup_gate_vdda (the start-up injector's gate on VDDA) is caught by the startup_injector row.
+The ELTP core's layout, the model and three planted faults are not built yet (signoff/pending). The whole run
+took 16 minutes on 8 cores.
 
 ## Commands
 
