@@ -102,18 +102,18 @@ module tb_wake;
               clamp === 0 && clamp_b === 1, {where, ": outputs ready: ", levels()});
     endtask
 
-    // EN low for three periods, then EN rises `lead` ns before a rising CLK edge.
-    task automatic sleep_then_wake(input real lead);
+    // EN low for three periods, then EN rises `en_ahead` ns before a rising CLK edge.
+    task automatic sleep_then_wake(input real en_ahead);
         en = 1'b0;
         check_asleep("sleep");
         repeat (3) @(posedge clk_free);
-        #(CLK_PERIOD - lead) en = 1'b1;
+        #(CLK_PERIOD - en_ahead) en = 1'b1;
     endtask
 
     // Full wake: READY on edge WAKE_EDGES (or one later when EN meets the edge), then held.
-    task automatic full_wake(input real lead, input bit may_add_one);
-        string name = $sformatf("EN %0.2f ns before an edge", lead);
-        sleep_then_wake(lead);
+    task automatic full_wake(input real en_ahead, input bit may_add_one);
+        string name = $sformatf("EN %0.2f ns before an edge", en_ahead);
+        sleep_then_wake(en_ahead);
         #(SETTLE) check_counting(name);
         repeat (WAKE_EDGES + 4) @(posedge clk_free);
         #(SETTLE);
@@ -125,14 +125,14 @@ module tb_wake;
         check_awake(name);
     endtask
 
-    real leads[] = '{19.5, 15.0, 10.5, 9.5, 5.0, 1.0, 0.1};
+    real en_aheads[] = '{19.5, 15.0, 10.5, 9.5, 5.0, 1.0, 0.1};
 
     initial begin
         // Power-up: EN unknown, then low once VDD_LOGIC is valid.
         #(1.0) en = 1'b0;
         check_asleep("power-up");
 
-        foreach (leads[i]) full_wake(leads[i], 1'b0);
+        foreach (en_aheads[i]) full_wake(en_aheads[i], 1'b0);
         full_wake(0.0, 1'b1);  // EN on the edge itself: may add one edge
 
         // EN falls mid-count with the clock running: outputs asleep at once, then a full count.
