@@ -1,7 +1,7 @@
 Design review of the architecture: findings and what covers them
 ================================================================
 
-The plan was reviewed before design work by reviewers who had no part in it; each finding has its failing
+The findings below come from the design review of the plan, held before design work; each has its failing
 case, its severity (S serious, M minor), the fix taken into the plan, and the test or run that covers it in this
 project. "Row" means a row of the specification run by ``signoff run signoff/stailgm.toml`` at the corners it
 names; "later" means the part it needs is not built yet and stands in ``signoff/pending``.

@@ -26,8 +26,8 @@ xwires_core XP XN DP DN TA1 TA2 TB1 TB2 VSS stailgm_wires_core
 xwires_bias VDDA NBIAS PBIAS VCAS YP YN OUTP OUTN VSS stailgm_wires_bias
 .ends stailgm_core
 
-* Wire-load estimates: about 0.1 fF/um of metal-2 route (SKY130 metal 2 over field), lengths from the
-* floorplan in doc/datasheet.rst. Parasitic models, not designed capacitors.
+* Wire-load estimates: about 0.1 fF/um of metal-2 route over field, for routes of 50-500 um guessed for a
+* macro of about 200 x 150 um (no floorplan is drawn yet). Parasitic models, not designed capacitors.
 .subckt stailgm_wires_core XP XN DP DN TA1 TA2 TB1 TB2 VSS
 cxp XP VSS 15f
 cxn XN VSS 15f
