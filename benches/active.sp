@@ -21,6 +21,11 @@ tran 0.5n 1.5u
 meas tran isup avg i(vsup) from=0.5u to=1.5u
 meas tran ilogic avg i(vlogic) from=0.5u to=1.5u
 meas tran rdy min v(ready) from=0.5u to=1.5u
+* awake means biased: each column diode carries the mirror's quiescent current (about 35 uA at tt)
+meas tran icol min i(vmp) from=0.5u to=1.5u
+if icol < 10u
+  echo "Error: the output mirror carries under 10 uA: the macro is not biased"
+end
 if rdy < 0.95*v(vlogic)[0]
   echo "Error: READY fell during the transient"
 end

@@ -18,6 +18,9 @@ if v(ready) < 0.95*v(vlogic)
 end
 ac dec 40 10k 3g
 let outm = abs(i(vmp) - i(vmn))
+if outm[0] < 1e-6
+  echo "Error: no low-frequency gain from X (under 1 uA/V): the macro is dead"
+end
 let outdb = db(outm/outm[0])
 meas ac f3db when outdb=-3 fall=1
 let f3db_mhz = f3db/1e6

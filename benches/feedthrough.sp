@@ -21,6 +21,9 @@ dc Vxd -0.2 0.2 0.4 Vyd 0 0.2 0.2
 let out = i(vmp) - i(vmn)
 * points: (X,Y) = (-0.2,0) (0.2,0) (-0.2,0.2) (0.2,0.2)
 let fs = out[3]
+if abs(fs) < 1e-6
+  echo "Error: no full-scale output (under 1 uA): the macro is dead"
+end
 let ft_pct_fs = 100*(out[1] - out[0])/2/fs
 let fs_ua = fs*1e6
 echo "ft_pct_fs = $&ft_pct_fs"

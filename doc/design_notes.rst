@@ -64,6 +64,10 @@ scratch ngspice decks of the signal path with an ideal bias current, before the 
    * - start-up deck unfinished after 30 minutes (bench)
      - the clock source, though at 0 V amplitude, put breakpoints every 10 ns into the 1 ms ramp (0.2 ns steps)
      - the clock starts after the ramps end: the 1 ms ramp takes seconds
+   * - active-current row passed a dead macro (0 uA is under the 400 uA limit) (review of the benches)
+     - the deck checked READY but not that the analog path was biased
+     - the deck voids its run unless each column diode carries at least 10 uA; checked with EN held low. The
+       feedthrough and bandwidth decks likewise void a run with no full-scale output or no gain
    * - headroom bench printed -370 mV of margin for every PMOS (bench)
      - signs of VDS and Vdsat for the pfet model
      - margins from magnitudes

@@ -8,16 +8,18 @@ T {stailgm_mirror: 1:1 low-voltage cascode PMOS mirror whose input is level-shif
 The follower MF holds the mirror gate G at VIN - VGS, so the input node IN sits near 1 V instead of
 VDDA - VSG (0.36 V at sf cold, too low for the lvt pair drains). IN, MF and MIN form a local loop. The follower output GF and the mirror gate G
 are separate ports, joined at the top level, so a bench can break the loop at G (Tian probe).} -420 -560 0 0 0.3 0.3 {}
-T {MIN MOUT (pfet_01v8 W=16 L=0.5 nf=2): Vdsat 0.18 V at 40 uA, 0.24 V at the 80 uA peak, under the 0.25 V
-that the cascode leaves; short L keeps G's capacitance (the loop's second pole) small.
+T {MIN MOUT (pfet_01v8 W=16 L=0.5 nf=2): Vdsat 0.18 V at 40 uA; at the peak current (X = Y = +200 mV) they keep
+4-10 mV of VSD over Vdsat at ss/sf cold (headroom bench): thin. Short L keeps G's capacitance (the loop's second
+pole) small.
 MCIN MCOUT (pfet_01v8 W=16 L=0.5 nf=2): cascodes from VCAS, so OUT (the column's diode, about 0.65 V)
 and IN (about 1 V) give MIN and MOUT the same VSD.
 MF (nfet_01v8_lvt W=40 L=0.5 nf=4): near weak inversion at 12 uA, VGS 0.50-0.55 V, so IN sits at 0.84-0.92 V at
-sf cold (lvt pair drains need 0.7 V) and 1.44-1.52 V at ff hot (the input cascode needs IN under 1.55 V);
-W=10 at 24 uA put IN at 1.55-1.63 V at ff hot, the input cascode in triode and a glitch in the X sweep.
+sf cold (lvt pair drains need 0.7 V) and 1.43-1.49 V at ff hot, where the input cascode is still 11 mV into
+triode at the peak current; W=10 at 24 uA put IN at 1.55-1.63 V at ff hot and a glitch in the X sweep.
 MFS (nfet_01v8 W=15 L=4 nf=3): 12 uA from NBIAS; gm of MF sets the loop's second pole at G (0.7 pF).
 CC (cap_mim_m3_1 13 x 13 um, 0.35 pF) from IN to VSS: the loop's dominant pole. Without it the loop
-crosses at 515 MHz with 18 deg; with it 120 MHz and 72 deg at tt (0.6 pF: 66 MHz, 80 deg).} -420 -470 0 0 0.3 0.3 {}
+crosses at 515 MHz with 18 deg; with it 120 MHz and 72 deg at tt (0.6 pF: 66 MHz, 80 deg) in the prototype,
+68-71 deg over the five corners in the finished macro (stability bench).} -420 -470 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=IN}
 C {devices/iopin.sym} -400 -270 0 0 {name=p2 lab=OUT}
 C {devices/iopin.sym} -400 -255 0 0 {name=p2a lab=GF}
