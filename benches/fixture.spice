@@ -28,3 +28,5 @@ Xcoln coln coln 0 0 sky130_fd_pr__nfet_01v8 L=1 W=32 nf=4 ad=4.64 as=6.96 pd=33.
 Xcolno vsup coln 0 0 sky130_fd_pr__nfet_01v8 L=1 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 Ccolp colp 0 50f
 Ccoln coln 0 50f
+* READY into the tile's logic: route and gate input, estimated
+Cready ready 0 20f

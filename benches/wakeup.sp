@@ -1,6 +1,7 @@
 stailgm wake-up: asleep with CLK running, EN rises at four phases of CLK; X = Y = +200 mV throughout
 * out = I(OUTP) - I(OUTN). The on-state full scale comes from this deck's operating point with EN high
-* and the sequencer done; each transient starts from the asleep operating point (EN low resets all).
+* and the sequencer done, and is the band's centre; each transient starts from the asleep operating point
+* (EN low resets all) and records READY, so the output's error once READY is up is judged too.
 .include benches/fixture.spice
 .include build/seq/seq_done.spice
 .include spice/stailgm.spice
@@ -37,8 +38,9 @@ foreach phase 1 2 3 4
   reset
   tran 0.2n 1.5u
   let en = v(en)
+  let ready = v(ready)
   let out = i(vmp) - i(vmn)
-  wrdata wakeup_{$phase}.txt en out
+  wrdata wakeup_{$phase}.txt en ready out
 end
 .endc
 .end

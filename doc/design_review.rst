@@ -65,7 +65,7 @@ names; "later" means the part it needs is not built yet and stands in ``signoff/
    * - R10
      - READY decoded from counter bits glitches at 0111 -> 1000
      - S
-     - READY registered; clamp driven from it
+     - READY registered (the clamp from a registered release flop since R23)
      - rtl/stailgm_wake.sv; seq/tb/tb_wake.sv
    * - R11
      - power-down with the clock running: flops draw 7-9.5 uA at ff
@@ -92,8 +92,8 @@ names; "later" means the part it needs is not built yet and stands in ``signoff/
      - DC and AC decks leave flops metastable; a closed clamp scales the output by 0.29
      - S
      - nodeset the sequencer done; Error unless READY > 0.95 vdd_logic
-     - every DC and AC deck (nodesets of the READY flop from seq/done_nodeset.py, and the READY check after
-       each operating point)
+     - every DC and AC deck (nodesets of the release and READY flops from seq/done_nodeset.py, and the READY
+       check after each operating point)
    * - R16
      - Icarus can't load the OSDI model
      - S
@@ -126,3 +126,55 @@ names; "later" means the part it needs is not built yet and stands in ``signoff/
      - M
      - CLK low (and no clock edge at all) in the ramp cases; THD at tt alone
      - benches/startup.sp starts CLK after the ramps end: the 1 ms ramp takes seconds
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan and the specification, with nothing simulated, gave four cases. Each was run as
+the shortest bench that shows it; all four held for the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 4 28 30
+
+   * - id
+     - failing case (plan)
+     - sev
+     - fix
+     - covered by
+   * - R22
+     - the plan calls the output a current but writes FS as OUTP - OUTN; read as pin voltage, the square-law
+       column diodes cancel the pairs' compression, and a 1.3% current error reads about 0%
+     - S
+     - none needed: every bench reads I(OUTP) - I(OUTN) through 0 V meters in series with the column diodes
+       (benches/fixture.spice); no figure is a pin voltage. The model, when built, takes the same definition
+     - benches multiply, linearity, thd, bandwidth, feedthrough, wakeup (``i(vmp) - i(vmn)``); the model
+       item in signoff/pending
+   * - R23
+     - READY and the clamp's release come from one flop: at READY the output is still shorted, and a tile that
+       samples on READY or a few clocks later takes a wrong product
+     - S
+     - the clamp opens and FAST ends on edge 8 (release flop); READY is registered two edges later, on edge
+       10, 40 ns on, when the output has settled (edge 11 when EN meets an edge; at most 16)
+     - project row ready_settled (largest output error from READY's rise to the end of the wake record, at
+       most 1% FS, every corner: 0.05-0.09%); planted fault ready_from_release (READY from the release flop)
+       must fail it; seq/tb/tb_wake.sv checks both edge counts
+   * - R24
+     - the wake bench took its final value from the record's end, so an output drifting with a slow filter
+       time constant after release reads as settled
+     - S
+     - the 1% band is centred on the on-state operating point of the same deck, and a record that ends
+       outside the band gives no figure
+     - row wakeup; tests/test_meas_wakeup.py (a 2.5% drift with a 5 us time constant: no figure from a short
+       record, 4.88 us from a long one)
+   * - R25
+     - asleep with VDDA discharged, PMOS gate lines held at VDD forward the p+ drain of a diode-connected
+       PMOS in a VDDA well, lifting VDDA past the header and firing the vertical PNP
+     - S
+     - already in the reference: PBIAS is pulled to VDD only by devices in VDD wells, and the PBIAS diode's
+       drain reaches PBIAS through an NMOS switch (MPI) that is off asleep. Asleep, VDDA sits at 0.12 V (ss
+       cold) to 0.42 V (ff hot), set by header leakage. Holding the gate lines at VDDA instead was not taken:
+       with no p+ diffusion of a VDDA well on PBIAS it changes nothing asleep, and the wake-up rows were met
+       with the present hold
+     - project row rail_junctions (largest forward bias of every p+ diffusion over its n-well on the switched
+       rail, asleep, waking and going back to sleep, at most 300 mV, ff_hot and ss_cold)

@@ -61,13 +61,15 @@ def linearity(spec, out):
 def wakeup(spec, out):
     fig, ax = plt.subplots(figsize=(5, 3.4), dpi=100)
     for corner in ("tt", "ss_cold", "ff_hot"):
-        data = read_wrdata(run_file(spec, "wakeup", corner, "wakeup_1.txt"), ("time", "en", "out"))
-        t, en, o = data["time"], data["en"], data["out"]
+        data = read_wrdata(run_file(spec, "wakeup", corner, "wakeup_1.txt"), ("time", "en", "ready", "out"))
+        t, en, ready, o = data["time"], data["en"], data["ready"], data["out"]
         t_en = t[np.argmax(en > 0.5 * en[-1])]
-        ax.plot((t - t_en) * 1e9, o * 1e6, label=corner)
+        line, = ax.plot((t - t_en) * 1e9, o * 1e6, label=corner)
+        t_ready = t[np.argmax(ready > 0.5 * ready[-1])]
+        ax.axvline((t_ready - t_en) * 1e9, color=line.get_color(), linestyle=":", linewidth=1)
     ax.set_xlim(-20, 400)
-    finish(fig, ax, "Wake-up, schematic", "time from EN (ns)", "I(OUTP) - I(OUTN) (uA), X = Y = +200 mV",
-           out / "wakeup.png")
+    finish(fig, ax, "Wake-up, schematic (dotted: READY rises)", "time from EN (ns)",
+           "I(OUTP) - I(OUTN) (uA), X = Y = +200 mV", out / "wakeup.png")
 
 
 def main():

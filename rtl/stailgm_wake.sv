@@ -1,10 +1,12 @@
-// Wake sequencer of stailgm: gates CLK with EN at the pin, synchronises the release of EN and raises a
-// registered READY on rising CLK edge WAKE_EDGES after EN rises. EN low is the asynchronous reset.
+// Wake sequencer of stailgm: gates CLK with EN at the pin, synchronises the release of EN, releases the
+// output clamp and ends the fast-settle path on rising CLK edge RELEASE_EDGE after EN rises, and raises a
+// registered READY READY_LAG edges later, once the output has settled. EN low is the asynchronous reset.
 // Kit cells are instantiated by name where drive or clock-gate structure matters (sky130_fd_sc_hd).
 `timescale 1ns / 1ps
 
 module stailgm_wake #(
-    parameter int WAKE_EDGES = 12  // READY rises on this rising CLK edge after EN (4..14)
+    parameter int RELEASE_EDGE = 12,  // clamp released, FAST ends on this rising CLK edge after EN (4..14)
+    parameter int READY_LAG = 2       // READY this many edges later: 40 ns for the output to settle (1..2)
 ) (
     input  logic CLK,      // 50 MHz, may run while asleep
     input  logic EN,       // asynchronous, high = awake; low until VDD_LOGIC is valid
@@ -17,18 +19,23 @@ module stailgm_wake #(
     output logic CLAMP_B
 );
 
-    // Sync flop 1 takes edge 1, sync flop 2 edge 2, the counter counts from edge 3 and READY is
-    // registered on edge WAKE_EDGES.
-    localparam int LAST_COUNT = WAKE_EDGES - 3;  // count held just before the READY edge
+    // Sync flop 1 takes edge 1, sync flop 2 edge 2, the counter counts from edge 3, release_q is
+    // registered on edge RELEASE_EDGE and ready_q on edge RELEASE_EDGE + READY_LAG (at most 16).
+    localparam int LAST_COUNT = RELEASE_EDGE - 3;  // count held just before the release edge
     localparam int COUNT_BITS = $clog2(LAST_COUNT + 1);
 
-    if (WAKE_EDGES < 4 || WAKE_EDGES > 14) begin : g_bad_wake_edges
-        $error("stailgm_wake: WAKE_EDGES must be 4..14");
+    if (RELEASE_EDGE < 4 || RELEASE_EDGE > 14) begin : g_bad_release_edge
+        $error("stailgm_wake: RELEASE_EDGE must be 4..14");
+    end
+    if (READY_LAG < 1 || READY_LAG > 2) begin : g_bad_ready_lag
+        $error("stailgm_wake: READY_LAG must be 1..2");
     end
 
     logic                  gated_clk;
     logic [1:0]            sync;
     logic [COUNT_BITS-1:0] count;
+    logic                  release_q;
+    logic                  ready_d1;  // release_q one edge later
     logic                  ready_q;
 
     // OR-type pin gate, GCLK = CLK | !EN | READY: asleep it sits high and CLK moves no internal node
@@ -38,32 +45,36 @@ module stailgm_wake #(
     sky130_fd_sc_hd__or3b_1 clock_gate (.A(CLK), .B(ready_q), .C_N(EN), .X(gated_clk));
 
     // 2-flop synchroniser: only sync[0] can see EN's release near a clock edge (its D differs from its
-    // reset value); sync[1], the counter and ready_q hold their reset value on that edge.
+    // reset value); sync[1], the counter and the release and ready flops hold their reset value on that edge.
     always_ff @(posedge gated_clk or negedge EN) begin
         if (!EN) sync <= '0;
         else     sync <= {sync[0], 1'b1};
     end
 
-    // The clock stops after the READY edge, so the counter needs no stop logic and the terminal
-    // detect only looks at the 1 bits of LAST_COUNT: counting up from 0, LAST_COUNT is the first
-    // value that has them all.
+    // The clock stops after the READY edge, so the counter needs no stop logic. The terminal detect only
+    // looks at the 1 bits of LAST_COUNT (counting up from 0, LAST_COUNT is the first value that has them
+    // all); release_q holds itself, as the count runs on for READY_LAG edges after it.
     always_ff @(posedge gated_clk or negedge EN) begin
         if (!EN) begin
-            count   <= '0;
-            ready_q <= 1'b0;
+            count     <= '0;
+            release_q <= 1'b0;
+            ready_d1  <= 1'b0;
+            ready_q   <= 1'b0;
         end else begin
             if (sync[1]) count <= count + 1'b1;
-            ready_q <= (count & COUNT_BITS'(LAST_COUNT)) == COUNT_BITS'(LAST_COUNT);
+            release_q <= release_q | ((count & COUNT_BITS'(LAST_COUNT)) == COUNT_BITS'(LAST_COUNT));
+            ready_d1  <= release_q;
+            ready_q   <= (READY_LAG == 1) ? release_q : ready_d1;
         end
     end
 
     // Output drivers. SLEEP comes straight from EN so the header turns on while the count runs.
     sky130_fd_sc_hd__inv_4  sleep_driver   (.A(EN), .Y(SLEEP));            // 0.3 pF header gate
     sky130_fd_sc_hd__buf_2  sleep_b_driver (.A(EN), .X(SLEEP_B));
-    sky130_fd_sc_hd__nor2b_1 fast_gate     (.A(ready_q), .B_N(EN), .Y(FAST));    // EN & !READY
-    sky130_fd_sc_hd__or2b_1  fast_b_gate   (.A(ready_q), .B_N(EN), .X(FAST_B));  // !EN | READY
-    sky130_fd_sc_hd__inv_2  clamp_driver   (.A(ready_q), .Y(CLAMP));
-    sky130_fd_sc_hd__buf_2  clamp_b_driver (.A(ready_q), .X(CLAMP_B));
+    sky130_fd_sc_hd__nor2b_1 fast_gate     (.A(release_q), .B_N(EN), .Y(FAST));    // EN & !release
+    sky130_fd_sc_hd__or2b_1  fast_b_gate   (.A(release_q), .B_N(EN), .X(FAST_B));  // !EN | release
+    sky130_fd_sc_hd__inv_2  clamp_driver   (.A(release_q), .Y(CLAMP));
+    sky130_fd_sc_hd__buf_2  clamp_b_driver (.A(release_q), .X(CLAMP_B));
     sky130_fd_sc_hd__buf_2  ready_driver   (.A(ready_q), .X(READY));
 
 endmodule

@@ -2,7 +2,9 @@
 # Included by the top Makefile and run from the repository root; outputs under build/seq/.
 
 PDK_ROOT ?= /opt/pdk
-WAKE_EDGES ?= 8
+RELEASE_EDGE ?= 8
+READY_LAG ?= 2
+SEQ_PARAMS = RELEASE_EDGE=$(RELEASE_EDGE) READY_LAG=$(READY_LAG)
 
 SEQ_KIT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 SEQ_LIB := $(SEQ_KIT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
@@ -14,28 +16,28 @@ SEQ_PORTS := CLK EN READY SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B VDD_LOGIC VSS
 # Kit models: functional, 1 ns clock-to-Q so the benches see edges in order.
 SEQ_IVERILOG := iverilog -g2012 -Wall -Wno-timescale -Wno-portbind -DFUNCTIONAL -DUNIT_DELAY=\#1
 
-.PHONY: seq seq-bench seq-reset seq-bench-netlist seq-flow seq-clean seq-wake-edges
+.PHONY: seq seq-bench seq-reset seq-bench-netlist seq-flow seq-clean seq-params
 
 seq: $(SEQ_OUT)/stailgm_wake.v $(SEQ_OUT)/stailgm_wake.spice $(SEQ_OUT)/cells.txt
 
-# Rewritten only when WAKE_EDGES changes, so `make seq WAKE_EDGES=10` rebuilds and a repeat does not.
-$(SEQ_OUT)/wake_edges.txt: seq-wake-edges
+# Rewritten only when a parameter changes, so `make seq RELEASE_EDGE=10` rebuilds and a repeat does not.
+$(SEQ_OUT)/seq_params.txt: seq-params
 	@mkdir -p $(@D)
-	@echo "$(WAKE_EDGES)" | cmp -s - $@ || echo "$(WAKE_EDGES)" > $@
+	@echo "$(SEQ_PARAMS)" | cmp -s - $@ || echo "$(SEQ_PARAMS)" > $@
 
-$(SEQ_OUT)/stailgm_wake.v: $(SEQ_RTL) seq/synth.tcl $(SEQ_OUT)/wake_edges.txt
-	SEQ_LIB=$(SEQ_LIB) SEQ_RTL=$(SEQ_RTL) SEQ_OUT_DIR=$(SEQ_OUT) WAKE_EDGES=$(WAKE_EDGES) TMPDIR=/tmp \
+$(SEQ_OUT)/stailgm_wake.v: $(SEQ_RTL) seq/synth.tcl $(SEQ_OUT)/seq_params.txt
+	SEQ_LIB=$(SEQ_LIB) SEQ_RTL=$(SEQ_RTL) SEQ_OUT_DIR=$(SEQ_OUT) RELEASE_EDGE=$(RELEASE_EDGE) READY_LAG=$(READY_LAG) TMPDIR=/tmp \
 		yosys -q -l $(SEQ_OUT)/synth.log -c seq/synth.tcl
 
 $(SEQ_OUT)/stailgm_wake.spice $(SEQ_OUT)/cells.txt &: $(SEQ_OUT)/stailgm_wake.v seq/verilog_to_spice.py
 	python3 seq/verilog_to_spice.py $< --top stailgm_wake --ports "$(SEQ_PORTS)" \
-		--kit-spice $(SEQ_KIT_SPICE) --liberty $(SEQ_LIB) --title "(WAKE_EDGES=$(WAKE_EDGES))" \
+		--kit-spice $(SEQ_KIT_SPICE) --liberty $(SEQ_LIB) --title "($(SEQ_PARAMS))" \
 		--spice-out $(SEQ_OUT)/stailgm_wake.spice --cells-out $(SEQ_OUT)/cells.txt
 
 # Benches: vvp -N turns the bench's $stop into exit code 1; the figure is the last line printed.
-$(SEQ_OUT)/tb_wake.vvp: seq/tb/tb_wake.sv $(SEQ_RTL) $(SEQ_OUT)/wake_edges.txt
+$(SEQ_OUT)/tb_wake.vvp: seq/tb/tb_wake.sv $(SEQ_RTL) $(SEQ_OUT)/seq_params.txt
 	@mkdir -p $(@D)
-	$(SEQ_IVERILOG) -P tb_wake.WAKE_EDGES=$(WAKE_EDGES) -s tb_wake -o $@ $(SEQ_KIT_VERILOG) $(SEQ_RTL) $<
+	$(SEQ_IVERILOG) -P tb_wake.RELEASE_EDGE=$(RELEASE_EDGE) -P tb_wake.READY_LAG=$(READY_LAG) -s tb_wake -o $@ $(SEQ_KIT_VERILOG) $(SEQ_RTL) $<
 
 $(SEQ_OUT)/tb_reset.vvp: seq/tb/tb_reset.sv $(SEQ_RTL)
 	@mkdir -p $(@D)
@@ -49,7 +51,7 @@ seq-reset: $(SEQ_OUT)/tb_reset.vvp
 
 # Gate-level run of the same bench on the synthesised netlist (not part of the rows).
 $(SEQ_OUT)/tb_wake_netlist.vvp: seq/tb/tb_wake.sv $(SEQ_OUT)/stailgm_wake.v
-	$(SEQ_IVERILOG) -DNETLIST -P tb_wake.WAKE_EDGES=$(WAKE_EDGES) -s tb_wake -o $@ \
+	$(SEQ_IVERILOG) -DNETLIST -P tb_wake.RELEASE_EDGE=$(RELEASE_EDGE) -P tb_wake.READY_LAG=$(READY_LAG) -s tb_wake -o $@ \
 		$(SEQ_KIT_VERILOG) $(SEQ_OUT)/stailgm_wake.v $<
 
 seq-bench-netlist: $(SEQ_OUT)/tb_wake_netlist.vvp

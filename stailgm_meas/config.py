@@ -14,7 +14,7 @@ THD_FILE = "thd.txt"
 THD_COLUMNS = ("time", "out")
 
 WAKEUP_FILES = ("wakeup_1.txt", "wakeup_2.txt", "wakeup_3.txt", "wakeup_4.txt")  # the four EN phases
-WAKEUP_COLUMNS = ("time", "en", "out")
+WAKEUP_COLUMNS = ("time", "en", "ready", "out")
 WAKEUP_FS_FILE = "wakeup_fs.txt"
 WAKEUP_FS_COLUMN = "fs_on"
 
@@ -35,7 +35,7 @@ THD_POINTS_PER_PERIOD = 256  # uniform resampling grid
 THD_MAX_STEP_PER_PERIOD = 1 / 50  # longest transient step; at T/50 the 9th harmonic reads 0.04 dB low
 THD_MIN_CAPTURED = 0.9  # share of AC power in harmonics 1..N; less means wrong f0 or no steady state
 THD_MIN_FUNDAMENTAL = 0.5  # share of AC power in the fundamental; less means a wrong f0
-WAKE_BAND = 0.01  # 1% of final
-WAKE_FS_TOL = 0.03  # final within 3% of the on-state full scale, else no figure
+WAKE_BAND = 0.01  # 1% of the on-state output
+WAKE_FS_TOL = 0.03  # record end within 3% of the on-state full scale, else the macro did not wake
 WAKE_MIN_HOLD = 0.1  # in-band share of the record after EN needed to call it settled
 PM_MAX_DC_PHASE_DEG = 30.0  # T's phase at the lowest frequency; near 180 means positive feedback

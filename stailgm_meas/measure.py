@@ -239,7 +239,7 @@ def _hermite(t_new, t, y):
             + s * s * (3 - 2 * s) * y[i + 1] + s * s * (s - 1) * h[i] * slope[i + 1])
 
 
-# Wake-up: last exit from a band about the final value.
+# Wake-up: last exit from a band about the on-state output; the output's error once READY is up.
 
 def rising_crossing(t, v):
     """Time of the first rising crossing of half of v's final level (an enable's 50% point)."""
@@ -255,25 +255,29 @@ def rising_crossing(t, v):
     return float(t[i] + (half - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]))
 
 
-def band_exit_ns(t, y, t_start, band=config.WAKE_BAND, min_hold=config.WAKE_MIN_HOLD):
-    """Time from t_start to the last exit of y from |y - final| <= band |final|, final = y at the end, in ns.
+def band_exit_ns(t, y, t_start, final, band=config.WAKE_BAND, min_hold=config.WAKE_MIN_HOLD):
+    """Time from t_start to the last exit of y from |y - final| <= band |final|, in ns.
 
-    0 if y stays in the band after t_start. Fails unless y then holds in the band for min_hold of the
-    record after t_start (a record still moving at its end).
+    final is the settled value, known apart from the record (an operating point), so a record that drifts
+    slowly at its end is measured against where it is going, not where it stopped. 0 if y stays in the
+    band after t_start. Fails unless y ends in the band and holds there for min_hold of the record after
+    t_start.
     """
     t, y = _vectors(t, y)
     if np.any(np.diff(t) < 0):
         raise MeasurementError("time is not increasing")
     if not t[0] <= t_start < t[-1]:
         raise MeasurementError(f"start {t_start:g} s is outside the record {t[0]:g}..{t[-1]:g} s")
-    final = y[-1]
-    if final == 0:
-        raise MeasurementError("final value is zero: no band")
+    if not math.isfinite(final) or final == 0:
+        raise MeasurementError(f"final value is {final}: no band")
     tol = band * abs(final)
+    if abs(y[-1] - final) > tol:
+        raise MeasurementError(f"output ends at {y[-1]:.4g}, outside the {band * 100:g}% band about "
+                               f"{final:.4g}: not settled within the record")
     outside = np.nonzero(np.abs(y - final) > tol)[0]
     if outside.size == 0:
         return 0.0
-    i = outside[-1]  # the last sample is final itself, so i + 1 exists and is inside
+    i = outside[-1]  # the last sample is inside, so i + 1 exists and is inside
     edge = final + tol if y[i] > final else final - tol
     t_exit = t[i] + (edge - y[i]) * (t[i + 1] - t[i]) / (y[i + 1] - y[i])
     if t[-1] - max(t_exit, t_start) < min_hold * (t[-1] - t_start):
@@ -282,29 +286,55 @@ def band_exit_ns(t, y, t_start, band=config.WAKE_BAND, min_hold=config.WAKE_MIN_
     return max(t_exit - t_start, 0.0) * 1e9
 
 
-def wake_ns(t, en, out, fs_on, band=config.WAKE_BAND, fs_tol=config.WAKE_FS_TOL):
-    """Wake-up time of one record, from EN's 50% rise; no figure unless final is within fs_tol of fs_on."""
+def _check_woke(out, fs_on, fs_tol):
     if not math.isfinite(fs_on) or fs_on == 0:
         raise MeasurementError(f"on-state full scale is {fs_on}")
-    t, en, out = _vectors(t, en, out)
-    final = out[-1]
-    if abs(final - fs_on) > fs_tol * abs(fs_on):
-        raise MeasurementError(f"final output {final:.4g} is not within {fs_tol * 100:g}% of the on-state "
+    if abs(out[-1] - fs_on) > fs_tol * abs(fs_on):
+        raise MeasurementError(f"final output {out[-1]:.4g} is not within {fs_tol * 100:g}% of the on-state "
                                f"full scale {fs_on:.4g}: the macro did not wake")
-    return band_exit_ns(t, out, rising_crossing(t, en), band=band)
 
 
-def worst_wake_ns(records, fs_on, **options):
-    """Largest wake-up time over records, a sequence of (label, t, en, out)."""
+def wake_ns(t, en, out, fs_on, band=config.WAKE_BAND, fs_tol=config.WAKE_FS_TOL):
+    """Wake-up time of one record, from EN's 50% rise to the last exit from the band about fs_on."""
+    t, en, out = _vectors(t, en, out)
+    _check_woke(out, fs_on, fs_tol)
+    return band_exit_ns(t, out, rising_crossing(t, en), fs_on, band=band)
+
+
+def ready_error_pct(t, ready, out, fs_on, fs_tol=config.WAKE_FS_TOL):
+    """Largest |out - fs_on| from READY's 50% rise to the record's end, as % of |fs_on|."""
+    t, ready, out = _vectors(t, ready, out)
+    _check_woke(out, fs_on, fs_tol)
+    t_ready = rising_crossing(t, ready)
+    after = t > t_ready
+    at_ready = np.interp(t_ready, t, out)
+    return float(max(abs(at_ready - fs_on), np.abs(out[after] - fs_on).max(initial=0.0)) / abs(fs_on) * 100)
+
+
+def ready_delay_ns(t, en, ready):
+    """EN's 50% rise to READY's 50% rise, in ns."""
+    t, en, ready = _vectors(t, en, ready)
+    t_en, t_ready = rising_crossing(t, en), rising_crossing(t, ready)
+    if t_ready < t_en:
+        raise MeasurementError(f"READY rises at {t_ready:.4g} s, before EN at {t_en:.4g} s")
+    return (t_ready - t_en) * 1e9
+
+
+def worst_wake(records, fs_on, **options):
+    """Worst of records, a sequence of (label, t, en, ready, out): the largest wake-up time, READY delay and
+    output error once READY is up, as a dict."""
     if not records:
         raise MeasurementError("no wake-up records")
-    times = []
-    for label, t, en, out in records:
+    worst = {"t_wake_ns": -math.inf, "t_ready_ns": -math.inf, "ready_error_pct": -math.inf}
+    for label, t, en, ready, out in records:
         try:
-            times.append(wake_ns(t, en, out, fs_on, **options))
+            figures = {"t_wake_ns": wake_ns(t, en, out, fs_on, **options),
+                       "t_ready_ns": ready_delay_ns(t, en, ready),
+                       "ready_error_pct": ready_error_pct(t, ready, out, fs_on)}
         except MeasurementError as err:
             raise MeasurementError(f"{label}: {err}") from None
-    return max(times)
+        worst = {name: max(worst[name], value) for name, value in figures.items()}
+    return worst
 
 
 # Stability: phase margin of a broken loop.

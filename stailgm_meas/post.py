@@ -11,7 +11,7 @@ from pathlib import Path
 
 from . import config
 from .measure import (MeasurementError, grid_error, linearity, read_wrdata, thd_dbc, worst_phase_margin,
-                      worst_wake_ns)
+                      worst_wake)
 
 
 def multiply(folder, args):
@@ -48,7 +48,8 @@ def wakeup(folder, args):
     for name in config.WAKEUP_FILES:
         data = read_wrdata(folder / name, config.WAKEUP_COLUMNS)
         records.append((name, *(data[column] for column in config.WAKEUP_COLUMNS)))
-    return [("t_wake_ns", worst_wake_ns(records, fs_on))]
+    worst = worst_wake(records, fs_on)
+    return [(name, worst[name]) for name in ("t_wake_ns", "t_ready_ns", "ready_error_pct")]
 
 
 def stability(folder, args):

@@ -1,12 +1,13 @@
-# Row wakeup: last exit from the 1% band after EN's 50% rise, the validity rule and the worst of records.
+# Row wakeup: last exit from the 1% band about the on-state output after EN's 50% rise, the validity rule,
+# the output's error once READY is up, and the worst of records.
 import math
 
 import numpy as np
 import pytest
 
 from stailgm_meas import config
-from stailgm_meas.measure import (MeasurementError, band_exit_ns, rising_crossing, wake_ns, worst_wake_ns,
-                                  write_wrdata)
+from stailgm_meas.measure import (MeasurementError, band_exit_ns, ready_delay_ns, ready_error_pct,
+                                  rising_crossing, wake_ns, worst_wake, write_wrdata)
 from stailgm_meas.post import main
 
 NS = 1e-9
@@ -14,18 +15,30 @@ FS = 0.12  # on-state differential output
 VDD = 1.8
 
 
-def record(tau=40 * NS, delay=50 * NS, en_at=100 * NS, overshoot=0.0, final=FS, seed=2):
+def edge(t, at):
+    return np.clip((t - at) / (0.5 * NS), 0, 1) * VDD
+
+
+def record(tau=40 * NS, delay=50 * NS, en_at=100 * NS, overshoot=0.0, final=FS, seed=2, ready_after=400 * NS):
     """EN rises in 0.5 ns at en_at; out is 0 until en_at + delay, then settles to final with time constant tau,
-    from below (or from (1 + overshoot) final above). Uneven steps of 0.2..1 ns, breakpoints on the edges."""
+    from below (or from (1 + overshoot) final above); READY rises in 0.5 ns at en_at + ready_after. Uneven
+    steps of 0.2..1 ns, breakpoints on the edges. Returns t, en, ready, out."""
     rng = np.random.default_rng(seed)
     t = np.cumsum(np.concatenate([[0.0], rng.uniform(0.2 * NS, 1 * NS, size=3400)]))
-    t = np.union1d(t[t < 2000 * NS], [en_at, en_at + 0.5 * NS, en_at + delay, 2000 * NS])
-    en = np.clip((t - en_at) / (0.5 * NS), 0, 1) * VDD
+    ready_at = en_at + ready_after
+    t = np.union1d(t[t < 2000 * NS], [en_at, en_at + 0.5 * NS, en_at + delay, ready_at, ready_at + 0.5 * NS,
+                                       2000 * NS])
+    en = edge(t, en_at)
     x = np.maximum(t - en_at - delay, 0)
     if overshoot:
         out = np.where(t > en_at + delay, final * (1 + overshoot * np.exp(-x / tau)), 0.0)
     else:
         out = final * (1 - np.exp(-x / tau))
+    return t, en, edge(t, ready_at), out
+
+
+def wake_record(**options):
+    t, en, _, out = record(**options)
     return t, en, out
 
 
@@ -35,102 +48,178 @@ def expected_ns(tau=40 * NS, delay=50 * NS, ratio=100):
 
 
 def test_exponential_settling():
-    t, en, out = record()
+    t, en, out = wake_record()
     assert rising_crossing(t, en) == pytest.approx(100.25 * NS, abs=1e-15)
     assert wake_ns(t, en, out, FS) == pytest.approx(expected_ns(), abs=0.01)
 
 
 def test_settling_from_above():
-    t, en, out = record(overshoot=0.5)
+    t, en, out = wake_record(overshoot=0.5)
     assert wake_ns(t, en, out, FS) == pytest.approx(expected_ns(ratio=50), abs=0.01)
 
 
 def test_negative_full_scale():
-    t, en, out = record(final=-FS)
+    t, en, out = wake_record(final=-FS)
     assert wake_ns(t, en, out, -FS) == pytest.approx(expected_ns(), abs=0.01)
 
 
 def test_band_width():
-    t, en, out = record()
-    assert band_exit_ns(t, out, 100.25 * NS, band=0.02) == pytest.approx(expected_ns(ratio=50), abs=0.01)
+    t, en, out = wake_record()
+    assert band_exit_ns(t, out, 100.25 * NS, FS, band=0.02) == pytest.approx(expected_ns(ratio=50), abs=0.01)
 
 
 def test_worst_of_records_in_both_orders():
     slow, fast = ("A", *record(tau=40 * NS)), ("B", *record(tau=25 * NS, en_at=110 * NS, seed=5))
-    assert worst_wake_ns([fast], FS) == pytest.approx(expected_ns(tau=25 * NS), abs=0.01)
-    assert worst_wake_ns([slow, fast], FS) == pytest.approx(expected_ns(), abs=0.01)
-    assert worst_wake_ns([fast, slow], FS) == pytest.approx(expected_ns(), abs=0.01)
+    assert worst_wake([fast], FS)["t_wake_ns"] == pytest.approx(expected_ns(tau=25 * NS), abs=0.01)
+    assert worst_wake([slow, fast], FS)["t_wake_ns"] == pytest.approx(expected_ns(), abs=0.01)
+    assert worst_wake([fast, slow], FS)["t_wake_ns"] == pytest.approx(expected_ns(), abs=0.01)
 
 
 def test_output_settled_before_enable_gives_zero():
-    t, en, _ = record()
+    t, en, _ = wake_record()
     out = np.full_like(t, FS)
     out[t < 50 * NS] = 0.0  # leaves the band long before EN
     assert wake_ns(t, en, out, FS) == 0.0
 
 
 def test_falling_enable_fails():
-    t, en, out = record()
+    t, en, out = wake_record()
     with pytest.raises(MeasurementError, match="does not end high"):
         wake_ns(t, VDD - en, out, FS)
 
 
 def test_start_is_the_rising_edge_after_a_falling_one():
-    t, en, out = record()
+    t, en, out = wake_record()
     en = np.where(t < 60 * NS, VDD, en)  # EN high from a previous wake, low at 60 ns, high again at 100 ns
     assert rising_crossing(t, en) == pytest.approx(100.25 * NS, abs=1e-15)
     assert wake_ns(t, en, out, FS) == pytest.approx(expected_ns(), abs=0.01)
 
 
 def test_enable_high_throughout_fails():
-    t, _, out = record()
+    t, _, out = wake_record()
     with pytest.raises(MeasurementError, match="never rises"):
         wake_ns(t, np.full_like(t, VDD), out, FS)
 
 
-@pytest.mark.parametrize("scale, ok", [(1.0, True), (0.98, True), (0.96, False), (1.04, False), (-1.0, False),
-                                       (0.0, False)])
-def test_final_must_be_near_on_state_full_scale(scale, ok):
-    t, en, out = record(final=scale * FS)
-    if ok:
+@pytest.mark.parametrize("scale, error", [(1.0, None), (0.98, "not settled"), (1.015, "not settled"),
+                                          (0.96, "did not wake"), (1.04, "did not wake"), (-1.0, "did not wake"),
+                                          (0.0, "did not wake")])
+def test_final_must_be_the_on_state_full_scale(scale, error):
+    t, en, out = wake_record(final=scale * FS)
+    if error is None:
         assert wake_ns(t, en, out, FS) == pytest.approx(expected_ns(), abs=0.01)
     else:
-        with pytest.raises(MeasurementError, match="did not wake"):
+        with pytest.raises(MeasurementError, match=error):
             wake_ns(t, en, out, FS)
 
 
+def test_band_is_about_the_on_state_output_not_the_record_end():
+    # Settling from below to 0.5% above or below FS: the band edge 0.99 FS is reached at
+    # e^(-x/tau) = 1 - 0.99 / scale, earlier or later than the band about out[-1] (ratio 100).
+    for scale, ratio in ((1.005, 1 / (1 - 0.99 / 1.005)), (0.995, 1 / (1 - 0.99 / 0.995))):
+        t, en, out = wake_record(final=scale * FS)
+        assert wake_ns(t, en, out, FS) == pytest.approx(expected_ns(ratio=ratio), abs=0.01)
+    assert expected_ns(ratio=1 / (1 - 0.99 / 1.005)) < expected_ns() < expected_ns(ratio=1 / (1 - 0.99 / 0.995))
+
+
+def test_slow_drift_after_release_is_not_taken_as_settled():
+    # Released 2.5% high at 300 ns, drifting down with a 5 us time constant: a 0.7 us tail ends at 2.17%
+    # high, outside the band; a record of 6 us enters the band at 300 ns + 5 us ln 2.5 = 4.88 us.
+    tau_slow, t_release = 5000 * NS, 300 * NS
+    def drift(t_end):
+        t = np.linspace(0, t_end, 20001)
+        en = edge(t, 0.0)
+        out = np.where(t < t_release, 0.0, FS * (1 + 0.025 * np.exp(-(t - t_release) / tau_slow)))
+        return t, en, out
+    with pytest.raises(MeasurementError, match="not settled within the record"):
+        wake_ns(*drift(1000 * NS), FS)
+    expected = (t_release + tau_slow * math.log(2.5) - 0.25 * NS) / NS
+    assert wake_ns(*drift(6000 * NS), FS) == pytest.approx(expected, rel=1e-3)
+
+
 def test_output_still_moving_at_the_end_fails():
-    t, en, _ = record()
+    t, en, _ = wake_record()
     with pytest.raises(MeasurementError, match="not settled"):
         wake_ns(t, en, FS * t / t[-1], FS)
 
 
 def test_one_bad_record_fails_the_set():
-    t, en, out = record()
+    t, en, ready, out = record()
     with pytest.raises(MeasurementError, match="^B: "):
-        worst_wake_ns([("A", t, en, out), ("B", t, en, -out)], FS)
+        worst_wake([("A", t, en, ready, out), ("B", t, en, ready, -out)], FS)
+
+
+def test_ready_error_after_settling():
+    # READY at 400 ns after EN, output settling from 150 ns (delay 50 ns) with tau 40 ns: the error is
+    # largest at READY's 50% point, e^(-350.25/40) = 0.0157% of FS.
+    t, en, ready, out = record()
+    assert ready_error_pct(t, ready, out, FS) == pytest.approx(100 * math.exp(-350.25 / 40), rel=1e-3)
+    assert ready_delay_ns(t, en, ready) == pytest.approx(400.0, abs=1e-6)
+
+
+def test_ready_while_still_clamped_reads_full_error():
+    # READY 40 ns after EN, before the output leaves zero at 50 ns: 100% of FS.
+    t, en, ready, out = record(ready_after=40 * NS)
+    assert ready_error_pct(t, ready, out, FS) == pytest.approx(100.0, abs=1e-6)
+
+
+def test_ready_error_takes_a_later_excursion():
+    # Settled at READY, then a 3% step at 1200 ns: the error after READY is 3%, not the error at READY.
+    t, en, ready, out = record()
+    out = np.where((t > 1200 * NS) & (t < 1300 * NS), 1.03 * FS, out)
+    assert ready_error_pct(t, ready, out, FS) == pytest.approx(3.0, rel=1e-6)
+
+
+def test_ready_never_rising_fails():
+    t, en, ready, out = record()
+    with pytest.raises(MeasurementError, match="does not end high"):
+        ready_error_pct(t, np.zeros_like(t), out, FS)
+    with pytest.raises(MeasurementError, match="never rises"):
+        ready_delay_ns(t, en, np.full_like(t, VDD))
+
+
+def test_ready_before_enable_fails():
+    t, en, ready, out = record()
+    with pytest.raises(MeasurementError, match="before EN"):
+        ready_delay_ns(t, ready, en)
+
+
+def test_worst_ready_figures_in_both_orders():
+    late = ("A", *record(ready_after=600 * NS))
+    early = ("B", *record(ready_after=300 * NS, seed=5))
+    for records in ([late, early], [early, late]):
+        worst = worst_wake(records, FS)
+        assert worst["t_ready_ns"] == pytest.approx(600.0, abs=1e-6)
+        assert worst["ready_error_pct"] == pytest.approx(100 * math.exp(-250.25 / 40), rel=1e-3)
 
 
 def write_records(folder, taus=(40, 25, 30, 35)):
     for name, tau in zip(config.WAKEUP_FILES, taus):
-        t, en, out = record(tau=tau * NS, seed=tau)
-        write_wrdata(folder / name, {"time": t, "en": en, "out": out})
+        t, en, ready, out = record(tau=tau * NS, seed=tau)
+        write_wrdata(folder / name, {"time": t, "en": en, "ready": ready, "out": out})
+
+
+def printed(capsys):
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
 
 
 def test_front_end(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     write_records(tmp_path, taus=(25, 30, 40, 35))
-    write_wrdata(tmp_path / config.WAKEUP_FS_FILE, {"a": [0.0], "fs_on": [FS * 1.01]})
+    write_wrdata(tmp_path / config.WAKEUP_FS_FILE, {"a": [0.0], "fs_on": [FS]})
     assert main(["wakeup"]) == 0
-    name, value = capsys.readouterr().out.split(" = ")
-    assert name == "t_wake_ns" and float(value) == pytest.approx(expected_ns(), abs=0.01)
+    figures = printed(capsys)
+    assert list(figures) == ["t_wake_ns", "t_ready_ns", "ready_error_pct"]
+    assert float(figures["t_wake_ns"]) == pytest.approx(expected_ns(), abs=0.01)
+    assert float(figures["t_ready_ns"]) == pytest.approx(400.0, abs=1e-3)
+    assert float(figures["ready_error_pct"]) == pytest.approx(100 * math.exp(-350.25 / 40), rel=1e-3)
 
 
 def test_front_end_fs_on_option(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     write_records(tmp_path)
     assert main(["wakeup", "--fs-on", str(FS)]) == 0
-    assert float(capsys.readouterr().out.split(" = ")[1]) == pytest.approx(expected_ns(), abs=0.01)
+    assert float(printed(capsys)["t_wake_ns"]) == pytest.approx(expected_ns(), abs=0.01)
     write_wrdata(tmp_path / config.WAKEUP_FS_FILE, {"fs_on": [FS]})
     assert main(["wakeup", "--fs-on", str(FS)]) == 1
     assert "given twice" in capsys.readouterr().err

@@ -1,12 +1,15 @@
 // Self-checking bench of stailgm_wake: EN rising at several phases of CLK, EN falling mid-count (clock
-// running and stopped), short EN drops and re-enables; checks READY's edge count, SLEEP, FAST and CLAMP.
+// running and stopped), short EN drops and re-enables; checks the release and READY edge counts, SLEEP,
+// FAST and CLAMP.
 `timescale 1ns / 1ps
 
 module tb_wake;
-    parameter int WAKE_EDGES = 12;
+    parameter int RELEASE_EDGE = 12;
+    parameter int READY_LAG = 2;
+    localparam int READY_EDGE = RELEASE_EDGE + READY_LAG;
     localparam real CLK_PERIOD = 20.0;  // 50 MHz: rising edges at 10, 30, 50 ... ns
     localparam real SETTLE = 2.0;       // kit models: 1 ns clock-to-Q and reset-to-Q
-    localparam int MID_COUNT = WAKE_EDGES / 2;  // edges before an EN drop "mid-count"
+    localparam int MID_COUNT = RELEASE_EDGE / 2;  // edges before an EN drop "mid-count"
 
     logic clk_free = 1'b0;
     logic clk_run = 1'b1;
@@ -21,7 +24,7 @@ module tb_wake;
 `ifdef NETLIST
     stailgm_wake dut (
 `else
-    stailgm_wake #(.WAKE_EDGES(WAKE_EDGES)) dut (
+    stailgm_wake #(.RELEASE_EDGE(RELEASE_EDGE), .READY_LAG(READY_LAG)) dut (
 `endif
         .CLK(clk), .EN(en), .READY(ready), .SLEEP(sleep), .SLEEP_B(sleep_b),
         .FAST(fast), .FAST_B(fast_b), .CLAMP(clamp), .CLAMP_B(clamp_b)
@@ -46,6 +49,8 @@ module tb_wake;
     int  gated_edges;      // rising edges of the gated clock since EN rose
     int  ready_edge;       // clk_edges when READY rose, -1 if it has not
     int  ready_rises;
+    int  release_edge;     // clk_edges when CLAMP fell (clamp released), -1 if it has not
+    int  release_falls;
     int  gated_edges_asleep;
     int  gated_edges_after_ready;
     real en_changed_at = 0.0;
@@ -57,6 +62,8 @@ module tb_wake;
         gated_edges = 0;
         ready_edge = -1;
         ready_rises = 0;
+        release_edge = -1;
+        release_falls = 0;
         gated_edges_after_ready = 0;
     end
 
@@ -76,12 +83,19 @@ module tb_wake;
 
     always @(negedge ready) check(en === 1'b0, "READY fell while EN is high");
 
+    always @(negedge clamp) begin
+        release_falls++;
+        release_edge = clk_edges;
+        check(en === 1'b1, "clamp released while EN is low");
+    end
+
     // Output relations, sampled mid-cycle once EN has settled.
     always @(negedge clk_free) begin
         if ($realtime - en_changed_at >= SETTLE) begin
             check(sleep === !en && sleep_b === en, {"SLEEP follows !EN: ", levels()});
-            check(fast === (en & !ready) && fast_b === !fast, {"FAST = EN & !READY: ", levels()});
-            check(clamp === !ready && clamp_b === ready, {"CLAMP = !READY: ", levels()});
+            check(fast === (en & clamp) && fast_b === !fast, {"FAST = EN & CLAMP: ", levels()});
+            check(clamp_b === !clamp, {"CLAMP_B = !CLAMP: ", levels()});
+            check(!ready || !clamp, {"READY only with the clamp released: ", levels()});
             check(en || ready === 1'b0, {"READY low while asleep: ", levels()});
         end
     end
@@ -110,16 +124,20 @@ module tb_wake;
         #(CLK_PERIOD - en_ahead) en = 1'b1;
     endtask
 
-    // Full wake: READY on edge WAKE_EDGES (or one later when EN meets the edge), then held.
+    // Full wake: clamp released on edge RELEASE_EDGE and READY on edge READY_EDGE (each one later when EN
+    // meets the edge), then held.
     task automatic full_wake(input real en_ahead, input bit may_add_one);
         string name = $sformatf("EN %0.2f ns before an edge", en_ahead);
         sleep_then_wake(en_ahead);
         #(SETTLE) check_counting(name);
-        repeat (WAKE_EDGES + 4) @(posedge clk_free);
+        repeat (READY_EDGE + 4) @(posedge clk_free);
         #(SETTLE);
         check(ready_rises == 1, $sformatf("%s: READY rose %0d times", name, ready_rises));
-        check(ready_edge == WAKE_EDGES || (may_add_one && ready_edge == WAKE_EDGES + 1),
-              $sformatf("%s: READY on edge %0d, expected %0d", name, ready_edge, WAKE_EDGES));
+        check(release_falls == 1, $sformatf("%s: CLAMP fell %0d times", name, release_falls));
+        check(release_edge == RELEASE_EDGE || (may_add_one && release_edge == RELEASE_EDGE + 1),
+              $sformatf("%s: clamp released on edge %0d, expected %0d", name, release_edge, RELEASE_EDGE));
+        check(ready_edge == release_edge + READY_LAG,
+              $sformatf("%s: READY on edge %0d, expected %0d", name, ready_edge, release_edge + READY_LAG));
         check(gated_edges_after_ready == 0,
               $sformatf("%s: %0d gated clock edges after READY", name, gated_edges_after_ready));
         check_awake(name);
@@ -164,17 +182,17 @@ module tb_wake;
         #(4.0) en = 1'b0;
         #(2.0) en = 1'b1;
         #(SETTLE) check_counting("after a 2 ns EN drop mid-count");
-        repeat (WAKE_EDGES + 4) @(posedge clk_free);
-        check(ready_edge == WAKE_EDGES,
+        repeat (READY_EDGE + 4) @(posedge clk_free);
+        check(ready_edge == READY_EDGE,
               $sformatf("2 ns EN drop mid-count: READY on edge %0d after EN, expected %0d",
-                        ready_edge, WAKE_EDGES));
+                        ready_edge, READY_EDGE));
         #(4.0) en = 1'b0;
         #(2.0) en = 1'b1;
         #(SETTLE) check_counting("after a 2 ns EN drop when ready");
-        repeat (WAKE_EDGES + 4) @(posedge clk_free);
-        check(ready_edge == WAKE_EDGES,
+        repeat (READY_EDGE + 4) @(posedge clk_free);
+        check(ready_edge == READY_EDGE,
               $sformatf("2 ns EN drop when ready: READY on edge %0d after EN, expected %0d",
-                        ready_edge, WAKE_EDGES));
+                        ready_edge, READY_EDGE));
 
         // Asleep with CLK running: no flop sees a clock edge.
         en = 1'b0;

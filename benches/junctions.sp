@@ -1,0 +1,68 @@
+stailgm junctions of the switched rail: asleep, a wake and a return to sleep, CLK running, X = Y = +200 mV
+* Largest forward bias of any p+ diffusion over its n-well (VDDA wells, and the quad's wells at QS): in the
+* asleep operating point (t = 0), which lasts, and over the wake and the return to sleep, which pass. Each
+* such junction is also the emitter of a p+/n-well/p-sub PNP that the MOS models leave out.
+.include benches/fixture.spice
+.include spice/stailgm.spice
+.include build/seq/stailgm_wake.spice
+.option method=gear
+Vxd xd 0 0.2
+Vyd yd 0 0.2
+* EN: high from 300 ns to 1.0 us, 0.5 ns edges, through 1 kOhm; CLK: 50 MHz, 0.5 ns edges, through 1 kOhm
+Ven en_s 0 pwl(0 0 300n 0 300.5n {vdd_logic} 1u {vdd_logic} 1.0005u 0)
+Ren en_s en 1k
+Vclk clk_s 0 pulse(0 {vdd_logic} 10n 0.5n 0.5n 9.5n 20n)
+Rclk clk_s clk 1k
+xdut vdd vddl 0 xp xn yp yn en clk outp outn ready stailgm
+.control
+set num_threads=1
+tran 0.2n 3u
+let vdda = v(xdut.xcore.vdda)
+let qs = v(xdut.xcore.xsteer.qs)
+* a run that never woke judges nothing
+meas tran vdda_awake find v(xdut.xcore.vdda) at=0.99u
+meas tran ready_awake find v(ready) at=0.99u
+if vdda_awake < 0.95*v(vsup)[0]
+  echo "Error: VDDA did not come up during the wake"
+end
+if ready_awake < 0.95*v(vlogic)[0]
+  echo "Error: READY did not rise during the wake"
+end
+let worst = -10
+let worst0 = -10
+* p+ in VDDA wells: cascode-bias diode, mirror drains and sources, PBIAS-diode drain, NBIAS source
+* device, PBIAS slice, quad tail
+foreach node vcas dp dn xmirp.a xmirp.b xmirn.a xmirn.b xref.dpd nbias xref.px xsteer.qs
+  let fwd = v(xdut.xcore.{$node}) - vdda
+  if vecmax(fwd) > worst
+    let worst = vecmax(fwd)
+  end
+  if fwd[0] > worst0
+    let worst0 = fwd[0]
+  end
+end
+foreach node outp outn
+  let fwd = v({$node}) - vdda
+  if vecmax(fwd) > worst
+    let worst = vecmax(fwd)
+  end
+  if fwd[0] > worst0
+    let worst0 = fwd[0]
+  end
+end
+* p+ in the quad's wells, tied to its source QS
+foreach node ta1 ta2 tb1 tb2 xsteer.q5a xsteer.q5b xsteer.q6a xsteer.q6b
+  let fwd = v(xdut.xcore.{$node}) - qs
+  if vecmax(fwd) > worst
+    let worst = vecmax(fwd)
+  end
+  if fwd[0] > worst0
+    let worst0 = fwd[0]
+  end
+end
+let fwd_asleep_mv = worst0*1e3
+let fwd_switching_mv = worst*1e3
+echo "fwd_asleep_mv = $&fwd_asleep_mv"
+echo "fwd_switching_mv = $&fwd_switching_mv"
+.endc
+.end
