@@ -1,11 +1,11 @@
-# stailgm build: xschem leaf netlists, the wake sequencer, tests and sign-off.
+# stailgm build: xschem leaf netlists, the wake sequencer, the drawn ELTP core, tests and sign-off.
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAF_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 LEAF_NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAF_CELLS))
 
 .PHONY: all xschem test signoff clean
-all: xschem seq
+all: xschem seq layout
 
 xschem: $(LEAF_NETLISTS)
 
@@ -17,11 +17,13 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subckt $*"; exit 1; }
 
 include seq/seq.mk
+include layout/layout.mk
 
 test: all
 	python3 -m pytest -q tests
 
 signoff: all
+	signoff run signoff/stailgm_core.toml
 	signoff run signoff/stailgm.toml
 
 clean:

@@ -47,11 +47,13 @@ Ports
    * - OUTP, OUTN
      - out
      - current
-     - into the summing column's NMOS diodes; full scale = I(OUTP) - I(OUTN) at X = Y = +200 mV
+     - into the summing column's NMOS diodes; the output is the current difference I(OUTP) - I(OUTN), read
+       by every bench through 0 V meters in series with the diodes (never the pin voltages); full scale is
+       its value at X = Y = +200 mV
    * - READY
      - out
      - CMOS
-     - registered; high when the output is valid (clamp open)
+     - registered; rises two clock edges after the clamp opens, with the output settled (row ready_settled)
 
 What changed from the original and why
 --------------------------------------
@@ -141,6 +143,50 @@ Of this, the reference draws about 48 uA (its own tt simulation); the rest is th
 (40 uA each at tt), the two mirror outputs, the followers (2 x 12 uA) and the cascode bias (8 uA). The split was
 not measured in the macro.
 
+Wake sequence
+-------------
+
+Rising CLK edges counted from EN's rise (the first edge after EN is edge 1; an EN edge that meets a clock
+edge may add one):
+
+.. list-table::
+   :header-rows: 1
+
+   * - when
+     - SLEEP
+     - FAST
+     - CLAMP
+     - READY
+   * - EN low (asleep)
+     - high: header off
+     - low
+     - high: OUTP, OUTN shorted
+     - low
+   * - EN rises
+     - low: header on
+     - high: bias filters charged fast
+     - high
+     - low
+   * - edge 8 (release)
+     - low
+     - low
+     - low: output free
+     - low
+   * - edge 10, 40 ns later
+     - low
+     - low
+     - low
+     - high
+
+The wake-up row times EN to the output; READY comes 40 ns after the release, and from READY on the output is
+within 0.05-0.09% FS of its on-state value (row ready_settled, five corners, schematic; EN to READY 201 ns). Both edge counts are parameters of rtl/stailgm_wake.sv (RELEASE_EDGE, READY_LAG); READY stays
+within the specification's 16 cycles.
+
+Asleep, NBIAS is pulled to VSS and PBIAS to VDD by devices in VDD wells; the PBIAS diode's drain reaches
+PBIAS only through an NMOS switch that is off asleep, so no p+ diffusion of a VDDA well sits on a line held at
+VDD. VDDA then floats at 0.12 V (ss cold) to 0.42 V (ff hot), set by header leakage. Rows rail_junctions_asleep
+and rail_junctions_switching (benches/junctions.sp) hold the largest p+ forward bias on the switched rail.
+
 Plots
 -----
 
@@ -157,8 +203,8 @@ compressive when cold, expansive when hot.
 
 .. image:: wakeup.png
 
-The output after EN rises at tt, ss cold and ff hot (first EN phase). Before READY the clamp holds the
-difference to about a tenth; READY comes on the 8th clock edge.
+The output after EN rises at tt, ss cold and ff hot (first EN phase). Before the release the clamp holds the
+difference to about a twentieth; the clamp opens on the 8th clock edge and READY (dotted) rises on the 10th.
 
 Not done yet
 ------------

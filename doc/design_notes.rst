@@ -71,6 +71,22 @@ scratch ngspice decks of the signal path with an ideal bias current, before the 
    * - headroom bench printed -370 mV of margin for every PMOS (bench)
      - signs of VDS and Vdsat for the pfet model
      - margins from magnitudes
+   * - READY rose on the edge that opened the clamp: the output was still at 5% of full scale when READY
+       rose (design review R23; wake bench record)
+     - one flop drove the clamp, the end of the fast path and READY
+     - a release flop on edge 8 for the clamp and FAST, READY registered two edges later: output error from
+       READY on 0.05-0.09% FS at every corner (bench)
+   * - the wake-up figure's band was centred on the record's last sample: a slow drift after release would
+       read as settled (design review R24)
+     - the on-state operating point only gated the figure (3%), it did not centre the band
+     - band centred on the on-state operating point; a record that ends outside it gives no figure. The
+       present design ends within 3e-5% of it at tt (bench)
+   * - p+ drains of the quad (in its QS well) up to 0.20 V forward over QS for 8 ns, 17-25 ns after EN
+       rises (junctions bench, ff hot; 0.16 V at ss cold)
+     - the X inputs, driven at 1.1 V while asleep, hold the ELTP tails up through the pairs, and QS stays
+       low until PBIAS falls and the quad's tail turns on
+     - none: it passes in nanoseconds (row rail_junctions_switching, 300 mV); asleep the same junctions are
+       reverse biased (row rail_junctions_asleep)
 
 Linearity over temperature: attempts (row linearity, limit 1% FS at every corner)
 -------------------------------------------------------------------------------

@@ -21,13 +21,16 @@ xsteer YP YN TA1 TA2 TB1 TB2 NBIAS PBIAS VDDA VSS stailgm_steer
 xmirp DP OUTP GPF GPM VCAS NBIAS VDDA VSS stailgm_mirror
 xmirn DN OUTN GNF GNM VCAS NBIAS VDDA VSS stailgm_mirror
 xclamp OUTP OUTN CLAMP CLAMP_B VDD VSS stailgm_clamp
-* estimated wire loads of the schematic (dropped block by block once a block is drawn and extracted)
+* estimated loads of the top-level routes between blocks (the top level is not drawn; a drawn block's own
+* wiring comes with its extracted netlist)
 xwires_core XP XN DP DN TA1 TA2 TB1 TB2 VSS stailgm_wires_core
 xwires_bias VDDA NBIAS PBIAS VCAS YP YN OUTP OUTN VSS stailgm_wires_bias
 .ends stailgm_core
 
 * Wire-load estimates: about 0.1 fF/um of metal-2 route over field, for routes of 50-500 um guessed for a
 * macro of about 200 x 150 um (no floorplan is drawn yet). Parasitic models, not designed capacitors.
+* stailgm_wires_core holds the routes from the pins and to the steering and mirror cells at the drawn core's
+* ports, not the core's own wiring.
 .subckt stailgm_wires_core XP XN DP DN TA1 TA2 TB1 TB2 VSS
 cxp XP VSS 15f
 cxn XN VSS 15f

@@ -14,14 +14,14 @@ currents into the summing column's NMOS diodes.
  VDD ─[header, pfet_01v8_hvt]─ VDDA                                   VDD_LOGIC ─ wake sequencer
                                 │                                     CLK, EN ─► OR-type clock gate,
   reference: beta multiplier, start-up, MIM filter,                              2-flop sync, counter,
-  fast-settle path while FAST ─► NBIAS, PBIAS                                    READY flop
+  fast-settle path while FAST ─► NBIAS, PBIAS                         release flop, READY 2 edges on
                                 │                                                 │ SLEEP FAST CLAMP READY
   YP,YN ─► PMOS quad (2.5 kOhm degeneration), tail IP from PBIAS                  │
              │ into cell B tails      │ into cell A tails   (sinks IT from NBIAS)
   XP ─ Ravg ─ XM ─ Ravg ─ XN   ELTP cell A: pairs (XP,XM) (XM,XN); cell B the same
                      │ DP, DN: drains cross-coupled, DP - DN = B - A
   2 x LV cascode PMOS mirror, input level-shifted by an NMOS follower (local loop, 0.35 pF MIM)
-        OUTP ◄──┘        └──► OUTN        (clamp OUTP-OUTN until READY)
+        OUTP ◄──┘        └──► OUTN        (clamp OUTP-OUTN until release)
 ```
 
 ## Results
