@@ -4,8 +4,8 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAF_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 LEAF_NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAF_CELLS))
 
-.PHONY: all xschem test signoff clean
-all: xschem seq layout
+.PHONY: all xschem model test signoff clean
+all: xschem seq layout model
 
 xschem: $(LEAF_NETLISTS)
 
@@ -18,6 +18,17 @@ build/xschem/%.spice: xschem/%.sch
 
 include seq/seq.mk
 include layout/layout.mk
+
+# Verilog-A model (OpenVAF), and the sequencer's kit cells extracted for the model bench's transistor reference.
+model: build/model/stailgm_model.osdi build/extracted/seq_cells.done
+
+build/model/stailgm_model.osdi: model/stailgm_model.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@ > $(@D)/openvaf.log 2>&1 || { cat $(@D)/openvaf.log; exit 1; }
+
+build/extracted/seq_cells.done: build/seq/cells.txt
+	signoff extract signoff/stailgm.toml $$(cat $<)
+	touch $@
 
 test: all
 	python3 -m pytest -q tests

@@ -1,0 +1,51 @@
+stailgm model block: the ELTP core alone, one cell's tails from kit sinks at gate level vg, X swept
+* Differential drain current against the pin-level X at several tail currents, drains held at the mirror
+* input level; the other cell's sinks are off.
+.include @DIR@/header.spice
+.include @DIR@/cells.spice
+.param vg=0.6 vdrain=@VDRAIN@ cell_a=1
+Vdp dps 0 {vdrain}
+Vdn dns 0 {vdrain}
+Vmdp dps dp 0
+Vmdn dns dn 0
+* X: 1 kOhm a side about 1.10 V, as in the benches
+Vxd xd 0 0
+Vxcm xcm 0 1.1
+Exp xps xcm xd 0 0.5
+Exn xns xcm xd 0 -0.5
+Rxp xps xp 1k
+Rxn xns xn 1k
+Vga ga 0 {vg*cell_a}
+Vgb gb 0 {vg*(1-cell_a)}
+Vmta1 ta1 sa1 0
+Vmta2 ta2 sa2 0
+Vmtb1 tb1 sb1 0
+Vmtb2 tb2 sb2 0
+XSA1 sa1 ga 0 0 sky130_fd_pr__nfet_01v8 L=4 W=50 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+XSA2 sa2 ga 0 0 sky130_fd_pr__nfet_01v8 L=4 W=50 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+XSB1 sb1 gb 0 0 sky130_fd_pr__nfet_01v8 L=4 W=50 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+XSB2 sb2 gb 0 0 sky130_fd_pr__nfet_01v8 L=4 W=50 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+xcore xp xn dp dn ta1 ta2 tb1 tb2 0 stailgm_eltp
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+foreach cell 1 0
+  alterparam cell_a = $cell
+  foreach level @VG_LEVELS@
+    alterparam vg = $level
+    reset
+    dc Vxd -0.2 0.2 0.025
+    let x = v(xp) - v(xn)
+    let ixp = (v(xps) - v(xp)) / 1k
+    let idp = i(vmdp)
+    let idn = i(vmdn)
+    let ita1 = i(vmta1)
+    let ita2 = i(vmta2)
+    let itb1 = i(vmtb1)
+    let itb2 = i(vmtb2)
+    wrdata eltp_{$cell}_{$level}.txt x ixp idp idn ita1 ita2 itb1 itb2
+  end
+end
+.endc
+.end

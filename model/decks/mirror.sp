@@ -1,0 +1,34 @@
+stailgm model block: output mirror with its bias, input current from a kit sink, output into the column diode
+* I(OUT) against I(IN) and the input node's level, for the mirror law and the ELTP drains' bias.
+.include @DIR@/header.spice
+.include @ROOT@/build/xschem/stailgm_header.spice
+.include @ROOT@/build/xschem/stailgm_ref.spice
+.include @ROOT@/build/xschem/stailgm_casbias.spice
+.include @ROOT@/build/xschem/stailgm_mirror.spice
+Vsup vdd 0 {vdd}
+Vlogic vlogic 0 {vdd_logic}
+* sequencer outputs in the done state: header on, fast path off
+Vsleep sleep 0 0
+Vfast fast 0 0
+xhdr vdd vdda sleep stailgm_header
+xref vdda vdd 0 sleep vlogic fast vlogic nbias pbias stailgm_ref
+xcas vcas nbias vdda 0 stailgm_casbias
+xmir in out g g vcas nbias vdda 0 stailgm_mirror
+* input: a kit sink as the pair drains are, its gate swept
+Vgin gin 0 0.6
+Vmin in ins 0
+Xsink ins gin 0 0 sky130_fd_pr__nfet_01v8 L=4 W=50 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+* output: the summing column's diode, as in the benches
+Vmout out col 0
+Xcol col col 0 0 sky130_fd_pr__nfet_01v8 L=1 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+dc Vgin 0.45 0.9 0.01
+let iin = i(vmin)
+let iout = i(vmout)
+let vin = v(in)
+wrdata mirror.txt iin iout vin
+.endc
+.end

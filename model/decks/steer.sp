@@ -1,0 +1,51 @@
+stailgm model block: Y steering with its bias, loaded by the ELTP core at X = +200 mV, Y swept
+* Each pair's tail current (its sink less the quad's current into it) against Y, metered between the core's
+* tails and the steering cell; the core's drains held at the mirror input level.
+.include @DIR@/header.spice
+.include @DIR@/cells.spice
+.include @ROOT@/build/xschem/stailgm_header.spice
+.include @ROOT@/build/xschem/stailgm_ref.spice
+.include @ROOT@/build/xschem/stailgm_steer.spice
+.param vdrain=@VDRAIN@
+Vsup vdd 0 {vdd}
+Vlogic vlogic 0 {vdd_logic}
+* sequencer outputs in the done state: header on, fast path off
+Vsleep sleep 0 0
+Vfast fast 0 0
+xhdr vdd vdda sleep stailgm_header
+xref vdda vdd 0 sleep vlogic fast vlogic nbias pbias stailgm_ref
+* X at full scale and Y: 1 kOhm a side about 1.10 V and 0.15 V, as in the benches
+Vxd xd 0 0.2
+Vxcm xcm 0 1.1
+Exp xps xcm xd 0 0.5
+Exn xns xcm xd 0 -0.5
+Rxp xps xp 1k
+Rxn xns xn 1k
+Vyd yd 0 0
+Vycm ycm 0 0.15
+Eyp yps ycm yd 0 0.5
+Eyn yns ycm yd 0 -0.5
+Ryp yps yp 1k
+Ryn yns yn 1k
+Vdp dp 0 {vdrain}
+Vdn dn 0 {vdrain}
+* tail meters: current from the core's tail into the steering cell
+Vmta1 ta1 sa1 0
+Vmta2 ta2 sa2 0
+Vmtb1 tb1 sb1 0
+Vmtb2 tb2 sb2 0
+xcore xp xn dp dn ta1 ta2 tb1 tb2 0 stailgm_eltp
+xsteer yp yn sa1 sa2 sb1 sb2 nbias pbias vdda 0 stailgm_steer
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+dc Vyd -0.2 0.2 0.025
+let y = v(yp) - v(yn)
+let ita1 = i(vmta1)
+let ita2 = i(vmta2)
+let itb1 = i(vmtb1)
+let itb2 = i(vmtb2)
+wrdata steer.txt y ita1 ita2 itb1 itb2
+.endc
+.end

@@ -1,0 +1,88 @@
+// stailgm behavioural model: the macro's DC transfer built from its blocks' characterised laws.
+// Parameters come from block simulations at the same corner (stailgm_meas/model.py); none is fitted at the
+// macro output. The output is the pair of currents into the summing column's diodes, I(OUTP) and I(OUTN).
+`include "disciplines.vams"
+
+module stailgm_model(xp, xn, yp, yn, outp, outn);
+    inout xp, xn, yp, yn, outp, outn;
+    electrical xp, xn, yp, yn, outp, outn;
+
+    // X input: the averaging network across XP-XN
+    parameter real rin = 86e3 from (0:inf);
+
+    // Steering block: each pair's tail current (sink minus quad current) against Y, polynomial in Y (V)
+    parameter real ta1_0 = 40e-6, ta1_1 = 0, ta1_2 = 0, ta1_3 = 0, ta1_4 = 0, ta1_5 = 0, ta1_6 = 0;
+    parameter real ta2_0 = 40e-6, ta2_1 = 0, ta2_2 = 0, ta2_3 = 0, ta2_4 = 0, ta2_5 = 0, ta2_6 = 0;
+    parameter real tb1_0 = 40e-6, tb1_1 = 0, tb1_2 = 0, tb1_3 = 0, tb1_4 = 0, tb1_5 = 0, tb1_6 = 0;
+    parameter real tb2_0 = 40e-6, tb2_1 = 0, tb2_2 = 0, tb2_3 = 0, tb2_4 = 0, tb2_5 = 0, tb2_6 = 0;
+
+    // ELTP cells: differential drain current of a cell with both pair tails at it (A, x in V),
+    // F = g1 x + g3 x^3 + g5 x^5, each gk = sum over j = 1..5 of ck_j it^(j/2): square law at the top,
+    // exponential at the bottom of the characterised range
+    parameter real a1_1 = 0, a1_2 = 0, a1_3 = 0, a1_4 = 0, a1_5 = 0;
+    parameter real a3_1 = 0, a3_2 = 0, a3_3 = 0, a3_4 = 0, a3_5 = 0;
+    parameter real a5_1 = 0, a5_2 = 0, a5_3 = 0, a5_4 = 0, a5_5 = 0;
+    parameter real b1_1 = 0, b1_2 = 0, b1_3 = 0, b1_4 = 0, b1_5 = 0;
+    parameter real b3_1 = 0, b3_2 = 0, b3_3 = 0, b3_4 = 0, b3_5 = 0;
+    parameter real b5_1 = 0, b5_2 = 0, b5_3 = 0, b5_4 = 0, b5_5 = 0;
+
+    // Output mirrors: I(OUT) = mgain I(IN) + mout0
+    parameter real mgain = 1.0;
+    parameter real mout0 = 0.0;
+
+    real x, y, x3, x5;
+    real ita1, ita2, itb1, itb2;
+    real da1, da2, db1, db2;
+    real idp, idn;
+
+    // tail current from its polynomial, never below zero
+    analog function real tail;
+        input y, c0, c1, c2, c3, c4, c5, c6;
+        real y, c0, c1, c2, c3, c4, c5, c6;
+        begin
+            tail = max(c0 + y * (c1 + y * (c2 + y * (c3 + y * (c4 + y * (c5 + y * c6))))), 0.0);
+        end
+    endfunction
+
+    // a coefficient's law in the tail current: sum over j = 1..5 of c_j it^(j/2)
+    analog function real law;
+        input it, c1, c2, c3, c4, c5;
+        real it, c1, c2, c3, c4, c5;
+        real sqrt_it;
+        begin
+            sqrt_it = sqrt(it);
+            law = sqrt_it * (c1 + sqrt_it * (c2 + sqrt_it * (c3 + sqrt_it * (c4 + sqrt_it * c5))));
+        end
+    endfunction
+
+    analog begin
+        x = V(xp, xn);
+        y = V(yp, yn);
+        x3 = x * x * x;
+        x5 = x3 * x * x;
+        I(xp, xn) <+ x / rin;
+
+        ita1 = tail(y, ta1_0, ta1_1, ta1_2, ta1_3, ta1_4, ta1_5, ta1_6);
+        ita2 = tail(y, ta2_0, ta2_1, ta2_2, ta2_3, ta2_4, ta2_5, ta2_6);
+        itb1 = tail(y, tb1_0, tb1_1, tb1_2, tb1_3, tb1_4, tb1_5, tb1_6);
+        itb2 = tail(y, tb2_0, tb2_1, tb2_2, tb2_3, tb2_4, tb2_5, tb2_6);
+
+        // one pair's differential current: half its cell's F at the pair's tail current, within +-it
+        da1 = min(max(0.5 * (law(ita1, a1_1, a1_2, a1_3, a1_4, a1_5) * x + law(ita1, a3_1, a3_2, a3_3, a3_4, a3_5) * x3
+                             + law(ita1, a5_1, a5_2, a5_3, a5_4, a5_5) * x5), -ita1), ita1);
+        da2 = min(max(0.5 * (law(ita2, a1_1, a1_2, a1_3, a1_4, a1_5) * x + law(ita2, a3_1, a3_2, a3_3, a3_4, a3_5) * x3
+                             + law(ita2, a5_1, a5_2, a5_3, a5_4, a5_5) * x5), -ita2), ita2);
+        db1 = min(max(0.5 * (law(itb1, b1_1, b1_2, b1_3, b1_4, b1_5) * x + law(itb1, b3_1, b3_2, b3_3, b3_4, b3_5) * x3
+                             + law(itb1, b5_1, b5_2, b5_3, b5_4, b5_5) * x5), -itb1), itb1);
+        db2 = min(max(0.5 * (law(itb2, b1_1, b1_2, b1_3, b1_4, b1_5) * x + law(itb2, b3_1, b3_2, b3_3, b3_4, b3_5) * x3
+                             + law(itb2, b5_1, b5_2, b5_3, b5_4, b5_5) * x5), -itb2), itb2);
+
+        // drains cross-coupled: cell A's XP-side devices on DN, cell B's on DP
+        idp = 0.5 * (ita1 - da1 + ita2 - da2 + itb1 + db1 + itb2 + db2);
+        idn = 0.5 * (ita1 + da1 + ita2 + da2 + itb1 - db1 + itb2 - db2);
+
+        // each mirror sources its copy into the column diode
+        I(outp) <+ -(mgain * idp + mout0);
+        I(outn) <+ -(mgain * idn + mout0);
+    end
+endmodule

@@ -1,0 +1,122 @@
+# Model bench: the block-law fits with known answers, the card, and inputs that must fail.
+import numpy as np
+import pytest
+
+from stailgm_meas import model
+from stailgm_meas.measure import MeasurementError
+
+Y = np.linspace(-0.2, 0.2, 17)
+X = np.linspace(-0.2, 0.2, 17)
+
+
+def test_fit_powers_recovers_an_odd_polynomial():
+    coefficients, residual = model.fit_powers(X, 2e-4 * X - 3e-3 * X ** 3, (1, 3, 5))
+    assert coefficients == pytest.approx([2e-4, -3e-3, 0], abs=1e-12)
+    assert residual < 1e-15
+
+
+@pytest.mark.parametrize("x, y, message", [
+    (np.ones(5), np.arange(5.0), "rank"),
+    (np.arange(2.0), np.arange(2.0), "2 points"),
+    (np.arange(5.0), np.array([0, 1, np.nan, 3, 4]), "non-finite"),
+    (np.arange(5.0), np.arange(4.0), "shapes"),
+])
+def test_fit_powers_refuses_bad_input(x, y, message):
+    with pytest.raises(MeasurementError, match=message):
+        model.fit_powers(x, y, (0, 1, 2))
+
+
+def test_fit_line_slope_and_intercept_not_swapped():
+    slope, intercept = model.fit_line(np.array([10e-6, 50e-6, 90e-6]), np.array([11e-6, 51.4e-6, 91.8e-6]))
+    assert slope == pytest.approx(1.01)
+    assert intercept == pytest.approx(0.9e-6)
+
+
+def test_level_at_interpolates_either_order_and_refuses_outside():
+    current, level = np.array([10e-6, 30e-6, 50e-6]), np.array([1.10, 1.16, 1.20])
+    assert model.level_at(current, level, 40e-6) == pytest.approx(1.18)
+    assert model.level_at(current[::-1], level[::-1], 40e-6) == pytest.approx(1.18)
+    with pytest.raises(MeasurementError, match="outside"):
+        model.level_at(current, level, 60e-6)
+
+
+def test_steer_law_recovers_each_tail():
+    tails = {"ta1": 17e-6 - 75e-6 * Y + 100e-6 * Y ** 3, "tb1": 17e-6 + 75e-6 * Y - 100e-6 * Y ** 3}
+    laws = model.steer_law(Y, tails)
+    assert laws["ta1"][:4] == pytest.approx([17e-6, -75e-6, 0, 100e-6], abs=1e-9)
+    assert laws["tb1"][1] == pytest.approx(75e-6, rel=1e-6)
+
+
+def test_steer_law_leaves_out_a_tail_steered_to_nothing():
+    # a sink of 31.5 uA against a quad current of 17 + 75 Y uA (x 2): the tail stops at zero above Y = 0.1
+    tail = np.maximum(31.5e-6 - (17e-6 + 145e-6 * Y), 0.0)
+    laws = model.steer_law(Y, {"tb1": tail})
+    assert laws["tb1"][:2] == pytest.approx([14.5e-6, -145e-6], rel=1e-6)
+
+
+def test_steer_law_fails_on_a_tail_it_cannot_follow():
+    tail = 17e-6 + 5e-6 * np.sign(Y) * (np.abs(Y) > 0.05)  # steps: no degree-6 polynomial fits
+    with pytest.raises(MeasurementError, match="fit off"):
+        model.steer_law(Y, {"ta1": tail})
+    with pytest.raises(MeasurementError, match="no current"):
+        model.steer_law(Y, {"ta1": np.zeros_like(Y)})
+
+
+def synthetic_cell(scale=1.0):
+    """Levels of a cell with g1 = 5e-2 sqrt(it) and g3 = -2 sqrt(it) (square-law pair), tails 1..100 uA."""
+    law = [[5e-2 * scale, 0, 0, 0, 0], [-2.0 * scale, 0, 0, 0, 0], [0, 0, 0, 0, 0]]
+    tails = [1e-6, 3e-6, 9e-6, 20e-6, 40e-6, 67e-6, 100e-6]
+    return law, [(tail, X, model.cell_current(law, tail, X)) for tail in tails]
+
+
+def test_cell_law_recovers_a_known_law_and_its_scale():
+    law, levels = synthetic_cell()
+    fitted = model.cell_law(levels)
+    assert fitted[0][0] == pytest.approx(5e-2, rel=1e-6)
+    assert fitted[1][0] == pytest.approx(-2.0, rel=1e-6)
+    doubled = model.cell_law(synthetic_cell(scale=2.0)[1])
+    assert doubled[0][0] == pytest.approx(2 * fitted[0][0], rel=1e-6)
+    assert model.cell_current(fitted, 40e-6, 0.2) == pytest.approx(model.cell_current(law, 40e-6, 0.2), rel=1e-9)
+
+
+def test_cell_law_refuses_too_few_or_repeated_levels():
+    _, levels = synthetic_cell()
+    with pytest.raises(MeasurementError, match="tail levels"):
+        model.cell_law(levels[:3])
+    with pytest.raises(MeasurementError, match="same tail current"):
+        model.cell_law(levels[:5] + [levels[4], levels[4]])
+
+
+def test_cell_law_fails_where_the_law_cannot_hold():
+    _, levels = synthetic_cell()
+    tail, x, current = levels[3]
+    levels[3] = (tail, x, current * 1.5)  # one level off its neighbours by half
+    with pytest.raises(MeasurementError, match="law off"):
+        model.cell_law(levels)
+
+
+def test_model_card_names_every_parameter():
+    law, _ = synthetic_cell()
+    steer = {name: [1e-6 * k for k in range(7)] for name in ("ta1", "ta2", "tb1", "tb2")}
+    card = model.model_card(88e3, steer, law, law, 1.008, -1.3e-7)
+    assert card.startswith(".model stailgm_card stailgm_model\n")
+    names = [line.split("=")[0][2:] for line in card.splitlines()[1:]]
+    assert len(names) == 3 + 4 * 7 + 2 * 15 and len(set(names)) == len(names)
+    assert "+ rin=8.800000000e+04" in card and "+ tb2_6=6.000000000e-06" in card and "+ b5_5=" in card
+
+
+def test_run_deck_refuses_an_unfilled_key_and_a_missing_deck(tmp_path):
+    decks = tmp_path / "model" / "decks"
+    decks.mkdir(parents=True)
+    (decks / "probe.sp").write_text("probe\n.param vdrain=@VDRAIN@\n.end\n")
+    with pytest.raises(MeasurementError, match="unfilled key"):
+        model.run_deck("probe", tmp_path, tmp_path, {})
+    with pytest.raises(MeasurementError, match="cannot read"):
+        model.run_deck("absent", tmp_path, tmp_path, {})
+
+
+def test_main_fails_without_its_inputs(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.chdir(tmp_path)
+    assert model.main() == 1
+    assert "header.spice is missing" in capsys.readouterr().err
