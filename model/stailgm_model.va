@@ -1,11 +1,15 @@
-// stailgm behavioural model: the macro's DC transfer built from its blocks' characterised laws.
+// stailgm behavioural model: the macro's transfer built from its blocks' characterised laws, and its wake.
 // Parameters come from block simulations at the same corner (stailgm_meas/model.py); none is fitted at the
 // macro output. The output is the pair of currents into the summing column's diodes, I(OUTP) and I(OUTN).
+// SLEEP, FAST and CLAMP are the sequencer's outputs: the bias settles with a first-order lag (fast while
+// FAST), and the clamp shorts the two outputs.
 `include "disciplines.vams"
 
-module stailgm_model(xp, xn, yp, yn, outp, outn);
+module stailgm_model(xp, xn, yp, yn, outp, outn, sleep, fast, clamp);
     inout xp, xn, yp, yn, outp, outn;
-    electrical xp, xn, yp, yn, outp, outn;
+    input sleep, fast, clamp;
+    electrical xp, xn, yp, yn, outp, outn, sleep, fast, clamp;
+    electrical bias;  // share of the on-state bias, 0 asleep, 1 awake and settled
 
     // X input: the averaging network across XP-XN
     parameter real rin = 86e3 from (0:inf);
@@ -30,10 +34,18 @@ module stailgm_model(xp, xn, yp, yn, outp, outn);
     parameter real mgain = 1.0;
     parameter real mout0 = 0.0;
 
+    // Wake: logic threshold of the control pins, and the bias settling time constants with and without
+    // the fast-settle path
+    parameter real vlogic_th = 0.9;
+    parameter real tau_fast = 20e-9 from (0:inf);
+    parameter real tau_slow = 500e-9 from (0:inf);
+    localparam real logic_width = 0.02;  // V: the control inputs switch over about 0.1 V
+
     real x, y, x3, x5;
     real ita1, ita2, itb1, itb2;
     real da1, da2, db1, db2;
-    real idp, idn;
+    real idp, idn, iop, ion, iom;
+    real asleep, fasting, clamped, on;
 
     // tail current from its polynomial, never below zero
     analog function real tail;
@@ -56,16 +68,25 @@ module stailgm_model(xp, xn, yp, yn, outp, outn);
     endfunction
 
     analog begin
+        asleep = 0.5 * (1 + tanh((V(sleep) - vlogic_th) / logic_width));
+        fasting = 0.5 * (1 + tanh((V(fast) - vlogic_th) / logic_width));
+        clamped = 0.5 * (1 + tanh((V(clamp) - vlogic_th) / logic_width));
+        // tau d(bias)/dt = (1 - asleep) - bias, on a 1 S internal node
+        I(bias) <+ V(bias) - (1 - asleep);
+        I(bias) <+ (tau_slow + (tau_fast - tau_slow) * fasting) * ddt(V(bias));
+        on = max(V(bias), 0.0);
+
         x = V(xp, xn);
         y = V(yp, yn);
         x3 = x * x * x;
         x5 = x3 * x * x;
         I(xp, xn) <+ x / rin;
 
-        ita1 = tail(y, ta1_0, ta1_1, ta1_2, ta1_3, ta1_4, ta1_5, ta1_6);
-        ita2 = tail(y, ta2_0, ta2_1, ta2_2, ta2_3, ta2_4, ta2_5, ta2_6);
-        itb1 = tail(y, tb1_0, tb1_1, tb1_2, tb1_3, tb1_4, tb1_5, tb1_6);
-        itb2 = tail(y, tb2_0, tb2_1, tb2_2, tb2_3, tb2_4, tb2_5, tb2_6);
+        // the tails scale with the bias
+        ita1 = on * tail(y, ta1_0, ta1_1, ta1_2, ta1_3, ta1_4, ta1_5, ta1_6);
+        ita2 = on * tail(y, ta2_0, ta2_1, ta2_2, ta2_3, ta2_4, ta2_5, ta2_6);
+        itb1 = on * tail(y, tb1_0, tb1_1, tb1_2, tb1_3, tb1_4, tb1_5, tb1_6);
+        itb2 = on * tail(y, tb2_0, tb2_1, tb2_2, tb2_3, tb2_4, tb2_5, tb2_6);
 
         // one pair's differential current: half its cell's F at the pair's tail current, within +-it
         da1 = min(max(0.5 * (law(ita1, a1_1, a1_2, a1_3, a1_4, a1_5) * x + law(ita1, a3_1, a3_2, a3_3, a3_4, a3_5) * x3
@@ -81,8 +102,11 @@ module stailgm_model(xp, xn, yp, yn, outp, outn);
         idp = 0.5 * (ita1 - da1 + ita2 - da2 + itb1 + db1 + itb2 + db2);
         idn = 0.5 * (ita1 + da1 + ita2 + da2 + itb1 - db1 + itb2 - db2);
 
-        // each mirror sources its copy into the column diode
-        I(outp) <+ -(mgain * idp + mout0);
-        I(outn) <+ -(mgain * idn + mout0);
+        // each mirror sources its copy into the column diode; the clamp leaves only the common part
+        iop = mgain * idp + on * mout0;
+        ion = mgain * idn + on * mout0;
+        iom = 0.5 * (iop + ion);
+        I(outp) <+ -(iom + (1 - clamped) * (iop - iom));
+        I(outn) <+ -(iom + (1 - clamped) * (ion - iom));
     end
 endmodule

@@ -18,7 +18,7 @@ SEQ_IVERILOG := iverilog -g2012 -Wall -Wno-timescale -Wno-portbind -DFUNCTIONAL 
 
 .PHONY: seq seq-bench seq-reset seq-bench-netlist seq-flow seq-clean seq-params
 
-seq: $(SEQ_OUT)/stailgm_wake.v $(SEQ_OUT)/stailgm_wake.spice $(SEQ_OUT)/cells.txt
+seq: $(SEQ_OUT)/stailgm_wake.v $(SEQ_OUT)/stailgm_wake.spice $(SEQ_OUT)/cells.txt $(SEQ_OUT)/stailgm_wake_cosim.vvp
 
 # Rewritten only when a parameter changes, so `make seq RELEASE_EDGE=10` rebuilds and a repeat does not.
 $(SEQ_OUT)/seq_params.txt: seq-params
@@ -42,6 +42,12 @@ $(SEQ_OUT)/tb_wake.vvp: seq/tb/tb_wake.sv $(SEQ_RTL) $(SEQ_OUT)/seq_params.txt
 $(SEQ_OUT)/tb_reset.vvp: seq/tb/tb_reset.sv $(SEQ_RTL)
 	@mkdir -p $(@D)
 	$(SEQ_IVERILOG) -s tb_reset -o $@ $(SEQ_KIT_VERILOG) $(SEQ_RTL) $<
+
+# The RTL alone, for ngspice's d_cosim in the model-based sequencer bench (stailgm_meas/seqbench.py).
+$(SEQ_OUT)/stailgm_wake_cosim.vvp: $(SEQ_RTL) $(SEQ_OUT)/seq_params.txt
+	@mkdir -p $(@D)
+	$(SEQ_IVERILOG) -P stailgm_wake.RELEASE_EDGE=$(RELEASE_EDGE) -P stailgm_wake.READY_LAG=$(READY_LAG) \
+		-s stailgm_wake -o $@ $(SEQ_KIT_VERILOG) $(SEQ_RTL)
 
 seq-bench: $(SEQ_OUT)/tb_wake.vvp
 	vvp -N $<

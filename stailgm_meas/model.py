@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import MeasurementError, grid_error, read_wrdata
+from .measure import MeasurementError, band_exit_ns, grid_error, read_wrdata, rising_crossing
 
 STEER_DEGREE = 6          # tail current against Y, 17 points over +-200 mV
 TAIL_POWERS = (0.5, 1.0, 1.5, 2.0, 2.5)  # each ELTP coefficient against the pair's tail current
@@ -117,9 +117,10 @@ def level_at(x, y, x0):
     return float(np.interp(x0, x, y))
 
 
-def model_card(rin, steer, cell_a, cell_b, mirror_gain, mirror_offset):
-    """The .model card of the compiled stailgm_model, as text."""
+def model_card(rin, steer, cell_a, cell_b, mirror_gain, mirror_offset, wake=None):
+    """The .model card of the compiled stailgm_model, as text; wake adds vlogic_th, tau_fast, tau_slow."""
     values = {"rin": rin, "mgain": mirror_gain, "mout0": mirror_offset}
+    values.update(wake or {})
     for name, coefficients in steer.items():
         values.update({f"{name}_{k}": c for k, c in enumerate(coefficients)})
     for cell, law in (("a", cell_a), ("b", cell_b)):
@@ -158,7 +159,31 @@ def run_deck(name, folder, root, substitutions):
         raise MeasurementError(f"{name}.sp: ngspice exit {run.returncode}: {errors[:3]}")
 
 
-def characterise(folder, root):
+def settle_tau(t, wake, current, on_current, band=0.01):
+    """First-order time constant with the same 1% settling time as a waking bias current: t_1% / ln(1 / band)."""
+    settle_ns = band_exit_ns(t, current, rising_crossing(t, wake), on_current, band=band)
+    if settle_ns <= 0:
+        raise MeasurementError("bias block: the current is already settled at the wake: no wake in the record")
+    return settle_ns * 1e-9 / math.log(1 / band)
+
+
+def wake_law(folder, root):
+    """Bias settling time constants with the fast-settle path held on and held off."""
+    run_deck("bias_wake", folder, root, {"DIR": folder, "ROOT": root})
+    on_current = float(read_wrdata(folder / "bias_on.txt", ("i_on",))["i_on"][0])
+    if on_current < 1e-6:
+        raise MeasurementError(f"bias block: {on_current * 1e6:.3g} uA awake: the bias is not running")
+    taus = {}
+    for flag, name in ((1, "tau_fast"), (0, "tau_slow")):
+        data = read_wrdata(folder / f"bias_wake_{flag}.txt", ("time", "wake", "isink"))
+        try:
+            taus[name] = settle_tau(data["time"], data["wake"], data["isink"], on_current)
+        except MeasurementError as err:
+            raise MeasurementError(f"bias block, FAST {'on' if flag else 'off'}: {err}") from None
+    return taus
+
+
+def characterise(folder, root, wake=None):
     """Block laws at this corner: returns the model card text and the steps' key levels."""
     subs = {"DIR": folder, "ROOT": root, "VG_LEVELS": " ".join(f"{v:g}" for v in VG_LEVELS)}
     tails = ("ita1", "ita2", "itb1", "itb2")
@@ -200,7 +225,7 @@ def characterise(folder, root):
         cells[cell] = cell_law(levels)
     if not math.isfinite(rin):
         raise MeasurementError("ELTP block: X draws no current through the averaging network")
-    card = model_card(rin, laws, cells["a"], cells["b"], gain, offset)
+    card = model_card(rin, laws, cells["a"], cells["b"], gain, offset, wake)
     return card, {"drain_level": drain_level, "mirror_gain": gain, "rin": rin}
 
 

@@ -120,3 +120,15 @@ def test_main_fails_without_its_inputs(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(tmp_path)
     assert model.main() == 1
     assert "header.spice is missing" in capsys.readouterr().err
+
+
+def test_settle_tau_of_a_first_order_wake():
+    # the bias wakes at 50.25 ns (50% of a 0.5 ns edge) and rises with a 20 ns time constant
+    t = np.linspace(0, 2e-6, 20001)
+    wake = np.clip((t - 50e-9) / 0.5e-9, 0, 1) * 1.8
+    current = 40e-6 * (1 - np.exp(-np.maximum(t - 50.25e-9, 0) / 20e-9))
+    assert model.settle_tau(t, wake, current, 40e-6) == pytest.approx(20e-9, rel=1e-3)
+    assert model.settle_tau(t, wake, 40e-6 * (1 - np.exp(-np.maximum(t - 50.25e-9, 0) / 40e-9)),
+                            40e-6) == pytest.approx(40e-9, rel=1e-3)
+    with pytest.raises(MeasurementError, match="already settled"):
+        model.settle_tau(t, wake, np.full_like(t, 40e-6), 40e-6)

@@ -4,7 +4,8 @@ stailgm model: the Verilog-A model on the 5 x 5 grid of X and Y, into the column
 .include @DIR@/model_card.spice
 Vxd xd 0 0
 Vyd yd 0 0
-Nmodel xp xn yp yn outp outn stailgm_card
+* awake and settled: SLEEP, FAST and CLAMP low
+Nmodel xp xn yp yn outp outn 0 0 0 stailgm_card
 * the model has no sequencer: READY held low for the fixture's load
 Vready ready 0 0
 .control

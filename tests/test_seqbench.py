@@ -1,0 +1,86 @@
+# Sequencer bench checks: an ideal sequencer's waveforms pass, each kind of slip is counted, bad input fails.
+import numpy as np
+import pytest
+
+from stailgm_meas import seqbench
+from stailgm_meas.measure import MeasurementError
+
+VLOGIC = 1.8
+FS = 23e-6
+RELEASE, LAG = 8, 2
+
+
+def ideal_run(release=RELEASE, lag=LAG, out_scale=1.0, clamp_asleep=True, wakes=seqbench.WAKES):
+    """Waveforms of a sequencer that does what the bench expects, sampled every 0.1 ns."""
+    t = np.arange(0, seqbench.STOP, 0.1e-9)
+    phase = np.mod(t - 10e-9, 20e-9)
+    clock = np.where((t >= 10e-9) & (phase < 10e-9), VLOGIC, 0.0)
+    enable, ready, clamp = np.zeros_like(t), np.zeros_like(t), np.full_like(t, VLOGIC)
+    rises = 10.25e-9 + 20e-9 * np.arange(200)
+    for rise, fall in wakes:
+        en_mid = rise + 0.25e-9
+        enable[(t >= en_mid) & (t < fall + 0.25e-9)] = VLOGIC
+        edges = rises[rises > en_mid]
+        release_at, ready_at = edges[release - 1] + 1e-9, edges[release + lag - 1] + 1e-9
+        if ready_at < fall:
+            clamp[(t >= release_at) & (t < fall + 0.25e-9)] = 0.0
+            ready[(t >= ready_at) & (t < fall + 0.25e-9)] = VLOGIC
+    sleep = VLOGIC - enable
+    fast = np.where((enable > 0) & (clamp > 0), VLOGIC, 0.0)
+    out = np.where(clamp > 0, 0.0 if clamp_asleep else 0.5 * FS, FS * out_scale)
+    return {"time": t, "clock": clock, "enable": enable, "ready_out": ready, "sleep_out": sleep,
+            "fast_out": fast, "clamp_out": clamp, "out": out}
+
+
+def test_ideal_sequencer_passes():
+    assert seqbench.check_run(ideal_run(), VLOGIC, FS, RELEASE, LAG) == []
+
+
+def test_release_an_edge_late_is_counted():
+    failures = seqbench.check_run(ideal_run(release=RELEASE + 1), VLOGIC, FS, RELEASE, LAG)
+    assert any("released on edge 9, expected 8" in f for f in failures)
+
+
+def test_ready_an_edge_early_is_counted():
+    failures = seqbench.check_run(ideal_run(lag=LAG - 1), VLOGIC, FS, RELEASE, LAG)
+    assert any("READY on edge 9, release on edge 8" in f for f in failures)
+
+
+@pytest.mark.parametrize("scale, failing", [(1.005, False), (0.98, True), (1.02, True)])
+def test_product_while_ready_within_one_percent(scale, failing):
+    failures = seqbench.check_run(ideal_run(out_scale=scale), VLOGIC, FS, RELEASE, LAG)
+    assert any("off the on-state product" in f for f in failures) == failing
+
+
+def test_unclamped_output_asleep_is_counted():
+    failures = seqbench.check_run(ideal_run(clamp_asleep=False), VLOGIC, FS, RELEASE, LAG)
+    assert any("output difference above 1% FS" in f for f in failures)
+
+
+def test_a_schedule_other_than_the_run_fails():
+    with pytest.raises(MeasurementError, match="EN rose"):
+        seqbench.check_run(ideal_run(wakes=seqbench.WAKES[:3]), VLOGIC, FS, RELEASE, LAG)
+
+
+def test_missing_column_and_bad_full_scale_fail():
+    data = ideal_run()
+    del data["fast_out"]
+    with pytest.raises(MeasurementError, match="no column fast_out"):
+        seqbench.check_run(data, VLOGIC, FS, RELEASE, LAG)
+    with pytest.raises(MeasurementError, match="full scale"):
+        seqbench.check_run(ideal_run(), VLOGIC, 0.0, RELEASE, LAG)
+
+
+def test_en_pwl_keeps_its_edges_in_order():
+    assert seqbench.en_pwl(((100e-9, 200e-9),), 1.8) == \
+        "0.0000n 0.0000 100.0000n 0.0000 100.5000n 1.8000 200.0000n 1.8000 200.5000n 0.0000"
+    with pytest.raises(MeasurementError, match="out of order"):
+        seqbench.en_pwl(((100e-9, 200e-9), (150e-9, 300e-9)), 1.8)
+
+
+def test_read_params(tmp_path):
+    (tmp_path / "p.txt").write_text("RELEASE_EDGE=8 READY_LAG=2\n")
+    assert seqbench.read_params(tmp_path / "p.txt") == (8, 2)
+    (tmp_path / "q.txt").write_text("RELEASE_EDGE=8\n")
+    with pytest.raises(MeasurementError, match="READY_LAG"):
+        seqbench.read_params(tmp_path / "q.txt")
