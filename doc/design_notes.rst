@@ -87,6 +87,36 @@ scratch ngspice decks of the signal path with an ideal bias current, before the 
        low until PBIAS falls and the quad's tail turns on
      - none: it passes in nanoseconds (row rail_junctions_switching, 300 mV); asleep the same junctions are
        reverse biased (row rail_junctions_asleep)
+   * - core-alone bench: deviation 1.76-1.81% FS at tt, sf cold and ss hot with each drain into a bare pfet
+       diode (drawn core, extracted)
+     - a pfet diode holds DP and DN at VDD - 1.2 V: the pairs keep 0.31 V of VDS at tt and 0.09 V at sf cold,
+       in triode
+     - the drain loads made diodes through the mirrors' NMOS follower, as in the macro: DP, DN at 0.9-1.46 V,
+       0.29-0.96% FS (benches/core.sp)
+   * - core-alone bench: 1.30-1.32% FS at the cold corners with cell B's tails held off by an off nfet
+     - in the macro the weak cell keeps 8-12% of the tail current at Y = +200 mV; a fully off cell B is a
+       harsher case than the macro's
+     - cell B's tails defined by 1 MOhm (about 0.5 uA), closer to the macro's weak cell
+   * - Magic DRC via.5a, met2.5, via2.4a, licon.1 and mcon.1 in the core's first drawing
+     - the generator's 0.23 um source and drain strips leave no metal past a via1; m2 stubs short of a via2;
+       crossing tap bars left contact slivers at the ring's corners
+     - m1 pads along the strip or the gate bus, longer m2 stubs, tap-bar contacts that stop 0.12 um short of
+       the ends so crossing bars join as one contact
+   * - model: ELTP law off by 2.4% of full scale at a 1 uA tail (model bench, tt)
+     - each coefficient as a sum of it^0.5, it and it^1.5 cannot follow both the square law at the top and
+       the exponential law at the bottom of 0.3-140 uA
+     - powers it^0.5 to it^2.5: the law lies within 0.05 uA of every level (tt)
+   * - model: full scale 3.6% above the transistors (model bench, tt)
+     - the steering block held every tail at one level, while the weak cell's tail sits 0.12 V higher in the
+       macro: the quad's output resistance gave the weak cell 0.35 uA less
+     - the steering block loaded by the drawn core at X = +200 mV, its real next stage: 1.2-1.6% over the
+       corners
+   * - model bench with the planted cell-B fault: no figure (tail fit off by 1.8% at tt, then, with the
+       steered-off points left out, by 1.4% for a cell A tail at ss cold; CI run)
+     - a tail steered to nothing has a corner at zero current, and the quad's other side a corner at the same
+       Y, which no polynomial follows
+     - each tail as its 17 simulated values, 25 mV apart, interpolated linearly in the model: the fault reads
+       47-56% FS grid error at every corner, and the model still tracks the transistors within 1.5%
 
 Linearity over temperature: attempts (row linearity, limit 1% FS at every corner)
 -------------------------------------------------------------------------------
@@ -125,9 +155,11 @@ Figures are X-sweep deviations at Y = +200 mV, schematic (tt / ss cold / sf cold
      - tail W=118 with pairs W=3.2; tail W=120 with pairs W=3.4 (pairs wider to offset the cold compression)
      - ss cold / sf cold / ss hot / ff hot: 1.36 / 1.51 / 0.42 / 0.75; 1.79 / 1.94 / 0.16 / 0.53
 
-The row stays pending with attempt 4 at W=115: 1.003% FS at ff hot in the whole run (0.18 / 0.81 / 0.95 / 0.73 /
-1.003). Analysis points to a reference whose current
-falls with temperature (constant overdrive) rather than another retune of the core: res_iso_pw has the
-temperature coefficient for it, but in this kit its pw2dn diode model (rs = 900e-12) breaks the terminal
-currents by 15%, and an all-diffusion degeneration loses tracking with the quad's poly resistor over the
-resistor corners (the ff hot grid collapsed to 0.9 uA of full scale).
+With attempt 4 at W=115 the row missed at ff hot on the schematic core: 1.003% FS in the whole run (0.18 / 0.81 /
+0.95 / 0.73 / 1.003). With the core drawn and extracted it is met at every corner in the CI run: 0.17 / 0.84 /
+0.98 / 0.72 / 0.99% FS. The change comes from the layout's parasitics, not from a design change, and the
+margin at sf cold and ff hot is 1-2% of the limit. Analysis points to a reference whose current falls with
+temperature (constant overdrive) as the way to real margin, rather than another retune of the core:
+res_iso_pw has the temperature coefficient for it, but in this kit its pw2dn diode model (rs = 900e-12) breaks
+the terminal currents by 15%, and an all-diffusion degeneration loses tracking with the quad's poly resistor
+over the resistor corners (the ff hot grid collapsed to 0.9 uA of full scale).

@@ -4,7 +4,7 @@ Design review of the architecture: findings and what covers them
 The findings below come from the design review of the plan, held before design work; each has its failing
 case, its severity (S serious, M minor), the fix taken into the plan, and the test or run that covers it in this
 project. "Row" means a row of the specification run by ``signoff run signoff/stailgm.toml`` at the corners it
-names; "later" means the part it needs is not built yet and stands in ``signoff/pending``.
+names.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,8 @@ names; "later" means the part it needs is not built yet and stands in ``signoff/
      - S
      - PMOS-degenerated beta multiplier; IP made larger than 2 IT; quad source degeneration
      - rows linearity and multiply_corners at every corner. Not fully fixed: in this kit mu_p R does not track
-       (overdrive +29% from 0 to 85 C), and linearity at ff_hot stands in signoff/pending
+       (overdrive +29% from 0 to 85 C); linearity is met on the extracted core with little margin at sf_cold
+       and ff_hot
    * - R5
      - quad source 1.44 V leaves 0.12 V for the PMOS tail at ss cold
      - S
@@ -98,13 +99,15 @@ names; "later" means the part it needs is not built yet and stands in ``signoff/
      - Icarus can't load the OSDI model
      - S
      - the sequencer bench runs its RTL through d_cosim around the Verilog-A model in ngspice
-     - later: row sequencer_bench (the Verilog-A model is not built); the RTL bench seq/tb/tb_wake.sv runs now
+     - row sequencer_bench (stailgm_meas/seqbench.py, model/decks/seq_bench.sp); planted fault terminal_count;
+       the RTL bench seq/tb/tb_wake.sv also runs in make seq-bench
    * - R17
      - no faults; model_agreement can't see a circuit fault
      - S
      - row model_multiply; faults listed in the plan
-     - later: rows model_agreement, model_multiply and the faults that need the model, the layout and the
-       sequencer bench; fault startup_gate_vdda is in
+     - rows model_agreement and model_multiply (model bench at every corner); planted faults startup_gate_vdda,
+       b_tail_fingers (moves the model's grid error to 47-56% FS), terminal_count, ready_from_release, and
+       core_drain_swap in the core's configuration (fails its LVS)
    * - R18
      - the level-shifted mirror input is a local loop
      - S
@@ -157,8 +160,9 @@ the shortest bench that shows it; all four held for the plan as written.
      - the clamp opens and FAST ends on edge 8 (release flop); READY is registered two edges later, on edge
        10, 40 ns on, when the output has settled (edge 11 when EN meets an edge; at most 16)
      - project row ready_settled (largest output error from READY's rise to the end of the wake record, at
-       most 1% FS, every corner: 0.05-0.09%); planted fault ready_from_release (READY from the release flop)
-       must fail it; seq/tb/tb_wake.sv checks both edge counts
+       most 1% FS, every corner: 0.05-0.09%); row sequencer_bench checks both edge counts and the product
+       while READY is up, and the planted fault ready_from_release (READY from the release flop) must fail
+       it; seq/tb/tb_wake.sv checks both edge counts
    * - R24
      - the wake bench took its final value from the record's end, so an output drifting with a slow filter
        time constant after release reads as settled

@@ -40,7 +40,7 @@ def multiply(spec, out):
     for y in sorted(set(np.round(data["y"], 3))):
         sel = np.isclose(data["y"], y)
         ax.plot(data["x"][sel] * 1e3, data["out"][sel] * 1e6, "o-", label=f"Y = {y * 1e3:+.0f} mV")
-    finish(fig, ax, "Four-quadrant transfer, tt, schematic", "X (mV)", "I(OUTP) - I(OUTN) (uA)",
+    finish(fig, ax, "Four-quadrant transfer, tt, core extracted", "X (mV)", "I(OUTP) - I(OUTN) (uA)",
            out / "multiply_tt.png")
 
 
@@ -54,7 +54,7 @@ def linearity(spec, out):
         ax.plot(x * 1e3, (y - np.polyval(fit, x)) / abs(fs) * 100, label=corner)
     ax.axhline(1, color="k", lw=0.8, ls="--")
     ax.axhline(-1, color="k", lw=0.8, ls="--")
-    finish(fig, ax, "Linearity, schematic, five corners", "X (mV), Y = +200 mV",
+    finish(fig, ax, "Linearity, core extracted, five corners", "X (mV), Y = +200 mV",
            "deviation from best-fit line (% FS)", out / "linearity_corners.png")
 
 
@@ -68,7 +68,7 @@ def wakeup(spec, out):
         t_ready = t[np.argmax(ready > 0.5 * ready[-1])]
         ax.axvline((t_ready - t_en) * 1e9, color=line.get_color(), linestyle=":", linewidth=1)
     ax.set_xlim(-20, 400)
-    finish(fig, ax, "Wake-up, schematic (dotted: READY rises)", "time from EN (ns)",
+    finish(fig, ax, "Wake-up, core extracted (dotted: READY rises)", "time from EN (ns)",
            "I(OUTP) - I(OUTN) (uA), X = Y = +200 mV", out / "wakeup.png")
 
 

@@ -14,11 +14,16 @@ module stailgm_model(xp, xn, yp, yn, outp, outn, sleep, fast, clamp);
     // X input: the averaging network across XP-XN
     parameter real rin = 86e3 from (0:inf);
 
-    // Steering block: each pair's tail current (sink minus quad current) against Y, polynomial in Y (V)
-    parameter real ta1_0 = 40e-6, ta1_1 = 0, ta1_2 = 0, ta1_3 = 0, ta1_4 = 0, ta1_5 = 0, ta1_6 = 0;
-    parameter real ta2_0 = 40e-6, ta2_1 = 0, ta2_2 = 0, ta2_3 = 0, ta2_4 = 0, ta2_5 = 0, ta2_6 = 0;
-    parameter real tb1_0 = 40e-6, tb1_1 = 0, tb1_2 = 0, tb1_3 = 0, tb1_4 = 0, tb1_5 = 0, tb1_6 = 0;
-    parameter real tb2_0 = 40e-6, tb2_1 = 0, tb2_2 = 0, tb2_3 = 0, tb2_4 = 0, tb2_5 = 0, tb2_6 = 0;
+    // Steering block: each pair's tail current (sink minus quad current) at Y = -200, -175 ... +200 mV,
+    // interpolated linearly (a tail steered to nothing has a corner that no polynomial follows)
+    parameter real ta1_0 = 40e-6, ta1_1 = 40e-6, ta1_2 = 40e-6, ta1_3 = 40e-6, ta1_4 = 40e-6, ta1_5 = 40e-6, ta1_6 = 40e-6, ta1_7 = 40e-6, ta1_8 = 40e-6,
+                   ta1_9 = 40e-6, ta1_10 = 40e-6, ta1_11 = 40e-6, ta1_12 = 40e-6, ta1_13 = 40e-6, ta1_14 = 40e-6, ta1_15 = 40e-6, ta1_16 = 40e-6;
+    parameter real ta2_0 = 40e-6, ta2_1 = 40e-6, ta2_2 = 40e-6, ta2_3 = 40e-6, ta2_4 = 40e-6, ta2_5 = 40e-6, ta2_6 = 40e-6, ta2_7 = 40e-6, ta2_8 = 40e-6,
+                   ta2_9 = 40e-6, ta2_10 = 40e-6, ta2_11 = 40e-6, ta2_12 = 40e-6, ta2_13 = 40e-6, ta2_14 = 40e-6, ta2_15 = 40e-6, ta2_16 = 40e-6;
+    parameter real tb1_0 = 40e-6, tb1_1 = 40e-6, tb1_2 = 40e-6, tb1_3 = 40e-6, tb1_4 = 40e-6, tb1_5 = 40e-6, tb1_6 = 40e-6, tb1_7 = 40e-6, tb1_8 = 40e-6,
+                   tb1_9 = 40e-6, tb1_10 = 40e-6, tb1_11 = 40e-6, tb1_12 = 40e-6, tb1_13 = 40e-6, tb1_14 = 40e-6, tb1_15 = 40e-6, tb1_16 = 40e-6;
+    parameter real tb2_0 = 40e-6, tb2_1 = 40e-6, tb2_2 = 40e-6, tb2_3 = 40e-6, tb2_4 = 40e-6, tb2_5 = 40e-6, tb2_6 = 40e-6, tb2_7 = 40e-6, tb2_8 = 40e-6,
+                   tb2_9 = 40e-6, tb2_10 = 40e-6, tb2_11 = 40e-6, tb2_12 = 40e-6, tb2_13 = 40e-6, tb2_14 = 40e-6, tb2_15 = 40e-6, tb2_16 = 40e-6;
 
     // ELTP cells: differential drain current of a cell with both pair tails at it (A, x in V),
     // F = g1 x + g3 x^3 + g5 x^5, each gk = sum over j = 1..5 of ck_j it^(j/2): square law at the top,
@@ -47,12 +52,36 @@ module stailgm_model(xp, xn, yp, yn, outp, outn, sleep, fast, clamp);
     real idp, idn, iop, ion, iom;
     real asleep, fasting, clamped, on;
 
-    // tail current from its polynomial, never below zero
+    // tail current at y from its 17 knots, 25 mV apart from -200 mV; held flat beyond the ends
     analog function real tail;
-        input y, c0, c1, c2, c3, c4, c5, c6;
-        real y, c0, c1, c2, c3, c4, c5, c6;
+        input y, v0, v1, v2, v3, v4, v5, v6, v7, v8, v9, v10, v11, v12, v13, v14, v15, v16;
+        real y, v0, v1, v2, v3, v4, v5, v6, v7, v8, v9, v10, v11, v12, v13, v14, v15, v16;
+        real u, lo, hi;
+        integer k;
         begin
-            tail = max(c0 + y * (c1 + y * (c2 + y * (c3 + y * (c4 + y * (c5 + y * c6))))), 0.0);
+            u = min(max((y + 0.2) / 0.025, 0.0), 16.0);
+            k = min(floor(u), 15);
+            lo = v0;
+            hi = v1;
+            case (k)
+                0: begin lo = v0; hi = v1; end
+                1: begin lo = v1; hi = v2; end
+                2: begin lo = v2; hi = v3; end
+                3: begin lo = v3; hi = v4; end
+                4: begin lo = v4; hi = v5; end
+                5: begin lo = v5; hi = v6; end
+                6: begin lo = v6; hi = v7; end
+                7: begin lo = v7; hi = v8; end
+                8: begin lo = v8; hi = v9; end
+                9: begin lo = v9; hi = v10; end
+                10: begin lo = v10; hi = v11; end
+                11: begin lo = v11; hi = v12; end
+                12: begin lo = v12; hi = v13; end
+                13: begin lo = v13; hi = v14; end
+                14: begin lo = v14; hi = v15; end
+                15: begin lo = v15; hi = v16; end
+            endcase
+            tail = max(lo + (u - k) * (hi - lo), 0.0);
         end
     endfunction
 
@@ -83,10 +112,14 @@ module stailgm_model(xp, xn, yp, yn, outp, outn, sleep, fast, clamp);
         I(xp, xn) <+ x / rin;
 
         // the tails scale with the bias
-        ita1 = on * tail(y, ta1_0, ta1_1, ta1_2, ta1_3, ta1_4, ta1_5, ta1_6);
-        ita2 = on * tail(y, ta2_0, ta2_1, ta2_2, ta2_3, ta2_4, ta2_5, ta2_6);
-        itb1 = on * tail(y, tb1_0, tb1_1, tb1_2, tb1_3, tb1_4, tb1_5, tb1_6);
-        itb2 = on * tail(y, tb2_0, tb2_1, tb2_2, tb2_3, tb2_4, tb2_5, tb2_6);
+        ita1 = on * tail(y, ta1_0, ta1_1, ta1_2, ta1_3, ta1_4, ta1_5, ta1_6, ta1_7,
+                        ta1_8, ta1_9, ta1_10, ta1_11, ta1_12, ta1_13, ta1_14, ta1_15, ta1_16);
+        ita2 = on * tail(y, ta2_0, ta2_1, ta2_2, ta2_3, ta2_4, ta2_5, ta2_6, ta2_7,
+                        ta2_8, ta2_9, ta2_10, ta2_11, ta2_12, ta2_13, ta2_14, ta2_15, ta2_16);
+        itb1 = on * tail(y, tb1_0, tb1_1, tb1_2, tb1_3, tb1_4, tb1_5, tb1_6, tb1_7,
+                        tb1_8, tb1_9, tb1_10, tb1_11, tb1_12, tb1_13, tb1_14, tb1_15, tb1_16);
+        itb2 = on * tail(y, tb2_0, tb2_1, tb2_2, tb2_3, tb2_4, tb2_5, tb2_6, tb2_7,
+                        tb2_8, tb2_9, tb2_10, tb2_11, tb2_12, tb2_13, tb2_14, tb2_15, tb2_16);
 
         // one pair's differential current: half its cell's F at the pair's tail current, within +-it
         da1 = min(max(0.5 * (law(ita1, a1_1, a1_2, a1_3, a1_4, a1_5) * x + law(ita1, a3_1, a3_2, a3_3, a3_4, a3_5) * x3

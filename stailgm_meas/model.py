@@ -11,15 +11,14 @@ from pathlib import Path
 
 import numpy as np
 
+from . import config
 from .measure import MeasurementError, band_exit_ns, grid_error, read_wrdata, rising_crossing
 
-STEER_DEGREE = 6          # tail current against Y, 17 points over +-200 mV
+STEER_KNOTS = np.linspace(-0.2, 0.2, 17)  # the model's Y knots for the tail currents (V)
 TAIL_POWERS = (0.5, 1.0, 1.5, 2.0, 2.5)  # each ELTP coefficient against the pair's tail current
 X_POWERS = (1, 3, 5)      # odd terms of a cell's differential current against X
 MIN_TAIL = 0.5e-6         # a cell's level counts for the law from this tail current up
 MIN_LEVELS = 6
-STEER_FIT_TOL = 0.01      # fit residual, share of the largest tail current
-STEER_FLOOR = 0.05        # tail points under this share of the largest are left out of the fit
 ELTP_FIT_TOL = 0.02       # fit residual, share of the largest full-scale cell current
 MIRROR_RANGE = (5e-6, 90e-6)  # input currents for the mirror's line
 VG_LEVELS = (0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 0.9)  # ELTP block: sink gate levels (V)
@@ -51,31 +50,22 @@ def fit_line(x, y):
     return float(slope), float(intercept)
 
 
-def steer_law(y, tails, degree=STEER_DEGREE, tol=STEER_FIT_TOL, floor=STEER_FLOOR):
-    """Polynomial in Y of each tail current (dict name -> coefficients c0..c_degree). Points under floor
-    times the largest current (a tail steered to nothing, where its law has a corner at zero) are left out
-    of the fit; there the model's tail, clipped at zero, must still lie within floor of the data."""
+def steer_table(y, tails, knots=STEER_KNOTS, tol=config.LEVEL_TOL):
+    """Each tail current at the model's Y knots (dict name -> values), from a sweep on those knots."""
     y = np.asarray(y, dtype=float)
-    laws = {}
+    if y.shape != knots.shape or np.any(np.abs(y - knots) > tol):
+        raise MeasurementError(f"steering block: Y sweep is not the model's {knots.size} knots "
+                               f"{knots[0]:g}..{knots[-1]:g} V")
+    table = {}
     for name, current in tails.items():
         current = np.asarray(current, dtype=float)
-        peak = np.max(np.abs(current))
-        if peak <= 0:
+        if current.shape != y.shape or not np.isfinite(current).all():
+            raise MeasurementError(f"steering block: tail {name} has {current.size} finite points, "
+                                   f"need {y.size}")
+        if np.max(current) <= 0:
             raise MeasurementError(f"steering block: tail {name} carries no current")
-        used = current >= floor * peak
-        if used.sum() < degree + 3:
-            raise MeasurementError(f"steering block: tail {name} has {used.sum()} points above "
-                                   f"{floor * 100:g}% of its largest current, need {degree + 3}")
-        coefficients, residual = fit_powers(y[used], current[used], range(degree + 1))
-        if residual > tol * peak:
-            raise MeasurementError(f"steering block: tail {name} fit off by {residual / peak * 100:.2f}% "
-                                   f"of its largest current")
-        clipped = np.maximum(np.polyval(coefficients[::-1], y[~used]), 0.0)
-        if np.any(np.abs(clipped - current[~used]) > floor * peak):
-            raise MeasurementError(f"steering block: tail {name} off by more than {floor * 100:g}% of its "
-                                   f"largest current where it is steered to nothing")
-        laws[name] = [float(c) for c in coefficients]
-    return laws
+        table[name] = [float(c) for c in current]
+    return table
 
 
 def cell_law(levels, min_tail=MIN_TAIL, min_levels=MIN_LEVELS, tol=ELTP_FIT_TOL):
@@ -204,7 +194,7 @@ def characterise(folder, root, wake=None):
     steer = read_wrdata(folder / "steer.txt", ("y",) + tails)
     if min(level_at(steer["y"], steer[t], 0.0) for t in tails) < 1e-6:
         raise MeasurementError("steering block: a tail carries under 1 uA at Y = 0: the bias is not running")
-    laws = steer_law(steer["y"], {name[1:]: steer[name] for name in tails})
+    laws = steer_table(steer["y"], {name[1:]: steer[name] for name in tails})
     drain_current = sum(level_at(steer["y"], steer[t], 0.0) for t in tails) / 2
     drain_level = level_at(mirror["iin"], mirror["vin"], drain_current)
     # 3. ELTP block with its drains at that level: each cell's law and the input resistance

@@ -40,26 +40,22 @@ def test_level_at_interpolates_either_order_and_refuses_outside():
         model.level_at(current, level, 60e-6)
 
 
-def test_steer_law_recovers_each_tail():
-    tails = {"ta1": 17e-6 - 75e-6 * Y + 100e-6 * Y ** 3, "tb1": 17e-6 + 75e-6 * Y - 100e-6 * Y ** 3}
-    laws = model.steer_law(Y, tails)
-    assert laws["ta1"][:4] == pytest.approx([17e-6, -75e-6, 0, 100e-6], abs=1e-9)
-    assert laws["tb1"][1] == pytest.approx(75e-6, rel=1e-6)
+def test_steer_table_keeps_each_tail_at_the_knots():
+    tails = {"ta1": 17e-6 - 75e-6 * Y, "tb1": np.maximum(31.5e-6 - (17e-6 + 145e-6 * Y), 0.0)}
+    table = model.steer_table(Y, tails)
+    assert table["ta1"][0] == pytest.approx(32e-6) and table["ta1"][-1] == pytest.approx(2e-6)
+    assert table["tb1"][-1] == 0.0 and table["tb1"][0] == pytest.approx(43.5e-6)
 
 
-def test_steer_law_leaves_out_a_tail_steered_to_nothing():
-    # a sink of 31.5 uA against a quad current of 17 + 75 Y uA (x 2): the tail stops at zero above Y = 0.1
-    tail = np.maximum(31.5e-6 - (17e-6 + 145e-6 * Y), 0.0)
-    laws = model.steer_law(Y, {"tb1": tail})
-    assert laws["tb1"][:2] == pytest.approx([14.5e-6, -145e-6], rel=1e-6)
-
-
-def test_steer_law_fails_on_a_tail_it_cannot_follow():
-    tail = 17e-6 + 5e-6 * np.sign(Y) * (np.abs(Y) > 0.05)  # steps: no degree-6 polynomial fits
-    with pytest.raises(MeasurementError, match="fit off"):
-        model.steer_law(Y, {"ta1": tail})
+def test_steer_table_refuses_another_sweep_or_a_dead_tail():
+    with pytest.raises(MeasurementError, match="knots"):
+        model.steer_table(np.linspace(-0.2, 0.2, 9), {"ta1": np.ones(9) * 1e-5})
+    with pytest.raises(MeasurementError, match="knots"):
+        model.steer_table(Y[::-1], {"ta1": np.ones(17) * 1e-5})
     with pytest.raises(MeasurementError, match="no current"):
-        model.steer_law(Y, {"ta1": np.zeros_like(Y)})
+        model.steer_table(Y, {"ta1": np.zeros_like(Y)})
+    with pytest.raises(MeasurementError, match="finite points"):
+        model.steer_table(Y, {"ta1": np.full_like(Y, np.nan)})
 
 
 def synthetic_cell(scale=1.0):
@@ -97,12 +93,13 @@ def test_cell_law_fails_where_the_law_cannot_hold():
 
 def test_model_card_names_every_parameter():
     law, _ = synthetic_cell()
-    steer = {name: [1e-6 * k for k in range(7)] for name in ("ta1", "ta2", "tb1", "tb2")}
-    card = model.model_card(88e3, steer, law, law, 1.008, -1.3e-7)
+    steer = {name: [1e-6 * k for k in range(17)] for name in ("ta1", "ta2", "tb1", "tb2")}
+    card = model.model_card(88e3, steer, law, law, 1.008, -1.3e-7, {"tau_fast": 9e-9})
     assert card.startswith(".model stailgm_card stailgm_model\n")
     names = [line.split("=")[0][2:] for line in card.splitlines()[1:]]
-    assert len(names) == 3 + 4 * 7 + 2 * 15 and len(set(names)) == len(names)
-    assert "+ rin=8.800000000e+04" in card and "+ tb2_6=6.000000000e-06" in card and "+ b5_5=" in card
+    assert len(names) == 3 + 1 + 4 * 17 + 2 * 15 and len(set(names)) == len(names)
+    assert "+ rin=8.800000000e+04" in card and "+ tb2_16=1.600000000e-05" in card and "+ b5_5=" in card
+    assert "+ tau_fast=9.000000000e-09" in card
 
 
 def test_run_deck_refuses_an_unfilled_key_and_a_missing_deck(tmp_path):
