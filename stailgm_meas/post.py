@@ -14,15 +14,23 @@ from .measure import (MeasurementError, grid_error, linearity, read_wrdata, thd_
                       worst_wake)
 
 
+def _positive_full_scale(fs):
+    # the port definition: I(OUTP) - I(OUTN) is positive at X = Y = +200 mV; an inverted macro is no pass
+    if fs <= 0:
+        raise MeasurementError(f"full scale {fs:.4g} is not positive: the output is inverted")
+
+
 def multiply(folder, args):
     data = read_wrdata(folder / config.MULTIPLY_FILE, config.MULTIPLY_COLUMNS)
     result = grid_error(*(data[name] for name in config.MULTIPLY_COLUMNS))
+    _positive_full_scale(result["fs"])
     return [(name, result[name]) for name in ("error_pct_fs", "fs", "gain_k")]
 
 
 def linearity_bench(folder, args):
     data = read_wrdata(folder / config.LINEARITY_FILE, config.LINEARITY_COLUMNS)
     result = linearity(*(data[name] for name in config.LINEARITY_COLUMNS))
+    _positive_full_scale(result["fs"])
     return [(name, result[name]) for name in ("dev_pct_fs", "fs")]
 
 

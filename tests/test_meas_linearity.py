@@ -74,13 +74,14 @@ def test_too_few_points_and_zero_fs_fail():
 
 def test_front_end(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    write_wrdata(tmp_path / config.LINEARITY_FILE, {"v-sweep": X, "x": X, "out": cubic()})
+    # the front end takes a positive full scale only (an inverted output fails: tests/test_meas_post.py)
+    write_wrdata(tmp_path / config.LINEARITY_FILE, {"v-sweep": X, "x": X, "out": cubic(gain=2.0)})
     assert main(["linearity"]) == 0
     lines = capsys.readouterr().out.splitlines()
     figures = dict(line.split(" = ") for line in lines)
     assert list(figures) == ["dev_pct_fs", "fs"]
-    assert float(figures["dev_pct_fs"]) == pytest.approx(cubic_dev(0.5) / 0.096 * 100, rel=1e-5)
-    assert float(figures["fs"]) == pytest.approx(-0.096, rel=1e-5)
+    assert float(figures["dev_pct_fs"]) == pytest.approx(cubic_dev(0.5) / 0.704 * 100, rel=1e-5)
+    assert float(figures["fs"]) == pytest.approx(0.704, rel=1e-5)
 
 
 def test_front_end_truncated_sweep_fails(tmp_path, monkeypatch, capsys):

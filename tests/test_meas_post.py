@@ -37,3 +37,17 @@ def test_bad_input_exits_non_zero_with_message(tmp_path):
 def test_unknown_bench_fails(tmp_path):
     result = run(tmp_path, "nobench")
     assert result.returncode != 0 and result.stdout == "" and "invalid choice" in result.stderr
+
+
+def test_inverted_output_fails_both_benches(tmp_path):
+    x = np.linspace(-0.2, 0.2, 9)
+    write_wrdata(tmp_path / config.LINEARITY_FILE, {"x": x, "out": -0.5 * x})
+    result = run(tmp_path, "linearity")
+    assert result.returncode == 1 and "inverted" in result.stderr
+    grid = np.array([(a, b) for a in config.GRID_LEVELS for b in config.GRID_LEVELS])
+    for sign, code in ((1, 0), (-1, 1)):
+        write_wrdata(tmp_path / config.MULTIPLY_FILE,
+                     {"x": grid[:, 0], "y": grid[:, 1], "out": sign * 1e-3 * grid[:, 0] * grid[:, 1]})
+        result = run(tmp_path, "multiply")
+        assert result.returncode == code
+    assert "inverted" in result.stderr
