@@ -282,7 +282,7 @@ as in every bench. SLEEP scales the bias through the lag, and CLAMP leaves only 
    * - full scale, model against transistors (%, within 3)
      - +1.63
      - +1.38
-     - +1.19
+     - +1.18
      - +1.40
      - +1.50
    * - model grid error (% FS, max 3)
