@@ -38,7 +38,7 @@ scratch ngspice decks of the signal path with an ideal bias current, before the 
      - the mirror input IN sat at 1.55-1.63 V at ff hot, the input cascode in triode, and the DC sweep
        found a wrong solution at one step
      - follower MF W 10 -> 40 at 12 uA instead of 24 uA: IN 1.44-1.52 V at ff hot, 0.84-0.92 V at sf cold
-   * - wake-up deck wrote one file named wakeup_.txt (bench)
+   * - wake-up deck wrote one file named ``wakeup_.txt`` (bench)
      - ngspice vectors made with let live in one plot: a counter made before an analysis is gone after it
      - loops run on control variables (foreach) instead of vectors
    * - DC decks: the sequencer's nodesets were ignored ("nodeset on non-existent node") (bench)
@@ -119,7 +119,7 @@ scratch ngspice decks of the signal path with an ideal bias current, before the 
        47-56% FS grid error at every corner, and the model still tracks the transistors within 1.5%
 
 Linearity over temperature: attempts (row linearity, limit 1% FS at every corner)
--------------------------------------------------------------------------------
+---------------------------------------------------------------------------------
 
 The deviation is compressive when cold and expansive when hot: the beta-multiplier current follows
 1/(mu_p R^2) and res_high_po does not track mu_p in this kit, so the lvt pairs' and the quad's overdrives grow
