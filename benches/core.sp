@@ -59,6 +59,10 @@ let last = length(x) - 1
 let fs = abs(out[last])
 let core_dev_pct_fs = 100 * vecmax(dev) / fs
 let core_fs_ua = 1e6 * fs
+* a dead core (no tail current, no gain) judges nothing
+if core_fs_ua < 5
+  echo "Error: the core's output at X = +200 mV is under 5 uA: the core is not biased"
+end
 echo "core_dev_pct_fs = $&core_dev_pct_fs"
 echo "core_fs_ua = $&core_fs_ua"
 .endc

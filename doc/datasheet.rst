@@ -256,11 +256,12 @@ model/stailgm_model.va, compiled by OpenVAF, is the macro's transfer built from 
 parameter from block simulations at the same corner (stailgm_meas/model.py, the model bench); none is fitted
 at the macro output:
 
-- steering block (reference, header and quad, loaded by the drawn core at X = +200 mV): each pair's tail
+- steering block (reference, header and quad, loaded by the drawn core at X = +200 mV, the core by the
+  output mirrors): each pair's tail
   current at 17 values of Y 25 mV apart, interpolated linearly and clipped at zero (a tail steered to
   nothing has a corner that a polynomial does not follow);
-- ELTP block (the drawn core, extracted, tails from kit sinks at nine levels, drains at the mirror input
-  level): each cell's differential current F = g1 X + g3 X^3 + g5 X^5, each g_k a sum of it^(j/2), j = 1..5;
+- ELTP block (the drawn core, extracted, tails from kit sinks at nine levels, drains held by sources at the
+  mirror input level of the macro's quiescent drain current): each cell's differential current F = g1 X + g3 X^3 + g5 X^5, each g_k a sum of it^(j/2), j = 1..5;
   and the averaging network's input resistance;
 - mirror block (mirror with its bias into the column diode): I(OUT) = m I(IN) + I0;
 - bias wake (reference and header): first-order time constants with the same 1% settling time, with the

@@ -117,6 +117,12 @@ scratch ngspice decks of the signal path with an ideal bias current, before the 
        Y, which no polynomial follows
      - each tail as its 17 simulated values, 25 mV apart, interpolated linearly in the model: the fault reads
        47-56% FS grid error at every corner, and the model still tracks the transistors within 1.5%
+   * - model: with the ELTP block's drains into the real mirrors, no law at ss cold (off by 2.3% at 1.4 uA)
+       and full scale 3.8% low at ss hot (model bench)
+     - in that block one cell carries the whole drain current, so at low tail currents the mirrors run far
+       below the macro's 20-45 uA and move the drain level; in the macro both cells always feed them
+     - the ELTP block's drains held by sources at the mirror input level of the macro's quiescent drain
+       current; the steering block keeps the real mirrors as the core's load: 1.0-1.6% over the corners
 
 Linearity over temperature: attempts (row linearity, limit 1% FS at every corner)
 ---------------------------------------------------------------------------------

@@ -22,8 +22,8 @@ MIN_LEVELS = 6
 ELTP_FIT_TOL = 0.02       # fit residual, share of the largest full-scale cell current
 MIRROR_RANGE = (5e-6, 90e-6)  # input currents for the mirror's line
 VG_LEVELS = (0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 0.9)  # ELTP block: sink gate levels (V)
-FIRST_DRAIN_CURRENT = 30e-6  # drain current for the steering block's drain level, before it gives its own
 NGSPICE_TIMEOUT = 900     # s for one block deck
+FRAGMENT_INCLUDE = ".include @ROOT@/model/decks/"  # a shared part of the block decks
 
 
 # Fits: each returns coefficients and fails on input that can't carry the fit.
@@ -125,11 +125,17 @@ def model_card(rin, steer, cell_a, cell_b, mirror_gain, mirror_offset, wake=None
 # Running the block decks.
 
 def run_deck(name, folder, root, substitutions):
-    """Write model/decks/NAME.sp into folder with its @KEYS@ filled, run ngspice there; fail on any error."""
+    """Write model/decks/NAME.sp into folder with its shared parts inlined and its @KEYS@ filled, run ngspice
+    there; fail on any error."""
+    decks = root / "model" / "decks"
     try:
-        text = (root / "model" / "decks" / f"{name}.sp").read_text()
+        text = (decks / f"{name}.sp").read_text()
+        # shared parts of the block decks are inlined, so their @KEYS@ are filled too
+        lines = [(decks / line.split("/")[-1]).read_text() if line.startswith(FRAGMENT_INCLUDE) else line + "\n"
+                 for line in text.splitlines()]
     except OSError as err:
         raise MeasurementError(f"{name}.sp: cannot read: {err.strerror or err}") from None
+    text = "".join(lines)
     for key, value in substitutions.items():
         text = text.replace(f"@{key}@", str(value))
     if "@" in text:
@@ -174,11 +180,11 @@ def wake_law(folder, root):
 
 
 def characterise(folder, root, wake=None):
-    """Block laws at this corner: returns the model card text and the steps' key levels."""
+    """Block laws at this corner: the model card text."""
     subs = {"DIR": folder, "ROOT": root, "VG_LEVELS": " ".join(f"{v:g}" for v in VG_LEVELS)}
     tails = ("ita1", "ita2", "itb1", "itb2")
 
-    # 1. mirror block: its law, and its input level against current (the core's drain level)
+    # 1. mirror block: its law, and its input level against current
     run_deck("mirror", folder, root, subs)
     mirror = read_wrdata(folder / "mirror.txt", ("iin", "iout", "vin"))
     if np.max(mirror["iout"]) < 5e-6:
@@ -188,16 +194,16 @@ def characterise(folder, root, wake=None):
         raise MeasurementError(f"mirror block: {span.sum()} points with the input in "
                                f"{MIRROR_RANGE[0] * 1e6:g}..{MIRROR_RANGE[1] * 1e6:g} uA")
     gain, offset = fit_line(mirror["iin"][span], mirror["iout"][span])
-    # 2. steering block, loaded by the core at X = +FS: the tail laws, and the drains' current at Y = 0
-    first_level = level_at(mirror["iin"], mirror["vin"], FIRST_DRAIN_CURRENT)
-    run_deck("steer", folder, root, dict(subs, VDRAIN=f"{first_level:.6f}"))
+    # 2. steering block, loaded by the core at X = +FS and the core by the mirrors: the tail tables
+    run_deck("steer", folder, root, subs)
     steer = read_wrdata(folder / "steer.txt", ("y",) + tails)
     if min(level_at(steer["y"], steer[t], 0.0) for t in tails) < 1e-6:
         raise MeasurementError("steering block: a tail carries under 1 uA at Y = 0: the bias is not running")
     laws = steer_table(steer["y"], {name[1:]: steer[name] for name in tails})
+    # 3. ELTP block with its drains held at the mirror input level of the drains' current at Y = 0: each
+    # cell's law and the input resistance
     drain_current = sum(level_at(steer["y"], steer[t], 0.0) for t in tails) / 2
     drain_level = level_at(mirror["iin"], mirror["vin"], drain_current)
-    # 3. ELTP block with its drains at that level: each cell's law and the input resistance
     run_deck("eltp", folder, root, dict(subs, VDRAIN=f"{drain_level:.6f}"))
     cells = {}
     rin = None
@@ -216,7 +222,7 @@ def characterise(folder, root, wake=None):
     if not math.isfinite(rin):
         raise MeasurementError("ELTP block: X draws no current through the averaging network")
     card = model_card(rin, laws, cells["a"], cells["b"], gain, offset, wake)
-    return card, {"drain_level": drain_level, "mirror_gain": gain, "rin": rin}
+    return card
 
 
 def main():
@@ -233,7 +239,7 @@ def main():
         if missing:
             raise MeasurementError(f"extracted kit cells missing (make model): {missing}")
         (folder / ".spiceinit").write_text("set ng_nomodcheck\nset ngbehavior=hsa\nset num_threads=1\n")
-        card, levels = characterise(folder, root)
+        card = characterise(folder, root)
         (folder / "model_card.spice").write_text(card)
         run_deck("model_grid", folder, root, {"DIR": folder, "ROOT": root, "OSDI": osdi})
         grid = read_wrdata(folder / "model_grid.txt", ("x", "y", "out"))

@@ -142,7 +142,7 @@ def main():
         release_edge, ready_lag = read_params(root / "build" / "seq" / "seq_params.txt")
         (folder / ".spiceinit").write_text("set ng_nomodcheck\nset ngbehavior=hsa\nset num_threads=1\n")
         wake = dict(model.wake_law(folder, root), vlogic_th=vlogic / 2)
-        card, _ = model.characterise(folder, root, wake)
+        card = model.characterise(folder, root, wake)
         (folder / "model_card.spice").write_text(card)
         model.run_deck("model_grid", folder, root, {"DIR": folder, "ROOT": root, "OSDI": osdi})
         grid = read_wrdata(folder / "model_grid.txt", ("x", "y", "out"))

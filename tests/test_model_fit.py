@@ -110,6 +110,13 @@ def test_run_deck_refuses_an_unfilled_key_and_a_missing_deck(tmp_path):
         model.run_deck("probe", tmp_path, tmp_path, {})
     with pytest.raises(MeasurementError, match="cannot read"):
         model.run_deck("absent", tmp_path, tmp_path, {})
+    (decks / "uses_part.sp").write_text("probe\n.include @ROOT@/model/decks/missing.spice\n.end\n")
+    with pytest.raises(MeasurementError, match="cannot read"):
+        model.run_deck("uses_part", tmp_path, tmp_path, {})
+    (decks / "part.spice").write_text(".param vtail=@VTAIL@\n")
+    (decks / "uses_part.sp").write_text("probe\n.include @ROOT@/model/decks/part.spice\n.end\n")
+    with pytest.raises(MeasurementError, match="unfilled key in: .param vtail=@VTAIL@"):
+        model.run_deck("uses_part", tmp_path, tmp_path, {"ROOT": tmp_path})
 
 
 def test_main_fails_without_its_inputs(tmp_path, monkeypatch, capsys):

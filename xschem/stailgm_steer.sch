@@ -11,7 +11,8 @@ T {MSA1..MSB2 (nfet_01v8 W=50 L=4 nf=10, 40 uA): ten 5 um fingers at 0.8 uA/um f
 for the 0.25 V left under the lvt pairs at ss cold; WL = 200 um2 each for A/B tail matching (feedthrough).
 MT (pfet_01v8 W=115 L=1 nf=12, from PBIAS at 0.8 uA/um): IP about 1.1 x 2 IT. IP must exceed 2 IT so that the
 steered-off cell is fully off at Y = +-200 mV (a weak cell saturates inside the X sweep). The ratio trades cold
-against hot: deviation at sf cold / ff hot 0.23 / 1.28% FS at W=108, 0.62 / 1.14 at W=112, 0.95 / 1.00 at W=115.
+against hot: deviation at sf cold / ff hot 0.23 / 1.28% FS at W=108, 0.62 / 1.14 at W=112, 0.95 / 1.00 at W=115
+(schematic core; 0.98 / 0.99 with the drawn core extracted).
 Vdsat 0.15 V against 0.26 V of VSD at ss/sf cold. PBIAS and NBIAS come from the one reference, and PBIAS has its
 fast-settle path: a W=345 tail on a local 8 uA diode took 300 ns at ss cold to slew its 2.9 pF gate (wake-up).
 M5A..M6B (pfet_01v8 W=40 L=1, 40 um2 each, wells at QS): quad halves of 80 um2 for offset (feedthrough);

@@ -1,18 +1,8 @@
 stailgm model block: output mirror with its bias, input current from a kit sink, output into the column diode
-* I(OUT) against I(IN) and the input node's level, for the mirror law and the ELTP drains' bias.
+* I(OUT) against I(IN), the mirror law, and the input node's level, for the ELTP block's drains.
 .include @DIR@/header.spice
-.include @ROOT@/build/xschem/stailgm_header.spice
-.include @ROOT@/build/xschem/stailgm_ref.spice
-.include @ROOT@/build/xschem/stailgm_casbias.spice
+.include @ROOT@/model/decks/bias_awake.spice
 .include @ROOT@/build/xschem/stailgm_mirror.spice
-Vsup vdd 0 {vdd}
-Vlogic vlogic 0 {vdd_logic}
-* sequencer outputs in the done state: header on, fast path off
-Vsleep sleep 0 0
-Vfast fast 0 0
-xhdr vdd vdda sleep stailgm_header
-xref vdda vdd 0 sleep vlogic fast vlogic nbias pbias stailgm_ref
-xcas vcas nbias vdda 0 stailgm_casbias
 xmir in out g g vcas nbias vdda 0 stailgm_mirror
 * input: a kit sink as the pair drains are, its gate swept
 Vgin gin 0 0.6

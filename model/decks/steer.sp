@@ -1,19 +1,11 @@
 stailgm model block: Y steering with its bias, loaded by the ELTP core at X = +200 mV, Y swept
 * Each pair's tail current (its sink less the quad's current into it) against Y, metered between the core's
-* tails and the steering cell; the core's drains held at the mirror input level.
+* tails and the steering cell; the core's drains into the output mirrors.
 .include @DIR@/header.spice
 .include @DIR@/cells.spice
-.include @ROOT@/build/xschem/stailgm_header.spice
-.include @ROOT@/build/xschem/stailgm_ref.spice
+.include @ROOT@/model/decks/bias_awake.spice
+.include @ROOT@/model/decks/drains.spice
 .include @ROOT@/build/xschem/stailgm_steer.spice
-.param vdrain=@VDRAIN@
-Vsup vdd 0 {vdd}
-Vlogic vlogic 0 {vdd_logic}
-* sequencer outputs in the done state: header on, fast path off
-Vsleep sleep 0 0
-Vfast fast 0 0
-xhdr vdd vdda sleep stailgm_header
-xref vdda vdd 0 sleep vlogic fast vlogic nbias pbias stailgm_ref
 * X at full scale and Y: 1 kOhm a side about 1.10 V and 0.15 V, as in the benches
 Vxd xd 0 0.2
 Vxcm xcm 0 1.1
@@ -27,8 +19,6 @@ Eyp yps ycm yd 0 0.5
 Eyn yns ycm yd 0 -0.5
 Ryp yps yp 1k
 Ryn yns yn 1k
-Vdp dp 0 {vdrain}
-Vdn dn 0 {vdrain}
 * tail meters: current from the core's tail into the steering cell
 Vmta1 ta1 sa1 0
 Vmta2 ta2 sa2 0

@@ -1,0 +1,12 @@
+* stailgm model blocks: supply, header and reference awake, with the sequencer's outputs at their done-state
+* levels (header on, fast path off), and the cascode bias for the output mirrors.
+.include @ROOT@/build/xschem/stailgm_header.spice
+.include @ROOT@/build/xschem/stailgm_ref.spice
+.include @ROOT@/build/xschem/stailgm_casbias.spice
+Vsup vdd 0 {vdd}
+Vlogic vlogic 0 {vdd_logic}
+Vsleep sleep 0 0
+Vfast fast 0 0
+xhdr vdd vdda sleep stailgm_header
+xref vdda vdd 0 sleep vlogic fast vlogic nbias pbias stailgm_ref
+xcas vcas nbias vdda 0 stailgm_casbias
