@@ -226,7 +226,8 @@ centroids coincide and cells A and B see the same linear gradient. R1 (XP-XM) is
 Dummies are shorted to VSS; a VSS tap ring runs round both blocks. signoff/stailgm_core.toml (kind analog)
 holds it to the kit's DRC (KLayout deck and Magic's full rules: no violation), to netgen LVS (10 devices,
 9 ports match), and to one row on the core alone (core_linearity, benches/core.sp: cell A's tails sunk at
-40 uA by kit nfets, drains into mirror-like loads, X swept +-200 mV; extracted):
+40 uA by kit nfets, drains into mirror-like loads, X swept +-200 mV; extracted; from the CI run named in the
+README, ``signoff run signoff/stailgm_core.toml``):
 
 .. list-table::
    :header-rows: 1
@@ -270,6 +271,7 @@ at the macro output:
 Each pair takes half its cell's F at its own tail current, within plus or minus its tail; the drains are
 cross-coupled as in the core, and the mirrors copy DP and DN into the column. The output is I(OUTP) - I(OUTN),
 as in every bench. SLEEP scales the bias through the lag, and CLAMP leaves only the outputs' common part.
+Figures from the model bench in the CI run named in the README:
 
 .. list-table::
    :header-rows: 1
@@ -281,13 +283,13 @@ as in every bench. SLEEP scales the bias through the lag, and CLAMP leaves only 
      - ss_hot
      - ff_hot
    * - full scale, model against transistors (%, within 3)
-     - +1.63
-     - +1.38
-     - +1.18
-     - +1.40
-     - +1.50
+     - +1.61
+     - +1.26
+     - +1.03
+     - +1.35
+     - +1.49
    * - model grid error (% FS, max 3)
-     - 0.44
+     - 0.43
      - 0.52
      - 0.72
      - 0.63

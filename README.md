@@ -27,8 +27,8 @@ currents into the summing column's NMOS diodes.
 ## Results
 
 From `signoff run signoff/stailgm.toml` in the clean-clone CI run of this design (`.ci/run` on commit
-49d284e, whose circuits, benches and configuration this commit keeps): SIGNOFF PASS for stailgm and for
-stailgm_core; the whole run took 21 minutes on 8 cores.
+1e2d3ea, whose circuits, benches and configuration this commit keeps): SIGNOFF PASS for stailgm and for
+stailgm_core; the whole run took 20 minutes on 8 cores.
 Netlists: the ELTP core drawn (layout/stailgm_eltp.tcl) and simulated extracted with capacitance; the other
 blocks transistor schematics from xschem with junction areas and estimated wire loads between blocks; the
 sequencer's kit cells extracted from the kit layout. "Model" rows are the Verilog-A model, characterised from
@@ -48,8 +48,8 @@ ff 1.98 V 85 C.
 | start-up: reference over on-state, worst (ratio) | 0.95..1.05 | 0.99995 | 0.99994 | 0.99994 | 0.99995 | 0.99995 | core extracted | met |
 | start-up injector left (% of reference) | 1 | 2e-6 | 2e-7 | 9e-7 | 4e-5 | 9e-5 | core extracted | met |
 | mirror-loop phase margin, worst of 18 cases (deg) | >= 60 | 68.3 | 69.6 | 70.3 | 71.1 | 69.6 | core extracted | met |
-| model against transistors, full scale (%) | +-3 | +1.63 | +1.38 | +1.18 | +1.40 | +1.50 | model | met |
-| model grid error (% FS) | 3 | 0.44 | 0.52 | 0.72 | 0.63 | 0.93 | model | met |
+| model against transistors, full scale (%) | +-3 | +1.61 | +1.26 | +1.03 | +1.35 | +1.49 | model | met |
+| model grid error (% FS) | 3 | 0.43 | 0.52 | 0.72 | 0.63 | 0.93 | model | met |
 | sequencer bench around the model: failed checks | 0 | 0 | | | | | RTL in d_cosim, model | met |
 | sequencer reset: x or z outputs | 0 | 0 | | | | | Icarus, RTL | met |
 | sequencer flow: route DRC violations | 0 | 0 | | | | | OpenROAD, sky130hd | met |
