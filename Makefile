@@ -36,6 +36,21 @@ test: all
 signoff: all
 	signoff run signoff/stailgm_core.toml
 	signoff run signoff/stailgm.toml
+	signoff run signoff/stailgm_fs.toml
 
 clean:
 	rm -rf build
+
+# The schematic ELTP core under another name, for the headroom bench's replica of the extracted core's pairs.
+all: build/bench/eltp_replica.spice
+build/bench/eltp_replica.spice: build/xschem/stailgm_eltp.spice
+	@mkdir -p $(@D)
+	sed 's/^\.subckt stailgm_eltp /.subckt eltp_replica /' $< > $@
+	@grep -q '^\.subckt eltp_replica ' $@ || { echo "no subckt stailgm_eltp in $<"; exit 1; }
+
+# 30 fixed-seed mismatch samples of the macro's linearity at tt and sf_cold (about 20 minutes on 8 cores); not
+# run by CI. Results go to build/mismatch/; the README records them.
+.PHONY: linearity-mismatch
+linearity-mismatch: all
+	signoff sim signoff/stailgm.toml linearity --corner tt --samples 30 --out build/mismatch/tt | tee build/mismatch_tt.log
+	signoff sim signoff/stailgm.toml linearity --corner sf_cold --samples 30 --out build/mismatch/sf_cold | tee build/mismatch_sf_cold.log

@@ -1,51 +1,102 @@
-stailgm core: the ELTP core alone, X swept -200..+200 mV, cell A's tails sunk at 40 uA, cell B's unsunk
-* Linearity of I(DP) - I(DN) into the output mirrors' input branch; kit sinks and bias stand in for stailgm_steer.
+stailgm core: the drawn ELTP core alone, X swept -200..+200 mV, one cell at the macro's strong-cell tail current, the other off
+* Part 1 sets the tail current: the macro's bias, Y steering and output mirrors around one core at X = Y = +200 mV;
+* the current metered from its cell B tails (the strong cell at Y = +200 mV) is the figure part 2 copies.
+* Part 2 is the core alone: cell B's tails into kit sinks mirrored from a bench diode trimmed to that current,
+* cell A's tails into kit nfets held off (no current, no leftover), drains into the output mirrors as in the macro.
+.include build/xschem/stailgm_header.spice
+.include build/xschem/stailgm_ref.spice
+.include build/xschem/stailgm_casbias.spice
+.include build/xschem/stailgm_steer.spice
+.include build/xschem/stailgm_mirror.spice
 Vdd vdd 0 {vdd}
+Vlogic vlogic 0 {vdd_logic}
+* the sequencer's done-state levels at the bias blocks' control pins: header on, fast path off
+Vsleep sleep 0 0
+Vfast fast 0 0
+xhdr vdd vdda sleep stailgm_header
+xref vdda vdd 0 sleep vlogic fast vlogic nbias pbias stailgm_ref
+xcas vcas nbias vdda 0 stailgm_casbias
 
-* Tail bias: 40 uA through a kit resistor, sized from the supply (the macro's reference is supply
-* independent), into an nfet diode of the sinks' size.
-XRbias vdd nbias 0 sky130_fd_pr__res_high_po_0p69 L={(vdd - 0.69) / 40e-6 / 488}
-XMbias nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=4 W=50 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
-XMSA1 ta1 nbias 0 0 sky130_fd_pr__nfet_01v8 L=4 W=50 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
-XMSA2 ta2 nbias 0 0 sky130_fd_pr__nfet_01v8 L=4 W=50 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
-* Cell B steered off: 1 MOhm to VSS only defines its tails (about 0.5 uA each, below the 8-12% of IT
-* that the quad leaves the weak cell in the macro at Y = +200 mV).
-Vmtb1 tb1 rtb1 0
-Vmtb2 tb2 rtb2 0
-XRTB1 rtb1 0 0 sky130_fd_pr__res_high_po_0p69 L=2157
-XRTB2 rtb2 0 0 sky130_fd_pr__res_high_po_0p69 L=2157
-
-* Drain loads: the mirrors' input pfet W=16 L=0.5 nf=2 to VDD, made a diode through the NMOS follower
-* as in stailgm_mirror, so DP and DN sit near 1 V as in the macro (a bare pfet diode holds them at
-* VDD - 1.2 V: the pairs keep 0.31 V of VDS at tt and 0.09 V at sf cold, in triode). The 0 V sources
-* meter the drain currents.
-Vmdp vdd sdp 0
-Vmdn vdd sdn 0
-XMLP dp gp sdp vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XMLN dn gn sdn vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XMFP vdd dp gp 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-XMFN vdd dn gn 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-XMFSP gp nbias 0 0 sky130_fd_pr__nfet_01v8 L=4 W=15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XMFSN gn nbias 0 0 sky130_fd_pr__nfet_01v8 L=4 W=15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
-
-* X: differential xd about 1.10 V, 1 kOhm source per side.
-Vxd xd 0 0
+* Part 1: X = Y = +200 mV, each side from 1 kOhm about 1.10 V (X) and 0.15 V (Y)
 Vxcm xcm 0 1.1
+Vx1p x1ps 0 1.2
+Vx1n x1ns 0 1.0
+Rx1p x1ps x1p 1k
+Rx1n x1ns x1n 1k
+Vyp yps 0 0.25
+Vyn yns 0 0.05
+Ryp yps yp 1k
+Ryn yns yn 1k
+Vmta1 ta1 sa1 0
+Vmta2 ta2 sa2 0
+Vmtb1 tb1 sb1 0
+Vmtb2 tb2 sb2 0
+xcore1 x1p x1n dp1 dn1 ta1 ta2 tb1 tb2 0 stailgm_eltp
+xsteer yp yn sa1 sa2 sb1 sb2 nbias pbias vdda 0 stailgm_steer
+xmirp1 dp1 outp1 gp1 gp1 vcas nbias vdda 0 stailgm_mirror
+xmirn1 dn1 outn1 gn1 gn1 vcas nbias vdda 0 stailgm_mirror
+Xcolp1 outp1 outp1 0 0 sky130_fd_pr__nfet_01v8 L=1 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+Xcoln1 outn1 outn1 0 0 sky130_fd_pr__nfet_01v8 L=1 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+
+* Part 2: X differential xd about 1.10 V, 1 kOhm a side
+Vxd xd 0 0.2
 Exp xps xcm xd 0 0.5
 Exn xns xcm xd 0 -0.5
 Rxp xps xp 1k
 Rxn xns xn 1k
-
-xcore xp xn dp dn ta1 ta2 tb1 tb2 0 stailgm_eltp
+* cell B's sinks as the steering cell's (W=50 L=4 nf=10), mirrored from a bench diode of the same size
+Ibias vdd nbb 30u
+XMbias nbb nbb 0 0 sky130_fd_pr__nfet_01v8 L=4 W=50 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+XMSB1 sk1 nbb 0 0 sky130_fd_pr__nfet_01v8 L=4 W=50 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+XMSB2 sk2 nbb 0 0 sky130_fd_pr__nfet_01v8 L=4 W=50 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+Vmsb1 tb1c sk1 0
+Vmsb2 tb2c sk2 0
+* cell A's tails held at the X common mode: its pairs see VGS = +-100 mV at most and carry nA (metered);
+* a tail left to leakage alone makes every sweep point a gmin-stepping solve
+Vmoa1 ta1c xcm 0
+Vmoa2 ta2c xcm 0
+* drains into the output mirrors through 0 V meters, the mirrors into column diodes
+Vmdp dpm dp 0
+Vmdn dnm dn 0
+xcore xp xn dp dn ta1c ta2c tb1c tb2c 0 stailgm_eltp
+xmirp dpm outp gp gp vcas nbias vdda 0 stailgm_mirror
+xmirn dnm outn gn gn vcas nbias vdda 0 stailgm_mirror
+Xcolp outp outp 0 0 sky130_fd_pr__nfet_01v8 L=1 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+Xcoln outn outn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 
 .control
 set num_threads=1
 op
-let tail_b_ua = 1e6 * (i(Vmtb1) + i(Vmtb2)) / 2
-let tail_a_ua = 1e6 * (i(Vmdp) + i(Vmdn)) / 2 - tail_b_ua
+let strong = (i(vmtb1) + i(vmtb2)) / 2
+let weak = (i(vmta1) + i(vmta2)) / 2
+if strong < 5e-6
+  echo "Error: the steering gives cell B under 5 uA at Y = +200 mV: the bias did not start"
+end
+* vectors live in their plot: keep the figures as control variables across the trim's operating points
+set tail_strong = "$&strong"
+set tail_weak = "$&weak"
+* trim the bench diode twice so that cell B's sinks carry the steering's strong-cell current at X = +200 mV
+let sink = (i(vmsb1) + i(vmsb2)) / 2
+let ib = 30e-6 * $tail_strong / sink
+set ibias_new = "$&ib"
+alter ibias = $ibias_new
+op
+let sink = (i(vmsb1) + i(vmsb2)) / 2
+let ib = $ibias_new * $tail_strong / sink
+set ibias_new = "$&ib"
+alter ibias = $ibias_new
+op
+let sink = (i(vmsb1) + i(vmsb2)) / 2
+let off = (abs(i(vmoa1)) + abs(i(vmoa2))) / 2
+let core_tail_strong_ua = 1e6 * $tail_strong
+let core_tail_weak_ua = 1e6 * $tail_weak
+let core_tail_ua = 1e6 * sink
+let core_off_tail_na = 1e9 * off
 let drain_v = v(dp)
-echo "core_tail_a_ua = $&tail_a_ua"
-echo "core_tail_b_ua = $&tail_b_ua"
+echo "core_tail_strong_ua = $&core_tail_strong_ua"
+echo "core_tail_weak_ua = $&core_tail_weak_ua"
+echo "core_tail_ua = $&core_tail_ua"
+echo "core_off_tail_na = $&core_off_tail_na"
 echo "core_drain_v = $&drain_v"
 dc Vxd -0.2 0.2 0.005
 let x = v(xd)
@@ -56,12 +107,12 @@ let out_mean = mean(out)
 let slope = mean((x - x_mean) * (out - out_mean)) / mean((x - x_mean) * (x - x_mean))
 let dev = abs(out - out_mean - slope * (x - x_mean))
 let last = length(x) - 1
-let fs = abs(out[last])
-let core_dev_pct_fs = 100 * vecmax(dev) / fs
+let fs = out[last]
+let core_dev_pct_fs = 100 * vecmax(dev) / abs(fs)
 let core_fs_ua = 1e6 * fs
-* a dead core (no tail current, no gain) judges nothing
+* a dead or inverted core judges nothing
 if core_fs_ua < 5
-  echo "Error: the core's output at X = +200 mV is under 5 uA: the core is not biased"
+  echo "Error: the core's output at X = +200 mV is under 5 uA: the core is not biased or is inverted"
 end
 echo "core_dev_pct_fs = $&core_dev_pct_fs"
 echo "core_fs_ua = $&core_fs_ua"

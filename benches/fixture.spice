@@ -26,6 +26,9 @@ Xcolp colp colp 0 0 sky130_fd_pr__nfet_01v8 L=1 W=32 nf=4 ad=4.64 as=6.96 pd=33.
 Xcolpo vsup colp 0 0 sky130_fd_pr__nfet_01v8 L=1 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 Xcoln coln coln 0 0 sky130_fd_pr__nfet_01v8 L=1 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 Xcolno vsup coln 0 0 sky130_fd_pr__nfet_01v8 L=1 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+* Ccolp/Ccoln: wire and the column's other taps, the diodes and this macro being in their own transistors and
+* wires: 150 um of line at 0.1 fF/um (15 fF) and one more macro's output (14.5 fF of drain and clamp junctions
+* and overlaps, tt, 0.65 V, and its 20 fF route). A full 8-cell column would be about 350 fF.
 Ccolp colp 0 50f
 Ccoln coln 0 50f
 * READY into the tile's logic: route and gate input, estimated

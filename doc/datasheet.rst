@@ -68,13 +68,17 @@ The paper's multiplier ran from +-2.5 V in 0.7 um CMOS. At 1.62 V:
 - Y side: the control quad's sources sit 1.25-1.36 V up, so Y runs at 0.15 V common mode, the quad's wells
   are at their source, and the quad tail is wide (W=115 L=1, Vdsat 0.15 V against 0.26 V of VSD at ss/sf cold).
 - Tail sizing: the tail sinks are 200 um2 each at Vov 0.15 V for A/B matching (feedthrough), in the 0.25-0.38 V
-  left under the lvt pairs. The quad tail is made about 10% larger than twice a sink, so the steered-off cell is off at
-  Y = +-200 mV; its 2.5 kOhm source degeneration slows the quad's weak-inversion steering toward the law that
-  makes the output linear in Y.
+  left under the lvt pairs. The quad tail (W=117 L=1) gives IP about 2.3 IT, and its 1.7 kOhm source
+  degeneration shapes the quad's steering toward the law that makes the output linear in Y. The steered-off cell
+  is not off at Y = +-200 mV at every corner: its tail is cut off at 0 C and keeps 2-4 uA at 85 C (core bench,
+  core_tail_weak_ua; table below), because the quad's overdrive grows with temperature.
 - Cascode choice: low-voltage cascodes from one weak PMOS diode (VCAS), so input and output devices of each
-  mirror see the same VSD; a regular cascode does not fit under 1.58 V.
-- Pairs: W=3 L=1 nfet_01v8_lvt, where the square-law compression and the short-channel expansion cancel to
-  first order at tt.
+  mirror see the same VSD where both are saturated; a regular cascode does not fit under 1.58 V. At 1.98 V hot the
+  input cascode is in triode (headroom row, pending).
+- Pairs: W=3 L=2 nfet_01v8_lvt, sized for overdrive: one ELTP cell alone reads 0.80-0.85% FS at the cold
+  corners' 26 uA tail against about 1.7% at W=3 L=1 (scratch sweeps in doc/design_notes.rst; the extracted core
+  alone in the table below). The earlier reason for W=3 L=1 (square-law compression and short-channel expansion
+  cancelling) was refuted by measurement: the pairs compress 1.12 times the square law at that size.
 
 Headroom at the peak current (X = Y = +200 mV), simulated
 ---------------------------------------------------------
@@ -213,21 +217,27 @@ Drawn ELTP core
 ---------------
 
 layout/stailgm_eltp.tcl draws both ELTP cells and the averaging network in Magic from the kit's device
-generators: 13.2 x 37.0 um (502.5 um2 with implant margins), 44 fF of extracted wiring.
+generators: 18.7 x 37.25 um (696.6 um2 with implant margins), 44.1 fF of extracted wiring (DP 11.1 fF, DN 10.9 fF
+in all), from ``signoff extract signoff/stailgm_core.toml stailgm_eltp``.
 
 ::
 
-    dummy  A1P  B1P  B2P  A2P  dummy      row 0 (flipped)
-    dummy  A2M  B2M  B1M  A1M  dummy      row 1
-    dummy  R1 R1  R2 R2 R2 R2  R1 R1  dummy   (res_high_po_0p69, 4 x L=22.5 each)
+           col 0   1     2     3     4     5
+    row 0   dum   A1P   B1P   A1M   B1M   dum
+    row 1   dum   B2M   A2M   B2P   A2P   dum
+    resistor strips:  dum R1 R2 R2 R1 R2 R1 R1 R2 dum   (res_high_po_0p69, 4 x L=22.5 each)
 
-Each pair is point-symmetric about the array centre and each row reads ABBA, so the DP and DN device
-centroids coincide and cells A and B see the same linear gradient. R1 (XP-XM) is split about R2 (XM-XN).
-Dummies are shorted to VSS; a VSS tap ring runs round both blocks. signoff/stailgm_core.toml (kind analog)
-holds it to the kit's DRC (KLayout deck and Magic's full rules: no violation), to netgen LVS (10 devices,
-9 ports match), and to one row on the core alone (core_linearity, benches/core.sp: cell A's tails sunk at
-40 uA by kit nfets, drains into mirror-like loads, X swept +-200 mV; extracted; from the CI run named in the
-README, ``signoff run signoff/stailgm_core.toml``):
+Cells A and B form a checkerboard and each is a cross-coupled quad: each cell's DP-side and DN-side devices sit
+point-symmetric about the array centre, so a linear gradient in x or y gives neither cell an offset, and A and B
+have equal first and second moments in x and y. Not cancelled: A and B's xy moments are opposite (+-8.9 um2), and
+within a cell the x^2 term of a quadratic gradient (the script's opening comment has the arithmetic). R1 and R2
+have equal first and second moments. The dummies are in the schematic too (four pair devices, two resistor
+strips, every pin on VSS); a VSS tap ring runs round both blocks. signoff/stailgm_core.toml (kind analog) holds
+it to the kit's DRC (KLayout deck and Magic's full rules), to netgen LVS (16 devices, 9 ports), and to its rows
+on the core alone (core_linearity, and core_linearity_mismatch with 30 fixed seeds at tt and fs cold;
+benches/core.sp: the macro's own bias and steering around one core at X = Y = +200 mV give the strong cell's
+tail current; a second core, extracted, gets that current in cell B's tails from kit sinks, cell A's tails carry
+no current, drains into the output mirrors, X swept +-200 mV):
 
 .. list-table::
    :header-rows: 1
@@ -261,10 +271,13 @@ at the macro output:
   output mirrors): each pair's tail
   current at 17 values of Y 25 mV apart, interpolated linearly and clipped at zero (a tail steered to
   nothing has a corner that a polynomial does not follow);
-- ELTP block (the drawn core, extracted, tails from kit sinks at nine levels, drains held by sources at the
-  mirror input level of the macro's quiescent drain current): each cell's differential current F = g1 X + g3 X^3 + g5 X^5, each g_k a sum of it^(j/2), j = 1..5;
-  and the averaging network's input resistance;
-- mirror block (mirror with its bias into the column diode): I(OUT) = m I(IN) + I0;
+- ELTP block (the drawn core, extracted, tails from kit sinks at nine levels, drains into the output mirrors,
+  each mirror's input topped up to the macro's drain current at X = Y = +200 mV less the cell's own, so the
+  drains sit and move as the macro's): each cell's differential current F = g1 X + g3 X^3 + g5 X^5, each g_k a
+  sum of it^(j/2), j = 1..5, within 0.75% of the macro's full scale at every level; and the averaging network's
+  input resistance;
+- mirror block (mirror with its bias into the column diode): I(OUT) = m I(IN) + I0, fitted over the drain
+  currents of the steering block's sweep (the range the macro uses);
 - bias wake (reference and header): first-order time constants with the same 1% settling time, with the
   fast-settle path on and off (sequencer bench only).
 

@@ -123,6 +123,16 @@ scratch ngspice decks of the signal path with an ideal bias current, before the 
        below the macro's 20-45 uA and move the drain level; in the macro both cells always feed them
      - the ELTP block's drains held by sources at the mirror input level of the macro's quiescent drain
        current; the steering block keeps the real mirrors as the core's load: 1.0-1.6% over the corners
+   * - model: full scale 1.0-1.6% above the transistors at every corner (review R33)
+     - the drains held at one level, where the macro's follow the output (84 mV apart at full scale) and the
+       pairs' output conductance loses current into the mirror inputs (+0.5%); the mirror line fitted over
+       5-90 uA, used over 20-45 uA (+0.55%)
+     - the drains into the mirrors, each input topped up to the macro's drain current at full scale less the
+       cell's own (the block then matches the macro's core output at full scale to 0.1%, tt); the mirror line
+       over the steering block's drain currents (ratio within 0.01% of the macro's at ff hot). On the W=2 L=2
+       pairs: -1.07 to +0.42% over the corners (held drains and 5-90 uA: -0.15 to +0.92%). What is left is
+       the law: 0.2-0.4% FS at the full-scale tail (the top levels, past the macro's tails, bend the fit), and
+       at ff hot the weak cell at 0.4-0.6 uA, below the lowest level fitted (about -0.7%)
 
 Linearity over temperature: attempts (row linearity, limit 1% FS at every corner)
 ---------------------------------------------------------------------------------
@@ -169,3 +179,124 @@ temperature (constant overdrive) as the way to real margin, rather than another 
 res_iso_pw has the temperature coefficient for it, but in this kit its pw2dn diode model (rs = 900e-12) breaks
 the terminal currents by 15%, and an all-diffusion degeneration loses tracking with the quad's poly resistor
 over the resistor corners (the ff hot grid collapsed to 0.9 uA of full scale).
+
+The core linear by itself: pair size and steering (design review R26-R30)
+-------------------------------------------------------------------------
+
+The core must hold 1% FS with the other cell off, at the strong cell's own tail current: 24-27 uA at the cold
+corners, 31-33 uA at tt, 36-38 uA at 85 C (benches/core.sp, core_tail_strong_ua). One ELTP cell alone, scratch
+sweeps (schematic, ideal tail sinks, drains at 0.95-1.45 V), deviation in % FS:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pairs (W/L um)
+     - 26 uA, ss / fs / sf cold
+     - 31 uA, tt
+     - 36 uA, ff hot
+     - tail node, cold (V)
+   * - 3 / 1 (before)
+     - 1.6-1.7
+     - 1.1
+     - 0.8
+     - 0.30
+   * - 3 / 1.5
+     - 1.16 / 1.19 / 1.23
+     - 0.82
+     - 0.50
+     - 0.29
+   * - 3 / 1.75
+     - 0.95 / 0.97 / 1.01
+     - 0.67
+     - 0.40
+     - 0.28
+   * - 3 / 2 (chosen)
+     - 0.80 / 0.82 / 0.85
+     - 0.56
+     - 0.30
+     - 0.27
+   * - 2 / 2
+     - 0.42 / 0.43 / 0.45 (28 uA)
+     - 0.34 (30 uA)
+     - 0.25 (30 uA)
+     - 0.20
+
+More overdrive costs tail-node headroom (0.20 V at W/L 1 leaves the W=50 L=4 sinks 40 mV) and Gm (full scale
+17 uA at W/L 1 against 29 uA before). It also changes the Y law: out goes as sqrt(tail B) - sqrt(tail A), and a
+weak cell that stays in strong inversion down to a small tail makes the law expansive near Y = +-200 mV. With W=3
+L=1 the weak cell fell into weak inversion (Gm ~ I) and the grid error was 0.75% at tt.
+
+The steered-off cell's leftover is IT - I_quad,on = (I_quad,off - E)/2 with E = IP - 2 IT. The quad's off side
+still carries 18% of IP at Y = 200 mV cold and 27% hot: its overdrive follows the beta multiplier's 1/mu_p and
+grows about 25% from 0 to 85 C at the same process. Cold, the leftover is cut off; hot, 2-6 uA remain and their
+saturating output adds an expansive bow. A larger E cuts the hot leftover but makes the Y law expansive
+(sqrt near zero tail) and, at 1.98 V, grows with the quad tail's VSD. Macro runs, schematic core, linearity /
+grid error in % FS (tt, ss cold, sf cold, ss hot, ff hot, fs cold, fs hot):
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt (pairs; MT W; RQ L)
+     - linearity
+     - grid error
+   * - 1: 2/2; 115; 9.5
+     - 1.11 / 0.80 / 0.79 / 1.04 / 0.90 / 0.52 / 0.72
+     - 3.45 / 3.26 / 2.97 / 2.90 / 3.02 / 3.07 / 2.97
+   * - 2: 2/2; 130; 9.5
+     - 0.38 / 0.50 / 0.54 / 0.55 / 0.69 / 0.55 / 0.63
+     - 5.49 / 1.28 / 1.20 / 6.07 / 6.56 / 1.50 / 6.57
+   * - 3: 2/2; 118; 3
+     - 0.33 / 0.44 / 0.47 / 0.30 / 0.05 / 0.47 / 0.09
+     - 0.75 / 5.78 / 6.12 / 5.60 / 6.62 / 7.94 / 6.93
+   * - 4: 3/2; 115; 9.5
+     - 1.04 / 0.45 / 0.39 / 1.26 / 1.25 / 0.13 / 1.15
+     - 2.34 / 1.64 / 1.50 / 2.19 / 2.63 / 1.45 / 2.67
+   * - 5: 3/2; 125; 6
+     - 0.53 / 0.76 / 0.83 / 0.23 / 0.11 / 0.84 / 0.17
+     - 0.72 / 5.64 / 5.89 / 4.42 / 5.51 / 7.95 / 5.74
+   * - 6: 3/1.5; 115; 9.5
+     - 0.77 / 0.12 / 0.08 / 1.16 / 1.25 / 0.33 / 1.24
+     - 1.53 / 1.07 / 0.90 / 1.52 / 2.00 / 0.78 / 2.16
+   * - 7: 3/1.5; 117; 8
+     - 0.29 / 0.64 / 0.74 / 0.91 / 1.07 / 1.03 / 1.09
+     - 1.63 / 0.97 / 0.77 / 1.80 / 2.43 / 0.82 / 2.63
+   * - 8: 3/2; 114; 6.5
+     - 0.54 / 0.31 / 0.37 / 1.02 / 1.09 / 0.64 / 1.02
+     - 2.34 / 1.30 / 1.11 / 2.42 / 3.04 / 0.94 / 3.14
+   * - 9: 3/2; 116; 8
+     - 0.67 / 0.13 / 0.19 / 1.09 / 1.14 / 0.50 / 1.06
+     - 2.64 / 1.62 / 1.45 / 2.55 / 3.08 / 1.34 / 3.16
+   * - 10: 3/2; 117; 6.5
+     - 0.13 / 0.74 / 0.81 / 0.86 / 0.99 / 0.76 / 0.94 (core extracted: ff hot 1.03)
+     - 2.91 / 1.26 / 1.08 / 2.95 / 3.63 / 0.84 / 3.75 (core extracted: tt 2.87, ff hot 3.61)
+   * - 12: 3/2; 119; 6.5 (chosen; core extracted)
+     - ss hot 0.73, ff hot 0.92, fs hot 0.89 (other corners in the README)
+     - tt 3.20, ff hot 4.02
+   * - 11: 3/1.75; 128; 8, NBIAS diode L=2 (sinks' current falls 6% hot against the diode's)
+     - 0.68 / 0.81 / 0.54 / 0.96 / 0.58 / 0.56 / 0.79
+     - 2.61 / 1.45 / 1.37 / 2.83 / 4.34 / 1.25 / 4.28
+
+W/L 1.5 with L below 2 meets the grid but not the core alone (attempts 6, 7); L = 2 meets the core and the
+linearity row but not the grid at tt and at 1.98 V hot (attempts 4, 8-10, 12). No point of these three knobs met
+both. Analysis: the full-steer voltage of the quad scales with its overdrive, which the beta multiplier makes
+grow with 1/mu_p; a square-law quad and sqrt-law cells give a linear Y law only up to that voltage, so a
+temperature-stable Y law needs a constant-overdrive bias for the quad (IP proportional to mu_p), which this
+reference does not give (its resistors' TCs are -0.15 to +0.15 %/K against mu_p's -0.5 %/K). The grid rows
+stand in signoff/pending with their best figures; the chosen point keeps the specification's main figure.
+
+Headroom of the output mirrors at 1.98 V hot (design review R29)
+-----------------------------------------------------------------
+
+benches/headroom.sp at ff hot: MIN VSD 0.33 V (Vdsat 0.20), MCIN 0.17 V (Vdsat 0.22), the cascode 46 mV into
+triode at X = 0 and 74 mV at the sweep's worst. The budget is VDDA - IN = VSG(MIN) - VGS(MF), 0.50 V, against
+0.42 V of the two Vdsat: VCAS can move the split, not the sum. Attempt 1: MIN, MCIN, MOUT, MCOUT W=16 -> 32: the
+mirror devices' margin rose (110-117 mV cold, 184 mV ff hot) but IN rose with G and the cascode fell to -150 mV at
+ff hot; reverted. Next: a follower with less VGS at hot (IN lower) with the cold pair-drain margin (173 mV at sf
+cold) paying for it, then VCAS from a replica of the cascode's source. Row headroom stands in signoff/pending.
+
+Bench run time
+--------------
+
+The macro's DC sweeps under signoff run 2-3 minutes each: ngspice's HSPICE compatibility mode (set by signoff)
+turns every sweep point into a gmin-stepping solve; the same deck without it takes 15 s. More Newton steps
+(itl2) did not help in that mode (itl2=2000 ran 4 times longer), so the benches keep the default.

@@ -182,3 +182,129 @@ the shortest bench that shows it; all four held for the plan as written.
        with the present hold
      - project row rail_junctions (largest forward bias of every p+ diffusion over its n-well on the switched
        rail, asleep, waking and going back to sleep, at most 300 mV, ff_hot and ss_cold)
+   * - R31
+     - review of the built macro: line_deviation_pct with its abs dropped, the last rising edge taken for the
+       first, READY's limit at 17, a late READY, the asleep tolerance loosened and the EN-drop guard loosened
+       each passed every test
+     - S
+     - a known-answer test for each
+     - tests/test_meas_linearity.py (y = 1.5x - 0.3x^2: 2.708% FS), tests/test_meas_wakeup.py (EN and READY
+       rising twice), tests/test_seqbench.py (READY on edge 16 passes, 17 fails; READY an edge late; asleep
+       output at +-0.5% and +-1.5% FS; a release or READY within a dropped wake)
+   * - R32
+     - review of the built macro: the model's characterisation had no known-answer test (rin doubled, cell B's
+       sign flipped, the drain current not halved, the tail from one pair, the fit guard at 4%: all passed)
+     - S
+     - the fits split from the deck runs (stailgm_meas/model.py: drain_point, mirror_law, cell_levels,
+       eltp_laws), and characterise fed a synthetic block of known law
+     - tests/test_model_characterise.py: every card parameter, the drain current handed to the ELTP deck, the
+       law's residual guard, missing and garbled records
+   * - R33
+     - review of the built macro: the model read 1.0-1.6% high at every corner: the ELTP block's drains held
+       at one level, the mirror's line fitted over 5-90 uA where the macro uses 20-45 uA
+     - M
+     - the ELTP block's drains into the output mirrors, topped up to the macro's drain current at X = Y =
+       +200 mV; the mirror's line over the drain currents of the steering block's sweep
+     - rows model_agreement, model_multiply; doc/design_notes.rst (model attempts)
+   * - R35
+     - review of the built macro: the ELTP law's guard at 2% of the largest cell current (about 5% FS), the
+       fits' real error at most 0.43% FS
+     - M
+     - the guard at 0.75% of the macro's full-scale drain current, from the steering block
+     - tests/test_model_characterise.py (a level 0.7% FS off its law passes, 0.8% fails)
+   * - R26
+     - review of the built macro: linearity 1.276% FS at fs 1.62 V 0 C and 1.075% at fs 1.98 V 85 C, corners
+       the sign-off never ran
+     - S
+     - configuration signoff/stailgm_fs.toml (locked stailgm_fs.limits.toml: fs_cold, fs_hot) on the macro's
+       own cells and benches (signoff/macro.toml, shared with signoff/stailgm.toml); pairs resized for
+       overdrive (R28)
+     - rows linearity, bandwidth, multiply_corners of stailgm_fs at fs_cold and fs_hot; project stretch row
+       linearity_margin (0.7% FS) in both macro configurations
+   * - R27
+     - review of the built macro: linearity rested on the weak cell's leftover tail, whose saturating output
+       cancelled the strong cell's compression; the cell alone read 1.05% tt, 1.43% sf cold
+     - S
+     - pairs W=3 L=1 -> W=3 L=2; the core bench copies the macro's strong-cell tail current at X = Y = +200 mV
+       (measured in the same deck from the macro's own bias and steering) into one cell and holds the other
+       cell's tails at no current. The weak cell's leftover is now an error, not a correction: cold it is
+       cut off, hot it adds an expansive bow (design notes)
+     - row core_linearity (stailgm_core, five corners); benches/core.sp prints core_tail_strong_ua and
+       core_tail_weak_ua
+   * - R28
+     - review of the built macro: the datasheet's reason for W=3 L=1 (square-law compression and short-channel
+       expansion cancel) refuted by measurement
+     - S
+     - the reason replaced by the measured trade of deviation against W/L at the macro's strong-cell tail
+       (xschem/stailgm_eltp.sch size note, doc/design_notes.rst)
+     - row core_linearity; scratch sweeps recorded in doc/design_notes.rst
+   * - R29
+     - review of the built macro: the mirror input cascodes in triode at 1.98 V hot; the headroom bench read
+       one instance at one point
+     - S
+     - benches/headroom.sp reads every signal-path device of both sides over the X sweep (the extracted pairs
+       through a replica of the schematic core at their terminal voltages) and names the worst; its worst
+       margin is project row headroom in both macro configurations. The cascode bias is not yet redesigned:
+       the budget VDDA - IN = VSG(MIN) - VGS(MF) leaves too little for two Vdsat at 1.98 V hot (one attempt
+       recorded in the design notes); the row stands in signoff/pending
+     - row headroom (pending at the hot 1.98 V corners)
+   * - R30
+     - review of the built macro: the steered-off cell said to be off at Y = +-200 mV; the tails said to
+       carry 40 uA
+     - S
+     - the size notes and the datasheet give the strong and weak cells' tail currents from the core bench,
+       at each of its corners
+     - benches/core.sp (core_tail_strong_ua, core_tail_weak_ua), doc/datasheet.rst
+   * - R34
+     - review of the built macro: the bias wake deck loaded NBIAS with one sink
+     - M
+     - model/decks/bias_wake.sp loads the bias lines with the macro's own cells (header, reference, cascode
+       bias, steering cell, both mirrors into the column diodes, the extracted core) and its wire loads
+     - row sequencer_bench (the model's wake laws come from that deck)
+   * - R36
+     - review of the built macro: the reset test built the RTL at defaults that never ship
+     - M
+     - the RTL's parameter defaults equal the shipped ones (RELEASE_EDGE 8, READY_LAG 2); tb_reset.vvp built
+       with the parameters of build/seq/seq_params.txt and rebuilt when they change
+     - row sequencer_reset
+   * - R37
+     - review of the built macro: the reset test passed only on EN's x-to-0 edge; with EN 0 from time zero the
+       outputs stayed x
+     - M
+     - the state flops are the kit's dfrtp_1, reset by the EN level as in the netlist; the test holds EN at 0
+       from its declaration (no edge) and fails on any x or z output (the old RTL reads 3 unknown outputs)
+     - row sequencer_reset
+   * - R38
+     - review of the built macro: the start-up row ramped with EN high, a state the macro never meets
+     - M
+     - benches/powerup.sp: both supplies from 0 V in 10 us with EN low and CLK running, then EN; reference,
+       output after READY, and the p+ junctions at the VDDA level the ramp leaves
+     - project rows powerup_iref_ratio, powerup_output_error, powerup_junctions_asleep at ss_cold and ff_hot
+   * - R39
+     - review of the built macro: every device with its gate on the more positive input in one row, and cell A
+       outside cell B: gradients not cancelled
+     - M
+     - layout/stailgm_eltp.tcl redrawn: each cell a cross-coupled quad in a 2 x 4 checkerboard of A and B
+       (equal first and second moments in x and y), resistor segments interleaved R1 R2 R2 R1 R2 R1 R1 R2.
+       Not cancelled: A and B's xy moments (+-8.9 um2) and, within a cell, the x2 term (stated in the script)
+     - stailgm_core drc and lvs; fault core_drain_swap
+   * - R40
+     - review of the built macro: the schematic had no dummies, so a plain netgen LVS did not match
+     - M
+     - four dummy pair devices and two dummy resistor strips in xschem/stailgm_eltp.sch, every pin on VSS
+     - stailgm_core lvs (16 devices); a plain netgen run matched 12 against 12 uniquely
+   * - R41
+     - review of the built macro: the column capacitors and the sequencer-to-analog routes had no stated
+       estimate
+     - M
+     - benches/fixture.spice states what Ccolp/Ccoln model (150 um of column line and one more macro's output,
+       a two-tap column); spice/stailgm.spice adds stailgm_wires_seq (SLEEP 20 fF, the others 10-15 fF)
+     - every macro bench (the estimates are in their netlists). An 8-tap column (about 350 fF) is not run
+   * - R42
+     - review of the built macro: with mismatch, 4 of 10 samples over 1% at tt, 7 of 10 at sf cold
+     - S
+     - the weak cell's share removed from the core's own row (R27); fixed-seed mismatch rows on the core and
+       the macro
+     - project rows core_linearity_mismatch (30 samples at tt and fs_cold) and linearity_mismatch (8 samples
+       at tt); the 30-sample macro record at tt and sf_cold is `make linearity-mismatch`, not run in this
+       change (see README)

@@ -1,11 +1,11 @@
 // Wake sequencer of stailgm: gates CLK with EN at the pin, synchronises the release of EN, releases the
 // output clamp and ends the fast-settle path on rising CLK edge RELEASE_EDGE after EN rises, and raises a
-// registered READY READY_LAG edges later, once the output has settled. EN low is the asynchronous reset.
-// Kit cells are instantiated by name where drive or clock-gate structure matters (sky130_fd_sc_hd).
+// registered READY READY_LAG edges later, once the output has settled. EN low resets it, as a level.
+// Kit cells are instantiated by name where drive, clock-gate structure or reset matters (sky130_fd_sc_hd).
 `timescale 1ns / 1ps
 
 module stailgm_wake #(
-    parameter int RELEASE_EDGE = 12,  // clamp released, FAST ends on this rising CLK edge after EN (4..14)
+    parameter int RELEASE_EDGE = 8,   // clamp released, FAST ends on this rising CLK edge after EN (4..14)
     parameter int READY_LAG = 2       // READY this many edges later: 40 ns for the output to settle (1..2)
 ) (
     input  logic CLK,      // 50 MHz, may run while asleep
@@ -44,29 +44,37 @@ module stailgm_wake #(
     // EN; its rise at EN's fall meets flops held in reset. READY holds it high once the count is done.
     sky130_fd_sc_hd__or3b_1 clock_gate (.A(CLK), .B(ready_q), .C_N(EN), .X(gated_clk));
 
+    // State flops are the kit's dfrtp_1, instanced by name: RESET_B = EN is a level, so EN low clears them
+    // from power-up on whatever the clock does, as in silicon. An always_ff on negedge EN resets only on an
+    // edge of EN and leaves them x when EN is low from time zero (seq/tb/tb_reset.sv checks this).
+    logic [1:0]            sync_d;
+    logic [COUNT_BITS-1:0] count_d;
+    logic                  release_d;
+
     // 2-flop synchroniser: only sync[0] can see EN's release near a clock edge (its D differs from its
     // reset value); sync[1], the counter and the release and ready flops hold their reset value on that edge.
-    always_ff @(posedge gated_clk or negedge EN) begin
-        if (!EN) sync <= '0;
-        else     sync <= {sync[0], 1'b1};
-    end
+    assign sync_d = {sync[0], 1'b1};
 
     // The clock stops after the READY edge, so the counter needs no stop logic. The terminal detect only
     // looks at the 1 bits of LAST_COUNT (counting up from 0, LAST_COUNT is the first value that has them
     // all); release_q holds itself, as the count runs on for READY_LAG edges after it.
-    always_ff @(posedge gated_clk or negedge EN) begin
-        if (!EN) begin
-            count     <= '0;
-            release_q <= 1'b0;
-            ready_d1  <= 1'b0;
-            ready_q   <= 1'b0;
-        end else begin
-            if (sync[1]) count <= count + 1'b1;
-            release_q <= release_q | ((count & COUNT_BITS'(LAST_COUNT)) == COUNT_BITS'(LAST_COUNT));
-            ready_d1  <= release_q;
-            ready_q   <= (READY_LAG == 1) ? release_q : ready_d1;
-        end
+    assign count_d   = sync[1] ? count + 1'b1 : count;
+    assign release_d = release_q | ((count & COUNT_BITS'(LAST_COUNT)) == COUNT_BITS'(LAST_COUNT));
+
+    for (genvar i = 0; i < 2; i++) begin : g_sync
+        sky130_fd_sc_hd__dfrtp_1 flop (.CLK(gated_clk), .D(sync_d[i]), .RESET_B(EN), .Q(sync[i]));
     end
+    for (genvar i = 0; i < COUNT_BITS; i++) begin : g_count
+        sky130_fd_sc_hd__dfrtp_1 flop (.CLK(gated_clk), .D(count_d[i]), .RESET_B(EN), .Q(count[i]));
+    end
+    sky130_fd_sc_hd__dfrtp_1 release_flop (.CLK(gated_clk), .D(release_d), .RESET_B(EN), .Q(release_q));
+    if (READY_LAG == 2) begin : g_ready_lag
+        sky130_fd_sc_hd__dfrtp_1 flop (.CLK(gated_clk), .D(release_q), .RESET_B(EN), .Q(ready_d1));
+    end else begin : g_no_ready_lag
+        assign ready_d1 = 1'b0;  // unused
+    end
+    sky130_fd_sc_hd__dfrtp_1 ready_flop (.CLK(gated_clk), .D((READY_LAG == 1) ? release_q : ready_d1), .RESET_B(EN),
+                                         .Q(ready_q));
 
     // Output drivers. SLEEP comes straight from EN so the header turns on while the count runs.
     sky130_fd_sc_hd__inv_4  sleep_driver   (.A(EN), .Y(SLEEP));            // 0.3 pF header gate

@@ -14,7 +14,11 @@ SEQ_RTL := rtl/stailgm_wake.sv
 SEQ_OUT := build/seq
 SEQ_PORTS := CLK EN READY SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B VDD_LOGIC VSS
 # Kit models: functional, 1 ns clock-to-Q so the benches see edges in order.
-SEQ_IVERILOG := iverilog -g2012 -Wall -Wno-timescale -Wno-portbind -DFUNCTIONAL -DUNIT_DELAY=\#1
+SEQ_IVERILOG_BASE := iverilog -g2012 -Wall -Wno-timescale -Wno-portbind -DFUNCTIONAL
+SEQ_IVERILOG := $(SEQ_IVERILOG_BASE) -DUNIT_DELAY=\#1
+# The d_cosim build runs in the analog bench's time: flops at dfrtp_1's tt Liberty delay (CLK to Q 0.29/0.33 ns,
+# RESET_B to Q 0.17 ns), not the 1 ns unit.
+SEQ_IVERILOG_COSIM := $(SEQ_IVERILOG_BASE) -DUNIT_DELAY=\#0.3
 
 .PHONY: seq seq-bench seq-reset seq-bench-netlist seq-flow seq-clean seq-params
 
@@ -39,14 +43,15 @@ $(SEQ_OUT)/tb_wake.vvp: seq/tb/tb_wake.sv $(SEQ_RTL) $(SEQ_OUT)/seq_params.txt
 	@mkdir -p $(@D)
 	$(SEQ_IVERILOG) -P tb_wake.RELEASE_EDGE=$(RELEASE_EDGE) -P tb_wake.READY_LAG=$(READY_LAG) -s tb_wake -o $@ $(SEQ_KIT_VERILOG) $(SEQ_RTL) $<
 
-$(SEQ_OUT)/tb_reset.vvp: seq/tb/tb_reset.sv $(SEQ_RTL)
+$(SEQ_OUT)/tb_reset.vvp: seq/tb/tb_reset.sv $(SEQ_RTL) $(SEQ_OUT)/seq_params.txt
 	@mkdir -p $(@D)
-	$(SEQ_IVERILOG) -s tb_reset -o $@ $(SEQ_KIT_VERILOG) $(SEQ_RTL) $<
+	$(SEQ_IVERILOG) -P tb_reset.RELEASE_EDGE=$(RELEASE_EDGE) -P tb_reset.READY_LAG=$(READY_LAG) -s tb_reset -o $@ \
+		$(SEQ_KIT_VERILOG) $(SEQ_RTL) $<
 
 # The RTL alone, for ngspice's d_cosim in the model-based sequencer bench (stailgm_meas/seqbench.py).
 $(SEQ_OUT)/stailgm_wake_cosim.vvp: $(SEQ_RTL) $(SEQ_OUT)/seq_params.txt
 	@mkdir -p $(@D)
-	$(SEQ_IVERILOG) -P stailgm_wake.RELEASE_EDGE=$(RELEASE_EDGE) -P stailgm_wake.READY_LAG=$(READY_LAG) \
+	$(SEQ_IVERILOG_COSIM) -P stailgm_wake.RELEASE_EDGE=$(RELEASE_EDGE) -P stailgm_wake.READY_LAG=$(READY_LAG) \
 		-s stailgm_wake -o $@ $(SEQ_KIT_VERILOG) $(SEQ_RTL)
 
 seq-bench: $(SEQ_OUT)/tb_wake.vvp

@@ -25,6 +25,7 @@ xclamp OUTP OUTN CLAMP CLAMP_B VDD VSS stailgm_clamp
 * wiring comes with its extracted netlist)
 xwires_core XP XN DP DN TA1 TA2 TB1 TB2 VSS stailgm_wires_core
 xwires_bias VDDA NBIAS PBIAS VCAS YP YN OUTP OUTN VSS stailgm_wires_bias
+xwires_seq SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B VSS stailgm_wires_seq
 .ends stailgm_core
 
 * Wire-load estimates: about 0.1 fF/um of metal-2 route over field, for routes of 50-500 um guessed for a
@@ -52,3 +53,15 @@ cyn YN VSS 15f
 coutp OUTP VSS 20f
 coutn OUTN VSS 20f
 .ends stailgm_wires_bias
+
+* stailgm_wires_seq holds the sequencer's output routes to the analog blocks, over the macro from the
+* sequencer at one edge: SLEEP to the header and the reference (two branches, about 200 um), SLEEP_B, FAST and
+* FAST_B to the reference (about 100 um each), CLAMP and CLAMP_B to the clamp at the output pins (about 150 um).
+.subckt stailgm_wires_seq SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B VSS
+csleep SLEEP VSS 20f
+csleepb SLEEP_B VSS 10f
+cfast FAST VSS 10f
+cfastb FAST_B VSS 10f
+cclamp CLAMP VSS 15f
+cclampb CLAMP_B VSS 15f
+.ends stailgm_wires_seq

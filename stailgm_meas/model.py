@@ -19,11 +19,16 @@ TAIL_POWERS = (0.5, 1.0, 1.5, 2.0, 2.5)  # each ELTP coefficient against the pai
 X_POWERS = (1, 3, 5)      # odd terms of a cell's differential current against X
 MIN_TAIL = 0.5e-6         # a cell's level counts for the law from this tail current up
 MIN_LEVELS = 6
-ELTP_FIT_TOL = 0.02       # fit residual, share of the largest full-scale cell current
-MIRROR_RANGE = (5e-6, 90e-6)  # input currents for the mirror's line
+# Law residual at any level, share of the macro's full-scale drain current. The fits' real error: at most
+# 0.43% FS on the reviewed macro (R35), 0.42% at tt and 0.55% at sf_cold on the W=2 L=2 pairs.
+ELTP_FIT_TOL = 0.0075
+MIRROR_MIN_POINTS = 5     # mirror sweep points within the drains' range, for its line
 VG_LEVELS = (0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 0.9)  # ELTP block: sink gate levels (V)
 NGSPICE_TIMEOUT = 900     # s for one block deck
 FRAGMENT_INCLUDE = ".include @ROOT@/model/decks/"  # a shared part of the block decks
+TAILS = ("ita1", "ita2", "itb1", "itb2")  # tail meters of the steering and ELTP blocks
+CELLS = (("a", 1), ("b", 0))              # ELTP block: a cell and its deck flag (cell_a)
+ELTP_COLUMNS = ("x", "ixp", "idp", "idn") + TAILS
 
 
 # Fits: each returns coefficients and fails on input that can't carry the fit.
@@ -68,9 +73,12 @@ def steer_table(y, tails, knots=STEER_KNOTS, tol=config.LEVEL_TOL):
     return table
 
 
-def cell_law(levels, min_tail=MIN_TAIL, min_levels=MIN_LEVELS, tol=ELTP_FIT_TOL):
+def cell_law(levels, full_scale, min_tail=MIN_TAIL, min_levels=MIN_LEVELS, tol=ELTP_FIT_TOL):
     """A cell's law from its levels, each (tail current, x, differential current): coefficients
-    c[k][j] of g_k = sum_j c[k][j] it^TAIL_POWERS[j], for F = sum_k g_k x^X_POWERS[k]."""
+    c[k][j] of g_k = sum_j c[k][j] it^TAIL_POWERS[j], for F = sum_k g_k x^X_POWERS[k]. The law must hold at
+    every level to tol of full_scale, the macro's full-scale drain current."""
+    if not (math.isfinite(full_scale) and full_scale > 0):
+        raise MeasurementError(f"ELTP block: full scale {full_scale}: no scale for the law's residual")
     used = [(tail, np.asarray(x, dtype=float), np.asarray(f, dtype=float))
             for tail, x, f in levels if tail >= min_tail]
     if len(used) < min_levels:
@@ -81,12 +89,11 @@ def cell_law(levels, min_tail=MIN_TAIL, min_levels=MIN_LEVELS, tol=ELTP_FIT_TOL)
         raise MeasurementError("ELTP block: two levels with the same tail current")
     per_level = np.array([fit_powers(x, f, X_POWERS)[0] for _, x, f in used])
     law = [[float(c) for c in fit_powers(tails, per_level[:, k], TAIL_POWERS)[0]] for k in range(len(X_POWERS))]
-    scale = max(np.max(np.abs(f)) for _, _, f in used)
     for tail, x, f in used:
         error = np.max(np.abs(cell_current(law, tail, x) - f))
-        if error > tol * scale:
-            raise MeasurementError(f"ELTP block: law off by {error / scale * 100:.2f}% of full scale at "
-                                   f"{tail * 1e6:.3g} uA")
+        if error > tol * full_scale:
+            raise MeasurementError(f"ELTP block: law off by {error / full_scale * 100:.2f}% of full scale at "
+                                   f"{tail * 1e6:.3g} uA (at most {tol * 100:g}%)")
     return law
 
 
@@ -179,50 +186,92 @@ def wake_law(folder, root):
     return taus
 
 
+def tail_laws(steer):
+    """The tail tables (dict ta1 .. tb2 -> values at the knots) from the steering block's sweep."""
+    if min(level_at(steer["y"], steer[t], 0.0) for t in TAILS) < 1e-6:
+        raise MeasurementError("steering block: a tail carries under 1 uA at Y = 0: the bias is not running")
+    return steer_table(steer["y"], {name[1:]: steer[name] for name in TAILS})
+
+
+def drain_point(steer, knots=STEER_KNOTS, tol=config.LEVEL_TOL):
+    """The macro's drains at X = +FS from the steering block (the core into the real mirrors): their common
+    current and the full-scale difference |I(DP) - I(DN)| at Y = +FS, and the range of drain current over Y
+    (X = -FS swaps the drains, smaller X stays within), where the mirrors work."""
+    idp, idn = (np.asarray(steer[name], dtype=float) for name in ("idp", "idn"))
+    y = np.asarray(steer["y"], dtype=float)
+    if not (idp.shape == idn.shape == y.shape and np.isfinite(idp).all() and np.isfinite(idn).all()):
+        raise MeasurementError("steering block: drain currents of another length than Y, or not finite")
+    top = np.nonzero(np.abs(y - knots[-1]) <= tol)[0]
+    if top.size != 1:
+        raise MeasurementError(f"steering block: Y = {knots[-1]:g} V found {top.size} times, expected once")
+    common = float(idp[top[0]] + idn[top[0]]) / 2
+    full_scale = float(abs(idp[top[0]] - idn[top[0]]))
+    low, high = float(min(idp.min(), idn.min())), float(max(idp.max(), idn.max()))
+    if low <= 0 or full_scale < 0.01 * common:
+        raise MeasurementError(f"steering block: drains {low * 1e6:.3g}..{high * 1e6:.3g} uA, "
+                               f"{full_scale * 1e6:.3g} uA apart at full scale: the core is not running")
+    return {"common": common, "full_scale": full_scale, "low": low, "high": high}
+
+
+def mirror_law(mirror, low, high, min_points=MIRROR_MIN_POINTS):
+    """Gain and offset of the mirror's line I(OUT) = m I(IN) + I0, fitted over input currents low..high."""
+    iin, iout = np.asarray(mirror["iin"], dtype=float), np.asarray(mirror["iout"], dtype=float)
+    if np.max(iout) < 5e-6:
+        raise MeasurementError("mirror block: the output never reaches 5 uA: the bias is not running")
+    if not iin.min() <= low < high <= iin.max():
+        raise MeasurementError(f"mirror block: the drains' range {low * 1e6:.3g}..{high * 1e6:.3g} uA is not "
+                               f"within the sweep {iin.min() * 1e6:.3g}..{iin.max() * 1e6:.3g} uA")
+    span = (iin >= low) & (iin <= high)
+    if span.sum() < min_points:
+        raise MeasurementError(f"mirror block: {span.sum()} points with the input in "
+                               f"{low * 1e6:g}..{high * 1e6:g} uA, need {min_points}")
+    return fit_line(iin[span], iout[span])
+
+
+def cell_levels(records, cell):
+    """(tail, x, F) of each level of cell a or b, from the ELTP block's records (one dict of ELTP_COLUMNS a
+    level): the tail is the mean of the cell's two pair tails, F = I(DN) - I(DP) for cell A and the reverse for
+    cell B (its XP-side devices on DP)."""
+    pair, sign = (("ita1", "ita2"), 1) if cell == "a" else (("itb1", "itb2"), -1)
+    return [(float(np.mean(data[pair[0]] + data[pair[1]]) / 2), np.asarray(data["x"], dtype=float),
+             sign * (np.asarray(data["idn"], dtype=float) - np.asarray(data["idp"], dtype=float)))
+            for data in records[cell]]
+
+
+def eltp_laws(records, full_scale):
+    """Both cells' laws and the averaging network's input resistance from the ELTP block's records,
+    {cell: [data of each level]}; rin from cell A's first level."""
+    cells = {cell: cell_law(cell_levels(records, cell), full_scale) for cell, _ in CELLS}
+    first = records["a"][0]
+    slope, _ = fit_line(first["x"], first["ixp"])
+    if not slope > 0:
+        raise MeasurementError("ELTP block: X draws no current through the averaging network")
+    return cells, 1 / slope
+
+
+def read_eltp(folder):
+    """The ELTP block's records, {cell: [data of each VG_LEVELS level]}."""
+    return {cell: [read_wrdata(folder / f"eltp_{flag}_{vg:g}.txt", ELTP_COLUMNS) for vg in VG_LEVELS]
+            for cell, flag in CELLS}
+
+
 def characterise(folder, root, wake=None):
     """Block laws at this corner: the model card text."""
     subs = {"DIR": folder, "ROOT": root, "VG_LEVELS": " ".join(f"{v:g}" for v in VG_LEVELS)}
-    tails = ("ita1", "ita2", "itb1", "itb2")
-
-    # 1. mirror block: its law, and its input level against current
-    run_deck("mirror", folder, root, subs)
-    mirror = read_wrdata(folder / "mirror.txt", ("iin", "iout", "vin"))
-    if np.max(mirror["iout"]) < 5e-6:
-        raise MeasurementError("mirror block: the output never reaches 5 uA: the bias is not running")
-    span = (mirror["iin"] >= MIRROR_RANGE[0]) & (mirror["iin"] <= MIRROR_RANGE[1])
-    if span.sum() < 5:
-        raise MeasurementError(f"mirror block: {span.sum()} points with the input in "
-                               f"{MIRROR_RANGE[0] * 1e6:g}..{MIRROR_RANGE[1] * 1e6:g} uA")
-    gain, offset = fit_line(mirror["iin"][span], mirror["iout"][span])
-    # 2. steering block, loaded by the core at X = +FS and the core by the mirrors: the tail tables
+    # 1. steering block, loaded by the core at X = +FS and the core by the mirrors: the tail tables, and the
+    # macro's drain currents
     run_deck("steer", folder, root, subs)
-    steer = read_wrdata(folder / "steer.txt", ("y",) + tails)
-    if min(level_at(steer["y"], steer[t], 0.0) for t in tails) < 1e-6:
-        raise MeasurementError("steering block: a tail carries under 1 uA at Y = 0: the bias is not running")
-    laws = steer_table(steer["y"], {name[1:]: steer[name] for name in tails})
-    # 3. ELTP block with its drains held at the mirror input level of the drains' current at Y = 0: each
-    # cell's law and the input resistance
-    drain_current = sum(level_at(steer["y"], steer[t], 0.0) for t in tails) / 2
-    drain_level = level_at(mirror["iin"], mirror["vin"], drain_current)
-    run_deck("eltp", folder, root, dict(subs, VDRAIN=f"{drain_level:.6f}"))
-    cells = {}
-    rin = None
-    for cell, flag, sign in (("a", 1, 1), ("b", 0, -1)):
-        levels = []
-        for vg in VG_LEVELS:
-            data = read_wrdata(folder / f"eltp_{flag}_{vg:g}.txt",
-                               ("x", "ixp", "idp", "idn", "ita1", "ita2", "itb1", "itb2"))
-            pair = ("ita1", "ita2") if cell == "a" else ("itb1", "itb2")
-            tail = float(np.mean(data[pair[0]] + data[pair[1]]) / 2)
-            levels.append((tail, data["x"], sign * (data["idn"] - data["idp"])))
-            if cell == "a" and rin is None:
-                slope, _ = fit_line(data["x"], data["ixp"])
-                rin = 1 / slope if slope > 0 else math.inf
-        cells[cell] = cell_law(levels)
-    if not math.isfinite(rin):
-        raise MeasurementError("ELTP block: X draws no current through the averaging network")
-    card = model_card(rin, laws, cells["a"], cells["b"], gain, offset, wake)
-    return card
+    steer = read_wrdata(folder / "steer.txt", ("y",) + TAILS + ("idp", "idn"))
+    laws = tail_laws(steer)
+    drains = drain_point(steer)
+    # 2. mirror block: its line over the drain currents the macro gives it
+    run_deck("mirror", folder, root, subs)
+    gain, offset = mirror_law(read_wrdata(folder / "mirror.txt", ("iin", "iout")), drains["low"], drains["high"])
+    # 3. ELTP block, its drains into the mirrors at the macro's drain current: each cell's law and the input
+    # resistance
+    run_deck("eltp", folder, root, dict(subs, ICM=f"{drains['common']:.6e}"))
+    cells, rin = eltp_laws(read_eltp(folder), drains["full_scale"])
+    return model_card(rin, laws, cells["a"], cells["b"], gain, offset, wake)
 
 
 def main():

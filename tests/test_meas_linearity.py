@@ -47,6 +47,16 @@ def test_quadratic_bend_matches_closed_form():
     assert line_deviation_pct(X, y, y[-1]) == pytest.approx(expected, rel=1e-9)
 
 
+def test_negative_quadratic_bend_reads_its_size():
+    # y = 1.5x - 0.3x^2: residual -0.3 (x^2 - A^2 (N + 1) / (3N)), -7.8 mV at the ends and +4.2 mV at x = 0;
+    # FS 0.288, so 2.708% FS (a signed maximum would read the 1.458% at x = 0)
+    y = 1.5 * X - 0.3 * X ** 2
+    assert y[-1] == pytest.approx(0.288, rel=1e-12)
+    assert line_deviation_pct(X, y, y[-1]) == pytest.approx(0.3 * A ** 2 * (2 * N - 1) / (3 * N) / 0.288 * 100,
+                                                            rel=1e-9)
+    assert line_deviation_pct(X, y, y[-1]) == pytest.approx(2.70833, abs=1e-5)
+
+
 def test_straight_line_gives_zero():
     assert line_deviation_pct(X, 0.01 + 0.5 * X, 0.11) == pytest.approx(0, abs=1e-10)
 

@@ -95,6 +95,43 @@ def test_start_is_the_rising_edge_after_a_falling_one():
     assert wake_ns(t, en, out, FS) == pytest.approx(expected_ns(), abs=0.01)
 
 
+def pulses(t, *edges):
+    """High between each pair (rise, fall) of edges, 0.5 ns edges; a last unpaired rise stays high."""
+    level = np.zeros_like(t)
+    for k, at in enumerate(edges):
+        level += edge(t, at) if k % 2 == 0 else -edge(t, at)
+    return level
+
+
+def two_rise_record():
+    """record() on a time axis that also holds the breakpoints of a second EN and READY pulse."""
+    t, _, _, out = record()
+    t_new = np.union1d(t, np.array([40, 40.5, 240, 240.5, 500, 500.5, 1200, 1200.5, 1210, 1210.5]) * NS
+                       + 100 * NS)
+    return t_new, np.interp(t_new, t, out)  # on the record's own chords: the same piecewise-linear output
+
+
+def test_enable_rising_twice_starts_at_the_first_rise():
+    # EN rises at 100 ns, drops at 1300 ns for 10 ns and rises again, the output long settled: the wake is
+    # from the first rise; from the last it would read 0 ns, and READY (at 500 ns) would come before EN.
+    t, out = two_rise_record()
+    en = pulses(t, 100 * NS, 1300 * NS, 1310 * NS)
+    ready = pulses(t, 500 * NS)
+    assert rising_crossing(t, en) == pytest.approx(100.25 * NS, abs=1e-15)
+    assert wake_ns(t, en, out, FS) == pytest.approx(expected_ns(), abs=0.01)
+    assert ready_delay_ns(t, en, ready) == pytest.approx(400.0, abs=1e-6)
+
+
+def test_ready_rising_twice_is_judged_from_the_first_rise():
+    # READY up at 140 ns while the output is still clamped (0 until 150 ns), down at 340 ns, up again at
+    # 600 ns: the error after READY is 100% FS and the delay 40 ns, not 0.0157% and 500 ns.
+    t, out = two_rise_record()
+    en = pulses(t, 100 * NS)
+    ready = pulses(t, 140 * NS, 340 * NS, 600 * NS)
+    assert ready_error_pct(t, ready, out, FS) == pytest.approx(100.0, abs=1e-6)
+    assert ready_delay_ns(t, en, ready) == pytest.approx(40.0, abs=1e-6)
+
+
 def test_enable_high_throughout_fails():
     t, _, out = wake_record()
     with pytest.raises(MeasurementError, match="never rises"):

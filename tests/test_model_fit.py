@@ -58,6 +58,9 @@ def test_steer_table_refuses_another_sweep_or_a_dead_tail():
         model.steer_table(Y, {"ta1": np.full_like(Y, np.nan)})
 
 
+FULL_SCALE = 40e-6  # the macro's full-scale drain current, the scale of the law's residual
+
+
 def synthetic_cell(scale=1.0):
     """Levels of a cell with g1 = 5e-2 sqrt(it) and g3 = -2 sqrt(it) (square-law pair), tails 1..100 uA."""
     law = [[5e-2 * scale, 0, 0, 0, 0], [-2.0 * scale, 0, 0, 0, 0], [0, 0, 0, 0, 0]]
@@ -67,10 +70,10 @@ def synthetic_cell(scale=1.0):
 
 def test_cell_law_recovers_a_known_law_and_its_scale():
     law, levels = synthetic_cell()
-    fitted = model.cell_law(levels)
+    fitted = model.cell_law(levels, FULL_SCALE)
     assert fitted[0][0] == pytest.approx(5e-2, rel=1e-6)
     assert fitted[1][0] == pytest.approx(-2.0, rel=1e-6)
-    doubled = model.cell_law(synthetic_cell(scale=2.0)[1])
+    doubled = model.cell_law(synthetic_cell(scale=2.0)[1], FULL_SCALE)
     assert doubled[0][0] == pytest.approx(2 * fitted[0][0], rel=1e-6)
     assert model.cell_current(fitted, 40e-6, 0.2) == pytest.approx(model.cell_current(law, 40e-6, 0.2), rel=1e-9)
 
@@ -78,9 +81,12 @@ def test_cell_law_recovers_a_known_law_and_its_scale():
 def test_cell_law_refuses_too_few_or_repeated_levels():
     _, levels = synthetic_cell()
     with pytest.raises(MeasurementError, match="tail levels"):
-        model.cell_law(levels[:3])
+        model.cell_law(levels[:3], FULL_SCALE)
     with pytest.raises(MeasurementError, match="same tail current"):
-        model.cell_law(levels[:5] + [levels[4], levels[4]])
+        model.cell_law(levels[:5] + [levels[4], levels[4]], FULL_SCALE)
+    for full_scale in (0.0, -FULL_SCALE, np.nan):
+        with pytest.raises(MeasurementError, match="no scale"):
+            model.cell_law(levels, full_scale)
 
 
 def test_cell_law_fails_where_the_law_cannot_hold():
@@ -88,7 +94,7 @@ def test_cell_law_fails_where_the_law_cannot_hold():
     tail, x, current = levels[3]
     levels[3] = (tail, x, current * 1.5)  # one level off its neighbours by half
     with pytest.raises(MeasurementError, match="law off"):
-        model.cell_law(levels)
+        model.cell_law(levels, FULL_SCALE)
 
 
 def test_model_card_names_every_parameter():

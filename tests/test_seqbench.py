@@ -10,8 +10,9 @@ FS = 23e-6
 RELEASE, LAG = 8, 2
 
 
-def ideal_run(release=RELEASE, lag=LAG, out_scale=1.0, clamp_asleep=True, wakes=seqbench.WAKES):
-    """Waveforms of a sequencer that does what the bench expects, sampled every 0.1 ns."""
+def ideal_run(release=RELEASE, lag=LAG, out_scale=1.0, asleep_level=0.0, wakes=seqbench.WAKES):
+    """Waveforms of a sequencer that does what the bench expects, sampled every 0.1 ns; the output is
+    asleep_level FS while clamped."""
     t = np.arange(0, seqbench.STOP, 0.1e-9)
     phase = np.mod(t - 10e-9, 20e-9)
     clock = np.where((t >= 10e-9) & (phase < 10e-9), VLOGIC, 0.0)
@@ -27,7 +28,7 @@ def ideal_run(release=RELEASE, lag=LAG, out_scale=1.0, clamp_asleep=True, wakes=
             ready[(t >= ready_at) & (t < fall + 0.25e-9)] = VLOGIC
     sleep = VLOGIC - enable
     fast = np.where((enable > 0) & (clamp > 0), VLOGIC, 0.0)
-    out = np.where(clamp > 0, 0.0 if clamp_asleep else 0.5 * FS, FS * out_scale)
+    out = np.where(clamp > 0, asleep_level * FS, FS * out_scale)
     return {"time": t, "clock": clock, "enable": enable, "ready_out": ready, "sleep_out": sleep,
             "fast_out": fast, "clamp_out": clamp, "out": out}
 
@@ -53,8 +54,55 @@ def test_product_while_ready_within_one_percent(scale, failing):
 
 
 def test_unclamped_output_asleep_is_counted():
-    failures = seqbench.check_run(ideal_run(clamp_asleep=False), VLOGIC, FS, RELEASE, LAG)
+    failures = seqbench.check_run(ideal_run(asleep_level=0.5), VLOGIC, FS, RELEASE, LAG)
     assert any("output difference above 1% FS" in f for f in failures)
+
+
+@pytest.mark.parametrize("level, failing", [(0.005, False), (-0.005, False), (0.015, True), (-0.015, True)])
+def test_asleep_output_within_one_percent(level, failing):
+    # 1% FS either way, in each asleep window but the 2 ns EN drop (too short to settle): five
+    failures = seqbench.check_run(ideal_run(asleep_level=level), VLOGIC, FS, RELEASE, LAG)
+    asleep = [f for f in failures if "output difference above 1% FS" in f]
+    assert len(asleep) == (5 if failing else 0)
+    assert len(failures) == len(asleep)
+
+
+def test_ready_an_edge_late_is_counted():
+    # READY on edge 11 after release on 8: every full wake (all but the 4-edge one cut by the EN drop)
+    failures = seqbench.check_run(ideal_run(lag=LAG + 1), VLOGIC, FS, RELEASE, LAG)
+    assert failures == [f for f in failures if "READY on edge 11, release on edge 8" in f]
+    assert len(failures) == len(seqbench.WAKES) - 1
+
+
+# Long wakes (25 edges each) and the EN drop: READY's edge limit is judged without the drop guard in the way.
+LONG_WAKES = ((305e-9, 800e-9), (1315e-9, 1400e-9), (1402e-9, 1900e-9))
+
+
+@pytest.mark.parametrize("release, failing", [(14, False), (15, True)])
+def test_ready_limit_is_edge_16(release, failing):
+    failures = seqbench.check_run(ideal_run(release=release, wakes=LONG_WAKES), VLOGIC, FS, release, LAG,
+                                  wakes=LONG_WAKES)
+    if failing:
+        assert len(failures) == 2 and all("READY on edge 17, release on edge 15" in f for f in failures)
+    else:
+        assert failures == []
+
+
+def dropped_wake_run(name):
+    """ideal_run with NAME (clamp_out falling or ready_out rising) moved to the EN drop's wake (1315..1400 ns),
+    from its second edge (1350.25 ns) to EN's fall."""
+    data = ideal_run()
+    t = data["time"]
+    inside = (t >= 1351.25e-9) & (t < 1400.25e-9)
+    data[name] = np.where(inside, 0.0 if name == "clamp_out" else VLOGIC, data[name])
+    return data
+
+
+@pytest.mark.parametrize("name", ["clamp_out", "ready_out"])
+def test_release_or_ready_in_a_dropped_wake_is_counted(name):
+    failures = seqbench.check_run(dropped_wake_run(name), VLOGIC, FS, RELEASE, LAG)
+    assert len(failures) == 1
+    assert failures[0].startswith("wake 3 (EN at 1315.") and "released or READY within 4 edges" in failures[0]
 
 
 def test_a_schedule_other_than_the_run_fails():

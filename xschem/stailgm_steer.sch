@@ -9,15 +9,15 @@ into cell A's tails) from one PMOS tail IP, folded into four NMOS tail sinks IT.
 IT - (its quad device's current), so Y steers the tail current between the two ELTP cells.} -420 -620 0 0 0.3 0.3 {}
 T {MSA1..MSB2 (nfet_01v8 W=50 L=4 nf=10, 40 uA): ten 5 um fingers at 0.8 uA/um from NBIAS; Vdsat about 0.15 V
 for the 0.25 V left under the lvt pairs at ss cold; WL = 200 um2 each for A/B tail matching (feedthrough).
-MT (pfet_01v8 W=115 L=1 nf=12, from PBIAS at 0.8 uA/um): IP about 1.1 x 2 IT. IP must exceed 2 IT so that the
-steered-off cell is fully off at Y = +-200 mV (a weak cell saturates inside the X sweep). The ratio trades cold
-against hot: deviation at sf cold / ff hot 0.23 / 1.28% FS at W=108, 0.62 / 1.14 at W=112, 0.95 / 1.00 at W=115
-(schematic core; 0.98 / 0.99 with the drawn core extracted).
+MT (pfet_01v8 W=119 L=1 nf=12, from PBIAS at 0.8 uA/um): IP about 2.3 IT. The excess IP - 2 IT cuts the
+steered-off cell's tail off at Y = +-200 mV when cold (0-0.04 uA at 0 C) but not hot (2.2-3.7 uA at 85 C): the
+quad's overdrive follows the beta multiplier's 1/mu_p and grows about 25% from 0 to 85 C. More excess cuts the
+hot leftover but bends the Y law (grid error); the trade is in doc/design_notes.rst.
 Vdsat 0.15 V against 0.26 V of VSD at ss/sf cold. PBIAS and NBIAS come from the one reference, and PBIAS has its
 fast-settle path: a W=345 tail on a local 8 uA diode took 300 ns at ss cold to slew its 2.9 pF gate (wake-up).
 M5A..M6B (pfet_01v8 W=40 L=1, 40 um2 each, wells at QS): quad halves of 80 um2 for offset (feedthrough);
-RQ5A..RQ6B (res_high_po_1p41 L=9.5, 2.5 kOhm): source degeneration that slows the quad's weak-inversion
-steering to the law the ELTP gm needs (grid error 6.6% undegenerated, 0.8% at this value); 1.41 um wide
+RQ5A..RQ6B (res_high_po_1p41 L=6.5, 1.7 kOhm): source degeneration that shapes the quad's steering to the law
+the ELTP gm needs (grid error 6.6% undegenerated at W=3 L=1 pairs; with W=3 L=2 pairs 2.9% at tt); 1.41 um wide
 for matching: the 0.35 um resistor of the same value added 1 mV of Y offset (feedthrough).} -420 -520 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=YP}
 C {devices/ipin.sym} -400 -270 0 0 {name=p2 lab=YN}
@@ -49,7 +49,7 @@ C {devices/lab_pin.sym} 500 270 0 1 {name=l22 lab=TB2}
 C {devices/lab_pin.sym} 460 300 0 0 {name=l23 lab=NBIAS}
 C {devices/lab_pin.sym} 500 330 0 1 {name=l24 lab=VSS}
 C {devices/lab_pin.sym} 500 300 0 1 {name=l25 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=MT W=115 L=1 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=MT W=119 L=1 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -230 0 1 {name=l34 lab=VDDA}
 C {devices/lab_pin.sym} 780 -200 0 0 {name=l35 lab=PBIAS}
 C {devices/lab_pin.sym} 820 -170 0 1 {name=l36 lab=QS}
@@ -74,19 +74,19 @@ C {devices/lab_pin.sym} 500 70 0 1 {name=l50 lab=Q6B}
 C {devices/lab_pin.sym} 460 100 0 0 {name=l51 lab=YN}
 C {devices/lab_pin.sym} 500 130 0 1 {name=l52 lab=TA2}
 C {devices/lab_pin.sym} 500 100 0 1 {name=l53 lab=QS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 0 0 0 0 {name=RQ5A L=9.5 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 0 0 0 {name=RQ5A L=6.5 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l54 lab=QS}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l55 lab=Q5A}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l56 lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 160 0 0 0 {name=RQ5B L=9.5 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 160 0 0 0 {name=RQ5B L=6.5 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 160 -30 0 1 {name=l57 lab=QS}
 C {devices/lab_pin.sym} 160 30 0 1 {name=l58 lab=Q5B}
 C {devices/lab_pin.sym} 140 0 0 0 {name=l59 lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 320 0 0 0 {name=RQ6A L=9.5 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 320 0 0 0 {name=RQ6A L=6.5 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l60 lab=QS}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l61 lab=Q6A}
 C {devices/lab_pin.sym} 300 0 0 0 {name=l62 lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 480 0 0 0 {name=RQ6B L=9.5 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 480 0 0 0 {name=RQ6B L=6.5 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 480 -30 0 1 {name=l63 lab=QS}
 C {devices/lab_pin.sym} 480 30 0 1 {name=l64 lab=Q6B}
 C {devices/lab_pin.sym} 460 0 0 0 {name=l65 lab=VSS}

@@ -1,13 +1,15 @@
 stailgm model block: the ELTP core alone, one cell's tails from kit sinks at gate level vg, X swept
-* Differential drain current against the pin-level X at several tail currents, drains held at the mirror
-* input level; the other cell's sinks are off.
+* Differential drain current against the pin-level X at several tail currents; the other cell's sinks are off.
+* The drains go into the output mirrors, each mirror's input topped up by the macro's drain current at
+* X = Y = +200 mV (icm, from the steering block) less this cell's own common part, so each drain sits at the
+* level the macro's does and moves with the differential current as in the macro.
 .include @DIR@/header.spice
 .include @DIR@/cells.spice
-.param vg=0.6 vdrain=@VDRAIN@ cell_a=1
-Vdp dps 0 {vdrain}
-Vdn dns 0 {vdrain}
-Vmdp dps dp 0
-Vmdn dns dn 0
+.include @ROOT@/model/decks/bias_awake.spice
+.include @ROOT@/model/decks/drains.spice
+.param vg=0.6 cell_a=1
+Btopp dpm 0 I = @ICM@ - (i(vmta1) + i(vmta2) + i(vmtb1) + i(vmtb2)) / 2
+Btopn dnm 0 I = @ICM@ - (i(vmta1) + i(vmta2) + i(vmtb1) + i(vmtb2)) / 2
 * X: 1 kOhm a side about 1.10 V, as in the benches
 Vxd xd 0 0
 Vxcm xcm 0 1.1

@@ -1,5 +1,5 @@
 stailgm model block: output mirror with its bias, input current from a kit sink, output into the column diode
-* I(OUT) against I(IN), the mirror law, and the input node's level, for the ELTP block's drains.
+* I(OUT) against I(IN), the mirror law; 5 mV gate steps, for enough points in the drains' range (about 20 uA wide).
 .include @DIR@/header.spice
 .include @ROOT@/model/decks/bias_awake.spice
 .include @ROOT@/build/xschem/stailgm_mirror.spice
@@ -15,10 +15,9 @@ Xcol col col 0 0 sky130_fd_pr__nfet_01v8 L=1 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-dc Vgin 0.45 0.9 0.01
+dc Vgin 0.45 0.9 0.005
 let iin = i(vmin)
 let iout = i(vmout)
-let vin = v(in)
-wrdata mirror.txt iin iout vin
+wrdata mirror.txt iin iout
 .endc
 .end

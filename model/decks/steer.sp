@@ -1,6 +1,7 @@
 stailgm model block: Y steering with its bias, loaded by the ELTP core at X = +200 mV, Y swept
 * Each pair's tail current (its sink less the quad's current into it) against Y, metered between the core's
-* tails and the steering cell; the core's drains into the output mirrors.
+* tails and the steering cell; the core's drains into the output mirrors, with their currents (the macro's
+* drains at X = +200 mV: the ELTP block's drain level, the mirror's fit range).
 .include @DIR@/header.spice
 .include @DIR@/cells.spice
 .include @ROOT@/model/decks/bias_awake.spice
@@ -36,6 +37,8 @@ let ita1 = i(vmta1)
 let ita2 = i(vmta2)
 let itb1 = i(vmtb1)
 let itb2 = i(vmtb2)
-wrdata steer.txt y ita1 ita2 itb1 itb2
+let idp = i(vmdp)
+let idn = i(vmdn)
+wrdata steer.txt y ita1 ita2 itb1 itb2 idp idn
 .endc
 .end

@@ -1,39 +1,48 @@
-// Reset test of stailgm_wake: EN held low from power-up while CLK toggles; counts the outputs that are
-// x or z at any sample after reset.
+// Reset test of stailgm_wake at the shipped parameters: EN low from time zero with no edge (port condition:
+// low until VDD_LOGIC is valid) while CLK toggles; counts the outputs that are x or z at any sample after settling.
 `timescale 1ns / 1ps
 
 module tb_reset;
+    parameter int RELEASE_EDGE = 8;  // seq/seq.mk passes the shipped values
+    parameter int READY_LAG = 2;
+    localparam real SETTLE = 5.0;    // kit models: 1 ns clock-to-Q and reset-to-Q, a few gates after them
+    localparam int CYCLES = 20;
+
     logic clk = 1'b0;
-    logic en;  // x before the supply is valid, then low (port condition)
+    logic en = 1'b0;  // initialised, not assigned: no x-to-0 edge for the flops to reset on
     wire [6:0] outputs;
     string names[7] = '{"READY", "SLEEP", "SLEEP_B", "FAST", "FAST_B", "CLAMP", "CLAMP_B"};
     bit unknown[7];
     int unknown_outputs = 0;
+    int unknown_samples = 0;
+    int en_events = 0;
 
-    stailgm_wake dut (
+    stailgm_wake #(.RELEASE_EDGE(RELEASE_EDGE), .READY_LAG(READY_LAG)) dut (
         .CLK(clk), .EN(en), .READY(outputs[0]), .SLEEP(outputs[1]), .SLEEP_B(outputs[2]),
         .FAST(outputs[3]), .FAST_B(outputs[4]), .CLAMP(outputs[5]), .CLAMP_B(outputs[6])
     );
 
     always #10 clk = ~clk;  // 50 MHz
-
-    task automatic sample();
-        foreach (outputs[i])
-            if ($isunknown(outputs[i])) unknown[i] = 1'b1;
-    endtask
+    always @(en) en_events++;
 
     initial begin
-        #1 en = 1'b0;
-        #4 sample();                 // before the first clock edge
-        repeat (20) begin
-            @(posedge clk) #5 sample();  // clock high
-            @(negedge clk) #5 sample();  // clock low
+        #(SETTLE);
+        repeat (CYCLES * 20) begin  // every 1 ns, both clock phases and both edges
+            if ($isunknown(outputs)) unknown_samples++;
+            foreach (outputs[i])
+                if ($isunknown(outputs[i])) unknown[i] = 1'b1;
+            #1;
         end
         foreach (unknown[i])
             if (unknown[i]) begin
                 unknown_outputs++;
-                $display("unknown after reset: %s = %b", names[i], outputs[i]);
+                $display("unknown with EN low: %s = %b", names[i], outputs[i]);
             end
+        if (en_events != 0) begin
+            $display("EN changed %0d times: the test needs EN low from time zero", en_events);
+            $stop(0);
+        end
+        $display("unknown samples: %0d of %0d", unknown_samples, CYCLES * 20);
         $display("unknown_outputs = %0d", unknown_outputs);
         if (unknown_outputs != 0) $stop(0);
         $finish(0);

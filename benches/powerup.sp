@@ -1,0 +1,140 @@
+stailgm power-up in the legal order: VDD and VDD_LOGIC ramp from 0 V in 10 us, EN low, CLK running; EN rises later
+* X = Y = +200 mV throughout. Figures: the reference current 2 us after EN over this deck's on-state operating
+* point (as startup.sp), the output's error from the on-state full scale once READY is up, VDDA asleep just
+* before EN, and the largest p+ over n-well forward bias (as junctions.sp) in the asleep interval after the ramp.
+.include benches/fixture.spice
+.include build/seq/seq_done.spice
+.include spice/stailgm.spice
+.include build/seq/stailgm_wake.spice
+.option method=gear
+.param en_on=1 t_en=12u
+Vxd xd 0 0.2
+Vyd yd 0 0.2
+* EN: high in the on-state operating point; in the transient low until t_en, then a 0.5 ns edge, through 1 kOhm
+Ven en_s 0 pwl(0 {vdd_logic*en_on} {t_en} {vdd_logic*en_on} {t_en+0.5n} {vdd_logic})
+Ren en_s en 1k
+* CLK: 50 MHz, 0.5 ns edges, through 1 kOhm, running from the start; its high level follows VDD_LOGIC, as that
+* of a driver on the same supply does
+Vclk clk_unit 0 pulse(0 1 10n 0.5n 0.5n 9.5n 20n)
+Bclk clk_s 0 v = v(clk_unit)*v(vlogic)
+Rclk clk_s clk 1k
+xdut vdd vddl 0 xp xn yp yn en clk outp outn ready stailgm
+.control
+set num_threads=1
+* times of the transient: supplies up at 10 us, EN at 12 us, the record to 2 us after EN
+set t_ramp = 10e-6
+set t_en = 12e-6
+set t_stop = 14e-6
+* on-state operating point: supplies up, EN high, sequencer done
+save @m.xdut.xcore.xref.xmp1.msky130_fd_pr__pfet_01v8[id] v(ready) v(vsup) v(vlogic) i(vmp) i(vmn)
+op
+if v(ready) < 0.95*v(vlogic)
+  echo "Error: READY is low in the on-state operating point: the sequencer is not in its done state"
+end
+let iref_on = @m.xdut.xcore.xref.xmp1.msky130_fd_pr__pfet_01v8[id]
+let fs_on = i(vmp) - i(vmn)
+let vdd_on = v(vsup)
+if abs(iref_on) < 1e-6
+  echo "Error: the on-state operating point has no reference current"
+end
+if abs(fs_on) < 1e-6
+  echo "Error: the on-state operating point has no output current"
+end
+* vectors live in their plot: keep the on-state figures as control variables
+set iref_on = "$&iref_on"
+set fs_on = "$&fs_on"
+set vdd_on = "$&vdd_on"
+
+* the ramp from 0 V with EN low and CLK running, the asleep interval, then EN
+alterparam en_on = 0
+alterparam supply_from = 0
+alterparam supply_ramp = $t_ramp
+alterparam t_en = $t_en
+reset
+save @m.xdut.xcore.xref.xmp1.msky130_fd_pr__pfet_01v8[id] v(en) v(ready) v(vsup) v(vlogic) i(vmp) i(vmn)
+save v(outp) v(outn) v(xdut.xcore.vdda) v(xdut.xcore.vcas) v(xdut.xcore.dp) v(xdut.xcore.dn)
+save v(xdut.xcore.xmirp.a) v(xdut.xcore.xmirp.b) v(xdut.xcore.xmirn.a) v(xdut.xcore.xmirn.b)
+save v(xdut.xcore.xref.dpd) v(xdut.xcore.nbias) v(xdut.xcore.xref.px) v(xdut.xcore.xsteer.qs)
+save v(xdut.xcore.ta1) v(xdut.xcore.ta2) v(xdut.xcore.tb1) v(xdut.xcore.tb2)
+save v(xdut.xcore.xsteer.q5a) v(xdut.xcore.xsteer.q5b) v(xdut.xcore.xsteer.q6a) v(xdut.xcore.xsteer.q6b)
+* 2 ns max step: the clock edges are breakpoints, and little else moves before EN
+tran 2n $t_stop 0 2n
+let n_end = length(time) - 1
+let vl_half = 0.5*v(vlogic)[n_end]
+let before_en = time lt $t_en
+if v(vsup)[0] > 0.01*$vdd_on
+  echo "Error: the supply did not start from 0 V"
+end
+* ngspice's if takes no relational vectors: each test on a let
+let vsup_after_ramp = vecmin(v(vsup) + 10*(time lt $t_ramp))
+let ready_asleep = vecmax(v(ready)*before_en)
+if vsup_after_ramp < 0.999*$vdd_on
+  echo "Error: the supply ramp did not reach its level"
+end
+if ready_asleep > vl_half
+  echo "Error: READY rose before EN"
+end
+* a failed measure keeps its old value: start each from one that voids the run
+let t_en_rise = -1
+let t_ready = -1
+let vdda_asleep_v = -1
+meas tran t_en_rise when v(en)=$&vl_half rise=1
+meas tran t_ready when v(ready)=$&vl_half rise=1 from=$t_ramp
+let t_before_en = $t_en - 1e-9
+meas tran vdda_asleep_v find v(xdut.xcore.vdda) at=$&t_before_en
+if t_en_rise < $t_en
+  echo "Error: EN did not rise"
+end
+if t_ready < t_en_rise
+  echo "Error: READY did not rise after EN"
+end
+if vdda_asleep_v < 0
+  echo "Error: no VDDA level before EN"
+end
+if v(xdut.xcore.vdda)[n_end] < 0.95*$vdd_on
+  echo "Error: VDDA did not come up after EN"
+end
+let iref = @m.xdut.xcore.xref.xmp1.msky130_fd_pr__pfet_01v8[id]
+let iref_ratio = iref[n_end]/$iref_on
+* output error: the worst point from READY's rise on, as % of the on-state full scale
+let out = i(vmp) - i(vmn)
+let after_ready = time ge t_ready
+let output_error_pct = 100*vecmax(abs(out - $fs_on)*after_ready)/abs($fs_on)
+let t_ready_ns = (t_ready - t_en_rise)*1e9
+* junctions: the asleep interval after the ramp, from its end to EN's rise; other points pushed to -10 V
+let asleep = (time ge $t_ramp)*before_en
+let off = 10*(asleep - 1)
+let vdda = v(xdut.xcore.vdda)
+let qs = v(xdut.xcore.xsteer.qs)
+let worst = -10
+* p+ in VDDA wells: cascode-bias diode, mirror drains and sources, PBIAS-diode drain, NBIAS source
+* device, PBIAS slice, quad tail
+foreach node vcas dp dn xmirp.a xmirp.b xmirn.a xmirn.b xref.dpd nbias xref.px xsteer.qs
+  let fwd = (v(xdut.xcore.{$node}) - vdda)*asleep + off
+  if vecmax(fwd) > worst
+    let worst = vecmax(fwd)
+  end
+end
+foreach node outp outn
+  let fwd = (v({$node}) - vdda)*asleep + off
+  if vecmax(fwd) > worst
+    let worst = vecmax(fwd)
+  end
+end
+* p+ in the quad's wells, tied to its source QS
+foreach node ta1 ta2 tb1 tb2 xsteer.q5a xsteer.q5b xsteer.q6a xsteer.q6b
+  let fwd = (v(xdut.xcore.{$node}) - qs)*asleep + off
+  if vecmax(fwd) > worst
+    let worst = vecmax(fwd)
+  end
+end
+if worst < -9
+  echo "Error: no asleep interval after the ramp"
+end
+let fwd_asleep_mv = worst*1e3
+echo "iref_ratio = $&iref_ratio"
+echo "output_error_pct = $&output_error_pct"
+echo "t_ready_ns = $&t_ready_ns"
+echo "fwd_asleep_mv = $&fwd_asleep_mv"
+.endc
+.end

@@ -71,8 +71,10 @@ empty.
 ## Commands
 
     make test                               # builds everything and runs the measurement tests (pytest)
-    signoff run signoff/stailgm_core.toml   # the drawn core: DRC, LVS, its own row
-    signoff run signoff/stailgm.toml        # the macro's sign-off (both: make signoff)
+    signoff run signoff/stailgm_core.toml   # the drawn core: DRC, LVS, its rows on the core alone
+    signoff run signoff/stailgm.toml        # the macro's sign-off at its five corners
+    signoff run signoff/stailgm_fs.toml     # the macro's signal-path rows at fs cold and fs hot (all three: make signoff)
+    make linearity-mismatch                 # 30 mismatch samples of the macro's linearity at tt and sf_cold (not in CI)
 
 `signoff` is the project's sign-off command and a required tool, with ngspice 45 (with d_cosim and Icarus's
 libvvp), xschem, Magic, OpenVAF, Yosys (read_slang built in), Icarus Verilog, OpenROAD with its flow scripts,
@@ -92,5 +94,5 @@ list. `.ci/run` installs what is missing, builds from source, runs `make test` a
 | benches/ | ngspice decks, one for each row |
 | stailgm_meas/ | measurement code (fits, grid error, THD, band exit, phase margin), the model and sequencer benches |
 | tests/ | pytest tests of the measurement code; tests/faults: planted faults |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the three sign-off configurations (signoff/macro.toml holds the cells and benches that both macro configurations share), the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes |
