@@ -26,47 +26,56 @@ currents into the summing column's NMOS diodes.
 
 ## Results
 
-From `signoff run signoff/stailgm.toml` in the clean-clone CI run of this design (`.ci/run` on commit
-1e2d3ea, whose circuits, benches and configuration this commit keeps): SIGNOFF PASS for stailgm and for
-stailgm_core; the whole run took 20 minutes on 8 cores.
-Netlists: the ELTP core drawn (layout/stailgm_eltp.tcl) and simulated extracted with capacitance; the other
-blocks transistor schematics from xschem with junction areas and estimated wire loads between blocks; the
-sequencer's kit cells extracted from the kit layout. "Model" rows are the Verilog-A model, characterised from
-block simulations at the same corner. Corners: tt 1.8 V 27 C; ss 1.62 V 0 C; sf 1.62 V 0 C; ss 1.62 V 85 C;
-ff 1.98 V 85 C.
+From `signoff run` of each configuration on the final circuits of this change, run in the work tree on 8 cores
+(core 18 min, fs 13 min, macro about 35 min, the three at once); the clean-clone CI run of this commit is not quoted
+here. Netlists: the ELTP core drawn (layout/stailgm_eltp.tcl) and simulated extracted with capacitance; the
+other blocks transistor schematics from xschem with junction areas and estimated wire loads; the sequencer's
+kit cells extracted from the kit layout. "Model" rows are the Verilog-A model, characterised from block
+simulations at the same corner. Corners: tt 1.8 V 27 C; ss, sf, fs 1.62 V 0 C (cold); ss 1.62 V 85 C; ff, fs
+1.98 V 85 C (hot). Margin is at the worst corner, against the limit.
 
-| row | limit | tt | ss_cold | sf_cold | ss_hot | ff_hot | netlist | status |
-|---|---|---|---|---|---|---|---|---|
-| multiply (5 x 5 grid error, % FS) | 2 at tt, 3 | 0.75 | 0.82 | 1.05 | 0.92 | 1.21 | core extracted | met |
-| linearity (deviation, % FS) | 1 | 0.17 | 0.84 | 0.98 | 0.72 | 0.99 | core extracted | met, thin at sf_cold, ff_hot |
-| bandwidth X to out (MHz) | >= 20 | 145 | 118 | 116 | 112 | 165 | core extracted | met |
-| wake-up, worst of 4 EN phases (ns) | 500 (stretch 200) | 162 | 163 | 163 | 163 | 162 | core extracted | met, stretch met |
-| power-down current (nA) | 250 | | | | | 5.8 | core extracted, kit cells extracted | met |
-| active current (uA) | 400 | 377 | | | | | core extracted | met |
-| feedthrough at Y = 0, 3-sigma of 30 seeds (% FS) | 3 | -1.66 / +1.86 | | | | | core extracted, mismatch | met |
-| THD, 1 MHz, 300 mVpp (dBc) | -40 (stretch -50) | -55.4 | | | | | core extracted | met, stretch met |
-| start-up: reference over on-state, worst (ratio) | 0.95..1.05 | 0.99995 | 0.99994 | 0.99994 | 0.99995 | 0.99995 | core extracted | met |
-| start-up injector left (% of reference) | 1 | 2e-6 | 2e-7 | 9e-7 | 4e-5 | 9e-5 | core extracted | met |
-| mirror-loop phase margin, worst of 18 cases (deg) | >= 60 | 68.3 | 69.6 | 70.3 | 71.1 | 69.6 | core extracted | met |
-| model against transistors, full scale (%) | +-3 | +1.61 | +1.26 | +1.03 | +1.35 | +1.49 | model | met |
-| model grid error (% FS) | 3 | 0.43 | 0.52 | 0.72 | 0.63 | 0.93 | model | met |
-| sequencer bench around the model: failed checks | 0 | 0 | | | | | RTL in d_cosim, model | met |
-| sequencer reset: x or z outputs | 0 | 0 | | | | | Icarus, RTL | met |
-| sequencer flow: route DRC violations | 0 | 0 | | | | | OpenROAD, sky130hd | met |
-| sequencer slack slow / fast (ns) | >= 0 | 0.613 / 0.122 | | | | | OpenROAD, 5% derate | met |
-| project: output error from READY on (% FS) | 1 | 0.045 | 0.077 | 0.076 | 0.093 | 0.048 | core extracted | met |
-| project: p+ forward bias on VDDA, asleep (mV) | 100 | | 0 | | | 0 | core extracted | met |
-| project: the same over a wake and a sleep (mV) | 300 | | 162 | | | 200 | core extracted | met |
+| row | limit | tt | ss_cold | sf_cold | fs_cold | ss_hot | ff_hot | fs_hot | margin | status |
+|---|---|---|---|---|---|---|---|---|---|---|
+| linearity (% FS) | 1 | 0.23 | 0.75 | 0.82 | 0.81 | 0.73 | 0.92 | 0.89 | 8% | met |
+| linearity_margin, stretch (% FS) | 0.7 | 0.23 | 0.75 | 0.82 | 0.81 | 0.73 | 0.92 | 0.89 | -31% | stretch: met at tt only |
+| core_linearity, core alone (% FS) | 1 | 0.54 | 0.76 | 0.83 | 0.83 | | 0.32 | | 17% | met |
+| core_linearity_mismatch, 30 seeds (% FS) | 1 | 0.45-0.72 | | | 0.66-1.15 | | | | -15% | pending (6 of 30 over at fs_cold) |
+| linearity_mismatch, 8 seeds (% FS) | 1 | 0.18-0.99 | | | | | | | 1% | met, thin |
+| multiply (5 x 5 grid error, % FS) | 2 at tt, 3 | 3.20 | 0.72 | 0.58 | 2.11 | 3.28 | 4.02 | 4.15 | -60% tt, -38% fs_hot | pending |
+| bandwidth (MHz) | >= 20 | 142 | 115 | 114 | 113 | 108 | 160 | 142 | 5.4x | met |
+| headroom, worst VDS - Vdsat (mV) | >= 50 | 56 | -4 | -45 | -35 | 10 | -78 | -180 | | pending: mirror input cascode hot |
+| wake-up, worst of 4 EN phases (ns) | 500 (stretch 200) | 162 | 163 | 162 | | 163 | 162 | | 67% (19% stretch) | met, stretch met |
+| output error from READY on (% FS) | 1 | 0.09 | 0.14 | 0.11 | | 0.15 | 0.08 | | 85% | met |
+| power-down current (nA) | 250 | | | | | | 5.8 | | 98% | met |
+| active current (uA) | 400 | 369 | | | | | | | 7.7% | met |
+| feedthrough, 3-sigma of 30 seeds (% FS) | 3 | -1.52 / +1.65 | | | | | | | 45% | met |
+| THD, 1 MHz, 300 mVpp (dBc) | -40 (stretch -50) | -64.3 | | | | | | | 24 dB | met, stretch met |
+| start-up: reference over on-state, worst | 0.95..1.05 | 0.99995 | 0.99994 | 0.99994 | | 0.99995 | 0.99995 | | 99.9% | met |
+| mirror-loop phase margin, worst of 18 cases (deg) | >= 60 | 68.6 | 69.6 | 70.4 | | 71.5 | 70.5 | | 14% | met |
+| model against transistors, full scale (%) | +-3 | +0.17 | +0.38 | +0.62 | | -0.05 | -0.14 | | 79% | met |
+| model grid error (% FS) | 3 | 2.57 | 0.54 | 0.85 | | 2.74 | 3.45 | | -15% | pending (follows the transistors' grid) |
+| sequencer bench around the model: failed checks | 0 | 0 | | | | | | | | met |
+| sequencer reset: x or z outputs | 0 | 0 | | | | | | | | met |
+| sequencer flow: route DRC violations | 0 | 0 | | | | | | | | met |
+| sequencer slack slow / fast (ns) | >= 0 | 0.607 / 0.120 | | | | | | | | met |
+| project: p+ forward bias over a wake and a sleep (mV) | 300 | | 141 | | | | 188 | | 37% | met |
+| project: power-up in the legal order, rows powerup_* | see signoff/stailgm.toml | | @PU_SS@ | | | | @PU_FF@ | | | @PU_S@ |
 
-The drawn core's own configuration, `signoff run signoff/stailgm_core.toml`, passes: no DRC violation (KLayout
-deck and Magic), LVS match, and row core_linearity (core alone, extracted) 0.62 / 0.95 / 0.96 / 0.53 / 0.29% FS
-against 1%; the cold corners have about 5% margin.
+Rows marked pending are listed in signoff/pending with their best figures and reasons; the configurations end
+SIGNOFF OPEN, not PASS. The linearity row is met at all seven corners with 8% margin at ff hot, not the 30% aimed
+at: the design notes (doc/design_notes.rst, "The core linear by itself") record twelve attempts over pair size,
+quad tail and degeneration, and the analysis: the quad's full-steer voltage follows the beta multiplier's 1/mu_p
+(about +25% from 0 to 85 C), so the steered-off cell is cut off cold and keeps 2-4 uA hot, and no point of those
+knobs met the core alone, linearity and the grid error together. The chosen point keeps the specification's main
+figure and the core alone; the grid error (a locked row that was met before the pairs were resized) is pending.
+`make linearity-mismatch` (30 samples at tt and sf_cold) was not run in this change: no result is recorded yet.
 
-Planted faults, each a patch in tests/faults applied to a copy: startup_gate_vdda (start-up injector's gate on
-VDDA) fails startup_injector; b_tail_fingers (cell B's sinks with 8 fingers) fails model_multiply (47-56% FS);
-terminal_count (off by one) fails sequencer_bench; ready_from_release (READY from the release flop) fails
-sequencer_bench (READY on the release edge, the product 12% FS off at READY); core_drain_swap (two drains swapped in the drawn core) fails the core's LVS. signoff/pending is
-empty.
+The drawn core (signoff/stailgm_core.toml): no DRC violation (KLayout deck and Magic's full rules), LVS match
+(16 devices with the dummies). Planted faults, each a patch in tests/faults applied to a copy: startup_gate_vdda
+(start-up injector's gate on VDDA) aims at startup_injector; b_tail_fingers (cell B's sinks with 8 fingers) aims at
+model_multiply, which the design now misses itself, so that fault stands pending; terminal_count and
+ready_from_release fail sequencer_bench; core_drain_swap fails the core's LVS (caught in this run). The plots in
+doc/ (doc/plots.py) are from the earlier design and were not remade; doc/eltp_layout.png is the new core.
 
 ## Commands
 
