@@ -59,7 +59,7 @@ simulations at the same corner. Corners: tt 1.8 V 27 C; ss, sf, fs 1.62 V 0 C (c
 | sequencer flow: route DRC violations | 0 | 0 | | | | | | | | met |
 | sequencer slack slow / fast (ns) | >= 0 | 0.607 / 0.120 | | | | | | | | met |
 | project: p+ forward bias over a wake and a sleep (mV) | 300 | | 141 | | | | 188 | | 37% | met |
-| project: power-up in the legal order, rows powerup_* | see signoff/stailgm.toml | | @PU_SS@ | | | | @PU_FF@ | | | @PU_S@ |
+| project: power-up in the legal order: reference ratio / output error (% FS) / p+ forward bias asleep (mV) | 0.95..1.05 / 1 / 100 | | 1.000 / 0.14 / 0 | | | | 1.000 / 0.08 / 0 | | 86% (output error) | met |
 
 Rows marked pending are listed in signoff/pending with their best figures and reasons; the configurations end
 SIGNOFF OPEN, not PASS. The linearity row is met at all seven corners with 8% margin at ff hot, not the 30% aimed
