@@ -117,7 +117,8 @@ in the README. Limit 50 mV; pending (signoff/pending).
      - cascode MCIN
 
 Cold, the worst devices are pairs of the steered-off cell, cut off at Y = +200 mV: their tail node rises and,
-carrying no current, they read as in triode. Hot, the mirror input cascode is in triode: VDDA - IN =
+carrying no current, they read as in triode; the mirror devices MIN/MOUT are also short of the limit cold (16 mV
+at sf cold, 22 mV ss cold, 30 mV fs cold), the quad at fs cold (30 mV) and the tail sinks at fs hot (25 mV). Hot, the mirror input cascode is in triode: VDDA - IN =
 VSG(MIN) - VGS(MF) leaves 0.50 V at ff hot for two Vdsat of 0.42 V, so one VCAS line cannot saturate both; input
 and output devices of each mirror then see different VSD. The redesign of the cascode bias is open
 (doc/design_notes.rst).

@@ -10,14 +10,15 @@ IT - (its quad device's current), so Y steers the tail current between the two E
 T {MSA1..MSB2 (nfet_01v8 W=50 L=4 nf=10, 40 uA): ten 5 um fingers at 0.8 uA/um from NBIAS; Vdsat about 0.15 V
 for the 0.25 V left under the lvt pairs at ss cold; WL = 200 um2 each for A/B tail matching (feedthrough).
 MT (pfet_01v8 W=119 L=1 nf=12, from PBIAS at 0.8 uA/um): IP about 2.3 IT. The excess IP - 2 IT cuts the
-steered-off cell's tail off at Y = +-200 mV when cold (0-0.04 uA at 0 C) but not hot (2.2-3.7 uA at 85 C): the
+steered-off cell's tail off at Y = +-200 mV when cold (0.00 uA, core bench, ss/sf/fs cold) but not hot (2.75 uA at
+ff hot, core bench; 2.2-3.7 uA at ss and fs hot in W=117 schematic runs): the
 quad's overdrive follows the beta multiplier's 1/mu_p and grows about 25% from 0 to 85 C. More excess cuts the
 hot leftover but bends the Y law (grid error); the trade is in doc/design_notes.rst.
-Vdsat 0.15 V against 0.26 V of VSD at ss/sf cold. PBIAS and NBIAS come from the one reference, and PBIAS has its
+Quad and tail worst VDS - Vdsat over the X sweep 120-143 mV at ss/sf cold, 30 mV at fs cold (headroom bench). PBIAS and NBIAS come from the one reference, and PBIAS has its
 fast-settle path: a W=345 tail on a local 8 uA diode took 300 ns at ss cold to slew its 2.9 pF gate (wake-up).
 M5A..M6B (pfet_01v8 W=40 L=1, 40 um2 each, wells at QS): quad halves of 80 um2 for offset (feedthrough);
 RQ5A..RQ6B (res_high_po_1p41 L=6.5, 1.7 kOhm): source degeneration that shapes the quad's steering to the law
-the ELTP gm needs (grid error 6.6% undegenerated at W=3 L=1 pairs; with W=3 L=2 pairs 2.9% at tt); 1.41 um wide
+the ELTP gm needs (grid error 6.6% undegenerated at W=3 L=1 pairs; with W=3 L=2 pairs 3.2% at tt, extracted core, a pending row); 1.41 um wide
 for matching: the 0.35 um resistor of the same value added 1 mV of Y offset (feedthrough).} -420 -520 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=YP}
 C {devices/ipin.sym} -400 -270 0 0 {name=p2 lab=YN}
