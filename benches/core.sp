@@ -44,11 +44,11 @@ Exp xps xcm xd 0 0.5
 Exn xns xcm xd 0 -0.5
 Rxp xps xp 1k
 Rxn xns xn 1k
-* cell B's sinks as the steering cell's (W=50 L=4 nf=10), mirrored from a bench diode of the same size
+* cell B's sinks as the steering cell's (W=100 L=4 nf=20), mirrored from a bench diode of the same size
 Ibias vdd nbb 30u
-XMbias nbb nbb 0 0 sky130_fd_pr__nfet_01v8 L=4 W=50 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
-XMSB1 sk1 nbb 0 0 sky130_fd_pr__nfet_01v8 L=4 W=50 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
-XMSB2 sk2 nbb 0 0 sky130_fd_pr__nfet_01v8 L=4 W=50 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+XMbias nbb nbb 0 0 sky130_fd_pr__nfet_01v8 L=4 W=100 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+XMSB1 sk1 nbb 0 0 sky130_fd_pr__nfet_01v8 L=4 W=100 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+XMSB2 sk2 nbb 0 0 sky130_fd_pr__nfet_01v8 L=4 W=100 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
 Vmsb1 tb1c sk1 0
 Vmsb2 tb2c sk2 0
 * cell A's tails held at the X common mode: its pairs see VGS = +-100 mV at most and carry nA (metered);

@@ -1,11 +1,12 @@
 stailgm X feedthrough at Y = 0, before trim: (out(X=+200 mV) - out(X=-200 mV))/2 as % of full scale
-* full scale from the same sample: out at X = Y = +200 mV.
+* full scale from the same sample: out at X = Y = +200 mV. Four points held 10 us each in a transient, read at
+* the end of each hold: a transient keeps the sequencer's latches in the done state (a DC sweep re-solved them).
 .include benches/fixture.spice
 .include build/seq/seq_done.spice
 .include spice/stailgm.spice
 .include build/seq/stailgm_wake.spice
-Vxd xd 0 0
-Vyd yd 0 0
+Vxd xd 0 pwl(0 -0.2 10u -0.2 10.1u 0.2 20u 0.2 20.1u -0.2 30u -0.2 30.1u 0.2 40u 0.2)
+Vyd yd 0 pwl(0 0 20u 0 20.1u 0.2 40u 0.2)
 Ven en_s 0 {vdd_logic}
 Ren en_s en 1k
 Vclk clk_s 0 0
@@ -17,9 +18,20 @@ op
 if v(ready) < 0.95*v(vlogic)
   echo "Error: READY is low in the operating point: the sequencer is not in its done state"
 end
-dc Vxd -0.2 0.2 0.4 Vyd 0 0.2 0.2
+save v(xd) v(yd) i(vmp) i(vmn) v(ready) v(vlogic)
+tran 10u 40u 10u 0.5u
+if vecmin(v(ready)) < 0.95*vecmax(v(vlogic))
+  echo "Error: READY fell during the run"
+end
+linearize v(xd) v(yd) i(vmp) i(vmn)
 let out = i(vmp) - i(vmn)
-* points: (X,Y) = (-0.2,0) (0.2,0) (-0.2,0.2) (0.2,0.2)
+* points at 10, 20, 30, 40 us: (X,Y) = (-0.2,0) (0.2,0) (-0.2,0.2) (0.2,0.2)
+if abs(v(xd)[0] + 0.2) > 1e-6
+  echo "Error: the first sample is not at X = -200 mV"
+end
+if abs(v(yd)[3] - 0.2) > 1e-6
+  echo "Error: the last sample is not at Y = +200 mV"
+end
 let fs = out[3]
 if abs(fs) < 1e-6
   echo "Error: no full-scale output (under 1 uA): the macro is dead"

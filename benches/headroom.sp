@@ -1,13 +1,16 @@
 stailgm headroom: VDS - Vdsat of every signal-path device over the X sweep at Y = +200 mV, worst printed
 * Steering and mirror devices are read from their operating points. The extracted core's devices are renumbered,
 * so the pairs are read from a replica of the schematic core at the same terminal voltages (controlled-source
-* copies: the replica loads nothing). Margins are magnitudes, so one line serves nfet and pfet.
+* copies: the replica loads nothing). Margins are magnitudes, so one line serves nfet and pfet. A pair device
+* under 10 nA (0.05% of full scale) is off: the steered-off cell at Y = +200 mV, whose tail node rises with no
+* current; it has no saturation to keep, and its points are left out of its margin. X is a quasi-static ramp
+* (80 us, as in the linearity bench): a transient keeps the sequencer's latches in their done state.
 .include benches/fixture.spice
 .include build/seq/seq_done.spice
 .include spice/stailgm.spice
 .include build/seq/stailgm_wake.spice
 .include build/bench/eltp_replica.spice
-Vxd xd 0 0
+Vxd xd 0 pwl(0 -0.2 80u 0.2)
 Vyd yd 0 0.2
 Ven en_s 0 {vdd_logic}
 Ren en_s en 1k
@@ -27,12 +30,19 @@ Ertb2 rtb2 0 xdut.xcore.tb2 0 1
 xrep rxp rxn rdp rdn rta1 rta2 rtb1 rtb2 0 eltp_replica
 .control
 set num_threads=1
-save @m.xdut.xcore.xsteer.xmsa1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xsteer.xmsa1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xsteer.xmsa2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xsteer.xmsa2.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xsteer.xmsb1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xsteer.xmsb1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xsteer.xmsb2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xsteer.xmsb2.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xsteer.xmt.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xsteer.xmt.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xsteer.xm5a.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xsteer.xm5a.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xsteer.xm5b.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xsteer.xm5b.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xsteer.xm6a.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xsteer.xm6a.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xsteer.xm6b.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xsteer.xm6b.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xmirp.xmin.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmirp.xmin.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xmirp.xmcin.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmirp.xmcin.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xmirp.xmout.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmirp.xmout.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xmirp.xmcout.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmirp.xmcout.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xmirp.xmf.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xmirp.xmf.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xmirp.xmfs.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xmirp.xmfs.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xmirn.xmin.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmirn.xmin.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xmirn.xmcin.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmirn.xmcin.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xmirn.xmout.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmirn.xmout.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xmirn.xmcout.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmirn.xmcout.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xmirn.xmf.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xmirn.xmf.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xmirn.xmfs.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xmirn.xmfs.msky130_fd_pr__nfet_01v8[vdsat] @m.xrep.xma1p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep.xma1p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrep.xma1m.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep.xma1m.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrep.xma2p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep.xma2p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrep.xma2m.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep.xma2m.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrep.xmb1p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep.xmb1p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrep.xmb1m.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep.xmb1m.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrep.xmb2p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep.xmb2p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrep.xmb2m.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep.xmb2m.msky130_fd_pr__nfet_01v8_lvt[vdsat] v(ready) v(vlogic)
+save @m.xdut.xcore.xsteer.xmsa1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xsteer.xmsa1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xsteer.xmsa2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xsteer.xmsa2.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xsteer.xmsb1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xsteer.xmsb1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xsteer.xmsb2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xsteer.xmsb2.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xsteer.xmt.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xsteer.xmt.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xsteer.xm5a.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xsteer.xm5a.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xsteer.xm5b.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xsteer.xm5b.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xsteer.xm6a.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xsteer.xm6a.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xsteer.xm6b.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xsteer.xm6b.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xmirp.xmin.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmirp.xmin.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xmirp.xmcin.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmirp.xmcin.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xmirp.xmout.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmirp.xmout.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xmirp.xmcout.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmirp.xmcout.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xmirp.xmf.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xmirp.xmf.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xmirp.xmfs.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xmirp.xmfs.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xmirn.xmin.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmirn.xmin.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xmirn.xmcin.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmirn.xmcin.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xmirn.xmout.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmirn.xmout.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xmirn.xmcout.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmirn.xmcout.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xmirn.xmf.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xmirn.xmf.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xmirn.xmfs.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xmirn.xmfs.msky130_fd_pr__nfet_01v8[vdsat] @m.xrep.xma1p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep.xma1p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrep.xma1m.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep.xma1m.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrep.xma2p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep.xma2p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrep.xma2m.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep.xma2m.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrep.xmb1p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep.xmb1p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrep.xmb1m.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep.xmb1m.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrep.xmb2p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep.xmb2p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrep.xmb2m.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep.xmb2m.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrep.xma1p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xrep.xma1m.msky130_fd_pr__nfet_01v8_lvt[id] @m.xrep.xma2p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xrep.xma2m.msky130_fd_pr__nfet_01v8_lvt[id] @m.xrep.xmb1p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xrep.xmb1m.msky130_fd_pr__nfet_01v8_lvt[id] @m.xrep.xmb2p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xrep.xmb2m.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xmirp.xmin.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xmirn.xmin.msky130_fd_pr__pfet_01v8[id] v(ready) v(vlogic)
 op
 if v(ready) < 0.95*v(vlogic)
   echo "Error: READY is low in the operating point: the sequencer is not in its done state"
 end
-dc Vxd -0.2 0.2 0.01
+tran 1u 80u 0 0.2u
+* a dead or unbiased macro would read well inside every margin: each mirror input carries 24-41 uA at X = 0
+if vecmin(abs(@m.xdut.xcore.xmirp.xmin.msky130_fd_pr__pfet_01v8[id])) < 5u
+  echo "Error: the P-side mirror input carries under 5 uA: the macro is not biased"
+end
+if vecmin(abs(@m.xdut.xcore.xmirn.xmin.msky130_fd_pr__pfet_01v8[id])) < 5u
+  echo "Error: the N-side mirror input carries under 5 uA: the macro is not biased"
+end
 * worst over the sweep for each device, then the worst device; its name goes to the log
 set worst_name = none
 let worst = 1e9
@@ -141,42 +151,42 @@ if m_mirn_fs < worst
   let worst = m_mirn_fs
   set worst_name = mirn_fs
 end
-let m_pair_a1p = 1000 * vecmin(abs(@m.xrep.xma1p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrep.xma1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let m_pair_a1p = 1000 * vecmin(abs(@m.xrep.xma1p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrep.xma1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]) + 10 * (abs(@m.xrep.xma1p.msky130_fd_pr__nfet_01v8_lvt[id]) lt 10n))
 if m_pair_a1p < worst
   let worst = m_pair_a1p
   set worst_name = pair_a1p
 end
-let m_pair_a1m = 1000 * vecmin(abs(@m.xrep.xma1m.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrep.xma1m.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let m_pair_a1m = 1000 * vecmin(abs(@m.xrep.xma1m.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrep.xma1m.msky130_fd_pr__nfet_01v8_lvt[vdsat]) + 10 * (abs(@m.xrep.xma1m.msky130_fd_pr__nfet_01v8_lvt[id]) lt 10n))
 if m_pair_a1m < worst
   let worst = m_pair_a1m
   set worst_name = pair_a1m
 end
-let m_pair_a2p = 1000 * vecmin(abs(@m.xrep.xma2p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrep.xma2p.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let m_pair_a2p = 1000 * vecmin(abs(@m.xrep.xma2p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrep.xma2p.msky130_fd_pr__nfet_01v8_lvt[vdsat]) + 10 * (abs(@m.xrep.xma2p.msky130_fd_pr__nfet_01v8_lvt[id]) lt 10n))
 if m_pair_a2p < worst
   let worst = m_pair_a2p
   set worst_name = pair_a2p
 end
-let m_pair_a2m = 1000 * vecmin(abs(@m.xrep.xma2m.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrep.xma2m.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let m_pair_a2m = 1000 * vecmin(abs(@m.xrep.xma2m.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrep.xma2m.msky130_fd_pr__nfet_01v8_lvt[vdsat]) + 10 * (abs(@m.xrep.xma2m.msky130_fd_pr__nfet_01v8_lvt[id]) lt 10n))
 if m_pair_a2m < worst
   let worst = m_pair_a2m
   set worst_name = pair_a2m
 end
-let m_pair_b1p = 1000 * vecmin(abs(@m.xrep.xmb1p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrep.xmb1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let m_pair_b1p = 1000 * vecmin(abs(@m.xrep.xmb1p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrep.xmb1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]) + 10 * (abs(@m.xrep.xmb1p.msky130_fd_pr__nfet_01v8_lvt[id]) lt 10n))
 if m_pair_b1p < worst
   let worst = m_pair_b1p
   set worst_name = pair_b1p
 end
-let m_pair_b1m = 1000 * vecmin(abs(@m.xrep.xmb1m.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrep.xmb1m.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let m_pair_b1m = 1000 * vecmin(abs(@m.xrep.xmb1m.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrep.xmb1m.msky130_fd_pr__nfet_01v8_lvt[vdsat]) + 10 * (abs(@m.xrep.xmb1m.msky130_fd_pr__nfet_01v8_lvt[id]) lt 10n))
 if m_pair_b1m < worst
   let worst = m_pair_b1m
   set worst_name = pair_b1m
 end
-let m_pair_b2p = 1000 * vecmin(abs(@m.xrep.xmb2p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrep.xmb2p.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let m_pair_b2p = 1000 * vecmin(abs(@m.xrep.xmb2p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrep.xmb2p.msky130_fd_pr__nfet_01v8_lvt[vdsat]) + 10 * (abs(@m.xrep.xmb2p.msky130_fd_pr__nfet_01v8_lvt[id]) lt 10n))
 if m_pair_b2p < worst
   let worst = m_pair_b2p
   set worst_name = pair_b2p
 end
-let m_pair_b2m = 1000 * vecmin(abs(@m.xrep.xmb2m.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrep.xmb2m.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let m_pair_b2m = 1000 * vecmin(abs(@m.xrep.xmb2m.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrep.xmb2m.msky130_fd_pr__nfet_01v8_lvt[vdsat]) + 10 * (abs(@m.xrep.xmb2m.msky130_fd_pr__nfet_01v8_lvt[id]) lt 10n))
 if m_pair_b2m < worst
   let worst = m_pair_b2m
   set worst_name = pair_b2m

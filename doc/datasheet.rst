@@ -62,19 +62,24 @@ What changed from the original and why
 The paper's multiplier ran from +-2.5 V in 0.7 um CMOS. At 1.62 V:
 
 - Headroom: a PMOS diode mirror input would sit at VDDA - VSG = 0.36 V at sf cold, under the 0.7 V that the
-  lvt pair drains need. The mirror input is level-shifted by an NMOS follower (nfet_01v8_lvt W=40 L=0.5 at
-  12 uA), which puts it at 0.85-0.95 V at sf cold and 1.43-1.49 V at ff hot (simulated, headroom bench).
-  This makes a local loop, compensated by 0.35 pF at the input node (phase margin 68-71 deg over the corners).
+  lvt pair drains need. The mirror input is level-shifted by an NMOS follower (nfet_01v8_lvt W=80 L=0.5 at
+  9-16 uA, in an isolated p-well with its body at its source, so its VGS carries no body effect). This makes a
+  local loop, compensated by 0.5 pF at the input node (stability bench; figures in the README).
 - Y side: the control quad's sources sit 1.25-1.36 V up, so Y runs at 0.15 V common mode, the quad's wells
-  are at their source, and the quad tail is wide (W=115 L=1, Vdsat 0.15 V against 0.26 V of VSD at ss/sf cold).
-- Tail sizing: the tail sinks are 200 um2 each at Vov 0.15 V for A/B matching (feedthrough), in the 0.25-0.38 V
-  left under the lvt pairs. The quad tail (W=117 L=1) gives IP about 2.3 IT, and its 1.7 kOhm source
-  degeneration shapes the quad's steering toward the law that makes the output linear in Y. The steered-off cell
-  is not off at Y = +-200 mV at every corner: its tail is cut off at 0 C and keeps 2-4 uA at 85 C (core bench,
-  core_tail_weak_ua; table below), because the quad's overdrive grows with temperature.
-- Cascode choice: low-voltage cascodes from one weak PMOS diode (VCAS), so input and output devices of each
-  mirror see the same VSD where both are saturated; a regular cascode does not fit under 1.58 V. At 1.98 V hot the
-  input cascode is in triode (headroom row, pending).
+  are at their source, and the quad tail is wide (W=119 L=1; quad and tail keep 120-214 mV over Vdsat at the cold corners, headroom bench).
+- Tail sizing: the tail sinks are W=100 L=4 (400 um2 each, Vdsat 0.10-0.15 V) in the 0.22-0.38 V left under
+  the lvt pairs. The quad tail (W=119 L=1) gives IP about 2.3 IT, and its 1.7 kOhm source degeneration shapes the
+  quad's steering toward a Y law near linear: the 5 x 5 grid reads 0.7-2.4% FS, but between its points the law
+  bends by 2.9-4.4% FS from its best-fit line (stretch row y_law), 6.2% from the chord at tt. The quad's full-steer voltage grows about 25%
+  from 0 to 85 C, so the excess IP - 2 IT grows too: the NBIAS diode is L=2 against the sinks' L=4, and IT/IP falls
+  from 0.436 to 0.386. The steered-off cell is then cut off at Y = +-200 mV at every corner, and clamps
+  (pfet_01v8_lvt, gate at VSS) hold its tail node at 0.63-0.77 V, where the excess used to push the quad device
+  feeding it out of saturation.
+- Cascode choice: low-voltage cascodes (W=48 L=0.5), biased from a replica of the cascode leg: a resistor
+  (res_high_po 0.35 x 38 um) drops IB*RB below VDDA, and a diode copy of the cascodes at their current density,
+  with their body effect, hangs from it (stailgm_casbias). The mirror devices get IB*RB, which follows their
+  Vdsat with the reference current; input and output devices of each mirror see the same VSD. A regular cascode
+  does not fit under 1.58 V, and the earlier single weak diode left the input cascode in triode at 1.98 V hot.
 - Pairs: W=3 L=2 nfet_01v8_lvt, sized for overdrive: one ELTP cell alone reads 0.80-0.85% FS at the cold
   corners' 26 uA tail against about 1.7% at W=3 L=1 (scratch sweeps in doc/design_notes.rst; the extracted core
   alone in the table below). The earlier reason for W=3 L=1 (square-law compression and short-channel expansion
@@ -86,7 +91,9 @@ Headroom over the X sweep at Y = +200 mV, simulated
 Row headroom (project, both macro configurations): the worst VDS - Vdsat of every signal-path device of both
 sides, pairs (from a replica of the schematic core at the extracted pairs' terminal voltages), tail sinks, quad
 and its tail, mirrors, cascodes and followers, over X = -200..+200 mV, from benches/headroom.sp in the run named
-in the README. Limit 50 mV; pending (signoff/pending).
+in the README. Limit 50 mV. A pair device under 10 nA is off (the steered-off cell at Y = +200 mV, whose tail
+node rises with no current) and is left out. Work-tree runs of the schematic top level with the core extracted
+(signoff sim, each corner):
 
 .. list-table::
    :header-rows: 1
@@ -100,35 +107,40 @@ in the README. Limit 50 mV; pending (signoff/pending).
      - ff_hot
      - fs_hot
    * - worst margin (mV)
-     - 56
-     - -4
-     - -45
-     - -35
-     - 10
-     - -78
-     - -180
+     - 76
+     - 57
+     - 60
+     - 57
+     - 87
+     - 94
+     - 81
    * - worst device
      - mirror MIN
-     - pair A2P
-     - pair A1M
-     - pair A1M
+     - mirror MIN
+     - mirror MIN
+     - mirror MIN
+     - mirror MIN
+     - mirror MIN
      - cascode MCIN
-     - cascode MCIN
-     - cascode MCIN
+   * - mirror MIN / cascode MCIN (mV)
+     - 76 / 260
+     - 57 / 311
+     - 60 / 401
+     - 57 / 238
+     - 87 / 171
+     - 94 / 171
+     - 90 / 81
 
-Cold, the worst devices are pairs of the steered-off cell, cut off at Y = +200 mV: their tail node rises and,
-carrying no current, they read as in triode; the mirror devices MIN/MOUT are also short of the limit cold (16 mV
-at sf cold, 22 mV ss cold, 30 mV fs cold), the quad at fs cold (30 mV) and the tail sinks at fs hot (25 mV). Hot, the mirror input cascode is in triode: VDDA - IN =
-VSG(MIN) - VGS(MF) leaves 0.50 V at ff hot for two Vdsat of 0.42 V, so one VCAS line cannot saturate both; input
-and output devices of each mirror then see different VSD. The redesign of the cascode bias is open
-(doc/design_notes.rst).
+The split between MIN and MCIN is set by IB*RB, which grows 1.6 times from cold to hot against Vdsat's 1.33: the
+cold mirror devices and the hot cascodes are the two ends. A review found 34-38 mV at ff and fs, 0 C, 1.62 V,
+corners that no configuration runs (doc/design_review.rst, V3).
 
 Current budget (tt, 1.8 V, 27 C)
 ---------------------------------
 
-Active supply current (VDD + VDD_LOGIC, from a transient, CLK running): 369 uA against 400 uA.
+Active supply current (VDD + VDD_LOGIC, from a transient, CLK running): 348 uA against 400 uA.
 Of this, the reference draws about 48 uA (its own tt simulation); the rest is the core's four tail sinks
-(39 uA each at tt, sink current; the strong cell's tail at X = Y = +200 mV is 31.7 uA, core bench), the two mirror outputs, the followers (2 x 12 uA) and the cascode bias (8 uA). The split was
+(39 uA each at tt, sink current; the strong cell's tail at X = Y = +200 mV is 29.9 uA, core bench), the two mirror outputs, the followers (2 x 12 uA) and the cascode bias (8 uA, through the replica leg). The split was
 not measured in the macro.
 
 Wake sequence
@@ -232,33 +244,34 @@ no current, drains into the output mirrors, X swept +-200 mV):
      - fs_cold
      - ff_hot
    * - core_linearity (% FS, max 1)
-     - 0.54
+     - 0.58
      - 0.76
-     - 0.83
-     - 0.83
-     - 0.32
+     - 0.87
+     - 0.81
+     - 0.38
    * - strong cell's tail at X = Y = +200 mV (uA)
-     - 31.7
+     - 29.9
      - 26.9
-     - 26.4
-     - 25.5
-     - 37.4
+     - 26.2
+     - 25.9
+     - 32.6
    * - steered-off cell's tail there (uA)
-     - 0.40
-     - 0.00
-     - 0.00
-     - 0.00
-     - 2.75
+     - 0.003
+     - 0.001
+     - 0.000
+     - 0.061
+     - 0.082
    * - core_linearity_mismatch, 30 seeds (% FS, max 1)
-     - 0.45-0.72
+     - 0.51-0.76
      -
      -
-     - 0.66-1.15 (6 over)
+     - 0.70-1.11 (6 over)
      -
 
 From ``signoff run signoff/stailgm_core.toml`` (figures core_tail_strong_ua, core_tail_weak_ua and
-core_dev_pct_fs of benches/core.sp). At ss hot and fs hot the steered-off cell keeps about 2.2-2.4 and 3.4-3.7 uA
-over the X sweep (macro, schematic core, design notes). The fs-cold mismatch row is pending (signoff/pending).
+core_dev_pct_fs of benches/core.sp). The steered-off cell is cut off at every corner: its leftover is under
+0.1 uA (0.5% of full scale), where the excess that grows with temperature and the tail clamps put it. The
+fs-cold mismatch row is pending (signoff/pending; the sources are in doc/design_notes.rst).
 
 .. image:: eltp_layout.png
 
@@ -301,17 +314,17 @@ Figures from the model bench in the CI run named in the README:
      - ss_hot
      - ff_hot
    * - full scale, model against transistors (%, within 3)
-     - +1.61
-     - +1.26
-     - +1.03
-     - +1.35
-     - +1.49
+     - +0.36
+     - +0.41
+     - +0.67
+     - +0.34
+     - +0.17
    * - model grid error (% FS, max 3)
-     - 0.43
-     - 0.52
-     - 0.72
-     - 0.63
-     - 0.93
+     - 0.50
+     - 0.59
+     - 1.42
+     - 1.29
+     - 0.86
 
 The transistor reference in the model bench is the macro at X = Y = +200 mV with the drawn core extracted and
 the sequencer's kit cells as ``signoff extract`` gives them. The sequencer bench (row sequencer_bench) runs the

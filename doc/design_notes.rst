@@ -275,28 +275,216 @@ grid error in % FS (tt, ss cold, sf cold, ss hot, ff hot, fs cold, fs hot):
    * - 11: 3/1.75; 128; 8, NBIAS diode L=2 (sinks' current falls 6% hot against the diode's)
      - 0.68 / 0.81 / 0.54 / 0.96 / 0.58 / 0.56 / 0.79
      - 2.61 / 1.45 / 1.37 / 2.83 / 4.34 / 1.25 / 4.28
+   * - 13: 3/2; 119; 0 (no degeneration), quad W=20 / 40 / 80 (scratch, core extracted)
+     - 0.37-0.79 (two sweep glitches at W=20)
+     - 5.9 / 18.7 / 29.0 at tt; cold 12.8-35.8: the square-law quad steers fully before 200 mV
+   * - 14: 3/2; 110 / 128; 0
+     - 0.21-0.89
+     - 8.1 / 32.5 at tt, 1.1-38 elsewhere
+   * - 15: 3/2; 119; 3 / 10
+     - 0.15-0.79 / 0.09-1.18
+     - 3.01 / 2.83 at tt; 9.1-11.2 cold (L=3); 3.0-3.1 hot (L=10, linearity 1.12-1.18 hot)
+   * - 16: 3/2; 112 / 126; 6.5
+     - 0.06-1.13 / 0.14-0.87
+     - 1.93 / 0.89 at tt; 2.60-2.73 hot (MT 112, linearity 1.05-1.13 hot); 5.2-7.5 off tt (MT 126)
 
 W/L 1.5 with L below 2 meets the grid but not the core alone (attempts 6, 7); L = 2 meets the core and the
-linearity row but not the grid at tt and at 1.98 V hot (attempts 4, 8-10, 12). No point of these three knobs met
-both. Analysis: the full-steer voltage of the quad scales with its overdrive, which the beta multiplier makes
-grow with 1/mu_p; a square-law quad and sqrt-law cells give a linear Y law only up to that voltage, so a
-temperature-stable Y law needs a constant-overdrive bias for the quad (IP proportional to mu_p), which this
-reference does not give (its resistors' TCs are -0.15 to +0.15 %/K against mu_p's -0.5 %/K). The grid rows
-stand in signoff/pending with their best figures; the chosen point keeps the specification's main figure.
+linearity row but not the grid at tt and at 1.98 V hot (attempts 4, 8-10, 12). At 85 C no MT W met both rows:
+MT 112 gave grid 2.6-2.7 and linearity 1.05-1.13, MT 119 grid 4.0-4.2 and linearity 0.86-0.88 (12, 16). Without
+degeneration the square-law quad is worse still (13, 14). The full-steer voltage of the quad scales with its
+overdrive, which the beta multiplier makes grow with 1/mu_p, about 25% from 0 to 85 C.
+
+Two things were in the way of an excess that grows with temperature. A larger E raised the cut-off cell's tail
+node until its quad device left saturation (the headroom bench: 6 mV at ss cold, -32 mV at fs cold with MT 123),
+and raising IP also raised the quad's full-steer voltage. The fixes, schematic top level with the core extracted,
+transient benches under signoff's simulator settings (scratch runs of the benches; linearity / grid error / worst
+headroom, tt, ss cold, sf cold, ss hot, ff hot, fs cold, fs hot):
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - linearity (% FS)
+     - grid error (% FS)
+     - headroom (mV)
+   * - 17: tail clamps (pfet_01v8_lvt W=1 L=1 from each tail node, gate at VSS), MT 119
+     - 0.20 / 0.77 / 0.86 / 0.73 / 0.83 / 0.92 / 0.83
+     - not run
+     - 56-112
+   * - 18: clamps, MT 125
+     - 0.57 / 0.78 / 0.88 / 0.04 / 0.32 / 0.85 / 0.37
+     - 1.49 / 3.54 / 3.66 / 4.12 / 4.32 / 5.33 / 4.55
+     - 58-118
+   * - 19: clamps, MT 131
+     - 0.57 / 0.80 / 0.89 / 0.55 / 0.41 / 0.86 / 0.36
+     - 2.33 / 7.35 / 7.36 / 3.15 / 4.32 / 9.13 / 4.71
+     - 50-123
+   * - 20: clamps, MT 119, NBIAS diode L=2 W=38 (IT/IP 0.453 cold, 0.405 hot)
+     - 0.07 / 0.17 / 0.06 / 0.24 / 0.03 / 0.05 / 0.17
+     - 2.99 / 1.40 / 1.26 / 3.69 / 4.13 / 0.98 / 4.40
+     - 65-104
+   * - 21: as 20, W=40 (IT/IP 0.436 cold, 0.386 hot; chosen)
+     - 0.59 / 0.77 / 0.87 / 0.55 / 0.51 / 0.93 / 0.52
+     - 0.92 / 0.72 / 1.26 / 1.78 / 1.25 / 1.51 / 2.39
+     - 57-94
+   * - 22: as 20, W=39 / 41 / 42
+     - 0.38-0.78 / 0.43-0.91 / 0.41-0.94
+     - 0.88-4.10 / 0.57-4.25 / 4.07-7.33
+     - 61-99 / 53-89 / 48-85
+
+The NBIAS diode at L=2 against the sinks' L=4 makes IT fall 11% against IP from 0 to 85 C, so the excess grows
+with the quad's full-steer voltage while IP, and with it that voltage, stays where it was. Attempt 19 reaches the
+same IT/IP at 85 C as 21 by a larger IP and misses the grid: lowering IT, not raising IP, is what holds the Y
+law. At W=38 the cut-off cell keeps a leftover at every corner and its saturating output cancels the core's
+compression (linearity 0.03-0.24% FS): a correction that rests on a small, mismatched current, not chosen. The
+chosen point is narrow: IT/IP 2.5% off moves the grid error to 2.7-4.3% FS. The tail clamps make the excess
+harmless to the quad's headroom; they conduct 0.2-1.9 uA at the cut-off cell's tail (0.63-0.77 V) and up to 7 nA
+at the conducting cell's (ff hot). Where both cells conduct the weaker cell's clamps carry 9-940 nA at ff hot and
+move the output by up to 4.5% FS at Y = 175 mV against no clamps (design review V4).
+
+The 5 x 5 grid samples Y at 0, +-100 and +-200 mV. A Y sweep at X = +200 mV (benches/ylaw.sp) shows the law
+between: deviation from its best-fit line 2.9-4.4% FS at the seven corners with attempt 21, and up to 6.2% from
+the chord through full scale at Y = -180 mV (tt): the cell is cut off near 180 mV and the law saturates from there.
+Scratch Y sweeps of other points (chord deviation, worst corner): the design before this revision (no clamps, MT
+119, NBIAS diode L=4) 6.6%; attempt 20 5.6%; degeneration L=4 with W=38 4.1%; less degeneration (L=2.5, 0) 6-40%;
+more (L=9) 4.0-5.3%. At 85 C every point tried stays above 3%: the Y law needs the quad's full-steer voltage
+held against temperature, which this reference does not give. Row y_law is a stretch row, printed.
+
 
 Headroom of the output mirrors at 1.98 V hot (design review R29)
 -----------------------------------------------------------------
 
-benches/headroom.sp at ff hot: MIN VSD 0.33 V (Vdsat 0.20), MCIN 0.17 V (Vdsat 0.22), the cascode 46 mV into
-triode at X = 0 and 74 mV at the sweep's worst. The budget is VDDA - IN = VSG(MIN) - VGS(MF), 0.50 V, against
-0.42 V of the two Vdsat: VCAS can move the split, not the sum. Attempt 1: MIN, MCIN, MOUT, MCOUT W=16 -> 32: the
-mirror devices' margin rose (110-117 mV cold, 184 mV ff hot) but IN rose with G and the cascode fell to -150 mV at
-ff hot; reverted. Next: a follower with less VGS at hot (IN lower) with the cold pair-drain margin (173 mV at sf
-cold) paying for it, then VCAS from a replica of the cascode's source. Row headroom stands in signoff/pending.
+benches/headroom.sp at ff hot, old bias: MIN VSD 0.33 V (Vdsat 0.20), MCIN 0.17 V (Vdsat 0.22), the cascode 46 mV
+into triode at X = 0 and 74 mV at the sweep's worst. The budget is VDDA - IN = VSG(MIN) - VGS(MF), 0.50 V, against
+0.42 V of the two Vdsat: VCAS can move the split, not the sum. Cold, the split was the fault: one weak diode
+(MCD W=2 L=2, VSG 1.47-1.48 V at every corner) gave MIN 16-22 mV over Vdsat. Worst margins in mV (mirror MIN /
+cascode MCIN, over the X sweep; tt, ss cold, sf cold, ss hot, ff hot, fs cold, fs hot), scratch decks of the macro:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - mirror MIN
+     - cascode MCIN
+   * - 0: before (MCIN W=16, MF W=40 body at VSS, VCAS from one diode)
+     - 56 / 23 / 16 / 66 / 97 / 30 / 74
+     - 82 / 184 / 291 / 8 / -76 / 97 / -181
+   * - 1: all four mirror devices W=32
+     - 110-117 cold, 184 ff hot
+     - -150 ff hot (IN rose with G); reverted
+   * - 2: VCAS from a replica leg (RB 30 um, MCD W=8 at the cascodes' density); MCIN W=32, MF W=80
+     - 21 / 2 / 8 / 33 / 39 / 2 / 32
+     - 192 / 272 / 365 / 124 / 77 / 190 / -17
+   * - 3: as 2, MF body at its source (isolated p-well): VGS 80 mV lower, the sum 80 mV larger
+     - 22 / 3 / 9 / 34 / 41 / 2 / 36
+     - 296 / 346 / 435 / 215 / 214 / 275 / 123
+   * - 4: as 3, RB 38 um, MCIN W=48 with MCD W=12 (chosen)
+     - 85 / 57 / 61 / 100 / 114 / 57 / 109
+     - 253 / 309 / 400 / 170 / 163 / 237 / 74
+
+RB sets the split sharply: 36 um gave 45 mV to MIN at 1.62 V cold and 92 mV to the cascode at fs hot; 40 um gave
+69 and 56. IB*RB grows 1.6 times from cold to hot, Vdsat 1.33 times: the resistor over-tracks, which a triode
+replica of MIN would not; 38 um leaves both above 50 mV. The wider cascodes and MF moved the mirror loop's
+phase margin at ff hot from 68.6 to 58.9 deg (the cascode's source node A is inside the loop); CC 13 x 13 ->
+16 x 16 um (0.35 -> 0.5 pF) brought it to 65.6 deg.
+
+Two devices were then still short of 50 mV, both at fs corners: the quad devices M6A/B that feed the
+steered-off cell at fs cold (30 mV), whose tail node rose to 1.04 V because the quad gives it more than its sink
+takes (E > 0), and the strong cell's sinks at fs hot (24 mV), which carry 50 uA there (39 uA at tt) at Vdsat
+0.20 V. Attempt 5: every NBIAS device twice as wide (the diode, the four sinks W=50 -> 100, the followers' sinks,
+the cascode bias sink and the ten fast-settle diodes), so their overdrive falls by 1.4: sinks 70 mV at fs hot, and
+the quad at fs cold read 99 mV (the cause not separated). NBIAS carries twice the gate
+(about 12 pF): wake-up at ss cold went from 162 to 197 ns. Attempt 6: the tail clamps of the steering section
+above hold the cut-off tail at 0.63-0.77 V whatever the excess. Worst margins then 57-94 mV over the seven
+corners (headroom bench, schematic top level, core extracted).
+
+Pair devices of the steered-off cell read as in triode at cold corners (tail node 0.9-1.04 V, -45 mV): they
+carry 1e-15 to 2e-12 A. The bench now leaves out a pair device under 10 nA.
+
+DC sweeps that read the wrong state (bench failure)
+---------------------------------------------------
+
+With the new cascode bias, 4 of 8 mismatch samples of the linearity bench at sf cold read 75% FS: single points of
+the X sweep where the output fell to zero. At those points FAST_B and CLAMP_B were low with READY high: the
+sequencer's latches had flipped, so the fast-settle path drove NBIAS and the clamp shorted the outputs. Under
+signoff's HSPICE compatibility mode every DC point is solved afresh by gmin stepping, which re-resolves the latches;
+the old bias had hit no flip by chance. Fix: the DC benches with the sequencer (multiply, linearity, headroom,
+feedthrough) are quasi-static transients: a ramp of 80 us or a staircase of 10 us holds, from the operating point
+in the done state, with READY checked over the whole run. They read within 0.01% FS of a DC sweep (the linearity
+at sf cold: 0.863 against 0.856; a 40 us ramp read 0.869), and take 20-40 s against 2-3 minutes. The multiply
+staircase with 4 us holds read 0.06% FS more grid error: the steered-off cell's tail node floats on its sink's
+output resistance, with a time constant near 1 us.
 
 Bench run time
 --------------
 
 The macro's DC sweeps under signoff run 2-3 minutes each: ngspice's HSPICE compatibility mode (set by signoff)
 turns every sweep point into a gmin-stepping solve; the same deck without it takes 15 s. More Newton steps
-(itl2) did not help in that mode (itl2=2000 ran 4 times longer), so the benches keep the default.
+(itl2) did not help in that mode (itl2=2000 ran 4 times longer), so the benches keep the default. The macro's
+DC sweeps are now quasi-static transients (section above), 20-40 s each; the core bench, with no sequencer,
+keeps its DC sweeps.
+
+Core linearity under mismatch (design review R42)
+--------------------------------------------------
+
+core_linearity_mismatch at fs cold: 6 of 30 samples over 1% FS (0.70-1.11%), nominal 0.81%; at tt 0.51-0.76%.
+Ten fs-cold samples re-run with one device family's mismatch parameter at zero (core bench, % FS):
+
+.. list-table::
+   :header-rows: 1
+
+   * - sample
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - all mismatch
+     - 0.86
+     - 1.02
+     - 0.77
+     - 0.70
+     - 0.92
+     - 1.04
+     - 0.91
+   * - pairs' VT at zero (lvt)
+     - 0.84
+     - 0.84
+     - 0.74
+     - 0.69
+     - 0.85
+     - 0.90
+     - 0.88
+   * - averaging resistors at zero
+     - 0.85
+     - 1.02
+     - 0.77
+     - 0.70
+     - 0.92
+     - 1.04
+     - 0.91
+   * - sinks, mirrors and bias at zero (nfet, pfet, pfet lvt)
+     - 0.83
+     - 0.99
+     - 0.84
+     - 0.82
+     - 0.88
+     - 0.93
+     - 0.84
+
+The pairs (lvt A_VT 5.5 mV um, 2.2 mV sigma at W=3 L=2) carry the largest part, the tail currents the rest;
+the resistors none. Attempt 2: pairs W=6 L=4 (same W/L, four times the area, layout redrawn by its script's two
+variables, DRC and LVS clean, 1328 um2): 2 of 30 over (max 1.13%); but the macro then read linearity 0.96% at fs
+cold and grid error 2.71% at fs hot, against 0.93% and 2.39%, so it was not taken. The row stands pending.
+
+Junctions going to sleep (project row rail_junctions_switching)
+----------------------------------------------------------------
+
+With the sinks at W=100 the tail nodes hold up when the sinks let go, while the quad's source QS falls with
+VDDA: 338 mV of forward bias on the quad drains' p+ in their QS-tied wells at ff hot (259 mV at ss cold), against
+300; with W=50 sinks it read 205 mV. Attempt 1: NMOS switches from the tails to VSS while asleep. QS then stayed
+at about |VTp| + Y above the falling VDDA: 320 mV at ss cold and 398 mV at ff hot on the quad tail's drain;
+reverted. Next: QS pulled to VDDA while asleep, together with the tails. Pending.
+

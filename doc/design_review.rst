@@ -227,8 +227,9 @@ the shortest bench that shows it; all four held for the plan as written.
      - S
      - pairs W=3 L=1 -> W=3 L=2; the core bench copies the macro's strong-cell tail current at X = Y = +200 mV
        (measured in the same deck from the macro's own bias and steering) into one cell and holds the other
-       cell's tails at no current. The weak cell's leftover is now an error, not a correction: cold it is
-       cut off, hot it adds an expansive bow (design notes)
+       cell's tails at no current. The weak cell's leftover is removed rather than used: the excess IP - 2 IT
+       grows with temperature (NBIAS diode L=2 against the sinks' L=4), so the weak cell is cut off at
+       Y = +-200 mV at every corner, and tail clamps hold its tail node (design notes, attempts 17-22)
      - row core_linearity (stailgm_core, five corners); benches/core.sp prints core_tail_strong_ua and
        core_tail_weak_ua
    * - R28
@@ -244,10 +245,12 @@ the shortest bench that shows it; all four held for the plan as written.
      - S
      - benches/headroom.sp reads every signal-path device of both sides over the X sweep (the extracted pairs
        through a replica of the schematic core at their terminal voltages) and names the worst; its worst
-       margin is project row headroom in both macro configurations. The cascode bias is not yet redesigned:
-       the budget VDDA - IN = VSG(MIN) - VGS(MF) leaves too little for two Vdsat at 1.98 V hot (one attempt
-       recorded in the design notes); the row stands in signoff/pending
-     - row headroom (pending at the hot 1.98 V corners)
+       margin is project row headroom in both macro configurations (a pair device under 10 nA, the cut-off
+       cell's, is left out; a bench that finds a mirror input under 5 uA voids the run). Cascode bias
+       redesigned: VCAS from a replica leg (IB through a resistor, then a diode copy of the cascodes with their
+       body effect), cascodes W=16 -> 48, the input follower in an isolated p-well with its body at its
+       source, and the NBIAS devices twice as wide; the mirror loop's compensation 0.35 -> 0.5 pF
+     - row headroom at all seven macro corners; row stability (the new mirror loop)
    * - R30
      - review of the built macro: the steered-off cell said to be off at Y = +-200 mV; the tails said to
        carry 40 uA
@@ -304,7 +307,63 @@ the shortest bench that shows it; all four held for the plan as written.
      - review of the built macro: with mismatch, 4 of 10 samples over 1% at tt, 7 of 10 at sf cold
      - S
      - the weak cell's share removed from the core's own row (R27); fixed-seed mismatch rows on the core and
-       the macro
+       the macro. Where the spread comes from: ten fs-cold samples of the core bench re-run with one device
+       family's mismatch at zero. The pairs' VT (lvt, 2.2 mV sigma at W=3 L=2) and the tail currents (sinks,
+       mirrors, bias) each move it; the averaging resistors do not (doc/design_notes.rst). Pairs W=6 L=4 halve
+       the pairs' part (2 of 30 over instead of 6) but cost macro linearity at fs cold; not taken
      - project rows core_linearity_mismatch (30 samples at tt and fs_cold) and linearity_mismatch (8 samples
        at tt); the 30-sample macro record at tt and sf_cold is `make linearity-mismatch`, not run in this
        change (see README)
+
+Review of the revised steering and cascode bias
+-----------------------------------------------
+
+A reviewer with no part in the revision worked cases through it on a copy of the project: supplies and
+temperatures between the corners, ten mismatch seeds, dense Y sweeps and what-ifs. It was given the
+specification, the plan and the revision's description. Findings and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 4 28 30
+
+   * - id
+     - failing case
+     - sev
+     - fix or reason for none
+     - covered by
+   * - V1
+     - tt, X = +200 mV, Y swept: the Y law saturates near 180 mV; out is 6.2% FS above k X Y at Y = 175-180 mV
+       while the 5 x 5 grid reads 0.92% (ff hot: 5.2% against 1.25%)
+     - S
+     - none in this revision: no point of degeneration, excess and pair size tried bends the Y law below 3%
+       at every corner (design notes, attempts 17-22 and the Y-law sweeps). The figure is now printed and
+       stated in the README and the datasheet
+     - project stretch row y_law (Y swept at X = +200 mV, deviation from the best-fit line: 2.9-4.4% FS)
+   * - V2
+     - tt, 10 mismatch seeds: IT/IP moves 1.35% sigma, more than the chosen point's +-2.5% window allows at 3
+       sigma; grid error after an offset and feedthrough trim 1.1-4.1% FS, 2 of 10 over 3%
+     - S
+     - none in this revision; stated in the README. No locked row runs the grid with mismatch
+     - review's runs only (not a row)
+   * - V3
+     - ff 0 C 1.62 V: headroom 38 mV (mirror MIN); fs 0 C 1.62 V: 34 mV; 40 C: 52 mV. No configuration runs
+       these corners
+     - S
+     - none in this revision: the split's resistor over-tracks Vdsat (design notes); a triode replica of MIN
+       is the next step
+     - review's runs only; the row holds at the seven configured corners (57-94 mV)
+   * - V4
+     - ff hot, Y between 0 and 175 mV: the weak cell's clamps carry 9-937 nA and move the output by 0.16-4.5%
+       FS against no clamps; 7 nA at a conducting tail of 0.372 V, not under 1 nA as the size note said
+     - M
+     - the size note and the design notes state the review's figures; the clamps are part of the Y law
+       that row y_law reads
+     - row y_law
+   * - V5
+     - tt, 10 seeds: static output offset at X = Y = 0 of -10.7 to +13.9% FS (sigma 8.8%), which the
+       feedthrough row cancels by construction
+     - M
+     - none in this revision; stated in the README. The mirror devices MIN/MOUT (W=16 L=0.5) are the likely
+       source, not yet separated
+     - review's runs only (not a row)
+

@@ -26,6 +26,7 @@ xclamp OUTP OUTN CLAMP CLAMP_B VDD VSS stailgm_clamp
 xwires_core XP XN DP DN TA1 TA2 TB1 TB2 VSS stailgm_wires_core
 xwires_bias VDDA NBIAS PBIAS VCAS YP YN OUTP OUTN VSS stailgm_wires_bias
 xwires_seq SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B VSS stailgm_wires_seq
+xwells GPF GNF VDDA stailgm_wells_follower
 .ends stailgm_core
 
 * Wire-load estimates: about 0.1 fF/um of metal-2 route over field, for routes of 50-500 um guessed for a
@@ -42,6 +43,14 @@ cta2 TA2 VSS 10f
 ctb1 TB1 VSS 10f
 ctb2 TB2 VSS 10f
 .ends stailgm_wires_core
+
+* stailgm_wells_follower: each mirror's follower MF sits in an isolated p-well tied to its source (GPF, GNF),
+* over a deep n-well at VDDA. Junction estimate: about 200 um2 of p-well (MF W=80 nf=10 with its tap) at about
+* 0.1 fF/um2 plus sidewall, 30 fF each; an estimate, not a kit junction model.
+.subckt stailgm_wells_follower GPF GNF VDDA
+cwell_p GPF VDDA 30f
+cwell_n GNF VDDA 30f
+.ends stailgm_wells_follower
 
 .subckt stailgm_wires_bias VDDA NBIAS PBIAS VCAS YP YN OUTP OUTN VSS
 cvdda VDDA VSS 50f

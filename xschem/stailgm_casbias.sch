@@ -4,19 +4,28 @@ K {}
 V {}
 S {}
 E {}
-T {stailgm_casbias: cascode gate line VCAS for both output mirrors.
-MCB (nfet_01v8 W=10 L=4 nf=2): 8 uA from NBIAS. MCD (pfet_01v8 W=2 L=2): a weak diode, VSG about 1.5 V at
-sf cold, so VCAS sits near 0.1 V and the cascodes leave the mirror devices 0.2-0.25 V at the 80 uA peak.} -420 -400 0 0 0.3 0.3 {}
-C {devices/iopin.sym} -400 -300 0 0 {name=p31 lab=VCAS}
-C {devices/ipin.sym} -400 -270 0 0 {name=p32 lab=NBIAS}
-C {devices/iopin.sym} -400 -240 0 0 {name=p33 lab=VDDA}
-C {devices/iopin.sym} -400 -210 0 0 {name=p34 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MCD W=2 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -230 0 1 {name=l35 lab=VDDA}
+T {stailgm_casbias: cascode gate line VCAS for both output mirrors, from a replica of the mirror's cascode leg.
+RB drops IB*RB below VDDA: the VSD that the mirror devices MIN/MOUT get. MCD is a diode copy of the cascodes
+at their current density, with its source at CN and its well at VDDA, so its VSG carries the cascodes' body
+effect and VCAS = VDDA - IB*RB - VSG(cascode). IB*RB follows Vdsat: both scale with the reference current.} -420 -460 0 0 0.3 0.3 {}
+T {MCB (nfet_01v8 W=20 L=4 nf=4): IB = 6-10 uA from NBIAS, 1/4 of a mirror's input current (24-41 uA at X = 0).
+MCD (pfet_01v8 W=12 L=0.5 nf=2): 1/4 of MCIN/MCOUT (W=48), so its current density is the cascodes'.
+RB (res_high_po_0p35 L=38): IB*RB leaves MIN 57-61 mV over Vdsat at 1.62 V cold and the cascodes 74 mV at fs
+1.98 V hot, the two ends of the split (headroom bench, worst over the X sweep).} -420 -340 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -400 -200 0 0 {name=p31 lab=VCAS}
+C {devices/ipin.sym} -400 -170 0 0 {name=p32 lab=NBIAS}
+C {devices/iopin.sym} -400 -140 0 0 {name=p33 lab=VDDA}
+C {devices/iopin.sym} -400 -110 0 0 {name=p34 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 20 -300 0 0 {name=RB W=0.35 L=38 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 20 -330 0 1 {name=l43 lab=VDDA}
+C {devices/lab_pin.sym} 20 -270 0 1 {name=l44 lab=CN}
+C {devices/lab_pin.sym} 0 -300 0 0 {name=l45 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MCD W=12 L=0.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -230 0 1 {name=l35 lab=CN}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l36 lab=VCAS}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l37 lab=VCAS}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l38 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=MCB W=10 L=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=MCB W=20 L=4 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -90 0 1 {name=l39 lab=VCAS}
 C {devices/lab_pin.sym} -20 -60 0 0 {name=l40 lab=NBIAS}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l41 lab=VSS}

@@ -136,16 +136,16 @@ C {devices/lab_pin.sym} 180 1740 0 0 {name=l70 lab=PBIAS}
 C {devices/lab_pin.sym} 220 1710 0 1 {name=l71 lab=VDDA}
 C {devices/lab_pin.sym} 220 1740 0 1 {name=l72 lab=VDDA}
 T {MPN: 24 uA: 3 x MPD} 140 1790 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 1740 0 0 {name=MND W=30 L=4 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 840 1740 0 0 {name=MND W=40 L=2 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 1710 0 1 {name=l73 lab=NBIAS}
 C {devices/lab_pin.sym} 820 1740 0 0 {name=l74 lab=NBIAS}
 C {devices/lab_pin.sym} 860 1770 0 1 {name=l75 lab=VSS}
 C {devices/lab_pin.sym} 860 1740 0 1 {name=l76 lab=VSS}
-T {MND: NBIAS diode: 5 um fingers, L = 4 as the loads, 0.8 uA/um; 24 uA: tau = C/gm ~ 25 ns on 7 pF} 780 1790 0 0 0.15 0.15 {}
+T {MND: NBIAS diode W=40 L=2 (5 um fingers). L=2 against the loads' L=4 on purpose: the sinks' current falls 11% against the diode's from 0 to 85 C, so the quad's excess grows with its full-steer voltage (stailgm_steer); 24 uA: tau = C/gm ~ 40 ns on 13 pF} 780 1790 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 1740 0 0 {name=CNF model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 1710 0 1 {name=l77 lab=NBIAS}
 C {devices/lab_pin.sym} 1480 1770 0 1 {name=l78 lab=VSS}
-T {CNF: 1 pF filter with the loads' 6 pF of gate; VSS-referred, damps the FAST-edge charge} 1420 1790 0 0 0.15 0.15 {}
+T {CNF: 1 pF filter with the loads' 12 pF of gate; VSS-referred, damps the FAST-edge charge} 1420 1790 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2120 1740 0 0 {name=MNSL W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2140 1710 0 1 {name=l79 lab=NBIAS}
 C {devices/lab_pin.sym} 2100 1740 0 0 {name=l80 lab=SLEEP}
@@ -594,7 +594,7 @@ C {devices/lab_pin.sym} 820 6260 0 0 {name=l357 lab=PY}
 C {devices/lab_pin.sym} 860 6230 0 1 {name=l358 lab=VDD}
 C {devices/lab_pin.sym} 860 6260 0 1 {name=l359 lab=VDD}
 T {MPNF1: slice unit of MPN, on VDD} 780 6310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 6260 0 0 {name=MNNF1 W=30 L=4 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 6260 0 0 {name=MNNF1 W=40 L=2 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 6230 0 1 {name=l360 lab=NX}
 C {devices/lab_pin.sym} 1460 6260 0 0 {name=l361 lab=NX}
 C {devices/lab_pin.sym} 1500 6290 0 1 {name=l362 lab=VSS}
@@ -606,7 +606,7 @@ C {devices/lab_pin.sym} 2100 6260 0 0 {name=l365 lab=PY}
 C {devices/lab_pin.sym} 2140 6230 0 1 {name=l366 lab=VDD}
 C {devices/lab_pin.sym} 2140 6260 0 1 {name=l367 lab=VDD}
 T {MPNF2: slice unit of MPN, on VDD} 2060 6310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2760 6260 0 0 {name=MNNF2 W=30 L=4 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2760 6260 0 0 {name=MNNF2 W=40 L=2 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2780 6230 0 1 {name=l368 lab=NX}
 C {devices/lab_pin.sym} 2740 6260 0 0 {name=l369 lab=NX}
 C {devices/lab_pin.sym} 2780 6290 0 1 {name=l370 lab=VSS}
@@ -618,7 +618,7 @@ C {devices/lab_pin.sym} 180 6520 0 0 {name=l373 lab=PY}
 C {devices/lab_pin.sym} 220 6490 0 1 {name=l374 lab=VDD}
 C {devices/lab_pin.sym} 220 6520 0 1 {name=l375 lab=VDD}
 T {MPNF3: slice unit of MPN, on VDD} 140 6570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 6520 0 0 {name=MNNF3 W=30 L=4 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 840 6520 0 0 {name=MNNF3 W=40 L=2 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 6490 0 1 {name=l376 lab=NX}
 C {devices/lab_pin.sym} 820 6520 0 0 {name=l377 lab=NX}
 C {devices/lab_pin.sym} 860 6550 0 1 {name=l378 lab=VSS}
@@ -630,7 +630,7 @@ C {devices/lab_pin.sym} 1460 6520 0 0 {name=l381 lab=PY}
 C {devices/lab_pin.sym} 1500 6490 0 1 {name=l382 lab=VDD}
 C {devices/lab_pin.sym} 1500 6520 0 1 {name=l383 lab=VDD}
 T {MPNF4: slice unit of MPN, on VDD} 1420 6570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2120 6520 0 0 {name=MNNF4 W=30 L=4 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2120 6520 0 0 {name=MNNF4 W=40 L=2 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2140 6490 0 1 {name=l384 lab=NX}
 C {devices/lab_pin.sym} 2100 6520 0 0 {name=l385 lab=NX}
 C {devices/lab_pin.sym} 2140 6550 0 1 {name=l386 lab=VSS}
@@ -642,7 +642,7 @@ C {devices/lab_pin.sym} 2740 6520 0 0 {name=l389 lab=PY}
 C {devices/lab_pin.sym} 2780 6490 0 1 {name=l390 lab=VDD}
 C {devices/lab_pin.sym} 2780 6520 0 1 {name=l391 lab=VDD}
 T {MPNF5: slice unit of MPN, on VDD} 2700 6570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 6780 0 0 {name=MNNF5 W=30 L=4 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 6780 0 0 {name=MNNF5 W=40 L=2 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 6750 0 1 {name=l392 lab=NX}
 C {devices/lab_pin.sym} 180 6780 0 0 {name=l393 lab=NX}
 C {devices/lab_pin.sym} 220 6810 0 1 {name=l394 lab=VSS}
@@ -654,7 +654,7 @@ C {devices/lab_pin.sym} 820 6780 0 0 {name=l397 lab=PY}
 C {devices/lab_pin.sym} 860 6750 0 1 {name=l398 lab=VDD}
 C {devices/lab_pin.sym} 860 6780 0 1 {name=l399 lab=VDD}
 T {MPNF6: slice unit of MPN, on VDD} 780 6830 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 6780 0 0 {name=MNNF6 W=30 L=4 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 6780 0 0 {name=MNNF6 W=40 L=2 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 6750 0 1 {name=l400 lab=NX}
 C {devices/lab_pin.sym} 1460 6780 0 0 {name=l401 lab=NX}
 C {devices/lab_pin.sym} 1500 6810 0 1 {name=l402 lab=VSS}
@@ -666,7 +666,7 @@ C {devices/lab_pin.sym} 2100 6780 0 0 {name=l405 lab=PY}
 C {devices/lab_pin.sym} 2140 6750 0 1 {name=l406 lab=VDD}
 C {devices/lab_pin.sym} 2140 6780 0 1 {name=l407 lab=VDD}
 T {MPNF7: slice unit of MPN, on VDD} 2060 6830 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2760 6780 0 0 {name=MNNF7 W=30 L=4 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2760 6780 0 0 {name=MNNF7 W=40 L=2 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2780 6750 0 1 {name=l408 lab=NX}
 C {devices/lab_pin.sym} 2740 6780 0 0 {name=l409 lab=NX}
 C {devices/lab_pin.sym} 2780 6810 0 1 {name=l410 lab=VSS}
@@ -678,7 +678,7 @@ C {devices/lab_pin.sym} 180 7040 0 0 {name=l413 lab=PY}
 C {devices/lab_pin.sym} 220 7010 0 1 {name=l414 lab=VDD}
 C {devices/lab_pin.sym} 220 7040 0 1 {name=l415 lab=VDD}
 T {MPNF8: slice unit of MPN, on VDD} 140 7090 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 7040 0 0 {name=MNNF8 W=30 L=4 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 840 7040 0 0 {name=MNNF8 W=40 L=2 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 7010 0 1 {name=l416 lab=NX}
 C {devices/lab_pin.sym} 820 7040 0 0 {name=l417 lab=NX}
 C {devices/lab_pin.sym} 860 7070 0 1 {name=l418 lab=VSS}
@@ -690,7 +690,7 @@ C {devices/lab_pin.sym} 1460 7040 0 0 {name=l421 lab=PY}
 C {devices/lab_pin.sym} 1500 7010 0 1 {name=l422 lab=VDD}
 C {devices/lab_pin.sym} 1500 7040 0 1 {name=l423 lab=VDD}
 T {MPNF9: slice unit of MPN, on VDD} 1420 7090 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2120 7040 0 0 {name=MNNF9 W=30 L=4 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2120 7040 0 0 {name=MNNF9 W=40 L=2 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2140 7010 0 1 {name=l424 lab=NX}
 C {devices/lab_pin.sym} 2100 7040 0 0 {name=l425 lab=NX}
 C {devices/lab_pin.sym} 2140 7070 0 1 {name=l426 lab=VSS}
@@ -702,7 +702,7 @@ C {devices/lab_pin.sym} 2740 7040 0 0 {name=l429 lab=PY}
 C {devices/lab_pin.sym} 2780 7010 0 1 {name=l430 lab=VDD}
 C {devices/lab_pin.sym} 2780 7040 0 1 {name=l431 lab=VDD}
 T {MPNF10: slice unit of MPN, on VDD} 2700 7090 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 7300 0 0 {name=MNNF10 W=30 L=4 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 7300 0 0 {name=MNNF10 W=40 L=2 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 7270 0 1 {name=l432 lab=NX}
 C {devices/lab_pin.sym} 180 7300 0 0 {name=l433 lab=NX}
 C {devices/lab_pin.sym} 220 7330 0 1 {name=l434 lab=VSS}

@@ -16,66 +16,84 @@ currents into the summing column's NMOS diodes.
   reference: beta multiplier, start-up, MIM filter,                              2-flop sync, counter,
   fast-settle path while FAST ─► NBIAS, PBIAS                         release flop, READY 2 edges on
                                 │                                                 │ SLEEP FAST CLAMP READY
-  YP,YN ─► PMOS quad (2.5 kOhm degeneration), tail IP from PBIAS                  │
+  YP,YN ─► PMOS quad (1.7 kOhm degeneration), tail IP from PBIAS                  │
              │ into cell B tails      │ into cell A tails   (sinks IT from NBIAS)
   XP ─ Ravg ─ XM ─ Ravg ─ XN   ELTP cell A: pairs (XP,XM) (XM,XN); cell B the same
                      │ DP, DN: drains cross-coupled, DP - DN = B - A
-  2 x LV cascode PMOS mirror, input level-shifted by an NMOS follower (local loop, 0.35 pF MIM)
+  2 x LV cascode PMOS mirror, input level-shifted by an NMOS follower (local loop, 0.5 pF MIM); cascode bias from a replica leg
         OUTP ◄──┘        └──► OUTN        (clamp OUTP-OUTN until release)
 ```
 
 ## Results
 
-From `signoff run` of each configuration on the final circuits of this change, run in the work tree on 8 cores
-(core 18 min, fs 13 min, macro about 35 min, the three at once); the clean-clone CI run of this commit is not quoted
-here. Netlists: the ELTP core drawn (layout/stailgm_eltp.tcl) and simulated extracted with capacitance; the
-other blocks transistor schematics from xschem with junction areas and estimated wire loads; the sequencer's
-kit cells extracted from the kit layout. "Model" rows are the Verilog-A model, characterised from block
-simulations at the same corner. Corners: tt 1.8 V 27 C; ss, sf, fs 1.62 V 0 C (cold); ss 1.62 V 85 C; ff, fs
-1.98 V 85 C (hot). Margin is at the worst corner, against the limit.
+From `signoff run` of each configuration, run in the work tree on 8 cores, the three at once (core 15 min, fs
+1 min, macro 38 min with its planted faults). The y_law stretch row was added after that run; its figures are
+from `signoff sim` of its bench at each corner on the same circuits. Netlists: the ELTP core drawn
+(layout/stailgm_eltp.tcl) and simulated extracted with capacitance; the other blocks transistor schematics from
+xschem with junction areas and estimated wire loads; the sequencer's kit cells extracted from the kit layout.
+"Model" rows are the Verilog-A model, characterised from block simulations at the same corner. Corners: tt 1.8 V
+27 C; ss, sf, fs 1.62 V 0 C (cold); ss 1.62 V 85 C; ff, fs 1.98 V 85 C (hot). Margin is at the worst corner,
+against the limit.
 
 | row | limit | tt | ss_cold | sf_cold | fs_cold | ss_hot | ff_hot | fs_hot | margin | status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| linearity (% FS) | 1 | 0.23 | 0.75 | 0.82 | 0.81 | 0.73 | 0.92 | 0.89 | 8% | met |
-| linearity_margin, stretch (% FS) | 0.7 | 0.23 | 0.75 | 0.82 | 0.81 | 0.73 | 0.92 | 0.89 | -31% | stretch: met at tt only |
-| core_linearity, core alone (% FS) | 1 | 0.54 | 0.76 | 0.83 | 0.83 | | 0.32 | | 17% | met |
-| core_linearity_mismatch, 30 seeds (% FS) | 1 | 0.45-0.72 | | | 0.66-1.15 | | | | -15% | pending (6 of 30 over at fs_cold) |
-| linearity_mismatch, 8 seeds (% FS) | 1 | 0.18-0.99 | | | | | | | 1% | met, thin |
-| multiply (5 x 5 grid error, % FS) | 2 at tt, 3 | 3.20 | 0.72 | 0.58 | 2.11 | 3.28 | 4.02 | 4.15 | -60% tt, -38% fs_hot | pending |
-| bandwidth (MHz) | >= 20 | 142 | 115 | 114 | 113 | 108 | 160 | 142 | 5.4x | met |
-| headroom, worst VDS - Vdsat (mV) | >= 50 | 56 | -4 | -45 | -35 | 10 | -78 | -180 | | pending: mirror input cascode hot |
-| wake-up, worst of 4 EN phases (ns) | 500 (stretch 200) | 162 | 163 | 162 | | 163 | 162 | | 67% (19% stretch) | met, stretch met |
-| output error from READY on (% FS) | 1 | 0.09 | 0.14 | 0.11 | | 0.15 | 0.08 | | 85% | met |
+| linearity (% FS) | 1 | 0.59 | 0.77 | 0.87 | 0.93 | 0.55 | 0.51 | 0.52 | 7% | met |
+| linearity_margin, stretch (% FS) | 0.7 | 0.59 | 0.77 | 0.87 | 0.93 | 0.55 | 0.51 | 0.52 | -33% | stretch: met at tt and hot |
+| core_linearity, core alone (% FS) | 1 | 0.58 | 0.76 | 0.87 | 0.81 | | 0.38 | | 13% | met |
+| core_linearity_mismatch, 30 seeds (% FS) | 1 | 0.51-0.76 | | | 0.70-1.11 | | | | -11% | pending (6 of 30 over at fs_cold) |
+| linearity_mismatch, 8 seeds (% FS) | 1 | 0.60-0.82 | | | | | | | 18% | met |
+| multiply (5 x 5 grid error, % FS) | 2 at tt, 3 | 0.92 | 0.72 | 1.26 | 1.51 | 1.78 | 1.25 | 2.39 | 54% tt, 20% fs_hot | met |
+| y_law, stretch: Y swept at X = +200 mV (% FS) | 2 | 3.34 | 2.87 | 4.35 | 4.27 | 3.49 | 3.17 | 3.39 | -118% | stretch: missed (see below) |
+| bandwidth (MHz) | >= 20 | 105 | 92 | 90 | 90 | 77 | 113 | 114 | 3.9x | met |
+| headroom, worst VDS - Vdsat (mV) | >= 50 | 76 | 57 | 60 | 57 | 87 | 94 | 81 | 14% | met |
+| wake-up, worst of 4 EN phases (ns) | 500 (stretch 200) | 162 | 163 | 163 | | 163 | 162 | | 67% (18% stretch) | met, stretch met |
+| output error from READY on (% FS) | 1 | 0.03 | 0.23 | 0.34 | | 0.07 | 0.005 | | 66% | met |
 | power-down current (nA) | 250 | | | | | | 5.8 | | 98% | met |
-| active current (uA) | 400 | 369 | | | | | | | 7.7% | met |
-| feedthrough, 3-sigma of 30 seeds (% FS) | 3 | -1.52 / +1.65 | | | | | | | 45% | met |
-| THD, 1 MHz, 300 mVpp (dBc) | -40 (stretch -50) | -64.3 | | | | | | | 24 dB | met, stretch met |
-| start-up: reference over on-state, worst | 0.95..1.05 | 0.99995 | 0.99994 | 0.99994 | | 0.99995 | 0.99995 | | 99.9% | met |
-| mirror-loop phase margin, worst of 18 cases (deg) | >= 60 | 68.6 | 69.6 | 70.4 | | 71.5 | 70.5 | | 14% | met |
-| model against transistors, full scale (%) | +-3 | +0.17 | +0.38 | +0.62 | | -0.05 | -0.14 | | 79% | met |
-| model grid error (% FS) | 3 | 2.57 | 0.54 | 0.85 | | 2.74 | 3.45 | | -15% | pending (follows the transistors' grid) |
+| active current (uA) | 400 | 348 | | | | | | | 13% | met |
+| feedthrough, 3-sigma of 30 seeds (% FS) | 3 | -1.74 / +1.45 | | | | | | | 42% | met |
+| THD, 1 MHz, 300 mVpp (dBc) | -40 (stretch -50) | -53.6 | | | | | | | 13.6 dB | met, stretch met |
+| start-up: reference over on-state, worst | 0.95..1.05 | 1.0000 | 0.9999 | 1.0000 | | 1.0000 | 1.0000 | | 99.9% | met |
+| mirror-loop phase margin, worst of 18 cases (deg) | >= 60 | 65.4 | 66.2 | 67.1 | | 67.3 | 64.9 | | 8% | met |
+| model against transistors, full scale (%) | +-3 | +0.36 | +0.41 | +0.67 | | +0.34 | +0.17 | | 78% | met |
+| model grid error (% FS) | 3 | 0.50 | 0.59 | 1.42 | | 1.29 | 0.86 | | 53% | met |
 | sequencer bench around the model: failed checks | 0 | 0 | | | | | | | | met |
 | sequencer reset: x or z outputs | 0 | 0 | | | | | | | | met |
 | sequencer flow: route DRC violations | 0 | 0 | | | | | | | | met |
 | sequencer slack slow / fast (ns) | >= 0 | 0.607 / 0.120 | | | | | | | | met |
-| project: p+ forward bias over a wake and a sleep (mV) | 300 | | 141 | | | | 188 | | 37% | met |
-| project: power-up in the legal order: reference ratio / output error (% FS) / p+ forward bias asleep (mV) | 0.95..1.05 / 1 / 100 | | 1.000 / 0.14 / 0 | | | | 1.000 / 0.08 / 0 | | 86% (output error) | met |
+| project: p+ forward bias asleep (mV) | 100 | | 0 | | | | 0 | | | met |
+| project: p+ forward bias over a wake and a sleep (mV) | 300 | | 259 | | | | 338 | | -13% | pending |
+| project: power-up in the legal order: reference ratio / output error (% FS) / p+ forward bias asleep (mV) | 0.95..1.05 / 1 / 100 | | 1.000 / 0.23 / 18 | | | | 1.000 / 0.005 / 0 | | 77% (output error) | met |
 
-Rows marked pending are listed in signoff/pending with their best figures and reasons; the configurations end
-SIGNOFF OPEN, not PASS. The linearity row is met at all seven corners with 8% margin at ff hot, not the 30% aimed
-at: the design notes (doc/design_notes.rst, "The core linear by itself") record twelve attempts over pair size,
-quad tail and degeneration, and the analysis: the quad's full-steer voltage follows the beta multiplier's 1/mu_p
-(about +25% from 0 to 85 C), so the steered-off cell is cut off cold and keeps 2-4 uA hot, and no point of those
-knobs met the core alone, linearity and the grid error together. The chosen point keeps the specification's main
-figure and the core alone; the grid error (a locked row that was met before the pairs were resized) is pending.
-`make linearity-mismatch` (30 samples at tt and sf_cold) was not run in this change: no result is recorded yet.
+Rows marked pending are listed in signoff/pending with their best figures and reasons; with them the
+configurations end SIGNOFF OPEN, not PASS. What changed in this revision (doc/design_notes.rst):
+
+- Headroom: the cascode bias is a replica leg (a resistor, then a diode copy of the cascodes), the cascodes are
+  wider, the input follower sits in an isolated p-well with its body at its source, and the NBIAS devices are
+  twice as wide. The row is met at all seven corners, with 14% margin.
+- Grid error: the excess IP - 2 IT grows with temperature (the NBIAS diode at L=2 against the sinks' L=4), and
+  tail clamps hold the steered-off cell's tail node. The grid rows are met, at 0.72-2.39% FS.
+- The grid samples Y at 0, +-100 and +-200 mV only. Between those points the Y law bends: a Y sweep at X = +200 mV
+  deviates from its best-fit line by 2.9-4.4% FS (stretch row y_law), and from the chord through full scale by up
+  to 6.2% at Y = -180 mV at tt. The steered-off cell is cut off near 180 mV, not at 200. The grid point also
+  narrows under mismatch: a review ran 10 seeds at tt and found the grid error, after trim, between 1.1% and
+  4.1% FS. No row runs the grid with mismatch (doc/design_review.rst, review of this revision).
+- Margins thinner than 30%: linearity 7% (fs cold: the core alone compresses there), headroom 14%, stability 8%,
+  core_linearity 13%, active current 13%.
+- The mirror pairs' mismatch gives a static output offset of about 9% FS sigma at X = Y = 0. This is from the
+  same review, not run here. No row judges the offset; the feedthrough row cancels it.
+- `make linearity-mismatch` (30 samples at tt and sf_cold) was not run in this change. At sf cold, 8 samples of
+  the linearity bench read 0.35-1.41% FS, 4 over 1%, in one work-tree run before the final sizes.
 
 The drawn core (signoff/stailgm_core.toml): no DRC violation (KLayout deck and Magic's full rules), LVS match
-(16 devices with the dummies). Planted faults (3 of 4 caught in the macro run, the fourth pending), each a patch in tests/faults applied to a copy: startup_gate_vdda
-(start-up injector's gate on VDDA) fails startup_injector; b_tail_fingers (cell B's sinks with 8 fingers) aims at
-model_multiply, which the design now misses itself, so that fault stands pending; terminal_count and
-ready_from_release fail sequencer_bench; core_drain_swap fails the core's LVS (caught in this run). The plots in
-doc/ (doc/plots.py) are from the earlier design and were not remade; doc/eltp_layout.png is the new core.
+(16 devices with the dummies). Planted faults, each a patch in tests/faults applied to a copy, all caught in
+the runs above:
+- startup_gate_vdda (the start-up injector's gate on VDDA) fails startup_injector.
+- b_tail_fingers (cell B's sinks with 16 fingers instead of 20) fails model_multiply.
+- terminal_count and ready_from_release fail sequencer_bench.
+- core_drain_swap fails the core's LVS.
+
+The transfer plots in doc/ (doc/plots.py) are from an earlier design and were not remade. doc/eltp_layout.png is
+the drawn core.
 
 ## Commands
 
