@@ -1,5 +1,5 @@
 stailgm junctions of the switched rail: asleep, a wake and a return to sleep, CLK running, X = Y = +200 mV
-* Largest forward bias of any p+ diffusion over its n-well (VDDA wells, and the quad's wells at QS): in the
+* Largest forward bias of any p+ diffusion over its n-well (every well of the switched rail is at VDDA): in the
 * asleep operating point (t = 0), which lasts, and over the wake and the return to sleep, which pass. Each
 * such junction is also the emitter of a p+/n-well/p-sub PNP that the MOS models leave out.
 .include benches/fixture.spice
@@ -18,7 +18,6 @@ xdut vdd vddl 0 xp xn yp yn en clk outp outn ready stailgm
 set num_threads=1
 tran 0.2n 3u
 let vdda = v(xdut.xcore.vdda)
-let qs = v(xdut.xcore.xsteer.qs)
 * a run that never woke judges nothing
 meas tran vdda_awake find v(xdut.xcore.vdda) at=0.99u
 meas tran ready_awake find v(ready) at=0.99u
@@ -30,9 +29,9 @@ if ready_awake < 0.95*v(vlogic)[0]
 end
 let worst = -10
 let worst0 = -10
-* p+ in VDDA wells: cascode-bias diode, mirror drains and sources, PBIAS-diode drain, NBIAS source
-* device, PBIAS slice, quad tail
-foreach node vcas dp dn xmirp.a xmirp.b xmirn.a xmirn.b xref.dpd nbias xref.px xsteer.qs
+* p+ in VDDA wells: cascode-bias diode and its source, mirror drains and sources, PBIAS-diode drain, NBIAS source
+* device, PBIAS slice, quad tail, the quad's drains and sources, the tail clamps
+foreach node vcas xcas.cn dp dn xmirp.a xmirp.b xmirn.a xmirn.b xref.dpd nbias xref.px xsteer.qs ta1 ta2 tb1 tb2 xsteer.q5a xsteer.q5b xsteer.q6a xsteer.q6b
   let fwd = v(xdut.xcore.{$node}) - vdda
   if vecmax(fwd) > worst
     let worst = vecmax(fwd)
@@ -43,16 +42,6 @@ foreach node vcas dp dn xmirp.a xmirp.b xmirn.a xmirn.b xref.dpd nbias xref.px x
 end
 foreach node outp outn
   let fwd = v({$node}) - vdda
-  if vecmax(fwd) > worst
-    let worst = vecmax(fwd)
-  end
-  if fwd[0] > worst0
-    let worst0 = fwd[0]
-  end
-end
-* p+ in the quad's wells, tied to its source QS
-foreach node ta1 ta2 tb1 tb2 xsteer.q5a xsteer.q5b xsteer.q6a xsteer.q6b
-  let fwd = v(xdut.xcore.{$node}) - qs
   if vecmax(fwd) > worst
     let worst = vecmax(fwd)
   end

@@ -54,7 +54,7 @@ reset
 save @m.xdut.xcore.xref.xmp1.msky130_fd_pr__pfet_01v8[id] v(en) v(ready) v(vsup) v(vlogic) i(vmp) i(vmn)
 save v(outp) v(outn) v(xdut.xcore.vdda) v(xdut.xcore.vcas) v(xdut.xcore.dp) v(xdut.xcore.dn)
 save v(xdut.xcore.xmirp.a) v(xdut.xcore.xmirp.b) v(xdut.xcore.xmirn.a) v(xdut.xcore.xmirn.b)
-save v(xdut.xcore.xref.dpd) v(xdut.xcore.nbias) v(xdut.xcore.xref.px) v(xdut.xcore.xsteer.qs)
+save v(xdut.xcore.xref.dpd) v(xdut.xcore.nbias) v(xdut.xcore.xref.px) v(xdut.xcore.xsteer.qs) v(xdut.xcore.xcas.cn)
 save v(xdut.xcore.ta1) v(xdut.xcore.ta2) v(xdut.xcore.tb1) v(xdut.xcore.tb2)
 save v(xdut.xcore.xsteer.q5a) v(xdut.xcore.xsteer.q5b) v(xdut.xcore.xsteer.q6a) v(xdut.xcore.xsteer.q6b)
 * 2 ns max step: the clock edges are breakpoints, and little else moves before EN
@@ -105,11 +105,10 @@ let t_ready_ns = (t_ready - t_en_rise)*1e9
 let asleep = (time ge $t_ramp)*before_en
 let off = 10*(asleep - 1)
 let vdda = v(xdut.xcore.vdda)
-let qs = v(xdut.xcore.xsteer.qs)
 let worst = -10
-* p+ in VDDA wells: cascode-bias diode, mirror drains and sources, PBIAS-diode drain, NBIAS source
-* device, PBIAS slice, quad tail
-foreach node vcas dp dn xmirp.a xmirp.b xmirn.a xmirn.b xref.dpd nbias xref.px xsteer.qs
+* p+ in VDDA wells: cascode-bias diode and its source, mirror drains and sources, PBIAS-diode drain, NBIAS source
+* device, PBIAS slice, quad tail, the quad's drains and sources, the tail clamps
+foreach node vcas xcas.cn dp dn xmirp.a xmirp.b xmirn.a xmirn.b xref.dpd nbias xref.px xsteer.qs ta1 ta2 tb1 tb2 xsteer.q5a xsteer.q5b xsteer.q6a xsteer.q6b
   let fwd = (v(xdut.xcore.{$node}) - vdda)*asleep + off
   if vecmax(fwd) > worst
     let worst = vecmax(fwd)
@@ -117,13 +116,6 @@ foreach node vcas dp dn xmirp.a xmirp.b xmirn.a xmirn.b xref.dpd nbias xref.px x
 end
 foreach node outp outn
   let fwd = (v({$node}) - vdda)*asleep + off
-  if vecmax(fwd) > worst
-    let worst = vecmax(fwd)
-  end
-end
-* p+ in the quad's wells, tied to its source QS
-foreach node ta1 ta2 tb1 tb2 xsteer.q5a xsteer.q5b xsteer.q6a xsteer.q6b
-  let fwd = (v(xdut.xcore.{$node}) - qs)*asleep + off
   if vecmax(fwd) > worst
     let worst = vecmax(fwd)
   end

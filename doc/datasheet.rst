@@ -66,7 +66,8 @@ The paper's multiplier ran from +-2.5 V in 0.7 um CMOS. At 1.62 V:
   9-16 uA, in an isolated p-well with its body at its source, so its VGS carries no body effect). This makes a
   local loop, compensated by 0.5 pF at the input node (stability bench; figures in the README).
 - Y side: the control quad's sources sit 1.25-1.36 V up, so Y runs at 0.15 V common mode, the quad's wells
-  are at their source, and the quad tail is wide (W=119 L=1; quad and tail keep 120-214 mV over Vdsat at the cold corners, headroom bench).
+  are at VDDA, and the quad tail is wide (W=119 L=1; quad and tail keep 73-149 mV over Vdsat at the cold
+  corners, headroom bench).
 - Tail sizing: the tail sinks are W=100 L=4 (400 um2 each, Vdsat 0.10-0.15 V) in the 0.22-0.38 V left under
   the lvt pairs. The quad tail (W=119 L=1) gives IP about 2.3 IT, and its 1.7 kOhm source degeneration shapes the
   quad's steering toward a Y law near linear: the 5 x 5 grid reads 0.7-2.4% FS, but between its points the law

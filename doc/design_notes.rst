@@ -486,5 +486,8 @@ With the sinks at W=100 the tail nodes hold up when the sinks let go, while the 
 VDDA: 338 mV of forward bias on the quad drains' p+ in their QS-tied wells at ff hot (259 mV at ss cold), against
 300; with W=50 sinks it read 205 mV. Attempt 1: NMOS switches from the tails to VSS while asleep. QS then stayed
 at about |VTp| + Y above the falling VDDA: 320 mV at ss cold and 398 mV at ff hot on the quad tail's drain;
-reverted. Next: QS pulled to VDDA while asleep, together with the tails. Pending.
-
+reverted. Attempt 2: the quad's wells at VDDA instead of QS, so the tails' p+ sit in wells that fall with the
+rail: 311 mV at ff hot, now on the PBIAS diode's drain DPD, which floats at its awake level when MPD and MPI turn
+off (296 mV before this change). Attempt 3: as 2, with MDPD pulling DPD to VSS while asleep: 11 mV at ff hot,
+25 mV at ss cold (junctions bench). The wells at VDDA take 47-65 mV from the quad's headroom at the cold corners
+(73-149 mV left) and move the grid error by under 0.4% FS.

@@ -720,3 +720,10 @@ C {devices/lab_pin.sym} 1460 7300 0 0 {name=l441 lab=FAST_B}
 C {devices/lab_pin.sym} 1500 7330 0 1 {name=l442 lab=NBIAS}
 C {devices/lab_pin.sym} 1500 7300 0 1 {name=l443 lab=VSS}
 T {MNXD: dummy on FAST_B: takes back MNXS's channel charge} 1420 7350 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6000 1100 0 0 {name=MDPD W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 6020 1070 0 1 {name=l300 lab=DPD}
+C {devices/lab_pin.sym} 5980 1100 0 0 {name=l301 lab=SLEEP}
+C {devices/lab_pin.sym} 6020 1130 0 1 {name=l302 lab=VSS}
+C {devices/lab_pin.sym} 6020 1100 0 1 {name=l303 lab=VSS}
+T {MDPD: DPD to VSS asleep. With MPD and MPI off, DPD floated at its awake level while VDDA fell: its p+ forward
+311 mV into MPD's VDDA well going to sleep at ff hot (junctions bench)} 5940 1150 0 0 0.15 0.15 {}

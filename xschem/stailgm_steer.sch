@@ -22,9 +22,12 @@ node rose until its quad device left saturation (down to -32 mV of VSD over Vdsa
 from about 0.63-0.77 V and takes the excess (0.2-1.9 uA); at the conducting cell's tails (0.24-0.37 V) it leaks
 up to 7 nA at ff hot. Where both cells conduct, the weaker cell's clamps carry 9-940 nA at ff hot (Y = 0-175 mV)
 and are part of the Y law (design review V4).
-Quad and tail worst VDS - Vdsat over the X sweep 120-214 mV at the cold corners (headroom bench). PBIAS and NBIAS come from the one reference, and PBIAS has its
+Quad and tail worst VDS - Vdsat over the X sweep 73-149 mV at the cold corners (headroom bench). PBIAS and NBIAS come from the one reference, and PBIAS has its
 fast-settle path: a W=345 tail on a local 8 uA diode took 300 ns at ss cold to slew its 2.9 pF gate (wake-up).
-M5A..M6B (pfet_01v8 W=40 L=1, 40 um2 each, wells at QS): quad halves of 80 um2 for offset (feedthrough);
+M5A..M6B (pfet_01v8 W=40 L=1, 40 um2 each, wells at VDDA): quad halves of 80 um2 for offset (feedthrough). Wells
+at QS had let the tails' p+ forward 338 mV into them going to sleep (the tails held up by the W=100 sinks while QS
+fell); at VDDA the body effect takes 47-65 mV from the quad's margin at the cold corners (73-149 mV left) and
+moves the grid error by under 0.4% FS (scratch runs of the benches).
 RQ5A..RQ6B (res_high_po_1p41 L=6.5, 1.7 kOhm): source degeneration that shapes the quad's steering to the law
 the ELTP gm needs (grid error 6.6% undegenerated at W=3 L=1 pairs; 5.9-33% at tt undegenerated with W=3 L=2 pairs, design notes); 1.41 um wide
 for matching: the 0.35 um resistor of the same value added 1 mV of Y offset (feedthrough).} -420 -520 0 0 0.3 0.3 {}
@@ -67,22 +70,22 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=M5A W=40 L=1 nf=4 mult=1 model=pf
 C {devices/lab_pin.sym} 20 70 0 1 {name=l38 lab=Q5A}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l39 lab=YP}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l40 lab=TB1}
-C {devices/lab_pin.sym} 20 100 0 1 {name=l41 lab=QS}
+C {devices/lab_pin.sym} 20 100 0 1 {name=l41 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} 160 100 0 0 {name=M5B W=40 L=1 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 70 0 1 {name=l42 lab=Q5B}
 C {devices/lab_pin.sym} 140 100 0 0 {name=l43 lab=YP}
 C {devices/lab_pin.sym} 180 130 0 1 {name=l44 lab=TB2}
-C {devices/lab_pin.sym} 180 100 0 1 {name=l45 lab=QS}
+C {devices/lab_pin.sym} 180 100 0 1 {name=l45 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} 320 100 0 0 {name=M6A W=40 L=1 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 70 0 1 {name=l46 lab=Q6A}
 C {devices/lab_pin.sym} 300 100 0 0 {name=l47 lab=YN}
 C {devices/lab_pin.sym} 340 130 0 1 {name=l48 lab=TA1}
-C {devices/lab_pin.sym} 340 100 0 1 {name=l49 lab=QS}
+C {devices/lab_pin.sym} 340 100 0 1 {name=l49 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} 480 100 0 0 {name=M6B W=40 L=1 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 500 70 0 1 {name=l50 lab=Q6B}
 C {devices/lab_pin.sym} 460 100 0 0 {name=l51 lab=YN}
 C {devices/lab_pin.sym} 500 130 0 1 {name=l52 lab=TA2}
-C {devices/lab_pin.sym} 500 100 0 1 {name=l53 lab=QS}
+C {devices/lab_pin.sym} 500 100 0 1 {name=l53 lab=VDDA}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 0 0 0 {name=RQ5A L=6.5 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l54 lab=QS}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l55 lab=Q5A}
