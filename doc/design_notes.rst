@@ -491,3 +491,6 @@ rail: 311 mV at ff hot, now on the PBIAS diode's drain DPD, which floats at its 
 off (296 mV before this change). Attempt 3: as 2, with MDPD pulling DPD to VSS while asleep: 11 mV at ff hot,
 25 mV at ss cold (junctions bench). The wells at VDDA take 47-65 mV from the quad's headroom at the cold corners
 (73-149 mV left) and move the grid error by under 0.4% FS.
+With the wells at VDDA, one of the eight tt mismatch samples of the linearity bench reads 1.05% FS (0.43-0.69% for
+the others; 0.60-0.82% with the wells at QS), so row linearity_mismatch stands pending; which devices move that
+sample is not yet separated.

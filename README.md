@@ -26,59 +26,64 @@ currents into the summing column's NMOS diodes.
 
 ## Results
 
-From `signoff run` of each configuration, run in the work tree on 8 cores, the three at once (core 15 min, fs
-1 min, macro 38 min with its planted faults). The y_law stretch row was added after that run; its figures are
-from `signoff sim` of its bench at each corner on the same circuits. Netlists: the ELTP core drawn
-(layout/stailgm_eltp.tcl) and simulated extracted with capacitance; the other blocks transistor schematics from
-xschem with junction areas and estimated wire loads; the sequencer's kit cells extracted from the kit layout.
-"Model" rows are the Verilog-A model, characterised from block simulations at the same corner. Corners: tt 1.8 V
-27 C; ss, sf, fs 1.62 V 0 C (cold); ss 1.62 V 85 C; ff, fs 1.98 V 85 C (hot). Margin is at the worst corner,
-against the limit.
+From the clean-clone run of `.ci/run` (an empty HOME, ../shared beside it) on this circuit, on 8 cores with the
+three configurations at once: 43 minutes, over the 30 aimed at (the macro configuration alone runs 33 minutes of
+rows and 10 of planted faults). The figures are from each configuration's build/signoff/NAME/spec/values.csv.
+Netlists: the ELTP core drawn (layout/stailgm_eltp.tcl) and simulated extracted with capacitance; the other
+blocks transistor schematics from xschem with junction areas and estimated wire loads; the sequencer's kit cells
+extracted from the kit layout. "Model" rows are the Verilog-A model, characterised from block simulations at the
+same corner. Corners: tt 1.8 V 27 C; ss, sf, fs 1.62 V 0 C (cold); ss 1.62 V 85 C; ff, fs 1.98 V 85 C (hot).
+Margin is at the worst corner, against the limit.
 
 | row | limit | tt | ss_cold | sf_cold | fs_cold | ss_hot | ff_hot | fs_hot | margin | status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| linearity (% FS) | 1 | 0.59 | 0.77 | 0.87 | 0.93 | 0.55 | 0.51 | 0.52 | 7% | met |
-| linearity_margin, stretch (% FS) | 0.7 | 0.59 | 0.77 | 0.87 | 0.93 | 0.55 | 0.51 | 0.52 | -33% | stretch: met at tt and hot |
-| core_linearity, core alone (% FS) | 1 | 0.58 | 0.76 | 0.87 | 0.81 | | 0.38 | | 13% | met |
-| core_linearity_mismatch, 30 seeds (% FS) | 1 | 0.51-0.76 | | | 0.70-1.11 | | | | -11% | pending (6 of 30 over at fs_cold) |
-| linearity_mismatch, 8 seeds (% FS) | 1 | 0.60-0.82 | | | | | | | 18% | met |
-| multiply (5 x 5 grid error, % FS) | 2 at tt, 3 | 0.92 | 0.72 | 1.26 | 1.51 | 1.78 | 1.25 | 2.39 | 54% tt, 20% fs_hot | met |
-| y_law, stretch: Y swept at X = +200 mV (% FS) | 2 | 3.34 | 2.87 | 4.35 | 4.27 | 3.49 | 3.17 | 3.39 | -118% | stretch: missed (see below) |
-| bandwidth (MHz) | >= 20 | 105 | 92 | 90 | 90 | 77 | 113 | 114 | 3.9x | met |
-| headroom, worst VDS - Vdsat (mV) | >= 50 | 76 | 57 | 60 | 57 | 87 | 94 | 81 | 14% | met |
-| wake-up, worst of 4 EN phases (ns) | 500 (stretch 200) | 162 | 163 | 163 | | 163 | 162 | | 67% (18% stretch) | met, stretch met |
-| output error from READY on (% FS) | 1 | 0.03 | 0.23 | 0.34 | | 0.07 | 0.005 | | 66% | met |
+| linearity (% FS) | 1 | 0.58 | 0.76 | 0.86 | 0.92 | 0.54 | 0.48 | 0.49 | 8% | met |
+| linearity_margin, stretch (% FS) | 0.7 | 0.58 | 0.76 | 0.86 | 0.92 | 0.54 | 0.48 | 0.49 | -31% | stretch: met at tt and hot |
+| core_linearity, core alone (% FS) | 1 | 0.57 | 0.76 | 0.86 | 0.80 | | 0.37 | | 14% | met |
+| core_linearity_mismatch, 30 seeds (% FS) | 1 | 0.50-0.82 | | | 0.69-1.20 | | | | -20% | pending (over 1% at fs_cold) |
+| linearity_mismatch, 8 seeds (% FS) | 1 | 0.43-1.05 | | | | | | | -5% | pending (1 of 8 over) |
+| multiply (5 x 5 grid error, % FS) | 2 at tt, 3 | 0.75 | 0.79 | 0.90 | 1.70 | 1.80 | 1.06 | 2.02 | 63% tt, 33% fs_hot | met |
+| y_law, stretch: Y swept at X = +200 mV (% FS) | 2 | 3.92 | 2.55 | 3.65 | 4.56 | 3.51 | 3.30 | 3.42 | -128% | stretch: missed (see below) |
+| bandwidth (MHz) | >= 20 | 106 | 92 | 91 | 90 | 78 | 114 | 115 | 3.9x | met |
+| headroom, worst VDS - Vdsat (mV) | >= 50 | 75 | 56 | 59 | 56 | 86 | 92 | 83 | 12% | met |
+| wake-up, worst of 4 EN phases (ns) | 500 (stretch 200) | 162 | 164 | 163 | | 163 | 162 | | 67% (18% stretch) | met, stretch met |
+| output error from READY on (% FS) | 1 | 0.03 | 0.17 | 0.26 | | 0.06 | 0.007 | | 74% | met |
 | power-down current (nA) | 250 | | | | | | 5.8 | | 98% | met |
-| active current (uA) | 400 | 348 | | | | | | | 13% | met |
-| feedthrough, 3-sigma of 30 seeds (% FS) | 3 | -1.74 / +1.45 | | | | | | | 42% | met |
-| THD, 1 MHz, 300 mVpp (dBc) | -40 (stretch -50) | -53.6 | | | | | | | 13.6 dB | met, stretch met |
-| start-up: reference over on-state, worst | 0.95..1.05 | 1.0000 | 0.9999 | 1.0000 | | 1.0000 | 1.0000 | | 99.9% | met |
-| mirror-loop phase margin, worst of 18 cases (deg) | >= 60 | 65.4 | 66.2 | 67.1 | | 67.3 | 64.9 | | 8% | met |
-| model against transistors, full scale (%) | +-3 | +0.36 | +0.41 | +0.67 | | +0.34 | +0.17 | | 78% | met |
-| model grid error (% FS) | 3 | 0.50 | 0.59 | 1.42 | | 1.29 | 0.86 | | 53% | met |
+| active current (uA) | 400 | 349 | | | | | | | 13% | met |
+| feedthrough, 3-sigma of 30 seeds (% FS) | 3 | -1.74 / +1.72 | | | | | | | 42% | met |
+| THD, 1 MHz, 300 mVpp (dBc) | -40 (stretch -50) | -53.7 | | | | | | | 13.7 dB | met, stretch met |
+| start-up: reference over on-state, worst | 0.95..1.05 | 1.0000 | 1.0000 | 1.0000 | | 0.9999 | 1.0000 | | 99.9% | met |
+| mirror-loop phase margin, worst of 18 cases (deg) | >= 60 | 65.4 | 66.2 | 67.1 | | 67.3 | 64.8 | | 8% | met |
+| model against transistors, full scale (%) | +-3 | +0.34 | +0.41 | +0.68 | | +0.32 | +0.15 | | 77% | met |
+| model grid error (% FS) | 3 | 0.59 | 0.53 | 1.12 | | 1.31 | 0.67 | | 56% | met |
 | sequencer bench around the model: failed checks | 0 | 0 | | | | | | | | met |
 | sequencer reset: x or z outputs | 0 | 0 | | | | | | | | met |
 | sequencer flow: route DRC violations | 0 | 0 | | | | | | | | met |
 | sequencer slack slow / fast (ns) | >= 0 | 0.607 / 0.120 | | | | | | | | met |
 | project: p+ forward bias asleep (mV) | 100 | | 0 | | | | 0 | | | met |
-| project: p+ forward bias over a wake and a sleep (mV) | 300 | | 259 | | | | 338 | | -13% | pending |
-| project: power-up in the legal order: reference ratio / output error (% FS) / p+ forward bias asleep (mV) | 0.95..1.05 / 1 / 100 | | 1.000 / 0.23 / 18 | | | | 1.000 / 0.005 / 0 | | 77% (output error) | met |
+| project: p+ forward bias over a wake and a sleep (mV) | 300 | | 25 | | | | 11 | | 92% | met |
+| project: power-up in the legal order: reference ratio / output error (% FS) | 0.95..1.05 / 1 | | 1.000 / 0.17 | | | | 1.000 / 0.007 | | 83% (output error) | met |
 
 Rows marked pending are listed in signoff/pending with their best figures and reasons; with them the
-configurations end SIGNOFF OPEN, not PASS. What changed in this revision (doc/design_notes.rst):
+configurations end SIGNOFF OPEN (stailgm, stailgm_core) and SIGNOFF PASS (stailgm_fs). What changed in this
+revision (doc/design_notes.rst):
 
 - Headroom: the cascode bias is a replica leg (a resistor, then a diode copy of the cascodes), the cascodes are
   wider, the input follower sits in an isolated p-well with its body at its source, and the NBIAS devices are
-  twice as wide. The row is met at all seven corners, with 14% margin.
+  twice as wide. The row is met at all seven corners, with 12% margin.
 - Grid error: the excess IP - 2 IT grows with temperature (the NBIAS diode at L=2 against the sinks' L=4), and
-  tail clamps hold the steered-off cell's tail node. The grid rows are met, at 0.72-2.39% FS.
+  tail clamps hold the steered-off cell's tail node. The grid rows are met, at 0.75-2.02% FS.
+- Going to sleep: the quad's wells are at VDDA and the PBIAS diode's drain is pulled down asleep, so no p+ of
+  the switched rail forwards more than 25 mV. With the wells at VDDA one tt mismatch sample of the linearity
+  bench reads 1.05% FS (pending).
 - The grid samples Y at 0, +-100 and +-200 mV only. Between those points the Y law bends: a Y sweep at X = +200 mV
-  deviates from its best-fit line by 2.9-4.4% FS (stretch row y_law), and from the chord through full scale by up
-  to 6.2% at Y = -180 mV at tt. The steered-off cell is cut off near 180 mV, not at 200. The grid point also
-  narrows under mismatch: a review ran 10 seeds at tt and found the grid error, after trim, between 1.1% and
-  4.1% FS. No row runs the grid with mismatch (doc/design_review.rst, review of this revision).
-- Margins thinner than 30%: linearity 7% (fs cold: the core alone compresses there), headroom 14%, stability 8%,
-  core_linearity 13%, active current 13%.
+  deviates from its best-fit line by 2.6-4.6% FS (stretch row y_law), and from the chord through full scale by up
+  to 6.2% at Y = -180 mV at tt (a review's figure, wells at QS). The steered-off cell is cut off near 180 mV, not
+  at 200. The grid point also narrows under mismatch: the review ran 10 seeds at tt and found the grid error,
+  after trim, between 1.1% and 4.1% FS. No row runs the grid with mismatch (doc/design_review.rst, review of
+  this revision).
+- Margins thinner than 30%: linearity 8% (fs cold: the core alone compresses there), headroom 12%, stability 8%,
+  core_linearity 14%, active current 13%.
 - The mirror pairs' mismatch gives a static output offset of about 9% FS sigma at X = Y = 0. This is from the
   same review, not run here. No row judges the offset; the feedthrough row cancels it.
 - `make linearity-mismatch` (30 samples at tt and sf_cold) was not run in this change. At sf cold, 8 samples of
