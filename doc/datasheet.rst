@@ -93,8 +93,8 @@ Row headroom (project, both macro configurations): the worst VDS - Vdsat of ever
 sides, pairs (from a replica of the schematic core at the extracted pairs' terminal voltages), tail sinks, quad
 and its tail, mirrors, cascodes and followers, over X = -200..+200 mV, from benches/headroom.sp in the run named
 in the README. Limit 50 mV. A pair device under 10 nA is off (the steered-off cell at Y = +200 mV, whose tail
-node rises with no current) and is left out. Work-tree runs of the schematic top level with the core extracted
-(signoff sim, each corner):
+node rises with no current) and is left out. From the clean-clone CI run named in the README (schematic top
+level, core extracted):
 
 .. list-table::
    :header-rows: 1
@@ -108,13 +108,13 @@ node rises with no current) and is left out. Work-tree runs of the schematic top
      - ff_hot
      - fs_hot
    * - worst margin (mV)
-     - 76
-     - 57
-     - 60
-     - 57
-     - 87
-     - 94
-     - 81
+     - 75
+     - 56
+     - 59
+     - 56
+     - 86
+     - 92
+     - 83
    * - worst device
      - mirror MIN
      - mirror MIN
@@ -124,13 +124,13 @@ node rises with no current) and is left out. Work-tree runs of the schematic top
      - mirror MIN
      - cascode MCIN
    * - mirror MIN / cascode MCIN (mV)
-     - 76 / 260
-     - 57 / 311
-     - 60 / 401
-     - 57 / 238
-     - 87 / 171
-     - 94 / 171
-     - 90 / 81
+     - 75 / 262
+     - 56 / 312
+     - 59 / 402
+     - 56 / 239
+     - 86 / 173
+     - 92 / 173
+     - 88 / 83
 
 The split between MIN and MCIN is set by IB*RB, which grows 1.6 times from cold to hot against Vdsat's 1.33: the
 cold mirror devices and the hot cascodes are the two ends. A review found 34-38 mV at ff and fs, 0 C, 1.62 V,
@@ -139,7 +139,7 @@ corners that no configuration runs (doc/design_review.rst, V3).
 Current budget (tt, 1.8 V, 27 C)
 ---------------------------------
 
-Active supply current (VDD + VDD_LOGIC, from a transient, CLK running): 348 uA against 400 uA.
+Active supply current (VDD + VDD_LOGIC, from a transient, CLK running): 349 uA against 400 uA.
 Of this, the reference draws about 48 uA (its own tt simulation); the rest is the core's four tail sinks
 (39 uA each at tt, sink current; the strong cell's tail at X = Y = +200 mV is 29.9 uA, core bench), the two mirror outputs, the followers (2 x 12 uA) and the cascode bias (8 uA, through the replica leg). The split was
 not measured in the macro.
