@@ -27,8 +27,11 @@ currents into the summing column's NMOS diodes.
 ## Results
 
 From the clean-clone run of `.ci/run` (an empty HOME, ../shared beside it) on this circuit, on 8 cores with the
-three configurations at once: 43 minutes, over the 30 aimed at (the macro configuration alone runs 33 minutes of
-rows and 10 of planted faults). The figures are from each configuration's build/signoff/NAME/spec/values.csv.
+three configurations at once: 33 minutes, about the 30 aimed at (the macro configuration runs 24 minutes of rows
+and 8 of planted faults). The figures are from each configuration's build/signoff/NAME/spec/values.csv. That run
+ended SIGNOFF FAIL for stailgm on one more item: signoff's unit check read powerup_junctions_asleep's figure
+(0.012 mV against at most 100) as perhaps not in mV. The bench now declares the figure as printed (as_printed),
+and that row alone was re-run (passed, 0.012 mV at ff hot); the whole CI was not re-run after it.
 Netlists: the ELTP core drawn (layout/stailgm_eltp.tcl) and simulated extracted with capacitance; the other
 blocks transistor schematics from xschem with junction areas and estimated wire loads; the sequencer's kit cells
 extracted from the kit layout. "Model" rows are the Verilog-A model, characterised from block simulations at the
@@ -62,7 +65,7 @@ Margin is at the worst corner, against the limit.
 | sequencer slack slow / fast (ns) | >= 0 | 0.607 / 0.120 | | | | | | | | met |
 | project: p+ forward bias asleep (mV) | 100 | | 0 | | | | 0 | | | met |
 | project: p+ forward bias over a wake and a sleep (mV) | 300 | | 25 | | | | 11 | | 92% | met |
-| project: power-up in the legal order: reference ratio / output error (% FS) | 0.95..1.05 / 1 | | 1.000 / 0.17 | | | | 1.000 / 0.007 | | 83% (output error) | met |
+| project: power-up in the legal order: reference ratio / output error (% FS) / p+ forward bias asleep (mV) | 0.95..1.05 / 1 / 100 | | 1.000 / 0.17 / 0 | | | | 1.000 / 0.007 / 0.01 | | 83% (output error) | met (the junction item after the re-run) |
 
 Rows marked pending are listed in signoff/pending with their best figures and reasons; with them the
 configurations end SIGNOFF OPEN (stailgm, stailgm_core) and SIGNOFF PASS (stailgm_fs). What changed in this
