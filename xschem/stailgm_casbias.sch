@@ -10,8 +10,9 @@ at their current density, with its source at CN and its well at VDDA, so its VSG
 effect and VCAS = VDDA - IB*RB - VSG(cascode). IB*RB follows Vdsat: both scale with the reference current.} -420 -460 0 0 0.3 0.3 {}
 T {MCB (nfet_01v8 W=20 L=4 nf=4): IB = 6-10 uA from NBIAS, 1/4 of a mirror's input current (24-41 uA at X = 0).
 MCD (pfet_01v8 W=12 L=0.5 nf=2): 1/4 of MCIN/MCOUT (W=48), so its current density is the cascodes'.
-RB (res_high_po_0p35 L=38): IB*RB leaves MIN 57-61 mV over Vdsat at 1.62 V cold and the cascodes 74 mV at fs
-1.98 V hot, the two ends of the split (headroom bench, worst over the X sweep).} -420 -340 0 0 0.3 0.3 {}
+RB (res_high_po_0p35 L=38): IB*RB leaves MIN 56-59 mV over Vdsat at 1.62 V cold and the cascodes 83 mV at fs
+1.98 V hot, the two ends of the split (headroom bench, worst over the X sweep, both mirrors, CI run); 34-38 mV
+at ff and fs 0 C 1.62 V, corners no configuration runs (design review V3).} -420 -340 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -200 0 0 {name=p31 lab=VCAS}
 C {devices/ipin.sym} -400 -170 0 0 {name=p32 lab=NBIAS}
 C {devices/iopin.sym} -400 -140 0 0 {name=p33 lab=VDDA}

@@ -18,9 +18,9 @@ body effect (0.08 V at GF = 0.9 V) and is 0.47-0.52 V; with the body at VSS the 
 hot. IN sits lower by as much, which the lvt pair drains can spare (headroom bench, pairs). W=10 at 24 uA had put
 IN at 1.55-1.63 V at ff hot and a glitch in the X sweep.
 MFS (nfet_01v8 W=30 L=4 nf=6): 12 uA from NBIAS; gm of MF sets the loop's second pole at G (0.7 pF).
-CC (cap_mim_m3_1 13 x 13 um, 0.35 pF) from IN to VSS: the loop's dominant pole. Without it the loop
-crosses at 515 MHz with 18 deg; with it 120 MHz and 72 deg at tt (0.6 pF: 66 MHz, 80 deg) in the prototype
-(stability bench for the macro's figures).} -420 -470 0 0 0.3 0.3 {}
+CC (cap_mim_m3_1 16 x 16 um, 0.5 pF) from IN to VSS: the loop's dominant pole. Without it the loop crossed at
+515 MHz with 18 deg (prototype). At 13 x 13 um the wider cascodes and follower left 58.9 deg at ff hot; at
+16 x 16 um the stability bench reads 64.8-67.3 deg over the five corners (clean-clone CI run).} -420 -470 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=IN}
 C {devices/iopin.sym} -400 -270 0 0 {name=p2 lab=OUT}
 C {devices/iopin.sym} -400 -255 0 0 {name=p2a lab=GF}
