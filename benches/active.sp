@@ -17,6 +17,9 @@ op
 if v(ready) < 0.95*v(vlogic)
   echo "Error: READY is low in the operating point: the sequencer is not in its done state"
 end
+if v(xdut.xcore.fast_b) < 0.95*v(vlogic) | v(xdut.xcore.clamp_b) < 0.95*v(vlogic)
+  echo "Error: FAST or the output clamp is on in the operating point: the sequencer is not in its done state"
+end
 tran 0.5n 1.5u
 meas tran isup avg i(vsup) from=0.5u to=1.5u
 meas tran ilogic avg i(vlogic) from=0.5u to=1.5u

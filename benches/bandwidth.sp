@@ -16,6 +16,9 @@ op
 if v(ready) < 0.95*v(vlogic)
   echo "Error: READY is low in the operating point: the sequencer is not in its done state"
 end
+if v(xdut.xcore.fast_b) < 0.95*v(vlogic) | v(xdut.xcore.clamp_b) < 0.95*v(vlogic)
+  echo "Error: FAST or the output clamp is on in the operating point: the sequencer is not in its done state"
+end
 ac dec 40 10k 3g
 let outm = abs(i(vmp) - i(vmn))
 if outm[0] < 1e-6

@@ -18,7 +18,10 @@ op
 if v(ready) < 0.95*v(vlogic)
   echo "Error: READY is low in the operating point: the sequencer is not in its done state"
 end
-save v(xd) v(yd) i(vmp) i(vmn) v(ready) v(vlogic)
+if v(xdut.xcore.fast_b) < 0.95*v(vlogic) | v(xdut.xcore.clamp_b) < 0.95*v(vlogic)
+  echo "Error: FAST or the output clamp is on in the operating point: the sequencer is not in its done state"
+end
+save v(xd) v(yd) i(vmp) i(vmn) v(ready) v(vlogic) v(xdut.xcore.fast_b) v(xdut.xcore.clamp_b)
 tran 10u 40u 10u 0.5u
 if vecmin(v(ready)) < 0.95*vecmax(v(vlogic))
   echo "Error: READY fell during the run"

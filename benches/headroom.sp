@@ -30,10 +30,13 @@ Ertb2 rtb2 0 xdut.xcore.tb2 0 1
 xrep rxp rxn rdp rdn rta1 rta2 rtb1 rtb2 0 eltp_replica
 .control
 set num_threads=1
-save @m.xdut.xcore.xsteer.xmsa1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xsteer.xmsa1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xsteer.xmsa2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xsteer.xmsa2.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xsteer.xmsb1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xsteer.xmsb1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xsteer.xmsb2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xsteer.xmsb2.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xsteer.xmt.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xsteer.xmt.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xsteer.xm5a.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xsteer.xm5a.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xsteer.xm5b.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xsteer.xm5b.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xsteer.xm6a.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xsteer.xm6a.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xsteer.xm6b.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xsteer.xm6b.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xmirp.xmin.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmirp.xmin.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xmirp.xmcin.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmirp.xmcin.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xmirp.xmout.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmirp.xmout.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xmirp.xmcout.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmirp.xmcout.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xmirp.xmf.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xmirp.xmf.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xmirp.xmfs.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xmirp.xmfs.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xmirn.xmin.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmirn.xmin.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xmirn.xmcin.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmirn.xmcin.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xmirn.xmout.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmirn.xmout.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xmirn.xmcout.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmirn.xmcout.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xmirn.xmf.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xmirn.xmf.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xmirn.xmfs.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xmirn.xmfs.msky130_fd_pr__nfet_01v8[vdsat] @m.xrep.xma1p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep.xma1p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrep.xma1m.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep.xma1m.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrep.xma2p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep.xma2p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrep.xma2m.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep.xma2m.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrep.xmb1p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep.xmb1p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrep.xmb1m.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep.xmb1m.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrep.xmb2p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep.xmb2p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrep.xmb2m.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep.xmb2m.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrep.xma1p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xrep.xma1m.msky130_fd_pr__nfet_01v8_lvt[id] @m.xrep.xma2p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xrep.xma2m.msky130_fd_pr__nfet_01v8_lvt[id] @m.xrep.xmb1p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xrep.xmb1m.msky130_fd_pr__nfet_01v8_lvt[id] @m.xrep.xmb2p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xrep.xmb2m.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xmirp.xmin.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xmirn.xmin.msky130_fd_pr__pfet_01v8[id] v(ready) v(vlogic)
+save @m.xdut.xcore.xsteer.xmsa1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xsteer.xmsa1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xsteer.xmsa2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xsteer.xmsa2.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xsteer.xmsb1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xsteer.xmsb1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xsteer.xmsb2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xsteer.xmsb2.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xsteer.xmt.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xsteer.xmt.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xsteer.xm5a.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xsteer.xm5a.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xsteer.xm5b.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xsteer.xm5b.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xsteer.xm6a.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xsteer.xm6a.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xsteer.xm6b.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xsteer.xm6b.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xmirp.xmin.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmirp.xmin.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xmirp.xmcin.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmirp.xmcin.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xmirp.xmout.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmirp.xmout.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xmirp.xmcout.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmirp.xmcout.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xmirp.xmf.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xmirp.xmf.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xmirp.xmfs.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xmirp.xmfs.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xmirn.xmin.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmirn.xmin.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xmirn.xmcin.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmirn.xmcin.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xmirn.xmout.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmirn.xmout.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xmirn.xmcout.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmirn.xmcout.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xmirn.xmf.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xmirn.xmf.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xmirn.xmfs.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xmirn.xmfs.msky130_fd_pr__nfet_01v8[vdsat] @m.xrep.xma1p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep.xma1p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrep.xma1m.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep.xma1m.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrep.xma2p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep.xma2p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrep.xma2m.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep.xma2m.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrep.xmb1p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep.xmb1p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrep.xmb1m.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep.xmb1m.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrep.xmb2p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep.xmb2p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrep.xmb2m.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep.xmb2m.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrep.xma1p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xrep.xma1m.msky130_fd_pr__nfet_01v8_lvt[id] @m.xrep.xma2p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xrep.xma2m.msky130_fd_pr__nfet_01v8_lvt[id] @m.xrep.xmb1p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xrep.xmb1m.msky130_fd_pr__nfet_01v8_lvt[id] @m.xrep.xmb2p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xrep.xmb2m.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xmirp.xmin.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xmirn.xmin.msky130_fd_pr__pfet_01v8[id] v(ready) v(vlogic) v(xdut.xcore.fast_b) v(xdut.xcore.clamp_b)
 op
 if v(ready) < 0.95*v(vlogic)
   echo "Error: READY is low in the operating point: the sequencer is not in its done state"
+end
+if v(xdut.xcore.fast_b) < 0.95*v(vlogic) | v(xdut.xcore.clamp_b) < 0.95*v(vlogic)
+  echo "Error: FAST or the output clamp is on in the operating point: the sequencer is not in its done state"
 end
 tran 1u 80u 0 0.2u
 * a dead or unbiased macro would read well inside every margin: each mirror input carries 24-41 uA at X = 0

@@ -23,10 +23,13 @@ xdut vdd vddl 0 xp xn yp yn en clk outp outn ready stailgm
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xd) v(yd) i(vmp) i(vmn) v(ready) v(vlogic)
+save v(xd) v(yd) i(vmp) i(vmn) v(ready) v(vlogic) v(xdut.xcore.fast_b) v(xdut.xcore.clamp_b)
 op
 if v(ready) < 0.95*v(vlogic)
   echo "Error: READY is low in the operating point: the sequencer is not in its done state"
+end
+if v(xdut.xcore.fast_b) < 0.95*v(vlogic) | v(xdut.xcore.clamp_b) < 0.95*v(vlogic)
+  echo "Error: FAST or the output clamp is on in the operating point: the sequencer is not in its done state"
 end
 tran 10u 250u 10u 0.5u
 if vecmin(v(ready)) < 0.95*vecmax(v(vlogic))

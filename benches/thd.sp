@@ -19,6 +19,9 @@ op
 if v(ready) < 0.95*v(vlogic)
   echo "Error: READY is low in the operating point: the sequencer is not in its done state"
 end
+if v(xdut.xcore.fast_b) < 0.95*v(vlogic) | v(xdut.xcore.clamp_b) < 0.95*v(vlogic)
+  echo "Error: FAST or the output clamp is on in the operating point: the sequencer is not in its done state"
+end
 tran 2n 14u 0 5n
 let out = i(vmp) - i(vmn)
 wrdata thd.txt out

@@ -4,7 +4,7 @@
 # Pair device size (um); the dummies, the array pitch, the rows, the tracks and the ring follow from it.
 # xschem/stailgm_eltp.sch must give its pairs and dummies the same size.
 set pair_w 3.0
-set pair_l 2.0
+set pair_l 2.75
 
 # Arrangement (x to the right, row 0 on top; every device S left, D right, gates facing the channel):
 #            col 0    1     2     3     4     5

@@ -33,6 +33,13 @@ def main():
         print(f".nodeset {values}")
         print(f".nodeset v({args.prefix}.{net})={args.high}")
     print(f".nodeset v({args.prefix}.gated_clk)={args.high}")
+    # The release flop holds itself (its D is high once Q is), so DC has a second, unreleased solution; under
+    # mismatch the solver found it with READY up. Its D and the gates it drives are set too: clamp open, FAST off.
+    release = [fields for fields in flops if fields[-2] == "release_q"][0]
+    parent = args.prefix.rsplit(".", 1)[0]
+    print(f".nodeset v({args.prefix}.{release[2].lower()})={args.high}")
+    print(f".nodeset v({parent}.clamp)=0 v({parent}.clamp_b)={args.high} v({parent}.fast)=0 "
+          f"v({parent}.fast_b)={args.high}")
 
 
 if __name__ == "__main__":

@@ -19,11 +19,13 @@ TAIL_POWERS = (0.5, 1.0, 1.5, 2.0, 2.5)  # each ELTP coefficient against the pai
 X_POWERS = (1, 3, 5)      # odd terms of a cell's differential current against X
 MIN_TAIL = 0.5e-6         # a cell's level counts for the law from this tail current up
 MIN_LEVELS = 6
-# Law residual at any level, share of the macro's full-scale drain current. The fits' real error: at most
-# 0.43% FS on the reviewed macro (R35), 0.42% at tt and 0.55% at sf_cold on the W=2 L=2 pairs.
-ELTP_FIT_TOL = 0.0075
+# Law residual at any level, share of the macro's full-scale drain current. The fits' real error: 0.06-0.32% FS
+# at the five corners with the L=2.75 pairs and levels to 0.75 V (0.69% at sf cold with levels to 0.9 V).
+ELTP_FIT_TOL = 0.005
 MIRROR_MIN_POINTS = 5     # mirror sweep points within the drains' range, for its line
-VG_LEVELS = (0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 0.9)  # ELTP block: sink gate levels (V)
+# ELTP block: sink gate levels (V). They reach a pair tail of 60-86 uA, twice the most the steering gives
+# (27-33 uA): levels to 0.9 V (up to 99 uA) stretched the tail law and left 0.69% FS of residual at sf cold.
+VG_LEVELS = (0.45, 0.5, 0.55, 0.6, 0.625, 0.65, 0.675, 0.7, 0.75)
 NGSPICE_TIMEOUT = 900     # s for one block deck
 FRAGMENT_INCLUDE = ".include @ROOT@/model/decks/"  # a shared part of the block decks
 TAILS = ("ita1", "ita2", "itb1", "itb2")  # tail meters of the steering and ELTP blocks

@@ -5,6 +5,7 @@ failed checks of each wake and each sleep: the clamp's release edge and READY's 
 levels while counting, awake and asleep, and the product while READY is high.
 """
 import os
+import shutil
 import sys
 from pathlib import Path
 
@@ -147,8 +148,11 @@ def main():
         model.run_deck("model_grid", folder, root, {"DIR": folder, "ROOT": root, "OSDI": osdi})
         grid = read_wrdata(folder / "model_grid.txt", ("x", "y", "out"))
         fs_on = grid_error(grid["x"], grid["y"], grid["out"])["fs"]
+        # ngspice lower-cases a .model's sim_args, so the compiled RTL goes beside the deck under a plain name
+        vvp_local = folder / "stailgm_wake_cosim.vvp"
+        shutil.copyfile(vvp, vvp_local)
         model.run_deck("seq_bench", folder, root, {
-            "DIR": folder, "ROOT": root, "OSDI": osdi, "VVP": vvp, "VTH": f"{vlogic / 2:.4f}",
+            "DIR": folder, "ROOT": root, "OSDI": osdi, "VVP": vvp_local.name, "VTH": f"{vlogic / 2:.4f}",
             "VLOGIC": f"{vlogic:.4f}", "EN_PWL": en_pwl(WAKES, vlogic), "TSTOP": f"{STOP * 1e9:.0f}n"})
         data = read_wrdata(folder / "seq_bench.txt", COLUMNS)
         failures = check_run(data, vlogic, fs_on, release_edge, ready_lag)

@@ -166,14 +166,14 @@ def orthogonal_bend(peak):
     return lambda x: np.interp(x, X, bend)
 
 
-@pytest.mark.parametrize("share, failing", [(0.007, False), (0.008, True)])
+@pytest.mark.parametrize("share, failing", [(0.0045, False), (0.0055, True)])
 def test_law_residual_guard_at_its_share_of_full_scale(tmp_path, monkeypatch, share, failing):
-    # one level of cell B (39 uA) off its law by share of the 16.5 uA full scale; guard at 0.75%
+    # one level of cell B (39 uA) off its law by share of the 16.5 uA full scale; guard at 0.5%
     bent = f"eltp_0_{model.VG_LEVELS[5]:g}"
     def spoil(name, columns):
         return eltp_data("b", LEVEL_TAILS[5], extra=orthogonal_bend(share * 16.5e-6)) if name == bent else columns
     if failing:
-        with pytest.raises(MeasurementError, match="law off by 0.80% of full scale at 39 uA"):
+        with pytest.raises(MeasurementError, match="law off by 0.55% of full scale at 39 uA"):
             characterise(tmp_path, monkeypatch, spoil)
     else:
         characterise(tmp_path, monkeypatch, spoil)
