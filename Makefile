@@ -48,7 +48,7 @@ build/bench/eltp_replica.spice: build/xschem/stailgm_eltp.spice
 	sed 's/^\.subckt stailgm_eltp /.subckt eltp_replica /' $< > $@
 	@grep -q '^\.subckt eltp_replica ' $@ || { echo "no subckt stailgm_eltp in $<"; exit 1; }
 
-# 30 fixed-seed mismatch samples of the macro's linearity at tt and sf_cold (about 20 minutes on 8 cores); not
+# 30 fixed-seed mismatch samples of the macro's linearity at tt and sf_cold (about 3 minutes on 8 cores); not
 # run by CI. Results go to build/mismatch/; the README records them.
 .PHONY: linearity-mismatch
 linearity-mismatch: all

@@ -64,16 +64,18 @@ The paper's multiplier ran from +-2.5 V in 0.7 um CMOS. At 1.62 V:
 - Headroom: a PMOS diode mirror input would sit at VDDA - VSG = 0.36 V at sf cold, under the 0.7 V that the
   lvt pair drains need. The mirror input is level-shifted by an NMOS follower (nfet_01v8_lvt W=80 L=0.5 at
   9-16 uA, in an isolated p-well with its body at its source, so its VGS carries no body effect). This makes a
-  local loop, compensated by 0.5 pF at the input node (stability bench; figures in the README).
+  local loop, compensated by 0.86 pF at the input node (stability bench; figures in the README). The mirror
+  devices are W=24 L=0.75 (18 um2): their VT mismatch carried most of the macro's linearity spread under
+  mismatch (doc/design_notes.rst).
 - Y side: the control quad's sources sit 1.25-1.36 V up, so Y runs at 0.15 V common mode, the quad's wells
-  are at VDDA, and the quad tail is wide (W=119 L=1; quad and tail keep 73-149 mV over Vdsat at the cold
-  corners, headroom bench).
+  are at VDDA, and the quad tail is wide (W=103 L=0.9; the headroom table below has the quad and tail).
 - Tail sizing: the tail sinks are W=100 L=4 (400 um2 each, Vdsat 0.10-0.15 V) in the 0.22-0.38 V left under
-  the lvt pairs. The quad tail (W=119 L=1) gives IP about 2.3 IT, and its 1.7 kOhm source degeneration shapes the
-  quad's steering toward a Y law near linear: the 5 x 5 grid reads 0.7-2.4% FS, but between its points the law
-  bends by 2.9-4.4% FS from its best-fit line (stretch row y_law), 6.2% from the chord at tt. The quad's full-steer voltage grows about 25%
-  from 0 to 85 C, so the excess IP - 2 IT grows too: the NBIAS diode is L=2 against the sinks' L=4, and IT/IP falls
-  from 0.436 to 0.386. The steered-off cell is then cut off at Y = +-200 mV at every corner, and clamps
+  the lvt pairs. The quad tail (W=103 L=0.9) gives IP about 2.4 IT, and its 1.7 kOhm source degeneration shapes
+  the quad's steering toward a Y law near linear: the 5 x 5 grid is met at every corner (README), but between its
+  points the law bends by 2.6-5.3% FS from its best-fit line (stretch row y_law). The quad's full-steer
+  voltage grows about 25% from 0 to 85 C, so the excess IP - 2 IT grows too: the NBIAS diode is L=2 against the
+  sinks' L=4 and MT is L=0.9 against the PBIAS diode's L=1, and IT/IP falls from 0.438 to 0.382 (0.399 at 85 C
+  and 1.62 V). The steered-off cell is then cut off at Y = +-200 mV at every corner, and clamps
   (pfet_01v8_lvt, gate at VSS) hold its tail node at 0.63-0.77 V, where the excess used to push the quad device
   feeding it out of saturation.
 - Cascode choice: low-voltage cascodes (W=48 L=0.5), biased from a replica of the cascode leg: a resistor
@@ -81,9 +83,10 @@ The paper's multiplier ran from +-2.5 V in 0.7 um CMOS. At 1.62 V:
   with their body effect, hangs from it (stailgm_casbias). The mirror devices get IB*RB, which follows their
   Vdsat with the reference current; input and output devices of each mirror see the same VSD. A regular cascode
   does not fit under 1.58 V, and the earlier single weak diode left the input cascode in triode at 1.98 V hot.
-- Pairs: W=3 L=2 nfet_01v8_lvt, sized for overdrive: one ELTP cell alone reads 0.80-0.85% FS at the cold
-  corners' 26 uA tail against about 1.7% at W=3 L=1 (scratch sweeps in doc/design_notes.rst; the extracted core
-  alone in the table below). The earlier reason for W=3 L=1 (square-law compression and short-channel expansion
+- Pairs: W=3 L=2.75 nfet_01v8_lvt, sized for overdrive and for matching: the extracted core alone at fs cold reads
+  0.59% FS, and at most 0.79% over 30 mismatch seeds, against 0.80% and 1.20% at W=3 L=2 and about 1.7% nominal
+  at W=3 L=1 (core bench; doc/design_notes.rst). Longer pairs lower the strong cell's tail node: L=3 left its sinks
+  37 mV over Vdsat at fs hot, L=2.75 53 mV. The earlier reason for W=3 L=1 (square-law compression and short-channel expansion
   cancelling) was refuted by measurement: the pairs compress 1.12 times the square law at that size.
 
 Headroom over the X sweep at Y = +200 mV, simulated
@@ -108,13 +111,13 @@ level, core extracted):
      - ff_hot
      - fs_hot
    * - worst margin (mV)
-     - 75
-     - 56
-     - 59
-     - 56
-     - 86
-     - 92
-     - 83
+     - 85
+     - 67
+     - 69
+     - 68
+     - 95
+     - 101
+     - 53
    * - worst device
      - mirror MIN
      - mirror MIN
@@ -122,26 +125,27 @@ level, core extracted):
      - mirror MIN
      - mirror MIN
      - mirror MIN
-     - cascode MCIN
-   * - mirror MIN / cascode MCIN (mV)
-     - 75 / 262
-     - 56 / 312
-     - 59 / 402
-     - 56 / 239
-     - 86 / 173
-     - 92 / 173
-     - 88 / 83
+     - tail sink (strong cell)
+   * - mirror MIN / cascode MCIN / tail sinks / quad (mV)
+     - 85 / 291 / 128 / 239
+     - 67 / 336 / 137 / 88
+     - 69 / 425 / 187 / 71
+     - 68 / 270 / 140 / 144
+     - 95 / 206 / 106 / 128
+     - 101 / 211 / 106 / 328
+     - 99 / 121 / 53 / 358
 
 The split between MIN and MCIN is set by IB*RB, which grows 1.6 times from cold to hot against Vdsat's 1.33: the
 cold mirror devices and the hot cascodes are the two ends. A review found 34-38 mV at ff and fs, 0 C, 1.62 V,
-corners that no configuration runs (doc/design_review.rst, V3).
+corners that no configuration runs (doc/design_review.rst, V3), with the mirror devices at W=16 L=0.5 and the pairs
+at L=2. The strong cell's sinks at fs hot carry 47 uA under pairs whose VGS grows with their overdrive (L=2.75).
 
 Current budget (tt, 1.8 V, 27 C)
 ---------------------------------
 
-Active supply current (VDD + VDD_LOGIC, from a transient, CLK running): 349 uA against 400 uA.
+Active supply current (VDD + VDD_LOGIC, from a transient, CLK running): 346 uA against 400 uA.
 Of this, the reference draws about 48 uA (its own tt simulation); the rest is the core's four tail sinks
-(39 uA each at tt, sink current; the strong cell's tail at X = Y = +200 mV is 29.9 uA, core bench), the two mirror outputs, the followers (2 x 12 uA) and the cascode bias (8 uA, through the replica leg). The split was
+(38 uA each at tt, sink current; the strong cell's tail at X = Y = +200 mV is 30.1 uA, core bench), the two mirror outputs, the followers (2 x 12 uA) and the cascode bias (8 uA, through the replica leg). The split was
 not measured in the macro.
 
 Wake sequence
@@ -213,8 +217,8 @@ Drawn ELTP core
 ---------------
 
 layout/stailgm_eltp.tcl draws both ELTP cells and the averaging network in Magic from the kit's device
-generators: 18.7 x 37.25 um (696.6 um2 with implant margins), 44.1 fF of extracted wiring (DP 11.1 fF, DN 10.9 fF
-in all), from ``signoff extract signoff/stailgm_core.toml stailgm_eltp``.
+generators: 23.2 x 37.25 um (864 um2 with implant margins) with the pairs at W=3 L=2.75, 48.6 fF of extracted
+wiring (DP 12.4 fF, DN 12.2 fF in all), from ``signoff extract signoff/stailgm_core.toml stailgm_eltp``.
 
 ::
 
@@ -225,7 +229,7 @@ in all), from ``signoff extract signoff/stailgm_core.toml stailgm_eltp``.
 
 Cells A and B form a checkerboard and each is a cross-coupled quad: each cell's DP-side and DN-side devices sit
 point-symmetric about the array centre, so a linear gradient in x or y gives neither cell an offset, and A and B
-have equal first and second moments in x and y. Not cancelled: A and B's xy moments are opposite (+-8.9 um2), and
+have equal first and second moments in x and y. Not cancelled: A and B's xy moments are opposite, and
 within a cell the x^2 term of a quadratic gradient (the script's opening comment has the arithmetic). R1 and R2
 have equal first and second moments. The dummies are in the schematic too (four pair devices, two resistor
 strips, every pin on VSS); a VSS tap ring runs round both blocks. signoff/stailgm_core.toml (kind analog) holds
@@ -245,34 +249,34 @@ no current, drains into the output mirrors, X swept +-200 mV):
      - fs_cold
      - ff_hot
    * - core_linearity (% FS, max 1)
-     - 0.58
-     - 0.76
-     - 0.87
-     - 0.81
-     - 0.38
+     - 0.43
+     - 0.56
+     - 0.66
+     - 0.59
+     - 0.29
    * - strong cell's tail at X = Y = +200 mV (uA)
-     - 29.9
-     - 26.9
-     - 26.2
-     - 25.9
+     - 30.1
+     - 27.0
+     - 26.3
+     - 25.8
      - 32.6
    * - steered-off cell's tail there (uA)
-     - 0.003
+     - 0.001
      - 0.001
      - 0.000
-     - 0.061
-     - 0.082
+     - 0.016
+     - 0.022
    * - core_linearity_mismatch, 30 seeds (% FS, max 1)
-     - 0.51-0.76
+     - 0.41-0.56
      -
      -
-     - 0.70-1.11 (6 over)
+     - 0.55-0.79
      -
 
 From ``signoff run signoff/stailgm_core.toml`` (figures core_tail_strong_ua, core_tail_weak_ua and
 core_dev_pct_fs of benches/core.sp). The steered-off cell is cut off at every corner: its leftover is under
 0.1 uA (0.5% of full scale), where the excess that grows with temperature and the tail clamps put it. The
-fs-cold mismatch row is pending (signoff/pending; the sources are in doc/design_notes.rst).
+sources of the mismatch spread are in doc/design_notes.rst.
 
 .. image:: eltp_layout.png
 
@@ -290,10 +294,10 @@ at the macro output:
   output mirrors): each pair's tail
   current at 17 values of Y 25 mV apart, interpolated linearly and clipped at zero (a tail steered to
   nothing has a corner that a polynomial does not follow);
-- ELTP block (the drawn core, extracted, tails from kit sinks at nine levels, drains into the output mirrors,
+- ELTP block (the drawn core, extracted, tails from kit sinks at nine levels (pair tails up to about twice the macro's), drains into the output mirrors,
   each mirror's input topped up to the macro's drain current at X = Y = +200 mV less the cell's own, so the
   drains sit and move as the macro's): each cell's differential current F = g1 X + g3 X^3 + g5 X^5, each g_k a
-  sum of it^(j/2), j = 1..5, within 0.75% of the macro's full scale at every level; and the averaging network's
+  sum of it^(j/2), j = 1..5, within 0.5% of the macro's full scale at every level; and the averaging network's
   input resistance;
 - mirror block (mirror with its bias into the column diode): I(OUT) = m I(IN) + I0, fitted over the drain
   currents of the steering block's sweep (the range the macro uses);
@@ -315,17 +319,17 @@ Figures from the model bench in the CI run named in the README:
      - ss_hot
      - ff_hot
    * - full scale, model against transistors (%, within 3)
-     - +0.36
-     - +0.41
-     - +0.67
-     - +0.34
-     - +0.17
+     - -0.16
+     - +0.00
+     - +0.01
+     - -0.18
+     - -0.31
    * - model grid error (% FS, max 3)
-     - 0.50
-     - 0.59
-     - 1.42
-     - 1.29
-     - 0.86
+     - 0.92
+     - 1.32
+     - 0.87
+     - 2.47
+     - 0.74
 
 The transistor reference in the model bench is the macro at X = Y = +200 mV with the drawn core extracted and
 the sequencer's kit cells as ``signoff extract`` gives them. The sequencer bench (row sequencer_bench) runs the
@@ -337,4 +341,5 @@ Not done
 --------
 
 Not simulated: the top level's layout (it is not drawn: blocks other than the core are schematics with
-estimated wire loads), noise, and mismatch on the extracted core beyond the feedthrough row's 30 samples.
+estimated wire loads), noise, and mismatch beyond the rows that run it (feedthrough, core_linearity_mismatch,
+linearity_mismatch) and ``make linearity-mismatch``: the grid error and the Y law are not run with mismatch.

@@ -133,6 +133,12 @@ scratch ngspice decks of the signal path with an ideal bias current, before the 
        pairs: -1.07 to +0.42% over the corners (held drains and 5-90 uA: -0.15 to +0.92%). What is left is
        the law: 0.2-0.4% FS at the full-scale tail (the top levels, past the macro's tails, bend the fit), and
        at ff hot the weak cell at 0.4-0.6 uA, below the lowest level fitted (about -0.7%)
+   * - model bench with the planted cell-B fault, pairs L=2.75: no figure at sf cold (ELTP law off by 0.79% FS,
+       guard 0.75%; 0.69% without the fault: CI-length run)
+     - the sink gate levels went to 0.9 V, a pair tail of 67-99 uA against the 27-33 uA the steering gives; the
+       five-power tail law bent to reach the top levels
+     - levels 0.45-0.75 V (to 60-86 uA): the law's residual is 0.06-0.32% FS at the five corners and 0.07-0.37%
+       with the fault, which reads 43-44% FS of grid error; the guard went down to 0.5%
 
 Linearity over temperature: attempts (row linearity, limit 1% FS at every corner)
 ---------------------------------------------------------------------------------
@@ -415,6 +421,13 @@ at sf cold: 0.863 against 0.856; a 40 us ramp read 0.869), and take 20-40 s agai
 staircase with 4 us holds read 0.06% FS more grid error: the steered-off cell's tail node floats on its sink's
 output resistance, with a time constant near 1 us.
 
+The operating point itself can land in the wrong state. One sf cold mismatch sample of the linearity bench read
+READY high with FAST on and the clamp shut, and gave 0.68% FS on a full scale of 1.7 uA (15-20 uA for the
+others). The release flop holds itself (its D is high once its Q is), so DC has an unreleased solution too, and
+the nodesets on the flops' latch nodes did not hold it. seq/done_nodeset.py now sets the release flop's D and the
+gates it drives (clamp open, FAST off) as well, and the DC-started benches stop with an error when FAST or the
+clamp is on after the operating point. The sample then read 1.12% FS on 14.7 uA: a real miss of that design.
+
 Bench run time
 --------------
 
@@ -477,7 +490,141 @@ Ten fs-cold samples re-run with one device family's mismatch parameter at zero (
 The pairs (lvt A_VT 5.5 mV um, 2.2 mV sigma at W=3 L=2) carry the largest part, the tail currents the rest;
 the resistors none. Attempt 2: pairs W=6 L=4 (same W/L, four times the area, layout redrawn by its script's two
 variables, DRC and LVS clean, 1328 um2): 2 of 30 over (max 1.13%); but the macro then read linearity 0.96% at fs
-cold and grid error 2.71% at fs hot, against 0.93% and 2.39%, so it was not taken. The row stands pending.
+cold and grid error 2.71% at fs hot, against 0.93% and 2.39%, so it was not taken. The row stood pending until
+the longer pairs of the next section.
+
+Linearity under mismatch: longer pairs, the quad tail, the mirror devices (design review R42)
+-------------------------------------------------------------------------------------------------
+
+Where the spread comes from. The core bench's part 1 gives the strong cell a tail current that spreads with
+sigma 1.97 uA (7.5%) at fs cold over 30 seeds (21.7-30.2 uA), and a lower tail reads worse: the two worst
+samples (1.20 and 1.03% FS) had the two lowest tails (21.8 and 21.7 uA). With the nfet family's mismatch at zero
+the tail's sigma falls to 0.89 uA, with the pfet family's to 1.54 uA. A 1 mV gate offset on each bias device
+moves the tail by (% per mV): the reference's NMOS mirror XMN1 -2.3, XMN2 +1.2, XMNP +1.1 (W=4 L=1), its PMOS
+pair XMP1 +1.0, XMP2 -1.0, the PBIAS diode XMPD +1.0 (W=10 L=1), XMPN -1.4, the NBIAS diode MND -2.0, the sinks
++1.0, MT +0.4, the quad under 0.1. Times each device's sigma VT from the kit's matching constants, the
+reference's small devices lead: XMN1 3.9%, XMN2 2.0%, XMNP 1.9%, XMP1 1.9%, XMPD 1.8%, XMPN 1.5%; MND 0.8%, the
+sinks 0.2%. Upsizing those devices puts gate on the reference's nodes, which the fast-settle path does not
+drive; it was not tried.
+
+The core's own sensitivity falls with its overdrive, so the pairs were made longer at W=3. Scratch runs of the
+benches (signoff sim; schematic top level, core extracted; core bench at fs cold nominal and its 30 seeds; the
+macro's seven corners):
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - core, fs cold (% FS): nominal / worst of 30
+     - linearity (% FS)
+     - grid error (% FS)
+     - headroom (mV)
+   * - 0: pairs W=3 L=2, MT W=119 L=1 (before)
+     - 0.80 / 1.20 (4 over)
+     - 0.48-0.92 (CI)
+     - 0.75-2.02 (CI)
+     - 56 (CI)
+   * - 1: pairs L=3
+     - 0.52 / 0.86
+     - 0.37-0.64
+     - 0.92-3.96: ss hot 3.96, fs hot 3.83, ff hot 2.66
+     - 37: the strong cell's sinks at fs hot
+   * - 2: pairs L=2.5
+     - 0.67 / 0.95
+     - not run
+     - not run
+     - not run
+   * - 3: L=3, NBIAS family 1.4 times wide (diode 7 um fingers against the sinks' 5)
+     -
+     - 0.30-0.65
+     - 0.55-5.12: cold 4.0-5.1 (IT/IP 3.6% lower)
+     - 61
+   * - 4: L=3, NBIAS family 1.5 times, 5 um fingers
+     -
+     - not run
+     - 1.79-5.61
+     - 48; wake-up 318 ns at ss cold, 10.6% FS off at READY
+   * - 5: L=3, NBIAS family 1.75 times
+     -
+     - not run
+     - not run
+     - 52; wake-up 360 ns, 17% FS off at READY
+   * - 6: L=3, sinks L=3 (diode W=55)
+     -
+     - not run
+     - 5.7-11.9 (IT/IP 0.386 at tt)
+     - 45
+   * - 7: L=3, MT L=0.8 W=85
+     -
+     - not run
+     - 0.79-4.31
+     - 38
+   * - 8: L=3, MT L=0.9 W=103
+     -
+     - not run
+     - 0.82-3.34 (ss hot)
+     - 38
+   * - 9: L=2.75, MT L=0.9 W=103 (chosen)
+     - 0.59 / 0.79
+     - 0.35-0.65
+     - 0.96-2.83 (ss hot)
+     - 53 (sinks, fs hot)
+
+More overdrive raises the pairs' VGS, and at X = +200 mV the strong cell's tail node falls: the sinks carry
+47 uA at fs hot and their margin went from about 70 mV (L=2) to 37 mV (L=3). Wider sinks need the whole NBIAS family
+wider to keep IT (a diode with other finger widths moved IT/IP by 3.6%, attempt 3), and 1.5 times the NBIAS gate
+spoiled the wake-up (attempts 4, 5): the fast path presets NBIAS, but after it lets go the one NBIAS diode must
+carry any error on the larger capacitance. L=2.75 keeps 53 mV. The longer pairs also need IT/IP to fall faster
+with temperature: with MT at L=1 the grid error was 2.7-4.0% hot (attempt 1). IT/IP over temperature against
+MT's and the diodes' lengths, operating points of the multiply bench (attempt 1's sizes): MT L=0.8 0.409 at 0 C to
+0.348 at 85 C (ratio 1.175), L=1 0.439 to 0.388 (1.132), L=1.2 1.125; the NBIAS diode at L=1.5 1.131, L=2.5 1.095;
+XMPN at L=0.8 or 1.2 1.09-1.13. MT at L=0.9 W=103 gives 0.438 at 0 C to 0.382 at 85 C and 1.98 V (0.399 at
+1.62 V, where MT's shorter channel gives less IP): ss hot keeps the worst grid error, 2.83% FS.
+
+The macro's own spread. Linearity bench, tt, three of the eight seeds with one device family's mismatch at zero
+(% FS; nominal 0.44):
+
+.. list-table::
+   :header-rows: 1
+
+   * - sample
+     - all
+     - lvt pairs
+     - nfet
+     - pfet
+     - pfet lvt (clamps)
+     - resistors
+   * - 5
+     - 0.64
+     - 0.71
+     - 0.64
+     - 0.47
+     - 0.64
+     - 0.64
+   * - 1
+     - 0.57
+     - 0.52
+     - 0.56
+     - 0.49
+     - 0.57
+     - 0.57
+   * - 2
+     - 0.52
+     - 0.50
+     - 0.52
+     - 0.45
+     - 0.52
+     - 0.52
+
+The pfet family carries it. The kit's mismatch term goes as 1/sqrt(L W mult), and mult enters nothing else, so
+one block's devices can be matched alone by a large mult on their instances: for sample 5 the output mirrors'
+pfets alone take it to 0.46% (1: 0.48%), MIN and MOUT alone 0.46%, the cascodes, the reference, the steering and
+the cascode bias 0.63-0.64%. A VT offset between a mirror's MIN and MOUT gives it a gain error that goes as
+1/Vov, so it moves with the drain current over the X sweep. MIN and MOUT went from W=16 L=0.5 (8 um2) to W=24
+L=0.75 (18 um2); W=32 L=1 put four times the gate on the loop's second pole and left 46 deg of phase margin, and
+W=24 L=0.75 needed CC 21 x 21 um (0.86 pF; 16 x 16 left 55 deg, 19 x 19 62 deg). The X bandwidth at ss hot fell
+from 77 to 50 MHz. Linearity under mismatch, 30 seeds (make linearity-mismatch): tt 0.43-0.67% FS, sf cold
+0.46-0.97%, none over 1% (with W=16 L=0.5: tt 0.44-0.79%, sf cold 0.47-1.12%, 3 over).
 
 Junctions going to sleep (project row rail_junctions_switching)
 ----------------------------------------------------------------

@@ -212,8 +212,10 @@ the shortest bench that shows it; all four held for the plan as written.
      - review of the built macro: the ELTP law's guard at 2% of the largest cell current (about 5% FS), the
        fits' real error at most 0.43% FS
      - M
-     - the guard at 0.75% of the macro's full-scale drain current, from the steering block
-     - tests/test_model_characterise.py (a level 0.7% FS off its law passes, 0.8% fails)
+     - the guard at 0.5% of the macro's full-scale drain current, from the steering block; the ELTP block's
+       levels reach 60-86 uA, about twice the steering's tails, so the real residual is 0.06-0.32% FS (0.69% at
+       sf cold with levels to 0.9 V, design notes)
+     - tests/test_model_characterise.py (a level 0.45% FS off its law passes, 0.55% fails)
    * - R26
      - review of the built macro: linearity 1.276% FS at fs 1.62 V 0 C and 1.075% at fs 1.98 V 85 C, corners
        the sign-off never ran
@@ -227,7 +229,7 @@ the shortest bench that shows it; all four held for the plan as written.
      - review of the built macro: linearity rested on the weak cell's leftover tail, whose saturating output
        cancelled the strong cell's compression; the cell alone read 1.05% tt, 1.43% sf cold
      - S
-     - pairs W=3 L=1 -> W=3 L=2; the core bench copies the macro's strong-cell tail current at X = Y = +200 mV
+     - pairs W=3 L=1 -> W=3 L=2, then L=2.75 (R42); the core bench copies the macro's strong-cell tail current at X = Y = +200 mV
        (measured in the same deck from the macro's own bias and steering) into one cell and holds the other
        cell's tails at no current. The weak cell's leftover is removed rather than used: the excess IP - 2 IT
        grows with temperature (NBIAS diode L=2 against the sinks' L=4), so the weak cell is cut off at
@@ -251,7 +253,8 @@ the shortest bench that shows it; all four held for the plan as written.
        cell's, is left out; a bench that finds a mirror input under 5 uA voids the run). Cascode bias
        redesigned: VCAS from a replica leg (IB through a resistor, then a diode copy of the cascodes with their
        body effect), cascodes W=16 -> 48, the input follower in an isolated p-well with its body at its
-       source, and the NBIAS devices twice as wide; the mirror loop's compensation 0.35 -> 0.5 pF
+       source, and the NBIAS devices twice as wide; the mirror loop's compensation 0.35 -> 0.5 pF (0.86 pF
+       with the larger mirror devices of R42)
      - row headroom at all seven macro corners; row stability (the new mirror loop)
    * - R30
      - review of the built macro: the steered-off cell said to be off at Y = +-200 mV; the tails said to
@@ -310,12 +313,14 @@ the shortest bench that shows it; all four held for the plan as written.
      - S
      - the weak cell's share removed from the core's own row (R27); fixed-seed mismatch rows on the core and
        the macro. Where the spread comes from: ten fs-cold samples of the core bench re-run with one device
-       family's mismatch at zero. The pairs' VT (lvt, 2.2 mV sigma at W=3 L=2) and the tail currents (sinks,
-       mirrors, bias) each move it; the averaging resistors do not (doc/design_notes.rst). Pairs W=6 L=4 halve
-       the pairs' part (2 of 30 over instead of 6) but cost macro linearity at fs cold; not taken
+       family's mismatch at zero: the pairs' VT and the strong cell's tail current (7.5% sigma at fs cold, from
+       the reference's W=4 L=1 and W=10 L=1 devices) move the core; in the macro the output mirrors' MIN/MOUT
+       (pfet, 8 um2) carry most of it, a gain error that moves with the drain current (doc/design_notes.rst,
+       per-device sensitivities and family and block knock-outs). Fix: pairs W=3 L=2.75 (more overdrive, 8.25
+       um2), MT W=103 L=0.9 for the Y law that the longer pairs need, MIN/MOUT W=24 L=0.75 (18 um2) with
+       0.86 pF compensation. The reference's devices are not upsized (their gate is on the wake-up path)
      - project rows core_linearity_mismatch (30 samples at tt and fs_cold) and linearity_mismatch (8 samples
-       at tt); the 30-sample macro record at tt and sf_cold is `make linearity-mismatch`, not run in this
-       change (see README)
+       at tt); `make linearity-mismatch` (30 samples at tt and sf_cold), recorded in the README
 
 Review of the revised steering and cascode bias
 -----------------------------------------------
@@ -340,7 +345,8 @@ specification, the plan and the revision's description. Findings and what was do
      - none in this revision: no point of degeneration, excess and pair size tried bends the Y law below 3%
        at every corner (design notes, attempts 17-22 and the Y-law sweeps). The figure is now printed and
        stated in the README and the datasheet
-     - project stretch row y_law (Y swept at X = +200 mV, deviation from the best-fit line: 2.9-4.4% FS)
+     - project stretch row y_law (Y swept at X = +200 mV, deviation from the best-fit line: 2.6-5.3% FS with the
+       L=2.75 pairs, 2.6-4.6% before)
    * - V2
      - tt, 10 mismatch seeds: IT/IP moves 1.35% sigma, more than the chosen point's +-2.5% window allows at 3
        sigma; grid error after an offset and feedthrough trim 1.1-4.1% FS, 2 of 10 over 3%
@@ -353,7 +359,7 @@ specification, the plan and the revision's description. Findings and what was do
      - S
      - none in this revision: the split's resistor over-tracks Vdsat (design notes); a triode replica of MIN
        is the next step
-     - review's runs only; the row holds at the seven configured corners (57-94 mV)
+     - review's runs only; the row holds at the seven configured corners (53-101 mV with the present sizes)
    * - V4
      - ff hot, Y between 0 and 175 mV: the weak cell's clamps carry 9-937 nA and move the output by 0.16-4.5%
        FS against no clamps; 7 nA at a conducting tail of 0.372 V, not under 1 nA as the size note said
@@ -365,7 +371,7 @@ specification, the plan and the revision's description. Findings and what was do
      - tt, 10 seeds: static output offset at X = Y = 0 of -10.7 to +13.9% FS (sigma 8.8%), which the
        feedthrough row cancels by construction
      - M
-     - none in this revision; stated in the README. The mirror devices MIN/MOUT (W=16 L=0.5) are the likely
-       source, not yet separated
+     - MIN/MOUT went from 8 to 18 um2 for the linearity spread (R42), which should cut this offset by about
+       a third; it was not measured again and no row judges it (README)
      - review's runs only (not a row)
 

@@ -20,18 +20,16 @@ currents into the summing column's NMOS diodes.
              │ into cell B tails      │ into cell A tails   (sinks IT from NBIAS)
   XP ─ Ravg ─ XM ─ Ravg ─ XN   ELTP cell A: pairs (XP,XM) (XM,XN); cell B the same
                      │ DP, DN: drains cross-coupled, DP - DN = B - A
-  2 x LV cascode PMOS mirror, input level-shifted by an NMOS follower (local loop, 0.5 pF MIM); cascode bias from a replica leg
+  2 x LV cascode PMOS mirror, input level-shifted by an NMOS follower (local loop, 0.86 pF MIM); cascode bias from a replica leg
         OUTP ◄──┘        └──► OUTN        (clamp OUTP-OUTN until release)
 ```
 
 ## Results
 
-From the clean-clone run of `.ci/run` (an empty HOME, ../shared beside it) on this circuit, on 8 cores with the
-three configurations at once: 33 minutes, about the 30 aimed at (the macro configuration runs 24 minutes of rows
-and 8 of planted faults). The figures are from each configuration's build/signoff/NAME/spec/values.csv. That run
-ended SIGNOFF FAIL for stailgm on one more item: signoff's unit check read powerup_junctions_asleep's figure
-(0.012 mV against at most 100) as perhaps not in mV. The bench now declares the figure as printed (as_printed),
-and that row alone was re-run (passed, 0.012 mV at ff hot); the whole CI was not re-run after it.
+From the clean-clone run of `.ci/run` (an empty HOME, ../shared beside it) on commit 84d4976, on 8 cores with the
+three configurations at once: 27 minutes (the macro configuration runs 19 minutes of rows and 7 of planted
+faults). All three ended SIGNOFF PASS, with signoff/pending empty. The figures are from each configuration's
+build/signoff/NAME/spec/values.csv; later commits change only documents.
 Netlists: the ELTP core drawn (layout/stailgm_eltp.tcl) and simulated extracted with capacitance; the other
 blocks transistor schematics from xschem with junction areas and estimated wire loads; the sequencer's kit cells
 extracted from the kit layout. "Model" rows are the Verilog-A model, characterised from block simulations at the
@@ -40,57 +38,65 @@ Margin is at the worst corner, against the limit.
 
 | row | limit | tt | ss_cold | sf_cold | fs_cold | ss_hot | ff_hot | fs_hot | margin | status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| linearity (% FS) | 1 | 0.58 | 0.76 | 0.86 | 0.92 | 0.54 | 0.48 | 0.49 | 8% | met |
-| linearity_margin, stretch (% FS) | 0.7 | 0.58 | 0.76 | 0.86 | 0.92 | 0.54 | 0.48 | 0.49 | -31% | stretch: met at tt and hot |
-| core_linearity, core alone (% FS) | 1 | 0.57 | 0.76 | 0.86 | 0.80 | | 0.37 | | 14% | met |
-| core_linearity_mismatch, 30 seeds (% FS) | 1 | 0.50-0.82 | | | 0.69-1.20 | | | | -20% | pending (over 1% at fs_cold) |
-| linearity_mismatch, 8 seeds (% FS) | 1 | 0.43-1.05 | | | | | | | -5% | pending (1 of 8 over) |
-| multiply (5 x 5 grid error, % FS) | 2 at tt, 3 | 0.75 | 0.79 | 0.90 | 1.70 | 1.80 | 1.06 | 2.02 | 63% tt, 33% fs_hot | met |
-| y_law, stretch: Y swept at X = +200 mV (% FS) | 2 | 3.92 | 2.55 | 3.65 | 4.56 | 3.51 | 3.30 | 3.42 | -128% | stretch: missed (see below) |
-| bandwidth (MHz) | >= 20 | 106 | 92 | 91 | 90 | 78 | 114 | 115 | 3.9x | met |
-| headroom, worst VDS - Vdsat (mV) | >= 50 | 75 | 56 | 59 | 56 | 86 | 92 | 83 | 12% | met |
-| wake-up, worst of 4 EN phases (ns) | 500 (stretch 200) | 162 | 164 | 163 | | 163 | 162 | | 67% (18% stretch) | met, stretch met |
-| output error from READY on (% FS) | 1 | 0.03 | 0.17 | 0.26 | | 0.06 | 0.007 | | 74% | met |
+| linearity (% FS) | 1 | 0.44 | 0.57 | 0.66 | 0.65 | 0.40 | 0.35 | 0.39 | 34% | met |
+| linearity_margin, stretch (% FS) | 0.7 | 0.44 | 0.57 | 0.66 | 0.65 | 0.40 | 0.35 | 0.39 | 5% | stretch: met |
+| core_linearity, core alone (% FS) | 1 | 0.43 | 0.56 | 0.66 | 0.59 | | 0.29 | | 34% | met |
+| core_linearity_mismatch, 30 seeds (% FS) | 1 | 0.41-0.56 | | | 0.55-0.79 | | | | 21% | met |
+| linearity_mismatch, 8 seeds (% FS) | 1 | 0.43-0.55 | | | | | | | 45% | met |
+| multiply (5 x 5 grid error, % FS) | 2 at tt, 3 | 1.04 | 1.31 | 1.12 | 1.36 | 2.84 | 0.97 | 2.06 | 48% tt, 5% ss_hot | met |
+| y_law, stretch: Y swept at X = +200 mV (% FS) | 2 | 4.92 | 3.05 | 2.62 | 5.31 | 5.07 | 4.49 | 4.53 | -165% | stretch: missed (see below) |
+| bandwidth (MHz) | >= 20 | 69 | 60 | 59 | 59 | 50 | 74 | 74 | 2.5x | met |
+| headroom, worst VDS - Vdsat (mV) | >= 50 | 85 | 67 | 69 | 68 | 95 | 101 | 53 | 6% | met |
+| wake-up, worst of 4 EN phases (ns) | 500 (stretch 200) | 162 | 166 | 163 | | 163 | 162 | | 67% (17% stretch) | met, stretch met |
+| output error from READY on (% FS) | 1 | 0.03 | 0.19 | 0.17 | | 0.10 | 0.01 | | 81% | met |
 | power-down current (nA) | 250 | | | | | | 5.8 | | 98% | met |
-| active current (uA) | 400 | 349 | | | | | | | 13% | met |
-| feedthrough, 3-sigma of 30 seeds (% FS) | 3 | -1.74 / +1.72 | | | | | | | 42% | met |
-| THD, 1 MHz, 300 mVpp (dBc) | -40 (stretch -50) | -53.7 | | | | | | | 13.7 dB | met, stretch met |
-| start-up: reference over on-state, worst | 0.95..1.05 | 1.0000 | 1.0000 | 1.0000 | | 0.9999 | 1.0000 | | 99.9% | met |
-| mirror-loop phase margin, worst of 18 cases (deg) | >= 60 | 65.4 | 66.2 | 67.1 | | 67.3 | 64.8 | | 8% | met |
-| model against transistors, full scale (%) | +-3 | +0.34 | +0.41 | +0.68 | | +0.32 | +0.15 | | 77% | met |
-| model grid error (% FS) | 3 | 0.59 | 0.53 | 1.12 | | 1.31 | 0.67 | | 56% | met |
+| active current (uA) | 400 | 346 | | | | | | | 13% | met |
+| feedthrough, 3-sigma of 30 seeds (% FS) | 3 | -1.69 / +1.69 | | | | | | | 44% | met |
+| THD, 1 MHz, 300 mVpp (dBc) | -40 (stretch -50) | -56.0 | | | | | | | 16 dB | met, stretch met |
+| start-up: reference over on-state, worst | 0.95..1.05 | 0.9999 | 0.9999 | 0.9999 | | 0.9999 | 1.0000 | | 99.9% | met |
+| mirror-loop phase margin, worst of 18 cases (deg) | >= 60 | 65.8 | 66.5 | 67.0 | | 68.2 | 65.4 | | 9% | met |
+| model against transistors, full scale (%) | +-3 | -0.16 | +0.00 | +0.01 | | -0.18 | -0.31 | | 90% | met |
+| model grid error (% FS) | 3 | 0.92 | 1.32 | 0.87 | | 2.47 | 0.74 | | 18% | met |
 | sequencer bench around the model: failed checks | 0 | 0 | | | | | | | | met |
 | sequencer reset: x or z outputs | 0 | 0 | | | | | | | | met |
 | sequencer flow: route DRC violations | 0 | 0 | | | | | | | | met |
 | sequencer slack slow / fast (ns) | >= 0 | 0.607 / 0.120 | | | | | | | | met |
 | project: p+ forward bias asleep (mV) | 100 | | 0 | | | | 0 | | | met |
-| project: p+ forward bias over a wake and a sleep (mV) | 300 | | 25 | | | | 11 | | 92% | met |
-| project: power-up in the legal order: reference ratio / output error (% FS) / p+ forward bias asleep (mV) | 0.95..1.05 / 1 / 100 | | 1.000 / 0.17 / 0 | | | | 1.000 / 0.007 / 0.01 | | 83% (output error) | met (the junction item after the re-run) |
+| project: p+ forward bias over a wake and a sleep (mV) | 300 | | 0.9 | | | | 19 | | 94% | met |
+| project: power-up in the legal order: reference ratio / output error (% FS) / p+ forward bias asleep (mV) | 0.95..1.05 / 1 / 100 | | 1.000 / 0.19 / 0 | | | | 1.000 / 0.013 / 0 | | 81% (output error) | met |
 
-Rows marked pending are listed in signoff/pending with their best figures and reasons; with them the
-configurations end SIGNOFF OPEN (stailgm, stailgm_core) and SIGNOFF PASS (stailgm_fs). What changed in this
-revision (doc/design_notes.rst):
+30 mismatch seeds of the macro's linearity (`make linearity-mismatch`, not in CI; run on commit 84d4976's sources
+in a work tree, schematic top level with the core extracted): tt 0.43-0.67% FS, sf cold 0.46-0.97%, none over
+1%. Before the output mirror devices were enlarged (W=16 L=0.5) the same target read tt 0.44-0.79% and sf cold
+0.47-1.12%, 3 of 30 over.
 
-- Headroom: the cascode bias is a replica leg (a resistor, then a diode copy of the cascodes), the cascodes are
-  wider, the input follower sits in an isolated p-well with its body at its source, and the NBIAS devices are
-  twice as wide. The row is met at all seven corners, with 12% margin.
-- Grid error: the excess IP - 2 IT grows with temperature (the NBIAS diode at L=2 against the sinks' L=4), and
-  tail clamps hold the steered-off cell's tail node. The grid rows are met, at 0.75-2.02% FS.
-- Going to sleep: the quad's wells are at VDDA and the PBIAS diode's drain is pulled down asleep, so no p+ of
-  the switched rail forwards more than 25 mV. With the wells at VDDA one tt mismatch sample of the linearity
-  bench reads 1.05% FS (pending).
+What changed in this revision (doc/design_notes.rst, "Linearity under mismatch"):
+
+- The pairs are W=3 L=2.75 (L=2 before): more overdrive for the core's linearity and for matching. The core alone
+  meets 0.7% FS at every corner, and its 30 seeds at fs cold stay under 0.79%.
+- The quad tail is W=103 L=0.9: its shorter channel makes IT/IP fall faster with temperature, which the longer
+  pairs' Y law needs. At 1.62 V hot it gives less, and ss_hot keeps the thinnest grid margin (2.84% FS against 3).
+- The output mirror devices MIN/MOUT are W=24 L=0.75 (18 um2, 8 before). Their VT mismatch carried most of
+  the macro's linearity spread. The mirror loop's compensation went from 0.5 to 0.86 pF to hold its phase
+  margin, and the X bandwidth fell from 78-115 to 50-74 MHz.
+- The benches' operating point could land with READY high but FAST on and the clamp shut (one sf cold mismatch
+  sample). The release flop's D and its gates now get nodesets, and the DC-started benches stop with an error in
+  that state.
+- The model's ELTP block is characterised over tail currents up to twice the macro's. Its law's residual fell from
+  0.69% to 0.32% FS at worst, and its guard went from 0.75% to 0.5%.
+
+Open, not rows:
+- Margins thinner than 30%: headroom 6% (the strong cell's sinks at fs hot), grid error 5% at ss hot, stability
+  9%, active current 13%, model grid error 18%, core mismatch 21%; linearity_margin (stretch) 5%.
 - The grid samples Y at 0, +-100 and +-200 mV only. Between those points the Y law bends: a Y sweep at X = +200 mV
-  deviates from its best-fit line by 2.6-4.6% FS (stretch row y_law), and from the chord through full scale by up
-  to 6.2% at Y = -180 mV at tt (a review's figure, wells at QS). The steered-off cell is cut off near 180 mV, not
-  at 200. The grid point also narrows under mismatch: the review ran 10 seeds at tt and found the grid error,
-  after trim, between 1.1% and 4.1% FS. No row runs the grid with mismatch (doc/design_review.rst, review of
-  this revision).
-- Margins thinner than 30%: linearity 8% (fs cold: the core alone compresses there), headroom 12%, stability 8%,
-  core_linearity 14%, active current 13%.
-- The mirror pairs' mismatch gives a static output offset of about 9% FS sigma at X = Y = 0. This is from the
-  same review, not run here. No row judges the offset; the feedthrough row cancels it.
-- `make linearity-mismatch` (30 samples at tt and sf_cold) was not run in this change. At sf cold, 8 samples of
-  the linearity bench read 0.35-1.41% FS, 4 over 1%, in one work-tree run before the final sizes.
+  deviates from its best-fit line by 2.6-5.3% FS (stretch row y_law; 2.6-4.6% with the L=2 pairs). No point of
+  the steering tried holds it under 3% at every corner (design notes).
+- The grid point is narrow against mismatch. A review ran 10 seeds at tt (L=2 pairs) and found the grid error,
+  after trim, between 1.1% and 4.1% FS. No row runs the grid with mismatch, and it was not re-run for these sizes.
+- The same review found a static output offset of about 9% FS sigma at X = Y = 0 (mirror devices of 8 um2). The
+  devices are now 18 um2; the offset was not measured again, and no row judges it.
+- The bias reference's small devices (W=4 L=1, W=10 L=1) spread the tail current by 7.5% sigma at fs cold. They
+  were not upsized: their gate is on the wake-up path.
 
 The drawn core (signoff/stailgm_core.toml): no DRC violation (KLayout deck and Magic's full rules), LVS match
 (16 devices with the dummies). Planted faults, each a patch in tests/faults applied to a copy, all caught in
@@ -101,7 +107,7 @@ the runs above:
 - core_drain_swap fails the core's LVS.
 
 The transfer plots in doc/ (doc/plots.py) are from an earlier design and were not remade. doc/eltp_layout.png is
-the drawn core.
+the drawn core at the present sizes (doc/layout_png.py).
 
 ## Commands
 
