@@ -10,13 +10,14 @@ IT - (its quad device's current), so Y steers the tail current between the two E
 T {MSA1..MSB2 (nfet_01v8 W=100 L=4 nf=20, 38 uA at tt, 47 uA at fs hot): twenty 5 um fingers at 0.4 uA/um from
 NBIAS. At W=50 their Vdsat (0.20 V at fs hot) left 24 mV in the 0.22-0.30 V under the lvt pairs; at W=100 they kept
 70 mV there under L=2 pairs, 53 mV under the L=2.75 pairs (headroom bench). WL = 400 um2 each for A/B tail matching (feedthrough).
-MT (pfet_01v8 W=103 L=0.9 nf=12, from PBIAS, 92 uA at tt): IP about 2.4 IT. The excess E = IP - 2 IT decides
+MT (pfet_01v8 W=104 L=0.9 nf=12, from PBIAS, 93 uA at tt): IP about 2.4 IT. The excess E = IP - 2 IT decides
 where the steered-off cell is cut off. The quad's full-steer voltage grows about 25% from 0 to 85 C (it follows
 the beta multiplier's 1/mu_p), so E is made to grow with it: the NBIAS diode (stailgm_ref MND) is L=2 against the
-sinks' L=4, and MT is L=0.9 against the PBIAS diode's L=1. IT/IP falls from 0.438 at 0 C to 0.382 at 85 C
-(1.98 V; 0.399 at 1.62 V, where MT's shorter channel gives less). With longer pairs the Y law needs
-that steeper fall: pairs L=3 with MT at L=1 (IT/IP 0.439 to 0.388) left the grid error 2.7-4.0% hot (design notes). The grid
-error is 1.0-2.8% FS, ss hot the worst. Between the grid's points the Y law bends by 2.6-5.3% FS (row y_law).
+sinks' L=4, and MT is L=0.9 against the PBIAS diode's L=1. IT/IP falls from 0.435 at 0 C to 0.379 at 85 C
+(1.98 V; 0.396 at 1.62 V, where MT's shorter channel gives less). With longer pairs the Y law needs
+that steeper fall: pairs L=3 with MT at L=1 (IT/IP 0.439 to 0.388) left the grid error 2.7-4.0% hot (design notes). MT at W=103
+left ss hot 2.84% FS of grid error and W=105 fs cold 2.65%; at W=104 the grid error is 0.6-2.1% FS (scratch runs).
+Between the grid's points the Y law bends by 3.0-6.5% FS (row y_law).
 MKA1..MKB2 (pfet_01v8_lvt W=1 L=1, gate at VSS, well at VDDA): tail clamps. Where E > 0 the cut-off cell's tail
 node rose until its quad device left saturation (down to -32 mV of VSD over Vdsat at fs cold). A clamp conducts
 from about 0.63-0.77 V and takes the excess (0.2-1.9 uA); at the conducting cell's tails (0.24-0.37 V) it leaks
@@ -61,7 +62,7 @@ C {devices/lab_pin.sym} 500 270 0 1 {name=l22 lab=TB2}
 C {devices/lab_pin.sym} 460 300 0 0 {name=l23 lab=NBIAS}
 C {devices/lab_pin.sym} 500 330 0 1 {name=l24 lab=VSS}
 C {devices/lab_pin.sym} 500 300 0 1 {name=l25 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=MT W=103 L=0.9 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=MT W=104 L=0.9 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -230 0 1 {name=l34 lab=VDDA}
 C {devices/lab_pin.sym} 780 -200 0 0 {name=l35 lab=PBIAS}
 C {devices/lab_pin.sym} 820 -170 0 1 {name=l36 lab=QS}
