@@ -68,13 +68,13 @@ The paper's multiplier ran from +-2.5 V in 0.7 um CMOS. At 1.62 V:
   devices are W=24 L=0.75 (18 um2): their VT mismatch carried most of the macro's linearity spread under
   mismatch (doc/design_notes.rst).
 - Y side: the control quad's sources sit 1.25-1.36 V up, so Y runs at 0.15 V common mode, the quad's wells
-  are at VDDA, and the quad tail is wide (W=103 L=0.9; the headroom table below has the quad and tail).
+  are at VDDA, and the quad tail is wide (W=104 L=0.9; the headroom table below has the quad and tail).
 - Tail sizing: the tail sinks are W=100 L=4 (400 um2 each, Vdsat 0.10-0.15 V) in the 0.22-0.38 V left under
-  the lvt pairs. The quad tail (W=103 L=0.9) gives IP about 2.4 IT, and its 1.7 kOhm source degeneration shapes
+  the lvt pairs. The quad tail (W=104 L=0.9) gives IP about 2.4 IT, and its 1.7 kOhm source degeneration shapes
   the quad's steering toward a Y law near linear: the 5 x 5 grid is met at every corner (README), but between its
-  points the law bends by 2.6-5.3% FS from its best-fit line (stretch row y_law). The quad's full-steer
+  points the law bends by 3.0-6.5% FS from its best-fit line (stretch row y_law). The quad's full-steer
   voltage grows about 25% from 0 to 85 C, so the excess IP - 2 IT grows too: the NBIAS diode is L=2 against the
-  sinks' L=4 and MT is L=0.9 against the PBIAS diode's L=1, and IT/IP falls from 0.438 to 0.382 (0.399 at 85 C
+  sinks' L=4 and MT is L=0.9 against the PBIAS diode's L=1, and IT/IP falls from 0.435 to 0.379 (0.396 at 85 C
   and 1.62 V). The steered-off cell is then cut off at Y = +-200 mV at every corner, and clamps
   (pfet_01v8_lvt, gate at VSS) hold its tail node at 0.63-0.77 V, where the excess used to push the quad device
   feeding it out of saturation.
@@ -111,13 +111,13 @@ level, core extracted):
      - ff_hot
      - fs_hot
    * - worst margin (mV)
-     - 85
-     - 67
-     - 69
+     - 86
      - 68
-     - 95
-     - 101
-     - 53
+     - 70
+     - 68
+     - 96
+     - 102
+     - 54
    * - worst device
      - mirror MIN
      - mirror MIN
@@ -127,13 +127,13 @@ level, core extracted):
      - mirror MIN
      - tail sink (strong cell)
    * - mirror MIN / cascode MCIN / tail sinks / quad (mV)
-     - 85 / 291 / 128 / 239
-     - 67 / 336 / 137 / 88
-     - 69 / 425 / 187 / 71
-     - 68 / 270 / 140 / 144
-     - 95 / 206 / 106 / 128
-     - 101 / 211 / 106 / 328
-     - 99 / 121 / 53 / 358
+     - 86 / 291 / 129 / 238
+     - 68 / 336 / 137 / 87
+     - 70 / 425 / 188 / 70
+     - 68 / 269 / 141 / 143
+     - 96 / 206 / 107 / 127
+     - 102 / 210 / 107 / 312
+     - 100 / 120 / 54 / 340
 
 The split between MIN and MCIN is set by IB*RB, which grows 1.6 times from cold to hot against Vdsat's 1.33: the
 cold mirror devices and the hot cascodes are the two ends. A review found 34-38 mV at ff and fs, 0 C, 1.62 V,
@@ -143,9 +143,9 @@ at L=2. The strong cell's sinks at fs hot carry 47 uA under pairs whose VGS grow
 Current budget (tt, 1.8 V, 27 C)
 ---------------------------------
 
-Active supply current (VDD + VDD_LOGIC, from a transient, CLK running): 346 uA against 400 uA.
+Active supply current (VDD + VDD_LOGIC, from a transient, CLK running): 345 uA against 400 uA.
 Of this, the reference draws about 48 uA (its own tt simulation); the rest is the core's four tail sinks
-(38 uA each at tt, sink current; the strong cell's tail at X = Y = +200 mV is 30.1 uA, core bench), the two mirror outputs, the followers (2 x 12 uA) and the cascode bias (8 uA, through the replica leg). The split was
+(38 uA each at tt, sink current; the strong cell's tail at X = Y = +200 mV is 29.9 uA, core bench), the two mirror outputs, the followers (2 x 12 uA) and the cascode bias (8 uA, through the replica leg). The split was
 not measured in the macro.
 
 Wake sequence
@@ -184,7 +184,7 @@ edge may add one):
      - high
 
 The wake-up row times EN to the output; READY comes 40 ns after the release, and from READY on the output is
-within 0.05-0.09% FS of its on-state value (row ready_settled, five corners, core extracted; EN to READY
+within 0.01-0.38% FS of its on-state value (row ready_settled, five corners, core extracted; EN to READY
 201 ns). Both edge counts are parameters of rtl/stailgm_wake.sv (RELEASE_EDGE, READY_LAG); READY stays
 within the specification's 16 cycles.
 
@@ -255,17 +255,17 @@ no current, drains into the output mirrors, X swept +-200 mV):
      - 0.59
      - 0.29
    * - strong cell's tail at X = Y = +200 mV (uA)
-     - 30.1
-     - 27.0
+     - 29.9
+     - 26.9
      - 26.3
-     - 25.8
-     - 32.6
+     - 25.7
+     - 32.4
    * - steered-off cell's tail there (uA)
-     - 0.001
-     - 0.001
      - 0.000
-     - 0.016
-     - 0.022
+     - 0.000
+     - 0.000
+     - 0.009
+     - 0.014
    * - core_linearity_mismatch, 30 seeds (% FS, max 1)
      - 0.41-0.56
      -
@@ -319,17 +319,17 @@ Figures from the model bench in the CI run named in the README:
      - ss_hot
      - ff_hot
    * - full scale, model against transistors (%, within 3)
-     - -0.16
-     - +0.00
+     - -0.17
+     - -0.01
      - +0.01
      - -0.18
-     - -0.31
+     - -0.29
    * - model grid error (% FS, max 3)
-     - 0.92
-     - 1.32
-     - 0.87
-     - 2.47
-     - 0.74
+     - 0.57
+     - 1.02
+     - 0.57
+     - 1.72
+     - 0.54
 
 The transistor reference in the model bench is the macro at X = Y = +200 mV with the drawn core extracted and
 the sequencer's kit cells as ``signoff extract`` gives them. The sequencer bench (row sequencer_bench) runs the

@@ -564,11 +564,21 @@ macro's seven corners):
      - not run
      - 0.82-3.34 (ss hot)
      - 38
-   * - 9: L=2.75, MT L=0.9 W=103 (chosen)
+   * - 9: L=2.75, MT L=0.9 W=103 (clean-clone CI run of commit 84d4976)
      - 0.59 / 0.79
-     - 0.35-0.65
-     - 0.96-2.83 (ss hot)
+     - 0.35-0.66
+     - 0.97-2.84 (ss hot)
      - 53 (sinks, fs hot)
+   * - 10: as 9, MT W=105
+     -
+     - not run
+     - 0.53-2.65 (fs cold)
+     - not run
+   * - 11: as 9, MT W=104 (chosen)
+     - 0.59 / 0.79
+     - 0.34-0.66
+     - 0.56-2.10 (ss hot)
+     - 54 (sinks, fs hot)
 
 More overdrive raises the pairs' VGS, and at X = +200 mV the strong cell's tail node falls: the sinks carry
 47 uA at fs hot and their margin went from about 70 mV (L=2) to 37 mV (L=3). Wider sinks need the whole NBIAS family
@@ -578,8 +588,10 @@ carry any error on the larger capacitance. L=2.75 keeps 53 mV. The longer pairs 
 with temperature: with MT at L=1 the grid error was 2.7-4.0% hot (attempt 1). IT/IP over temperature against
 MT's and the diodes' lengths, operating points of the multiply bench (attempt 1's sizes): MT L=0.8 0.409 at 0 C to
 0.348 at 85 C (ratio 1.175), L=1 0.439 to 0.388 (1.132), L=1.2 1.125; the NBIAS diode at L=1.5 1.131, L=2.5 1.095;
-XMPN at L=0.8 or 1.2 1.09-1.13. MT at L=0.9 W=103 gives 0.438 at 0 C to 0.382 at 85 C and 1.98 V (0.399 at
-1.62 V, where MT's shorter channel gives less IP): ss hot keeps the worst grid error, 2.83% FS.
+XMPN at L=0.8 or 1.2 1.09-1.13. MT at L=0.9 W=104 gives 0.435 at 0 C to 0.379 at 85 C and 1.98 V (0.396 at
+1.62 V, where MT's shorter channel gives less IP): ss hot keeps the worst grid error, 2.10% FS; W=103 left it
+2.84%, W=105 moved the worst to fs cold (2.65%), and the Y law between the grid's points bends 3.0-6.5% FS at
+W=104 against 2.6-5.3% at W=103 (row y_law, a stretch row).
 
 The macro's own spread. Linearity bench, tt, three of the eight seeds with one device family's mismatch at zero
 (% FS; nominal 0.44):

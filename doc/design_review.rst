@@ -317,7 +317,7 @@ the shortest bench that shows it; all four held for the plan as written.
        the reference's W=4 L=1 and W=10 L=1 devices) move the core; in the macro the output mirrors' MIN/MOUT
        (pfet, 8 um2) carry most of it, a gain error that moves with the drain current (doc/design_notes.rst,
        per-device sensitivities and family and block knock-outs). Fix: pairs W=3 L=2.75 (more overdrive, 8.25
-       um2), MT W=103 L=0.9 for the Y law that the longer pairs need, MIN/MOUT W=24 L=0.75 (18 um2) with
+       um2), MT W=104 L=0.9 for the Y law that the longer pairs need, MIN/MOUT W=24 L=0.75 (18 um2) with
        0.86 pF compensation. The reference's devices are not upsized (their gate is on the wake-up path)
      - project rows core_linearity_mismatch (30 samples at tt and fs_cold) and linearity_mismatch (8 samples
        at tt); `make linearity-mismatch` (30 samples at tt and sf_cold), recorded in the README
@@ -345,8 +345,8 @@ specification, the plan and the revision's description. Findings and what was do
      - none in this revision: no point of degeneration, excess and pair size tried bends the Y law below 3%
        at every corner (design notes, attempts 17-22 and the Y-law sweeps). The figure is now printed and
        stated in the README and the datasheet
-     - project stretch row y_law (Y swept at X = +200 mV, deviation from the best-fit line: 2.6-5.3% FS with the
-       L=2.75 pairs, 2.6-4.6% before)
+     - project stretch row y_law (Y swept at X = +200 mV, deviation from the best-fit line: 3.0-6.5% FS with the
+       L=2.75 pairs and MT W=104, 2.6-5.3% with MT W=103, 2.6-4.6% with the L=2 pairs)
    * - V2
      - tt, 10 mismatch seeds: IT/IP moves 1.35% sigma, more than the chosen point's +-2.5% window allows at 3
        sigma; grid error after an offset and feedthrough trim 1.1-4.1% FS, 2 of 10 over 3%

@@ -16,7 +16,7 @@ the beta multiplier's 1/mu_p), so E is made to grow with it: the NBIAS diode (st
 sinks' L=4, and MT is L=0.9 against the PBIAS diode's L=1. IT/IP falls from 0.435 at 0 C to 0.379 at 85 C
 (1.98 V; 0.396 at 1.62 V, where MT's shorter channel gives less). With longer pairs the Y law needs
 that steeper fall: pairs L=3 with MT at L=1 (IT/IP 0.439 to 0.388) left the grid error 2.7-4.0% hot (design notes). MT at W=103
-left ss hot 2.84% FS of grid error and W=105 fs cold 2.65%; at W=104 the grid error is 0.6-2.1% FS (scratch runs).
+left ss hot 2.84% FS of grid error and W=105 fs cold 2.65%; at W=104 the grid error is 0.6-2.1% FS (CI run).
 Between the grid's points the Y law bends by 3.0-6.5% FS (row y_law).
 MKA1..MKB2 (pfet_01v8_lvt W=1 L=1, gate at VSS, well at VDDA): tail clamps. Where E > 0 the cut-off cell's tail
 node rose until its quad device left saturation (down to -32 mV of VSD over Vdsat at fs cold). A clamp conducts

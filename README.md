@@ -26,8 +26,8 @@ currents into the summing column's NMOS diodes.
 
 ## Results
 
-From the clean-clone run of `.ci/run` (an empty HOME, ../shared beside it) on commit 84d4976, on 8 cores with the
-three configurations at once: 27 minutes (the macro configuration runs 19 minutes of rows and 7 of planted
+From the clean-clone run of `.ci/run` (an empty HOME, ../shared beside it) on commit 6317d8f, on 8 cores with the
+three configurations at once: 31 minutes (the macro configuration runs 22 minutes of rows and 9 of planted
 faults). All three ended SIGNOFF PASS, with signoff/pending empty. The figures are from each configuration's
 build/signoff/NAME/spec/values.csv; later commits change only documents.
 Netlists: the ELTP core drawn (layout/stailgm_eltp.tcl) and simulated extracted with capacitance; the other
@@ -38,44 +38,45 @@ Margin is at the worst corner, against the limit.
 
 | row | limit | tt | ss_cold | sf_cold | fs_cold | ss_hot | ff_hot | fs_hot | margin | status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| linearity (% FS) | 1 | 0.44 | 0.57 | 0.66 | 0.65 | 0.40 | 0.35 | 0.39 | 34% | met |
-| linearity_margin, stretch (% FS) | 0.7 | 0.44 | 0.57 | 0.66 | 0.65 | 0.40 | 0.35 | 0.39 | 5% | stretch: met |
+| linearity (% FS) | 1 | 0.44 | 0.57 | 0.66 | 0.63 | 0.39 | 0.34 | 0.36 | 34% | met |
+| linearity_margin, stretch (% FS) | 0.7 | 0.44 | 0.57 | 0.66 | 0.63 | 0.39 | 0.34 | 0.36 | 5% | stretch: met |
 | core_linearity, core alone (% FS) | 1 | 0.43 | 0.56 | 0.66 | 0.59 | | 0.29 | | 34% | met |
 | core_linearity_mismatch, 30 seeds (% FS) | 1 | 0.41-0.56 | | | 0.55-0.79 | | | | 21% | met |
-| linearity_mismatch, 8 seeds (% FS) | 1 | 0.43-0.55 | | | | | | | 45% | met |
-| multiply (5 x 5 grid error, % FS) | 2 at tt, 3 | 1.04 | 1.31 | 1.12 | 1.36 | 2.84 | 0.97 | 2.06 | 48% tt, 5% ss_hot | met |
-| y_law, stretch: Y swept at X = +200 mV (% FS) | 2 | 4.92 | 3.05 | 2.62 | 5.31 | 5.07 | 4.49 | 4.53 | -165% | stretch: missed (see below) |
-| bandwidth (MHz) | >= 20 | 69 | 60 | 59 | 59 | 50 | 74 | 74 | 2.5x | met |
-| headroom, worst VDS - Vdsat (mV) | >= 50 | 85 | 67 | 69 | 68 | 95 | 101 | 53 | 6% | met |
-| wake-up, worst of 4 EN phases (ns) | 500 (stretch 200) | 162 | 166 | 163 | | 163 | 162 | | 67% (17% stretch) | met, stretch met |
-| output error from READY on (% FS) | 1 | 0.03 | 0.19 | 0.17 | | 0.10 | 0.01 | | 81% | met |
+| linearity_mismatch, 8 seeds (% FS) | 1 | 0.44-0.56 | | | | | | | 44% | met |
+| multiply (5 x 5 grid error, % FS) | 2 at tt, 3 | 0.70 | 1.01 | 0.83 | 2.00 | 2.10 | 0.56 | 1.26 | 65% tt, 30% ss_hot | met |
+| y_law, stretch: Y swept at X = +200 mV (% FS) | 2 | 5.26 | 3.37 | 2.99 | 6.50 | 5.15 | 5.13 | 4.66 | -225% | stretch: missed (see below) |
+| bandwidth (MHz) | >= 20 | 69 | 60 | 59 | 59 | 50 | 73 | 74 | 2.5x | met |
+| headroom, worst VDS - Vdsat (mV) | >= 50 | 86 | 68 | 70 | 68 | 96 | 102 | 54 | 8% | met |
+| wake-up, worst of 4 EN phases (ns) | 500 (stretch 200) | 162 | 163 | 163 | | 163 | 162 | | 67% (18% stretch) | met, stretch met |
+| output error from READY on (% FS) | 1 | 0.03 | 0.38 | 0.36 | | 0.15 | 0.01 | | 62% | met |
 | power-down current (nA) | 250 | | | | | | 5.8 | | 98% | met |
-| active current (uA) | 400 | 346 | | | | | | | 13% | met |
-| feedthrough, 3-sigma of 30 seeds (% FS) | 3 | -1.69 / +1.69 | | | | | | | 44% | met |
+| active current (uA) | 400 | 345 | | | | | | | 14% | met |
+| feedthrough, 3-sigma of 30 seeds (% FS) | 3 | -1.72 / +1.71 | | | | | | | 43% | met |
 | THD, 1 MHz, 300 mVpp (dBc) | -40 (stretch -50) | -56.0 | | | | | | | 16 dB | met, stretch met |
 | start-up: reference over on-state, worst | 0.95..1.05 | 0.9999 | 0.9999 | 0.9999 | | 0.9999 | 1.0000 | | 99.9% | met |
-| mirror-loop phase margin, worst of 18 cases (deg) | >= 60 | 65.8 | 66.5 | 67.0 | | 68.2 | 65.4 | | 9% | met |
-| model against transistors, full scale (%) | +-3 | -0.16 | +0.00 | +0.01 | | -0.18 | -0.31 | | 90% | met |
-| model grid error (% FS) | 3 | 0.92 | 1.32 | 0.87 | | 2.47 | 0.74 | | 18% | met |
+| mirror-loop phase margin, worst of 18 cases (deg) | >= 60 | 65.8 | 66.5 | 67.0 | | 68.2 | 65.5 | | 9% | met |
+| model against transistors, full scale (%) | +-3 | -0.17 | -0.01 | +0.01 | | -0.18 | -0.29 | | 90% | met |
+| model grid error (% FS) | 3 | 0.57 | 1.02 | 0.57 | | 1.72 | 0.54 | | 43% | met |
 | sequencer bench around the model: failed checks | 0 | 0 | | | | | | | | met |
 | sequencer reset: x or z outputs | 0 | 0 | | | | | | | | met |
 | sequencer flow: route DRC violations | 0 | 0 | | | | | | | | met |
 | sequencer slack slow / fast (ns) | >= 0 | 0.607 / 0.120 | | | | | | | | met |
 | project: p+ forward bias asleep (mV) | 100 | | 0 | | | | 0 | | | met |
 | project: p+ forward bias over a wake and a sleep (mV) | 300 | | 0.9 | | | | 19 | | 94% | met |
-| project: power-up in the legal order: reference ratio / output error (% FS) / p+ forward bias asleep (mV) | 0.95..1.05 / 1 / 100 | | 1.000 / 0.19 / 0 | | | | 1.000 / 0.013 / 0 | | 81% (output error) | met |
+| project: power-up in the legal order: reference ratio / output error (% FS) / p+ forward bias asleep (mV) | 0.95..1.05 / 1 / 100 | | 1.000 / 0.38 / 0 | | | | 1.000 / 0.014 / 0 | | 62% (output error) | met |
 
-30 mismatch seeds of the macro's linearity (`make linearity-mismatch`, not in CI; run on commit 84d4976's sources
-in a work tree, schematic top level with the core extracted): tt 0.43-0.67% FS, sf cold 0.46-0.97%, none over
-1%. Before the output mirror devices were enlarged (W=16 L=0.5) the same target read tt 0.44-0.79% and sf cold
-0.47-1.12%, 3 of 30 over.
+30 mismatch seeds of the macro's linearity (`make linearity-mismatch`, not in CI; run on commit 6317d8f's sources
+in a work tree, schematic top level with the core extracted): tt 0.44-0.67% FS, sf cold 0.30-0.97%, none over
+1% (sf cold with MT W=103: 0.46-0.97%). Before the output mirror devices were enlarged (W=16 L=0.5) the same
+target read tt 0.44-0.79% and sf cold 0.47-1.12%, 3 of 30 over.
 
 What changed in this revision (doc/design_notes.rst, "Linearity under mismatch"):
 
 - The pairs are W=3 L=2.75 (L=2 before): more overdrive for the core's linearity and for matching. The core alone
   meets 0.7% FS at every corner, and its 30 seeds at fs cold stay under 0.79%.
-- The quad tail is W=103 L=0.9: its shorter channel makes IT/IP fall faster with temperature, which the longer
-  pairs' Y law needs. At 1.62 V hot it gives less, and ss_hot keeps the thinnest grid margin (2.84% FS against 3).
+- The quad tail is W=104 L=0.9: its shorter channel makes IT/IP fall faster with temperature, which the longer
+  pairs' Y law needs. At 1.62 V hot it gives less, and ss_hot keeps the worst grid error (2.10% FS against 3; W=103
+  left 2.84%).
 - The output mirror devices MIN/MOUT are W=24 L=0.75 (18 um2, 8 before). Their VT mismatch carried most of
   the macro's linearity spread. The mirror loop's compensation went from 0.5 to 0.86 pF to hold its phase
   margin, and the X bandwidth fell from 78-115 to 50-74 MHz.
@@ -86,11 +87,11 @@ What changed in this revision (doc/design_notes.rst, "Linearity under mismatch")
   0.69% to 0.32% FS at worst, and its guard went from 0.75% to 0.5%.
 
 Open, not rows:
-- Margins thinner than 30%: headroom 6% (the strong cell's sinks at fs hot), grid error 5% at ss hot, stability
-  9%, active current 13%, model grid error 18%, core mismatch 21%; linearity_margin (stretch) 5%.
+- Margins thinner than 30%: headroom 8% (the strong cell's sinks at fs hot), stability 9%, active current 14%,
+  core mismatch 21%; linearity_margin (stretch) 5%. The grid error at ss hot has 30%.
 - The grid samples Y at 0, +-100 and +-200 mV only. Between those points the Y law bends: a Y sweep at X = +200 mV
-  deviates from its best-fit line by 2.6-5.3% FS (stretch row y_law; 2.6-4.6% with the L=2 pairs). No point of
-  the steering tried holds it under 3% at every corner (design notes).
+  deviates from its best-fit line by 3.0-6.5% FS (stretch row y_law; 2.6-5.3% with MT W=103, 2.6-4.6% with the
+  L=2 pairs). No point of the steering tried holds it under 3% at every corner (design notes).
 - The grid point is narrow against mismatch. A review ran 10 seeds at tt (L=2 pairs) and found the grid error,
   after trim, between 1.1% and 4.1% FS. No row runs the grid with mismatch, and it was not re-run for these sizes.
 - The same review found a static output offset of about 9% FS sigma at X = Y = 0 (mirror devices of 8 um2). The
