@@ -26,10 +26,13 @@ set t_ramp = 10e-6
 set t_en = 12e-6
 set t_stop = 14e-6
 * on-state operating point: supplies up, EN high, sequencer done
-save @m.xdut.xcore.xref.xmp1.msky130_fd_pr__pfet_01v8[id] v(ready) v(vsup) v(vlogic) i(vmp) i(vmn)
+save @m.xdut.xcore.xref.xmp1.msky130_fd_pr__pfet_01v8[id] v(ready) v(vsup) v(vlogic) i(vmp) i(vmn) v(xdut.xcore.fast_b) v(xdut.xcore.clamp_b)
 op
 if v(ready) < 0.95*v(vlogic)
   echo "Error: READY is low in the on-state operating point: the sequencer is not in its done state"
+end
+if v(xdut.xcore.fast_b) < 0.95*v(vlogic) | v(xdut.xcore.clamp_b) < 0.95*v(vlogic)
+  echo "Error: FAST or the output clamp is on in the on-state operating point: the sequencer is not in its done state"
 end
 let iref_on = @m.xdut.xcore.xref.xmp1.msky130_fd_pr__pfet_01v8[id]
 let fs_on = i(vmp) - i(vmn)

@@ -34,6 +34,9 @@ foreach vxv -0.2 0 0.2
     if v(ready) < 0.95*v(vlogic)
       echo "Error: READY is low in the operating point: the sequencer is not in its done state"
     end
+    if v(xdut.fast_b) < 0.95*v(vlogic) | v(xdut.clamp_b) < 0.95*v(vlogic)
+      echo "Error: FAST or the output clamp is on in the operating point: the sequencer is not in its done state"
+    end
     ac dec 20 1k 10g
     let tv = -v(gpf)/v(gpm)
     set vplot = $curplot

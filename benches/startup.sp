@@ -23,6 +23,9 @@ op
 if v(ready) < 0.95*v(vlogic)
   echo "Error: READY is low in the on-state operating point: the sequencer is not in its done state"
 end
+if v(xdut.xcore.fast_b) < 0.95*v(vlogic) | v(xdut.xcore.clamp_b) < 0.95*v(vlogic)
+  echo "Error: FAST or the output clamp is on in the on-state operating point: the sequencer is not in its done state"
+end
 let iref_on = @m.xdut.xcore.xref.xmp1.msky130_fd_pr__pfet_01v8[id]
 if abs(iref_on) < 1e-6
   echo "Error: the on-state operating point has no reference current"

@@ -29,6 +29,9 @@ op
 if v(ready) < 0.95*v(vlogic)
   echo "Error: READY is low in the on-state operating point: the sequencer is not in its done state"
 end
+if v(xdut.xcore.fast_b) < 0.95*v(vlogic) | v(xdut.xcore.clamp_b) < 0.95*v(vlogic)
+  echo "Error: FAST or the output clamp is on in the on-state operating point: the sequencer is not in its done state"
+end
 let fs_on = i(vmp) - i(vmn)
 wrdata wakeup_fs.txt fs_on
 * wakes: EN at 300, 305, 310, 315 ns against CLK rising at 10 ns + n 20 ns

@@ -69,8 +69,8 @@ The paper's multiplier ran from +-2.5 V in 0.7 um CMOS. At 1.62 V:
   mismatch (doc/design_notes.rst).
 - Y side: the control quad's sources sit 1.25-1.36 V up, so Y runs at 0.15 V common mode, the quad's wells
   are at VDDA, and the quad tail is wide (W=104 L=0.9; the headroom table below has the quad and tail).
-- Tail sizing: the tail sinks are W=100 L=4 (400 um2 each, Vdsat 0.10-0.15 V) in the 0.22-0.38 V left under
-  the lvt pairs. The quad tail (W=104 L=0.9) gives IP about 2.4 IT, and its 1.7 kOhm source degeneration shapes
+- Tail sizing: the tail sinks are W=100 L=4 (400 um2 each) under the lvt pairs; their worst margin over Vdsat
+  is 54 mV, the strong cell's at fs hot (headroom table below). The quad tail (W=104 L=0.9) gives IP about 2.4 IT, and its 1.7 kOhm source degeneration shapes
   the quad's steering toward a Y law near linear: the 5 x 5 grid is met at every corner (README), but between its
   points the law bends by 3.0-6.5% FS from its best-fit line (stretch row y_law). The quad's full-steer
   voltage grows about 25% from 0 to 85 C, so the excess IP - 2 IT grows too: the NBIAS diode is L=2 against the
@@ -86,7 +86,7 @@ The paper's multiplier ran from +-2.5 V in 0.7 um CMOS. At 1.62 V:
 - Pairs: W=3 L=2.75 nfet_01v8_lvt, sized for overdrive and for matching: the extracted core alone at fs cold reads
   0.59% FS, and at most 0.79% over 30 mismatch seeds, against 0.80% and 1.20% at W=3 L=2 and about 1.7% nominal
   at W=3 L=1 (core bench; doc/design_notes.rst). Longer pairs lower the strong cell's tail node: L=3 left its sinks
-  37 mV over Vdsat at fs hot, L=2.75 53 mV. The earlier reason for W=3 L=1 (square-law compression and short-channel expansion
+  37 mV over Vdsat at fs hot, L=2.75 54 mV. The earlier reason for W=3 L=1 (square-law compression and short-channel expansion
   cancelling) was refuted by measurement: the pairs compress 1.12 times the square law at that size.
 
 Headroom over the X sweep at Y = +200 mV, simulated

@@ -534,9 +534,10 @@ macro's seven corners):
      - not run
      - not run
      - not run
-   * - 3: L=3, NBIAS family 1.4 times wide (diode 7 um fingers against the sinks' 5)
+   * - 3: L=3, NBIAS family 1.4 times wide (diode 7 um fingers against the sinks' 5; the cascode-bias and follower
+       sinks scaled too)
      -
-     - 0.30-0.65
+     - 0.30-0.61 (ss cold not read)
      - 0.55-5.12: cold 4.0-5.1 (IT/IP 3.6% lower)
      - 61
    * - 4: L=3, NBIAS family 1.5 times, 5 um fingers

@@ -42,8 +42,8 @@ names.
      - quad source 1.44 V leaves 0.12 V for the PMOS tail at ss cold
      - S
      - Y common mode 0.15 V, quad wells at their source, a wide tail (Vdsat 0.09 V). The wells later went to
-       VDDA (junctions going to sleep, design notes); the quad and its tail keep 73-149 mV over Vdsat at the cold
-       corners (headroom bench)
+       VDDA (junctions going to sleep, design notes); the quad and its tail keep 70-143 mV over Vdsat at the cold
+       corners (headroom bench, CI run of 6317d8f; 73-149 mV with the L=2 pairs)
      - rows multiply_corners at ss_cold and sf_cold
    * - R6
      - sf moves lvt and pfet thresholds apart: the pair-drain worst case was missing

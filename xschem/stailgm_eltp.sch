@@ -11,7 +11,7 @@ T {Pairs: W=3 L=2.75 (W/L 1.09). Linearity of one ELTP cell alone goes with its 
 alone at fs cold (26 uA tail) read 0.80% FS at L=2, 0.67% at L=2.5, 0.52% at L=3, and with 30 mismatch
 seeds up to 1.20 / 0.95 / 0.86% (core bench, old quad tail); at L=2.75 it reads 0.59%, up to 0.79%.
 More overdrive raises the pairs' VGS and lowers the tail node: L=3 left the strong cell's sinks 37 mV over
-Vdsat at fs hot, L=2.75 53 mV (headroom bench). 8.25 um2 a device: 1.9 mV sigma VT against 2.2 at L=2.
+Vdsat at fs hot, L=2.75 54 mV (headroom bench). 8.25 um2 a device: 1.9 mV sigma VT against 2.2 at L=2.
 lvt keeps VGS low: the drains sit under a PMOS mirror.} -420 -460 0 0 0.3 0.3 {}
 T {Averaging network: 2 x res_high_po_0p69 L=90 (43 kOhm each): the X source (1 kOhm a side)
 sees 86 kOhm across, a 2.3% linear attenuation; 0p69 for matching of XM to (XP+XN)/2.} -420 -340 0 0 0.3 0.3 {}

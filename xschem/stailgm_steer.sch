@@ -9,13 +9,13 @@ into cell A's tails) from one PMOS tail IP, folded into four NMOS tail sinks IT.
 IT - (its quad device's current), so Y steers the tail current between the two ELTP cells.} -420 -620 0 0 0.3 0.3 {}
 T {MSA1..MSB2 (nfet_01v8 W=100 L=4 nf=20, 38 uA at tt, 47 uA at fs hot): twenty 5 um fingers at 0.4 uA/um from
 NBIAS. At W=50 their Vdsat (0.20 V at fs hot) left 24 mV in the 0.22-0.30 V under the lvt pairs; at W=100 they kept
-70 mV there under L=2 pairs, 53 mV under the L=2.75 pairs (headroom bench). WL = 400 um2 each for A/B tail matching (feedthrough).
+70 mV there under L=2 pairs, 54 mV under the L=2.75 pairs (headroom bench). WL = 400 um2 each for A/B tail matching (feedthrough).
 MT (pfet_01v8 W=104 L=0.9 nf=12, from PBIAS, 93 uA at tt): IP about 2.4 IT. The excess E = IP - 2 IT decides
 where the steered-off cell is cut off. The quad's full-steer voltage grows about 25% from 0 to 85 C (it follows
 the beta multiplier's 1/mu_p), so E is made to grow with it: the NBIAS diode (stailgm_ref MND) is L=2 against the
 sinks' L=4, and MT is L=0.9 against the PBIAS diode's L=1. IT/IP falls from 0.435 at 0 C to 0.379 at 85 C
 (1.98 V; 0.396 at 1.62 V, where MT's shorter channel gives less). With longer pairs the Y law needs
-that steeper fall: pairs L=3 with MT at L=1 (IT/IP 0.439 to 0.388) left the grid error 2.7-4.0% hot (design notes). MT at W=103
+that steeper fall: pairs L=3 with MT at L=1 (IT/IP 0.439 to 0.388) left the grid error 2.7-4.0% hot (design notes). The steered-off cell is cut off at Y = +-200 mV at every corner (leftover under 0.02 uA, core bench). MT at W=103
 left ss hot 2.84% FS of grid error and W=105 fs cold 2.65%; at W=104 the grid error is 0.6-2.1% FS (CI run).
 Between the grid's points the Y law bends by 3.0-6.5% FS (row y_law).
 MKA1..MKB2 (pfet_01v8_lvt W=1 L=1, gate at VSS, well at VDDA): tail clamps. Where E > 0 the cut-off cell's tail
@@ -23,11 +23,11 @@ node rose until its quad device left saturation (down to -32 mV of VSD over Vdsa
 from about 0.63-0.77 V and takes the excess (0.2-1.9 uA); at the conducting cell's tails (0.24-0.37 V) it leaks
 up to 7 nA at ff hot. Where both cells conduct, the weaker cell's clamps carry 9-940 nA at ff hot (Y = 0-175 mV)
 and are part of the Y law (design review V4).
-Quad and tail worst VDS - Vdsat over the X sweep 73-149 mV at the cold corners (headroom bench). PBIAS and NBIAS come from the one reference, and PBIAS has its
+Quad and tail worst VDS - Vdsat over the X sweep 70-143 mV at the cold corners (headroom bench, CI run). PBIAS and NBIAS come from the one reference, and PBIAS has its
 fast-settle path: a W=345 tail on a local 8 uA diode took 300 ns at ss cold to slew its 2.9 pF gate (wake-up).
 M5A..M6B (pfet_01v8 W=40 L=1, 40 um2 each, wells at VDDA): quad halves of 80 um2 for offset (feedthrough). Wells
 at QS had let the tails' p+ forward 338 mV into them going to sleep (the tails held up by the W=100 sinks while QS
-fell); at VDDA the body effect takes 47-65 mV from the quad's margin at the cold corners (73-149 mV left) and
+fell); at VDDA the body effect takes 47-65 mV from the quad's margin at the cold corners (70-143 mV left now) and
 moves the grid error by under 0.4% FS (scratch runs of the benches).
 RQ5A..RQ6B (res_high_po_1p41 L=6.5, 1.7 kOhm): source degeneration that shapes the quad's steering to the law
 the ELTP gm needs (grid error 6.6% undegenerated at W=3 L=1 pairs; 5.9-33% at tt undegenerated with W=3 L=2 pairs, design notes); 1.41 um wide
