@@ -1,28 +1,52 @@
-# stailgm_eltp: the ELTP core drawn in Magic (8 lvt pair devices with dummies, tap ring, averaging
-# resistors) from the kit's device generators. Writes build/layout/stailgm_eltp.gds and .mag views.
+# stailgm_eltp: the three-stage ELTP core drawn in Magic (12 lvt pair devices with dummies, tap ring, averaging
+# string) from the kit's device generators. Writes build/layout/stailgm_eltp.gds and .mag views.
 
 # Pair device size (um); the dummies, the array pitch, the rows, the tracks and the ring follow from it.
 # xschem/stailgm_eltp.sch must give its pairs and dummies the same size.
 set pair_w 3.0
 set pair_l 2.75
 
-# Arrangement (x to the right, row 0 on top; every device S left, D right, gates facing the channel):
-#            col 0    1     2     3     4     5
-#   row 0     dum   A1P   B1P   A1M   B1M   dum
-#   row 1     dum   B2M   A2M   B2P   A2P   dum
-#   resistor strips:  dum R1 R2 R2 R1 R2 R1 R1 R2 dum
-# Cells A and B form a checkerboard. Each is a cross-coupled quad: A's DN side (A1P, A2P) and its
-# DP side (A1M, A2M) are each a pair point-symmetric about the array centre, on crossing diagonals;
-# B's DP side (B1P, B2P) and DN side (B1M, B2M) likewise. So a linear gradient in x or y gives
-# neither cell an offset. A and B have equal first moments and equal x^2 and y^2 moments (their xy moments are
-# opposite), so a linear gradient in Vt or mobility, or the x^2 or y^2 part of a quadratic one,
-# leaves the two cells' transconductances equal: no X feedthrough at Y = 0.
-# Offsets left by a quadratic Vt gradient: y^2 cancels in each cell (each row holds one XP-side and
-# one XN-side device of each cell); x^2 gives A and B opposite offsets (A's XP side on the outer
-# columns, B's on the inner), which add at the output; xy gives them equal offsets, which cancel at
-# Y = 0 and grow with Y. No four distinct places cancel all three in one cell.
-# R1 (XP-XM) and R2 (XM-XN) have equal first and second moments about the middle, so XM stays at
-# (XP + XN)/2 under a linear or quadratic gradient.
+# Arrangement (x to the right in device pitches p from the array centre, row 0 on top; every device S left,
+# D right; rows 0 and 2 flipped, so the gates of rows 0 and 1 face channel 1 between them and row 2's face
+# channel 2 below it). Row 1 sits half a pitch over, with a dummy in its middle.
+#   x/p     -3    -2.5  -2    -1.5  -1    -0.5  0     0.5   1     1.5   2     2.5   3
+#   row 0         dum         A1P         A1M         B1M         B1P         dum
+#   row 1   dum         B2M         B2P         dum         A2P         A2M         dum
+#   row 2         dum         A3M         B3P         A3P         B3M         dum
+# Each row holds pair k of both cells (k = row + 1), so every pair's two devices share a row and its tail
+# stays on that row's tracks. Each of the four sides (cell A's DN side A1P A2P A3P and DP side A1M A2M A3M,
+# cell B's DP side B1P B2P B3P and DN side B1M B2M B3M) has one device in each row and x offsets summing to
+# zero: all four centroids sit at the array centre (the script checks this below). So:
+# - a linear gradient in Vt or mobility, in x or y, gives neither cell an offset: each cell's output sums
+#   its three pairs, whose offsets add to zero. The pairs one by one are not free of it: in x, P minus M,
+#   cell A's pairs sit -1, -1, +2 p apart (cell B's +1, +1, -2 p); in y each pair is on one row. The
+#   residue is second order in those offsets and odd in X: it bends the transfer, it does not move its zero.
+# - the same gradient leaves the two cells' transconductances equal (equal centroids): no X feedthrough
+#   at Y = 0 from it.
+# - anything that differs row by row (row 1 upright, rows 0 and 2 flipped, the neighbours) reaches all
+#   four sides alike, one device each; every pair device has a device of its size on either side.
+# Three devices a side cannot also match all second moments. With p = 3.6 um, rows 4.11 and 3.56 um apart,
+# x from the centre and y from the mean row, in um^2 (from the extracted layout):
+#            A DN side  A DP side  B DP side  B DN side
+#   x^2        45.4       84.2       45.4       84.2
+#   xy        -28.6      +11.8      +28.6      -11.8
+# and y^2 alike on all four (one device a row).
+# - x^2, y^2: A and B hold equal totals, so a quadratic gradient along x or y leaves their
+#   transconductances equal. Within each cell the x^2 part gives an offset (P minus M side -38.9 um^2
+#   times the curvature), the same in A and B: it cancels at Y = 0 and grows with Y, an X-referred offset.
+# - xy: A's total is -16.8 um^2 and B's +16.8, so a saddle gradient unbalances the cells (X feedthrough);
+#   it also gives A and B opposite offsets (-40.4 and +40.4 um^2), which add at the output at Y = 0.
+#
+# Averaging string: 12 strips of 15 um (4 a resistor), dummies at both ends, numbered 0-11 from the left:
+#   strip       dum  0  1  2  3  4  5  6  7  8  9 10 11  dum
+#   resistor         R3 R2 R1 R1 R2 R3 R1 R2 R3 R3 R2 R1
+# R1 (XP-X1) on 2 3 6 11, R2 (X1-X2) on 1 4 7 10, R3 (X2-XN) on 0 5 8 9: each set's offsets from the
+# middle sum to zero, so a linear gradient across the strips changes all three alike and X1, X2 stay at
+# 1/3 and 2/3; any gradient along the strips does too, as every strip spans the same length. Second
+# moments 12.25 (R1), 11.25 (R2), 12.25 (R3) strip pitches^2 a strip: with a strip's resistance
+# R (1 + q u^2) at u pitches from the middle, X1 and X2 sit at 1/3 + q/9 and 2/3 - q/9 of the way from XP.
+# String: XP = top of 11, 11-6 bottom, 6-3 top, 3-2 bottom, 2-4 top (X1), 4-10 bottom, 10-7 top,
+# 7-1 bottom, 1-0 top (X2), 0-5 bottom, 5-8 top, 8-9 bottom, top of 9 = XN.
 
 set out_dir build/layout
 file mkdir $out_dir
@@ -55,7 +79,7 @@ proc m3_link {xa ya xb yb} {
 # Label the box as a port, numbered in the schematic's port order.
 proc port_label {net layer} {
     label $net n $layer
-    port make [expr {[lsearch {XP XN DP DN TA1 TA2 TB1 TB2 VSS} $net] + 1}]
+    port make [expr {[lsearch {XP XN DP DN TA1 TA2 TA3 TB1 TB2 TB3 VSS} $net] + 1}]
 }
 proc place {cell x y {orient 0}} {
     box values 0 0 0 0
@@ -96,8 +120,8 @@ set expect [list [expr {-$pair_l / 2.0 - 0.29}] [expr {-$pair_w / 2.0 - 0.285}] 
 foreach got [cell_bbox $nfet] want $expect {
     if {abs($got - $want) > 0.003} { error "nfet generator bbox [cell_bbox $nfet], expected $expect" }
 }
-# 4 series segments make each 90 um averaging resistor.
-set res_l 90.0
+# 4 series segments make each 60 um averaging resistor.
+set res_l 60.0
 set res_segments 4
 set rseg [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p69 \
     w 0.69 l [expr {$res_l / $res_segments}] nx 1 guard 0]
@@ -113,135 +137,262 @@ set pitch [expr {2*$diff_half_x + 0.27}]          ;# 0.27 um diffusion spacing
 set strip_dx [expr {$pair_l / 2.0 + 0.145}]       ;# S/D contact strip centre from the gate centre
 set strip_m1 [expr {$pair_l / 2.0 + 0.26}]        ;# outer edge of a strip's m1
 set gate_half [expr {$pair_l / 2.0 - 0.02}]       ;# half width of the gate contact's m1 pad
-set row1_y 0.0
-set row0_y [expr {$pair_w + 0.8}]                 ;# flipped top row: 0.23 um poly spacing across the channel
-set diff0_y [expr {$row0_y + 0.155}]              ;# diffusion centres
-set diff1_y [expr {$row1_y - 0.155}]
-set pad0_y [expr {$row0_y - $pair_w / 2.0 - 0.12}]    ;# gate contacts in the channel
-set pad1_y [expr {$row1_y + $pair_w / 2.0 + 0.12}]
-set col_x {}
-for {set k 0} {$k < 6} {incr k} { lappend col_x [expr {($k - 2.5) * $pitch}] }
+set cell_half_y [expr {$pair_w / 2.0 + 0.285}]    ;# generator cell: poly end cap to gate contact
+# Rows 0 and 2 flipped (gate contact below), row 1 upright.
+set row_y(1) 0.0
+set row_y(0) [expr {$pair_w + 0.8}]               ;# 0.23 um poly spacing across channel 1
+set row_y(2) [expr {-2*$cell_half_y - 0.3}]       ;# end caps of rows 1 and 2 face each other, 0.3 um apart
+foreach row {0 1 2} flipped {1 0 1} {
+    set diff_y($row) [expr {$row_y($row) + ($flipped ? 0.155 : -0.155)}]                 ;# channel centre
+    set pad_y($row) [expr {$row_y($row) + ($flipped ? -1 : 1) * ($pair_w / 2.0 + 0.12)}]  ;# gate contact
+    set orient($row) [expr {$flipped ? "v" : "0"}]
+}
+# Columns in pitches from the centre; names as in the map, dum for a dummy.
+set row_cols(0) {{-2.5 dum} {-1.5 A1P} {-0.5 A1M} {0.5 B1M} {1.5 B1P} {2.5 dum}}
+set row_cols(1) {{-3 dum} {-2 B2M} {-1 B2P} {0 dum} {1 A2P} {2 A2M} {3 dum}}
+set row_cols(2) {{-2.5 dum} {-1.5 A3M} {-0.5 B3P} {0.5 A3P} {1.5 B3M} {2.5 dum}}
 
-# Gate, source and drain of each active column (k = 1..4), as in the map above.
-set row0_nets {{XP TA1 DN} {XP TB1 DP} {XM TA1 DP} {XM TB1 DN}}
-set row1_nets {{XN TB2 DN} {XN TA2 DP} {XM TB2 DP} {XM TA2 DN}}
+# Gate, source and drain of each pair device: pair k of each cell between taps t(k-1) and t(k).
+set taps {XP X1 X2 XN}
+foreach k {1 2 3} {
+    set lo [lindex $taps [expr {$k - 1}]]; set hi [lindex $taps $k]
+    set nets(A${k}P) [list $lo TA$k DN]
+    set nets(A${k}M) [list $hi TA$k DP]
+    set nets(B${k}P) [list $lo TB$k DP]
+    set nets(B${k}M) [list $hi TB$k DN]
+}
+set device_x {}
+foreach row {0 1 2} {
+    foreach col $row_cols($row) {
+        lassign $col slot name
+        set x [expr {$slot * $pitch}]
+        place $nfet $x $row_y($row) $orient($row)
+        if {$name ne "dum"} { dict set device_x $name [list $x $row] }
+    }
+}
 
-for {set k 0} {$k < 6} {incr k} {
-    set x [lindex $col_x $k]
-    place $nfet $x $row0_y v
-    place $nfet $x $row1_y
+# Matching check: every side of each cell has its centroid at the array centre, in x and in y.
+foreach side {{A1P A2P A3P} {A1M A2M A3M} {B1P B2P B3P} {B1M B2M B3M}} {
+    set sx 0.0; set sy 0.0
+    foreach name $side {
+        lassign [dict get $device_x $name] x row
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $diff_y($row) - ($diff_y(0) + $diff_y(1) + $diff_y(2)) / 3.0}]
+    }
+    if {abs($sx) > 1e-6 || abs($sy) > 1e-6} { error "side $side: centroid off the centre ($sx, $sy)" }
 }
 
 # m2 tracks over each row's diffusion, bottom to top; via1 drops from the S/D strips. A via's m1
-# pad must stay on its strip, which spans the diffusion.
+# pad must stay on its strip, which spans the diffusion. Row 1 carries VSS for its middle dummy.
 set row_tracks(0) {TA1 DP DN TB1}
-set row_tracks(1) {TA2 DP DN TB2}
+set row_tracks(1) {TB2 DP VSS DN TA2}
+set row_tracks(2) {TA3 DP DN TB3}
 set track_pitch 0.46
-if {1.5 * $track_pitch > $pair_w / 2.0 - 0.16} { error "pair_w $pair_w is too narrow for four m2 tracks over the diffusion" }
+if {2 * $track_pitch > $pair_w / 2.0 - 0.16} { error "pair_w $pair_w is too narrow for five m2 tracks over the diffusion" }
 proc track_y {row net} {
-    global diff0_y diff1_y row_tracks track_pitch
+    global diff_y row_tracks track_pitch
     set index [lsearch $row_tracks($row) $net]
     if {$index < 0} { error "no $net track in row $row" }
-    return [expr {($row == 0 ? $diff0_y : $diff1_y) + ($index - 1.5) * $track_pitch}]
+    set count [llength $row_tracks($row)]
+    return [expr {$diff_y($row) + ($index - ($count - 1) / 2.0) * $track_pitch}]
 }
-
-# m3 verticals: ten slots at 0.74 um pitch over the array. S/D nets join their tracks and reach the
-# top edge; XP, XN, XM run from the channel's gate buses down to the resistor heads.
-set slot_pitch 0.74
-proc slot_x {i} { global slot_pitch; return [expr {($i - 4.5) * $slot_pitch}] }
-set sd_slots {0 TA1 1 TB1 4 DN 5 DP 8 TB2 9 TA2}
-set track_x [expr {max([lindex $col_x 4] + $strip_dx, [slot_x 9]) + 0.185}]
-foreach row {0 1} {
+set track_x [expr {3 * $pitch - $strip_dx + 0.185}]     ;# to the VSS drops on row 1's end dummies
+foreach row {0 1 2} {
     foreach net $row_tracks($row) {
         set y [track_y $row $net]
         rect m2 -$track_x [expr {$y - 0.14}] $track_x [expr {$y + 0.14}]
     }
 }
-for {set k 1} {$k <= 4} {incr k} {
-    set x [lindex $col_x $k]
-    foreach row {0 1} nets [list [lindex $row0_nets [expr {$k - 1}]] [lindex $row1_nets [expr {$k - 1}]]] {
-        lassign $nets gate source drain
-        via via1 [expr {$x - $strip_dx}] [track_y $row $source]
-        via via1 [expr {$x + $strip_dx}] [track_y $row $drain]
+# via1 drops, kept per track so that no via2 below lands on one.
+proc track_via {row net x} {
+    global track_vias
+    via via1 $x [track_y $row $net]
+    lappend track_vias($row,$net) $x
+}
+dict for {name loc} $device_x {
+    lassign $loc x row
+    lassign $nets($name) gate source drain
+    track_via $row $source [expr {$x - $strip_dx}]
+    track_via $row $drain [expr {$x + $strip_dx}]
+}
+foreach x [list [expr {-$strip_dx}] $strip_dx [expr {-3 * $pitch + $strip_dx}] [expr {3 * $pitch - $strip_dx}]] {
+    track_via 1 VSS $x
+}
+
+# Dummies: gate, source and drain tied together (shorted devices); the end dummies' outer strips reach
+# the tap ring, the middle dummy of row 1 its VSS track.
+foreach row {0 1 2} {
+    foreach col $row_cols($row) {
+        lassign $col slot name
+        if {$name ne "dum"} continue
+        set x [expr {$slot * $pitch}]
+        if {$orient($row) eq "v"} {
+            rect m1 [expr {$x - $strip_m1}] [expr {$pad_y($row) - 0.115}] [expr {$x + $strip_m1}] [expr {$diff_y($row) - $pair_w / 2.0 + 0.145}]
+        } else {
+            rect m1 [expr {$x - $strip_m1}] [expr {$diff_y($row) + $pair_w / 2.0 - 0.145}] [expr {$x + $strip_m1}] [expr {$pad_y($row) + 0.115}]
+        }
     }
 }
 
-# Gate buses on m1 in the channel: XP joins row 0's columns 1-2, XN row 1's, XM both rows' columns 3-4.
-set bus_left  [expr {[lindex $col_x 1] - $gate_half}]
-set bus_right [expr {[lindex $col_x 2] + $gate_half}]
-rect m1 $bus_left [expr {$pad0_y - 0.115}] $bus_right [expr {$pad0_y + 0.115}]      ;# XP
-rect m1 $bus_left [expr {$pad1_y - 0.115}] $bus_right [expr {$pad1_y + 0.115}]      ;# XN
-rect m1 [expr {-$bus_right}] [expr {$pad1_y - 0.115}] [expr {-$bus_left}] [expr {$pad0_y + 0.115}]   ;# XM
-# The gate drops' via1 sits 0.45 um beside its slot; its pad must stay on the bus.
-if {[slot_x 2] - 0.45 - 0.16 < $bus_left} { error "pair_l $pair_l: XP's via1 falls off its gate bus" }
+# m3 verticals on a 0.74 um slot grid centred on the array. S/D nets join their tracks and reach the
+# top edge; gate nets drop from the channels to the gate buses below the array.
+set slot_pitch 0.74
+proc slot_x {i} { global slot_pitch; return [expr {$i * $slot_pitch}] }
+set sd_slots {-8 TA1 8 TB1 -3 TA2 3 TB2 -5 TA3 6 TB3 -1 DN 1 DP}
 
-# Dummies: gate, source and drain tied together and to the tap ring (shorted devices).
-foreach k {0 5} {
-    set x [lindex $col_x $k]
-    rect m1 [expr {$x - $strip_m1}] [expr {$pad0_y - 0.115}] [expr {$x + $strip_m1}] [expr {$diff0_y - $pair_w / 2.0 + 0.145}]
-    rect m1 [expr {$x - $strip_m1}] [expr {$diff1_y + $pair_w / 2.0 - 0.145}] [expr {$x + $strip_m1}] [expr {$pad1_y + 0.115}]
+# ---- Gates -----------------------------------------------------------------------------------
+# Pad spans of a device's gate contact, and m1 joining gate pads.
+proc pad_lo {slot} { global pitch gate_half; return [expr {$slot * $pitch - $gate_half}] }
+proc pad_hi {slot} { global pitch gate_half; return [expr {$slot * $pitch + $gate_half}] }
+proc pad_bar {row lo hi} {
+    global pad_y
+    rect m1 $lo [expr {$pad_y($row) - 0.115}] $hi [expr {$pad_y($row) + 0.115}]
 }
+# Channel 1: X1 on row 0's inner pads (-0.5, 0.5) and row 1's inner pads (-1, 1), on m1: a bar along
+# row 0's pads and a riser at each side where the two rows' pads overlap in x. Row 1's middle dummy
+# pad stays clear under the bar.
+pad_bar 0 [pad_lo -0.5] [pad_hi 0.5]
+foreach sign {-1 1} {
+    set lo [expr {$sign > 0 ? [pad_lo 1] : [pad_lo -0.5]}]
+    set hi [expr {$sign > 0 ? [pad_hi 0.5] : [pad_hi -1]}]
+    if {$hi - $lo < 0.3} { error "pair_l $pair_l: X1's pads in rows 0 and 1 overlap by less than 0.3 um" }
+    rect m1 $lo [expr {$pad_y(1) - 0.115}] $hi [expr {$pad_y(0) + 0.115}]
+}
+# Channel 2: X2 on row 2's inner pads on an m1 bar; XN's outer pads each drop on m1 to a line below it.
+pad_bar 2 [pad_lo -0.5] [pad_hi 0.5]
+set xn_y [expr {$pad_y(2) - 0.6}]
+foreach slot {-1.5 1.5} {
+    rect m1 [pad_lo $slot] [expr {$xn_y - 0.115}] [pad_hi $slot] [expr {$pad_y(2) + 0.115}]
+}
+rect m1 [pad_lo -1.5] [expr {$xn_y - 0.115}] [pad_hi 1.5] [expr {$xn_y + 0.115}]
 
-# Tap ring centre lines: 0.4 um from the diffusion, 0.6 um from the resistor heads and strips.
+# Gate buses on m2 below the array, one line each (X1 and XN share a line, side by side).
+set bus_y(XP) [expr {$xn_y - 0.7}]
+set bus_y(X2) [expr {$bus_y(XP) - 0.6}]
+set bus_y(X1) [expr {$bus_y(X2) - 0.6}]
+set bus_y(XN) $bus_y(X1)
+set bus_span [dict create]
+# A gate drop: via1 onto the gate's m1 at (x + via1_dx, y), m2 stub, via2 at the slot, m3 down to the
+# net's bus line. Landing on a single gate pad (column col), the via1's pad must stay on it.
+proc gate_drop {net slot y via1_dx {col ""}} {
+    global bus_y bus_span pair_l
+    set x [slot_x $slot]
+    set via_x [expr {$x + $via1_dx}]
+    if {$col ne "" && ($via_x - 0.16 < [pad_lo $col] || $via_x + 0.16 > [pad_hi $col])} {
+        error "pair_l $pair_l: $net's via1 at $via_x falls off its gate pad"
+    }
+    via via1 $via_x $y x
+    m2_link $x $via_x $y
+    via via2 $x $y
+    m3_link $x $y $x $bus_y($net)
+    via via2 $x $bus_y($net)
+    dict lappend bus_span $net $x
+}
+# The via1 lands 0.45 um beside its slot: on XP's outer pads in row 0 (+-1.5) and X2's in row 1 (+-2),
+# on X1's bar in channel 1, on X2's bar in channel 2, on XN's line.
+foreach sign {-1 1} {
+    gate_drop XP [expr {7 * $sign}] $pad_y(0) [expr {0.45 * $sign}] [expr {1.5 * $sign}]
+    gate_drop X2 [expr {11 * $sign}] $pad_y(1) [expr {-0.45 * $sign}] [expr {2 * $sign}]
+}
+gate_drop X1 0 $pad_y(0) 0.45
+gate_drop X2 2 $pad_y(2) 0.45
+gate_drop XN 4 $xn_y 0.45
+
+# ---- Tap ring centre lines: 0.4 um from the diffusion, 0.6 um from the resistor heads and strips -------
 set res_pitch 1.17
-set ring_x [expr {max([lindex $col_x 5] + $diff_half_x + 0.4, 4.5*$res_pitch + 0.345 + 0.6) + 0.205}]
-set ring_top [expr {$diff0_y + $pair_w / 2.0 + 0.4 + 0.205}]
-set ring_mid [expr {$diff1_y - $pair_w / 2.0 - 0.4 - 0.205}]
+set ring_x [expr {max(3 * $pitch + $diff_half_x + 0.4, 6.5*$res_pitch + 0.345 + 0.6) + 0.205}]
+set ring_top [expr {$diff_y(0) + $pair_w / 2.0 + 0.4 + 0.205}]
+set ring_mid [expr {$bus_y(X1) - 0.6}]
+if {$ring_mid > $diff_y(2) - $pair_w / 2.0 - 0.4 - 0.205} { error "ring_mid too close to row 2" }
 
-# Transistor dummies to the ring: their outer strips.
-foreach k {0 5} sign {-1 1} {
-    set x [expr {[lindex $col_x $k] + $sign * $strip_m1}]
-    set edge [expr {$sign * ($ring_x - 0.165)}]
-    rect m1 [expr {min($x, $edge)}] [expr {$diff0_y - $pair_w / 2.0}] [expr {max($x, $edge)}] [expr {$diff0_y + $pair_w / 2.0}]
-    rect m1 [expr {min($x, $edge)}] [expr {$diff1_y - $pair_w / 2.0}] [expr {max($x, $edge)}] [expr {$diff1_y + $pair_w / 2.0}]
+# Transistor end dummies to the ring: their outer strips.
+foreach row {0 1 2} {
+    foreach col [list [lindex $row_cols($row) 0] [lindex $row_cols($row) end]] {
+        set slot [lindex $col 0]
+        set sign [expr {$slot > 0 ? 1 : -1}]
+        set x [expr {$slot * $pitch + $sign * $strip_m1}]
+        set edge [expr {$sign * ($ring_x - 0.165)}]
+        rect m1 [expr {min($x, $edge)}] [expr {$diff_y($row) - $pair_w / 2.0}] [expr {max($x, $edge)}] [expr {$diff_y($row) + $pair_w / 2.0}]
+    }
 }
 
-# ---- Averaging resistors ---------------------------------------------------------------------
-# Ten strips at 1.17 um pitch, heads at top and bottom: j = 0 and 9 dummies, R1 on 1 4 6 7, R2 on
-# 2 3 5 8 (offsets from the middle -3.5 -0.5 1.5 2.5 and -2.5 -1.5 0.5 3.5: sums 0, squares 21 each).
-# R1: XP = top of 1, 1-4 bottom, 4-6 top, 6-7 bottom, top of 7 = XM.
-# R2: XM = top of 8, 8-5 bottom, 5-3 top, 3-2 bottom, top of 2 = XN.
+# ---- Averaging string ------------------------------------------------------------------------
+# 14 strips at 1.17 um pitch, heads at top and bottom: index -1 and 12 dummies, 0-11 as in the map.
+set res_sets {R1 {2 3 6 11} R2 {1 4 7 10} R3 {0 5 8 9}}
+dict for {r strips} $res_sets {
+    set sum 0.0
+    foreach j $strips { set sum [expr {$sum + $j - 5.5}] }
+    if {abs($sum) > 1e-9} { error "$r: strips $strips off the middle" }
+}
 set res_y [expr {$ring_mid - 0.205 - 0.6 - $res_half}]
 set ring_bot [expr {$res_y - $res_half - 0.6 - 0.205}]
-set res_x {}
-for {set j 0} {$j < 10} {incr j} {
-    lappend res_x [expr {($j - 4.5) * $res_pitch}]
-    place $rseg [lindex $res_x $j] $res_y
-}
+proc res_x {j} { global res_pitch; return [expr {($j - 5.5) * $res_pitch}] }
+for {set j -1} {$j <= 12} {incr j} { place $rseg [res_x $j] $res_y }
 # Head m1 spans: 2.105 um from the ends of each strip.
 set head_top_hi [expr {$res_y + $res_half - 0.03}]
 set head_top_lo [expr {$head_top_hi - 2.105}]
 set head_bot_lo [expr {$res_y - $res_half + 0.03}]
 set head_bot_hi [expr {$head_bot_lo + 2.105}]
 proc res_link {j1 j2 y1 y2} {
-    global res_x
-    rect m1 [expr {[lindex $res_x $j1] - 0.295}] $y1 [expr {[lindex $res_x $j2] + 0.295}] $y2
+    rect m1 [expr {[res_x $j1] - 0.295}] $y1 [expr {[res_x $j2] + 0.295}] $y2
 }
 # m2 link between two heads across other strips.
 proc res_bridge {j1 j2 y} {
-    global res_x
-    m2_link [lindex $res_x $j1] [lindex $res_x $j2] $y
-    via via1 [lindex $res_x $j1] $y
-    via via1 [lindex $res_x $j2] $y
+    m2_link [res_x $j1] [res_x $j2] $y
+    via via1 [res_x $j1] $y
+    via via1 [res_x $j2] $y
 }
-# Neighbours join on m1, across other strips on m2.
+# Neighbours join on m1, across other strips on m2, in rows 0.6 um apart within the heads.
 res_link 2 3 $head_bot_lo $head_bot_hi
-res_link 6 7 $head_bot_lo $head_bot_hi
-res_link 7 8 $head_top_lo $head_top_hi                  ;# XM
-set row_bot [expr {$head_bot_lo + 0.35}]
-res_bridge 1 4 $row_bot
-res_bridge 5 8 $row_bot
-set row_a [expr {$head_top_hi - 0.35}]            ;# 3-5 and the gate landings
-set row_b [expr {$row_a - 0.6}]                   ;# 4-6
-res_bridge 3 5 $row_a
-res_bridge 4 6 $row_b
+res_link 8 9 $head_bot_lo $head_bot_hi
+res_link 0 1 $head_top_lo $head_top_hi                  ;# X2
+set bot_a [expr {$head_bot_lo + 0.35}]
+set bot_b [expr {$bot_a + 0.6}]
+set bot_c [expr {$bot_b + 0.6}]
+res_bridge 6 11 $bot_a
+res_bridge 0 5 $bot_a
+res_bridge 4 10 $bot_b
+res_bridge 1 7 $bot_c
+set top_a [expr {$head_top_hi - 0.35}]
+set top_b [expr {$top_a - 0.6}]
+res_bridge 3 6 $top_a
+res_bridge 7 10 $top_a
+res_bridge 5 8 $top_b
+res_bridge 2 4 $top_b                                   ;# X1
 
 # Dummy strips: both heads to the ring.
-foreach j {0 9} sign {-1 1} {
-    set x [lindex $res_x $j]
+foreach j {-1 12} sign {-1 1} {
+    set x [res_x $j]
     set edge [expr {$sign * ($ring_x - 0.165)}]
     rect m1 [expr {min($x - 0.295*$sign, $edge)}] $head_top_lo [expr {max($x - 0.295*$sign, $edge)}] $head_top_hi
     rect m1 [expr {min($x - 0.295*$sign, $edge)}] $head_bot_lo [expr {max($x - 0.295*$sign, $edge)}] $head_bot_hi
+}
+
+# Taps: m3 from each bus line down to its head, via2 beside a via1 on the head (X1 straight onto its bridge).
+proc res_tap {net j y dx} {
+    global bus_y bus_span
+    set x [expr {[res_x $j] + $dx}]
+    if {$dx != 0} {
+        via via1 [res_x $j] $y
+        m2_link [res_x $j] $x $y
+    }
+    via via2 $x $y
+    m3_link $x $y $x $bus_y($net)
+    via via2 $x $bus_y($net)
+    dict lappend bus_span $net $x
+    return $x
+}
+set xp_tap [res_tap XP 11 $top_a 0.45]
+set xn_tap [res_tap XN 9 $top_b -0.45]
+res_tap X2 0 $top_a -0.45
+res_tap X1 3 $top_b 0
+
+# Bus lines: m2 across each net's drops and tap.
+dict for {net xs} $bus_span {
+    m2_link [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $bus_y($net)
+}
+if {[tcl::mathfunc::max {*}[dict get $bus_span X1]] + 0.185 + 0.14 > [tcl::mathfunc::min {*}[dict get $bus_span XN]] - 0.185} {
+    error "X1 and XN bus segments overlap"
 }
 
 # ---- Tap ring (VSS): a figure of eight around the array and the resistors --------------------
@@ -251,45 +402,28 @@ tap_bar [expr {-$ring_x - 0.205}] $ring_bot [expr {$ring_x + 0.205}] $ring_bot
 tap_bar -$ring_x [expr {$ring_bot - 0.205}] -$ring_x [expr {$ring_top + 0.205}]
 tap_bar $ring_x [expr {$ring_bot - 0.205}] $ring_x [expr {$ring_top + 0.205}]
 
-# ---- m3 routing ------------------------------------------------------------------------------
+# ---- S/D m3 verticals to the top edge ----------------------------------------------------------
 set cell_top [expr {$ring_top + 0.205}]
 foreach {i net} $sd_slots {
     set x [slot_x $i]
     set ys {}
-    foreach row {0 1} {
-        if {[lsearch $row_tracks($row) $net] >= 0} {
-            lappend ys [track_y $row $net]
-            via via2 $x [track_y $row $net]
+    foreach row {0 1 2} {
+        if {[lsearch $row_tracks($row) $net] < 0} continue
+        if {[info exists track_vias($row,$net)]} {
+            foreach vx $track_vias($row,$net) {
+                if {abs($vx - $x) < 0.3} { error "$net via2 at $x lands on a via1 at $vx in row $row" }
+            }
         }
+        lappend ys [track_y $row $net]
+        via via2 $x [track_y $row $net]
     }
     rect m3 [expr {$x - 0.19}] [expr {[tcl::mathfunc::min {*}$ys] - 0.165}] [expr {$x + 0.19}] $cell_top
     box values [um [expr {$x - 0.19}]] [um [expr {$cell_top - 0.38}]] [um [expr {$x + 0.19}]] [um $cell_top]
     port_label $net metal3
 }
-# Gate nets: via1 onto the bus, m2 stub, via2 onto the slot's vertical, which runs below the array
-# to jog_y, across to land_x beside its resistor head, and down to row_a, where an m2 stub reaches the head.
-# XN jogs lower than XP, so its jog passes under the end of XP's vertical.
-proc gate_drop {i bus_y via1_dx jog_y land_x res_j} {
-    global res_x row_a
-    set x [slot_x $i]
-    via via1 [expr {$x + $via1_dx}] $bus_y x
-    m2_link $x [expr {$x + $via1_dx}] $bus_y
-    via via2 $x $bus_y
-    m3_link $x $bus_y $x $jog_y
-    m3_link $x $jog_y $land_x $jog_y
-    m3_link $land_x $jog_y $land_x $row_a
-    via via2 $land_x $row_a
-    m2_link $land_x [lindex $res_x $res_j] $row_a
-    via via1 [lindex $res_x $res_j] $row_a
-    return $x
-}
-set jog_hi $ring_mid
-set jog_lo [expr {$ring_mid - 0.75}]
-set xp_x [gate_drop 2 $pad0_y -0.45 $jog_hi [expr {[lindex $res_x 1] - 0.45}] 1]
-set xn_x [gate_drop 3 $pad1_y 0.45 $jog_lo [expr {[lindex $res_x 2] - 0.45}] 2]
-gate_drop 6 [expr {($pad0_y + $pad1_y) / 2.0}] 0.45 $jog_hi [expr {[lindex $res_x 7] + 0.45}] 7
-foreach net {XP XN} x [list $xp_x $xn_x] {
-    box values [um [expr {$x - 0.19}]] [um [expr {$pad1_y - 1.0}]] [um [expr {$x + 0.19}]] [um [expr {$pad1_y - 0.62}]]
+# XP and XN labels on their tap verticals between the ring and the bus.
+foreach net {XP XN} x [list $xp_tap $xn_tap] {
+    box values [um [expr {$x - 0.19}]] [um [expr {$ring_mid + 0.05}]] [um [expr {$x + 0.19}]] [um [expr {$ring_mid + 0.43}]]
     port_label $net metal3
 }
 box values [um -$ring_x] [um [expr {$ring_top - 0.165}]] [um [expr {-$ring_x + 0.33}]] [um [expr {$ring_top + 0.165}]]
