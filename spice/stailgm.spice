@@ -16,14 +16,14 @@ xhdr VDD VDDA SLEEP stailgm_header
 xref VDDA VDD VSS SLEEP SLEEP_B FAST FAST_B NBIAS PBIAS stailgm_ref
 xcas VCAS NBIAS VDDA VSS stailgm_casbias
 * signal path: ELTP cells, Y steering, output mirrors, clamp
-xeltp XP XN DP DN TA1 TA2 TB1 TB2 VSS stailgm_eltp
-xsteer YP YN TA1 TA2 TB1 TB2 NBIAS PBIAS VDDA VSS stailgm_steer
+xeltp XP XN DP DN TA1 TA2 TA3 TB1 TB2 TB3 VSS stailgm_eltp
+xsteer YP YN TA1 TA2 TA3 TB1 TB2 TB3 NBIAS PBIAS VDDA VSS stailgm_steer
 xmirp DP OUTP GPF GPM VCAS NBIAS VDDA VSS stailgm_mirror
 xmirn DN OUTN GNF GNM VCAS NBIAS VDDA VSS stailgm_mirror
 xclamp OUTP OUTN CLAMP CLAMP_B VDD VSS stailgm_clamp
 * estimated loads of the top-level routes between blocks (the top level is not drawn; a drawn block's own
 * wiring comes with its extracted netlist)
-xwires_core XP XN DP DN TA1 TA2 TB1 TB2 VSS stailgm_wires_core
+xwires_core XP XN DP DN TA1 TA2 TA3 TB1 TB2 TB3 VSS stailgm_wires_core
 xwires_bias VDDA NBIAS PBIAS VCAS YP YN OUTP OUTN VSS stailgm_wires_bias
 xwires_seq SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B VSS stailgm_wires_seq
 xwells GPF GNF VDDA stailgm_wells_follower
@@ -33,15 +33,17 @@ xwells GPF GNF VDDA stailgm_wells_follower
 * macro of about 200 x 150 um (no floorplan is drawn yet). Parasitic models, not designed capacitors.
 * stailgm_wires_core holds the routes from the pins and to the steering and mirror cells at the drawn core's
 * ports, not the core's own wiring.
-.subckt stailgm_wires_core XP XN DP DN TA1 TA2 TB1 TB2 VSS
+.subckt stailgm_wires_core XP XN DP DN TA1 TA2 TA3 TB1 TB2 TB3 VSS
 cxp XP VSS 15f
 cxn XN VSS 15f
 cdp DP VSS 25f
 cdn DN VSS 25f
 cta1 TA1 VSS 10f
 cta2 TA2 VSS 10f
+cta3 TA3 VSS 10f
 ctb1 TB1 VSS 10f
 ctb2 TB2 VSS 10f
+ctb3 TB3 VSS 10f
 .ends stailgm_wires_core
 
 * stailgm_wells_follower: each mirror's follower MF sits in an isolated p-well tied to its source (GPF, GNF),
