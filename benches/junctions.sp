@@ -1,5 +1,6 @@
 stailgm junctions of the switched rail: asleep, a wake and a return to sleep, CLK running, X = Y = +200 mV
-* Largest forward bias of any p+ diffusion over its n-well (every well of the switched rail is at VDDA): in the
+* Largest forward bias of any p+ diffusion over its n-well (the VDDA wells, and the source-tied wells of the quad
+* and of its replicas in the reference): in the
 * asleep operating point (t = 0), which lasts, and over the wake and the return to sleep, which pass. Each
 * such junction is also the emitter of a p+/n-well/p-sub PNP that the MOS models leave out.
 .include benches/fixture.spice
@@ -29,9 +30,9 @@ if ready_awake < 0.95*v(vlogic)[0]
 end
 let worst = -10
 let worst0 = -10
-* p+ in VDDA wells: cascode-bias diode and its source, mirror drains and sources, PBIAS-diode drain, NBIAS source
-* device, PBIAS slice, quad tail, the quad's drains and sources, the tail clamps
-foreach node vcas xcas.cn dp dn xmirp.a xmirp.b xmirn.a xmirn.b xref.dpd nbias xref.px xsteer.qs ta1 ta2 tb1 tb2 xsteer.q5a xsteer.q5b xsteer.q6a xsteer.q6b
+* p+ in VDDA wells: cascode-bias diode and its source, mirror drains and sources, PBIAS-diode drain, the NBIAS
+* leg's MPN drain, PBIAS slice, quad tail
+foreach node vcas xcas.cn dp dn xmirp.a xmirp.b xmirn.a xmirn.b xref.dpd xref.qsr xref.px xsteer.qs
   let fwd = v(xdut.xcore.{$node}) - vdda
   if vecmax(fwd) > worst
     let worst = vecmax(fwd)
@@ -39,6 +40,64 @@ foreach node vcas xcas.cn dp dn xmirp.a xmirp.b xmirn.a xmirn.b xref.dpd nbias x
   if fwd[0] > worst0
     let worst0 = fwd[0]
   end
+end
+* p+ in the source-tied wells: the quad halves' drains (the tails) in the QS well, the NBIAS leg's MQR drain in
+* the QSR well, the NBIAS slices' MQRF drain in the QSRF well
+let fwd = v(xdut.xcore.ta1) - v(xdut.xcore.xsteer.qs)
+if vecmax(fwd) > worst
+  let worst = vecmax(fwd)
+end
+if fwd[0] > worst0
+  let worst0 = fwd[0]
+end
+let fwd = v(xdut.xcore.ta2) - v(xdut.xcore.xsteer.qs)
+if vecmax(fwd) > worst
+  let worst = vecmax(fwd)
+end
+if fwd[0] > worst0
+  let worst0 = fwd[0]
+end
+let fwd = v(xdut.xcore.ta3) - v(xdut.xcore.xsteer.qs)
+if vecmax(fwd) > worst
+  let worst = vecmax(fwd)
+end
+if fwd[0] > worst0
+  let worst0 = fwd[0]
+end
+let fwd = v(xdut.xcore.tb1) - v(xdut.xcore.xsteer.qs)
+if vecmax(fwd) > worst
+  let worst = vecmax(fwd)
+end
+if fwd[0] > worst0
+  let worst0 = fwd[0]
+end
+let fwd = v(xdut.xcore.tb2) - v(xdut.xcore.xsteer.qs)
+if vecmax(fwd) > worst
+  let worst = vecmax(fwd)
+end
+if fwd[0] > worst0
+  let worst0 = fwd[0]
+end
+let fwd = v(xdut.xcore.tb3) - v(xdut.xcore.xsteer.qs)
+if vecmax(fwd) > worst
+  let worst = vecmax(fwd)
+end
+if fwd[0] > worst0
+  let worst0 = fwd[0]
+end
+let fwd = v(xdut.xcore.nbias) - v(xdut.xcore.xref.qsr)
+if vecmax(fwd) > worst
+  let worst = vecmax(fwd)
+end
+if fwd[0] > worst0
+  let worst0 = fwd[0]
+end
+let fwd = v(xdut.xcore.xref.nx) - v(xdut.xcore.xref.qsrf)
+if vecmax(fwd) > worst
+  let worst = vecmax(fwd)
+end
+if fwd[0] > worst0
+  let worst0 = fwd[0]
 end
 foreach node outp outn
   let fwd = v({$node}) - vdda
