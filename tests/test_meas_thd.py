@@ -55,6 +55,18 @@ def test_harmonic_count():
     assert thd_dbc(t, y, F0, 8, harmonics=10) == pytest.approx(db_sum(-45, -50, -40), abs=0.01)
 
 
+def test_repeated_time_points_keep_the_last_sample():
+    # ngspice repeats a time point at a breakpoint: the first copy holds the value before the step, the last the
+    # value after it. Every 7th point repeated with its first copy 20% of the amplitude off: keeping the last
+    # reads the record's own THD, keeping the first reads the glitches.
+    t, y = record()
+    repeat = np.arange(3, t.size - 3, 7)
+    t2 = np.insert(t, repeat, t[repeat])
+    y2 = np.insert(y, repeat, y[repeat] + 0.2 * AMPLITUDE)
+    assert np.count_nonzero(np.diff(t2) == 0) == repeat.size
+    assert thd_dbc(t2, y2, F0, 8) == pytest.approx(db_sum(-45, -50), abs=0.01)
+
+
 def test_short_record_fails():
     with pytest.raises(MeasurementError, match=r"record holds 7\.[45]\d* periods"):
         thd_dbc(*record(periods=7.5), F0, 8)

@@ -3,7 +3,7 @@ import numpy as np
 import pytest
 
 from stailgm_meas import model
-from stailgm_meas.measure import MeasurementError
+from stailgm_meas.measure import MeasurementError, write_wrdata
 
 Y = np.linspace(-0.2, 0.2, 17)
 X = np.linspace(-0.2, 0.2, 17)
@@ -142,3 +142,60 @@ def test_settle_tau_of_a_first_order_wake():
                             40e-6) == pytest.approx(40e-9, rel=1e-3)
     with pytest.raises(MeasurementError, match="already settled"):
         model.settle_tau(t, wake, np.full_like(t, 40e-6), 40e-6)
+
+
+def test_cell_law_leaves_out_levels_under_min_tail():
+    # a level at 0.3 uA off its law by half (weak inversion) is not the law's: it must not move the fit
+    law, levels = synthetic_cell()
+    tail = 0.3e-6
+    weak = (tail, X, 1.5 * model.cell_current(law, tail, X))
+    fitted = model.cell_law(levels + [weak], FULL_SCALE)
+    assert fitted[0][0] == pytest.approx(5e-2, rel=1e-6) and fitted[1][0] == pytest.approx(-2.0, rel=1e-6)
+    with pytest.raises(MeasurementError, match="law off"):
+        model.cell_law(levels + [weak], FULL_SCALE, min_tail=0.2e-6)
+
+
+def test_cell_law_counts_a_level_at_min_tail():
+    # six levels, the lowest at exactly MIN_TAIL: all six count, so MIN_LEVELS is met
+    law, _ = synthetic_cell()
+    tails = [model.MIN_TAIL, 3e-6, 9e-6, 20e-6, 40e-6, 100e-6]
+    assert len(tails) == model.MIN_LEVELS
+    fitted = model.cell_law([(tail, X, model.cell_current(law, tail, X)) for tail in tails], FULL_SCALE)
+    assert fitted[0][0] == pytest.approx(5e-2, rel=1e-6)
+
+
+def test_main_prints_the_model_against_the_transistors(tmp_path, monkeypatch, capsys):
+    # the model's grid: k X Y with one point 2 nA off (0.96 of it stays: 0.96 * 2e-9 / 8e-7 = 0.24% FS);
+    # the transistor macro's full scale 2% under the model's: fs_error +2%, the model over the transistors
+    gain, error = 2e-5, 2e-9
+    levels = (-0.2, -0.1, 0.0, 0.1, 0.2)
+    x, y = (v.ravel() for v in np.meshgrid(levels, levels, indexing="ij"))
+    out = gain * x * y + np.where((x == 0.1) & (y == -0.2), error, 0.0)
+    fs_model = gain * 0.04
+    fs_tran = fs_model / 1.02
+    folder = tmp_path / "run"
+    folder.mkdir()
+    for needed in (folder / "header.spice", folder / "cells.spice", tmp_path / "build/model/stailgm_model.osdi",
+                   tmp_path / "build/seq/cells.txt", tmp_path / "build/extracted/cell_a.spice"):
+        needed.parent.mkdir(parents=True, exist_ok=True)
+        needed.write_text("cell_a\n" if needed.name == "cells.txt" else "* stand-in\n")
+    def decks(name, where, root, substitutions):
+        if name == "model_grid":
+            write_wrdata(where / "model_grid.txt", {"x": x, "y": y, "out": out})
+        elif name == "macro_fs":
+            write_wrdata(where / "macro_fs.txt", {"fs_tran": [fs_tran]})
+        else:
+            raise AssertionError(f"unexpected deck {name}")
+    monkeypatch.setattr(model, "characterise", lambda where, root, wake=None: ".model stailgm_card stailgm_model\n")
+    monkeypatch.setattr(model, "run_deck", decks)
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.chdir(tmp_path)
+    assert model.main() == 0
+    figures = {name: float(value) for name, value in
+               (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert list(figures) == ["fs_error_pct", "error_pct_fs", "fs_model_ua", "fs_tran_ua"]
+    assert figures["fs_error_pct"] == pytest.approx(2.0, rel=1e-5)
+    assert figures["error_pct_fs"] == pytest.approx(0.96 * error / fs_model * 100, rel=1e-5)
+    assert figures["error_pct_fs"] == pytest.approx(0.24, rel=1e-5)
+    assert figures["fs_model_ua"] == pytest.approx(0.8, rel=1e-5)
+    assert figures["fs_tran_ua"] == pytest.approx(0.8 / 1.02, rel=1e-5)

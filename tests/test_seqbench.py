@@ -132,3 +132,40 @@ def test_read_params(tmp_path):
     (tmp_path / "q.txt").write_text("RELEASE_EDGE=8\n")
     with pytest.raises(MeasurementError, match="READY_LAG"):
         seqbench.read_params(tmp_path / "q.txt")
+
+
+# Each output level check on its own: one slip that only that check can see, so the run has that one failure.
+
+def window(data, name, start_ns, end_ns, level):
+    t = data["time"]
+    data[name] = np.where((t >= start_ns * 1e-9) & (t < end_ns * 1e-9), level, data[name])
+    return data
+
+
+def test_fast_low_while_counting_is_counted():
+    # wake 1 counts from 305 ns to its release at 451 ns: FAST drops for 30 ns in it
+    failures = seqbench.check_run(window(ideal_run(), "fast_out", 350, 380, 0.0), VLOGIC, FS, RELEASE, LAG)
+    assert len(failures) == 1
+    assert failures[0].startswith("wake 1 (EN at 305.") and "outputs while counting" in failures[0]
+
+
+def test_fast_on_while_awake_is_counted():
+    # wake 1 has READY from 491 ns: FAST comes back for 20 ns after it, the clamp still open
+    failures = seqbench.check_run(window(ideal_run(), "fast_out", 500, 520, VLOGIC), VLOGIC, FS, RELEASE, LAG)
+    assert len(failures) == 1
+    assert failures[0].startswith("wake 1 (EN at 305.") and "FAST or CLAMP high while READY is up" in failures[0]
+
+
+def test_ready_high_while_counting_is_counted():
+    # READY rises in the 2 ns EN drop before wake 4 (too short an asleep window to judge) and stays up to
+    # 1420 ns, into wake 4's count; its one rise inside wake 4 is still the right edge
+    failures = seqbench.check_run(window(ideal_run(), "ready_out", 1401, 1420, VLOGIC), VLOGIC, FS, RELEASE, LAG)
+    assert len(failures) == 1
+    assert failures[0].startswith("wake 4 (EN at 1402.") and "outputs while counting" in failures[0]
+
+
+def test_sleep_low_while_asleep_is_counted():
+    # asleep from wake 1's fall at 700 ns to wake 2 at 909.5 ns: SLEEP drops for 50 ns
+    failures = seqbench.check_run(window(ideal_run(), "sleep_out", 750, 800, 0.0), VLOGIC, FS, RELEASE, LAG)
+    assert len(failures) == 1
+    assert failures[0].startswith("asleep 700.") and "outputs not SLEEP high" in failures[0]
