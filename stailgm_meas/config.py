@@ -18,6 +18,9 @@ WAKEUP_COLUMNS = ("time", "en", "ready", "out")
 WAKEUP_FS_FILE = "wakeup_fs.txt"
 WAKEUP_FS_COLUMN = "fs_on"
 
+PLANE_GLOB = "plane_*.txt"  # one file per Y level, any order
+PLANE_COLUMNS = ("x", "y", "out")
+
 STABILITY_GLOB = "stability_*.txt"  # one file per loop and condition, any number
 STABILITY_FREQ_COLUMN = "frequency"
 STABILITY_GAIN_COLUMN = "t"  # complex return ratio
@@ -25,10 +28,12 @@ STABILITY_GAIN_COLUMN = "t"  # complex return ratio
 # Input levels (V, differential).
 X_FS = 0.2  # FS point of the linearity sweep
 GRID_LEVELS = (-0.2, -0.1, 0.0, 0.1, 0.2)
+PLANE_Y_LEVELS = tuple(round(-0.2 + 0.025 * k, 4) for k in range(17))  # the plane's Y levels, 25 mV apart
 LEVEL_TOL = 1e-6  # a swept source value matches a level within 1 uV
 
 # Measurement settings.
 LINEARITY_MIN_POINTS = 5
+PLANE_MIN_X_POINTS = 17  # X points at each Y level, at least one every 25 mV
 THD_HARMONICS = 9  # fundamental and harmonics 2..9
 THD_MIN_PERIODS = 8
 THD_POINTS_PER_PERIOD = 256  # uniform resampling grid

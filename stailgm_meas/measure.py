@@ -1,4 +1,4 @@
-"""Measurements on ngspice wrdata tables: linearity, grid error, THD, wake-up time, phase margin.
+"""Measurements on ngspice wrdata tables: linearity, grid error, plane fit, THD, wake-up time, phase margin.
 
 Every function raises MeasurementError on input it cannot measure; none returns a stand-in value.
 """
@@ -168,6 +168,49 @@ def _level_index(values, levels, tol, what):
     return match.argmax(axis=1)
 
 
+# The product over the X-Y plane: X swept at each of a set of Y levels, fitted by k X Y + a X + b Y + c.
+
+def plane_fit(x, y, out, levels=config.PLANE_Y_LEVELS, x_fs=config.X_FS, min_points=config.PLANE_MIN_X_POINTS,
+              tol=config.LEVEL_TOL):
+    """Worst |out - (k X Y + a X + b Y + c)| over every point, the coefficients by least squares, as % of full
+    scale (out at X = Y = +FS), and the Y law: each level's X slope against the least-squares line through them,
+    worst as % of the slope at the top level. Each level must hold X from -x_fs to +x_fs, each X once."""
+    x, y, out = _vectors(x, y, out, min_points=1)
+    levels = np.asarray(levels, dtype=float)
+    iy = _level_index(y, levels, tol, "y")
+    slopes = np.empty(levels.size)
+    for j, level in enumerate(levels):
+        at = iy == j
+        where = f"y = {level * 1e3:g} mV"
+        if not at.any():
+            raise MeasurementError(f"{where}: level missing")
+        xs = np.sort(x[at])
+        if np.any(np.diff(xs) <= tol):
+            twice = xs[1:][np.diff(xs) <= tol][0]
+            raise MeasurementError(f"{where}: x = {twice * 1e3:g} mV given more than once (a level swept twice)")
+        if xs.size < min_points:
+            raise MeasurementError(f"{where}: {xs.size} x points, need at least {min_points}")
+        if xs[0] > -x_fs + tol or xs[-1] < x_fs - tol:
+            raise MeasurementError(f"{where}: x spans {xs[0] * 1e3:g}..{xs[-1] * 1e3:g} mV, not "
+                                   f"{-x_fs * 1e3:g}..{x_fs * 1e3:g}")
+        xc = x[at] - x[at].mean()
+        slopes[j] = float(np.sum(xc * out[at]) / np.sum(xc * xc))
+    top = (iy == levels.size - 1) & (np.abs(x - x_fs) <= tol)
+    fs = float(out[top][0])
+    if fs == 0:
+        raise MeasurementError("full scale (out at the top X and Y) is zero")
+    # centred and scaled columns for conditioning; the fit is the same plane
+    basis = np.column_stack([x * y / x_fs ** 2, x / x_fs, y / x_fs, np.ones_like(x)])
+    coef, *_ = np.linalg.lstsq(basis, out, rcond=None)
+    error = float(np.max(np.abs(out - basis @ coef)) / abs(fs) * 100)
+    law = np.column_stack([levels, np.ones_like(levels)])
+    line, *_ = np.linalg.lstsq(law, slopes, rcond=None)
+    if slopes[-1] == 0:
+        raise MeasurementError("the X slope at the top Y level is zero")
+    y_law = float(np.max(np.abs(slopes - law @ line)) / abs(slopes[-1]) * 100)
+    return {"plane_pct_fs": error, "fs": fs, "gain_k": float(coef[0] / x_fs ** 2), "y_law_pct": y_law}
+
+
 # THD from a transient.
 
 def thd_dbc(t, y, f0, periods, harmonics=config.THD_HARMONICS, min_periods=config.THD_MIN_PERIODS,
@@ -325,11 +368,11 @@ def worst_wake(records, fs_on, **options):
     output error once READY is up, as a dict."""
     if not records:
         raise MeasurementError("no wake-up records")
-    worst = {"t_wake_ns": -math.inf, "t_ready_ns": -math.inf, "ready_error_pct": -math.inf}
+    worst = {"t_wake_ns": -math.inf, "ready_delay_ns": -math.inf, "ready_error_pct": -math.inf}
     for label, t, en, ready, out in records:
         try:
             figures = {"t_wake_ns": wake_ns(t, en, out, fs_on, **options),
-                       "t_ready_ns": ready_delay_ns(t, en, ready),
+                       "ready_delay_ns": ready_delay_ns(t, en, ready),
                        "ready_error_pct": ready_error_pct(t, ready, out, fs_on)}
         except MeasurementError as err:
             raise MeasurementError(f"{label}: {err}") from None

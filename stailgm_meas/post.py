@@ -9,9 +9,11 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from . import config
-from .measure import (MeasurementError, grid_error, linearity, read_wrdata, thd_dbc, worst_phase_margin,
-                      worst_wake)
+from .measure import (MeasurementError, grid_error, linearity, plane_fit, read_wrdata, thd_dbc,
+                      worst_phase_margin, worst_wake)
 
 
 def _positive_full_scale(fs):
@@ -32,6 +34,17 @@ def linearity_bench(folder, args):
     result = linearity(*(data[name] for name in config.LINEARITY_COLUMNS))
     _positive_full_scale(result["fs"])
     return [(name, result[name]) for name in ("dev_pct_fs", "fs")]
+
+
+def plane(folder, args):
+    paths = sorted(folder.glob(config.PLANE_GLOB))
+    if not paths:
+        raise MeasurementError(f"no {config.PLANE_GLOB} in {folder}")
+    parts = [read_wrdata(path, config.PLANE_COLUMNS) for path in paths]
+    x, y, out = (np.concatenate([part[name] for part in parts]) for name in config.PLANE_COLUMNS)
+    result = plane_fit(x, y, out)
+    _positive_full_scale(result["fs"])
+    return [(name, result[name]) for name in ("plane_pct_fs", "y_law_pct", "fs", "gain_k")]
 
 
 def thd(folder, args):
@@ -57,7 +70,7 @@ def wakeup(folder, args):
         data = read_wrdata(folder / name, config.WAKEUP_COLUMNS)
         records.append((name, *(data[column] for column in config.WAKEUP_COLUMNS)))
     worst = worst_wake(records, fs_on)
-    return [(name, worst[name]) for name in ("t_wake_ns", "t_ready_ns", "ready_error_pct")]
+    return [(name, worst[name]) for name in ("t_wake_ns", "ready_delay_ns", "ready_error_pct")]
 
 
 def stability(folder, args):
@@ -74,6 +87,7 @@ def stability(folder, args):
 BENCHES = {
     "multiply": multiply,
     "linearity": linearity_bench,
+    "plane": plane,
     "thd": thd,
     "wakeup": wakeup,
     "stability": stability,

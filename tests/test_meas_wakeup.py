@@ -88,6 +88,21 @@ def test_falling_enable_fails():
         wake_ns(t, VDD - en, out, FS)
 
 
+def test_enable_falling_back_below_half_its_peak_fails():
+    # EN up at 100 ns, then sagging to 30% of VDD by the end: it does not end high, although it ends positive
+    t, en, out = wake_record()
+    sag = np.where(t > 1500 * NS, 0.3 * VDD, en)
+    with pytest.raises(MeasurementError, match="does not end high"):
+        rising_crossing(t, sag)
+
+
+def test_enable_ending_at_zero_fails():
+    # EN from -VDD up to 0 V: its end is its peak, but 0 V is not high
+    t, en, out = wake_record()
+    with pytest.raises(MeasurementError, match="does not end high"):
+        rising_crossing(t, en - VDD)
+
+
 def test_start_is_the_rising_edge_after_a_falling_one():
     t, en, out = wake_record()
     en = np.where(t < 60 * NS, VDD, en)  # EN high from a previous wake, low at 60 ns, high again at 100 ns
@@ -226,7 +241,7 @@ def test_worst_ready_figures_in_both_orders():
     early = ("B", *record(ready_after=300 * NS, seed=5))
     for records in ([late, early], [early, late]):
         worst = worst_wake(records, FS)
-        assert worst["t_ready_ns"] == pytest.approx(600.0, abs=1e-6)
+        assert worst["ready_delay_ns"] == pytest.approx(600.0, abs=1e-6)
         assert worst["ready_error_pct"] == pytest.approx(100 * math.exp(-250.25 / 40), rel=1e-3)
 
 
@@ -246,10 +261,23 @@ def test_front_end(tmp_path, monkeypatch, capsys):
     write_wrdata(tmp_path / config.WAKEUP_FS_FILE, {"a": [0.0], "fs_on": [FS]})
     assert main(["wakeup"]) == 0
     figures = printed(capsys)
-    assert list(figures) == ["t_wake_ns", "t_ready_ns", "ready_error_pct"]
+    assert list(figures) == ["t_wake_ns", "ready_delay_ns", "ready_error_pct"]
     assert float(figures["t_wake_ns"]) == pytest.approx(expected_ns(), abs=0.01)
-    assert float(figures["t_ready_ns"]) == pytest.approx(400.0, abs=1e-3)
+    assert float(figures["ready_delay_ns"]) == pytest.approx(400.0, abs=1e-3)
     assert float(figures["ready_error_pct"]) == pytest.approx(100 * math.exp(-350.25 / 40), rel=1e-3)
+
+
+@pytest.mark.parametrize("delays", [(450, 300, 350, 400), (300, 350, 400, 450)], ids=["worst_first", "worst_last"])
+def test_front_end_prints_the_worst_ready_delay(tmp_path, monkeypatch, capsys, delays):
+    # READY 300..450 ns after EN over the four EN phases: the figure is the latest, wherever it stands
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for name, delay in zip(config.WAKEUP_FILES, delays):
+        t, en, ready, out = record(ready_after=delay * NS, seed=delay)
+        write_wrdata(tmp_path / name, {"time": t, "en": en, "ready": ready, "out": out})
+    assert main(["wakeup", "--fs-on", str(FS)]) == 0
+    figures = printed(capsys)
+    assert float(figures["ready_delay_ns"]) == pytest.approx(450.0, abs=1e-3)
+    assert float(figures["t_wake_ns"]) == pytest.approx(expected_ns(), abs=0.01)
 
 
 def test_front_end_fs_on_option(tmp_path, monkeypatch, capsys):
