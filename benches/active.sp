@@ -1,4 +1,6 @@
 stailgm active current: awake and ready, CLK running, X = Y = 0; VDD + VDD_LOGIC, mean from a transient
+* The macro's two supply pins alone: Vsup feeds only VDD (through the grid's 0.5 Ohm) and Vlogic only VDD_LOGIC;
+* the column's mirror outputs draw from the fixture's Vcol, printed apart and not counted.
 .include benches/fixture.spice
 .include build/seq/seq_done.spice
 .include spice/stailgm.spice
@@ -23,6 +25,7 @@ end
 tran 0.5n 1.5u
 meas tran isup avg i(vsup) from=0.5u to=1.5u
 meas tran ilogic avg i(vlogic) from=0.5u to=1.5u
+meas tran icolumn avg i(vcol) from=0.5u to=1.5u
 meas tran rdy min v(ready) from=0.5u to=1.5u
 * awake means biased: each column diode carries the mirror's quiescent current (about 35 uA at tt)
 meas tran icol min i(vmp) from=0.5u to=1.5u
@@ -33,6 +36,8 @@ if rdy < 0.95*v(vlogic)[0]
   echo "Error: READY fell during the transient"
 end
 let idd_ua = -(isup + ilogic)*1e6
+let idd_column_ua = -icolumn*1e6
 echo "idd_ua = $&idd_ua"
+echo "idd_column_ua = $&idd_column_ua"
 .endc
 .end
