@@ -375,3 +375,71 @@ specification, the plan and the revision's description. Findings and what was do
        a third; it was not measured again and no row judges it (README)
      - review's runs only (not a row)
 
+
+Review of the margin revision: benches and measurement code
+-----------------------------------------------------------
+
+Findings of the review of commit 0718e49 that new benches, rows and tests now cover. Figures from
+``signoff sim`` of each bench (core extracted, other blocks schematic), tt unless named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 4 28 30
+
+   * - id
+     - failing case
+     - sev
+     - fix or reason for none
+     - covered by
+   * - R43, R49
+     - the product over the X-Y plane: 17 Y levels, fit k X Y + a X + b Y + c, 5.6% FS at tt; the grid's
+       Y levels sit where the S-shaped Y law crosses its line
+     - S
+     - none in this revision: the Y law is S-shaped by design (cut-off by an excess); rows pending
+     - benches/plane.sp (X ramped at each level, read every 5 mV; a 2x slower ramp reads 5.58 against 5.57%
+       FS), stailgm_meas.measure.plane_fit and tests/test_meas_plane.py; rows plane (tt 5.57%),
+       plane_corners (3.66-5.73%, fs_cold 5.38, fs_hot 4.85), stretch plane_margin
+   * - R45
+     - the grid with mismatch and each seed's own trim: 0.84-5.40% FS over 10 seeds at tt
+     - S
+     - none in this revision; row pending
+     - row plane_mismatch, 10 seeds at tt: 4.84-9.24% FS
+   * - R47
+     - static output offset at X = Y = 0, 20 seeds: sigma 4.61% FS; no row judges it
+     - M
+     - none in this revision (the mirrors carry the whole common-mode drain current)
+     - benches/offset.sp, stretch row offset_mismatch (30 seeds at tt): -11.0 to +8.2% FS, sigma 4.76%,
+       mean -+ 3 sigma -14.1 / +14.4% FS against +-5; 0 nominal
+   * - R50
+     - the active row read the bench's supply, which also fed the fixture's column mirror outputs (61.4 uA)
+     - M
+     - the column mirror outputs have their own supply (Vcol in benches/fixture.spice); the row reads VDD and
+       VDD_LOGIC only
+     - row active_current: 283.1 uA (the column's supply 61.5 uA, printed apart); powerdown_current at ff hot
+       5.48 nA
+   * - R51
+     - full scale against supply: about +-1.8% over 1.62-1.98 V
+     - M
+     - stated; the reference is not changed in this revision
+     - benches/supply.sp, stretch row supply_sensitivity: 16.87 / 17.23 / 17.51 uA at 1.62 / 1.8 / 1.98 V,
+       +10.3% of the 1.8 V full scale per volt
+   * - R52
+     - READY rises 200.6-201.3 ns after EN: the 200 ns stretch is met by the output, not by READY
+     - M
+     - the wakeup post prints READY's worst delay after EN as ready_delay_ns beside t_wake_ns
+     - tests/test_meas_wakeup.py (worst of four records in either place); tt: ready_delay_ns 200.78 ns,
+       t_wake_ns 162.28 ns
+   * - R55
+     - surviving mutants of the measurement code: the sequencer bench's FAST, READY and SLEEP level checks,
+       model.main's sign of fs_error and its grid figure, half of rising_crossing's guard, THD's repeated time
+       points, cell_law's min_tail filter
+     - M
+     - a known-answer test for each, each applied to the mutated code in a scratch copy and seen to fail there
+     - tests/test_seqbench.py, tests/test_model_fit.py, tests/test_meas_wakeup.py, tests/test_meas_thd.py
+   * - R58
+     - no noise figure
+     - M
+     - benches/noise.sp: .noise (an estimate), the difference of the output meters sensed in the bench
+     - stretch row noise_snr. X = Y = +200 mV: 118.9 / 16.5 / 8.8 pA/sqrt(Hz) at 1 kHz / 100 kHz / 1 MHz,
+       32.4 nA rms over 1 kHz - 20 MHz, SNR 54.5 dB of the DC full scale; X = Y = 0: 59.9 / 7.9 / 6.0
+       pA/sqrt(Hz), 27.2 nA rms. A kit res_high_po in the deck gives 1.000 of a plain resistor's 4kTR

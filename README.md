@@ -65,6 +65,21 @@ Margin is at the worst corner, against the limit.
 | project: p+ forward bias over a wake and a sleep (mV) | 300 | | 0.9 | | | | 19 | | 94% | met |
 | project: power-up in the legal order: reference ratio / output error (% FS) / p+ forward bias asleep (mV) | 0.95..1.05 / 1 / 100 | | 1.000 / 0.38 / 0 | | | | 1.000 / 0.014 / 0 | | 62% (output error) | met |
 
+Rows and benches added after that run, each from `signoff sim` at the corner named (core extracted, other blocks
+schematic), not yet from a clean-clone run:
+
+| row or bench | limit | figure | status |
+|---|---|---|---|
+| plane: X ramped at 17 Y levels, fit k X Y + a X + b Y + c (% FS) | 2 at tt, 3 | tt 5.57; ss_cold 4.01, sf_cold 3.66, ss_hot 5.73, ff_hot 4.30, fs_cold 5.38, fs_hot 4.85 | pending |
+| plane_mismatch, 10 seeds at tt (% FS) | 2 | 4.84-9.24 | pending |
+| plane_margin, stretch (% FS) | 1 | as plane | stretch: missed |
+| offset_mismatch, stretch: out at X = Y = 0, 30 seeds, mean -+ 3 sigma (% FS) | +-5 | -14.1 / +14.4 | stretch: missed |
+| active current, the macro's pins alone (uA) | 400 | tt 283.1 (the column's own supply 61.5 apart) | met |
+| power-down current (nA) | 250 | ff_hot 5.48 | met |
+| wake-up: READY's delay after EN, worst of 4 EN phases (ns) | | tt 200.8 (output 162.3) | figure |
+| supply: full scale per volt over 1.62-1.98 V, stretch (%/V) | +-25 | tt +10.3 (16.87 / 17.23 / 17.51 uA) | stretch: met |
+| noise, .noise estimate, X = Y = +200 mV: 1 kHz / 100 kHz / 1 MHz (pA/sqrt(Hz)), rms 1 kHz-20 MHz (nA), SNR (dB) | SNR >= 40, stretch | tt 118.9 / 16.5 / 8.8, 32.4 nA, 54.5 dB (X = Y = 0: 59.9 / 7.9 / 6.0, 27.2 nA) | stretch: met |
+
 30 mismatch seeds of the macro's linearity (`make linearity-mismatch`, not in CI; run on commit 6317d8f's sources
 in a work tree, schematic top level with the core extracted): tt 0.44-0.67% FS, sf cold 0.30-0.97%, none over
 1% (sf cold with MT W=103: 0.46-0.97%). Before the output mirror devices were enlarged (W=16 L=0.5) the same
@@ -94,8 +109,8 @@ Open, not rows:
   L=2 pairs). No point of the steering tried holds it under 3% at every corner (design notes).
 - The grid point is narrow against mismatch. A review ran 10 seeds at tt (L=2 pairs) and found the grid error,
   after trim, between 1.1% and 4.1% FS. No row runs the grid with mismatch, and it was not re-run for these sizes.
-- The same review found a static output offset of about 9% FS sigma at X = Y = 0 (mirror devices of 8 um2). The
-  devices are now 18 um2; the offset was not measured again, and no row judges it.
+- The static output offset at X = Y = 0 (mirror devices of 18 um2): 30 seeds at tt give -11.0 to +8.2% FS,
+  sigma 4.76% (stretch row offset_mismatch, +-5% at 3 sigma: missed).
 - The bias reference's small devices (W=4 L=1, W=10 L=1) spread the tail current by 7.5% sigma at fs cold. They
   were not upsized: their gate is on the wake-up path.
 
