@@ -54,6 +54,17 @@ def test_xy3_term_reads_its_closed_form(e):
     assert result["plane_pct_fs"] == pytest.approx({-2.5 * K: 3.6458333, 2.5 * K: 2.9829545}[e], rel=1e-6)
 
 
+def test_y_law_is_against_the_slope_at_plus_200_mv():
+    # with X feedthrough a the X slope is k Y + e Y^3 + a: 0.2 k + 0.008 e + a at +200 mV, and a different
+    # size at -200 mV; the plane's figure does not move (a X is in the fit), its full scale does
+    e, a = -2.5 * K, 2e-5
+    result = plane_fit(XP, YP, K * XP * YP + e * XP * YP ** 3 + a * XP)
+    top = 0.2 * K + 0.008 * e + a
+    assert abs(-0.2 * K - 0.008 * e + a) < 0.8 * top
+    assert result["y_law_pct"] == pytest.approx(abs(e) * XY3_RESIDUAL / 0.2 / top * 100, rel=1e-9)
+    assert result["plane_pct_fs"] == pytest.approx(abs(e) * XY3_RESIDUAL / (0.2 * top) * 100, rel=1e-9)
+
+
 def test_x_law_bend_is_plane_error_not_y_law():
     # d X^3 at every level: the same X slope at each level (y law 0); the fit's X term takes d X^3's line
     d = 0.02
@@ -95,9 +106,11 @@ def test_repeated_level_fails():
 
 
 def test_level_with_too_few_points_fails():
-    thin = (np.abs(YP - 0.1) > 1e-9) | (np.round(XP / 0.005).astype(int) % 6 == 2)  # 13 points, the ends kept
+    # Y = +100 mV read every 30 mV from -200 mV, and at +200 mV: 15 points, both ends kept
+    thin = (np.abs(YP - 0.1) > 1e-9) | (np.round(XP / 0.005).astype(int) % 6 == 2)
     thin |= np.abs(np.abs(XP) - 0.2) < 1e-9
-    with pytest.raises(MeasurementError, match="y = 100 mV: 1[45] x points, need at least 17"):
+    assert np.count_nonzero(thin & (np.abs(YP - 0.1) < 1e-9)) == 15
+    with pytest.raises(MeasurementError, match="y = 100 mV: 15 x points, need at least 17"):
         plane_fit(XP[thin], YP[thin], (K * XP * YP)[thin])
 
 
