@@ -291,12 +291,12 @@ parameter from block simulations at the same corner (stailgm_meas/model.py, the 
 at the macro output:
 
 - steering block (reference, header and quad, loaded by the drawn core at X = +200 mV, the core by the
-  output mirrors): each pair's tail
-  current at 17 values of Y 25 mV apart, interpolated linearly and clipped at zero (a tail steered to
-  nothing has a corner that a polynomial does not follow);
-- ELTP block (the drawn core, extracted, tails from kit sinks at nine levels (pair tails up to about twice the macro's), drains into the output mirrors,
-  each mirror's input topped up to the macro's drain current at X = Y = +200 mV less the cell's own, so the
-  drains sit and move as the macro's): each cell's differential current F = g1 X + g3 X^3 + g5 X^5, each g_k a
+  output mirrors): each of the six pairs' tail current at 17 values of Y 25 mV apart, interpolated linearly
+  and clipped at zero (a tail steered to nothing has a corner that a polynomial does not follow);
+- ELTP block (the drawn core, extracted, one cell's three tails from kit sinks at nine levels, pair tails up
+  to 1.5-2.7 times the steering's largest, drains into the output mirrors, each mirror's input topped up to
+  the macro's drain current at X = Y = +200 mV less the cell's own, so the drains sit and move as the
+  macro's): each cell's differential current F = g1 X + g3 X^3 + g5 X^5, each g_k a
   sum of it^(j/2), j = 1..5, within 0.5% of the macro's full scale at every level; and the averaging network's
   input resistance;
 - mirror block (mirror with its bias into the column diode): I(OUT) = m I(IN) + I0, fitted over the drain
@@ -304,9 +304,10 @@ at the macro output:
 - bias wake (reference and header): first-order time constants with the same 1% settling time, with the
   fast-settle path on and off (sequencer bench only).
 
-Each pair takes half its cell's F at its own tail current, within plus or minus its tail; the drains are
-cross-coupled as in the core, and the mirrors copy DP and DN into the column. The output is I(OUTP) - I(OUTN),
-as in every bench. SLEEP scales the bias through the lag, and CLAMP leaves only the outputs' common part.
+Each pair sees X/3 of the string and takes a third of its cell's F at its own tail current, within plus or
+minus its tail; the drains are cross-coupled as in the core, and the mirrors copy DP and DN into the column.
+The output is I(OUTP) - I(OUTN), as in every bench. SLEEP scales the bias through the lag, and CLAMP leaves
+only the outputs' common part.
 Figures from the model bench in the CI run named in the README:
 
 .. list-table::

@@ -139,6 +139,15 @@ scratch ngspice decks of the signal path with an ideal bias current, before the 
        five-power tail law bent to reach the top levels
      - levels 0.45-0.75 V (to 60-86 uA): the law's residual is 0.06-0.32% FS at the five corners and 0.07-0.37%
        with the fault, which reads 43-44% FS of grid error; the guard went down to 0.5%
+   * - model bench on the three-stage core (six tails): no figure at ff hot (mirror block: 3 points in the
+       drains' 41-49 uA) and, past that, the law's residual over its 0.5% guard at sf cold (0.57% FS) and ff
+       hot (0.65%)
+     - the drains span 8-11 uA, not about 20, so 5 mV gate steps leave too few mirror points; the full scale
+       fell to 8-12 uA while the levels to 0.75 V still reached 50-72 uA, 2.6-4.1 times the steering's largest
+       tail (17-25 uA)
+     - mirror gate steps of 1 mV (18-30 points in the drains' range); levels 0.5-0.7 V, 25 mV apart (top 28-54
+       uA, 1.5-2.7 times): residual 0.03-0.23% FS, model grid error 0.44-1.69% FS and full scale -0.14 to
+       -0.03% against the transistors at the five corners (model bench); the fault reads 52.4% FS at tt
 
 Linearity over temperature: attempts (row linearity, limit 1% FS at every corner)
 ---------------------------------------------------------------------------------

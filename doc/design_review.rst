@@ -200,7 +200,8 @@ the shortest bench that shows it; all four held for the plan as written.
      - the fits split from the deck runs (stailgm_meas/model.py: drain_point, mirror_law, cell_levels,
        eltp_laws), and characterise fed a synthetic block of known law
      - tests/test_model_characterise.py: every card parameter, the drain current handed to the ELTP deck, the
-       law's residual guard, missing and garbled records
+       law's residual guard, missing and garbled records; tests/test_model_va.py: the compiled model on a card
+       of known law (each of the six pairs a third of its cell's F at its own tail, the drains, the clip)
    * - R33
      - review of the built macro: the model read 1.0-1.6% high at every corner: the ELTP block's drains held
        at one level, the mirror's line fitted over 5-90 uA where the macro uses 20-45 uA
@@ -212,9 +213,9 @@ the shortest bench that shows it; all four held for the plan as written.
      - review of the built macro: the ELTP law's guard at 2% of the largest cell current (about 5% FS), the
        fits' real error at most 0.43% FS
      - M
-     - the guard at 0.5% of the macro's full-scale drain current, from the steering block; the ELTP block's
-       levels reach 60-86 uA, about twice the steering's tails, so the real residual is 0.06-0.32% FS (0.69% at
-       sf cold with levels to 0.9 V, design notes)
+     - the guard at 0.5% of the macro's full-scale drain current, from the steering block; on the three-stage
+       core the ELTP block's levels reach 28-54 uA, 1.5-2.7 times the steering's largest tail, so the real
+       residual is 0.03-0.23% FS (0.57-0.65% at sf cold and ff hot with levels to 0.75 V, design notes)
      - tests/test_model_characterise.py (a level 0.45% FS off its law passes, 0.55% fails)
    * - R26
      - review of the built macro: linearity 1.276% FS at fs 1.62 V 0 C and 1.075% at fs 1.98 V 85 C, corners

@@ -20,12 +20,16 @@ module stailgm_model(xp, xn, yp, yn, outp, outn, sleep, fast, clamp);
                    ta1_9 = 40e-6, ta1_10 = 40e-6, ta1_11 = 40e-6, ta1_12 = 40e-6, ta1_13 = 40e-6, ta1_14 = 40e-6, ta1_15 = 40e-6, ta1_16 = 40e-6;
     parameter real ta2_0 = 40e-6, ta2_1 = 40e-6, ta2_2 = 40e-6, ta2_3 = 40e-6, ta2_4 = 40e-6, ta2_5 = 40e-6, ta2_6 = 40e-6, ta2_7 = 40e-6, ta2_8 = 40e-6,
                    ta2_9 = 40e-6, ta2_10 = 40e-6, ta2_11 = 40e-6, ta2_12 = 40e-6, ta2_13 = 40e-6, ta2_14 = 40e-6, ta2_15 = 40e-6, ta2_16 = 40e-6;
+    parameter real ta3_0 = 40e-6, ta3_1 = 40e-6, ta3_2 = 40e-6, ta3_3 = 40e-6, ta3_4 = 40e-6, ta3_5 = 40e-6, ta3_6 = 40e-6, ta3_7 = 40e-6, ta3_8 = 40e-6,
+                   ta3_9 = 40e-6, ta3_10 = 40e-6, ta3_11 = 40e-6, ta3_12 = 40e-6, ta3_13 = 40e-6, ta3_14 = 40e-6, ta3_15 = 40e-6, ta3_16 = 40e-6;
     parameter real tb1_0 = 40e-6, tb1_1 = 40e-6, tb1_2 = 40e-6, tb1_3 = 40e-6, tb1_4 = 40e-6, tb1_5 = 40e-6, tb1_6 = 40e-6, tb1_7 = 40e-6, tb1_8 = 40e-6,
                    tb1_9 = 40e-6, tb1_10 = 40e-6, tb1_11 = 40e-6, tb1_12 = 40e-6, tb1_13 = 40e-6, tb1_14 = 40e-6, tb1_15 = 40e-6, tb1_16 = 40e-6;
     parameter real tb2_0 = 40e-6, tb2_1 = 40e-6, tb2_2 = 40e-6, tb2_3 = 40e-6, tb2_4 = 40e-6, tb2_5 = 40e-6, tb2_6 = 40e-6, tb2_7 = 40e-6, tb2_8 = 40e-6,
                    tb2_9 = 40e-6, tb2_10 = 40e-6, tb2_11 = 40e-6, tb2_12 = 40e-6, tb2_13 = 40e-6, tb2_14 = 40e-6, tb2_15 = 40e-6, tb2_16 = 40e-6;
+    parameter real tb3_0 = 40e-6, tb3_1 = 40e-6, tb3_2 = 40e-6, tb3_3 = 40e-6, tb3_4 = 40e-6, tb3_5 = 40e-6, tb3_6 = 40e-6, tb3_7 = 40e-6, tb3_8 = 40e-6,
+                   tb3_9 = 40e-6, tb3_10 = 40e-6, tb3_11 = 40e-6, tb3_12 = 40e-6, tb3_13 = 40e-6, tb3_14 = 40e-6, tb3_15 = 40e-6, tb3_16 = 40e-6;
 
-    // ELTP cells: differential drain current of a cell with both pair tails at it (A, x in V),
+    // ELTP cells: differential drain current of a cell with all three pair tails at it (A, x in V),
     // F = g1 x + g3 x^3 + g5 x^5, each gk = sum over j = 1..5 of ck_j it^(j/2): square law at the top,
     // exponential at the bottom of the characterised range
     parameter real a1_1 = 0, a1_2 = 0, a1_3 = 0, a1_4 = 0, a1_5 = 0;
@@ -46,9 +50,9 @@ module stailgm_model(xp, xn, yp, yn, outp, outn, sleep, fast, clamp);
     parameter real tau_slow = 500e-9 from (0:inf);
     localparam real logic_width = 0.02;  // V: the control inputs switch over about 0.1 V
 
-    real x, y, x3, x5;
-    real ita1, ita2, itb1, itb2;
-    real da1, da2, db1, db2;
+    real x, y;
+    real ita1, ita2, ita3, itb1, itb2, itb3;
+    real da1, da2, da3, db1, db2, db3;
     real idp, idn, iop, ion, iom;
     real asleep, fasting, clamped, on;
 
@@ -96,6 +100,18 @@ module stailgm_model(xp, xn, yp, yn, outp, outn, sleep, fast, clamp);
         end
     endfunction
 
+    // one pair's differential current: a third of its cell's F at the pair's tail current (each pair of
+    // the three sees X/3 of the string), within +-it
+    analog function real pair;
+        input it, x, g1, g3, g5;
+        real it, x, g1, g3, g5;
+        real x2;
+        begin
+            x2 = x * x;
+            pair = min(max(x * (g1 + x2 * (g3 + x2 * g5)) / 3, -it), it);
+        end
+    endfunction
+
     analog begin
         asleep = 0.5 * (1 + tanh((V(sleep) - vlogic_th) / logic_width));
         fasting = 0.5 * (1 + tanh((V(fast) - vlogic_th) / logic_width));
@@ -107,8 +123,6 @@ module stailgm_model(xp, xn, yp, yn, outp, outn, sleep, fast, clamp);
 
         x = V(xp, xn);
         y = V(yp, yn);
-        x3 = x * x * x;
-        x5 = x3 * x * x;
         I(xp, xn) <+ x / rin;
 
         // the tails scale with the bias
@@ -116,24 +130,32 @@ module stailgm_model(xp, xn, yp, yn, outp, outn, sleep, fast, clamp);
                         ta1_8, ta1_9, ta1_10, ta1_11, ta1_12, ta1_13, ta1_14, ta1_15, ta1_16);
         ita2 = on * tail(y, ta2_0, ta2_1, ta2_2, ta2_3, ta2_4, ta2_5, ta2_6, ta2_7,
                         ta2_8, ta2_9, ta2_10, ta2_11, ta2_12, ta2_13, ta2_14, ta2_15, ta2_16);
+        ita3 = on * tail(y, ta3_0, ta3_1, ta3_2, ta3_3, ta3_4, ta3_5, ta3_6, ta3_7,
+                        ta3_8, ta3_9, ta3_10, ta3_11, ta3_12, ta3_13, ta3_14, ta3_15, ta3_16);
         itb1 = on * tail(y, tb1_0, tb1_1, tb1_2, tb1_3, tb1_4, tb1_5, tb1_6, tb1_7,
                         tb1_8, tb1_9, tb1_10, tb1_11, tb1_12, tb1_13, tb1_14, tb1_15, tb1_16);
         itb2 = on * tail(y, tb2_0, tb2_1, tb2_2, tb2_3, tb2_4, tb2_5, tb2_6, tb2_7,
                         tb2_8, tb2_9, tb2_10, tb2_11, tb2_12, tb2_13, tb2_14, tb2_15, tb2_16);
+        itb3 = on * tail(y, tb3_0, tb3_1, tb3_2, tb3_3, tb3_4, tb3_5, tb3_6, tb3_7,
+                        tb3_8, tb3_9, tb3_10, tb3_11, tb3_12, tb3_13, tb3_14, tb3_15, tb3_16);
 
-        // one pair's differential current: half its cell's F at the pair's tail current, within +-it
-        da1 = min(max(0.5 * (law(ita1, a1_1, a1_2, a1_3, a1_4, a1_5) * x + law(ita1, a3_1, a3_2, a3_3, a3_4, a3_5) * x3
-                             + law(ita1, a5_1, a5_2, a5_3, a5_4, a5_5) * x5), -ita1), ita1);
-        da2 = min(max(0.5 * (law(ita2, a1_1, a1_2, a1_3, a1_4, a1_5) * x + law(ita2, a3_1, a3_2, a3_3, a3_4, a3_5) * x3
-                             + law(ita2, a5_1, a5_2, a5_3, a5_4, a5_5) * x5), -ita2), ita2);
-        db1 = min(max(0.5 * (law(itb1, b1_1, b1_2, b1_3, b1_4, b1_5) * x + law(itb1, b3_1, b3_2, b3_3, b3_4, b3_5) * x3
-                             + law(itb1, b5_1, b5_2, b5_3, b5_4, b5_5) * x5), -itb1), itb1);
-        db2 = min(max(0.5 * (law(itb2, b1_1, b1_2, b1_3, b1_4, b1_5) * x + law(itb2, b3_1, b3_2, b3_3, b3_4, b3_5) * x3
-                             + law(itb2, b5_1, b5_2, b5_3, b5_4, b5_5) * x5), -itb2), itb2);
+        // each pair at its own tail current, on its cell's law
+        da1 = pair(ita1, x, law(ita1, a1_1, a1_2, a1_3, a1_4, a1_5), law(ita1, a3_1, a3_2, a3_3, a3_4, a3_5),
+                   law(ita1, a5_1, a5_2, a5_3, a5_4, a5_5));
+        da2 = pair(ita2, x, law(ita2, a1_1, a1_2, a1_3, a1_4, a1_5), law(ita2, a3_1, a3_2, a3_3, a3_4, a3_5),
+                   law(ita2, a5_1, a5_2, a5_3, a5_4, a5_5));
+        da3 = pair(ita3, x, law(ita3, a1_1, a1_2, a1_3, a1_4, a1_5), law(ita3, a3_1, a3_2, a3_3, a3_4, a3_5),
+                   law(ita3, a5_1, a5_2, a5_3, a5_4, a5_5));
+        db1 = pair(itb1, x, law(itb1, b1_1, b1_2, b1_3, b1_4, b1_5), law(itb1, b3_1, b3_2, b3_3, b3_4, b3_5),
+                   law(itb1, b5_1, b5_2, b5_3, b5_4, b5_5));
+        db2 = pair(itb2, x, law(itb2, b1_1, b1_2, b1_3, b1_4, b1_5), law(itb2, b3_1, b3_2, b3_3, b3_4, b3_5),
+                   law(itb2, b5_1, b5_2, b5_3, b5_4, b5_5));
+        db3 = pair(itb3, x, law(itb3, b1_1, b1_2, b1_3, b1_4, b1_5), law(itb3, b3_1, b3_2, b3_3, b3_4, b3_5),
+                   law(itb3, b5_1, b5_2, b5_3, b5_4, b5_5));
 
         // drains cross-coupled: cell A's XP-side devices on DN, cell B's on DP
-        idp = 0.5 * (ita1 - da1 + ita2 - da2 + itb1 + db1 + itb2 + db2);
-        idn = 0.5 * (ita1 + da1 + ita2 + da2 + itb1 - db1 + itb2 - db2);
+        idp = 0.5 * (ita1 - da1 + ita2 - da2 + ita3 - da3 + itb1 + db1 + itb2 + db2 + itb3 + db3);
+        idn = 0.5 * (ita1 + da1 + ita2 + da2 + ita3 + da3 + itb1 - db1 + itb2 - db2 + itb3 - db3);
 
         // each mirror sources its copy into the column diode; the clamp leaves only the common part
         iop = mgain * idp + on * mout0;

@@ -19,17 +19,20 @@ TAIL_POWERS = (0.5, 1.0, 1.5, 2.0, 2.5)  # each ELTP coefficient against the pai
 X_POWERS = (1, 3, 5)      # odd terms of a cell's differential current against X
 MIN_TAIL = 0.5e-6         # a cell's level counts for the law from this tail current up
 MIN_LEVELS = 6
-# Law residual at any level, share of the macro's full-scale drain current. The fits' real error: 0.06-0.32% FS
-# at the five corners with the L=2.75 pairs and levels to 0.75 V (0.69% at sf cold with levels to 0.9 V).
+# Law residual at any level, share of the macro's full-scale drain current. The fits' real error with the
+# three-stage core (full scale 8-12 uA): 0.03-0.23% FS at the five corners with the levels below.
 ELTP_FIT_TOL = 0.005
 MIRROR_MIN_POINTS = 5     # mirror sweep points within the drains' range, for its line
-# ELTP block: sink gate levels (V). They reach a pair tail of 60-86 uA, twice the most the steering gives
-# (27-33 uA): levels to 0.9 V (up to 99 uA) stretched the tail law and left 0.69% FS of residual at sf cold.
-VG_LEVELS = (0.45, 0.5, 0.55, 0.6, 0.625, 0.65, 0.675, 0.7, 0.75)
+# ELTP block: sink gate levels (V), 25 mV apart. The top one gives a pair tail of 28-54 uA, 1.5-2.7 times the
+# most the steering gives (17-25 uA). Levels from 0.45 V with one at 0.75 V (up to 72 uA) stretched the law to
+# 0.57% FS of residual at sf cold and 0.65% at ff hot.
+VG_LEVELS = (0.5, 0.525, 0.55, 0.575, 0.6, 0.625, 0.65, 0.675, 0.7)
 NGSPICE_TIMEOUT = 900     # s for one block deck
 FRAGMENT_INCLUDE = ".include @ROOT@/model/decks/"  # a shared part of the block decks
-TAILS = ("ita1", "ita2", "itb1", "itb2")  # tail meters of the steering and ELTP blocks
 CELLS = (("a", 1), ("b", 0))              # ELTP block: a cell and its deck flag (cell_a)
+PAIRS = 3                                 # pairs a cell, each on its own tail, each seeing X/3 of the string
+CELL_TAILS = {cell: tuple(f"it{cell}{k}" for k in range(1, PAIRS + 1)) for cell, _ in CELLS}
+TAILS = CELL_TAILS["a"] + CELL_TAILS["b"]  # tail meters of the steering and ELTP blocks
 ELTP_COLUMNS = ("x", "ixp", "idp", "idn") + TAILS
 
 
@@ -189,7 +192,7 @@ def wake_law(folder, root):
 
 
 def tail_laws(steer):
-    """The tail tables (dict ta1 .. tb2 -> values at the knots) from the steering block's sweep."""
+    """The tail tables (dict ta1 .. tb3 -> values at the knots) from the steering block's sweep."""
     if min(level_at(steer["y"], steer[t], 0.0) for t in TAILS) < 1e-6:
         raise MeasurementError("steering block: a tail carries under 1 uA at Y = 0: the bias is not running")
     return steer_table(steer["y"], {name[1:]: steer[name] for name in TAILS})
@@ -232,10 +235,11 @@ def mirror_law(mirror, low, high, min_points=MIRROR_MIN_POINTS):
 
 def cell_levels(records, cell):
     """(tail, x, F) of each level of cell a or b, from the ELTP block's records (one dict of ELTP_COLUMNS a
-    level): the tail is the mean of the cell's two pair tails, F = I(DN) - I(DP) for cell A and the reverse for
-    cell B (its XP-side devices on DP)."""
-    pair, sign = (("ita1", "ita2"), 1) if cell == "a" else (("itb1", "itb2"), -1)
-    return [(float(np.mean(data[pair[0]] + data[pair[1]]) / 2), np.asarray(data["x"], dtype=float),
+    level): the tail is the mean of the cell's three pair tails, F = I(DN) - I(DP) for cell A and the reverse
+    for cell B (its XP-side devices on DP)."""
+    sign = 1 if cell == "a" else -1
+    return [(float(np.mean([np.mean(data[name]) for name in CELL_TAILS[cell]])),
+             np.asarray(data["x"], dtype=float),
              sign * (np.asarray(data["idn"], dtype=float) - np.asarray(data["idp"], dtype=float)))
             for data in records[cell]]
 

@@ -9,20 +9,20 @@ from stailgm_meas.measure import MeasurementError, write_wrdata
 Y = model.STEER_KNOTS
 X = 0.978 * np.linspace(-0.2, 0.2, 17)   # X at the core: the pin-level sweep less the 1 kOhm sources' drop
 RIN = 88.9e3
-# Steering block at X = +FS: each tail's knots (all different, so a swap shows) and the drains
-TAIL_KNOTS = {"ita1": 16.4e-6 - 80e-6 * Y, "ita2": 16.1e-6 - 79e-6 * Y,
-              "itb1": 16.4e-6 + 81e-6 * Y, "itb2": 16.1e-6 + 78e-6 * Y}
+# Steering block at X = +FS: each of the six tails' knots (all different, so a swap shows) and the drains
+TAIL_KNOTS = {"ita1": 11.8e-6 - 47e-6 * Y, "ita2": 11.7e-6 - 46e-6 * Y, "ita3": 11.6e-6 - 45e-6 * Y,
+              "itb1": 11.9e-6 + 48e-6 * Y, "itb2": 11.5e-6 + 44e-6 * Y, "itb3": 11.4e-6 + 43e-6 * Y}
 COMMON = 32.5e-6 + 2e-6 * (Y / 0.2) ** 2    # drains' common current: 34.5 uA at Y = +FS, 32.5 uA at Y = 0
 DIFFERENCE = 16.5e-6 * Y / 0.2              # I(DP) - I(DN): 16.5 uA at full scale
 # Mirror: a line within the drains' range 26.25..42.75 uA (34.5 -+ 8.25 uA at Y = +-FS), bent outside it
 MIRROR_GAIN, MIRROR_OFFSET = 1.0029, -4.3e-8
 LOW, HIGH = 26.25e-6, 42.75e-6
 # ELTP block: each cell's law (rows g1, g3, g5; columns it^0.5 .. it^2.5), a tail per VG level, and the
-# split between a cell's two pair tails (their mean is the cell's tail)
+# split between a cell's three pair tails (their mean is the cell's tail; no one pair's tail is)
 LAW_A = [[4e-3, 8.0, 0, 0, 0], [-0.12, 70.0, 0, 0, 0], [0.6, 0, 0, 0, 0]]
 LAW_B = [[3e-3, 12.0, 0, 0, 0], [-0.2, 0, 0, 0, 0], [0, 0, 0, 0, 0]]
 LEVEL_TAILS = (0.3e-6, 1.05e-6, 3.2e-6, 8.9e-6, 20.5e-6, 39e-6, 57e-6, 65e-6, 74e-6)
-PAIR_SPLIT = (1.25, 0.75)
+PAIR_SPLIT = (1.3, 0.9, 0.8)
 DECK_FLAGS = (("a", 1), ("b", 0))  # eltp.sp: cell_a = 1 runs cell A, 0 cell B
 
 
@@ -40,14 +40,14 @@ def mirror_data():
 
 
 def eltp_data(cell, tail, extra=None):
-    """One level: the cell's pair tails at PAIR_SPLIT of tail, the other cell off; F into the drains with
-    cell B's sign reversed (its XP-side devices on DP); extra (x -> A) added to I(DN) - I(DP)."""
-    law, pairs = (LAW_A, ("ita1", "ita2")) if cell == "a" else (LAW_B, ("itb1", "itb2"))
+    """One level: the cell's three pair tails at PAIR_SPLIT of tail, the other cell off; F into the drains
+    with cell B's sign reversed (its XP-side devices on DP); extra (x -> A) added to I(DN) - I(DP)."""
+    law, pairs = (LAW_A, ("ita1", "ita2", "ita3")) if cell == "a" else (LAW_B, ("itb1", "itb2", "itb3"))
     sign = 1 if cell == "a" else -1
     difference = sign * model.cell_current(law, tail, X) + (extra(X) if extra else 0)
     columns = {"x": X, "ixp": X / RIN + 1e-9}
-    columns["idp"] = tail - difference / 2
-    columns["idn"] = tail + difference / 2
+    columns["idp"] = 1.5 * tail - difference / 2
+    columns["idn"] = 1.5 * tail + difference / 2
     for name in model.TAILS:
         columns[name] = np.full_like(X, 1e-12)
     for name, share in zip(pairs, PAIR_SPLIT):
@@ -100,7 +100,7 @@ def card_law(values, cell):
 
 def test_known_block_gives_every_parameter(tmp_path, monkeypatch):
     values, _ = characterise(tmp_path, monkeypatch)
-    assert len(values) == 3 + 4 * Y.size + 2 * 15
+    assert len(values) == 3 + 6 * Y.size + 2 * 15
     assert values["rin"] == pytest.approx(RIN, rel=1e-6)
     # the mirror's line over the drains' range only: over 5..90 uA the bend reads 4% more gain
     assert values["mgain"] == pytest.approx(MIRROR_GAIN, rel=1e-7)
@@ -148,11 +148,11 @@ def test_mirror_line_is_fitted_over_the_range_given():
         model.mirror_law(mirror, LOW, 200e-6)
 
 
-def test_cell_levels_take_both_pair_tails_and_cell_bs_sign():
+def test_cell_levels_take_all_three_pair_tails_and_cell_bs_sign():
     records = {cell: [eltp_data(cell, 20e-6)] for cell, _ in DECK_FLAGS}
     for cell, law in (("a", LAW_A), ("b", LAW_B)):
         ((tail, x, current),) = model.cell_levels(records, cell)
-        assert tail == pytest.approx(20e-6, rel=1e-12)  # 25 and 15 uA in the pairs
+        assert tail == pytest.approx(20e-6, rel=1e-12)  # 26, 18 and 16 uA in the pairs
         assert current == pytest.approx(model.cell_current(law, 20e-6, X), rel=1e-12)
         assert current[-1] > 0
 
@@ -190,12 +190,14 @@ def scaled(column, factor):
 @pytest.mark.parametrize("target, change, message", [
     ("steer", drop_column("idn"), "column 'idn' found 0 times"),
     ("steer", lambda c: dict(c, idp=c["idn"]), "the core is not running"),
-    ("steer", scaled("itb2", 0.0), "a tail carries under 1 uA"),
+    ("steer", scaled("itb3", 0.0), "a tail carries under 1 uA"),
+    ("steer", drop_column("ita3"), "column 'ita3' found 0 times"),
     ("mirror", scaled("iin", 0.2), "not within the sweep"),
     ("mirror", scaled("iout", 1e-3), "the bias is not running"),
     ("eltp_0_0.6", lambda c: None, "cannot read"),
-    ("eltp_1_0.45", drop_column("ixp"), "column 'ixp' found 0 times"),
+    ("eltp_1_0.5", drop_column("ixp"), "column 'ixp' found 0 times"),
     ("eltp_0_0.7", scaled("itb1", 0.0), "law off"),
+    ("eltp_1_0.6", drop_column("ita3"), "column 'ita3' found 0 times"),
 ])
 def test_missing_or_garbled_records_fail(tmp_path, monkeypatch, target, change, message):
     with pytest.raises(MeasurementError, match=message):

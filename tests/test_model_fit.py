@@ -89,6 +89,17 @@ def test_cell_law_refuses_too_few_or_repeated_levels():
             model.cell_law(levels, full_scale)
 
 
+def test_cell_law_leaves_out_levels_under_min_tail():
+    # a weak level off the law by half counts against the law from MIN_TAIL up, not under it
+    law, levels = synthetic_cell()
+    under, over = 0.8 * model.MIN_TAIL, 1.2 * model.MIN_TAIL
+    fitted = model.cell_law([(under, X, 1.5 * model.cell_current(law, under, X))] + levels, FULL_SCALE)
+    assert fitted[0][0] == pytest.approx(5e-2, rel=1e-6)
+    assert fitted[1][0] == pytest.approx(-2.0, rel=1e-6)
+    with pytest.raises(MeasurementError, match="law off"):
+        model.cell_law([(over, X, 1.5 * model.cell_current(law, over, X))] + levels, FULL_SCALE)
+
+
 def test_cell_law_fails_where_the_law_cannot_hold():
     _, levels = synthetic_cell()
     tail, x, current = levels[3]
@@ -99,12 +110,13 @@ def test_cell_law_fails_where_the_law_cannot_hold():
 
 def test_model_card_names_every_parameter():
     law, _ = synthetic_cell()
-    steer = {name: [1e-6 * k for k in range(17)] for name in ("ta1", "ta2", "tb1", "tb2")}
+    steer = {name: [1e-6 * k for k in range(17)] for name in ("ta1", "ta2", "ta3", "tb1", "tb2", "tb3")}
     card = model.model_card(88e3, steer, law, law, 1.008, -1.3e-7, {"tau_fast": 9e-9})
     assert card.startswith(".model stailgm_card stailgm_model\n")
     names = [line.split("=")[0][2:] for line in card.splitlines()[1:]]
-    assert len(names) == 3 + 1 + 4 * 17 + 2 * 15 and len(set(names)) == len(names)
-    assert "+ rin=8.800000000e+04" in card and "+ tb2_16=1.600000000e-05" in card and "+ b5_5=" in card
+    assert len(names) == 3 + 1 + 6 * 17 + 2 * 15 and len(set(names)) == len(names)
+    assert "+ rin=8.800000000e+04" in card and "+ tb3_16=1.600000000e-05" in card and "+ b5_5=" in card
+    assert "+ ta3_0=0.000000000e+00" in card
     assert "+ tau_fast=9.000000000e-09" in card
 
 
@@ -130,6 +142,39 @@ def test_main_fails_without_its_inputs(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(tmp_path)
     assert model.main() == 1
     assert "header.spice is missing" in capsys.readouterr().err
+
+
+def test_main_prints_the_model_against_the_transistors(tmp_path, monkeypatch, capsys):
+    # a model grid of K X Y with 0.1 uA at X = Y = 0 and 10.5 uA at full scale, the transistors at 10.0 uA:
+    # fs_error +5%, grid error 0.1 / 10.5 = 0.952% FS
+    from stailgm_meas.measure import write_wrdata
+    for path in ("run/header.spice", "run/cells.spice", "build/model/stailgm_model.osdi",
+                 "build/extracted/sky130_fd_sc_hd__inv_2.spice"):
+        (tmp_path / path).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / path).write_text("*\n")
+    (tmp_path / "build/seq").mkdir(parents=True)
+    (tmp_path / "build/seq/cells.txt").write_text("sky130_fd_sc_hd__inv_2\n")
+    levels = np.array([-0.2, -0.1, 0.0, 0.1, 0.2])
+    x, y = (grid.ravel() for grid in np.meshgrid(levels, levels, indexing="ij"))
+    out = 10.5e-6 / 0.04 * x * y + np.where((x == 0) & (y == 0), 0.1e-6, 0.0)
+
+    def decks(name, folder, root, substitutions):
+        if name == "model_grid":
+            write_wrdata(folder / "model_grid.txt", {"x": x, "y": y, "out": out})
+        elif name == "macro_fs":
+            write_wrdata(folder / "macro_fs.txt", {"fs_tran": np.array([10.0e-6])})
+        else:
+            raise AssertionError(f"unexpected deck {name}")
+    monkeypatch.setattr(model, "characterise", lambda folder, root: ".model stailgm_card stailgm_model\n")
+    monkeypatch.setattr(model, "run_deck", decks)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.chdir(tmp_path)
+    assert model.main() == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["fs_error_pct"]) == pytest.approx(5.0, rel=1e-5)
+    assert float(figures["error_pct_fs"]) == pytest.approx(0.1 / 10.5 * 100, rel=1e-5)
+    assert float(figures["fs_model_ua"]) == pytest.approx(10.5, rel=1e-5)
+    assert float(figures["fs_tran_ua"]) == pytest.approx(10.0, rel=1e-5)
 
 
 def test_settle_tau_of_a_first_order_wake():

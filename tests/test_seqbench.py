@@ -132,3 +132,35 @@ def test_read_params(tmp_path):
     (tmp_path / "q.txt").write_text("RELEASE_EDGE=8\n")
     with pytest.raises(MeasurementError, match="READY_LAG"):
         seqbench.read_params(tmp_path / "q.txt")
+
+
+def with_level(name, start, end, level):
+    """ideal_run with NAME held at level (V) from start to end (s)."""
+    data = ideal_run()
+    t = data["time"]
+    data[name] = np.where((t >= start) & (t < end), level, data[name])
+    return data
+
+
+# Wake 1: EN at 305 ns, clamp released at 451 ns (edge 8), READY at 491 ns (edge 10), EN falls at 700 ns.
+@pytest.mark.parametrize("name, start, end, level, message", [
+    ("fast_out", 350e-9, 400e-9, 0.0, "wake 1 (EN at 305.25 ns): outputs while counting"),
+    ("sleep_out", 350e-9, 400e-9, VLOGIC, "wake 1 (EN at 305.25 ns): outputs while counting"),
+    ("fast_out", 550e-9, 600e-9, VLOGIC, "wake 1 (EN at 305.25 ns): FAST or CLAMP high while READY is up"),
+    ("clamp_out", 550e-9, 700.25e-9, VLOGIC, "wake 1 (EN at 305.25 ns): FAST or CLAMP high while READY is up"),
+    ("sleep_out", 100e-9, 200e-9, 0.0, "asleep 0.0..305.2 ns: outputs not SLEEP high"),
+    ("fast_out", 100e-9, 200e-9, VLOGIC, "asleep 0.0..305.2 ns: outputs not SLEEP high"),
+    ("clamp_out", 100e-9, 200e-9, 0.0, "asleep 0.0..305.2 ns: outputs not SLEEP high"),
+    ("ready_out", 100e-9, 200e-9, VLOGIC, "asleep 0.0..305.2 ns: outputs not SLEEP high"),
+])
+def test_each_control_output_is_judged_on_its_own(name, start, end, level, message):
+    # one output wrong in one window, the product untouched: one failure, in that window
+    failures = seqbench.check_run(with_level(name, start, end, level), VLOGIC, FS, RELEASE, LAG)
+    assert len(failures) == 1 and failures[0].startswith(message), failures
+
+
+@pytest.mark.parametrize("name, level", [("ready_out", VLOGIC), ("clamp_out", 0.0)])
+def test_ready_or_release_mid_count_is_counted(name, level):
+    # READY up or the clamp open mid-count shows as an extra edge of that wake
+    failures = seqbench.check_run(with_level(name, 350e-9, 400e-9, level), VLOGIC, FS, RELEASE, LAG)
+    assert len(failures) == 1 and failures[0].startswith("wake 1 (EN at 305.25 ns)"), failures

@@ -1,5 +1,5 @@
 stailgm model block: the bias wakes, SLEEP falling at 50 ns, with FAST held high or held low
-* Each bias line loaded as in the macro, by the macro's cells: NBIAS by the four tail sinks (steering cell),
+* Each bias line loaded as in the macro, by the macro's cells: NBIAS by the six tail sinks (steering cell),
 * the two follower sinks (mirrors) and the cascode bias sink, PBIAS by the quad's PMOS tail, VCAS by the
 * mirrors' cascodes, each with its wire estimate (stailgm_wires_bias); the sinks' drains on the ELTP core at
 * X = Y = +200 mV and the mirrors into the column diodes. The bias current shown is the strong pair's tail,
@@ -36,10 +36,10 @@ Ryn yns yn 1k
 xhdr vdd vdda sleep stailgm_header
 xref vdda vdd 0 sleep sleep_b fast fast_b nbias pbias stailgm_ref
 xcas vcas nbias vdda 0 stailgm_casbias
-xcore xp xn dp dn ta1 ta2 tb1 tb2 0 stailgm_eltp
+xcore xp xn dp dn ta1 ta2 ta3 tb1 tb2 tb3 0 stailgm_eltp
 Vmsink tb1 sb1 0
-xsteer yp yn ta1 ta2 sb1 tb2 nbias pbias vdda 0 stailgm_steer
-xwires_core xp xn dp dn ta1 ta2 tb1 tb2 0 stailgm_wires_core
+xsteer yp yn ta1 ta2 ta3 sb1 tb2 tb3 nbias pbias vdda 0 stailgm_steer
+xwires_core xp xn dp dn ta1 ta2 ta3 tb1 tb2 tb3 0 stailgm_wires_core
 xwires_bias vdda nbias pbias vcas yp yn outp outn 0 stailgm_wires_bias
 .control
 set num_threads=1

@@ -1,5 +1,5 @@
 stailgm model block: output mirror with its bias, input current from a kit sink, output into the column diode
-* I(OUT) against I(IN), the mirror law; 5 mV gate steps, for enough points in the drains' range (about 20 uA wide).
+* I(OUT) against I(IN), the mirror law; 1 mV gate steps, for enough points in the drains' range (8-11 uA wide).
 .include @DIR@/header.spice
 .include @ROOT@/model/decks/bias_awake.spice
 .include @ROOT@/build/xschem/stailgm_mirror.spice
@@ -15,7 +15,7 @@ Xcol col col 0 0 sky130_fd_pr__nfet_01v8 L=1 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-dc Vgin 0.45 0.9 0.005
+dc Vgin 0.45 0.9 0.001
 let iin = i(vmin)
 let iout = i(vmout)
 wrdata mirror.txt iin iout

@@ -23,22 +23,27 @@ Ryn yns yn 1k
 * tail meters: current from the core's tail into the steering cell
 Vmta1 ta1 sa1 0
 Vmta2 ta2 sa2 0
+Vmta3 ta3 sa3 0
 Vmtb1 tb1 sb1 0
 Vmtb2 tb2 sb2 0
-xcore xp xn dp dn ta1 ta2 tb1 tb2 0 stailgm_eltp
-xsteer yp yn sa1 sa2 sb1 sb2 nbias pbias vdda 0 stailgm_steer
+Vmtb3 tb3 sb3 0
+xcore xp xn dp dn ta1 ta2 ta3 tb1 tb2 tb3 0 stailgm_eltp
+xsteer yp yn sa1 sa2 sa3 sb1 sb2 sb3 nbias pbias vdda 0 stailgm_steer
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* Y on the model's 17 knots
 dc Vyd -0.2 0.2 0.025
 let y = v(yp) - v(yn)
 let ita1 = i(vmta1)
 let ita2 = i(vmta2)
+let ita3 = i(vmta3)
 let itb1 = i(vmtb1)
 let itb2 = i(vmtb2)
+let itb3 = i(vmtb3)
 let idp = i(vmdp)
 let idn = i(vmdn)
-wrdata steer.txt y ita1 ita2 itb1 itb2 idp idn
+wrdata steer.txt y ita1 ita2 ita3 itb1 itb2 itb3 idp idn
 .endc
 .end
