@@ -15,7 +15,7 @@ Vsleep sleep 0 0
 Vfast fast 0 0
 xhdr vdd vdda sleep stailgm_header
 xref vdda vdd 0 sleep vlogic fast vlogic nbias pbias stailgm_ref
-xcas vcas nbias vdda 0 stailgm_casbias
+xcas vcas nbias sleep vdda 0 stailgm_casbias
 
 * Part 1: X = Y = +200 mV, each side from 1 kOhm about 1.10 V (X) and 0.15 V (Y)
 Vxcm xcm 0 1.1
@@ -29,10 +29,12 @@ Ryp yps yp 1k
 Ryn yns yn 1k
 Vmta1 ta1 sa1 0
 Vmta2 ta2 sa2 0
+Vmta3 ta3 sa3 0
 Vmtb1 tb1 sb1 0
 Vmtb2 tb2 sb2 0
-xcore1 x1p x1n dp1 dn1 ta1 ta2 tb1 tb2 0 stailgm_eltp
-xsteer yp yn sa1 sa2 sb1 sb2 nbias pbias vdda 0 stailgm_steer
+Vmtb3 tb3 sb3 0
+xcore1 x1p x1n dp1 dn1 ta1 ta2 ta3 tb1 tb2 tb3 0 stailgm_eltp
+xsteer yp yn sa1 sa2 sa3 sb1 sb2 sb3 nbias pbias vdda 0 stailgm_steer
 xmirp1 dp1 outp1 gp1 gp1 vcas nbias vdda 0 stailgm_mirror
 xmirn1 dn1 outn1 gn1 gn1 vcas nbias vdda 0 stailgm_mirror
 Xcolp1 outp1 outp1 0 0 sky130_fd_pr__nfet_01v8 L=1 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
@@ -44,21 +46,24 @@ Exp xps xcm xd 0 0.5
 Exn xns xcm xd 0 -0.5
 Rxp xps xp 1k
 Rxn xns xn 1k
-* cell B's sinks as the steering cell's (W=100 L=4 nf=20), mirrored from a bench diode of the same size
-Ibias vdd nbb 30u
-XMbias nbb nbb 0 0 sky130_fd_pr__nfet_01v8 L=4 W=100 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
-XMSB1 sk1 nbb 0 0 sky130_fd_pr__nfet_01v8 L=4 W=100 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
-XMSB2 sk2 nbb 0 0 sky130_fd_pr__nfet_01v8 L=4 W=100 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+* cell B's sinks as the steering cell's (W=70 L=4 nf=14), mirrored from a bench diode of the same size
+Ibias vdd nbb 20u
+XMbias nbb nbb 0 0 sky130_fd_pr__nfet_01v8 L=4 W=70 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64
+XMSB1 sk1 nbb 0 0 sky130_fd_pr__nfet_01v8 L=4 W=70 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64
+XMSB2 sk2 nbb 0 0 sky130_fd_pr__nfet_01v8 L=4 W=70 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64
+XMSB3 sk3 nbb 0 0 sky130_fd_pr__nfet_01v8 L=4 W=70 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64
 Vmsb1 tb1c sk1 0
 Vmsb2 tb2c sk2 0
+Vmsb3 tb3c sk3 0
 * cell A's tails held at the X common mode: its pairs see VGS = +-100 mV at most and carry nA (metered);
 * a tail left to leakage alone makes every sweep point a gmin-stepping solve
 Vmoa1 ta1c xcm 0
 Vmoa2 ta2c xcm 0
+Vmoa3 ta3c xcm 0
 * drains into the output mirrors through 0 V meters, the mirrors into column diodes
 Vmdp dpm dp 0
 Vmdn dnm dn 0
-xcore xp xn dp dn ta1c ta2c tb1c tb2c 0 stailgm_eltp
+xcore xp xn dp dn ta1c ta2c ta3c tb1c tb2c tb3c 0 stailgm_eltp
 xmirp dpm outp gp gp vcas nbias vdda 0 stailgm_mirror
 xmirn dnm outn gn gn vcas nbias vdda 0 stailgm_mirror
 Xcolp outp outp 0 0 sky130_fd_pr__nfet_01v8 L=1 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
@@ -67,8 +72,8 @@ Xcoln outn outn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=32 nf=4 ad=4.64 as=6.96 pd=33.
 .control
 set num_threads=1
 op
-let strong = (i(vmtb1) + i(vmtb2)) / 2
-let weak = (i(vmta1) + i(vmta2)) / 2
+let strong = (i(vmtb1) + i(vmtb2) + i(vmtb3)) / 3
+let weak = (i(vmta1) + i(vmta2) + i(vmta3)) / 3
 if strong < 5e-6
   echo "Error: the steering gives cell B under 5 uA at Y = +200 mV: the bias did not start"
 end
@@ -76,18 +81,18 @@ end
 set tail_strong = "$&strong"
 set tail_weak = "$&weak"
 * trim the bench diode twice so that cell B's sinks carry the steering's strong-cell current at X = +200 mV
-let sink = (i(vmsb1) + i(vmsb2)) / 2
-let ib = 30e-6 * $tail_strong / sink
+let sink = (i(vmsb1) + i(vmsb2) + i(vmsb3)) / 3
+let ib = 20e-6 * $tail_strong / sink
 set ibias_new = "$&ib"
 alter ibias = $ibias_new
 op
-let sink = (i(vmsb1) + i(vmsb2)) / 2
+let sink = (i(vmsb1) + i(vmsb2) + i(vmsb3)) / 3
 let ib = $ibias_new * $tail_strong / sink
 set ibias_new = "$&ib"
 alter ibias = $ibias_new
 op
-let sink = (i(vmsb1) + i(vmsb2)) / 2
-let off = (abs(i(vmoa1)) + abs(i(vmoa2))) / 2
+let sink = (i(vmsb1) + i(vmsb2) + i(vmsb3)) / 3
+let off = (abs(i(vmoa1)) + abs(i(vmoa2)) + abs(i(vmoa3))) / 3
 let core_tail_strong_ua = 1e6 * $tail_strong
 let core_tail_weak_ua = 1e6 * $tail_weak
 let core_tail_ua = 1e6 * sink

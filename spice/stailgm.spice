@@ -14,7 +14,7 @@ xseq CLK EN READY SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B VDD_LOGIC VSS stailgm_
 xhdr VDD VDDA SLEEP stailgm_header
 * bias: beta-multiplier reference, cascode gate line
 xref VDDA VDD VSS SLEEP SLEEP_B FAST FAST_B NBIAS PBIAS stailgm_ref
-xcas VCAS NBIAS VDDA VSS stailgm_casbias
+xcas VCAS NBIAS SLEEP VDDA VSS stailgm_casbias
 * signal path: ELTP cells, Y steering, output mirrors, clamp
 xeltp XP XN DP DN TA1 TA2 TA3 TB1 TB2 TB3 VSS stailgm_eltp
 xsteer YP YN TA1 TA2 TA3 TB1 TB2 TB3 NBIAS PBIAS VDDA VSS stailgm_steer

@@ -15,8 +15,9 @@ RB (res_high_po_0p35 L=38): IB*RB leaves MIN 56-59 mV over Vdsat at 1.62 V cold 
 at ff and fs 0 C 1.62 V, corners no configuration runs (design review V3).} -420 -340 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -200 0 0 {name=p31 lab=VCAS}
 C {devices/ipin.sym} -400 -170 0 0 {name=p32 lab=NBIAS}
-C {devices/iopin.sym} -400 -140 0 0 {name=p33 lab=VDDA}
-C {devices/iopin.sym} -400 -110 0 0 {name=p34 lab=VSS}
+C {devices/ipin.sym} -400 -155 0 0 {name=p35 lab=SLEEP}
+C {devices/iopin.sym} -400 -125 0 0 {name=p33 lab=VDDA}
+C {devices/iopin.sym} -400 -95 0 0 {name=p34 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 20 -300 0 0 {name=RB W=0.35 L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 -330 0 1 {name=l43 lab=VDDA}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l44 lab=CN}
@@ -31,3 +32,13 @@ C {devices/lab_pin.sym} 20 -90 0 1 {name=l39 lab=VCAS}
 C {devices/lab_pin.sym} -20 -60 0 0 {name=l40 lab=NBIAS}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l41 lab=VSS}
 C {devices/lab_pin.sym} 20 -60 0 1 {name=l42 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -60 0 0 {name=MVSL W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 -90 0 1 {name=l46 lab=VCAS}
+C {devices/lab_pin.sym} 180 -60 0 0 {name=l47 lab=SLEEP}
+C {devices/lab_pin.sym} 220 -30 0 1 {name=l48 lab=VSS}
+C {devices/lab_pin.sym} 220 -60 0 1 {name=l49 lab=VSS}
+T {MVSL (nfet_01v8 W=1 L=0.15): VCAS to VSS asleep, so no p+ of the cascodes' gate line floats. At the wake MCD
+lifts VCAS near VDDA before NBIAS gives MCB its current, and IB then takes about 100 ns at ss cold to bring it
+down through the cascodes' gates: the mirrors are up about 170 ns after EN at ss cold, and the sequencer
+releases the clamp at 240 ns. Held at VSS through the count instead, the cascodes' release added a 3% step
+that settled over 100 ns after the clamp opened (design notes).} -420 -120 0 0 0.3 0.3 {}

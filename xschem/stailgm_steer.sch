@@ -12,13 +12,14 @@ follows YP - YN by the square law (Ismail et al., sec. 4, eqs. 34-40) and the pr
 sides conduct.} -420 -700 0 0 0.3 0.3 {}
 T {IP/IT is held by construction: the reference's NBIAS diode leg (stailgm_ref MPN, MQR, MND) is a scaled
 replica of MT, one quad half and one sink, so MT and MPN sit at equal VSD and like lengths at every corner.
-IP = 48 units of MT, MPN 8 units: MND carries IP/6, the current of one quad half at Y = 0; the sinks are
-W=70 against MND's W=36.2 (both L=4), so IP/(3 IT) = 2 x 36.2/70 = 1.034, a 3.4% excess (attempts in the design notes).} -420 -560 0 0 0.3 0.3 {}
+MT is 24 fingers and MPN 8 of the same: MND carries IP/3, the current of two quad halves at Y = 0; the
+sinks are W=70 against MND's W=72.4 (both L=4), so IP/(3 IT) = 72.4/70 = 1.034, a 3.4% excess (design notes).} -420 -560 0 0 0.3 0.3 {}
 T {MSA1-MSB3 (nfet_01v8 W=70 L=4 nf=14): 5 um fingers; 24 uA at tt (the two-stage core's 38 uA split three
 ways at about the same cell current). WL 280 um2 each for A/B tail matching (feedthrough); L=4 as MND, so the
 ratio holds over temperature.
-MT (pfet_01v8 W=388 L=1 nf=48, 8.08 um fingers, about 76 uA at tt): wide for a small Vdsat, since QS sits
-about 1.3 V over Y and leaves MT 0.12-0.2 V at 1.62 V cold; L=1 as MPN, its replica.
+MT (pfet_01v8 W=194 L=0.5 nf=24, 8.08 um fingers, about 78 uA at tt): W/L 388 for a small Vdsat, since QS
+sits about 1.3 V over Y and leaves MT 0.12-0.2 V at 1.62 V cold; L=0.5 as its replica MPN and the PBIAS diode,
+so its 97 um2 of gate slews within the wake (W=388 L=1 took the wake to 491 ns at ss cold).
 M5A-M6C (pfet_01v8 W=15 L=2 nf=3, wells at QS): strong inversion at balance (Vov about 0.2 V), so the
 square-law identity holds and the weak cell still conducts at Y = +-200 mV at the cold corners (full-steer
 voltage over 200 mV); W=19 steered too far at 0 C, W=12 left MT without headroom (design notes). 30 um2 a
@@ -66,7 +67,7 @@ C {devices/lab_pin.sym} 820 270 0 1 {name=l21 lab=TB3}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l22 lab=NBIAS}
 C {devices/lab_pin.sym} 820 330 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 820 300 0 1 {name=l24 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -200 0 0 {name=MT W=388 L=1 nf=48 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -200 0 0 {name=MT W=194 L=0.5 nf=24 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -230 0 1 {name=l25 lab=VDDA}
 C {devices/lab_pin.sym} 1080 -200 0 0 {name=l26 lab=PBIAS}
 C {devices/lab_pin.sym} 1120 -170 0 1 {name=l27 lab=QS}

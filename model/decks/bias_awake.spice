@@ -9,4 +9,4 @@ Vsleep sleep 0 0
 Vfast fast 0 0
 xhdr vdd vdda sleep stailgm_header
 xref vdda vdd 0 sleep vlogic fast vlogic nbias pbias stailgm_ref
-xcas vcas nbias vdda 0 stailgm_casbias
+xcas vcas nbias sleep vdda 0 stailgm_casbias
