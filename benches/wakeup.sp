@@ -39,7 +39,7 @@ alterparam enlevel = 0
 foreach phase 1 2 3 4
   alterparam phase = $phase
   reset
-  tran 0.2n 1.5u
+  tran 0.2n 1.1u
   let en = v(en)
   let ready = v(ready)
   let out = i(vmp) - i(vmn)

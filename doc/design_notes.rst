@@ -663,3 +663,106 @@ off (296 mV before this change). Attempt 3: as 2, with MDPD pulling DPD to VSS w
 With the wells at VDDA, one of the eight tt mismatch samples of the linearity bench reads 1.05% FS (0.43-0.69% for
 the others; 0.60-0.82% with the wells at QS), so row linearity_mismatch stands pending; which devices move that
 sample is not yet separated.
+
+The Y side linear by construction: three-stage core, strong-inversion quad, IP/IT held (design review R43-R58)
+---------------------------------------------------------------------------------------------------------------
+
+The margin revision cut the weak cell off with an excess E = IP - 2 IT tuned by MT's W: the X law held at Y = full
+scale, but over the X-Y plane out - kXY reached 3.6-6.2% FS and the Y law's shape followed IP/IT, which moved with
+corner and mismatch (R43-R45). The paper's identity (Ismail et al., sec. 4, eqs. 34-40) makes the product linear
+in Y while both quad sides conduct in strong inversion with IP = n IT (n pairs a cell): each cell's tail is then
+the other side's quad current, and sqrt(IB) - sqrt(IA) follows YP - YN. Both cells then conduct at Y = full scale,
+and the X law at that point goes as x^2 / (32 Vov,A Vov,B) for a two-stage core (square law; expansive, the weak
+cell compressing more), against x^2 / (32 Vov,B^2) compressive for one cell alone: the review's what-if read
+1.06-1.13% FS of linearity at tt with such a quad. The three-stage ELTP (sec. 2.2.2) divides the pairs' input by 3:
+x^2 / (72 Vov,A Vov,B), 1.5 times better than the two-stage core at the same cell current split three ways.
+
+Attempts, each a scratch run of the macro (schematic core, sequencer cells extracted) with X ramped at the 17 Y
+levels of the plane row in 9 us a level; "plane" is the worst |out - (kXY + aX + bY + c)| in % FS, "lin" the X
+law at Y = +200 mV, rho = IP / (3 IT). All with the three-stage core (pairs W=3 L=2.75), six sinks W=70 (or 65)
+L=4, no quad degeneration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 12 30
+
+   * - attempt
+     - rho over corners
+     - plane, % FS
+     - lin, % FS
+     - reading
+   * - 1: quad W=19 L=2 (wells at VDDA), MT W=97 L=1 from the old reference (MND L=2, MPN W=30)
+     - 0.96-1.11
+     - 0.87 tt, 3.2-4.2 cold, 2.4-2.9 hot
+     - 0.41-0.49
+     - the Y law follows rho: cold compressive, hot expansive. rho moved because MT sat near triode at 1.62 V cold
+       (0.13-0.17 V of VSD) and its L=1 and MND's L=2 differ from MPN's and the sinks'
+   * - 2: as 1, quad W=12
+     - 0.92-1.11
+     - 0.82-2.45
+     - 0.49-0.63
+     - less steering, so less sensitive to rho, but MT's VSD fell below Vdsat (-39 mV at sf cold res low)
+   * - 3: the reference's NBIAS leg a replica of MT, one quad half and one sink (MPN, MQR with its gate at VSS,
+       MND L=4), quad W=19
+     - 1.02-1.07
+     - 0.77 tt, 2.4-3.5 cold, 1.5 hot
+     - 0.33-0.51
+     - rho now holds; the cold corners still steer too far (weak cell 0.3-0.7 uA at Y = 200 mV). MT -10 mV at sf
+       cold res low
+   * - 4: as 3, quad wells at QS
+     - 1.04-1.06
+     - 0.71-3.4
+     - 0.32-0.51
+     - 50-65 mV more for MT, not yet enough (18 mV at sf cold res low)
+   * - 5: MT W=194 L=1 (PBIAS family x2), wells at QS; quad W=12, 15, 19 against rho 1.047 and 1.0
+     - as set
+     - W=12: 0.77-1.6 / 0.67-1.33; W=15: 0.81-1.66 / 0.69-2.28; W=19: 0.72-3.28 / 0.50-3.84
+     - 0.40-0.61
+     - cold wants the higher rho and the higher quad overdrive, hot the lower rho; MT 9-52 mV at sf cold res low
+   * - 6: MT W=388 L=1 (PBIAS family x4), rho 1.03, quad W=15
+     - 1.02-1.03
+     - 0.66-1.87 (fs cold worst)
+     - 0.35-0.56
+     - MT 51 mV at sf cold res low; quad W=12 there read 0.87-1.24 but left MT 30 mV
+   * - 7: as 6 with the PBIAS family at L=0.5 (MT W=194), NBIAS leg at IP/3 (chosen; bench figures in the README)
+     - 1.034 by construction
+     - see the README
+     - see the README
+     - MT W=388 L=1 took the wake to 491 ns at ss cold: its gate slowed PBIAS; at L=0.5 the family has the old
+       gate area
+
+The choice is attempt 7: the Y law is the square-law identity, with a 3.4% excess set by a device ratio (MND
+W=72.4 against the sinks' W=70, both L=4) that no corner moves, and a quad whose full-steer voltage stays over 200
+mV at 0 C (W=15: weak cell 1.4-1.9 uA at Y = 200 mV cold in attempt 6). What is left: the cold corners still
+prefer a larger excess than the hot ones, and fs cold reads the largest plane error.
+
+Cascode bias at the low resistor corner: with the new NBIAS leg, RB L=38 left MIN/MOUT 22 mV over Vdsat at sf cold
+res low (40-44 mV at the cold corners); RB L=50 gives 74-169 mV with the cascodes 86-446 mV (headroom bench).
+
+Wake-up with the six-tail bias (row wakeup, project row ready_settled):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 25 30
+
+   * - attempt
+     - wake, ns (tt / ss cold)
+     - reading
+   * - MT W=388 L=1, NBIAS leg IP/6 with its slices at twice that
+     - 429 / 491; READY error 30% / 100%
+     - PBIAS's gate grew 3.7 times and PY's 4 times: the bias was up only 150 ns after EN at ss cold
+   * - PBIAS family at L=0.5, NBIAS leg IP/3 and slices of its own devices
+     - 163 / 327; READY error 0.4% / 24%
+     - VCAS rose with VDDA to 1.3 V before NBIAS gave the cascode bias its current, then slewed down for 100 ns:
+       the mirrors woke after FAST had let go, and the weak cell's tail, a small difference of IT and IP, settled
+       with NBIAS's 40 ns
+   * - VCAS to VSS asleep
+     - 163 / 321
+     - MCD lifts VCAS near VDDA within 10 ns of the wake, before IB exists: no gain
+   * - VCAS held at VSS through FAST as well
+     - 243 / 258; READY error 3.3% / 3.5%
+     - the cascodes' release at the end of FAST is a 3% step settling over 100 ns after the clamp opens; reverted
+   * - VCAS to VSS asleep; clamp release and FAST's end on edge 12, READY on 14 (RELEASE_EDGE 8 -> 12)
+     - 242 / 243; READY error 0.16% / 0.27%
+     - chosen: the bias and mirrors are up about 170 ns after EN at ss cold, before the release at 240 ns. The
+       stretch row (200 ns) is now missed at every corner, by the output and by READY

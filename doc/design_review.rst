@@ -377,70 +377,126 @@ specification, the plan and the revision's description. Findings and what was do
      - review's runs only (not a row)
 
 
-Review of the margin revision: benches and measurement code
------------------------------------------------------------
+Review of the margin revision (R43-R58)
+---------------------------------------
 
-Findings of the review of commit 0718e49 that new benches, rows and tests now cover. Figures from
-``signoff sim`` of each bench (core extracted, other blocks schematic), tt unless named.
+Findings of the review of commit 0718e49 (four reviewers, own decks, corners and seeds that no configuration
+names). The Y side and the core were redesigned for them (doc/design_notes.rst, "The Y side linear by
+construction"). The architecture changed: the ELTP core is the paper's three-stage ELTP (three pairs a cell,
+sec. 2.2.2) with six tails, and the Y steering is a strong-inversion quad without degeneration whose tail MT is
+mirrored into the sinks by a replica leg in the reference (MPN, MQR, MND), so IP/(3 IT) is a device ratio. The
+reason: with the identity the weak cell conducts at Y = full scale, and only a core with less cubic term keeps
+the X law within 1% while it does. Figures are from the sign-off runs named in the README (core extracted,
+other blocks schematic), worst over the corners that each row runs.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 33 4 28 30
+   :widths: 5 30 4 31 30
 
    * - id
      - failing case
      - sev
      - fix or reason for none
      - covered by
-   * - R43, R49
-     - the product over the X-Y plane: 17 Y levels, fit k X Y + a X + b Y + c, 5.6% FS at tt; the grid's
-       Y levels sit where the S-shaped Y law crosses its line
+   * - R43
+     - out - kXY over the plane (17 Y levels) 3.6-6.2% FS; the S-shaped Y law (cut-off by an excess)
      - S
-     - none in this revision: the Y law is S-shaped by design (cut-off by an excess); rows pending
-     - benches/plane.sp (X ramped at each level, read every 5 mV; a 2x slower ramp reads 5.58 against 5.57%
-       FS), stailgm_meas.measure.plane_fit and tests/test_meas_plane.py; rows plane (tt 5.57%),
-       plane_corners (3.66-5.73%, fs_cold 5.38, fs_hot 4.85), stretch plane_margin
+     - three-stage core; quad W=15 L=2 in strong inversion, no degeneration, wells at QS; IP/(3 IT) = 1.034 by a
+       device ratio, so the weak cell conducts at Y = +-200 mV at every corner and the Y law is the square-law
+       identity
+     - benches/plane.sp, stailgm_meas.measure.plane_fit (tests/test_meas_plane.py); rows plane 0.72% FS at tt
+       (limit 2), plane_corners 0.67-2.05% (limit 3, fs cold worst), stretch plane_margin missed at six of nine
+       corners (1.28-2.05%); stretch y_law 0.23-3.0%
+   * - R44
+     - grid error 4.00% FS at ss 1.62 V 85 C res/cap low; the chosen MT W a knife edge
+     - S
+     - no resistor in the Y law (no degeneration); IP and IT from one replica leg (no tuned W)
+     - configuration stailgm_res (locked): multiply_corners 0.51-0.73% FS, linearity 0.47-0.48%, bandwidth
+       83-85 MHz, plane 0.67-1.32% at ss_hot_rl and sf_cold_rl
    * - R45
-     - the grid with mismatch and each seed's own trim: 0.84-5.40% FS over 10 seeds at tt
+     - the grid with mismatch 3-11% FS raw, 0.8-5.4% after each seed's trim; IP/IT 2.03-2.21 over seeds
      - S
-     - none in this revision; row pending
-     - row plane_mismatch, 10 seeds at tt: 4.84-9.24% FS
+     - MT and MPN like devices on one gate line at equal VSD (MQR), MND like the sinks; the fit's aX, bY, c take
+       each seed's offsets and feedthrough
+     - row plane_mismatch, 10 seeds at tt: 0.79-1.27% FS (limit 2)
+   * - R46
+     - headroom 34.9 mV (quad tail) at sf 1.62 V 0 C res/cap low
+     - S
+     - MT W/L 388 on a low-overdrive PBIAS line; quad wells at QS (no body effect); cascode bias RB L=50
+     - row headroom at all nine macro corners: 73.6 mV worst (sf_cold_rl, mirror devices), 78.7 at fs hot (sinks)
    * - R47
-     - static output offset at X = Y = 0, 20 seeds: sigma 4.61% FS; no row judges it
+     - static offset at X = Y = 0: sigma 4.6% FS, mostly the output mirrors
      - M
-     - none in this revision (the mirrors carry the whole common-mode drain current)
-     - benches/offset.sp, stretch row offset_mismatch (30 seeds at tt): -11.0 to +8.2% FS, sigma 4.76%,
-       mean -+ 3 sigma -14.1 / +14.4% FS against +-5; 0 nominal
+     - not fixed: the mirrors still carry the whole common-mode drain current, now 67 uA on a 10.6 uA full scale;
+       the datasheet states a per-cell offset trim
+     - benches/offset.sp, stretch row offset_mismatch (30 seeds, tt): mean -+ 3 sigma -27.4 / +26.7% FS against
+       +-5, missed
+   * - R48
+     - full scale spreads sigma 5.3% raw over seeds; local, so a shared bias does not remove it
+     - M
+     - stated in the datasheet; not a row
+     - core bench with 30 seeds (core_fs_ua 12.4-15.5 uA at tt); row plane_mismatch takes each seed's own gain
+   * - R49
+     - the X law at partial Y worse than at full scale
+     - M
+     - judged by the plane row at all 17 levels
+     - rows plane, plane_corners, plane_mismatch
    * - R50
-     - the active row read the bench's supply, which also fed the fixture's column mirror outputs (61.4 uA)
+     - the active row read the fixture's column mirror outputs too
      - M
-     - the column mirror outputs have their own supply (Vcol in benches/fixture.spice); the row reads VDD and
+     - the column mirror outputs have their own supply (Vcol, benches/fixture.spice); the row reads VDD and
        VDD_LOGIC only
-     - row active_current: 283.1 uA (the column's supply 61.5 uA, printed apart); powerdown_current at ff hot
-       5.48 nA
+     - row active_current 289.5 uA at tt (column supply 75.7 uA, printed apart)
    * - R51
-     - full scale against supply: about +-1.8% over 1.62-1.98 V
+     - gain against supply about +-1.8% FS over 1.62-1.98 V
      - M
-     - stated; the reference is not changed in this revision
-     - benches/supply.sp, stretch row supply_sensitivity: 16.87 / 17.23 / 17.51 uA at 1.62 / 1.8 / 1.98 V,
-       +10.3% of the 1.8 V full scale per volt
+     - stated; the reference is not changed
+     - benches/supply.sp, stretch row supply_sensitivity: 10.40 / 10.61 / 10.71 uA at 1.62 / 1.8 / 1.98 V,
+       +7.9% of full scale per volt
    * - R52
-     - READY rises 200.6-201.3 ns after EN: the 200 ns stretch is met by the output, not by READY
+     - READY 200.6-201.3 ns after EN: the 200 ns stretch met by the output, not by READY
      - M
-     - the wakeup post prints READY's worst delay after EN as ready_delay_ns beside t_wake_ns
-     - tests/test_meas_wakeup.py (worst of four records in either place); tt: ready_delay_ns 200.78 ns,
-       t_wake_ns 162.28 ns
+     - READY now comes later: the clamp release moved from edge 8 to 12 (design notes, wake-up), so neither the
+       output nor READY meets 200 ns; the datasheet says so
+     - wakeup post prints ready_delay_ns: 280.6-281.4 ns; rows wakeup 242-243 ns (limit 500), stretch
+       wakeup_stretch missed, ready_settled 0.13-0.27% FS
+   * - R53
+     - while clamped the output peaked at 59.9% FS (ss cold), not 4-15%
+     - M
+     - the wakeup post prints the output's peak while the clamp is shut (clamped_peak_pct, tested); the datasheet
+       quotes it
+     - clamped_peak_pct 18.4% (tt), 52.0% (ss cold), 17.1% (ff hot)
+   * - R54
+     - stale plots, size notes and figures
+     - M
+     - plots remade by doc/plots.py from the sign-off run's bench files, with a map of the plane error at tt and
+       the Y law at the nine corners; size notes rewritten with the cells
+     - doc/plane_tt.png, doc/y_law_corners.png, doc/linearity_corners.png, doc/multiply_tt.png, doc/wakeup.png
    * - R55
-     - surviving mutants of the measurement code: the sequencer bench's FAST, READY and SLEEP level checks,
-       model.main's sign of fs_error and its grid figure, half of rising_crossing's guard, THD's repeated time
-       points, cell_law's min_tail filter
+     - surviving mutants of the measurement code
      - M
      - a known-answer test for each, each applied to the mutated code in a scratch copy and seen to fail there
-     - tests/test_seqbench.py, tests/test_model_fit.py, tests/test_meas_wakeup.py, tests/test_meas_thd.py
-   * - R58
-     - no noise figure
+     - tests/test_seqbench.py, tests/test_model_fit.py, tests/test_model_va.py, tests/test_meas_wakeup.py,
+       tests/test_meas_thd.py
+   * - R56
+     - a bias shared by an 8-cell column: wake 1637 ns with 7 more cells' gate load; READY is a fixed count
+     - S (column)
+     - open, for the column's architecture (bias sent as a current to a local diode per cell, or a wake path
+       sized for the column and a READY that waits for it); the six-tail sinks keep about the same gate area on
+       NBIAS (1680 um2 against 1600)
+     - not run for this revision
+   * - R57
+     - one ss cold mismatch seed started with FAST or the clamp on; the deck's guard voided it
      - M
-     - benches/noise.sp: .noise (an estimate), the difference of the output meters sensed in the bench
-     - stretch row noise_snr. X = Y = +200 mV: 118.9 / 16.5 / 8.8 pA/sqrt(Hz) at 1 kHz / 100 kHz / 1 MHz,
-       32.4 nA rms over 1 kHz - 20 MHz, SNR 54.5 dB of the DC full scale; X = Y = 0: 59.9 / 7.9 / 6.0
-       pA/sqrt(Hz), 27.2 nA rms. A kit res_high_po in the deck gives 1.000 of a plain resistor's 4kTR
+     - no change of the nodesets: the on-state and DC-started decks stop with an error (which voids the run)
+       when READY is low or FAST or the clamp is on, so a sample is never judged in the wrong state
+     - every mismatch row's samples gave a figure in the runs named in the README (linearity 8, plane 10,
+       offset 30, feedthrough 30, core 30 at each of two corners); how the sign-off counts a voided sample was
+       not tested here
+   * - R58
+     - no noise figure in the datasheet
+     - M
+     - benches/noise.sp: .noise at tt (an estimate: ngspice has no periodic noise analysis), the difference of
+       the output meters sensed in the bench
+     - stretch row noise_snr 45.0 dB; X = Y = +200 mV: 78.4 / 10.7 / 9.2 pA/sqrt(Hz) at 1 kHz / 100 kHz / 1 MHz,
+       59.7 nA rms over 1 kHz - 20 MHz; X = Y = 0: 67.4 / 8.9 / 6.8 pA/sqrt(Hz), 30.5 nA rms

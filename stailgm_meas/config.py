@@ -43,4 +43,5 @@ THD_MIN_FUNDAMENTAL = 0.5  # share of AC power in the fundamental; less means a 
 WAKE_BAND = 0.01  # 1% of the on-state output
 WAKE_FS_TOL = 0.03  # record end within 3% of the on-state full scale, else the macro did not wake
 WAKE_MIN_HOLD = 0.1  # in-band share of the record after EN needed to call it settled
+CLAMP_BEFORE_READY = 50e-9  # the clamp opens two 20 ns clock edges before READY: judge it shut up to here
 PM_MAX_DC_PHASE_DEG = 30.0  # T's phase at the lowest frequency; near 180 means positive feedback

@@ -174,7 +174,8 @@ def plane_fit(x, y, out, levels=config.PLANE_Y_LEVELS, x_fs=config.X_FS, min_poi
               tol=config.LEVEL_TOL):
     """Worst |out - (k X Y + a X + b Y + c)| over every point, the coefficients by least squares, as % of full
     scale (out at X = Y = +FS), and the Y law: each level's X slope against the least-squares line through them,
-    worst as % of the slope at the top level. Each level must hold X from -x_fs to +x_fs, each X once."""
+    worst as % of the slope at the top level; residual_pct is each point's error. Each level must hold X from
+    -x_fs to +x_fs, each X once."""
     x, y, out = _vectors(x, y, out, min_points=1)
     levels = np.asarray(levels, dtype=float)
     iy = _level_index(y, levels, tol, "y")
@@ -208,7 +209,8 @@ def plane_fit(x, y, out, levels=config.PLANE_Y_LEVELS, x_fs=config.X_FS, min_poi
     if slopes[-1] == 0:
         raise MeasurementError("the X slope at the top Y level is zero")
     y_law = float(np.max(np.abs(slopes - law @ line)) / abs(slopes[-1]) * 100)
-    return {"plane_pct_fs": error, "fs": fs, "gain_k": float(coef[0] / x_fs ** 2), "y_law_pct": y_law}
+    return {"plane_pct_fs": error, "fs": fs, "gain_k": float(coef[0] / x_fs ** 2), "y_law_pct": y_law,
+            "residual_pct": (out - basis @ coef) / abs(fs) * 100}
 
 
 # THD from a transient.
@@ -363,17 +365,33 @@ def ready_delay_ns(t, en, ready):
     return (t_ready - t_en) * 1e9
 
 
+def clamped_peak_pct(t, en, ready, out, fs_on, before_ready=config.CLAMP_BEFORE_READY):
+    """Largest |out| from EN's 50% rise to before_ready (s) ahead of READY's 50% rise, as % of |fs_on|: the
+    output while the clamp is shut (the sequencer opens it two clock edges, 40 ns, before READY)."""
+    t, en, ready, out = _vectors(t, en, ready, out)
+    if not math.isfinite(fs_on) or fs_on == 0:
+        raise MeasurementError(f"on-state full scale is {fs_on}")
+    t_en, t_ready = rising_crossing(t, en), rising_crossing(t, ready)
+    shut = (t >= t_en) & (t <= t_ready - before_ready)
+    if not shut.any():
+        raise MeasurementError(f"no samples between EN at {t_en:.4g} s and {before_ready * 1e9:g} ns before "
+                               f"READY at {t_ready:.4g} s")
+    return float(np.abs(out[shut]).max() / abs(fs_on) * 100)
+
+
 def worst_wake(records, fs_on, **options):
-    """Worst of records, a sequence of (label, t, en, ready, out): the largest wake-up time, READY delay and
-    output error once READY is up, as a dict."""
+    """Worst of records, a sequence of (label, t, en, ready, out): the largest wake-up time, READY delay,
+    output error once READY is up and output while clamped, as a dict."""
     if not records:
         raise MeasurementError("no wake-up records")
-    worst = {"t_wake_ns": -math.inf, "ready_delay_ns": -math.inf, "ready_error_pct": -math.inf}
+    worst = {"t_wake_ns": -math.inf, "ready_delay_ns": -math.inf, "ready_error_pct": -math.inf,
+             "clamped_peak_pct": -math.inf}
     for label, t, en, ready, out in records:
         try:
             figures = {"t_wake_ns": wake_ns(t, en, out, fs_on, **options),
                        "ready_delay_ns": ready_delay_ns(t, en, ready),
-                       "ready_error_pct": ready_error_pct(t, ready, out, fs_on)}
+                       "ready_error_pct": ready_error_pct(t, ready, out, fs_on),
+                       "clamped_peak_pct": clamped_peak_pct(t, en, ready, out, fs_on)}
         except MeasurementError as err:
             raise MeasurementError(f"{label}: {err}") from None
         worst = {name: max(worst[name], value) for name, value in figures.items()}

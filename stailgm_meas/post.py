@@ -70,7 +70,7 @@ def wakeup(folder, args):
         data = read_wrdata(folder / name, config.WAKEUP_COLUMNS)
         records.append((name, *(data[column] for column in config.WAKEUP_COLUMNS)))
     worst = worst_wake(records, fs_on)
-    return [(name, worst[name]) for name in ("t_wake_ns", "ready_delay_ns", "ready_error_pct")]
+    return [(name, worst[name]) for name in ("t_wake_ns", "ready_delay_ns", "ready_error_pct", "clamped_peak_pct")]
 
 
 def stability(folder, args):

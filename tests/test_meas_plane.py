@@ -52,6 +52,10 @@ def test_xy3_term_reads_its_closed_form(e):
     assert result["y_law_pct"] == pytest.approx(abs(e) * XY3_RESIDUAL / 0.2 / (0.2 * K + 0.008 * e) * 100,
                                                 rel=1e-9)
     assert result["plane_pct_fs"] == pytest.approx({-2.5 * K: 3.6458333, 2.5 * K: 2.9829545}[e], rel=1e-6)
+    # each point's residual: e X (Y^3 - 0.026875 Y) over FS, signed; the worst is the figure
+    residual = result["residual_pct"]
+    assert residual == pytest.approx(e * XP * (YP ** 3 - 0.026875 * YP) / fs * 100, abs=1e-9)
+    assert np.max(np.abs(residual)) == pytest.approx(result["plane_pct_fs"], rel=1e-12)
 
 
 def test_y_law_is_against_the_slope_at_plus_200_mv():

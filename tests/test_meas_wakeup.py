@@ -6,8 +6,8 @@ import numpy as np
 import pytest
 
 from stailgm_meas import config
-from stailgm_meas.measure import (MeasurementError, band_exit_ns, ready_delay_ns, ready_error_pct,
-                                  rising_crossing, wake_ns, worst_wake, write_wrdata)
+from stailgm_meas.measure import (MeasurementError, band_exit_ns, clamped_peak_pct, ready_delay_ns,
+                                  ready_error_pct, rising_crossing, wake_ns, worst_wake, write_wrdata)
 from stailgm_meas.post import main
 
 NS = 1e-9
@@ -261,10 +261,12 @@ def test_front_end(tmp_path, monkeypatch, capsys):
     write_wrdata(tmp_path / config.WAKEUP_FS_FILE, {"a": [0.0], "fs_on": [FS]})
     assert main(["wakeup"]) == 0
     figures = printed(capsys)
-    assert list(figures) == ["t_wake_ns", "ready_delay_ns", "ready_error_pct"]
+    assert list(figures) == ["t_wake_ns", "ready_delay_ns", "ready_error_pct", "clamped_peak_pct"]
     assert float(figures["t_wake_ns"]) == pytest.approx(expected_ns(), abs=0.01)
     assert float(figures["ready_delay_ns"]) == pytest.approx(400.0, abs=1e-3)
     assert float(figures["ready_error_pct"]) == pytest.approx(100 * math.exp(-350.25 / 40), rel=1e-3)
+    # shut until 50 ns before READY (at 500 ns): the fastest record (tau 25 ns) comes nearest full scale there
+    assert float(figures["clamped_peak_pct"]) == pytest.approx(100 * (1 - math.exp(-300 / 25)), rel=1e-6)
 
 
 @pytest.mark.parametrize("delays", [(450, 300, 350, 400), (300, 350, 400, 450)], ids=["worst_first", "worst_last"])
@@ -306,3 +308,44 @@ def test_front_end_fs_file_with_two_values_fails(tmp_path, monkeypatch, capsys):
     write_wrdata(tmp_path / config.WAKEUP_FS_FILE, {"fs_on": [FS, FS]})
     assert main(["wakeup"]) == 1
     assert "expected one value" in capsys.readouterr().err
+
+
+# The output while the clamp is shut: from EN's rise to 50 ns before READY.
+
+def clamped_record(bump=0.3 * FS, bump_at=200 * NS, late=0.0, after=FS):
+    """EN at 100 ns, READY at 500 ns; out 0 but for a 10 ns bump at bump_at, a level late in the last 40 ns
+    before READY (the clamp already open) and after from READY on."""
+    t = np.linspace(0, 1000 * NS, 20001)
+    en, ready = edge(t, 100 * NS), edge(t, 500 * NS)
+    out = np.where((t >= bump_at) & (t < bump_at + 10 * NS), bump, 0.0)
+    out = np.where((t > 460 * NS) & (t < 500 * NS), late, out)
+    out = np.where(t >= 500 * NS, after, out)
+    return t, en, ready, out
+
+
+def test_clamped_peak_reads_the_bump():
+    assert clamped_peak_pct(*clamped_record(), FS) == pytest.approx(30.0, rel=1e-9)
+
+
+def test_clamped_peak_is_a_magnitude_against_a_negative_full_scale():
+    assert clamped_peak_pct(*clamped_record(bump=-0.6 * FS), -FS) == pytest.approx(60.0, rel=1e-9)
+
+
+def test_clamped_peak_ignores_the_release_and_after():
+    # the release 40 ns before READY and the settled output after it are not the clamp's
+    assert clamped_peak_pct(*clamped_record(bump=0.1 * FS, late=0.9 * FS, after=2 * FS), FS) == pytest.approx(10.0)
+
+
+def test_clamped_peak_ignores_the_time_before_en():
+    assert clamped_peak_pct(*clamped_record(bump=0.5 * FS, bump_at=50 * NS), FS) == 0.0
+
+
+def test_clamped_peak_fails_with_ready_before_en():
+    t, _, ready, out = clamped_record()
+    with pytest.raises(MeasurementError, match="no samples"):
+        clamped_peak_pct(t, edge(t, 480 * NS), ready, out, FS)
+
+
+def test_clamped_peak_fails_without_full_scale():
+    with pytest.raises(MeasurementError, match="full scale"):
+        clamped_peak_pct(*clamped_record(), 0.0)
