@@ -37,6 +37,7 @@ signoff: all
 	signoff run signoff/stailgm_core.toml
 	signoff run signoff/stailgm.toml
 	signoff run signoff/stailgm_fs.toml
+	signoff run signoff/stailgm_res.toml
 
 clean:
 	rm -rf build

@@ -1,11 +1,12 @@
 stailgm datasheet
 =================
 
-Four-quadrant analog multiplier hard macro on SKY130: two ELTP transconductors steered by a PMOS control
-quad (a folded Gilbert cell), for a power-gated analog inference tile. Figures are from
-``signoff run signoff/stailgm.toml`` (run named in the README's results table): the ELTP core is drawn and
-simulated extracted (capacitance), the other blocks are transistor schematics with junction areas and
-estimated wire loads, and the model rows are from the Verilog-A model. Each figure below says which.
+Four-quadrant analog multiplier hard macro on SKY130: two three-stage ELTP transconductors steered by a PMOS
+control quad (a folded Gilbert cell), for a power-gated analog inference tile. Figures are from the sign-off runs
+named in the README's results table (``signoff run`` of signoff/stailgm.toml, stailgm_fs.toml, stailgm_res.toml and
+stailgm_core.toml): the ELTP core is drawn and simulated extracted (capacitance), the other blocks are transistor
+schematics with junction areas and estimated wire loads, and the model rows are from the Verilog-A model. Each
+figure below says which.
 
 Ports
 -----
@@ -32,7 +33,7 @@ Ports
    * - XP, XN
      - in
      - 1.10 V +- 100 mV each
-     - each sees 86 kOhm across through the averaging network; driven from 1 kOhm a side
+     - each sees about 90 kOhm across through the averaging string (3 x 29.9 kOhm at tt); driven from 1 kOhm a side
    * - YP, YN
      - in
      - 0.15 V +- 100 mV each
@@ -54,99 +55,141 @@ Ports
    * - READY
      - out
      - CMOS
-     - registered; rises two clock edges after the clamp opens, with the output settled (row ready_settled)
+     - registered; rises two clock edges after the clamp opens (edge 14, 281 ns after EN), with the output
+       settled (row ready_settled)
 
 What changed from the original and why
 --------------------------------------
 
 The paper's multiplier ran from +-2.5 V in 0.7 um CMOS. At 1.62 V:
 
-- Headroom: a PMOS diode mirror input would sit at VDDA - VSG = 0.36 V at sf cold, under the 0.7 V that the
-  lvt pair drains need. The mirror input is level-shifted by an NMOS follower (nfet_01v8_lvt W=80 L=0.5 at
-  9-16 uA, in an isolated p-well with its body at its source, so its VGS carries no body effect). This makes a
-  local loop, compensated by 0.86 pF at the input node (stability bench; figures in the README). The mirror
-  devices are W=24 L=0.75 (18 um2): their VT mismatch carried most of the macro's linearity spread under
-  mismatch (doc/design_notes.rst).
-- Y side: the control quad's sources sit 1.25-1.36 V up, so Y runs at 0.15 V common mode, the quad's wells
-  are at VDDA, and the quad tail is wide (W=104 L=0.9; the headroom table below has the quad and tail).
-- Tail sizing: the tail sinks are W=100 L=4 (400 um2 each) under the lvt pairs; their worst margin over Vdsat
-  is 54 mV, the strong cell's at fs hot (headroom table below). The quad tail (W=104 L=0.9) gives IP about 2.4 IT, and its 1.7 kOhm source degeneration shapes
-  the quad's steering toward a Y law near linear: the 5 x 5 grid is met at every corner (README), but between its
-  points the law bends by 3.0-6.5% FS from its best-fit line (stretch row y_law). The quad's full-steer
-  voltage grows about 25% from 0 to 85 C, so the excess IP - 2 IT grows too: the NBIAS diode is L=2 against the
-  sinks' L=4 and MT is L=0.9 against the PBIAS diode's L=1, and IT/IP falls from 0.435 to 0.379 (0.396 at 85 C
-  and 1.62 V). The steered-off cell is then cut off at Y = +-200 mV at every corner, and clamps
-  (pfet_01v8_lvt, gate at VSS) hold its tail node at 0.63-0.77 V, where the excess used to push the quad device
-  feeding it out of saturation.
+- Core: each ELTP cell is the paper's three-stage cell (sec. 2.2.2): three nfet_01v8_lvt pairs W=3 L=2.75 on a
+  three-resistor string (res_high_po_0p69 L=60 each), so each pair sees X/3. With the Y identity both cells
+  conduct at Y = full scale, and the X law then goes as 1/(Vov,A Vov,B) rather than 1/Vov,B^2; the three-stage
+  cell divides the cubic term by 9 where the two-stage one divides it by 4. Its transconductance at the same
+  cell current is 0.82 of the two-stage cell's, and full scale is 10.6 uA at tt.
+- Y side: the quad is three matched halves a side (pfet_01v8 W=15 L=2, wells at their source QS), in strong
+  inversion (Vov about 0.2 V at balance), with no degeneration: the paper's identity sqrt(IB) - sqrt(IA)
+  proportional to YP - YN then holds while both sides conduct, and the weak cell keeps 1.1-5.1 uA a tail at Y = +-200
+  mV (core bench, five corners), so the law does not clip. The quad's tail MT (W=194 L=0.5, W/L 388) is wide for
+  a small Vdsat: QS sits about 1.3 V over Y and leaves MT 0.12-0.2 V at 1.62 V cold.
+- IP against IT: the tail sinks (W=70 L=4, six) are mirrored from a replica of the quad's tail in the reference:
+  MPN (8 of MT's 24 fingers, on PBIAS), MQR (two quad halves with their gate at VSS, so MPN's drain sits within
+  0.15 V of MT's) and the NBIAS diode MND (W=72.4 L=4, like the sinks). IP/(3 IT) = 72.4/70 = 1.034 is a device
+  ratio, held over process, supply, temperature and the resistor corner (1.02-1.03 at nine corners in scratch
+  runs of the same leg with MT at L=1; not measured separately in the final sizes); the 3.4% excess is the
+  compromise between the cold corners, which want more, and the hot ones (design notes).
+- Headroom: a PMOS diode mirror input would sit at VDDA - VSG = 0.36 V at sf cold, under the 0.7 V that the lvt
+  pair drains need. The mirror input is level-shifted by an NMOS follower (nfet_01v8_lvt W=80 L=0.5, in an
+  isolated p-well with its body at its source). This makes a local loop, compensated by 0.86 pF at the input
+  node (row stability). The mirror devices are W=24 L=0.75 (18 um2) for matching.
 - Cascode choice: low-voltage cascodes (W=48 L=0.5), biased from a replica of the cascode leg: a resistor
-  (res_high_po 0.35 x 38 um) drops IB*RB below VDDA, and a diode copy of the cascodes at their current density,
-  with their body effect, hangs from it (stailgm_casbias). The mirror devices get IB*RB, which follows their
-  Vdsat with the reference current; input and output devices of each mirror see the same VSD. A regular cascode
-  does not fit under 1.58 V, and the earlier single weak diode left the input cascode in triode at 1.98 V hot.
-- Pairs: W=3 L=2.75 nfet_01v8_lvt, sized for overdrive and for matching: the extracted core alone at fs cold reads
-  0.59% FS, and at most 0.79% over 30 mismatch seeds, against 0.80% and 1.20% at W=3 L=2 and about 1.7% nominal
-  at W=3 L=1 (core bench; doc/design_notes.rst). Longer pairs lower the strong cell's tail node: L=3 left its sinks
-  37 mV over Vdsat at fs hot, L=2.75 54 mV. The earlier reason for W=3 L=1 (square-law compression and short-channel expansion
-  cancelling) was refuted by measurement: the pairs compress 1.12 times the square law at that size.
+  (res_high_po 0.35 x 50 um) drops IB*RB below VDDA, and a diode copy of the cascodes at their current density
+  hangs from it (stailgm_casbias). A regular cascode does not fit under 1.58 V. VCAS is pulled to VSS asleep.
 
 Headroom over the X sweep at Y = +200 mV, simulated
 ----------------------------------------------------
 
-Row headroom (project, both macro configurations): the worst VDS - Vdsat of every signal-path device of both
-sides, pairs (from a replica of the schematic core at the extracted pairs' terminal voltages), tail sinks, quad
-and its tail, mirrors, cascodes and followers, over X = -200..+200 mV, from benches/headroom.sp in the run named
-in the README. Limit 50 mV. A pair device under 10 nA is off (the steered-off cell at Y = +200 mV, whose tail
-node rises with no current) and is left out. From the clean-clone CI run named in the README (schematic top
-level, core extracted):
+Row headroom (project, all three macro configurations): the worst VDS - Vdsat of every signal-path device of
+both sides over X = -200..+200 mV (benches/headroom.sp; pairs from a replica of the schematic core at the
+extracted pairs' terminal voltages; a pair device under 10 nA is left out). Limit 50 mV. Schematic top level,
+core extracted, from the runs named in the README:
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - tt
-     - ss_cold
-     - sf_cold
-     - fs_cold
-     - ss_hot
-     - ff_hot
-     - fs_hot
-   * - worst margin (mV)
-     - 86
-     - 68
-     - 70
-     - 68
-     - 96
-     - 102
-     - 54
-   * - worst device
-     - mirror MIN
-     - mirror MIN
-     - mirror MIN
-     - mirror MIN
-     - mirror MIN
-     - mirror MIN
-     - tail sink (strong cell)
-   * - mirror MIN / cascode MCIN / tail sinks / quad (mV)
-     - 86 / 291 / 129 / 238
-     - 68 / 336 / 137 / 87
-     - 70 / 425 / 188 / 70
-     - 68 / 269 / 141 / 143
-     - 96 / 206 / 107 / 127
-     - 102 / 210 / 107 / 312
-     - 100 / 120 / 54 / 340
+     - sinks
+     - quad and MT
+     - pairs
+     - mirror MIN/MOUT
+     - cascodes
+     - followers
+     - worst device
+   * - tt
+     - 166
+     - 342
+     - 378
+     - 131
+     - 278
+     - 499
+     - mirror input MIN
+   * - ss_cold
+     - 180
+     - 157
+     - 238
+     - 97
+     - 338
+     - 302
+     - mirror input MIN
+   * - sf_cold
+     - 229
+     - 136
+     - 106
+     - 98
+     - 429
+     - 275
+     - mirror input MIN
+   * - ss_hot
+     - 138
+     - 213
+     - 220
+     - 142
+     - 195
+     - 373
+     - sink MSB1
+   * - ff_hot
+     - 131
+     - 459
+     - 510
+     - 167
+     - 178
+     - 716
+     - sink MSB1
+   * - fs_cold
+     - 181
+     - 218
+     - 319
+     - 100
+     - 268
+     - 368
+     - mirror input MIN
+   * - fs_hot
+     - 79
+     - 479
+     - 642
+     - 162
+     - 89
+     - 740
+     - sink MSB1
+   * - ss_hot_rl
+     - 91
+     - 158
+     - 201
+     - 111
+     - 213
+     - 324
+     - sink MSB1
+   * - sf_cold_rl
+     - 193
+     - 91
+     - 92
+     - 74
+     - 446
+     - 238
+     - mirror input MIN
 
-The split between MIN and MCIN is set by IB*RB, which grows 1.6 times from cold to hot against Vdsat's 1.33: the
-cold mirror devices and the hot cascodes are the two ends. A review found 34-38 mV at ff and fs, 0 C, 1.62 V,
-corners that no configuration runs (doc/design_review.rst, V3), with the mirror devices at W=16 L=0.5 and the pairs
-at L=2. The strong cell's sinks at fs hot carry 47 uA under pairs whose VGS grows with their overdrive (L=2.75).
+The cold mirror devices at the low resistor corner and the hot sinks are the two ends. The quad and MT keep 91
+mV at sf cold res low, where the review of the margin revision found 34.9 mV.
 
 Current budget (tt, 1.8 V, 27 C)
 ---------------------------------
 
-Active supply current (VDD + VDD_LOGIC, from a transient, CLK running): 345 uA against 400 uA.
-Of this, the reference draws about 48 uA (its own tt simulation); the rest is the core's four tail sinks
-(38 uA each at tt, sink current; the strong cell's tail at X = Y = +200 mV is 29.9 uA, core bench), the two mirror outputs, the followers (2 x 12 uA) and the cascode bias (8 uA, through the replica leg). The split was
-not measured in the macro.
+Active supply current at the macro's own pins (VDD + VDD_LOGIC, from a transient, CLK running, X = Y = 0): 289.5
+uA against 400 uA (row active_current); the column's mirror outputs in the bench fixture have their own supply
+(75.7 uA, printed apart). The six tail sinks carry 24 uA each, of which the quad tail supplies 78 uA; the
+reference with its NBIAS replica leg (26 uA) and the followers and cascode bias take the rest. The split was not
+measured in the macro.
 
 Wake sequence
 -------------
@@ -169,75 +212,102 @@ edge may add one):
      - low
    * - EN rises
      - low: header on
-     - high: bias filters charged fast
+     - high: bias lines charged fast
      - high
      - low
-   * - edge 8 (release)
+   * - edge 12 (release)
      - low
      - low
      - low: output free
      - low
-   * - edge 10, 40 ns later
+   * - edge 14, 40 ns later
      - low
      - low
      - low
      - high
 
-The wake-up row times EN to the output; READY comes 40 ns after the release, and from READY on the output is
-within 0.01-0.38% FS of its on-state value (row ready_settled, five corners, core extracted; EN to READY
-201 ns). Both edge counts are parameters of rtl/stailgm_wake.sv (RELEASE_EDGE, READY_LAG); READY stays
-within the specification's 16 cycles.
+The output is within 1% of its final value 242-243 ns after EN at the five corners (row wakeup, limit 500 ns):
+that is the release edge, so the stretch goal of 200 ns is met neither by the output nor by READY (280.6-281.4 ns
+after EN). From READY on the output is within 0.13-0.27% FS of its on-state value (row ready_settled). While the
+clamp is shut the output difference peaks at 18% of full scale at tt, 52% at ss cold and 17% at ff hot
+(clamped_peak_pct of the wakeup bench): the clamp's on-resistance against the column diodes. The release moved
+from edge 8 to edge 12 in this revision: at ss cold the cascode gate line VCAS reaches its level only about 170
+ns after EN, and the weak cell's tail, a small difference of IT and IP, needs the bias settled before the clamp
+opens (design notes). Both edge counts are parameters of rtl/stailgm_wake.sv (RELEASE_EDGE, READY_LAG); READY
+stays within the specification's 16 cycles.
 
-Asleep, NBIAS is pulled to VSS and PBIAS to VDD by devices in VDD wells; the PBIAS diode's drain reaches
-PBIAS only through an NMOS switch that is off asleep, so no p+ diffusion of a VDDA well sits on a line held at
-VDD. VDDA then floats at 0.12 V (ss cold) to 0.42 V (ff hot), set by header leakage. Rows rail_junctions_asleep
-and rail_junctions_switching (benches/junctions.sp) hold the largest p+ forward bias on the switched rail.
+Asleep, NBIAS and VCAS are pulled to VSS and PBIAS to VDD; VDDA floats at a level set by header leakage. Rows
+rail_junctions_asleep and rail_junctions_switching (benches/junctions.sp) hold the largest p+ forward bias over
+its well, in the VDDA wells and in the source-tied wells of the quad (QS) and of its replicas (QSR, QSRF): 0 mV
+asleep, 123 mV (ss cold) and 211 mV (ff hot) over a wake and a return to sleep, against 300 mV.
+
+Offset, supply and noise
+------------------------
+
+- Static offset (benches/offset.sp, X = Y = 0, tt, 30 mismatch seeds; stretch row offset_mismatch): 3 sigma about
+  the mean -27.4 / +26.7% FS, against a stretch goal of +-5%; zero with no mismatch. The output mirrors carry the
+  whole common-mode drain current, 67 uA against a 10.6 uA full scale, so their VT mismatch is the main term (the
+  review of the margin revision measured the mirrors' share at 4.1 of 4.6% sigma on the earlier design). A column
+  that sums cells needs a per-cell offset trim at X = Y = 0 of about +-30% of one cell's full scale, for
+  instance a trimmed current into each cell's output pair; the trim itself is not in this macro.
+- Gain against supply (benches/supply.sp, tt 27 C, VDD and VDD_LOGIC together): full scale 10.40 / 10.61 / 10.71
+  uA at 1.62 / 1.8 / 1.98 V, +7.9% of full scale per volt. It comes from the reference, which sits on VDD with L=1
+  devices and no cascodes: its current, and with it every tail, rises with VDD.
+- Gain spread: full scale spreads over mismatch seeds (core bench at tt: 12.4-15.5 uA at the strong cell's tail
+  over 30 seeds); a column trims gain per cell or accepts it. The plane_mismatch row fits each seed's own gain.
+- Output noise (benches/noise.sp, tt, an estimate from ngspice .noise: there is no periodic noise analysis,
+  and the sequencer is static in it): at X = Y = +200 mV 78.4 / 10.7 / 9.2 pA/sqrt(Hz) at 1 kHz / 100 kHz / 1 MHz,
+  59.7 nA rms over 1 kHz - 20 MHz; at X = Y = 0 67.4 / 8.9 / 6.8 pA/sqrt(Hz), 30.5 nA rms. SNR against the DC full
+  scale 45.0 dB (stretch row noise_snr).
 
 Plots
 -----
 
-Generated by doc/plots.py from the bench files of the earlier design (pairs W=3 L=1, CI run of commit 1e2d3ea): not remade for the present sizes.
+Generated by doc/plots.py from the bench files of the sign-off runs named in the README.
 
 .. image:: multiply_tt.png
 
 Transfer at the 5 x 5 grid, tt.
 
+.. image:: plane_tt.png
+
+Plane error at tt: out - (kXY + aX + bY + c) along X at each of the 17 Y levels, as % of full scale (row plane,
+0.72% FS, limit 2).
+
+.. image:: y_law_corners.png
+
+The Y law at the nine macro corners: each Y level's X slope less the least-squares line through them, as % of the
+slope at Y = +200 mV. The cold corners bend most near full scale, where the quad nears its full steer.
+
 .. image:: linearity_corners.png
 
-Deviation from the best-fit line over the X sweep at Y = +200 mV, five corners (ss and sf cold overlap):
-compressive when cold, expansive when hot.
+Deviation from the best-fit line over the X sweep at Y = +200 mV, five corners.
 
 .. image:: wakeup.png
 
 The output after EN rises at tt, ss cold and ff hot (first EN phase). Before the release the clamp holds the
-difference to 4-15% of full scale (its on-resistance against the column diodes); the clamp opens on the 8th
-clock edge and READY (dotted, the three corners on one line) rises on the 10th.
+difference to 17-52% of full scale; the clamp opens on the 12th clock edge and READY (dotted) rises on the 14th.
 
 Drawn ELTP core
 ---------------
 
-layout/stailgm_eltp.tcl draws both ELTP cells and the averaging network in Magic from the kit's device
-generators: 23.2 x 37.25 um (864 um2 with implant margins) with the pairs at W=3 L=2.75, 48.6 fF of extracted
-wiring (DP 12.4 fF, DN 12.2 fF in all), from ``signoff extract signoff/stailgm_core.toml stailgm_eltp``.
+layout/stailgm_eltp.tcl draws both three-stage cells and the averaging string in Magic from the kit's device
+generators: 26.55 x 35.83 um (967 um2) with the pairs at W=3 L=2.75; DP 22.4 fF and DN 22.3 fF of extracted
+wiring (4.9 fF between them), from ``signoff extract signoff/stailgm_core.toml stailgm_eltp``.
 
-::
-
-           col 0   1     2     3     4     5
-    row 0   dum   A1P   B1P   A1M   B1M   dum
-    row 1   dum   B2M   A2M   B2P   A2P   dum
-    resistor strips:  dum R1 R2 R2 R1 R2 R1 R1 R2 dum   (res_high_po_0p69, 4 x L=22.5 each)
-
-Cells A and B form a checkerboard and each is a cross-coupled quad: each cell's DP-side and DN-side devices sit
-point-symmetric about the array centre, so a linear gradient in x or y gives neither cell an offset, and A and B
-have equal first and second moments in x and y. Not cancelled: A and B's xy moments are opposite, and
-within a cell the x^2 term of a quadratic gradient (the script's opening comment has the arithmetic). R1 and R2
-have equal first and second moments. The dummies are in the schematic too (four pair devices, two resistor
-strips, every pin on VSS); a VSS tap ring runs round both blocks. signoff/stailgm_core.toml (kind analog) holds
-it to the kit's DRC (KLayout deck and Magic's full rules), to netgen LVS (16 devices, 9 ports), and to its rows
-on the core alone (core_linearity, and core_linearity_mismatch with 30 fixed seeds at tt and fs cold;
-benches/core.sp: the macro's own bias and steering around one core at X = Y = +200 mV give the strong cell's
-tail current; a second core, extracted, gets that current in cell B's tails from kit sinks, cell A's tails carry
-no current, drains into the output mirrors, X swept +-200 mV):
+Three rows, row k holding pair k of both cells, the middle row shifted half a pitch with a dummy in its middle;
+each cell side (A's DN and DP sides, B's DP and DN sides) has one device a row, and every side's centroid is at
+the array centre (the script stops if one is not). A linear gradient gives neither cell an offset and leaves
+their transconductances equal; quadratic gradients along x or y leave the transconductances equal, and the x^2
+offset is the same in both cells, so it cancels at Y = 0. Not cancelled: each pair's own offset, and an xy
+(saddle) gradient, which unbalances the cells (some X feedthrough) and gives them opposite output offsets. The
+string is 12 strips of 15 um (R3 R2 R1 R1 R2 R3 R1 R2 R3 R3 R2 R1) between dummies: a linear gradient keeps X1
+and X2 at 1/3 and 2/3. The dummies are in the schematic too (seven devices, two strips, every pin on VSS); a VSS
+tap ring runs round both blocks. signoff/stailgm_core.toml (kind analog) holds it to the kit's DRC (KLayout
+deck and Magic's full rules), to netgen LVS (24 devices, 11 ports), and to its rows on the core alone
+(benches/core.sp: the macro's own bias and steering around one core at X = Y = +200 mV give the strong cell's
+tail current; a second core, extracted, gets that current in cell B's three tails from kit sinks, cell A's tails
+carry no current, drains into the output mirrors, X swept +-200 mV):
 
 .. list-table::
    :header-rows: 1
@@ -249,39 +319,38 @@ no current, drains into the output mirrors, X swept +-200 mV):
      - fs_cold
      - ff_hot
    * - core_linearity (% FS, max 1)
-     - 0.43
-     - 0.56
-     - 0.66
-     - 0.59
      - 0.29
+     - 0.42
+     - 0.51
+     - 0.45
+     - 0.17
    * - strong cell's tail at X = Y = +200 mV (uA)
-     - 29.9
-     - 26.9
-     - 26.3
-     - 25.7
-     - 32.4
-   * - steered-off cell's tail there (uA)
-     - 0.000
-     - 0.000
-     - 0.000
-     - 0.009
-     - 0.014
+     - 20.6
+     - 17.0
+     - 16.5
+     - 16.4
+     - 25.2
+   * - weak cell's tail there (uA)
+     - 2.42
+     - 1.22
+     - 1.21
+     - 1.06
+     - 5.05
    * - core_linearity_mismatch, 30 seeds (% FS, max 1)
-     - 0.41-0.56
+     - 0.26-0.49
      -
      -
-     - 0.55-0.79
+     - 0.39-0.77
      -
 
-From ``signoff run signoff/stailgm_core.toml`` (figures core_tail_strong_ua, core_tail_weak_ua and
-core_dev_pct_fs of benches/core.sp). The steered-off cell is cut off at every corner: its leftover is under
-0.1 uA (0.5% of full scale), where the excess that grows with temperature and the tail clamps put it. The
-sources of the mismatch spread are in doc/design_notes.rst.
+From ``signoff run signoff/stailgm_core.toml`` (figures core_tail_strong_ua, core_tail_weak_ua and core_dev_pct_fs
+of benches/core.sp). The core bench holds the weak cell off, so it judges the core alone; in the macro the weak
+cell's tails carry the currents in the third line, and the macro's linearity row judges both together.
 
 .. image:: eltp_layout.png
 
 The drawn core (doc/layout_png.py from build/layout/stailgm_eltp.gds): transistor array at the top, averaging
-resistors below.
+string below.
 
 Verilog-A model
 ---------------
@@ -308,7 +377,7 @@ Each pair sees X/3 of the string and takes a third of its cell's F at its own ta
 minus its tail; the drains are cross-coupled as in the core, and the mirrors copy DP and DN into the column.
 The output is I(OUTP) - I(OUTN), as in every bench. SLEEP scales the bias through the lag, and CLAMP leaves
 only the outputs' common part.
-Figures from the model bench in the CI run named in the README:
+Figures from the model bench in the runs named in the README:
 
 .. list-table::
    :header-rows: 1
@@ -320,17 +389,17 @@ Figures from the model bench in the CI run named in the README:
      - ss_hot
      - ff_hot
    * - full scale, model against transistors (%, within 3)
-     - -0.17
-     - -0.01
-     - +0.01
-     - -0.18
-     - -0.29
+     - -0.12
+     - -0.08
+     - -0.10
+     - -0.10
+     - +0.00
    * - model grid error (% FS, max 3)
-     - 0.57
-     - 1.02
-     - 0.57
-     - 1.72
-     - 0.54
+     - 0.43
+     - 1.54
+     - 2.29
+     - 0.38
+     - 0.51
 
 The transistor reference in the model bench is the macro at X = Y = +200 mV with the drawn core extracted and
 the sequencer's kit cells as ``signoff extract`` gives them. The sequencer bench (row sequencer_bench) runs the
@@ -342,5 +411,6 @@ Not done
 --------
 
 Not simulated: the top level's layout (it is not drawn: blocks other than the core are schematics with
-estimated wire loads), noise, and mismatch beyond the rows that run it (feedthrough, core_linearity_mismatch,
-linearity_mismatch) and ``make linearity-mismatch``: the grid error and the Y law are not run with mismatch.
+estimated wire loads); mismatch beyond the rows that run it (feedthrough, offset, linearity, plane,
+core_linearity) and ``make linearity-mismatch``, which was not re-run for this revision; a column of eight cells
+on one bias (design review R56).

@@ -766,3 +766,10 @@ Wake-up with the six-tail bias (row wakeup, project row ready_settled):
      - 242 / 243; READY error 0.16% / 0.27%
      - chosen: the bias and mirrors are up about 170 ns after EN at ss cold, before the release at 240 ns. The
        stretch row (200 ns) is now missed at every corner, by the output and by READY
+
+Sign-off run time with the six-tail design: the macro configuration's rows took 41 minutes at -j 4 (the wakeup
+bench 10 minutes a corner with 1.5 us records, now 1.1 us; startup, model, junctions, powerup and the new plane
+bench next), and the core bench about a minute a run: each point of its DC sweep falls back to gmin stepping
+(nodesets of the bias and more Newton iterations did not help; a 40 us ramp in place of the sweep read 0.25%
+against the sweep's 0.17% FS at ff hot, a 160 us ramp 0.19%, so the sweep stays). Its 65 runs are the core
+configuration's load.

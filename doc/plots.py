@@ -111,8 +111,8 @@ def y_law(specs, out):
                            for v in levels])
         line = np.polyfit(levels, slopes, 1)
         ax.plot(levels * 1e3, (slopes - np.polyval(line, levels)) / slopes[-1] * 100, "o-", ms=3, label=corner)
-    finish(fig, ax, "Y law: X slope at each Y level less its line, core extracted", "Y (mV)",
-           "% of the slope at Y = +200 mV", out / "y_law_corners.png")
+    finish(fig, ax, "Y law at the nine corners, core extracted", "Y (mV)",
+           "X slope less its line (% of slope at +200 mV)", out / "y_law_corners.png")
 
 
 def main():

@@ -8,11 +8,11 @@ T {stailgm_casbias: cascode gate line VCAS for both output mirrors, from a repli
 RB drops IB*RB below VDDA: the VSD that the mirror devices MIN/MOUT get. MCD is a diode copy of the cascodes
 at their current density, with its source at CN and its well at VDDA, so its VSG carries the cascodes' body
 effect and VCAS = VDDA - IB*RB - VSG(cascode). IB*RB follows Vdsat: both scale with the reference current.} -420 -460 0 0 0.3 0.3 {}
-T {MCB (nfet_01v8 W=20 L=4 nf=4): IB = 6-10 uA from NBIAS, 1/4 of a mirror's input current (24-41 uA at X = 0).
+T {MCB (nfet_01v8 W=20 L=4 nf=4): IB from NBIAS (L=4 like the NBIAS diode), about 1/4 of a mirror's input current.
 MCD (pfet_01v8 W=12 L=0.5 nf=2): 1/4 of MCIN/MCOUT (W=48), so its current density is the cascodes'.
-RB (res_high_po_0p35 L=38): IB*RB leaves MIN 56-59 mV over Vdsat at 1.62 V cold and the cascodes 83 mV at fs
-1.98 V hot, the two ends of the split (headroom bench, worst over the X sweep, both mirrors, CI run); 34-38 mV
-at ff and fs 0 C 1.62 V, corners no configuration runs (design review V3).} -420 -340 0 0 0.3 0.3 {}
+RB (res_high_po_0p35 L=50): IB*RB leaves MIN/MOUT 74 mV over Vdsat at sf 1.62 V 0 C res low (97-100 mV at the
+other cold corners) and the cascodes 89 mV at fs 1.98 V hot, the two ends of the split (headroom bench, worst over
+the X sweep, both mirrors). L=38 left MIN 22 mV at sf cold res low with the six-tail bias (design notes).} -420 -340 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -200 0 0 {name=p31 lab=VCAS}
 C {devices/ipin.sym} -400 -170 0 0 {name=p32 lab=NBIAS}
 C {devices/ipin.sym} -400 -155 0 0 {name=p35 lab=SLEEP}

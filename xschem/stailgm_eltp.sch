@@ -10,9 +10,9 @@ one pair the cubic term relative to the linear one falls nine times (36 ISS in p
 two-stage cell 2.25 times. Drains are cross-coupled as in a Gilbert cell: DP - DN = (cell B) - (cell A),
 XP-side minus XN-side currents.} -420 -660 0 0 0.3 0.3 {}
 T {Pairs: W=3 L=2.75 (W/L 1.09), the size of the two-stage core's pairs, whose length was set there for
-linearity under mismatch against headroom (there L=2.75 left the strong cell's sinks 54 mV over Vdsat at
-fs hot; not yet rerun with three stages). 8.25 um2 a device: 1.9 mV sigma VT. lvt keeps VGS low: the
-drains sit under a PMOS mirror.} -420 -500 0 0 0.3 0.3 {}
+linearity under mismatch against headroom. With three stages the pairs keep 92-642 mV over Vdsat and the
+sinks under them 79 mV at fs hot, their worst (headroom bench, nine corners). 8.25 um2 a device: 1.9 mV sigma VT.
+lvt keeps VGS low: the drains sit under a PMOS mirror.} -420 -500 0 0 0.3 0.3 {}
 T {Averaging string: 3 x res_high_po_0p69 L=60 (29.9 kOhm each at tt): 180 um in all as in the two-stage
 string, so the X source (1 kOhm a side) still sees about 90 kOhm across, a 2.2% linear attenuation;
 0p69 for matching of X1, X2 to 1/3 and 2/3.} -420 -380 0 0 0.3 0.3 {}

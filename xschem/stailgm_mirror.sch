@@ -12,7 +12,7 @@ T {MIN MOUT (pfet_01v8 W=24 L=0.75 nf=3, 18 um2): the two mirrors' MIN-MOUT VT m
 that moves with its current, and carried most of the macro's linearity spread under mismatch: at W=16 L=0.5 one tt
 sample read 0.64% FS with it, 0.46% with these devices matched, 0.44% nominal. At W=16 L=0.5 (8 um2) the 30-seed record read up
 to 1.12% at sf cold; at 18 um2 0.97% (make linearity-mismatch). W=32 L=1 (32 um2) put 4 times the gate on G,
-the loop's second pole, and left 46 deg with CC 16 x 16 um. MIN keeps 68-102 mV over Vdsat (headroom bench, CI run). Their VSD is IB*RB of the cascode bias (stailgm_casbias).
+the loop's second pole, and left 46 deg with CC 16 x 16 um. MIN keeps 74-167 mV over Vdsat over the nine macro corners (headroom bench). Their VSD is IB*RB of the cascode bias (stailgm_casbias).
 MCIN MCOUT (pfet_01v8 W=48 L=0.5 nf=6): cascodes from VCAS. At W=16 their Vdsat (0.22 V at 1.98 V hot) and MIN's
 did not fit in VDDA - IN = VSG(MIN) - VGS(MF), 0.50 V at ff hot; W=48 cuts it to 0.15 V. OUT (the column's diode,
 about 0.65 V) and IN then give MIN and MOUT the same VSD.
