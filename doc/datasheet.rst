@@ -253,8 +253,8 @@ Offset, supply and noise
 - Gain against supply (benches/supply.sp, tt 27 C, VDD and VDD_LOGIC together): full scale 10.40 / 10.61 / 10.71
   uA at 1.62 / 1.8 / 1.98 V, +7.9% of full scale per volt. It comes from the reference, which sits on VDD with L=1
   devices and no cascodes: its current, and with it every tail, rises with VDD.
-- Gain spread: full scale spreads over mismatch seeds (core bench at tt: 12.4-15.5 uA at the strong cell's tail
-  over 30 seeds); a column trims gain per cell or accepts it. The plane_mismatch row fits each seed's own gain.
+- Gain spread: full scale spreads over mismatch seeds (the core alone at tt: 12.4-15.5 uA over 30 seeds, core
+  bench); a column trims gain per cell or accepts it. The plane_mismatch row fits each seed's own gain.
 - Output noise (benches/noise.sp, tt, an estimate from ngspice .noise: there is no periodic noise analysis,
   and the sequencer is static in it): at X = Y = +200 mV 78.4 / 10.7 / 9.2 pA/sqrt(Hz) at 1 kHz / 100 kHz / 1 MHz,
   59.7 nA rms over 1 kHz - 20 MHz; at X = Y = 0 67.4 / 8.9 / 6.8 pA/sqrt(Hz), 30.5 nA rms. SNR against the DC full
