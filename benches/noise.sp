@@ -4,7 +4,7 @@ stailgm noise: differential output current noise I(OUTP) - I(OUTN) at X = Y = +2
 * into v(nout) = I(OUTP) - I(OUTN) at 1 V/A, a bench-side sense, so onoise reads A/sqrt(Hz). Spot noise at 1 kHz,
 * 100 kHz and 1 MHz in pA/sqrt(Hz), rms over 1 kHz - 20 MHz in nA, SNR of the DC full scale (this deck's
 * operating point) over that rms. KLU breaks .noise in ngspice: the sparse solver. A kit res_high_po in the
-* bench (the averaging network's W=0.69 L=90) shows that the poly resistors make thermal noise.
+* bench (W=0.69 L=90, the averaging string's 0p69 kind) shows that the poly resistors make thermal noise.
 .include benches/fixture.spice
 .include build/seq/seq_done.spice
 .include spice/stailgm.spice

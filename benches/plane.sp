@@ -7,7 +7,7 @@ stailgm plane: X ramped -200..+200 mV at 17 Y levels -200..+200 mV (25 mV apart)
 .include build/seq/seq_done.spice
 .include spice/stailgm.spice
 .include build/seq/stailgm_wake.spice
-* settle: the steered-off cell's tail node floats on its sink's output resistance (about 1 us)
+* settle: the tails and drains after each Y step (2 us; a 2x slower ramp read 0.01% FS more on the earlier design)
 .param settle=2u ramp=16u edge=0.1u period={settle+ramp}
 .csparam settle={settle} ramp={ramp}
 Vxd xd 0 pwl(0 -0.2 {0*period+settle} -0.2 {1*period} 0.2 {1*period+settle} 0.2 {2*period} -0.2

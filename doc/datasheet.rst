@@ -67,15 +67,16 @@ The paper's multiplier ran from +-2.5 V in 0.7 um CMOS. At 1.62 V:
   three-resistor string (res_high_po_0p69 L=60 each), so each pair sees X/3. With the Y identity both cells
   conduct at Y = full scale, and the X law then goes as 1/(Vov,A Vov,B) rather than 1/Vov,B^2; the three-stage
   cell divides the cubic term by 9 where the two-stage one divides it by 4. Its transconductance at the same
-  cell current is 0.82 of the two-stage cell's, and full scale is 10.6 uA at tt.
+  cell current is about 0.82 of the two-stage cell's (the design review's block-level what-if), and full
+  scale is 10.6 uA at tt (7.7-11.7 uA over the nine macro corners).
 - Y side: the quad is three matched halves a side (pfet_01v8 W=15 L=2, wells at their source QS), in strong
-  inversion (Vov about 0.2 V at balance), with no degeneration: the paper's identity sqrt(IB) - sqrt(IA)
+  inversion, with no degeneration: the paper's identity sqrt(IB) - sqrt(IA)
   proportional to YP - YN then holds while both sides conduct, and the weak cell keeps 1.1-5.1 uA a tail at Y = +-200
   mV (core bench, five corners), so the law does not clip. The quad's tail MT (W=194 L=0.5, W/L 388) is wide for
-  a small Vdsat: QS sits about 1.3 V over Y and leaves MT 0.12-0.2 V at 1.62 V cold.
+  a small Vdsat: QS sits about 1.3 V over Y and leaves MT 0.12-0.25 V at 1.62 V cold (scratch runs).
 - IP against IT: the tail sinks (W=70 L=4, six) are mirrored from a replica of the quad's tail in the reference:
-  MPN (8 of MT's 24 fingers, on PBIAS), MQR (two quad halves with their gate at VSS, so MPN's drain sits within
-  0.15 V of MT's) and the NBIAS diode MND (W=72.4 L=4, like the sinks). IP/(3 IT) = 72.4/70 = 1.034 is a device
+  MPN (8 of MT's 24 fingers, on PBIAS), MQR (two quad halves with their gate at VSS, so MPN's drain sits 0.12 V
+  under MT's at tt and ss cold) and the NBIAS diode MND (W=72.4 L=4, like the sinks). IP/(3 IT) = 72.4/70 = 1.034 is a device
   ratio, held over process, supply, temperature and the resistor corner (1.02-1.03 at nine corners in scratch
   runs of the same leg with MT at L=1; not measured separately in the final sizes); the 3.4% excess is the
   compromise between the cold corners, which want more, and the hot ones (design notes).

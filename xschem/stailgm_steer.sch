@@ -11,20 +11,21 @@ I5k + I6k = IP/3: with IP = 3 IT each cell's tail is the other side's quad curre
 follows YP - YN by the square law (Ismail et al., sec. 4, eqs. 34-40) and the product is linear in Y while both
 sides conduct.} -420 -700 0 0 0.3 0.3 {}
 T {IP/IT is held by construction: the reference's NBIAS diode leg (stailgm_ref MPN, MQR, MND) is a scaled
-replica of MT, one quad half and one sink, so MT and MPN sit at equal VSD and like lengths at every corner.
+replica of MT, two quad halves and one sink: MPN is made of MT's fingers on the same gate line, and MQR holds
+its drain 0.12 V under MT's QS (tt and ss cold, wake records), so the two track in and near saturation.
 MT is 24 fingers and MPN 8 of the same: MND carries IP/3, the current of two quad halves at Y = 0; the
 sinks are W=70 against MND's W=72.4 (both L=4), so IP/(3 IT) = 72.4/70 = 1.034, a 3.4% excess (design notes).} -420 -560 0 0 0.3 0.3 {}
 T {MSA1-MSB3 (nfet_01v8 W=70 L=4 nf=14): 5 um fingers; 24 uA at tt (the two-stage core's 38 uA split three
 ways at about the same cell current). WL 280 um2 each for A/B tail matching (feedthrough); L=4 as MND, so the
 ratio holds over temperature.
 MT (pfet_01v8 W=194 L=0.5 nf=24, 8.08 um fingers, about 78 uA at tt): W/L 388 for a small Vdsat, since QS
-sits about 1.3 V over Y and leaves MT 0.12-0.2 V at 1.62 V cold; L=0.5 as its replica MPN and the PBIAS diode,
+sits about 1.3 V over Y and leaves MT 0.12-0.25 V at 1.62 V cold (scratch runs); L=0.5 as its replica MPN and the PBIAS diode,
 so its 97 um2 of gate slews within the wake (W=388 L=1 took the wake to 491 ns at ss cold).
-M5A-M6C (pfet_01v8 W=15 L=2 nf=3, wells at QS): strong inversion at balance (Vov about 0.2 V), so the
-square-law identity holds and the weak cell still conducts at Y = +-200 mV at the cold corners (full-steer
-voltage over 200 mV); W=19 steered too far at 0 C, W=12 left MT without headroom (design notes). 30 um2 a
-half, 90 um2 a side, for the Y offset (feedthrough). Wells at their source: no body effect, 50-65 mV more
-for MT than wells at VDDA.} -420 -440 0 0 0.3 0.3 {}
+M5A-M6C (pfet_01v8 W=15 L=2 nf=3, wells at QS): strong inversion at balance, so the square-law identity
+holds; the weak cell still carries 1.1-5.1 uA a tail at Y = +-200 mV (core bench, five corners), so the
+full-steer voltage is over 200 mV; W=19 steered too far at 0 C, W=12 left MT without headroom (design notes). 30 um2 a
+half, 90 um2 a side, for the Y offset (feedthrough). Wells at their source: no body effect, 28-80 mV more
+for MT than wells at VDDA (attempts 3 and 4, design notes).} -420 -440 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -400 -160 0 0 {name=p1 lab=YP}
 C {devices/ipin.sym} -400 -130 0 0 {name=p2 lab=YN}
 C {devices/iopin.sym} -400 -100 0 0 {name=p3 lab=TA1}

@@ -34,7 +34,8 @@ with the four configurations at once: 51 minutes, all four SIGNOFF PASS, signoff
 configuration took 30 minutes of rows (at -j 5) and 21 of planted faults; the core configuration 31 minutes (at
 -j 2), the fs and res configurations 5 minutes each. The figures are from each configuration's
 build/signoff/NAME/spec/values.csv and its benches' logs in that run. Later commits change documents, the plot
-script, the size notes in the schematics' text (not netlisted) and the Makefile's signoff target only.
+script, the size notes in the schematics' text (not netlisted), comments in two benches and the Makefile's
+signoff target only.
 
 Netlists: the ELTP core drawn (layout/stailgm_eltp.tcl) and simulated extracted with capacitance; the other
 blocks transistor schematics from xschem with junction areas and estimated wire loads; the sequencer's kit cells
@@ -92,9 +93,9 @@ Planted faults, each a patch in tests/faults applied to a copy, all caught in th
 - terminal_count and ready_from_release fail sequencer_bench (2 and 5 failed checks).
 - core_drain_swap (the drains of A1M and B1M, neighbours in row 0, swapped in the drawn core) fails the core's LVS.
 
-Full scale is 10.6 uA at tt (7.8-12.0 uA over the corners), against 17.2 uA before this revision: the three-stage
-core at about the same cell current has 0.82 of the two-stage core's transconductance, and both cells conduct
-at Y = full scale. Offset, feedthrough and noise are read against it.
+Full scale is 10.6 uA at tt (7.7-11.7 uA over the nine corners, linearity bench), against 17.2 uA before this
+revision: the three-stage core at about the same cell current has about 0.82 of the two-stage core's
+transconductance (the design review's block-level what-if), and both cells conduct at Y = full scale. Offset, feedthrough and noise are read against it.
 
 Open, not rows (doc/design_review.rst, R43-R58):
 - Margins under 30% at the worst corner: stability 8% (64.7 deg at ff hot), linearity_mismatch 18%, the
