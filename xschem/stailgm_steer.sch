@@ -4,28 +4,16 @@ K {}
 V {}
 S {}
 E {}
-T {stailgm_steer: the Y side for the three-stage core. A PMOS control pair, split into three matched halves a
-side (M5A-C gate YP into cell B's tails TB1-3, M6A-C gate YN into cell A's tails TA1-3), from one PMOS tail
-MT (IP), folded into six NMOS sinks (IT each). Cell B's pair k carries IT - I5k, cell A's IT - I6k, and
-I5k + I6k = IP/3: with IP = 3 IT each cell's tail is the other side's quad current, so sqrt(IB) - sqrt(IA)
-follows YP - YN by the square law (Ismail et al., sec. 4, eqs. 34-40) and the product is linear in Y while both
-sides conduct.} -420 -700 0 0 0.3 0.3 {}
-T {IP/IT is held by construction: the reference's NBIAS diode leg (stailgm_ref MPN, MQR, MND) is a scaled
-replica of MT, two quad halves and one sink: MPN is made of MT's fingers on the same gate line, and MQR holds
-its drain 0.12 V under MT's QS (tt and ss cold, wake records), so the two track in and near saturation.
-MT is 24 fingers and MPN 8 of the same: MND carries IP/3, the current of two quad halves at Y = 0; the
-sinks are W=70 against MND's W=72.4 (both L=4), so IP/(3 IT) = 72.4/70 = 1.034, a 3.4% excess (design notes).} -420 -560 0 0 0.3 0.3 {}
-T {MSA1-MSB3 (nfet_01v8 W=70 L=4 nf=14): 5 um fingers; 24 uA at tt (the two-stage core's 38 uA split three
-ways at about the same cell current). WL 280 um2 each for A/B tail matching (feedthrough); L=4 as MND, so the
-ratio holds over temperature.
-MT (pfet_01v8 W=194 L=0.5 nf=24, 8.08 um fingers, about 78 uA at tt): W/L 388 for a small Vdsat, since QS
-sits about 1.3 V over Y and leaves MT 0.12-0.25 V at 1.62 V cold (scratch runs); L=0.5 as its replica MPN and the PBIAS diode,
-so its 97 um2 of gate slews within the wake (W=388 L=1 took the wake to 491 ns at ss cold).
-M5A-M6C (pfet_01v8 W=15 L=2 nf=3, wells at QS): strong inversion at balance, so the square-law identity
-holds; the weak cell still carries 1.1-5.1 uA a tail at Y = +-200 mV (core bench, five corners), so the
-full-steer voltage is over 200 mV; W=19 steered too far at 0 C, W=12 left MT without headroom (design notes). 30 um2 a
-half, 90 um2 a side, for the Y offset (feedthrough). Wells at their source: no body effect, 28-80 mV more
-for MT than wells at VDDA (attempts 3 and 4, design notes).} -420 -440 0 0 0.3 0.3 {}
+T {stailgm_steer: the Y side for the three-stage core, with its own bias replica. A PMOS control pair, split into
+three matched halves a side (M5A-C gate YP into cell B's tails TB1-3, M6A-C gate YN into cell A's tails TA1-3),
+from one PMOS tail MT (IP), folded into six NMOS sinks (IT each). Cell B's pair k carries IT - I5k, cell A's
+IT - I6k, and I5k + I6k = IP/3: with IP = 3 IT each cell's tail is the other side's quad current, so
+sqrt(IB) - sqrt(IA) follows YP - YN by the square law (Ismail et al., sec. 4, eqs. 34-40).} -420 -760 0 0 0.3 0.3 {}
+T {NBIAS is made here, by a one-third scale copy of the whole Y side: MPN (4 of MT's 12 fingers, same gate line)
+feeds two replica halves MRA (gate YP) and MRB (gate YN) in a well of their own at QSR, into the NBIAS diode MND.
+The replica is the quad at a third of its size at the same Y, so QSR = QS and MPN sits at MT's VSD at every Y and
+corner, and I(MND) = IP/3. The sinks have 28 of MND's 29 fingers: IP/(3 IT) = 29/28 = 1.036, a designed excess that
+keeps the weak cell's pairs conducting near full steer. The ratio is a count of fingers drawn together.} -420 -600 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -400 -160 0 0 {name=p1 lab=YP}
 C {devices/ipin.sym} -400 -130 0 0 {name=p2 lab=YN}
 C {devices/iopin.sym} -400 -100 0 0 {name=p3 lab=TA1}
@@ -34,72 +22,109 @@ C {devices/iopin.sym} -400 -40 0 0 {name=p5 lab=TA3}
 C {devices/iopin.sym} -400 -10 0 0 {name=p6 lab=TB1}
 C {devices/iopin.sym} -400 20 0 0 {name=p7 lab=TB2}
 C {devices/iopin.sym} -400 50 0 0 {name=p8 lab=TB3}
-C {devices/ipin.sym} -400 80 0 0 {name=p9 lab=NBIAS}
+C {devices/iopin.sym} -400 80 0 0 {name=p9 lab=NBIAS}
 C {devices/ipin.sym} -400 110 0 0 {name=p10 lab=PBIAS}
 C {devices/iopin.sym} -400 140 0 0 {name=p11 lab=VDDA}
 C {devices/iopin.sym} -400 170 0 0 {name=p12 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MSA1 W=70 L=4 nf=14 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 270 0 1 {name=l1 lab=TA1}
-C {devices/lab_pin.sym} -20 300 0 0 {name=l2 lab=NBIAS}
-C {devices/lab_pin.sym} 20 330 0 1 {name=l3 lab=VSS}
-C {devices/lab_pin.sym} 20 300 0 1 {name=l4 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 160 300 0 0 {name=MSA2 W=70 L=4 nf=14 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 180 270 0 1 {name=l5 lab=TA2}
-C {devices/lab_pin.sym} 140 300 0 0 {name=l6 lab=NBIAS}
-C {devices/lab_pin.sym} 180 330 0 1 {name=l7 lab=VSS}
-C {devices/lab_pin.sym} 180 300 0 1 {name=l8 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 320 300 0 0 {name=MSA3 W=70 L=4 nf=14 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 340 270 0 1 {name=l9 lab=TA3}
-C {devices/lab_pin.sym} 300 300 0 0 {name=l10 lab=NBIAS}
-C {devices/lab_pin.sym} 340 330 0 1 {name=l11 lab=VSS}
-C {devices/lab_pin.sym} 340 300 0 1 {name=l12 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 480 300 0 0 {name=MSB1 W=70 L=4 nf=14 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 500 270 0 1 {name=l13 lab=TB1}
-C {devices/lab_pin.sym} 460 300 0 0 {name=l14 lab=NBIAS}
-C {devices/lab_pin.sym} 500 330 0 1 {name=l15 lab=VSS}
-C {devices/lab_pin.sym} 500 300 0 1 {name=l16 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 640 300 0 0 {name=MSB2 W=70 L=4 nf=14 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 660 270 0 1 {name=l17 lab=TB2}
-C {devices/lab_pin.sym} 620 300 0 0 {name=l18 lab=NBIAS}
-C {devices/lab_pin.sym} 660 330 0 1 {name=l19 lab=VSS}
-C {devices/lab_pin.sym} 660 300 0 1 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MSB3 W=70 L=4 nf=14 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 270 0 1 {name=l21 lab=TB3}
-C {devices/lab_pin.sym} 780 300 0 0 {name=l22 lab=NBIAS}
-C {devices/lab_pin.sym} 820 330 0 1 {name=l23 lab=VSS}
-C {devices/lab_pin.sym} 820 300 0 1 {name=l24 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -200 0 0 {name=MT W=194 L=0.5 nf=24 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 -230 0 1 {name=l25 lab=VDDA}
-C {devices/lab_pin.sym} 1080 -200 0 0 {name=l26 lab=PBIAS}
-C {devices/lab_pin.sym} 1120 -170 0 1 {name=l27 lab=QS}
-C {devices/lab_pin.sym} 1120 -200 0 1 {name=l28 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=M5A W=15 L=2 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 70 0 1 {name=l29 lab=QS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MSA1 W=70 L=4 nf=28 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 370 0 1 {name=l1 lab=TA1}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l2 lab=NBIAS}
+C {devices/lab_pin.sym} 20 430 0 1 {name=l3 lab=VSS}
+C {devices/lab_pin.sym} 20 400 0 1 {name=l4 lab=VSS}
+T {MSA1: nfet_01v8 W=70 L=4, 28 fingers of 2.5 um as MND's, so the ratio is a finger count; about 25 uA at tt; 280 um2 for A/B tail matching (feedthrough); L=4 for a Vdsat under 0.15 V at 1.62 V} -60 450 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 400 0 0 {name=MSA2 W=70 L=4 nf=28 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 340 370 0 1 {name=l5 lab=TA2}
+C {devices/lab_pin.sym} 300 400 0 0 {name=l6 lab=NBIAS}
+C {devices/lab_pin.sym} 340 430 0 1 {name=l7 lab=VSS}
+C {devices/lab_pin.sym} 340 400 0 1 {name=l8 lab=VSS}
+T {MSA2: nfet_01v8 W=70 L=4, 28 fingers of 2.5 um as MND's, so the ratio is a finger count; about 25 uA at tt; 280 um2 for A/B tail matching (feedthrough); L=4 for a Vdsat under 0.15 V at 1.62 V} 260 450 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 400 0 0 {name=MSA3 W=70 L=4 nf=28 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 660 370 0 1 {name=l9 lab=TA3}
+C {devices/lab_pin.sym} 620 400 0 0 {name=l10 lab=NBIAS}
+C {devices/lab_pin.sym} 660 430 0 1 {name=l11 lab=VSS}
+C {devices/lab_pin.sym} 660 400 0 1 {name=l12 lab=VSS}
+T {MSA3: nfet_01v8 W=70 L=4, 28 fingers of 2.5 um as MND's, so the ratio is a finger count; about 25 uA at tt; 280 um2 for A/B tail matching (feedthrough); L=4 for a Vdsat under 0.15 V at 1.62 V} 580 450 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 400 0 0 {name=MSB1 W=70 L=4 nf=28 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 370 0 1 {name=l13 lab=TB1}
+C {devices/lab_pin.sym} 940 400 0 0 {name=l14 lab=NBIAS}
+C {devices/lab_pin.sym} 980 430 0 1 {name=l15 lab=VSS}
+C {devices/lab_pin.sym} 980 400 0 1 {name=l16 lab=VSS}
+T {MSB1: nfet_01v8 W=70 L=4, 28 fingers of 2.5 um as MND's, so the ratio is a finger count; about 25 uA at tt; 280 um2 for A/B tail matching (feedthrough); L=4 for a Vdsat under 0.15 V at 1.62 V} 900 450 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 400 0 0 {name=MSB2 W=70 L=4 nf=28 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 370 0 1 {name=l17 lab=TB2}
+C {devices/lab_pin.sym} 1260 400 0 0 {name=l18 lab=NBIAS}
+C {devices/lab_pin.sym} 1300 430 0 1 {name=l19 lab=VSS}
+C {devices/lab_pin.sym} 1300 400 0 1 {name=l20 lab=VSS}
+T {MSB2: nfet_01v8 W=70 L=4, 28 fingers of 2.5 um as MND's, so the ratio is a finger count; about 25 uA at tt; 280 um2 for A/B tail matching (feedthrough); L=4 for a Vdsat under 0.15 V at 1.62 V} 1220 450 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 400 0 0 {name=MSB3 W=70 L=4 nf=28 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 370 0 1 {name=l21 lab=TB3}
+C {devices/lab_pin.sym} 1580 400 0 0 {name=l22 lab=NBIAS}
+C {devices/lab_pin.sym} 1620 430 0 1 {name=l23 lab=VSS}
+C {devices/lab_pin.sym} 1620 400 0 1 {name=l24 lab=VSS}
+T {MSB3: nfet_01v8 W=70 L=4, 28 fingers of 2.5 um as MND's, so the ratio is a finger count; about 25 uA at tt; 280 um2 for A/B tail matching (feedthrough); L=4 for a Vdsat under 0.15 V at 1.62 V} 1540 450 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 400 0 0 {name=MND W=72.5 L=4 nf=29 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1940 370 0 1 {name=l25 lab=NBIAS}
+C {devices/lab_pin.sym} 1900 400 0 0 {name=l26 lab=NBIAS}
+C {devices/lab_pin.sym} 1940 430 0 1 {name=l27 lab=VSS}
+C {devices/lab_pin.sym} 1940 400 0 1 {name=l28 lab=VSS}
+T {MND: NBIAS diode, 29 fingers of the sinks' 2.5 um: IT = (IP/3) x 28/29} 1860 450 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 100 0 0 {name=M5A W=20 L=4 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 70 0 1 {name=l29 lab=TB1}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l30 lab=YP}
-C {devices/lab_pin.sym} 20 130 0 1 {name=l31 lab=TB1}
+C {devices/lab_pin.sym} 20 130 0 1 {name=l31 lab=QS}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l32 lab=QS}
-C {sky130_fd_pr/pfet_01v8.sym} 160 100 0 0 {name=M5B W=15 L=2 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 180 70 0 1 {name=l33 lab=QS}
-C {devices/lab_pin.sym} 140 100 0 0 {name=l34 lab=YP}
-C {devices/lab_pin.sym} 180 130 0 1 {name=l35 lab=TB2}
-C {devices/lab_pin.sym} 180 100 0 1 {name=l36 lab=QS}
-C {sky130_fd_pr/pfet_01v8.sym} 320 100 0 0 {name=M5C W=15 L=2 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 340 70 0 1 {name=l37 lab=QS}
-C {devices/lab_pin.sym} 300 100 0 0 {name=l38 lab=YP}
-C {devices/lab_pin.sym} 340 130 0 1 {name=l39 lab=TB3}
-C {devices/lab_pin.sym} 340 100 0 1 {name=l40 lab=QS}
-C {sky130_fd_pr/pfet_01v8.sym} 480 100 0 0 {name=M6A W=15 L=2 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 500 70 0 1 {name=l41 lab=QS}
-C {devices/lab_pin.sym} 460 100 0 0 {name=l42 lab=YN}
-C {devices/lab_pin.sym} 500 130 0 1 {name=l43 lab=TA1}
-C {devices/lab_pin.sym} 500 100 0 1 {name=l44 lab=QS}
-C {sky130_fd_pr/pfet_01v8.sym} 640 100 0 0 {name=M6B W=15 L=2 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 660 70 0 1 {name=l45 lab=QS}
-C {devices/lab_pin.sym} 620 100 0 0 {name=l46 lab=YN}
-C {devices/lab_pin.sym} 660 130 0 1 {name=l47 lab=TA2}
-C {devices/lab_pin.sym} 660 100 0 1 {name=l48 lab=QS}
-C {sky130_fd_pr/pfet_01v8.sym} 800 100 0 0 {name=M6C W=15 L=2 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 70 0 1 {name=l49 lab=QS}
-C {devices/lab_pin.sym} 780 100 0 0 {name=l50 lab=YN}
-C {devices/lab_pin.sym} 820 130 0 1 {name=l51 lab=TA3}
-C {devices/lab_pin.sym} 820 100 0 1 {name=l52 lab=QS}
+T {M5A: pfet_01v8_lvt W=20 L=4 (well at QS): low VT leaves MT its VSD at 1.62 V cold; W/L set for the overdrive at which the square law holds cold (design notes); L=4 for Y offset (feedthrough)} -60 150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 100 0 0 {name=M5B W=20 L=4 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 340 70 0 1 {name=l33 lab=TB2}
+C {devices/lab_pin.sym} 300 100 0 0 {name=l34 lab=YP}
+C {devices/lab_pin.sym} 340 130 0 1 {name=l35 lab=QS}
+C {devices/lab_pin.sym} 340 100 0 1 {name=l36 lab=QS}
+T {M5B: pfet_01v8_lvt W=20 L=4 (well at QS): low VT leaves MT its VSD at 1.62 V cold; W/L set for the overdrive at which the square law holds cold (design notes); L=4 for Y offset (feedthrough)} 260 150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 100 0 0 {name=M5C W=20 L=4 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 660 70 0 1 {name=l37 lab=TB3}
+C {devices/lab_pin.sym} 620 100 0 0 {name=l38 lab=YP}
+C {devices/lab_pin.sym} 660 130 0 1 {name=l39 lab=QS}
+C {devices/lab_pin.sym} 660 100 0 1 {name=l40 lab=QS}
+T {M5C: pfet_01v8_lvt W=20 L=4 (well at QS): low VT leaves MT its VSD at 1.62 V cold; W/L set for the overdrive at which the square law holds cold (design notes); L=4 for Y offset (feedthrough)} 580 150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 100 0 0 {name=M6A W=20 L=4 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 980 70 0 1 {name=l41 lab=TA1}
+C {devices/lab_pin.sym} 940 100 0 0 {name=l42 lab=YN}
+C {devices/lab_pin.sym} 980 130 0 1 {name=l43 lab=QS}
+C {devices/lab_pin.sym} 980 100 0 1 {name=l44 lab=QS}
+T {M6A: pfet_01v8_lvt W=20 L=4 (well at QS): low VT leaves MT its VSD at 1.62 V cold; W/L set for the overdrive at which the square law holds cold (design notes); L=4 for Y offset (feedthrough)} 900 150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 100 0 0 {name=M6B W=20 L=4 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1300 70 0 1 {name=l45 lab=TA2}
+C {devices/lab_pin.sym} 1260 100 0 0 {name=l46 lab=YN}
+C {devices/lab_pin.sym} 1300 130 0 1 {name=l47 lab=QS}
+C {devices/lab_pin.sym} 1300 100 0 1 {name=l48 lab=QS}
+T {M6B: pfet_01v8_lvt W=20 L=4 (well at QS): low VT leaves MT its VSD at 1.62 V cold; W/L set for the overdrive at which the square law holds cold (design notes); L=4 for Y offset (feedthrough)} 1220 150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 100 0 0 {name=M6C W=20 L=4 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 70 0 1 {name=l49 lab=TA3}
+C {devices/lab_pin.sym} 1580 100 0 0 {name=l50 lab=YN}
+C {devices/lab_pin.sym} 1620 130 0 1 {name=l51 lab=QS}
+C {devices/lab_pin.sym} 1620 100 0 1 {name=l52 lab=QS}
+T {M6C: pfet_01v8_lvt W=20 L=4 (well at QS): low VT leaves MT its VSD at 1.62 V cold; W/L set for the overdrive at which the square law holds cold (design notes); L=4 for Y offset (feedthrough)} 1540 150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 100 0 0 {name=MRA W=20 L=4 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1940 70 0 1 {name=l53 lab=NBIAS}
+C {devices/lab_pin.sym} 1900 100 0 0 {name=l54 lab=YP}
+C {devices/lab_pin.sym} 1940 130 0 1 {name=l55 lab=QSR}
+C {devices/lab_pin.sym} 1940 100 0 1 {name=l56 lab=QSR}
+T {MRA: replica half, the size of a quad half, gate YP, well at QSR} 1860 150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 100 0 0 {name=MRB W=20 L=4 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2260 70 0 1 {name=l57 lab=NBIAS}
+C {devices/lab_pin.sym} 2220 100 0 0 {name=l58 lab=YN}
+C {devices/lab_pin.sym} 2260 130 0 1 {name=l59 lab=QSR}
+C {devices/lab_pin.sym} 2260 100 0 1 {name=l60 lab=QSR}
+T {MRB: replica half, the size of a quad half, gate YN, well at QSR} 2180 150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MT W=84 L=3 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -230 0 1 {name=l61 lab=QS}
+C {devices/lab_pin.sym} -20 -200 0 0 {name=l62 lab=PBIAS}
+C {devices/lab_pin.sym} 20 -170 0 1 {name=l63 lab=VDDA}
+C {devices/lab_pin.sym} 20 -200 0 1 {name=l64 lab=VDDA}
+T {MT: quad tail, 12 fingers of 7 um, L=3 as the PBIAS diode; L for IP/(3 IT) matching, interdigitated with MPN} -60 -150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 320 -200 0 0 {name=MPN W=28 L=3 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 340 -230 0 1 {name=l65 lab=QSR}
+C {devices/lab_pin.sym} 300 -200 0 0 {name=l66 lab=PBIAS}
+C {devices/lab_pin.sym} 340 -170 0 1 {name=l67 lab=VDDA}
+C {devices/lab_pin.sym} 340 -200 0 1 {name=l68 lab=VDDA}
+T {MPN: MT's replica, 4 of its fingers on its gate line: IP/3 into the replica halves} 260 -150 0 0 0.15 0.15 {}
