@@ -49,6 +49,13 @@ build/bench/eltp_replica.spice: build/xschem/stailgm_eltp.spice
 	sed 's/^\.subckt stailgm_eltp /.subckt eltp_replica /' $< > $@
 	@grep -q '^\.subckt eltp_replica ' $@ || { echo "no subckt stailgm_eltp in $<"; exit 1; }
 
+# The schematic Y side under another name, for the headroom bench's replica of the drawn block's devices.
+all: build/bench/steer_replica.spice
+build/bench/steer_replica.spice: build/xschem/stailgm_steer.spice
+	@mkdir -p $(@D)
+	sed 's/^\.subckt stailgm_steer /.subckt steer_replica /' $< > $@
+	@grep -q '^\.subckt steer_replica ' $@ || { echo "no subckt stailgm_steer in $<"; exit 1; }
+
 # 30 fixed-seed mismatch samples of the macro's linearity at tt and sf_cold (about 3 minutes on 8 cores); not
 # run by CI. Results go to build/mismatch/; the README records them.
 .PHONY: linearity-mismatch

@@ -1,5 +1,6 @@
 stailgm X feedthrough at Y = 0, before trim: (out(X=+200 mV) - out(X=-200 mV))/2 as % of full scale
-* full scale from the same sample: out at X = Y = +200 mV. Four points held 10 us each in a transient, read at
+* full scale from the same sample: the product at X = Y = +200 mV from the four points, (out(+,+) - out(-,+)
+* - out(+,0) + out(-,0))/2, which holds neither the offset nor the feedthrough. Four points held 10 us each in a transient, read at
 * the end of each hold: a transient keeps the sequencer's latches in the done state (a DC sweep re-solved them).
 .include benches/fixture.spice
 .include build/seq/seq_done.spice
@@ -35,7 +36,7 @@ end
 if abs(v(yd)[3] - 0.2) > 1e-6
   echo "Error: the last sample is not at Y = +200 mV"
 end
-let fs = out[3]
+let fs = (out[3] - out[2] - out[1] + out[0])/2
 if abs(fs) < 1e-6
   echo "Error: no full-scale output (under 1 uA): the macro is dead"
 end

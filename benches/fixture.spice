@@ -9,13 +9,14 @@ Rsup vsup vdd 0.5
 Vlogic vlogic 0 pwl(0 {vdd_logic*supply_from} {supply_ramp} {vdd_logic})
 Rlogic vlogic vddl 0.5
 Vcol vcol 0 pwl(0 {vdd*supply_from} {supply_ramp} {vdd})
-* X: each side from a 1 kOhm driver about 1.10 V; Y: 1 kOhm drivers about 0.15 V.
-Vxcm xcm 0 1.1
+* X: each side from a 1 kOhm driver about the X common mode; Y: 1 kOhm drivers about the Y common mode.
+.param x_cm=1.0 y_cm=0.3
+Vxcm xcm 0 {x_cm}
 Exp xps xcm xd 0 0.5
 Exn xns xcm xd 0 -0.5
 Rxp xps xp 1k
 Rxn xns xn 1k
-Vycm ycm 0 0.15
+Vycm ycm 0 {y_cm}
 Eyp yps ycm yd 0 0.5
 Eyn yns ycm yd 0 -0.5
 Ryp yps yp 1k

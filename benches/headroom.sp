@@ -1,17 +1,18 @@
-stailgm headroom: VDS - Vdsat of every signal-path device over the X sweep at Y = +200 mV, worst printed
-* Steering and mirror devices are read from their operating points. The extracted core's devices are renumbered,
-* so the pairs are read from a replica of the schematic core at the same terminal voltages (controlled-source
-* copies: the replica loads nothing). Margins are magnitudes, so one line serves nfet and pfet. A pair device
-* under 10 nA (0.05% of full scale) is off: the steered-off cell at Y = +200 mV, whose tail node rises with no
-* current; it has no saturation to keep, and its points are left out of its margin. X is a quasi-static ramp
-* (80 us, as in the linearity bench): a transient keeps the sequencer's latches in their done state.
+stailgm headroom: VDS - Vdsat of every signal-path device, X swept at Y = -200, 0 and +200 mV, worst printed
+* The drawn blocks' devices are renumbered by extraction, so the pairs and the Y side are read from replicas of
+* their schematics at the same terminal voltages (controlled-source copies: the replicas load nothing; the Y side's
+* replica makes its own QS and QSR from the same port voltages). Mirror, follower and cascode-bias devices are read
+* from their operating points. Margins are magnitudes, so one line serves nfet and pfet. A pair or quad device
+* under 10 nA (0.1% of full scale) is off: its margin is left out. X is a quasi-static ramp at each Y (80 us,
+* as the linearity bench, each after a 2 us settle): a transient keeps the sequencer's latches done.
 .include benches/fixture.spice
 .include build/seq/seq_done.spice
 .include spice/stailgm.spice
 .include build/seq/stailgm_wake.spice
 .include build/bench/eltp_replica.spice
-Vxd xd 0 pwl(0 -0.2 80u 0.2)
-Vyd yd 0 0.2
+.include build/bench/steer_replica.spice
+Vxd xd 0 pwl(0 -0.2 2u -0.2 82u 0.2 84u 0.2 164u -0.2 166u -0.2 246u 0.2)
+Vyd yd 0 pwl(0 0.2 82u 0.2 82.1u 0 164u 0 164.1u -0.2 246u -0.2)
 Ven en_s 0 {vdd_logic}
 Ren en_s en 1k
 Vclk clk_s 0 0
@@ -30,35 +31,74 @@ Ertb1 rtb1 0 xdut.xcore.tb1 0 1
 Ertb2 rtb2 0 xdut.xcore.tb2 0 1
 Ertb3 rtb3 0 xdut.xcore.tb3 0 1
 xrep rxp rxn rdp rdn rta1 rta2 rta3 rtb1 rtb2 rtb3 0 eltp_replica
+* Y-side replica (build/bench/steer_replica.spice) on copies of its ports: the tails above, Y, both bias lines and
+* the switched rail
+Esyp syp 0 yp 0 1
+Esyn syn 0 yn 0 1
+Esnb snb 0 xdut.xcore.nbias 0 1
+Espb spb 0 xdut.xcore.pbias 0 1
+Esvdda svdda 0 xdut.xcore.vdda 0 1
+xsrep syp syn rta1 rta2 rta3 rtb1 rtb2 rtb3 snb spb svdda 0 steer_replica
 .control
 set num_threads=1
-save @m.xdut.xcore.xsteer.xmsa1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xsteer.xmsa1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xsteer.xmsa2.msky130_fd_pr__nfet_01v8[vds]
-save @m.xdut.xcore.xsteer.xmsa2.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xsteer.xmsa3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xsteer.xmsa3.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xcore.xsteer.xmsb1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xsteer.xmsb1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xsteer.xmsb2.msky130_fd_pr__nfet_01v8[vds]
-save @m.xdut.xcore.xsteer.xmsb2.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xsteer.xmsb3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xsteer.xmsb3.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xcore.xsteer.xmt.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xsteer.xmt.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xsteer.xm5a.msky130_fd_pr__pfet_01v8[vds]
-save @m.xdut.xcore.xsteer.xm5a.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xsteer.xm5b.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xsteer.xm5b.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xdut.xcore.xsteer.xm5c.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xsteer.xm5c.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xsteer.xm6a.msky130_fd_pr__pfet_01v8[vds]
-save @m.xdut.xcore.xsteer.xm6a.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xsteer.xm6b.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xsteer.xm6b.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xdut.xcore.xsteer.xm6c.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xsteer.xm6c.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xmirp.xmin.msky130_fd_pr__pfet_01v8[vds]
-save @m.xdut.xcore.xmirp.xmin.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xmirp.xmcin.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmirp.xmcin.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xdut.xcore.xmirp.xmout.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmirp.xmout.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xmirp.xmcout.msky130_fd_pr__pfet_01v8[vds]
-save @m.xdut.xcore.xmirp.xmcout.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xmirp.xmf.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xmirp.xmf.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-save @m.xdut.xcore.xmirp.xmfs.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xmirp.xmfs.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xmirp.xmin.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xcore.xmirn.xmin.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmirn.xmin.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xmirn.xmcin.msky130_fd_pr__pfet_01v8[vds]
-save @m.xdut.xcore.xmirn.xmcin.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xmirn.xmout.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmirn.xmout.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xdut.xcore.xmirn.xmcout.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmirn.xmcout.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xmirn.xmf.msky130_fd_pr__nfet_01v8_lvt[vds]
-save @m.xdut.xcore.xmirn.xmf.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xmirn.xmfs.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xmirn.xmfs.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xcore.xmirn.xmin.msky130_fd_pr__pfet_01v8[id] @m.xrep.xma1p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep.xma1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-save @m.xrep.xma1p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xrep.xma1m.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep.xma1m.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrep.xma1m.msky130_fd_pr__nfet_01v8_lvt[id]
-save @m.xrep.xma2p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep.xma2p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrep.xma2p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xrep.xma2m.msky130_fd_pr__nfet_01v8_lvt[vds]
-save @m.xrep.xma2m.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrep.xma2m.msky130_fd_pr__nfet_01v8_lvt[id] @m.xrep.xma3p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep.xma3p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-save @m.xrep.xma3p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xrep.xma3m.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep.xma3m.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrep.xma3m.msky130_fd_pr__nfet_01v8_lvt[id]
-save @m.xrep.xmb1p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep.xmb1p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrep.xmb1p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xrep.xmb1m.msky130_fd_pr__nfet_01v8_lvt[vds]
-save @m.xrep.xmb1m.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrep.xmb1m.msky130_fd_pr__nfet_01v8_lvt[id] @m.xrep.xmb2p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep.xmb2p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-save @m.xrep.xmb2p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xrep.xmb2m.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep.xmb2m.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrep.xmb2m.msky130_fd_pr__nfet_01v8_lvt[id]
-save @m.xrep.xmb3p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep.xmb3p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrep.xmb3p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xrep.xmb3m.msky130_fd_pr__nfet_01v8_lvt[vds]
-save @m.xrep.xmb3m.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrep.xmb3m.msky130_fd_pr__nfet_01v8_lvt[id] v(ready) v(vlogic) v(xdut.xcore.fast_b) v(xdut.xcore.clamp_b)
+save @m.xsrep.xmsa1.msky130_fd_pr__nfet_01v8[vds] @m.xsrep.xmsa1.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xsrep.xmsa2.msky130_fd_pr__nfet_01v8[vds] @m.xsrep.xmsa2.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xsrep.xmsa3.msky130_fd_pr__nfet_01v8[vds] @m.xsrep.xmsa3.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xsrep.xmsb1.msky130_fd_pr__nfet_01v8[vds] @m.xsrep.xmsb1.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xsrep.xmsb2.msky130_fd_pr__nfet_01v8[vds] @m.xsrep.xmsb2.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xsrep.xmsb3.msky130_fd_pr__nfet_01v8[vds] @m.xsrep.xmsb3.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xsrep.xmnd.msky130_fd_pr__nfet_01v8[vds] @m.xsrep.xmnd.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xsrep.xmt.msky130_fd_pr__pfet_01v8[vds] @m.xsrep.xmt.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xsrep.xmpn.msky130_fd_pr__pfet_01v8[vds] @m.xsrep.xmpn.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xsrep.xm5a.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsrep.xm5a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xsrep.xm5a.msky130_fd_pr__pfet_01v8_lvt[id] @m.xsrep.xm5b.msky130_fd_pr__pfet_01v8_lvt[vds]
+save @m.xsrep.xm5b.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xsrep.xm5b.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xsrep.xm5c.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsrep.xm5c.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xsrep.xm5c.msky130_fd_pr__pfet_01v8_lvt[id] @m.xsrep.xm6a.msky130_fd_pr__pfet_01v8_lvt[vds]
+save @m.xsrep.xm6a.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xsrep.xm6a.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xsrep.xm6b.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsrep.xm6b.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xsrep.xm6b.msky130_fd_pr__pfet_01v8_lvt[id] @m.xsrep.xm6c.msky130_fd_pr__pfet_01v8_lvt[vds]
+save @m.xsrep.xm6c.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xsrep.xm6c.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xsrep.xmra.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsrep.xmra.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xsrep.xmra.msky130_fd_pr__pfet_01v8_lvt[id] @m.xsrep.xmrb.msky130_fd_pr__pfet_01v8_lvt[vds]
+save @m.xsrep.xmrb.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xsrep.xmrb.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xrep.xma1p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep.xma1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xrep.xma1p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xrep.xma1m.msky130_fd_pr__nfet_01v8_lvt[vds]
+save @m.xrep.xma1m.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrep.xma1m.msky130_fd_pr__nfet_01v8_lvt[id]
+save @m.xrep.xma2p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep.xma2p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xrep.xma2p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xrep.xma2m.msky130_fd_pr__nfet_01v8_lvt[vds]
+save @m.xrep.xma2m.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrep.xma2m.msky130_fd_pr__nfet_01v8_lvt[id]
+save @m.xrep.xma3p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep.xma3p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xrep.xma3p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xrep.xma3m.msky130_fd_pr__nfet_01v8_lvt[vds]
+save @m.xrep.xma3m.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrep.xma3m.msky130_fd_pr__nfet_01v8_lvt[id]
+save @m.xrep.xmb1p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep.xmb1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xrep.xmb1p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xrep.xmb1m.msky130_fd_pr__nfet_01v8_lvt[vds]
+save @m.xrep.xmb1m.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrep.xmb1m.msky130_fd_pr__nfet_01v8_lvt[id]
+save @m.xrep.xmb2p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep.xmb2p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xrep.xmb2p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xrep.xmb2m.msky130_fd_pr__nfet_01v8_lvt[vds]
+save @m.xrep.xmb2m.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrep.xmb2m.msky130_fd_pr__nfet_01v8_lvt[id]
+save @m.xrep.xmb3p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep.xmb3p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xrep.xmb3p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xrep.xmb3m.msky130_fd_pr__nfet_01v8_lvt[vds]
+save @m.xrep.xmb3m.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrep.xmb3m.msky130_fd_pr__nfet_01v8_lvt[id]
+save @m.xdut.xcore.xmirp.xmin.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmirp.xmin.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xcore.xmirp.xmout.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmirp.xmout.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xcore.xmirn.xmin.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmirn.xmin.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xcore.xmirn.xmout.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmirn.xmout.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xcore.xmirp.xmcin.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmirp.xmcin.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xcore.xmirp.xmcout.msky130_fd_pr__pfet_01v8[vds]
+save @m.xdut.xcore.xmirp.xmcout.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xcore.xmirn.xmcin.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmirn.xmcin.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xcore.xmirn.xmcout.msky130_fd_pr__pfet_01v8[vds]
+save @m.xdut.xcore.xmirn.xmcout.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xcas.xmcb.msky130_fd_pr__nfet_01v8[vds]
+save @m.xdut.xcore.xcas.xmcb.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xcore.xmirp.xmf.msky130_fd_pr__nfet_01v8_lvt[vds]
+save @m.xdut.xcore.xmirp.xmf.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xdut.xcore.xmirn.xmf.msky130_fd_pr__nfet_01v8_lvt[vds]
+save @m.xdut.xcore.xmirn.xmf.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xdut.xcore.xmirp.xmfs.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xmirp.xmfs.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xcore.xmirn.xmfs.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xmirn.xmfs.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xcore.xmirp.xmin.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xmirn.xmin.msky130_fd_pr__pfet_01v8[id]
+save v(ready) v(vlogic) v(xdut.xcore.fast_b) v(xdut.xcore.clamp_b)
 op
 if v(ready) < 0.95*v(vlogic)
   echo "Error: READY is low in the operating point: the sequencer is not in its done state"
@@ -66,7 +106,7 @@ end
 if v(xdut.xcore.fast_b) < 0.95*v(vlogic) | v(xdut.xcore.clamp_b) < 0.95*v(vlogic)
   echo "Error: FAST or the output clamp is on in the operating point: the sequencer is not in its done state"
 end
-tran 1u 80u 0 0.2u
+tran 1u 246u 0 0.2u
 * a dead or unbiased macro would read well inside every margin: each mirror input carries 15-30 uA at X = 0
 if vecmin(abs(@m.xdut.xcore.xmirp.xmin.msky130_fd_pr__pfet_01v8[id])) < 5u
   echo "Error: the P-side mirror input carries under 5 uA: the macro is not biased"
@@ -74,13 +114,13 @@ end
 if vecmin(abs(@m.xdut.xcore.xmirn.xmin.msky130_fd_pr__pfet_01v8[id])) < 5u
   echo "Error: the N-side mirror input carries under 5 uA: the macro is not biased"
 end
-* worst over the sweep for each device, then the worst of each group and of all; the worst device's name goes
-* to the log
+* worst over the three sweeps for each device, then the worst of each group and of all; the worst device's name
+* goes to the log
 set worst_name = none
 let worst = 1e9
 let margin_sink_mv = 1e9
-foreach dev msa1 msa2 msa3 msb1 msb2 msb3
-  let m = 1000 * vecmin(abs(@m.xdut.xcore.xsteer.x{$dev}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xsteer.x{$dev}.msky130_fd_pr__nfet_01v8[vdsat]))
+foreach dev msa1 msa2 msa3 msb1 msb2 msb3 mnd
+  let m = 1000 * vecmin(abs(@m.xsrep.x{$dev}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsrep.x{$dev}.msky130_fd_pr__nfet_01v8[vdsat]))
   if m < margin_sink_mv
     let margin_sink_mv = m
   end
@@ -89,11 +129,9 @@ foreach dev msa1 msa2 msa3 msb1 msb2 msb3
     set worst_name = {$dev}
   end
 end
-echo "margin_sink_mv = $&margin_sink_mv"
-* the quad's tail and its six halves
 let margin_quad_mv = 1e9
-foreach dev mt m5a m5b m5c m6a m6b m6c
-  let m = 1000 * vecmin(abs(@m.xdut.xcore.xsteer.x{$dev}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xsteer.x{$dev}.msky130_fd_pr__pfet_01v8[vdsat]))
+foreach dev mt mpn
+  let m = 1000 * vecmin(abs(@m.xsrep.x{$dev}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsrep.x{$dev}.msky130_fd_pr__pfet_01v8[vdsat]))
   if m < margin_quad_mv
     let margin_quad_mv = m
   end
@@ -102,8 +140,16 @@ foreach dev mt m5a m5b m5c m6a m6b m6c
     set worst_name = {$dev}
   end
 end
-echo "margin_quad_mv = $&margin_quad_mv"
-* the pairs from the replica; a pair device under 10 nA is off and is left out
+foreach dev m5a m5b m5c m6a m6b m6c
+  let m = 1000 * vecmin(abs(@m.xsrep.x{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsrep.x{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat]) + 10 * (abs(@m.xsrep.x{$dev}.msky130_fd_pr__pfet_01v8_lvt[id]) lt 10n))
+  if m < margin_quad_mv
+    let margin_quad_mv = m
+  end
+  if m < worst
+    let worst = m
+    set worst_name = {$dev}
+  end
+end
 let margin_pair_mv = 1e9
 foreach dev ma1p ma1m ma2p ma2m ma3p ma3m mb1p mb1m mb2p mb2m mb3p mb3m
   let m = 1000 * vecmin(abs(@m.xrep.x{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrep.x{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat]) + 10 * (abs(@m.xrep.x{$dev}.msky130_fd_pr__nfet_01v8_lvt[id]) lt 10n))
@@ -115,7 +161,6 @@ foreach dev ma1p ma1m ma2p ma2m ma3p ma3m mb1p mb1m mb2p mb2m mb3p mb3m
     set worst_name = {$dev}
   end
 end
-echo "margin_pair_mv = $&margin_pair_mv"
 let margin_mirror_mv = 1e9
 foreach dev mirp.xmin mirp.xmout mirn.xmin mirn.xmout
   let m = 1000 * vecmin(abs(@m.xdut.xcore.x{$dev}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.x{$dev}.msky130_fd_pr__pfet_01v8[vdsat]))
@@ -127,7 +172,6 @@ foreach dev mirp.xmin mirp.xmout mirn.xmin mirn.xmout
     set worst_name = {$dev}
   end
 end
-echo "margin_mirror_mv = $&margin_mirror_mv"
 let margin_cascode_mv = 1e9
 foreach dev mirp.xmcin mirp.xmcout mirn.xmcin mirn.xmcout
   let m = 1000 * vecmin(abs(@m.xdut.xcore.x{$dev}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.x{$dev}.msky130_fd_pr__pfet_01v8[vdsat]))
@@ -139,9 +183,18 @@ foreach dev mirp.xmcin mirp.xmcout mirn.xmcin mirn.xmcout
     set worst_name = {$dev}
   end
 end
-echo "margin_cascode_mv = $&margin_cascode_mv"
+foreach dev cas.xmcb
+  let m = 1000 * vecmin(abs(@m.xdut.xcore.x{$dev}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.x{$dev}.msky130_fd_pr__nfet_01v8[vdsat]))
+  if m < margin_cascode_mv
+    let margin_cascode_mv = m
+  end
+  if m < worst
+    let worst = m
+    set worst_name = {$dev}
+  end
+end
 let margin_follower_mv = 1e9
-foreach dev mirp.xmf
+foreach dev mirp.xmf mirn.xmf
   let m = 1000 * vecmin(abs(@m.xdut.xcore.x{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.x{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
   if m < margin_follower_mv
     let margin_follower_mv = m
@@ -161,15 +214,22 @@ foreach dev mirp.xmfs mirn.xmfs
     set worst_name = {$dev}
   end
 end
-let m = 1000 * vecmin(abs(@m.xdut.xcore.xmirn.xmf.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xmirn.xmf.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-if m < margin_follower_mv
-  let margin_follower_mv = m
-end
-if m < worst
-  let worst = m
-  set worst_name = mirn.xmf
-end
+echo "margin_sink_mv = $&margin_sink_mv"
+echo "margin_quad_mv = $&margin_quad_mv"
+echo "margin_pair_mv = $&margin_pair_mv"
+echo "margin_mirror_mv = $&margin_mirror_mv"
+echo "margin_cascode_mv = $&margin_cascode_mv"
 echo "margin_follower_mv = $&margin_follower_mv"
+* the replica halves (MRA, MRB) set QSR to QS for MPN; at ff hot their drains (NBIAS) sit near QSR and they
+* leave saturation while QSR stays within 40 mV of QS, so their margin is printed apart, not in the worst
+let margin_replica_mv = 1e9
+foreach dev mra mrb
+  let m = 1000 * vecmin(abs(@m.xsrep.x{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsrep.x{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+  if m < margin_replica_mv
+    let margin_replica_mv = m
+  end
+end
+echo "margin_replica_mv = $&margin_replica_mv"
 let margin_worst_mv = worst
 echo "worst device: $worst_name"
 echo "margin_worst_mv = $&margin_worst_mv"

@@ -1,5 +1,5 @@
 stailgm offset: static output at X = Y = 0 as % of full scale, signed; out = I(OUTP) - I(OUTN) into the column diodes
-* Full scale from the same deck and sample: out at X = Y = +200 mV. Quasi-static: X = Y = 0 held 10 us from the
+* Full scale from the same deck and sample: out(X = Y = +200 mV) - out(0, 0), so the offset is not in its own scale. Quasi-static: X = Y = 0 held 10 us from the
 * operating point, then both step to +200 mV (0.1 us edge) and hold 10 us; each read at the end of its hold. A
 * transient keeps the sequencer's latches in the done state that the operating point starts from.
 .include benches/fixture.spice
@@ -36,7 +36,7 @@ meas tran y_fs find v(yd) at=20u
 if abs(x_fs - 0.2) > 1e-6 | abs(y_fs - 0.2) > 1e-6
   echo "Error: X and Y are not at +200 mV where full scale is read"
 end
-let fs = ip_fs - in_fs
+let fs = ip_fs - in_fs - (ip_zero - in_zero)
 if fs <= 0
   echo "Error: full scale is not positive: the output is inverted or dead"
 end

@@ -773,3 +773,51 @@ bench next), and the core bench about a minute a run: each point of its DC sweep
 (nodesets of the bias and more Newton iterations did not help; a 40 us ramp in place of the sweep read 0.25%
 against the sweep's 0.17% FS at ff hot, a 160 us ramp 0.19%, so the sweep stays). Its 65 runs are the core
 configuration's load.
+
+The Y side per part: its own replica, a low-VT quad, the common modes (design review R59-R90)
+---------------------------------------------------------------------------------------------
+
+The Y-side revision held the plane at the listed corners, but not per part at the cold end (R59): IP/(3 IT) spread
+with sigma 3.0-3.4% over seeds, MT (W=194 L=0.5) against its 32 um2 replica MPN in the reference (R60), and the
+small-X Y law compressed 1.3-1.9% at 0 C with the resistors high, where the beta multiplier's current, and so the
+quad's overdrive, is least (R59, R67; the review's what-if 3: compressive under about 185-195 mV of overdrive).
+
+Scratch runs, each one bench at one corner (``signoff sim`` of the macro, schematic blocks, the core extracted
+before its redraw unless noted). "law" is the steer bench's figure (small-X slope at 17 Y levels against its line,
+% of the slope at +200 mV); corners are named process_vdd_temp_res (1.62 V as 162, res h or l).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 32 32
+
+   * - attempt
+     - figures
+     - reading
+   * - MT against MPN alone, a scratch deck of 30 instance pairs from one PBIAS diode, VSD 0.6 V, tt: 12 + 4
+       fingers at L=0.5 (8.08 um), L=1, 2, 3 and 4
+     - sigma of I(MT)/(3 I(MPN)): 3.5% (L=0.5), 1.26% (L=1), 0.87% (L=2), 0.71% (L=3), 0.59% (L=4); 0.72% at
+       sf 0 C for L=3; W at a given L moves it little (0.84% for 8 um fingers at L=2)
+     - at a given current the VT term goes as 1/L, not with area at a given overdrive: L sets the match. L=3
+       (0.71%) leaves room under 1% for the sinks' part; L=4 doubles the gate again for 0.1%
+   * - 1: replica moved into the Y side as a third-scale copy of the whole quad: MPN (4 of MT's 12+4 fingers, L=3)
+       into two replica halves on YP and YN in a QSR well, into MND (29 of the sinks' 28 fingers); quad halves
+       pfet_01v8_lvt W=20 L=4; PBIAS family L=3 (MPD W=9); X 1.10 V, Y 0.15 V common mode
+     - law 0.03-0.61% at all five processes at 1.62 V 0 C both resistor corners (ff 0 C res high worst), 0.93% at
+       ff 1.98 V 85 C res high; plane 0.70% tt, 0.75% fs cold; linearity 0.33-0.60%; full scale 7.8 uA at tt
+       (10.6 before); wake 242.75 ns at ss cold (unchanged); ratio sigma 0.44% at tt over 10 seeds
+     - the low-VT quad leaves MT 0.5-0.8 V of VSD, so MT can sit at L=3. But at ff hot the quad's on-side half
+       was 100 mV into triode at Y = +200 mV (QS 0.85 V over tails at 0.51 V) and the replica halves 120-200 mV
+       (their drains at NBIAS, 0.62 V), and the ff hot law bent with it
+   * - 2: as 1, Y common mode 0.30, 0.35, 0.45 V (X 1.10 V), operating points at X = Y = 0 and +200 mV
+     - quad on-side half at ff 1.98 V 85 C: -100 / +36 / +84 / +182 mV over Vdsat at 0.15 / 0.30 / 0.35 / 0.45 V;
+       MT at sf 1.62 V 0 C res low: +277 / +128 / +79 / -14 mV
+     - the window for the quad against MT is about 0.33-0.38 V at X = 1.10 V: the quad's drains are the core's tails
+   * - 3: X common mode 1.00 V with Y 0.30 V
+     - quad on-side half 76-117 mV at ff hot; MT 129 mV at sf cold res low; tail sinks 171-305 mV at X = Y = 0,
+       68 mV at ss 1.62 V 0 C res low at full scale (headroom bench); law at ff 1.98 V 85 C res high 0.93 -> 0.25%
+     - lowering the tails 0.1 V gives the quad its VSD, the sinks had 100 mV to spare, the pairs gain VDS. Chosen
+   * - 4: cascode bias RB L=50, 42, 37, 39 with the new common modes (headroom bench, sf 1.62 V 0 C res low)
+     - cascode-bias sink MCB (now in the bench, R63) 2 / 38 / 71 mV; mirror devices MIN, MOUT 108 / 78 / 51 mV;
+       L=39 between
+     - MCB and the mirror devices share one budget at 1.62 V with slow PMOS cold, about 120 mV over the two
+       Vdsat: L=39 gives each about 60 mV

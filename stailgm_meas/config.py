@@ -21,6 +21,8 @@ WAKEUP_FS_COLUMN = "fs_on"
 PLANE_GLOB = "plane_*.txt"  # one file per Y level, any order
 PLANE_COLUMNS = ("x", "y", "out")
 
+STEER_GLOB = "steer_*.txt"  # one file per Y level, any order; columns as the plane's
+
 STABILITY_GLOB = "stability_*.txt"  # one file per loop and condition, any number
 STABILITY_FREQ_COLUMN = "frequency"
 STABILITY_GAIN_COLUMN = "t"  # complex return ratio
@@ -34,6 +36,9 @@ LEVEL_TOL = 1e-6  # a swept source value matches a level within 1 uV
 # Measurement settings.
 LINEARITY_MIN_POINTS = 5
 PLANE_MIN_X_POINTS = 17  # X points at each Y level, at least one every 25 mV
+PLANE_MIN_PRODUCT = 0.25  # fitted k X_FS Y_FS against the output's span (about 0.5 for a multiplier)
+STEER_X_SPAN = 0.05  # the small-X slope: X over -50..+50 mV
+STEER_MIN_X_POINTS = 11  # at least one every 10 mV
 THD_HARMONICS = 9  # fundamental and harmonics 2..9
 THD_MIN_PERIODS = 8
 THD_POINTS_PER_PERIOD = 256  # uniform resampling grid

@@ -170,14 +170,9 @@ def _level_index(values, levels, tol, what):
 
 # The product over the X-Y plane: X swept at each of a set of Y levels, fitted by k X Y + a X + b Y + c.
 
-def plane_fit(x, y, out, levels=config.PLANE_Y_LEVELS, x_fs=config.X_FS, min_points=config.PLANE_MIN_X_POINTS,
-              tol=config.LEVEL_TOL):
-    """Worst |out - (k X Y + a X + b Y + c)| over every point, the coefficients by least squares, as % of full
-    scale (out at X = Y = +FS), and the Y law: each level's X slope against the least-squares line through them,
-    worst as % of the slope at the top level; residual_pct is each point's error. Each level must hold X from
-    -x_fs to +x_fs, each X once."""
-    x, y, out = _vectors(x, y, out, min_points=1)
-    levels = np.asarray(levels, dtype=float)
+def _level_slopes(x, y, out, levels, x_span, min_points, tol):
+    """Each Y level's least-squares slope of out against X; each level must hold X from -x_span to +x_span,
+    each X once, at min_points or more. Returns the level index of every point and the slopes."""
     iy = _level_index(y, levels, tol, "y")
     slopes = np.empty(levels.size)
     for j, level in enumerate(levels):
@@ -191,26 +186,57 @@ def plane_fit(x, y, out, levels=config.PLANE_Y_LEVELS, x_fs=config.X_FS, min_poi
             raise MeasurementError(f"{where}: x = {twice * 1e3:g} mV given more than once (a level swept twice)")
         if xs.size < min_points:
             raise MeasurementError(f"{where}: {xs.size} x points, need at least {min_points}")
-        if xs[0] > -x_fs + tol or xs[-1] < x_fs - tol:
+        if xs[0] > -x_span + tol or xs[-1] < x_span - tol:
             raise MeasurementError(f"{where}: x spans {xs[0] * 1e3:g}..{xs[-1] * 1e3:g} mV, not "
-                                   f"{-x_fs * 1e3:g}..{x_fs * 1e3:g}")
+                                   f"{-x_span * 1e3:g}..{x_span * 1e3:g}")
         xc = x[at] - x[at].mean()
         slopes[j] = float(np.sum(xc * out[at]) / np.sum(xc * xc))
+    return iy, slopes
+
+
+def _slope_law_pct(levels, slopes):
+    """Worst deviation of the levels' slopes from their least-squares line in Y, as % of the top level's slope."""
+    if slopes[-1] == 0:
+        raise MeasurementError("the X slope at the top Y level is zero")
+    law = np.column_stack([levels, np.ones_like(levels)])
+    line, *_ = np.linalg.lstsq(law, slopes, rcond=None)
+    return float(np.max(np.abs(slopes - law @ line)) / abs(slopes[-1]) * 100)
+
+
+def plane_fit(x, y, out, levels=config.PLANE_Y_LEVELS, x_fs=config.X_FS, min_points=config.PLANE_MIN_X_POINTS,
+              tol=config.LEVEL_TOL, min_product=config.PLANE_MIN_PRODUCT):
+    """Worst |out - (k X Y + a X + b Y + c)| over every point, the coefficients by least squares, as % of the
+    fitted product at full scale, k X_FS Y_FS (offset and feedthrough are in the fit, not in the scale), and
+    the Y law: each level's X slope against the least-squares line through them, worst as % of the slope at the
+    top level; residual_pct is each point's error. Each level must hold X from -x_fs to +x_fs, each X once.
+    A fit whose product at full scale is under min_product of the output's span is refused: no product."""
+    x, y, out = _vectors(x, y, out, min_points=1)
+    levels = np.asarray(levels, dtype=float)
+    iy, slopes = _level_slopes(x, y, out, levels, x_fs, min_points, tol)
     top = (iy == levels.size - 1) & (np.abs(x - x_fs) <= tol)
     fs = float(out[top][0])
-    if fs == 0:
-        raise MeasurementError("full scale (out at the top X and Y) is zero")
     # centred and scaled columns for conditioning; the fit is the same plane
     basis = np.column_stack([x * y / x_fs ** 2, x / x_fs, y / x_fs, np.ones_like(x)])
     coef, *_ = np.linalg.lstsq(basis, out, rcond=None)
-    error = float(np.max(np.abs(out - basis @ coef)) / abs(fs) * 100)
-    law = np.column_stack([levels, np.ones_like(levels)])
-    line, *_ = np.linalg.lstsq(law, slopes, rcond=None)
-    if slopes[-1] == 0:
-        raise MeasurementError("the X slope at the top Y level is zero")
-    y_law = float(np.max(np.abs(slopes - law @ line)) / abs(slopes[-1]) * 100)
-    return {"plane_pct_fs": error, "fs": fs, "gain_k": float(coef[0] / x_fs ** 2), "y_law_pct": y_law,
-            "residual_pct": (out - basis @ coef) / abs(fs) * 100}
+    product = float(coef[0])  # k X_FS Y_FS: the fitted product at X = Y = +FS
+    span = float(np.max(out) - np.min(out))
+    if span == 0 or abs(product) < min_product * span:
+        raise MeasurementError(f"no product: the fitted k X_FS Y_FS is {product:.4g}, under {min_product:g} of "
+                               f"the output's span {span:.4g}")
+    residual = (out - basis @ coef) / abs(product) * 100
+    return {"plane_pct_fs": float(np.max(np.abs(residual))), "fs": fs, "product_fs": product,
+            "gain_k": product / x_fs ** 2, "y_law_pct": _slope_law_pct(levels, slopes),
+            "residual_pct": residual}
+
+
+def steer_law(x, y, out, levels=config.PLANE_Y_LEVELS, x_span=config.STEER_X_SPAN,
+              min_points=config.STEER_MIN_X_POINTS, tol=config.LEVEL_TOL):
+    """The Y law that the Y side sets: each level's slope of out against X over |X| <= x_span (least squares),
+    worst deviation of the slopes from their least-squares line in Y, as % of the slope at the top level."""
+    x, y, out = _vectors(x, y, out, min_points=1)
+    levels = np.asarray(levels, dtype=float)
+    _, slopes = _level_slopes(x, y, out, levels, x_span, min_points, tol)
+    return {"steer_law_pct": _slope_law_pct(levels, slopes), "slope_top": float(slopes[-1]), "slopes": slopes}
 
 
 # THD from a transient.

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from . import config
-from .measure import (MeasurementError, grid_error, linearity, plane_fit, read_wrdata, thd_dbc,
+from .measure import (MeasurementError, grid_error, linearity, plane_fit, read_wrdata, steer_law, thd_dbc,
                       worst_phase_margin, worst_wake)
 
 
@@ -36,15 +36,27 @@ def linearity_bench(folder, args):
     return [(name, result[name]) for name in ("dev_pct_fs", "fs")]
 
 
-def plane(folder, args):
-    paths = sorted(folder.glob(config.PLANE_GLOB))
+def _levels(folder, pattern):
+    paths = sorted(folder.glob(pattern))
     if not paths:
-        raise MeasurementError(f"no {config.PLANE_GLOB} in {folder}")
+        raise MeasurementError(f"no {pattern} in {folder}")
     parts = [read_wrdata(path, config.PLANE_COLUMNS) for path in paths]
-    x, y, out = (np.concatenate([part[name] for part in parts]) for name in config.PLANE_COLUMNS)
-    result = plane_fit(x, y, out)
+    return (np.concatenate([part[name] for part in parts]) for name in config.PLANE_COLUMNS)
+
+
+def plane(folder, args):
+    result = plane_fit(*_levels(folder, config.PLANE_GLOB))
     _positive_full_scale(result["fs"])
-    return [(name, result[name]) for name in ("plane_pct_fs", "y_law_pct", "fs", "gain_k")]
+    _positive_full_scale(result["product_fs"])
+    return [(name, result[name]) for name in ("plane_pct_fs", "y_law_pct", "fs", "product_fs", "gain_k")]
+
+
+def steer(folder, args):
+    result = steer_law(*_levels(folder, config.STEER_GLOB))
+    if result["slope_top"] <= 0:
+        raise MeasurementError(f"X slope {result['slope_top']:.4g} at the top Y level is not positive: the "
+                               "output is inverted")
+    return [(name, result[name]) for name in ("steer_law_pct", "slope_top")]
 
 
 def thd(folder, args):
@@ -88,6 +100,7 @@ BENCHES = {
     "multiply": multiply,
     "linearity": linearity_bench,
     "plane": plane,
+    "steer": steer,
     "thd": thd,
     "wakeup": wakeup,
     "stability": stability,

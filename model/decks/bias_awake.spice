@@ -1,5 +1,7 @@
 * stailgm model blocks: supply, header and reference awake, with the sequencer's outputs at their done-state
-* levels (header on, fast path off), and the cascode bias for the output mirrors.
+* levels (header on, fast path off), and the cascode bias for the output mirrors. NBIAS comes from the Y side's own
+* replica leg: a Y side at Y = 0 (xnbias) whose tails sit at the core's tail level; the deck includes
+* build/xschem/stailgm_steer.spice.
 .include @ROOT@/build/xschem/stailgm_header.spice
 .include @ROOT@/build/xschem/stailgm_ref.spice
 .include @ROOT@/build/xschem/stailgm_casbias.spice
@@ -10,3 +12,7 @@ Vfast fast 0 0
 xhdr vdd vdda sleep stailgm_header
 xref vdda vdd 0 sleep vlogic fast vlogic nbias pbias stailgm_ref
 xcas vcas nbias sleep vdda 0 stailgm_casbias
+Vnbias_ycm nbias_ycm 0 0.3
+Vnbias_tail nbias_tail 0 0.4
+xnbias nbias_ycm nbias_ycm nbias_tail nbias_tail nbias_tail nbias_tail nbias_tail nbias_tail nbias pbias vdda 0
++ stailgm_steer

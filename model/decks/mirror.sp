@@ -2,6 +2,7 @@ stailgm model block: output mirror with its bias, input current from a kit sink,
 * I(OUT) against I(IN), the mirror law; 1 mV gate steps, for enough points in the drains' range (8-11 uA wide).
 .include @DIR@/header.spice
 .include @ROOT@/model/decks/bias_awake.spice
+.include @ROOT@/build/xschem/stailgm_steer.spice
 .include @ROOT@/build/xschem/stailgm_mirror.spice
 xmir in out g g vcas nbias vdda 0 stailgm_mirror
 * input: a kit sink as the pair drains are, its gate swept
