@@ -1,10 +1,11 @@
 # stailgm_eltp: the three-stage ELTP core drawn in Magic (12 lvt pair devices with dummies, tap ring, averaging
 # string) from the kit's device generators. Writes build/layout/stailgm_eltp.gds and .mag views.
+# LVS compares 26: 12 pair nfets, 3 resistors (4 segments each, merged), 11 port stubs; the 9 shorted dummies drop out.
 
 # Pair device size (um); the dummies, the array pitch, the rows, the tracks and the ring follow from it.
 # xschem/stailgm_eltp.sch must give its pairs and dummies the same size.
-set pair_w 3.0
-set pair_l 2.75
+set pair_w 12.0
+set pair_l 11.0
 
 # Arrangement (x to the right in device pitches p from the array centre, row 0 on top; every device S left,
 # D right; rows 0 and 2 flipped, so the gates of rows 0 and 1 face channel 1 between them and row 2's face
@@ -25,17 +26,17 @@ set pair_l 2.75
 #   at Y = 0 from it.
 # - anything that differs row by row (row 1 upright, rows 0 and 2 flipped, the neighbours) reaches all
 #   four sides alike, one device each; every pair device has a device of its size on either side.
-# Three devices a side cannot also match all second moments. With p = 3.6 um, rows 4.11 and 3.56 um apart,
-# x from the centre and y from the mean row, in um^2 (from the extracted layout):
+# Three devices a side cannot also match all second moments. With p = 11.85 um, rows 13.71 and 13.21 um
+# apart, x from the centre and y from the mean row, in um^2 (from the extracted layout):
 #            A DN side  A DP side  B DP side  B DN side
-#   x^2        45.4       84.2       45.4       84.2
-#   xy        -28.6      +11.8      +28.6      -11.8
-# and y^2 alike on all four (one device a row).
+#   x^2       491.5      912.7      491.5      912.7
+#   xy       -322.0     +153.6     +322.0     -153.6
+# and y^2 alike on all four (362.4, one device a row).
 # - x^2, y^2: A and B hold equal totals, so a quadratic gradient along x or y leaves their
-#   transconductances equal. Within each cell the x^2 part gives an offset (P minus M side -38.9 um^2
+#   transconductances equal. Within each cell the x^2 part gives an offset (P minus M side -421.2 um^2
 #   times the curvature), the same in A and B: it cancels at Y = 0 and grows with Y, an X-referred offset.
-# - xy: A's total is -16.8 um^2 and B's +16.8, so a saddle gradient unbalances the cells (X feedthrough);
-#   it also gives A and B opposite offsets (-40.4 and +40.4 um^2), which add at the output at Y = 0.
+# - xy: A's total is -168.4 um^2 and B's +168.4, so a saddle gradient unbalances the cells (X feedthrough);
+#   it also gives A and B opposite offsets (-475.6 and +475.6 um^2), which add at the output at Y = 0.
 #
 # Averaging string: 12 strips of 15 um (4 a resistor), dummies at both ends, numbered 0-11 from the left:
 #   strip       dum  0  1  2  3  4  5  6  7  8  9 10 11  dum
@@ -45,8 +46,9 @@ set pair_l 2.75
 # 1/3 and 2/3; any gradient along the strips does too, as every strip spans the same length. Second
 # moments 12.25 (R1), 11.25 (R2), 12.25 (R3) strip pitches^2 a strip: with a strip's resistance
 # R (1 + q u^2) at u pitches from the middle, X1 and X2 sit at 1/3 + q/9 and 2/3 - q/9 of the way from XP.
-# String: XP = top of 11, 11-6 bottom, 6-3 top, 3-2 bottom, 2-4 top (X1), 4-10 bottom, 10-7 top,
-# 7-1 bottom, 1-0 top (X2), 0-5 bottom, 5-8 top, 8-9 bottom, top of 9 = XN.
+# String: XP = top of 11, 11-6 bottom, 6-3 top, 3-2 bottom, 2-1 top (X1), 1-4 bottom, 4-7 top,
+# 7-10 bottom, 10-9 top (X2), 9-8 bottom, 8-5 top, 5-0 bottom, top of 0 = XN: the mirror image of itself
+# (strip j to 11 - j with XP to XN, X1 to X2), so the taps and their neighbours are mirrored too.
 
 set out_dir build/layout
 file mkdir $out_dir
@@ -140,8 +142,11 @@ set gate_half [expr {$pair_l / 2.0 - 0.02}]       ;# half width of the gate cont
 set cell_half_y [expr {$pair_w / 2.0 + 0.285}]    ;# generator cell: poly end cap to gate contact
 # Rows 0 and 2 flipped (gate contact below), row 1 upright.
 set row_y(1) 0.0
-set row_y(0) [expr {$pair_w + 0.8}]               ;# 0.23 um poly spacing across channel 1
-set row_y(2) [expr {-2*$cell_half_y - 0.3}]       ;# end caps of rows 1 and 2 face each other, 0.3 um apart
+set row_y(0) [expr {$pair_w + 1.4}]               ;# channel 1: two pad rows 0.93 um apart, a shield between
+# Rows 1 and 2 face each other with their end caps, a tap bar between them 0.4 um from each diffusion
+# (latch-up: no n-diff over 15 um from a tap; every row then has a tap 0.4 um past its end-cap side).
+set tap_y(mid) [expr {-0.155 - $pair_w / 2.0 - 0.4 - 0.205}]
+set row_y(2) [expr {$tap_y(mid) - 0.205 - 0.4 - $pair_w / 2.0 - 0.155}]
 foreach row {0 1 2} flipped {1 0 1} {
     set diff_y($row) [expr {$row_y($row) + ($flipped ? 0.155 : -0.155)}]                 ;# channel centre
     set pad_y($row) [expr {$row_y($row) + ($flipped ? -1 : 1) * ($pair_w / 2.0 + 0.12)}]  ;# gate contact
@@ -234,11 +239,11 @@ foreach row {0 1 2} {
     }
 }
 
-# m3 verticals on a 0.74 um slot grid centred on the array. S/D nets join their tracks and reach the
-# top edge; gate nets drop from the channels to the gate buses below the array.
+# m3 verticals. S/D nets, on a 0.74 um slot grid centred on the array, join their tracks and reach the
+# top edge; gate nets drop from the channels to the gate buses below the array, in pairs mirrored about x = 0.
 set slot_pitch 0.74
 proc slot_x {i} { global slot_pitch; return [expr {$i * $slot_pitch}] }
-set sd_slots {-8 TA1 8 TB1 -3 TA2 3 TB2 -5 TA3 6 TB3 -1 DN 1 DP}
+set sd_slots {-12 TA1 12 TB1 -3 TA2 3 TB2 -10 TA3 10 TB3 -1 DN 1 DP}
 
 # ---- Gates -----------------------------------------------------------------------------------
 # Pad spans of a device's gate contact, and m1 joining gate pads.
@@ -258,25 +263,36 @@ foreach sign {-1 1} {
     if {$hi - $lo < 0.3} { error "pair_l $pair_l: X1's pads in rows 0 and 1 overlap by less than 0.3 um" }
     rect m1 $lo [expr {$pad_y(1) - 0.115}] $hi [expr {$pad_y(0) + 0.115}]
 }
-# Channel 2: X2 on row 2's inner pads on an m1 bar; XN's outer pads each drop on m1 to a line below it.
-pad_bar 2 [pad_lo -0.5] [pad_hi 0.5]
-set xn_y [expr {$pad_y(2) - 0.6}]
-foreach slot {-1.5 1.5} {
-    rect m1 [pad_lo $slot] [expr {$xn_y - 0.115}] [pad_hi $slot] [expr {$pad_y(2) + 0.115}]
+# Outside the risers, a VSS shield on m1 runs between the two pad rows (row 0's XP pads face row 1's X1
+# and X2 pads there) to row 0's end dummy pads: channel 2 has one pad row, and the shield leaves channel 1
+# none facing another net either.
+set shield_y(ch1) [expr {($pad_y(0) + $pad_y(1)) / 2.0}]
+foreach sign {-1 1} {
+    set inner [expr {$sign * ([pad_hi 0.5] + 0.35)}]
+    set outer [expr {$sign * ([pad_lo 2.5] + 0.5)}]
+    rect m1 [expr {min($inner, $outer)}] [expr {$shield_y(ch1) - 0.115}] [expr {max($inner, $outer)}] [expr {$shield_y(ch1) + 0.115}]
+    rect li [expr {min($inner, $outer)}] [expr {$shield_y(ch1) - 0.115}] [expr {max($inner, $outer)}] [expr {$shield_y(ch1) + 0.115}]
+    for {set cx [expr {min($inner, $outer) + 0.3}]} {$cx < max($inner, $outer) - 0.3} {set cx [expr {$cx + 2.0}]} {
+        via mcon $cx $shield_y(ch1)
+    }
+    rect m1 [expr {min($outer, $outer - $sign * 0.4)}] [expr {$shield_y(ch1) - 0.115}] [expr {max($outer, $outer - $sign * 0.4)}] $pad_y(0)
 }
-rect m1 [pad_lo -1.5] [expr {$xn_y - 0.115}] [pad_hi 1.5] [expr {$xn_y + 0.115}]
+# Channel 2: X2 on row 2's inner pads on an m1 bar; XN's outer pads reach the bus by their own drops.
+pad_bar 2 [pad_lo -0.5] [pad_hi 0.5]
 
-# Gate buses on m2 below the array, one line each (X1 and XN share a line, side by side).
-set bus_y(XP) [expr {$xn_y - 0.7}]
-set bus_y(X2) [expr {$bus_y(XP) - 0.6}]
-set bus_y(X1) [expr {$bus_y(X2) - 0.6}]
-set bus_y(XN) $bus_y(X1)
-set bus_span [dict create]
-# A gate drop: via1 onto the gate's m1 at (x + via1_dx, y), m2 stub, via2 at the slot, m3 down to the
-# net's bus line. Landing on a single gate pad (column col), the via1's pad must stay on it.
-proc gate_drop {net slot y via1_dx {col ""}} {
-    global bus_y bus_span pair_l
-    set x [slot_x $slot]
+# Gate buses on m2 below the array in mirror-symmetric order, XP X1 X2 XN from the top, between two VSS
+# shields and all of one length: XP-X1 and XN-X2 run side by side alike, XP-X2 and XN-X1 only past a line.
+set shield_y(top) [expr {$pad_y(2) - 0.8}]
+set bus_y(XP) [expr {$shield_y(top) - 0.6}]
+set bus_y(X1) [expr {$bus_y(XP) - 0.6}]
+set bus_y(X2) [expr {$bus_y(X1) - 0.6}]
+set bus_y(XN) [expr {$bus_y(X2) - 0.6}]
+set shield_y(bot) [expr {$bus_y(XN) - 0.6}]
+set bus_xs {}
+# A gate drop: via1 onto the gate's m1 at (x + via1_dx, y), m2 stub, via2 at x, m3 down to the net's bus
+# line. Landing on a single gate pad (column col), the via1's pad must stay on it.
+proc gate_drop {net x y via1_dx {col ""}} {
+    global bus_y bus_xs pair_l
     set via_x [expr {$x + $via1_dx}]
     if {$col ne "" && ($via_x - 0.16 < [pad_lo $col] || $via_x + 0.16 > [pad_hi $col])} {
         error "pair_l $pair_l: $net's via1 at $via_x falls off its gate pad"
@@ -286,23 +302,24 @@ proc gate_drop {net slot y via1_dx {col ""}} {
     via via2 $x $y
     m3_link $x $y $x $bus_y($net)
     via via2 $x $bus_y($net)
-    dict lappend bus_span $net $x
+    lappend bus_xs $x
 }
-# The via1 lands 0.45 um beside its slot: on XP's outer pads in row 0 (+-1.5) and X2's in row 1 (+-2),
-# on X1's bar in channel 1, on X2's bar in channel 2, on XN's line.
+# XP from row 0's outer pads out to 3 p, down row 1's end dummies (not beside a pair's gate); X1 from its
+# bar, down the gap between row 1's pads at 0.5 p; X2 from row 1's outer pads at 2 p + 3 um and from its
+# bar in channel 2 at 0.5 p + 3 um; XN from row 2's outer pads at 1.5 p - 3 um.
 foreach sign {-1 1} {
-    gate_drop XP [expr {7 * $sign}] $pad_y(0) [expr {0.45 * $sign}] [expr {1.5 * $sign}]
-    gate_drop X2 [expr {11 * $sign}] $pad_y(1) [expr {-0.45 * $sign}] [expr {2 * $sign}]
+    gate_drop XP [expr {3 * $pitch * $sign}] $pad_y(0) [expr {(-1.5 * $pitch + 0.45) * $sign}] [expr {1.5 * $sign}]
+    gate_drop X1 [expr {0.5 * $pitch * $sign}] $pad_y(0) [expr {0.45 * $sign}]
+    gate_drop X2 [expr {(2 * $pitch + 3.0) * $sign}] $pad_y(1) [expr {-0.45 * $sign}] [expr {2 * $sign}]
+    gate_drop X2 [expr {(0.5 * $pitch + 3.0) * $sign}] $pad_y(2) [expr {-0.45 * $sign}]
+    gate_drop XN [expr {(1.5 * $pitch - 3.0) * $sign}] $pad_y(2) [expr {0.45 * $sign}] [expr {1.5 * $sign}]
 }
-gate_drop X1 0 $pad_y(0) 0.45
-gate_drop X2 2 $pad_y(2) 0.45
-gate_drop XN 4 $xn_y 0.45
 
 # ---- Tap ring centre lines: 0.4 um from the diffusion, 0.6 um from the resistor heads and strips -------
 set res_pitch 1.17
 set ring_x [expr {max(3 * $pitch + $diff_half_x + 0.4, 6.5*$res_pitch + 0.345 + 0.6) + 0.205}]
 set ring_top [expr {$diff_y(0) + $pair_w / 2.0 + 0.4 + 0.205}]
-set ring_mid [expr {$bus_y(X1) - 0.6}]
+set ring_mid [expr {$shield_y(bot) - 0.6}]
 if {$ring_mid > $diff_y(2) - $pair_w / 2.0 - 0.4 - 0.205} { error "ring_mid too close to row 2" }
 
 # Transistor end dummies to the ring: their outer strips.
@@ -342,23 +359,25 @@ proc res_bridge {j1 j2 y} {
     via via1 [res_x $j1] $y
     via via1 [res_x $j2] $y
 }
-# Neighbours join on m1, across other strips on m2, in rows 0.6 um apart within the heads.
+# Neighbours join on m1, across other strips on m2, in rows 0.6 um apart within the heads. Every link and
+# tap has its mirror image (strip j to 11 - j, R1 to R3, XP to XN, X1 to X2) in the same row, except the
+# internal top links of R1 (3-6) and R3 (5-8), which overlap and take two rows.
 res_link 2 3 $head_bot_lo $head_bot_hi
 res_link 8 9 $head_bot_lo $head_bot_hi
-res_link 0 1 $head_top_lo $head_top_hi                  ;# X2
+res_link 1 2 $head_top_lo $head_top_hi                  ;# X1
+res_link 9 10 $head_top_lo $head_top_hi                 ;# X2
 set bot_a [expr {$head_bot_lo + 0.35}]
 set bot_b [expr {$bot_a + 0.6}]
-set bot_c [expr {$bot_b + 0.6}]
 res_bridge 6 11 $bot_a
 res_bridge 0 5 $bot_a
-res_bridge 4 10 $bot_b
-res_bridge 1 7 $bot_c
+res_bridge 1 4 $bot_b
+res_bridge 7 10 $bot_b
 set top_a [expr {$head_top_hi - 0.35}]
 set top_b [expr {$top_a - 0.6}]
-res_bridge 3 6 $top_a
-res_bridge 7 10 $top_a
-res_bridge 5 8 $top_b
-res_bridge 2 4 $top_b                                   ;# X1
+set top_c [expr {$top_b - 0.6}]
+res_bridge 4 7 $top_a
+res_bridge 3 6 $top_b
+res_bridge 5 8 $top_c
 
 # Dummy strips: both heads to the ring.
 foreach j {-1 12} sign {-1 1} {
@@ -368,36 +387,39 @@ foreach j {-1 12} sign {-1 1} {
     rect m1 [expr {min($x - 0.295*$sign, $edge)}] $head_bot_lo [expr {max($x - 0.295*$sign, $edge)}] $head_bot_hi
 }
 
-# Taps: m3 from each bus line down to its head, via2 beside a via1 on the head (X1 straight onto its bridge).
+# Taps: m3 from each bus line down to its head, via2 0.45 um beside a via1 on the head: XP and XN on the
+# outer strips 11 and 0, X1 and X2 on the strips 2 and 9 of their neighbour links.
 proc res_tap {net j y dx} {
-    global bus_y bus_span
+    global bus_y bus_xs
     set x [expr {[res_x $j] + $dx}]
-    if {$dx != 0} {
-        via via1 [res_x $j] $y
-        m2_link [res_x $j] $x $y
-    }
+    via via1 [res_x $j] $y
+    m2_link [res_x $j] $x $y
     via via2 $x $y
     m3_link $x $y $x $bus_y($net)
     via via2 $x $bus_y($net)
-    dict lappend bus_span $net $x
+    lappend bus_xs $x
     return $x
 }
 set xp_tap [res_tap XP 11 $top_a 0.45]
-set xn_tap [res_tap XN 9 $top_b -0.45]
-res_tap X2 0 $top_a -0.45
-res_tap X1 3 $top_b 0
+set xn_tap [res_tap XN 0 $top_a -0.45]
+res_tap X1 2 $top_a 0.45
+res_tap X2 9 $top_a -0.45
 
-# Bus lines: m2 across each net's drops and tap.
-dict for {net xs} $bus_span {
-    m2_link [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $bus_y($net)
+# Bus lines: m2, all four over the span of the widest drops; the shields from ring to ring, on its m1.
+set bus_half [tcl::mathfunc::max {*}[lmap x $bus_xs {expr {abs($x)}}]]
+foreach net {XP X1 X2 XN} {
+    m2_link -$bus_half $bus_half $bus_y($net)
 }
-if {[tcl::mathfunc::max {*}[dict get $bus_span X1]] + 0.185 + 0.14 > [tcl::mathfunc::min {*}[dict get $bus_span XN]] - 0.185} {
-    error "X1 and XN bus segments overlap"
+foreach side {top bot} {
+    m2_link -$ring_x $ring_x $shield_y($side)
+    via via1 -$ring_x $shield_y($side)
+    via via1 $ring_x $shield_y($side)
 }
 
-# ---- Tap ring (VSS): a figure of eight around the array and the resistors --------------------
+# ---- Tap ring (VSS): a figure of eight around the array and the resistors, a bar between rows 1 and 2 -----
 tap_bar [expr {-$ring_x - 0.205}] $ring_top [expr {$ring_x + 0.205}] $ring_top
 tap_bar [expr {-$ring_x - 0.205}] $ring_mid [expr {$ring_x + 0.205}] $ring_mid
+tap_bar [expr {-$ring_x - 0.205}] $tap_y(mid) [expr {$ring_x + 0.205}] $tap_y(mid)
 tap_bar [expr {-$ring_x - 0.205}] $ring_bot [expr {$ring_x + 0.205}] $ring_bot
 tap_bar -$ring_x [expr {$ring_bot - 0.205}] -$ring_x [expr {$ring_top + 0.205}]
 tap_bar $ring_x [expr {$ring_bot - 0.205}] $ring_x [expr {$ring_top + 0.205}]
