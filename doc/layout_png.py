@@ -25,7 +25,7 @@ def main():
     view.zoom_fit()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.save_image(str(ROOT / "doc" / "eltp_layout.png"), 420, 1100)
+    view.save_image(str(ROOT / "doc" / "eltp_layout.png"), 640, 500)
 
 
 if __name__ == "__main__":
