@@ -773,3 +773,133 @@ bench next), and the core bench about a minute a run: each point of its DC sweep
 (nodesets of the bias and more Newton iterations did not help; a 40 us ramp in place of the sweep read 0.25%
 against the sweep's 0.17% FS at ff hot, a 160 us ramp 0.19%, so the sweep stays). Its 65 runs are the core
 configuration's load.
+
+Larger ELTP pairs for the X offset (design review R66, R70, R78-R80)
+---------------------------------------------------------------------
+
+Y feedthrough (X = 0, Y swept) is the X side's input offset times the Y slope: 3 sigma 5.5-6.1% FS over 30 tt
+seeds with the W=3 L=2.75 pairs. The pairs are now W=12 L=11, the same W/L at 16 times the area, so the overdrive
+and the X law stay. One cell's X-referred offset, scratch deck (schematic cell, tt, ideal 20 uA tails, drains
+held at 1.2 V, mismatch copies of the cell in one run, .option seed=21): sigma 4.46 mV at W=3 L=2.75 and 1.33
+mV at W=12 L=11 over the same 100 draws (3.4 times less, not the 4 of the area alone); 1.39 mV over 60 copies
+at seed 11. The feedthrough sees the mean of cell A's and cell B's offsets, sigma 1/sqrt(2) of one cell's: 3.15
+mV before (the review's 3.3 mV), 0.94 mV now, under the 1.3 mV asked. Scaled from the review's 30-seed spread,
+that puts the Y feedthrough's 3 sigma near 1.6-1.8% FS (an estimate: no Y-feedthrough bench was run here).
+Bench figures with the new core (signoff sim, core extracted, other blocks schematic):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - figure
+     - W=12 L=11
+     - W=3 L=2.75 (README, CI run of be69f69)
+   * - core_linearity, tt / fs cold (% FS)
+     - 0.27 / 0.42
+     - 0.29 / 0.45
+   * - core_linearity_mismatch, tt, 10 seeds (% FS)
+     - 0.25-0.36
+     - 0.26-0.49 (30 seeds)
+   * - linearity, tt (% FS); full scale (uA)
+     - 0.55; 10.2
+     - 0.55; 10.6
+   * - bandwidth, ss hot (MHz)
+     - 51.3
+     - 57
+   * - headroom, fs hot: worst (cascode) / sinks (mV)
+     - 90 / 93
+     - 79 (worst)
+   * - core area (um2)
+     - 5549 (84.3 x 65.4 um)
+     - 966.9
+
+The schematic's string is now drawn as the layout: four res_high_po_0p69 L=15 segments a resistor, each with its
+heads in the model (R80). Scratch op at tt, 0.1 V across one resistor: 31.1 kOhm for the four segments, 29.9 kOhm
+for the one L=60 body that the schematic had. LVS (netgen, through signoff) compares 26 devices a side: 12 pair
+nfets, 3 resistors (each one's four segments merged in series) and 11 port stubs; the 7 shorted dummy nfets and
+the 2 dummy strips drop out on both sides (R78). signoff's "33 devices" counts the schematic's instances.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure (where seen)
+     - cause
+     - fix
+   * - ``make layout`` stopped: "pair_l 11.0: XP's via1 at -5.63 falls off its gate pad" (the script's own
+       check, the pair size changed alone)
+     - the gate drops sat on a fixed 0.74 um slot grid laid out for the 3.6 um pitch
+     - drops placed in device pitches, in pairs mirrored about the centre; the buses redrawn (below)
+   * - DRC LU.2, 18 errors: row 1's n-diffusion over 15 um from a p-tap (Magic, first W=12 drawing)
+     - rows of 12 um diffusion; row 1 sat between channel 1 and row 2, about 19 um from the ring
+     - a tap bar between rows 1 and 2, 0.4 um from each diffusion: every row now has a tap 0.4 um past its
+       end-cap side; 0.65 um taller
+   * - extracted XP-X2 coupling 4.27 fF against XN-X1 0.92 (first W=12 drawing, buses already XP X1 X2 XN
+       between shields)
+     - row 0's XP pads faced row 1's X1 and X2 pads across channel 1 (0.33 um), and XP's drops ran down row 1
+       beside X1's and X2's gates; channel 2 has one pad row
+     - a VSS shield (m1 and li) between the pad rows outside X1's risers, channel 1 0.6 um wider, XP's drops
+       out to 3 p over row 1's end dummies, XN's pads straight to their bus (no m1 line under X2's bar):
+       1.71 against 0.84 fF
+   * - four drops on X1 and XN to give every bus pair the same number of crossings: XP-X2 still 1.71 fF,
+       X1 61.9 against X2 57.8 fF; its first try put an X1 drop 0.3 um from X2's tap (met3.2, 4 Magic errors)
+     - the crossings were not the cause; the extra drops only loaded X1
+     - reverted to two drops a net
+
+Extracted wiring capacitance of the string's nets (fF, every capacitor on the net summed; Magic, from
+``signoff extract`` and scratch extractions of each attempt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - drawing
+     - XP
+     - X1
+     - X2
+     - XN
+     - XP-X1 / XN-X2
+     - XP-X2 / XN-X1
+   * - W=3 L=2.75 (R79)
+     - 10.84
+     - 13.02
+     - 15.04
+     - 7.21
+     -
+     - 2.28 / 0.24
+   * - W=12: mirrored string path and bus order, shields
+     - 37.43
+     - 56.85
+     - 56.59
+     - 34.70
+     - 8.01 / 7.29
+     - 4.27 / 0.92
+   * - + channel-1 shield (m1), channel 0.6 um wider, XN pads to the bus
+     - 36.54
+     -
+     -
+     - 30.30
+     - 6.39 / 5.42
+     - 2.70 / 0.84
+   * - + XP's drops at 3 p
+     - 42.79
+     -
+     -
+     - 30.83
+     - 6.51 / 6.84
+     - 1.98 / 0.84
+   * - + li under the shield (chosen)
+     - 43.19
+     - 58.47
+     - 57.00
+     - 30.83
+     - 6.25 / 6.84
+     - 1.71 / 0.84
+
+XP and XN are driven from 1 kOhm, where 12 fF is a 12 ps pole; X1 and X2, fed through the string, now differ by
+2.6% (13% before). Per-pair input share (the magnitude of 3 v(pair) / (v(XP) - v(XN)), scratch AC deck at tt, X from 1 kOhm a
+side, tails 20 / 2.45 uA, drains held): extracted 1.004 / 0.995 / 1.003 at 1 MHz, 1.108 / 0.806 / 1.105 at
+10 MHz, 1.161 / 0.675 / 1.165 at 100 MHz; the schematic 1.148 / 0.704 / 1.148 at 100 MHz. The outer pairs now
+match within 0.3% (R79 read 1.093 / 0.831 / 1.126), and the midpoint common mode is 0.02% of the input at 100 MHz
+(0.63% before). The middle pair's share falls with frequency in the schematic too: 16 times the gate
+capacitance on X1 and X2 against the string's 31 kOhm. No row reads it; the bandwidth row holds (51 MHz at ss
+hot).
