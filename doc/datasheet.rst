@@ -63,9 +63,9 @@ What changed from the original and why
 
 The paper's multiplier ran from +-2.5 V in 0.7 um CMOS. At 1.62 V:
 
-- Core: each ELTP cell is the paper's three-stage cell (sec. 2.2.2): three nfet_01v8_lvt pairs W=3 L=2.75 on a
-  three-resistor string (res_high_po_0p69 L=60 each), so each pair sees X/3. With the Y identity both cells
-  conduct at Y = full scale, and the X law then goes as 1/(Vov,A Vov,B) rather than 1/Vov,B^2; the three-stage
+- Core: each ELTP cell is the paper's three-stage cell (sec. 2.2.2): three nfet_01v8_lvt pairs W=12 L=11 on a
+  three-resistor string (res_high_po_0p69, four L=15 segments each), so each pair sees X/3. With the Y identity
+  both cells conduct at Y = full scale, and the X law then goes as 1/(Vov,A Vov,B) rather than 1/Vov,B^2; the three-stage
   cell divides the cubic term by 9 where the two-stage one divides it by 4. Its transconductance at the same
   cell current is about 0.82 of the two-stage cell's (the design review's block-level what-if), and full
   scale is 10.6 uA at tt (7.7-11.7 uA over the nine macro corners).
@@ -293,8 +293,9 @@ Drawn ELTP core
 ---------------
 
 layout/stailgm_eltp.tcl draws both three-stage cells and the averaging string in Magic from the kit's device
-generators: 26.55 x 35.83 um (967 um2) with the pairs at W=3 L=2.75; DP 22.4 fF and DN 22.3 fF of extracted
-wiring (4.9 fF between them), from ``signoff extract signoff/stailgm_core.toml stailgm_eltp``.
+generators: 84.3 x 65.4 um (5549 um2) with the pairs at W=12 L=11; DP 65.8 fF and DN 65.4 fF of extracted
+wiring (15.2 fF between them), and on the string's nets XP 43.2, X1 58.5, X2 57.0, XN 30.8 fF, from
+``signoff extract signoff/stailgm_core.toml stailgm_eltp`` (commit of this revision, not yet a CI run).
 
 Three rows, row k holding pair k of both cells, the middle row shifted half a pitch with a dummy in its middle;
 each cell side (A's DN and DP sides, B's DP and DN sides) has one device a row, and every side's centroid is at
@@ -303,9 +304,11 @@ their transconductances equal; quadratic gradients along x or y leave the transc
 offset is the same in both cells, so it cancels at Y = 0. Not cancelled: each pair's own offset, and an xy
 (saddle) gradient, which unbalances the cells (some X feedthrough) and gives them opposite output offsets. The
 string is 12 strips of 15 um (R3 R2 R1 R1 R2 R3 R1 R2 R3 R3 R2 R1) between dummies: a linear gradient keeps X1
-and X2 at 1/3 and 2/3. The dummies are in the schematic too (seven devices, two strips, every pin on VSS); a VSS
-tap ring runs round both blocks. signoff/stailgm_core.toml (kind analog) holds it to the kit's DRC (KLayout
-deck and Magic's full rules), to netgen LVS (24 devices, 11 ports), and to its rows on the core alone
+and X2 at 1/3 and 2/3. The string's path and taps are their own mirror image (XP to XN, X1 to X2), and the gate
+buses run XP X1 X2 XN between VSS shields. The dummies are in the schematic too (seven devices, two strips, every
+pin on VSS); a VSS tap ring runs round both blocks, with a bar between rows 1 and 2. signoff/stailgm_core.toml (kind analog) holds it to the kit's DRC (KLayout
+deck and Magic's full rules), to netgen LVS (12 pair nfets and 3 resistors, the segments merged and
+the shorted dummies dropped, and 11 ports), and to its rows on the core alone
 (benches/core.sp: the macro's own bias and steering around one core at X = Y = +200 mV give the strong cell's
 tail current; a second core, extracted, gets that current in cell B's three tails from kit sinks, cell A's tails
 carry no current, drains into the output mirrors, X swept +-200 mV):

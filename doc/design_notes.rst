@@ -809,6 +809,9 @@ Bench figures with the new core (signoff sim, core extracted, other blocks schem
    * - headroom, fs hot: worst (cascode) / sinks (mV)
      - 90 / 93
      - 79 (worst)
+   * - headroom, sf cold res low: worst (mirror) / pairs (mV)
+     - 74 / 90
+     - 74 (worst)
    * - core area (um2)
      - 5549 (84.3 x 65.4 um)
      - 966.9

@@ -12,8 +12,9 @@ XP-side minus XN-side currents.} -420 -660 0 0 0.3 0.3 {}
 T {Pairs: W=12 L=11, 132 um2 a device: 16 times the area of W=3 L=2.75 at the same W/L (1.09), so the overdrive
 and the X law stay. One cell's X-referred offset sigma 1.33 mV against 4.46 mV at W=3 L=2.75 (scratch deck,
 schematic cell, tt, the same 100 mismatch draws, 20 uA a tail); the Y feedthrough sees the mean of the two
-cells' offsets, sigma 0.94 mV (3.15 mV before), within the 1.3 mV that 3% FS with margin asks. Core bench, extracted: 0.27% FS at tt, 0.42% at fs cold (0.29, 0.45 at W=3 L=2.75).
-lvt keeps VGS low: the drains sit under a PMOS mirror.} -420 -520 0 0 0.3 0.3 {}
+cells' offsets, sigma 0.94 mV (3.15 mV before), within the 1.3 mV that 3% FS with margin asks. Core bench,
+extracted: 0.27% FS at tt, 0.42% at fs cold (0.29, 0.45 at W=3 L=2.75). lvt keeps VGS low: the drains sit
+under a PMOS mirror.} -420 -520 0 0 0.3 0.3 {}
 T {Averaging string: 3 resistors of 4 x res_high_po_0p69 L=15 in series, the segments as drawn; the model gives
 each segment its heads: 31.1 kOhm a resistor at tt, where one L=60 body read 29.9 (scratch op, 0.1 V across).
 180 um in all as in the two-stage string,
