@@ -263,9 +263,8 @@ foreach sign {-1 1} {
     if {$hi - $lo < 0.3} { error "pair_l $pair_l: X1's pads in rows 0 and 1 overlap by less than 0.3 um" }
     rect m1 $lo [expr {$pad_y(1) - 0.115}] $hi [expr {$pad_y(0) + 0.115}]
 }
-# Outside the risers, a VSS shield on m1 runs between the two pad rows (row 0's XP pads face row 1's X1
-# and X2 pads there) to row 0's end dummy pads: channel 2 has one pad row, and the shield leaves channel 1
-# none facing another net either.
+# Outside X1's risers, where row 0's XP pads face row 1's X1 and X2 pads, a VSS shield (m1 over li) runs
+# between the two pad rows out to row 0's end dummy pads; channel 2 has one pad row and needs none.
 set shield_y(ch1) [expr {($pad_y(0) + $pad_y(1)) / 2.0}]
 foreach sign {-1 1} {
     set inner [expr {$sign * ([pad_hi 0.5] + 0.35)}]
