@@ -785,7 +785,8 @@ mV at W=12 L=11 over the same 100 draws (3.4 times less, not the 4 of the area a
 at seed 11. The feedthrough sees the mean of cell A's and cell B's offsets, sigma 1/sqrt(2) of one cell's: 3.15
 mV before (the review's 3.3 mV), 0.94 mV now, under the 1.3 mV asked. Scaled from the review's 30-seed spread,
 that puts the Y feedthrough's 3 sigma near 1.6-1.8% FS (an estimate: no Y-feedthrough bench was run here).
-Bench figures with the new core (signoff sim, core extracted, other blocks schematic):
+Bench figures with the new core (core extracted, other blocks schematic; the core rows from ``signoff run
+signoff/stailgm_core.toml --only spec -j 2``, 26 minutes, the others from ``signoff sim`` at one corner):
 
 .. list-table::
    :header-rows: 1
@@ -794,12 +795,12 @@ Bench figures with the new core (signoff sim, core extracted, other blocks schem
    * - figure
      - W=12 L=11
      - W=3 L=2.75 (README, CI run of be69f69)
-   * - core_linearity, tt / fs cold (% FS)
-     - 0.27 / 0.42
-     - 0.29 / 0.45
-   * - core_linearity_mismatch, tt, 10 seeds (% FS)
-     - 0.25-0.36
-     - 0.26-0.49 (30 seeds)
+   * - core_linearity, tt / ss cold / sf cold / fs cold / ff hot (% FS)
+     - 0.27 / 0.41 / 0.47 / 0.42 / 0.16
+     - 0.29 / 0.42 / 0.51 / 0.45 / 0.17
+   * - core_linearity_mismatch, 30 seeds, tt / fs cold (% FS)
+     - 0.23-0.36 / 0.34-0.57
+     - 0.26-0.49 / 0.39-0.77
    * - linearity, tt (% FS); full scale (uA)
      - 0.55; 10.2
      - 0.55; 10.6
