@@ -804,9 +804,9 @@ signoff/stailgm_core.toml --only spec -j 2``, 26 minutes, the others from ``sign
    * - linearity, tt (% FS); full scale (uA)
      - 0.55; 10.2
      - 0.55; 10.6
-   * - bandwidth, ss hot (MHz)
-     - 51.3
-     - 57
+   * - bandwidth, tt / ss hot (MHz)
+     - 65.0 / 51.3
+     - 73 / 57
    * - headroom, fs hot: worst (cascode) / sinks (mV)
      - 90 / 93
      - 79 (worst)
@@ -905,5 +905,5 @@ side, tails 20 / 2.45 uA, drains held): extracted 1.004 / 0.995 / 1.003 at 1 MHz
 10 MHz, 1.161 / 0.675 / 1.165 at 100 MHz; the schematic 1.148 / 0.704 / 1.148 at 100 MHz. The outer pairs now
 match within 0.3% (R79 read 1.093 / 0.831 / 1.126), and the midpoint common mode is 0.02% of the input at 100 MHz
 (0.63% before). The middle pair's share falls with frequency in the schematic too: 16 times the gate
-capacitance on X1 and X2 against the string's 31 kOhm. No row reads it; the bandwidth row holds (51 MHz at ss
-hot).
+capacitance on X1 and X2 against the string's 31 kOhm. No row reads it; the bandwidth row holds (65 MHz at tt, 51
+at ss hot).
