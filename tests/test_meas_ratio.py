@@ -1,0 +1,74 @@
+# The ratio bench's device finding and arithmetic: IP/(3 IT) from a drawn Y side's renumbered devices.
+from pathlib import Path
+
+import pytest
+
+from stailgm_meas.measure import MeasurementError
+from stailgm_meas.ratio import TAILS, classify, deck, probe, ratio, read_printed, subckt_devices
+
+CASE = Path(__file__).parent / "cases" / "meas_ratio" / "steer_extracted.spice"
+
+
+def test_finds_the_tail_and_every_sink_by_its_nets():
+    tail, sinks = classify(subckt_devices(CASE.read_text(), "stailgm_steer"))
+    # both fingers of MT, whichever way round; not MPN (QSR), not the dummy, not the other subckt's device
+    assert [name for name, _ in tail] == ["X0", "X1"]
+    assert {port: [name for name, _ in found] for port, found in sinks.items()} == {
+        "TA1": ["X4", "X5"], "TA2": ["X6"], "TA3": ["X7"], "TB1": ["X8"], "TB2": ["X9"], "TB3": ["X10"]}
+    assert probe(*tail[0]) == "@m.xdut.xcore.xsteer.x0.msky130_fd_pr__pfet_01v8[id]"
+
+
+def test_missing_subckt_tail_or_sink_fails():
+    text = CASE.read_text()
+    with pytest.raises(MeasurementError, match="no .subckt stailgm_steer"):
+        subckt_devices(text.replace(".subckt stailgm_steer", ".subckt steer_x"), "stailgm_steer")
+    no_tail = text.replace("X0 QS PBIAS VDDA VDDA", "X0 QS PBIAS VDDX VDDA").replace("X1 VDDA PBIAS QS", "X1 VDDA NBIAS QS")
+    with pytest.raises(MeasurementError, match="no quad tail"):
+        classify(subckt_devices(no_tail, "stailgm_steer"))
+    no_sink = text.replace("X9 VSS NBIAS TB2 VSS", "X9 VSS PBIAS TB2 VSS")
+    with pytest.raises(MeasurementError, match="no sink on TB2"):
+        classify(subckt_devices(no_sink, "stailgm_steer"))
+
+
+def test_a_mosfet_with_its_nets_out_of_place_fails():
+    text = CASE.read_text().replace("X7 TA3 NBIAS VSS VSS sky130", "X7 TA3 NBIAS VSS sky130")
+    with pytest.raises(MeasurementError, match="X7: a MOSFET needs four nets"):
+        subckt_devices(text, "stailgm_steer")
+
+
+def test_ratio_is_ip_over_three_mean_sinks():
+    # IP 75 uA; sinks 24, 25, 24, 23, 26, 24 uA (mean 24.333): 75 / 73 = 1.027397; signs do not matter
+    sinks = [24e-6, 25e-6, 24e-6, 23e-6, 26e-6, 24e-6]
+    assert ratio(-75e-6, sinks) == pytest.approx(75 / 73, rel=1e-12)
+    assert ratio(75e-6, [-value for value in sinks[::-1]]) == pytest.approx(75 / 73, rel=1e-12)
+    # a factor of two in IP is not lost to the mean
+    assert ratio(150e-6, sinks) == pytest.approx(2 * 75 / 73, rel=1e-12)
+
+
+def test_ratio_refuses_dead_or_short_input():
+    with pytest.raises(MeasurementError, match="not biased"):
+        ratio(0.0, [24e-6] * 6)
+    with pytest.raises(MeasurementError, match="not biased"):
+        ratio(75e-6, [24e-6] * 5 + [0.0])
+    with pytest.raises(MeasurementError, match="5 sink currents"):
+        ratio(75e-6, [24e-6] * 5)
+
+
+def test_read_printed_takes_each_name_once():
+    log = "ip_zero = 7.3e-05\nit_zero_ta1 = 2.4e-05\nnoise\nit_zero_ta1x = 1\n"
+    assert read_printed(log, ["ip_zero", "it_zero_ta1"]) == {"ip_zero": 7.3e-05, "it_zero_ta1": 2.4e-05}
+    with pytest.raises(MeasurementError, match="it_zero_ta2: printed 0 times"):
+        read_printed(log, ["it_zero_ta2"])
+    with pytest.raises(MeasurementError, match="ip_zero: printed 2 times"):
+        read_printed(log + "ip_zero = 1e-05\n", ["ip_zero"])
+
+
+def test_deck_sums_every_finger_at_both_points(tmp_path):
+    (tmp_path / "build/seq").mkdir(parents=True)
+    (tmp_path / "build/seq/cells.txt").write_text("sky130_fd_sc_hd__inv_2\n")
+    tail, sinks = classify(subckt_devices(CASE.read_text(), "stailgm_steer"))
+    text = deck(tmp_path, "h.spice", "n.spice", tail, sinks)
+    assert text.count("alterparam point=") == 2 and "point=0.2" in text
+    assert "let ip_zero = abs(@m.xdut.xcore.xsteer.x0." in text and "+ abs(@m.xdut.xcore.xsteer.x1." in text
+    assert "let it_fs_ta1 = abs(@m.xdut.xcore.xsteer.x4.msky130_fd_pr__nfet_01v8[id]) + abs(" in text
+    assert all(f"print it_fs_{port.lower()}" in text for port in TAILS)
