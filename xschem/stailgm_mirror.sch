@@ -62,6 +62,6 @@ C {devices/lab_pin.sym} 420 -90 0 1 {name=l27 lab=GF}
 C {devices/lab_pin.sym} 380 -60 0 0 {name=l28 lab=NBIAS}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l29 lab=VSS}
 C {devices/lab_pin.sym} 420 -60 0 1 {name=l30 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -200 0 0 {name=CC W=21 L=21 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -200 0 0 {name=CC W=25 L=25 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -230 0 1 {name=l101 lab=IN}
 C {devices/lab_pin.sym} 600 -170 0 1 {name=l102 lab=VSS}
