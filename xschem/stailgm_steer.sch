@@ -128,3 +128,27 @@ C {devices/lab_pin.sym} 300 -200 0 0 {name=l66 lab=PBIAS}
 C {devices/lab_pin.sym} 340 -170 0 1 {name=l67 lab=VDDA}
 C {devices/lab_pin.sym} 340 -200 0 1 {name=l68 lab=VDDA}
 T {MPN: MT's replica, 4 of its fingers on its gate line: IP/3 into the replica halves} 260 -150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=MDS W=35 L=4 nf=14 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 670 0 1 {name=l81 lab=VSS}
+C {devices/lab_pin.sym} -20 700 0 0 {name=l82 lab=VSS}
+C {devices/lab_pin.sym} 20 730 0 1 {name=l83 lab=VSS}
+C {devices/lab_pin.sym} 20 700 0 1 {name=l84 lab=VSS}
+T {dummy: 14 sink fingers (2.5 um, L=4), one at each end of the array's 7 rows, gate, source, drain and body on VSS} -60 750 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 700 0 0 {name=MDQ W=20 L=4 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 340 670 0 1 {name=l85 lab=QS}
+C {devices/lab_pin.sym} 300 700 0 0 {name=l86 lab=QS}
+C {devices/lab_pin.sym} 340 730 0 1 {name=l87 lab=QS}
+C {devices/lab_pin.sym} 340 700 0 1 {name=l88 lab=QS}
+T {dummy: 4 quad fingers (5 um, L=4), one at each end of the quad's 2 rows, all on QS} 260 750 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 700 0 0 {name=MDR W=20 L=4 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 660 670 0 1 {name=l89 lab=QSR}
+C {devices/lab_pin.sym} 620 700 0 0 {name=l90 lab=QSR}
+C {devices/lab_pin.sym} 660 730 0 1 {name=l91 lab=QSR}
+C {devices/lab_pin.sym} 660 700 0 1 {name=l92 lab=QSR}
+T {dummy: 4 replica fingers (5 um, L=4), one at each end of the replica's 2 rows, all on QSR} 580 750 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 700 0 0 {name=MDT W=14 L=3 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 670 0 1 {name=l93 lab=VDDA}
+C {devices/lab_pin.sym} 940 700 0 0 {name=l94 lab=VDDA}
+C {devices/lab_pin.sym} 980 730 0 1 {name=l95 lab=VDDA}
+C {devices/lab_pin.sym} 980 700 0 1 {name=l96 lab=VDDA}
+T {dummy: 2 tail fingers (7 um, L=3), one at each end of the MT/MPN row, all on VDDA} 900 750 0 0 0.15 0.15 {}

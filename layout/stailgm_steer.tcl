@@ -1,0 +1,516 @@
+# stailgm_steer: the Y side drawn in Magic (quad, its tail and replica, six tail sinks and the NBIAS diode as
+# unit fingers with dummies, n-well and substrate taps) from the kit's device generators.
+# Writes build/layout/stailgm_steer.gds and .mag views.
+
+# ---- Sizes: xschem/stailgm_steer.sch gives its devices and its dummies the same ------------------------------
+# Tail sinks MSA1-3, MSB1-3 and the NBIAS diode MND: nfet_01v8 fingers of sink_w x sink_l.
+set sink_w 2.5
+set sink_l 4.0
+set sink_nf 28
+set diode_nf 29
+set sink_rows 7
+# Substrate tap bars across the array in these gaps between rows (gap g under row g), symmetric about the
+# middle, so that every n-diffusion is within 15 um of a p-tap (LU.2).
+set sink_tap_gaps {2 5}
+# Quad halves M5A-C, M6A-C and replica halves MRA, MRB: pfet_01v8_lvt fingers of quad_w x quad_l.
+set quad_w 5.0
+set quad_l 4.0
+set quad_nf 4
+set replica_nf 4
+set quad_rows 2
+# Quad tail MT and its replica MPN: pfet_01v8 fingers of tail_w x tail_l on one gate line.
+set tail_w 7.0
+set tail_l 3.0
+set tail_nf 12
+set tail_replica_nf 4
+set tail_rows 1
+# Dummy fingers at each end of every row (schematic: MDS, MDQ, MDR, MDT, each 2 x end_dummies x rows fingers).
+set end_dummies 1
+
+# Arrangement (computed below from the sizes; the script prints each row's map and checks the centroids).
+# Every device is a set of unit fingers, S left, D right, gate contact on top; an m2 channel under each row
+# carries its source and drain nets, one over it its gate nets; m3 verticals join the rows and reach the ports.
+# Each row is mirror-symmetric about its group's centre, and rows r and (rows-1-r) hold the same counts, so
+# every device's centroid sits on its group's centre in x and y; an odd count puts one finger at the centre of
+# the middle row. Within a half row the fingers of each device are spread evenly (by ideal position).
+# - Sinks (7 rows, from the bottom; A1-A3 = MSA1-3, B1-B3 = MSB1-3, D = MND, d = dummy), half a pitch over in
+#   the middle row, 4 fingers a row of each sink, 4 of MND (5 in the middle row):
+#     row 0, 6  d A1 B3 A3 B2 A2 B1 D A1 B3 A3 B2 A2 B1 D | D B1 A2 B2 A3 B3 A1 D B1 A2 B2 A3 B3 A1 d  (rotated a
+#     row 3     d .. D .. d, MND at the centre                                   device a row; printed below)
+#   All seven centroids at the array centre (x and y), so a linear gradient moves IT and IP/3 alike.
+# - Quad (2 rows, 12 fingers each, 2 of each half a row) and beside it in its own well the replica halves
+#   (2 rows of 4): each of M5A-C, M6A-C at the quad's centre, so cell A's side (M6A-C) and cell B's side
+#   (M5A-C) have equal centroids; MRA and MRB at the replica's centre.
+# - Tail: one row of 16, MPN's 4 fingers in slots 3 and 7 from the centre each side (x = +-2.5 and +-6.5
+#   pitches), MT in the other 12: both centroids at the row centre, one gate line.
+# LVS: netgen compares the unit fingers merged into the schematic's devices, dummies with the schematic's dummies.
+
+set out_dir build/layout
+file mkdir $out_dir
+
+# All coordinates in um, snapped to the 5 nm grid.
+proc um {value} { return [format "%.3fum" [expr {round($value / 0.005) * 0.005}]] }
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+# A square via of the given layer's minimum drawn size, centred on (x, y); via1 gets an m1 pad 0.03 um past
+# the via along dir (via.5a).
+proc via {layer x y {dir y}} {
+    set half [dict get {via1 0.13 via2 0.14 mcon 0.085} $layer]
+    if {$layer eq "via1"} {
+        set dx [expr {$dir eq "x" ? 0.03 : 0}]
+        set dy [expr {$dir eq "y" ? 0.03 : 0}]
+        rect m1 [expr {$x - $half - $dx}] [expr {$y - $half - $dy}] [expr {$x + $half + $dx}] [expr {$y + $half + $dy}]
+    }
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+# An m2 wire between via centres; its ends reach 0.045 um past a via2 (via2.4a).
+proc m2_link {xa xb y} {
+    rect m2 [expr {min($xa,$xb) - 0.185}] [expr {$y - 0.14}] [expr {max($xa,$xb) + 0.185}] [expr {$y + 0.14}]
+}
+set ports {YP YN TA1 TA2 TA3 TB1 TB2 TB3 NBIAS PBIAS VDDA VSS}
+# Label the box as a port, numbered in the schematic's port order; other nets get a plain label.
+proc net_label {net layer} {
+    global ports
+    label $net n $layer
+    set index [lsearch $ports $net]
+    if {$index >= 0} { port make [expr {$index + 1}] }
+}
+proc place {cell x y} {
+    box values 0 0 0 0
+    return [getcell $cell 0 child 0 0 parent [um $x] [um $y]]
+}
+# Bounding box (um) of some layers of a generated cell.
+proc layer_bbox {cell layers} {
+    load $cell
+    select top cell
+    select clear
+    select area $layers
+    set b [lmap v [select bbox] {expr {$v * 0.005}}]
+    select clear
+    return $b
+}
+# A tap bar (p+ in the substrate or n+ in a well: tap, contacts, li, mcon, m1) along a centre line; the
+# contacts stop 0.12 um short of the ends, so bars that cross at a ring's corner join as one contact.
+proc tap_bar {type x1 y1 x2 y2} {
+    if {$y1 == $y2} {
+        set lo [list $x1 [expr {$y1 - 0.205}]]; set hi [list $x2 [expr {$y1 + 0.205}]]
+        set cut [list [expr {$x1 + 0.12}] [expr {$y1 - 0.085}] [expr {$x2 - 0.12}] [expr {$y1 + 0.085}]]
+        set metal [list $x1 [expr {$y1 - 0.165}] $x2 [expr {$y1 + 0.165}]]
+    } else {
+        set lo [list [expr {$x1 - 0.205}] $y1]; set hi [list [expr {$x1 + 0.205}] $y2]
+        set cut [list [expr {$x1 - 0.085}] [expr {$y1 + 0.12}] [expr {$x1 + 0.085}] [expr {$y2 - 0.12}]]
+        set metal [list [expr {$x1 - 0.165}] $y1 [expr {$x1 + 0.165}] $y2]
+    }
+    rect [expr {$type eq "p" ? "psd" : "nsd"}] {*}$lo {*}$hi
+    rect li {*}$metal
+    rect m1 {*}$metal
+    rect [expr {$type eq "p" ? "psc" : "nsc"}] {*}$cut
+    rect mcon {*}$cut
+}
+# A ring of tap bars on centre lines x1..x2, y1..y2; its top and bottom bars are landing places for m3.
+proc tap_ring {name type x1 y1 x2 y2} {
+    global bars
+    tap_bar $type [expr {$x1 - 0.205}] $y1 [expr {$x2 + 0.205}] $y1
+    tap_bar $type [expr {$x1 - 0.205}] $y2 [expr {$x2 + 0.205}] $y2
+    tap_bar $type $x1 [expr {$y1 - 0.205}] $x1 [expr {$y2 + 0.205}]
+    tap_bar $type $x2 [expr {$y1 - 0.205}] $x2 [expr {$y2 + 0.205}]
+    set bars($name,bot) [list $x1 $x2 $y1]
+    set bars($name,top) [list $x1 $x2 $y2]
+}
+
+# Per-row finger counts of a device of n fingers over rows: mirror pairs within a row, rows r and
+# rows-1-r alike, an odd finger at the centre of the middle row; the least filled row takes the next pair.
+proc row_counts {n rows} {
+    set counts [lrepeat $rows 0]
+    set mid [expr {$rows % 2 ? $rows / 2 : -1}]
+    if {$n % 2} {
+        if {$mid < 0} { error "$n fingers: an odd count needs an odd number of rows" }
+        lset counts $mid 1
+        incr n -1
+    }
+    while {$n > 0} {
+        set best -1
+        for {set r 0} {$r <= ($rows - 1) / 2} {incr r} {
+            set need [expr {$r == $mid ? 2 : 4}]
+            if {$need > $n} continue
+            if {$best < 0 || [lindex $counts $r] < [lindex $counts $best]} { set best $r }
+        }
+        if {$best < 0} { error "$n fingers left that no row pair can take symmetrically" }
+        set mirror [expr {$rows - 1 - $best}]
+        lset counts $best [expr {[lindex $counts $best] + 2}]
+        if {$mirror != $best} { lset counts $mirror [expr {[lindex $counts $mirror] + 2}] }
+        incr n [expr {$best == $mid ? -2 : -4}]
+    }
+    return $counts
+}
+# One row of a group, left to right: dummies, the left half (mirror of the right), the centre finger if
+# any, the right half, dummies. In a half row each device's k-th of h fingers wants slot (k + 1/2) S / h.
+proc row_slots {devices counts_of row end} {
+    set keyed {}
+    set centre {}
+    set ndev [llength $devices]
+    foreach name $devices index [lsearch -all $devices *] {
+        set c [lindex [dict get $counts_of $name] $row]
+        if {$c % 2} { lappend centre $name }
+    }
+    set side 0
+    foreach name $devices { incr side [expr {[lindex [dict get $counts_of $name] $row] / 2}] }
+    set index 0
+    foreach name $devices {
+        set h [expr {[lindex [dict get $counts_of $name] $row] / 2}]
+        for {set k 0} {$k < $h} {incr k} {
+            set ideal [expr {($k + 0.5) * $side / double($h) + 1e-3 * (($index + $row) % $ndev)}]
+            lappend keyed [list $ideal $name]
+        }
+        incr index
+    }
+    set right [lmap e [lsort -real -index 0 $keyed] {lindex $e 1}]
+    if {[llength $centre] > 1} { error "row $row: more than one device wants the centre ($centre)" }
+    set slots [concat [lrepeat $end dum] [lreverse $right] $centre $right [lrepeat $end dum]]
+    return $slots
+}
+
+snap internal
+
+# ---- Device nets {gate source drain}, groups and blocks ---------------------------------------------------
+foreach k {1 2 3} abc {A B C} {
+    set nets(MSA$k) [list NBIAS VSS TA$k]
+    set nets(MSB$k) [list NBIAS VSS TB$k]
+    set nets(M5$abc) [list YP QS TB$k]
+    set nets(M6$abc) [list YN QS TA$k]
+}
+set nets(MND) {NBIAS VSS NBIAS}
+set nets(MRA) {YP QSR NBIAS}
+set nets(MRB) {YN QSR NBIAS}
+set nets(MT) {PBIAS VDDA QS}
+set nets(MPN) {PBIAS VDDA QSR}
+# Groups: devices, fingers each, dummy net (gate, source, drain and body), block.
+set groups {
+    sink    {MSA1 MSB1 MSA2 MSB2 MSA3 MSB3 MND} VSS  sink
+    quad    {M5A M6A M5B M6B M5C M6C}          QS   quad
+    replica {MRA MRB}                          QSR  quad
+    tail    {MT MPN}                           VDDA tail
+}
+foreach name {MSA1 MSB1 MSA2 MSB2 MSA3 MSB3} { set fingers($name) $sink_nf }
+set fingers(MND) $diode_nf
+foreach name {M5A M6A M5B M6B M5C M6C} { set fingers($name) $quad_nf }
+foreach name {MRA MRB} { set fingers($name) $replica_nf }
+set fingers(MT) $tail_nf
+set fingers(MPN) $tail_replica_nf
+set block_rows(sink) $sink_rows
+set block_rows(quad) $quad_rows
+set block_rows(tail) $tail_rows
+
+# Unit cells from the kit's generators (S left, D right, gate contact on top) and their geometry.
+set gen(sink) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
+    w $sink_w l $sink_l nf 1 m 1 guard 0 topc 1 botc 0]
+set gen(quad) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt \
+    w $quad_w l $quad_l nf 1 m 1 guard 0 topc 1 botc 0]
+set gen(tail) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
+    w $tail_w l $tail_l nf 1 m 1 guard 0 topc 1 botc 0]
+set len(sink) $sink_l
+set len(quad) $quad_l
+set len(tail) $tail_l
+foreach block {sink quad tail} {
+    set l $len($block)
+    if {$l < 0.5} { error "$block: L $l leaves no room for a gate riser on the gate contact" }
+    lassign [layer_bbox $gen($block) ndiff,ndiffc,nmos,pdiff,pdiffc,pmos,pmoslvt] dx1 dlo($block) dx2 dhi($block)
+    lassign [layer_bbox $gen($block) polycont] px1 padlo($block) px2 padhi($block)
+    if {abs($dx2 - ($l / 2.0 + 0.29)) > 0.003 || abs($px2 - ($l / 2.0 - 0.08)) > 0.003} {
+        error "$block generator: diffusion to $dx2, gate contact to $px2 um; expected [expr {$l / 2.0 + 0.29}], [expr {$l / 2.0 - 0.08}]"
+    }
+    set pitch($block) [expr {$l + 0.85}]          ;# 0.27 um diffusion spacing
+    set strip_dx($block) [expr {$l / 2.0 + 0.145}] ;# S/D contact strip centre from the gate centre
+    set gate_dx($block) [expr {-($l / 2.0 - 0.3)}] ;# gate riser and its via1, off the gate centre
+}
+
+cellname create stailgm_steer
+load stailgm_steer
+snap internal
+
+# ---- Rows of each group ---------------------------------------------------------------------------------
+set group_names {}
+foreach {group devices dummy block} $groups {
+    lappend group_names $group
+    set group_devices($group) $devices
+    set group_dummy($group) $dummy
+    set group_block($group) $block
+    set counts_of [dict create]
+    foreach name $devices { dict set counts_of $name [row_counts $fingers($name) $block_rows($block)] }
+    set width 0
+    for {set r 0} {$r < $block_rows($block)} {incr r} {
+        set row_map($group,$r) [row_slots $devices $counts_of $r $end_dummies]
+        set width [expr {max($width, [llength $row_map($group,$r)])}]
+    }
+    # diffusion half extent of the widest row
+    set half_extent($group) [expr {($width - 1) / 2.0 * $pitch($block) + $len($block) / 2.0 + 0.29}]
+}
+# Group centres: the sinks and the tail on x = 0; the quad and the replica side by side about x = 0, their
+# wells 1.4 um apart (n-well spacing 1.27 um), each well 0.99 um past its diffusion (tap ring and enclosure).
+set well_margin 0.99
+set span [expr {2 * $half_extent(quad) + 2 * $well_margin + 1.4 + 2 * $half_extent(replica)}]
+set centre(sink) 0.0
+set centre(tail) 0.0
+set centre(quad) [expr {-$span / 2.0 + $half_extent(quad)}]
+set centre(replica) [expr {$span / 2.0 - $half_extent(replica)}]
+
+# Track lists of a block: its source and drain nets under each row, its gate nets over it (union of its rows,
+# so every row of a block has the same height and the rows sit at even pitch).
+foreach block {sink quad tail} {
+    set sd_nets($block) {}
+    set gate_nets($block) {}
+}
+foreach group $group_names {
+    set block $group_block($group)
+    foreach name $group_devices($group) {
+        lassign $nets($name) g s d
+        foreach net [list $s $d] { if {$net ni $sd_nets($block)} { lappend sd_nets($block) $net } }
+        if {$g ni $gate_nets($block)} { lappend gate_nets($block) $g }
+    }
+    if {$group_dummy($group) ni $sd_nets($block)} { lappend sd_nets($block) $group_dummy($group) }
+}
+set track_pitch 0.46
+set tap_gaps(sink) $sink_tap_gaps
+set tap_gaps(quad) {}
+set tap_gaps(tail) {}
+foreach g $sink_tap_gaps {
+    if {$g < 1 || $g >= $sink_rows || [expr {$sink_rows - $g}] ni $sink_tap_gaps} { error "sink_tap_gaps $sink_tap_gaps: not symmetric gaps between rows" }
+}
+# Row y (cell origin) of a block's rows from a floor: the lowest via pad's lower edge. Returns the top of the
+# highest gate via pad. Track j of a channel: j = 0 nearest the diffusion. A tap gap gets a substrate bar.
+proc stack_rows {block floor} {
+    global block_rows sd_nets gate_nets dlo padhi track_pitch row_y track_y tap_gaps gap_bars
+    set nsd [llength $sd_nets($block)]
+    set ng [llength $gate_nets($block)]
+    for {set r 0} {$r < $block_rows($block)} {incr r} {
+        if {$r in $tap_gaps($block)} {
+            set bar [expr {$floor - 0.25 + 0.2 + 0.165}]
+            lappend gap_bars $bar
+            set floor [expr {$bar + 0.165 + 0.2}]
+        }
+        set y0 [expr {$floor + 0.16 - $dlo($block) + 0.35 + ($nsd - 1) * $track_pitch}]
+        set row_y($block,$r) $y0
+        foreach net $sd_nets($block) j [lsearch -all $sd_nets($block) *] {
+            set track_y($block,$r,sd,$net) [expr {$y0 + $dlo($block) - 0.35 - $j * $track_pitch}]
+        }
+        foreach net $gate_nets($block) j [lsearch -all $gate_nets($block) *] {
+            set track_y($block,$r,g,$net) [expr {$y0 + $padhi($block) + 0.03 + 0.35 + $j * $track_pitch}]
+        }
+        set top [expr {$y0 + $padhi($block) + 0.03 + 0.35 + ($ng - 1) * $track_pitch + 0.16}]
+        set floor [expr {$top + 0.25}]
+    }
+    return $top
+}
+
+# ---- Vertical floorplan: substrate ring bar, sinks, bar, quad and replica wells, tail well, bar --------------
+set bar_bot 0.0
+set gap_bars {}
+set sink_top [stack_rows sink [expr {$bar_bot + 0.165 + 0.2}]]
+set bar_mid [expr {$sink_top + 0.2 + 0.165}]
+set quad_well_lo [expr {$bar_mid + 0.205 + 0.6}]
+set quad_ring_lo [expr {$quad_well_lo + 0.18 + 0.205}]
+set quad_top [stack_rows quad [expr {$quad_ring_lo + 0.165 + 0.2}]]
+set quad_ring_hi [expr {$quad_top + 0.2 + 0.165}]
+set quad_well_hi [expr {$quad_ring_hi + 0.205 + 0.18}]
+set tail_well_lo [expr {$quad_well_hi + 1.5}]
+set tail_ring_lo [expr {$tail_well_lo + 0.18 + 0.205}]
+set tail_top [stack_rows tail [expr {$tail_ring_lo + 0.165 + 0.2}]]
+set tail_ring_hi [expr {$tail_top + 0.2 + 0.165}]
+set tail_well_hi [expr {$tail_ring_hi + 0.205 + 0.18}]
+set bar_top [expr {$tail_well_hi + 0.6 + 0.205}]
+set cell_lo [expr {$bar_bot - 0.205}]
+set cell_hi [expr {$bar_top + 0.205}]
+
+# ---- Devices, strips and risers -------------------------------------------------------------------------
+# Via1 x positions on each track (no via2 may land near one) and via2 landings.
+proc track_via {id x} {
+    global track_y track_vias
+    via via1 $x $track_y($id)
+    lappend track_vias($id) $x
+}
+# An S/D strip's m1 taken down to its net's track.
+proc strip_down {block row net x} {
+    global row_y dlo track_y
+    set id $block,$row,sd,$net
+    rect m1 [expr {$x - 0.115}] [expr {$track_y($id) - 0.16}] [expr {$x + 0.115}] [expr {$row_y($block,$row) + $dlo($block) + 0.1}]
+    track_via $id $x
+}
+set device_xy [dict create]
+foreach group $group_names {
+    set block $group_block($group)
+    set p $pitch($block)
+    set sdx $strip_dx($block)
+    for {set r 0} {$r < $block_rows($block)} {incr r} {
+        set slots $row_map($group,$r)
+        set y0 $row_y($block,$r)
+        puts "map $group row $r: [lmap s $slots {string map {MSA A MSB B MND D M5 5 M6 6 MR R MPN P MT T dum d} $s}]"
+        foreach name $slots i [lsearch -all $slots *] {
+            set x [expr {$centre($group) + ($i - ([llength $slots] - 1) / 2.0) * $p}]
+            place $gen($block) $x $y0
+            if {$name eq "dum"} {
+                # gate, source and drain tied together on the group's dummy net
+                set net $group_dummy($group)
+                rect m1 [expr {$x - $len($block) / 2.0 - 0.26}] [expr {$y0 + $dhi($block) - 0.145}] \
+                    [expr {$x + $len($block) / 2.0 + 0.26}] [expr {$y0 + $padhi($block) + 0.03}]
+                strip_down $block $r $net [expr {$x - $sdx}]
+                strip_down $block $r $net [expr {$x + $sdx}]
+                continue
+            }
+            lassign $nets($name) gate source drain
+            strip_down $block $r $source [expr {$x - $sdx}]
+            strip_down $block $r $drain [expr {$x + $sdx}]
+            set gx [expr {$x + $gate_dx($block)}]
+            set id $block,$r,g,$gate
+            rect m1 [expr {$gx - 0.2}] [expr {$y0 + $padhi($block) - 0.1}] [expr {$gx + 0.2}] [expr {$track_y($id) + 0.16}]
+            track_via $id $gx
+            dict lappend device_xy $name [list $x [expr {$y0 + ($dlo($block) + $dhi($block)) / 2.0}]]
+        }
+    }
+}
+
+# Matching check: every device's fingers counted, and its centroid on its group's centre in x and y.
+foreach group $group_names {
+    set block $group_block($group)
+    set ys {}
+    for {set r 0} {$r < $block_rows($block)} {incr r} { lappend ys [expr {$row_y($block,$r) + ($dlo($block) + $dhi($block)) / 2.0}] }
+    set centre_y [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0}]
+    foreach name $group_devices($group) {
+        set points [dict get $device_xy $name]
+        if {[llength $points] != $fingers($name)} { error "$name: [llength $points] fingers drawn, $fingers($name) wanted" }
+        set sx 0.0; set sy 0.0
+        foreach point $points {
+            set sx [expr {$sx + [lindex $point 0] - $centre($group)}]
+            set sy [expr {$sy + [lindex $point 1] - $centre_y}]
+        }
+        if {abs($sx) > 1e-6 || abs($sy) > 1e-6} { error "$name: centroid off its group's centre ($sx, $sy) um" }
+        puts "$name: $fingers($name) fingers, centroid at the $group centre ([format %.2f $centre($group)], [format %.2f $centre_y]) um"
+    }
+}
+
+# ---- Wells and tap rings ----------------------------------------------------------------------------------
+# Ring centre lines 0.4 um from the diffusion (0.605 from its edge to the bar's centre).
+foreach group {quad replica tail} lo [list $quad_ring_lo $quad_ring_lo $tail_ring_lo] hi [list $quad_ring_hi $quad_ring_hi $tail_ring_hi] {
+    set x1 [expr {$centre($group) - $half_extent($group) - 0.605}]
+    set x2 [expr {$centre($group) + $half_extent($group) + 0.605}]
+    rect nwell [expr {$x1 - 0.385}] [expr {$lo - 0.385}] [expr {$x2 + 0.385}] [expr {$hi + 0.385}]
+    tap_ring $group n $x1 $lo $x2 $hi
+    set well_x($group) [list [expr {$x1 - 0.385}] [expr {$x2 + 0.385}]]
+}
+if {[lindex $well_x(replica) 0] - [lindex $well_x(quad) 1] < 1.27} { error "quad and replica wells closer than 1.27 um" }
+# Substrate ring (VSS) around everything, with a bar between the sinks and the wells.
+set ring_x [expr {max($half_extent(sink) + 0.605, -[lindex $well_x(quad) 0] + 0.805, [lindex $well_x(replica) 1] + 0.805, [lindex $well_x(tail) 1] + 0.805)}]
+tap_ring sub p -$ring_x $bar_bot $ring_x $bar_top
+tap_bar p [expr {-$ring_x - 0.205}] $bar_mid [expr {$ring_x + 0.205}] $bar_mid
+set bars(sub,mid) [list -$ring_x $ring_x $bar_mid]
+foreach y $gap_bars { tap_bar p [expr {-$ring_x - 0.205}] $y [expr {$ring_x + 0.205}] $y }
+
+# ---- m3 verticals: each net's tracks joined, out to its port at the bottom or top edge ---------------------
+set verticals {}
+# A vertical near x_want, landing via2 on the given tracks and ring bars, from ylo to yhi (or to the landings):
+# the first x on a 0.05 um grid at which no via1 on a landing track is within 0.45 um and no other vertical
+# within 0.72 um (m3 0.38 wide, 0.3 apart).
+proc vertical {net x_want tracks ring_bars {ylo ""} {yhi ""}} {
+    global track_y track_vias bars verticals track_lands
+    set ys {}
+    foreach id $tracks { lappend ys $track_y($id) }
+    foreach b $ring_bars { lappend ys [lindex $bars($b) 2] }
+    if {$ylo eq ""} { set ylo [expr {[tcl::mathfunc::min {*}$ys] - 0.165}] }
+    if {$yhi eq ""} { set yhi [expr {[tcl::mathfunc::max {*}$ys] + 0.165}] }
+    for {set k 0} {$k < 4000} {incr k} {
+        set x [expr {$x_want + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * 0.05}]
+        set free 1
+        foreach id $tracks {
+            if {![info exists track_vias($id)]} continue
+            foreach vx $track_vias($id) { if {abs($vx - $x) < 0.45} { set free 0; break } }
+            if {!$free} break
+        }
+        foreach b $ring_bars {
+            lassign $bars($b) bx1 bx2
+            if {$x < $bx1 + 0.5 || $x > $bx2 - 0.5} { set free 0 }
+        }
+        foreach v $verticals {
+            lassign $v vx vlo vhi
+            if {abs($vx - $x) < 0.72 && $vlo < $yhi + 0.3 && $vhi > $ylo - 0.3} { set free 0; break }
+        }
+        if {$free} break
+    }
+    if {!$free} { error "$net: no free place for its vertical near $x_want" }
+    foreach id $tracks {
+        via via2 $x $track_y($id)
+        lappend track_lands($id) $x
+    }
+    foreach b $ring_bars {
+        set y [lindex $bars($b) 2]
+        via via1 $x $y x
+        m2_link $x $x $y
+        via via2 $x $y
+    }
+    rect m3 [expr {$x - 0.19}] $ylo [expr {$x + 0.19}] $yhi
+    lappend verticals [list $x $ylo $yhi]
+    return $x
+}
+proc block_tracks {block kind net} {
+    global block_rows
+    set ids {}
+    for {set r 0} {$r < $block_rows($block)} {incr r} { lappend ids $block,$r,$kind,$net }
+    return $ids
+}
+# A port label at the vertical's end on the cell's edge (or an inner net's label beside its first landing).
+proc end_label {net x y} {
+    box values [um [expr {$x - 0.19}]] [um $y] [um [expr {$x + 0.19}]] [um [expr {$y + 0.38}]]
+    net_label $net metal3
+}
+# Bottom edge: the six tails and NBIAS, into the core's tails and to the mirrors; VSS on its ring bars.
+set xq $centre(quad)
+foreach net {TA1 TB1 TA2 TB2 TA3 TB3} i {0 1 2 3 4 5} {
+    set x [vertical $net [expr {$xq + ($i - 2.5) * 2.4}] [concat [block_tracks sink sd $net] [block_tracks quad sd $net]] {} $cell_lo]
+    end_label $net $x $cell_lo
+}
+set x [vertical NBIAS [expr {$xq + 8.0}] [concat [block_tracks sink sd NBIAS] [block_tracks sink g NBIAS] [block_tracks quad sd NBIAS]] {} $cell_lo]
+end_label NBIAS $x $cell_lo
+vertical VSS [expr {$xq - 8.0}] [block_tracks sink sd VSS] {sub,bot sub,mid}
+# Inner nets: QS and QSR from the tail row down to their quad-block tracks and well rings.
+set x [vertical QS [expr {$xq - 3.0}] [concat [block_tracks tail sd QS] [block_tracks quad sd QS]] {quad,top}]
+end_label QS $x [expr {$quad_ring_hi + 0.3}]
+set x [vertical QSR $centre(replica) [concat [block_tracks tail sd QSR] [block_tracks quad sd QSR]] {replica,top}]
+end_label QSR $x [expr {$quad_ring_hi + 0.3}]
+# Top edge: YP, YN (the quad's and the replica's gate lines), PBIAS, VDDA.
+foreach net {YP YN} dx {-10.0 -12.0} {
+    set x [vertical $net [expr {$xq + $dx}] [block_tracks quad g $net] {} "" $cell_hi]
+    end_label $net $x [expr {$cell_hi - 0.38}]
+}
+set x [vertical PBIAS -2.0 [block_tracks tail g PBIAS] {} "" $cell_hi]
+end_label PBIAS $x [expr {$cell_hi - 0.38}]
+set x [vertical VDDA 2.0 [block_tracks tail sd VDDA] {tail,top} "" $cell_hi]
+end_label VDDA $x [expr {$cell_hi - 0.38}]
+
+# Tracks: m2 across each track's via1 drops and via2 landings.
+foreach id [array names track_y] {
+    set xs {}
+    if {[info exists track_vias($id)]} { set xs [concat $xs $track_vias($id)] }
+    if {[info exists track_lands($id)]} { set xs [concat $xs $track_lands($id)] }
+    if {[llength $xs] == 0} continue
+    if {![info exists track_lands($id)]} { error "track $id has drops and no vertical" }
+    m2_link [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $track_y($id)
+}
+
+box values [um -$ring_x] [um [expr {$bar_bot - 0.165}]] [um [expr {-$ring_x + 0.33}]] [um [expr {$bar_bot + 0.165}]]
+net_label VSS metal1
+
+select top cell
+set size [lmap v [box size] {expr {$v * 0.005}}]
+puts "stailgm_steer size (um): $size, area [format %.1f [expr {[lindex $size 0] * [lindex $size 1]}]] um2"
+drc check
+drc catchup
+puts "Magic DRC errors: [drc list count total]"
+foreach {why boxes} [drc listall why] { puts "DRC: $why ([llength $boxes]) [lrange $boxes 0 1]" }
+gds write $out_dir/stailgm_steer.gds
+# .mag views of the cell and its device cells, for viewing; written from the folder, as save with a path
+# renames the cell.
+set root [pwd]
+cd $out_dir
+writeall force
+cd $root
+quit -noprompt
