@@ -27,23 +27,34 @@ set tail_rows 1
 # Dummy fingers at each end of every row (schematic: MDS, MDQ, MDR, MDT, each 2 x end_dummies x rows fingers).
 set end_dummies 1
 
-# Arrangement (computed below from the sizes; the script prints each row's map and checks the centroids).
-# Every device is a set of unit fingers, S left, D right, gate contact on top; an m2 channel under each row
-# carries its source and drain nets, one over it its gate nets; m3 verticals join the rows and reach the ports.
-# Each row is mirror-symmetric about its group's centre, and rows r and (rows-1-r) hold the same counts, so
-# every device's centroid sits on its group's centre in x and y; an odd count puts one finger at the centre of
-# the middle row. Within a half row the fingers of each device are spread evenly (by ideal position).
-# - Sinks (7 rows, from the bottom; A1-A3 = MSA1-3, B1-B3 = MSB1-3, D = MND, d = dummy), half a pitch over in
-#   the middle row, 4 fingers a row of each sink, 4 of MND (5 in the middle row):
-#     row 0, 6  d A1 B3 A3 B2 A2 B1 D A1 B3 A3 B2 A2 B1 D | D B1 A2 B2 A3 B3 A1 D B1 A2 B2 A3 B3 A1 d  (rotated a
-#     row 3     d .. D .. d, MND at the centre                                   device a row; printed below)
-#   All seven centroids at the array centre (x and y), so a linear gradient moves IT and IP/3 alike.
-# - Quad (2 rows, 12 fingers each, 2 of each half a row) and beside it in its own well the replica halves
-#   (2 rows of 4): each of M5A-C, M6A-C at the quad's centre, so cell A's side (M6A-C) and cell B's side
-#   (M5A-C) have equal centroids; MRA and MRB at the replica's centre.
-# - Tail: one row of 16, MPN's 4 fingers in slots 3 and 7 from the centre each side (x = +-2.5 and +-6.5
-#   pitches), MT in the other 12: both centroids at the row centre, one gate line.
-# LVS: netgen compares the unit fingers merged into the schematic's devices, dummies with the schematic's dummies.
+# Arrangement (computed below from the sizes; the log prints each row's map and the centroid and rms spread of
+# every device, and the script stops if a centroid is off). Every device is a set of unit fingers, S left, D
+# right, gate contact on top; an m2 channel under each row carries the row's source and drain nets, one over
+# it its gate nets; m3 verticals join the rows and reach the ports. Each row is mirror-symmetric about its
+# group's centre and rows r and rows-1-r hold the same counts, so every device's centroid sits on its group's
+# centre in x and y; an odd count puts one finger at the centre of the middle row. d is a dummy.
+# - Sinks and MND (A1-A3 MSA1-3, B1-B3 MSB1-3, D MND), 7 rows of 28 (the middle row 29, half a pitch over)
+#   with substrate tap bars under rows 2 and 5; right half of each row from the centre out (the left mirrors it):
+#     row 6   B1 A2 B2 A3 B3 D  A1 B1 A2 B2 A3 B3 D  A1 d
+#     row 5   A2 B2 A3 B3 D  A1 B1 A2 B2 A3 B3 D  A1 B1 d
+#     row 4   B2 A3 B3 D  A1 B1 A2 B2 A3 B3 D  A1 B1 A2 d
+#     row 3   (D) A3 B3 D  A1 B1 A2 B2 A3 B3 D  A1 B1 A2 B2 d     (D) at the centre
+#     row 2   B3 D  A1 B1 A2 B2 A3 B3 D  A1 B1 A2 B2 A3 d
+#     row 1   D  A1 B1 A2 B2 A3 B3 D  A1 B1 A2 B2 A3 B3 d
+#     row 0   A1 B1 A2 B2 A3 B3 D  A1 B1 A2 B2 A3 B3 D  d
+#   4 fingers of each a row (MND 5 in row 3), the cycle turned one device a row, so each device takes every
+#   slot of the cycle once: all seven centroids at the array centre and rms spreads 39.4-39.6 um in x (MND
+#   38.8), 15.1 in y (MND 14.8). A linear gradient moves IT and IP/3 alike; a quadratic one nearly so.
+# - Quad (2 rows of 12) and beside it, in a well of its own, the replica (2 rows of 4):
+#     quad row 1   d 5A 6A 5B 6B 5C 6C | 6C 5C 6B 5B 6A 5A d      replica row 1   d RA RB | RB RA d
+#     quad row 0   d 6C 5C 6B 5B 6A 5A | 5A 6A 5B 6B 5C 6C d      replica row 0   d RB RA | RA RB d
+#   (5A-5C M5A-C, 6A-6C M6A-C, RA MRA, RB MRB.) Every half at its group's centre; row 1 reversed, so cell B's
+#   side (M5A-C, rms x 18.9, 14.8, 16.3 um) and cell A's side (M6A-C, 16.3, 14.8, 18.9) have equal first and
+#   second moments: a linear or quadratic gradient along the rows leaves the two cells' tails equal.
+# - Tail: d T P T T T T T P | P T T T T T P T d (T MT, P MPN): MPN at +-0.5 and +-6.5 pitches, where its mean
+#   square offset equals MT's, so both centroids sit at the row centre and both rms spreads are 17.7 um.
+# LVS (signoff): netgen compares 17 devices, the unit fingers merged into the schematic's (6 sinks, MND, 6 quad
+# halves, 2 replica halves, MT, MPN), and 12 ports; the 24 dummies are dropped as shorted on both sides.
 
 set out_dir build/layout
 file mkdir $out_dir
@@ -145,9 +156,44 @@ proc row_counts {n rows} {
     }
     return $counts
 }
+# All k-element subsets of a list.
+proc combinations {items k} {
+    if {$k == 0} { return [list {}] }
+    set out {}
+    for {set i 0} {$i <= [llength $items] - $k} {incr i} {
+        foreach rest [combinations [lrange $items [expr {$i + 1}] end] [expr {$k - 1}]] {
+            lappend out [concat [lindex $items $i] $rest]
+        }
+    }
+    return $out
+}
+# Indices of h of the slot offsets xs whose mean square is nearest that of all of them, the widest spaced
+# among equals.
+proc equal_moment_slots {xs h} {
+    set n [llength $xs]
+    if {$n > 16} { error "$n slots in a half row: too many for the moment search" }
+    set all 0.0
+    foreach x $xs { set all [expr {$all + $x * $x}] }
+    set target [expr {$all / $n}]
+    set best {}; set best_err 1e9; set best_gap -1
+    foreach combo [combinations [lsearch -all $xs *] $h] {
+        set sum 0.0
+        foreach i $combo { set sum [expr {$sum + [lindex $xs $i] ** 2}] }
+        set err [expr {abs($sum / $h - $target)}]
+        set gap 1e9
+        foreach a [lrange $combo 0 end-1] b [lrange $combo 1 end] { set gap [expr {min($gap, $b - $a)}] }
+        if {$err < $best_err - 1e-9 || (abs($err - $best_err) < 1e-9 && $gap > $best_gap)} {
+            set best $combo; set best_err $err; set best_gap $gap
+        }
+    }
+    return $best
+}
 # One row of a group, left to right: dummies, the left half (mirror of the right), the centre finger if
-# any, the right half, dummies. In a half row each device's k-th of h fingers wants slot (k + 1/2) S / h.
-proc row_slots {devices counts_of row end} {
+# any, the right half, dummies. In a half row each device's k-th of h fingers wants slot (k + 1/2) S / h;
+# ties go round the devices, one device further each row, when the group has a row for each device (each
+# device then takes every slot once: equal second moments), else every other half row is reversed (slot k
+# of one row pairs with slot S + 1 - k of the next).
+proc row_slots {devices counts_of row end rows} {
     set keyed {}
     set centre {}
     set ndev [llength $devices]
@@ -161,12 +207,27 @@ proc row_slots {devices counts_of row end} {
     foreach name $devices {
         set h [expr {[lindex [dict get $counts_of $name] $row] / 2}]
         for {set k 0} {$k < $h} {incr k} {
-            set ideal [expr {($k + 0.5) * $side / double($h) + 1e-3 * (($index + $row) % $ndev)}]
+            set turn [expr {$rows >= $ndev ? $row : 0}]
+            set ideal [expr {($k + 0.5) * $side / double($h) + 1e-3 * (($index + $turn) % $ndev)}]
             lappend keyed [list $ideal $name]
         }
         incr index
     }
     set right [lmap e [lsort -real -index 0 $keyed] {lindex $e 1}]
+    if {$rows < $ndev && $row % 2} { set right [lreverse $right] }
+    # Two devices of unequal counts (MT and MPN): the smaller one's slots chosen so that both have the same
+    # second moment about the centre, so a quadratic gradient too moves them alike; the most spread such set.
+    if {$ndev == 2 && [llength $centre] == 0} {
+        lassign $devices big small
+        if {[llength [lsearch -all $right $small]] > [llength [lsearch -all $right $big]]} { lassign $devices small big }
+        set h [llength [lsearch -all $right $small]]
+        if {$h < $side - $h} {
+            set xs {}
+            for {set i 0} {$i < $side} {incr i} { lappend xs [expr {$i + 0.5}] }
+            set right [lrepeat $side $big]
+            foreach i [equal_moment_slots $xs $h] { lset right $i $small }
+        }
+    }
     if {[llength $centre] > 1} { error "row $row: more than one device wants the centre ($centre)" }
     set slots [concat [lrepeat $end dum] [lreverse $right] $centre $right [lrepeat $end dum]]
     return $slots
@@ -241,7 +302,7 @@ foreach {group devices dummy block} $groups {
     foreach name $devices { dict set counts_of $name [row_counts $fingers($name) $block_rows($block)] }
     set width 0
     for {set r 0} {$r < $block_rows($block)} {incr r} {
-        set row_map($group,$r) [row_slots $devices $counts_of $r $end_dummies]
+        set row_map($group,$r) [row_slots $devices $counts_of $r $end_dummies $block_rows($block)]
         set width [expr {max($width, [llength $row_map($group,$r)])}]
     }
     # diffusion half extent of the widest row
@@ -379,13 +440,17 @@ foreach group $group_names {
     foreach name $group_devices($group) {
         set points [dict get $device_xy $name]
         if {[llength $points] != $fingers($name)} { error "$name: [llength $points] fingers drawn, $fingers($name) wanted" }
-        set sx 0.0; set sy 0.0
+        set sx 0.0; set sy 0.0; set sxx 0.0; set syy 0.0
         foreach point $points {
-            set sx [expr {$sx + [lindex $point 0] - $centre($group)}]
-            set sy [expr {$sy + [lindex $point 1] - $centre_y}]
+            set dx [expr {[lindex $point 0] - $centre($group)}]
+            set dy [expr {[lindex $point 1] - $centre_y}]
+            set sx [expr {$sx + $dx}]; set sy [expr {$sy + $dy}]
+            set sxx [expr {$sxx + $dx * $dx}]; set syy [expr {$syy + $dy * $dy}]
         }
         if {abs($sx) > 1e-6 || abs($sy) > 1e-6} { error "$name: centroid off its group's centre ($sx, $sy) um" }
-        puts "$name: $fingers($name) fingers, centroid at the $group centre ([format %.2f $centre($group)], [format %.2f $centre_y]) um"
+        set n [llength $points]
+        puts [format "%s: %d fingers, centroid at the %s centre (%.2f, %.2f) um, rms spread x %.1f y %.1f um" \
+            $name $n $group $centre($group) $centre_y [expr {sqrt($sxx / $n)}] [expr {sqrt($syy / $n)}]]
     }
 }
 
