@@ -32,7 +32,10 @@ xwells GPF GNF VDDA stailgm_wells_follower
 * Wire-load estimates: about 0.1 fF/um of metal-2 route over field, for routes of 50-500 um guessed for a
 * macro of about 200 x 150 um (no floorplan is drawn yet). Parasitic models, not designed capacitors.
 * stailgm_wires_core holds the routes from the pins and to the steering and mirror cells at the drawn core's
-* ports, not the core's own wiring.
+* ports, not the core's own wiring. The drawn Y side (stailgm_steer) carries its own wiring extracted: its tail
+* tracks and its NBIAS, QS and QSR nets inside the block. TA1-3 and TB1-3 here are the routes from the core's
+* tail ports to the Y side's; NBIAS, PBIAS, YP and YN in stailgm_wires_bias are routes from the Y side to the
+* mirrors and cascode bias, from the reference and from the pins. None lies inside the drawn block, so all stay.
 .subckt stailgm_wires_core XP XN DP DN TA1 TA2 TA3 TB1 TB2 TB3 VSS
 cxp XP VSS 15f
 cxn XN VSS 15f
