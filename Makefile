@@ -42,12 +42,13 @@ signoff: all
 clean:
 	rm -rf build
 
-# The schematic ELTP core under another name, for the headroom bench's replica of the extracted core's pairs.
-all: build/bench/eltp_replica.spice
-build/bench/eltp_replica.spice: build/xschem/stailgm_eltp.spice
+# The schematic ELTP core and Y side under other names, for the headroom bench's replicas of the extracted
+# blocks' devices.
+all: build/bench/eltp_replica.spice build/bench/steer_replica.spice
+build/bench/%_replica.spice: build/xschem/stailgm_%.spice
 	@mkdir -p $(@D)
-	sed 's/^\.subckt stailgm_eltp /.subckt eltp_replica /' $< > $@
-	@grep -q '^\.subckt eltp_replica ' $@ || { echo "no subckt stailgm_eltp in $<"; exit 1; }
+	sed 's/^\.subckt stailgm_$* /.subckt $*_replica /' $< > $@
+	@grep -q '^\.subckt $*_replica ' $@ || { echo "no subckt stailgm_$* in $<"; exit 1; }
 
 # 30 fixed-seed mismatch samples of the macro's linearity at tt and sf_cold (about 3 minutes on 8 cores); not
 # run by CI. Results go to build/mismatch/; the README records them.

@@ -1,7 +1,7 @@
 stailgm headroom: VDS - Vdsat of every signal-path device over the X sweep at Y = +200 mV, worst printed
-* Steering and mirror devices are read from their operating points. The extracted core's devices are renumbered,
-* so the pairs are read from a replica of the schematic core at the same terminal voltages (controlled-source
-* copies: the replica loads nothing). Margins are magnitudes, so one line serves nfet and pfet. A pair device
+* Mirror devices are read from their operating points. The extracted core's and Y side's devices are renumbered,
+* so the pairs, sinks, quad and quad tail are read from replicas of the schematic blocks at the same terminal
+* voltages (controlled-source copies: the replicas load nothing; the Y side's replica solves its own QS). Margins are magnitudes, so one line serves nfet and pfet. A pair device
 * under 10 nA (0.05% of full scale) is off: the steered-off cell at Y = +200 mV, whose tail node rises with no
 * current; it has no saturation to keep, and its points are left out of its margin. X is a quasi-static ramp
 * (80 us, as in the linearity bench): a transient keeps the sequencer's latches in their done state.
@@ -10,6 +10,7 @@ stailgm headroom: VDS - Vdsat of every signal-path device over the X sweep at Y 
 .include spice/stailgm.spice
 .include build/seq/stailgm_wake.spice
 .include build/bench/eltp_replica.spice
+.include build/bench/steer_replica.spice
 Vxd xd 0 pwl(0 -0.2 80u 0.2)
 Vyd yd 0 0.2
 Ven en_s 0 {vdd_logic}
@@ -30,17 +31,24 @@ Ertb1 rtb1 0 xdut.xcore.tb1 0 1
 Ertb2 rtb2 0 xdut.xcore.tb2 0 1
 Ertb3 rtb3 0 xdut.xcore.tb3 0 1
 xrep rxp rxn rdp rdn rta1 rta2 rta3 rtb1 rtb2 rtb3 0 eltp_replica
+* Y side replica: the schematic block renamed (build/bench/steer_replica.spice) on copies of the macro's nodes
+Eryp ryp 0 yp 0 1
+Eryn ryn 0 yn 0 1
+Ernbias rnbias 0 xdut.xcore.nbias 0 1
+Erpbias rpbias 0 xdut.xcore.pbias 0 1
+Ervdda rvdda 0 xdut.xcore.vdda 0 1
+xsrep ryp ryn rta1 rta2 rta3 rtb1 rtb2 rtb3 rnbias rpbias rvdda 0 steer_replica
 .control
 set num_threads=1
-save @m.xdut.xcore.xsteer.xmsa1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xsteer.xmsa1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xsteer.xmsa2.msky130_fd_pr__nfet_01v8[vds]
-save @m.xdut.xcore.xsteer.xmsa2.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xsteer.xmsa3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xsteer.xmsa3.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xcore.xsteer.xmsb1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xsteer.xmsb1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xsteer.xmsb2.msky130_fd_pr__nfet_01v8[vds]
-save @m.xdut.xcore.xsteer.xmsb2.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xsteer.xmsb3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xsteer.xmsb3.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xcore.xsteer.xmt.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xsteer.xmt.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xsteer.xm5a.msky130_fd_pr__pfet_01v8[vds]
-save @m.xdut.xcore.xsteer.xm5a.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xsteer.xm5b.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xsteer.xm5b.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xdut.xcore.xsteer.xm5c.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xsteer.xm5c.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xsteer.xm6a.msky130_fd_pr__pfet_01v8[vds]
-save @m.xdut.xcore.xsteer.xm6a.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xsteer.xm6b.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xsteer.xm6b.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xdut.xcore.xsteer.xm6c.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xsteer.xm6c.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xmirp.xmin.msky130_fd_pr__pfet_01v8[vds]
+save @m.xsrep.xmsa1.msky130_fd_pr__nfet_01v8[vds] @m.xsrep.xmsa1.msky130_fd_pr__nfet_01v8[vdsat] @m.xsrep.xmsa2.msky130_fd_pr__nfet_01v8[vds]
+save @m.xsrep.xmsa2.msky130_fd_pr__nfet_01v8[vdsat] @m.xsrep.xmsa3.msky130_fd_pr__nfet_01v8[vds] @m.xsrep.xmsa3.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xsrep.xmsb1.msky130_fd_pr__nfet_01v8[vds] @m.xsrep.xmsb1.msky130_fd_pr__nfet_01v8[vdsat] @m.xsrep.xmsb2.msky130_fd_pr__nfet_01v8[vds]
+save @m.xsrep.xmsb2.msky130_fd_pr__nfet_01v8[vdsat] @m.xsrep.xmsb3.msky130_fd_pr__nfet_01v8[vds] @m.xsrep.xmsb3.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xsrep.xmt.msky130_fd_pr__pfet_01v8[vds] @m.xsrep.xmt.msky130_fd_pr__pfet_01v8[vdsat] @m.xsrep.xm5a.msky130_fd_pr__pfet_01v8_lvt[vds]
+save @m.xsrep.xm5a.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xsrep.xm5b.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsrep.xm5b.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xsrep.xm5c.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsrep.xm5c.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xsrep.xm6a.msky130_fd_pr__pfet_01v8_lvt[vds]
+save @m.xsrep.xm6a.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xsrep.xm6b.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsrep.xm6b.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xsrep.xm6c.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsrep.xm6c.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xmirp.xmin.msky130_fd_pr__pfet_01v8[vds]
 save @m.xdut.xcore.xmirp.xmin.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xmirp.xmcin.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmirp.xmcin.msky130_fd_pr__pfet_01v8[vdsat]
 save @m.xdut.xcore.xmirp.xmout.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmirp.xmout.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xmirp.xmcout.msky130_fd_pr__pfet_01v8[vds]
 save @m.xdut.xcore.xmirp.xmcout.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xmirp.xmf.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xmirp.xmf.msky130_fd_pr__nfet_01v8_lvt[vdsat]
@@ -59,6 +67,7 @@ save @m.xrep.xmb1m.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrep.xmb1m.msky130_fd_
 save @m.xrep.xmb2p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xrep.xmb2m.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep.xmb2m.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrep.xmb2m.msky130_fd_pr__nfet_01v8_lvt[id]
 save @m.xrep.xmb3p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep.xmb3p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrep.xmb3p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xrep.xmb3m.msky130_fd_pr__nfet_01v8_lvt[vds]
 save @m.xrep.xmb3m.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrep.xmb3m.msky130_fd_pr__nfet_01v8_lvt[id] v(ready) v(vlogic) v(xdut.xcore.fast_b) v(xdut.xcore.clamp_b)
+save v(xdut.xcore.xsteer.qs) v(xsrep.qs)
 op
 if v(ready) < 0.95*v(vlogic)
   echo "Error: READY is low in the operating point: the sequencer is not in its done state"
@@ -74,13 +83,17 @@ end
 if vecmin(abs(@m.xdut.xcore.xmirn.xmin.msky130_fd_pr__pfet_01v8[id])) < 5u
   echo "Error: the N-side mirror input carries under 5 uA: the macro is not biased"
 end
+* the Y side's replica must find the extracted block's own quad source node
+if vecmax(abs(v(xdut.xcore.xsteer.qs) - v(xsrep.qs))) > 5m
+  echo "Error: the Y side replica's QS is over 5 mV from the extracted block's"
+end
 * worst over the sweep for each device, then the worst of each group and of all; the worst device's name goes
 * to the log
 set worst_name = none
 let worst = 1e9
 let margin_sink_mv = 1e9
 foreach dev msa1 msa2 msa3 msb1 msb2 msb3
-  let m = 1000 * vecmin(abs(@m.xdut.xcore.xsteer.x{$dev}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xsteer.x{$dev}.msky130_fd_pr__nfet_01v8[vdsat]))
+  let m = 1000 * vecmin(abs(@m.xsrep.x{$dev}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsrep.x{$dev}.msky130_fd_pr__nfet_01v8[vdsat]))
   if m < margin_sink_mv
     let margin_sink_mv = m
   end
@@ -92,8 +105,14 @@ end
 echo "margin_sink_mv = $&margin_sink_mv"
 * the quad's tail and its six halves
 let margin_quad_mv = 1e9
-foreach dev mt m5a m5b m5c m6a m6b m6c
-  let m = 1000 * vecmin(abs(@m.xdut.xcore.xsteer.x{$dev}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xsteer.x{$dev}.msky130_fd_pr__pfet_01v8[vdsat]))
+let m = 1000 * vecmin(abs(@m.xsrep.xmt.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsrep.xmt.msky130_fd_pr__pfet_01v8[vdsat]))
+let margin_quad_mv = m
+if m < worst
+  let worst = m
+  set worst_name = mt
+end
+foreach dev m5a m5b m5c m6a m6b m6c
+  let m = 1000 * vecmin(abs(@m.xsrep.x{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsrep.x{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
   if m < margin_quad_mv
     let margin_quad_mv = m
   end
