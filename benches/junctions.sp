@@ -30,9 +30,9 @@ if ready_awake < 0.95*v(vlogic)[0]
 end
 let worst = -10
 let worst0 = -10
-* p+ in VDDA wells: cascode-bias diode and its source, mirror drains and sources, PBIAS-diode drain, the NBIAS
-* leg's MPN drain, PBIAS slice, quad tail
-foreach node vcas xcas.cn dp dn xmirp.a xmirp.b xmirn.a xmirn.b xref.dpd xref.qsr xref.px xsteer.qs
+* p+ in VDDA wells: cascode-bias diode and its source, mirror drains and sources, PBIAS-diode drain, the Y
+* side's MPN drain (QSR), PBIAS slice, quad tail
+foreach node vcas xcas.cn dp dn xmirp.a xmirp.b xmirn.a xmirn.b xref.dpd xsteer.qsr xref.px xsteer.qs
   let fwd = v(xdut.xcore.{$node}) - vdda
   if vecmax(fwd) > worst
     let worst = vecmax(fwd)
@@ -41,8 +41,8 @@ foreach node vcas xcas.cn dp dn xmirp.a xmirp.b xmirn.a xmirn.b xref.dpd xref.qs
     let worst0 = fwd[0]
   end
 end
-* p+ in the source-tied wells: the quad halves' drains (the tails) in the QS well, the NBIAS leg's MQR drain in
-* the QSR well, the NBIAS slices' MQRF drain in the QSRF well
+* p+ in the source-tied wells: the quad halves' drains (the tails) in the QS well, the replica halves' drains
+* (NBIAS) in the QSR well, the NBIAS slices' MQRF drain in the QSRF well
 let fwd = v(xdut.xcore.ta1) - v(xdut.xcore.xsteer.qs)
 if vecmax(fwd) > worst
   let worst = vecmax(fwd)
@@ -85,7 +85,7 @@ end
 if fwd[0] > worst0
   let worst0 = fwd[0]
 end
-let fwd = v(xdut.xcore.nbias) - v(xdut.xcore.xref.qsr)
+let fwd = v(xdut.xcore.nbias) - v(xdut.xcore.xsteer.qsr)
 if vecmax(fwd) > worst
   let worst = vecmax(fwd)
 end

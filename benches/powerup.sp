@@ -59,7 +59,7 @@ save v(outp) v(outn) v(xdut.xcore.vdda) v(xdut.xcore.vcas) v(xdut.xcore.dp) v(xd
 save v(xdut.xcore.xmirp.a) v(xdut.xcore.xmirp.b) v(xdut.xcore.xmirn.a) v(xdut.xcore.xmirn.b)
 save v(xdut.xcore.xref.dpd) v(xdut.xcore.nbias) v(xdut.xcore.xref.px) v(xdut.xcore.xsteer.qs) v(xdut.xcore.xcas.cn)
 save v(xdut.xcore.ta1) v(xdut.xcore.ta2) v(xdut.xcore.ta3) v(xdut.xcore.tb1) v(xdut.xcore.tb2) v(xdut.xcore.tb3)
-save v(xdut.xcore.xref.qsr) v(xdut.xcore.xref.qsrf) v(xdut.xcore.xref.nx)
+save v(xdut.xcore.xsteer.qsr) v(xdut.xcore.xref.qsrf) v(xdut.xcore.xref.nx)
 * 2 ns max step: the clock edges are breakpoints, and little else moves before EN
 tran 2n $t_stop 0 2n
 let n_end = length(time) - 1
@@ -109,16 +109,16 @@ let asleep = (time ge $t_ramp)*before_en
 let off = 10*(asleep - 1)
 let vdda = v(xdut.xcore.vdda)
 let worst = -10
-* p+ in VDDA wells: cascode-bias diode and its source, mirror drains and sources, PBIAS-diode drain, the NBIAS
-* leg's MPN drain, PBIAS slice, quad tail
-foreach node vcas xcas.cn dp dn xmirp.a xmirp.b xmirn.a xmirn.b xref.dpd xref.qsr xref.px xsteer.qs
+* p+ in VDDA wells: cascode-bias diode and its source, mirror drains and sources, PBIAS-diode drain, the Y
+* side's MPN drain (QSR), PBIAS slice, quad tail
+foreach node vcas xcas.cn dp dn xmirp.a xmirp.b xmirn.a xmirn.b xref.dpd xsteer.qsr xref.px xsteer.qs
   let fwd = (v(xdut.xcore.{$node}) - vdda)*asleep + off
   if vecmax(fwd) > worst
     let worst = vecmax(fwd)
   end
 end
-* p+ in the source-tied wells: the quad halves' drains (the tails) in the QS well, the NBIAS leg's MQR drain in
-* the QSR well, the NBIAS slices' MQRF drain in the QSRF well
+* p+ in the source-tied wells: the quad halves' drains (the tails) in the QS well, the replica halves' drains
+* (NBIAS) in the QSR well, the NBIAS slices' MQRF drain in the QSRF well
 let fwd = (v(xdut.xcore.ta1) - v(xdut.xcore.xsteer.qs))*asleep + off
 if vecmax(fwd) > worst
   let worst = vecmax(fwd)
@@ -143,7 +143,7 @@ let fwd = (v(xdut.xcore.tb3) - v(xdut.xcore.xsteer.qs))*asleep + off
 if vecmax(fwd) > worst
   let worst = vecmax(fwd)
 end
-let fwd = (v(xdut.xcore.nbias) - v(xdut.xcore.xref.qsr))*asleep + off
+let fwd = (v(xdut.xcore.nbias) - v(xdut.xcore.xsteer.qsr))*asleep + off
 if vecmax(fwd) > worst
   let worst = vecmax(fwd)
 end

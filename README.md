@@ -87,11 +87,18 @@ rules), LVS match (24 devices with the dummies, 11 ports), 966.9 um2.
 | p core_linearity_mismatch, 30 seeds (% FS) | 1 | 0.26-0.49 | | | 0.39-0.77 | | 23% | met |
 | strong / weak cell tail at X = Y = +200 mV (uA, printed) | | 20.6 / 2.42 | 17.0 / 1.22 | 16.5 / 1.21 | 16.4 / 1.06 | 25.2 / 5.05 | | |
 
+The drawn Y side (layout/stailgm_steer.tcl, signoff/stailgm_steer.toml, from a `--only drc,lvs` run, not yet a
+CI run): no DRC violation (KLayout deck and Magic's full rules), LVS match (269 unit fingers, 24 of them dummies,
+merged into the schematic's 17 devices; 12 ports), 151.7 x 90.4 um, 13,780 um2. Its row steer_law waits for its
+post (signoff/pending). The macro configurations now take it extracted; the figures above predate that.
+
 Planted faults, each a patch in tests/faults applied to a copy, all caught in the run above:
 - startup_gate_vdda (the start-up injector's gate on VDDA) fails startup_injector (78-83% at every corner).
 - b_tail_fingers (cell B's three sinks with 11 fingers instead of 14) fails model_multiply (51-59% FS).
 - terminal_count and ready_from_release fail sequencer_bench (2 and 5 failed checks).
 - core_drain_swap (the drains of A1M and B1M, neighbours in row 0, swapped in the drawn core) fails the core's LVS.
+- steer_replica_open (the drain of one of MPN's fingers left off its track in the drawn Y side) fails the Y
+  side's LVS (from `signoff run signoff/stailgm_steer.toml --only faults`, not the run above).
 
 Full scale is 10.6 uA at tt (7.7-11.7 uA over the nine corners, linearity bench), against 17.2 uA before this
 revision: the three-stage core at about the same cell current has about 0.82 of the two-stage core's
@@ -117,6 +124,7 @@ Open, not rows (doc/design_review.rst, R43-R58):
 
     make test                               # builds everything and runs the measurement tests (pytest)
     signoff run signoff/stailgm_core.toml   # the drawn core: DRC, LVS, its rows on the core alone
+    signoff run signoff/stailgm_steer.toml  # the drawn Y side: DRC, LVS, its Y-law row in the macro
     signoff run signoff/stailgm.toml        # the macro's sign-off at its five corners
     signoff run signoff/stailgm_fs.toml     # the macro's signal-path rows at fs cold and fs hot
     signoff run signoff/stailgm_res.toml    # the same rows at 1.62 V with res/cap low (all four: make signoff)
@@ -133,7 +141,7 @@ of SIGNOFF PASS is signed off; SIGNOFF OPEN means all that failed is on the pend
 | folder | what |
 |---|---|
 | xschem/ | leaf cells: reference, ELTP core, Y steering, mirror, cascode bias, header, clamp |
-| layout/ | the ELTP core's layout, a Magic Tcl script |
+| layout/ | the ELTP core's and the Y side's layouts, Magic Tcl scripts |
 | model/ | the Verilog-A model and its block-simulation decks |
 | spice/stailgm.spice | the top level |
 | rtl/, seq/ | the wake sequencer, its synthesis, Icarus benches and OpenROAD flow |
