@@ -134,6 +134,7 @@ proc tap_ring {name type x1 y1 x2 y2} {
 # Per-row finger counts of a device of n fingers over rows: mirror pairs within a row, rows r and
 # rows-1-r alike, an odd finger at the centre of the middle row; the least filled row takes the next pair.
 proc row_counts {n rows} {
+    set count $n
     set counts [lrepeat $rows 0]
     set mid [expr {$rows % 2 ? $rows / 2 : -1}]
     if {$n % 2} {
@@ -148,7 +149,7 @@ proc row_counts {n rows} {
             if {$need > $n} continue
             if {$best < 0 || [lindex $counts $r] < [lindex $counts $best]} { set best $r }
         }
-        if {$best < 0} { error "$n fingers left that no row pair can take symmetrically" }
+        if {$best < 0} { error "$count fingers over $rows rows: a symmetric count is a multiple of 4 (2 more with an odd number of rows, 1 more at the centre); change the count or the rows" }
         set mirror [expr {$rows - 1 - $best}]
         lset counts $best [expr {[lindex $counts $best] + 2}]
         if {$mirror != $best} { lset counts $mirror [expr {[lindex $counts $mirror] + 2}] }
