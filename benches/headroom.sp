@@ -99,6 +99,7 @@ save @m.xdut.xcore.xmirp.xmfs.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xmirp.
 save @m.xdut.xcore.xmirn.xmfs.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xmirn.xmfs.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xcore.xmirp.xmin.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xmirn.xmin.msky130_fd_pr__pfet_01v8[id]
 save v(ready) v(vlogic) v(xdut.xcore.fast_b) v(xdut.xcore.clamp_b)
+save v(xdut.xcore.xsteer.qs) v(xsrep.qs) v(xdut.xcore.xsteer.qsr) v(xsrep.qsr)
 op
 if v(ready) < 0.95*v(vlogic)
   echo "Error: READY is low in the operating point: the sequencer is not in its done state"
@@ -107,6 +108,10 @@ if v(xdut.xcore.fast_b) < 0.95*v(vlogic) | v(xdut.xcore.clamp_b) < 0.95*v(vlogic
   echo "Error: FAST or the output clamp is on in the operating point: the sequencer is not in its done state"
 end
 tran 1u 246u 0 0.2u
+* the Y side's replica must sit where the drawn block does: its QS and QSR against the block's labelled nodes
+if vecmax(abs(v(xdut.xcore.xsteer.qs) - v(xsrep.qs))) > 5m | vecmax(abs(v(xdut.xcore.xsteer.qsr) - v(xsrep.qsr))) > 5m
+  echo "Error: the Y side replica's QS or QSR is over 5 mV from the drawn block's"
+end
 * a dead or unbiased macro would read well inside every margin: each mirror input carries 15-30 uA at X = 0
 if vecmin(abs(@m.xdut.xcore.xmirp.xmin.msky130_fd_pr__pfet_01v8[id])) < 5u
   echo "Error: the P-side mirror input carries under 5 uA: the macro is not biased"
