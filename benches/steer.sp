@@ -5,6 +5,12 @@ stailgm steer: the Y law, X ramped -50..+50 mV at 17 Y levels -200..+200 mV (25 
 .include benches/fixture.spice
 .include build/seq/seq_done.spice
 .include spice/stailgm.spice
+* the macro's blocks as schematics: where a configuration lists a block, the sign-off puts its own netlist in place
+.include build/xschem/stailgm_header.spice
+.include build/xschem/stailgm_ref.spice
+.include build/xschem/stailgm_casbias.spice
+.include build/xschem/stailgm_mirror.spice
+.include build/xschem/stailgm_clamp.spice
 .include build/seq/stailgm_wake.spice
 .param settle=2u ramp=4u edge=0.1u period={settle+ramp}
 .csparam settle={settle} ramp={ramp}
