@@ -69,10 +69,10 @@ xmirn dnm outn gn gn vcas nbias vdda 0 stailgm_mirror
 Xcolp outp outp 0 0 sky130_fd_pr__nfet_01v8 L=1 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 Xcoln outn outn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 
-* Nodesets on each output mirror's follower loop (input, gate line, input cascode's source), from the supply:
-* solved from scratch at each sweep point (HSPICE mode), the loop otherwise falls back to gmin stepping
-.nodeset v(dp1)={vdd-0.75} v(gp1)={vdd-1.18} v(xmirp1.a)={vdd-0.34} v(dn1)={vdd-0.75} v(gn1)={vdd-1.18} v(xmirn1.a)={vdd-0.34}
-.nodeset v(dpm)={vdd-0.75} v(gp)={vdd-1.18} v(xmirp.a)={vdd-0.34} v(dnm)={vdd-0.75} v(gn)={vdd-1.18} v(xmirn.a)={vdd-0.34}
+* Nodesets on each output mirror's follower loop (the mirror's input and its gate line), from the supply: solved
+* from scratch at each sweep point (HSPICE mode), the loop otherwise falls back to gmin stepping
+.nodeset v(dp1)={vdd-0.75} v(gp1)={vdd-1.18} v(dn1)={vdd-0.75} v(gn1)={vdd-1.18}
+.nodeset v(dpm)={vdd-0.75} v(gp)={vdd-1.18} v(dnm)={vdd-0.75} v(gn)={vdd-1.18}
 
 .control
 set num_threads=1
