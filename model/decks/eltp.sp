@@ -7,6 +7,7 @@ stailgm model block: the ELTP core alone, one cell's three tails from kit sinks 
 .include @DIR@/cells.spice
 .include @ROOT@/model/decks/bias_awake.spice
 .include @ROOT@/model/decks/drains.spice
+.include @ROOT@/model/decks/drains_nodeset.spice
 .param vg=0.6 cell_a=1
 Btopp dpm 0 I = @ICM@ - (i(vmta1) + i(vmta2) + i(vmta3) + i(vmtb1) + i(vmtb2) + i(vmtb3)) / 2
 Btopn dnm 0 I = @ICM@ - (i(vmta1) + i(vmta2) + i(vmta3) + i(vmtb1) + i(vmtb2) + i(vmtb3)) / 2

@@ -4,6 +4,9 @@ stailgm model block: output mirror with its bias, input current from a kit sink,
 .include @ROOT@/model/decks/bias_awake.spice
 .include @ROOT@/build/xschem/stailgm_mirror.spice
 xmir in out g g vcas nbias vdda 0 stailgm_mirror
+* nodesets on the follower loop (the mirror's input and its gate line) at the macro's drain current, from the
+* supply: in HSPICE mode each sweep point is solved from scratch, and without them the loop falls back to gmin
+.nodeset v(in)={vdd-0.75} v(g)={vdd-1.18}
 * input: a kit sink as the pair drains are, its gate swept
 Vgin gin 0 0.6
 Vmin in ins 0

@@ -6,6 +6,7 @@ stailgm model block: Y steering with its bias, loaded by the ELTP core at X = +2
 .include @DIR@/cells.spice
 .include @ROOT@/model/decks/bias_awake.spice
 .include @ROOT@/model/decks/drains.spice
+.include @ROOT@/model/decks/drains_nodeset.spice
 .include @ROOT@/build/xschem/stailgm_steer.spice
 * X at full scale and Y: 1 kOhm a side about 1.10 V and 0.15 V, as in the benches
 Vxd xd 0 0.2
