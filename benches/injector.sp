@@ -1,0 +1,40 @@
+stailgm start-up injector: current left in MSU at the on-state operating point, as % of the reference current
+* The short check of the start-up leg (the startup bench reads it after its ramps and a wake); EN high, CLK
+* held low, sequencer done, X = Y = +200 mV. The reference current is that of the beta multiplier's diode MP1.
+.include benches/fixture.spice
+.include build/seq/seq_done.spice
+.include benches/mirror_nodeset.spice
+.include spice/stailgm.spice
+.include build/seq/stailgm_wake.spice
+Vxd xd 0 0.2
+Vyd yd 0 0.2
+Ven en_s 0 {vdd_logic}
+Ren en_s en 1k
+Vclk clk_s 0 0
+Rclk clk_s clk 1k
+xdut vdd vddl 0 xp xn yp yn en clk outp outn ready stailgm
+.control
+set num_threads=1
+save all @m.xdut.xcore.xref.xmp1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xref.xmsu.msky130_fd_pr__nfet_01v8[id]
+op
+if v(ready) < 0.95*v(vlogic)
+  echo "Error: READY is low in the operating point: the sequencer is not in its done state"
+end
+if v(xdut.xcore.fast_b) < 0.95*v(vlogic) | v(xdut.xcore.clamp_b) < 0.95*v(vlogic)
+  echo "Error: FAST or the output clamp is on in the operating point: the sequencer is not in its done state"
+end
+let iref = @m.xdut.xcore.xref.xmp1.msky130_fd_pr__pfet_01v8[id]
+let isu = @m.xdut.xcore.xref.xmsu.msky130_fd_pr__nfet_01v8[id]
+if abs(iref) < 1e-6
+  echo "Error: the operating point has no reference current"
+end
+* awake means biased: the output column carries the mirror's quiescent current (about 35 uA at tt)
+if i(vmp) < 10e-6
+  echo "Error: the output mirror carries under 10 uA: the macro is not biased"
+end
+let injector_on_pct = 100*abs(isu/iref)
+let iref_ua = 1e6*abs(iref)
+echo "injector_on_pct = $&injector_on_pct"
+echo "iref_ua = $&iref_ua"
+.endc
+.end
