@@ -12,6 +12,7 @@ stailgm model block: the bias wakes, SLEEP falling at 50 ns, with FAST held high
 .include @ROOT@/build/xschem/stailgm_casbias.spice
 .include @ROOT@/build/xschem/stailgm_steer.spice
 .include @ROOT@/model/decks/drains.spice
+.include @ROOT@/model/decks/drains_nodeset.spice
 .include @ROOT@/spice/stailgm.spice
 .param awake=0 fast_on=0
 Vsup vdd 0 {vdd}
