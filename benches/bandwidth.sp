@@ -1,6 +1,7 @@
 stailgm bandwidth: AC from X to out = I(OUTP) - I(OUTN) into the column diodes, Y = +200 mV, X at 0
 .include benches/fixture.spice
 .include build/seq/seq_done.spice
+.include benches/mirror_nodeset.spice
 .include spice/stailgm.spice
 .include build/seq/stailgm_wake.spice
 Vxd xd 0 dc 0 ac 1

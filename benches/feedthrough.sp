@@ -3,6 +3,7 @@ stailgm X feedthrough at Y = 0, before trim: (out(X=+200 mV) - out(X=-200 mV))/2
 * the end of each hold: a transient keeps the sequencer's latches in the done state (a DC sweep re-solved them).
 .include benches/fixture.spice
 .include build/seq/seq_done.spice
+.include benches/mirror_nodeset.spice
 .include spice/stailgm.spice
 .include build/seq/stailgm_wake.spice
 Vxd xd 0 pwl(0 -0.2 10u -0.2 10.1u 0.2 20u 0.2 20.1u -0.2 30u -0.2 30.1u 0.2 40u 0.2)

@@ -7,6 +7,7 @@ stailgm headroom: VDS - Vdsat of every signal-path device over the X sweep at Y 
 * (80 us, as in the linearity bench): a transient keeps the sequencer's latches in their done state.
 .include benches/fixture.spice
 .include build/seq/seq_done.spice
+.include benches/mirror_nodeset.spice
 .include spice/stailgm.spice
 .include build/seq/stailgm_wake.spice
 .include build/bench/eltp_replica.spice

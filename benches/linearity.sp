@@ -5,6 +5,7 @@ stailgm linearity: X ramped -200..+200 mV at Y = +200 mV, out = I(OUTP) - I(OUTN
 * (FAST and CLAMP on) read as a point of the curve.
 .include benches/fixture.spice
 .include build/seq/seq_done.spice
+.include benches/mirror_nodeset.spice
 .include spice/stailgm.spice
 .include build/seq/stailgm_wake.spice
 Vxd xd 0 pwl(0 -0.2 80u 0.2)

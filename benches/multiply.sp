@@ -5,6 +5,7 @@ stailgm multiply: 5 x 5 grid of X and Y, out = I(OUTP) - I(OUTN) into the column
 * starts from; a DC sweep re-solved them at every point, and a flip read as a grid point.
 .include benches/fixture.spice
 .include build/seq/seq_done.spice
+.include benches/mirror_nodeset.spice
 .include spice/stailgm.spice
 .include build/seq/stailgm_wake.spice
 Vxd xd 0 pwl(0 -0.2 10u -0.2 10.1u -0.1 20u -0.1 20.1u 0 30u 0 30.1u 0.1 40u 0.1 40.1u 0.2 50u 0.2 50.1u -0.2

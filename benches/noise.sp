@@ -7,6 +7,7 @@ stailgm noise: differential output current noise I(OUTP) - I(OUTN) at X = Y = +2
 * bench (W=0.69 L=90, the averaging string's 0p69 kind) shows that the poly resistors make thermal noise.
 .include benches/fixture.spice
 .include build/seq/seq_done.spice
+.include benches/mirror_nodeset.spice
 .include spice/stailgm.spice
 .include build/seq/stailgm_wake.spice
 .option sparse

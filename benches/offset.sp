@@ -4,6 +4,7 @@ stailgm offset: static output at X = Y = 0 as % of full scale, signed; out = I(O
 * transient keeps the sequencer's latches in the done state that the operating point starts from.
 .include benches/fixture.spice
 .include build/seq/seq_done.spice
+.include benches/mirror_nodeset.spice
 .include spice/stailgm.spice
 .include build/seq/stailgm_wake.spice
 Vxd xd 0 pwl(0 0 10u 0 10.1u 0.2)

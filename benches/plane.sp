@@ -5,6 +5,7 @@ stailgm plane: X ramped -200..+200 mV at 17 Y levels -200..+200 mV (25 mV apart)
 * go to their own file plane_K.txt (K = 0..16 from Y = -200 mV) for python3 -m stailgm_meas.post plane.
 .include benches/fixture.spice
 .include build/seq/seq_done.spice
+.include benches/mirror_nodeset.spice
 .include spice/stailgm.spice
 .include build/seq/stailgm_wake.spice
 * settle: the tails and drains after each Y step (2 us; a 2x slower ramp read 0.01% FS more on the earlier design)

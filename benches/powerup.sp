@@ -4,6 +4,7 @@ stailgm power-up in the legal order: VDD and VDD_LOGIC ramp from 0 V in 10 us, E
 * before EN, and the largest p+ over n-well forward bias (as junctions.sp) in the asleep interval after the ramp.
 .include benches/fixture.spice
 .include build/seq/seq_done.spice
+.include benches/mirror_nodeset.spice
 .include spice/stailgm.spice
 .include build/seq/stailgm_wake.spice
 .option method=gear

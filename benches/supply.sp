@@ -3,6 +3,7 @@ stailgm supply: full scale (out at X = Y = +200 mV) at VDD = 1.62, 1.8 and 1.98 
 * sensitivity is the change from 1.62 to 1.98 V per volt, as % of the 1.8 V full scale.
 .include benches/fixture.spice
 .include build/seq/seq_done.spice
+.include benches/mirror_nodeset.spice
 .include spice/stailgm.spice
 .include build/seq/stailgm_wake.spice
 Vxd xd 0 0.2

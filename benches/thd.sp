@@ -2,6 +2,7 @@ stailgm THD: 1 MHz, 300 mVpp differential X, Y = +200 mV; out = I(OUTP) - I(OUTN
 * 14 periods; the post script takes the last 8 whole periods.
 .include benches/fixture.spice
 .include build/seq/seq_done.spice
+.include benches/mirror_nodeset.spice
 .include spice/stailgm.spice
 .include build/seq/stailgm_wake.spice
 Vxd xd 0 sin(0 0.15 1meg)

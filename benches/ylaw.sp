@@ -5,6 +5,7 @@ stailgm Y law: Y ramped -200..+200 mV at X = +200 mV, out = I(OUTP) - I(OUTN) in
 * latches kept in the done state that the operating point starts from.
 .include benches/fixture.spice
 .include build/seq/seq_done.spice
+.include benches/mirror_nodeset.spice
 .include spice/stailgm.spice
 .include build/seq/stailgm_wake.spice
 Vxd xd 0 0.2
