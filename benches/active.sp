@@ -3,6 +3,7 @@ stailgm active current: awake and ready, CLK running, X = Y = 0; VDD + VDD_LOGIC
 * the column's mirror outputs draw from the fixture's Vcol, printed apart and not counted.
 .include benches/fixture.spice
 .include build/seq/seq_done.spice
+.include benches/mirror_nodeset.spice
 .include spice/stailgm.spice
 .include build/seq/stailgm_wake.spice
 .option method=gear
@@ -22,7 +23,8 @@ end
 if v(xdut.xcore.fast_b) < 0.95*v(vlogic) | v(xdut.xcore.clamp_b) < 0.95*v(vlogic)
   echo "Error: FAST or the output clamp is on in the operating point: the sequencer is not in its done state"
 end
-tran 0.5n 1.5u
+* 2 ns step cap: the clock's edges are breakpoints with fine steps after them
+tran 0.5n 1.5u 0 2n
 meas tran isup avg i(vsup) from=0.5u to=1.5u
 meas tran ilogic avg i(vlogic) from=0.5u to=1.5u
 meas tran icolumn avg i(vcol) from=0.5u to=1.5u
