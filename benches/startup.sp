@@ -3,6 +3,7 @@ stailgm start-up: reference current after 10 us and 1 ms supply ramps from 0 V (
 * current is that of the beta multiplier's diode MP1; the start-up leg is its one injector MSU.
 .include benches/fixture.spice
 .include build/seq/seq_done.spice
+.include benches/mirror_nodeset.spice
 .include spice/stailgm.spice
 .include build/seq/stailgm_wake.spice
 .option method=gear
@@ -63,7 +64,9 @@ alterparam clk_start = 10n
 alterparam t_wake = 0.5u
 reset
 save all @m.xdut.xcore.xref.xmp1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xref.xmsu.msky130_fd_pr__nfet_01v8[id]
-tran 0.2n 2.5u
+* 2 ns step cap: the clock's and EN's edges are breakpoints with fine steps after them; the figures are read at
+* the record's end
+tran 0.2n 2.5u 0 2n
 let iref = @m.xdut.xcore.xref.xmp1.msky130_fd_pr__pfet_01v8[id]
 let isu = @m.xdut.xcore.xref.xmsu.msky130_fd_pr__nfet_01v8[id]
 let iref_ratio = iref[length(iref)-1]/$iref_on

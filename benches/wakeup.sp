@@ -4,6 +4,7 @@ stailgm wake-up: asleep with CLK running, EN rises at four phases of CLK; X = Y 
 * (EN low resets all) and records READY, so the output's error once READY is up is judged too.
 .include benches/fixture.spice
 .include build/seq/seq_done.spice
+.include benches/mirror_nodeset.spice
 .include spice/stailgm.spice
 .include build/seq/stailgm_wake.spice
 .option method=gear
@@ -16,6 +17,9 @@ Ren en_s en 1k
 Vclk clk_s 0 pulse(0 {vdd_logic} 10n 0.5n 0.5n 9.5n 20n)
 Rclk clk_s clk 1k
 xdut vdd vddl 0 xp xn yp yn en clk outp outn ready stailgm
+* time-step grid: breakpoints every 1 ns from the first EN phase to READY of the last (295-615 ns), a node of its own
+Vgrid grid 0 pulse(0 1 295n 1n 1n 1n 4n 80)
+Rgrid grid 0 1meg
 .control
 set num_threads=1
 set wr_singlescale
@@ -39,7 +43,9 @@ alterparam enlevel = 0
 foreach phase 1 2 3 4
   alterparam phase = $phase
   reset
-  tran 0.2n 1.1u
+  * 2 ns step cap, with a 1 ns breakpoint grid from EN to READY: fine steps over the wake, coarse asleep and
+  * after READY, where little moves
+  tran 0.2n 1.1u 0 2n
   let en = v(en)
   let ready = v(ready)
   let out = i(vmp) - i(vmn)
