@@ -89,7 +89,9 @@ rules), LVS match (24 devices with the dummies, 11 ports), 966.9 um2.
 
 Planted faults, each a patch in tests/faults applied to a copy, all caught in the run above:
 - startup_gate_vdda (the start-up injector's gate on VDDA) fails startup_injector (78-83% at every corner).
+  It now targets the short row startup_injector_on (benches/injector.sp): 78.4-82.5% at the five corners.
 - b_tail_fingers (cell B's three sinks with 11 fingers instead of 14) fails model_multiply (51-59% FS).
+  It now targets multiply_typical: 51.8% FS at tt.
 - terminal_count and ready_from_release fail sequencer_bench (2 and 5 failed checks).
 - core_drain_swap (the drains of A1M and B1M, neighbours in row 0, swapped in the drawn core) fails the core's LVS.
 
@@ -112,6 +114,9 @@ Open, not rows (doc/design_review.rst, R43-R58):
 - `make linearity-mismatch` (30 seeds at tt and sf cold) was not re-run for this revision.
 - CI took 51 minutes, over the 30 it aims at: the planted faults rerun the model and start-up benches at five
   corners (21 minutes), and the core bench falls back to gmin stepping at each sweep point (design notes).
+  Since then the faults target short rows, nodesets keep every awake DC point off gmin stepping, and the wake
+  benches step coarsely outside the wake (design notes, R83; the new targets' figures from `signoff sim` of each
+  patched copy, schematic blocks with the core extracted). CI has not been timed again.
 
 ## Commands
 
