@@ -828,6 +828,15 @@ the same corner.
      - the clock buffer's charge per edge, averaged over 1 us, depends on the steps through each edge
      - reverted: the bench keeps its 0.5 ns cap. The active bench's 2 ns cap moves its VDD_LOGIC part the same
        way, by 0.02 nA of idd_ua's 289.54 uA (unchanged to the printed digits): kept
+   * - plane bench with a 1 us step cap (five of its 0.2 us samples): plane_pct_fs 0.71872 -> 0.74522 at tt,
+       539 steps against 1729
+     - the quasi-static staircase is not static at that step: each Y step and the ramp's turn settle over the
+       2 us hold
+     - reverted: the ramp benches (plane, linearity, Y law, headroom) keep their caps
+   * - the noise bench still falls back at the operating points of its .noise runs and at the resistor check's
+       point (4, from 7), each after an operating point that converged from the nodesets
+     - not found; the bench runs once, at tt, in 24 s
+     - left
 
 The planted faults now fail short benches. b_tail_fingers reran the model bench at five corners (about 14
 minutes a corner in the CI run); it now fails multiply_typical at tt alone: 51.80% FS against 2 in 34 s (the
