@@ -7,6 +7,7 @@ stailgm headroom: VDS - Vdsat of every signal-path device, X swept at Y = -200, 
 * as the linearity bench, each after a 2 us settle): a transient keeps the sequencer's latches done.
 .include benches/fixture.spice
 .include build/seq/seq_done.spice
+.include benches/mirror_nodeset.spice
 .include spice/stailgm.spice
 .include build/seq/stailgm_wake.spice
 .include build/bench/eltp_replica.spice
