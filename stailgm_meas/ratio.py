@@ -42,7 +42,8 @@ def subckt_devices(netlist, name):
                 continue
             if nets.index(model) != 4:
                 raise MeasurementError(f"{name}: {words[0]}: a MOSFET needs four nets before its model: {line}")
-            devices.append((words[0], nets[0], nets[1], nets[2], model))
+            # SPICE nets are case-blind: Magic writes ports as labelled and inner nets in lower case
+            devices.append((words[0], nets[0].upper(), nets[1].upper(), nets[2].upper(), model))
     if not found:
         raise MeasurementError(f"no .subckt {name} in the netlist")
     return devices

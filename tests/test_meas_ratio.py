@@ -22,7 +22,7 @@ def test_missing_subckt_tail_or_sink_fails():
     text = CASE.read_text()
     with pytest.raises(MeasurementError, match="no .subckt stailgm_steer"):
         subckt_devices(text.replace(".subckt stailgm_steer", ".subckt steer_x"), "stailgm_steer")
-    no_tail = text.replace("X0 QS PBIAS VDDA VDDA", "X0 QS PBIAS VDDX VDDA").replace("X1 VDDA PBIAS QS", "X1 VDDA NBIAS QS")
+    no_tail = text.replace("X0 QS PBIAS VDDA VDDA", "X0 QS PBIAS VDDX VDDA").replace("X1 VDDA PBIAS qs", "X1 VDDA NBIAS qs")
     with pytest.raises(MeasurementError, match="no quad tail"):
         classify(subckt_devices(no_tail, "stailgm_steer"))
     no_sink = text.replace("X9 VSS NBIAS TB2 VSS", "X9 VSS PBIAS TB2 VSS")
