@@ -1026,60 +1026,3 @@ before its redraw unless noted). "law" is the steer bench's figure (small-X slop
        L=39 between
      - MCB and the mirror devices share one budget at 1.62 V with slow PMOS cold, about 120 mV over the two
        Vdsat: L=39 gives each about 60 mV
-
-   * - core bench: 83 of its 84 DC points fell back to gmin stepping at tt (31-84 over the five corners), 70 s
-     - in HSPICE mode each point is solved from scratch, and the output mirror's follower loop (MF driving
-       MIN's gate line) does not converge from there
-     - nodesets on each mirror's input (VDD - 0.75 V) and gate line (VDD - 1.18 V); at tt, ss cold and ff hot
-       they sit 0.71-0.78 and 1.09-1.25 V under VDD. No point falls back, 9-10 s at every corner; core_dev_pct_fs
-       0.29224 -> 0.29214 (tt), 0.42174 -> 0.42174 (ss cold), 0.50752 (sf cold), 0.44520 (fs cold), 0.17325 ->
-       0.17325 (ff hot)
-   * - model bench: the steering block's sweep fell back at 16 of 17 points, the mirror block's at 233 of 451,
-       the ELTP block's at 289 of 306, the macro's full-scale point and the bias wake's awake point too; 177 s at tt
-     - the same loop in the block decks
-     - model/decks/drains_nodeset.spice (steering, ELTP, bias wake), mirror.sp its own, the macro decks'
-       benches/mirror_nodeset.spice: no fallback at tt, ss cold, ff hot; 37 s at tt. fs_error_pct -0.11994 ->
-       -0.11979, error_pct_fs 0.42998 -> 0.43003 (tt); the sequencer bench's model card the same to 6 digits
-   * - a third nodeset, on the input cascode's source (MIN's drain, VDD - 0.34 V), left 26 points of the mirror
-       block's sweep at ss cold on gmin stepping
-     - that node moves from 1.21 to 1.45 V over the sweep's 0.1-164 uA of input current
-     - nodesets on the input and the gate line only: no fallback
-   * - macro benches: the awake operating point fell back once in multiply, plane, thd, active, bandwidth,
-       supply, powerup, startup and wakeup (and again at the transient's own start), stability at 35 of its 45
-     - the same loop, in the macro
-     - benches/mirror_nodeset.spice in each bench with an awake operating point, stability's own one level
-       down: figures the same to the printed digits (multiply 0.5195, plane 0.71872, thd -53.312 dBc, stability
-       65.153 deg, active 289.54 uA, powerup's five figures)
-   * - the zero-supply operating points at the start of the startup and powerup ramps still fall back
-     - the macro is unbiased there with X and Y at their common modes; it falls back with no nodeset at all
-     - left: one point each, a small share of those benches
-   * - junctions bench with one step cap: fwd_switching_mv 176.15 at 1 ns and 176.00 at 2 ns (176.54 at 2 ns with
-       trtol=1) against 176.92 at 0.2 ns, tt
-     - the peak is 2.4 ns wide, 35 ns after EN, on the difference of two nodes; a cap coarse enough to save time
-       samples it low
-     - 2 ns cap with a 1 ns breakpoint grid (a PULSE source with a pulse count, on a node of its own) over the wake
-       and the return to sleep: 176.92 mV, 7334 steps against 18118, 147 s against 338
-   * - wakeup with a 2 ns cap alone: clamped peak 18.507% FS against 18.46 (1 ns: 18.488)
-     - the same sampling of the clamp's transient
-     - the grid over 295-615 ns (every EN phase to its READY) with a 2 ns cap: t_wake 242.41 -> 242.42 ns,
-       ready_error 0.15701 -> 0.15702%, clamped peak 18.46 -> 18.44% FS; 3695-3716 steps a phase against 7043-7058
-   * - power-down bench with a 2 ns cap: idd_na 0.222 -> 0.426 at tt, all of it in VDD_LOGIC (0.120 -> 0.324 nA)
-     - the clock buffer's charge per edge, averaged over 1 us, depends on the steps through each edge
-     - reverted: the bench keeps its 0.5 ns cap. The active bench's 2 ns cap moves its VDD_LOGIC part the same
-       way, by 0.02 nA of idd_ua's 289.54 uA (unchanged to the printed digits): kept
-   * - plane bench with a 1 us step cap (five of its 0.2 us samples): plane_pct_fs 0.71872 -> 0.74522 at tt,
-       539 steps against 1729
-     - the quasi-static staircase is not static at that step: each Y step and the ramp's turn settle over the
-       2 us hold
-     - reverted: the ramp benches (plane, linearity, Y law, headroom) keep their caps
-   * - the noise bench still falls back at the operating points of its .noise runs and at the resistor check's
-       point (4, from 7), each after an operating point that converged from the nodesets
-     - not found; the bench runs once, at tt, in 24 s
-     - left
-
-The planted faults now fail short benches. b_tail_fingers reran the model bench at five corners (about 14
-minutes a corner in the CI run); it now fails multiply_typical at tt alone: 51.80% FS against 2 in 34 s (the
-patch applied to a copy, signoff sim of the multiply bench). startup_gate_vdda reran the start-up bench's three
-transients at five corners; it now fails the project row startup_injector_on (benches/injector.sp, the injector's
-current at the on-state operating point over the reference current): 78.4-82.5% at the five corners, 29 s for
-all five, against under 1e-4% on the design. The startup_injector row and its bench stay as they were.
