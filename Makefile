@@ -38,6 +38,7 @@ signoff: all
 	signoff run signoff/stailgm.toml
 	signoff run signoff/stailgm_fs.toml
 	signoff run signoff/stailgm_res.toml
+	signoff run signoff/stailgm_steer.toml
 
 clean:
 	rm -rf build
