@@ -4,6 +4,7 @@ stailgm Y feedthrough at X = 0, before trim: peak |out(Y) - out(Y = 0)| over Y -
 * transient keeps the sequencer's latches in the done state that the operating point starts from.
 .include benches/fixture.spice
 .include build/seq/seq_done.spice
+.include benches/mirror_nodeset.spice
 .include spice/stailgm.spice
 .include build/seq/stailgm_wake.spice
 Vxd xd 0 pwl(0 0 80u 0 80.1u -0.2 90u -0.2 90.1u 0.2 100u 0.2 100.1u -0.2 110u -0.2 110.1u 0.2 120u 0.2)

@@ -92,6 +92,7 @@ def deck(root, header, netlist, tail, sinks):
              f".include {header}", f".include {netlist}", cells.replace("\n ", "\n").rstrip(),
              kit.replace("\n ", "\n").rstrip(),
              f".include {root / 'benches/fixture.spice'}", f".include {root / 'build/seq/seq_done.spice'}",
+             f".include {root / 'benches/mirror_nodeset.spice'}",
              f".include {root / 'spice/stailgm.spice'}", f".include {root / 'build/seq/stailgm_wake.spice'}",
              ".param point=0", "Vxd xd 0 {point}", "Vyd yd 0 {point}", "Ven en_s 0 {vdd_logic}",
              "Ren en_s en 1k", "Vclk clk_s 0 0", "Rclk clk_s clk 1k",
