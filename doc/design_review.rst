@@ -500,3 +500,205 @@ other blocks schematic), worst over the corners that each row runs.
        the output meters sensed in the bench
      - stretch row noise_snr 45.0 dB; X = Y = +200 mV: 78.4 / 10.7 / 9.2 pA/sqrt(Hz) at 1 kHz / 100 kHz / 1 MHz,
        59.7 nA rms over 1 kHz - 20 MHz; X = Y = 0: 67.4 / 8.9 / 6.8 pA/sqrt(Hz), 30.5 nA rms
+
+Review of the Y-side revision (R59-R92)
+---------------------------------------
+
+Findings of the review of commit bd8a9f0, each with what this revision did about it. "CI run" is the clean-clone
+run named in the README (figures in its results table); "scratch" runs are single benches under ``signoff sim``
+recorded in doc/design_notes.rst ("The Y side per part").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 5 32 28
+
+   * - id
+     - failing case
+     - sev
+     - fix, or the reason for none
+     - covered by
+   * - R59
+     - the plane with mismatch at the cold corners: sf cold 2.09-3.51%, fs cold 2.23-3.66% FS, 10 seeds
+     - S
+     - the ratio held per part (R60) and a quad whose law holds cold: pfet_01v8_lvt halves W=20 L=4 at more
+       overdrive, their room made by the common modes (X 1.0 V, Y 0.3 V)
+     - rows plane_mismatch_cold (sf cold in stailgm, fs cold in stailgm_fs, 10 seeds, every seed within 3%);
+       scratch before the core's redraw: sf cold 0.75-1.01%, fs cold 0.64-1.05% FS
+   * - R60
+     - IP/(3 IT) sigma 3.0-3.4% over seeds: MT against its 32 um2 replica in the reference
+     - S
+     - the replica leg moved into the Y side, a third-scale copy of the whole quad (MPN, 4 of MT's 12+4 fingers
+       interdigitated, L=3; two replica halves; MND 29 of the sinks' 28 unit fingers, one common-centroid array);
+       L=3 because the VT term of a current ratio goes as 1/L at a given current
+     - rows ratio_mismatch_tt and ratio_mismatch_sf_cold (10 seeds, mean -+ 3 sigma within 3% of the nominal);
+       scratch: sigma 0.44% at tt, 0.68% at sf cold with the drawn block
+   * - R61
+     - the replica ran 0.12-0.15 V deeper in saturation than MT (MQR's gate at VSS)
+     - M
+     - the replica halves take YP and YN, so QSR follows QS at every Y; the headroom bench stops if the
+       schematic replica's QS or QSR is 5 mV off the drawn block's
+     - rows ratio and ratio_full_scale at every macro corner (printed); at ff hot, where the replica halves leave
+       saturation (their drains at NBIAS), the ratio at X = Y = 0 moved 0.0003 between Y common modes 0.15 and 0.45 V
+       (scratch)
+   * - R62, R88
+     - common-mode tolerance untested; the datasheet's "+-100 mV" had no run behind it
+     - M
+     - common modes moved to where the low-VT quad, MT and the sinks share the room (X 1.0 V, Y 0.3 V); the window
+       is stated from headroom runs at its ends
+     - doc/datasheet.rst (common-mode windows), scratch headroom runs in doc/design_notes.rst
+   * - R63
+     - headroom at Y = 0 unread (MT 65.9 mV); the cascode-bias sink MCB outside the row
+     - M
+     - the headroom bench sweeps X at Y = -200, 0 and +200 mV and reads MCB, the Y side's MT, MPN and MND from a
+       replica of its schematic; RB L=39 (from 50) shares the cascode budget between MCB and the mirror devices
+     - project row headroom at every macro corner
+   * - R64
+     - the plane fit passed a dead product (1.75%) and scaled by out(+FS, +FS), which holds the offset
+     - S
+     - plane_fit scales by the fitted k X_FS Y_FS and refuses a fit whose product is under 0.25 of the output's
+       span; the X feedthrough and offset benches scale by the product too; the datasheet names the trims (aX, bY,
+       c) that the plane figure assumes
+     - tests/test_meas_plane.py (dead product, constant, a weak product both sides of the bound, offset-free
+       scale)
+   * - R65
+     - surviving mutants: worst taken signed, plane and Y law swapped, a 16-point level, guards dropped
+     - M
+     - a known-answer test for each: a negative planted residual in both orders, a case where plane and Y law
+       differ (3.518 against 3.646%), a 16-point level that fails and a 17-point one that passes, a zero top slope
+     - tests/test_meas_plane.py, tests/test_meas_steer.py
+   * - R66
+     - Y feedthrough 3 sigma -6.1 / +5.5% FS, no row
+     - M
+     - benches/yfeedthrough.sp (X = 0, Y ramped, peak |out(Y) - out(0)| over the product); pairs W=12 L=11 (R70)
+     - project row yfeedthrough (30 seeds at tt, mean + 3 sigma within 3%); scratch with the old pairs 1.30% FS
+   * - R67
+     - the worst nominal corner lay outside the configurations
+     - M
+     - the small-X Y law is now a row at every corner of the three macro configurations (steer_law_corners) and
+       the drawn block's locked row at its five; a scratch sweep ran 27 held-back corners
+     - rows steer_law (stailgm_steer), steer_law_corners; scratch: 0.03-0.61% at 1.62 V 0 C over five processes and
+       both resistor corners, 0.06-0.59% at hot and 1.98 V corners with the new common modes
+   * - R68
+     - full scale against temperature not stated
+     - M
+     - stated from the corner runs (full scale printed by the linearity and plane benches at every corner); the
+       per-cell tracking of a shared bias belongs to the column
+     - doc/datasheet.rst; not a row
+   * - R69
+     - a trimmed offset returns over supply (the reference on VDD, no cascode)
+     - M
+     - none in this revision: the bias block is redesigned with the column (supply-independent reference); the
+       residual after a trim was not run
+     - open
+   * - R70
+     - offset 3 sigma 26.8% FS: mirrors 8.85%, pairs 3.57%; the offset row divided by out(FS)
+     - M
+     - pairs at 16 times the area (W=12 L=11): one cell's X offset sigma 4.46 -> 1.33 mV (scratch); the offset row
+       reads % of out(FS) - out(0); the mirrors' part stays, so the stretch row stays missed and a column needs a
+       per-cell offset trim
+     - stretch row offset_mismatch (30 seeds)
+   * - R71
+     - SNR quoted for a brick-wall 20 MHz band; the reference 71% of the noise
+     - M
+     - the datasheet states the band the figure integrates; a quieter reference belongs to the bias block's
+       redesign (column)
+     - stretch row noise_snr (an estimate from .noise)
+   * - R72
+     - PSRR not stated; up to 5% FS peak near 80-100 MHz
+     - M
+     - none in this revision: no PSRR bench was run
+     - open
+   * - R73, R86
+     - phase margin 62.8-64.9 deg at corners outside the five-corner configuration
+     - M
+     - the stability bench in every macro configuration (project row stability_corners in stailgm_fs and
+       stailgm_res); CC 21 x 21 -> 25 x 25 um (1.21 pF)
+     - rows stability, stability_corners; scratch at ff 1.62 V 0 C res low 66.1 -> 71.3 deg, bandwidth at ss hot
+       35.7 MHz
+   * - R74
+     - READY a fixed count: at ss cold a 66.7 MHz clock leaves 2.4% FS at READY
+     - M
+     - none in this revision: the datasheet keeps CLK at 50 MHz and states that READY assumes it; no row at a
+       maximum clock and no settled detect were built
+     - open
+   * - R75
+     - a bias shared by eight cells wakes in 1495 ns
+     - S (column)
+     - the column's architecture (the next revision): each cell's IP/(3 IT) is now local to its Y side, as the
+       column plan needs
+     - not run here
+   * - R76
+     - READY stays high through a 1 us supply dip
+     - L
+     - stated in the datasheet (the review's run); no brown-out detect
+     - not run here
+   * - R77
+     - the core row holds cell A off, a state the macro does not reach
+     - M
+     - none in this revision: no core row at the weak cell's measured tail was built
+     - open
+   * - R78
+     - LVS's device count unstated
+     - L
+     - the README and both scripts' headers say what netgen compares: the core 26 devices a side (12 pairs, 3
+       string resistors, 11 port stubs), the Y side 17 devices and 12 ports; shorted dummies drop out
+     - lvs in stailgm_core and stailgm_steer
+   * - R79, R80
+     - the string's buses asymmetric; the schematic string one body a resistor
+     - L
+     - core redrawn with a mirror-symmetric string path and buses XP X1 X2 XN between VSS shields; the schematic's
+       string four L=15 segments a resistor, as drawn
+     - extracted string-net capacitances in doc/design_notes.rst; lvs
+   * - R81
+     - size notes against the operating points
+     - L
+     - the Y side's and reference's changed devices carry notes from this revision's runs
+     - xschem/stailgm_steer.sch, xschem/stailgm_ref.sch
+   * - R82
+     - with --schematic the done-state nodesets name extracted-cell nodes
+     - L
+     - none in this revision
+     - open
+   * - R83
+     - CI 51 minutes
+     - M (CI)
+     - nodesets on the follower loops (core bench, model decks, the macro benches), step caps with breakpoint grids
+       over the edges, faults on short rows (b_tail_fingers on multiply_typical as a layout slip of the drawn Y
+       side, startup_gate_vdda on startup_injector_on)
+     - the CI run's time in the README
+   * - R84
+     - THD at the paper's 100 kHz
+     - L
+     - none in this revision: not run
+     - open
+   * - R85
+     - power-down's small readings not steady leakage
+     - L
+     - none in this revision
+     - open
+   * - R87
+     - an asleep cell beside awake ones on the column's lines
+     - M (column)
+     - stated in the datasheet: cells on a column sleep together; the fix belongs to the column
+     - not run here
+   * - R89
+     - clamped peak quoted at three corners
+     - L
+     - the wakeup bench prints it at every corner it runs
+     - the CI run's wakeup rows
+   * - R90
+     - a cold mismatch seed started with READY low in the operating point
+     - M
+     - the follower-loop nodesets keep the operating point out of gmin stepping, which lost the sequencer's
+       nodesets; the ratio deck, which met it at sf cold seed 7, takes them too
+     - scratch: all 10 sf cold seeds of the ratio bench gave a figure after the change (1 of 10 voided before)
+   * - R91
+     - a slow mode after an X step
+     - L
+     - none in this revision
+     - open
+   * - R92
+     - the model's plane error three times its full-scale row's
+     - L
+     - none in this revision
+     - open

@@ -31,85 +31,85 @@ C {devices/lab_pin.sym} 20 370 0 1 {name=l1 lab=TA1}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l2 lab=NBIAS}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l4 lab=VSS}
-T {MSA1: nfet_01v8 W=70 L=4, 28 fingers of 2.5 um as MND's, so the ratio is a finger count; about 25 uA at tt; 280 um2 for A/B tail matching (feedthrough); L=4 for a Vdsat under 0.15 V at 1.62 V} -60 450 0 0 0.15 0.15 {}
+T {MSA1: nfet_01v8 W=70 L=4, 28 fingers of 2.5 um as MND's, so the ratio is a finger count; 23.2 uA at tt, X = Y = 0 (op); 280 um2 for A/B tail matching (feedthrough); L=4: 68 mV over Vdsat at worst (ss 1.62 V 0 C res low, X = 1.0 V common mode, headroom bench)} -60 450 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 320 400 0 0 {name=MSA2 W=70 L=4 nf=28 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 370 0 1 {name=l5 lab=TA2}
 C {devices/lab_pin.sym} 300 400 0 0 {name=l6 lab=NBIAS}
 C {devices/lab_pin.sym} 340 430 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 340 400 0 1 {name=l8 lab=VSS}
-T {MSA2: nfet_01v8 W=70 L=4, 28 fingers of 2.5 um as MND's, so the ratio is a finger count; about 25 uA at tt; 280 um2 for A/B tail matching (feedthrough); L=4 for a Vdsat under 0.15 V at 1.62 V} 260 450 0 0 0.15 0.15 {}
+T {MSA2: nfet_01v8 W=70 L=4, 28 fingers of 2.5 um as MND's, so the ratio is a finger count; 23.2 uA at tt, X = Y = 0 (op); 280 um2 for A/B tail matching (feedthrough); L=4: 68 mV over Vdsat at worst (ss 1.62 V 0 C res low, X = 1.0 V common mode, headroom bench)} 260 450 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 400 0 0 {name=MSA3 W=70 L=4 nf=28 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 660 370 0 1 {name=l9 lab=TA3}
 C {devices/lab_pin.sym} 620 400 0 0 {name=l10 lab=NBIAS}
 C {devices/lab_pin.sym} 660 430 0 1 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 660 400 0 1 {name=l12 lab=VSS}
-T {MSA3: nfet_01v8 W=70 L=4, 28 fingers of 2.5 um as MND's, so the ratio is a finger count; about 25 uA at tt; 280 um2 for A/B tail matching (feedthrough); L=4 for a Vdsat under 0.15 V at 1.62 V} 580 450 0 0 0.15 0.15 {}
+T {MSA3: nfet_01v8 W=70 L=4, 28 fingers of 2.5 um as MND's, so the ratio is a finger count; 23.2 uA at tt, X = Y = 0 (op); 280 um2 for A/B tail matching (feedthrough); L=4: 68 mV over Vdsat at worst (ss 1.62 V 0 C res low, X = 1.0 V common mode, headroom bench)} 580 450 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 400 0 0 {name=MSB1 W=70 L=4 nf=28 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 370 0 1 {name=l13 lab=TB1}
 C {devices/lab_pin.sym} 940 400 0 0 {name=l14 lab=NBIAS}
 C {devices/lab_pin.sym} 980 430 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 980 400 0 1 {name=l16 lab=VSS}
-T {MSB1: nfet_01v8 W=70 L=4, 28 fingers of 2.5 um as MND's, so the ratio is a finger count; about 25 uA at tt; 280 um2 for A/B tail matching (feedthrough); L=4 for a Vdsat under 0.15 V at 1.62 V} 900 450 0 0 0.15 0.15 {}
+T {MSB1: nfet_01v8 W=70 L=4, 28 fingers of 2.5 um as MND's, so the ratio is a finger count; 23.2 uA at tt, X = Y = 0 (op); 280 um2 for A/B tail matching (feedthrough); L=4: 68 mV over Vdsat at worst (ss 1.62 V 0 C res low, X = 1.0 V common mode, headroom bench)} 900 450 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 400 0 0 {name=MSB2 W=70 L=4 nf=28 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 370 0 1 {name=l17 lab=TB2}
 C {devices/lab_pin.sym} 1260 400 0 0 {name=l18 lab=NBIAS}
 C {devices/lab_pin.sym} 1300 430 0 1 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 1300 400 0 1 {name=l20 lab=VSS}
-T {MSB2: nfet_01v8 W=70 L=4, 28 fingers of 2.5 um as MND's, so the ratio is a finger count; about 25 uA at tt; 280 um2 for A/B tail matching (feedthrough); L=4 for a Vdsat under 0.15 V at 1.62 V} 1220 450 0 0 0.15 0.15 {}
+T {MSB2: nfet_01v8 W=70 L=4, 28 fingers of 2.5 um as MND's, so the ratio is a finger count; 23.2 uA at tt, X = Y = 0 (op); 280 um2 for A/B tail matching (feedthrough); L=4: 68 mV over Vdsat at worst (ss 1.62 V 0 C res low, X = 1.0 V common mode, headroom bench)} 1220 450 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 400 0 0 {name=MSB3 W=70 L=4 nf=28 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 370 0 1 {name=l21 lab=TB3}
 C {devices/lab_pin.sym} 1580 400 0 0 {name=l22 lab=NBIAS}
 C {devices/lab_pin.sym} 1620 430 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 1620 400 0 1 {name=l24 lab=VSS}
-T {MSB3: nfet_01v8 W=70 L=4, 28 fingers of 2.5 um as MND's, so the ratio is a finger count; about 25 uA at tt; 280 um2 for A/B tail matching (feedthrough); L=4 for a Vdsat under 0.15 V at 1.62 V} 1540 450 0 0 0.15 0.15 {}
+T {MSB3: nfet_01v8 W=70 L=4, 28 fingers of 2.5 um as MND's, so the ratio is a finger count; 23.2 uA at tt, X = Y = 0 (op); 280 um2 for A/B tail matching (feedthrough); L=4: 68 mV over Vdsat at worst (ss 1.62 V 0 C res low, X = 1.0 V common mode, headroom bench)} 1540 450 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1920 400 0 0 {name=MND W=72.5 L=4 nf=29 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1940 370 0 1 {name=l25 lab=NBIAS}
 C {devices/lab_pin.sym} 1900 400 0 0 {name=l26 lab=NBIAS}
 C {devices/lab_pin.sym} 1940 430 0 1 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 1940 400 0 1 {name=l28 lab=VSS}
-T {MND: NBIAS diode, 29 fingers of the sinks' 2.5 um: IT = (IP/3) x 28/29} 1860 450 0 0 0.15 0.15 {}
+T {MND: NBIAS diode, 29 fingers of the sinks' 2.5 um: IT = (IP/3) x 28/29; IP/(3 IT) reads 1.058 at tt, 1.056 sf cold (ratio bench): the finger count's 1.036 and the sinks' lower VDS (tails 0.3-0.4 V against NBIAS 0.63 V)} 1860 450 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 100 0 0 {name=M5A W=20 L=4 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 70 0 1 {name=l29 lab=TB1}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l30 lab=YP}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l31 lab=QS}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l32 lab=QS}
-T {M5A: pfet_01v8_lvt W=20 L=4 (well at QS): low VT leaves MT its VSD at 1.62 V cold; W/L set for the overdrive at which the square law holds cold (design notes); L=4 for Y offset (feedthrough)} -60 150 0 0 0.15 0.15 {}
+T {M5A: pfet_01v8_lvt W=20 L=4 (well at QS): low VT, so MT keeps 129 mV over Vdsat at sf 1.62 V 0 C res low (Y at 0.3 V); W/L 5 for an overdrive at which the small-X Y law holds cold: 0.08-0.32% at the drawn block's corners (vs 1.3-1.9% for W=15 L=2 regular VT); the on-side half 76 mV over Vdsat at ff 1.98 V 85 C (op); L=4 and 80 um2 for Y offset} -60 150 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 100 0 0 {name=M5B W=20 L=4 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 340 70 0 1 {name=l33 lab=TB2}
 C {devices/lab_pin.sym} 300 100 0 0 {name=l34 lab=YP}
 C {devices/lab_pin.sym} 340 130 0 1 {name=l35 lab=QS}
 C {devices/lab_pin.sym} 340 100 0 1 {name=l36 lab=QS}
-T {M5B: pfet_01v8_lvt W=20 L=4 (well at QS): low VT leaves MT its VSD at 1.62 V cold; W/L set for the overdrive at which the square law holds cold (design notes); L=4 for Y offset (feedthrough)} 260 150 0 0 0.15 0.15 {}
+T {M5B: pfet_01v8_lvt W=20 L=4 (well at QS): low VT, so MT keeps 129 mV over Vdsat at sf 1.62 V 0 C res low (Y at 0.3 V); W/L 5 for an overdrive at which the small-X Y law holds cold: 0.08-0.32% at the drawn block's corners (vs 1.3-1.9% for W=15 L=2 regular VT); the on-side half 76 mV over Vdsat at ff 1.98 V 85 C (op); L=4 and 80 um2 for Y offset} 260 150 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 100 0 0 {name=M5C W=20 L=4 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 660 70 0 1 {name=l37 lab=TB3}
 C {devices/lab_pin.sym} 620 100 0 0 {name=l38 lab=YP}
 C {devices/lab_pin.sym} 660 130 0 1 {name=l39 lab=QS}
 C {devices/lab_pin.sym} 660 100 0 1 {name=l40 lab=QS}
-T {M5C: pfet_01v8_lvt W=20 L=4 (well at QS): low VT leaves MT its VSD at 1.62 V cold; W/L set for the overdrive at which the square law holds cold (design notes); L=4 for Y offset (feedthrough)} 580 150 0 0 0.15 0.15 {}
+T {M5C: pfet_01v8_lvt W=20 L=4 (well at QS): low VT, so MT keeps 129 mV over Vdsat at sf 1.62 V 0 C res low (Y at 0.3 V); W/L 5 for an overdrive at which the small-X Y law holds cold: 0.08-0.32% at the drawn block's corners (vs 1.3-1.9% for W=15 L=2 regular VT); the on-side half 76 mV over Vdsat at ff 1.98 V 85 C (op); L=4 and 80 um2 for Y offset} 580 150 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 100 0 0 {name=M6A W=20 L=4 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 980 70 0 1 {name=l41 lab=TA1}
 C {devices/lab_pin.sym} 940 100 0 0 {name=l42 lab=YN}
 C {devices/lab_pin.sym} 980 130 0 1 {name=l43 lab=QS}
 C {devices/lab_pin.sym} 980 100 0 1 {name=l44 lab=QS}
-T {M6A: pfet_01v8_lvt W=20 L=4 (well at QS): low VT leaves MT its VSD at 1.62 V cold; W/L set for the overdrive at which the square law holds cold (design notes); L=4 for Y offset (feedthrough)} 900 150 0 0 0.15 0.15 {}
+T {M6A: pfet_01v8_lvt W=20 L=4 (well at QS): low VT, so MT keeps 129 mV over Vdsat at sf 1.62 V 0 C res low (Y at 0.3 V); W/L 5 for an overdrive at which the small-X Y law holds cold: 0.08-0.32% at the drawn block's corners (vs 1.3-1.9% for W=15 L=2 regular VT); the on-side half 76 mV over Vdsat at ff 1.98 V 85 C (op); L=4 and 80 um2 for Y offset} 900 150 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 100 0 0 {name=M6B W=20 L=4 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1300 70 0 1 {name=l45 lab=TA2}
 C {devices/lab_pin.sym} 1260 100 0 0 {name=l46 lab=YN}
 C {devices/lab_pin.sym} 1300 130 0 1 {name=l47 lab=QS}
 C {devices/lab_pin.sym} 1300 100 0 1 {name=l48 lab=QS}
-T {M6B: pfet_01v8_lvt W=20 L=4 (well at QS): low VT leaves MT its VSD at 1.62 V cold; W/L set for the overdrive at which the square law holds cold (design notes); L=4 for Y offset (feedthrough)} 1220 150 0 0 0.15 0.15 {}
+T {M6B: pfet_01v8_lvt W=20 L=4 (well at QS): low VT, so MT keeps 129 mV over Vdsat at sf 1.62 V 0 C res low (Y at 0.3 V); W/L 5 for an overdrive at which the small-X Y law holds cold: 0.08-0.32% at the drawn block's corners (vs 1.3-1.9% for W=15 L=2 regular VT); the on-side half 76 mV over Vdsat at ff 1.98 V 85 C (op); L=4 and 80 um2 for Y offset} 1220 150 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 100 0 0 {name=M6C W=20 L=4 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 70 0 1 {name=l49 lab=TA3}
 C {devices/lab_pin.sym} 1580 100 0 0 {name=l50 lab=YN}
 C {devices/lab_pin.sym} 1620 130 0 1 {name=l51 lab=QS}
 C {devices/lab_pin.sym} 1620 100 0 1 {name=l52 lab=QS}
-T {M6C: pfet_01v8_lvt W=20 L=4 (well at QS): low VT leaves MT its VSD at 1.62 V cold; W/L set for the overdrive at which the square law holds cold (design notes); L=4 for Y offset (feedthrough)} 1540 150 0 0 0.15 0.15 {}
+T {M6C: pfet_01v8_lvt W=20 L=4 (well at QS): low VT, so MT keeps 129 mV over Vdsat at sf 1.62 V 0 C res low (Y at 0.3 V); W/L 5 for an overdrive at which the small-X Y law holds cold: 0.08-0.32% at the drawn block's corners (vs 1.3-1.9% for W=15 L=2 regular VT); the on-side half 76 mV over Vdsat at ff 1.98 V 85 C (op); L=4 and 80 um2 for Y offset} 1540 150 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 100 0 0 {name=MRA W=20 L=4 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1940 70 0 1 {name=l53 lab=NBIAS}
 C {devices/lab_pin.sym} 1900 100 0 0 {name=l54 lab=YP}
 C {devices/lab_pin.sym} 1940 130 0 1 {name=l55 lab=QSR}
 C {devices/lab_pin.sym} 1940 100 0 1 {name=l56 lab=QSR}
-T {MRA: replica half, the size of a quad half, gate YP, well at QSR} 1860 150 0 0 0.15 0.15 {}
+T {MRA: replica half, the size of a quad half, gate YP, well at QSR: QSR follows QS at every Y; at ff hot it leaves saturation (drain at NBIAS), QSR then within 40 mV of QS, the ratio unmoved (op)} 1860 150 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 100 0 0 {name=MRB W=20 L=4 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2260 70 0 1 {name=l57 lab=NBIAS}
 C {devices/lab_pin.sym} 2220 100 0 0 {name=l58 lab=YN}
@@ -121,7 +121,7 @@ C {devices/lab_pin.sym} 20 -230 0 1 {name=l61 lab=QS}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l62 lab=PBIAS}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l63 lab=VDDA}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l64 lab=VDDA}
-T {MT: quad tail, 12 fingers of 7 um, L=3 as the PBIAS diode; L for IP/(3 IT) matching, interdigitated with MPN} -60 -150 0 0 0.15 0.15 {}
+T {MT: quad tail, 12 fingers of 7 um, L=3 as the PBIAS diode: 73 uA at tt (op), Vdsat 0.24 V; L=3 for IP/(3 IT) matching, sigma 0.44% tt, 0.68% sf cold over 10 seeds (ratio bench) against 3.0% at L=0.5; interdigitated with MPN} -60 -150 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 -200 0 0 {name=MPN W=28 L=3 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 -230 0 1 {name=l65 lab=QSR}
 C {devices/lab_pin.sym} 300 -200 0 0 {name=l66 lab=PBIAS}
