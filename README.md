@@ -90,7 +90,11 @@ rules), LVS match (24 devices with the dummies, 11 ports), 966.9 um2.
 The drawn Y side (layout/stailgm_steer.tcl, signoff/stailgm_steer.toml, from a `--only drc,lvs` run, not yet a
 CI run): no DRC violation (KLayout deck and Magic's full rules), LVS match (269 unit fingers, 24 of them dummies,
 merged into the schematic's 17 devices; 12 ports), 151.7 x 90.4 um, 13,780 um2. Its row steer_law waits for its
-post (signoff/pending). The macro configurations now take it extracted; the figures above predate that.
+post (signoff/pending). The macro configurations now take it extracted; the figures above predate that. So
+extracted, ready_settled and powerup_output_error miss at ss cold (2.34% and 2.38% FS against 1%; the latter
+0.23% with the schematic Y side; at ff hot 0.77% against 0.08%), both on signoff/pending: the drawn sinks and MND
+are separate 2.5 um fingers, to which the kit model gives about 9 mV more VGS at ss 0 C (5.5 mV at ff 85 C) than
+to the schematic's nf=29 device, so NBIAS still moves after the reference's fast-settle path lets go.
 
 Planted faults, each a patch in tests/faults applied to a copy, all caught in the run above:
 - startup_gate_vdda (the start-up injector's gate on VDDA) fails startup_injector (78-83% at every corner).
