@@ -15,15 +15,15 @@ Ren en_s en 1k
 Vclk clk_s 0 pulse(0 {vdd_logic} 10n 0.5n 0.5n 9.5n 20n)
 Rclk clk_s clk 1k
 xdut vdd vddl 0 xp xn yp yn en clk outp outn ready stailgm
-* time-step grid: breakpoints every 1 ns from EN to READY (300-620 ns) and over the return to sleep (1.0-1.2 us),
-* a node of its own
-Vgrid_wake grid_wake 0 pulse(0 1 300n 1n 1n 1n 4n 80)
+* time-step grid: breakpoints every 0.5 ns (steps of about 0.2 ns at most) from EN to READY (300-620 ns) and over
+* the return to sleep (1.0-1.2 us), a node of its own
+Vgrid_wake grid_wake 0 pulse(0 1 300n 0.5n 0.5n 0.5n 2n 160)
 Rgrid_wake grid_wake 0 1meg
-Vgrid_sleep grid_sleep 0 pulse(0 1 1u 1n 1n 1n 4n 50)
+Vgrid_sleep grid_sleep 0 pulse(0 1 1u 0.5n 0.5n 0.5n 2n 100)
 Rgrid_sleep grid_sleep 0 1meg
 .control
 set num_threads=1
-* 2 ns step cap, with a 1 ns breakpoint grid over the wake (EN to READY) and the return to sleep, where the
+* 2 ns step cap, with a 0.5 ns breakpoint grid over the wake (EN to READY) and the return to sleep, where the
 * junctions swing for a few ns: fine steps where they move, coarse where nothing does
 tran 0.2n 3u 0 2n
 let vdda = v(xdut.xcore.vdda)

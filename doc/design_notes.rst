@@ -818,12 +818,15 @@ the same corner.
        trtol=1) against 176.92 at 0.2 ns, tt
      - the peak is 2.4 ns wide, 35 ns after EN, on the difference of two nodes; a cap coarse enough to save time
        samples it low
-     - 2 ns cap with a 1 ns breakpoint grid (a PULSE source with a pulse count, on a node of its own) over the wake
-       and the return to sleep: 176.92 mV, 7334 steps against 18118, 147 s against 338
+     - 2 ns cap with a breakpoint grid (a PULSE source with a pulse count, on a node of its own) over the wake
+       and the return to sleep. A 1 ns grid read 176.92 mV at tt (7334 steps against 18118) but 122.34 against
+       122.47 at ss cold; the 0.5 ns grid (steps of about 0.2 ns at most) reads 176.98 (tt), 122.46 (ss cold),
+       210.79 against 210.78 (ff hot), in 9281-9299 steps against 17876-18118
    * - wakeup with a 2 ns cap alone: clamped peak 18.507% FS against 18.46 (1 ns: 18.488)
      - the same sampling of the clamp's transient
      - the grid over 295-615 ns (every EN phase to its READY) with a 2 ns cap: t_wake 242.41 -> 242.42 ns,
-       ready_error 0.15701 -> 0.15702%, clamped peak 18.46 -> 18.44% FS; 3695-3716 steps a phase against 7043-7058
+       ready_error 0.15701 -> 0.15702%, clamped peak 18.46 -> 18.44% FS at tt (243.26 ns, 0.27300 -> 0.27304%,
+       51.96 -> 51.95% FS at ss cold); 3695-3764 steps a phase against 6962-7058
    * - power-down bench with a 2 ns cap: idd_na 0.222 -> 0.426 at tt, all of it in VDD_LOGIC (0.120 -> 0.324 nA)
      - the clock buffer's charge per edge, averaged over 1 us, depends on the steps through each edge
      - reverted: the bench keeps its 0.5 ns cap. The active bench's 2 ns cap moves its VDD_LOGIC part the same
