@@ -17,14 +17,14 @@ xhdr vdd vdda sleep stailgm_header
 xref vdda vdd 0 sleep vlogic fast vlogic nbias pbias stailgm_ref
 xcas vcas nbias sleep vdda 0 stailgm_casbias
 
-* Part 1: X = Y = +200 mV, each side from 1 kOhm about 1.10 V (X) and 0.15 V (Y)
-Vxcm xcm 0 1.1
-Vx1p x1ps 0 1.2
-Vx1n x1ns 0 1.0
+* Part 1: X = Y = +200 mV, each side from 1 kOhm about 1.03 V (X) and 0.34 V (Y), the macro's common modes
+Vxcm xcm 0 1.03
+Vx1p x1ps 0 1.13
+Vx1n x1ns 0 0.93
 Rx1p x1ps x1p 1k
 Rx1n x1ns x1n 1k
-Vyp yps 0 0.25
-Vyn yns 0 0.05
+Vyp yps 0 0.44
+Vyn yns 0 0.24
 Ryp yps yp 1k
 Ryn yns yn 1k
 Vmta1 ta1 sa1 0
@@ -40,7 +40,7 @@ xmirn1 dn1 outn1 gn1 gn1 vcas nbias vdda 0 stailgm_mirror
 Xcolp1 outp1 outp1 0 0 sky130_fd_pr__nfet_01v8 L=1 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 Xcoln1 outn1 outn1 0 0 sky130_fd_pr__nfet_01v8 L=1 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 
-* Part 2: X differential xd about 1.10 V, 1 kOhm a side
+* Part 2: X differential xd about 1.03 V, 1 kOhm a side
 Vxd xd 0 0.2
 Exp xps xcm xd 0 0.5
 Exn xns xcm xd 0 -0.5

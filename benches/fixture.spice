@@ -10,7 +10,7 @@ Vlogic vlogic 0 pwl(0 {vdd_logic*supply_from} {supply_ramp} {vdd_logic})
 Rlogic vlogic vddl 0.5
 Vcol vcol 0 pwl(0 {vdd*supply_from} {supply_ramp} {vdd})
 * X: each side from a 1 kOhm driver about the X common mode; Y: 1 kOhm drivers about the Y common mode.
-.param x_cm=1.0 y_cm=0.3
+.param x_cm=1.03 y_cm=0.34
 Vxcm xcm 0 {x_cm}
 Exp xps xcm xd 0 0.5
 Exn xns xcm xd 0 -0.5

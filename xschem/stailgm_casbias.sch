@@ -18,7 +18,7 @@ C {devices/ipin.sym} -400 -170 0 0 {name=p32 lab=NBIAS}
 C {devices/ipin.sym} -400 -155 0 0 {name=p35 lab=SLEEP}
 C {devices/iopin.sym} -400 -125 0 0 {name=p33 lab=VDDA}
 C {devices/iopin.sym} -400 -95 0 0 {name=p34 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 20 -300 0 0 {name=RB W=0.35 L=39 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 20 -300 0 0 {name=RB W=0.35 L=40.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 -330 0 1 {name=l43 lab=VDDA}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l44 lab=CN}
 C {devices/lab_pin.sym} 0 -300 0 0 {name=l45 lab=VSS}

@@ -12,7 +12,7 @@ Vfast fast 0 0
 xhdr vdd vdda sleep stailgm_header
 xref vdda vdd 0 sleep vlogic fast vlogic nbias pbias stailgm_ref
 xcas vcas nbias sleep vdda 0 stailgm_casbias
-Vnbias_ycm nbias_ycm 0 0.3
-Vnbias_tail nbias_tail 0 0.4
+Vnbias_ycm nbias_ycm 0 0.34
+Vnbias_tail nbias_tail 0 0.43
 xnbias nbias_ycm nbias_ycm nbias_tail nbias_tail nbias_tail nbias_tail nbias_tail nbias_tail nbias pbias vdda 0
 + stailgm_steer

@@ -21,15 +21,15 @@ Vsleep sleep 0 pwl(0 {vdd_logic*(1-awake)} 50n {vdd_logic*(1-awake)} 50.5n 0)
 Vsleepb sleep_b 0 pwl(0 {vdd_logic*awake} 50n {vdd_logic*awake} 50.5n {vdd_logic})
 Vfast fast 0 {vdd_logic*fast_on}
 Vfastb fast_b 0 {vdd_logic*(1-fast_on)}
-* X and Y at full scale: 1 kOhm a side about 1.0 V and 0.3 V, as in the benches
+* X and Y at full scale: 1 kOhm a side about 1.03 V and 0.34 V, as in the benches
 Vxd xd 0 0.2
-Vxcm xcm 0 1.0
+Vxcm xcm 0 1.03
 Exp xps xcm xd 0 0.5
 Exn xns xcm xd 0 -0.5
 Rxp xps xp 1k
 Rxn xns xn 1k
 Vyd yd 0 0.2
-Vycm ycm 0 0.3
+Vycm ycm 0 0.34
 Eyp yps ycm yd 0 0.5
 Eyn yns ycm yd 0 -0.5
 Ryp yps yp 1k

@@ -12,9 +12,9 @@ stailgm model block: the ELTP core alone, one cell's three tails from kit sinks 
 .param vg=0.6 cell_a=1
 Btopp dpm 0 I = @ICM@ - (i(vmta1) + i(vmta2) + i(vmta3) + i(vmtb1) + i(vmtb2) + i(vmtb3)) / 2
 Btopn dnm 0 I = @ICM@ - (i(vmta1) + i(vmta2) + i(vmta3) + i(vmtb1) + i(vmtb2) + i(vmtb3)) / 2
-* X: 1 kOhm a side about 1.0 V, as in the benches
+* X: 1 kOhm a side about 1.03 V, as in the benches
 Vxd xd 0 0
-Vxcm xcm 0 1.0
+Vxcm xcm 0 1.03
 Exp xps xcm xd 0 0.5
 Exn xns xcm xd 0 -0.5
 Rxp xps xp 1k

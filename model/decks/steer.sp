@@ -8,15 +8,15 @@ stailgm model block: Y steering with its bias, loaded by the ELTP core at X = +2
 .include @ROOT@/model/decks/drains.spice
 .include @ROOT@/model/decks/drains_nodeset.spice
 .include @ROOT@/build/xschem/stailgm_steer.spice
-* X at full scale and Y: 1 kOhm a side about 1.0 V and 0.3 V, as in the benches
+* X at full scale and Y: 1 kOhm a side about 1.03 V and 0.34 V, as in the benches
 Vxd xd 0 0.2
-Vxcm xcm 0 1.0
+Vxcm xcm 0 1.03
 Exp xps xcm xd 0 0.5
 Exn xns xcm xd 0 -0.5
 Rxp xps xp 1k
 Rxn xns xn 1k
 Vyd yd 0 0
-Vycm ycm 0 0.3
+Vycm ycm 0 0.34
 Eyp yps ycm yd 0 0.5
 Eyn yns ycm yd 0 -0.5
 Ryp yps yp 1k
