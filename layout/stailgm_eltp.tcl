@@ -125,8 +125,8 @@ foreach got [cell_bbox $nfet] want $expect {
 # 4 series segments make each 60 um averaging resistor.
 set res_l 60.0
 set res_segments 4
-set rseg [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p69 \
-    w 0.69 l [expr {$res_l / $res_segments}] nx 1 guard 0]
+set rseg [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_2p85 \
+    w 2.85 l [expr {$res_l / $res_segments}] nx 1 guard 0]
 set res_half [lindex [cell_bbox $rseg] 3]    ;# body and heads, about the cell's origin
 
 cellname create stailgm_eltp
@@ -315,7 +315,7 @@ foreach sign {-1 1} {
 }
 
 # ---- Tap ring centre lines: 0.4 um from the diffusion, 0.6 um from the resistor heads and strips -------
-set res_pitch 1.17
+set res_pitch 3.33
 set ring_x [expr {max(3 * $pitch + $diff_half_x + 0.4, 6.5*$res_pitch + 0.345 + 0.6) + 0.205}]
 set ring_top [expr {$diff_y(0) + $pair_w / 2.0 + 0.4 + 0.205}]
 set ring_mid [expr {$shield_y(bot) - 0.6}]
@@ -333,7 +333,7 @@ foreach row {0 1 2} {
 }
 
 # ---- Averaging string ------------------------------------------------------------------------
-# 14 strips at 1.17 um pitch, heads at top and bottom: index -1 and 12 dummies, 0-11 as in the map.
+# 14 strips at 3.33 um pitch (2.85 um wide), heads at top and bottom: index -1 and 12 dummies, 0-11 as in the map.
 set res_sets {R1 {2 3 6 11} R2 {1 4 7 10} R3 {0 5 8 9}}
 dict for {r strips} $res_sets {
     set sum 0.0

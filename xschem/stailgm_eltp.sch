@@ -15,11 +15,10 @@ schematic cell, tt, the same 100 mismatch draws, 20 uA a tail); the Y feedthroug
 cells' offsets, sigma 0.94 mV (3.15 mV before), within the 1.3 mV that 3% FS with margin asks. Core bench,
 extracted: 0.27% FS at tt, 0.42% at fs cold (0.29, 0.45 at W=3 L=2.75). lvt keeps VGS low: the drains sit
 under a PMOS mirror.} -420 -520 0 0 0.3 0.3 {}
-T {Averaging string: 3 resistors of 4 x res_high_po_0p69 L=15 in series, the segments as drawn; the model gives
-each segment its heads: 31.1 kOhm a resistor at tt, where one L=60 body read 29.9 (scratch op, 0.1 V across).
-180 um in all as in the two-stage string,
-so the X source (1 kOhm a side) sees about 93 kOhm across, a 2.1% linear attenuation; 0p69 for matching of
-X1, X2 to 1/3 and 2/3.} -420 -380 0 0 0.3 0.3 {}
+T {Averaging string: 3 resistors of 4 x res_high_po_2p85 L=15 in series, the segments as drawn: 7.36 kOhm a resistor
+at tt (scratch op, 0.1 V across), so the X source (1 kOhm a side) sees 22 kOhm across, an 8.3% linear attenuation.
+2p85, not 0p69 (31.1 kOhm): X1 and X2 see the W=12 L=11 pairs' gates (about 3 pF a node); through 31 kOhm that was a
+60 ns pole, and the wake-up's last 60% FS at READY at ss and sf cold came from it (wakeup bench)} -420 -380 0 0 0.3 0.3 {} -420 -380 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -400 -270 0 0 {name=p1 lab=XP}
 C {devices/ipin.sym} -400 -240 0 0 {name=p2 lab=XN}
 C {devices/iopin.sym} -400 -210 0 0 {name=p3 lab=DP}
@@ -91,51 +90,51 @@ C {devices/lab_pin.sym} 820 130 0 1 {name=l45 lab=DN}
 C {devices/lab_pin.sym} 780 160 0 0 {name=l46 lab=XN}
 C {devices/lab_pin.sym} 820 190 0 1 {name=l47 lab=TB3}
 C {devices/lab_pin.sym} 820 160 0 1 {name=l48 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 980 -160 0 0 {name=RAVG1A L=15 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 980 -160 0 0 {name=RAVG1A L=15 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 980 -190 0 1 {name=ls1at lab=XP}
 C {devices/lab_pin.sym} 980 -130 0 1 {name=ls1ab lab=r1_1}
 C {devices/lab_pin.sym} 960 -160 0 0 {name=ls1aw lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1060 -160 0 0 {name=RAVG1B L=15 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1060 -160 0 0 {name=RAVG1B L=15 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1060 -190 0 1 {name=ls1bt lab=r1_1}
 C {devices/lab_pin.sym} 1060 -130 0 1 {name=ls1bb lab=r1_2}
 C {devices/lab_pin.sym} 1040 -160 0 0 {name=ls1bw lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1140 -160 0 0 {name=RAVG1C L=15 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1140 -160 0 0 {name=RAVG1C L=15 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1140 -190 0 1 {name=ls1ct lab=r1_2}
 C {devices/lab_pin.sym} 1140 -130 0 1 {name=ls1cb lab=r1_3}
 C {devices/lab_pin.sym} 1120 -160 0 0 {name=ls1cw lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1220 -160 0 0 {name=RAVG1D L=15 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1220 -160 0 0 {name=RAVG1D L=15 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1220 -190 0 1 {name=ls1dt lab=r1_3}
 C {devices/lab_pin.sym} 1220 -130 0 1 {name=ls1db lab=X1}
 C {devices/lab_pin.sym} 1200 -160 0 0 {name=ls1dw lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 980 0 0 0 {name=RAVG2A L=15 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 980 0 0 0 {name=RAVG2A L=15 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 980 -30 0 1 {name=ls2at lab=X1}
 C {devices/lab_pin.sym} 980 30 0 1 {name=ls2ab lab=r2_1}
 C {devices/lab_pin.sym} 960 0 0 0 {name=ls2aw lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1060 0 0 0 {name=RAVG2B L=15 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1060 0 0 0 {name=RAVG2B L=15 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1060 -30 0 1 {name=ls2bt lab=r2_1}
 C {devices/lab_pin.sym} 1060 30 0 1 {name=ls2bb lab=r2_2}
 C {devices/lab_pin.sym} 1040 0 0 0 {name=ls2bw lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1140 0 0 0 {name=RAVG2C L=15 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1140 0 0 0 {name=RAVG2C L=15 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1140 -30 0 1 {name=ls2ct lab=r2_2}
 C {devices/lab_pin.sym} 1140 30 0 1 {name=ls2cb lab=r2_3}
 C {devices/lab_pin.sym} 1120 0 0 0 {name=ls2cw lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1220 0 0 0 {name=RAVG2D L=15 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1220 0 0 0 {name=RAVG2D L=15 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=ls2dt lab=r2_3}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=ls2db lab=X2}
 C {devices/lab_pin.sym} 1200 0 0 0 {name=ls2dw lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 980 160 0 0 {name=RAVG3A L=15 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 980 160 0 0 {name=RAVG3A L=15 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 980 130 0 1 {name=ls3at lab=X2}
 C {devices/lab_pin.sym} 980 190 0 1 {name=ls3ab lab=r3_1}
 C {devices/lab_pin.sym} 960 160 0 0 {name=ls3aw lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1060 160 0 0 {name=RAVG3B L=15 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1060 160 0 0 {name=RAVG3B L=15 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1060 130 0 1 {name=ls3bt lab=r3_1}
 C {devices/lab_pin.sym} 1060 190 0 1 {name=ls3bb lab=r3_2}
 C {devices/lab_pin.sym} 1040 160 0 0 {name=ls3bw lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1140 160 0 0 {name=RAVG3C L=15 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1140 160 0 0 {name=RAVG3C L=15 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1140 130 0 1 {name=ls3ct lab=r3_2}
 C {devices/lab_pin.sym} 1140 190 0 1 {name=ls3cb lab=r3_3}
 C {devices/lab_pin.sym} 1120 160 0 0 {name=ls3cw lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1220 160 0 0 {name=RAVG3D L=15 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1220 160 0 0 {name=RAVG3D L=15 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1220 130 0 1 {name=ls3dt lab=r3_3}
 C {devices/lab_pin.sym} 1220 190 0 1 {name=ls3db lab=XN}
 C {devices/lab_pin.sym} 1200 160 0 0 {name=ls3dw lab=VSS}
@@ -181,12 +180,12 @@ C {devices/lab_pin.sym} 940 320 0 0 {name=l83 lab=VSS}
 C {devices/lab_pin.sym} 980 350 0 1 {name=l84 lab=VSS}
 C {devices/lab_pin.sym} 980 320 0 1 {name=l85 lab=VSS}
 T {dummy, row 2, right: W, L of the pairs} 920 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1140 320 0 0 {name=RDUML L=15 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1140 320 0 0 {name=RDUML L=15 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1140 290 0 1 {name=l86 lab=VSS}
 C {devices/lab_pin.sym} 1140 350 0 1 {name=l87 lab=VSS}
 C {devices/lab_pin.sym} 1120 320 0 0 {name=l88 lab=VSS}
 T {dummy strip, left: one segment of the string} 1100 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1300 320 0 0 {name=RDUMR L=15 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1300 320 0 0 {name=RDUMR L=15 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1300 290 0 1 {name=l89 lab=VSS}
 C {devices/lab_pin.sym} 1300 350 0 1 {name=l90 lab=VSS}
 C {devices/lab_pin.sym} 1280 320 0 0 {name=l91 lab=VSS}
