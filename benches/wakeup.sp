@@ -17,8 +17,8 @@ Ren en_s en 1k
 Vclk clk_s 0 pulse(0 {vdd_logic} 10n 0.5n 0.5n 9.5n 20n)
 Rclk clk_s clk 1k
 xdut vdd vddl 0 xp xn yp yn en clk outp outn ready stailgm
-* time-step grid: breakpoints every 1 ns from the first EN phase to READY of the last (295-615 ns), a node of its own
-Vgrid grid 0 pulse(0 1 295n 1n 1n 1n 4n 80)
+* time-step grid: breakpoints every 1 ns from the first EN phase to READY of the last (295-695 ns), a node of its own
+Vgrid grid 0 pulse(0 1 295n 1n 1n 1n 4n 100)
 Rgrid grid 0 1meg
 .control
 set num_threads=1

@@ -5,7 +5,7 @@
 `timescale 1ns / 1ps
 
 module stailgm_wake #(
-    parameter int RELEASE_EDGE = 12,  // clamp released, FAST ends on this rising CLK edge after EN (4..14)
+    parameter int RELEASE_EDGE = 14,  // clamp released, FAST ends on this rising CLK edge after EN (4..14)
     parameter int READY_LAG = 2       // READY this many edges later: 40 ns for the output to settle (1..2)
 ) (
     input  logic CLK,      // 50 MHz, may run while asleep

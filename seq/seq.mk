@@ -2,7 +2,7 @@
 # Included by the top Makefile and run from the repository root; outputs under build/seq/.
 
 PDK_ROOT ?= /opt/pdk
-RELEASE_EDGE ?= 12
+RELEASE_EDGE ?= 14
 READY_LAG ?= 2
 SEQ_PARAMS = RELEASE_EDGE=$(RELEASE_EDGE) READY_LAG=$(READY_LAG)
 

@@ -21,7 +21,7 @@ OUT_TOL = 0.01               # product within 1% FS while READY is high; differe
 
 # EN schedule (rise, fall) in s: a rise 5 ns before a CLK edge, 0.5 ns before one, 15 ns before one with a
 # 2 ns drop mid-count, and one on an edge; each held past READY, then asleep.
-WAKES = ((305e-9, 700e-9), (909.5e-9, 1200e-9), (1315e-9, 1400e-9), (1402e-9, 1800e-9), (1950e-9, 2300e-9))
+WAKES = ((305e-9, 700e-9), (909.5e-9, 1260e-9), (1315e-9, 1400e-9), (1402e-9, 1800e-9), (1950e-9, 2330e-9))
 STOP = 2500e-9
 COLUMNS = ("time", "clock", "enable", "ready_out", "sleep_out", "fast_out", "clamp_out", "out")
 

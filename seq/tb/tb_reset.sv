@@ -3,7 +3,7 @@
 `timescale 1ns / 1ps
 
 module tb_reset;
-    parameter int RELEASE_EDGE = 12;  // seq/seq.mk passes the shipped values
+    parameter int RELEASE_EDGE = 14;  // seq/seq.mk passes the shipped values
     parameter int READY_LAG = 2;
     localparam real SETTLE = 5.0;    // kit models: 1 ns clock-to-Q and reset-to-Q, a few gates after them
     localparam int CYCLES = 20;

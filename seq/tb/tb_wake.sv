@@ -4,7 +4,7 @@
 `timescale 1ns / 1ps
 
 module tb_wake;
-    parameter int RELEASE_EDGE = 12;
+    parameter int RELEASE_EDGE = 14;
     parameter int READY_LAG = 2;
     localparam int READY_EDGE = RELEASE_EDGE + READY_LAG;
     localparam real CLK_PERIOD = 20.0;  // 50 MHz: rising edges at 10, 30, 50 ... ns
