@@ -32,12 +32,13 @@ Ports
      - one substrate ground
    * - XP, XN
      - in
-     - 1.10 V +- 100 mV each
-     - each sees about 90 kOhm across through the averaging string (3 x 29.9 kOhm at tt); driven from 1 kOhm a side
+     - common mode 1.03 V, +-100 mV each
+     - each sees 22 kOhm across through the averaging string (3 x 7.36 kOhm at tt); driven from 1 kOhm a side;
+       common-mode window in "Common-mode windows" below
    * - YP, YN
      - in
-     - 0.15 V +- 100 mV each
-     - PMOS quad gates; driven from 1 kOhm a side
+     - common mode 0.34 V, +-100 mV each
+     - PMOS quad and replica gates; driven from 1 kOhm a side
    * - EN
      - in
      - CMOS
@@ -55,8 +56,9 @@ Ports
    * - READY
      - out
      - CMOS
-     - registered; rises two clock edges after the clamp opens (edge 14, 281 ns after EN), with the output
-       settled (row ready_settled)
+     - registered; rises two clock edges after the clamp opens (edge 16, about 321 ns after EN); the output's
+       error from READY on is the project row ready_settled, missed at ss and sf cold in this revision (1.2-1.3%
+       FS against 1%; README, open items)
 
 What changed from the original and why
 --------------------------------------
@@ -64,29 +66,35 @@ What changed from the original and why
 The paper's multiplier ran from +-2.5 V in 0.7 um CMOS. At 1.62 V:
 
 - Core: each ELTP cell is the paper's three-stage cell (sec. 2.2.2): three nfet_01v8_lvt pairs W=12 L=11 on a
-  three-resistor string (res_high_po_0p69, four L=15 segments each), so each pair sees X/3. With the Y identity
-  both cells conduct at Y = full scale, and the X law then goes as 1/(Vov,A Vov,B) rather than 1/Vov,B^2; the three-stage
-  cell divides the cubic term by 9 where the two-stage one divides it by 4. Its transconductance at the same
-  cell current is about 0.82 of the two-stage cell's (the design review's block-level what-if), and full
-  scale is 10.6 uA at tt (7.7-11.7 uA over the nine macro corners).
-- Y side: the quad is three matched halves a side (pfet_01v8 W=15 L=2, wells at their source QS), in strong
-  inversion, with no degeneration: the paper's identity sqrt(IB) - sqrt(IA)
-  proportional to YP - YN then holds while both sides conduct, and the weak cell keeps 1.1-5.1 uA a tail at Y = +-200
-  mV (core bench, five corners), so the law does not clip. The quad's tail MT (W=194 L=0.5, W/L 388) is wide for
-  a small Vdsat: QS sits about 1.3 V over Y and leaves MT 0.12-0.25 V at 1.62 V cold (scratch runs).
-- IP against IT: the tail sinks (W=70 L=4, six) are mirrored from a replica of the quad's tail in the reference:
-  MPN (8 of MT's 24 fingers, on PBIAS), MQR (two quad halves with their gate at VSS, so MPN's drain sits 0.12 V
-  under MT's at tt and ss cold) and the NBIAS diode MND (W=72.4 L=4, like the sinks). IP/(3 IT) = 72.4/70 = 1.034 is a device
-  ratio, held over process, supply, temperature and the resistor corner (1.02-1.03 at nine corners in scratch
-  runs of the same leg with MT at L=1; not measured separately in the final sizes); the 3.4% excess is the
-  compromise between the cold corners, which want more, and the hot ones (design notes).
+  three-resistor string (res_high_po_2p85, four L=15 segments each, 7.36 kOhm a resistor), so each pair sees X/3.
+  With the Y identity both cells conduct at Y = full scale, and the X law then goes as 1/(Vov,A Vov,B) rather than
+  1/Vov,B^2; the three-stage cell divides the cubic term by 9 where the two-stage one divides it by 4. The pairs
+  are 16 times the first drawing's area at the same W/L, for the X-referred offset that sets the Y feedthrough (one
+  cell's sigma 4.46 -> 1.33 mV, scratch deck); the string is wide and short because 31 kOhm against those gates
+  made a 60 ns pole that held the wake-up.
+- Y side: the quad is three matched halves a side in the kit's low-VT PMOS, pfet_01v8_lvt W=20 L=4 (the
+  specification names pfet_01v8 for the control devices). With pfet_01v8 the quad's source QS sits about 1.3 V over
+  Y, and the overdrive that the square law needs at 0 C with the resistors high (the law bent 1.3-1.9% there at
+  W=15 L=2, under about 190 mV of overdrive) leaves the quad tail no VSD at 1.62 V. The low-VT quad takes about
+  0.4 V less, so W/L 5 can run at the overdrive where the small-X Y law holds at every corner tried (0.08-0.32% at
+  the drawn block's five, row steer_law; 0.06-0.61% over 27 scratch corners), at the cost of full scale: about
+  7.6 uA at tt against 10.6 uA in the last revision.
+- IP against IT: the NBIAS diode leg is inside the Y side, a third-scale copy of the whole quad: MPN (4 of the
+  tail's 12+4 interdigitated fingers, L=3), two replica halves on YP and YN in a well of their own (so QSR follows
+  QS at every Y), and the NBIAS diode MND, 29 unit fingers against each sink's 28 in one common-centroid array.
+  IP/(3 IT) is a count of fingers drawn together plus the sinks' lower VDS: 1.054-1.064 over the macro corners
+  (ratio rows), sigma 0.44% at tt and 0.68% at sf cold over 10 seeds. MT at L=3, not 0.5: at a given current the
+  VT part of a current ratio goes as 1/L (3.5% -> 0.71% in a scratch deck).
+- Common modes: X 1.03 V and Y 0.34 V, where the low-VT quad (its drains are the core's tails) and its tail MT
+  (under VDDA) and the tail sinks share the room; the windows below are from headroom runs at their ends.
 - Headroom: a PMOS diode mirror input would sit at VDDA - VSG = 0.36 V at sf cold, under the 0.7 V that the lvt
   pair drains need. The mirror input is level-shifted by an NMOS follower (nfet_01v8_lvt W=80 L=0.5, in an
-  isolated p-well with its body at its source). This makes a local loop, compensated by 0.86 pF at the input
-  node (row stability). The mirror devices are W=24 L=0.75 (18 um2) for matching.
+  isolated p-well with its body at its source). This makes a local loop, compensated by 1.21 pF (25 x 25 um MIM)
+  at the input node (rows stability, stability_corners). The mirror devices are W=24 L=0.75 (18 um2) for matching.
 - Cascode choice: low-voltage cascodes (W=48 L=0.5), biased from a replica of the cascode leg: a resistor
-  (res_high_po 0.35 x 50 um) drops IB*RB below VDDA, and a diode copy of the cascodes at their current density
-  hangs from it (stailgm_casbias). A regular cascode does not fit under 1.58 V. VCAS is pulled to VSS asleep.
+  (res_high_po 0.35 x 40.5 um) drops IB*RB below VDDA, and a diode copy of the cascodes at their current density
+  hangs from it (stailgm_casbias). A regular cascode does not fit under 1.58 V. VCAS is pulled to VSS asleep. At
+  1.62 V with slow PMOS cold the cascode-bias sink and the mirror devices share about 120 mV over their Vdsat.
 
 Headroom over the X sweep at Y = +200 mV, simulated
 ----------------------------------------------------

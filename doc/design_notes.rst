@@ -1029,3 +1029,44 @@ before its redraw unless noted). "law" is the steer bench's figure (small-X slop
        L=39 between
      - MCB and the mirror devices share one budget at 1.62 V with slow PMOS cold, about 120 mV over the two
        Vdsat: L=39 gives each about 60 mV
+
+Wake-up with the drawn Y side and the W=12 L=11 core (row wakeup, project rows ready_settled, powerup_output_error),
+wakeup bench at ss cold and sf cold, Y side and core extracted unless noted:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 25 35
+
+   * - attempt
+     - wake ns / READY error % FS (ss cold, sf cold)
+     - reading
+   * - release on edge 12, string 4 x res_high_po_0p69 (31 kOhm a resistor); CI trial of commit 7e973e7
+     - 500 / 62, 516 / 73
+     - the output rose for 100 ns after the release. Scratch runs: the old W=3 core with everything else new
+       315 ns / 2.2%; the new core with the old common modes 511 ns / 81%: the core did it. X1 and X2 carry four
+       W=12 L=11 gates each (about 3 pF) behind 31 kOhm, a 60 ns pole, and the wake's tail step couples into them
+   * - the string in res_high_po_2p85, four L=15 segments (7.36 kOhm a resistor; drawn in the same strip map,
+       DRC and LVS pass, area unchanged)
+     - 353 / 2.5, 368 / 12.9 (--schematic, 0p69 against 2p85: 438 / 60 and 305 / 2.0 at ss cold)
+     - X1 and X2 now settle; the mirror inputs and their cascode line VCAS still reach their levels only about
+       270 ns after EN at sf cold (VCAS slews down from VDDA on the cascode-bias sink's 7 uA once NBIAS is up)
+   * - release and the end of FAST on edge 14, READY on 16 (RELEASE_EDGE 12 -> 14)
+     - 325 / 1.33, 352 / 1.24
+     - the mirrors are up before the release. What is left is a +1.0-1.4% FS overshoot decaying over about 70 ns
+       after the release: NBIAS, held by the fast path's slices 0.25 mV under the drawn NBIAS diode's level, settles
+       on MND alone (about 16 pF on 0.35 mS); IT moves 0.5% with it while IP does not, and the weak cell's tail,
+       IP/3 - IT of the strong side's share, moves about 5%. READY cannot come later than edge 16, so within this
+       architecture the hand-over must end before the release (the fast path ending two edges early) or READY wait
+       for a settled detect; neither was built in this revision. The rows stay pending with this figure
+   * - as the last, with the slices' level shifts MQRF W=55 (from W=30) so that MPNF sits at MPN's VSD (during FAST
+       at ss cold QSRF read 1.2552 V against QSR 1.1794 V: MPNF 61 mV short of MPN's VSD, NBIAS 0.25 mV low)
+     - 317 / 1.13, 348 / 1.11
+     - a fifth of the error; the rest is not the slices' VSD. Not taken: it was run at these two corners only, and
+       it trims a level shift to a corner where the row still misses
+
+The drawn Y side's NBIAS sat about 9 mV (ss 0 C) and 5.5 mV (ff 85 C) over the schematic's: each drawn sink and
+MND finger is a device of its own, and the kit model gives 29 separate 2.5 um fingers more VGS than one W=72.5
+nf=29 device at the same current (ratio unchanged: sinks and diode move alike). The reference's fast-path slices,
+copies of the schematic's MND and MPN, then held NBIAS 5-9 mV off its final level until FAST ended, and READY's error
+read 2.3% FS at ss cold. The slices' copies are now separate fingers too (MNNF W=2.5 mult=29, MPNF W=7 mult=4), as
+the drawn devices are; the 0.25 mV left is the last attempt above.

@@ -4,26 +4,27 @@ A four-quadrant analog multiplier hard macro on SKY130 for a power-gated analog 
 long-tail pair (ELTP) transconductors (Ismail, ElMeteny and Soliman, "A new family of highly linear CMOS
 transconductors based on the current tail differential pair", Microelectronics Journal 30, 1999, sections 2.2
 and 4) are steered by a PMOS control quad as in a folded Gilbert cell. Each ELTP is the paper's three-stage cell:
-three nfet_01v8_lvt pairs that share the input through a res_high_po string, so each pair sees X/3. The quad
-works in strong inversion and its tail current IP is held at 3.4% over three tail sinks IT by a replica leg, so
-each cell's tail is the other side's quad current and the product is linear in Y by the square law (paper,
-sec. 4). Around them: a PMOS-degenerated beta-multiplier reference with start-up and a fast-settle path,
-low-voltage cascode PMOS output mirrors with level-shifted inputs, a PMOS header, an output clamp and a
-SystemVerilog wake sequencer. Supply 1.62 to 1.98 V, 0 to 85 C; X and Y are each +-200 mV differential; the
+three nfet_01v8_lvt pairs (W=12 L=11) that share the input through a res_high_po string, so each pair sees X/3.
+The quad (low-VT PMOS, in strong inversion) and its tail MT are drawn with their own NBIAS replica, a third-scale
+copy of the whole Y side, so IP/(3 IT) is a count of fingers drawn together (1.054-1.064 over the corners) and each
+cell's tail is the other side's quad current: the product is linear in Y by the square law (paper, sec. 4).
+Around them: a PMOS-degenerated beta-multiplier reference with start-up and a fast-settle path, low-voltage
+cascode PMOS output mirrors with level-shifted inputs, a PMOS header, an output clamp and a SystemVerilog wake
+sequencer. Supply 1.62 to 1.98 V, 0 to 85 C; X and Y are each +-200 mV differential about 1.03 V and 0.34 V; the
 output is the difference of two currents into the summing column's NMOS diodes.
 
 ```
  VDD ─[header, pfet_01v8_hvt]─ VDDA                                   VDD_LOGIC ─ wake sequencer
                                 │                                     CLK, EN ─► OR-type clock gate,
   reference: beta multiplier, start-up, MIM filter,                              2-flop sync, 4-bit counter,
-  fast-settle path while FAST ─► PBIAS; NBIAS from a replica               release on edge 12, READY on 14
-  of the quad tail, one quad half and one sink (MPN, MQR, MND)                   │ SLEEP FAST CLAMP READY
-                                │
-  YP,YN ─► PMOS quad, 3 halves a side (W=15 L=2), tail MT (IP) from PBIAS
-             │ into cell B's 3 tails  │ into cell A's 3 tails   (six sinks IT from NBIAS, IP = 3.1 IT)
-  XP ─ R ─ X1 ─ R ─ X2 ─ R ─ XN   ELTP cell A: pairs (XP,X1) (X1,X2) (X2,XN); cell B the same
+  fast-settle path while FAST ─► PBIAS, NBIAS (slices)                    release on edge 14, READY on 16
+                                │                                                 │ SLEEP FAST CLAMP READY
+  Y side (drawn): YP,YN ─► quad, 3 lvt halves a side (W=20 L=4), tail MT (12 fingers, L=3) from PBIAS
+     replica: MPN (4 fingers beside MT's) ─► 2 replica halves on YP, YN ─► MND ─► NBIAS
+             │ into cell B's 3 tails  │ into cell A's 3 tails   (six sinks, 28 fingers each against MND's 29)
+  XP ─ R ─ X1 ─ R ─ X2 ─ R ─ XN   ELTP cell A (drawn): pairs (XP,X1) (X1,X2) (X2,XN); cell B the same
                      │ DP, DN: drains cross-coupled, DP - DN = B - A
-  2 x LV cascode PMOS mirror, input level-shifted by an NMOS follower (local loop, 0.86 pF MIM); cascode bias from a replica leg
+  2 x LV cascode PMOS mirror, input level-shifted by an NMOS follower (local loop, 1.21 pF MIM); cascode bias from a replica leg
         OUTP ◄──┘        └──► OUTN        (clamp OUTP-OUTN until release)
 ```
 
