@@ -30,114 +30,119 @@ output is the difference of two currents into the summing column's NMOS diodes.
 
 ## Results
 
-From the clean-clone run of `.ci/run` (an empty HOME, ../shared beside it, CI=true) on commit be69f69, on 8 cores
-with the four configurations at once: 51 minutes, all four SIGNOFF PASS, signoff/pending empty. The macro
-configuration took 30 minutes of rows (at -j 5) and 21 of planted faults; the core configuration 31 minutes (at
--j 2), the fs and res configurations 5 minutes each. The figures are from each configuration's
-build/signoff/NAME/spec/values.csv and its benches' logs in that run. Later commits change documents, the plot
-script, the size notes in the schematics' text (not netlisted), comments in two benches and the Makefile's
-signoff target only.
+From the clean-clone run of `.ci/run` (an empty HOME, ../shared beside it, CI=true, 8 cores) on commit 92a6f0b:
+30 minutes in all. The macro configuration ran at -j 6 (28 minutes of rows, 80 s of planted faults); the other
+four ran in two one-core chains, stailgm_fs (22 minutes) then stailgm_steer (4 minutes), and stailgm_res (13
+minutes) then stailgm_core (7 minutes). stailgm_core, stailgm_fs, stailgm_res and stailgm_steer end SIGNOFF PASS;
+stailgm ends SIGNOFF OPEN with one row pending, ready_settled (below). The same circuits ran once more, unchanged,
+in the clean-clone run of the commit that took powerup_output_error off the pending list (it had passed). The
+figures are from each configuration's build/signoff/NAME/spec/values.csv and table.md and the benches' logs in
+that run; later commits change documents only.
 
-Netlists: the ELTP core drawn (layout/stailgm_eltp.tcl) and simulated extracted with capacitance; the other
-blocks transistor schematics from xschem with junction areas and estimated wire loads; the sequencer's kit cells
-extracted from the kit layout. "Model" rows are the Verilog-A model, characterised from block simulations at the
-same corner. Corners: tt 1.8 V 27 C; ss, sf, fs 1.62 V 0 C (cold, res high); ss 1.62 V 85 C (res high); ff, fs
-1.98 V 85 C (res low); ss_hot_rl and sf_cold_rl 1.62 V with res/cap low (configuration stailgm_res). Margin is at
-the worst corner, against the limit. "p" marks a project row, "s" a stretch row (printed, gates nothing).
+Netlists: the ELTP core and the Y side are drawn (layout/stailgm_eltp.tcl, layout/stailgm_steer.tcl) and simulated
+extracted with capacitance; the reference, header, cascode bias, mirrors and clamp are transistor schematics from
+xschem with junction areas and estimated wire loads; the sequencer's kit cells are extracted from the kit layout.
+"Model" rows are the Verilog-A model, characterised from block simulations at the same corner. Corners: tt 1.8 V
+27 C; ss, sf, fs 1.62 V 0 C (cold, res high); ss 1.62 V 85 C (res high); ff, fs 1.98 V 85 C (res low); ss_hot_rl and
+sf_cold_rl 1.62 V with res/cap low (configuration stailgm_res). Margin is at the worst corner, against the limit:
+(limit - worst) / limit, or the inverse for a lower bound. "p" marks a project row, "s" a stretch row (printed,
+gates nothing). Ranges in brackets are over the mismatch samples.
 
 | row | limit | tt | ss_cold | sf_cold | ss_hot | ff_hot | fs_cold | fs_hot | ss_hot_rl | sf_cold_rl | margin | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| linearity (% FS) | 1 | 0.55 | 0.34 | 0.27 | 0.56 | 0.53 | 0.26 | 0.48 | 0.48 | 0.47 | 44% | met |
-| p linearity_margin (% FS) | 0.7 | 0.55 | 0.34 | 0.27 | 0.56 | 0.53 | 0.26 | 0.48 | 0.48 | 0.47 | 20% | met |
-| p linearity_mismatch, 8 seeds (% FS) | 1 | 0.52-0.82 | | | | | | | | | 18% | met |
-| bandwidth (MHz) | >= 20 | 73 | 59 | 59 | 57 | 87 | 58 | 88 | 83 | 85 | 2.9x | met |
-| multiply_typical (% FS) | 2 | 0.52 | | | | | | | | | 74% | met |
-| multiply_corners (% FS) | 3 | 0.52 | 1.51 | 1.96 | 0.51 | 0.67 | 2.09 | 0.77 | 0.73 | 0.51 | 30% | met |
-| p plane, 17 Y levels (% FS) | 2 at tt, 3 | 0.72 | 1.35 | 1.94 | 0.84 | 1.28 | 2.05 | 1.38 | 1.32 | 0.67 | 64% tt, 32% | met |
-| p plane_mismatch, 10 seeds (% FS) | 2 | 0.79-1.27 | | | | | | | | | 36% | met |
-| p s plane_margin (% FS) | 1 | 0.72 | 1.35 | 1.94 | 0.84 | 1.28 | 2.05 | 1.38 | 1.32 | 0.67 | -105% | stretch: missed at 6 corners |
-| p s y_law, Y swept at X = +200 mV (% FS) | 2 | 0.23 | 2.22 | 2.84 | 0.29 | 0.87 | 3.01 | 1.05 | 0.98 | 0.42 | -50% | stretch: missed at 3 cold corners |
-| p headroom, worst VDS - Vdsat (mV) | >= 50 | 131 | 97 | 98 | 138 | 131 | 100 | 79 | 91 | 74 | 47% | met |
-| wakeup, worst of 4 EN phases (ns) | 500 (s 200) | 242 | 243 | 243 | 243 | 242 | | | | | 51% | met; stretch missed |
-| p ready_settled, error from READY on (% FS) | 1 | 0.16 | 0.27 | 0.27 | 0.24 | 0.13 | | | | | 73% | met |
-| READY after EN (ns, printed) | | 281 | 281 | 281 | 281 | 281 | | | | | | |
-| output while clamped, peak (% FS, printed) | | 18 | 52 | | | 17 | | | | | | |
-| powerdown_current (nA) | 250 | | | | | 5.9 | | | | | 98% | met |
-| active_current, macro pins (uA) | 400 | 290 | | | | | | | | | 28% | met |
-| feedthrough, 3-sigma of 30 seeds (% FS) | 3 | -1.52 / +1.74 | | | | | | | | | 42% | met |
-| thd, 1 MHz, 300 mVpp (dBc) | -40 (s -50) | -53.3 | | | | | | | | | 13 dB | met; stretch met |
-| startup (reference over on-state) | 0.95..1.05 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | | | | | 99.9% | met |
-| startup_injector (%) | 1 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | | | | | | met |
-| stability, mirror-loop phase margin (deg) | >= 60 | 65.2 | 65.8 | 66.3 | 67.4 | 64.7 | | | | | 8% | met |
-| model_agreement, full scale (%) | +-3 | -0.12 | -0.08 | -0.10 | -0.10 | +0.00 | | | | | 96% | met |
-| model_multiply, model grid error (% FS) | 3 | 0.43 | 1.54 | 2.29 | 0.38 | 0.51 | | | | | 24% | met |
+| linearity (% FS) | 1 | 0.55 | 0.54 | 0.50 | 0.52 | 0.38 | 0.58 | 0.31 | 0.37 | 0.54 | 42% | met |
+| s linearity_margin (% FS) | 0.7 | 0.55 | 0.54 | 0.50 | 0.52 | 0.38 | 0.58 | 0.31 | 0.37 | 0.54 | 17% | met |
+| p linearity_mismatch, 8 seeds (% FS) | 1 | [0.54-0.64] | | | | | | | | | 36% | met |
+| bandwidth (MHz) | >= 20 | 45.9 | 37.7 | 36.7 | 35.7 | 54.1 | 37.2 | 54.2 | 51.6 | 52.3 | 1.8x | met |
+| multiply_typical (% FS) | 2 | 0.42 | | | | | | | | | 79% | met |
+| multiply_corners (% FS) | 3 | 0.42 | 0.51 | 0.55 | 0.47 | 0.32 | 0.54 | 0.28 | 0.44 | 0.39 | 82% | met |
+| p plane, 17 Y levels (% FS) | 2 at tt, 3 | 0.83 | 0.62 | 0.61 | 1.02 | 0.69 | 0.62 | 0.62 | 0.91 | 0.80 | 58% tt, 66% | met |
+| p plane_mismatch, 10 seeds (% FS) | 2 | [0.85-1.14] | | | | | | | | | 43% | met |
+| p plane_mismatch_cold, 10 seeds (% FS) | 3 | | | [0.61-1.06] | | | [0.63-0.83] | | | | 65% | met |
+| p s plane_margin (% FS) | 1 | 0.83 | 0.62 | 0.61 | 1.02 | 0.69 | 0.62 | 0.62 | 0.91 | 0.80 | -2% | stretch: missed at ss hot |
+| steer_law, drawn Y side alone (% of the slope at +200 mV) | 1 | 0.30 | 0.10 | 0.19 | | 0.30 | 0.07 | | | | 70% | met |
+| p steer_law_corners (% of the slope at +200 mV) | 1 | 0.30 | 0.10 | 0.19 | 0.50 | 0.30 | 0.07 | 0.29 | 0.52 | 0.29 | 48% | met |
+| p s y_law, Y swept at X = +200 mV (% FS) | 2 | 0.32 | 0.20 | 0.53 | 0.57 | 0.37 | 0.14 | 0.35 | 0.63 | 0.27 | 68% | met |
+| p s ratio IP/(3 IT) at X = Y = 0 / full scale | printed | 1.056 / 1.056 | 1.060 / 1.059 | 1.053 / 1.052 | 1.054 / 1.054 | 1.052 / 1.052 | 1.061 / 1.061 | 1.059 / 1.060 | 1.057 / 1.058 | 1.055 / 1.054 | | printed |
+| p ratio_mismatch_tt, 10 seeds, mean -+ 3 sigma | 1.0266..1.0900 | 1.0347..1.0832 | | | | | | | | | 21% of the band | met |
+| p ratio_mismatch_sf_cold, 10 seeds, mean -+ 3 sigma | 1.0239..1.0873 | | | 1.0288..1.0847 | | | | | | | 8% of the band | met |
+| p headroom, worst VDS - Vdsat over X at Y = -200, 0, +200 mV (mV) | >= 50 | 116 | 80 | 81 | 102 | 112 | 114 | 64 | 72 | 58 | 15% | met |
+| wakeup, worst of 4 EN phases (ns) | 500 (s 200) | 282 | 325 | 352 | 290 | 282 | | | | | 30% | met; stretch missed |
+| p ready_settled, error from READY on (% FS) | 1 | 0.21 | 1.33 | 1.24 | 0.49 | 0.15 | | | | | -33% | pending |
+| READY after EN (ns, printed) | | 321 | 321 | 321 | 321 | 321 | | | | | | |
+| output while clamped, peak (% FS, printed) | | 20 | 46 | 11 | 28 | 18 | | | | | | |
+| powerdown_current (nA) | 250 | | | | | 6.0 | | | | | 98% | met |
+| active_current, macro pins (uA) | 400 | 284 | | | | | | | | | 29% | met |
+| feedthrough, 3-sigma of 30 seeds (% FS) | 3 | -1.31 / +1.50 | | | | | | | | | 50% | met |
+| p yfeedthrough, mean + 3 sigma of 30 seeds (% FS) | 3 | 1.28 | | | | | | | | | 57% | met |
+| thd, 1 MHz, 300 mVpp (dBc) | -40 (s -50) | -52.9 | | | | | | | | | 12.9 dB | met; stretch met |
+| startup (reference over on-state) | 0.95..1.05 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | | | | | | met |
+| startup_injector, p startup_injector_on (%) | 1 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | | | | | | met |
+| stability, mirror-loop phase margin (deg) | >= 60 | 73.1 | 74.2 | 74.0 | 75.0 | 72.2 | 74.0 | 72.8 | 72.9 | 72.1 | 20% | met |
+| model_agreement, full scale (%) | +-3 | -0.03 | -0.01 | +0.31 | +0.24 | +0.40 | | | | | 87% | met |
+| model_multiply, model grid error (% FS) | 3 | 0.44 | 0.43 | 0.58 | 0.46 | 0.33 | | | | | 81% | met |
 | sequencer_bench, reset, route: failures | 0 | 0, 0, 0 | | | | | | | | | | met |
-| sequencer slack slow / fast (ns) | >= 0 | 0.63 / 0.129 | | | | | | | | | | met |
-| p rail_junctions_asleep / switching (mV) | 100 / 300 | | -0.0 / 123 | | | -0.0 / 211 | | | | | 30% | met |
-| p powerup: ratio / output error (% FS) / junctions (mV) | 0.95..1.05 / 1 / 100 | | 1.000 / 0.24 / -2.0 | | | 1.000 / 0.14 / -2.0 | | | | | 76% | met |
-| p s offset_mismatch, 3-sigma of 30 seeds (% FS) | +-5 | -27.4 / +26.7 | | | | | | | | | | stretch: missed |
-| p s supply_sensitivity, full scale (%/V) | +-25 | +7.9 | | | | | | | | | | printed |
-| p s noise_snr, 1 kHz - 20 MHz (dB) | >= 40 | 45.0 | | | | | | | | | | printed |
+| sequencer slack slow / fast (ns) | >= 0 | 0.616 / 0.123 | | | | | | | | | | met |
+| p rail_junctions_asleep / switching (mV) | 100 / 300 | | -0.0 / 9.2 | | | -0.0 / 12.7 | | | | | 96% | met |
+| p powerup: ratio / output error (% FS) / junctions (mV) | 0.95..1.05 / 1 / 100 | | 1.000 / 0.89 / -4.2 | | | 1.000 / 0.15 / -4.0 | | | | | 11% | met |
+| p s offset_mismatch, 3-sigma of 30 seeds (% of the product) | +-5 | -30.7 / +38.1 | | | | | | | | | | stretch: missed |
+| p s supply_sensitivity, full scale (%/V) | +-25 | +1.9 | | | | | | | | | | printed |
+| p s noise_snr, 1 kHz - 20 MHz (dB) | >= 40 | 46.8 | | | | | | | | | | printed |
 
-The drawn core alone (signoff/stailgm_core.toml, extracted): no DRC violation (KLayout deck and Magic's full
-rules), LVS match (24 devices with the dummies, 11 ports), 966.9 um2.
+The drawn blocks alone, extracted. signoff/stailgm_core.toml: no DRC violation (KLayout deck and Magic's full
+rules), LVS match, 5549 um2. netgen compares 26 devices a side: 12 pair nfets, 3 string resistors (each one's four
+segments merged in series) and 11 port stubs; the 7 shorted dummy nfets and 2 dummy strips drop out on both sides.
+signoff/stailgm_steer.toml: no DRC violation, LVS match, 13780 um2; netgen merges the extracted unit fingers into
+the schematic's 17 devices (six sinks, MND, six quad halves, two replica halves, MT, MPN) and 12 ports, the 24
+shorted dummies dropping out on both sides. Its row steer_law is in the table above; the blocks not yet drawn
+(reference, header, cascode bias, mirrors, clamp) are its bench's own schematic netlists, as benches/core.sp has
+them for the core.
 
-| row | limit | tt | ss_cold | sf_cold | fs_cold | ff_hot | margin | status |
+| row (stailgm_core) | limit | tt | ss_cold | sf_cold | fs_cold | ff_hot | margin | status |
 |---|---|---|---|---|---|---|---|---|
-| core_linearity (% FS) | 1 | 0.29 | 0.42 | 0.51 | 0.45 | 0.17 | 49% | met |
-| p core_linearity_mismatch, 30 seeds (% FS) | 1 | 0.26-0.49 | | | 0.39-0.77 | | 23% | met |
-| strong / weak cell tail at X = Y = +200 mV (uA, printed) | | 20.6 / 2.42 | 17.0 / 1.22 | 16.5 / 1.21 | 16.4 / 1.06 | 25.2 / 5.05 | | |
+| core_linearity (% FS) | 1 | 0.29 | 0.41 | 0.43 | 0.45 | 0.17 | 55% | met |
+| p core_linearity_mismatch, 30 seeds (% FS) | 1 | [0.25-0.36] | | | [0.38-0.58] | | 42% | met |
 
-The drawn Y side (layout/stailgm_steer.tcl, signoff/stailgm_steer.toml, from a `--only drc,lvs` run, not yet a
-CI run): no DRC violation (KLayout deck and Magic's full rules), LVS match (269 unit fingers, 24 of them dummies,
-merged into the schematic's 17 devices; 12 ports), 151.7 x 90.4 um, 13,780 um2. Its row steer_law waits for its
-post (signoff/pending). The macro configurations now take it extracted; the figures above predate that. So
-extracted, ready_settled and powerup_output_error miss at ss cold (2.34% and 2.38% FS against 1%; the latter
-0.23% with the schematic Y side; at ff hot 0.77% against 0.08%), both on signoff/pending: the drawn sinks and MND
-are separate 2.5 um fingers, to which the kit model gives about 9 mV more VGS at ss 0 C (5.5 mV at ff 85 C) than
-to the schematic's nf=29 device, so NBIAS still moves after the reference's fast-settle path lets go.
+Full scale (linearity bench, out at X = Y = +200 mV): 7.12 uA at tt; 8.53 / 8.75 / 7.53 uA at ss, sf, fs cold;
+5.57 / 5.12 / 4.87 / 5.38 uA at ss hot, ff hot, fs hot, ss hot res low; 8.68 uA at sf cold res low. It falls with
+temperature as the mobility does (the product goes as the square root of both pairs' transconductance factors),
+and is 27% under the last revision's 10.6 uA at tt: the price of the low-VT quad's overdrive (datasheet).
 
 Planted faults, each a patch in tests/faults applied to a copy, all caught in the run above:
-- startup_gate_vdda (the start-up injector's gate on VDDA) fails startup_injector (78-83% at every corner).
-  It now targets the short row startup_injector_on (benches/injector.sp): 78.4-82.5% at the five corners.
-- b_tail_fingers (cell B's three sinks with 11 fingers instead of 14) fails model_multiply (51-59% FS).
-  It now targets multiply_typical: 51.8% FS at tt.
-- terminal_count and ready_from_release fail sequencer_bench (2 and 5 failed checks).
-- core_drain_swap (the drains of A1M and B1M, neighbours in row 0, swapped in the drawn core) fails the core's LVS.
-- steer_replica_open (the drain of one of MPN's fingers left off its track in the drawn Y side) fails the Y
-  side's LVS (from `signoff run signoff/stailgm_steer.toml --only faults`, not the run above).
+- startup_gate_vdda (the start-up injector's gate on VDDA) fails startup_injector_on, the injector's current at
+  the on-state operating point (78-83% of the reference at every corner).
+- b_tail_fingers (six of each of cell B's sinks' 28 fingers drawn onto VSS in the drawn Y side) fails
+  multiply_typical.
+- terminal_count and ready_from_release fail sequencer_bench.
+- core_drain_swap (the drains of A1M and B1M swapped in the drawn core) fails the core's LVS.
+- steer_replica_open (the drain of one of MPN's fingers left off its track in the drawn Y side) fails the Y side's
+  LVS.
 
-Full scale is 10.6 uA at tt (7.7-11.7 uA over the nine corners, linearity bench), against 17.2 uA before this
-revision: the three-stage core at about the same cell current has about 0.82 of the two-stage core's
-transconductance (the design review's block-level what-if), and both cells conduct at Y = full scale. Offset, feedthrough and noise are read against it.
-
-Open, not rows (doc/design_review.rst, R43-R58):
-- Margins under 30% at the worst corner: stability 8% (64.7 deg at ff hot), linearity_mismatch 18%, the
-  linearity_margin row 20%, core_linearity_mismatch 23% (fs cold), model_multiply 24% (sf cold), active current
-  28%; multiply_corners has 30% (fs cold).
-- Stretch rows missed: plane_margin (1% FS) at six corners, the cold ones and the hot ones with the most
-  steering; y_law at the three cold corners, where the quad nears its full steer; wakeup_stretch (200 ns): the
-  clamp now opens on edge 12, so the output is valid 242 ns and READY 281 ns after EN; offset_mismatch (+-5% FS)
-  at +-27% FS, 3 sigma: the output mirrors carry the whole common-mode drain current (67 uA against a 10.6 uA
-  full scale), so a column needs a per-cell offset trim (datasheet).
-- The plane error is largest cold (fs cold 2.05% FS): there the quad's full-steer voltage is smallest and the
-  square-law identity wants more excess than the hot corners do (design notes).
-- A bias shared by an 8-cell column (R56) is not addressed: its wake needs a column-level bias architecture.
+Open (signoff/pending, doc/design_review.rst R59-R92):
+- ready_settled misses at ss and sf cold (1.33 and 1.24% FS against 1%) after three recorded attempts: the fast
+  path's hand-over of NBIAS at the release leaves a 0.25 mV step that settles over about 70 ns, and the weak
+  cell's tail follows it. READY already rises on the 16th edge, the most the specification allows; the fix is the
+  fast path ending before the release, or a settled detect (design notes). The wakeup row itself holds with 30%.
+- Margins under 30% at the worst corner: headroom 15% (fs hot, the tail sinks; 58 mV at sf cold res low, the
+  mirror devices), linearity_margin 17%, stability 20%, active current 29%, the ratio rows' bands (8% at sf cold),
+  powerup_output_error 11% (ss cold, the same hand-over as ready_settled).
+- The common-mode windows are narrow: about +-25 mV on X and on Y around 1.03 and 0.34 V keep the headroom row
+  (datasheet, scratch runs).
+- Stretch rows missed: plane_margin at ss hot (1.02% FS), wakeup_stretch (282-352 ns), offset_mismatch
+  (-30.7 / +38.1% of the product at 3 sigma: the output mirrors carry the whole common-mode drain current).
+- Not built: a row at a stated maximum CLK or a settled detect (R74), a core row with the weak cell at its
+  measured tail (R77), PSRR (R72), the offset left after a trim over supply and temperature (R69), THD at 100 kHz
+  (R84); the column's shared bias (R75) is the next revision.
 - `make linearity-mismatch` (30 seeds at tt and sf cold) was not re-run for this revision.
-- CI took 51 minutes, over the 30 it aims at: the planted faults rerun the model and start-up benches at five
-  corners (21 minutes), and the core bench falls back to gmin stepping at each sweep point (design notes).
-  Since then the faults target short rows, nodesets keep every awake DC point off gmin stepping, and the wake
-  benches step coarsely outside the wake (design notes, R83; the new targets' figures from `signoff sim` of each
-  patched copy, schematic blocks with the core extracted). CI has not been timed again.
 
 ## Commands
 
     make test                               # builds everything and runs the measurement tests (pytest)
     signoff run signoff/stailgm_core.toml   # the drawn core: DRC, LVS, its rows on the core alone
-    signoff run signoff/stailgm_steer.toml  # the drawn Y side: DRC, LVS, its Y-law row in the macro
     signoff run signoff/stailgm.toml        # the macro's sign-off at its five corners
     signoff run signoff/stailgm_fs.toml     # the macro's signal-path rows at fs cold and fs hot
-    signoff run signoff/stailgm_res.toml    # the same rows at 1.62 V with res/cap low (all four: make signoff)
+    signoff run signoff/stailgm_res.toml    # the same rows at 1.62 V with res/cap low
+    signoff run signoff/stailgm_steer.toml  # the drawn Y side: DRC, LVS, its locked row steer_law (all five: make signoff)
     make linearity-mismatch                 # 30 mismatch samples of the macro's linearity at tt and sf_cold (not in CI)
 
 `signoff` is the project's sign-off command and a required tool, with ngspice 45 (with d_cosim and Icarus's
@@ -156,7 +161,7 @@ of SIGNOFF PASS is signed off; SIGNOFF OPEN means all that failed is on the pend
 | spice/stailgm.spice | the top level |
 | rtl/, seq/ | the wake sequencer, its synthesis, Icarus benches and OpenROAD flow |
 | benches/ | ngspice decks, one for each row |
-| stailgm_meas/ | measurement code (fits, grid error, THD, band exit, phase margin), the model and sequencer benches |
+| stailgm_meas/ | measurement code (fits, grid error, plane and Y law, THD, band exit, phase margin), the model, ratio and sequencer benches |
 | tests/ | pytest tests of the measurement code; tests/faults: planted faults |
-| signoff/ | the four sign-off configurations (signoff/macro.toml holds the cells and benches that the three macro configurations share), the locked limits and the pending list |
+| signoff/ | the five sign-off configurations (signoff/macro.toml holds the cells and benches that the three macro configurations share), the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes |
