@@ -1055,14 +1055,19 @@ wakeup bench at ss cold and sf cold, Y side and core extracted unless noted:
      - the mirrors are up before the release. What is left is a +1.0-1.4% FS overshoot decaying over about 70 ns
        after the release: NBIAS, held by the fast path's slices 0.25 mV under the drawn NBIAS diode's level, settles
        on MND alone (about 16 pF on 0.35 mS); IT moves 0.5% with it while IP does not, and the weak cell's tail,
-       IP/3 - IT of the strong side's share, moves about 5%. READY cannot come later than edge 16, so within this
-       architecture the hand-over must end before the release (the fast path ending two edges early) or READY wait
-       for a settled detect; neither was built in this revision. The rows stay pending with this figure
+       IP/3 - IT of the strong side's share, moves about 5%. READY cannot come later than edge 16 (the two
+       attempts below test the hand-over); the row stays pending with this figure
    * - as the last, with the slices' level shifts MQRF W=55 (from W=30) so that MPNF sits at MPN's VSD (during FAST
        at ss cold QSRF read 1.2552 V against QSR 1.1794 V: MPNF 61 mV short of MPN's VSD, NBIAS 0.25 mV low)
      - 317 / 1.13, 348 / 1.11
      - a fifth of the error; the rest is not the slices' VSD. Not taken: it was run at these two corners only, and
        it trims a level shift to a corner where the row still misses
+   * - FAST ending two edges before the release (a flop of its own in the sequencer, FAST_LEAD = 2; the Icarus bench,
+       the model-based sequencer bench and both fault patches passed with it)
+     - 353 / 1.94, 367 / 1.69; powerup_output_error 1.98% at ss cold
+     - worse: at edge 12 the bias lines are still being slewed, and without the slices they finish on their own
+       diodes, more slowly. The hand-over is not the whole error; the bias's own settling after 230-270 ns is.
+       Reverted
 
 The drawn Y side's NBIAS sat about 9 mV (ss 0 C) and 5.5 mV (ff 85 C) over the schematic's: each drawn sink and
 MND finger is a device of its own, and the kit model gives 29 separate 2.5 um fingers more VGS than one W=72.5

@@ -121,8 +121,9 @@ Planted faults, each a patch in tests/faults applied to a copy, all caught in th
 Open (signoff/pending, doc/design_review.rst R59-R92):
 - ready_settled misses at ss and sf cold (1.33 and 1.24% FS against 1%) after three recorded attempts: the fast
   path's hand-over of NBIAS at the release leaves a 0.25 mV step that settles over about 70 ns, and the weak
-  cell's tail follows it. READY already rises on the 16th edge, the most the specification allows; the fix is the
-  fast path ending before the release, or a settled detect (design notes). The wakeup row itself holds with 30%.
+  cell's tail follows it. READY already rises on the 16th edge, the most the specification allows, and ending the
+  fast path two edges earlier made it worse (1.94 / 1.69%): the bias lines still settle 230-270 ns after EN at 0 C.
+  The fix is a faster bias wake or a settled detect (design notes). The wakeup row itself holds with 30%.
 - Margins under 30% at the worst corner: headroom 15% (fs hot, the tail sinks; 58 mV at sf cold res low, the
   mirror devices), linearity_margin 17%, stability 20%, active current 29%, the ratio rows' bands (8% at sf cold),
   powerup_output_error 11% (ss cold, the same hand-over as ready_settled).
