@@ -3,10 +3,10 @@ stailgm datasheet
 
 Four-quadrant analog multiplier hard macro on SKY130: two three-stage ELTP transconductors steered by a PMOS
 control quad (a folded Gilbert cell), for a power-gated analog inference tile. Figures are from the sign-off runs
-named in the README's results table (``signoff run`` of signoff/stailgm.toml, stailgm_fs.toml, stailgm_res.toml and
-stailgm_core.toml): the ELTP core is drawn and simulated extracted (capacitance), the other blocks are transistor
-schematics with junction areas and estimated wire loads, and the model rows are from the Verilog-A model. Each
-figure below says which.
+named in the README's results table (``signoff run`` of signoff/stailgm.toml, stailgm_fs.toml, stailgm_res.toml,
+stailgm_core.toml and stailgm_steer.toml): the ELTP core and the Y side are drawn and simulated extracted
+(capacitance), the other blocks are transistor schematics with junction areas and estimated wire loads, and the
+model rows are from the Verilog-A model. Each figure below says which; scratch runs are named as such.
 
 Ports
 -----
@@ -96,109 +96,130 @@ The paper's multiplier ran from +-2.5 V in 0.7 um CMOS. At 1.62 V:
   hangs from it (stailgm_casbias). A regular cascode does not fit under 1.58 V. VCAS is pulled to VSS asleep. At
   1.62 V with slow PMOS cold the cascode-bias sink and the mirror devices share about 120 mV over their Vdsat.
 
-Headroom over the X sweep at Y = +200 mV, simulated
-----------------------------------------------------
+Headroom over X at Y = -200, 0 and +200 mV, simulated
+-----------------------------------------------------
 
 Row headroom (project, all three macro configurations): the worst VDS - Vdsat of every signal-path device of
-both sides over X = -200..+200 mV (benches/headroom.sp; pairs from a replica of the schematic core at the
-extracted pairs' terminal voltages; a pair device under 10 nA is left out). Limit 50 mV. Schematic top level,
-core extracted, from the runs named in the README:
+both sides over X = -200..+200 mV at each of the three Y levels (benches/headroom.sp; the drawn blocks' pairs,
+sinks, quad, MT, MPN and MND from schematic replicas at the extracted blocks' terminal voltages, the bench
+stopping if the replica's QS or QSR is 5 mV off the drawn block's; a pair or quad device under 10 nA is left
+out). Limit 50 mV. From the clean-clone CI run named in the README, in mV:
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - sinks
-     - quad and MT
+     - sinks, MND
+     - quad, MT, MPN
      - pairs
      - mirror MIN/MOUT
-     - cascodes
+     - cascodes, MCB
      - followers
+     - replica halves (not in the row)
      - worst device
    * - tt
-     - 166
-     - 342
-     - 378
-     - 131
-     - 278
-     - 499
+     - 140
+     - 299
+     - 451
+     - 116
+     - 256
+     - 502
+     - 130
      - mirror input MIN
    * - ss_cold
-     - 180
-     - 157
-     - 238
-     - 97
-     - 338
-     - 302
-     - mirror input MIN
+     - 151
+     - 195
+     - 307
+     - 103
+     - 80
+     - 300
+     - 235
+     - cascode-bias sink MCB
    * - sf_cold
-     - 229
-     - 136
-     - 106
-     - 98
-     - 429
+     - 196
+     - 157
+     - 175
+     - 81
+     - 85
      - 275
+     - 338
      - mirror input MIN
    * - ss_hot
-     - 138
-     - 213
-     - 220
-     - 142
-     - 195
-     - 373
-     - sink MSB1
-   * - ff_hot
+     - 116
+     - 221
+     - 293
      - 131
-     - 459
-     - 510
-     - 167
-     - 178
-     - 716
-     - sink MSB1
+     - 102
+     - 375
+     - 120
+     - cascode-bias sink MCB
+   * - ff_hot
+     - 112
+     - 123
+     - 589
+     - 119
+     - 236
+     - 726
+     - -19
+     - tail sink MSA1
    * - fs_cold
-     - 181
-     - 218
-     - 319
-     - 100
-     - 268
+     - 154
+     - 206
+     - 389
+     - 114
+     - 145
      - 368
+     - -3
      - mirror input MIN
    * - fs_hot
-     - 79
-     - 479
-     - 642
-     - 162
-     - 89
-     - 740
-     - sink MSB1
+     - 64
+     - 110
+     - 720
+     - 141
+     - 117
+     - 748
+     - -123
+     - tail sink MSA1
    * - ss_hot_rl
-     - 91
-     - 158
-     - 201
-     - 111
-     - 213
-     - 324
-     - sink MSB1
+     - 72
+     - 131
+     - 277
+     - 100
+     - 76
+     - 328
+     - 114
+     - tail sink MSA1
    * - sf_cold_rl
-     - 193
-     - 91
-     - 92
-     - 74
-     - 446
-     - 238
+     - 163
+     - 89
+     - 164
+     - 58
+     - 65
+     - 240
+     - 334
      - mirror input MIN
 
-The cold mirror devices at the low resistor corner and the hot sinks are the two ends. The quad and MT keep 91
-mV at sf cold res low, where the review of the margin revision found 34.9 mV.
+The replica halves MRA and MRB drain into NBIAS, which at ff and fs hot sits within a Vdsat of QSR: they leave
+saturation there (printed, not in the row) while QSR stays within 40 mV of QS and the ratio within 0.001 (ratio
+rows). The cascode-bias sink and the mirror devices share one budget at 1.62 V with slow PMOS cold (RB sets the
+split); the tail sinks are the limit at hot corners with the fast NMOS, where the core's tails sit lowest.
+
+Common-mode windows (scratch headroom runs, one corner each, at the corners that limit each side; the design
+before its last two changes, X 1.00 V and Y 0.30 V nominal, string 31 kOhm, RB L=39): at ff 1.98 V 85 C res high
+the quad's margin went 83 / 43 mV for X at 0.975 / 1.025 V and 39 / 87 mV for Y at 0.275 / 0.325 V; at ss 1.62 V
+0 C res low the sinks 68 / 108 mV for X at 0.975 / 1.025 V; at sf 1.62 V 0 C res low MT 129 mV at Y 0.30 V and 79
+mV at 0.35 V (operating points). The nominal point moved to X 1.03 V, Y 0.34 V between them. Read from those
+slopes, about +-25 mV on X and on Y around the nominal keeps every margin over 50 mV; the window's ends were not
+run on the final design.
 
 Current budget (tt, 1.8 V, 27 C)
 ---------------------------------
 
-Active supply current at the macro's own pins (VDD + VDD_LOGIC, from a transient, CLK running, X = Y = 0): 289.5
+Active supply current at the macro's own pins (VDD + VDD_LOGIC, from a transient, CLK running, X = Y = 0): 283.7
 uA against 400 uA (row active_current); the column's mirror outputs in the bench fixture have their own supply
-(75.7 uA, printed apart). The six tail sinks carry 24 uA each, of which the quad tail supplies 78 uA; the
-reference with its NBIAS replica leg (26 uA) and the followers and cascode bias take the rest. The split was not
-measured in the macro.
+(71.8 uA, printed apart). The quad tail carries 73 uA and its replica a third of that, 24.5 uA (operating point);
+the six tail sinks 23-25 uA each; the reference, the followers and the cascode bias take the rest. The split was
+not measured in the macro.
 
 Wake sequence
 -------------
@@ -224,55 +245,68 @@ edge may add one):
      - high: bias lines charged fast
      - high
      - low
-   * - edge 12 (release)
+   * - edge 14 (release)
      - low
      - low
      - low: output free
      - low
-   * - edge 14, 40 ns later
+   * - edge 16, 40 ns later
      - low
      - low
      - low
      - high
 
-The output is within 1% of its final value 242-243 ns after EN at the five corners (row wakeup, limit 500 ns):
-that is the release edge, so the stretch goal of 200 ns is met neither by the output nor by READY (280.6-281.4 ns
-after EN). From READY on the output is within 0.13-0.27% FS of its on-state value (row ready_settled). While the
-clamp is shut the output difference peaks at 18% of full scale at tt, 52% at ss cold and 17% at ff hot
-(clamped_peak_pct of the wakeup bench): the clamp's on-resistance against the column diodes. The release moved
-from edge 8 to edge 12 in this revision: at ss cold the cascode gate line VCAS reaches its level only about 170
-ns after EN, and the weak cell's tail, a small difference of IT and IP, needs the bias settled before the clamp
-opens (design notes). Both edge counts are parameters of rtl/stailgm_wake.sv (RELEASE_EDGE, READY_LAG); READY
-stays within the specification's 16 cycles.
+The output is within 1% of its final value 282-352 ns after EN at the five corners (row wakeup, limit 500 ns; 30%
+margin at sf cold), so the stretch goal of 200 ns is missed; READY rises 320.6-321.4 ns after EN. From READY on
+the output is within 0.15-0.49% FS of its on-state value at tt, ss hot and ff hot, but 1.33% at ss cold and 1.24%
+at sf cold: the project row ready_settled misses there and stands in signoff/pending. A tile that samples on READY
+at 0 C reads the product with that error for about 100 ns more. The release moved from edge 12 to edge 14 in this
+revision: with the W=12 L=11 pairs the mirrors' inputs and their cascode line reach their levels only about 270
+ns after EN at sf cold. While the clamp is shut the output difference peaks at 20% of full scale at tt, 46% at ss
+cold, 11% at sf cold, 28% at ss hot and 18% at ff hot (clamped_peak_pct of the wakeup bench): the clamp's
+on-resistance against the column diodes. Both edge counts are parameters of rtl/stailgm_wake.sv (RELEASE_EDGE,
+READY_LAG); READY is on the 16th edge, the most the specification's count allows. READY is a count: it assumes the
+50 MHz clock (no maximum clock was run in this revision) and it does not fall in a supply dip (the design review's
+run: VDD at 1.45 V for 1 us, READY high throughout, the output back within 1% 103 ns after the dip).
 
 Asleep, NBIAS and VCAS are pulled to VSS and PBIAS to VDD; VDDA floats at a level set by header leakage. Rows
 rail_junctions_asleep and rail_junctions_switching (benches/junctions.sp) hold the largest p+ forward bias over
 its well, in the VDDA wells and in the source-tied wells of the quad (QS) and of its replicas (QSR, QSRF): 0 mV
-asleep, 123 mV (ss cold) and 211 mV (ff hot) over a wake and a return to sleep, against 300 mV.
+asleep, 9.2 mV (ss cold) and 12.7 mV (ff hot) over a wake and a return to sleep, against 300 mV. Cells on a column
+must sleep together: an asleep macro beside awake ones on the column's lines carries current through its clamp
+and lifts its gated rail (the design review's R87 run); this revision does not change that.
 
-Offset, supply and noise
-------------------------
+Offset, feedthrough, supply and noise
+-------------------------------------
 
-- Static offset (benches/offset.sp, X = Y = 0, tt, 30 mismatch seeds; stretch row offset_mismatch): 3 sigma about
-  the mean -27.4 / +26.7% FS, against a stretch goal of +-5%; zero with no mismatch. The output mirrors carry the
-  whole common-mode drain current, 67 uA against a 10.6 uA full scale, so their VT mismatch is the main term (the
-  review of the margin revision measured the mirrors' share at 4.1 of 4.6% sigma on the earlier design). A column
-  that sums cells needs a per-cell offset trim at X = Y = 0 of about +-30% of one cell's full scale, for
-  instance a trimmed current into each cell's output pair; the trim itself is not in this macro.
-- Gain against supply (benches/supply.sp, tt 27 C, VDD and VDD_LOGIC together): full scale 10.40 / 10.61 / 10.71
-  uA at 1.62 / 1.8 / 1.98 V, +7.9% of full scale per volt. It comes from the reference, which sits on VDD with L=1
-  devices and no cascodes: its current, and with it every tail, rises with VDD.
-- Gain spread: full scale spreads over mismatch seeds (the core alone at tt: 12.4-15.5 uA over 30 seeds, core
-  bench); a column trims gain per cell or accepts it. The plane_mismatch row fits each seed's own gain.
-- Output noise (benches/noise.sp, tt, an estimate from ngspice .noise: there is no periodic noise analysis,
-  and the sequencer is static in it): at X = Y = +200 mV 78.4 / 10.7 / 9.2 pA/sqrt(Hz) at 1 kHz / 100 kHz / 1 MHz,
-  59.7 nA rms over 1 kHz - 20 MHz; at X = Y = 0 67.4 / 8.9 / 6.8 pA/sqrt(Hz), 30.5 nA rms. SNR against the DC full
-  scale 45.0 dB (stretch row noise_snr).
+- Static offset (benches/offset.sp, X = Y = 0, tt, 30 mismatch seeds; stretch row offset_mismatch), now as % of
+  out(X = Y = +200 mV) - out(0, 0): 3 sigma about the mean -30.7 / +38.1%, against a stretch goal of +-5%; zero with
+  no mismatch. The output mirrors carry the whole common-mode drain current, about 66 uA (six sinks less the quad tail) against a 7.1 uA full
+  scale, so their VT mismatch is the main term. A column that sums cells needs a per-cell offset trim at X = Y = 0
+  of about +-40% of one cell's full scale; the trim is not in this macro, and the offset left after a 27 C trim
+  over supply and temperature was not run.
+- X feedthrough at Y = 0 (row feedthrough, 30 seeds, tt): 3 sigma -1.31 / +1.50% FS. Y feedthrough at X = 0 (project
+  row yfeedthrough, peak |out(Y) - out(0)| over Y, 30 seeds, tt): mean + 3 sigma 1.28% FS; it is the X side's input
+  offset times the Y slope, so the W=12 L=11 pairs set it. The plane rows assume a trim of gain, offset (c) and
+  both feedthroughs (aX, bY): each seed is fitted with its own k X Y + a X + b Y + c.
+- Gain against supply (benches/supply.sp, tt 27 C, VDD and VDD_LOGIC together): full scale 7.09 / 7.12 / 7.14 uA at
+  1.62 / 1.8 / 1.98 V, +1.9% per volt (the last revision's +7.9%: the square-law product no longer follows the tail
+  currents).
+- Full scale against temperature and corner (linearity bench): 8.5-8.8 uA at 0 C, 7.1 uA at tt, 4.9-5.6 uA at 85 C:
+  the product goes as the square root of the pairs' and the quad's transconductance factors, so it follows the
+  mobility. Full scale over mismatch seeds (plane bench, tt, 10 seeds): the fitted product 7.68-7.91 uA in the
+  scratch run before the last two changes; a column trims gain per cell or accepts it.
+- Output noise (benches/noise.sp, tt, an estimate from ngspice .noise: there is no periodic noise analysis, and
+  the sequencer is static in it): at X = Y = +200 mV 58.2 / 8.9 / 7.6 pA/sqrt(Hz) at 1 kHz / 100 kHz / 1 MHz, 32.5
+  nA rms over 1 kHz - 20 MHz, a brick-wall band (the output itself is not band-limited there); at X = Y = 0 55.8 /
+  8.3 / 6.5 pA/sqrt(Hz), 29.4 nA rms. SNR against the DC full scale 46.8 dB (stretch row noise_snr).
+- Not run in this revision: PSRR, THD at the paper's 100 kHz, power-down read after settling at every pin.
 
 Plots
 -----
 
-Generated by doc/plots.py from the bench files of the sign-off runs named in the README.
+Generated by doc/plots.py from the bench files of the clean-clone CI run named in the README (the same
+circuits as the README's run).
 
 .. image:: multiply_tt.png
 
@@ -280,13 +314,15 @@ Transfer at the 5 x 5 grid, tt.
 
 .. image:: plane_tt.png
 
-Plane error at tt: out - (kXY + aX + bY + c) along X at each of the 17 Y levels, as % of full scale (row plane,
-0.72% FS, limit 2).
+Plane error at tt: out - (kXY + aX + bY + c) along X at each of the 17 Y levels, as % of the fitted product at
+full scale (row plane, 0.83%, limit 2). The largest residue is the X law at Y = full scale, where both cells
+conduct.
 
 .. image:: y_law_corners.png
 
-The Y law at the nine macro corners: each Y level's X slope less the least-squares line through them, as % of the
-slope at Y = +200 mV. The cold corners bend most near full scale, where the quad nears its full steer.
+The Y law at the nine macro corners: each Y level's X slope (over the whole X sweep) less the least-squares line
+through them, as % of the slope at Y = +200 mV. The row steer_law reads the same at small X (0.07-0.52% over the
+nine corners).
 
 .. image:: linearity_corners.png
 
@@ -295,15 +331,16 @@ Deviation from the best-fit line over the X sweep at Y = +200 mV, five corners.
 .. image:: wakeup.png
 
 The output after EN rises at tt, ss cold and ff hot (first EN phase). Before the release the clamp holds the
-difference to 17-52% of full scale; the clamp opens on the 12th clock edge and READY (dotted) rises on the 14th.
+difference to 18-46% of full scale; the clamp opens on the 14th clock edge and READY (dotted) rises on the 16th.
 
 Drawn ELTP core
 ---------------
 
 layout/stailgm_eltp.tcl draws both three-stage cells and the averaging string in Magic from the kit's device
-generators: 84.3 x 65.4 um (5549 um2) with the pairs at W=12 L=11; DP 65.8 fF and DN 65.4 fF of extracted
-wiring (15.2 fF between them), and on the string's nets XP 43.2, X1 58.5, X2 57.0, XN 30.8 fF, from
-``signoff extract signoff/stailgm_core.toml stailgm_eltp`` (commit of this revision, not yet a CI run).
+generators: 84.3 x 65.4 um (5549 um2) with the pairs at W=12 L=11 and the string in res_high_po_2p85; DP 65.8 fF
+and DN 65.4 fF of extracted wiring (15.2 fF between them), and on the string's nets XP 43.6, X1 59.4, X2 57.9, XN
+31.3 fF (XP-X2 1.6 fF against XN-X1 0.8), from ``signoff extract signoff/stailgm_core.toml stailgm_eltp`` of the
+README's commit.
 
 Three rows, row k holding pair k of both cells, the middle row shifted half a pitch with a dummy in its middle;
 each cell side (A's DN and DP sides, B's DP and DN sides) has one device a row, and every side's centroid is at
@@ -332,27 +369,27 @@ carry no current, drains into the output mirrors, X swept +-200 mV):
      - ff_hot
    * - core_linearity (% FS, max 1)
      - 0.29
-     - 0.42
-     - 0.51
+     - 0.41
+     - 0.43
      - 0.45
      - 0.17
    * - strong cell's tail at X = Y = +200 mV (uA)
-     - 20.6
-     - 17.0
-     - 16.5
-     - 16.4
-     - 25.2
+     - 17.8
+     - 15.3
+     - 15.1
+     - 14.0
+     - 21.0
    * - weak cell's tail there (uA)
-     - 2.42
-     - 1.22
-     - 1.21
-     - 1.06
-     - 5.05
+     - 4.00
+     - 2.30
+     - 2.11
+     - 2.73
+     - 6.82
    * - core_linearity_mismatch, 30 seeds (% FS, max 1)
-     - 0.26-0.49
+     - 0.25-0.36
      -
      -
-     - 0.39-0.77
+     - 0.38-0.58
      -
 
 From ``signoff run signoff/stailgm_core.toml`` (figures core_tail_strong_ua, core_tail_weak_ua and core_dev_pct_fs
@@ -363,6 +400,27 @@ cell's tails carry the currents in the third line, and the macro's linearity row
 
 The drawn core (doc/layout_png.py from build/layout/stailgm_eltp.gds): transistor array at the top, averaging
 string below.
+
+Drawn Y side
+------------
+
+layout/stailgm_steer.tcl draws the quad, its tail and the tail's replica, the six tail sinks and the NBIAS diode
+in Magic from the kit's device generators, every device as unit fingers: 151.7 x 90.4 um (13780 um2). The sinks
+and MND are seven rows of 2.5 um fingers (28 a sink, 29 for MND) with the cycle turned one device a row, so all
+seven centroids sit at the array centre, dummies at every row end and substrate tap bars under rows 2 and 5; the
+quad's two rows hold the six halves with cell A's and cell B's sides at equal first and second moments, the
+replica halves beside them in their own QSR well; MT and MPN share one row of 16 fingers, MPN's four where both
+its centroid and its second moment equal MT's. signoff/stailgm_steer.toml (kind analog) holds it to the kit's DRC
+(KLayout deck and Magic's full rules), to netgen LVS (the unit fingers merged into the schematic's 17 devices,
+12 ports, the 24 shorted dummies dropped on both sides) and to the locked row steer_law: the small-X slope of
+the macro's product at 17 Y levels against its line in Y, 0.07-0.30% at its five corners with the block and the
+core extracted (limit 1%). Extracted wiring (``signoff extract``): each tail about 212 fF (79 fF of it to its
+neighbouring tail), NBIAS 555 fF, PBIAS 44 fF, YP 69 and YN 76 fF. Planted fault steer_replica_open (one of
+MPN's fingers left off its drain track) fails its LVS.
+
+.. image:: steer_layout.png
+
+The drawn Y side (doc/layout_png.py from build/layout/stailgm_steer.gds).
 
 Verilog-A model
 ---------------
@@ -401,17 +459,17 @@ Figures from the model bench in the runs named in the README:
      - ss_hot
      - ff_hot
    * - full scale, model against transistors (%, within 3)
-     - -0.12
-     - -0.08
-     - -0.10
-     - -0.10
-     - +0.00
+     - -0.03
+     - -0.01
+     - +0.31
+     - +0.24
+     - +0.40
    * - model grid error (% FS, max 3)
+     - 0.44
      - 0.43
-     - 1.54
-     - 2.29
-     - 0.38
-     - 0.51
+     - 0.58
+     - 0.46
+     - 0.33
 
 The transistor reference in the model bench is the macro at X = Y = +200 mV with the drawn core extracted and
 the sequencer's kit cells as ``signoff extract`` gives them. The sequencer bench (row sequencer_bench) runs the
@@ -422,7 +480,12 @@ READY edges, the control outputs while counting, awake and asleep, and the produ
 Not done
 --------
 
-Not simulated: the top level's layout (it is not drawn: blocks other than the core are schematics with
-estimated wire loads); mismatch beyond the rows that run it (feedthrough, offset, linearity, plane,
-core_linearity) and ``make linearity-mismatch``, which was not re-run for this revision; a column of eight cells
+Not simulated: the top level's layout (it is not drawn: blocks other than the core and the Y side are schematics
+with estimated wire loads); mismatch beyond the rows that run it (feedthrough, Y feedthrough, offset, linearity, plane and plane
+at the cold corners, the ratio, core_linearity) and ``make linearity-mismatch``, which was not re-run for this revision; a column of eight cells
 on one bias (design review R56).
+
+Not built or not run in this revision (signoff/pending lists them): a ready_settled row met at 0 C (1.33% FS at ss
+cold; README), a stated maximum clock or a settled detect for READY, PSRR, THD at 100 kHz, the offset left after a
+trim over supply and temperature, a core row with the weak cell at its measured tail, the mismatch records at ff
+hot and ss hot, and the common-mode windows' ends on the final design.

@@ -43,7 +43,7 @@ def multiply(spec, out):
     for y in sorted(set(np.round(data["y"], 3))):
         sel = np.isclose(data["y"], y)
         ax.plot(data["x"][sel] * 1e3, data["out"][sel] * 1e6, "o-", label=f"Y = {y * 1e3:+.0f} mV")
-    finish(fig, ax, "Four-quadrant transfer, tt, core extracted", "X (mV)", "I(OUTP) - I(OUTN) (uA)",
+    finish(fig, ax, "Four-quadrant transfer, tt, core and Y side extracted", "X (mV)", "I(OUTP) - I(OUTN) (uA)",
            out / "multiply_tt.png")
 
 
@@ -57,7 +57,7 @@ def linearity(spec, out):
         ax.plot(x * 1e3, (y - np.polyval(fit, x)) / abs(fs) * 100, label=corner)
     ax.axhline(1, color="k", lw=0.8, ls="--")
     ax.axhline(-1, color="k", lw=0.8, ls="--")
-    finish(fig, ax, "Linearity, core extracted, five corners", "X (mV), Y = +200 mV",
+    finish(fig, ax, "Linearity, core and Y side extracted, five corners", "X (mV), Y = +200 mV",
            "deviation from best-fit line (% FS)", out / "linearity_corners.png")
 
 
@@ -71,7 +71,7 @@ def wakeup(spec, out):
         t_ready = t[np.argmax(ready > 0.5 * ready[-1])]
         ax.axvline((t_ready - t_en) * 1e9, color=line.get_color(), linestyle=":", linewidth=1)
     ax.set_xlim(-20, 450)
-    finish(fig, ax, "Wake-up, core extracted (dotted: READY rises)", "time from EN (ns)",
+    finish(fig, ax, "Wake-up, core and Y side extracted (dotted: READY rises)", "time from EN (ns)",
            "I(OUTP) - I(OUTN) (uA), X = Y = +200 mV", out / "wakeup.png")
 
 
@@ -98,7 +98,7 @@ def plane_map(spec, out):
                 label=f"{level * 1e3:+.0f} mV" if abs(level * 1e3) % 100 < 1 else None)
     ax.axhline(2, color="k", lw=0.8, ls="--")
     ax.axhline(-2, color="k", lw=0.8, ls="--")
-    finish(fig, ax, "Plane error at 17 Y levels, tt, core extracted", "X (mV)",
+    finish(fig, ax, "Plane error at 17 Y levels, tt, core and Y side extracted", "X (mV)",
            "out - (kXY + aX + bY + c) (% FS)", out / "plane_tt.png")
 
 
@@ -111,7 +111,7 @@ def y_law(specs, out):
                            for v in levels])
         line = np.polyfit(levels, slopes, 1)
         ax.plot(levels * 1e3, (slopes - np.polyval(line, levels)) / slopes[-1] * 100, "o-", ms=3, label=corner)
-    finish(fig, ax, "Y law at the nine corners, core extracted", "Y (mV)",
+    finish(fig, ax, "Y law at the nine corners, core and Y side extracted", "Y (mV)",
            "X slope less its line (% of slope at +200 mV)", out / "y_law_corners.png")
 
 
