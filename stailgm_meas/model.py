@@ -153,18 +153,23 @@ def run_deck(name, folder, root, substitutions):
     if "@" in text:
         line = next(line for line in text.splitlines() if "@" in line)
         raise MeasurementError(f"{name}.sp: unfilled key in: {line}")
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
+    (folder / f"{name}.sp").write_text(text)
+    run_ngspice(folder, name)
+
+
+def run_ngspice(folder, name, timeout=NGSPICE_TIMEOUT):
+    """Run folder/NAME.sp in ngspice, keep its log as NAME.log and return it; fail on any error."""
     try:
-        run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                             timeout=NGSPICE_TIMEOUT)
+        run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                             timeout=timeout)
     except subprocess.TimeoutExpired:
-        raise MeasurementError(f"{name}.sp: ngspice ran over {NGSPICE_TIMEOUT} s") from None
+        raise MeasurementError(f"{name}.sp: ngspice ran over {timeout} s") from None
     log = run.stdout + run.stderr
     (folder / f"{name}.log").write_text(log)
     errors = [line for line in log.splitlines() if line.lstrip().lower().startswith("error")]
     if run.returncode != 0 or errors:
         raise MeasurementError(f"{name}.sp: ngspice exit {run.returncode}: {errors[:3]}")
+    return log
 
 
 def settle_tau(t, wake, current, on_current, band=0.01):

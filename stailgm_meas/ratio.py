@@ -6,11 +6,11 @@ then reads their currents at X = Y = 0 and at X = Y = +200 mV and prints IP/(3 I
 """
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 from .measure import MeasurementError
+from .model import run_ngspice
 
 TAILS = ("TA1", "TA2", "TA3", "TB1", "TB2", "TB3")
 POINTS = (("zero", 0.0), ("fs", 0.2))  # X = Y at each point (V, differential)
@@ -130,18 +130,8 @@ def main():
             if not needed.exists():
                 raise MeasurementError(f"{needed} is missing")
         tail, sinks = classify(subckt_devices(netlist.read_text(), "stailgm_steer"))
-        path = folder / "ratio.sp"
-        path.write_text(deck(root, header, netlist, tail, sinks))
-        try:
-            run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                                 timeout=NGSPICE_TIMEOUT)
-        except subprocess.TimeoutExpired:
-            raise MeasurementError(f"ratio.sp: ngspice ran over {NGSPICE_TIMEOUT} s") from None
-        log = run.stdout + run.stderr
-        (folder / "ratio.log").write_text(log)
-        errors = [line for line in log.splitlines() if line.lstrip().lower().startswith("error")]
-        if run.returncode != 0 or errors:
-            raise MeasurementError(f"ratio.sp: ngspice exit {run.returncode}: {errors[:3]}")
+        (folder / "ratio.sp").write_text(deck(root, header, netlist, tail, sinks))
+        log = run_ngspice(folder, "ratio", NGSPICE_TIMEOUT)
         figures = {}
         for name, _ in POINTS:
             names = [f"ip_{name}"] + [f"it_{name}_{port.lower()}" for port in TAILS]
