@@ -10,9 +10,9 @@ at their current density, with its source at CN and its well at VDDA, so its VSG
 effect and VCAS = VDDA - IB*RB - VSG(cascode). IB*RB follows Vdsat: both scale with the reference current.} -420 -460 0 0 0.3 0.3 {}
 T {MCB (nfet_01v8 W=20 L=4 nf=4): IB from NBIAS (L=4 like the NBIAS diode), about 1/4 of a mirror's input current.
 MCD (pfet_01v8 W=12 L=0.5 nf=2): 1/4 of MCIN/MCOUT (W=48), so its current density is the cascodes'.
-RB (res_high_po_0p35 L=50): IB*RB leaves MIN/MOUT 74 mV over Vdsat at sf 1.62 V 0 C res low (97-100 mV at the
-other cold corners) and the cascodes 89 mV at fs 1.98 V hot, the two ends of the split (headroom bench, worst over
-the X sweep, both mirrors). L=38 left MIN 22 mV at sf cold res low with the six-tail bias (design notes).} -420 -340 0 0 0.3 0.3 {}
+RB (res_high_po_0p35 L=40.5): with the common modes at X 1.03 V and Y 0.34 V it leaves MIN/MOUT 58 mV and MCB 65
+mV over Vdsat at sf 1.62 V 0 C res low, 80-103 mV at the other cold corners (headroom bench, CI run): MCB and the
+mirror devices share one budget there. L=50 left MCB 2 mV, L=37 the mirror devices 51 mV (design notes).} -420 -340 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -200 0 0 {name=p31 lab=VCAS}
 C {devices/ipin.sym} -400 -170 0 0 {name=p32 lab=NBIAS}
 C {devices/ipin.sym} -400 -155 0 0 {name=p35 lab=SLEEP}

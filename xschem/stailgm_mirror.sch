@@ -21,9 +21,10 @@ body effect (0.08 V at GF = 0.9 V) and is 0.47-0.52 V; with the body at VSS the 
 hot. IN sits lower by as much, which the lvt pair drains can spare (headroom bench, pairs). W=10 at 24 uA had put
 IN at 1.55-1.63 V at ff hot and a glitch in the X sweep.
 MFS (nfet_01v8 W=30 L=4 nf=6): 12 uA from NBIAS; gm of MF sets the loop's second pole at G.
-CC (cap_mim_m3_1 21 x 21 um, 0.86 pF) from IN to VSS: the loop's dominant pole. Without it the loop crossed at
-515 MHz with 18 deg (prototype). With MIN at W=24 L=0.75, 16 x 16 um left 55 deg at ff hot, 19 x 19 um 62 deg;
-21 x 21 um reads 65.4 deg at ff hot and 66.5 at ss cold, and the X bandwidth 50 MHz at ss hot (77 before).} -420 -470 0 0 0.3 0.3 {}
+CC (cap_mim_m3_1 25 x 25 um, 1.21 pF) from IN to VSS: the loop's dominant pole. Without it the loop crossed at
+515 MHz with 18 deg (prototype). With MIN at W=24 L=0.75, 16 x 16 um left 55 deg at ff hot, 19 x 19 um 62 deg, and
+21 x 21 um 66.1 deg at ff 1.62 V 0 C res low; 25 x 25 um reads 72.1-75.0 deg at the nine macro corners and the X
+bandwidth 35.7 MHz at ss hot (CI run).} -420 -470 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=IN}
 C {devices/iopin.sym} -400 -270 0 0 {name=p2 lab=OUT}
 C {devices/iopin.sym} -400 -255 0 0 {name=p2a lab=GF}
