@@ -204,13 +204,46 @@ saturation there (printed, not in the row) while QSR stays within 40 mV of QS an
 rows). The cascode-bias sink and the mirror devices share one budget at 1.62 V with slow PMOS cold (RB sets the
 split); the tail sinks are the limit at hot corners with the fast NMOS, where the core's tails sit lowest.
 
-Common-mode windows (scratch headroom runs, one corner each, at the corners that limit each side; the design
-before its last two changes, X 1.00 V and Y 0.30 V nominal, string 31 kOhm, RB L=39): at ff 1.98 V 85 C res high
-the quad's margin went 83 / 43 mV for X at 0.975 / 1.025 V and 39 / 87 mV for Y at 0.275 / 0.325 V; at ss 1.62 V
-0 C res low the sinks 68 / 108 mV for X at 0.975 / 1.025 V; at sf 1.62 V 0 C res low MT 129 mV at Y 0.30 V and 79
-mV at 0.35 V (operating points). The nominal point moved to X 1.03 V, Y 0.34 V between them. Read from those
-slopes, about +-25 mV on X and on Y around the nominal keeps every margin over 50 mV; the window's ends were not
-run on the final design.
+Common-mode windows (scratch headroom runs of the final design, one corner each, at the corners that limit each
+side; worst group's margin in mV, limit 50):
+
+.. list-table::
+   :header-rows: 1
+
+   * - common mode
+     - ff 1.98 V 85 C res high (quad)
+     - fs hot (tail sinks)
+     - ss hot res low (tail sinks)
+     - sf cold res low (MT, mirror)
+   * - X 1.005 V (nominal - 25 mV)
+     - 101
+     - 45
+     - 52
+     -
+   * - X 1.03 V, Y 0.34 V (nominal; CI run)
+     - 77 (scratch)
+     - 64
+     - 72
+     - 58
+   * - X 1.055 V (nominal + 25 mV)
+     - 60
+     - 84
+     -
+     -
+   * - Y 0.315 V (nominal - 25 mV)
+     - 56
+     -
+     -
+     - 58
+   * - Y 0.365 V (nominal + 25 mV)
+     - 105
+     -
+     -
+     - 57
+
+So the window that keeps the headroom row is about X 1.015-1.055 V (the tail sinks at fs hot set its low end) and
+Y 0.315-0.365 V or wider: narrow, since the low-VT quad's drains are the core's tails and the sinks sit under them.
+The plane was not run at the windows' ends.
 
 Current budget (tt, 1.8 V, 27 C)
 ---------------------------------

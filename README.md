@@ -127,8 +127,8 @@ Open (signoff/pending, doc/design_review.rst R59-R92):
 - Margins under 30% at the worst corner: headroom 15% (fs hot, the tail sinks; 58 mV at sf cold res low, the
   mirror devices), linearity_margin 17%, stability 20%, active current 29%, the ratio rows' bands (8% at sf cold),
   powerup_output_error 11% (ss cold, the same hand-over as ready_settled).
-- The common-mode windows are narrow: about +-25 mV on X and on Y around 1.03 and 0.34 V keep the headroom row
-  (datasheet, scratch runs).
+- The common-mode windows are narrow: about X 1.015-1.055 V and Y 0.315-0.365 V keep the headroom row (datasheet,
+  scratch headroom runs at the ends; the plane was not run there).
 - Stretch rows missed: plane_margin at ss hot (1.02% FS), wakeup_stretch (282-352 ns), offset_mismatch
   (-30.7 / +38.1% of the product at 3 sigma: the output mirrors carry the whole common-mode drain current).
 - Not built: a row at a stated maximum CLK or a settled detect (R74), a core row with the weak cell at its
