@@ -30,14 +30,20 @@ output is the difference of two currents into the summing column's NMOS diodes.
 
 ## Results
 
-From the clean-clone run of `.ci/run` (an empty HOME, ../shared beside it, CI=true, 8 cores) on commit 92a6f0b:
-30 minutes in all. The macro configuration ran at -j 6 (28 minutes of rows, 80 s of planted faults); the other
-four ran in two one-core chains, stailgm_fs (22 minutes) then stailgm_steer (4 minutes), and stailgm_res (13
-minutes) then stailgm_core (7 minutes). stailgm_core, stailgm_fs, stailgm_res and stailgm_steer end SIGNOFF PASS;
-stailgm ends SIGNOFF OPEN with one row pending, ready_settled (below). The same circuits ran once more, unchanged,
-in the clean-clone run of the commit that took powerup_output_error off the pending list (it had passed). The
-figures are from each configuration's build/signoff/NAME/spec/values.csv and table.md and the benches' logs in
-that run; later commits change documents only.
+From the clean-clone run of `.ci/run` (an empty HOME, ../shared beside it, CI=true, 8 cores) on commit f238517:
+34 minutes in all, with other simulations sharing the machine for part of it (the same circuits at the commit
+before ran in 30 minutes alone). The macro configuration ran at -j 6 (32 minutes of rows, 72 s of planted faults);
+the other four ran in two one-core chains, stailgm_fs (26 minutes) then stailgm_steer (3 minutes), and stailgm_res
+(15 minutes) then stailgm_core (8 minutes). stailgm_core, stailgm_fs, stailgm_res and stailgm_steer end SIGNOFF
+PASS; stailgm ends SIGNOFF OPEN with one row pending, ready_settled (below), and CI passes. The figures are from
+each configuration's build/signoff/NAME/spec/values.csv and table.md and the benches' logs in that run; later
+commits change documents, size notes (schematic text, not netlisted) and the pending row's text, and move the ratio
+bench's ngspice call into the model bench's runner (its figures unchanged at tt, checked).
+
+Where the time goes: the macro configuration's wakeup (four EN phases, 1.1 us each, at five corners), powerup,
+junctions, startup and model benches, and its 30-seed offset, feedthrough and Y-feedthrough rows; stailgm_fs's
+ten plane samples at fs cold. No awake DC point falls back to gmin stepping (nodesets on the output mirrors'
+follower loops), transients step at 2 ns outside the edges, and the faults rerun short rows.
 
 Netlists: the ELTP core and the Y side are drawn (layout/stailgm_eltp.tcl, layout/stailgm_steer.tcl) and simulated
 extracted with capacitance; the reference, header, cascode bias, mirrors and clamp are transistor schematics from
