@@ -83,7 +83,7 @@ The paper's multiplier ran from +-2.5 V in 0.7 um CMOS. At 1.62 V:
   tail's 12+4 interdigitated fingers, L=3), two replica halves on YP and YN in a well of their own (so QSR follows
   QS at every Y), and the NBIAS diode MND, 29 unit fingers against each sink's 28 in one common-centroid array.
   IP/(3 IT) is a count of fingers drawn together plus the sinks' lower VDS: 1.054-1.064 over the macro corners
-  (ratio rows), sigma 0.44% at tt and 0.68% at sf cold over 10 seeds. MT at L=3, not 0.5: at a given current the
+  (ratio rows), sigma 0.81% at tt and 0.93% at sf cold over 10 seeds (CI run). MT at L=3, not 0.5: at a given current the
   VT part of a current ratio goes as 1/L (3.5% -> 0.71% in a scratch deck).
 - Common modes: X 1.03 V and Y 0.34 V, where the low-VT quad (its drains are the core's tails) and its tail MT
   (under VDDA) and the tail sinks share the room; the windows below are from headroom runs at their ends.

@@ -1012,7 +1012,7 @@ before its redraw unless noted). "law" is the steer bench's figure (small-X slop
        pfet_01v8_lvt W=20 L=4; PBIAS family L=3 (MPD W=9); X 1.10 V, Y 0.15 V common mode
      - law 0.03-0.61% at all five processes at 1.62 V 0 C both resistor corners (ff 0 C res high worst), 0.93% at
        ff 1.98 V 85 C res high; plane 0.70% tt, 0.75% fs cold; linearity 0.33-0.60%; full scale 7.8 uA at tt
-       (10.6 before); wake 242.75 ns at ss cold (unchanged); ratio sigma 0.44% at tt over 10 seeds
+       (10.6 before); wake 242.75 ns at ss cold (unchanged); ratio sigma 0.44% at tt over 10 seeds (schematic Y side; 0.81% with the drawn block in the CI run)
      - the low-VT quad leaves MT 0.5-0.8 V of VSD, so MT can sit at L=3. But at ff hot the quad's on-side half
        was 100 mV into triode at Y = +200 mV (QS 0.85 V over tails at 0.51 V) and the replica halves 120-200 mV
        (their drains at NBIAS, 0.62 V), and the ff hot law bent with it

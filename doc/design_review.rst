@@ -523,7 +523,7 @@ recorded in doc/design_notes.rst ("The Y side per part").
      - the ratio held per part (R60) and a quad whose law holds cold: pfet_01v8_lvt halves W=20 L=4 at more
        overdrive, their room made by the common modes (X 1.0 V, Y 0.3 V)
      - rows plane_mismatch_cold (sf cold in stailgm, fs cold in stailgm_fs, 10 seeds, every seed within 3%);
-       scratch before the core's redraw: sf cold 0.75-1.01%, fs cold 0.64-1.05% FS
+       CI run: sf cold 0.61-1.06%, fs cold 0.63-0.83% FS
    * - R60
      - IP/(3 IT) sigma 3.0-3.4% over seeds: MT against its 32 um2 replica in the reference
      - S
@@ -531,7 +531,7 @@ recorded in doc/design_notes.rst ("The Y side per part").
        interdigitated, L=3; two replica halves; MND 29 of the sinks' 28 unit fingers, one common-centroid array);
        L=3 because the VT term of a current ratio goes as 1/L at a given current
      - rows ratio_mismatch_tt and ratio_mismatch_sf_cold (10 seeds, mean -+ 3 sigma within 3% of the nominal);
-       scratch: sigma 0.44% at tt, 0.68% at sf cold with the drawn block
+       CI run: 1.035-1.083 at tt, 1.029-1.085 at sf cold (sigma 0.81 and 0.93%)
    * - R61
      - the replica ran 0.12-0.15 V deeper in saturation than MT (MQR's gate at VSS)
      - M
@@ -570,7 +570,7 @@ recorded in doc/design_notes.rst ("The Y side per part").
      - Y feedthrough 3 sigma -6.1 / +5.5% FS, no row
      - M
      - benches/yfeedthrough.sp (X = 0, Y ramped, peak |out(Y) - out(0)| over the product); pairs W=12 L=11 (R70)
-     - project row yfeedthrough (30 seeds at tt, mean + 3 sigma within 3%); scratch with the old pairs 1.30% FS
+     - project row yfeedthrough (30 seeds at tt, mean + 3 sigma within 3%): 1.28% FS in the CI run
    * - R67
      - the worst nominal corner lay outside the configurations
      - M

@@ -121,7 +121,7 @@ C {devices/lab_pin.sym} 20 -230 0 1 {name=l61 lab=QS}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l62 lab=PBIAS}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l63 lab=VDDA}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l64 lab=VDDA}
-T {MT: quad tail, 12 fingers of 7 um, L=3 as the PBIAS diode: 73 uA at tt (op), Vdsat 0.24 V; L=3 for IP/(3 IT) matching, sigma 0.44% tt, 0.68% sf cold over 10 seeds (ratio bench) against 3.0% at L=0.5; interdigitated with MPN} -60 -150 0 0 0.15 0.15 {}
+T {MT: quad tail, 12 fingers of 7 um, L=3 as the PBIAS diode: 73 uA at tt (op), Vdsat 0.24 V; L=3 for IP/(3 IT) matching, sigma 0.81% tt, 0.93% sf cold over 10 seeds (ratio bench, CI run) against 3.0% at L=0.5; interdigitated with MPN} -60 -150 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 -200 0 0 {name=MPN W=28 L=3 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 -230 0 1 {name=l65 lab=QSR}
 C {devices/lab_pin.sym} 300 -200 0 0 {name=l66 lab=PBIAS}
