@@ -1028,7 +1028,8 @@ before its redraw unless noted). "law" is the steer bench's figure (small-X slop
      - cascode-bias sink MCB (now in the bench, R63) 2 / 38 / 71 mV; mirror devices MIN, MOUT 108 / 78 / 51 mV;
        L=39 between
      - MCB and the mirror devices share one budget at 1.62 V with slow PMOS cold, about 120 mV over the two
-       Vdsat: L=39 gives each about 60 mV
+       Vdsat: L=39 gives each about 60 mV. After the common modes moved to X 1.03 V, Y 0.34 V, L=40.5 (CI run:
+       MIN 58 mV, MCB 65 mV at sf cold res low)
 
 Wake-up with the drawn Y side and the W=12 L=11 core (row wakeup, project rows ready_settled, powerup_output_error),
 wakeup bench at ss cold and sf cold, Y side and core extracted unless noted:

@@ -550,7 +550,7 @@ recorded in doc/design_notes.rst ("The Y side per part").
      - headroom at Y = 0 unread (MT 65.9 mV); the cascode-bias sink MCB outside the row
      - M
      - the headroom bench sweeps X at Y = -200, 0 and +200 mV and reads MCB, the Y side's MT, MPN and MND from a
-       replica of its schematic; RB L=39 (from 50) shares the cascode budget between MCB and the mirror devices
+       replica of its schematic; RB L=40.5 (from 50) shares the cascode budget between MCB and the mirror devices
      - project row headroom at every macro corner
    * - R64
      - the plane fit passed a dead product (1.75%) and scaled by out(+FS, +FS), which holds the offset
