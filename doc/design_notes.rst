@@ -1030,6 +1030,10 @@ before its redraw unless noted). "law" is the steer bench's figure (small-X slop
      - MCB and the mirror devices share one budget at 1.62 V with slow PMOS cold, about 120 mV over the two
        Vdsat: L=39 gives each about 60 mV. After the common modes moved to X 1.03 V, Y 0.34 V, L=40.5 (CI run:
        MIN 58 mV, MCB 65 mV at sf cold res low)
+   * - 5: the CI trial of X 1.00 V, Y 0.30 V (commit 7e973e7)
+     - headroom 37.9 mV at fs hot and 44.8 mV at ss hot res low (the tail sinks), 49.1 mV at sf cold res low (MIN)
+     - the tails sat too low at the hot corners with the fast NMOS. X 1.03 V and Y 0.34 V (the quad regains the
+       30 mV it loses to X through Y) with RB L=40.5: 64, 72 and 58 mV in the CI run; chosen
 
 Wake-up with the drawn Y side and the W=12 L=11 core (row wakeup, project rows ready_settled, powerup_output_error),
 wakeup bench at ss cold and sf cold, Y side and core extracted unless noted:
