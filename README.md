@@ -38,7 +38,9 @@ the other four ran in two one-core chains, stailgm_fs (26 minutes) then stailgm_
 PASS; stailgm ends SIGNOFF OPEN with one row pending, ready_settled (below), and CI passes. The figures are from
 each configuration's build/signoff/NAME/spec/values.csv and table.md and the benches' logs in that run; later
 commits change documents, size notes (schematic text, not netlisted) and the pending row's text, and move the ratio
-bench's ngspice call into the model bench's runner (its figures unchanged at tt, checked).
+bench's ngspice call into the model bench's runner (its figures unchanged at tt, checked). A clean-clone run of
+commit 343c64b, which has all of those but this paragraph's changes, took 26.7 minutes alone, with the same five
+verdicts.
 
 Where the time goes: the macro configuration's wakeup (four EN phases, 1.1 us each, at five corners), powerup,
 junctions, startup and model benches, and its 30-seed offset, feedthrough and Y-feedthrough rows; stailgm_fs's
