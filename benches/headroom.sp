@@ -227,7 +227,8 @@ echo "margin_mirror_mv = $&margin_mirror_mv"
 echo "margin_cascode_mv = $&margin_cascode_mv"
 echo "margin_follower_mv = $&margin_follower_mv"
 * the replica halves (MRA, MRB) set QSR to QS for MPN; at ff hot their drains (NBIAS) sit near QSR and they
-* leave saturation while QSR stays within 40 mV of QS, so their margin is printed apart, not in the worst
+* leave saturation while QSR stays near QS (34 mV at ff hot with Y at 0.15 V, a scratch operating point), so
+* their margin is printed apart, not in the worst
 let margin_replica_mv = 1e9
 foreach dev mra mrb
   let m = 1000 * vecmin(abs(@m.xsrep.x{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsrep.x{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat]))

@@ -82,7 +82,7 @@ The paper's multiplier ran from +-2.5 V in 0.7 um CMOS. At 1.62 V:
 - IP against IT: the NBIAS diode leg is inside the Y side, a third-scale copy of the whole quad: MPN (4 of the
   tail's 12+4 interdigitated fingers, L=3), two replica halves on YP and YN in a well of their own (so QSR follows
   QS at every Y), and the NBIAS diode MND, 29 unit fingers against each sink's 28 in one common-centroid array.
-  IP/(3 IT) is a count of fingers drawn together plus the sinks' lower VDS: 1.054-1.064 over the macro corners
+  IP/(3 IT) is a count of fingers drawn together plus the sinks' lower VDS: 1.052-1.061 over the macro corners
   (ratio rows), sigma 0.81% at tt and 0.93% at sf cold over 10 seeds (CI run). MT at L=3, not 0.5: at a given current the
   VT part of a current ratio goes as 1/L (3.5% -> 0.71% in a scratch deck).
 - Common modes: X 1.03 V and Y 0.34 V, where the low-VT quad (its drains are the core's tails) and its tail MT
@@ -200,7 +200,8 @@ out). Limit 50 mV. From the clean-clone CI run named in the README, in mV:
      - mirror input MIN
 
 The replica halves MRA and MRB drain into NBIAS, which at ff and fs hot sits within a Vdsat of QSR: they leave
-saturation there (printed, not in the row) while QSR stays within 40 mV of QS and the ratio within 0.001 (ratio
+saturation there (printed, not in the row); in a scratch operating point at ff 1.98 V 85 C with Y at 0.15 V, where
+they were deepest in triode, QSR sat 34 mV off QS and the ratio moved 0.0003 from its value at Y 0.45 V (ratio
 rows). The cascode-bias sink and the mirror devices share one budget at 1.62 V with slow PMOS cold (RB sets the
 split); the tail sinks are the limit at hot corners with the fast NMOS, where the core's tails sit lowest.
 

@@ -9,7 +9,7 @@ three matched halves a side (M5A-C gate YP into cell B's tails TB1-3, M6A-C gate
 from one PMOS tail MT (IP), folded into six NMOS sinks (IT each). Cell B's pair k carries IT - I5k, cell A's
 IT - I6k, and I5k + I6k = IP/3: with IP = 3 IT each cell's tail is the other side's quad current, so
 sqrt(IB) - sqrt(IA) follows YP - YN by the square law (Ismail et al., sec. 4, eqs. 34-40).} -420 -760 0 0 0.3 0.3 {}
-T {NBIAS is made here, by a one-third scale copy of the whole Y side: MPN (4 of MT's 12 fingers, same gate line)
+T {NBIAS is made here, by a one-third scale copy of the whole Y side: MPN (4 fingers interdigitated with MT's 12, same gate line)
 feeds two replica halves MRA (gate YP) and MRB (gate YN) in a well of their own at QSR, into the NBIAS diode MND.
 The replica is the quad at a third of its size at the same Y, so QSR = QS and MPN sits at MT's VSD at every Y and
 corner, and I(MND) = IP/3. The sinks have 28 of MND's 29 fingers: IP/(3 IT) = 29/28 = 1.036, a designed excess that

@@ -6,7 +6,7 @@ transconductors based on the current tail differential pair", Microelectronics J
 and 4) are steered by a PMOS control quad as in a folded Gilbert cell. Each ELTP is the paper's three-stage cell:
 three nfet_01v8_lvt pairs (W=12 L=11) that share the input through a res_high_po string, so each pair sees X/3.
 The quad (low-VT PMOS, in strong inversion) and its tail MT are drawn with their own NBIAS replica, a third-scale
-copy of the whole Y side, so IP/(3 IT) is a count of fingers drawn together (1.054-1.064 over the corners) and each
+copy of the whole Y side, so IP/(3 IT) is a count of fingers drawn together (1.052-1.061 over the corners) and each
 cell's tail is the other side's quad current: the product is linear in Y by the square law (paper, sec. 4).
 Around them: a PMOS-degenerated beta-multiplier reference with start-up and a fast-settle path, low-voltage
 cascode PMOS output mirrors with level-shifted inputs, a PMOS header, an output clamp and a SystemVerilog wake
