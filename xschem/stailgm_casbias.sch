@@ -42,3 +42,20 @@ lifts VCAS near VDDA before NBIAS gives MCB its current, and IB then takes about
 down through the cascodes' gates: the mirrors are up about 170 ns after EN at ss cold, and the sequencer
 releases the clamp at 240 ns. Held at VSS through the count instead, the cascodes' release added a 3% step
 that settled over 100 ns after the clamp opened (design notes).} -420 -120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -60 0 0 {name=MVFD W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 -90 0 1 {name=l50 lab=VCAS}
+C {devices/lab_pin.sym} 380 -60 0 0 {name=l51 lab=FGV}
+C {devices/lab_pin.sym} 420 -30 0 1 {name=l52 lab=VSS}
+C {devices/lab_pin.sym} 420 -60 0 1 {name=l53 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 600 -300 0 0 {name=RFD W=0.35 L=270 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 -330 0 1 {name=l54 lab=SLEEP}
+C {devices/lab_pin.sym} 600 -270 0 1 {name=l55 lab=FGV}
+C {devices/lab_pin.sym} 580 -300 0 0 {name=l56 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -300 0 0 {name=CFD model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 -330 0 1 {name=l57 lab=FGV}
+C {devices/lab_pin.sym} 800 -270 0 1 {name=l58 lab=VSS}
+T {MVFD (nfet_01v8 W=1 L=0.15), RFD (res_high_po_0p35 L=270, about 300 kOhm) and CFD (MIM 16 x 16, 0.5 pF): a
+pull-down whose gate FGV follows SLEEP's fall with a 150 ns time constant, so VCAS stays near VSS while NBIAS
+comes up (about 150 ns at ss cold) and is let go gradually, not in a step: MCD no longer lifts it to VDDA
+first, and the mirrors settle before the release. READY error at ss cold 1.14 -> 0.46% FS with it, 0.59%
+at a 40 ns time constant (one EN phase, design notes).} 300 80 0 0 0.3 0.3 {}
