@@ -3,8 +3,9 @@ stailgm noise: differential output current noise I(OUTP) - I(OUTN) at X = Y = +2
 * done state). The column diodes load the outputs as in every bench; Hp/Hn turn the two output meters' currents
 * into v(nout) = I(OUTP) - I(OUTN) at 1 V/A, a bench-side sense, so onoise reads A/sqrt(Hz). Spot noise at 1 kHz,
 * 100 kHz and 1 MHz in pA/sqrt(Hz), rms over 1 kHz - 20 MHz in nA, SNR of the DC full scale (this deck's
-* operating point) over that rms. KLU breaks .noise in ngspice: the sparse solver. A kit res_high_po in the
-* bench (W=0.69 L=90, the averaging string's 0p69 kind) shows that the poly resistors make thermal noise.
+* operating point) over that rms; at full scale also over 1 kHz - 1 GHz, the output's own noise band. KLU breaks
+* .noise in ngspice: the sparse solver. A kit res_high_po in the bench (W=0.69 L=90, the averaging string's 0p69
+* kind) shows that the poly resistors make thermal noise.
 .include benches/fixture.spice
 .include build/seq/seq_done.spice
 .include benches/mirror_nodeset.spice
@@ -71,6 +72,31 @@ foreach level 0.2 0
   echo "noise_1k_{$point}_pa = $&n1k"
   echo "noise_100k_{$point}_pa = $&n100k"
   echo "noise_1m_{$point}_pa = $&n1m"
+  if $level > 0
+    * the output's own band, to 1 GHz: MOUT, the cascode MCOUT and the follower reach OUTP/OUTN directly, not
+    * through the signal pole (bandwidth row, 36-54 MHz), so the density is still about half its 1 MHz value
+    * there. 93 points a decade: 100 MHz and 1 GHz are points 465 and 558.
+    noise v(nout) vxd dec 93 1k 1g
+    let rms_1g = onoise_total*1e9
+    set rms_1g = "$&rms_1g"
+    setplot previous
+    let f = frequency
+    if length(f) <> 559 | abs(f[465]/1e8 - 1) > 1e-6 | abs(f[558]/1e9 - 1) > 1e-6
+      echo "Error: the wide noise sweep's points are not at 100 MHz and 1 GHz"
+    end
+    let cumulative = integ(onoise_spectrum^2)
+    if abs(sqrt(cumulative[558])*1e9/$rms_1g - 1) > 0.02
+      echo "Error: the spectrum's integral to 1 GHz is not ngspice's total"
+    end
+    let rms_100m = sqrt(cumulative[465])*1e9
+    set rms_100m = "$&rms_100m"
+    let above_100m = (1 - cumulative[465]/cumulative[558])*100
+    let n1g = onoise_spectrum[558]*1e12
+    echo "noise_rms_1g_fs_na = $rms_1g"
+    echo "noise_rms_100m_fs_na = $&rms_100m"
+    echo "noise_above_100m_pct = $&above_100m"
+    echo "noise_1g_fs_pa = $&n1g"
+  end
 end
 let fs = $out_fs
 if fs <= 0
@@ -82,6 +108,10 @@ let zero_ua = $out_zero*1e6
 echo "fs_ua = $&fs_ua"
 echo "out_zero_ua = $&zero_ua"
 echo "snr_db = $&snr_db"
+let snr_1g_db = 20*log10(fs/($rms_1g*1e-9))
+let snr_100m_db = 20*log10(fs/($rms_100m*1e-9))
+echo "snr_1g_db = $&snr_1g_db"
+echo "snr_100m_db = $&snr_100m_db"
 * the poly resistor against the plain one, each with its own resistance from the operating point (vectors stay
 * in their plot: values carried as variables)
 op
