@@ -45,8 +45,8 @@ end
 set fs = "$&fs"
 * the ripple: the fixture's VDD source gets an AC part; everything else stays DC
 alter @vsup[acmag] = 0.01
-* 100 points a decade to 10^5.4 kHz, so that ngspice keeps the decade grid: 1 kHz, 10 kHz, 1 MHz and 10 MHz are
-* points 0, 100, 300 and 400; the peak is read up to 200 MHz (point 530, 199.5 MHz)
+* ngspice stretches the steps to end on fstop: ending on a grid point (10^5.4 kHz) keeps 1 kHz, 10 kHz, 1 MHz
+* and 10 MHz at points 0, 100, 300 and 400 of 100 a decade; the peak is read up to point 530, 199.5 MHz
 ac dec 100 1k 251.1887meg
 let f = real(frequency)
 if length(f) <> 541
