@@ -57,3 +57,12 @@ build/bench/%_replica.spice: build/xschem/stailgm_%.spice
 linearity-mismatch: all
 	signoff sim signoff/stailgm.toml linearity --corner tt --samples 30 --out build/mismatch/tt | tee build/mismatch_tt.log
 	signoff sim signoff/stailgm.toml linearity --corner sf_cold --samples 30 --out build/mismatch/sf_cold | tee build/mismatch_sf_cold.log
+
+# 10 fixed-seed mismatch samples of the plane at ff_hot and ss_hot, the hot corners where the weak cell's tail is
+# largest (design review R77); about 30 minutes on 2 cores, not run by CI. Results go to build/mismatch/.
+MISMATCH_JOBS ?= 2
+.PHONY: mismatch-hot
+mismatch-hot: all
+	@mkdir -p build/mismatch
+	signoff sim signoff/stailgm.toml plane --corner ff_hot --samples 10 -j $(MISMATCH_JOBS) --out build/mismatch/plane_ff_hot | tee build/mismatch/plane_ff_hot.log
+	signoff sim signoff/stailgm.toml plane --corner ss_hot --samples 10 -j $(MISMATCH_JOBS) --out build/mismatch/plane_ss_hot | tee build/mismatch/plane_ss_hot.log
