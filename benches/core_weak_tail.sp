@@ -1,7 +1,7 @@
 stailgm core_weak_tail: the drawn ELTP core alone, X swept -200..+200 mV, both cells at the macro's tail currents
 * As benches/core.sp, but cell A (the weak cell at Y = +200 mV) conducts: part 1 meters both cells' tails on the
-* macro's steering around one core at X = Y = +200 mV; part 2 sinks cell B's three tails at the strong-cell current
-* and cell A's three at the weak-cell current, each from its own bench diode trimmed to that current.
+* macro's bias and Y steering (schematic) around one core at X = Y = +200 mV; part 2 sinks cell B's three tails at
+* the strong-cell current and cell A's three at the weak-cell current, each from its own bench diode trimmed to it.
 .include build/xschem/stailgm_header.spice
 .include build/xschem/stailgm_ref.spice
 .include build/xschem/stailgm_casbias.spice
