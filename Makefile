@@ -59,7 +59,7 @@ linearity-mismatch: all
 	signoff sim signoff/stailgm.toml linearity --corner sf_cold --samples 30 --out build/mismatch/sf_cold | tee build/mismatch_sf_cold.log
 
 # 10 fixed-seed mismatch samples of the plane at ff_hot and ss_hot, the hot corners where the weak cell's tail is
-# largest (design review R77); about 30 minutes on 2 cores, not run by CI. Results go to build/mismatch/.
+# largest (design review R77); 13 minutes on 2 cores, not run by CI. Results go to build/mismatch/.
 MISMATCH_JOBS ?= 2
 .PHONY: mismatch-hot
 mismatch-hot: all
