@@ -64,5 +64,8 @@ MISMATCH_JOBS ?= 2
 .PHONY: mismatch-hot
 mismatch-hot: all
 	@mkdir -p build/mismatch
-	signoff sim signoff/stailgm.toml plane --corner ff_hot --samples 10 -j $(MISMATCH_JOBS) --out build/mismatch/plane_ff_hot | tee build/mismatch/plane_ff_hot.log
-	signoff sim signoff/stailgm.toml plane --corner ss_hot --samples 10 -j $(MISMATCH_JOBS) --out build/mismatch/plane_ss_hot | tee build/mismatch/plane_ss_hot.log
+	for corner in ff_hot ss_hot; do \
+	  signoff sim signoff/stailgm.toml plane --corner $$corner --samples 10 -j $(MISMATCH_JOBS) \
+	    --out build/mismatch/plane_$$corner > build/mismatch/plane_$$corner.log 2>&1; status=$$?; \
+	  cat build/mismatch/plane_$$corner.log; [ $$status = 0 ] || exit 1; \
+	done
