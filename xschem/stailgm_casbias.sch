@@ -37,11 +37,10 @@ C {devices/lab_pin.sym} 220 -90 0 1 {name=l46 lab=VCAS}
 C {devices/lab_pin.sym} 180 -60 0 0 {name=l47 lab=SLEEP}
 C {devices/lab_pin.sym} 220 -30 0 1 {name=l48 lab=VSS}
 C {devices/lab_pin.sym} 220 -60 0 1 {name=l49 lab=VSS}
-T {MVSL (nfet_01v8 W=1 L=0.15): VCAS to VSS asleep, so no p+ of the cascodes' gate line floats. At the wake MCD
-lifts VCAS near VDDA before NBIAS gives MCB its current, and IB then takes about 100 ns at ss cold to bring it
-down through the cascodes' gates: the mirrors are up about 170 ns after EN at ss cold, and the sequencer
-releases the clamp at 240 ns. Held at VSS through the count instead, the cascodes' release added a 3% step
-that settled over 100 ns after the clamp opened (design notes).} -420 -120 0 0 0.3 0.3 {}
+T {MVSL (nfet_01v8 W=1 L=0.15): VCAS to VSS asleep, so no p+ of the cascodes' gate line floats. Without MVFD, MCD
+lifts VCAS near VDDA at the wake before NBIAS gives MCB its current, and IB then takes about 100 ns at ss cold
+to bring it down through the cascodes' gates. Held at VSS through the whole count instead, the cascodes'
+release added a 2-3% step that settled over 100 ns after the clamp opened (design notes).} -420 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -60 0 0 {name=MVFD W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -90 0 1 {name=l50 lab=VCAS}
 C {devices/lab_pin.sym} 380 -60 0 0 {name=l51 lab=FGV}
@@ -57,5 +56,5 @@ C {devices/lab_pin.sym} 800 -270 0 1 {name=l58 lab=VSS}
 T {MVFD (nfet_01v8 W=1 L=0.15), RFD (res_high_po_0p35 L=270, about 300 kOhm) and CFD (MIM 16 x 16, 0.5 pF): a
 pull-down whose gate FGV follows SLEEP's fall with a 150 ns time constant, so VCAS stays near VSS while NBIAS
 comes up (about 150 ns at ss cold) and is let go gradually, not in a step: MCD no longer lifts it to VDDA
-first, and the mirrors settle before the release. READY error at ss cold 1.14 -> 0.46% FS with it, 0.59%
-at a 40 ns time constant (one EN phase, design notes).} 300 80 0 0 0.3 0.3 {}
+first, and the mirrors settle before the release. READY error (wakeup bench, four EN phases) 1.33 -> 0.53% FS
+at ss cold and 1.24 -> 0.28% at sf cold with it; a 40 ns time constant left 0.59% on one phase (design notes).} 300 80 0 0 0.3 0.3 {}
