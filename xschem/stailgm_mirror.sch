@@ -21,9 +21,7 @@ body effect (0.08 V at GF = 0.9 V) and is 0.47-0.52 V; with the body at VSS the 
 hot. IN sits lower by as much, which the lvt pair drains can spare (headroom bench, pairs). W=10 at 24 uA had put
 IN at 1.55-1.63 V at ff hot and a glitch in the X sweep.
 MFS (nfet_01v8 W=30 L=4 nf=6): 12 uA from NBIAS; gm of MF sets the loop's second pole at G.
-CC (cap_mim_m3_1 25 x 25 um, 1.21 pF) from IN to VDDA: the loop's dominant pole. To VDDA, not VSS, so that IN and
-the gate line follow VDDA at high frequency and MOUT's VSG does not carry supply ripple (PSRR peak 6.1 -> 0.83%
-FS at tt, psrr bench); it also lifts IN with VDDA at the wake (READY error at ss cold 0.53 -> 0.19%). Without it the loop crossed at
+CC (cap_mim_m3_1 25 x 25 um, 1.21 pF) from IN to VSS: the loop's dominant pole. Without it the loop crossed at
 515 MHz with 18 deg (prototype). With MIN at W=24 L=0.75, 16 x 16 um left 55 deg at ff hot, 19 x 19 um 62 deg, and
 21 x 21 um 66.1 deg at ff 1.62 V 0 C res low; 25 x 25 um reads 72.1-75.0 deg at the nine macro corners and the X
 bandwidth 35.7 MHz at ss hot (CI run).} -420 -470 0 0 0.3 0.3 {}
@@ -67,4 +65,4 @@ C {devices/lab_pin.sym} 420 -30 0 1 {name=l29 lab=VSS}
 C {devices/lab_pin.sym} 420 -60 0 1 {name=l30 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -200 0 0 {name=CC W=25 L=25 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -230 0 1 {name=l101 lab=IN}
-C {devices/lab_pin.sym} 600 -170 0 1 {name=l102 lab=VDDA}
+C {devices/lab_pin.sym} 600 -170 0 1 {name=l102 lab=VSS}
