@@ -69,3 +69,15 @@ mismatch-hot: all
 	    --out build/mismatch/plane_$$corner > build/mismatch/plane_$$corner.log 2>&1; status=$$?; \
 	  cat build/mismatch/plane_$$corner.log; [ $$status = 0 ] || exit 1; \
 	done
+
+# READY at clocks over the stated 50 MHz maximum (design review R74): the wakeup bench with a 18 ns and a 16 ns
+# period (55.6 and 62.5 MHz) at ss_cold and sf_cold, where the bias is slowest; not run by CI. Results go to
+# build/ready_clock/; the datasheet records them.
+.PHONY: ready-max-clock
+ready-max-clock: all
+	@mkdir -p build/ready_clock
+	for corner in ss_cold sf_cold; do \
+	  signoff sim signoff/stailgm.toml wakeup --corner $$corner --samples 0 --at clk_period=18n,16n -j 2 \
+	    --out build/ready_clock/$$corner > build/ready_clock/$$corner.log 2>&1; status=$$?; \
+	  cat build/ready_clock/$$corner.log; [ $$status = 0 ] || exit 1; \
+	done

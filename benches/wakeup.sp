@@ -11,10 +11,12 @@ stailgm wake-up: asleep with CLK running, EN rises at four phases of CLK; X = Y 
 .param phase=1 enlevel=0
 Vxd xd 0 0.2
 Vyd yd 0 0.2
-* EN: 0.5 ns edge at ten through 1 kOhm; CLK: 50 MHz, 0.5 ns edges, through 1 kOhm
+* EN: 0.5 ns edge at ten through 1 kOhm; CLK: 50 MHz (clk_period, the stated maximum clock; make ready-max-clock
+* runs faster ones), 0.5 ns edges, through 1 kOhm
+.param clk_period=20n
 Ven en_s 0 pwl(0 {enlevel} {295n+5n*phase} {enlevel} {295.5n+5n*phase} {vdd_logic})
 Ren en_s en 1k
-Vclk clk_s 0 pulse(0 {vdd_logic} 10n 0.5n 0.5n 9.5n 20n)
+Vclk clk_s 0 pulse(0 {vdd_logic} 10n 0.5n 0.5n {clk_period/2-0.5n} {clk_period})
 Rclk clk_s clk 1k
 xdut vdd vddl 0 xp xn yp yn en clk outp outn ready stailgm
 * time-step grid: breakpoints every 1 ns from the first EN phase to READY of the last (295-695 ns), a node of its own

@@ -1080,3 +1080,59 @@ nf=29 device at the same current (ratio unchanged: sinks and diode move alike). 
 copies of the schematic's MND and MPN, then held NBIAS 5-9 mV off its final level until FAST ended, and READY's error
 read 2.3% FS at ss cold. The slices' copies are now separate fingers too (MNNF W=2.5 mult=29, MPNF W=7 mult=4), as
 the drawn devices are; the 0.25 mV left is the last attempt above.
+
+The wake's last percent: the cascode line held while NBIAS comes up (design review R74)
+--------------------------------------------------------------------------------------
+
+A scratch copy of the wakeup bench (one EN phase, EN at 300 ns, ss cold; Y side and core extracted, other
+blocks schematic) wrote the bias lines against their on-state levels. At READY (edge 16, 311 ns after EN) the
+output was 1.0% FS high with NBIAS 0.11 mV low, VCAS 0.9 mV high and the mirror inputs DP, DN 0.4 and 0.8 mV
+off: VCAS, not NBIAS alone, was still moving. It rises to VDDA at the wake (MCD pulls it up before NBIAS gives
+MCB its current), is brought down through the cascodes' gates on MCB's 7 uA from about 150 ns, reaches its
+level only at the release and overshoots; the mirrors follow it. Attempts, the first five on that scratch
+deck (READY error over the record from READY on, one phase), the last two on the wakeup bench (four phases):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 25 35
+
+   * - attempt
+     - READY error % FS, ss cold (sf cold)
+     - reading
+   * - as the CI run (for reference on the scratch deck)
+     - 1.14
+     - NBIAS -0.11 mV and VCAS +0.9 mV at READY
+   * - VCAS held at VSS while FAST is high (a FAST-gated pull-down beside MVSL)
+     - 2.18
+     - the mirrors settle by 240 ns, but VCAS then rises 170 mV after the release with a 20-40 ns tail, and
+       couples 1 mV into NBIAS through MCB: the step the cascode bias's notes already recorded. Not taken
+   * - the replica leg three times wider (two more thirds of MPN, of the replica halves and of MND, added as
+       schematic devices beside the drawn block)
+     - 1.23
+     - NBIAS now settles with about 15 ns after the hand-over (-0.01 mV at READY), but the larger PBIAS load
+       slows the early wake and the mirrors are later: the residue moves to DP, DN. Not taken
+   * - VCAS held near VSS by a pull-down whose gate fades after SLEEP falls (MVFD, RFD, CFD), time constant
+       about 40 / 80 / 150 ns
+     - 0.59 / 0.57 / 0.46
+     - VCAS no longer goes to VDDA: it is let go while NBIAS finishes and reaches its level before the release;
+       the mirrors settle by about 260 ns. The longest time constant that still lets go well before the
+       release (its gate crosses VT about 160 ns after EN at ss cold) is taken. The wider replica on top of
+       the 40 ns fade changed nothing (0.585)
+   * - the fade at 150 ns, wakeup bench (taken; RFD res_high_po_0p35 L=270, CFD 16 x 16 um)
+     - 0.53 (0.28); tt 0.18, ss hot 0.078, ff hot 0.15; wake 290 ns (283)
+     - powerup_output_error 0.72% at ss cold (from 0.89), 0.15% at ff hot. Corners no configuration runs
+       (wakeup bench, scratch configuration): ss 1.62 V 0 C res low 0.15%, ff 1.62 V 0 C res low 0.47%, sf
+       1.62 V 0 C res low 0.087%, fs 1.62 V 0 C res high 0.83% (the least margin: NBIAS's hand-over and a
+       2 mV VCAS step at the release, decaying over about 55 ns)
+   * - as the last, with each output mirror's compensation capacitor CC from IN to VDDA instead of VSS (the
+       PSRR bench had found the supply path there: CC holds IN and the gate line while VDDA moves)
+     - 0.19 (0.13); fs 1.62 V 0 C res high 0.50%
+     - PSRR peak 6.1 -> 0.83% FS at tt and 7.25 -> 1.07% at ss cold, stability 71.0-72.8 deg; but at the
+       wake VDDA's 1.5 V step lifts IN by 0.6 V through CC, the pairs pass it to the tails while MT is still
+       off, and the quad's drains sit 356 mV over their QS well at ss cold (297.9 mV at ff hot; row
+       rail_junctions_switching, limit 300), and the asleep rail after power-up 74.5 mV (limit 100).
+       Reverted: the supply path is a finding for the bias and mirror redesign, with this trade recorded
+
+The hand-over of NBIAS from the fast path's slices stays: 0.1-0.2 mV at the release, settling on MND with
+about 45 ns. Per part it is larger (the slices' copy of the reference against the core's), so READY's
+error per part is not yet characterised (no mismatch samples of the wakeup bench were run).
