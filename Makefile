@@ -81,3 +81,19 @@ ready-max-clock: all
 	    --out build/ready_clock/$$corner > build/ready_clock/$$corner.log 2>&1; status=$$?; \
 	  cat build/ready_clock/$$corner.log; [ $$status = 0 ] || exit 1; \
 	done
+
+# READY per part (design review R74): the wakeup bench with 6 fixed-seed mismatch samples at ss_cold, the
+# corner of least margin among the macro's; about 30 minutes on 3 cores, not run by CI. The configuration is
+# written here, since no sign-off configuration draws samples of the wake. Results go to build/ready_mismatch/.
+READY_JOBS ?= 3
+.PHONY: ready-mismatch
+ready-mismatch: all
+	@mkdir -p build/ready_mismatch
+	printf '%s\n' 'include = ["signoff/stailgm.limits.toml", "signoff/macro.toml"]' \
+	  '[[bench]]' 'name = "wakeup"' 'deck = "benches/wakeup.sp"' 'post = "python3 -m stailgm_meas.post wakeup"' \
+	  '[[spec]]' 'name = "ready_settled_mismatch"' 'figure = "wakeup.ready_error_pct"' 'max = 1' 'unit = "% FS"' \
+	  'samples = 6' 'corners = ["ss_cold"]' 'reason = "a record of the wake per part at its corner of least margin"' \
+	  > build/ready_mismatch/ready_mismatch.toml
+	signoff sim build/ready_mismatch/ready_mismatch.toml wakeup --corner ss_cold --samples 6 -j $(READY_JOBS) \
+	  --out build/ready_mismatch/ss_cold > build/ready_mismatch/ss_cold.log 2>&1; status=$$?; \
+	  cat build/ready_mismatch/ss_cold.log; [ $$status = 0 ]

@@ -45,8 +45,9 @@ Ports
      - asynchronous, high = awake; must be low until VDD_LOGIC is valid (it is the sequencer's reset)
    * - CLK
      - in
-     - 50 MHz
-     - may run while asleep: gated at the pin by EN
+     - at most 50 MHz
+     - may run while asleep: gated at the pin by EN; READY is a count of its edges, so 50 MHz is the stated
+       maximum (row ready_settled at it; faster clocks in "Wake sequence")
    * - OUTP, OUTN
      - out
      - current
@@ -56,9 +57,8 @@ Ports
    * - READY
      - out
      - CMOS
-     - registered; rises two clock edges after the clamp opens (edge 16, about 321 ns after EN); the output's
-       error from READY on is the project row ready_settled, missed at ss and sf cold in this revision (1.2-1.3%
-       FS against 1%; README, open items)
+     - registered; rises two clock edges after the clamp opens (edge 16, about 321 ns after EN at 50 MHz); the
+       output's error from READY on is the project row ready_settled, 0.08-0.53% FS at the five corners
 
 What changed from the original and why
 --------------------------------------
@@ -93,8 +93,11 @@ The paper's multiplier ran from +-2.5 V in 0.7 um CMOS. At 1.62 V:
   at the input node (rows stability, stability_corners). The mirror devices are W=24 L=0.75 (18 um2) for matching.
 - Cascode choice: low-voltage cascodes (W=48 L=0.5), biased from a replica of the cascode leg: a resistor
   (res_high_po 0.35 x 40.5 um) drops IB*RB below VDDA, and a diode copy of the cascodes at their current density
-  hangs from it (stailgm_casbias). A regular cascode does not fit under 1.58 V. VCAS is pulled to VSS asleep. At
-  1.62 V with slow PMOS cold the cascode-bias sink and the mirror devices share about 120 mV over their Vdsat.
+  hangs from it (stailgm_casbias). A regular cascode does not fit under 1.58 V. VCAS is pulled to VSS asleep, and
+  at the wake a second pull-down whose gate follows SLEEP's fall with a 150 ns time constant holds it near VSS
+  while NBIAS comes up, then lets it go: without it VCAS went to VDDA first and came down through the cascodes'
+  gates only at the release, the last line to settle before READY (design notes). At 1.62 V with slow PMOS cold
+  the cascode-bias sink and the mirror devices share about 120 mV over their Vdsat.
 
 Headroom over X at Y = -200, 0 and +200 mV, simulated
 -----------------------------------------------------
@@ -290,23 +293,30 @@ edge may add one):
      - low
      - high
 
-The output is within 1% of its final value 282-352 ns after EN at the five corners (row wakeup, limit 500 ns; 30%
-margin at sf cold), so the stretch goal of 200 ns is missed; READY rises 320.6-321.4 ns after EN. From READY on
-the output is within 0.15-0.49% FS of its on-state value at tt, ss hot and ff hot, but 1.33% at ss cold and 1.24%
-at sf cold: the project row ready_settled misses there and stands in signoff/pending. A tile that samples on READY
-at 0 C reads the product with that error for about 100 ns more. The release moved from edge 12 to edge 14 in this
-revision: with the W=12 L=11 pairs the mirrors' inputs and their cascode line reach their levels only about 270
-ns after EN at sf cold. While the clamp is shut the output difference peaks at 20% of full scale at tt, 46% at ss
-cold, 11% at sf cold, 28% at ss hot and 18% at ff hot (clamped_peak_pct of the wakeup bench): the clamp's
-on-resistance against the column diodes. Both edge counts are parameters of rtl/stailgm_wake.sv (RELEASE_EDGE,
-READY_LAG); READY is on the 16th edge, the most the specification's count allows. READY is a count: it assumes the
-50 MHz clock (no maximum clock was run in this revision) and it does not fall in a supply dip (the design review's
-run: VDD at 1.45 V for 1 us, READY high throughout, the output back within 1% 103 ns after the dip).
+The output is within 1% of its final value 282-290 ns after EN at the five corners (row wakeup, limit 500 ns; 42%
+margin at ss cold), so the stretch goal of 200 ns is missed; READY rises 320.6-321.4 ns after EN. From READY on
+the output is within 0.18% FS of its on-state value at tt, 0.53% at ss cold, 0.28% at sf cold, 0.08% at ss hot
+and 0.15% at ff hot (project row ready_settled, limit 1%; 47% margin at ss cold). At corners no configuration
+runs (wakeup bench, scratch configuration, the same circuits): 0.15% at ss 1.62 V 0 C res low, 0.47% at ff 1.62 V
+0 C res low, 0.087% at sf 1.62 V 0 C res low, and 0.83% at fs 1.62 V 0 C res high, the least margin found (17%):
+there the fast path's hand-over of NBIAS and a 2 mV step of VCAS at the release decay over about 55 ns. These are
+figures of the nominal part: the hand-over is between the fast path's copy of the reference and the core, which
+mismatch moves, and no mismatch samples of the wake were run. While the clamp is shut the output difference peaks
+at the values of clamped_peak_pct (README table): the clamp's on-resistance against the column diodes. Both edge
+counts are parameters of rtl/stailgm_wake.sv (RELEASE_EDGE, READY_LAG); READY is on the 16th edge, the most the
+specification's count allows.
+
+READY is a count of CLK edges, so it assumes the clock: the stated maximum is the specification's 50 MHz, where
+the row ready_settled runs. Above it (``make ready-max-clock``, the wakeup bench with a shorter period, same
+circuits): READY_ERROR_TABLE. READY does not fall in a supply dip: in the design review's run (VDD at 1.45 V for
+1 us while awake, tt) READY stayed high throughout, the output was 13% low with spikes at the edges and back within
+1% 103 ns after the dip; a tile must not trust READY across a supply event (no brown-out detect is built).
 
 Asleep, NBIAS and VCAS are pulled to VSS and PBIAS to VDD; VDDA floats at a level set by header leakage. Rows
 rail_junctions_asleep and rail_junctions_switching (benches/junctions.sp) hold the largest p+ forward bias over
 its well, in the VDDA wells and in the source-tied wells of the quad (QS) and of its replicas (QSR, QSRF): 0 mV
-asleep, 9.2 mV (ss cold) and 12.7 mV (ff hot) over a wake and a return to sleep, against 300 mV. Cells on a column
+asleep, 6.6 mV (ss cold) and 71.8 mV (ff hot) over a wake and a return to sleep, against 300 mV (12.7 mV at ff
+hot before the cascode line's fade). Cells on a column
 must sleep together: an asleep macro beside awake ones on the column's lines carries current through its clamp
 and lifts its gated rail (the design review's R87 run); this revision does not change that.
 
@@ -317,8 +327,15 @@ Offset, feedthrough, supply and noise
   out(X = Y = +200 mV) - out(0, 0): 3 sigma about the mean -30.7 / +38.1%, against a stretch goal of +-5%; zero with
   no mismatch. The output mirrors carry the whole common-mode drain current, about 66 uA (six sinks less the quad tail) against a 7.1 uA full
   scale, so their VT mismatch is the main term. A column that sums cells needs a per-cell offset trim at X = Y = 0
-  of about +-40% of one cell's full scale; the trim is not in this macro, and the offset left after a 27 C trim
-  over supply and temperature was not run.
+  of about +-40% of one cell's full scale; the trim is not in this macro.
+- Offset left after a trim at 1.8 V 27 C (benches/offset_trim.sp, tt process, 30 seeds, each read again at 1.62
+  and 1.98 V and at 0 and 85 C; stretch rows offset_after_trim and offset_after_trim_fixed, bound 1%): mean + 3
+  sigma 8.78% FS, each offset against its own full scale, set by the 85 C end (full scale falls 25% there while
+  out(0) falls about 4%, so the residue scales with the untrimmed offset); over supply alone 1.06%. With a trim
+  current that does not scale with full scale, (out(0) - out(0) at the trim point) / full scale: 1.72% (1.19% at
+  1.62 V, 0.92% at 1.98 V, 0.45% at 0 C). Poor: a trimmed cell does not hold 1% over temperature, because the
+  offset, from the mirrors' common-mode current, does not track the product's mobility; a trim that tracks full
+  scale, or a trim per temperature, is what a column needs.
 - X feedthrough at Y = 0 (row feedthrough, 30 seeds, tt): 3 sigma -1.31 / +1.50% FS. Y feedthrough at X = 0 (project
   row yfeedthrough, peak |out(Y) - out(0)| over Y, 30 seeds, tt): mean + 3 sigma 1.28% FS; it is the X side's input
   offset times the Y slope, so the W=12 L=11 pairs set it. The plane rows assume a trim of gain, offset (c) and
@@ -332,9 +349,67 @@ Offset, feedthrough, supply and noise
   scratch run before the last two changes; a column trims gain per cell or accepts it.
 - Output noise (benches/noise.sp, tt, an estimate from ngspice .noise: there is no periodic noise analysis, and
   the sequencer is static in it): at X = Y = +200 mV 58.2 / 8.9 / 7.6 pA/sqrt(Hz) at 1 kHz / 100 kHz / 1 MHz, 32.5
-  nA rms over 1 kHz - 20 MHz, a brick-wall band (the output itself is not band-limited there); at X = Y = 0 55.8 /
-  8.3 / 6.5 pA/sqrt(Hz), 29.4 nA rms. SNR against the DC full scale 46.8 dB (stretch row noise_snr).
-- Not run in this revision: PSRR, THD at the paper's 100 kHz, power-down read after settling at every pin.
+  nA rms over 1 kHz - 20 MHz, a brick-wall band; at X = Y = 0 55.8 / 8.3 / 6.5 pA/sqrt(Hz), 29.4 nA rms. SNR
+  against the DC full scale 46.8 dB (stretch row noise_snr). The output is not band-limited by the signal pole:
+  the density is still 4.2 pA/sqrt(Hz) at 1 GHz, and over 1 kHz - 1 GHz the noise is 142.7 nA rms, SNR 34.0 dB
+  (stretch row noise_snr_1g); over 1 kHz - 100 MHz 72.8 nA, 39.8 dB. The output mirrors and their cascodes give
+  93% of the 1 GHz power, the ELTP core 29% and the reference 15% of the 20 MHz band's (scratch split by device).
+  The band a tile sees is set by what takes the output, the column's diode node.
+- PSRR (benches/psrr.sp: 10 mV of AC ripple on VDD behind the fixture's 0.5 Ohm grid, VDD_LOGIC steady, X = Y =
+  +200 mV, awake; stretch rows psrr_1mhz, psrr_10mhz, psrr_peak, printed), differential output as % FS for 10 mV:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - corner
+       - near DC (1 kHz), %/V
+       - 1 MHz
+       - 10 MHz
+       - peak
+       - one output alone, peak
+     * - tt
+       - 1.80
+       - 0.107
+       - 0.322
+       - 6.10 at 69 MHz
+       - 44 at 62 MHz
+     * - ss cold
+       - 4.55
+       - 0.186
+       - 0.652
+       - 7.25 at 60 MHz
+       - 35 at 54 MHz
+     * - sf cold
+       - 7.88
+       - 0.230
+       - 0.646
+       - 6.92 at 56 MHz
+       - 34 at 51 MHz
+     * - ss hot
+       - 1.01
+       - 0.145
+       - 0.565
+       - 5.74 at 58 MHz
+       - 49 at 50 MHz
+     * - ff hot
+       - 0.88
+       - 0.071
+       - 0.146
+       - 4.76 at 76 MHz
+       - 63 at 68 MHz
+
+  Poor above 10 MHz. Each output alone carries a third to two thirds of full scale of ripple at its peak, which
+  only the column's subtraction cancels; at X = Y = 0 the differential is 0.0017% at 1 MHz (tt). The path (a
+  scratch split of the supply between the header, the reference and the clamp, and of VDDA between the blocks):
+  the peak and the 10 MHz figure come through the header onto the output mirrors, whose compensation capacitor
+  from IN to VSS holds IN and the gate line while VDDA moves, so MOUT's VSG carries the ripple; about half of the
+  1 MHz figure comes from the reference's core on VDD. Moving that capacitor to VDDA took the peak to 0.83% at tt
+  and 1.07% at ss cold, but at the wake VDDA's step then lifted IN into the core's tails while the quad tail was
+  still off, past the row rail_junctions_switching's 300 mV (356 mV at ss cold): not taken in this revision
+  (design notes).
+- THD at the paper's 100 kHz (benches/thd_100k.sp, 300 mVpp X, Y = +200 mV, tt; stretch row thd_100k): -53.7 dBc
+  (0.21%), the same as at 1 MHz (-52.9 dBc): the distortion is static, from the weak cell that still conducts at
+  Y = full scale (cell B alone -59.2 dBc in the design review's run). The paper states under 0.18% at 0.5 Vpp.
 
 Plots
 -----

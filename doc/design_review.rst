@@ -587,9 +587,12 @@ recorded in doc/design_notes.rst ("The Y side per part").
    * - R69
      - a trimmed offset returns over supply (the reference on VDD, no cascode)
      - M
-     - none in this revision: the bias block is redesigned with the column (supply-independent reference); the
-       residual after a trim was not run
-     - open
+     - the residual after a trim is a figure: benches/offset_trim.sp reads one sample's offset at 1.8 V 27 C (the
+       trim point), then at 1.62 and 1.98 V and at 0 and 85 C, each against its own full scale; a
+       supply-independent reference belongs to the bias block's redesign (column)
+     - stretch rows offset_after_trim (30 seeds at tt, mean + 3 sigma 8.78%: the 85 C end, where full scale falls
+       25% and out(0) about 4%; supply alone 1.06%) and offset_after_trim_fixed (a trim current that does not
+       scale: 1.72%); both miss their 1% (the linearity row's bound), printed
    * - R70
      - offset 3 sigma 26.8% FS: mirrors 8.85%, pairs 3.57%; the offset row divided by out(FS)
      - M
@@ -600,14 +603,22 @@ recorded in doc/design_notes.rst ("The Y side per part").
    * - R71
      - SNR quoted for a brick-wall 20 MHz band; the reference 71% of the noise
      - M
-     - the datasheet states the band the figure integrates; a quieter reference belongs to the bias block's
-       redesign (column)
-     - stretch row noise_snr (an estimate from .noise)
+     - the datasheet states the band the figure integrates, and the noise over the output's own band: the output
+       is not band-limited by the signal pole (7.6 pA/sqrt(Hz) at 1 MHz, 4.2 at 1 GHz); a quieter reference and
+       mirrors belong to the bias block's redesign (column)
+     - stretch rows noise_snr (1 kHz - 20 MHz, 46.8 dB) and noise_snr_1g (1 kHz - 1 GHz, 34.0 dB), estimates from
+       .noise
    * - R72
      - PSRR not stated; up to 5% FS peak near 80-100 MHz
      - M
-     - none in this revision: no PSRR bench was run
-     - open
+     - benches/psrr.sp (10 mV on VDD behind the fixture's grid, X = Y = +200 mV); the path found by a scratch
+       split: the output mirrors' compensation capacitor from IN to VSS holds IN and the gate line while VDDA
+       moves, so MOUT's VSG carries the ripple (peak), and the reference's core on VDD (half of the 1 MHz figure).
+       CC to VDDA took the peak from 6.1 to 0.83% at tt, but at the wake VDDA's step then lifted IN into the tails
+       while MT was off (quad drains 356 mV over their well at ss cold, row limit 300): reverted, the fix left to
+       the bias and mirror redesign (design notes)
+     - stretch rows psrr_1mhz, psrr_10mhz, psrr_peak at the five corners (printed): 0.07-0.23% at 1 MHz,
+       0.15-0.65% at 10 MHz, peak 4.8-7.3% at 56-76 MHz
    * - R73, R86
      - phase margin 62.8-64.9 deg at corners outside the five-corner configuration
      - M
@@ -618,9 +629,11 @@ recorded in doc/design_notes.rst ("The Y side per part").
    * - R74
      - READY a fixed count: at ss cold a 66.7 MHz clock leaves 2.4% FS at READY
      - M
-     - none in this revision: the datasheet keeps CLK at 50 MHz and states that READY assumes it; no row at a
-       maximum clock and no settled detect were built
-     - open
+     - the stated maximum clock is the specification's 50 MHz, where the row ready_settled runs at every macro
+       corner; its misses at 0 C fixed by holding VCAS near VSS while NBIAS comes up (a fading pull-down in the
+       cascode bias), so the mirrors settle before the release; ``make ready-max-clock`` records faster clocks and
+       ``make ready-mismatch`` six seeds at ss cold
+     - project row ready_settled: 0.08-0.53% FS (47% margin at ss cold); READY_CLOCK_RECORD
    * - R75
      - a bias shared by eight cells wakes in 1495 ns
      - S (column)
@@ -635,8 +648,11 @@ recorded in doc/design_notes.rst ("The Y side per part").
    * - R77
      - the core row holds cell A off, a state the macro does not reach
      - M
-     - none in this revision: no core row at the weak cell's measured tail was built
-     - open
+     - benches/core_weak_tail.sp: the drawn core with cell A's three tails sunk at the weak cell's current that
+       the macro's steering gives at Y = +200 mV (measured on the macro at each core corner, 2.1-6.8 uA); the
+       plane records at ff hot and ss hot (``make mismatch-hot``, 10 seeds each)
+     - project row core_weak_tail (stailgm_core): 0.43-0.62% FS (38% margin at fs cold); records: ff hot
+       0.74-0.96%, ss hot 1.05-1.31% FS, every seed within 2%
    * - R78
      - LVS's device count unstated
      - L
@@ -669,8 +685,9 @@ recorded in doc/design_notes.rst ("The Y side per part").
    * - R84
      - THD at the paper's 100 kHz
      - L
-     - none in this revision: not run
-     - open
+     - benches/thd_100k.sp at the paper's 100 kHz, 300 mVpp, tt
+     - stretch row thd_100k: -53.7 dBc (0.21%), as at 1 MHz (-52.9 dBc): static, from the conducting weak cell;
+       the paper states under 0.18% at 0.5 Vpp
    * - R85
      - power-down's small readings not steady leakage
      - L
