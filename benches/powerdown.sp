@@ -1,8 +1,5 @@
-stailgm power-down: EN low, settled asleep, then the 50 MHz CLK running; the current of every pin
-* idd_na (VDD + VDD_LOGIC) is the mean over the last 1 us; the 1 us before it must agree (settled). Currents are
-* read as charge: each pin's current integrated on its own 1 pF (Gear, as the circuit's own charges), so an edge's
-* displacement current cancels over whole clock periods; a mean of the sampled current read up to 0.5 nA off at
-* VDD_LOGIC and CLK (ff hot, ss cold). Positive is into the macro's pin. X and Y drivers stay at their common modes.
+stailgm power-down: EN low, settled asleep, then the 50 MHz CLK running; the current of every pin, into the macro
+* idd_na (VDD + VDD_LOGIC) over the last 1 us; the 1 us before it must agree. X and Y drivers at their common modes.
 .include benches/fixture.spice
 .include spice/stailgm.spice
 .include build/seq/stailgm_wake.spice
@@ -17,7 +14,9 @@ Rclk clk_s clk 1k
 Vready_meter ready_pin ready 0
 Vvss_meter vss_pin 0 0
 xdut vdd vddl vss_pin xp xn yp yn en clk outp outn ready_pin stailgm
-* Charge meters: q_PIN = charge into the pin / 1 pF, from 5 ns on (0 in the operating point); 1e15 Ohm for DC.
+* Charge meters: q_PIN = charge into the pin / 1 pF from 5 ns on (0 in the operating point), integrated by Gear
+* as the circuit's own charges, so an edge's displacement current cancels over whole periods; a mean of the
+* sampled current read up to 0.5 nA off at VDD_LOGIC and CLK (ff hot, ss cold). 1e15 Ohm: a DC path.
 Vmeter_on meter_on 0 pwl(0 0 5n 0 5.1n 1)
 .param cq=1p
 Bq_vdd 0 q_vdd i = -i(vsup)*v(meter_on)
@@ -31,7 +30,7 @@ Bq_clk 0 q_clk i = -i(vclk)*v(meter_on)
 Bq_outp 0 q_outp i = -i(vmp)*v(meter_on)
 Bq_outn 0 q_outn i = -i(vmn)*v(meter_on)
 Bq_ready 0 q_ready i = -i(vready_meter)*v(meter_on)
-Bq_vss 0 q_vss i = i(vvss_meter)*v(meter_on)
+Bq_vss 0 q_vss i = i(vvss_meter)*v(meter_on)   $ out of VSS: the sum of the others
 Cq_vdd q_vdd 0 {cq}
 Cq_logic q_logic 0 {cq}
 Cq_xp q_xp 0 {cq}
