@@ -57,3 +57,30 @@ build/bench/%_replica.spice: build/xschem/stailgm_%.spice
 linearity-mismatch: all
 	signoff sim signoff/stailgm.toml linearity --corner tt --samples 30 --out build/mismatch/tt | tee build/mismatch_tt.log
 	signoff sim signoff/stailgm.toml linearity --corner sf_cold --samples 30 --out build/mismatch/sf_cold | tee build/mismatch_sf_cold.log
+
+# Headroom and plane at each end of the common-mode windows, the other common mode nominal, at the headroom row's
+# worst corners (the mirror at sf cold res low, the sinks at fs hot, ss hot res low) and tt (design review R62,
+# R88); not run by CI. Runs, their logs and table.md go to build/cm_window/.
+CM_WINDOW_ENDS := x_cm=1.015 x_cm=1.055 y_cm=0.315 y_cm=0.365
+CM_WINDOW_RUNS := stailgm:tt stailgm_res:sf_cold_rl stailgm_fs:fs_hot stailgm_res:ss_hot_rl
+CM_WINDOW_JOBS ?= 2
+.PHONY: cm-window
+cm-window: all
+	@mkdir -p build/cm_window
+	@for end in $(CM_WINDOW_ENDS); do for run in $(CM_WINDOW_RUNS); do \
+		config=$${run%%:*}; corner=$${run#*:}; out=build/cm_window/$$(echo $$end | tr = -)__$$corner; \
+		echo "signoff sim signoff/$$config.toml headroom plane --corner $$corner --at $$end"; \
+		signoff sim signoff/$$config.toml headroom plane --corner $$corner --at $$end --samples 0 \
+			-j $(CM_WINDOW_JOBS) --out $$out > $$out.log 2>&1 || echo "$$out: a row failed or a run did not finish (see $$out.log)"; \
+	done; done
+	python3 -m stailgm_meas.cm_window build/cm_window
+
+# The kit's dfrtp_1 schematic with the '#' taken off its inner node names (the same devices), as the cell's
+# schematic in signoff/macro.toml: a --schematic run then names the flop's nodes as the extracted cell does, and
+# one set of done-state nodesets (seq/done_nodeset.py) serves both.
+all: build/kit/sky130_fd_sc_hd__dfrtp_1.spice
+build/kit/sky130_fd_sc_hd__dfrtp_1.spice: $(SEQ_KIT_SPICE)
+	@mkdir -p $(@D)
+	{ echo "* sky130_fd_sc_hd__dfrtp_1 from $<, inner node names without '#'"; \
+	  awk '/^\.subckt sky130_fd_sc_hd__dfrtp_1 /,/^\.ends/' $< | sed 's/#//g'; } > $@
+	@test $$(grep -c '^X' $@) = 28 || { echo "$@: expected the kit's 28 devices"; exit 1; }

@@ -76,7 +76,11 @@ seq-clean:
 
 # Nodesets of the READY flop's done state for the macro's DC and AC decks (two hierarchy depths).
 seq: $(SEQ_OUT)/seq_done.spice $(SEQ_OUT)/seq_done_core.spice
-$(SEQ_OUT)/seq_done.spice: $(SEQ_OUT)/stailgm_wake.spice seq/done_nodeset.py
-	python3 seq/done_nodeset.py $< --prefix xdut.xcore.xseq > $@
-$(SEQ_OUT)/seq_done_core.spice: $(SEQ_OUT)/stailgm_wake.spice seq/done_nodeset.py
-	python3 seq/done_nodeset.py $< --prefix xdut.xseq > $@
+# The flop's node names are checked in both netlists that the macro benches take: Magic's extraction, and the
+# schematic of --schematic runs (build/kit/, made in the Makefile).
+SEQ_DONE_CHECK := --extracted build/extracted/sky130_fd_sc_hd__dfrtp_1.spice --schematic build/kit/sky130_fd_sc_hd__dfrtp_1.spice
+SEQ_DONE_NEEDS := $(SEQ_OUT)/stailgm_wake.spice seq/done_nodeset.py build/extracted/seq_cells.done build/kit/sky130_fd_sc_hd__dfrtp_1.spice
+$(SEQ_OUT)/seq_done.spice: $(SEQ_DONE_NEEDS)
+	python3 seq/done_nodeset.py $< --prefix xdut.xcore.xseq $(SEQ_DONE_CHECK) > $@.tmp && mv $@.tmp $@
+$(SEQ_OUT)/seq_done_core.spice: $(SEQ_DONE_NEEDS)
+	python3 seq/done_nodeset.py $< --prefix xdut.xseq $(SEQ_DONE_CHECK) > $@.tmp && mv $@.tmp $@
