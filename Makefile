@@ -84,3 +84,5 @@ build/kit/sky130_fd_sc_hd__dfrtp_1.spice: $(SEQ_KIT_SPICE)
 	{ echo "* sky130_fd_sc_hd__dfrtp_1 from $<, inner node names without '#'"; \
 	  awk '/^\.subckt sky130_fd_sc_hd__dfrtp_1 /,/^\.ends/' $< | sed 's/#//g'; } > $@
 	@test $$(grep -c '^X' $@) = 28 || { echo "$@: expected the kit's 28 devices"; exit 1; }
+# the extraction's match reads that schematic
+build/extracted/seq_cells.done: build/kit/sky130_fd_sc_hd__dfrtp_1.spice
