@@ -1132,6 +1132,10 @@ deck (READY error over the record from READY on, one phase), the last two on the
        off, and the quad's drains sit 356 mV over their QS well at ss cold (297.9 mV at ff hot; row
        rail_junctions_switching, limit 300), and the asleep rail after power-up 74.5 mV (limit 100).
        Reverted: the supply path is a finding for the bias and mirror redesign, with this trade recorded
+   * - with the fade, FAST ending one edge before the release (the reverted FAST_LEAD flop, at 1; scratch
+       worktree)
+     - 0.70; fs 1.62 V 0 C res high 0.91%
+     - worse at both: the slices still hold NBIAS better than MND alone does until the clamp opens. Not taken
 
 The hand-over of NBIAS from the fast path's slices stays: 0.1-0.2 mV at the release, settling on MND with
 about 45 ns. Per part it is larger (the slices' copy of the reference against the core's), so READY's
