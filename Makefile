@@ -71,20 +71,23 @@ mismatch-hot: all
 	done
 
 # READY at clocks over the stated 50 MHz maximum (design review R74): the wakeup bench with a 18 ns and a 16 ns
-# period (55.6 and 62.5 MHz) at ss_cold and sf_cold, where the bias is slowest; not run by CI. Results go to
-# build/ready_clock/; the datasheet records them.
+# period (55.6 and 62.5 MHz) at ss_cold and sf_cold, where the bias is slowest; not run by CI. A missed row is a
+# result (the log keeps it); a run with no figure fails. Results go to build/ready_clock/; the datasheet records them.
 .PHONY: ready-max-clock
 ready-max-clock: all
 	@mkdir -p build/ready_clock
 	for corner in ss_cold sf_cold; do \
 	  signoff sim signoff/stailgm.toml wakeup --corner $$corner --samples 0 --at clk_period=18n,16n -j 2 \
-	    --out build/ready_clock/$$corner > build/ready_clock/$$corner.log 2>&1; status=$$?; \
-	  cat build/ready_clock/$$corner.log; [ $$status = 0 ] || exit 1; \
+	    --out build/ready_clock/$$corner > build/ready_clock/$$corner.log 2>&1; \
+	  cat build/ready_clock/$$corner.log; \
+	  [ $$(grep -c "^wakeup $$corner clk_period=.*ready_error_pct=" build/ready_clock/$$corner.log) = 2 ] || \
+	    { echo "ready-max-clock: a run at $$corner gave no figure"; exit 1; }; \
 	done
 
 # READY per part (design review R74): the wakeup bench with 6 fixed-seed mismatch samples at ss_cold, the
 # corner of least margin among the macro's; about 30 minutes on 3 cores, not run by CI. The configuration is
-# written here, since no sign-off configuration draws samples of the wake. Results go to build/ready_mismatch/.
+# written here, since no sign-off configuration draws samples of the wake. A missed sample is a result; a sample
+# with no figure fails. Results go to build/ready_mismatch/.
 READY_JOBS ?= 3
 .PHONY: ready-mismatch
 ready-mismatch: all
@@ -95,8 +98,11 @@ ready-mismatch: all
 	  'samples = 6' 'corners = ["ss_cold"]' 'reason = "a record of the wake per part at its corner of least margin"' \
 	  > build/ready_mismatch/ready_mismatch.toml
 	signoff sim build/ready_mismatch/ready_mismatch.toml wakeup --corner ss_cold --samples 6 -j $(READY_JOBS) \
-	  --out build/ready_mismatch/ss_cold > build/ready_mismatch/ss_cold.log 2>&1; status=$$?; \
-	  cat build/ready_mismatch/ss_cold.log; [ $$status = 0 ]
+	  --out build/ready_mismatch/ss_cold > build/ready_mismatch/ss_cold.log 2>&1; \
+	  cat build/ready_mismatch/ss_cold.log
+	@for run in build/ready_mismatch/ss_cold/spec/wakeup/ss_cold build/ready_mismatch/ss_cold/spec/wakeup/ss_cold_sample_[1-6]; do \
+	  grep -q 'ready_error_pct' $$run/post.log 2>/dev/null || { echo "ready-mismatch: $$run gave no figure"; exit 1; }; \
+	  echo "$$run: $$(grep -o 't_wake_ns = [^ ]*\|ready_error_pct = [^ ]*' $$run/post.log | tr '\n' ' ')"; done
 
 # Headroom and plane at each end of the common-mode windows, the other common mode nominal, at the headroom row's
 # worst corners (the mirror at sf cold res low, the sinks at fs hot, ss hot res low) and tt (design review R62,

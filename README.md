@@ -24,7 +24,8 @@ output is the difference of two currents into the summing column's NMOS diodes.
              │ into cell B's 3 tails  │ into cell A's 3 tails   (six sinks, 28 fingers each against MND's 29)
   XP ─ R ─ X1 ─ R ─ X2 ─ R ─ XN   ELTP cell A (drawn): pairs (XP,X1) (X1,X2) (X2,XN); cell B the same
                      │ DP, DN: drains cross-coupled, DP - DN = B - A
-  2 x LV cascode PMOS mirror, input level-shifted by an NMOS follower (local loop, 1.21 pF MIM); cascode bias from a replica leg
+  2 x LV cascode PMOS mirror, input level-shifted by an NMOS follower (local loop, 1.21 pF MIM); cascode bias from a
+  replica leg, its line held near VSS by a fading pull-down while NBIAS comes up
         OUTP ◄──┘        └──► OUTN        (clamp OUTP-OUTN until release)
 ```
 
@@ -153,6 +154,10 @@ Open (signoff/pending, doc/design_review.rst R59-R92):
     signoff run signoff/stailgm_res.toml    # the same rows at 1.62 V with res/cap low
     signoff run signoff/stailgm_steer.toml  # the drawn Y side: DRC, LVS, its locked row steer_law (all five: make signoff)
     make linearity-mismatch                 # 30 mismatch samples of the macro's linearity at tt and sf_cold (not in CI)
+    make mismatch-hot                       # 10 mismatch samples of the plane at ff_hot and ss_hot (not in CI)
+    make ready-mismatch                     # 6 mismatch samples of the wake at ss_cold (not in CI)
+    make ready-max-clock                    # the wake at 55.6 and 62.5 MHz, ss_cold and sf_cold (not in CI)
+    make cm-window                          # headroom and plane at the common-mode windows' ends (not in CI)
 
 `signoff` is the project's sign-off command and a required tool, with ngspice 45 (with d_cosim and Icarus's
 libvvp), xschem, Magic, OpenVAF, Yosys (read_slang built in), Icarus Verilog, OpenROAD with its flow scripts,
