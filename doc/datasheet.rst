@@ -247,7 +247,44 @@ side; worst group's margin in mV, limit 50):
 
 So the window that keeps the headroom row is about X 1.015-1.055 V (the tail sinks at fs hot set its low end) and
 Y 0.315-0.365 V or wider: narrow, since the low-VT quad's drains are the core's tails and the sinks sit under them.
-The plane was not run at the windows' ends.
+
+At the windows' ends (``make cm-window``: headroom and plane with the other common mode nominal, at tt and the
+three corners that limit headroom; same circuits as the CI run's DC state):
+
+.. list-table::
+   :header-rows: 1
+
+   * - end
+     - tt: headroom mV / plane % FS
+     - fs hot
+     - ss hot res low
+     - sf cold res low
+   * - X 1.015 V
+     - 116 / 0.84
+     - 53 (tail sink) / 0.61
+     - 60 / 0.90
+     - 58 (mirror) / 0.81
+   * - X 1.055 V
+     - 116 / 0.82
+     - 84 / 0.61
+     - 75 (cascode-bias sink) / 0.92
+     - 57 (mirror) / 0.78
+   * - Y 0.315 V
+     - 116 / 0.83
+     - 64 / 0.58
+     - 72 / 0.90
+     - 58 (mirror) / 0.80
+   * - Y 0.365 V
+     - 116 / 0.84
+     - 64 / 0.65
+     - 72 / 0.91
+     - 57 (mirror) / 0.80
+
+Every end holds the headroom row (53 mV worst, 6% margin, at X's low end) and the plane (0.58-0.92% FS against 3,
+and 2 at tt). The mirror's 57-58 mV at sf cold res low does not move with either common mode. Headroom runs past
+the ends (the plane was not run there, no mismatch) put the limits at about X 1.012 V (tail sinks, fs hot) and
+1.10 V (quad half, fs hot), Y 0.28 V (quad half, fs hot) and 0.38 V (the replica tail MPN, sf cold res low): the
+stated windows are the tested ones; wider ones would need those runs of the plane.
 
 Current budget (tt, 1.8 V, 27 C)
 ---------------------------------
@@ -257,6 +294,15 @@ uA against 400 uA (row active_current); the column's mirror outputs in the bench
 (71.8 uA, printed apart). The quad tail carries 73 uA and its replica a third of that, 24.5 uA (operating point);
 the six tail sinks 23-25 uA each; the reference, the followers and the cascode bias take the rest. The split was
 not measured in the macro.
+
+Asleep (benches/powerdown.sp: EN low, settled, then CLK at 50 MHz; each pin's current read as charge over the last
+1 us, which must agree with the 1 us before it, and the pins' sum checked against VSS): VDD + VDD_LOGIC 5.48 nA at
+ff hot and 0.40 nA at ss cold (row powerdown_current, limit 250 nA); VDD 1.39 / 0.11 nA and VDD_LOGIC 4.09 / 0.29 nA
+(ff hot / ss cold); out of OUTP and OUTN into the column 13 / 1.5 pA each; CLK 0.7 pA at ff hot; EN, XP, XN, YP, YN
+and READY under 0.1 pA (project rows powerdown_settled, the two windows within 2.5 nA, and powerdown_pins, the
+largest other pin within 1 nA: seven asleep cells would add at most 7 nA to an awake cell's output, 0.14% of the
+lowest full scale). The last revision's 6.0 nA at ff hot was a plain mean over the clock's edge spikes, 0.5 nA
+high.
 
 Wake sequence
 -------------
@@ -299,16 +345,22 @@ the output is within 0.18% FS of its on-state value at tt, 0.53% at ss cold, 0.2
 and 0.15% at ff hot (project row ready_settled, limit 1%; 47% margin at ss cold). At corners no configuration
 runs (wakeup bench, scratch configuration, the same circuits): 0.15% at ss 1.62 V 0 C res low, 0.47% at ff 1.62 V
 0 C res low, 0.087% at sf 1.62 V 0 C res low, and 0.83% at fs 1.62 V 0 C res high, the least margin found (17%):
-there the fast path's hand-over of NBIAS and a 2 mV step of VCAS at the release decay over about 55 ns. These are
-figures of the nominal part: the hand-over is between the fast path's copy of the reference and the core, which
-mismatch moves, and no mismatch samples of the wake were run. While the clamp is shut the output difference peaks
+there the fast path's hand-over of NBIAS and a 2 mV step of VCAS at the release decay over about 55 ns.
+
+These are figures of the nominal part. Per part the wake is poor: six mismatch samples at ss cold (``make
+ready-mismatch``) read the wake-up 390-557 ns (two of six over the 500 ns limit) and READY's error 1.65-10.6% FS.
+The fast path's NBIAS slices are a separate copy of the reference and hold NBIAS about 1 mV from where the drawn
+diode puts it in a given part; after the release NBIAS, the cascode line and the mirrors settle in series over
+about 200 ns. A tile that samples on READY at 0 C must allow for that until the bias redesign (signoff/pending,
+wake_per_part). While the clamp is shut the output difference peaks
 at the values of clamped_peak_pct (README table): the clamp's on-resistance against the column diodes. Both edge
 counts are parameters of rtl/stailgm_wake.sv (RELEASE_EDGE, READY_LAG); READY is on the 16th edge, the most the
 specification's count allows.
 
 READY is a count of CLK edges, so it assumes the clock: the stated maximum is the specification's 50 MHz, where
 the row ready_settled runs. Above it (``make ready-max-clock``, the wakeup bench with a shorter period, same
-circuits): READY_ERROR_TABLE. READY does not fall in a supply dip: in the design review's run (VDD at 1.45 V for
+circuits, ss cold, nominal): READY's error 1.25% FS at 55.6 MHz (READY 290 ns after EN) and 2.28% at 62.5 MHz (256
+ns), against 0.53% at 50 MHz; the sf cold half was not run. READY does not fall in a supply dip: in the design review's run (VDD at 1.45 V for
 1 us while awake, tt) READY stayed high throughout, the output was 13% low with spikes at the edges and back within
 1% 103 ns after the dip; a tile must not trust READY across a supply event (no brown-out detect is built).
 
@@ -590,11 +642,12 @@ Not done
 --------
 
 Not simulated: the top level's layout (it is not drawn: blocks other than the core and the Y side are schematics
-with estimated wire loads); mismatch beyond the rows that run it (feedthrough, Y feedthrough, offset, linearity, plane and plane
-at the cold corners, the ratio, core_linearity) and ``make linearity-mismatch``, which was not re-run for this revision; a column of eight cells
-on one bias (design review R56).
+with estimated wire loads); mismatch beyond the rows and records that run it (rows: feedthrough, Y feedthrough,
+offset, offset after trim, linearity, plane and plane at the cold corners, the ratio, core_linearity; records:
+``make mismatch-hot``, ``make ready-mismatch``) and ``make linearity-mismatch``, which was not re-run for this
+revision; a column of eight cells on one bias (design review R56, R75).
 
-Not built or not run in this revision (signoff/pending lists them): a ready_settled row met at 0 C (1.33% FS at ss
-cold; README), a stated maximum clock or a settled detect for READY, PSRR, THD at 100 kHz, the offset left after a
-trim over supply and temperature, a core row with the weak cell at its measured tail, the mismatch records at ff
-hot and ss hot, and the common-mode windows' ends on the final design.
+Not met (signoff/pending): the wake per part (above). Poor and stated: PSRR above 10 MHz, the offset after a trim
+over temperature, the noise over the output's own band. Left to the bias and mirror redesign that the column
+brings: a supply-independent, quieter reference, the mirrors' supply path, a fast path that does not set NBIAS's
+level.

@@ -1138,5 +1138,46 @@ deck (READY error over the record from READY on, one phase), the last two on the
      - worse at both: the slices still hold NBIAS better than MND alone does until the clamp opens. Not taken
 
 The hand-over of NBIAS from the fast path's slices stays: 0.1-0.2 mV at the release, settling on MND with
-about 45 ns. Per part it is larger (the slices' copy of the reference against the core's), so READY's
-error per part is not yet characterised (no mismatch samples of the wakeup bench were run).
+about 45 ns. Per part it is much larger. ``make ready-mismatch`` (the wakeup bench, six fixed-seed samples at ss
+cold, the design as taken):
+
+.. list-table::
+   :header-rows: 1
+
+   * - sample
+     - nominal
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+   * - wake-up, ns (row wakeup, limit 500)
+     - 290
+     - 450
+     - 390
+     - 441
+     - 504
+     - 557
+     - 467
+   * - READY error, % FS (row ready_settled, limit 1)
+     - 0.53
+     - 1.92
+     - 3.12
+     - 1.65
+     - 5.70
+     - 10.60
+     - 2.46
+
+Both rows are met by the nominal part only. In sample 5 the output is 5% low at the release and 10.5% low 70 ns
+later, then recovers with about 70 ns: the slices, which copy the fast path's own copy of the reference core and
+are separate devices from MND and MPN, hold NBIAS about 1 mV from where MND puts it in that part (at about 10% FS a
+millivolt), and after FAST ends NBIAS, then VCAS (about five times NBIAS's move through MCB and RB) and the
+mirrors settle in series. No ordering of the edges fixes that inside 16 cycles: a fast path that charges NBIAS
+but leaves its level to MND alone (the column's plan sends the bias as a current to a local diode, with a local
+fast path that ends within one time constant) is the fix, and it belongs to the bias redesign. Open in
+signoff/pending (wake_per_part).
+
+READY at clocks over the stated maximum (``make ready-max-clock``, ss cold, nominal): 1.25% FS at 55.6 MHz and 2.28%
+at 62.5 MHz (READY at 290 and 256 ns): 50 MHz, the specification's clock, is the maximum. The sf cold half of
+the target was not run (the recipe stopped on the ss cold row's miss; it now keeps a miss as a result).

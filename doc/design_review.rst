@@ -543,9 +543,10 @@ recorded in doc/design_notes.rst ("The Y side per part").
    * - R62, R88
      - common-mode tolerance untested; the datasheet's "+-100 mV" had no run behind it
      - M
-     - common modes moved to where the low-VT quad, MT and the sinks share the room (X 1.0 V, Y 0.3 V); the window
-       is stated from headroom runs at its ends
-     - doc/datasheet.rst (common-mode windows), scratch headroom runs in doc/design_notes.rst
+     - common modes moved to where the low-VT quad, MT and the sinks share the room (X 1.03 V, Y 0.34 V); the
+       windows X 1.015-1.055 V and Y 0.315-0.365 V stated from headroom and plane runs at their ends
+     - ``make cm-window`` (headroom and plane at each end, tt and the three limiting corners): headroom 53 mV
+       worst (fs hot, the tail sinks, at X 1.015 V), plane 0.58-0.92% FS; doc/datasheet.rst (common-mode windows)
    * - R63
      - headroom at Y = 0 unread (MT 65.9 mV); the cascode-bias sink MCB outside the row
      - M
@@ -633,7 +634,9 @@ recorded in doc/design_notes.rst ("The Y side per part").
        corner; its misses at 0 C fixed by holding VCAS near VSS while NBIAS comes up (a fading pull-down in the
        cascode bias), so the mirrors settle before the release; ``make ready-max-clock`` records faster clocks and
        ``make ready-mismatch`` six seeds at ss cold
-     - project row ready_settled: 0.08-0.53% FS (47% margin at ss cold); READY_CLOCK_RECORD
+     - project row ready_settled: 0.08-0.53% FS (47% margin at ss cold); records: 1.25% at 55.6 MHz and 2.28% at
+       62.5 MHz (ss cold, so 50 MHz is the maximum); per part 1.65-10.6% FS and the wake-up 390-557 ns at ss cold
+       (six seeds): not met, in signoff/pending (wake_per_part) with its cause, the fast path's NBIAS level
    * - R75
      - a bias shared by eight cells wakes in 1495 ns
      - S (column)
@@ -673,8 +676,11 @@ recorded in doc/design_notes.rst ("The Y side per part").
    * - R82
      - with --schematic the done-state nodesets name extracted-cell nodes
      - L
-     - none in this revision
-     - open
+     - the kit flop's schematic for --schematic runs is its netlist with the '#' taken off the inner node names
+       (the same 28 devices), so one set of nodesets (11 held nodes a flop, at the corner's VDD_LOGIC) serves
+       both; seq/done_nodeset.py checks the names against both netlists
+     - tests/test_seq_done_nodeset.py; scratch: injector and multiply at ss and sf cold under --schematic with no
+       warning and no gmin stepping, 60 extracted and 60 --schematic cold mismatch samples clean
    * - R83
      - CI 51 minutes
      - M (CI)
@@ -691,8 +697,10 @@ recorded in doc/design_notes.rst ("The Y side per part").
    * - R85
      - power-down's small readings not steady leakage
      - L
-     - none in this revision
-     - open
+     - the bench reads each pin's current as charge over the last 1 us, checks it against the 1 us before, and
+       the pins' sum against VSS: the old reading was a mean over the clock's edge spikes (0.5 nA high at ff hot)
+     - rows powerdown_current (5.48 nA at ff hot), powerdown_settled, powerdown_pins (every other pin within 1
+       nA: OUTP, OUTN 13 pA at ff hot)
    * - R87
      - an asleep cell beside awake ones on the column's lines
      - M (column)
@@ -701,14 +709,17 @@ recorded in doc/design_notes.rst ("The Y side per part").
    * - R89
      - clamped peak quoted at three corners
      - L
-     - the wakeup bench prints it at every corner it runs
+     - the wakeup bench prints it at every corner it runs; the README table quotes it
      - the CI run's wakeup rows
    * - R90
      - a cold mismatch seed started with READY low in the operating point
      - M
      - the follower-loop nodesets keep the operating point out of gmin stepping, which lost the sequencer's
        nodesets; the ratio deck, which met it at sf cold seed 7, takes them too
-     - scratch: all 10 sf cold seeds of the ratio bench gave a figure after the change (1 of 10 voided before)
+     - scratch: all 10 sf cold seeds of the ratio bench gave a figure after the change (1 of 10 voided before);
+       with the nodesets on every held node of the three flops (R82), 20 seeds each at ss, sf and fs 1.62 V 0 C
+       of the injector deck and 5 each of multiply under --schematic came up in the done state (the review's
+       failing seed itself was not reproduced with the old nodesets either)
    * - R91
      - a slow mode after an X step
      - L
