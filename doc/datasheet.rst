@@ -83,7 +83,7 @@ The paper's multiplier ran from +-2.5 V in 0.7 um CMOS. At 1.62 V:
   tail's 12+4 interdigitated fingers, L=3), two replica halves on YP and YN in a well of their own (so QSR follows
   QS at every Y), and the NBIAS diode MND, 29 unit fingers against each sink's 28 in one common-centroid array.
   IP/(3 IT) is a count of fingers drawn together plus the sinks' lower VDS: 1.052-1.061 over the macro corners
-  (ratio rows), sigma 0.81% at tt and 0.93% at sf cold over 10 seeds (CI run). MT at L=3, not 0.5: at a given current the
+  (ratio rows), sigma 0.64% at tt and 0.73% at sf cold over 10 seeds (CI run). MT at L=3, not 0.5: at a given current the
   VT part of a current ratio goes as 1/L (3.5% -> 0.71% in a scratch deck).
 - Common modes: X 1.03 V and Y 0.34 V, where the low-VT quad (its drains are the core's tails) and its tail MT
   (under VDDA) and the tail sinks share the room; the windows below are from headroom runs at their ends.
@@ -376,20 +376,21 @@ Offset, feedthrough, supply and noise
 -------------------------------------
 
 - Static offset (benches/offset.sp, X = Y = 0, tt, 30 mismatch seeds; stretch row offset_mismatch), now as % of
-  out(X = Y = +200 mV) - out(0, 0): 3 sigma about the mean -30.7 / +38.1%, against a stretch goal of +-5%; zero with
-  no mismatch. The output mirrors carry the whole common-mode drain current, about 66 uA (six sinks less the quad tail) against a 7.1 uA full
+  out(X = Y = +200 mV) - out(0, 0): 3 sigma about the mean -45.8 / +29.4% (the last run's seeds, another draw: -30.7 /
+  +38.1%), against a stretch goal of +-5%; zero with no mismatch. The output mirrors carry the whole common-mode drain current, about 66 uA (six sinks less the quad tail) against a 7.1 uA full
   scale, so their VT mismatch is the main term. A column that sums cells needs a per-cell offset trim at X = Y = 0
   of about +-40% of one cell's full scale; the trim is not in this macro.
 - Offset left after a trim at 1.8 V 27 C (benches/offset_trim.sp, tt process, 30 seeds, each read again at 1.62
   and 1.98 V and at 0 and 85 C; stretch rows offset_after_trim and offset_after_trim_fixed, bound 1%): mean + 3
-  sigma 8.78% FS, each offset against its own full scale, set by the 85 C end (full scale falls 25% there while
-  out(0) falls about 4%, so the residue scales with the untrimmed offset); over supply alone 1.06%. With a trim
-  current that does not scale with full scale, (out(0) - out(0) at the trim point) / full scale: 1.72% (1.19% at
-  1.62 V, 0.92% at 1.98 V, 0.45% at 0 C). Poor: a trimmed cell does not hold 1% over temperature, because the
+  sigma 10.6% FS (CI run), each offset against its own full scale, set by the 85 C end (full scale falls 25% there
+  while out(0) falls about 4%, so the residue scales with the untrimmed offset). With a trim current that does not
+  scale with full scale, (out(0) - out(0) at the trim point) / full scale: 2.23%. On the earlier draw of seeds
+  (the bench's first run, before the cascode bias's three new devices): 8.78 and 1.72%, over supply alone 1.06%
+  (1.19% at 1.62 V, 0.92% at 1.98 V, 0.45% at 0 C for the fixed trim). Poor: a trimmed cell does not hold 1% over temperature, because the
   offset, from the mirrors' common-mode current, does not track the product's mobility; a trim that tracks full
   scale, or a trim per temperature, is what a column needs.
-- X feedthrough at Y = 0 (row feedthrough, 30 seeds, tt): 3 sigma -1.31 / +1.50% FS. Y feedthrough at X = 0 (project
-  row yfeedthrough, peak |out(Y) - out(0)| over Y, 30 seeds, tt): mean + 3 sigma 1.28% FS; it is the X side's input
+- X feedthrough at Y = 0 (row feedthrough, 30 seeds, tt): 3 sigma -1.69 / +2.03% FS. Y feedthrough at X = 0 (project
+  row yfeedthrough, peak |out(Y) - out(0)| over Y, 30 seeds, tt): mean + 3 sigma 1.57% FS; it is the X side's input
   offset times the Y slope, so the W=12 L=11 pairs set it. The plane rows assume a trim of gain, offset (c) and
   both feedthroughs (aX, bY): each seed is fitted with its own k X Y + a X + b Y + c.
 - Gain against supply (benches/supply.sp, tt 27 C, VDD and VDD_LOGIC together): full scale 7.09 / 7.12 / 7.14 uA at
@@ -397,8 +398,9 @@ Offset, feedthrough, supply and noise
   currents).
 - Full scale against temperature and corner (linearity bench): 8.5-8.8 uA at 0 C, 7.1 uA at tt, 4.9-5.6 uA at 85 C:
   the product goes as the square root of the pairs' and the quad's transconductance factors, so it follows the
-  mobility. Full scale over mismatch seeds (plane bench, tt, 10 seeds): the fitted product 7.68-7.91 uA in the
-  scratch run before the last two changes; a column trims gain per cell or accepts it.
+  mobility. Full scale over mismatch seeds (the plane bench's fitted product k X_FS Y_FS, CI run, 10 seeds): 6.88-7.21
+  uA at tt (sigma 1.47%, nominal 7.06 uA) and 8.44-8.95 uA at sf cold (sigma 1.88%); a column trims gain per cell or
+  accepts it.
 - Output noise (benches/noise.sp, tt, an estimate from ngspice .noise: there is no periodic noise analysis, and
   the sequencer is static in it): at X = Y = +200 mV 58.2 / 8.9 / 7.6 pA/sqrt(Hz) at 1 kHz / 100 kHz / 1 MHz, 32.5
   nA rms over 1 kHz - 20 MHz, a brick-wall band; at X = Y = 0 55.8 / 8.3 / 6.5 pA/sqrt(Hz), 29.4 nA rms. SNR
@@ -492,7 +494,7 @@ Deviation from the best-fit line over the X sweep at Y = +200 mV, five corners.
 .. image:: wakeup.png
 
 The output after EN rises at tt, ss cold and ff hot (first EN phase). Before the release the clamp holds the
-difference to 18-46% of full scale; the clamp opens on the 14th clock edge and READY (dotted) rises on the 16th.
+difference to 21-48% of full scale; the clamp opens on the 14th clock edge and READY (dotted) rises on the 16th.
 
 Drawn ELTP core
 ---------------

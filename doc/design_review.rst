@@ -523,7 +523,7 @@ recorded in doc/design_notes.rst ("The Y side per part").
      - the ratio held per part (R60) and a quad whose law holds cold: pfet_01v8_lvt halves W=20 L=4 at more
        overdrive, their room made by the common modes (X 1.0 V, Y 0.3 V)
      - rows plane_mismatch_cold (sf cold in stailgm, fs cold in stailgm_fs, 10 seeds, every seed within 3%);
-       CI run: sf cold 0.61-1.06%, fs cold 0.63-0.83% FS
+       CI run: sf cold 0.61-0.88%, fs cold 0.60-0.86% FS
    * - R60
      - IP/(3 IT) sigma 3.0-3.4% over seeds: MT against its 32 um2 replica in the reference
      - S
@@ -531,7 +531,7 @@ recorded in doc/design_notes.rst ("The Y side per part").
        interdigitated, L=3; two replica halves; MND 29 of the sinks' 28 unit fingers, one common-centroid array);
        L=3 because the VT term of a current ratio goes as 1/L at a given current
      - rows ratio_mismatch_tt and ratio_mismatch_sf_cold (10 seeds, mean -+ 3 sigma within 3% of the nominal);
-       CI run: 1.035-1.083 at tt, 1.029-1.085 at sf cold (sigma 0.81 and 0.93%)
+       CI run: 1.037-1.077 at tt, 1.032-1.078 at sf cold (sigma 0.64 and 0.73%)
    * - R61
      - the replica ran 0.12-0.15 V deeper in saturation than MT (MQR's gate at VSS)
      - M
@@ -571,7 +571,7 @@ recorded in doc/design_notes.rst ("The Y side per part").
      - Y feedthrough 3 sigma -6.1 / +5.5% FS, no row
      - M
      - benches/yfeedthrough.sp (X = 0, Y ramped, peak |out(Y) - out(0)| over the product); pairs W=12 L=11 (R70)
-     - project row yfeedthrough (30 seeds at tt, mean + 3 sigma within 3%): 1.28% FS in the CI run
+     - project row yfeedthrough (30 seeds at tt, mean + 3 sigma within 3%): 1.57% FS in the CI run
    * - R67
      - the worst nominal corner lay outside the configurations
      - M
@@ -591,9 +591,9 @@ recorded in doc/design_notes.rst ("The Y side per part").
      - the residual after a trim is a figure: benches/offset_trim.sp reads one sample's offset at 1.8 V 27 C (the
        trim point), then at 1.62 and 1.98 V and at 0 and 85 C, each against its own full scale; a
        supply-independent reference belongs to the bias block's redesign (column)
-     - stretch rows offset_after_trim (30 seeds at tt, mean + 3 sigma 8.78%: the 85 C end, where full scale falls
-       25% and out(0) about 4%; supply alone 1.06%) and offset_after_trim_fixed (a trim current that does not
-       scale: 1.72%); both miss their 1% (the linearity row's bound), printed
+     - stretch rows offset_after_trim (30 seeds at tt, mean + 3 sigma 10.6% in the CI run: the 85 C end, where full
+       scale falls 25% and out(0) about 4%; supply alone 1.06% on the earlier draw) and offset_after_trim_fixed (a
+       trim current that does not scale: 2.23%); both miss their 1% (the linearity row's bound), printed
    * - R70
      - offset 3 sigma 26.8% FS: mirrors 8.85%, pairs 3.57%; the offset row divided by out(FS)
      - M

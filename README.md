@@ -31,22 +31,27 @@ output is the difference of two currents into the summing column's NMOS diodes.
 
 ## Results
 
-From the clean-clone run of `.ci/run` (an empty HOME, ../shared beside it, CI=true, 8 cores) on commit f238517:
-34 minutes in all, with other simulations sharing the machine for part of it (the same circuits at the commit
-before ran in 30 minutes alone). The macro configuration ran at -j 6 (32 minutes of rows, 72 s of planted faults);
-the other four ran in two one-core chains, stailgm_fs (26 minutes) then stailgm_steer (3 minutes), and stailgm_res
-(15 minutes) then stailgm_core (8 minutes). stailgm_core, stailgm_fs, stailgm_res and stailgm_steer end SIGNOFF
-PASS; stailgm ends SIGNOFF OPEN with one row pending, ready_settled (below), and CI passes. The figures are from
-each configuration's build/signoff/NAME/spec/values.csv and table.md and the benches' logs in that run; later
-commits change documents, size notes (schematic text, not netlisted) and the pending row's text, and move the ratio
-bench's ngspice call into the model bench's runner (its figures unchanged at tt, checked). A clean-clone run of
-commit 343c64b, which has all of those but this paragraph's changes, took 26.7 minutes alone, with the same five
-verdicts.
+From the clean-clone run of `.ci/run` (an empty HOME, ../shared beside it, CI=true, 8 cores, nothing else running)
+on commit fe3c893: 31.2 minutes in all, exit 0. All five configurations end SIGNOFF PASS; signoff/pending holds one
+row of the project's own, wake_per_part (below), a record outside CI. The macro configuration ran at -j 6 and is
+the critical path (29.4 minutes of rows, 85 s of planted faults); the other four ran in two one-core chains,
+stailgm_fs (20 minutes) then stailgm_steer (4 minutes), and stailgm_res (12 minutes) then stailgm_core (8
+minutes), so two cores stand idle for the last 7-11 minutes. The figures are from each configuration's
+build/signoff/NAME/spec/values.csv and table.md and the benches' logs in that run; later commits change documents
+only.
 
-Where the time goes: the macro configuration's wakeup (four EN phases, 1.1 us each, at five corners), powerup,
-junctions, startup and model benches, and its 30-seed offset, feedthrough and Y-feedthrough rows; stailgm_fs's
-ten plane samples at fs cold. No awake DC point falls back to gmin stepping (nodesets on the output mirrors'
-follower loops), transients step at 2 ns outside the edges, and the faults rerun short rows.
+Where the time goes: the macro configuration's rows took about 9700 core-seconds of ngspice runs besides its
+command benches: wakeup 2370 (four EN phases, 1.1 us each, at five corners), plane 1460 (five corners and 20
+mismatch samples), startup 900, powerup 740, stability 590, the offset-after-trim bench 580 (30 samples, five
+conditions each), junctions 560 and the 30-seed Y feedthrough 480. This revision added about 4 minutes to the
+critical path (PSRR, THD at 100 kHz, the offset after a trim, power-down at every pin). No awake DC point falls back
+to gmin stepping (nodesets on the output mirrors' follower loops), transients step at 2 ns outside the edges, and
+the faults rerun short rows.
+
+Mismatch samples: the three devices added to the cascode bias in this revision move every later device's draw
+for a given seed, so the seeds are a new set and the mismatch rows' figures moved within their spread (for
+example offset_mismatch -30.7 / +38.1 -> -45.8 / +29.4% at 3 sigma, linearity_mismatch 0.54-0.64 -> 0.53-0.88%;
+per-seed offsets of the old and new netlists compared in a scratch run).
 
 Netlists: the ELTP core and the Y side are drawn (layout/stailgm_eltp.tcl, layout/stailgm_steer.tcl) and simulated
 extracted with capacitance; the reference, header, cascode bias, mirrors and clamp are transistor schematics from
@@ -61,30 +66,33 @@ gates nothing). Ranges in brackets are over the mismatch samples.
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | linearity (% FS) | 1 | 0.55 | 0.54 | 0.50 | 0.52 | 0.38 | 0.58 | 0.31 | 0.37 | 0.54 | 42% | met |
 | s linearity_margin (% FS) | 0.7 | 0.55 | 0.54 | 0.50 | 0.52 | 0.38 | 0.58 | 0.31 | 0.37 | 0.54 | 17% | met |
-| p linearity_mismatch, 8 seeds (% FS) | 1 | [0.54-0.64] | | | | | | | | | 36% | met |
+| p linearity_mismatch, 8 seeds (% FS) | 1 | [0.53-0.88] | | | | | | | | | 12% | met |
 | bandwidth (MHz) | >= 20 | 45.9 | 37.7 | 36.7 | 35.7 | 54.1 | 37.2 | 54.2 | 51.6 | 52.3 | 1.8x | met |
 | multiply_typical (% FS) | 2 | 0.42 | | | | | | | | | 79% | met |
 | multiply_corners (% FS) | 3 | 0.42 | 0.51 | 0.55 | 0.47 | 0.32 | 0.54 | 0.28 | 0.44 | 0.39 | 82% | met |
 | p plane, 17 Y levels (% FS) | 2 at tt, 3 | 0.83 | 0.62 | 0.61 | 1.02 | 0.69 | 0.62 | 0.62 | 0.91 | 0.80 | 58% tt, 66% | met |
-| p plane_mismatch, 10 seeds (% FS) | 2 | [0.85-1.14] | | | | | | | | | 43% | met |
-| p plane_mismatch_cold, 10 seeds (% FS) | 3 | | | [0.61-1.06] | | | [0.63-0.83] | | | | 65% | met |
+| p plane_mismatch, 10 seeds (% FS) | 2 | [0.70-1.18] | | | | | | | | | 41% | met |
+| p plane_mismatch_cold, 10 seeds (% FS) | 3 | | | [0.61-0.88] | | | [0.60-0.86] | | | | 71% | met |
 | p s plane_margin (% FS) | 1 | 0.83 | 0.62 | 0.61 | 1.02 | 0.69 | 0.62 | 0.62 | 0.91 | 0.80 | -2% | stretch: missed at ss hot |
 | steer_law, drawn Y side alone (% of the slope at +200 mV) | 1 | 0.30 | 0.10 | 0.19 | | 0.30 | 0.07 | | | | 70% | met |
 | p steer_law_corners (% of the slope at +200 mV) | 1 | 0.30 | 0.10 | 0.19 | 0.50 | 0.30 | 0.07 | 0.29 | 0.52 | 0.29 | 48% | met |
 | p s y_law, Y swept at X = +200 mV (% FS) | 2 | 0.32 | 0.20 | 0.53 | 0.57 | 0.37 | 0.14 | 0.35 | 0.63 | 0.27 | 68% | met |
 | p s ratio IP/(3 IT) at X = Y = 0 / full scale | printed | 1.056 / 1.056 | 1.060 / 1.059 | 1.053 / 1.052 | 1.054 / 1.054 | 1.052 / 1.052 | 1.061 / 1.061 | 1.059 / 1.060 | 1.057 / 1.058 | 1.055 / 1.054 | | printed |
-| p ratio_mismatch_tt, 10 seeds, mean -+ 3 sigma | 1.0266..1.0900 | 1.0347..1.0832 | | | | | | | | | 21% of the band | met |
-| p ratio_mismatch_sf_cold, 10 seeds, mean -+ 3 sigma | 1.0239..1.0873 | | | 1.0288..1.0847 | | | | | | | 8% of the band | met |
+| p ratio_mismatch_tt, 10 seeds, mean -+ 3 sigma | 1.0266..1.0900 | 1.0371..1.0774 | | | | | | | | | 17% of the band | met |
+| p ratio_mismatch_sf_cold, 10 seeds, mean -+ 3 sigma | 1.0239..1.0873 | | | 1.0316..1.0780 | | | | | | | 12% of the band | met |
 | p headroom, worst VDS - Vdsat over X at Y = -200, 0, +200 mV (mV) | >= 50 | 116 | 80 | 81 | 102 | 112 | 114 | 64 | 72 | 58 | 15% | met |
-| wakeup, worst of 4 EN phases (ns) | 500 (s 200) | 282 | 325 | 352 | 290 | 282 | | | | | 30% | met; stretch missed |
-| p ready_settled, error from READY on (% FS) | 1 | 0.21 | 1.33 | 1.24 | 0.49 | 0.15 | | | | | -33% | pending |
+| wakeup, worst of 4 EN phases (ns) | 500 (s 200) | 282 | 290 | 283 | 283 | 282 | | | | | 42% | met; stretch missed |
+| p ready_settled, error from READY on (% FS) | 1 | 0.18 | 0.53 | 0.28 | 0.08 | 0.15 | | | | | 47% | met |
 | READY after EN (ns, printed) | | 321 | 321 | 321 | 321 | 321 | | | | | | |
-| output while clamped, peak (% FS, printed) | | 20 | 46 | 11 | 28 | 18 | | | | | | |
-| powerdown_current (nA) | 250 | | | | | 6.0 | | | | | 98% | met |
+| output while clamped, peak (% FS, printed) | | 21 | 48 | 11 | 33 | 24 | | | | | | |
+| powerdown_current (nA) | 250 | | | | | 5.5 | | | | | 98% | met |
+| p powerdown_settled, last 1 us against the 1 us before (nA) | 2.5 | | 0.004 | | | 0.008 | | | | | 100% | met |
+| p powerdown_pins, largest other pin asleep (nA) | 1 | | 0.0015 | | | 0.013 | | | | | 99% | met |
 | active_current, macro pins (uA) | 400 | 284 | | | | | | | | | 29% | met |
-| feedthrough, 3-sigma of 30 seeds (% FS) | 3 | -1.31 / +1.50 | | | | | | | | | 50% | met |
-| p yfeedthrough, mean + 3 sigma of 30 seeds (% FS) | 3 | 1.28 | | | | | | | | | 57% | met |
+| feedthrough, 3-sigma of 30 seeds (% FS) | 3 | -1.69 / +2.03 | | | | | | | | | 32% | met |
+| p yfeedthrough, mean + 3 sigma of 30 seeds (% FS) | 3 | 1.57 | | | | | | | | | 48% | met |
 | thd, 1 MHz, 300 mVpp (dBc) | -40 (s -50) | -52.9 | | | | | | | | | 12.9 dB | met; stretch met |
+| p s thd_100k, 100 kHz, 300 mVpp (dBc) | -50 | -53.7 | | | | | | | | | 3.7 dB | met |
 | startup (reference over on-state) | 0.95..1.05 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | | | | | | met |
 | startup_injector, p startup_injector_on (%) | 1 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | | | | | | met |
 | stability, mirror-loop phase margin (deg) | >= 60 | 73.1 | 74.2 | 74.0 | 75.0 | 72.2 | 74.0 | 72.8 | 72.9 | 72.1 | 20% | met |
@@ -92,11 +100,17 @@ gates nothing). Ranges in brackets are over the mismatch samples.
 | model_multiply, model grid error (% FS) | 3 | 0.44 | 0.43 | 0.58 | 0.46 | 0.33 | | | | | 81% | met |
 | sequencer_bench, reset, route: failures | 0 | 0, 0, 0 | | | | | | | | | | met |
 | sequencer slack slow / fast (ns) | >= 0 | 0.616 / 0.123 | | | | | | | | | | met |
-| p rail_junctions_asleep / switching (mV) | 100 / 300 | | -0.0 / 9.2 | | | -0.0 / 12.7 | | | | | 96% | met |
-| p powerup: ratio / output error (% FS) / junctions (mV) | 0.95..1.05 / 1 / 100 | | 1.000 / 0.89 / -4.2 | | | 1.000 / 0.15 / -4.0 | | | | | 11% | met |
-| p s offset_mismatch, 3-sigma of 30 seeds (% of the product) | +-5 | -30.7 / +38.1 | | | | | | | | | | stretch: missed |
+| p rail_junctions_asleep / switching (mV) | 100 / 300 | | -0.0 / 6.6 | | | -0.0 / 71.8 | | | | | 76% | met |
+| p powerup: ratio / output error (% FS) / junctions (mV) | 0.95..1.05 / 1 / 100 | | 1.000 / 0.72 / -4.2 | | | 1.000 / 0.15 / -4.0 | | | | | 28% | met |
+| p s offset_mismatch, 3-sigma of 30 seeds (% of the product) | +-5 | -45.8 / +29.4 | | | | | | | | | | stretch: missed |
+| p s offset_after_trim, mean + 3 sigma of 30 seeds (% FS) | 1 | 10.6 | | | | | | | | | | stretch: missed |
+| p s offset_after_trim_fixed, a trim current that does not scale (% FS) | 1 | 2.23 | | | | | | | | | | stretch: missed |
 | p s supply_sensitivity, full scale (%/V) | +-25 | +1.9 | | | | | | | | | | printed |
 | p s noise_snr, 1 kHz - 20 MHz (dB) | >= 40 | 46.8 | | | | | | | | | | printed |
+| p s noise_snr_1g, 1 kHz - 1 GHz (dB) | printed | 34.0 | | | | | | | | | | printed |
+| p s psrr_1mhz, 10 mV on VDD (% FS) | printed | 0.107 | 0.186 | 0.230 | 0.145 | 0.071 | | | | | | printed |
+| p s psrr_10mhz (% FS) | printed | 0.322 | 0.652 | 0.646 | 0.565 | 0.146 | | | | | | printed |
+| p s psrr_peak, 10 kHz - 200 MHz (% FS) | printed | 6.10 | 7.25 | 6.92 | 5.74 | 4.76 | | | | | | printed |
 
 The drawn blocks alone, extracted. signoff/stailgm_core.toml: no DRC violation (KLayout deck and Magic's full
 rules), LVS match, 5549 um2. netgen compares 26 devices a side: 12 pair nfets, 3 string resistors (each one's four
@@ -111,6 +125,11 @@ them for the core.
 |---|---|---|---|---|---|---|---|---|
 | core_linearity (% FS) | 1 | 0.29 | 0.41 | 0.43 | 0.45 | 0.17 | 55% | met |
 | p core_linearity_mismatch, 30 seeds (% FS) | 1 | [0.25-0.36] | | | [0.38-0.58] | | 42% | met |
+| p core_weak_tail, cell A's tails at the weak cell's measured current (% FS) | 1 | 0.57 | 0.57 | 0.53 | 0.62 | 0.43 | 38% | met |
+
+core_linearity holds cell A off; core_weak_tail sinks its three tails at the weak cell's current that the macro's
+steering gives at Y = +200 mV (2.1-6.8 uA over these corners, measured on the macro in a scratch deck), the state
+the macro is in, and reads as the macro's linearity row does.
 
 Full scale (linearity bench, out at X = Y = +200 mV): 7.12 uA at tt; 8.53 / 8.75 / 7.53 uA at ss, sf, fs cold;
 5.57 / 5.12 / 4.87 / 5.38 uA at ss hot, ff hot, fs hot, ss hot res low; 8.68 uA at sf cold res low. It falls with
@@ -128,22 +147,34 @@ Planted faults, each a patch in tests/faults applied to a copy, all caught in th
   LVS.
 
 Open (signoff/pending, doc/design_review.rst R59-R92):
-- ready_settled misses at ss and sf cold (1.33 and 1.24% FS against 1%) after three recorded attempts: the fast
-  path's hand-over of NBIAS at the release leaves a 0.25 mV step that settles over about 70 ns, and the weak
-  cell's tail follows it. READY already rises on the 16th edge, the most the specification allows, and ending the
-  fast path two edges earlier made it worse (1.94 / 1.69%): the bias lines still settle 230-270 ns after EN at 0 C.
-  The fix is a faster bias wake or a settled detect (design notes). The wakeup row itself holds with 30%.
+- The wake per part (wake_per_part, the one pending row; a record, not a CI row): six mismatch samples at ss cold
+  (`make ready-mismatch`) read the wake-up 390-557 ns (limit 500) and READY's error 1.65-10.6% FS (limit 1), where
+  the nominal part reads 290 ns and 0.53%. The fast path's NBIAS slices are a separate copy of the reference and
+  hold NBIAS about 1 mV off the drawn diode per part; after the release it settles in series through MND, the
+  cascode line and the mirrors. The fix, a fast path that charges NBIAS but leaves its level to the drawn diode,
+  belongs to the bias redesign that the column brings (design notes).
 - Margins under 30% at the worst corner: headroom 15% (fs hot, the tail sinks; 58 mV at sf cold res low, the
-  mirror devices), linearity_margin 17%, stability 20%, active current 29%, the ratio rows' bands (8% at sf cold),
-  powerup_output_error 11% (ss cold, the same hand-over as ready_settled).
-- The common-mode windows are narrow: about X 1.015-1.055 V and Y 0.315-0.365 V keep the headroom row (datasheet,
-  scratch headroom runs at the ends; the plane was not run there).
-- Stretch rows missed: plane_margin at ss hot (1.02% FS), wakeup_stretch (282-352 ns), offset_mismatch
-  (-30.7 / +38.1% of the product at 3 sigma: the output mirrors carry the whole common-mode drain current).
-- Not built: a row at a stated maximum CLK or a settled detect (R74), a core row with the weak cell at its
-  measured tail (R77), PSRR (R72), the offset left after a trim over supply and temperature (R69), THD at 100 kHz
-  (R84); the column's shared bias (R75) is the next revision.
-- `make linearity-mismatch` (30 seeds at tt and sf cold) was not re-run for this revision.
+  mirror devices; 53 mV at the X window's low end), linearity_margin 17%, linearity_mismatch 12% (its worst of 8
+  seeds, 0.88%), stability 20%, active current 29%, the ratio rows' bands (12% at sf cold, 17% at tt);
+  ready_settled at a corner no configuration runs, fs 1.62 V 0 C res high, 0.83% FS (17%).
+- READY is a count: 50 MHz is the maximum clock (1.25% FS at 55.6 MHz at ss cold, `make ready-max-clock`), and it
+  does not fall in a supply dip (datasheet).
+- Poor and stated in the datasheet: PSRR above 10 MHz (peak 4.8-7.3% FS for 10 mV at 56-76 MHz; each output alone
+  a third to two thirds of full scale), from the mirrors' compensation capacitor to VSS; moving it to VDDA fixed
+  the peak but put the quad's drains 356 mV over their well at the wake, so it waits for the mirror and bias
+  redesign. The offset after a 27 C trim returns over temperature (stretch row offset_after_trim, 10.6% at 3
+  sigma; 2.2% with a trim current that does not scale). The noise runs on past the signal pole (34.0 dB over 1 kHz - 1 GHz).
+- Stretch rows missed: plane_margin at ss hot (1.02% FS), wakeup_stretch (282-290 ns), offset_mismatch (-45.8 /
+  +29.4% of the product at 3 sigma: the output mirrors carry the whole common-mode drain current),
+  offset_after_trim and offset_after_trim_fixed.
+- gmin stepping left: the asleep operating points of the wake bench at ff and ss hot, the start-up and power-up
+  zero-supply points, the .noise analyses' own operating points, and 2 of the offset-trim bench's 150 points.
+- Records not in CI, run for this revision: `make mismatch-hot` (plane, 10 seeds: ff hot 0.74-0.96%, ss hot
+  1.05-1.31% FS; run on the netlist before the cascode bias's three new devices, so on the earlier draw of seeds),
+  `make ready-mismatch` (the final netlist), `make ready-max-clock` (ss cold; the sf cold half was not run), `make
+  cm-window` (DC, where the new devices are off). `make linearity-mismatch` was not re-run.
+- The next revision: the column's shared bias (R75) with a supply-independent, quieter reference (R69, R71, R72),
+  and an asleep cell beside awake ones (R87).
 
 ## Commands
 
