@@ -352,17 +352,23 @@ ready-mismatch``) read the wake-up 390-557 ns (two of six over the 500 ns limit)
 The fast path's NBIAS slices are a separate copy of the reference and hold NBIAS about 1 mV from where the drawn
 diode puts it in a given part; after the release NBIAS, the cascode line and the mirrors settle in series over
 about 200 ns. A tile that samples on READY at 0 C must allow for that until the bias redesign (signoff/pending,
-wake_per_part). While the clamp is shut the output difference peaks
-at the values of clamped_peak_pct (README table): the clamp's on-resistance against the column diodes. Both edge
-counts are parameters of rtl/stailgm_wake.sv (RELEASE_EDGE, READY_LAG); READY is on the 16th edge, the most the
-specification's count allows.
+wake_per_part).
+
+While the clamp is shut the output difference peaks at 21% of full scale at tt, 48% at ss cold, 11% at sf cold,
+33% at ss hot and 24% at ff hot (clamped_peak_pct of the wakeup bench, CI run; 71% at fs 1.62 V 0 C res high in
+the scratch run): the clamp's on-resistance against the column diodes. Both edge counts are parameters of
+rtl/stailgm_wake.sv (RELEASE_EDGE, READY_LAG); READY is on the 16th edge, the most the specification's count
+allows.
 
 READY is a count of CLK edges, so it assumes the clock: the stated maximum is the specification's 50 MHz, where
 the row ready_settled runs. Above it (``make ready-max-clock``, the wakeup bench with a shorter period, same
-circuits, ss cold, nominal): READY's error 1.25% FS at 55.6 MHz (READY 290 ns after EN) and 2.28% at 62.5 MHz (256
-ns), against 0.53% at 50 MHz; the sf cold half was not run. READY does not fall in a supply dip: in the design review's run (VDD at 1.45 V for
-1 us while awake, tt) READY stayed high throughout, the output was 13% low with spikes at the edges and back within
-1% 103 ns after the dip; a tile must not trust READY across a supply event (no brown-out detect is built).
+circuits, nominal): READY's error at ss cold 1.25% FS at 55.6 MHz (READY 290 ns after EN) and 2.28% at 62.5 MHz
+(256 ns), against 0.53% at 50 MHz; at sf cold 0.65% and 1.47%, against 0.28%. So 50 MHz is the maximum with
+little to spare at ss cold.
+
+READY does not fall in a supply dip: in the design review's run (VDD at 1.45 V for 1 us while awake, tt) READY
+stayed high throughout, the output was 13% low with spikes at the edges and back within 1% 103 ns after the dip; a
+tile must not trust READY across a supply event (no brown-out detect is built).
 
 Asleep, NBIAS and VCAS are pulled to VSS and PBIAS to VDD; VDDA floats at a level set by header leakage. Rows
 rail_junctions_asleep and rail_junctions_switching (benches/junctions.sp) hold the largest p+ forward bias over

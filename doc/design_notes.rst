@@ -1178,6 +1178,7 @@ but leaves its level to MND alone (the column's plan sends the bias as a current
 fast path that ends within one time constant) is the fix, and it belongs to the bias redesign. Open in
 signoff/pending (wake_per_part).
 
-READY at clocks over the stated maximum (``make ready-max-clock``, ss cold, nominal): 1.25% FS at 55.6 MHz and 2.28%
-at 62.5 MHz (READY at 290 and 256 ns): 50 MHz, the specification's clock, is the maximum. The sf cold half of
-the target was not run (the recipe stopped on the ss cold row's miss; it now keeps a miss as a result).
+READY at clocks over the stated maximum (``make ready-max-clock``, nominal): at ss cold 1.25% FS at 55.6 MHz and
+2.28% at 62.5 MHz (READY at 290 and 256 ns), at sf cold 0.65% and 1.47%: 50 MHz, the specification's clock, is
+the maximum. The recipe first stopped on the ss cold row's miss; it now keeps a miss as a result, and the sf cold
+half was run after.

@@ -157,8 +157,8 @@ Open (signoff/pending, doc/design_review.rst R59-R92):
   mirror devices; 53 mV at the X window's low end), linearity_margin 17%, linearity_mismatch 12% (its worst of 8
   seeds, 0.88%), stability 20%, active current 29%, the ratio rows' bands (12% at sf cold, 17% at tt);
   ready_settled at a corner no configuration runs, fs 1.62 V 0 C res high, 0.83% FS (17%).
-- READY is a count: 50 MHz is the maximum clock (1.25% FS at 55.6 MHz at ss cold, `make ready-max-clock`), and it
-  does not fall in a supply dip (datasheet).
+- READY is a count: 50 MHz is the maximum clock (1.25% FS at 55.6 MHz at ss cold, 0.65% at sf cold, `make
+  ready-max-clock`), and it does not fall in a supply dip (datasheet).
 - Poor and stated in the datasheet: PSRR above 10 MHz (peak 4.8-7.3% FS for 10 mV at 56-76 MHz; each output alone
   a third to two thirds of full scale), from the mirrors' compensation capacitor to VSS; moving it to VDDA fixed
   the peak but put the quad's drains 356 mV over their well at the wake, so it waits for the mirror and bias
@@ -171,7 +171,7 @@ Open (signoff/pending, doc/design_review.rst R59-R92):
   zero-supply points, the .noise analyses' own operating points, and 2 of the offset-trim bench's 150 points.
 - Records not in CI, run for this revision: `make mismatch-hot` (plane, 10 seeds: ff hot 0.74-0.96%, ss hot
   1.05-1.31% FS; run on the netlist before the cascode bias's three new devices, so on the earlier draw of seeds),
-  `make ready-mismatch` (the final netlist), `make ready-max-clock` (ss cold; the sf cold half was not run), `make
+  `make ready-mismatch` (the final netlist), `make ready-max-clock` (ss and sf cold), `make
   cm-window` (DC, where the new devices are off). `make linearity-mismatch` was not re-run.
 - The next revision: the column's shared bias (R75) with a supply-independent, quieter reference (R69, R71, R72),
   and an asleep cell beside awake ones (R87).
