@@ -652,10 +652,12 @@ Not done
 Not simulated: the top level's layout (it is not drawn: blocks other than the core and the Y side are schematics
 with estimated wire loads); mismatch beyond the rows and records that run it (rows: feedthrough, Y feedthrough,
 offset, offset after trim, linearity, plane and plane at the cold corners, the ratio, core_linearity; records:
-``make mismatch-hot``, ``make ready-mismatch``) and ``make linearity-mismatch``, which was not re-run for this
-revision; a column of eight cells on one bias (design review R56, R75).
+``make mismatch-hot``, ``make ready-mismatch``, ``make linearity-mismatch``); a column of eight cells on one bias
+(design review R56, R75). ``make linearity-mismatch`` (30 seeds, final netlist): 0.50-1.02% FS at tt and 0.42-0.94%
+at sf cold; the one seed over 1% has an offset that takes out(X = Y = +200 mV), the row's full scale, to 4.3 uA
+(7.1 nominal), so the same deviation reads larger (signoff/pending, linearity_per_part).
 
-Not met (signoff/pending): the wake per part (above). Poor and stated: PSRR above 10 MHz, the offset after a trim
+Not met (signoff/pending): the wake per part (above), and one of 30 seeds of the linearity record. Poor and stated: PSRR above 10 MHz, the offset after a trim
 over temperature, the noise over the output's own band. Left to the bias and mirror redesign that the column
 brings: a supply-independent, quieter reference, the mirrors' supply path, a fast path that does not set NBIAS's
 level.

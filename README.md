@@ -147,7 +147,7 @@ Planted faults, each a patch in tests/faults applied to a copy, all caught in th
   LVS.
 
 Open (signoff/pending, doc/design_review.rst R59-R92):
-- The wake per part (wake_per_part, the one pending row; a record, not a CI row): six mismatch samples at ss cold
+- The wake per part (wake_per_part, a pending row of a record, not a CI row): six mismatch samples at ss cold
   (`make ready-mismatch`) read the wake-up 390-557 ns (limit 500) and READY's error 1.65-10.6% FS (limit 1), where
   the nominal part reads 290 ns and 0.53%. The fast path's NBIAS slices are a separate copy of the reference and
   hold NBIAS about 1 mV off the drawn diode per part; after the release it settles in series through MND, the
@@ -172,7 +172,9 @@ Open (signoff/pending, doc/design_review.rst R59-R92):
 - Records not in CI, run for this revision: `make mismatch-hot` (plane, 10 seeds: ff hot 0.74-0.96%, ss hot
   1.05-1.31% FS; run on the netlist before the cascode bias's three new devices, so on the earlier draw of seeds),
   `make ready-mismatch` (the final netlist), `make ready-max-clock` (ss and sf cold), `make
-  cm-window` (DC, where the new devices are off). `make linearity-mismatch` was not re-run.
+  cm-window` (DC, where the new devices are off), `make linearity-mismatch` (30 seeds: 0.50-1.02% FS at tt, one
+  seed over 1%, the one whose offset takes out(+FS) to 4.3 uA; 0.42-0.94% at sf cold; pending row
+  linearity_per_part).
 - The next revision: the column's shared bias (R75) with a supply-independent, quieter reference (R69, R71, R72),
   and an asleep cell beside awake ones (R87).
 
