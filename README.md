@@ -32,8 +32,9 @@ output is the difference of two currents into the summing column's NMOS diodes.
 ## Results
 
 From the clean-clone run of `.ci/run` (an empty HOME, ../shared beside it, CI=true, 8 cores, nothing else running)
-on commit fe3c893: 31.2 minutes in all, exit 0. All five configurations end SIGNOFF PASS; signoff/pending holds one
-row of the project's own, wake_per_part (below), a record outside CI. The macro configuration ran at -j 6 and is
+on commit fe3c893: 31.2 minutes in all, exit 0. All five configurations end SIGNOFF PASS; signoff/pending held one
+row of the project's own, wake_per_part (below), a record outside CI; a second, linearity_per_part, was added after
+the run from the 30-seed linearity record (no row CI judges changes with it). The macro configuration ran at -j 6 and is
 the critical path (29.4 minutes of rows, 85 s of planted faults); the other four ran in two one-core chains,
 stailgm_fs (20 minutes) then stailgm_steer (4 minutes), and stailgm_res (12 minutes) then stailgm_core (8
 minutes), so two cores stand idle for the last 7-11 minutes. The figures are from each configuration's
