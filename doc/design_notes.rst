@@ -1089,8 +1089,8 @@ blocks schematic) wrote the bias lines against their on-state levels. At READY (
 output was 1.0% FS high with NBIAS 0.11 mV low, VCAS 0.9 mV high and the mirror inputs DP, DN 0.4 and 0.8 mV
 off: VCAS, not NBIAS alone, was still moving. It rises to VDDA at the wake (MCD pulls it up before NBIAS gives
 MCB its current), is brought down through the cascodes' gates on MCB's 7 uA from about 150 ns, reaches its
-level only at the release and overshoots; the mirrors follow it. Attempts, the first five on that scratch
-deck (READY error over the record from READY on, one phase), the last two on the wakeup bench (four phases):
+level only at the release and overshoots; the mirrors follow it. Attempts, the first four on that scratch
+deck (READY error over the record from READY on, one phase), the last three on the wakeup bench (four phases):
 
 .. list-table::
    :header-rows: 1
@@ -1127,10 +1127,11 @@ deck (READY error over the record from READY on, one phase), the last two on the
    * - as the last, with each output mirror's compensation capacitor CC from IN to VDDA instead of VSS (the
        PSRR bench had found the supply path there: CC holds IN and the gate line while VDDA moves)
      - 0.19 (0.13); fs 1.62 V 0 C res high 0.50%
-     - PSRR peak 6.1 -> 0.83% FS at tt and 7.25 -> 1.07% at ss cold, stability 71.0-72.8 deg; but at the
+     - PSRR peak 6.1 -> 0.83% FS at tt and 7.25 -> 1.07% at ss cold, stability 69.9-72.8 deg (ff 1.62 V 0 C res low the least); but at the
        wake VDDA's 1.5 V step lifts IN by 0.6 V through CC, the pairs pass it to the tails while MT is still
        off, and the quad's drains sit 356 mV over their QS well at ss cold (297.9 mV at ff hot; row
-       rail_junctions_switching, limit 300), and the asleep rail after power-up 74.5 mV (limit 100).
+       rail_junctions_switching, limit 300), and the power-up's asleep junctions 74.5 mV (limit 100; -4.2 mV
+       before).
        Reverted: the supply path is a finding for the bias and mirror redesign, with this trade recorded
    * - with the fade, FAST ending one edge before the release (the reverted FAST_LEAD flop, at 1; scratch
        worktree)
