@@ -1183,3 +1183,9 @@ READY at clocks over the stated maximum (``make ready-max-clock``, nominal): at 
 2.28% at 62.5 MHz (READY at 290 and 256 ns), at sf cold 0.65% and 1.47%: 50 MHz, the specification's clock, is
 the maximum. The recipe first stopped on the ss cold row's miss; it now keeps a miss as a result, and the sf cold
 half was run after.
+
+CI run time with this revision's rows (PSRR, THD at 100 kHz, the offset after a trim, power-down at every pin, the
+weak-tail core row): clean-clone runs of .ci/run took 31.2 and 32.3 minutes with the macro configuration at -j 6
+(its rows 29.4 and 30.5 minutes, the critical path; the one-core chains ended after 20-24 minutes) and 30.9
+minutes at -j 8, where the stailgm_fs chain, slowed by the shared cores, ends last. The -j 8 setting is kept.
+

@@ -34,12 +34,16 @@ output is the difference of two currents into the summing column's NMOS diodes.
 From the clean-clone run of `.ci/run` (an empty HOME, ../shared beside it, CI=true, 8 cores, nothing else running)
 on commit fe3c893: 31.2 minutes in all, exit 0. All five configurations end SIGNOFF PASS; signoff/pending held one
 row of the project's own, wake_per_part (below), a record outside CI; a second, linearity_per_part, was added after
-the run from the 30-seed linearity record (no row CI judges changes with it). The macro configuration ran at -j 6 and is
-the critical path (29.4 minutes of rows, 85 s of planted faults); the other four ran in two one-core chains,
-stailgm_fs (20 minutes) then stailgm_steer (4 minutes), and stailgm_res (12 minutes) then stailgm_core (8
-minutes), so two cores stand idle for the last 7-11 minutes. The figures are from each configuration's
-build/signoff/NAME/spec/values.csv and table.md and the benches' logs in that run; later commits change documents
-only.
+the run from the 30-seed linearity record (no row CI judges changes with it). The figures are from each
+configuration's build/signoff/NAME/spec/values.csv and table.md and the benches' logs in that run. Two more
+clean-clone runs, of bde3f0d (the second pending row) and 43062e9 (the macro configuration at -j 8 in .ci/run;
+later commits change documents only), gave the same figures and verdicts in 32.3 and 30.9 minutes.
+
+At -j 6 (fe3c893) the macro configuration was the critical path (29.4 minutes of rows, 85 s of planted faults)
+while the two one-core chains, stailgm_fs (20 minutes) then stailgm_steer (4), and stailgm_res (12) then
+stailgm_core (8), left two cores idle for the last 7-11 minutes. At -j 8 (43062e9) the macro takes those cores
+(28.8 minutes of rows, 84 s of faults) and stailgm_fs, slowed by the shared cores, ends last (27.4 minutes, then
+stailgm_steer 3): 30.9 minutes, just over the 30 aimed at.
 
 Where the time goes: the macro configuration's rows took about 9700 core-seconds of ngspice runs besides its
 command benches: wakeup 2370 (four EN phases, 1.1 us each, at five corners), plane 1460 (five corners and 20
