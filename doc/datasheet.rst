@@ -94,7 +94,7 @@ The paper's multiplier ran from +-2.5 V in 0.7 um CMOS. At 1.62 V:
 - Cascode choice: low-voltage cascodes (W=48 L=0.5), biased from a replica of the cascode leg: a resistor
   (res_high_po 0.35 x 40.5 um) drops IB*RB below VDDA, and a diode copy of the cascodes at their current density
   hangs from it (stailgm_casbias). A regular cascode does not fit under 1.58 V. VCAS is pulled to VSS asleep, and
-  at the wake a second pull-down whose gate follows SLEEP's fall with a 150 ns time constant holds it near VSS
+  at the wake a second pull-down whose gate follows SLEEP's fall with a 147-174 ns time constant holds it near VSS
   while NBIAS comes up, then lets it go: without it VCAS went to VDDA first and came down through the cascodes'
   gates only at the release, the last line to settle before READY (design notes). At 1.62 V with slow PMOS cold
   the cascode-bias sink and the mirror devices share about 120 mV over their Vdsat.
@@ -349,8 +349,9 @@ there the fast path's hand-over of NBIAS and a 2 mV step of VCAS at the release 
 
 These are figures of the nominal part. Per part the wake is poor: six mismatch samples at ss cold (``make
 ready-mismatch``) read the wake-up 390-557 ns (two of six over the 500 ns limit) and READY's error 1.65-10.6% FS.
-The fast path's NBIAS slices are a separate copy of the reference and hold NBIAS about 1 mV from where the drawn
-diode puts it in a given part; after the release NBIAS, the cascode line and the mirrors settle in series over
+The fast path's NBIAS slices are a separate copy of the reference and, per part, hold NBIAS off where the drawn
+diode puts it (inferred: about 1 mV for sample 5's 10%, from the nominal part's 10% FS a millivolt; NBIAS was not
+probed per part); after the release NBIAS, the cascode line and the mirrors settle in series over
 about 200 ns. A tile that samples on READY at 0 C must allow for that until the bias redesign (signoff/pending,
 wake_per_part).
 

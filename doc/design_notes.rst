@@ -1115,10 +1115,12 @@ deck (READY error over the record from READY on, one phase), the last three on t
        about 40 / 80 / 150 ns
      - 0.59 / 0.57 / 0.46
      - VCAS no longer goes to VDDA: it is let go while NBIAS finishes and reaches its level before the release;
-       the mirrors settle by about 260 ns. The longest time constant that still lets go well before the
-       release (its gate crosses VT about 160 ns after EN at ss cold) is taken. The wider replica on top of
+       the mirrors settle by about 260 ns (ss cold, one phase). The longest time constant tried is taken: measured afterwards on the cell alone
+       (scratch deck), FGV's time constant is 147-174 ns over ff hot res low to ss cold res high, and it
+       reaches 0.5 V 157-205 ns and 0.3 V 215-294 ns after SLEEP falls, so at ss cold MVFD still pulls weakly
+       on VCAS at the release. The wider replica on top of
        the 40 ns fade changed nothing (0.585)
-   * - the fade at 150 ns, wakeup bench (taken; RFD res_high_po_0p35 L=270, CFD 16 x 16 um)
+   * - the fade at 150 ns (147-174 ns measured on the cell), wakeup bench (taken; RFD res_high_po_0p35 L=270, CFD 16 x 16 um)
      - 0.53 (0.28); tt 0.18, ss hot 0.078, ff hot 0.15; wake 290 ns (283)
      - powerup_output_error 0.72% at ss cold (from 0.89), 0.15% at ff hot. Corners no configuration runs
        (wakeup bench, scratch configuration): ss 1.62 V 0 C res low 0.15%, ff 1.62 V 0 C res low 0.47%, sf
@@ -1171,10 +1173,12 @@ cold, the design as taken):
      - 2.46
 
 Both rows are met by the nominal part only. In sample 5 the output is 5% low at the release and 10.5% low 70 ns
-later, then recovers with about 70 ns: the slices, which copy the fast path's own copy of the reference core and
-are separate devices from MND and MPN, hold NBIAS about 1 mV from where MND puts it in that part (at about 10% FS a
-millivolt), and after FAST ends NBIAS, then VCAS (about five times NBIAS's move through MCB and RB) and the
-mirrors settle in series. No ordering of the edges fixes that inside 16 cycles: a fast path that charges NBIAS
+later, then recovers with about 70 ns. The cause is inferred, not probed per part (the wakeup bench writes only
+EN, READY and the output): the slices copy the fast path's own copy of the reference core and are separate
+devices from MND and MPN, so per part they hold NBIAS off where MND puts it; on the nominal part the output moves
+about 10% FS a millivolt of NBIAS at the release (scratch deck), so sample 5's 10% is about 1 mV. After FAST ends
+NBIAS, then VCAS (which follows NBIAS through MCB and RB, several times its move by gm_MCB (RB + 1/gm_MCD), an
+estimate) and the mirrors settle in series. No ordering of the edges fixes that inside 16 cycles: a fast path that charges NBIAS
 but leaves its level to MND alone (the column's plan sends the bias as a current to a local diode, with a local
 fast path that ends within one time constant) is the fix, and it belongs to the bias redesign. Open in
 signoff/pending (wake_per_part).

@@ -53,8 +53,10 @@ C {devices/lab_pin.sym} 580 -300 0 0 {name=l56 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -300 0 0 {name=CFD model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -330 0 1 {name=l57 lab=FGV}
 C {devices/lab_pin.sym} 800 -270 0 1 {name=l58 lab=VSS}
-T {MVFD (nfet_01v8 W=1 L=0.15), RFD (res_high_po_0p35 L=270, about 300 kOhm) and CFD (MIM 16 x 16, 0.5 pF): a
-pull-down whose gate FGV follows SLEEP's fall with a 150 ns time constant, so VCAS stays near VSS while NBIAS
-comes up (about 150 ns at ss cold) and is let go gradually, not in a step: MCD no longer lifts it to VDDA
-first, and the mirrors settle before the release. READY error (wakeup bench, four EN phases) 1.33 -> 0.53% FS
+T {MVFD (nfet_01v8 W=1 L=0.15, as MVSL: it only has to out-pull MCD's few uA near VSS), RFD (res_high_po_0p35
+L=270, about 300 kOhm) and CFD (MIM 16 x 16, about 0.5 pF): a pull-down whose gate FGV follows SLEEP's fall with
+a 147-174 ns time constant (FGV at 0.5 V 157-205 ns and at 0.3 V 215-294 ns after SLEEP falls, ff 1.98 V 85 C
+res low to ss 1.62 V 0 C res high; scratch deck of this cell alone), so VCAS stays near VSS while NBIAS comes up
+and is let go gradually, not in a step: MCD no longer lifts it to VDDA first, and the mirrors settle before the
+release. At ss cold MVFD is still in weak inversion at the release (edge 14, 270 ns): a small pull that fades. READY error (wakeup bench, four EN phases) 1.33 -> 0.53% FS
 at ss cold and 1.24 -> 0.28% at sf cold with it; a 40 ns time constant left 0.59% on one phase (design notes).} 300 80 0 0 0.3 0.3 {}

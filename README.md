@@ -154,8 +154,8 @@ Planted faults, each a patch in tests/faults applied to a copy, all caught in th
 Open (signoff/pending, doc/design_review.rst R59-R92):
 - The wake per part (wake_per_part, a pending row of a record, not a CI row): six mismatch samples at ss cold
   (`make ready-mismatch`) read the wake-up 390-557 ns (limit 500) and READY's error 1.65-10.6% FS (limit 1), where
-  the nominal part reads 290 ns and 0.53%. The fast path's NBIAS slices are a separate copy of the reference and
-  hold NBIAS about 1 mV off the drawn diode per part; after the release it settles in series through MND, the
+  the nominal part reads 290 ns and 0.53%. The fast path's NBIAS slices are a separate copy of the reference and,
+  per part, hold NBIAS off the drawn diode's level (inferred, about 1 mV for the worst sample; not probed); after the release it settles in series through MND, the
   cascode line and the mirrors. The fix, a fast path that charges NBIAS but leaves its level to the drawn diode,
   belongs to the bias redesign that the column brings (design notes).
 - Margins under 30% at the worst corner: headroom 15% (fs hot, the tail sinks; 58 mV at sf cold res low, the
@@ -172,8 +172,9 @@ Open (signoff/pending, doc/design_review.rst R59-R92):
 - Stretch rows missed: plane_margin at ss hot (1.02% FS), wakeup_stretch (282-290 ns), offset_mismatch (-45.8 /
   +29.4% of the product at 3 sigma: the output mirrors carry the whole common-mode drain current),
   offset_after_trim and offset_after_trim_fixed.
-- gmin stepping left: the asleep operating points of the wake bench at ff and ss hot, the start-up and power-up
-  zero-supply points, the .noise analyses' own operating points, and 2 of the offset-trim bench's 150 points.
+- gmin stepping left (run logs of this revision): the start-up bench's zero-supply points (2-4 a corner) and the
+  power-up bench's (2 at ss cold and ff hot), the .noise analyses' own operating points, and 2 of the offset-trim
+  bench's 150 points. The wake bench's logs at ss hot and ff hot show none now.
 - Records not in CI, run for this revision: `make mismatch-hot` (plane, 10 seeds: ff hot 0.74-0.96%, ss hot
   1.05-1.31% FS; run on the netlist before the cascode bias's three new devices, so on the earlier draw of seeds),
   `make ready-mismatch` (the final netlist), `make ready-max-clock` (ss and sf cold), `make
