@@ -37,7 +37,8 @@ row of the project's own, wake_per_part (below), a record outside CI; a second, 
 the run from the 30-seed linearity record (no row CI judges changes with it). The figures are from each
 configuration's build/signoff/NAME/spec/values.csv and table.md and the benches' logs in that run. Two more
 clean-clone runs, of bde3f0d (the second pending row) and 43062e9 (the macro configuration at -j 8 in .ci/run;
-later commits change documents only), gave the same figures and verdicts in 32.3 and 30.9 minutes.
+later commits change documents, schematic notes (text, not netlisted) and a pending row's text only), gave the
+same figures and verdicts in 32.3 and 30.9 minutes.
 
 At -j 6 (fe3c893) the macro configuration was the critical path (29.4 minutes of rows, 85 s of planted faults)
 while the two one-core chains, stailgm_fs (20 minutes) then stailgm_steer (4), and stailgm_res (12) then
