@@ -4,7 +4,9 @@ stailgm core: the drawn ELTP core alone, X swept -200..+200 mV, one cell at the 
 * Part 2 is the core alone: cell B's tails into kit sinks mirrored from a bench diode trimmed to that current,
 * cell A's tails into kit nfets held off (no current, no leftover), drains into the output mirrors as in the macro.
 .include build/xschem/stailgm_header.spice
-.include build/xschem/stailgm_ref.spice
+.include build/xschem/stailgm_bias.spice
+.include build/xschem/stailgm_localbias.spice
+.include benches/bias_leaf.spice
 .include build/xschem/stailgm_casbias.spice
 .include build/xschem/stailgm_steer.spice
 .include build/xschem/stailgm_mirror.spice
@@ -14,7 +16,7 @@ Vlogic vlogic 0 {vdd_logic}
 Vsleep sleep 0 0
 Vfast fast 0 0
 xhdr vdd vdda sleep stailgm_header
-xref vdda vdd 0 sleep vlogic fast vlogic nbias pbias stailgm_ref
+xref vdda vdd 0 sleep vlogic fast vlogic nbias pbias bias_leaf
 xcas vcas nbias sleep vdda 0 stailgm_casbias
 
 * Part 1: X = Y = +200 mV, each side from 1 kOhm about 1.03 V (X) and 0.34 V (Y), the macro's common modes

@@ -3,7 +3,9 @@ stailgm core_weak_tail: the drawn ELTP core alone, X swept -200..+200 mV, both c
 * macro's bias and Y steering (schematic) around one core at X = Y = +200 mV; part 2 sinks cell B's three tails at
 * the strong-cell current and cell A's three at the weak-cell current, each from its own bench diode trimmed to it.
 .include build/xschem/stailgm_header.spice
-.include build/xschem/stailgm_ref.spice
+.include build/xschem/stailgm_bias.spice
+.include build/xschem/stailgm_localbias.spice
+.include benches/bias_leaf.spice
 .include build/xschem/stailgm_casbias.spice
 .include build/xschem/stailgm_steer.spice
 .include build/xschem/stailgm_mirror.spice
@@ -13,7 +15,7 @@ Vlogic vlogic 0 {vdd_logic}
 Vsleep sleep 0 0
 Vfast fast 0 0
 xhdr vdd vdda sleep stailgm_header
-xref vdda vdd 0 sleep vlogic fast vlogic nbias pbias stailgm_ref
+xref vdda vdd 0 sleep vlogic fast vlogic nbias pbias bias_leaf
 xcas vcas nbias sleep vdda 0 stailgm_casbias
 
 * Part 1: X = Y = +200 mV, each side from 1 kOhm about 1.03 V (X) and 0.34 V (Y), the macro's common modes

@@ -6,6 +6,7 @@ stailgm X feedthrough at Y = 0, before trim: (out(X=+200 mV) - out(X=-200 mV))/2
 .include build/seq/seq_done.spice
 .include benches/mirror_nodeset.spice
 .include spice/stailgm.spice
+.include spice/stailgm_cell.spice
 .include build/seq/stailgm_wake.spice
 Vxd xd 0 pwl(0 -0.2 10u -0.2 10.1u 0.2 20u 0.2 20.1u -0.2 30u -0.2 30.1u 0.2 40u 0.2)
 Vyd yd 0 pwl(0 0 20u 0 20.1u 0.2 40u 0.2)
@@ -20,10 +21,10 @@ op
 if v(ready) < 0.95*v(vlogic)
   echo "Error: READY is low in the operating point: the sequencer is not in its done state"
 end
-if v(xdut.xcore.fast_b) < 0.95*v(vlogic) | v(xdut.xcore.clamp_b) < 0.95*v(vlogic)
+if v(xdut.fast_b) < 0.95*v(vlogic) | v(xdut.clamp_b) < 0.95*v(vlogic)
   echo "Error: FAST or the output clamp is on in the operating point: the sequencer is not in its done state"
 end
-save v(xd) v(yd) i(vmp) i(vmn) v(ready) v(vlogic) v(xdut.xcore.fast_b) v(xdut.xcore.clamp_b)
+save v(xd) v(yd) i(vmp) i(vmn) v(ready) v(vlogic) v(xdut.fast_b) v(xdut.clamp_b)
 tran 10u 40u 10u 0.5u
 if vecmin(v(ready)) < 0.95*vecmax(v(vlogic))
   echo "Error: READY fell during the run"

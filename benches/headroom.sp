@@ -9,6 +9,7 @@ stailgm headroom: VDS - Vdsat of every signal-path device, X swept at Y = -200, 
 .include build/seq/seq_done.spice
 .include benches/mirror_nodeset.spice
 .include spice/stailgm.spice
+.include spice/stailgm_cell.spice
 .include build/seq/stailgm_wake.spice
 .include build/bench/eltp_replica.spice
 .include build/bench/steer_replica.spice
@@ -23,22 +24,22 @@ xdut vdd vddl 0 xp xn yp yn en clk outp outn ready stailgm
 * macro's node, so its devices see the extracted pairs' voltages
 Erxp rxp 0 xp 0 1
 Erxn rxn 0 xn 0 1
-Erdp rdp 0 xdut.xcore.dp 0 1
-Erdn rdn 0 xdut.xcore.dn 0 1
-Erta1 rta1 0 xdut.xcore.ta1 0 1
-Erta2 rta2 0 xdut.xcore.ta2 0 1
-Erta3 rta3 0 xdut.xcore.ta3 0 1
-Ertb1 rtb1 0 xdut.xcore.tb1 0 1
-Ertb2 rtb2 0 xdut.xcore.tb2 0 1
-Ertb3 rtb3 0 xdut.xcore.tb3 0 1
+Erdp rdp 0 xdut.xcell.xc.dp 0 1
+Erdn rdn 0 xdut.xcell.xc.dn 0 1
+Erta1 rta1 0 xdut.xcell.xc.ta1 0 1
+Erta2 rta2 0 xdut.xcell.xc.ta2 0 1
+Erta3 rta3 0 xdut.xcell.xc.ta3 0 1
+Ertb1 rtb1 0 xdut.xcell.xc.tb1 0 1
+Ertb2 rtb2 0 xdut.xcell.xc.tb2 0 1
+Ertb3 rtb3 0 xdut.xcell.xc.tb3 0 1
 xrep rxp rxn rdp rdn rta1 rta2 rta3 rtb1 rtb2 rtb3 0 eltp_replica
 * Y-side replica (build/bench/steer_replica.spice) on copies of its ports: the tails above, Y, both bias lines and
 * the switched rail
 Esyp syp 0 yp 0 1
 Esyn syn 0 yn 0 1
-Esnb snb 0 xdut.xcore.nbias 0 1
-Espb spb 0 xdut.xcore.pbias 0 1
-Esvdda svdda 0 xdut.xcore.vdda 0 1
+Esnb snb 0 xdut.xcell.xc.nbias 0 1
+Espb spb 0 xdut.xcell.xc.pbias 0 1
+Esvdda svdda 0 xdut.xcell.xc.vdda 0 1
 xsrep syp syn rta1 rta2 rta3 rtb1 rtb2 rtb3 snb spb svdda 0 steer_replica
 .control
 set num_threads=1
@@ -81,43 +82,43 @@ save @m.xrep.xmb2m.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrep.xmb2m.msky130_fd_
 save @m.xrep.xmb3p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep.xmb3p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 save @m.xrep.xmb3p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xrep.xmb3m.msky130_fd_pr__nfet_01v8_lvt[vds]
 save @m.xrep.xmb3m.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrep.xmb3m.msky130_fd_pr__nfet_01v8_lvt[id]
-save @m.xdut.xcore.xmirp.xmin.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmirp.xmin.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xdut.xcore.xmirp.xmout.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmirp.xmout.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xdut.xcore.xmirn.xmin.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmirn.xmin.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xdut.xcore.xmirn.xmout.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmirn.xmout.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xdut.xcore.xmirp.xmcin.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmirp.xmcin.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xdut.xcore.xmirp.xmcout.msky130_fd_pr__pfet_01v8[vds]
-save @m.xdut.xcore.xmirp.xmcout.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xdut.xcore.xmirn.xmcin.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmirn.xmcin.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xdut.xcore.xmirn.xmcout.msky130_fd_pr__pfet_01v8[vds]
-save @m.xdut.xcore.xmirn.xmcout.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xcas.xmcb.msky130_fd_pr__nfet_01v8[vds]
-save @m.xdut.xcore.xcas.xmcb.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xcore.xmirp.xmf.msky130_fd_pr__nfet_01v8_lvt[vds]
-save @m.xdut.xcore.xmirp.xmf.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-save @m.xdut.xcore.xmirn.xmf.msky130_fd_pr__nfet_01v8_lvt[vds]
-save @m.xdut.xcore.xmirn.xmf.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-save @m.xdut.xcore.xmirp.xmfs.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xmirp.xmfs.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xcore.xmirn.xmfs.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xmirn.xmfs.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xcore.xmirp.xmin.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xmirn.xmin.msky130_fd_pr__pfet_01v8[id]
-save v(ready) v(vlogic) v(xdut.xcore.fast_b) v(xdut.xcore.clamp_b)
-save v(xdut.xcore.xsteer.qs) v(xsrep.qs) v(xdut.xcore.xsteer.qsr) v(xsrep.qsr)
+save @m.xdut.xcell.xc.xmirp.xmin.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcell.xc.xmirp.xmin.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xcell.xc.xmirp.xmout.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcell.xc.xmirp.xmout.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xcell.xc.xmirn.xmin.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcell.xc.xmirn.xmin.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xcell.xc.xmirn.xmout.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcell.xc.xmirn.xmout.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xcell.xc.xmirp.xmcin.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcell.xc.xmirp.xmcin.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xcell.xc.xmirp.xmcout.msky130_fd_pr__pfet_01v8[vds]
+save @m.xdut.xcell.xc.xmirp.xmcout.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xcell.xc.xmirn.xmcin.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcell.xc.xmirn.xmcin.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xcell.xc.xmirn.xmcout.msky130_fd_pr__pfet_01v8[vds]
+save @m.xdut.xcell.xc.xmirn.xmcout.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcell.xc.xcas.xmcb.msky130_fd_pr__nfet_01v8[vds]
+save @m.xdut.xcell.xc.xcas.xmcb.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xcell.xc.xmirp.xmf.msky130_fd_pr__nfet_01v8_lvt[vds]
+save @m.xdut.xcell.xc.xmirp.xmf.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xdut.xcell.xc.xmirn.xmf.msky130_fd_pr__nfet_01v8_lvt[vds]
+save @m.xdut.xcell.xc.xmirn.xmf.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xdut.xcell.xc.xmirp.xmfs.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcell.xc.xmirp.xmfs.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xcell.xc.xmirn.xmfs.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcell.xc.xmirn.xmfs.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xcell.xc.xmirp.xmin.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcell.xc.xmirn.xmin.msky130_fd_pr__pfet_01v8[id]
+save v(ready) v(vlogic) v(xdut.fast_b) v(xdut.clamp_b)
+save v(xdut.xcell.xc.xsteer.qs) v(xsrep.qs) v(xdut.xcell.xc.xsteer.qsr) v(xsrep.qsr)
 op
 if v(ready) < 0.95*v(vlogic)
   echo "Error: READY is low in the operating point: the sequencer is not in its done state"
 end
-if v(xdut.xcore.fast_b) < 0.95*v(vlogic) | v(xdut.xcore.clamp_b) < 0.95*v(vlogic)
+if v(xdut.fast_b) < 0.95*v(vlogic) | v(xdut.clamp_b) < 0.95*v(vlogic)
   echo "Error: FAST or the output clamp is on in the operating point: the sequencer is not in its done state"
 end
 tran 1u 246u 0 0.2u
 * the Y side's replica must sit where the drawn block does: its QS and QSR against the block's labelled nodes
-if vecmax(abs(v(xdut.xcore.xsteer.qs) - v(xsrep.qs))) > 5m | vecmax(abs(v(xdut.xcore.xsteer.qsr) - v(xsrep.qsr))) > 5m
+if vecmax(abs(v(xdut.xcell.xc.xsteer.qs) - v(xsrep.qs))) > 5m | vecmax(abs(v(xdut.xcell.xc.xsteer.qsr) - v(xsrep.qsr))) > 5m
   echo "Error: the Y side replica's QS or QSR is over 5 mV from the drawn block's"
 end
 * a dead or unbiased macro would read well inside every margin: each mirror input carries 15-30 uA at X = 0
-if vecmin(abs(@m.xdut.xcore.xmirp.xmin.msky130_fd_pr__pfet_01v8[id])) < 5u
+if vecmin(abs(@m.xdut.xcell.xc.xmirp.xmin.msky130_fd_pr__pfet_01v8[id])) < 5u
   echo "Error: the P-side mirror input carries under 5 uA: the macro is not biased"
 end
-if vecmin(abs(@m.xdut.xcore.xmirn.xmin.msky130_fd_pr__pfet_01v8[id])) < 5u
+if vecmin(abs(@m.xdut.xcell.xc.xmirn.xmin.msky130_fd_pr__pfet_01v8[id])) < 5u
   echo "Error: the N-side mirror input carries under 5 uA: the macro is not biased"
 end
 * worst over the three sweeps for each device, then the worst of each group and of all; the worst device's name
@@ -169,7 +170,7 @@ foreach dev ma1p ma1m ma2p ma2m ma3p ma3m mb1p mb1m mb2p mb2m mb3p mb3m
 end
 let margin_mirror_mv = 1e9
 foreach dev mirp.xmin mirp.xmout mirn.xmin mirn.xmout
-  let m = 1000 * vecmin(abs(@m.xdut.xcore.x{$dev}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.x{$dev}.msky130_fd_pr__pfet_01v8[vdsat]))
+  let m = 1000 * vecmin(abs(@m.xdut.xcell.xc.x{$dev}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcell.xc.x{$dev}.msky130_fd_pr__pfet_01v8[vdsat]))
   if m < margin_mirror_mv
     let margin_mirror_mv = m
   end
@@ -180,7 +181,7 @@ foreach dev mirp.xmin mirp.xmout mirn.xmin mirn.xmout
 end
 let margin_cascode_mv = 1e9
 foreach dev mirp.xmcin mirp.xmcout mirn.xmcin mirn.xmcout
-  let m = 1000 * vecmin(abs(@m.xdut.xcore.x{$dev}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.x{$dev}.msky130_fd_pr__pfet_01v8[vdsat]))
+  let m = 1000 * vecmin(abs(@m.xdut.xcell.xc.x{$dev}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcell.xc.x{$dev}.msky130_fd_pr__pfet_01v8[vdsat]))
   if m < margin_cascode_mv
     let margin_cascode_mv = m
   end
@@ -190,7 +191,7 @@ foreach dev mirp.xmcin mirp.xmcout mirn.xmcin mirn.xmcout
   end
 end
 foreach dev cas.xmcb
-  let m = 1000 * vecmin(abs(@m.xdut.xcore.x{$dev}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.x{$dev}.msky130_fd_pr__nfet_01v8[vdsat]))
+  let m = 1000 * vecmin(abs(@m.xdut.xcell.xc.x{$dev}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcell.xc.x{$dev}.msky130_fd_pr__nfet_01v8[vdsat]))
   if m < margin_cascode_mv
     let margin_cascode_mv = m
   end
@@ -201,7 +202,7 @@ foreach dev cas.xmcb
 end
 let margin_follower_mv = 1e9
 foreach dev mirp.xmf mirn.xmf
-  let m = 1000 * vecmin(abs(@m.xdut.xcore.x{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.x{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+  let m = 1000 * vecmin(abs(@m.xdut.xcell.xc.x{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcell.xc.x{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
   if m < margin_follower_mv
     let margin_follower_mv = m
   end
@@ -211,7 +212,7 @@ foreach dev mirp.xmf mirn.xmf
   end
 end
 foreach dev mirp.xmfs mirn.xmfs
-  let m = 1000 * vecmin(abs(@m.xdut.xcore.x{$dev}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.x{$dev}.msky130_fd_pr__nfet_01v8[vdsat]))
+  let m = 1000 * vecmin(abs(@m.xdut.xcell.xc.x{$dev}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcell.xc.x{$dev}.msky130_fd_pr__nfet_01v8[vdsat]))
   if m < margin_follower_mv
     let margin_follower_mv = m
   end

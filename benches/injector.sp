@@ -5,6 +5,7 @@ stailgm start-up injector: current left in MSU at the on-state operating point, 
 .include build/seq/seq_done.spice
 .include benches/mirror_nodeset.spice
 .include spice/stailgm.spice
+.include spice/stailgm_cell.spice
 .include build/seq/stailgm_wake.spice
 Vxd xd 0 0.2
 Vyd yd 0 0.2
@@ -15,16 +16,16 @@ Rclk clk_s clk 1k
 xdut vdd vddl 0 xp xn yp yn en clk outp outn ready stailgm
 .control
 set num_threads=1
-save all @m.xdut.xcore.xref.xmp1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xref.xmsu.msky130_fd_pr__nfet_01v8[id]
+save all @m.xdut.xbias.xmp1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmsu.msky130_fd_pr__nfet_01v8[id]
 op
 if v(ready) < 0.95*v(vlogic)
   echo "Error: READY is low in the operating point: the sequencer is not in its done state"
 end
-if v(xdut.xcore.fast_b) < 0.95*v(vlogic) | v(xdut.xcore.clamp_b) < 0.95*v(vlogic)
+if v(xdut.fast_b) < 0.95*v(vlogic) | v(xdut.clamp_b) < 0.95*v(vlogic)
   echo "Error: FAST or the output clamp is on in the operating point: the sequencer is not in its done state"
 end
-let iref = @m.xdut.xcore.xref.xmp1.msky130_fd_pr__pfet_01v8[id]
-let isu = @m.xdut.xcore.xref.xmsu.msky130_fd_pr__nfet_01v8[id]
+let iref = @m.xdut.xbias.xmp1.msky130_fd_pr__pfet_01v8[id]
+let isu = @m.xdut.xbias.xmsu.msky130_fd_pr__nfet_01v8[id]
 if abs(iref) < 1e-6
   echo "Error: the operating point has no reference current"
 end

@@ -5,6 +5,7 @@ stailgm junctions of the switched rail: asleep, a wake and a return to sleep, CL
 * such junction is also the emitter of a p+/n-well/p-sub PNP that the MOS models leave out.
 .include benches/fixture.spice
 .include spice/stailgm.spice
+.include spice/stailgm_cell.spice
 .include build/seq/stailgm_wake.spice
 .option method=gear
 Vxd xd 0 0.2
@@ -26,9 +27,9 @@ set num_threads=1
 * 2 ns step cap, with a 0.5 ns breakpoint grid over the wake (EN to READY) and the return to sleep, where the
 * junctions swing for a few ns: fine steps where they move, coarse where nothing does
 tran 0.2n 3u 0 2n
-let vdda = v(xdut.xcore.vdda)
+let vdda = v(xdut.xcell.xc.vdda)
 * a run that never woke judges nothing
-meas tran vdda_awake find v(xdut.xcore.vdda) at=0.99u
+meas tran vdda_awake find v(xdut.xcell.xc.vdda) at=0.99u
 meas tran ready_awake find v(ready) at=0.99u
 if vdda_awake < 0.95*v(vsup)[0]
   echo "Error: VDDA did not come up during the wake"
@@ -41,7 +42,7 @@ let worst0 = -10
 * p+ in VDDA wells: cascode-bias diode and its source, mirror drains and sources, PBIAS-diode drain, the Y
 * side's MPN drain (QSR), PBIAS slice, quad tail
 foreach node vcas xcas.cn dp dn xmirp.a xmirp.b xmirn.a xmirn.b xref.dpd xsteer.qsr xref.px xsteer.qs
-  let fwd = v(xdut.xcore.{$node}) - vdda
+  let fwd = v(xdut.xcell.xc.{$node}) - vdda
   if vecmax(fwd) > worst
     let worst = vecmax(fwd)
   end
@@ -51,56 +52,56 @@ foreach node vcas xcas.cn dp dn xmirp.a xmirp.b xmirn.a xmirn.b xref.dpd xsteer.
 end
 * p+ in the source-tied wells: the quad halves' drains (the tails) in the QS well, the replica halves' drains
 * (NBIAS) in the QSR well, the NBIAS slices' MQRF drain in the QSRF well
-let fwd = v(xdut.xcore.ta1) - v(xdut.xcore.xsteer.qs)
+let fwd = v(xdut.xcell.xc.ta1) - v(xdut.xcell.xc.xsteer.qs)
 if vecmax(fwd) > worst
   let worst = vecmax(fwd)
 end
 if fwd[0] > worst0
   let worst0 = fwd[0]
 end
-let fwd = v(xdut.xcore.ta2) - v(xdut.xcore.xsteer.qs)
+let fwd = v(xdut.xcell.xc.ta2) - v(xdut.xcell.xc.xsteer.qs)
 if vecmax(fwd) > worst
   let worst = vecmax(fwd)
 end
 if fwd[0] > worst0
   let worst0 = fwd[0]
 end
-let fwd = v(xdut.xcore.ta3) - v(xdut.xcore.xsteer.qs)
+let fwd = v(xdut.xcell.xc.ta3) - v(xdut.xcell.xc.xsteer.qs)
 if vecmax(fwd) > worst
   let worst = vecmax(fwd)
 end
 if fwd[0] > worst0
   let worst0 = fwd[0]
 end
-let fwd = v(xdut.xcore.tb1) - v(xdut.xcore.xsteer.qs)
+let fwd = v(xdut.xcell.xc.tb1) - v(xdut.xcell.xc.xsteer.qs)
 if vecmax(fwd) > worst
   let worst = vecmax(fwd)
 end
 if fwd[0] > worst0
   let worst0 = fwd[0]
 end
-let fwd = v(xdut.xcore.tb2) - v(xdut.xcore.xsteer.qs)
+let fwd = v(xdut.xcell.xc.tb2) - v(xdut.xcell.xc.xsteer.qs)
 if vecmax(fwd) > worst
   let worst = vecmax(fwd)
 end
 if fwd[0] > worst0
   let worst0 = fwd[0]
 end
-let fwd = v(xdut.xcore.tb3) - v(xdut.xcore.xsteer.qs)
+let fwd = v(xdut.xcell.xc.tb3) - v(xdut.xcell.xc.xsteer.qs)
 if vecmax(fwd) > worst
   let worst = vecmax(fwd)
 end
 if fwd[0] > worst0
   let worst0 = fwd[0]
 end
-let fwd = v(xdut.xcore.nbias) - v(xdut.xcore.xsteer.qsr)
+let fwd = v(xdut.xcell.xc.nbias) - v(xdut.xcell.xc.xsteer.qsr)
 if vecmax(fwd) > worst
   let worst = vecmax(fwd)
 end
 if fwd[0] > worst0
   let worst0 = fwd[0]
 end
-let fwd = v(xdut.xcore.xref.nx) - v(xdut.xcore.xref.qsrf)
+let fwd = v(xdut.xcell.xc.xlb.nx) - v(xdut.xcell.xc.xlb.qf)
 if vecmax(fwd) > worst
   let worst = vecmax(fwd)
 end

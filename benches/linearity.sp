@@ -7,6 +7,7 @@ stailgm linearity: X ramped -200..+200 mV at Y = +200 mV, out = I(OUTP) - I(OUTN
 .include build/seq/seq_done.spice
 .include benches/mirror_nodeset.spice
 .include spice/stailgm.spice
+.include spice/stailgm_cell.spice
 .include build/seq/stailgm_wake.spice
 Vxd xd 0 pwl(0 -0.2 80u 0.2)
 Vyd yd 0 0.2
@@ -19,12 +20,12 @@ xdut vdd vddl 0 xp xn yp yn en clk outp outn ready stailgm
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xd) i(vmp) i(vmn) v(ready) v(vlogic) v(xdut.xcore.fast_b) v(xdut.xcore.clamp_b)
+save v(xd) i(vmp) i(vmn) v(ready) v(vlogic) v(xdut.fast_b) v(xdut.clamp_b)
 op
 if v(ready) < 0.95*v(vlogic)
   echo "Error: READY is low in the operating point: the sequencer is not in its done state"
 end
-if v(xdut.xcore.fast_b) < 0.95*v(vlogic) | v(xdut.xcore.clamp_b) < 0.95*v(vlogic)
+if v(xdut.fast_b) < 0.95*v(vlogic) | v(xdut.clamp_b) < 0.95*v(vlogic)
   echo "Error: FAST or the output clamp is on in the operating point: the sequencer is not in its done state"
 end
 tran 1u 80u 0 0.2u

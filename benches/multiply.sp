@@ -7,6 +7,7 @@ stailgm multiply: 5 x 5 grid of X and Y, out = I(OUTP) - I(OUTN) into the column
 .include build/seq/seq_done.spice
 .include benches/mirror_nodeset.spice
 .include spice/stailgm.spice
+.include spice/stailgm_cell.spice
 .include build/seq/stailgm_wake.spice
 Vxd xd 0 pwl(0 -0.2 10u -0.2 10.1u -0.1 20u -0.1 20.1u 0 30u 0 30.1u 0.1 40u 0.1 40.1u 0.2 50u 0.2 50.1u -0.2
 + 60u -0.2 60.1u -0.1 70u -0.1 70.1u 0 80u 0 80.1u 0.1 90u 0.1 90.1u 0.2 100u 0.2 100.1u -0.2
@@ -24,12 +25,12 @@ xdut vdd vddl 0 xp xn yp yn en clk outp outn ready stailgm
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xd) v(yd) i(vmp) i(vmn) v(ready) v(vlogic) v(xdut.xcore.fast_b) v(xdut.xcore.clamp_b)
+save v(xd) v(yd) i(vmp) i(vmn) v(ready) v(vlogic) v(xdut.fast_b) v(xdut.clamp_b)
 op
 if v(ready) < 0.95*v(vlogic)
   echo "Error: READY is low in the operating point: the sequencer is not in its done state"
 end
-if v(xdut.xcore.fast_b) < 0.95*v(vlogic) | v(xdut.xcore.clamp_b) < 0.95*v(vlogic)
+if v(xdut.fast_b) < 0.95*v(vlogic) | v(xdut.clamp_b) < 0.95*v(vlogic)
   echo "Error: FAST or the output clamp is on in the operating point: the sequencer is not in its done state"
 end
 tran 10u 250u 10u 0.5u

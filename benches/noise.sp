@@ -10,6 +10,7 @@ stailgm noise: differential output current noise I(OUTP) - I(OUTN) at X = Y = +2
 .include build/seq/seq_done.spice
 .include benches/mirror_nodeset.spice
 .include spice/stailgm.spice
+.include spice/stailgm_cell.spice
 .include build/seq/stailgm_wake.spice
 .option sparse
 .param xin=0.2 yin=0.2
@@ -43,7 +44,7 @@ foreach level 0.2 0
   if v(ready) < 0.95*v(vlogic)
     echo "Error: READY is low in the operating point: the sequencer is not in its done state"
   end
-  if v(xdut.xcore.fast_b) < 0.95*v(vlogic) | v(xdut.xcore.clamp_b) < 0.95*v(vlogic)
+  if v(xdut.fast_b) < 0.95*v(vlogic) | v(xdut.clamp_b) < 0.95*v(vlogic)
     echo "Error: FAST or the output clamp is on in the operating point: the sequencer is not in its done state"
   end
   let out_op = i(vmp) - i(vmn)

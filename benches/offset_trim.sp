@@ -5,6 +5,7 @@ stailgm offset_trim: offset at X = Y = 0 trimmed at 1.8 V 27 C, read again at 1.
 .include build/seq/seq_done.spice
 .include benches/mirror_nodeset.spice
 .include spice/stailgm.spice
+.include spice/stailgm_cell.spice
 .include build/seq/stailgm_wake.spice
 * hold: each level held from the operating point; full scale after 1 us is within 0.013% of its value after 10 us (tt)
 .param hold=1u edge=0.1u
@@ -18,7 +19,7 @@ Rclk clk_s clk 1k
 xdut vdd vddl 0 xp xn yp yn en clk outp outn ready stailgm
 .control
 set num_threads=1
-save v(xd) v(yd) i(vmp) i(vmn) v(ready) v(vlogic) v(vsup) v(xdut.xcore.fast_b) v(xdut.xcore.clamp_b)
+save v(xd) v(yd) i(vmp) i(vmn) v(ready) v(vlogic) v(vsup) v(xdut.fast_b) v(xdut.clamp_b)
 let t_zero = hold
 let t_fs = 2*hold + edge
 set t_zero = "$&t_zero"
@@ -59,7 +60,7 @@ foreach k 0 3 4 1 2
   if v(ready)[0] < 0.95*v(vlogic)[0]
     echo "Error: READY is low in the operating point of condition $k: the sequencer is not in its done state"
   end
-  if vecmin(v(xdut.xcore.fast_b)) < 0.95*v(vlogic)[0] | vecmin(v(xdut.xcore.clamp_b)) < 0.95*v(vlogic)[0]
+  if vecmin(v(xdut.fast_b)) < 0.95*v(vlogic)[0] | vecmin(v(xdut.clamp_b)) < 0.95*v(vlogic)[0]
     echo "Error: FAST or the output clamp is on in condition $k: the sequencer is not in its done state"
   end
   if vecmin(v(ready)) < 0.95*v(vlogic)[0]

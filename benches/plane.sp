@@ -7,6 +7,7 @@ stailgm plane: X ramped -200..+200 mV at 17 Y levels -200..+200 mV (25 mV apart)
 .include build/seq/seq_done.spice
 .include benches/mirror_nodeset.spice
 .include spice/stailgm.spice
+.include spice/stailgm_cell.spice
 .include build/seq/stailgm_wake.spice
 * settle: the tails and drains after each Y step (2 us; a 2x slower ramp read 0.01% FS more on the earlier design)
 .param settle=2u ramp=16u edge=0.1u period={settle+ramp}
@@ -34,12 +35,12 @@ xdut vdd vddl 0 xp xn yp yn en clk outp outn ready stailgm
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xd) v(yd) i(vmp) i(vmn) v(ready) v(vlogic) v(xdut.xcore.fast_b) v(xdut.xcore.clamp_b)
+save v(xd) v(yd) i(vmp) i(vmn) v(ready) v(vlogic) v(xdut.fast_b) v(xdut.clamp_b)
 op
 if v(ready) < 0.95*v(vlogic)
   echo "Error: READY is low in the operating point: the sequencer is not in its done state"
 end
-if v(xdut.xcore.fast_b) < 0.95*v(vlogic) | v(xdut.xcore.clamp_b) < 0.95*v(vlogic)
+if v(xdut.fast_b) < 0.95*v(vlogic) | v(xdut.clamp_b) < 0.95*v(vlogic)
   echo "Error: FAST or the output clamp is on in the operating point: the sequencer is not in its done state"
 end
 * one sample every 5 mV of the ramp; the settle is a whole number of samples

@@ -2,6 +2,7 @@ stailgm power-down: EN low, settled asleep, then the 50 MHz CLK running; the cur
 * idd_na (VDD + VDD_LOGIC) over the last 1 us; the 1 us before it must agree. X and Y drivers at their common modes.
 .include benches/fixture.spice
 .include spice/stailgm.spice
+.include spice/stailgm_cell.spice
 .include build/seq/stailgm_wake.spice
 .option method=gear
 Vxd xd 0 0

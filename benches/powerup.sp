@@ -6,6 +6,7 @@ stailgm power-up in the legal order: VDD and VDD_LOGIC ramp from 0 V in 10 us, E
 .include build/seq/seq_done.spice
 .include benches/mirror_nodeset.spice
 .include spice/stailgm.spice
+.include spice/stailgm_cell.spice
 .include build/seq/stailgm_wake.spice
 .option method=gear
 .param en_on=1 t_en=12u
@@ -27,15 +28,15 @@ set t_ramp = 10e-6
 set t_en = 12e-6
 set t_stop = 14e-6
 * on-state operating point: supplies up, EN high, sequencer done
-save @m.xdut.xcore.xref.xmp1.msky130_fd_pr__pfet_01v8[id] v(ready) v(vsup) v(vlogic) i(vmp) i(vmn) v(xdut.xcore.fast_b) v(xdut.xcore.clamp_b)
+save @m.xdut.xbias.xmp1.msky130_fd_pr__pfet_01v8[id] v(ready) v(vsup) v(vlogic) i(vmp) i(vmn) v(xdut.fast_b) v(xdut.clamp_b)
 op
 if v(ready) < 0.95*v(vlogic)
   echo "Error: READY is low in the on-state operating point: the sequencer is not in its done state"
 end
-if v(xdut.xcore.fast_b) < 0.95*v(vlogic) | v(xdut.xcore.clamp_b) < 0.95*v(vlogic)
+if v(xdut.fast_b) < 0.95*v(vlogic) | v(xdut.clamp_b) < 0.95*v(vlogic)
   echo "Error: FAST or the output clamp is on in the on-state operating point: the sequencer is not in its done state"
 end
-let iref_on = @m.xdut.xcore.xref.xmp1.msky130_fd_pr__pfet_01v8[id]
+let iref_on = @m.xdut.xbias.xmp1.msky130_fd_pr__pfet_01v8[id]
 let fs_on = i(vmp) - i(vmn)
 let vdd_on = v(vsup)
 if abs(iref_on) < 1e-6
@@ -55,12 +56,12 @@ alterparam supply_from = 0
 alterparam supply_ramp = $t_ramp
 alterparam t_en = $t_en
 reset
-save @m.xdut.xcore.xref.xmp1.msky130_fd_pr__pfet_01v8[id] v(en) v(ready) v(vsup) v(vlogic) i(vmp) i(vmn)
-save v(outp) v(outn) v(xdut.xcore.vdda) v(xdut.xcore.vcas) v(xdut.xcore.dp) v(xdut.xcore.dn)
-save v(xdut.xcore.xmirp.a) v(xdut.xcore.xmirp.b) v(xdut.xcore.xmirn.a) v(xdut.xcore.xmirn.b)
-save v(xdut.xcore.xref.dpd) v(xdut.xcore.nbias) v(xdut.xcore.xref.px) v(xdut.xcore.xsteer.qs) v(xdut.xcore.xcas.cn)
-save v(xdut.xcore.ta1) v(xdut.xcore.ta2) v(xdut.xcore.ta3) v(xdut.xcore.tb1) v(xdut.xcore.tb2) v(xdut.xcore.tb3)
-save v(xdut.xcore.xsteer.qsr) v(xdut.xcore.xref.qsrf) v(xdut.xcore.xref.nx)
+save @m.xdut.xbias.xmp1.msky130_fd_pr__pfet_01v8[id] v(en) v(ready) v(vsup) v(vlogic) i(vmp) i(vmn)
+save v(outp) v(outn) v(xdut.xcell.xc.vdda) v(xdut.xcell.xc.vcas) v(xdut.xcell.xc.dp) v(xdut.xcell.xc.dn)
+save v(xdut.xcell.xc.xmirp.a) v(xdut.xcell.xc.xmirp.b) v(xdut.xcell.xc.xmirn.a) v(xdut.xcell.xc.xmirn.b)
+save v(xdut.ib) v(xdut.xcell.xc.nbias) v(xdut.xcell.xc.xlb.pf) v(xdut.xcell.xc.xsteer.qs) v(xdut.xcell.xc.xcas.cn)
+save v(xdut.xcell.xc.ta1) v(xdut.xcell.xc.ta2) v(xdut.xcell.xc.ta3) v(xdut.xcell.xc.tb1) v(xdut.xcell.xc.tb2) v(xdut.xcell.xc.tb3)
+save v(xdut.xcell.xc.xsteer.qsr) v(xdut.xcell.xc.xlb.qf) v(xdut.xcell.xc.xlb.nx)
 * 2 ns max step: the clock edges are breakpoints, and little else moves before EN
 tran 2n $t_stop 0 2n
 let n_end = length(time) - 1
@@ -85,7 +86,7 @@ let vdda_asleep_v = -1
 meas tran t_en_rise when v(en)=$&vl_half rise=1
 meas tran t_ready when v(ready)=$&vl_half rise=1 from=$t_ramp
 let t_before_en = $t_en - 1e-9
-meas tran vdda_asleep_v find v(xdut.xcore.vdda) at=$&t_before_en
+meas tran vdda_asleep_v find v(xdut.xcell.xc.vdda) at=$&t_before_en
 if t_en_rise < $t_en
   echo "Error: EN did not rise"
 end
@@ -95,10 +96,10 @@ end
 if vdda_asleep_v < 0
   echo "Error: no VDDA level before EN"
 end
-if v(xdut.xcore.vdda)[n_end] < 0.95*$vdd_on
+if v(xdut.xcell.xc.vdda)[n_end] < 0.95*$vdd_on
   echo "Error: VDDA did not come up after EN"
 end
-let iref = @m.xdut.xcore.xref.xmp1.msky130_fd_pr__pfet_01v8[id]
+let iref = @m.xdut.xbias.xmp1.msky130_fd_pr__pfet_01v8[id]
 let iref_ratio = iref[n_end]/$iref_on
 * output error: the worst point from READY's rise on, as % of the on-state full scale
 let out = i(vmp) - i(vmn)
@@ -108,47 +109,47 @@ let t_ready_ns = (t_ready - t_en_rise)*1e9
 * junctions: the asleep interval after the ramp, from its end to EN's rise; other points pushed to -10 V
 let asleep = (time ge $t_ramp)*before_en
 let off = 10*(asleep - 1)
-let vdda = v(xdut.xcore.vdda)
+let vdda = v(xdut.xcell.xc.vdda)
 let worst = -10
 * p+ in VDDA wells: cascode-bias diode and its source, mirror drains and sources, PBIAS-diode drain, the Y
 * side's MPN drain (QSR), PBIAS slice, quad tail
 foreach node vcas xcas.cn dp dn xmirp.a xmirp.b xmirn.a xmirn.b xref.dpd xsteer.qsr xref.px xsteer.qs
-  let fwd = (v(xdut.xcore.{$node}) - vdda)*asleep + off
+  let fwd = (v(xdut.xcell.xc.{$node}) - vdda)*asleep + off
   if vecmax(fwd) > worst
     let worst = vecmax(fwd)
   end
 end
 * p+ in the source-tied wells: the quad halves' drains (the tails) in the QS well, the replica halves' drains
 * (NBIAS) in the QSR well, the NBIAS slices' MQRF drain in the QSRF well
-let fwd = (v(xdut.xcore.ta1) - v(xdut.xcore.xsteer.qs))*asleep + off
+let fwd = (v(xdut.xcell.xc.ta1) - v(xdut.xcell.xc.xsteer.qs))*asleep + off
 if vecmax(fwd) > worst
   let worst = vecmax(fwd)
 end
-let fwd = (v(xdut.xcore.ta2) - v(xdut.xcore.xsteer.qs))*asleep + off
+let fwd = (v(xdut.xcell.xc.ta2) - v(xdut.xcell.xc.xsteer.qs))*asleep + off
 if vecmax(fwd) > worst
   let worst = vecmax(fwd)
 end
-let fwd = (v(xdut.xcore.ta3) - v(xdut.xcore.xsteer.qs))*asleep + off
+let fwd = (v(xdut.xcell.xc.ta3) - v(xdut.xcell.xc.xsteer.qs))*asleep + off
 if vecmax(fwd) > worst
   let worst = vecmax(fwd)
 end
-let fwd = (v(xdut.xcore.tb1) - v(xdut.xcore.xsteer.qs))*asleep + off
+let fwd = (v(xdut.xcell.xc.tb1) - v(xdut.xcell.xc.xsteer.qs))*asleep + off
 if vecmax(fwd) > worst
   let worst = vecmax(fwd)
 end
-let fwd = (v(xdut.xcore.tb2) - v(xdut.xcore.xsteer.qs))*asleep + off
+let fwd = (v(xdut.xcell.xc.tb2) - v(xdut.xcell.xc.xsteer.qs))*asleep + off
 if vecmax(fwd) > worst
   let worst = vecmax(fwd)
 end
-let fwd = (v(xdut.xcore.tb3) - v(xdut.xcore.xsteer.qs))*asleep + off
+let fwd = (v(xdut.xcell.xc.tb3) - v(xdut.xcell.xc.xsteer.qs))*asleep + off
 if vecmax(fwd) > worst
   let worst = vecmax(fwd)
 end
-let fwd = (v(xdut.xcore.nbias) - v(xdut.xcore.xsteer.qsr))*asleep + off
+let fwd = (v(xdut.xcell.xc.nbias) - v(xdut.xcell.xc.xsteer.qsr))*asleep + off
 if vecmax(fwd) > worst
   let worst = vecmax(fwd)
 end
-let fwd = (v(xdut.xcore.xref.nx) - v(xdut.xcore.xref.qsrf))*asleep + off
+let fwd = (v(xdut.xcell.xc.xlb.nx) - v(xdut.xcell.xc.xlb.qf))*asleep + off
 if vecmax(fwd) > worst
   let worst = vecmax(fwd)
 end

@@ -5,6 +5,7 @@ stailgm PSRR: 10 mV of AC ripple on VDD (behind the fixture's 0.5 Ohm grid) to o
 .include build/seq/seq_done.spice
 .include benches/mirror_nodeset.spice
 .include spice/stailgm.spice
+.include spice/stailgm_cell.spice
 .include build/seq/stailgm_wake.spice
 .param xin=0.2 yin=0.2
 Vxd xd 0 dc {xin}
@@ -29,7 +30,7 @@ foreach level 0 0.2
   if v(ready) < 0.95*v(vlogic)
     echo "Error: READY is low in the operating point: the sequencer is not in its done state"
   end
-  if v(xdut.xcore.fast_b) < 0.95*v(vlogic) | v(xdut.xcore.clamp_b) < 0.95*v(vlogic)
+  if v(xdut.fast_b) < 0.95*v(vlogic) | v(xdut.clamp_b) < 0.95*v(vlogic)
     echo "Error: FAST or the output clamp is on in the operating point: the sequencer is not in its done state"
   end
   if abs(v(xd) - $level) > 1e-9 | abs(v(yd) - $level) > 1e-9

@@ -4,6 +4,7 @@ stailgm stability: each output mirror's local loop broken at its gate line (Midd
 .include benches/fixture.spice
 .include build/seq/seq_done_core.spice
 .include spice/stailgm.spice
+.include spice/stailgm_cell.spice
 .include build/seq/stailgm_wake.spice
 .param vx=0 vy=0 vacp=0 iacp=0 vacn=0 iacn=0
 Vxd xd 0 {vx}
@@ -15,8 +16,8 @@ Rclk clk_s clk 1k
 xdut vdd vddl 0 xp xn yp yn en clk outp outn ready gpf gpm gnf gnm stailgm_core
 * nodesets on each mirror's follower loop (its input and gate line) from the supply, as benches/mirror_nodeset.spice
 * one level down: in HSPICE mode each operating point is solved from scratch, and falls back to gmin without them
-.nodeset v(xdut.dp)={vdd-0.75} v(gpf)={vdd-1.18} v(gpm)={vdd-1.18}
-.nodeset v(xdut.dn)={vdd-0.75} v(gnf)={vdd-1.18} v(gnm)={vdd-1.18}
+.nodeset v(xdut.xcell.dp)={vdd-0.75} v(gpf)={vdd-1.18} v(gpm)={vdd-1.18}
+.nodeset v(xdut.xcell.dn)={vdd-0.75} v(gnf)={vdd-1.18} v(gnm)={vdd-1.18}
 * probes: voltage in series from the follower output (driver) to the mirror gates (load), current into the gates
 Vinjp gpm gpf dc 0 ac {vacp}
 Iinjp 0 gpm dc 0 ac {iacp}

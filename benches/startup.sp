@@ -5,6 +5,7 @@ stailgm start-up: reference current after 10 us and 1 ms supply ramps from 0 V (
 .include build/seq/seq_done.spice
 .include benches/mirror_nodeset.spice
 .include spice/stailgm.spice
+.include spice/stailgm_cell.spice
 .include build/seq/stailgm_wake.spice
 .option method=gear
 .param en_high=1 clk_start=2m t_wake=2m
@@ -19,15 +20,15 @@ Rclk clk_s clk 1k
 xdut vdd vddl 0 xp xn yp yn en clk outp outn ready stailgm
 .control
 set num_threads=1
-save all @m.xdut.xcore.xref.xmp1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xref.xmsu.msky130_fd_pr__nfet_01v8[id]
+save all @m.xdut.xbias.xmp1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmsu.msky130_fd_pr__nfet_01v8[id]
 op
 if v(ready) < 0.95*v(vlogic)
   echo "Error: READY is low in the on-state operating point: the sequencer is not in its done state"
 end
-if v(xdut.xcore.fast_b) < 0.95*v(vlogic) | v(xdut.xcore.clamp_b) < 0.95*v(vlogic)
+if v(xdut.fast_b) < 0.95*v(vlogic) | v(xdut.clamp_b) < 0.95*v(vlogic)
   echo "Error: FAST or the output clamp is on in the on-state operating point: the sequencer is not in its done state"
 end
-let iref_on = @m.xdut.xcore.xref.xmp1.msky130_fd_pr__pfet_01v8[id]
+let iref_on = @m.xdut.xbias.xmp1.msky130_fd_pr__pfet_01v8[id]
 if abs(iref_on) < 1e-6
   echo "Error: the on-state operating point has no reference current"
 end
@@ -38,20 +39,20 @@ set iref_on = "$&iref_on"
 alterparam supply_from = 0
 alterparam supply_ramp = 10u
 reset
-save all @m.xdut.xcore.xref.xmp1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xref.xmsu.msky130_fd_pr__nfet_01v8[id]
+save all @m.xdut.xbias.xmp1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmsu.msky130_fd_pr__nfet_01v8[id]
 tran 10n 30u 0 50n
-let iref = @m.xdut.xcore.xref.xmp1.msky130_fd_pr__pfet_01v8[id]
-let isu = @m.xdut.xcore.xref.xmsu.msky130_fd_pr__nfet_01v8[id]
+let iref = @m.xdut.xbias.xmp1.msky130_fd_pr__pfet_01v8[id]
+let isu = @m.xdut.xbias.xmsu.msky130_fd_pr__nfet_01v8[id]
 let iref_ratio = iref[length(iref)-1]/$iref_on
 let injector_pct = 100*abs(isu[length(isu)-1]/iref[length(iref)-1])
 echo "iref_ratio = $&iref_ratio"
 echo "injector_pct = $&injector_pct"
 alterparam supply_ramp = 1m
 reset
-save all @m.xdut.xcore.xref.xmp1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xref.xmsu.msky130_fd_pr__nfet_01v8[id]
+save all @m.xdut.xbias.xmp1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmsu.msky130_fd_pr__nfet_01v8[id]
 tran 10n 1.02m 0 2u
-let iref = @m.xdut.xcore.xref.xmp1.msky130_fd_pr__pfet_01v8[id]
-let isu = @m.xdut.xcore.xref.xmsu.msky130_fd_pr__nfet_01v8[id]
+let iref = @m.xdut.xbias.xmp1.msky130_fd_pr__pfet_01v8[id]
+let isu = @m.xdut.xbias.xmsu.msky130_fd_pr__nfet_01v8[id]
 let iref_ratio = iref[length(iref)-1]/$iref_on
 let injector_pct = 100*abs(isu[length(isu)-1]/iref[length(iref)-1])
 echo "iref_ratio = $&iref_ratio"
@@ -63,12 +64,12 @@ alterparam en_high = 0
 alterparam clk_start = 10n
 alterparam t_wake = 0.5u
 reset
-save all @m.xdut.xcore.xref.xmp1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xref.xmsu.msky130_fd_pr__nfet_01v8[id]
+save all @m.xdut.xbias.xmp1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmsu.msky130_fd_pr__nfet_01v8[id]
 * 2 ns step cap: the clock's and EN's edges are breakpoints with fine steps after them; the figures are read at
 * the record's end
 tran 0.2n 2.5u 0 2n
-let iref = @m.xdut.xcore.xref.xmp1.msky130_fd_pr__pfet_01v8[id]
-let isu = @m.xdut.xcore.xref.xmsu.msky130_fd_pr__nfet_01v8[id]
+let iref = @m.xdut.xbias.xmp1.msky130_fd_pr__pfet_01v8[id]
+let isu = @m.xdut.xbias.xmsu.msky130_fd_pr__nfet_01v8[id]
 let iref_ratio = iref[length(iref)-1]/$iref_on
 let injector_pct = 100*abs(isu[length(isu)-1]/iref[length(iref)-1])
 echo "iref_ratio = $&iref_ratio"

@@ -6,9 +6,12 @@ stailgm steer: the Y law, X ramped -50..+50 mV at 17 Y levels -200..+200 mV (25 
 .include build/seq/seq_done.spice
 .include benches/mirror_nodeset.spice
 .include spice/stailgm.spice
+.include spice/stailgm_cell.spice
 * the macro's blocks as schematics: where a configuration lists a block, the sign-off puts its own netlist in place
 .include build/xschem/stailgm_header.spice
-.include build/xschem/stailgm_ref.spice
+.include build/xschem/stailgm_bias.spice
+.include build/xschem/stailgm_localbias.spice
+.include benches/bias_leaf.spice
 .include build/xschem/stailgm_casbias.spice
 .include build/xschem/stailgm_mirror.spice
 .include build/xschem/stailgm_clamp.spice
@@ -42,12 +45,12 @@ xdut vdd vddl 0 xp xn yp yn en clk outp outn ready stailgm
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xd) v(yd) i(vmp) i(vmn) v(ready) v(vlogic) v(xdut.xcore.fast_b) v(xdut.xcore.clamp_b)
+save v(xd) v(yd) i(vmp) i(vmn) v(ready) v(vlogic) v(xdut.fast_b) v(xdut.clamp_b)
 op
 if v(ready) < 0.95*v(vlogic)
   echo "Error: READY is low in the operating point: the sequencer is not in its done state"
 end
-if v(xdut.xcore.fast_b) < 0.95*v(vlogic) | v(xdut.xcore.clamp_b) < 0.95*v(vlogic)
+if v(xdut.fast_b) < 0.95*v(vlogic) | v(xdut.clamp_b) < 0.95*v(vlogic)
   echo "Error: FAST or the output clamp is on in the operating point: the sequencer is not in its done state"
 end
 * one sample every 5 mV of the ramp (20 steps over 100 mV); the settle is a whole number of samples

@@ -5,6 +5,7 @@ stailgm supply: full scale (out at X = Y = +200 mV) at VDD = 1.62, 1.8 and 1.98 
 .include build/seq/seq_done.spice
 .include benches/mirror_nodeset.spice
 .include spice/stailgm.spice
+.include spice/stailgm_cell.spice
 .include build/seq/stailgm_wake.spice
 Vxd xd 0 0.2
 Vyd yd 0 0.2
@@ -33,7 +34,7 @@ foreach supply 1.62 1.8 1.98
   if v(ready) < 0.95*v(vlogic)
     echo "Error: READY is low in the operating point at $supply V: the sequencer is not in its done state"
   end
-  if v(xdut.xcore.fast_b) < 0.95*v(vlogic) | v(xdut.xcore.clamp_b) < 0.95*v(vlogic)
+  if v(xdut.fast_b) < 0.95*v(vlogic) | v(xdut.clamp_b) < 0.95*v(vlogic)
     echo "Error: FAST or the output clamp is on in the operating point at $supply V"
   end
   let fs = (i(vmp) - i(vmn))*1e6

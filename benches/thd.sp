@@ -4,6 +4,7 @@ stailgm THD: 1 MHz, 300 mVpp differential X, Y = +200 mV; out = I(OUTP) - I(OUTN
 .include build/seq/seq_done.spice
 .include benches/mirror_nodeset.spice
 .include spice/stailgm.spice
+.include spice/stailgm_cell.spice
 .include build/seq/stailgm_wake.spice
 Vxd xd 0 sin(0 0.15 1meg)
 Vyd yd 0 0.2
@@ -20,7 +21,7 @@ op
 if v(ready) < 0.95*v(vlogic)
   echo "Error: READY is low in the operating point: the sequencer is not in its done state"
 end
-if v(xdut.xcore.fast_b) < 0.95*v(vlogic) | v(xdut.xcore.clamp_b) < 0.95*v(vlogic)
+if v(xdut.fast_b) < 0.95*v(vlogic) | v(xdut.clamp_b) < 0.95*v(vlogic)
   echo "Error: FAST or the output clamp is on in the operating point: the sequencer is not in its done state"
 end
 tran 2n 14u 0 5n

@@ -6,6 +6,7 @@ stailgm wake-up: asleep with CLK running, EN rises at four phases of CLK; X = Y 
 .include build/seq/seq_done.spice
 .include benches/mirror_nodeset.spice
 .include spice/stailgm.spice
+.include spice/stailgm_cell.spice
 .include build/seq/stailgm_wake.spice
 .option method=gear
 .param phase=1 enlevel=0
@@ -35,7 +36,7 @@ op
 if v(ready) < 0.95*v(vlogic)
   echo "Error: READY is low in the on-state operating point: the sequencer is not in its done state"
 end
-if v(xdut.xcore.fast_b) < 0.95*v(vlogic) | v(xdut.xcore.clamp_b) < 0.95*v(vlogic)
+if v(xdut.fast_b) < 0.95*v(vlogic) | v(xdut.clamp_b) < 0.95*v(vlogic)
   echo "Error: FAST or the output clamp is on in the on-state operating point: the sequencer is not in its done state"
 end
 let fs_on = i(vmp) - i(vmn)

@@ -6,6 +6,7 @@ stailgm Y feedthrough at X = 0, before trim: peak |out(Y) - out(Y = 0)| over Y -
 .include build/seq/seq_done.spice
 .include benches/mirror_nodeset.spice
 .include spice/stailgm.spice
+.include spice/stailgm_cell.spice
 .include build/seq/stailgm_wake.spice
 Vxd xd 0 pwl(0 0 80u 0 80.1u -0.2 90u -0.2 90.1u 0.2 100u 0.2 100.1u -0.2 110u -0.2 110.1u 0.2 120u 0.2)
 Vyd yd 0 pwl(0 -0.2 80u 0.2 80.1u 0 100u 0 100.1u 0.2 120u 0.2)
@@ -16,12 +17,12 @@ Rclk clk_s clk 1k
 xdut vdd vddl 0 xp xn yp yn en clk outp outn ready stailgm
 .control
 set num_threads=1
-save v(xd) v(yd) i(vmp) i(vmn) v(ready) v(vlogic) v(xdut.xcore.fast_b) v(xdut.xcore.clamp_b)
+save v(xd) v(yd) i(vmp) i(vmn) v(ready) v(vlogic) v(xdut.fast_b) v(xdut.clamp_b)
 op
 if v(ready) < 0.95*v(vlogic)
   echo "Error: READY is low in the operating point: the sequencer is not in its done state"
 end
-if v(xdut.xcore.fast_b) < 0.95*v(vlogic) | v(xdut.xcore.clamp_b) < 0.95*v(vlogic)
+if v(xdut.fast_b) < 0.95*v(vlogic) | v(xdut.clamp_b) < 0.95*v(vlogic)
   echo "Error: FAST or the output clamp is on in the operating point: the sequencer is not in its done state"
 end
 tran 1u 120u 0 0.5u

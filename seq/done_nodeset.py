@@ -67,7 +67,7 @@ def nodeset_lines(flops, prefix, high):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("netlist")
-    parser.add_argument("--prefix", required=True, help="hierarchical path of the sequencer, e.g. xdut.xcore.xseq")
+    parser.add_argument("--prefix", required=True, help="hierarchical path of the sequencer, e.g. xdut.xseq")
     parser.add_argument("--high", default="{vdd_logic}", help="nodeset for a high node: volts or an expression")
     parser.add_argument("--extracted", help="the extracted dfrtp_1 netlist, to check its node names")
     parser.add_argument("--schematic", help="the dfrtp_1 schematic that --schematic runs take, to check its node names")

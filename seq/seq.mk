@@ -81,6 +81,6 @@ seq: $(SEQ_OUT)/seq_done.spice $(SEQ_OUT)/seq_done_core.spice
 SEQ_DONE_CHECK := --extracted build/extracted/sky130_fd_sc_hd__dfrtp_1.spice --schematic build/kit/sky130_fd_sc_hd__dfrtp_1.spice
 SEQ_DONE_NEEDS := $(SEQ_OUT)/stailgm_wake.spice seq/done_nodeset.py build/extracted/seq_cells.done build/kit/sky130_fd_sc_hd__dfrtp_1.spice
 $(SEQ_OUT)/seq_done.spice: $(SEQ_DONE_NEEDS)
-	python3 seq/done_nodeset.py $< --prefix xdut.xcore.xseq $(SEQ_DONE_CHECK) > $@.tmp && mv $@.tmp $@
+	python3 seq/done_nodeset.py $< --prefix xdut.xseq $(SEQ_DONE_CHECK) > $@.tmp && mv $@.tmp $@
 $(SEQ_OUT)/seq_done_core.spice: $(SEQ_DONE_NEEDS)
 	python3 seq/done_nodeset.py $< --prefix xdut.xseq $(SEQ_DONE_CHECK) > $@.tmp && mv $@.tmp $@

@@ -66,7 +66,7 @@ def classify(devices):
     return tail, sinks
 
 
-def probe(instance, model, path="xdut.xcore.xsteer"):
+def probe(instance, model, path="xdut.xcell.xc.xsteer"):
     return f"@m.{path}.{instance.lower()}.m{model}[id]"
 
 
@@ -83,7 +83,7 @@ def ratio(ip, it):
 def deck(root, header, netlist, tail, sinks):
     """The macro at each point, the sequencer done, printing each group's summed current."""
     cells = " ".join(f".include {root / 'build/xschem' / cell}.spice\n" for cell in
-                     ("stailgm_header", "stailgm_ref", "stailgm_casbias", "stailgm_eltp", "stailgm_mirror",
+                     ("stailgm_header", "stailgm_bias", "stailgm_localbias", "stailgm_casbias", "stailgm_eltp", "stailgm_mirror",
                       "stailgm_clamp"))
     kit = " ".join(f".include {root / 'build/extracted' / cell}.spice\n"
                    for cell in (root / "build/seq/cells.txt").read_text().split())
@@ -93,7 +93,8 @@ def deck(root, header, netlist, tail, sinks):
              kit.replace("\n ", "\n").rstrip(),
              f".include {root / 'benches/fixture.spice'}", f".include {root / 'build/seq/seq_done.spice'}",
              f".include {root / 'benches/mirror_nodeset.spice'}",
-             f".include {root / 'spice/stailgm.spice'}", f".include {root / 'build/seq/stailgm_wake.spice'}",
+             f".include {root / 'spice/stailgm.spice'}", f".include {root / 'spice/stailgm_cell.spice'}",
+             f".include {root / 'build/seq/stailgm_wake.spice'}",
              ".param point=0", "Vxd xd 0 {point}", "Vyd yd 0 {point}", "Ven en_s 0 {vdd_logic}",
              "Ren en_s en 1k", "Vclk clk_s 0 0", "Rclk clk_s clk 1k",
              "xdut vdd vddl 0 xp xn yp yn en clk outp outn ready stailgm", ".control", "set num_threads=1"]

@@ -15,7 +15,7 @@ def test_finds_the_tail_and_every_sink_by_its_nets():
     assert [name for name, _ in tail] == ["X0", "X1"]
     assert {port: [name for name, _ in found] for port, found in sinks.items()} == {
         "TA1": ["X4", "X5"], "TA2": ["X6"], "TA3": ["X7"], "TB1": ["X8"], "TB2": ["X9"], "TB3": ["X10"]}
-    assert probe(*tail[0]) == "@m.xdut.xcore.xsteer.x0.msky130_fd_pr__pfet_01v8[id]"
+    assert probe(*tail[0]) == "@m.xdut.xcell.xc.xsteer.x0.msky130_fd_pr__pfet_01v8[id]"
 
 
 def test_missing_subckt_tail_or_sink_fails():
@@ -69,6 +69,6 @@ def test_deck_sums_every_finger_at_both_points(tmp_path):
     tail, sinks = classify(subckt_devices(CASE.read_text(), "stailgm_steer"))
     text = deck(tmp_path, "h.spice", "n.spice", tail, sinks)
     assert text.count("alterparam point=") == 2 and "point=0.2" in text
-    assert "let ip_zero = abs(@m.xdut.xcore.xsteer.x0." in text and "+ abs(@m.xdut.xcore.xsteer.x1." in text
-    assert "let it_fs_ta1 = abs(@m.xdut.xcore.xsteer.x4.msky130_fd_pr__nfet_01v8[id]) + abs(" in text
+    assert "let ip_zero = abs(@m.xdut.xcell.xc.xsteer.x0." in text and "+ abs(@m.xdut.xcell.xc.xsteer.x1." in text
+    assert "let it_fs_ta1 = abs(@m.xdut.xcell.xc.xsteer.x4.msky130_fd_pr__nfet_01v8[id]) + abs(" in text
     assert all(f"print it_fs_{port.lower()}" in text for port in TAILS)

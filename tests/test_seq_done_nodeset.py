@@ -12,7 +12,7 @@ FLOPS = ("xrelease_flop", "xg_ready_lag_flop", "xready_flop")
 
 def generate(*extra):
     return subprocess.run([sys.executable, str(ROOT / "seq/done_nodeset.py"), str(CASE / "wake.spice"),
-                           "--prefix", "xdut.xcore.xseq", *extra], capture_output=True, text=True)
+                           "--prefix", "xdut.xseq", *extra], capture_output=True, text=True)
 
 
 def done_nodes():
@@ -27,19 +27,19 @@ def test_flop_nodes_checked_and_written():
     assert run.returncode == 0, run.stderr
     names = re.findall(r"v\(([^)=]+)\)=", run.stdout)
     for flop in FLOPS:
-        inner = [name for name in names if name.startswith(f"xdut.xcore.xseq.{flop}.")]
+        inner = [name for name in names if name.startswith(f"xdut.xseq.{flop}.")]
         assert len(inner) == len(done_nodes()) == 11, flop
     assert not any("#" in name for name in names)
-    assert "xdut.xcore.xseq.xg_count_0_flop.a_1108_47" not in names  # the counter's state does not matter
-    assert {"xdut.xcore.xseq.release_q", "xdut.xcore.xseq.ready_q", "xdut.xcore.xseq.release_d",
-            "xdut.xcore.clamp_b", "xdut.xcore.fast_b"} <= set(names)
+    assert "xdut.xseq.xg_count_0_flop.a_1108_47" not in names  # the counter's state does not matter
+    assert {"xdut.xseq.release_q", "xdut.xseq.ready_q", "xdut.xseq.release_d",
+            "xdut.clamp_b", "xdut.fast_b"} <= set(names)
 
 
 def test_high_follows_the_logic_supply():
     run = generate()
     assert run.returncode == 0, run.stderr
-    assert "v(xdut.xcore.xseq.xready_flop.a_1108_47)={vdd_logic}" in run.stdout
-    assert "v(xdut.xcore.xseq.xready_flop.a_1283_21)=0" in run.stdout
+    assert "v(xdut.xseq.xready_flop.a_1108_47)={vdd_logic}" in run.stdout
+    assert "v(xdut.xseq.xready_flop.a_1283_21)=0" in run.stdout
 
 
 def test_kit_names_with_hash_fail():

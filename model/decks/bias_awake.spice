@@ -3,14 +3,16 @@
 * replica leg: a Y side at Y = 0 (xnbias) whose tails sit at the core's tail level; the deck includes
 * build/xschem/stailgm_steer.spice.
 .include @ROOT@/build/xschem/stailgm_header.spice
-.include @ROOT@/build/xschem/stailgm_ref.spice
+.include @ROOT@/build/xschem/stailgm_bias.spice
+.include @ROOT@/build/xschem/stailgm_localbias.spice
+.include @ROOT@/benches/bias_leaf.spice
 .include @ROOT@/build/xschem/stailgm_casbias.spice
 Vsup vdd 0 {vdd}
 Vlogic vlogic 0 {vdd_logic}
 Vsleep sleep 0 0
 Vfast fast 0 0
 xhdr vdd vdda sleep stailgm_header
-xref vdda vdd 0 sleep vlogic fast vlogic nbias pbias stailgm_ref
+xref vdda vdd 0 sleep vlogic fast vlogic nbias pbias bias_leaf
 xcas vcas nbias sleep vdda 0 stailgm_casbias
 Vnbias_ycm nbias_ycm 0 0.34
 Vnbias_tail nbias_tail 0 0.43

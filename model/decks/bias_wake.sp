@@ -8,12 +8,15 @@ stailgm model block: the bias wakes, SLEEP falling at 50 ns, with FAST held high
 .include @DIR@/header.spice
 .include @DIR@/cells.spice
 .include @ROOT@/build/xschem/stailgm_header.spice
-.include @ROOT@/build/xschem/stailgm_ref.spice
+.include @ROOT@/build/xschem/stailgm_bias.spice
+.include @ROOT@/build/xschem/stailgm_localbias.spice
+.include @ROOT@/benches/bias_leaf.spice
 .include @ROOT@/build/xschem/stailgm_casbias.spice
 .include @ROOT@/build/xschem/stailgm_steer.spice
 .include @ROOT@/model/decks/drains.spice
 .include @ROOT@/model/decks/drains_nodeset.spice
 .include @ROOT@/spice/stailgm.spice
+.include @ROOT@/spice/stailgm_cell.spice
 .param awake=0 fast_on=0
 Vsup vdd 0 {vdd}
 * SLEEP and its complement, 0.5 ns edges; FAST and its complement held
@@ -35,7 +38,7 @@ Eyn yns ycm yd 0 -0.5
 Ryp yps yp 1k
 Ryn yns yn 1k
 xhdr vdd vdda sleep stailgm_header
-xref vdda vdd 0 sleep sleep_b fast fast_b nbias pbias stailgm_ref
+xref vdda vdd 0 sleep sleep_b fast fast_b nbias pbias bias_leaf
 xcas vcas nbias sleep vdda 0 stailgm_casbias
 xcore xp xn dp dn ta1 ta2 ta3 tb1 tb2 tb3 0 stailgm_eltp
 Vmsink tb1 sb1 0

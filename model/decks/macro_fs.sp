@@ -3,7 +3,9 @@ stailgm model reference: the transistor macro at X = Y = +200 mV, out = I(OUTP) 
 .include @DIR@/header.spice
 .include @DIR@/cells.spice
 .include @ROOT@/build/xschem/stailgm_header.spice
-.include @ROOT@/build/xschem/stailgm_ref.spice
+.include @ROOT@/build/xschem/stailgm_bias.spice
+.include @ROOT@/build/xschem/stailgm_localbias.spice
+.include @ROOT@/benches/bias_leaf.spice
 .include @ROOT@/build/xschem/stailgm_casbias.spice
 .include @ROOT@/build/xschem/stailgm_steer.spice
 .include @ROOT@/build/xschem/stailgm_mirror.spice
@@ -13,6 +15,7 @@ stailgm model reference: the transistor macro at X = Y = +200 mV, out = I(OUTP) 
 .include @ROOT@/build/seq/seq_done.spice
 .include @ROOT@/benches/mirror_nodeset.spice
 .include @ROOT@/spice/stailgm.spice
+.include @ROOT@/spice/stailgm_cell.spice
 .include @ROOT@/build/seq/stailgm_wake.spice
 Vxd xd 0 0.2
 Vyd yd 0 0.2

@@ -1,0 +1,79 @@
+* stailgm_cell: one multiplier of its own, for the macro and the column: header, local bias from IB, Y side, ELTP
+* core, output mirrors with their loops open, cascode bias, clamp. stailgm_cell_closed joins the loops.
+.subckt stailgm_cell VDD VSS XP XN YP YN IB IBF SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B OUTP OUTN GPF GPM GNF GNM
+* power gate: VDD -> VDDA, one a cell
+xhdr VDD VDDA SLEEP stailgm_header
+* PBIAS and NBIAS from this cell's IB, with their slices while FAST (IBF)
+xlb VDDA VDD VSS SLEEP SLEEP_B FAST FAST_B IB IBF PBIAS NBIAS stailgm_localbias
+xcas VCAS NBIAS SLEEP VDDA VSS stailgm_casbias
+* signal path: ELTP cells, Y steering (with the NBIAS diode leg), output mirrors, clamp
+xeltp XP XN DP DN TA1 TA2 TA3 TB1 TB2 TB3 VSS stailgm_eltp
+xsteer YP YN TA1 TA2 TA3 TB1 TB2 TB3 NBIAS PBIAS VDDA VSS stailgm_steer
+xmirp DP OUTP GPF GPM VCAS NBIAS VDDA VSS stailgm_mirror
+xmirn DN OUTN GNF GNM VCAS NBIAS VDDA VSS stailgm_mirror
+xclamp OUTP OUTN CLAMP CLAMP_B VDD VSS stailgm_clamp
+* estimated loads of the cell's routes between blocks (not drawn; a drawn block's own wiring comes extracted)
+xwires_core XP XN DP DN TA1 TA2 TA3 TB1 TB2 TB3 VSS stailgm_wires_core
+xwires_bias VDDA NBIAS PBIAS VCAS YP YN OUTP OUTN VSS stailgm_wires_bias
+xwires_local IB IBF SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B VSS stailgm_wires_local
+xwells GPF GNF VDDA stailgm_wells_follower
+.ends stailgm_cell
+
+* The cell with each output mirror's follower output joined to its gate line: the loops closed. The macro and the
+* column both use it; the stability bench takes stailgm_cell with the loops open.
+.subckt stailgm_cell_closed VDD VSS XP XN YP YN IB IBF SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B OUTP OUTN
+xc VDD VSS XP XN YP YN IB IBF SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B OUTP OUTN GP GP GN GN stailgm_cell
+.ends stailgm_cell_closed
+
+* Wire-load estimates: about 0.1 fF/um of metal-2 route over field, for routes of 50-500 um guessed for a cell of
+* about 200 x 150 um (no floorplan is drawn yet). Parasitic models, not designed capacitors.
+* stailgm_wires_core holds the routes from the pins and to the steering and mirror cells at the drawn core's
+* ports, not the core's own wiring. The drawn Y side (stailgm_steer) carries its own wiring extracted: its tail
+* tracks and its NBIAS, QS and QSR nets inside the block. TA1-3 and TB1-3 here are the routes from the core's
+* tail ports to the Y side's; NBIAS, PBIAS, YP and YN in stailgm_wires_bias are routes from the Y side to the
+* mirrors, cascode bias and local bias, and from the pins. None lies inside the drawn block, so all stay.
+.subckt stailgm_wires_core XP XN DP DN TA1 TA2 TA3 TB1 TB2 TB3 VSS
+cxp XP VSS 15f
+cxn XN VSS 15f
+cdp DP VSS 25f
+cdn DN VSS 25f
+cta1 TA1 VSS 10f
+cta2 TA2 VSS 10f
+cta3 TA3 VSS 10f
+ctb1 TB1 VSS 10f
+ctb2 TB2 VSS 10f
+ctb3 TB3 VSS 10f
+.ends stailgm_wires_core
+
+* stailgm_wells_follower: each mirror's follower MF sits in an isolated p-well tied to its source (GPF, GNF),
+* over a deep n-well at VDDA. Junction estimate: about 200 um2 of p-well (MF W=80 nf=10 with its tap) at about
+* 0.1 fF/um2 plus sidewall, 30 fF each; an estimate, not a kit junction model.
+.subckt stailgm_wells_follower GPF GNF VDDA
+cwell_p GPF VDDA 30f
+cwell_n GNF VDDA 30f
+.ends stailgm_wells_follower
+
+.subckt stailgm_wires_bias VDDA NBIAS PBIAS VCAS YP YN OUTP OUTN VSS
+cvdda VDDA VSS 50f
+cnbias NBIAS VSS 40f
+cpbias PBIAS VSS 30f
+cvcas VCAS VSS 20f
+cyp YP VSS 15f
+cyn YN VSS 15f
+coutp OUTP VSS 20f
+coutn OUTN VSS 20f
+.ends stailgm_wires_bias
+
+* stailgm_wires_local: inside the cell, IB and IBF from its edge to the local bias (about 50 um), the wake lines
+* from its edge to the header and local bias (SLEEP two branches, about 150 um; the others about 80 um) and CLAMP
+* to the clamp at the output pins (about 150 um).
+.subckt stailgm_wires_local IB IBF SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B VSS
+cib IB VSS 5f
+cibf IBF VSS 5f
+csleep SLEEP VSS 15f
+csleepb SLEEP_B VSS 8f
+cfast FAST VSS 8f
+cfastb FAST_B VSS 8f
+cclamp CLAMP VSS 15f
+cclampb CLAMP_B VSS 15f
+.ends stailgm_wires_local

@@ -1,0 +1,122 @@
+* stailgm column: eight stailgm cells on one bias block and one wake sequencer. stailgm_column_cells has each
+* cell's outputs on its own ports (the taps); stailgm_column joins them on the two buses, as estimated wire.
+.subckt stailgm_column_cells VDD VDD_LOGIC VSS X1P X1N Y1P Y1N X2P X2N Y2P Y2N X3P X3N Y3P Y3N X4P X4N Y4P Y4N X5P X5N Y5P Y5N X6P X6N Y6P Y6N X7P X7N Y7P Y7N X8P X8N Y8P Y8N
++ EN CLK OUTP1 OUTN1 OUTP2 OUTN2 OUTP3 OUTN3 OUTP4 OUTN4 OUTP5 OUTN5 OUTP6 OUTN6 OUTP7 OUTN7 OUTP8 OUTN8 READY
+xseq CLK EN READY SLEEP0 SLEEP_B0 FAST0 FAST_B0 CLAMP0 CLAMP_B0 VDD_LOGIC VSS stailgm_wake
+* kit buffers carry the wake lines from the sequencer to the eight cells (8 header gates of about 0.3 pF on SLEEP)
+xbuf_sleep SLEEP0 VSS VSS VDD_LOGIC VDD_LOGIC SLEEP sky130_fd_sc_hd__buf_8
+xbuf_sleep_b SLEEP_B0 VSS VSS VDD_LOGIC VDD_LOGIC SLEEP_B sky130_fd_sc_hd__buf_8
+xbuf_fast FAST0 VSS VSS VDD_LOGIC VDD_LOGIC FAST sky130_fd_sc_hd__buf_8
+xbuf_fast_b FAST_B0 VSS VSS VDD_LOGIC VDD_LOGIC FAST_B sky130_fd_sc_hd__buf_8
+xbuf_clamp CLAMP0 VSS VSS VDD_LOGIC VDD_LOGIC CLAMP sky130_fd_sc_hd__buf_8
+xbuf_clamp_b CLAMP_B0 VSS VSS VDD_LOGIC VDD_LOGIC CLAMP_B sky130_fd_sc_hd__buf_8
+xbias VDD VSS SLEEP SLEEP_B FAST FAST_B IB1 IB2 IB3 IB4 IB5 IB6 IB7 IB8 IBF1 IBF2 IBF3 IBF4 IBF5 IBF6 IBF7 IBF8 stailgm_bias
+xcell1 VDD VSS X1P X1N Y1P Y1N IB1 IBF1 SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B OUTP1 OUTN1 stailgm_cell_closed
+xcell2 VDD VSS X2P X2N Y2P Y2N IB2 IBF2 SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B OUTP2 OUTN2 stailgm_cell_closed
+xcell3 VDD VSS X3P X3N Y3P Y3N IB3 IBF3 SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B OUTP3 OUTN3 stailgm_cell_closed
+xcell4 VDD VSS X4P X4N Y4P Y4N IB4 IBF4 SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B OUTP4 OUTN4 stailgm_cell_closed
+xcell5 VDD VSS X5P X5N Y5P Y5N IB5 IBF5 SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B OUTP5 OUTN5 stailgm_cell_closed
+xcell6 VDD VSS X6P X6N Y6P Y6N IB6 IBF6 SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B OUTP6 OUTN6 stailgm_cell_closed
+xcell7 VDD VSS X7P X7N Y7P Y7N IB7 IBF7 SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B OUTP7 OUTN7 stailgm_cell_closed
+xcell8 VDD VSS X8P X8N Y8P Y8N IB8 IBF8 SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B OUTP8 OUTN8 stailgm_cell_closed
+xroutes VSS IB1 IBF1 IB2 IBF2 IB3 IBF3 IB4 IBF4 IB5 IBF5 IB6 IBF6 IB7 IBF7 IB8 IBF8 SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B X1P X1N Y1P Y1N X2P X2N Y2P Y2N X3P X3N Y3P Y3N X4P X4N Y4P Y4N X5P X5N Y5P Y5N X6P X6N Y6P Y6N X7P X7N Y7P Y7N X8P X8N Y8P Y8N stailgm_column_routes
+.ends stailgm_column_cells
+
+* The column with its two output buses: the taps joined along the cells, the diodes (the tile's) at cell 1's end.
+.subckt stailgm_column VDD VDD_LOGIC VSS X1P X1N Y1P Y1N X2P X2N Y2P Y2N X3P X3N Y3P Y3N X4P X4N Y4P Y4N X5P X5N Y5P Y5N X6P X6N Y6P Y6N X7P X7N Y7P Y7N X8P X8N Y8P Y8N
++ EN CLK OUTP OUTN READY
+xcells VDD VDD_LOGIC VSS X1P X1N Y1P Y1N X2P X2N Y2P Y2N X3P X3N Y3P Y3N X4P X4N Y4P Y4N X5P X5N Y5P Y5N X6P X6N Y6P Y6N X7P X7N Y7P Y7N X8P X8N Y8P Y8N
++ EN CLK OUTP1 OUTN1 OUTP2 OUTN2 OUTP3 OUTN3 OUTP4 OUTN4 OUTP5 OUTN5 OUTP6 OUTN6 OUTP7 OUTN7 OUTP8 OUTN8 READY stailgm_column_cells
+xbus OUTP1 OUTN1 OUTP2 OUTN2 OUTP3 OUTN3 OUTP4 OUTN4 OUTP5 OUTN5 OUTP6 OUTN6 OUTP7 OUTN7 OUTP8 OUTN8 OUTP OUTN VSS stailgm_column_bus
+.ends stailgm_column
+
+* stailgm_column_bus: each bus a metal-3 route 4 um wide along the column, one 200 um segment a cell pitch (1.6 mm
+* in all), at about 0.03 Ohm/sq (6 Ohm a segment: 280 uA at the far end drops under 10 mV) and 0.2 fF/um to VSS
+* (40 fF a segment); the two buses side by side, 10 fF a segment between them. Estimates, not drawn.
+.subckt stailgm_column_bus OUTP1 OUTN1 OUTP2 OUTN2 OUTP3 OUTN3 OUTP4 OUTN4 OUTP5 OUTN5 OUTP6 OUTN6 OUTP7 OUTN7 OUTP8 OUTN8 OUTP OUTN VSS
+rbusp1 OUTP OUTP1 6
+cbusp1 OUTP1 VSS 40f
+rbusp2 OUTP1 OUTP2 6
+cbusp2 OUTP2 VSS 40f
+rbusp3 OUTP2 OUTP3 6
+cbusp3 OUTP3 VSS 40f
+rbusp4 OUTP3 OUTP4 6
+cbusp4 OUTP4 VSS 40f
+rbusp5 OUTP4 OUTP5 6
+cbusp5 OUTP5 VSS 40f
+rbusp6 OUTP5 OUTP6 6
+cbusp6 OUTP6 VSS 40f
+rbusp7 OUTP6 OUTP7 6
+cbusp7 OUTP7 VSS 40f
+rbusp8 OUTP7 OUTP8 6
+cbusp8 OUTP8 VSS 40f
+rbusn1 OUTN OUTN1 6
+cbusn1 OUTN1 VSS 40f
+rbusn2 OUTN1 OUTN2 6
+cbusn2 OUTN2 VSS 40f
+rbusn3 OUTN2 OUTN3 6
+cbusn3 OUTN3 VSS 40f
+rbusn4 OUTN3 OUTN4 6
+cbusn4 OUTN4 VSS 40f
+rbusn5 OUTN4 OUTN5 6
+cbusn5 OUTN5 VSS 40f
+rbusn6 OUTN5 OUTN6 6
+cbusn6 OUTN6 VSS 40f
+rbusn7 OUTN6 OUTN7 6
+cbusn7 OUTN7 VSS 40f
+rbusn8 OUTN7 OUTN8 6
+cbusn8 OUTN8 VSS 40f
+cbusx1 OUTP1 OUTN1 10f
+cbusx2 OUTP2 OUTN2 10f
+cbusx3 OUTP3 OUTN3 10f
+cbusx4 OUTP4 OUTN4 10f
+cbusx5 OUTP5 OUTN5 10f
+cbusx6 OUTP6 OUTN6 10f
+cbusx7 OUTP7 OUTN7 10f
+cbusx8 OUTP8 OUTN8 10f
+.ends stailgm_column_bus
+
+* stailgm_column_routes: estimated loads of the column's routes, at about 0.1 fF/um, the bias block and the
+* sequencer at cell 1's end, cells 200 um apart. IB_i and IBF_i run (i x 200 um) to their cell: 20 fF a cell of
+* distance. The six wake lines run the column, 1.6 mm: 160 fF each. Each cell's X and Y pins come in beside its
+* neighbour's: about 100 um of parallel route at 0.05 fF/um, 5 fF from a cell's XN to the next cell's XP and
+* its YN to the next YP (the cross-talk row's coupling).
+.subckt stailgm_column_routes VSS IB1 IBF1 IB2 IBF2 IB3 IBF3 IB4 IBF4 IB5 IBF5 IB6 IBF6 IB7 IBF7 IB8 IBF8 SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B
++ X1P X1N Y1P Y1N X2P X2N Y2P Y2N X3P X3N Y3P Y3N X4P X4N Y4P Y4N X5P X5N Y5P Y5N X6P X6N Y6P Y6N X7P X7N Y7P Y7N X8P X8N Y8P Y8N
+cib1 IB1 VSS 20f
+cibf1 IBF1 VSS 20f
+cib2 IB2 VSS 40f
+cibf2 IBF2 VSS 40f
+cib3 IB3 VSS 60f
+cibf3 IBF3 VSS 60f
+cib4 IB4 VSS 80f
+cibf4 IBF4 VSS 80f
+cib5 IB5 VSS 100f
+cibf5 IBF5 VSS 100f
+cib6 IB6 VSS 120f
+cibf6 IBF6 VSS 120f
+cib7 IB7 VSS 140f
+cibf7 IBF7 VSS 140f
+cib8 IB8 VSS 160f
+cibf8 IBF8 VSS 160f
+csleep SLEEP VSS 160f
+csleep_b SLEEP_B VSS 160f
+cfast FAST VSS 160f
+cfast_b FAST_B VSS 160f
+cclamp CLAMP VSS 160f
+cclamp_b CLAMP_B VSS 160f
+cxx1 X1N X2P 5f
+cyy1 Y1N Y2P 5f
+cxx2 X2N X3P 5f
+cyy2 Y2N Y3P 5f
+cxx3 X3N X4P 5f
+cyy3 Y3N Y4P 5f
+cxx4 X4N X5P 5f
+cyy4 Y4N Y5P 5f
+cxx5 X5N X6P 5f
+cyy5 Y5N Y6P 5f
+cxx6 X6N X7P 5f
+cyy6 Y6N Y7P 5f
+cxx7 X7N X8P 5f
+cyy7 Y7N Y8P 5f
+.ends stailgm_column_routes
