@@ -30,6 +30,12 @@ build/extracted/seq_cells.done: build/seq/cells.txt
 	signoff extract signoff/stailgm.toml $$(cat $<)
 	touch $@
 
+# The column's wake-line buffers, extracted from the kit layout as the sequencer's cells are.
+model: build/extracted/column_cells.done
+build/extracted/column_cells.done: build/extracted/seq_cells.done
+	signoff extract signoff/stailgm_column.toml sky130_fd_sc_hd__buf_8
+	touch $@
+
 test: all
 	python3 -m pytest -q tests
 

@@ -39,10 +39,10 @@ if ready_awake < 0.95*v(vlogic)[0]
 end
 let worst = -10
 let worst0 = -10
-* p+ in VDDA wells: cascode-bias diode and its source, mirror drains and sources, PBIAS-diode drain, the Y
-* side's MPN drain (QSR), PBIAS slice, quad tail
-foreach node vcas xcas.cn dp dn xmirp.a xmirp.b xmirn.a xmirn.b xref.dpd xsteer.qsr xref.px xsteer.qs
-  let fwd = v(xdut.xcell.xc.{$node}) - vdda
+* p+ in VDDA wells: cascode-bias diode and its source, mirror drains and sources, the Y side's MPN drain (QSR),
+* quad tail, the NBIAS slices' MPNF drains (QF), the PBIAS diode's drain (IB) and its slices' (IBF)
+foreach node xcell.xc.vcas xcell.xc.xcas.cn xcell.xc.dp xcell.xc.dn xcell.xc.xmirp.a xcell.xc.xmirp.b xcell.xc.xmirn.a xcell.xc.xmirn.b xcell.xc.xsteer.qsr xcell.xc.xsteer.qs xcell.xc.xlb.qf ib ibf
+  let fwd = v(xdut.{$node}) - vdda
   if vecmax(fwd) > worst
     let worst = vecmax(fwd)
   end

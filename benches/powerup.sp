@@ -59,7 +59,7 @@ reset
 save @m.xdut.xbias.xmp1.msky130_fd_pr__pfet_01v8[id] v(en) v(ready) v(vsup) v(vlogic) i(vmp) i(vmn)
 save v(outp) v(outn) v(xdut.xcell.xc.vdda) v(xdut.xcell.xc.vcas) v(xdut.xcell.xc.dp) v(xdut.xcell.xc.dn)
 save v(xdut.xcell.xc.xmirp.a) v(xdut.xcell.xc.xmirp.b) v(xdut.xcell.xc.xmirn.a) v(xdut.xcell.xc.xmirn.b)
-save v(xdut.ib) v(xdut.xcell.xc.nbias) v(xdut.xcell.xc.xlb.pf) v(xdut.xcell.xc.xsteer.qs) v(xdut.xcell.xc.xcas.cn)
+save v(xdut.ib) v(xdut.xcell.xc.nbias) v(xdut.ibf) v(xdut.xcell.xc.xsteer.qs) v(xdut.xcell.xc.xcas.cn)
 save v(xdut.xcell.xc.ta1) v(xdut.xcell.xc.ta2) v(xdut.xcell.xc.ta3) v(xdut.xcell.xc.tb1) v(xdut.xcell.xc.tb2) v(xdut.xcell.xc.tb3)
 save v(xdut.xcell.xc.xsteer.qsr) v(xdut.xcell.xc.xlb.qf) v(xdut.xcell.xc.xlb.nx)
 * 2 ns max step: the clock edges are breakpoints, and little else moves before EN
@@ -111,10 +111,10 @@ let asleep = (time ge $t_ramp)*before_en
 let off = 10*(asleep - 1)
 let vdda = v(xdut.xcell.xc.vdda)
 let worst = -10
-* p+ in VDDA wells: cascode-bias diode and its source, mirror drains and sources, PBIAS-diode drain, the Y
-* side's MPN drain (QSR), PBIAS slice, quad tail
-foreach node vcas xcas.cn dp dn xmirp.a xmirp.b xmirn.a xmirn.b xref.dpd xsteer.qsr xref.px xsteer.qs
-  let fwd = (v(xdut.xcell.xc.{$node}) - vdda)*asleep + off
+* p+ in VDDA wells: cascode-bias diode and its source, mirror drains and sources, the Y side's MPN drain (QSR),
+* quad tail, the NBIAS slices' MPNF drains (QF), the PBIAS diode's drain (IB) and its slices' (IBF)
+foreach node xcell.xc.vcas xcell.xc.xcas.cn xcell.xc.dp xcell.xc.dn xcell.xc.xmirp.a xcell.xc.xmirp.b xcell.xc.xmirn.a xcell.xc.xmirn.b xcell.xc.xsteer.qsr xcell.xc.xsteer.qs xcell.xc.xlb.qf ib ibf
+  let fwd = (v(xdut.{$node}) - vdda)*asleep + off
   if vecmax(fwd) > worst
     let worst = vecmax(fwd)
   end

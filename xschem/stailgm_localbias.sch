@@ -7,8 +7,8 @@ E {}
 T {stailgm_localbias: a cell's own bias lines from its current IB. IB flows into the PMOS diode MPD, which makes
 PBIAS for MT and its replica MPN (stailgm_steer, drawn beside MT); MPN's current, through the replica halves, into
 the NBIAS diode MND (also in stailgm_steer) makes NBIAS. So IP/(3 IT) is a ratio of devices drawn together and the
-bias lines' gate load stays inside the cell. While FAST, slices of the cell's own leg join both lines: PF (KP = 4
-units of MPD, on the bias block's IBF = 4 IB) and NX (KN = 4 copies of MPN into copies of MND, gates on PF). They
+bias lines' gate load stays inside the cell. While FAST, slices of the cell's own leg join both lines: PF, the IBF line (KP = 4
+units of MPD, on the bias block's IBF = 4 IB) and NX (KN = 4 copies of MPN into copies of MND, gates on IBF). They
 hold the levels that the drawn devices will, within the slices' mismatch, and leave the last of it to them.} -300 -600 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=VDDA}
 C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=VDD}
@@ -65,31 +65,31 @@ C {devices/lab_pin.sym} 860 480 0 1 {name=l27 lab=VSS}
 T {MNSL: NBIAS to VSS asleep} 780 530 0 0 0.15 0.15 {}
 T {PBIAS slices: 4 units of MPD on the bias block's IBF (4 units of IB), tied to PBIAS while FAST.} 0 840 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 960 0 0 {name=MPDF1 W=9 L=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 930 0 1 {name=l28 lab=PF}
-C {devices/lab_pin.sym} 180 960 0 0 {name=l29 lab=PF}
+C {devices/lab_pin.sym} 220 930 0 1 {name=l28 lab=IBF}
+C {devices/lab_pin.sym} 180 960 0 0 {name=l29 lab=IBF}
 C {devices/lab_pin.sym} 220 990 0 1 {name=l30 lab=VDDA}
 C {devices/lab_pin.sym} 220 960 0 1 {name=l31 lab=VDDA}
 T {MPDF1: slice unit of MPD (W=9 L=3), a separate device} 140 1010 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 960 0 0 {name=MPDF2 W=9 L=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 860 930 0 1 {name=l32 lab=PF}
-C {devices/lab_pin.sym} 820 960 0 0 {name=l33 lab=PF}
+C {devices/lab_pin.sym} 860 930 0 1 {name=l32 lab=IBF}
+C {devices/lab_pin.sym} 820 960 0 0 {name=l33 lab=IBF}
 C {devices/lab_pin.sym} 860 990 0 1 {name=l34 lab=VDDA}
 C {devices/lab_pin.sym} 860 960 0 1 {name=l35 lab=VDDA}
 T {MPDF2: slice unit of MPD (W=9 L=3), a separate device} 780 1010 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 960 0 0 {name=MPDF3 W=9 L=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1500 930 0 1 {name=l36 lab=PF}
-C {devices/lab_pin.sym} 1460 960 0 0 {name=l37 lab=PF}
+C {devices/lab_pin.sym} 1500 930 0 1 {name=l36 lab=IBF}
+C {devices/lab_pin.sym} 1460 960 0 0 {name=l37 lab=IBF}
 C {devices/lab_pin.sym} 1500 990 0 1 {name=l38 lab=VDDA}
 C {devices/lab_pin.sym} 1500 960 0 1 {name=l39 lab=VDDA}
 T {MPDF3: slice unit of MPD (W=9 L=3), a separate device} 1420 1010 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2120 960 0 0 {name=MPDF4 W=9 L=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2140 930 0 1 {name=l40 lab=PF}
-C {devices/lab_pin.sym} 2100 960 0 0 {name=l41 lab=PF}
+C {devices/lab_pin.sym} 2140 930 0 1 {name=l40 lab=IBF}
+C {devices/lab_pin.sym} 2100 960 0 0 {name=l41 lab=IBF}
 C {devices/lab_pin.sym} 2140 990 0 1 {name=l42 lab=VDDA}
 C {devices/lab_pin.sym} 2140 960 0 1 {name=l43 lab=VDDA}
 T {MPDF4: slice unit of MPD (W=9 L=3), a separate device} 2060 1010 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2760 960 0 0 {name=MPXS W=0.6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2780 930 0 1 {name=l44 lab=PF}
+C {devices/lab_pin.sym} 2780 930 0 1 {name=l44 lab=IBF}
 C {devices/lab_pin.sym} 2740 960 0 0 {name=l45 lab=FAST}
 C {devices/lab_pin.sym} 2780 990 0 1 {name=l46 lab=PBIAS}
 C {devices/lab_pin.sym} 2780 960 0 1 {name=l47 lab=VSS}
@@ -100,28 +100,28 @@ C {devices/lab_pin.sym} 180 1220 0 0 {name=l49 lab=FAST_B}
 C {devices/lab_pin.sym} 220 1250 0 1 {name=l50 lab=PBIAS}
 C {devices/lab_pin.sym} 220 1220 0 1 {name=l51 lab=VSS}
 T {MPXD: dummy on FAST_B: takes back MPXS's channel charge} 140 1270 0 0 0.15 0.15 {}
-T {NBIAS slices: 4 copies of the replica leg, gates on PF (the cell's own PBIAS while FAST), tied to NBIAS while FAST.} 0 1580 0 0 0.3 0.3 {}
+T {NBIAS slices: 4 copies of the replica leg, gates on IBF (the cell's own PBIAS while FAST), tied to NBIAS while FAST.} 0 1580 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1700 0 0 {name=MPNF1 W=7 L=3 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 1670 0 1 {name=l52 lab=QF}
-C {devices/lab_pin.sym} 180 1700 0 0 {name=l53 lab=PF}
+C {devices/lab_pin.sym} 180 1700 0 0 {name=l53 lab=IBF}
 C {devices/lab_pin.sym} 220 1730 0 1 {name=l54 lab=VDDA}
 C {devices/lab_pin.sym} 220 1700 0 1 {name=l55 lab=VDDA}
 T {MPNF1: copy of MPN as drawn, four separate 7 um fingers (mult=4), on VDDA and PBIAS as MPN is: the replica's current, about 25 uA} 140 1750 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 1700 0 0 {name=MPNF2 W=7 L=3 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 1670 0 1 {name=l56 lab=QF}
-C {devices/lab_pin.sym} 820 1700 0 0 {name=l57 lab=PF}
+C {devices/lab_pin.sym} 820 1700 0 0 {name=l57 lab=IBF}
 C {devices/lab_pin.sym} 860 1730 0 1 {name=l58 lab=VDDA}
 C {devices/lab_pin.sym} 860 1700 0 1 {name=l59 lab=VDDA}
 T {MPNF2: copy of MPN as drawn, four separate 7 um fingers (mult=4), on VDDA and PBIAS as MPN is: the replica's current, about 25 uA} 780 1750 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 1700 0 0 {name=MPNF3 W=7 L=3 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 1670 0 1 {name=l60 lab=QF}
-C {devices/lab_pin.sym} 1460 1700 0 0 {name=l61 lab=PF}
+C {devices/lab_pin.sym} 1460 1700 0 0 {name=l61 lab=IBF}
 C {devices/lab_pin.sym} 1500 1730 0 1 {name=l62 lab=VDDA}
 C {devices/lab_pin.sym} 1500 1700 0 1 {name=l63 lab=VDDA}
 T {MPNF3: copy of MPN as drawn, four separate 7 um fingers (mult=4), on VDDA and PBIAS as MPN is: the replica's current, about 25 uA} 1420 1750 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2120 1700 0 0 {name=MPNF4 W=7 L=3 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2140 1670 0 1 {name=l64 lab=QF}
-C {devices/lab_pin.sym} 2100 1700 0 0 {name=l65 lab=PF}
+C {devices/lab_pin.sym} 2100 1700 0 0 {name=l65 lab=IBF}
 C {devices/lab_pin.sym} 2140 1730 0 1 {name=l66 lab=VDDA}
 C {devices/lab_pin.sym} 2140 1700 0 1 {name=l67 lab=VDDA}
 T {MPNF4: copy of MPN as drawn, four separate 7 um fingers (mult=4), on VDDA and PBIAS as MPN is: the replica's current, about 25 uA} 2060 1750 0 0 0.15 0.15 {}
