@@ -1,14 +1,12 @@
 // Wake sequencer of stailgm: gates CLK with EN at the pin, synchronises the release of EN, releases the
-// output clamp on rising CLK edge RELEASE_EDGE after EN rises (the fast-settle path ends FAST_LEAD edges
-// before), and raises a registered READY READY_LAG edges later, once the output has settled. EN low resets it.
+// output clamp and ends the fast-settle path on rising CLK edge RELEASE_EDGE after EN rises, and raises a
+// registered READY READY_LAG edges later, once the output has settled. EN low resets it, as a level.
 // Kit cells are instantiated by name where drive, clock-gate structure or reset matters (sky130_fd_sc_hd).
 `timescale 1ns / 1ps
 
 module stailgm_wake #(
     parameter int RELEASE_EDGE = 14,  // clamp released, FAST ends on this rising CLK edge after EN (4..14)
-    parameter int READY_LAG = 2,      // READY this many edges later: 40 ns for the output to settle (1..2)
-    parameter int FAST_LEAD = 4       // FAST ends this many edges before the release, so the bias lines
-                                      // settle on their own diodes before the clamp opens (0..RELEASE_EDGE-4)
+    parameter int READY_LAG = 2       // READY this many edges later: 40 ns for the output to settle (1..2)
 ) (
     input  logic CLK,      // 50 MHz, may run while asleep
     input  logic EN,       // asynchronous, high = awake; low until VDD_LOGIC is valid
@@ -25,13 +23,9 @@ module stailgm_wake #(
     // registered on edge RELEASE_EDGE and ready_q on edge RELEASE_EDGE + READY_LAG (at most 16).
     localparam int LAST_COUNT = RELEASE_EDGE - 3;  // count held just before the release edge
     localparam int COUNT_BITS = $clog2(LAST_COUNT + 1);
-    localparam int FAST_COUNT = LAST_COUNT - FAST_LEAD;  // count held just before the edge that ends FAST
 
     if (RELEASE_EDGE < 4 || RELEASE_EDGE > 14) begin : g_bad_release_edge
         $error("stailgm_wake: RELEASE_EDGE must be 4..14");
-    end
-    if (FAST_LEAD < 0 || FAST_LEAD > RELEASE_EDGE - 4) begin : g_bad_fast_lead
-        $error("stailgm_wake: FAST_LEAD must be 0..RELEASE_EDGE-4");
     end
     if (READY_LAG < 1 || READY_LAG > 2) begin : g_bad_ready_lag
         $error("stailgm_wake: READY_LAG must be 1..2");
@@ -41,7 +35,6 @@ module stailgm_wake #(
     logic [1:0]            sync;
     logic [COUNT_BITS-1:0] count;
     logic                  release_q;
-    logic                  fast_end_q;  // set FAST_LEAD edges before release_q, holds itself
     logic                  ready_d1;  // release_q one edge later
     logic                  ready_q;
 
@@ -57,7 +50,6 @@ module stailgm_wake #(
     logic [1:0]            sync_d;
     logic [COUNT_BITS-1:0] count_d;
     logic                  release_d;
-    logic                  fast_end_d;
 
     // 2-flop synchroniser: only sync[0] can see EN's release near a clock edge (its D differs from its
     // reset value); sync[1], the counter and the release and ready flops hold their reset value on that edge.
@@ -68,7 +60,6 @@ module stailgm_wake #(
     // all); release_q holds itself, as the count runs on for READY_LAG edges after it.
     assign count_d   = sync[1] ? count + 1'b1 : count;
     assign release_d = release_q | ((count & COUNT_BITS'(LAST_COUNT)) == COUNT_BITS'(LAST_COUNT));
-    assign fast_end_d = fast_end_q | ((count & COUNT_BITS'(FAST_COUNT)) == COUNT_BITS'(FAST_COUNT));
 
     for (genvar i = 0; i < 2; i++) begin : g_sync
         sky130_fd_sc_hd__dfrtp_1 flop (.CLK(gated_clk), .D(sync_d[i]), .RESET_B(EN), .Q(sync[i]));
@@ -77,7 +68,6 @@ module stailgm_wake #(
         sky130_fd_sc_hd__dfrtp_1 flop (.CLK(gated_clk), .D(count_d[i]), .RESET_B(EN), .Q(count[i]));
     end
     sky130_fd_sc_hd__dfrtp_1 release_flop (.CLK(gated_clk), .D(release_d), .RESET_B(EN), .Q(release_q));
-    sky130_fd_sc_hd__dfrtp_1 fast_end_flop (.CLK(gated_clk), .D(fast_end_d), .RESET_B(EN), .Q(fast_end_q));
     if (READY_LAG == 2) begin : g_ready_lag
         sky130_fd_sc_hd__dfrtp_1 flop (.CLK(gated_clk), .D(release_q), .RESET_B(EN), .Q(ready_d1));
     end else begin : g_no_ready_lag
@@ -89,8 +79,8 @@ module stailgm_wake #(
     // Output drivers. SLEEP comes straight from EN so the header turns on while the count runs.
     sky130_fd_sc_hd__inv_4  sleep_driver   (.A(EN), .Y(SLEEP));            // 0.3 pF header gate
     sky130_fd_sc_hd__buf_2  sleep_b_driver (.A(EN), .X(SLEEP_B));
-    sky130_fd_sc_hd__nor2b_1 fast_gate     (.A(fast_end_q), .B_N(EN), .Y(FAST));    // EN & !fast_end
-    sky130_fd_sc_hd__or2b_1  fast_b_gate   (.A(fast_end_q), .B_N(EN), .X(FAST_B));  // !EN | fast_end
+    sky130_fd_sc_hd__nor2b_1 fast_gate     (.A(release_q), .B_N(EN), .Y(FAST));    // EN & !release
+    sky130_fd_sc_hd__or2b_1  fast_b_gate   (.A(release_q), .B_N(EN), .X(FAST_B));  // !EN | release
     sky130_fd_sc_hd__inv_2  clamp_driver   (.A(release_q), .Y(CLAMP));
     sky130_fd_sc_hd__buf_2  clamp_b_driver (.A(release_q), .X(CLAMP_B));
     sky130_fd_sc_hd__buf_2  ready_driver   (.A(ready_q), .X(READY));

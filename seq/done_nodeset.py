@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Nodesets that put the sequencer's fast-end, release and READY flops in their done state, for DC and AC decks.
+"""Nodesets that put the sequencer's release and READY flops in their done state, for DC and AC decks.
 
 The flops are found in the cell netlist by their output nets. Their inner nodes are named as Magic names them in the
 kit's dfrtp_1 layout, without the kit netlist's '#': so the extracted cell has them, and so does the cell's
@@ -24,8 +24,8 @@ DONE_NODES = {
     "a_1270_413": "high",  # slave feedback pull-up
     "a_1462_47": "low",    # slave NAND's RESET_B leg
 }
-DONE_NETS = ("fast_end_q", "release_q", "ready_d1", "ready_q")  # all high once READY is up
-REQUIRED_NETS = ("fast_end_q", "release_q", "ready_q")          # ready_d1 exists only for READY_LAG = 2
+DONE_NETS = ("release_q", "ready_d1", "ready_q")  # all high once READY is up
+REQUIRED_NETS = ("release_q", "ready_q")          # ready_d1 exists only for READY_LAG = 2
 FLOP_CELL = "sky130_fd_sc_hd__dfrtp_1"
 
 

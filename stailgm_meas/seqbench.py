@@ -45,8 +45,8 @@ def crossings(t, v, level, rising=True):
     return t[where] + (level - v[where]) * (t[where + 1] - t[where]) / (v[where + 1] - v[where])
 
 
-def check_run(data, vlogic, fs_on, release_edge, ready_lag, wakes=WAKES, fast_lead=0):
-    """Failed checks of a run (list of strings); data holds COLUMNS. FAST ends fast_lead edges before the release."""
+def check_run(data, vlogic, fs_on, release_edge, ready_lag, wakes=WAKES):
+    """Failed checks of a run (list of strings); data holds COLUMNS."""
     for name in COLUMNS:
         if name not in data:
             raise MeasurementError(f"sequencer bench: no column {name}")
@@ -74,7 +74,6 @@ def check_run(data, vlogic, fs_on, release_edge, ready_lag, wakes=WAKES, fast_le
                                f"the schedule has {len(wakes)} wakes")
     failures = []
     releases = crossings(t, data["clamp_out"], half, rising=False)
-    fast_ends = crossings(t, data["fast_out"], half, rising=False)
     readies = crossings(t, data["ready_out"], half)
     for k, (rise, fall) in enumerate(zip(en_rises, en_falls)):
         where = f"wake {k + 1} (EN at {rise * 1e9:.2f} ns)"
@@ -96,19 +95,10 @@ def check_run(data, vlogic, fs_on, release_edge, ready_lag, wakes=WAKES, fast_le
             failures.append(f"{where}: clamp released on edge {release_at}, expected {release_edge}")
         if ready_at != release_at + ready_lag or ready_at > MAX_READY_EDGE:
             failures.append(f"{where}: READY on edge {ready_at}, release on edge {release_at}")
-        # FAST's last fall up to the release ends the fast path (a drop mid-count is the level check's)
-        ended = fast_ends[(fast_ends > rise) & (fast_ends < released[0] + SETTLE)]
-        fast_end = ended[-1] if ended.size else released[0]
-        end_at = int(np.sum(edges <= fast_end)) if ended.size else None
-        if end_at != release_at - fast_lead:
-            failures.append(f"{where}: FAST ended on edge {end_at}, expected on edge {release_at - fast_lead}")
         counting = np.linspace(rise + SETTLE, released[0] - SETTLE, 20)
-        fast_on = counting[counting < fast_end - SETTLE]
-        if not (np.all(~level("sleep_out", counting)) and np.all(level("fast_out", fast_on))
-                and np.all(~level("fast_out", counting[counting > fast_end + SETTLE]))
+        if not (np.all(~level("sleep_out", counting)) and np.all(level("fast_out", counting))
                 and np.all(level("clamp_out", counting)) and np.all(~level("ready_out", counting))):
-            failures.append(f"{where}: outputs while counting not SLEEP low, FAST high to its end, CLAMP high, "
-                            "READY low")
+            failures.append(f"{where}: outputs while counting not SLEEP low, FAST high, CLAMP high, READY low")
         awake = t[(t > ready[0]) & (t < fall)]
         if awake.size == 0 or np.any(level("fast_out", awake)) or np.any(level("clamp_out", awake)):
             failures.append(f"{where}: FAST or CLAMP high while READY is up")
@@ -130,12 +120,12 @@ def check_run(data, vlogic, fs_on, release_edge, ready_lag, wakes=WAKES, fast_le
 
 
 def read_params(path):
-    """RELEASE_EDGE, READY_LAG and FAST_LEAD from build/seq/seq_params.txt."""
+    """RELEASE_EDGE and READY_LAG from build/seq/seq_params.txt."""
     try:
         fields = dict(item.split("=") for item in Path(path).read_text().split())
-        return int(fields["RELEASE_EDGE"]), int(fields["READY_LAG"]), int(fields["FAST_LEAD"])
+        return int(fields["RELEASE_EDGE"]), int(fields["READY_LAG"])
     except (OSError, ValueError, KeyError) as err:
-        raise MeasurementError(f"{path}: no RELEASE_EDGE, READY_LAG and FAST_LEAD ({err})") from None
+        raise MeasurementError(f"{path}: no RELEASE_EDGE and READY_LAG ({err})") from None
 
 
 def main():
@@ -150,7 +140,7 @@ def main():
         vlogic = float(os.environ.get("SIGNOFF_VDD_LOGIC", "nan"))
         if not np.isfinite(vlogic) or vlogic <= 0:
             raise MeasurementError("SIGNOFF_VDD_LOGIC is not set")
-        release_edge, ready_lag, fast_lead = read_params(root / "build" / "seq" / "seq_params.txt")
+        release_edge, ready_lag = read_params(root / "build" / "seq" / "seq_params.txt")
         (folder / ".spiceinit").write_text("set ng_nomodcheck\nset ngbehavior=hsa\nset num_threads=1\n")
         wake = dict(model.wake_law(folder, root), vlogic_th=vlogic / 2)
         card = model.characterise(folder, root, wake)
@@ -165,7 +155,7 @@ def main():
             "DIR": folder, "ROOT": root, "OSDI": osdi, "VVP": vvp_local.name, "VTH": f"{vlogic / 2:.4f}",
             "VLOGIC": f"{vlogic:.4f}", "EN_PWL": en_pwl(WAKES, vlogic), "TSTOP": f"{STOP * 1e9:.0f}n"})
         data = read_wrdata(folder / "seq_bench.txt", COLUMNS)
-        failures = check_run(data, vlogic, fs_on, release_edge, ready_lag, fast_lead=fast_lead)
+        failures = check_run(data, vlogic, fs_on, release_edge, ready_lag)
     except MeasurementError as err:
         print(f"stailgm_meas.seqbench: error: {err}", file=sys.stderr)
         return 1

@@ -7,7 +7,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests/cases/seq_done_nodeset"
-FLOPS = ("xfast_end_flop", "xrelease_flop", "xg_ready_lag_flop", "xready_flop")
+FLOPS = ("xrelease_flop", "xg_ready_lag_flop", "xready_flop")
 
 
 def generate(*extra):
@@ -31,7 +31,7 @@ def test_flop_nodes_checked_and_written():
         assert len(inner) == len(done_nodes()) == 11, flop
     assert not any("#" in name for name in names)
     assert "xdut.xseq.xg_count_0_flop.a_1108_47" not in names  # the counter's state does not matter
-    assert {"xdut.xseq.fast_end_q", "xdut.xseq.release_q", "xdut.xseq.ready_q", "xdut.xseq.release_d",
+    assert {"xdut.xseq.release_q", "xdut.xseq.ready_q", "xdut.xseq.release_d",
             "xdut.clamp_b", "xdut.fast_b"} <= set(names)
 
 

@@ -10,7 +10,7 @@ FS = 23e-6
 RELEASE, LAG = 8, 2
 
 
-def ideal_run(release=RELEASE, lag=LAG, out_scale=1.0, asleep_level=0.0, wakes=seqbench.WAKES, fast_lead=0):
+def ideal_run(release=RELEASE, lag=LAG, out_scale=1.0, asleep_level=0.0, wakes=seqbench.WAKES):
     """Waveforms of a sequencer that does what the bench expects, sampled every 0.1 ns; the output is
     asleep_level FS while clamped."""
     t = np.arange(0, seqbench.STOP, 0.1e-9)
@@ -28,12 +28,6 @@ def ideal_run(release=RELEASE, lag=LAG, out_scale=1.0, asleep_level=0.0, wakes=s
             ready[(t >= ready_at) & (t < fall + 0.25e-9)] = VLOGIC
     sleep = VLOGIC - enable
     fast = np.where((enable > 0) & (clamp > 0), VLOGIC, 0.0)
-    for rise, fall in wakes:  # FAST ends fast_lead edges before the release
-        en_mid = rise + 0.25e-9
-        edges = rises[rises > en_mid]
-        fast_end, ready_at = edges[release - fast_lead - 1] + 1e-9, edges[release + lag - 1] + 1e-9
-        if ready_at < fall:
-            fast[(t >= fast_end) & (t < fall + 0.25e-9)] = 0.0
     out = np.where(clamp > 0, asleep_level * FS, FS * out_scale)
     return {"time": t, "clock": clock, "enable": enable, "ready_out": ready, "sleep_out": sleep,
             "fast_out": fast, "clamp_out": clamp, "out": out}
@@ -132,23 +126,11 @@ def test_en_pwl_keeps_its_edges_in_order():
         seqbench.en_pwl(((100e-9, 200e-9), (150e-9, 300e-9)), 1.8)
 
 
-def test_fast_lead_is_checked_both_ways():
-    # FAST ending two edges before the release passes when two are expected, and is counted at every full wake
-    # when none are (and the other way round); one edge off is counted too
-    full = len(seqbench.WAKES) - 1  # wake 3 is dropped mid-count
-    assert seqbench.check_run(ideal_run(fast_lead=2), VLOGIC, FS, RELEASE, LAG, fast_lead=2) == []
-    for made, expected in ((2, 0), (0, 2), (1, 2)):
-        failures = seqbench.check_run(ideal_run(fast_lead=made), VLOGIC, FS, RELEASE, LAG, fast_lead=expected)
-        ended = [f for f in failures if "FAST ended" in f]
-        assert len(ended) == full, failures
-        assert f"ended on edge {RELEASE - made}, expected on edge {RELEASE - expected}" in ended[0]
-
-
 def test_read_params(tmp_path):
-    (tmp_path / "p.txt").write_text("RELEASE_EDGE=8 READY_LAG=2 FAST_LEAD=3\n")
-    assert seqbench.read_params(tmp_path / "p.txt") == (8, 2, 3)
-    (tmp_path / "q.txt").write_text("RELEASE_EDGE=8 READY_LAG=2\n")
-    with pytest.raises(MeasurementError, match="FAST_LEAD"):
+    (tmp_path / "p.txt").write_text("RELEASE_EDGE=8 READY_LAG=2\n")
+    assert seqbench.read_params(tmp_path / "p.txt") == (8, 2)
+    (tmp_path / "q.txt").write_text("RELEASE_EDGE=8\n")
+    with pytest.raises(MeasurementError, match="READY_LAG"):
         seqbench.read_params(tmp_path / "q.txt")
 
 

@@ -5,7 +5,6 @@
 
 module tb_wake;
     parameter int RELEASE_EDGE = 14;
-    parameter int FAST_LEAD = 4;      // FAST ends this many edges before the release
     parameter int READY_LAG = 2;
     localparam int READY_EDGE = RELEASE_EDGE + READY_LAG;
     localparam real CLK_PERIOD = 20.0;  // 50 MHz: rising edges at 10, 30, 50 ... ns
@@ -25,7 +24,7 @@ module tb_wake;
 `ifdef NETLIST
     stailgm_wake dut (
 `else
-    stailgm_wake #(.RELEASE_EDGE(RELEASE_EDGE), .READY_LAG(READY_LAG), .FAST_LEAD(FAST_LEAD)) dut (
+    stailgm_wake #(.RELEASE_EDGE(RELEASE_EDGE), .READY_LAG(READY_LAG)) dut (
 `endif
         .CLK(clk), .EN(en), .READY(ready), .SLEEP(sleep), .SLEEP_B(sleep_b),
         .FAST(fast), .FAST_B(fast_b), .CLAMP(clamp), .CLAMP_B(clamp_b)
@@ -52,7 +51,6 @@ module tb_wake;
     int  ready_rises;
     int  release_edge;     // clk_edges when CLAMP fell (clamp released), -1 if it has not
     int  release_falls;
-    int  fast_end_edge;    // clk_edges when FAST fell while EN was high, -1 if it has not
     int  gated_edges_asleep;
     int  gated_edges_after_ready;
     real en_changed_at = 0.0;
@@ -66,11 +64,8 @@ module tb_wake;
         ready_rises = 0;
         release_edge = -1;
         release_falls = 0;
-        fast_end_edge = -1;
         gated_edges_after_ready = 0;
     end
-
-    always @(negedge fast) if (en === 1'b1) fast_end_edge = clk_edges;
 
     always @(posedge clk) if (en) clk_edges++;
 
@@ -92,16 +87,13 @@ module tb_wake;
         release_falls++;
         release_edge = clk_edges;
         check(en === 1'b1, "clamp released while EN is low");
-        check(fast_end_edge == release_edge - FAST_LEAD,
-              $sformatf("FAST ended on edge %0d, expected %0d (FAST_LEAD before the release)", fast_end_edge,
-                        release_edge - FAST_LEAD));
     end
 
     // Output relations, sampled mid-cycle once EN has settled.
     always @(negedge clk_free) begin
         if ($realtime - en_changed_at >= SETTLE) begin
             check(sleep === !en && sleep_b === en, {"SLEEP follows !EN: ", levels()});
-            check((!fast || (en && clamp)) && fast_b === !fast, {"FAST only while EN and clamped: ", levels()});
+            check(fast === (en & clamp) && fast_b === !fast, {"FAST = EN & CLAMP: ", levels()});
             check(clamp_b === !clamp, {"CLAMP_B = !CLAMP: ", levels()});
             check(!ready || !clamp, {"READY only with the clamp released: ", levels()});
             check(en || ready === 1'b0, {"READY low while asleep: ", levels()});
