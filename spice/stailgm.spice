@@ -3,26 +3,27 @@
 * (build/seq/stailgm_wake.spice) on sky130_fd_sc_hd. The bias block's seven unused outputs have their drains on VSS.
 .subckt stailgm VDD VDD_LOGIC VSS XP XN YP YN EN CLK OUTP OUTN READY
 xseq CLK EN READY SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B VDD_LOGIC VSS stailgm_wake
-xbias VDD VSS SLEEP SLEEP_B FAST FAST_B IB VSS VSS VSS VSS VSS VSS VSS IBF VSS VSS VSS VSS VSS VSS VSS stailgm_bias
-xcell VDD VSS XP XN YP YN IB IBF SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B OUTP OUTN stailgm_cell_closed
-xwires_top IB IBF SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B VSS stailgm_wires_top
+xbias VDD VSS SLEEP SLEEP_B FAST FAST_B IB VSS VSS VSS VSS VSS VSS VSS IBF VSS VSS VSS VSS VSS VSS VSS IBY VSS VSS VSS VSS VSS VSS VSS stailgm_bias
+xcell VDD VSS XP XN YP YN IB IBF IBY SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B OUTP OUTN stailgm_cell_closed
+xwires_top IB IBF IBY SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B VSS stailgm_wires_top
 .ends stailgm
 
 * The same with the cell's output mirror loops open at its gate lines (GPF/GNF the follower outputs, GPM/GNM the
 * mirror gates), so the stability bench can break the loops where stailgm_cell_closed joins them.
 .subckt stailgm_core VDD VDD_LOGIC VSS XP XN YP YN EN CLK OUTP OUTN READY GPF GPM GNF GNM
 xseq CLK EN READY SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B VDD_LOGIC VSS stailgm_wake
-xbias VDD VSS SLEEP SLEEP_B FAST FAST_B IB VSS VSS VSS VSS VSS VSS VSS IBF VSS VSS VSS VSS VSS VSS VSS stailgm_bias
-xcell VDD VSS XP XN YP YN IB IBF SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B OUTP OUTN GPF GPM GNF GNM stailgm_cell
-xwires_top IB IBF SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B VSS stailgm_wires_top
+xbias VDD VSS SLEEP SLEEP_B FAST FAST_B IB VSS VSS VSS VSS VSS VSS VSS IBF VSS VSS VSS VSS VSS VSS VSS IBY VSS VSS VSS VSS VSS VSS VSS stailgm_bias
+xcell VDD VSS XP XN YP YN IB IBF IBY SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B OUTP OUTN GPF GPM GNF GNM stailgm_cell
+xwires_top IB IBF IBY SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B VSS stailgm_wires_top
 .ends stailgm_core
 
 * stailgm_wires_top: the macro's routes between its blocks, with the sequencer and the bias block at one edge of
-* the cell: IB and IBF about 100 um each, SLEEP about 100 um (the header's branch is in the cell), the others
+* the cell: IB, IBF and IBY about 100 um each, SLEEP about 100 um (the header's branch is in the cell), the others
 * about 50 um. Estimates at about 0.1 fF/um, as the cell's.
-.subckt stailgm_wires_top IB IBF SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B VSS
+.subckt stailgm_wires_top IB IBF IBY SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B VSS
 cib IB VSS 10f
 cibf IBF VSS 10f
+ciby IBY VSS 10f
 csleep SLEEP VSS 10f
 csleepb SLEEP_B VSS 5f
 cfast FAST VSS 5f

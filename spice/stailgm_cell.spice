@@ -1,10 +1,10 @@
 * stailgm_cell: one multiplier of its own, for the macro and the column: header, local bias from IB, Y side, ELTP
 * core, output mirrors with their loops open, cascode bias, clamp. stailgm_cell_closed joins the loops.
-.subckt stailgm_cell VDD VSS XP XN YP YN IB IBF SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B OUTP OUTN GPF GPM GNF GNM
+.subckt stailgm_cell VDD VSS XP XN YP YN IB IBF IBY SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B OUTP OUTN GPF GPM GNF GNM
 * power gate: VDD -> VDDA, one a cell
 xhdr VDD VDDA SLEEP stailgm_header
-* PBIAS and NBIAS from this cell's IB, with their slices while FAST (IBF)
-xlb VDDA VDD VSS SLEEP SLEEP_B FAST FAST_B IB IBF PBIAS NBIAS stailgm_localbias
+* PBIAS and NBIAS from this cell's IB, with their slices while FAST (IBF, IBY)
+xlb VDDA VDD VSS SLEEP SLEEP_B FAST FAST_B IB IBF IBY PBIAS NBIAS stailgm_localbias
 xcas VCAS NBIAS SLEEP VDDA VSS stailgm_casbias
 * signal path: ELTP cells, Y steering (with the NBIAS diode leg), output mirrors, clamp
 xeltp XP XN DP DN TA1 TA2 TA3 TB1 TB2 TB3 VSS stailgm_eltp
@@ -15,14 +15,14 @@ xclamp OUTP OUTN CLAMP CLAMP_B VDD VSS stailgm_clamp
 * estimated loads of the cell's routes between blocks (not drawn; a drawn block's own wiring comes extracted)
 xwires_core XP XN DP DN TA1 TA2 TA3 TB1 TB2 TB3 VSS stailgm_wires_core
 xwires_bias VDDA NBIAS PBIAS VCAS YP YN OUTP OUTN VSS stailgm_wires_bias
-xwires_local IB IBF SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B VSS stailgm_wires_local
+xwires_local IB IBF IBY SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B VSS stailgm_wires_local
 xwells GPF GNF VDDA stailgm_wells_follower
 .ends stailgm_cell
 
 * The cell with each output mirror's follower output joined to its gate line: the loops closed. The macro and the
 * column both use it; the stability bench takes stailgm_cell with the loops open.
-.subckt stailgm_cell_closed VDD VSS XP XN YP YN IB IBF SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B OUTP OUTN
-xc VDD VSS XP XN YP YN IB IBF SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B OUTP OUTN GP GP GN GN stailgm_cell
+.subckt stailgm_cell_closed VDD VSS XP XN YP YN IB IBF IBY SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B OUTP OUTN
+xc VDD VSS XP XN YP YN IB IBF IBY SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B OUTP OUTN GP GP GN GN stailgm_cell
 .ends stailgm_cell_closed
 
 * Wire-load estimates: about 0.1 fF/um of metal-2 route over field, for routes of 50-500 um guessed for a cell of
@@ -64,12 +64,13 @@ coutp OUTP VSS 20f
 coutn OUTN VSS 20f
 .ends stailgm_wires_bias
 
-* stailgm_wires_local: inside the cell, IB and IBF from its edge to the local bias (about 50 um), the wake lines
+* stailgm_wires_local: inside the cell, IB, IBF and IBY from its edge to the local bias (about 50 um), the wake lines
 * from its edge to the header and local bias (SLEEP two branches, about 150 um; the others about 80 um) and CLAMP
 * to the clamp at the output pins (about 150 um).
-.subckt stailgm_wires_local IB IBF SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B VSS
+.subckt stailgm_wires_local IB IBF IBY SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B VSS
 cib IB VSS 5f
 cibf IBF VSS 5f
+ciby IBY VSS 5f
 csleep SLEEP VSS 15f
 csleepb SLEEP_B VSS 8f
 cfast FAST VSS 8f

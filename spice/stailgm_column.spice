@@ -10,16 +10,16 @@ xbuf_fast FAST0 VSS VSS VDD_LOGIC VDD_LOGIC FAST sky130_fd_sc_hd__buf_8
 xbuf_fast_b FAST_B0 VSS VSS VDD_LOGIC VDD_LOGIC FAST_B sky130_fd_sc_hd__buf_8
 xbuf_clamp CLAMP0 VSS VSS VDD_LOGIC VDD_LOGIC CLAMP sky130_fd_sc_hd__buf_8
 xbuf_clamp_b CLAMP_B0 VSS VSS VDD_LOGIC VDD_LOGIC CLAMP_B sky130_fd_sc_hd__buf_8
-xbias VDD VSS SLEEP SLEEP_B FAST FAST_B IB1 IB2 IB3 IB4 IB5 IB6 IB7 IB8 IBF1 IBF2 IBF3 IBF4 IBF5 IBF6 IBF7 IBF8 stailgm_bias
-xcell1 VDD VSS X1P X1N Y1P Y1N IB1 IBF1 SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B OUTP1 OUTN1 stailgm_cell_closed
-xcell2 VDD VSS X2P X2N Y2P Y2N IB2 IBF2 SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B OUTP2 OUTN2 stailgm_cell_closed
-xcell3 VDD VSS X3P X3N Y3P Y3N IB3 IBF3 SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B OUTP3 OUTN3 stailgm_cell_closed
-xcell4 VDD VSS X4P X4N Y4P Y4N IB4 IBF4 SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B OUTP4 OUTN4 stailgm_cell_closed
-xcell5 VDD VSS X5P X5N Y5P Y5N IB5 IBF5 SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B OUTP5 OUTN5 stailgm_cell_closed
-xcell6 VDD VSS X6P X6N Y6P Y6N IB6 IBF6 SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B OUTP6 OUTN6 stailgm_cell_closed
-xcell7 VDD VSS X7P X7N Y7P Y7N IB7 IBF7 SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B OUTP7 OUTN7 stailgm_cell_closed
-xcell8 VDD VSS X8P X8N Y8P Y8N IB8 IBF8 SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B OUTP8 OUTN8 stailgm_cell_closed
-xroutes VSS IB1 IBF1 IB2 IBF2 IB3 IBF3 IB4 IBF4 IB5 IBF5 IB6 IBF6 IB7 IBF7 IB8 IBF8 SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B X1P X1N Y1P Y1N X2P X2N Y2P Y2N X3P X3N Y3P Y3N X4P X4N Y4P Y4N X5P X5N Y5P Y5N X6P X6N Y6P Y6N X7P X7N Y7P Y7N X8P X8N Y8P Y8N stailgm_column_routes
+xbias VDD VSS SLEEP SLEEP_B FAST FAST_B IB1 IB2 IB3 IB4 IB5 IB6 IB7 IB8 IBF1 IBF2 IBF3 IBF4 IBF5 IBF6 IBF7 IBF8 IBY1 IBY2 IBY3 IBY4 IBY5 IBY6 IBY7 IBY8 stailgm_bias
+xcell1 VDD VSS X1P X1N Y1P Y1N IB1 IBF1 IBY1 SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B OUTP1 OUTN1 stailgm_cell_closed
+xcell2 VDD VSS X2P X2N Y2P Y2N IB2 IBF2 IBY2 SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B OUTP2 OUTN2 stailgm_cell_closed
+xcell3 VDD VSS X3P X3N Y3P Y3N IB3 IBF3 IBY3 SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B OUTP3 OUTN3 stailgm_cell_closed
+xcell4 VDD VSS X4P X4N Y4P Y4N IB4 IBF4 IBY4 SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B OUTP4 OUTN4 stailgm_cell_closed
+xcell5 VDD VSS X5P X5N Y5P Y5N IB5 IBF5 IBY5 SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B OUTP5 OUTN5 stailgm_cell_closed
+xcell6 VDD VSS X6P X6N Y6P Y6N IB6 IBF6 IBY6 SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B OUTP6 OUTN6 stailgm_cell_closed
+xcell7 VDD VSS X7P X7N Y7P Y7N IB7 IBF7 IBY7 SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B OUTP7 OUTN7 stailgm_cell_closed
+xcell8 VDD VSS X8P X8N Y8P Y8N IB8 IBF8 IBY8 SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B OUTP8 OUTN8 stailgm_cell_closed
+xroutes VSS IB1 IBF1 IBY1 IB2 IBF2 IBY2 IB3 IBF3 IBY3 IB4 IBF4 IBY4 IB5 IBF5 IBY5 IB6 IBF6 IBY6 IB7 IBF7 IBY7 IB8 IBF8 IBY8 SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B X1P X1N Y1P Y1N X2P X2N Y2P Y2N X3P X3N Y3P Y3N X4P X4N Y4P Y4N X5P X5N Y5P Y5N X6P X6N Y6P Y6N X7P X7N Y7P Y7N X8P X8N Y8P Y8N stailgm_column_routes
 .ends stailgm_column_cells
 
 * The column with its two output buses: the taps joined along the cells, the diodes (the tile's) at cell 1's end.
@@ -77,28 +77,36 @@ cbusx8 OUTP8 OUTN8 10f
 .ends stailgm_column_bus
 
 * stailgm_column_routes: estimated loads of the column's routes, at about 0.1 fF/um, the bias block and the
-* sequencer at cell 1's end, cells 200 um apart. IB_i and IBF_i run (i x 200 um) to their cell: 20 fF a cell of
+* sequencer at cell 1's end, cells 200 um apart. IB_i, IBF_i and IBY_i run (i x 200 um) to their cell: 20 fF a cell of
 * distance. The six wake lines run the column, 1.6 mm: 160 fF each. Each cell's X and Y pins come in beside its
 * neighbour's: about 100 um of parallel route at 0.05 fF/um, 5 fF from a cell's XN to the next cell's XP and
 * its YN to the next YP (the cross-talk row's coupling).
-.subckt stailgm_column_routes VSS IB1 IBF1 IB2 IBF2 IB3 IBF3 IB4 IBF4 IB5 IBF5 IB6 IBF6 IB7 IBF7 IB8 IBF8 SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B
+.subckt stailgm_column_routes VSS IB1 IBF1 IBY1 IB2 IBF2 IBY2 IB3 IBF3 IBY3 IB4 IBF4 IBY4 IB5 IBF5 IBY5 IB6 IBF6 IBY6 IB7 IBF7 IBY7 IB8 IBF8 IBY8 SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B
 + X1P X1N Y1P Y1N X2P X2N Y2P Y2N X3P X3N Y3P Y3N X4P X4N Y4P Y4N X5P X5N Y5P Y5N X6P X6N Y6P Y6N X7P X7N Y7P Y7N X8P X8N Y8P Y8N
 cib1 IB1 VSS 20f
 cibf1 IBF1 VSS 20f
+ciby1 IBY1 VSS 20f
 cib2 IB2 VSS 40f
 cibf2 IBF2 VSS 40f
+ciby2 IBY2 VSS 40f
 cib3 IB3 VSS 60f
 cibf3 IBF3 VSS 60f
+ciby3 IBY3 VSS 60f
 cib4 IB4 VSS 80f
 cibf4 IBF4 VSS 80f
+ciby4 IBY4 VSS 80f
 cib5 IB5 VSS 100f
 cibf5 IBF5 VSS 100f
+ciby5 IBY5 VSS 100f
 cib6 IB6 VSS 120f
 cibf6 IBF6 VSS 120f
+ciby6 IBY6 VSS 120f
 cib7 IB7 VSS 140f
 cibf7 IBF7 VSS 140f
+ciby7 IBY7 VSS 140f
 cib8 IB8 VSS 160f
 cibf8 IBF8 VSS 160f
+ciby8 IBY8 VSS 160f
 csleep SLEEP VSS 160f
 csleep_b SLEEP_B VSS 160f
 cfast FAST VSS 160f
