@@ -45,6 +45,7 @@ signoff: all
 	signoff run signoff/stailgm_fs.toml
 	signoff run signoff/stailgm_res.toml
 	signoff run signoff/stailgm_steer.toml
+	signoff run signoff/stailgm_column.toml
 
 clean:
 	rm -rf build

@@ -730,3 +730,150 @@ recorded in doc/design_notes.rst ("The Y side per part").
      - L
      - none in this revision
      - open
+
+Review of the column plan (C1-C18) and the change of architecture
+--------------------------------------------------------------------
+
+The column plan (eight cells on one bias block, ../shared/architecture.md "The column") was reviewed before any
+design work; the findings, C1-C18, were fixed in the plan and are built as below. The architecture changed with it:
+the macro is now three blocks, one netlist of each shared by the macro and the column.
+
+- stailgm_bias (xschem/stailgm_bias.sch): the beta multiplier, its start-up, a MIM filter on its NMOS gate line
+  NCORE, the fast path (an eight-unit copy of the core joined to NCORE while FAST) and, for each of eight cells, a
+  current output IB and two fast outputs IBF and IBY (on FGN, NCORE's copy while FAST, fading after it). The
+  macro ties the seven unused outputs of each kind to VSS.
+- stailgm_cell (spice/stailgm_cell.spice): header, local bias from IB (xschem/stailgm_localbias.sch), the drawn Y
+  side with its replica, the drawn core, the mirrors with their four loop ports open, cascode bias and clamp;
+  stailgm_cell_closed joins the loops and is the cell that the macro and the column instance.
+- stailgm_wake: the sequencer, one a column, unchanged.
+- The macro stailgm (spice/stailgm.spice) is bias + wake + one closed cell, with its ports and subcircuit name as
+  before; stailgm_core is the same with the cell's loops open, for the stability bench. The column
+  (spice/stailgm_column.spice) is bias + wake + kit buffers on the wake lines + eight closed cells.
+
+"CI run" is the clean-clone run named in the README; "scratch" runs are single benches under ``signoff sim``,
+recorded in doc/design_notes.rst ("The split and the column").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 5 32 28
+
+   * - id
+     - failing case
+     - sev
+     - fix, or the reason for none
+     - covered by
+   * - C1
+     - a cell's local bias woken with no fast path slews PBIAS, then NBIAS, in series: IT within 1% 571 ns after
+       SLEEP
+     - S
+     - judged by charge over current: each cell's local bias has a fast path of its own leg while FAST. PBIAS
+       slices: 8 units of its diode MPD on VDDA, fed by IBF (8 IB), tied to PBIAS; NBIAS slices: 10 copies of the
+       replica leg (MPN, MND as drawn) on VDD, their gate line PY a diode line of 10 MPD units on IBY (10 IB), tied
+       to NBIAS. Each line then slews on 9 and 11 times its own current, at the level that its drawn devices
+       hold; both end with the clamp's release. Attempts with the review's literal shape (slices on the PBIAS line
+       only, short slices, FAST ending early) are recorded in the design notes
+     - rows wakeup and ready_settled (macro, five corners), column_wakeup (column, five corners); scratch deck
+       timings in the design notes
+   * - C2
+     - the only bias interface is IB; copying the fast-path slices a cell costs devices, area and current
+     - M
+     - the fast-current interface is named: IBF_i and IBY_i, outputs of the bias block on FGN, on only while
+       FAST; the cell's slices are local. Budget a cell (datasheet, "The column"): 64 uA (IBF) through the
+       header and 80 + about 250 uA (IBY, NBIAS slices) from VDD while FAST; the slices' gate area is in the
+       datasheet's budget
+     - datasheet, "The column"; rows column_wakeup, column_active
+   * - C3
+     - the per-macro active-current row cannot hold for a column
+     - S
+     - the macro keeps active_current; the column has project row column_active: the column's supply over eight
+     - rows active_current (macro), column_active (column, tt)
+   * - C4
+     - IB's matching against NCORE's wake
+     - M
+     - target sigma 3% an output: one unit of MN1 (W=4 L=1, sigma about 2.6%); NCORE is on the fast path (the
+       fast copy joined to it while FAST), so the eight outputs' gates do not slow the wake
+     - column_gain_spread (8 seeds, printed); rows column_wakeup, wakeup
+   * - C5
+     - four EN phases of the column in one process exceed the per-run limit
+     - M
+     - one column wake bench at the macro's worst phase; the four-phase sweep stays on the macro
+     - row column_wakeup; make target for the four phases (README)
+   * - C6
+     - the column at every row costs more than all of CI
+     - M
+     - CI runs the short set (one-phase wake and bandwidth at five corners, per-tap linearity from one ramp,
+       the dot product's fixed vectors, power-down at ff hot, active at tt, one aggressor, 8 seeds at tt); the
+       long records are make targets with their results in the README
+     - signoff/stailgm_column.toml; README (CI time, long records)
+   * - C7
+     - the bus hides each cell's law and gain
+     - M
+     - stailgm_column_cells has each cell's outputs on its own ports; the benches read each tap through the
+       bench's own meters and the buses after them, and judge per-cell rows against the cell's own full scale
+     - rows column_linearity, column_wakeup; benches/column_fixture.spice
+   * - C8
+     - the wake judged on the bus hides a slow cell
+     - M
+     - the figure is the worst over the eight taps (1% of each cell's full scale) and the buses (1% of the
+       column's), the input vector stated in the bench
+     - row column_wakeup
+   * - C9
+     - the column's bandwidth and wake were planned at three corners only
+     - M
+     - wake and bandwidth at the five corners; the dot product at every corner of the locked file
+     - rows column_wakeup, column_bandwidth, column_dot_corners
+   * - C10
+     - one bias for both N = 1 and N = 8 leaves seven outputs in the macro
+     - M
+     - one bias leaf with eight outputs of each kind; the macro ties the seven unused drains to VSS (datasheet);
+       the column's start-up on a reduced deck of the bias block and the eight cells' local bias legs
+     - rows active_current (macro), column_startup
+   * - C11
+     - a cell that closes its mirror loops inside cannot be broken by the stability row
+     - M
+     - stailgm_cell keeps the four loop ports open; stailgm_cell_closed closes them for the macro and the
+       column; the stability benches break them on the open cell
+     - rows stability (macro), column_stability (cells 1 and 8)
+   * - C12
+     - the refactor's hidden work: model decks, fault patches, probes and nodesets
+     - M
+     - the model's block decks take the bias block and a cell's local bias through benches/bias_leaf.spice; the
+       start-up fault moved with the start-up into the bias block (startup_gate_vdd: its gate on VDD) and the
+       other patches still apply; every hierarchical probe and the done-state and follower-loop nodesets were
+       moved to the new hierarchy, and the column has follower-loop nodesets for each cell
+     - CI run: every macro configuration's rows and faults; the column's DC rows' run logs (no gmin stepping)
+   * - C13
+     - per-cell feedthrough terms a_i X_i and b_i Y_i that a column offset trim cannot remove
+     - M
+     - printed per cell from the column's mismatch runs; a per-cell X-offset trim and gain trim are later work
+     - column_dot_mismatch (8 seeds, a_i and b_i printed); datasheet, "The column" (accuracy budget)
+   * - C14
+     - the column's offset and gain against temperature after a 27 C trim
+     - M
+     - stated from the macro's offset-after-trim bench per cell and the column's runs; the trim's temperature,
+       range and resolution stated as later work
+     - datasheet, "The column"
+   * - C15
+     - random vectors under-read the systematic residue
+     - M
+     - the dot product is judged on random vectors and a structured set: every cell at each point of the
+       multiply row's 5 x 5 grid, single-cell four-point sets, sign patterns
+     - rows column_dot_typical, column_dot_corners
+   * - C16
+     - a gain trim by IB is weak
+     - M
+     - no gain trim built; the datasheet names the output mirror ratio (one code for both sides) as the gain
+       trim to build
+     - datasheet, "The column"
+   * - C17
+     - headroom read at the macro fixture's output level, not the bus's
+     - L
+     - the column's buses sit in the column's diodes (benches/column_fixture.spice, sized for eight cells); the
+       bus is a 4 um metal-3 estimate (6 Ohm a 200 um segment)
+     - column benches' bus levels (datasheet, "The column")
+   * - C18
+     - cross-talk as defined cannot fail; the victim's state was unset
+     - L
+     - victim at X = Y = +200 mV, aggressor steps in X and in Y, route coupling of neighbouring cells' inputs
+       estimated in stailgm_column_routes
+     - project row column_crosstalk
