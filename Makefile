@@ -138,3 +138,52 @@ build/kit/sky130_fd_sc_hd__dfrtp_1.spice: $(SEQ_KIT_SPICE)
 	@test $$(grep -c '^X' $@) = 28 || { echo "$@: expected the kit's 28 devices"; exit 1; }
 # the extraction's match reads that schematic
 build/extracted/seq_cells.done: build/kit/sky130_fd_sc_hd__dfrtp_1.spice
+
+# --- column DC rows (signoff/column_dc.toml) ---
+# The dot product's vectors from the fixed seed, as the column_dot deck's include.
+all: build/column/dot_vectors.spice
+build/column/dot_vectors.spice: stailgm_meas/column.py stailgm_meas/config.py
+	python3 -m stailgm_meas.column vectors $@
+
+# The dot product's long record (design review C6): 500 fixed-seed random vectors and the structured set, 30
+# mismatch samples at tt; not run by CI. The configuration is written here, as ready-mismatch's is. Results go to
+# build/column_dot_long/.
+COLUMN_DOT_LONG_RANDOM := 500
+COLUMN_JOBS ?= 2
+build/column/dot_vectors_long.spice: stailgm_meas/column.py stailgm_meas/config.py
+	python3 -m stailgm_meas.column vectors $@ --random $(COLUMN_DOT_LONG_RANDOM)
+
+.PHONY: column-dot-long
+column-dot-long: all build/column/dot_vectors_long.spice
+	@mkdir -p build/column_dot_long
+	printf '%s\n' 'include = ["signoff/stailgm_column.limits.toml", "signoff/column_cells.toml"]' \
+	  '[[bench]]' 'name = "column_dot_long"' 'deck = "benches/column_dot_long.sp"' \
+	  'post = "python3 -m stailgm_meas.post column_dot --random $(COLUMN_DOT_LONG_RANDOM)"' \
+	  '[[spec]]' 'name = "column_dot_long"' 'figure = "column_dot_long.error_pct_col_fs"' 'max = 2' \
+	  'unit = "% of the column FS"' 'samples = 30' 'corners = ["tt"]' 'stretch = true' \
+	  'reason = "a record of the dot product per part at typical"' \
+	  '[[spec]]' 'name = "column_gain_spread_long"' 'figure = "column_dot_long.gain_spread_pct"' 'min = 0' \
+	  'max = 10' 'samples = 30' 'corners = ["tt"]' 'stretch = true' 'reason = "the record'"'"'s gain spread"' \
+	  > build/column_dot_long/column_dot_long.toml
+	signoff sim build/column_dot_long/column_dot_long.toml column_dot_long --corner tt --samples 30 \
+	  -j $(COLUMN_JOBS) --out build/column_dot_long/tt > build/column_dot_long/tt.log 2>&1; \
+	  cat build/column_dot_long/tt.log
+	@for run in build/column_dot_long/tt/spec/column_dot_long/tt build/column_dot_long/tt/spec/column_dot_long/tt_sample_*; do \
+	  grep -q 'error_pct_col_fs' $$run/post.log 2>/dev/null || { echo "column-dot-long: $$run gave no figure"; exit 1; }; \
+	done
+
+# Cross-talk at every aggressor position (design review C6, C18): each cell the victim of each neighbour, and
+# victim cell 4 against every other cell (those farther off couple through the bias and the buses only), at tt
+# and ff_hot; not run by CI. Runs and their logs go to build/column_crosstalk/.
+COLUMN_CROSSTALK_PAIRS := 1:2 2:1 2:3 3:2 3:4 4:3 4:5 5:4 5:6 6:5 6:7 7:6 7:8 8:7 4:1 4:2 4:6 4:7 4:8
+COLUMN_CROSSTALK_CORNERS ?= tt ff_hot
+.PHONY: column-crosstalk-all
+column-crosstalk-all: all
+	@mkdir -p build/column_crosstalk
+	@for corner in $(COLUMN_CROSSTALK_CORNERS); do for pair in $(COLUMN_CROSSTALK_PAIRS); do \
+	  victim=$${pair%%:*}; aggressor=$${pair#*:}; out=build/column_crosstalk/$${corner}_v$${victim}_a$${aggressor}; \
+	  echo "$$out"; done; done | xargs -P $(COLUMN_JOBS) -I{} sh -c 'run={}; name=$${run##*/}; corner=$${name%_v*}; \
+	  pair=$${name##*_v}; victim=$${pair%_a*}; aggressor=$${pair#*_a}; \
+	  signoff sim signoff/stailgm_column.toml column_crosstalk --corner $$corner --samples 0 -j 1 \
+	    --at victim=$$victim --at aggressor=$$aggressor --out $$run > $$run.log 2>&1; \
+	  echo "$$run: $$(grep -o "crosstalk_pct_fs=[^,]*" $$run.log || echo no figure)"'

@@ -50,3 +50,25 @@ WAKE_FS_TOL = 0.03  # record end within 3% of the on-state full scale, else the 
 WAKE_MIN_HOLD = 0.1  # in-band share of the record after EN needed to call it settled
 CLAMP_BEFORE_READY = 50e-9  # the clamp opens two 20 ns clock edges before READY: judge it shut up to here
 PM_MAX_DC_PHASE_DEG = 30.0  # T's phase at the lowest frequency; near 180 means positive feedback
+
+# The column (stailgm_column_cells): eight cells, each read at its own tap and on the buses.
+COLUMN_CELLS = 8
+COLUMN_LINEARITY_FILE = "column_linearity.txt"
+COLUMN_LINEARITY_COLUMNS = ("x", "bus") + tuple(f"tap{i}" for i in range(1, COLUMN_CELLS + 1))
+COLUMN_DOT_FILE = "column_dot.txt"
+COLUMN_DOT_COLUMNS = ("time",) + (tuple(f"x{i}" for i in range(1, COLUMN_CELLS + 1))
+                      + tuple(f"y{i}" for i in range(1, COLUMN_CELLS + 1))
+                      + ("bus",) + tuple(f"tap{i}" for i in range(1, COLUMN_CELLS + 1)))
+COLUMN_DOT_SEED = 20261220  # the dot product's random vectors; fixed, so every run reads the same set
+COLUMN_DOT_RANDOM = 25  # random vectors in CI; the long record (make column-dot-long) takes 500
+COLUMN_DOT_INCLUDE = "build/column/dot_vectors.spice"
+COLUMN_DOT_HOLD = 3e-6  # each vector held 3 us, read at the hold's end (the next edge's start)
+COLUMN_DOT_EDGE = 0.1e-6  # the drivers' edges between vectors
+COLUMN_DOT_EARLY = 2e-6  # a second read this far into each hold: the settling check
+COLUMN_CROSSTALK_FILE = "column_crosstalk.txt"
+COLUMN_CROSSTALK_COLUMNS = ("time", "xa", "ya") + tuple(f"tap{i}" for i in range(1, COLUMN_CELLS + 1))
+COLUMN_CROSSTALK_CELLS_FILE = "column_crosstalk_cells.txt"
+COLUMN_CROSSTALK_CELLS_COLUMNS = ("victim_cell", "aggressor_cell")
+CROSSTALK_LEAD = 1e-9  # a step's window opens this long before its driver's zero crossing
+CROSSTALK_SETTLED = 40e-9  # the settled value: mean over the last 40 ns of each step's window
+CROSSTALK_SETTLED_TOL = 0.05  # that span's own spread, % of the victim's full scale; more is not settled

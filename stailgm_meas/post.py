@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from . import config
+from .column import cell_fits, check_vectors, column_linearity, crosstalk, dot_fit, dot_reads, dot_vectors
 from .measure import (MeasurementError, grid_error, linearity, plane_fit, read_wrdata, steer_law, thd_dbc,
                       worst_phase_margin, worst_wake)
 
@@ -96,6 +97,61 @@ def stability(folder, args):
     return [("phase_margin_deg", worst_phase_margin(loops))]
 
 
+def _no_stepping(folder):
+    # a column point that fell back to gmin or source stepping costs about ten times a converged one (C12)
+    log = folder / "run.log"
+    if log.exists():
+        for line in log.read_text(errors="replace").splitlines():
+            if "gmin stepping" in line or "source stepping" in line:
+                raise MeasurementError(f"{log}: '{line.strip()}': an operating point fell back to stepping")
+
+
+def column_linearity_bench(folder, args):
+    _no_stepping(folder)
+    data = read_wrdata(folder / config.COLUMN_LINEARITY_FILE, config.COLUMN_LINEARITY_COLUMNS)
+    taps = [data[f"tap{i}"] for i in range(1, config.COLUMN_CELLS + 1)]
+    result = column_linearity(data["x"], data["bus"], taps)
+    return ([(name, result[name]) for name in ("dev_pct_fs", "worst_tap", "bus_dev_pct_col_fs", "col_fs",
+                                               "fs_min", "fs_max")]
+            + [(f"dev{i}_pct_fs", dev) for i, dev in enumerate(result["devs"], 1)])
+
+
+def column_dot(folder, args):
+    _no_stepping(folder)
+    data = read_wrdata(folder / config.COLUMN_DOT_FILE, config.COLUMN_DOT_COLUMNS)
+    cells = range(1, config.COLUMN_CELLS + 1)
+    _, want_x, want_y = dot_vectors(random_count=args.random)
+    end, early = dot_reads(data["time"], {name: data[name] for name in config.COLUMN_DOT_COLUMNS[1:]},
+                           want_x.shape[0])
+    x = np.column_stack([end[f"x{i}"] for i in cells])
+    y = np.column_stack([end[f"y{i}"] for i in cells])
+    check_vectors(x, y, want_x, want_y)
+    result = dot_fit(x, y, end["bus"])
+    fits = cell_fits(x, y, [end[f"tap{i}"] for i in cells])
+    # settling: the hold's end against its earlier read, the bus on the column's full scale, taps on their own
+    bus_settle = float(np.max(np.abs(end["bus"] - early["bus"])) / result["col_fs"] * 100)
+    top = int(np.argmax(np.sum(x * y, axis=1)))
+    tap_settle = max(float(np.max(np.abs(end[f"tap{i}"] - early[f"tap{i}"])) / end[f"tap{i}"][top] * 100)
+                     for i in cells)
+    return ([(name, result[name]) for name in ("error_pct_col_fs", "worst_vector", "col_fs", "gain_k")]
+            + [("settle_pct_col_fs", bus_settle), ("settle_tap_pct_fs", tap_settle)]
+            + [(name, fits[name]) for name in ("gain_spread_pct", "xfeed_worst_pct", "yfeed_worst_pct")]
+            + [(f"k{i}", k) for i, k in zip(cells, fits["gains"])]
+            + [(f"xfeed{i}_pct", v) for i, v in zip(cells, fits["xfeed_pct"])]
+            + [(f"yfeed{i}_pct", v) for i, v in zip(cells, fits["yfeed_pct"])])
+
+
+def column_crosstalk(folder, args):
+    _no_stepping(folder)
+    cells = read_wrdata(folder / config.COLUMN_CROSSTALK_CELLS_FILE, config.COLUMN_CROSSTALK_CELLS_COLUMNS)
+    victim, aggressor = (int(round(float(cells[name][0]))) for name in config.COLUMN_CROSSTALK_CELLS_COLUMNS)
+    if not (1 <= victim <= config.COLUMN_CELLS and 1 <= aggressor <= config.COLUMN_CELLS) or victim == aggressor:
+        raise MeasurementError(f"victim {victim} and aggressor {aggressor}: need two cells of 1..{config.COLUMN_CELLS}")
+    data = read_wrdata(folder / config.COLUMN_CROSSTALK_FILE, config.COLUMN_CROSSTALK_COLUMNS)
+    result = crosstalk(data["time"], data["xa"], data["ya"], data[f"tap{victim}"])
+    return [(name, result[name]) for name in ("crosstalk_pct_fs", "x_step_pct_fs", "y_step_pct_fs")]
+
+
 BENCHES = {
     "multiply": multiply,
     "linearity": linearity_bench,
@@ -104,6 +160,9 @@ BENCHES = {
     "thd": thd,
     "wakeup": wakeup,
     "stability": stability,
+    "column_linearity": column_linearity_bench,
+    "column_dot": column_dot,
+    "column_crosstalk": column_crosstalk,
 }
 
 
@@ -120,6 +179,9 @@ def parse_args(argv):
         if name == "wakeup":
             bench.add_argument("--fs-on", type=float,
                                help=f"on-state full scale, instead of {config.WAKEUP_FS_FILE}")
+        if name == "column_dot":
+            bench.add_argument("--random", type=int, default=config.COLUMN_DOT_RANDOM,
+                               help="random vectors in the deck's include")
     return parser.parse_args(argv)
 
 

@@ -1,0 +1,13 @@
+stailgm column dot product: the buses and every tap over the fixed-seed random and structured vectors
+* A quasi-static staircase (build/column/dot_vectors.spice, from stailgm_meas.column by make all): each vector
+* held 3 us and read at the hold's end. A DC point of the whole column from the nodesets takes about 35 s at tt,
+* a transient step about 0.1 s; the transient also keeps the sequencer's latches in their done state.
+.include benches/column_fixture.spice
+.include build/seq/seq_done.spice
+.include benches/column_mirror_nodeset.spice
+.include spice/stailgm_cell.spice
+.include spice/stailgm_column.spice
+.include build/seq/stailgm_wake.spice
+.include build/column/dot_vectors.spice
+.include benches/column_dot_run.spice
+.end

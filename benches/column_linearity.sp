@@ -1,0 +1,64 @@
+stailgm column linearity: all eight X swept -200..+200 mV together at Y = +200 mV, every tap and the buses
+* Quasi-static: a transient ramp of 40 us, 10 mV/us, read every 5 mV (on the macro a 40 us ramp read 0.013% FS
+* over a DC sweep at sf cold). A DC sweep re-solves the whole column at every point: an operating point from the
+* nodesets takes about 35 s at tt, and the sweep's first point fell back to gmin stepping.
+.include benches/column_fixture.spice
+.include build/seq/seq_done.spice
+.include benches/column_mirror_nodeset.spice
+.include spice/stailgm_cell.spice
+.include spice/stailgm_column.spice
+.include build/seq/stailgm_wake.spice
+.option method=gear
+Vxd xd 0 pwl(0 -0.2 40u 0.2)
+Vx1d x1d xd 0
+Vx2d x2d xd 0
+Vx3d x3d xd 0
+Vx4d x4d xd 0
+Vx5d x5d xd 0
+Vx6d x6d xd 0
+Vx7d x7d xd 0
+Vx8d x8d xd 0
+Vy1d y1d 0 0.2
+Vy2d y2d 0 0.2
+Vy3d y3d 0 0.2
+Vy4d y4d 0 0.2
+Vy5d y5d 0 0.2
+Vy6d y6d 0 0.2
+Vy7d y7d 0 0.2
+Vy8d y8d 0 0.2
+Ven en_s 0 {vdd_logic}
+Ren en_s en 1k
+Vclk clk_s 0 0
+Rclk clk_s clk 1k
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(xd) v(ready) v(vlogic) v(xdut.fast_b) v(xdut.clamp_b) i(vmp) i(vmn)
++ i(vtp1) i(vtn1) i(vtp2) i(vtn2) i(vtp3) i(vtn3) i(vtp4) i(vtn4)
++ i(vtp5) i(vtn5) i(vtp6) i(vtn6) i(vtp7) i(vtn7) i(vtp8) i(vtn8)
+op
+if v(ready) < 0.95*v(vlogic)
+  echo "Error: READY is low in the operating point: the sequencer is not in its done state"
+end
+if v(xdut.fast_b) < 0.95*v(vlogic) | v(xdut.clamp_b) < 0.95*v(vlogic)
+  echo "Error: FAST or the output clamp is on in the operating point: the sequencer is not in its done state"
+end
+tran 0.5u 40u 0 0.4u
+if vecmin(v(ready)) < 0.95*vecmax(v(vlogic))
+  echo "Error: READY fell during the ramp"
+end
+linearize v(xd) i(vmp) i(vmn) i(vtp1) i(vtn1) i(vtp2) i(vtn2) i(vtp3) i(vtn3) i(vtp4) i(vtn4) i(vtp5) i(vtn5) i(vtp6) i(vtn6) i(vtp7) i(vtn7) i(vtp8) i(vtn8)
+let x = v(xd)
+let bus = i(vmp) - i(vmn)
+let tap1 = i(vtp1) - i(vtn1)
+let tap2 = i(vtp2) - i(vtn2)
+let tap3 = i(vtp3) - i(vtn3)
+let tap4 = i(vtp4) - i(vtn4)
+let tap5 = i(vtp5) - i(vtn5)
+let tap6 = i(vtp6) - i(vtn6)
+let tap7 = i(vtp7) - i(vtn7)
+let tap8 = i(vtp8) - i(vtn8)
+wrdata column_linearity.txt x bus tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
+.endc
+.end
