@@ -62,9 +62,11 @@ COLUMN_DOT_COLUMNS = ("time",) + (tuple(f"x{i}" for i in range(1, COLUMN_CELLS +
 COLUMN_DOT_SEED = 20261220  # the dot product's random vectors; fixed, so every run reads the same set
 COLUMN_DOT_RANDOM = 25  # random vectors in CI; the long record (make column-dot-long) takes 500
 COLUMN_DOT_INCLUDE = "build/column/dot_vectors.spice"
-COLUMN_DOT_HOLD = 3e-6  # each vector held 3 us, read at the hold's end (the next edge's start)
+# each vector held 1 us, read at the hold's end (the next edge's start): at tt, 1 us holds read within 0.0015%
+# of the column's FS of 3 us holds, and the dot error the same to 0.0004%
+COLUMN_DOT_HOLD = 1e-6
 COLUMN_DOT_EDGE = 0.1e-6  # the drivers' edges between vectors
-COLUMN_DOT_EARLY = 2e-6  # a second read this far into each hold: the settling check
+COLUMN_DOT_EARLY = 0.5e-6  # a second read this far into each hold: the settling check
 COLUMN_CROSSTALK_FILE = "column_crosstalk.txt"
 COLUMN_CROSSTALK_COLUMNS = ("time", "xa", "ya") + tuple(f"tap{i}" for i in range(1, COLUMN_CELLS + 1))
 COLUMN_CROSSTALK_CELLS_FILE = "column_crosstalk_cells.txt"
