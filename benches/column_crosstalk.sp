@@ -50,17 +50,13 @@ set wr_vecnames
 save v(xa) v(ya) v(ready) v(vlogic) v(xdut.fast_b) v(xdut.clamp_b)
 + i(vtp1) i(vtn1) i(vtp2) i(vtn2) i(vtp3) i(vtn3) i(vtp4) i(vtn4)
 + i(vtp5) i(vtn5) i(vtp6) i(vtn6) i(vtp7) i(vtn7) i(vtp8) i(vtn8)
-op
-if v(ready) < 0.95*v(vlogic)
-  echo "Error: READY is low in the operating point: the sequencer is not in its done state"
-end
-if v(xdut.fast_b) < 0.95*v(vlogic) | v(xdut.clamp_b) < 0.95*v(vlogic)
-  echo "Error: FAST or the output clamp is on in the operating point: the sequencer is not in its done state"
-end
 * step cap 2 ns: the edges are breakpoints, and the truncation-error control takes fine steps through them
 tran 0.1n $&t_stop 0 2n
 if vecmin(v(ready)) < 0.95*vecmax(v(vlogic))
-  echo "Error: READY fell during the steps"
+  echo "Error: READY is low in the record: the sequencer is not in its done state"
+end
+if vecmin(v(xdut.fast_b)) < 0.95*vecmax(v(vlogic)) | vecmin(v(xdut.clamp_b)) < 0.95*vecmax(v(vlogic))
+  echo "Error: FAST or the output clamp is on in the record: the sequencer is not in its done state"
 end
 let xa = v(xa)
 let ya = v(ya)

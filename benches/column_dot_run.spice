@@ -1,5 +1,6 @@
 * The dot product's drive and analysis, shared by column_dot.sp and column_dot_long.sp (their vector includes
-* differ): EN high, CLK held, the staircase from the operating point at the first vector.
+* differ): EN high, CLK held, the staircase from the operating point at X = Y = 0 (no explicit op: the
+* transient solves its own).
 .option method=gear
 Ven en_s 0 {vdd_logic}
 Ren en_s en 1k
@@ -14,17 +15,13 @@ save v(ready) v(vlogic) v(xdut.fast_b) v(xdut.clamp_b) i(vmp) i(vmn)
 + v(y1d) v(y2d) v(y3d) v(y4d) v(y5d) v(y6d) v(y7d) v(y8d)
 + i(vtp1) i(vtn1) i(vtp2) i(vtn2) i(vtp3) i(vtn3) i(vtp4) i(vtn4)
 + i(vtp5) i(vtn5) i(vtp6) i(vtn6) i(vtp7) i(vtn7) i(vtp8) i(vtn8)
-op
-if v(ready) < 0.95*v(vlogic)
-  echo "Error: READY is low in the operating point: the sequencer is not in its done state"
-end
-if v(xdut.fast_b) < 0.95*v(vlogic) | v(xdut.clamp_b) < 0.95*v(vlogic)
-  echo "Error: FAST or the output clamp is on in the operating point: the sequencer is not in its done state"
-end
 * step cap 0.5 us within the holds; the edges are breakpoints, stepped finely by the truncation-error control
 tran 0.1u $&dot_stop 0 0.5u
 if vecmin(v(ready)) < 0.95*vecmax(v(vlogic))
-  echo "Error: READY fell during the staircase"
+  echo "Error: READY is low in the record: the sequencer is not in its done state"
+end
+if vecmin(v(xdut.fast_b)) < 0.95*vecmax(v(vlogic)) | vecmin(v(xdut.clamp_b)) < 0.95*vecmax(v(vlogic))
+  echo "Error: FAST or the output clamp is on in the record: the sequencer is not in its done state"
 end
 let x1 = v(x1d)
 let x2 = v(x2d)

@@ -1,7 +1,8 @@
 stailgm column linearity: all eight X swept -200..+200 mV together at Y = +200 mV, every tap and the buses
-* Quasi-static: a transient ramp of 40 us, 10 mV/us, read every 5 mV (on the macro a 40 us ramp read 0.013% FS
-* over a DC sweep at sf cold). A DC sweep re-solves the whole column at every point: an operating point from the
-* nodesets takes about 35 s at tt, and the sweep's first point fell back to gmin stepping.
+* Quasi-static: from the operating point at X = 0 (at X = -200 mV it fell back to gmin stepping at sf cold), X
+* goes to -200 mV in 2 us, holds 1 us, then ramps to +200 mV in 40 us, 10 mV/us, read every 5 mV (on the macro a
+* 40 us ramp read 0.013% FS over a DC sweep at sf cold). A DC sweep re-solves the whole column at every point:
+* about 35 s a point at tt from the nodesets, and its first point fell back to gmin stepping.
 .include benches/column_fixture.spice
 .include build/seq/seq_done.spice
 .include benches/column_mirror_nodeset.spice
@@ -9,7 +10,7 @@ stailgm column linearity: all eight X swept -200..+200 mV together at Y = +200 m
 .include spice/stailgm_column.spice
 .include build/seq/stailgm_wake.spice
 .option method=gear
-Vxd xd 0 pwl(0 -0.2 40u 0.2)
+Vxd xd 0 pwl(0 0 2u -0.2 3u -0.2 43u 0.2)
 Vx1d x1d xd 0
 Vx2d x2d xd 0
 Vx3d x3d xd 0
@@ -37,16 +38,13 @@ set wr_vecnames
 save v(xd) v(ready) v(vlogic) v(xdut.fast_b) v(xdut.clamp_b) i(vmp) i(vmn)
 + i(vtp1) i(vtn1) i(vtp2) i(vtn2) i(vtp3) i(vtn3) i(vtp4) i(vtn4)
 + i(vtp5) i(vtn5) i(vtp6) i(vtn6) i(vtp7) i(vtn7) i(vtp8) i(vtn8)
-op
-if v(ready) < 0.95*v(vlogic)
-  echo "Error: READY is low in the operating point: the sequencer is not in its done state"
-end
-if v(xdut.fast_b) < 0.95*v(vlogic) | v(xdut.clamp_b) < 0.95*v(vlogic)
-  echo "Error: FAST or the output clamp is on in the operating point: the sequencer is not in its done state"
-end
-tran 0.5u 40u 0 0.4u
+* saved from 3 us on, so linearize reads the ramp every 0.5 us from its start
+tran 0.5u 43u 3u 0.4u
 if vecmin(v(ready)) < 0.95*vecmax(v(vlogic))
-  echo "Error: READY fell during the ramp"
+  echo "Error: READY is low in the record: the sequencer is not in its done state"
+end
+if vecmin(v(xdut.fast_b)) < 0.95*vecmax(v(vlogic)) | vecmin(v(xdut.clamp_b)) < 0.95*vecmax(v(vlogic))
+  echo "Error: FAST or the output clamp is on in the record: the sequencer is not in its done state"
 end
 linearize v(xd) i(vmp) i(vmn) i(vtp1) i(vtn1) i(vtp2) i(vtn2) i(vtp3) i(vtn3) i(vtp4) i(vtn4) i(vtp5) i(vtn5) i(vtp6) i(vtn6) i(vtp7) i(vtn7) i(vtp8) i(vtn8)
 let x = v(xd)

@@ -80,33 +80,38 @@ def dot_vectors(seed=config.COLUMN_DOT_SEED, random_count=config.COLUMN_DOT_RAND
     return labels, np.array(xs), np.array(ys)
 
 
-def write_dot_include(path, labels, x, y, hold=config.COLUMN_DOT_HOLD, edge=config.COLUMN_DOT_EDGE):
-    """The deck's include: each cell's X and Y drivers (Vx{i}d, Vy{i}d) as a staircase, vector n held from
-    n hold to (n + 1) hold after an edge of `edge`; .csparam dot_stop, the record's end, for the transient."""
+def write_dot_include(path, labels, x, y, hold=config.COLUMN_DOT_HOLD, edge=config.COLUMN_DOT_EDGE,
+                      start=config.COLUMN_DOT_START):
+    """The deck's include: each cell's X and Y drivers (Vx{i}d, Vy{i}d) as a staircase, every input at 0 until
+    `start`, then vector n held from start + n hold to start + (n + 1) hold after an edge of `edge`; .csparam
+    dot_stop, the record's end, for the transient."""
     count, cells = x.shape
     lines = [f"* the column_dot vectors, {count} of them, written by stailgm_meas.column: index, label",
              *(f"* {n} {label}" for n, label in enumerate(labels)),
-             f".csparam dot_stop={count * hold:.9g}"]
+             f".csparam dot_stop={start + count * hold:.9g}"]
     for name, values in (("x", x), ("y", y)):
         for i in range(cells):
-            points = [f"0 {values[0, i]:.6f}"]
-            for n in range(1, count):
-                points.append(f"{n * hold:.9g} {values[n - 1, i]:.6f} {n * hold + edge:.9g} {values[n, i]:.6f}")
+            before = np.concatenate([[0.0], values[:, i]])
+            points = ["0 0"]
+            for n in range(count):
+                t = start + n * hold
+                points.append(f"{t:.9g} {before[n]:.6f} {t + edge:.9g} {values[n, i]:.6f}")
             lines.append(f"V{name}{i + 1}d {name}{i + 1}d 0 pwl(")
-            for start in range(0, len(points), 4):
-                tail = ")" if start + 4 >= len(points) else ""
-                lines.append("+ " + " ".join(points[start:start + 4]) + tail)
+            for first in range(0, len(points), 4):
+                tail = ")" if first + 4 >= len(points) else ""
+                lines.append("+ " + " ".join(points[first:first + 4]) + tail)
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def dot_reads(t, columns, count, hold=config.COLUMN_DOT_HOLD, early=config.COLUMN_DOT_EARLY):
-    """Each column of a staircase record read at the end of every hold ((n + 1) hold) and `early` into it
-    (n hold + early): two dicts of arrays of `count` values."""
+def dot_reads(t, columns, count, hold=config.COLUMN_DOT_HOLD, early=config.COLUMN_DOT_EARLY,
+              start=config.COLUMN_DOT_START):
+    """Each column of a staircase record read at the end of every hold (start + (n + 1) hold) and `early` into
+    it (start + n hold + early): two dicts of arrays of `count` values."""
     t = np.asarray(t, dtype=float)
     if t.ndim != 1 or t.size < 2 or np.any(np.diff(t) < 0):
         raise MeasurementError("time is not an increasing vector")
-    ends = hold * np.arange(1, count + 1)
+    ends = start + hold * np.arange(1, count + 1)
     if t[0] > 0 or t[-1] < ends[-1] * (1 - 1e-9):
         raise MeasurementError(f"record spans {t[0]:.4g}..{t[-1]:.4g} s, {count} vectors of {hold:g} s need "
                                f"0..{ends[-1]:.4g} s")

@@ -38,13 +38,14 @@ def test_vectors_sets_and_counts():
 def test_include_holds_every_vector(tmp_path):
     labels, x, y = dot_vectors()
     path = tmp_path / "dot.spice"
-    write_dot_include(path, labels, x, y, hold=3e-6, edge=0.1e-6)
+    write_dot_include(path, labels, x, y, hold=3e-6, edge=0.1e-6, start=1e-6)
     text = path.read_text()
-    assert f".csparam dot_stop={x.shape[0] * 3e-6:.9g}" in text
+    assert f".csparam dot_stop={1e-6 + x.shape[0] * 3e-6:.9g}" in text
     body = text.split("Vx2d x2d 0 pwl(")[1].split("Vx3d")[0].replace("+", " ").replace(")", " ").split()
     times, values = np.array(body[0::2], dtype=float), np.array(body[1::2], dtype=float)
-    # the value at each hold's end is that vector's, and the edges are 0.1 us
-    ends = 3e-6 * np.arange(1, x.shape[0] + 1)
+    # 0 up to the start, then the value at each hold's end is that vector's, and the edges are 0.1 us
+    assert np.all(values[times <= 1e-6] == 0)
+    ends = 1e-6 + 3e-6 * np.arange(1, x.shape[0] + 1)
     assert np.array_equal(np.interp(ends - 1e-9, times, values), x[:, 1])
     assert np.allclose(np.diff(times)[1::2], 0.1e-6)
 
@@ -195,11 +196,13 @@ def test_crosstalk_refuses_unsettled_or_stepless_records():
         crosstalk(t, xa, ya, -tap)
 
 
-def _write_dot_run(folder, x, y, bus, taps, hold=config.COLUMN_DOT_HOLD, edge=config.COLUMN_DOT_EDGE):
-    """A staircase record as the deck writes it: each vector flat from its edge's end to its hold's end."""
+def _write_dot_run(folder, x, y, bus, taps, hold=config.COLUMN_DOT_HOLD, edge=config.COLUMN_DOT_EDGE,
+                   start=config.COLUMN_DOT_START):
+    """A staircase record as the deck writes it: each vector flat from its edge's end to its hold's end (the
+    start at zero input left out: the post reads the holds only)."""
     count = x.shape[0]
     index = [0] + [n for n in range(count) for _ in range(2)]
-    time = [0.0] + [t for n in range(count) for t in (n * hold + edge, (n + 1) * hold)]
+    time = [0.0] + [start + t for n in range(count) for t in (n * hold + edge, (n + 1) * hold)]
     columns = {"time": np.array(time)}
     columns.update({f"x{i + 1}": x[index, i] for i in range(CELLS)})
     columns.update({f"y{i + 1}": y[index, i] for i in range(CELLS)})
@@ -269,10 +272,10 @@ def test_dot_reads_end_and_early():
     t = np.linspace(0, 3 * hold, 3001)
     step = (np.ceil(t / hold - 1e-9) - 1).clip(min=0)  # vector n up to and at (n + 1) hold, as the deck's
     settling = step + 0.01 * np.exp(-(t - step * hold) / 0.5e-6)  # each hold's value plus a decaying tail
-    end, at_early = dot_reads(t, {"out": settling}, 3, hold=hold, early=early)
+    end, at_early = dot_reads(t, {"out": settling}, 3, hold=hold, early=early, start=0)
     assert end["out"] == pytest.approx([0.01 * np.exp(-6), 1 + 0.01 * np.exp(-6), 2 + 0.01 * np.exp(-6)],
                                        abs=1e-9)
     assert at_early["out"] == pytest.approx([0.01 * np.exp(-4), 1 + 0.01 * np.exp(-4), 2 + 0.01 * np.exp(-4)],
                                             abs=1e-5)
     with pytest.raises(MeasurementError, match="record spans"):
-        dot_reads(t, {"out": settling}, 4, hold=hold, early=early)
+        dot_reads(t, {"out": settling}, 3, hold=hold, early=early, start=1e-6)
