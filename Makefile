@@ -146,8 +146,9 @@ build/column/dot_vectors.spice: stailgm_meas/column.py stailgm_meas/config.py
 	python3 -m stailgm_meas.column vectors $@
 
 # The dot product's long record (design review C6): 500 fixed-seed random vectors and the structured set, 30
-# mismatch samples at tt; not run by CI. The configuration is written here, as ready-mismatch's is. Results go to
-# build/column_dot_long/.
+# mismatch samples at tt; not run by CI. A run is about 6 times column_dot's 90 vectors (8-9 minutes on a loaded
+# machine), so about 50 minutes, and the record about 26 core-hours. The configuration is written here, as
+# ready-mismatch's is. Results go to build/column_dot_long/.
 COLUMN_DOT_LONG_RANDOM := 500
 COLUMN_JOBS ?= 2
 build/column/dot_vectors_long.spice: stailgm_meas/column.py stailgm_meas/config.py
@@ -158,7 +159,7 @@ column-dot-long: all build/column/dot_vectors_long.spice
 	@mkdir -p build/column_dot_long
 	printf '%s\n' 'include = ["signoff/stailgm_column.limits.toml", "signoff/column_cells.toml"]' \
 	  '[[bench]]' 'name = "column_dot_long"' 'deck = "benches/column_dot_long.sp"' \
-	  'post = "python3 -m stailgm_meas.post column_dot --random $(COLUMN_DOT_LONG_RANDOM)"' \
+	  'post = "python3 -m stailgm_meas.post column_dot --random $(COLUMN_DOT_LONG_RANDOM)"' 'minutes = 120' \
 	  '[[spec]]' 'name = "column_dot_long"' 'figure = "column_dot_long.error_pct_col_fs"' 'max = 2' \
 	  'unit = "% of the column FS"' 'samples = 30' 'corners = ["tt"]' 'stretch = true' \
 	  'reason = "a record of the dot product per part at typical"' \
@@ -174,7 +175,7 @@ column-dot-long: all build/column/dot_vectors_long.spice
 
 # Cross-talk at every aggressor position (design review C6, C18): each cell the victim of each neighbour, and
 # victim cell 4 against every other cell (those farther off couple through the bias and the buses only), at tt
-# and ff_hot; not run by CI. Runs and their logs go to build/column_crosstalk/.
+# and ff_hot; not run by CI: 38 runs of about 3 minutes. Runs and their logs go to build/column_crosstalk/.
 COLUMN_CROSSTALK_PAIRS := 1:2 2:1 2:3 3:2 3:4 4:3 4:5 5:4 5:6 6:5 6:7 7:6 7:8 8:7 4:1 4:2 4:6 4:7 4:8
 COLUMN_CROSSTALK_CORNERS ?= tt ff_hot
 .PHONY: column-crosstalk-all
