@@ -1,6 +1,6 @@
 * The dot product's drive and analysis, shared by column_dot.sp and column_dot_long.sp (their vector includes
-* differ): EN high, CLK held, the staircase from the operating point at X = Y = 0 (no explicit op: the
-* transient solves its own).
+* differ): EN high, CLK held, the staircase from the operating point at X = 0, Y = +200 mV (no explicit op:
+* the transient solves its own).
 .option method=gear
 Ven en_s 0 {vdd_logic}
 Ren en_s en 1k

@@ -81,25 +81,25 @@ def dot_vectors(seed=config.COLUMN_DOT_SEED, random_count=config.COLUMN_DOT_RAND
 
 
 def write_dot_include(path, labels, x, y, hold=config.COLUMN_DOT_HOLD, edge=config.COLUMN_DOT_EDGE,
-                      start=config.COLUMN_DOT_START):
-    """The deck's include: each cell's X and Y drivers (Vx{i}d, Vy{i}d) as a staircase, every input at 0 until
-    `start`, then vector n held from start + n hold to start + (n + 1) hold after an edge of `edge`; .csparam
-    dot_stop, the record's end, for the transient."""
+                      start=config.COLUMN_DOT_START, start_y=config.COLUMN_DOT_START_Y):
+    """The deck's include: each cell's X and Y drivers (Vx{i}d, Vy{i}d) as a staircase, X at 0 and Y at start_y
+    until `start`, then vector n held from start + n hold to start + (n + 1) hold after an edge of `edge`;
+    .csparam dot_stop, the record's end, for the transient."""
     count, cells = x.shape
     lines = [f"* the column_dot vectors, {count} of them, written by stailgm_meas.column: index, label",
              *(f"* {n} {label}" for n, label in enumerate(labels)),
              f".csparam dot_stop={start + count * hold:.9g}"]
-    for name, values in (("x", x), ("y", y)):
+    for name, values, first in (("x", x, 0.0), ("y", y, start_y)):
         for i in range(cells):
-            before = np.concatenate([[0.0], values[:, i]])
-            points = ["0 0"]
+            before = np.concatenate([[first], values[:, i]])
+            points = [f"0 {first:.6f}"]
             for n in range(count):
                 t = start + n * hold
                 points.append(f"{t:.9g} {before[n]:.6f} {t + edge:.9g} {values[n, i]:.6f}")
             lines.append(f"V{name}{i + 1}d {name}{i + 1}d 0 pwl(")
-            for first in range(0, len(points), 4):
-                tail = ")" if first + 4 >= len(points) else ""
-                lines.append("+ " + " ".join(points[first:first + 4]) + tail)
+            for chunk in range(0, len(points), 4):
+                tail = ")" if chunk + 4 >= len(points) else ""
+                lines.append("+ " + " ".join(points[chunk:chunk + 4]) + tail)
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
 

@@ -67,7 +67,10 @@ COLUMN_DOT_INCLUDE = "build/column/dot_vectors.spice"
 COLUMN_DOT_HOLD = 1e-6
 COLUMN_DOT_EDGE = 0.1e-6  # the drivers' edges between vectors
 COLUMN_DOT_EARLY = 0.5e-6  # a second read this far into each hold: the settling check
-COLUMN_DOT_START = 1e-6  # every input at 0 first, the state the operating point and its nodesets are made in
+# first X = 0, Y = +200 mV on every cell for 1 us: the operating point there solves without gmin stepping at every
+# corner (at X = Y = 0 it fell back to it at ss cold, and the sequencer's latches came out wrong)
+COLUMN_DOT_START = 1e-6
+COLUMN_DOT_START_Y = 0.2
 COLUMN_CROSSTALK_FILE = "column_crosstalk.txt"
 COLUMN_CROSSTALK_COLUMNS = ("time", "xa", "ya") + tuple(f"tap{i}" for i in range(1, COLUMN_CELLS + 1))
 COLUMN_CROSSTALK_CELLS_FILE = "column_crosstalk_cells.txt"

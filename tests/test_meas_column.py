@@ -38,13 +38,15 @@ def test_vectors_sets_and_counts():
 def test_include_holds_every_vector(tmp_path):
     labels, x, y = dot_vectors()
     path = tmp_path / "dot.spice"
-    write_dot_include(path, labels, x, y, hold=3e-6, edge=0.1e-6, start=1e-6)
+    write_dot_include(path, labels, x, y, hold=3e-6, edge=0.1e-6, start=1e-6, start_y=0.2)
     text = path.read_text()
     assert f".csparam dot_stop={1e-6 + x.shape[0] * 3e-6:.9g}" in text
     body = text.split("Vx2d x2d 0 pwl(")[1].split("Vx3d")[0].replace("+", " ").replace(")", " ").split()
     times, values = np.array(body[0::2], dtype=float), np.array(body[1::2], dtype=float)
-    # 0 up to the start, then the value at each hold's end is that vector's, and the edges are 0.1 us
+    # X at 0 up to the start (Y at +200 mV), then the value at each hold's end is that vector's, edges 0.1 us
     assert np.all(values[times <= 1e-6] == 0)
+    y_body = text.split("Vy2d y2d 0 pwl(")[1].split("Vy3d")[0].replace("+", " ").replace(")", " ").split()
+    assert y_body[:4] == ["0", "0.200000", "1e-06", "0.200000"]
     ends = 1e-6 + 3e-6 * np.arange(1, x.shape[0] + 1)
     assert np.array_equal(np.interp(ends - 1e-9, times, values), x[:, 1])
     assert np.allclose(np.diff(times)[1::2], 0.1e-6)
