@@ -1,6 +1,6 @@
 stailgm column dot product: the buses and every tap over the fixed-seed random and structured vectors
 * A quasi-static staircase (build/column/dot_vectors.spice, from stailgm_meas.column by make all): X = 0 and
-* Y = +200 mV for 1 us, then each vector held 1 us after a 0.1 us edge, read at the hold's end and 0.5 us into it (the
+* Y = +200 mV for 1 us, then each vector held 0.4 us after a 0.1 us edge, read at the hold's end and 0.2 us into it (the
 * settling figure). A DC point of the whole column takes about 35 s from the nodesets, a transient step about
 * 0.2 s; the transient also keeps the sequencer's latches in their done state.
 .include benches/column_fixture.spice

@@ -15,8 +15,8 @@ save v(ready) v(vlogic) v(xdut.fast_b) v(xdut.clamp_b) i(vmp) i(vmn)
 + v(y1d) v(y2d) v(y3d) v(y4d) v(y5d) v(y6d) v(y7d) v(y8d)
 + i(vtp1) i(vtn1) i(vtp2) i(vtn2) i(vtp3) i(vtn3) i(vtp4) i(vtn4)
 + i(vtp5) i(vtn5) i(vtp6) i(vtn6) i(vtp7) i(vtn7) i(vtp8) i(vtn8)
-* step cap 0.5 us within the holds; the edges are breakpoints, stepped finely by the truncation-error control
-tran 0.1u $&dot_stop 0 0.5u
+* step cap 0.2 us within the 0.4 us holds; the edges are breakpoints, stepped finely by the truncation-error control
+tran 0.1u $&dot_stop 0 0.2u
 if vecmin(v(ready)) < 0.95*vecmax(v(vlogic))
   echo "Error: READY is low in the record: the sequencer is not in its done state"
 end

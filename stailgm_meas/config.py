@@ -64,9 +64,9 @@ COLUMN_DOT_RANDOM = 25  # random vectors in CI; the long record (make column-dot
 COLUMN_DOT_INCLUDE = "build/column/dot_vectors.spice"
 # each vector held 1 us, read at the hold's end (the next edge's start): at tt, 1 us holds read within 0.0015%
 # of the column's FS of 3 us holds, and the dot error the same to 0.0004%
-COLUMN_DOT_HOLD = 1e-6
+COLUMN_DOT_HOLD = 0.4e-6
 COLUMN_DOT_EDGE = 0.1e-6  # the drivers' edges between vectors
-COLUMN_DOT_EARLY = 0.5e-6  # a second read this far into each hold: the settling check
+COLUMN_DOT_EARLY = 0.2e-6  # a second read this far into each hold: the settling check
 # first X = 0, Y = +200 mV on every cell for 1 us: the operating point there solves without gmin stepping at every
 # corner (at X = Y = 0 it fell back to it at ss cold, and the sequencer's latches came out wrong)
 COLUMN_DOT_START = 1e-6
