@@ -18,6 +18,13 @@ WAKEUP_COLUMNS = ("time", "en", "ready", "out")
 WAKEUP_FS_FILE = "wakeup_fs.txt"
 WAKEUP_FS_COLUMN = "fs_on"
 
+COLUMN_CELLS = 8
+COLUMN_WAKEUP_FILE = "column_wakeup.txt"
+COLUMN_WAKEUP_TAPS = tuple(f"tap{i}" for i in range(1, COLUMN_CELLS + 1))  # each cell's own output
+COLUMN_WAKEUP_COLUMNS = ("time", "en", "ready") + COLUMN_WAKEUP_TAPS + ("bus",)
+COLUMN_WAKEUP_FS_FILE = "column_wakeup_fs.txt"
+COLUMN_WAKEUP_FS_COLUMNS = tuple(f"fs{i}" for i in range(1, COLUMN_CELLS + 1)) + ("fs_bus",)
+
 PLANE_GLOB = "plane_*.txt"  # one file per Y level, any order
 PLANE_COLUMNS = ("x", "y", "out")
 

@@ -12,8 +12,8 @@ from pathlib import Path
 import numpy as np
 
 from . import config
-from .measure import (MeasurementError, grid_error, linearity, plane_fit, read_wrdata, steer_law, thd_dbc,
-                      worst_phase_margin, worst_wake)
+from .measure import (MeasurementError, grid_error, linearity, plane_fit, read_wrdata, ready_delay_ns,
+                      ready_error_pct, steer_law, thd_dbc, wake_ns, worst_phase_margin, worst_wake)
 
 
 def _positive_full_scale(fs):
@@ -85,6 +85,32 @@ def wakeup(folder, args):
     return [(name, worst[name]) for name in ("t_wake_ns", "ready_delay_ns", "ready_error_pct", "clamped_peak_pct")]
 
 
+def column_wakeup(folder, args):
+    """Worst wake over the column's taps, each against its own cell's on-state output, and the buses."""
+    fs_path = folder / config.COLUMN_WAKEUP_FS_FILE
+    fs_data = read_wrdata(fs_path, config.COLUMN_WAKEUP_FS_COLUMNS)
+    if any(fs_data[name].size != 1 for name in config.COLUMN_WAKEUP_FS_COLUMNS):
+        raise MeasurementError(f"{fs_path}: expected one row of on-state outputs")
+    data = read_wrdata(folder / config.COLUMN_WAKEUP_FILE, config.COLUMN_WAKEUP_COLUMNS)
+    t, en, ready = data["time"], data["en"], data["ready"]
+    outputs = list(zip(config.COLUMN_WAKEUP_TAPS + ("bus",), config.COLUMN_WAKEUP_FS_COLUMNS))
+    figures = []
+    for name, fs_name in outputs:
+        fs_on = float(fs_data[fs_name][0])
+        _positive_full_scale(fs_on)
+        try:
+            figures.append((name, wake_ns(t, en, data[name], fs_on), ready_error_pct(t, ready, data[name], fs_on)))
+        except MeasurementError as err:
+            raise MeasurementError(f"{name}: {err}") from None
+    worst = max(range(len(figures)), key=lambda i: figures[i][1])
+    result = [("t_wake_ns", figures[worst][1]),
+              ("worst_output", float(worst + 1)),  # 1..8 a cell's tap, 9 the buses
+              ("ready_delay_ns", ready_delay_ns(t, en, ready)),
+              ("ready_error_pct", max(figure[2] for figure in figures))]
+    result += [(f"t_wake_{name}_ns", wake) for name, wake, _ in figures]
+    return result
+
+
 def stability(folder, args):
     paths = sorted(folder.glob(config.STABILITY_GLOB))
     if not paths:
@@ -103,6 +129,7 @@ BENCHES = {
     "steer": steer,
     "thd": thd,
     "wakeup": wakeup,
+    "column_wakeup": column_wakeup,
     "stability": stability,
 }
 

@@ -1,0 +1,76 @@
+# Row column_wakeup: the worst wake over the eight taps (each against its own cell's on-state output) and the
+# buses (against the column's), through the front end as the bench calls it.
+import math
+
+import numpy as np
+import pytest
+
+from stailgm_meas import config
+from stailgm_meas.measure import write_wrdata
+from stailgm_meas.post import main
+
+NS = 1e-9
+VDD = 1.8
+CELL_FS = [7.0e-6 + 0.1e-6 * i for i in range(config.COLUMN_CELLS)]  # each cell's own full scale
+
+
+def edge(t, at):
+    return np.clip((t - at) / (0.5 * NS), 0, 1) * VDD
+
+
+def write_column(folder, taus_ns, en_at=50 * NS, delay=100 * NS, ready_after=320 * NS, fs_bus=None):
+    """Each tap settles to its cell's full scale with its own time constant after EN + delay; the buses carry
+    the sum. Writes the record and the on-state file as the bench does."""
+    t = np.union1d(np.linspace(0, 800 * NS, 4001), [en_at, en_at + 0.5 * NS, en_at + ready_after])
+    x = np.maximum(t - en_at - delay, 0)
+    columns = {"time": t, "en": edge(t, en_at), "ready": edge(t, en_at + ready_after)}
+    for i, (fs, tau) in enumerate(zip(CELL_FS, taus_ns), 1):
+        columns[f"tap{i}"] = fs * (1 - np.exp(-x / (tau * NS)))
+    columns["bus"] = sum(columns[f"tap{i}"] for i in range(1, config.COLUMN_CELLS + 1))
+    write_wrdata(folder / config.COLUMN_WAKEUP_FILE, columns)
+    on = {f"fs{i}": [fs] for i, fs in enumerate(CELL_FS, 1)}
+    on["fs_bus"] = [sum(CELL_FS) if fs_bus is None else fs_bus]
+    write_wrdata(folder / config.COLUMN_WAKEUP_FS_FILE, on)
+
+
+def figures(capsys):
+    out = capsys.readouterr().out
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines()}
+
+
+def expected_ns(tau_ns, delay_ns=100):
+    return delay_ns + tau_ns * math.log(100) - 0.25  # EN's 50% point is 0.25 ns after its start
+
+
+def test_slow_tap_sets_the_figure(tmp_path, monkeypatch, capsys):
+    # cell 8 slower than the rest: on the buses it is one part in eight, on its tap the whole band
+    taus = [30] * 7 + [60]
+    write_column(tmp_path, taus)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["column_wakeup"]) == 0
+    result = figures(capsys)
+    assert result["t_wake_ns"] == pytest.approx(expected_ns(60), abs=0.1)
+    assert result["worst_output"] == 8
+    assert result["t_wake_tap1_ns"] == pytest.approx(expected_ns(30), abs=0.1)
+    assert result["t_wake_bus_ns"] < result["t_wake_tap8_ns"]
+    assert result["ready_delay_ns"] == pytest.approx(320, abs=0.01)
+
+
+def test_buses_judged_against_their_own_final(tmp_path, monkeypatch, capsys):
+    # the buses' on-state value 2% over their record's end: the buses never settle, the taps do
+    write_column(tmp_path, [30] * 8, fs_bus=1.02 * sum(CELL_FS))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["column_wakeup"]) == 1
+    assert "bus" in capsys.readouterr().err
+
+
+def test_inverted_tap_fails(tmp_path, monkeypatch, capsys):
+    write_column(tmp_path, [30] * 8)
+    on_path = tmp_path / config.COLUMN_WAKEUP_FS_FILE
+    on = {f"fs{i}": [fs] for i, fs in enumerate(CELL_FS, 1)}
+    on["fs3"] = [-CELL_FS[2]]
+    on["fs_bus"] = [sum(CELL_FS)]
+    write_wrdata(on_path, on)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["column_wakeup"]) == 1
+    assert "inverted" in capsys.readouterr().err
