@@ -138,3 +138,14 @@ build/kit/sky130_fd_sc_hd__dfrtp_1.spice: $(SEQ_KIT_SPICE)
 	@test $$(grep -c '^X' $@) = 28 || { echo "$@: expected the kit's 28 devices"; exit 1; }
 # the extraction's match reads that schematic
 build/extracted/seq_cells.done: build/kit/sky130_fd_sc_hd__dfrtp_1.spice
+
+# The column's transient and AC benches. The stability bench instantiates its own column (benches/column_open.spice,
+# cells 1 and 8 with their mirror loops open), so it takes the column fixture without the fixture's instance xdut.
+all: build/bench/column_fixture_open.spice
+build/bench/column_fixture_open.spice: benches/column_fixture.spice
+	@mkdir -p $(@D)
+	@test $$(grep -c '^xdut ' $<) = 1 || { echo "$<: expected one instance xdut"; exit 1; }
+	{ echo "* $< without its instance xdut (and the instance's continuation lines)"; \
+	  awk '/^xdut /{skip = 1; next} skip && /^\+/{next} {skip = 0; print}' $<; } > $@
+	@! grep -q '^xdut\|^+ *en clk' $@ || { echo "$@: the instance is still there"; exit 1; }
+
