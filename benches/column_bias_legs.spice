@@ -1,0 +1,47 @@
+* Reduced column for the start-up bench (design review C10): the sequencer, the wake-line buffers, the bias block
+* and each cell's local bias legs (header, stailgm_localbias, the drawn Y side with MT and its replica), without
+* the core, mirrors, cascode bias and clamp. Instances and routes as in stailgm_column_cells.
+.subckt stailgm_column_bias_legs VDD VDD_LOGIC VSS XQ Y1P Y1N Y2P Y2N Y3P Y3N Y4P Y4N Y5P Y5N Y6P Y6N Y7P Y7N Y8P Y8N
++ EN CLK READY VDDA1 VDDAT1 VDDA2 VDDAT2 VDDA3 VDDAT3 VDDA4 VDDAT4 VDDA5 VDDAT5 VDDA6 VDDAT6 VDDA7 VDDAT7 VDDA8 VDDAT8
+xseq CLK EN READY SLEEP0 SLEEP_B0 FAST0 FAST_B0 CLAMP0 CLAMP_B0 VDD_LOGIC VSS stailgm_wake
+xbuf_sleep SLEEP0 VSS VSS VDD_LOGIC VDD_LOGIC SLEEP sky130_fd_sc_hd__buf_8
+xbuf_sleep_b SLEEP_B0 VSS VSS VDD_LOGIC VDD_LOGIC SLEEP_B sky130_fd_sc_hd__buf_8
+xbuf_fast FAST0 VSS VSS VDD_LOGIC VDD_LOGIC FAST sky130_fd_sc_hd__buf_8
+xbuf_fast_b FAST_B0 VSS VSS VDD_LOGIC VDD_LOGIC FAST_B sky130_fd_sc_hd__buf_8
+* the clamp lines' buffers drive only their routes here (no clamp in this deck)
+xbuf_clamp CLAMP0 VSS VSS VDD_LOGIC VDD_LOGIC CLAMP sky130_fd_sc_hd__buf_8
+xbuf_clamp_b CLAMP_B0 VSS VSS VDD_LOGIC VDD_LOGIC CLAMP_B sky130_fd_sc_hd__buf_8
+xbias VDD VSS SLEEP SLEEP_B FAST FAST_B IB1 IB2 IB3 IB4 IB5 IB6 IB7 IB8 IBF1 IBF2 IBF3 IBF4 IBF5 IBF6 IBF7 IBF8 stailgm_bias
+xleg1 VDD VSS Y1P Y1N IB1 IBF1 SLEEP SLEEP_B FAST FAST_B VDDA1 VDDAT1 stailgm_cell_bias_leg
+xleg2 VDD VSS Y2P Y2N IB2 IBF2 SLEEP SLEEP_B FAST FAST_B VDDA2 VDDAT2 stailgm_cell_bias_leg
+xleg3 VDD VSS Y3P Y3N IB3 IBF3 SLEEP SLEEP_B FAST FAST_B VDDA3 VDDAT3 stailgm_cell_bias_leg
+xleg4 VDD VSS Y4P Y4N IB4 IBF4 SLEEP SLEEP_B FAST FAST_B VDDA4 VDDAT4 stailgm_cell_bias_leg
+xleg5 VDD VSS Y5P Y5N IB5 IBF5 SLEEP SLEEP_B FAST FAST_B VDDA5 VDDAT5 stailgm_cell_bias_leg
+xleg6 VDD VSS Y6P Y6N IB6 IBF6 SLEEP SLEEP_B FAST FAST_B VDDA6 VDDAT6 stailgm_cell_bias_leg
+xleg7 VDD VSS Y7P Y7N IB7 IBF7 SLEEP SLEEP_B FAST FAST_B VDDA7 VDDAT7 stailgm_cell_bias_leg
+xleg8 VDD VSS Y8P Y8N IB8 IBF8 SLEEP SLEEP_B FAST FAST_B VDDA8 VDDAT8 stailgm_cell_bias_leg
+* the column's route estimates; the X pins, unused here, on one node
+xroutes VSS IB1 IBF1 IB2 IBF2 IB3 IBF3 IB4 IBF4 IB5 IBF5 IB6 IBF6 IB7 IBF7 IB8 IBF8 SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B
++ XQ XQ Y1P Y1N XQ XQ Y2P Y2N XQ XQ Y3P Y3N XQ XQ Y4P Y4N XQ XQ Y5P Y5N XQ XQ Y6P Y6N XQ XQ Y7P Y7N XQ XQ Y8P Y8N stailgm_column_routes
+.ends stailgm_column_bias_legs
+
+* One cell's bias legs, as in stailgm_cell: the header, the local bias from IB (slices on IBF while FAST) and the
+* drawn Y side, whose supply pin VDDAT the bench meters from VDDA (MT, the tail, and MPN, its replica). The six
+* tails join only the quad's drains and the sinks, so the sinks carry MT's current.
+.subckt stailgm_cell_bias_leg VDD VSS YP YN IB IBF SLEEP SLEEP_B FAST FAST_B VDDA VDDAT
+xhdr VDD VDDA SLEEP stailgm_header
+xlb VDDA VDD VSS SLEEP SLEEP_B FAST FAST_B IB IBF PBIAS NBIAS stailgm_localbias
+xsteer YP YN TA1 TA2 TA3 TB1 TB2 TB3 NBIAS PBIAS VDDAT VSS stailgm_steer
+* the cell's route estimates on these nets (stailgm_wires_bias, stailgm_wires_local)
+cvdda VDDA VSS 50f
+cnbias NBIAS VSS 40f
+cpbias PBIAS VSS 30f
+cyp YP VSS 15f
+cyn YN VSS 15f
+cib IB VSS 5f
+cibf IBF VSS 5f
+csleep SLEEP VSS 15f
+csleepb SLEEP_B VSS 8f
+cfast FAST VSS 8f
+cfastb FAST_B VSS 8f
+.ends stailgm_cell_bias_leg
