@@ -189,3 +189,14 @@ column-crosstalk-all: all
 	  signoff sim signoff/stailgm_column.toml column_crosstalk --corner $$corner --samples 0 -j 1 \
 	    --at victim=$$victim --at aggressor=$$aggressor --out $$run > $$run.log 2>&1; \
 	  echo "$$run: $$(grep -o "crosstalk_pct_fs=[^,]*" $$run.log || echo no figure)"'
+
+# The column's transient and AC benches. The stability bench instantiates its own column (benches/column_open.spice,
+# cells 1 and 8 with their mirror loops open), so it takes the column fixture without the fixture's instance xdut.
+all: build/bench/column_fixture_open.spice
+build/bench/column_fixture_open.spice: benches/column_fixture.spice
+	@mkdir -p $(@D)
+	@test $$(grep -c '^xdut ' $<) = 1 || { echo "$<: expected one instance xdut"; exit 1; }
+	{ echo "* $< without its instance xdut (and the instance's continuation lines)"; \
+	  awk '/^xdut /{skip = 1; next} skip && /^\+/{next} {skip = 0; print}' $<; } > $@
+	@! grep -q '^xdut\|^+ *en clk' $@ || { echo "$@: the instance is still there"; exit 1; }
+
