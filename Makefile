@@ -145,6 +145,10 @@ build/extracted/seq_cells.done: build/kit/sky130_fd_sc_hd__dfrtp_1.spice
 all: build/column/dot_vectors.spice
 build/column/dot_vectors.spice: stailgm_meas/column.py stailgm_meas/config.py
 	python3 -m stailgm_meas.column vectors $@
+# and the structured set alone, for the mismatch rows' bench (column_dot_cells)
+all: build/column/dot_vectors_cells.spice
+build/column/dot_vectors_cells.spice: stailgm_meas/column.py stailgm_meas/config.py
+	python3 -m stailgm_meas.column vectors $@ --random 0
 
 # The dot product's long record (design review C6): 500 fixed-seed random vectors and the structured set, 30
 # mismatch samples at tt; not run by CI. A run is about 6 times column_dot's 90 vectors (8-9 minutes on a loaded
