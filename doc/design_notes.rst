@@ -1193,3 +1193,74 @@ weak-tail core row): clean-clone runs of .ci/run took 31.2 and 32.3 minutes with
 (its rows 29.4 and 30.5 minutes, the critical path; the one-core chains ended after 20-24 minutes) and 30.9
 minutes at -j 8, where the stailgm_fs chain, slowed by the shared cores, ends last. The -j 8 setting is kept.
 
+
+The split and the column: the bias sent as currents, each cell's own fast path
+------------------------------------------------------------------------------
+
+The macro was split into the shared bias block (stailgm_bias), the cell (stailgm_cell with its local bias,
+stailgm_localbias) and the sequencer, so that the column can put eight cells on one bias (design review C1-C18 in
+doc/design_review.rst). The bias block sends each cell a current IB; the cell makes PBIAS from it in its own diode
+MPD and NBIAS from PBIAS through its drawn replica leg (MPN, the replica halves, MND), so a bias line's gate load
+stays inside its cell and IP/(3 IT) is still a ratio of devices drawn together.
+
+The wake of a cell's local bias. Both lines start from their sleep levels (PBIAS at VDD, NBIAS at VSS) and slew in
+series: NBIAS only gets current once PBIAS is down far enough for MPN to conduct. Attempts, first on a scratch copy
+of the wakeup bench (build/scratch/wk2.sp: one EN phase at 305 ns, X = Y = +200 mV, the bias lines written; ss 1.62
+V 0 C res high unless stated; "at READY" is the output against the on-state full scale at 620 ns, READY 315 ns
+after EN), then on the wakeup bench itself (four EN phases, row ready_settled) and the power-up bench (row
+powerup_output_error):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - attempt
+     - result
+   * - first cut: PBIAS slices (4 units of MPD on IBF, 4 IB, their gate line FGN carrying 8 cells x 4 units of
+       W=8 L=2), NBIAS slices (4 copies of MPN with their gates on the PBIAS slices' line, into 4 copies of MND)
+       on VDDA; IB and the core's NMOS at W=8 L=2
+     - the slices' current port was left unconnected inside the local bias, so IBF took no current (fixed). Then
+       PBIAS reached its level 155 ns after EN and NBIAS 255 ns: the two slew in series and the NBIAS slices'
+       gates (336 um2) load PBIAS
+   * - 8 PBIAS slices with 4 or 8 NBIAS slices
+     - slower: FGN's gate load (8 cells x the slices' units x 16 um2) slows the fast outputs, and 8 NBIAS
+       slices load PBIAS more
+   * - an eight-unit fast copy of the core and a wider FGN switch (W=4), 4 and 4 slices
+     - PBIAS at 95 ns, NBIAS at 195 ns after EN; 0.948 FS at READY
+   * - as the last with FAST ending four edges before the release (the sequencer's fast-end flop, FAST_LEAD = 4,
+       restored from the reverted change of the last revision)
+     - NBIAS still slewing (0.61 of 0.665 V) when FAST ended; 0.957 at READY. Reverted
+   * - short slices (L = 1: MPDF W=3, MPNF W=9.5, MNNF W=18, 8 each; IBF units W=4 L=1)
+     - both lines up 115 ns after EN, but off their levels while FAST: PBIAS +68 mV, NBIAS -13 mV (DC, FAST held,
+       build/scratch/fastop.sp): the kit's short devices do not scale with W/L
+   * - as the last with the widths set on that DC deck (MNNF W=32: NBIAS within 1.1 mV of its drawn level at ss
+       cold, tt and ff hot), IB doubled for a faster PBIAS, the PBIAS slices let go by an RC fade (about 110 ns)
+       before FAST ends, the NBIAS slices' gates on PBIAS
+     - 1.031 at READY at tt, 0.929 at ss cold: when FAST ends, the step of the slices' 200 uA through the header
+       moves PBIAS and NBIAS, which then settle on their own diodes with about 80 ns. Not taken
+   * - the slices' topology of the reference before the split, moved into the cell: PBIAS slices 8 units of MPD
+       on VDDA (IBF, 8 IB); NBIAS slices 10 copies of MPN and MND on VDD, their gate line PY a diode line of 10
+       units of MPD on VDD (IBY, 10 IB), so their 250 uA stays off the header; FAST to the release
+     - scratch deck: 0.994 at READY at tt, 1.0085 at ss cold. Wakeup bench: ready_settled 0.996% at ss cold,
+       0.597 tt, 0.464 sf cold, 0.410 ss hot, 0.677 ff hot; wake-up 282-291 ns; powerup_output_error 1.66% at ss
+       cold (miss), 0.68% at ff hot
+   * - the fast outputs' gate line from the fast copy's NCF instead of NCORE, 3 PBIAS slices
+     - NCORE flat through the hand-over on the scratch deck, but the wakeup bench read 1.67% and the power-up
+       2.75% at ss cold. Not taken
+   * - 12 PBIAS slices
+     - 1.10% at ss cold. Not taken
+   * - the cascode line's fade shortened (RFD L 270 -> 180, 120)
+     - no change on the scratch deck: VCAS rises after the release either way. Not taken
+   * - a 1 pF MIM on NBIAS again, as the reference had it before the split (taken)
+     - ready_settled 0.846% at ss cold and 0.610% at tt; powerup_output_error 1.37% at ss cold, still a miss
+   * - the NBIAS slices' level (MNNF W 2.5 -> 2.47 on the DC deck)
+     - at W=2.5 the slices' DC level is already within 0.09-0.19 mV of the drawn one at five corners (W=2.47
+       +0.4 to +0.7 mV). The residue at READY is dynamic: NBIAS is 0.3-0.4 mV low when FAST ends, pulled by the
+       mirrors' turn-on through VDDA, and then settles on MND alone with about 60 ns. Not changed
+
+The wake is met at the nominal corners, but with less margin than before the split (ready_settled 0.53% at ss
+cold then), and the power-up's output error at ss cold is not met (signoff/pending). The slow part is MND's own
+time constant after the hand-over, about 60 ns at ss cold, against READY 40 ns after FAST ends: a fast path can
+only bring NBIAS close, and what it leaves decays on the drawn diode. Not tried for lack of time: a wider replica
+leg in the drawn Y side (about three times MND's current, a shorter time constant, about 50 uA more a cell), and
+FAST ending an edge after the release (the NBIAS slices would hold NBIAS through the clamp's release).
