@@ -40,8 +40,8 @@ end
 let worst = -10
 let worst0 = -10
 * p+ in VDDA wells: cascode-bias diode and its source, mirror drains and sources, the Y side's MPN drain (QSR),
-* quad tail, the NBIAS slices' MPNF drains (QF), the PBIAS diode's drain (IB) and its slices' (IBF)
-foreach node xcell.xc.vcas xcell.xc.xcas.cn xcell.xc.dp xcell.xc.dn xcell.xc.xmirp.a xcell.xc.xmirp.b xcell.xc.xmirn.a xcell.xc.xmirn.b xcell.xc.xsteer.qsr xcell.xc.xsteer.qs xcell.xc.xlb.qf ib ibf
+* quad tail, the PBIAS diode's drain (IB) and its slices' (IBF); the NBIAS slices' MPNF are in VDD's wells
+foreach node xcell.xc.vcas xcell.xc.xcas.cn xcell.xc.dp xcell.xc.dn xcell.xc.xmirp.a xcell.xc.xmirp.b xcell.xc.xmirn.a xcell.xc.xmirn.b xcell.xc.xsteer.qsr xcell.xc.xsteer.qs ib ibf
   let fwd = v(xdut.{$node}) - vdda
   if vecmax(fwd) > worst
     let worst = vecmax(fwd)

@@ -112,8 +112,8 @@ let off = 10*(asleep - 1)
 let vdda = v(xdut.xcell.xc.vdda)
 let worst = -10
 * p+ in VDDA wells: cascode-bias diode and its source, mirror drains and sources, the Y side's MPN drain (QSR),
-* quad tail, the NBIAS slices' MPNF drains (QF), the PBIAS diode's drain (IB) and its slices' (IBF)
-foreach node xcell.xc.vcas xcell.xc.xcas.cn xcell.xc.dp xcell.xc.dn xcell.xc.xmirp.a xcell.xc.xmirp.b xcell.xc.xmirn.a xcell.xc.xmirn.b xcell.xc.xsteer.qsr xcell.xc.xsteer.qs xcell.xc.xlb.qf ib ibf
+* quad tail, the PBIAS diode's drain (IB) and its slices' (IBF); the NBIAS slices' MPNF are in VDD's wells
+foreach node xcell.xc.vcas xcell.xc.xcas.cn xcell.xc.dp xcell.xc.dn xcell.xc.xmirp.a xcell.xc.xmirp.b xcell.xc.xmirn.a xcell.xc.xmirn.b xcell.xc.xsteer.qsr xcell.xc.xsteer.qs ib ibf
   let fwd = (v(xdut.{$node}) - vdda)*asleep + off
   if vecmax(fwd) > worst
     let worst = vecmax(fwd)

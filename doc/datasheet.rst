@@ -472,6 +472,48 @@ Offset, feedthrough, supply and noise
   (0.21%), the same as at 1 MHz (-52.9 dBc): the distortion is static, from the weak cell that still conducts at
   Y = full scale (cell B alone -59.2 dBc in the design review's run). The paper states under 0.18% at 0.5 Vpp.
 
+The bias block, the cell and the column
+--------------------------------------
+
+The macro is three blocks, each one netlist shared with the column: the bias block stailgm_bias
+(xschem/stailgm_bias.sch), the cell stailgm_cell (spice/stailgm_cell.spice, with its local bias
+xschem/stailgm_localbias.sch) and the sequencer. The macro stailgm is the bias block, the sequencer and one cell;
+its ports and subcircuit are those of the last revision.
+
+- Bias block, on VDD (always the supply, not a cell's gated VDDA): a PMOS-degenerated beta multiplier (K = 4)
+  with an NMOS cascode on MN2 and a PMOS cascode on MP2, so its own current does not follow VDD; its start-up; a
+  1 pF MIM filter on its NMOS gate line NCORE; an eight-unit copy of the core joined to NCORE while FAST; and for
+  each of eight cells one current output IB (one unit of MN1, about 8 uA at tt, sigma about 2.6% an output) and
+  two fast outputs on FGN, NCORE's copy while FAST: IBF (8 units) and IBY (10 units). The macro uses output 1 of
+  each kind and ties the other seven drains of each kind to VSS: they carry no current.
+- The fast-current interface, a cell: IBF into the cell's PBIAS slices (8 units of its PBIAS diode, on VDDA) and IBY
+  into its NBIAS slices' gate line (10 diode units on VDD), which drives 10 copies of the replica leg (MPN into MND,
+  on VDD) tied to NBIAS. With FAST held high (DC, tt, the bias block and one cell: scratch deck
+  build/scratch/fastop.sp, not committed) the macro draws 500 uA more from VDD than awake with FAST low: the bias
+  block's fast copy, IBF and IBY, and the cell's slices; the column's eight cells were not measured. The slices are
+  about 4,800 um2 of gate a cell by the schematic's sizes, most of it the NBIAS slices' copies of MND (10 x 290
+  um2), drawn as the drawn diode is so that they hold NBIAS where it will be: with FAST held they sit 0.1 mV from
+  the drawn level (tt; 0.09-0.19 mV over five corners before the core's cascodes). After FAST the fast outputs fade
+  over about 100 ns.
+- The cell: the header, the local bias (PBIAS from IB in the diode MPD; NBIAS from PBIAS through the drawn replica
+  leg in the Y side, so IP/(3 IT) is still a ratio of devices drawn together), the Y side and core (drawn), the
+  mirrors with their four loop ports open (stailgm_cell_closed joins them), the cascode bias and the clamp.
+- Supply dependence of IB (scratch deck, the bias block alone into a copy of MPD, 1.6-2.0 V): 13.7%/V at tt, 12-15%/V
+  over corners, against 25%/V with the core uncascoded; what is left is the outputs' own drain effect (their drains
+  follow VDDA through MPD). Full scale against supply (row supply_sensitivity) and the offset after a trim are in
+  the README's table.
+
+The column (spice/stailgm_column.spice): stailgm_column_cells is the bias block, the sequencer, kit buffers
+(sky130_fd_sc_hd__buf_8, extracted from the kit's layout) on the six wake lines, and eight closed cells, each cell's
+outputs on its own ports (OUTP1 OUTN1 ... OUTP8 OUTN8); stailgm_column joins them on two buses to OUTP and OUTN.
+Ports of stailgm_column, in order: VDD VDD_LOGIC VSS X1P X1N Y1P Y1N ... X8P X8N Y8P Y8N EN CLK OUTP OUTN READY.
+The column's NMOS diodes are the tile's and sit in the bench (benches/column_fixture.spice: W=32 L=1 nf=4 each, as
+the macro's fixture, for eight cells' current: the buses then sit at 0.80-0.88 V). Route estimates: each bus a
+4 um metal-3 line, 6 Ohm and 40 fF a 200 um cell pitch, 10 fF between the two buses a pitch; IB, IBF and IBY 20 fF
+a cell of distance; the wake lines 160 fF each; 5 fF from each cell's XN and YN to the next cell's XP and YP.
+
+COLUMN_FIGURES
+
 Plots
 -----
 

@@ -1264,3 +1264,56 @@ time constant after the hand-over, about 60 ns at ss cold, against READY 40 ns a
 only bring NBIAS close, and what it leaves decays on the drawn diode. Not tried for lack of time: a wider replica
 leg in the drawn Y side (about three times MND's current, a shorter time constant, about 50 uA more a cell), and
 FAST ending an edge after the release (the NBIAS slices would hold NBIAS through the clamp's release).
+
+The bias block's core (design review R69, R71, R72). Attempts, each on the macro's benches at tt unless stated (the
+bias block is a schematic); IB against VDD from a scratch deck of the bias block alone into a copy of a cell's
+PBIAS diode, 1.6-2.0 V:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - attempt
+     - result
+   * - the core as split (uncascoded)
+     - IB 25.1%/V at tt (21.8-27.0 over ss cold, ff hot, ss hot); full scale 1.95%/V (row supply_sensitivity)
+   * - cascodes on MN1, MN2 and MP2 (lvt W=4 L=0.5)
+     - IB 16%/V, but MN1 and MN2 in triode at ss 0 C (VDS 0.105 V against Vdsat 0.113). Not taken
+   * - lvt cascodes W=32 L=0.5, and MP1 cascoded from NCORE
+     - IB 13%/V (8.1%/V with MP1's cascode, which only worked with MP1 0.28 V from triode); the wake's READY
+       error 1.38% at ss cold. Not taken
+   * - a 500 kOhm resistor between the core and NCORE, bypassed while FAST (noise)
+     - IB's noise 22.8 -> 17.1 nA rms (scratch), the macro's SNR 47.07 -> 47.42 dB only; the switches' step on
+       NCORE when FAST falls (-1.4 mV) decays slowly: READY error 4.8%. Not taken
+   * - the PMOS cascode on MP2 alone
+     - the wake unchanged, IB 22.7%/V. Not taken
+   * - taken: an NMOS cascode on MN2 (MN2C, lvt W=16 L=0.35 nf=4, gate NCORE) and a PMOS cascode on MP2 (MP2C,
+       lvt W=10 L=0.35, gate PCORE), in the core and in each unit of the fast copy, the degeneration 8% lower for
+       the same IB
+     - IB 13.7%/V at tt (12.3-14.8 over the three corners); full scale 1.60%/V; the offset after a trim over
+       supply alone 0.05-0.20% FS (4 samples; 0.05-0.79% before); PSRR at 1 MHz 0.098 -> 0.058% FS, the 70 MHz
+       peak unchanged (the cell's path, not the bias's: with the bias block on a quiet supply the peak stays);
+       SNR unchanged (47.1 dB): after the split the bias block carries 11% of the output noise power, the
+       output mirrors about 44%. MN2 keeps 40 mV over Vdsat at ss 1.62 V 0 C. The wake: ready_settled 0.865%
+       at ss cold (with the NBIAS MIM), powerup_output_error 1.39%
+   * - not done
+     - the rest of IB's supply dependence is the outputs' own drain effect (their drains follow VDDA through MPD):
+       a cascoded output, or a longer L on the outputs and MN1 together, is the next step
+
+The column's benches. A DC point of the whole column (about 1000 devices and eight follower loops) takes about 35 s
+from the nodesets in signoff's HSPICE mode, and the first point of a DC ramp at X = -200 mV fell back to gmin
+stepping after about 9 minutes, so the linearity and dot-product benches are quasi-static transients, as the macro's
+wake benches are: linearity ramps all eight X inputs together over 40 us from X = 0 (an operating point at X = -200
+mV fell back to gmin stepping at sf cold), read every 5 mV; the dot product is a staircase from X = 0, Y = +200 mV
+(at X = Y = 0 the ss cold operating point fell back to gmin stepping and came out with FAST and CLAMP on, which the
+bench's latch check caught), each vector held 0.4 us after a 0.1 us edge. With 1 us holds the figure read within
+0.0015% of the column's full scale of 3 us holds; the 0.4 us holds were set for CI's time. The cross-talk between
+neighbours is carried by the buses, not the 5 fF route couplings: cells that are not route-coupled move as much as
+the neighbour (tt). The wake bench runs one EN phase, the macro's phase 2 (EN 4.75 ns before a rising CLK edge, so
+the release comes soonest); at ss cold on the first cut the column's phases read within 14 ns of one another. The
+stability bench builds its own column with cells 1 and 8 open (benches/column_open.spice, checked against
+stailgm_column_cells by tests/test_column_open.py) and runs one point, every cell at X = Y = +200 mV, where the P
+and N loops carry the largest and smallest mirror currents; each point costs about 6 minutes. The start-up bench
+runs on a reduced deck (benches/column_bias_legs.spice: the sequencer, buffers, bias block and each cell's header,
+local bias and Y side as its schematic, no core) and meters each Y side's supply pin, which carries MT and its
+replica MPN (3:1 by fingers, one gate).

@@ -840,8 +840,10 @@ recorded in doc/design_notes.rst ("The split and the column").
      - the model's block decks take the bias block and a cell's local bias through benches/bias_leaf.spice; the
        start-up fault moved with the start-up into the bias block (startup_gate_vdd: its gate on VDD) and the
        other patches still apply; every hierarchical probe and the done-state and follower-loop nodesets were
-       moved to the new hierarchy, and the column has follower-loop nodesets for each cell
-     - CI run: every macro configuration's rows and faults; the column's DC rows' run logs (no gmin stepping)
+       moved to the new hierarchy, and the column has follower-loop nodesets for each cell. The column's posts
+       (linearity, dot product, cross-talk) fail when their run fell back to gmin or source stepping; the macro's
+       posts do not check it yet (their run logs are read by hand, README)
+     - CI run: every macro configuration's rows and faults; the column's DC rows' posts
    * - C13
      - per-cell feedthrough terms a_i X_i and b_i Y_i that a column offset trim cannot remove
      - M

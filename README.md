@@ -8,24 +8,30 @@ three nfet_01v8_lvt pairs (W=12 L=11) that share the input through a res_high_po
 The quad (low-VT PMOS, in strong inversion) and its tail MT are drawn with their own NBIAS replica, a third-scale
 copy of the whole Y side, so IP/(3 IT) is a count of fingers drawn together (1.052-1.061 over the corners) and each
 cell's tail is the other side's quad current: the product is linear in Y by the square law (paper, sec. 4).
-Around them: a PMOS-degenerated beta-multiplier reference with start-up and a fast-settle path, low-voltage
-cascode PMOS output mirrors with level-shifted inputs, a PMOS header, an output clamp and a SystemVerilog wake
-sequencer. Supply 1.62 to 1.98 V, 0 to 85 C; X and Y are each +-200 mV differential about 1.03 V and 0.34 V; the
-output is the difference of two currents into the summing column's NMOS diodes.
+The macro is three blocks, each one netlist that an 8-cell column shares: a bias block (a cascoded,
+PMOS-degenerated beta multiplier with start-up, a MIM filter and a fast copy, and eight current outputs IB, one a
+cell, with two fast outputs IBF and IBY a cell while FAST); the cell (header, a local bias that makes PBIAS and
+NBIAS from its own IB with slices of its own leg while FAST, the drawn Y side and core, low-voltage cascode PMOS
+output mirrors with level-shifted inputs, their cascode bias and an output clamp); and a SystemVerilog wake
+sequencer. The macro is the bias block, the sequencer and one cell; spice/stailgm_column.spice puts eight cells on
+one bias block and one sequencer. Supply 1.62 to 1.98 V, 0 to 85 C; X and Y are each +-200 mV differential about
+1.03 V and 0.34 V; the output is the difference of two currents into the summing column's NMOS diodes.
 
 ```
- VDD ─[header, pfet_01v8_hvt]─ VDDA                                   VDD_LOGIC ─ wake sequencer
-                                │                                     CLK, EN ─► OR-type clock gate,
-  reference: beta multiplier, start-up, MIM filter,                              2-flop sync, 4-bit counter,
-  fast-settle path while FAST ─► PBIAS, NBIAS (slices)                    release on edge 14, READY on 16
-                                │                                                 │ SLEEP FAST CLAMP READY
+ VDD ── bias block (on VDD): cascoded beta multiplier, start-up,      VDD_LOGIC ─ wake sequencer
+        MIM filter on NCORE, fast copy joined to NCORE while FAST       CLK, EN ─► OR-type clock gate,
+        ─► IB_1..8 (one a cell), IBF_1..8 and IBY_1..8 (while FAST)               2-flop sync, 4-bit counter,
+                │ currents, not gate lines                                        release on edge 14, READY on 16
+ VDD ─[header, pfet_01v8_hvt]─ VDDA (one a cell)                                          │ SLEEP FAST CLAMP READY
+  local bias: IB ─► MPD ─► PBIAS; PBIAS slices on IBF, NBIAS slices on IBY (their own line PY), while FAST
   Y side (drawn): YP,YN ─► quad, 3 lvt halves a side (W=20 L=4), tail MT (12 fingers, L=3) from PBIAS
      replica: MPN (4 fingers beside MT's) ─► 2 replica halves on YP, YN ─► MND ─► NBIAS
              │ into cell B's 3 tails  │ into cell A's 3 tails   (six sinks, 28 fingers each against MND's 29)
   XP ─ R ─ X1 ─ R ─ X2 ─ R ─ XN   ELTP cell A (drawn): pairs (XP,X1) (X1,X2) (X2,XN); cell B the same
                      │ DP, DN: drains cross-coupled, DP - DN = B - A
-  2 x LV cascode PMOS mirror, input level-shifted by an NMOS follower (local loop, 1.21 pF MIM); cascode bias from a
-  replica leg, its line held near VSS by a fading pull-down while NBIAS comes up
+  2 x LV cascode PMOS mirror, input level-shifted by an NMOS follower (local loop, 1.21 pF MIM, loop ports open
+  in stailgm_cell, joined in stailgm_cell_closed); cascode bias from a replica leg, its line held near VSS by a
+  fading pull-down while NBIAS comes up
         OUTP ◄──┘        └──► OUTN        (clamp OUTP-OUTN until release)
 ```
 
@@ -143,8 +149,8 @@ temperature as the mobility does (the product goes as the square root of both pa
 and is 27% under the last revision's 10.6 uA at tt: the price of the low-VT quad's overdrive (datasheet).
 
 Planted faults, each a patch in tests/faults applied to a copy, all caught in the run above:
-- startup_gate_vdda (the start-up injector's gate on VDDA) fails startup_injector_on, the injector's current at
-  the on-state operating point (78-83% of the reference at every corner).
+- startup_gate_vdd (the start-up injector's gate on VDD in the bias block) fails startup_injector_on, the injector's
+  current at the on-state operating point (78-83% of the reference at every corner).
 - b_tail_fingers (six of each of cell B's sinks' 28 fingers drawn onto VSS in the drawn Y side) fails
   multiply_typical.
 - terminal_count and ready_from_release fail sequencer_bench.
@@ -192,12 +198,15 @@ Open (signoff/pending, doc/design_review.rst R59-R92):
     signoff run signoff/stailgm.toml        # the macro's sign-off at its five corners
     signoff run signoff/stailgm_fs.toml     # the macro's signal-path rows at fs cold and fs hot
     signoff run signoff/stailgm_res.toml    # the same rows at 1.62 V with res/cap low
-    signoff run signoff/stailgm_steer.toml  # the drawn Y side: DRC, LVS, its locked row steer_law (all five: make signoff)
+    signoff run signoff/stailgm_steer.toml  # the drawn Y side: DRC, LVS, its locked row steer_law
+    signoff run signoff/stailgm_column.toml # the 8-cell column on one bias block (all six: make signoff)
     make linearity-mismatch                 # 30 mismatch samples of the macro's linearity at tt and sf_cold (not in CI)
     make mismatch-hot                       # 10 mismatch samples of the plane at ff_hot and ss_hot (not in CI)
     make ready-mismatch                     # 6 mismatch samples of the wake at ss_cold (not in CI)
     make ready-max-clock                    # the wake at 55.6 and 62.5 MHz, ss_cold and sf_cold (not in CI)
     make cm-window                          # headroom and plane at the common-mode windows' ends (not in CI)
+    make column-dot-long                    # the column's dot product, 500 vectors and 30 seeds at tt (not in CI)
+    make column-crosstalk-all               # every neighbour pair's cross-talk at tt and ff_hot (not in CI)
 
 `signoff` is the project's sign-off command and a required tool, with ngspice 45 (with d_cosim and Icarus's
 libvvp), xschem, Magic, OpenVAF, Yosys (read_slang built in), Icarus Verilog, OpenROAD with its flow scripts,
@@ -209,13 +218,13 @@ of SIGNOFF PASS is signed off; SIGNOFF OPEN means all that failed is on the pend
 
 | folder | what |
 |---|---|
-| xschem/ | leaf cells: reference, ELTP core, Y steering, mirror, cascode bias, header, clamp |
+| xschem/ | leaf cells: bias block, a cell's local bias, ELTP core, Y steering, mirror, cascode bias, header, clamp |
 | layout/ | the ELTP core's and the Y side's layouts, Magic Tcl scripts |
 | model/ | the Verilog-A model and its block-simulation decks |
-| spice/stailgm.spice | the top level |
+| spice/ | the macro (stailgm.spice), the cell (stailgm_cell.spice) and the 8-cell column (stailgm_column.spice) |
 | rtl/, seq/ | the wake sequencer, its synthesis, Icarus benches and OpenROAD flow |
 | benches/ | ngspice decks, one for each row |
 | stailgm_meas/ | measurement code (fits, grid error, plane and Y law, THD, band exit, phase margin), the model, ratio and sequencer benches |
 | tests/ | pytest tests of the measurement code; tests/faults: planted faults |
-| signoff/ | the five sign-off configurations (signoff/macro.toml holds the cells and benches that the three macro configurations share), the locked limits and the pending list |
+| signoff/ | the six sign-off configurations (signoff/macro.toml holds the cells and benches that the three macro configurations share; column_cells, column_dc and column_tran the column's), the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes |
