@@ -4,7 +4,7 @@ stailgm datasheet
 Four-quadrant analog multiplier hard macro on SKY130: two three-stage ELTP transconductors steered by a PMOS
 control quad (a folded Gilbert cell), for a power-gated analog inference tile. Figures are from the sign-off runs
 named in the README's results table (``signoff run`` of signoff/stailgm.toml, stailgm_fs.toml, stailgm_res.toml,
-stailgm_core.toml and stailgm_steer.toml): the ELTP core and the Y side are drawn and simulated extracted
+stailgm_core.toml, stailgm_steer.toml and stailgm_column.toml): the ELTP core and the Y side are drawn and simulated extracted
 (capacitance), the other blocks are transistor schematics with junction areas and estimated wire loads, and the
 model rows are from the Verilog-A model. Each figure below says which; scratch runs are named as such.
 
@@ -58,7 +58,7 @@ Ports
      - out
      - CMOS
      - registered; rises two clock edges after the clamp opens (edge 16, about 321 ns after EN at 50 MHz); the
-       output's error from READY on is the project row ready_settled, 0.08-0.53% FS at the five corners
+       output's error from READY on is the project row ready_settled, 0.41-0.87% FS at the five corners
 
 What changed from the original and why
 --------------------------------------
@@ -289,15 +289,15 @@ stated windows are the tested ones; wider ones would need those runs of the plan
 Current budget (tt, 1.8 V, 27 C)
 ---------------------------------
 
-Active supply current at the macro's own pins (VDD + VDD_LOGIC, from a transient, CLK running, X = Y = 0): 283.7
-uA against 400 uA (row active_current); the column's mirror outputs in the bench fixture have their own supply
+Active supply current at the macro's own pins (VDD + VDD_LOGIC, from a transient, CLK running, X = Y = 0): 279.9
+uA against 400 uA (row active_current, CI run; 283.7 uA before the split); the column's mirror outputs in the bench fixture have their own supply
 (71.8 uA, printed apart). The quad tail carries 73 uA and its replica a third of that, 24.5 uA (operating point);
-the six tail sinks 23-25 uA each; the reference, the followers and the cascode bias take the rest. The split was
-not measured in the macro.
+the six tail sinks 23-25 uA each; the bias block (its core and one IB output of 7.7 uA), the followers and the
+cascode bias take the rest. The split between them was not measured in the macro.
 
 Asleep (benches/powerdown.sp: EN low, settled, then CLK at 50 MHz; each pin's current read as charge over the last
-1 us, which must agree with the 1 us before it, and the pins' sum checked against VSS): VDD + VDD_LOGIC 5.48 nA at
-ff hot and 0.40 nA at ss cold (row powerdown_current, limit 250 nA); VDD 1.39 / 0.11 nA and VDD_LOGIC 4.09 / 0.29 nA
+1 us, which must agree with the 1 us before it, and the pins' sum checked against VSS): VDD + VDD_LOGIC 5.96 nA at
+ff hot (CI run; the figures that follow are the last revision's run, before the split: 5.48 nA then) and 0.40 nA at ss cold (row powerdown_current, limit 250 nA); VDD 1.39 / 0.11 nA and VDD_LOGIC 4.09 / 0.29 nA
 (ff hot / ss cold); out of OUTP and OUTN into the column 13 / 1.5 pA each; CLK 0.7 pA at ff hot; EN, XP, XN, YP, YN
 and READY under 0.1 pA (project rows powerdown_settled, the two windows within 2.5 nA, and powerdown_pins, the
 largest other pin within 1 nA: seven asleep cells would add at most 7 nA to an awake cell's output, 0.14% of the
@@ -339,21 +339,18 @@ edge may add one):
      - low
      - high
 
-The output is within 1% of its final value 282-290 ns after EN at the five corners (row wakeup, limit 500 ns; 42%
-margin at ss cold), so the stretch goal of 200 ns is missed; READY rises 320.6-321.4 ns after EN. From READY on
-the output is within 0.18% FS of its on-state value at tt, 0.53% at ss cold, 0.28% at sf cold, 0.08% at ss hot
-and 0.15% at ff hot (project row ready_settled, limit 1%; 47% margin at ss cold). At corners no configuration
-runs (wakeup bench, scratch configuration, the same circuits): 0.15% at ss 1.62 V 0 C res low, 0.47% at ff 1.62 V
-0 C res low, 0.087% at sf 1.62 V 0 C res low, and 0.83% at fs 1.62 V 0 C res high, the least margin found (17%):
-there the fast path's hand-over of NBIAS and a 2 mV step of VCAS at the release decay over about 55 ns.
+The output is within 1% of its final value 282-295 ns after EN at the five corners (row wakeup, limit 500 ns; 41%
+margin at ss cold), so the stretch goal of 200 ns is missed; READY rises about 321 ns after EN. From READY on the
+output is within 0.61% FS of its on-state value at tt, 0.87% at ss cold, 0.48% at sf cold, 0.41% at ss hot and 0.69%
+at ff hot (project row ready_settled, limit 1%; 13% margin at ss cold; CI run). Before the split these were
+0.08-0.53%: each cell's NBIAS now settles on its own drawn diode after FAST ends, with about 60 ns, and READY comes
+40 ns later (design notes, "The split and the column"). After a power-up from 0 V the output's error from READY on
+is 1.39% FS at ss cold (project row powerup_output_error, limit 1%: not met, signoff/pending) and 0.69% at ff hot.
 
-These are figures of the nominal part. Per part the wake is poor: six mismatch samples at ss cold (``make
-ready-mismatch``) read the wake-up 390-557 ns (two of six over the 500 ns limit) and READY's error 1.65-10.6% FS.
-The fast path's NBIAS slices are a separate copy of the reference and, per part, hold NBIAS off where the drawn
-diode puts it (inferred: about 1 mV for sample 5's 10%, from the nominal part's 10% FS a millivolt; NBIAS was not
-probed per part); after the release NBIAS, the cascode line and the mirrors settle in series over
-about 200 ns. A tile that samples on READY at 0 C must allow for that until the bias redesign (signoff/pending,
-wake_per_part).
+These are figures of the nominal part. The per-part record (``make ready-mismatch``) was not re-run on the split
+design; before the split six samples at ss cold read the wake-up 390-557 ns and READY's error 1.65-10.6% FS, from
+fast-path slices that copied a separate copy of the reference. The cells' slices now copy their own leg from the
+bias block's outputs (signoff/pending, wake_per_part).
 
 While the clamp is shut the output difference peaks at 21% of full scale at tt, 48% at ss cold, 11% at sf cold,
 33% at ss hot and 24% at ff hot (clamped_peak_pct of the wakeup bench, CI run; 71% at fs 1.62 V 0 C res high in
@@ -383,26 +380,27 @@ Offset, feedthrough, supply and noise
 -------------------------------------
 
 - Static offset (benches/offset.sp, X = Y = 0, tt, 30 mismatch seeds; stretch row offset_mismatch), now as % of
-  out(X = Y = +200 mV) - out(0, 0): 3 sigma about the mean -45.8 / +29.4% (the last run's seeds, another draw: -30.7 /
-  +38.1%), against a stretch goal of +-5%; zero with no mismatch. The output mirrors carry the whole common-mode drain current, about 66 uA (six sinks less the quad tail) against a 7.1 uA full
+  out(X = Y = +200 mV) - out(0, 0): 3 sigma about the mean -36.1 / +42.5% (CI run of the split design: its new devices
+  move every later device's draw, so the seeds are another set; -45.8 / +29.4% before the split), against a stretch goal of +-5%; zero with no mismatch. The output mirrors carry the whole common-mode drain current, about 66 uA (six sinks less the quad tail) against a 7.1 uA full
   scale, so their VT mismatch is the main term. A column that sums cells needs a per-cell offset trim at X = Y = 0
   of about +-40% of one cell's full scale; the trim is not in this macro.
 - Offset left after a trim at 1.8 V 27 C (benches/offset_trim.sp, tt process, 30 seeds, each read again at 1.62
   and 1.98 V and at 0 and 85 C; stretch rows offset_after_trim and offset_after_trim_fixed, bound 1%): mean + 3
-  sigma 10.6% FS (CI run), each offset against its own full scale, set by the 85 C end (full scale falls 25% there
+  sigma 9.93% FS (CI run; 10.6% before the split), each offset against its own full scale, set by the 85 C end (full scale falls 25% there
   while out(0) falls about 4%, so the residue scales with the untrimmed offset). With a trim current that does not
-  scale with full scale, (out(0) - out(0) at the trim point) / full scale: 2.23%. On the earlier draw of seeds
+  scale with full scale, (out(0) - out(0) at the trim point) / full scale: 1.95% (2.23% before the split; the
+  cascoded bias core takes most of the supply part: 0.05-0.20% over supply in four samples, against 0.05-0.79%). On the earlier draw of seeds
   (the bench's first run, before the cascode bias's three new devices): 8.78 and 1.72%, over supply alone 1.06%
   (1.19% at 1.62 V, 0.92% at 1.98 V, 0.45% at 0 C for the fixed trim). Poor: a trimmed cell does not hold 1% over temperature, because the
   offset, from the mirrors' common-mode current, does not track the product's mobility; a trim that tracks full
   scale, or a trim per temperature, is what a column needs.
-- X feedthrough at Y = 0 (row feedthrough, 30 seeds, tt): 3 sigma -1.69 / +2.03% FS. Y feedthrough at X = 0 (project
-  row yfeedthrough, peak |out(Y) - out(0)| over Y, 30 seeds, tt): mean + 3 sigma 1.57% FS; it is the X side's input
+- X feedthrough at Y = 0 (row feedthrough, 30 seeds, tt): 3 sigma -1.78 / +1.94% FS (CI run). Y feedthrough at X = 0 (project
+  row yfeedthrough, peak |out(Y) - out(0)| over Y, 30 seeds, tt): mean + 3 sigma 1.25% FS (CI run); it is the X side's input
   offset times the Y slope, so the W=12 L=11 pairs set it. The plane rows assume a trim of gain, offset (c) and
   both feedthroughs (aX, bY): each seed is fitted with its own k X Y + a X + b Y + c.
 - Gain against supply (benches/supply.sp, tt 27 C, VDD and VDD_LOGIC together): full scale 7.09 / 7.12 / 7.14 uA at
-  1.62 / 1.8 / 1.98 V, +1.9% per volt (the last revision's +7.9%: the square-law product no longer follows the tail
-  currents).
+  1.62 / 1.8 / 1.98 V, +1.9% per volt before the split; +1.60% per volt with the cascoded bias core (stretch row
+  supply_sensitivity, CI run).
 - Full scale against temperature and corner (linearity bench): 8.5-8.8 uA at 0 C, 7.1 uA at tt, 4.9-5.6 uA at 85 C:
   the product goes as the square root of the pairs' and the quad's transconductance factors, so it follows the
   mobility. Full scale over mismatch seeds (the plane bench's fitted product k X_FS Y_FS, CI run, 10 seeds): 6.88-7.21
@@ -415,9 +413,16 @@ Offset, feedthrough, supply and noise
   the density is still 4.2 pA/sqrt(Hz) at 1 GHz, and over 1 kHz - 1 GHz the noise is 142.7 nA rms, SNR 34.0 dB
   (stretch row noise_snr_1g); over 1 kHz - 100 MHz 72.8 nA, 39.8 dB. The output mirrors and their cascodes give
   93% of the 1 GHz power, the ELTP core 29% and the reference 15% of the 20 MHz band's (scratch split by device).
-  The band a tile sees is set by what takes the output, the column's diode node.
+  The band a tile sees is set by what takes the output, the column's diode node. The figures above are the
+  last revision's; the split design's CI run reads SNR 47.05 dB (1 kHz - 20 MHz) and 34.01 dB (1 kHz - 1 GHz),
+  and a scratch split by device gives the bias block 11% of the 20 MHz band's power (XMN1 5.9%), the output
+  mirrors about 44%.
 - PSRR (benches/psrr.sp: 10 mV of AC ripple on VDD behind the fixture's 0.5 Ohm grid, VDD_LOGIC steady, X = Y =
-  +200 mV, awake; stretch rows psrr_1mhz, psrr_10mhz, psrr_peak, printed), differential output as % FS for 10 mV:
+  +200 mV, awake; stretch rows psrr_1mhz, psrr_10mhz, psrr_peak, printed), differential output as % FS for 10 mV.
+  The table is the last revision's run; the split design's CI run reads 0.062 / 0.112 / 0.151 / 0.092 / 0.042 at
+  1 MHz, 0.215 / 0.534 / 0.523 / 0.465 / 0.065 at 10 MHz and a peak of 6.12 / 7.23 / 6.90 / 5.75 / 4.78 (tt, ss cold,
+  sf cold, ss hot, ff hot): the cascoded bias core halves the 1 MHz figure, and with the bias block on a quiet
+  supply (scratch) the peak stays, so it is the cell's path:
 
   .. list-table::
      :header-rows: 1
@@ -694,13 +699,15 @@ Not done
 
 Not simulated: the top level's layout (it is not drawn: blocks other than the core and the Y side are schematics
 with estimated wire loads); mismatch beyond the rows and records that run it (rows: feedthrough, Y feedthrough,
-offset, offset after trim, linearity, plane and plane at the cold corners, the ratio, core_linearity; records:
-``make mismatch-hot``, ``make ready-mismatch``, ``make linearity-mismatch``); a column of eight cells on one bias
-(design review R56, R75). ``make linearity-mismatch`` (30 seeds, final netlist): 0.50-1.02% FS at tt and 0.42-0.94%
-at sf cold; the one seed over 1% has an offset that takes out(X = Y = +200 mV), the row's full scale, to 4.3 uA
-(7.1 nominal), so the same deviation reads larger (signoff/pending, linearity_per_part).
+offset, offset after trim, linearity, plane and plane at the cold corners, the ratio, core_linearity, the column's
+gain spread, dot product and feedthrough terms; records: ``make mismatch-hot``, ``make ready-mismatch``, ``make
+linearity-mismatch``); the column's long records (``make column-dot-long``, ``make column-crosstalk-all``) were not
+run. ``make linearity-mismatch`` (30 seeds, the netlist before the split): 0.50-1.02% FS at tt and 0.42-0.94% at sf
+cold; the one seed over 1% has an offset that takes out(X = Y = +200 mV), the row's full scale, to 4.3 uA (7.1
+nominal), so the same deviation reads larger (signoff/pending, linearity_per_part).
 
-Not met (signoff/pending): the wake per part (above), and one of 30 seeds of the linearity record. Poor and stated: PSRR above 10 MHz, the offset after a trim
-over temperature, the noise over the output's own band. Left to the bias and mirror redesign that the column
-brings: a supply-independent, quieter reference, the mirrors' supply path, a fast path that does not set NBIAS's
-level.
+Not met (signoff/pending): the output's error after a power-up at ss cold (1.39% FS, limit 1), the wake per part
+(not re-run on the split design), and one of 30 seeds of the linearity record. Poor and stated: PSRR above 10 MHz
+(the cell's path: the bias block on a quiet supply leaves the 70 MHz peak), the offset after a trim over
+temperature, the noise over the output's own band. Later work for the column: a per-cell X-offset trim and gain
+trim (the mirror ratio, one code for both sides), a cascoded output for IB's supply dependence, a smaller fast path.
