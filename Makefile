@@ -204,3 +204,18 @@ build/bench/column_fixture_open.spice: benches/column_fixture.spice
 	  awk '/^xdut /{skip = 1; next} skip && /^\+/{next} {skip = 0; print}' $<; } > $@
 	@! grep -q '^xdut\|^+ *en clk' $@ || { echo "$@: the instance is still there"; exit 1; }
 
+
+# The column's wake at the four EN phases and the five corners (design review C5, C6): the column_wakeup bench with
+# its phase swept; about 20 runs of 6-15 minutes, not run by CI. A missed row is a result (the log keeps it); a run
+# with no figure fails. Results go to build/column_wake_phases/.
+COLUMN_WAKE_JOBS ?= 4
+.PHONY: column-wake-phases
+column-wake-phases: all
+	@mkdir -p build/column_wake_phases
+	for corner in tt ss_cold sf_cold ss_hot ff_hot; do \
+	  signoff sim signoff/stailgm_column.toml column_wakeup --corner $$corner --samples 0 --at phase=1,2,3,4 \
+	    -j $(COLUMN_WAKE_JOBS) --out build/column_wake_phases/$$corner > build/column_wake_phases/$$corner.log 2>&1; \
+	  cat build/column_wake_phases/$$corner.log; \
+	  [ $$(grep -c "^column_wakeup $$corner phase=.*t_wake_ns=" build/column_wake_phases/$$corner.log) = 4 ] || \
+	    { echo "column-wake-phases: a run at $$corner gave no figure"; exit 1; }; \
+	done

@@ -513,7 +513,8 @@ The column (spice/stailgm_column.spice): stailgm_column_cells is the bias block,
 outputs on its own ports (OUTP1 OUTN1 ... OUTP8 OUTN8); stailgm_column joins them on two buses to OUTP and OUTN.
 Ports of stailgm_column, in order: VDD VDD_LOGIC VSS X1P X1N Y1P Y1N ... X8P X8N Y8P Y8N EN CLK OUTP OUTN READY.
 The column's NMOS diodes are the tile's and sit in the bench (benches/column_fixture.spice: W=32 L=1 nf=4 each, as
-the macro's fixture, for eight cells' current: the buses then sit at 0.80-0.88 V). Route estimates: each bus a
+the macro's fixture, for eight cells' current; the design review's estimate puts the buses at 0.80-0.88 V, which
+no bench prints). Route estimates: each bus a
 4 um metal-3 line, 6 Ohm and 40 fF a 200 um cell pitch, 10 fF between the two buses a pitch; IB, IBF and IBY 20 fF
 a cell of distance; the wake lines 160 fF each; 5 fF from each cell's XN and YN to the next cell's XP and YP.
 

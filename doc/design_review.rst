@@ -778,9 +778,9 @@ recorded in doc/design_notes.rst ("The split and the column").
      - the only bias interface is IB; copying the fast-path slices a cell costs devices, area and current
      - M
      - the fast-current interface is named: IBF_i and IBY_i, outputs of the bias block on FGN, on only while
-       FAST; the cell's slices are local. Budget a cell (datasheet, "The column"): 64 uA (IBF) through the
-       header and 80 + about 250 uA (IBY, NBIAS slices) from VDD while FAST; the slices' gate area is in the
-       datasheet's budget
+       FAST; the cell's slices are local. Budget (datasheet, "The bias block, the cell and the column"): with FAST
+       held the macro draws 500 uA more from VDD (scratch, DC, tt: the fast copy, IBF, IBY and one cell's slices);
+       the slices are about 4,800 um2 of gate a cell. The column's fast current was not measured
      - datasheet, "The column"; rows column_wakeup, column_active
    * - C3
      - the per-macro active-current row cannot hold for a column
@@ -797,7 +797,7 @@ recorded in doc/design_notes.rst ("The split and the column").
      - four EN phases of the column in one process exceed the per-run limit
      - M
      - one column wake bench at the macro's worst phase; the four-phase sweep stays on the macro
-     - row column_wakeup; make target for the four phases (README)
+     - row column_wakeup; ``make column-wake-phases`` (four phases at five corners; not run)
    * - C6
      - the column at every row costs more than all of CI
      - M
@@ -871,8 +871,9 @@ recorded in doc/design_notes.rst ("The split and the column").
      - headroom read at the macro fixture's output level, not the bus's
      - L
      - the column's buses sit in the column's diodes (benches/column_fixture.spice, sized for eight cells); the
-       bus is a 4 um metal-3 estimate (6 Ohm a 200 um segment)
-     - column benches' bus levels (datasheet, "The column")
+       bus is a 4 um metal-3 estimate (6 Ohm a 200 um segment). The headroom row on the column's cell is not
+       built (signoff/pending, column_headroom)
+     - open
    * - C18
      - cross-talk as defined cannot fail; the victim's state was unset
      - L

@@ -207,6 +207,7 @@ Open (signoff/pending, doc/design_review.rst R59-R92):
     make cm-window                          # headroom and plane at the common-mode windows' ends (not in CI)
     make column-dot-long                    # the column's dot product, 500 vectors and 30 seeds at tt (not in CI)
     make column-crosstalk-all               # every neighbour pair's cross-talk at tt and ff_hot (not in CI)
+    make column-wake-phases                 # the column's wake at four EN phases and five corners (not in CI)
 
 `signoff` is the project's sign-off command and a required tool, with ngspice 45 (with d_cosim and Icarus's
 libvvp), xschem, Magic, OpenVAF, Yosys (read_slang built in), Icarus Verilog, OpenROAD with its flow scripts,
