@@ -518,7 +518,63 @@ no bench prints). Route estimates: each bus a
 4 um metal-3 line, 6 Ohm and 40 fF a 200 um cell pitch, 10 fF between the two buses a pitch; IB, IBF and IBY 20 fF
 a cell of distance; the wake lines 160 fF each; 5 fF from each cell's XN and YN to the next cell's XP and YP.
 
-COLUMN_FIGURES
+Column figures (the column's sign-off run named in the README; tt / ss cold / sf cold / ss hot / ff hot; the core
+and Y side extracted, the other blocks schematic):
+
+- Wake (row column_wakeup, every cell at X = Y = +200 mV, the macro's EN phase 2; the worst of the eight taps
+  against each cell's own on-state output and of the buses against the column's): 268 / 318 / 269 / 280 / 268 ns
+  (limit 500). At ss cold the two cells farthest from the bias block and the sequencer (7 and 8) are the last, 315
+  and 318 ns, the others 284-285 ns; READY's error from READY on, printed, 0.61 / 1.05 / 0.36 / 0.38 / 0.69% (the
+  column has no row on it; the macro's ready_settled is the row).
+- Bandwidth (row column_bandwidth, X of cell 1 and of cell 8 to the buses' current, worst of the two; the two
+  differ by under 0.01%): 45.0 / 37.4 / 36.8 / 35.1 / 52.4 MHz (at least 20).
+- Linearity (row column_linearity, each tap against its own line and its own full scale, one ramp of all eight X
+  inputs at Y = +200 mV): 0.55 / 0.54 / - / - / 0.39% FS (the eight taps agree to 0.0001%; the other corners are in
+  the README's table).
+- Power-down, the whole column asleep with CLK running (row column_powerdown, ff hot): 14.4 nA (limit 250).
+- Start-up (row column_startup, every cell's tail after 10 us and 1 ms supply ramps and after a wake, on the reduced
+  deck): 0.999-1.000 at the corners run.
+- Active current (row column_active, tt): 272 uA a cell on the first cut (scratch run of the split before the fast
+  path's final form); the README's table has the sign-off run's.
+- The dot product, cross-talk, stability and the mismatch rows: the README's table. On the structured vectors with
+  mismatch (two seeds at tt, scratch run of bench column_dot_cells): dot product 0.56-0.81% of the column's full
+  scale, gain spread max k_i / min k_i - 1 = 2.4-3.1%, the worst X-side feedthrough term |a_i| X_FS 1.6-1.9% and
+  Y-side |b_i| Y_FS 0.9-1.1% of a cell's full scale.
+
+Accuracy budget and trims. The column's output is sum(k_i X_i Y_i + a_i X_i + b_i Y_i) + c (design review
+C13-C16). Per part: k_i spreads 2-3% across the eight cells (above; sigma of a cell's full scale about 1.5%,
+from the macro's plane runs); a_i and b_i reach 1-2% of a cell's full scale, move with each cell's inputs, and no
+column offset trim removes them; c is each cell's static offset summed (the macro's offset row: 3 sigma about 40%
+of a cell's full scale, about 14% of the column's for eight cells) plus the tile's diode pair. Over temperature the
+common gain moves with the mobility (the column's full scale 68 uA at 0 C, 57 uA at 27 C, 41-45 uA at 85 C), and a
+trimmed cell's offset returns by 9.9% of its full scale at 3 sigma (the macro's offset_after_trim row; 2.0% with
+a trim current that does not scale), about 3.5% of the column's for eight cells (root-sum). Trims the column needs,
+none built:
+
+.. list-table::
+   :header-rows: 1
+
+   * - trim
+     - per cell or once
+     - range
+     - resolution
+   * - static offset c (at X = Y = 0, 27 C)
+     - per cell (the offset is the mirrors', per cell) or once for the column's sum
+     - +-50% of a cell's full scale per cell; +-15% of the column's once
+     - 0.1% of a cell's full scale
+   * - X-side offset (the b_i Y_i term)
+     - per cell
+     - +-3% of a cell's full scale
+     - 0.1%
+   * - gain k_i, on the output mirror ratio with one code for both sides (C16; a trim by IB moves k weakly)
+     - per cell
+     - +-5%
+     - 0.25%
+   * - common gain against temperature
+     - once, in the tile (a reference that tracks the mobility, or a scale per temperature)
+     - -30 / +20%
+     - 0.5%
+
 
 Plots
 -----
