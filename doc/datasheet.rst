@@ -545,8 +545,8 @@ Accuracy budget and trims. The column's output is sum(k_i X_i Y_i + a_i X_i + b_
 C13-C16). Per part: k_i spreads 2-3% across the eight cells (above; sigma of a cell's full scale about 1.5%,
 from the macro's plane runs); a_i and b_i reach 1-2% of a cell's full scale, move with each cell's inputs, and no
 column offset trim removes them; c is each cell's static offset summed (the macro's offset row: 3 sigma about 40%
-of a cell's full scale, about 14% of the column's for eight cells) plus the tile's diode pair. Over temperature the
-common gain moves with the mobility (the column's full scale 68 uA at 0 C, 57 uA at 27 C, 41-45 uA at 85 C), and a
+of a cell's full scale, about 15% of the column's for eight cells) plus the tile's diode pair. Over temperature the
+common gain moves with the mobility (the column's full scale in the dot-product runs: 68 uA at ss 0 C, 57 uA at tt, 41-45 uA at 85 C), and a
 trimmed cell's offset returns by 9.9% of its full scale at 3 sigma (the macro's offset_after_trim row; 2.0% with
 a trim current that does not scale), about 3.5% of the column's for eight cells (root-sum). Trims the column needs,
 none built:
