@@ -144,14 +144,15 @@ meters, the buses into the tile's diodes in the bench fixture; the five macro co
 | column_bandwidth, cells 1 and 8 (MHz) | >= 20 | 45.0 | 37.4 | 36.8 | 35.1 | 52.4 | 76% |
 | column_wakeup, worst of the taps and the buses (ns) | <= 500 | 268 | 318 | 269 | 280 | 268 | 36% |
 | column_powerdown, whole column (nA) | <= 250 | | | | | 14.4 | 94% |
-| column_startup, worst cell (10 us / 1 ms ramp / wake) | 0.95..1.05 | 1.000 / 1.000 / 1.000 | 1.000 / 0.999 / 1.000 | 0.999 | | | |
+| column_startup, worst cell (10 us / 1 ms ramp / wake) | 0.95..1.05 | 1.000 / 1.000 / 1.000 | 1.000 / 0.999 / 1.000 | 0.999 / 0.999 / 1.000 | 1.000 / 0.999 / 1.000 | 1.000 / 1.000 / 1.000 | |
+| column_stability, cells 1 and 8 (deg) | >= 60 | 73.1 | running | 74.1 | 75.0 | running | 22% |
 
 "void [x]": voided in the run above by the post's check on gmin stepping, x from the re-run at that corner after the
 nodeset fix. Rows the run had not reached when this was written, with their figures from the column's first runs
 (`signoff sim` of each bench on the split's first cut, before the fast path's final form and the cascoded bias
 core; scratch, not a sign-off): column_dot 0.40 / 0.46 / 0.47 / 0.46 / 0.30% of the column's full scale (limits 2
 at tt, 3), worst at a grid point with all cells equal, the X law's bow adding over eight cells (design review C15);
-column_stability 73.2 / 74.3 / 74.2 / 75.1 / 72.2 deg (at least 60); column_crosstalk 0.63 (tt) and 0.68% (ff hot)
+column_stability on the first cut 73.2 / 74.3 / 74.2 / 75.1 / 72.2 deg (at least 60); column_crosstalk 0.63 (tt) and 0.68% (ff hot)
 of the victim's full scale, carried by the buses rather than the 5 fF route couplings; column_active 272 uA a cell
 (limit 400). The mismatch rows on the structured vectors (two of the eight seeds at tt, on the final design, scratch):
 dot product 0.56-0.81% of the column's full scale, gain spread 2.4-3.1%, the worst X-side term |a_i| X_FS 1.6-1.9%
