@@ -39,7 +39,7 @@ one bias block and one sequencer. Supply 1.62 to 1.98 V, 0 to 85 C; X and Y are 
 
 From the clean-clone run of `.ci/run` (an empty HOME, ../shared beside it, CI=true, 8 cores) on commit 88aabdc,
 started at 00:39 UTC. Verdicts: stailgm SIGNOFF OPEN (the one row that fails is pending: powerup_output_error at
-ss cold, below), stailgm_core, stailgm_fs, stailgm_res and stailgm_steer SIGNOFF PASS; stailgm_column was still running its dot-product, cross-talk and active-current benches when this was written (its rows so far are in the table below; column_linearity voided at sf cold and ss hot, so its verdict will be FAIL). The figures
+ss cold, below), stailgm_core, stailgm_fs, stailgm_res and stailgm_steer SIGNOFF PASS; stailgm_column was still running its dot-product, mismatch, cross-talk and active-current benches when this was written (01:45 UTC) (its rows so far are in the table below; column_linearity voided at sf cold and ss hot, so its verdict will be FAIL). The figures
 are from each configuration's build/signoff/NAME/spec/values.csv in that run, and for the column from its benches'
 logs. An earlier clean-clone run of b533380 failed the macro's linearity, headroom and Y-law rows at sf cold (the
 bias core's new nodesets put the operating point into gmin stepping, which lost the sequencer's done state) and
@@ -49,7 +49,7 @@ stepping at sf cold and ss hot in the run above, which its post fails; they are 
 column_linearity was re-run at those two corners with `signoff sim` on it (0.505% FS at sf cold and 0.516% at ss hot, no stepping, in brackets in the table). A clean-clone run of the
 last commit was not made: it takes about an hour and the session had not that left.
 
-CI time. The aim is 30 minutes; this run had taken 57 minutes when this was written, the column's configuration still running; the macro's configuration ended after about 53 minutes. The column's configuration costs about 160
+CI time. The aim is 30 minutes; this run had taken 66 minutes when this was written, the column's configuration still running; the macro's configuration ended after about 53 minutes. The column's configuration costs about 160
 core-minutes of ngspice runs (a column transient point is about 2.3 times the macro's, and every DC point of the
 whole column takes 25-40 s to solve from the nodesets): the wake at five corners about 35, stability at five
 corners about 30 (four broken loops, an operating point each), the start-up on its reduced deck about 25, the
@@ -145,12 +145,13 @@ meters, the buses into the tile's diodes in the bench fixture; the five macro co
 | column_wakeup, worst of the taps and the buses (ns) | <= 500 | 268 | 318 | 269 | 280 | 268 | 36% |
 | column_powerdown, whole column (nA) | <= 250 | | | | | 14.4 | 94% |
 | column_startup, worst cell (10 us / 1 ms ramp / wake) | 0.95..1.05 | 1.000 / 1.000 / 1.000 | 1.000 / 0.999 / 1.000 | 0.999 / 0.999 / 1.000 | 1.000 / 0.999 / 1.000 | 1.000 / 1.000 / 1.000 | |
-| column_stability, cells 1 and 8 (deg) | >= 60 | 73.1 | running | 74.1 | 75.0 | running | 22% |
+| column_stability, cells 1 and 8 (deg) | >= 60 | 73.1 | no figure yet (18 gmin fallbacks in its log) | 74.1 | 75.0 | 72.1 | 20% |
+| column_dot_typical / column_dot_corners (% of the column FS) | 2 at tt / 3 | 0.41 | 0.46 | running | running | running | 80% tt |
 
 "void [x]": voided in the run above by the post's check on gmin stepping, x from the re-run at that corner after the
 nodeset fix. Rows the run had not reached when this was written, with their figures from the column's first runs
 (`signoff sim` of each bench on the split's first cut, before the fast path's final form and the cascoded bias
-core; scratch, not a sign-off): column_dot 0.40 / 0.46 / 0.47 / 0.46 / 0.30% of the column's full scale (limits 2
+core; scratch, not a sign-off): column_dot on the first cut 0.40 / 0.46 / 0.47 / 0.46 / 0.30% of the column's full scale (limits 2
 at tt, 3), worst at a grid point with all cells equal, the X law's bow adding over eight cells (design review C15);
 column_stability on the first cut 73.2 / 74.3 / 74.2 / 75.1 / 72.2 deg (at least 60); column_crosstalk 0.63 (tt) and 0.68% (ff hot)
 of the victim's full scale, carried by the buses rather than the 5 fF route couplings; column_active 272 uA a cell
