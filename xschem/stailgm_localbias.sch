@@ -263,61 +263,61 @@ C {devices/lab_pin.sym} 220 3190 0 1 {name=l154 lab=NX}
 C {devices/lab_pin.sym} 180 3220 0 0 {name=l155 lab=VSS}
 C {devices/lab_pin.sym} 220 3250 0 1 {name=l156 lab=QF}
 C {devices/lab_pin.sym} 220 3220 0 1 {name=l157 lab=QF}
-T {MQRF1: level shift from QF into NX, gate at VSS, well at QF: holds MPNF's drain about a PMOS VSG over VSS, near MPN's drain QSR} 140 3270 0 0 0.15 0.15 {}
+T {MQRF1: level shift from QF into NX, gate at VSS, well at QF: holds MPNF's drain about a PMOS VSG over VSS, near MPN's drain QSR (about 60 mV short at ss cold by the last revision's notes; W=55 took a fifth of the NBIAS error, not taken)} 140 3270 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 3220 0 0 {name=MQRF2 W=30 L=2 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 3190 0 1 {name=l158 lab=NX}
 C {devices/lab_pin.sym} 820 3220 0 0 {name=l159 lab=VSS}
 C {devices/lab_pin.sym} 860 3250 0 1 {name=l160 lab=QF}
 C {devices/lab_pin.sym} 860 3220 0 1 {name=l161 lab=QF}
-T {MQRF2: level shift from QF into NX, gate at VSS, well at QF: holds MPNF's drain about a PMOS VSG over VSS, near MPN's drain QSR} 780 3270 0 0 0.15 0.15 {}
+T {MQRF2: level shift from QF into NX, gate at VSS, well at QF: holds MPNF's drain about a PMOS VSG over VSS, near MPN's drain QSR (about 60 mV short at ss cold by the last revision's notes; W=55 took a fifth of the NBIAS error, not taken)} 780 3270 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 3220 0 0 {name=MQRF3 W=30 L=2 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 3190 0 1 {name=l162 lab=NX}
 C {devices/lab_pin.sym} 1460 3220 0 0 {name=l163 lab=VSS}
 C {devices/lab_pin.sym} 1500 3250 0 1 {name=l164 lab=QF}
 C {devices/lab_pin.sym} 1500 3220 0 1 {name=l165 lab=QF}
-T {MQRF3: level shift from QF into NX, gate at VSS, well at QF: holds MPNF's drain about a PMOS VSG over VSS, near MPN's drain QSR} 1420 3270 0 0 0.15 0.15 {}
+T {MQRF3: level shift from QF into NX, gate at VSS, well at QF: holds MPNF's drain about a PMOS VSG over VSS, near MPN's drain QSR (about 60 mV short at ss cold by the last revision's notes; W=55 took a fifth of the NBIAS error, not taken)} 1420 3270 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2120 3220 0 0 {name=MQRF4 W=30 L=2 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2140 3190 0 1 {name=l166 lab=NX}
 C {devices/lab_pin.sym} 2100 3220 0 0 {name=l167 lab=VSS}
 C {devices/lab_pin.sym} 2140 3250 0 1 {name=l168 lab=QF}
 C {devices/lab_pin.sym} 2140 3220 0 1 {name=l169 lab=QF}
-T {MQRF4: level shift from QF into NX, gate at VSS, well at QF: holds MPNF's drain about a PMOS VSG over VSS, near MPN's drain QSR} 2060 3270 0 0 0.15 0.15 {}
+T {MQRF4: level shift from QF into NX, gate at VSS, well at QF: holds MPNF's drain about a PMOS VSG over VSS, near MPN's drain QSR (about 60 mV short at ss cold by the last revision's notes; W=55 took a fifth of the NBIAS error, not taken)} 2060 3270 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2760 3220 0 0 {name=MQRF5 W=30 L=2 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2780 3190 0 1 {name=l170 lab=NX}
 C {devices/lab_pin.sym} 2740 3220 0 0 {name=l171 lab=VSS}
 C {devices/lab_pin.sym} 2780 3250 0 1 {name=l172 lab=QF}
 C {devices/lab_pin.sym} 2780 3220 0 1 {name=l173 lab=QF}
-T {MQRF5: level shift from QF into NX, gate at VSS, well at QF: holds MPNF's drain about a PMOS VSG over VSS, near MPN's drain QSR} 2700 3270 0 0 0.15 0.15 {}
+T {MQRF5: level shift from QF into NX, gate at VSS, well at QF: holds MPNF's drain about a PMOS VSG over VSS, near MPN's drain QSR (about 60 mV short at ss cold by the last revision's notes; W=55 took a fifth of the NBIAS error, not taken)} 2700 3270 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 3480 0 0 {name=MQRF6 W=30 L=2 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 3450 0 1 {name=l174 lab=NX}
 C {devices/lab_pin.sym} 180 3480 0 0 {name=l175 lab=VSS}
 C {devices/lab_pin.sym} 220 3510 0 1 {name=l176 lab=QF}
 C {devices/lab_pin.sym} 220 3480 0 1 {name=l177 lab=QF}
-T {MQRF6: level shift from QF into NX, gate at VSS, well at QF: holds MPNF's drain about a PMOS VSG over VSS, near MPN's drain QSR} 140 3530 0 0 0.15 0.15 {}
+T {MQRF6: level shift from QF into NX, gate at VSS, well at QF: holds MPNF's drain about a PMOS VSG over VSS, near MPN's drain QSR (about 60 mV short at ss cold by the last revision's notes; W=55 took a fifth of the NBIAS error, not taken)} 140 3530 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 3480 0 0 {name=MQRF7 W=30 L=2 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 3450 0 1 {name=l178 lab=NX}
 C {devices/lab_pin.sym} 820 3480 0 0 {name=l179 lab=VSS}
 C {devices/lab_pin.sym} 860 3510 0 1 {name=l180 lab=QF}
 C {devices/lab_pin.sym} 860 3480 0 1 {name=l181 lab=QF}
-T {MQRF7: level shift from QF into NX, gate at VSS, well at QF: holds MPNF's drain about a PMOS VSG over VSS, near MPN's drain QSR} 780 3530 0 0 0.15 0.15 {}
+T {MQRF7: level shift from QF into NX, gate at VSS, well at QF: holds MPNF's drain about a PMOS VSG over VSS, near MPN's drain QSR (about 60 mV short at ss cold by the last revision's notes; W=55 took a fifth of the NBIAS error, not taken)} 780 3530 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 3480 0 0 {name=MQRF8 W=30 L=2 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 3450 0 1 {name=l182 lab=NX}
 C {devices/lab_pin.sym} 1460 3480 0 0 {name=l183 lab=VSS}
 C {devices/lab_pin.sym} 1500 3510 0 1 {name=l184 lab=QF}
 C {devices/lab_pin.sym} 1500 3480 0 1 {name=l185 lab=QF}
-T {MQRF8: level shift from QF into NX, gate at VSS, well at QF: holds MPNF's drain about a PMOS VSG over VSS, near MPN's drain QSR} 1420 3530 0 0 0.15 0.15 {}
+T {MQRF8: level shift from QF into NX, gate at VSS, well at QF: holds MPNF's drain about a PMOS VSG over VSS, near MPN's drain QSR (about 60 mV short at ss cold by the last revision's notes; W=55 took a fifth of the NBIAS error, not taken)} 1420 3530 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2120 3480 0 0 {name=MQRF9 W=30 L=2 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2140 3450 0 1 {name=l186 lab=NX}
 C {devices/lab_pin.sym} 2100 3480 0 0 {name=l187 lab=VSS}
 C {devices/lab_pin.sym} 2140 3510 0 1 {name=l188 lab=QF}
 C {devices/lab_pin.sym} 2140 3480 0 1 {name=l189 lab=QF}
-T {MQRF9: level shift from QF into NX, gate at VSS, well at QF: holds MPNF's drain about a PMOS VSG over VSS, near MPN's drain QSR} 2060 3530 0 0 0.15 0.15 {}
+T {MQRF9: level shift from QF into NX, gate at VSS, well at QF: holds MPNF's drain about a PMOS VSG over VSS, near MPN's drain QSR (about 60 mV short at ss cold by the last revision's notes; W=55 took a fifth of the NBIAS error, not taken)} 2060 3530 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2760 3480 0 0 {name=MQRF10 W=30 L=2 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2780 3450 0 1 {name=l190 lab=NX}
 C {devices/lab_pin.sym} 2740 3480 0 0 {name=l191 lab=VSS}
 C {devices/lab_pin.sym} 2780 3510 0 1 {name=l192 lab=QF}
 C {devices/lab_pin.sym} 2780 3480 0 1 {name=l193 lab=QF}
-T {MQRF10: level shift from QF into NX, gate at VSS, well at QF: holds MPNF's drain about a PMOS VSG over VSS, near MPN's drain QSR} 2700 3530 0 0 0.15 0.15 {}
+T {MQRF10: level shift from QF into NX, gate at VSS, well at QF: holds MPNF's drain about a PMOS VSG over VSS, near MPN's drain QSR (about 60 mV short at ss cold by the last revision's notes; W=55 took a fifth of the NBIAS error, not taken)} 2700 3530 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 3740 0 0 {name=MNNF1 W=2.5 L=4 nf=1 mult=29 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 3710 0 1 {name=l194 lab=NX}
 C {devices/lab_pin.sym} 180 3740 0 0 {name=l195 lab=NX}
