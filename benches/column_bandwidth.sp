@@ -7,15 +7,14 @@ stailgm column bandwidth: AC from X of cell 1 (nearest the diodes) and of cell 8
 .include spice/stailgm_cell.spice
 .include spice/stailgm_column.spice
 .include build/seq/stailgm_wake.spice
-.param ac1=1 ac8=0
-Vx1d x1d 0 dc 0 ac {ac1}
+Vx1d x1d 0 dc 0 ac 0
 Vx2d x2d 0 0
 Vx3d x3d 0 0
 Vx4d x4d 0 0
 Vx5d x5d 0 0
 Vx6d x6d 0 0
 Vx7d x7d 0 0
-Vx8d x8d 0 dc 0 ac {ac8}
+Vx8d x8d 0 dc 0 ac 0
 Vy1d y1d 0 0.2
 Vy2d y2d 0 0.2
 Vy3d y3d 0 0.2
@@ -30,18 +29,18 @@ Vclk clk_s 0 0
 Rclk clk_s clk 1k
 .control
 set num_threads=1
+* one operating point for both cells (the AC source moves by acmag alone); each ac solves it again
+op
+if v(ready) < 0.95*v(vlogic)
+  echo "Error: READY is low in the operating point: the sequencer is not in its done state"
+end
+if v(xdut.fast_b) < 0.95*v(vlogic) | v(xdut.clamp_b) < 0.95*v(vlogic)
+  echo "Error: FAST or the output clamp is on in the operating point: the sequencer is not in its done state"
+end
 foreach cell 1 8
-  alterparam ac1 = 0
-  alterparam ac8 = 0
-  alterparam ac$cell = 1
-  reset
-  op
-  if v(ready) < 0.95*v(vlogic)
-    echo "Error: READY is low in the operating point: the sequencer is not in its done state"
-  end
-  if v(xdut.fast_b) < 0.95*v(vlogic) | v(xdut.clamp_b) < 0.95*v(vlogic)
-    echo "Error: FAST or the output clamp is on in the operating point: the sequencer is not in its done state"
-  end
+  alter @vx1d[acmag] = 0
+  alter @vx8d[acmag] = 0
+  alter @vx{$cell}d[acmag] = 1
   ac dec 40 10k 3g
   let outm = abs(i(vmp) - i(vmn))
   if outm[0] < 1e-6

@@ -4,6 +4,10 @@
 * (vtp{i}, vtn{i}: the bench's, not the product's) onto the buses (stailgm_column_bus), which end in the diodes'
 * meters vmp, vmn. Supplies as the macro's fixture: VDD through 0.2 Ohm of grid (eight cells), VDD_LOGIC apart,
 * the diodes' mirror outputs on Vcol, so i(vsup) and i(vlogic) are the column's pins alone.
+* An operating point that Newton misses goes to ngspice's transient op, not to gmin or source stepping: at ss cold
+* dynamic gmin stepping (every node shunted with up to 1 mS) flipped the sequencer's latches out of their done state,
+* which the transient op keeps (design notes, the column's operating points).
+.option gminsteps=0 srcsteps=0
 .param supply_from=1 supply_ramp=1n
 Vsup vsup 0 pwl(0 {vdd*supply_from} {supply_ramp} {vdd})
 Rsup vsup vdd 0.2

@@ -7,7 +7,9 @@ stailgm column start-up: every cell's tail after 10 us and 1 ms supply ramps fro
 .include build/seq/seq_done.spice
 .include spice/stailgm_column.spice
 .include build/seq/stailgm_wake.spice
-.option method=gear
+* reltol 1e-3 here, not the configuration's 1e-4 (kept for the DC rows): these figures are read against 1% bands
+* in time; on the macro's wake at ss cold it moved t_wake by 0.02 ns and READY's error by 0.002% FS, a third less run
+.option method=gear reltol=1e-3
 .param supply_from=1 supply_ramp=1n en_high=1 clk_start=2m t_wake=2m
 * supplies as the column fixture's: VDD through 0.2 Ohm of grid, VDD_LOGIC apart
 Vsup vsup 0 pwl(0 {vdd*supply_from} {supply_ramp} {vdd})

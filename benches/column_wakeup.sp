@@ -8,7 +8,9 @@ stailgm column wake-up: asleep with CLK running, EN rises at the macro's worst E
 .include spice/stailgm_cell.spice
 .include spice/stailgm_column.spice
 .include build/seq/stailgm_wake.spice
-.option method=gear
+* reltol 1e-3 here, not the configuration's 1e-4 (kept for the DC rows): these figures are read against 1% bands
+* in time; on the macro's wake at ss cold it moved t_wake by 0.02 ns and READY's error by 0.002% FS, a third less run
+.option method=gear reltol=1e-3
 * phase 2 of the macro's wakeup bench, its worst (EN 4.75 ns before a rising CLK edge, so the release on edge 14 comes
 * soonest after EN), 260 ns earlier: the same phase
 .param phase=2 en_on=0 t_en={35n+5n*phase}

@@ -7,7 +7,9 @@ stailgm junctions of the switched rail: asleep, a wake and a return to sleep, CL
 .include spice/stailgm.spice
 .include spice/stailgm_cell.spice
 .include build/seq/stailgm_wake.spice
-.option method=gear
+* reltol 1e-3 here, not the configuration's 1e-4 (kept for the DC rows): these figures are read against 1% bands
+* in time; on the macro's wake at ss cold it moved t_wake by 0.02 ns and READY's error by 0.002% FS, a third less run
+.option method=gear reltol=1e-3
 Vxd xd 0 0.2
 Vyd yd 0 0.2
 * EN: high from 300 ns to 1.0 us, 0.5 ns edges, through 1 kOhm; CLK: 50 MHz, 0.5 ns edges, through 1 kOhm

@@ -8,7 +8,9 @@ stailgm power-up in the legal order: VDD and VDD_LOGIC ramp from 0 V in 10 us, E
 .include spice/stailgm.spice
 .include spice/stailgm_cell.spice
 .include build/seq/stailgm_wake.spice
-.option method=gear
+* reltol 1e-3 here, not the configuration's 1e-4 (kept for the DC rows): these figures are read against 1% bands
+* in time; on the macro's wake at ss cold it moved t_wake by 0.02 ns and READY's error by 0.002% FS, a third less run
+.option method=gear reltol=1e-3
 .param en_on=1 t_en=12u
 Vxd xd 0 0.2
 Vyd yd 0 0.2

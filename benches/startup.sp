@@ -7,7 +7,9 @@ stailgm start-up: reference current after 10 us and 1 ms supply ramps from 0 V (
 .include spice/stailgm.spice
 .include spice/stailgm_cell.spice
 .include build/seq/stailgm_wake.spice
-.option method=gear
+* reltol 1e-3 here, not the configuration's 1e-4 (kept for the DC rows): these figures are read against 1% bands
+* in time; on the macro's wake at ss cold it moved t_wake by 0.02 ns and READY's error by 0.002% FS, a third less run
+.option method=gear reltol=1e-3
 .param en_high=1 clk_start=2m t_wake=2m
 Vxd xd 0 0.2
 Vyd yd 0 0.2

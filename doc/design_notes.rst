@@ -1257,6 +1257,11 @@ powerup_output_error):
      - at W=2.5 the slices' DC level is already within 0.09-0.19 mV of the drawn one at five corners (W=2.47
        +0.4 to +0.7 mV). The residue at READY is dynamic: NBIAS is 0.3-0.4 mV low when FAST ends, pulled by the
        mirrors' turn-on through VDDA, and then settles on MND alone with about 60 ns. Not changed
+   * - FAST ending before the release, so NBIAS settles on MND while the clamp still holds the output: FAST to
+       edge 10 or 12 of the count, the clamp's release on 14 and READY on 16 unchanged (a scratch copy of the
+       sequencer's netlist, kit gates)
+     - much worse: powerup_output_error 7.35% (edge 10) and 8.87% (edge 12) at ss cold, ready_settled 4.87 and
+       6.85%, wake-up 387-389 ns. The slices hold NBIAS closer than MND alone does in 80 ns. Not taken
 
 The wake is met at the nominal corners, but with less margin than before the split (ready_settled 0.53% at ss
 cold then), and the power-up's output error at ss cold is not met (signoff/pending). The slow part is MND's own
@@ -1317,3 +1322,35 @@ and N loops carry the largest and smallest mirror currents; each point costs abo
 runs on a reduced deck (benches/column_bias_legs.spice: the sequencer, buffers, bias block and each cell's header,
 local bias and Y side as its schematic, no core) and meters each Y side's supply pin, which carries MT and its
 replica MPN (3:1 by fingers, one gate).
+
+The column's operating points at ss cold (bench failure). The clean-clone CI run of bd73591 voided column_linearity,
+column_bandwidth, column_wakeup, column_stability and column_dot at ss cold: READY low and FAST or the clamp on in
+the operating point. The bias core's nodesets had been dropped from benches/column_mirror_nodeset.spice (at sf cold
+and ss hot they sent column_linearity's operating point into gmin stepping); without them Newton missed at ss cold
+instead, and dynamic gmin stepping, which shunts every node with up to 1 mS, flipped the sequencer's latches out of
+their done state. Attempts on a scratch copy of the column's operating point (every X = 0, Y = +200 mV, EN high, CLK
+low; five corners):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - attempt
+     - result
+   * - the bias core's nodesets back (NCORE, N2D, PCORE, P2D), or NCORE alone, or the N or the P pair alone
+     - ss cold converges; sf cold or ss hot falls back to gmin stepping (the latches held there, by chance)
+   * - itl1 = 1000; reltol 1e-3; KLU; rshunt 1e12
+     - ss cold still misses (reltol, KLU, rshunt 1e12) or iterates for minutes (itl1); rshunt 1e14 converged at
+       all five, a chance result that the 1e12 run showed it was
+   * - nodesets on the fast paths' off-state nodes (the bias block's P2DF, each cell's IBF line and QF), set by
+       leakage alone: 0.8-1.25 V, 1.0-1.3 V and 0.35-0.58 V over the corners
+     - the closed column: ss cold, sf cold and tt converge, ss hot misses; the stability bench's open column:
+       all five converge (taken there, where one run solves nine operating points)
+   * - gminsteps = 0, srcsteps = 0 in the column fixture: a missed Newton goes to ngspice's transient op (a
+       transient from the nodesets, supplies on, until it settles) instead of gmin or source stepping
+     - taken: the latches stay done at every corner. ss cold: column_linearity 0.538% FS, column_bandwidth 37.36
+       MHz, column_wakeup 318.3 ns, column_dot 0.462%, column_stability 74.25 deg (this last before its nodesets:
+       every one of its nine operating points took the transient op, 24 minutes)
+
+The transient op at ss cold reads NCORE 0.719758 V against 0.719758 V from a converged Newton with NCORE's nodeset,
+so it is the same operating point.

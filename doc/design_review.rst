@@ -871,9 +871,11 @@ recorded in doc/design_notes.rst ("The split and the column").
      - headroom read at the macro fixture's output level, not the bus's
      - L
      - the column's buses sit in the column's diodes (benches/column_fixture.spice, sized for eight cells); the
-       bus is a 4 um metal-3 estimate (6 Ohm a 200 um segment). The headroom row on the column's cell is not
-       built (signoff/pending, column_headroom)
-     - open
+       bus is a 4 um metal-3 estimate (6 Ohm a 200 um segment). Row column_headroom reads VDS - Vdsat of cells
+       1 and 8's mirrors, cascodes, cascode bias and followers over column_linearity's ramp (every X -200..+200
+       mV, Y = +200 mV) at the buses' level; the core and Y side lie below the folded mirrors and are the macro
+       headroom row's. Scratch runs: 113.6 mV at tt, 81.2 mV at sf cold (the cascode bias MCB the worst device)
+     - row column_headroom
    * - C18
      - cross-talk as defined cannot fail; the victim's state was unset
      - L
