@@ -330,10 +330,15 @@ edge may add one):
      - low
    * - edge 14 (release)
      - low
-     - low
+     - high: the slices hold NBIAS through the mirrors' turn-on
      - low: output free
      - low
-   * - edge 16, 40 ns later
+   * - edge 15
+     - low
+     - low
+     - low
+     - low
+   * - edge 16, 40 ns after the release
      - low
      - low
      - low
@@ -355,8 +360,8 @@ bias block's outputs (signoff/pending, wake_per_part).
 While the clamp is shut the output difference peaks at 21% of full scale at tt, 48% at ss cold, 11% at sf cold,
 33% at ss hot and 24% at ff hot (clamped_peak_pct of the wakeup bench, CI run; 71% at fs 1.62 V 0 C res high in
 the scratch run): the clamp's on-resistance against the column diodes. Both edge counts are parameters of
-rtl/stailgm_wake.sv (RELEASE_EDGE, READY_LAG); READY is on the 16th edge, the most the specification's count
-allows.
+rtl/stailgm_wake.sv (RELEASE_EDGE, READY_LAG), as is FAST's end after the release (FAST_LAG, 0 or 1; 1 shipped);
+READY is on the 16th edge, the most the specification's count allows.
 
 READY is a count of CLK edges, so it assumes the clock: the stated maximum is the specification's 50 MHz, where
 the row ready_settled runs. Above it (``make ready-max-clock``, the wakeup bench with a shorter period, same

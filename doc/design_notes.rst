@@ -1262,13 +1262,23 @@ powerup_output_error):
        sequencer's netlist, kit gates)
      - much worse: powerup_output_error 7.35% (edge 10) and 8.87% (edge 12) at ss cold, ready_settled 4.87 and
        6.85%, wake-up 387-389 ns. The slices hold NBIAS closer than MND alone does in 80 ns. Not taken
+   * - FAST ending after the release: one edge (15) or at READY (16), the clamp's release on 14 (the same scratch
+       copy)
+     - edge 15: powerup_output_error 1.06% at ss cold (from 1.39), ready_settled 0.675% (from 0.865), wake-up
+       294.4 ns; edge 16: 1.16% and 0.815%. Taken at edge 15: the sequencer's FAST_LAG = 1 (rtl/stailgm_wake.sv),
+       FAST ends on the READY-lag flop. The power-up row is still a miss
+   * - with FAST to edge 15, the power-up's residue: the output overshoots to +1.06% FS 13 ns after READY while
+       VCAS, the mirrors' cascode line, rises from 171.6 to 177.7 mV over 40 ns (NBIAS flat within 0.05 mV, PBIAS
+       1.6 mV low, settling over 600 ns); the cascode line's fade shortened again (RFD L 270 -> 180, 120)
+     - 1.070 and 1.077% at ss cold, ready_settled 0.677 and 0.679%: the fade is not what moves VCAS. Not taken
 
 The wake is met at the nominal corners, but with less margin than before the split (ready_settled 0.53% at ss
 cold then), and the power-up's output error at ss cold is not met (signoff/pending). The slow part is MND's own
 time constant after the hand-over, about 60 ns at ss cold, against READY 40 ns after FAST ends: a fast path can
-only bring NBIAS close, and what it leaves decays on the drawn diode. Not tried for lack of time: a wider replica
-leg in the drawn Y side (about three times MND's current, a shorter time constant, about 50 uA more a cell), and
-FAST ending an edge after the release (the NBIAS slices would hold NBIAS through the clamp's release).
+only bring NBIAS close, and what it leaves decays on the drawn diode. FAST now ends an edge after the release, so
+the slices hold NBIAS through the mirrors' turn-on and the hand-over has 20 ns to decay before READY. Not tried
+for lack of time: a wider replica leg in the drawn Y side (about three times MND's current, a shorter time
+constant, about 50 uA more a cell).
 
 The bias block's core (design review R69, R71, R72). Attempts, each on the macro's benches at tt unless stated (the
 bias block is a schematic); IB against VDD from a scratch deck of the bias block alone into a copy of a cell's

@@ -1,12 +1,15 @@
 // Wake sequencer of stailgm: gates CLK with EN at the pin, synchronises the release of EN, releases the
-// output clamp and ends the fast-settle path on rising CLK edge RELEASE_EDGE after EN rises, and raises a
-// registered READY READY_LAG edges later, once the output has settled. EN low resets it, as a level.
+// output clamp on rising CLK edge RELEASE_EDGE after EN rises, ends the fast-settle path FAST_LAG edges later,
+// and raises a registered READY READY_LAG edges after the release, once the output has settled. EN low
+// resets it, as a level.
 // Kit cells are instantiated by name where drive, clock-gate structure or reset matters (sky130_fd_sc_hd).
 `timescale 1ns / 1ps
 
 module stailgm_wake #(
-    parameter int RELEASE_EDGE = 14,  // clamp released, FAST ends on this rising CLK edge after EN (4..14)
-    parameter int READY_LAG = 2       // READY this many edges later: 40 ns for the output to settle (1..2)
+    parameter int RELEASE_EDGE = 14,  // clamp released on this rising CLK edge after EN (4..14)
+    parameter int FAST_LAG = 1,       // FAST ends this many edges after the release: its slices hold NBIAS
+                                      // through the mirrors' turn-on at the release (0..READY_LAG-1)
+    parameter int READY_LAG = 2       // READY this many edges after the release: 40 ns to settle (1..2)
 ) (
     input  logic CLK,      // 50 MHz, may run while asleep
     input  logic EN,       // asynchronous, high = awake; low until VDD_LOGIC is valid
@@ -29,6 +32,9 @@ module stailgm_wake #(
     end
     if (READY_LAG < 1 || READY_LAG > 2) begin : g_bad_ready_lag
         $error("stailgm_wake: READY_LAG must be 1..2");
+    end
+    if (FAST_LAG < 0 || FAST_LAG >= READY_LAG) begin : g_bad_fast_lag
+        $error("stailgm_wake: FAST_LAG must be 0..READY_LAG-1, so that FAST ends before READY");
     end
 
     logic                  gated_clk;
@@ -79,8 +85,15 @@ module stailgm_wake #(
     // Output drivers. SLEEP comes straight from EN so the header turns on while the count runs.
     sky130_fd_sc_hd__inv_4  sleep_driver   (.A(EN), .Y(SLEEP));            // 0.3 pF header gate
     sky130_fd_sc_hd__buf_2  sleep_b_driver (.A(EN), .X(SLEEP_B));
-    sky130_fd_sc_hd__nor2b_1 fast_gate     (.A(release_q), .B_N(EN), .Y(FAST));    // EN & !release
-    sky130_fd_sc_hd__or2b_1  fast_b_gate   (.A(release_q), .B_N(EN), .X(FAST_B));  // !EN | release
+    // FAST ends on the release, or one edge after it (ready_d1), while READY is still low.
+    logic fast_end;
+    if (FAST_LAG == 1) begin : g_fast_lag
+        assign fast_end = ready_d1;
+    end else begin : g_no_fast_lag
+        assign fast_end = release_q;
+    end
+    sky130_fd_sc_hd__nor2b_1 fast_gate     (.A(fast_end), .B_N(EN), .Y(FAST));    // EN & !fast_end
+    sky130_fd_sc_hd__or2b_1  fast_b_gate   (.A(fast_end), .B_N(EN), .X(FAST_B));  // !EN | fast_end
     sky130_fd_sc_hd__inv_2  clamp_driver   (.A(release_q), .Y(CLAMP));
     sky130_fd_sc_hd__buf_2  clamp_b_driver (.A(release_q), .X(CLAMP_B));
     sky130_fd_sc_hd__buf_2  ready_driver   (.A(ready_q), .X(READY));

@@ -3,8 +3,9 @@
 
 PDK_ROOT ?= /opt/pdk
 RELEASE_EDGE ?= 14
+FAST_LAG ?= 1
 READY_LAG ?= 2
-SEQ_PARAMS = RELEASE_EDGE=$(RELEASE_EDGE) READY_LAG=$(READY_LAG)
+SEQ_PARAMS = RELEASE_EDGE=$(RELEASE_EDGE) FAST_LAG=$(FAST_LAG) READY_LAG=$(READY_LAG)
 
 SEQ_KIT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 SEQ_LIB := $(SEQ_KIT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
@@ -30,7 +31,7 @@ $(SEQ_OUT)/seq_params.txt: seq-params
 	@echo "$(SEQ_PARAMS)" | cmp -s - $@ || echo "$(SEQ_PARAMS)" > $@
 
 $(SEQ_OUT)/stailgm_wake.v: $(SEQ_RTL) seq/synth.tcl $(SEQ_OUT)/seq_params.txt
-	SEQ_LIB=$(SEQ_LIB) SEQ_RTL=$(SEQ_RTL) SEQ_OUT_DIR=$(SEQ_OUT) RELEASE_EDGE=$(RELEASE_EDGE) READY_LAG=$(READY_LAG) TMPDIR=/tmp \
+	SEQ_LIB=$(SEQ_LIB) SEQ_RTL=$(SEQ_RTL) SEQ_OUT_DIR=$(SEQ_OUT) RELEASE_EDGE=$(RELEASE_EDGE) FAST_LAG=$(FAST_LAG) READY_LAG=$(READY_LAG) TMPDIR=/tmp \
 		yosys -q -l $(SEQ_OUT)/synth.log -c seq/synth.tcl
 
 $(SEQ_OUT)/stailgm_wake.spice $(SEQ_OUT)/cells.txt &: $(SEQ_OUT)/stailgm_wake.v seq/verilog_to_spice.py
@@ -41,17 +42,17 @@ $(SEQ_OUT)/stailgm_wake.spice $(SEQ_OUT)/cells.txt &: $(SEQ_OUT)/stailgm_wake.v 
 # Benches: vvp -N turns the bench's $stop into exit code 1; the figure is the last line printed.
 $(SEQ_OUT)/tb_wake.vvp: seq/tb/tb_wake.sv $(SEQ_RTL) $(SEQ_OUT)/seq_params.txt
 	@mkdir -p $(@D)
-	$(SEQ_IVERILOG) -P tb_wake.RELEASE_EDGE=$(RELEASE_EDGE) -P tb_wake.READY_LAG=$(READY_LAG) -s tb_wake -o $@ $(SEQ_KIT_VERILOG) $(SEQ_RTL) $<
+	$(SEQ_IVERILOG) -P tb_wake.RELEASE_EDGE=$(RELEASE_EDGE) -P tb_wake.FAST_LAG=$(FAST_LAG) -P tb_wake.READY_LAG=$(READY_LAG) -s tb_wake -o $@ $(SEQ_KIT_VERILOG) $(SEQ_RTL) $<
 
 $(SEQ_OUT)/tb_reset.vvp: seq/tb/tb_reset.sv $(SEQ_RTL) $(SEQ_OUT)/seq_params.txt
 	@mkdir -p $(@D)
-	$(SEQ_IVERILOG) -P tb_reset.RELEASE_EDGE=$(RELEASE_EDGE) -P tb_reset.READY_LAG=$(READY_LAG) -s tb_reset -o $@ \
+	$(SEQ_IVERILOG) -P tb_reset.RELEASE_EDGE=$(RELEASE_EDGE) -P tb_reset.FAST_LAG=$(FAST_LAG) -P tb_reset.READY_LAG=$(READY_LAG) -s tb_reset -o $@ \
 		$(SEQ_KIT_VERILOG) $(SEQ_RTL) $<
 
 # The RTL alone, for ngspice's d_cosim in the model-based sequencer bench (stailgm_meas/seqbench.py).
 $(SEQ_OUT)/stailgm_wake_cosim.vvp: $(SEQ_RTL) $(SEQ_OUT)/seq_params.txt
 	@mkdir -p $(@D)
-	$(SEQ_IVERILOG_COSIM) -P stailgm_wake.RELEASE_EDGE=$(RELEASE_EDGE) -P stailgm_wake.READY_LAG=$(READY_LAG) \
+	$(SEQ_IVERILOG_COSIM) -P stailgm_wake.RELEASE_EDGE=$(RELEASE_EDGE) -P stailgm_wake.FAST_LAG=$(FAST_LAG) -P stailgm_wake.READY_LAG=$(READY_LAG) \
 		-s stailgm_wake -o $@ $(SEQ_KIT_VERILOG) $(SEQ_RTL)
 
 seq-bench: $(SEQ_OUT)/tb_wake.vvp
@@ -62,7 +63,7 @@ seq-reset: $(SEQ_OUT)/tb_reset.vvp
 
 # Gate-level run of the same bench on the synthesised netlist (not part of the rows).
 $(SEQ_OUT)/tb_wake_netlist.vvp: seq/tb/tb_wake.sv $(SEQ_OUT)/stailgm_wake.v
-	$(SEQ_IVERILOG) -DNETLIST -P tb_wake.RELEASE_EDGE=$(RELEASE_EDGE) -P tb_wake.READY_LAG=$(READY_LAG) -s tb_wake -o $@ \
+	$(SEQ_IVERILOG) -DNETLIST -P tb_wake.RELEASE_EDGE=$(RELEASE_EDGE) -P tb_wake.FAST_LAG=$(FAST_LAG) -P tb_wake.READY_LAG=$(READY_LAG) -s tb_wake -o $@ \
 		$(SEQ_KIT_VERILOG) $(SEQ_OUT)/stailgm_wake.v $<
 
 seq-bench-netlist: $(SEQ_OUT)/tb_wake_netlist.vvp

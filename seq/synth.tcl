@@ -4,7 +4,7 @@ set lib $::env(SEQ_LIB)
 set dont_use {-dont_use *lpflow* -dont_use *probe*}
 
 read_liberty -lib $lib
-read_slang -G RELEASE_EDGE=$::env(RELEASE_EDGE) -G READY_LAG=$::env(READY_LAG) --top stailgm_wake $::env(SEQ_RTL)
+read_slang -G RELEASE_EDGE=$::env(RELEASE_EDGE) -G FAST_LAG=$::env(FAST_LAG) -G READY_LAG=$::env(READY_LAG) --top stailgm_wake $::env(SEQ_RTL)
 hierarchy -check -top stailgm_wake
 synth -top stailgm_wake -flatten
 dfflibmap -liberty $lib {*}$dont_use

@@ -56,3 +56,21 @@ def test_macro_netlists_have_the_flop_nodes():
         nodes = set(re.findall(r"\S+", netlist.read_text()))
         missing = [node for node in done_nodes() if node not in nodes]
         assert not missing, f"{path} lacks {missing}"
+
+
+def test_lag_flop_found_by_its_net_whatever_synthesis_names_it():
+    # FAST_LAG = 1: the READY-lag flop's net also drives FAST, and synthesis may name it fast_end
+    run = subprocess.run([sys.executable, str(ROOT / "seq/done_nodeset.py"), str(CASE / "wake_fast_lag.spice"),
+                          "--prefix", "xdut.xseq"], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    names = re.findall(r"v\(([^)=]+)\)=", run.stdout)
+    for flop in FLOPS:
+        assert len([name for name in names if name.startswith(f"xdut.xseq.{flop}.")]) == 11, flop
+    assert "xdut.xseq.fast_end" in names and "xdut.xseq.ready_d1" not in names
+
+
+def test_ready_flop_off_the_chain_fails():
+    run = subprocess.run([sys.executable, str(ROOT / "seq/done_nodeset.py"), str(CASE / "wake_broken_chain.spice"),
+                          "--prefix", "xdut.xseq"], capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "neither release_q nor one flop on release_q" in run.stderr

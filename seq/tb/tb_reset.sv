@@ -4,6 +4,7 @@
 
 module tb_reset;
     parameter int RELEASE_EDGE = 14;  // seq/seq.mk passes the shipped values
+    parameter int FAST_LAG = 1;
     parameter int READY_LAG = 2;
     localparam real SETTLE = 5.0;    // kit models: 1 ns clock-to-Q and reset-to-Q, a few gates after them
     localparam int CYCLES = 20;
@@ -17,7 +18,7 @@ module tb_reset;
     int unknown_samples = 0;
     int en_events = 0;
 
-    stailgm_wake #(.RELEASE_EDGE(RELEASE_EDGE), .READY_LAG(READY_LAG)) dut (
+    stailgm_wake #(.RELEASE_EDGE(RELEASE_EDGE), .FAST_LAG(FAST_LAG), .READY_LAG(READY_LAG)) dut (
         .CLK(clk), .EN(en), .READY(outputs[0]), .SLEEP(outputs[1]), .SLEEP_B(outputs[2]),
         .FAST(outputs[3]), .FAST_B(outputs[4]), .CLAMP(outputs[5]), .CLAMP_B(outputs[6])
     );

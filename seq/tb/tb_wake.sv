@@ -1,10 +1,11 @@
 // Self-checking bench of stailgm_wake: EN rising at several phases of CLK, EN falling mid-count (clock
-// running and stopped), short EN drops and re-enables; checks the release and READY edge counts, SLEEP,
-// FAST and CLAMP.
+// running and stopped), short EN drops and re-enables; checks the release, FAST's end and READY edge counts,
+// SLEEP, FAST and CLAMP.
 `timescale 1ns / 1ps
 
 module tb_wake;
     parameter int RELEASE_EDGE = 14;
+    parameter int FAST_LAG = 1;
     parameter int READY_LAG = 2;
     localparam int READY_EDGE = RELEASE_EDGE + READY_LAG;
     localparam real CLK_PERIOD = 20.0;  // 50 MHz: rising edges at 10, 30, 50 ... ns
@@ -24,7 +25,7 @@ module tb_wake;
 `ifdef NETLIST
     stailgm_wake dut (
 `else
-    stailgm_wake #(.RELEASE_EDGE(RELEASE_EDGE), .READY_LAG(READY_LAG)) dut (
+    stailgm_wake #(.RELEASE_EDGE(RELEASE_EDGE), .FAST_LAG(FAST_LAG), .READY_LAG(READY_LAG)) dut (
 `endif
         .CLK(clk), .EN(en), .READY(ready), .SLEEP(sleep), .SLEEP_B(sleep_b),
         .FAST(fast), .FAST_B(fast_b), .CLAMP(clamp), .CLAMP_B(clamp_b)
@@ -51,6 +52,8 @@ module tb_wake;
     int  ready_rises;
     int  release_edge;     // clk_edges when CLAMP fell (clamp released), -1 if it has not
     int  release_falls;
+    int  fast_edge;        // clk_edges when FAST fell with EN high, -1 if it has not
+    int  fast_falls;
     int  gated_edges_asleep;
     int  gated_edges_after_ready;
     real en_changed_at = 0.0;
@@ -64,6 +67,8 @@ module tb_wake;
         ready_rises = 0;
         release_edge = -1;
         release_falls = 0;
+        fast_edge = -1;
+        fast_falls = 0;
         gated_edges_after_ready = 0;
     end
 
@@ -89,11 +94,21 @@ module tb_wake;
         check(en === 1'b1, "clamp released while EN is low");
     end
 
+    always @(negedge fast) begin
+        if (en === 1'b1) begin
+            fast_falls++;
+            fast_edge = clk_edges;
+        end
+    end
+
     // Output relations, sampled mid-cycle once EN has settled.
     always @(negedge clk_free) begin
         if ($realtime - en_changed_at >= SETTLE) begin
             check(sleep === !en && sleep_b === en, {"SLEEP follows !EN: ", levels()});
-            check(fast === (en & clamp) && fast_b === !fast, {"FAST = EN & CLAMP: ", levels()});
+            check(fast_b === !fast, {"FAST_B = !FAST: ", levels()});
+            check(!fast || en, {"FAST only while EN is high: ", levels()});
+            check(!(en && clamp) || fast, {"FAST on while the clamp holds: ", levels()});
+            check(!ready || !fast, {"FAST off once READY: ", levels()});
             check(clamp_b === !clamp, {"CLAMP_B = !CLAMP: ", levels()});
             check(!ready || !clamp, {"READY only with the clamp released: ", levels()});
             check(en || ready === 1'b0, {"READY low while asleep: ", levels()});
@@ -136,6 +151,9 @@ module tb_wake;
         check(release_falls == 1, $sformatf("%s: CLAMP fell %0d times", name, release_falls));
         check(release_edge == RELEASE_EDGE || (may_add_one && release_edge == RELEASE_EDGE + 1),
               $sformatf("%s: clamp released on edge %0d, expected %0d", name, release_edge, RELEASE_EDGE));
+        check(fast_falls == 1 && fast_edge == release_edge + FAST_LAG,
+              $sformatf("%s: FAST fell %0d times, on edge %0d, expected %0d", name, fast_falls, fast_edge,
+                        release_edge + FAST_LAG));
         check(ready_edge == release_edge + READY_LAG,
               $sformatf("%s: READY on edge %0d, expected %0d", name, ready_edge, release_edge + READY_LAG));
         check(gated_edges_after_ready == 0,
