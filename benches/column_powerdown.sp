@@ -2,6 +2,10 @@ stailgm column power-down: EN low, settled asleep, then the 50 MHz CLK running; 
 * idd_na over the last 1 us, read as charge over whole clock periods; the 1 us before it must agree. Every X and
 * Y driver at its common mode; the diodes' mirror outputs draw from the fixture's Vcol, not counted.
 .include benches/column_fixture.spice
+* asleep, EN low resets the sequencer, so no latch state is at stake: gmin and source stepping back (ngspice's
+* defaults). The fixture's transient op left leakage-set nodes settling here: 44.0 nA and 2.4 nA between windows
+* at ff hot, against 14.4 nA and 0.002 nA from a converged operating point
+.option gminsteps=1 srcsteps=1
 .include spice/stailgm_cell.spice
 .include spice/stailgm_column.spice
 .include build/seq/stailgm_wake.spice

@@ -11,9 +11,10 @@ stailgm column wake-up: asleep with CLK running, EN rises at the macro's worst E
 * reltol 1e-3 here, not the configuration's 1e-4 (kept for the DC rows): these figures are read against 1% bands
 * in time; on the macro's wake at ss cold it moved t_wake by 0.02 ns and READY's error by 0.002% FS, a third less run
 .option method=gear reltol=1e-3
-* phase 2 of the macro's wakeup bench, its worst (EN 4.75 ns before a rising CLK edge, so the release on edge 14 comes
-* soonest after EN), 260 ns earlier: the same phase
-.param phase=2 en_on=0 t_en={35n+5n*phase}
+* phase 3 of the macro's wakeup bench, 260 ns earlier: the same phase. EN meets a rising CLK edge, so the release
+* comes latest after EN: the macro's worst phase at tt, within 0.01 ns of it at ss cold, and the column's worst in
+* make column-wake-phases (phase 2, the soonest release, read 285.6 ns at ss cold against phase 3's 311.8)
+.param phase=3 en_on=0 t_en={35n+5n*phase}
 Vx1d x1d 0 0.2
 Vx2d x2d 0 0.2
 Vx3d x3d 0 0.2

@@ -58,7 +58,7 @@ Ports
      - out
      - CMOS
      - registered; rises two clock edges after the clamp opens (edge 16, about 321 ns after EN at 50 MHz); the
-       output's error from READY on is the project row ready_settled, 0.41-0.87% FS at the five corners
+       output's error from READY on is the project row ready_settled, 0.47-0.69% FS at the five corners
 
 What changed from the original and why
 --------------------------------------
@@ -344,18 +344,18 @@ edge may add one):
      - low
      - high
 
-The output is within 1% of its final value 282-295 ns after EN at the five corners (row wakeup, limit 500 ns; 41%
+The output is within 1% of its final value 282-294 ns after EN at the five corners (row wakeup, limit 500 ns; 41%
 margin at ss cold), so the stretch goal of 200 ns is missed; READY rises about 321 ns after EN. From READY on the
-output is within 0.61% FS of its on-state value at tt, 0.87% at ss cold, 0.48% at sf cold, 0.41% at ss hot and 0.69%
-at ff hot (project row ready_settled, limit 1%; 13% margin at ss cold; CI run). Before the split these were
-0.08-0.53%: each cell's NBIAS now settles on its own drawn diode after FAST ends, with about 60 ns, and READY comes
-40 ns later (design notes, "The split and the column"). After a power-up from 0 V the output's error from READY on
-is 1.39% FS at ss cold (project row powerup_output_error, limit 1%: not met, signoff/pending) and 0.69% at ff hot.
+output is within 0.61% FS of its on-state value at tt, 0.68% at ss cold, 0.57% at sf cold, 0.47% at ss hot and 0.69%
+at ff hot (project row ready_settled, limit 1%; 31% margin at ff hot; CI run). Before the split these were
+0.08-0.53%: each cell's NBIAS settles on its own drawn diode after FAST ends, with about 60 ns. FAST ends one edge
+after the release, so the NBIAS slices hold NBIAS while the mirrors turn on (with FAST ending at the release, 0.87%
+at ss cold; design notes, "The split and the column"). After a power-up from 0 V the output's error from READY on
+is 1.06% FS at ss cold (project row powerup_output_error, limit 1%: not met, signoff/pending) and 0.69% at ff hot.
 
-These are figures of the nominal part. The per-part record (``make ready-mismatch``) was not re-run on the split
-design; before the split six samples at ss cold read the wake-up 390-557 ns and READY's error 1.65-10.6% FS, from
-fast-path slices that copied a separate copy of the reference. The cells' slices now copy their own leg from the
-bias block's outputs (signoff/pending, wake_per_part).
+These are figures of the nominal part. Per part (``make ready-mismatch``, six samples at ss cold, scratch record
+of the shipped design) the wake-up reads 290-628 ns (three over 500) and READY's error 0.84-8.2% FS (four over 1%):
+not met (signoff/pending, wake_per_part); before the split 390-557 ns and 1.65-10.6%.
 
 While the clamp is shut the output difference peaks at 21% of full scale at tt, 48% at ss cold, 11% at sf cold,
 33% at ss hot and 24% at ff hot (clamped_peak_pct of the wakeup bench, CI run; 71% at fs 1.62 V 0 C res high in
@@ -518,36 +518,42 @@ The column (spice/stailgm_column.spice): stailgm_column_cells is the bias block,
 outputs on its own ports (OUTP1 OUTN1 ... OUTP8 OUTN8); stailgm_column joins them on two buses to OUTP and OUTN.
 Ports of stailgm_column, in order: VDD VDD_LOGIC VSS X1P X1N Y1P Y1N ... X8P X8N Y8P Y8N EN CLK OUTP OUTN READY.
 The column's NMOS diodes are the tile's and sit in the bench (benches/column_fixture.spice: W=32 L=1 nf=4 each, as
-the macro's fixture, for eight cells' current; the design review's estimate puts the buses at 0.80-0.88 V, which
-no bench prints). Route estimates: each bus a
+the macro's fixture, for eight cells' current; the buses sit at 0.79-0.84 V with every cell at X = 0, Y = +200 mV
+over tt, ss cold, sf cold and ss hot, scratch operating points, against the design review's estimate of 0.80-0.88
+V; row column_headroom reads the cells' output devices there). Route estimates: each bus a
 4 um metal-3 line, 6 Ohm and 40 fF a 200 um cell pitch, 10 fF between the two buses a pitch; IB, IBF and IBY 20 fF
 a cell of distance; the wake lines 160 fF each; 5 fF from each cell's XN and YN to the next cell's XP and YP.
 
-Column figures (the column's sign-off run named in the README; tt / ss cold / sf cold / ss hot / ff hot; the core
-and Y side extracted, the other blocks schematic):
+Column figures (the column's sign-off in the clean-clone CI run of 1b4ea09; tt / ss cold / sf cold / ss hot / ff
+hot; the core and Y side extracted, the other blocks schematic):
 
-- Wake (row column_wakeup, every cell at X = Y = +200 mV, the macro's EN phase 2; the worst of the eight taps
-  against each cell's own on-state output and of the buses against the column's): 268 / 318 / 269 / 280 / 268 ns
-  (limit 500). At ss cold the two cells farthest from the bias block and the sequencer (7 and 8) are the last, 315
-  and 318 ns, the others 284-285 ns; READY's error from READY on, printed, 0.61 / 1.05 / 0.36 / 0.38 / 0.69% (the
-  column has no row on it; the macro's ready_settled is the row).
+- Wake (row column_wakeup, every cell at X = Y = +200 mV, EN phase 3, where EN meets a clock edge and the
+  release comes latest; the worst of the eight taps against each cell's own on-state output and of the buses
+  against the column's): 283.0 / 311.8 / 283.2 / 286.6 / 282.7 ns (limit 500; ``make column-wake-phases``, whose
+  other three phases read 268-308 ns). At ss cold cell 8, farthest from the bias block and the sequencer, is the
+  last.
 - Bandwidth (row column_bandwidth, X of cell 1 and of cell 8 to the buses' current, worst of the two; the two
   differ by under 0.01%): 45.0 / 37.4 / 36.8 / 35.1 / 52.4 MHz (at least 20).
 - Linearity (row column_linearity, each tap against its own line and its own full scale, one ramp of all eight X
-  inputs at Y = +200 mV): 0.55 / 0.54 / - / - / 0.39% FS (the eight taps agree to 0.0001%; the other corners are in
-  the README's table).
-- Power-down, the whole column asleep with CLK running (row column_powerdown, ff hot): 14.4 nA (limit 250).
+  inputs at Y = +200 mV): 0.55 / 0.54 / 0.51 / 0.52 / 0.39% FS (the eight taps agree to 0.0001%).
+- Headroom at the buses' level (row column_headroom, cells 1 and 8's mirrors, cascodes, cascode bias and
+  followers over that ramp): 113.6 / 82.7 / 81.2 / 107.7 / 113.3 mV (at least 50), the cascode bias MCB the worst
+  device; the output devices 115 mV at tt.
+- Power-down, the whole column asleep with CLK running (row column_powerdown, ff hot): 14.4 nA (limit 250; `signoff sim` of the bench after the CI run, whose transient op read 44.0 nA unsettled: README).
 - Start-up (row column_startup, every cell's tail after 10 us and 1 ms supply ramps and after a wake, on the reduced
-  deck): 0.999-1.000 at the corners run.
-- Active current (row column_active, tt): 272 uA a cell on the first cut (scratch run of the split before the fast
-  path's final form); the README's table has the sign-off run's.
-- The dot product, cross-talk, stability and the mismatch rows: the README's table. On the structured vectors with
-  mismatch (two seeds at tt, scratch run of bench column_dot_cells): dot product 0.56-0.81% of the column's full
-  scale, gain spread max k_i / min k_i - 1 = 2.4-3.1%, the worst X-side feedthrough term |a_i| X_FS 1.6-1.9% and
-  Y-side |b_i| Y_FS 0.9-1.1% of a cell's full scale.
+  deck): 0.999-1.000.
+- Stability (row column_stability, cells 1 and 8's four mirror loops): 73.1 / 74.3 / 74.1 / 75.0 / 72.1 deg.
+- The dot product (rows column_dot_typical, column_dot_corners): 0.41 / 0.46 / 0.47 / 0.46 / 0.31% of the column's
+  full scale (limits 2 at tt, 3).
+- Active current (row column_active, tt): 266 uA a cell, the column's supply over eight (limit 400).
+- Cross-talk (row column_crosstalk, the victim at X = Y = +200 mV, the neighbour's X and Y stepped): 0.63% (tt) and
+  0.67% (ff hot) of the victim's full scale, carried by the buses rather than the 5 fF route couplings.
+- Mismatch on the structured vectors (8 seeds at tt, stretch rows, printed): gain spread max k_i / min k_i - 1 =
+  2.6-5.2%, the dot product 0.64-1.26% of the column's full scale, the worst X-side feedthrough term |a_i| X_FS
+  0.80-1.91% and Y-side |b_i| Y_FS 0.45-1.19% of a cell's full scale.
 
 Accuracy budget and trims. The column's output is sum(k_i X_i Y_i + a_i X_i + b_i Y_i) + c (design review
-C13-C16). Per part: k_i spreads 2-3% across the eight cells (above; sigma of a cell's full scale about 1.5%,
+C13-C16). Per part: k_i spreads 2.6-5.2% across the eight cells (above; sigma of a cell's full scale about 1.5%,
 from the macro's plane runs); a_i and b_i reach 1-2% of a cell's full scale, move with each cell's inputs, and no
 column offset trim removes them; c is each cell's static offset summed (the macro's offset row: 3 sigma about 40%
 of a cell's full scale, about 15% of the column's for eight cells) plus the tile's diode pair. Over temperature the
@@ -768,8 +774,8 @@ run. ``make linearity-mismatch`` (30 seeds, the netlist before the split): 0.50-
 cold; the one seed over 1% has an offset that takes out(X = Y = +200 mV), the row's full scale, to 4.3 uA (7.1
 nominal), so the same deviation reads larger (signoff/pending, linearity_per_part).
 
-Not met (signoff/pending): the output's error after a power-up at ss cold (1.39% FS, limit 1), the wake per part
-(not re-run on the split design), and one of 30 seeds of the linearity record. Poor and stated: PSRR above 10 MHz
+Not met (signoff/pending): the output's error after a power-up at ss cold (1.06% FS, limit 1), the wake per part
+(three of six samples over 500 ns, four over 1% from READY on), and one of 30 seeds of the linearity record. Poor and stated: PSRR above 10 MHz
 (the cell's path: the bias block on a quiet supply leaves the 70 MHz peak), the offset after a trim over
 temperature, the noise over the output's own band. Later work for the column: a per-cell X-offset trim and gain
 trim (the mirror ratio, one code for both sides), a cascoded output for IB's supply dependence, a smaller fast path.

@@ -1364,3 +1364,30 @@ low; five corners):
 
 The transient op at ss cold reads NCORE 0.719758 V against 0.719758 V from a converged Newton with NCORE's nodeset,
 so it is the same operating point.
+
+CI run time with the column. Clean-clone runs of .ci/run: 85 minutes for bd73591 (the column at -j 4 beside the
+macro at -j 8 and two one-core chains, 14 runs at once), 69 minutes for 1b4ea09 (the macro at -j 6, the column at
+-j 4, stailgm_fs then stailgm_steer at -j 2, stailgm_res then stailgm_core at -j 1: 13 runs). The column's
+configuration is the critical path (68.6 minutes in the second). Its runs hold 2.5-2.9 GB each (the kit's
+per-instance model cards for about 1000 devices), a macro run 0.6 GB; with 23 GB and no swap, scratch runs with more
+column runs at once were killed by the kernel's out-of-memory handler, so the column stays at -j 4. Changes in this
+revision, each checked on its bench at the corners named: reltol 1e-3 in the transient benches read against 1%
+bands (wakeup, power-up, start-up, junctions, the column's wake and start-up; the macro's wake at ss cold 12.3 ->
+8.5 minutes, t_wake 294.85 -> 294.83 ns, READY's error 0.8651 -> 0.8667% FS; junctions at ff hot 78.618 -> 78.612
+mV; the power-up at ss cold 1.388 -> 1.387%); not in the DC benches, where on the plane (sampled every 10 mV) it moved sf cold 0.570 ->
+0.598% FS. Not taken: sampling the plane every 10 mV instead of 5 (it read 0.02% FS lower at tt and sf cold, a
+weaker check); KLU (the column's linearity transient stopped on "timestep too small" at tt); moving the macro's
+wake 260 ns earlier in its record (8% less time).
+
+The column's wake phase (bench failure). column_wakeup ran EN phase 2 as the macro's worst, reasoning that its
+release on edge 14 comes soonest after EN and leaves the least time to settle. With FAST ending an edge after the
+release the output is in its band soon after the release, so the latest release is the worst: the record ``make
+column-wake-phases`` (four phases at five corners) read phase 3 the worst at every corner (311.8 ns at ss cold
+against phase 2's 285.6), as the macro's wake bench reads it at tt (282.27 ns against 267.23; ss cold's phases 3 and
+4 within 0.01 ns). The bench now runs phase 3.
+
+The column's power-down operating point (bench failure). With the fixture's transient op in place of gmin and
+source stepping, column_powerdown's asleep operating point at ff hot came from the transient op, which left
+leakage-set nodes settling: 44.0 nA, and 2.4 nA between the bench's two 1 us windows, against 14.4 nA and 0.002 nA
+from gmin stepping. Asleep, EN low resets the sequencer and no latch state is at stake, so the bench takes
+ngspice's gmin and source stepping back: 14.39 nA, 0.002 nA between windows.

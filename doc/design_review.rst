@@ -796,14 +796,19 @@ recorded in doc/design_notes.rst ("The split and the column").
    * - C5
      - four EN phases of the column in one process exceed the per-run limit
      - M
-     - one column wake bench at the macro's worst phase; the four-phase sweep stays on the macro
-     - row column_wakeup; ``make column-wake-phases`` (four phases at five corners; not run)
+     - one column wake bench at the macro's worst phase, phase 3 (EN meets a clock edge, the release comes
+       latest); the four-phase sweep stays on the macro. The record of four phases at five corners found phase 3
+       the column's worst at every corner: 282.7-311.8 ns (the bench had first run phase 2, read as the worst
+       from its soonest release: 267.7-285.6 ns)
+     - row column_wakeup; ``make column-wake-phases`` (run, README)
    * - C6
      - the column at every row costs more than all of CI
      - M
      - CI runs the short set (one-phase wake and bandwidth at five corners, per-tap linearity from one ramp,
        the dot product's fixed vectors, power-down at ff hot, active at tt, one aggressor, 8 seeds at tt); the
-       long records are make targets with their results in the README
+       long records are make targets with their results in the README (the four-phase wake and every
+       aggressor at tt run; the 500-vector, 30-seed dot product not run). CI took 69 minutes in its clean-clone
+       run, against the aim of 30: the column, memory-bound at four runs at once, is the critical path (open)
      - signoff/stailgm_column.toml; README (CI time, long records)
    * - C7
      - the bus hides each cell's law and gain
@@ -842,7 +847,10 @@ recorded in doc/design_notes.rst ("The split and the column").
        other patches still apply; every hierarchical probe and the done-state and follower-loop nodesets were
        moved to the new hierarchy, and the column has follower-loop nodesets for each cell. The column's posts
        (linearity, dot product, cross-talk) fail when their run fell back to gmin or source stepping; the macro's
-       posts do not check it yet (their run logs are read by hand, README)
+       posts do not check it yet (their run logs are read by hand, README). In the column's decks a missed Newton
+       goes to ngspice's transient op instead (gminsteps = 0, srcsteps = 0 in the column fixture): at ss cold gmin
+       stepping had flipped the sequencer's latches out of their done state, which the transient op keeps
+       (design notes, the column's operating points)
      - CI run: every macro configuration's rows and faults; the column's DC rows' posts
    * - C13
      - per-cell feedthrough terms a_i X_i and b_i Y_i that a column offset trim cannot remove
@@ -880,5 +888,6 @@ recorded in doc/design_notes.rst ("The split and the column").
      - cross-talk as defined cannot fail; the victim's state was unset
      - L
      - victim at X = Y = +200 mV, aggressor steps in X and in Y, route coupling of neighbouring cells' inputs
-       estimated in stailgm_column_routes
-     - project row column_crosstalk
+       estimated in stailgm_column_routes; every aggressor position recorded at tt (``make
+       column-crosstalk-all``: 0.60-0.69% of the victim's full scale, ff hot not run)
+     - project row column_crosstalk; README (long records)

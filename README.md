@@ -21,7 +21,7 @@ one bias block and one sequencer. Supply 1.62 to 1.98 V, 0 to 85 C; X and Y are 
  VDD ── bias block (on VDD): cascoded beta multiplier, start-up,      VDD_LOGIC ─ wake sequencer
         MIM filter on NCORE, fast copy joined to NCORE while FAST       CLK, EN ─► OR-type clock gate,
         ─► IB_1..8 (one a cell), IBF_1..8 and IBY_1..8 (while FAST)               2-flop sync, 4-bit counter,
-                │ currents, not gate lines                                        release on edge 14, READY on 16
+                │ currents, not gate lines                                        release 14, FAST off 15, READY 16
  VDD ─[header, pfet_01v8_hvt]─ VDDA (one a cell)                                          │ SLEEP FAST CLAMP READY
   local bias: IB ─► MPD ─► PBIAS; PBIAS slices on IBF, NBIAS slices on IBY (their own line PY), while FAST
   Y side (drawn): YP,YN ─► quad, 3 lvt halves a side (W=20 L=4), tail MT (12 fingers, L=3) from PBIAS
@@ -37,27 +37,27 @@ one bias block and one sequencer. Supply 1.62 to 1.98 V, 0 to 85 C; X and Y are 
 
 ## Results
 
-From the clean-clone run of `.ci/run` (an empty HOME, ../shared beside it, CI=true, 8 cores) on commit 88aabdc,
-started at 00:39 UTC. Verdicts: stailgm SIGNOFF OPEN (the one row that fails is pending: powerup_output_error at
-ss cold, below), stailgm_core, stailgm_fs, stailgm_res and stailgm_steer SIGNOFF PASS; stailgm_column was still running its dot-product, mismatch, cross-talk and active-current benches when this was written (01:45 UTC) (its rows so far are in the table below; column_linearity voided at sf cold and ss hot, so its verdict will be FAIL). The figures
-are from each configuration's build/signoff/NAME/spec/values.csv in that run, and for the column from its benches'
-logs. An earlier clean-clone run of b533380 failed the macro's linearity, headroom and Y-law rows at sf cold (the
-bias core's new nodesets put the operating point into gmin stepping, which lost the sequencer's done state) and
-the junction rows at ss cold (a probe on a node in VDD's wells); 88aabdc mends both, and the rows pass in the run
-above. The same nodesets in the column's nodeset file made column_linearity's operating point fall back to gmin
-stepping at sf cold and ss hot in the run above, which its post fails; they are dropped in the last commit, and
-column_linearity was re-run at those two corners with `signoff sim` on it (0.505% FS at sf cold and 0.516% at ss hot, no stepping, in brackets in the table). A clean-clone run of the
-last commit was not made: it takes about an hour and the session had not that left.
+From the clean-clone run of `.ci/run` (an empty HOME, ../shared beside it, CI=true, 8 cores) on commit 1b4ea09,
+05:30-06:40 UTC. Verdicts: stailgm_core, stailgm_fs, stailgm_res, stailgm_steer and stailgm_column SIGNOFF PASS;
+stailgm SIGNOFF OPEN, its one failing row pending (powerup_output_error at ss cold, 1.06% FS against 1%, below).
+CI exited 0. The figures are from each configuration's build/signoff/NAME/spec/values.csv in that run. The commit
+after it changes two of the column's benches and the documents: column_powerdown's operating point and
+column_wakeup's EN phase (both below); in the column's table their figures from `signoff sim` of the changed
+benches stand in brackets beside the run's. No clean-clone CI run was made of that commit.
 
-CI time. The aim is 30 minutes; this run had taken 66 minutes when this was written, the column's configuration still running; the macro's configuration ended after about 53 minutes. The column's configuration costs about 160
-core-minutes of ngspice runs (a column transient point is about 2.3 times the macro's, and every DC point of the
-whole column takes 25-40 s to solve from the nodesets): the wake at five corners about 35, stability at five
-corners about 30 (four broken loops, an operating point each), the start-up on its reduced deck about 25, the
-dot product about 20 at five corners plus about 25 for the eight mismatch samples of the structured set,
-power-down about 9, bandwidth 6, per-tap linearity 6, cross-talk 3, active current 4. With the macro's 160
-core-minutes and the other four configurations' 45, the machine's eight cores need about 45 minutes at best. The
-design review's estimate for the column was 45-50 core-minutes; shortening it (fewer operating points in the
-stability and start-up benches, the wake's asleep interval) is open.
+CI time: 69 minutes, against the aim of 30. The column's configuration is the critical path (68.6 minutes); the
+macro's took 42 minutes, stailgm_fs 18, stailgm_res 19, stailgm_core 16 and stailgm_steer 3. Memory sets the
+column's share: one of its runs holds 2.5-2.9 GB against 0.6 GB for a macro run, and the machine has 23 GB with no
+swap, so CI runs the column at -j 4 beside the macro at -j 6 (runs of the column killed by the kernel's
+out-of-memory handler when more ran at once, in scratch runs). The column's runs in that configuration, seconds
+summed over corners and samples with the cores shared: the dot product's mismatch samples 3125 (8), stability 2935,
+the dot product 2624, the wake 1914, bandwidth 1562, start-up 1248, power-down 929, linearity 832, active current
+346. The macro's wake took 2705 over its five corners (four EN phases each), the plane 2145 over 25 runs. This
+revision cut the wake, power-up, start-up and junction benches by about a third (reltol 1e-3 on those transient
+benches; the wake at ss cold moved 0.02 ns and READY's error 0.002% FS), the stability bench's nine operating points
+at ss cold from 24 to about 6 minutes (nodesets on the fast paths' off-state nodes), and the bandwidth bench by an
+operating point. Reaching 30 minutes needs the column's runs cheaper or fewer: its DC points cost 25-40 s each and
+its transient steps 0.2 s; that is open (design notes, the column's operating points and CI run time).
 
 Netlists: the ELTP core and the Y side are drawn (layout/stailgm_eltp.tcl, layout/stailgm_steer.tcl) and simulated
 extracted with capacitance; the bias block, the cell's local bias, the header, cascode bias, mirrors and clamp are
@@ -74,8 +74,8 @@ The macro (signoff/stailgm.toml, stailgm_fs.toml, stailgm_res.toml):
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | linearity | <= 1 | 0.5508 | 0.5413 | 0.509 | 0.5178 | 0.3903 | 0.5837 | 0.3401 | 0.3796 | 0.5356 | 42% |
 | bandwidth | >= 20 | 45.6 | 37.78 | 37.16 | 35.56 | 53.38 | 37.31 | 53.13 | 51.36 | 52.99 | 78% |
-| wakeup | <= 500 | 282.3 | 294.8 | 282.7 | 282.6 | 281.9 |  |  |  |  | 41% |
-| s wakeup_stretch | <= 200 | 282.3 | 294.8 | 282.7 | 282.6 | 281.9 |  |  |  |  | -47% |
+| wakeup | <= 500 | 282.3 | 294.4 | 282.7 | 282.5 | 281.9 |  |  |  |  | 41% |
+| s wakeup_stretch | <= 200 | 282.3 | 294.4 | 282.7 | 282.5 | 281.9 |  |  |  |  | -47% |
 | powerdown_current | <= 250 |  |  |  |  | 5.959 |  |  |  |  | 98% |
 | active_current | <= 400 | 279.9 |  |  |  |  |  |  |  |  | 30% |
 | feedthrough | -3..3 |  |  |  |  |  |  |  |  |  |  |
@@ -85,14 +85,14 @@ The macro (signoff/stailgm.toml, stailgm_fs.toml, stailgm_res.toml):
 | model_multiply | <= 3 | 0.4355 | 0.4299 | 0.5094 | 0.4529 | 0.3444 |  |  |  |  | 83% |
 | multiply_typical | <= 2 | 0.4244 |  |  |  |  |  |  |  |  | 79% |
 | multiply_corners | <= 3 | 0.4244 | 0.5098 | 0.5397 | 0.4728 | 0.3274 | 0.5401 | 0.2905 | 0.4365 | 0.3858 | 82% |
-| startup | 0.95..1.05 | 1/1/1 | 1/1 | 1/1 | 1/1 | 1/1 |  |  |  |  |  |
-| startup_injector | <= 1 | 2.537e-06/2.538e-06 | 1.857e-07/1.857e-07 | 9.01e-07/9.011e-07 | 4.3e-05/4.3e-05/4.3e-05 | 0.0001064/0.0001064 |  |  |  |  | 100% |
+| startup | 0.95..1.05 | 1/1 | 1/1 | 1/1 | 1/1 | 1/1 |  |  |  |  |  |
+| startup_injector | <= 1 | 2.537e-06/2.538e-06 | 1.857e-07/1.857e-07 | 9.01e-07/9.011e-07 | 4.3e-05/4.3e-05 | 0.0001064/0.0001064 |  |  |  |  | 100% |
 | stability | >= 60 | 73.05 | 74.21 | 74.08 | 74.98 | 72.07 |  |  |  |  | 20% |
 | sequencer_bench | <= 0 | 0 |  |  |  |  |  |  |  |  |  |
 | sequencer_reset | <= 0 | 0 |  |  |  |  |  |  |  |  |  |
 | sequencer_route | <= 0 | 0 |  |  |  |  |  |  |  |  |  |
-| sequencer_slack_slow | >= 0 | 0.616 |  |  |  |  |  |  |  |  |  |
-| sequencer_slack_fast | >= 0 | 0.123 |  |  |  |  |  |  |  |  |  |
+| sequencer_slack_slow | >= 0 | 0.639 |  |  |  |  |  |  |  |  |  |
+| sequencer_slack_fast | >= 0 | 0.131 |  |  |  |  |  |  |  |  |  |
 | headroom | >= 50 | 113.6 | 78.39 | 76.84 | 104.3 | 113.3 | 115.4 | 71.26 | 73.28 | 56.19 | 12% |
 | s linearity_margin | <= 0.7 | 0.5508 | 0.5413 | 0.509 | 0.5178 | 0.3903 | 0.5837 | 0.3401 | 0.3796 | 0.5356 | 17% |
 | s y_law | <= 2 | 0.3095 | 0.1854 | 0.4488 | 0.5632 | 0.3692 | 0.1338 | 0.3589 | 0.6352 | 0.3083 | 68% |
@@ -101,15 +101,15 @@ The macro (signoff/stailgm.toml, stailgm_fs.toml, stailgm_res.toml):
 | steer_law_corners | <= 1 | 0.2936 | 0.1085 | 0.1372 | 0.4937 | 0.3041 | 0.07735 | 0.2981 | 0.5211 | 0.3123 | 48% |
 | s ratio | 1.0..1.1 | 1.056 | 1.06 | 1.054 | 1.054 | 1.052 | 1.061 | 1.058 | 1.057 | 1.055 |  |
 | s ratio_full_scale | 1.0..1.1 | 1.055 | 1.059 | 1.052 | 1.054 | 1.052 | 1.061 | 1.059 | 1.057 | 1.054 |  |
-| ready_settled | <= 1 | 0.6134 | 0.8651 | 0.4802 | 0.4083 | 0.6931 |  |  |  |  | 13% |
-| rail_junctions_asleep | <= 100 |  | -1.835e-10 |  |  | -0.007143 |  |  |  |  | 100% |
-| rail_junctions_switching | <= 300 |  | 6.578 |  |  | 78.62 |  |  |  |  | 74% |
-| powerdown_settled | <= 2.5 |  | 0.003759 |  |  | 0.01383 |  |  |  |  | 99% |
+| ready_settled | <= 1 | 0.6093 | 0.6754 | 0.5663 | 0.4672 | 0.6867 |  |  |  |  | 31% |
+| rail_junctions_asleep | <= 100 |  | -1.836e-10 |  |  | -0.007143 |  |  |  |  | 100% |
+| rail_junctions_switching | <= 300 |  | 6.57 |  |  | 78.61 |  |  |  |  | 74% |
+| powerdown_settled | <= 2.5 |  | 0.003732 |  |  | 0.01308 |  |  |  |  | 99% |
 | powerdown_pins | <= 1 |  | 0.001483 |  |  | 0.01303 |  |  |  |  | 99% |
 | startup_injector_on | <= 1 | 2.538e-06 | 1.857e-07 | 9.011e-07 | 4.3e-05 | 0.0001064 |  |  |  |  | 100% |
 | linearity_mismatch | <= 1 | [0.544-0.799] |  |  |  |  |  |  |  |  | 20% |
 | powerup_iref_ratio | 0.95..1.05 |  | 1 |  |  | 1 |  |  |  |  |  |
-| powerup_output_error | <= 1 |  | 1.388 |  |  | 0.695 |  |  |  |  | -39% |
+| powerup_output_error | <= 1 |  | 1.059 |  |  | 0.6907 |  |  |  |  | -6% |
 | powerup_junctions_asleep | <= 100 |  | -4.182 |  |  | -4.029 |  |  |  |  | 104% |
 | s offset_mismatch | -5..5 |  |  |  |  |  |  |  |  |  |  |
 | plane | <= 2 | 0.8276 |  |  |  |  |  |  |  |  | 59% |
@@ -129,35 +129,65 @@ The macro (signoff/stailgm.toml, stailgm_fs.toml, stailgm_res.toml):
 | s offset_after_trim_fixed | <= 1 |  |  |  |  |  |  |  |  |  |  |
 | stability_corners | >= 60 |  |  |  |  |  | 74.01 | 72.62 | 72.89 | 72.23 | 20% |
 
-What the split changed in the macro's figures: ready_settled 0.08-0.53% -> 0.41-0.87% FS (13% margin at ss cold:
-each cell's NBIAS settles on its own drawn diode for the last 40 ns before READY, design notes); the power-up's
-output error at ss cold 0.72 -> 1.39% FS, over its limit (pending); the supply sensitivity 1.9 -> 1.6%/V and the
-PSRR at 1 MHz about half (the cascoded bias core); active current 284 -> 280 uA. The mismatch rows' seeds are a
-new draw (the new devices move every later device's draw).
+What the split changed in the macro's figures: ready_settled 0.08-0.53% -> 0.47-0.69% FS (31% margin, ff hot; at
+ss cold 0.68%, 0.87% before FAST was made to end an edge after the release: design notes); the power-up's output
+error at ss cold 0.72 -> 1.06% FS, over its limit (pending); the supply sensitivity 1.9 -> 1.6%/V and the PSRR at
+1 MHz about half (the cascoded bias core); active current 284 -> 280 uA. The mismatch rows' seeds are a new draw
+(the new devices move every later device's draw).
 
 The column (signoff/stailgm_column.toml: eight cells on one bias block, the taps read through the bench's own
-meters, the buses into the tile's diodes in the bench fixture; the five macro corners):
+meters, the buses into the tile's diodes in the bench fixture; the five macro corners). column_linearity is the
+worst tap against its own cell's full scale; column_wakeup the worst of the eight taps and the buses;
+column_startup every cell's tail after the 10 us and 1 ms ramps / after a wake; column_headroom VDS - Vdsat of
+cells 1 and 8's mirrors, cascodes, cascode bias and followers over the linearity ramp (mV; the cascode bias MCB is
+the worst device, the output devices themselves 115 mV at tt); column_crosstalk one aggressor beside the victim:
 
 | row | limit | tt | ss_cold | sf_cold | ss_hot | ff_hot | margin |
 |---|---|---|---|---|---|---|---|
-| column_linearity, worst tap (% of its cell's FS) | <= 1 | 0.549 | 0.538 | void [0.505] | void [0.516] | 0.389 | 48% |
-| column_bandwidth, cells 1 and 8 (MHz) | >= 20 | 45.0 | 37.4 | 36.8 | 35.1 | 52.4 | 76% |
-| column_wakeup, worst of the taps and the buses (ns) | <= 500 | 268 | 318 | 269 | 280 | 268 | 36% |
-| column_powerdown, whole column (nA) | <= 250 | | | | | 14.4 | 94% |
-| column_startup, worst cell (10 us / 1 ms ramp / wake) | 0.95..1.05 | 1.000 / 1.000 / 1.000 | 1.000 / 0.999 / 1.000 | 0.999 / 0.999 / 1.000 | 1.000 / 0.999 / 1.000 | 1.000 / 1.000 / 1.000 | |
-| column_stability, cells 1 and 8 (deg) | >= 60 | 73.1 | no figure yet (18 gmin fallbacks in its log) | 74.1 | 75.0 | 72.1 | 20% |
-| column_dot_typical / column_dot_corners (% of the column FS) | 2 at tt / 3 | 0.41 | 0.46 | running | running | running | 80% tt |
+| column_linearity | <= 1 | 0.5486 | 0.5378 | 0.5051 | 0.5158 | 0.3892 | 45% |
+| column_bandwidth | >= 20 | 44.95 | 37.36 | 36.78 | 35.11 | 52.37 | 76% |
+| column_wakeup (phase 2 in this run; phase 3 below) | <= 500 | 268 [283.0] | 285.6 [311.8] | 268.8 [283.2] | 280.7 [286.6] | 267.7 [282.7] | 43% [38%] |
+| column_powerdown | <= 250 |  |  |  |  | 44 [14.39 after the bench fix, below] | 82% [94%] |
+| column_startup | 0.95..1.05 | 0.9996/1 | 0.9992/1 | 0.9991/1 | 0.9993/1 | 0.9997/1 |  |
+| column_stability | >= 60 | 73.1 | 74.25 | 74.14 | 75.02 | 72.08 | 20% |
+| column_dot_typical | <= 2 | 0.4097 |  |  |  |  | 80% |
+| column_dot_corners | <= 3 | 0.4097 | 0.4606 | 0.472 | 0.4616 | 0.3123 | 84% |
+| column_headroom | >= 50 | 113.6 | 82.72 | 81.2 | 107.7 | 113.3 | 62% |
+| s column_gain_spread | 0..10 | [2.58-5.24] |  |  |  |  |  |
+| s column_dot_mismatch | <= 2 | [0.64-1.26] |  |  |  |  | 37% |
+| s column_xfeed | <= 1 | [0.797-1.91] |  |  |  |  | -91% |
+| s column_yfeed | <= 1 | [0.449-1.19] |  |  |  |  | -19% |
+| column_crosstalk | <= 1 | 0.6317 |  |  |  | 0.6693 | 33% |
+| column_active | <= 400 | 266.3 |  |  |  |  | 33% |
 
-"void [x]": voided in the run above by the post's check on gmin stepping, x from the re-run at that corner after the
-nodeset fix. Rows the run had not reached when this was written, with their figures from the column's first runs
-(`signoff sim` of each bench on the split's first cut, before the fast path's final form and the cascoded bias
-core; scratch, not a sign-off): column_dot on the first cut 0.40 / 0.46 / 0.47 / 0.46 / 0.30% of the column's full scale (limits 2
-at tt, 3), worst at a grid point with all cells equal, the X law's bow adding over eight cells (design review C15);
-column_stability on the first cut 73.2 / 74.3 / 74.2 / 75.1 / 72.2 deg (at least 60); column_crosstalk 0.63 (tt) and 0.68% (ff hot)
-of the victim's full scale, carried by the buses rather than the 5 fF route couplings; column_active 272 uA a cell
-(limit 400). The mismatch rows on the structured vectors (two of the eight seeds at tt, on the final design, scratch):
-dot product 0.56-0.81% of the column's full scale, gain spread 2.4-3.1%, the worst X-side term |a_i| X_FS 1.6-1.9%
-and Y-side |b_i| Y_FS 0.9-1.1% of a cell's full scale (stretch rows column_xfeed and column_yfeed, bound 1%: printed).
+column_powerdown read 44.0 nA in the run above, its asleep operating point taken by ngspice's transient op, which
+left leakage-set nodes settling (2.4 nA between its two 1 us windows); the bench now takes gmin and source stepping
+for that operating point (EN low, no latch state at stake), and `signoff sim` of it at ff hot reads 14.39 nA with 0.002 nA between its windows (14.4 nA in earlier runs).
+In the run above ngspice's transient op also took the operating point of column_linearity, column_bandwidth,
+column_wakeup and column_dot at ss cold and column_wakeup's asleep point at ss hot (signoff notes each): the
+figures agree with earlier runs whose points converged by Newton or gmin stepping (column_linearity 0.538% FS,
+column_bandwidth 37.36 MHz, column_dot 0.46%, column_wakeup at ss hot 280 ns). The mismatch rows on the structured
+vectors (8 seeds at tt, stretch, printed): gain spread 2.6-5.2%, the dot product with mismatch 0.64-1.26% of the
+column's full scale, the worst X-side term |a_i| X_FS 0.80-1.91% and Y-side |b_i| Y_FS 0.45-1.19% of a cell's
+full scale (column_xfeed and column_yfeed miss their 1% bound in 7 and 4 of 8 seeds: a column offset trim cannot
+remove them; a per-cell X-offset trim is later work, design review C13).
+
+Long records (make targets, not in CI; the shipped design, `signoff sim`, the cores not shared with CI):
+- `make ready-mismatch`, the macro's wake per part at ss cold, six samples: wake-up 289.7 / 493.8 / 511.0 / 306.3 /
+  627.5 / 546.5 ns (limit 500: three over) and READY's error 0.84 / 1.50 / 2.20 / 0.97 / 8.23 / 2.39% FS (limit 1:
+  four over); the nominal part 294.4 ns and 0.68%. A miss, pending (wake_per_part).
+- `make column-wake-phases`, the column's wake at the four EN phases and five corners (ns, phases 1 / 2 / 3 / 4):
+  tt 273.0 / 268.0 / 283.0 / 278.0; ss cold 285.5 / 285.6 / 311.8 / 308.2; sf cold 273.4 / 268.8 / 283.2 / 278.3;
+  ss hot 280.8 / 280.7 / 286.6 / 283.4; ff hot 272.7 / 267.7 / 282.7 / 277.7 (limit 500; worst 311.8 ns at ss cold,
+  38% margin). Phase 3, where EN meets a clock edge and the release comes latest, is the worst at every corner,
+  and the macro's worst at tt; the CI run above ran phase 2, taken as the macro's worst from the soonest release.
+  column_wakeup now runs phase 3: its figures are this record's phase 3.
+- `make column-crosstalk-all COLUMN_CROSSTALK_CORNERS=tt`, every neighbour pair and victim cell 4 against every
+  other cell, at tt (ff hot not run): 0.598-0.656% of the victim's full scale for the 14 neighbour pairs and
+  0.669-0.693% for victim 4 against cells 1, 2, 6, 7, 8 (limit 1; worst 0.693%, cell 8 on cell 4): the cells
+  farther off couple as much as a neighbour or more, through the shared bias and the buses rather than the 5 fF
+  route couplings.
+- `make column-dot-long` (500 vectors, 30 seeds at tt) was not run: about 30 runs of 40 minutes each.
 
 The drawn blocks alone, extracted. signoff/stailgm_core.toml: no DRC violation (KLayout deck and Magic's full
 rules), LVS match, 5549 um2. netgen compares 26 devices a side: 12 pair nfets, 3 string resistors (each one's four
@@ -195,22 +225,18 @@ Planted faults, each a patch in tests/faults applied to a copy, all caught in th
   LVS.
 
 Open (signoff/pending, doc/design_review.rst):
-- powerup_output_error at ss cold: 1.39% FS (limit 1) after a power-up from 0 V, where VDDA sits at 0.86 V
-  asleep; 0.72% before the split. The residue is each cell's NBIAS settling on its drawn diode alone after FAST
-  ends (about 60 ns), with READY 40 ns later. Attempts in the design notes ("The split and the column"); not tried
-  yet: a wider replica leg in the drawn Y side (a shorter time constant for about 50 uA more a cell) and FAST
-  ending an edge after the release.
-- The wake per part (wake_per_part): `make ready-mismatch` was not re-run on the split design; before it, six
-  samples at ss cold read 390-557 ns and 1.65-10.6% FS from READY on.
+- powerup_output_error at ss cold: 1.06% FS (limit 1) after a power-up from 0 V, where VDDA sits at 0.86 V
+  asleep; 0.72% before the split, 1.39% before FAST was made to end an edge after the release. The output
+  overshoots to +1.06% 13 ns after READY while VCAS, the mirrors' cascode line, rises 6 mV. Attempts in the design
+  notes ("The split and the column"); not tried yet: a wider replica leg in the drawn Y side.
+- The wake per part (wake_per_part): six samples at ss cold miss both the wake-up (three over 500 ns) and READY's
+  error (four over 1%, the worst 8.2%), above.
 - linearity_per_part: one of 30 seeds of the linearity record at 1.02% (the record was not re-run after the split).
-- Margins under 30% at the worst corner: ready_settled 13% (ss cold), headroom (fs hot, the tail sinks), stability
-  20%, linearity_margin 17%, linearity_mismatch, the ratio rows' bands.
-- The column: every locked row is met with margin; the project's mismatch rows are printed (stretch): the gain
-  spread over 8 seeds, the dot product with mismatch and the per-cell feedthrough terms a_i, b_i (the X-side
-  offset term reaches about 1.9% of a cell's full scale in a seed: a column offset trim cannot remove it; a
-  per-cell X-offset trim is later work, design review C13). The long records (`make column-dot-long`, `make
-  column-crosstalk-all`) were not run.
-- CI time over the 30-minute aim (above).
+- Margins under 30% at the worst corner: headroom 12% (sf cold res low, the mirror; fs hot, the tail sinks),
+  stability and column_stability 20%, linearity_margin 17%, linearity_mismatch 20%, the ratio rows' bands.
+- The column's mismatch rows are printed (stretch): the per-cell feedthrough terms a_i, b_i exceed their 1% bound
+  in most seeds. column-dot-long was not run.
+- CI time: 69 minutes against the aim of 30 (above).
 - IB's remaining supply dependence (13.7%/V at tt, the outputs' own drain effect) and the PSRR peak (the cell's
   path) are stated in the datasheet; R91 and R92 stay open.
 
