@@ -185,8 +185,8 @@ Long records (make targets, not in CI; the shipped design, `signoff sim`, the co
 - `make column-crosstalk-all COLUMN_CROSSTALK_CORNERS=tt`, every neighbour pair and victim cell 4 against every
   other cell, at tt (ff hot not run): 0.598-0.656% of the victim's full scale for the 14 neighbour pairs and
   0.669-0.693% for victim 4 against cells 1, 2, 6, 7, 8 (limit 1; worst 0.693%, cell 8 on cell 4): the cells
-  farther off couple as much as a neighbour or more, through the shared bias and the buses rather than the 5 fF
-  route couplings.
+  farther off, with no route coupling to cell 4, couple as much as a neighbour or more, so the 5 fF route
+  estimate is not what carries it.
 - `make column-dot-long` (500 vectors, 30 seeds at tt) was not run: about 30 runs of 40 minutes each.
 
 The drawn blocks alone, extracted. signoff/stailgm_core.toml: no DRC violation (KLayout deck and Magic's full
