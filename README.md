@@ -43,7 +43,9 @@ stailgm SIGNOFF OPEN, its one failing row pending (powerup_output_error at ss co
 CI exited 0. The figures are from each configuration's build/signoff/NAME/spec/values.csv in that run. The commit
 after it changes two of the column's benches and the documents: column_powerdown's operating point and
 column_wakeup's EN phase (both below); in the column's table their figures from `signoff sim` of the changed
-benches stand in brackets beside the run's. No clean-clone CI run was made of that commit.
+benches stand in brackets beside the run's. A clean-clone run of that commit (2947106, from 07:06 UTC) had ended
+five configurations with the same verdicts when this was written; its column configuration was still running,
+its wake and power-down rows reading as in brackets (282.7-311.8 ns, 14.39 nA).
 
 CI time: 69 minutes, against the aim of 30. The column's configuration is the critical path (68.6 minutes); the
 macro's took 42 minutes, stailgm_fs 18, stailgm_res 19, stailgm_core 16 and stailgm_steer 3. Memory sets the
