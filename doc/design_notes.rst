@@ -1271,14 +1271,44 @@ powerup_output_error):
        VCAS, the mirrors' cascode line, rises from 171.6 to 177.7 mV over 40 ns (NBIAS flat within 0.05 mV, PBIAS
        1.6 mV low, settling over 600 ns); the cascode line's fade shortened again (RFD L 270 -> 180, 120)
      - 1.070 and 1.077% at ss cold, ready_settled 0.677 and 0.679%: the fade is not what moves VCAS. Not taken
+   * - the clamp's release an edge earlier (edge 13), READY still on edge 16 (two READY-lag flops), FAST ending on
+       edge 15 or 14 (a scratch copy of the sequencer's RTL and netlist; the wakeup and power-up benches at ss cold)
+     - FAST on 15: powerup_output_error 1.061%, ready_settled 0.675%, as with the release on 14; FAST on 14: 1.388
+       and 0.870%, as FAST on the release read. The residue follows FAST's end, not the release. Not taken
+   * - a diagnostic, not a design: the cascode bias's MCB and the mirrors' follower sinks MFS on a copy of NBIAS
+       from an ideal buffer (a scratch cell netlist), so their drains' swings cannot reach NBIAS
+     - worse: the wake's phase 1 reads 1.61% after READY (0.63% as drawn), the power-up 2.25%. Their drain coupling
+       is not the residue's cause
+   * - a dummy on NCORE for the fast-gate switch MPGS (W=2, gate FAST_B), which has none: FAST's fall steps NCORE
+       by -1.13 mV, which then recovers over about 60 ns
+     - NCORE flat through FAST's end, but the error larger: the wake's phase 1 0.76% (from 0.63), the power-up
+       1.32% (from 1.06). NCORE's step lowers IB while NBIAS is still low, and the two errors partly cancel. Not
+       taken; the cancellation is a weakness of the hand-over (below)
+   * - the on-state operating point's sensitivities at ss cold: 2 nA into a node, the output's change over the
+       node's (a scratch deck)
+     - out against NBIAS -3.09% FS per mV, NCORE +0.11, PBIAS -0.05, VCAS +0.01. The output is the difference of
+       the quad's IP and the tails' IT, so a small NBIAS error is a large output error: the 0.3-0.5 mV that NBIAS
+       still lacks at READY (flat there, as the row above read, but short of its level) is the residue. It decays
+       on the drawn leg's time constant, about 60 ns: MND 19.9 uA, gm 352 uS, about 21 pF of sink gates on NBIAS.
+       VCAS's rise is a symptom: it settles with about 14 ns
+   * - the replica leg doubled (MPN, MRA, MRB and MND at twice their width and fingers) on the Y side's schematic
+       view (--schematic; the drawn array was not redrawn), against the same view as drawn
+     - powerup_output_error 2.60 -> 1.65% and the wake's phase 1 2.93 -> 2.23% after READY at ss cold, at 24 uA
+       more a cell at tt (MPN's current). The schematic view reads larger errors than the extracted one: the
+       slices' level is set against the extracted replica. Not taken: the drawn Y side's common-centroid array
+       (seven rows of 28 sink fingers with MND) has to be redrawn for it
 
-The wake is met at the nominal corners, but with less margin than before the split (ready_settled 0.53% at ss
-cold then), and the power-up's output error at ss cold is not met (signoff/pending). The slow part is MND's own
-time constant after the hand-over, about 60 ns at ss cold, against READY 40 ns after FAST ends: a fast path can
-only bring NBIAS close, and what it leaves decays on the drawn diode. FAST now ends an edge after the release, so
-the slices hold NBIAS through the mirrors' turn-on and the hand-over has 20 ns to decay before READY. Not tried
-for lack of time: a wider replica leg in the drawn Y side (about three times MND's current, a shorter time
-constant, about 50 uA more a cell).
+The wake is met at the nominal corners, but with less margin than before the split (ready_settled 0.53% at ss cold
+then), and the power-up's output error at ss cold is not met (signoff/pending). The slow part is MND's own time
+constant after the hand-over, about 60 ns at ss cold, against 20 ns from FAST's end to READY: a fast path can only
+bring NBIAS close, and what it leaves decays on the drawn diode. FAST now ends an edge after the release, so the
+slices hold NBIAS through the mirrors' turn-on and the hand-over has 20 ns to decay before READY. The sensitivity
+run puts a number on it: with -3.1% FS per mV of NBIAS at ss cold, READY's 1% band allows about 0.3 mV of NBIAS
+error, and the slices' level differs from MND's by their mismatch, which the per-part record reads as errors up to
+8.2%. The hand-over as built also leans on a cancellation (NCORE's step, above). The fix is a drawn replica leg
+wide enough that its own time constant meets the budget (three times MND's current: about 25 ns with its own gates
+added, 48 uA more a cell at tt, the active row's margin 30 -> 18%), with the Y side's array redrawn; it is not
+done.
 
 The bias block's core (design review R69, R71, R72). Attempts, each on the macro's benches at tt unless stated (the
 bias block is a schematic); IB against VDD from a scratch deck of the bias block alone into a copy of a cell's

@@ -228,9 +228,12 @@ Planted faults, each a patch in tests/faults applied to a copy, all caught in th
 
 Open (signoff/pending, doc/design_review.rst):
 - powerup_output_error at ss cold: 1.06% FS (limit 1) after a power-up from 0 V, where VDDA sits at 0.86 V
-  asleep; 0.72% before the split, 1.39% before FAST was made to end an edge after the release. The output
-  overshoots to +1.06% 13 ns after READY while VCAS, the mirrors' cascode line, rises 6 mV. Attempts in the design
-  notes ("The split and the column"); not tried yet: a wider replica leg in the drawn Y side.
+  asleep; 0.72% before the split, 1.39% before FAST was made to end an edge after the release. Cause: NBIAS is
+  0.3-0.5 mV short at READY, settling on the drawn replica leg (about 60 ns at ss cold), and the output moves -3.1% FS
+  per mV of NBIAS (a sensitivity run). Attempts in the design notes ("The split and the column"), among them an
+  earlier release (no change), a dummy on NCORE (1.32%) and the replica leg doubled on the Y side's schematic view
+  (2.60 -> 1.65% on that view). Not done: a replica leg of three times the current (48 uA more a cell at tt) with
+  the drawn Y side's array redrawn.
 - The wake per part (wake_per_part): six samples at ss cold miss both the wake-up (three over 500 ns) and READY's
   error (four over 1%, the worst 8.2%), above.
 - linearity_per_part: one of 30 seeds of the linearity record at 1.02% (the record was not re-run after the split).
