@@ -524,7 +524,7 @@ V; row column_headroom reads the cells' output devices there). Route estimates: 
 4 um metal-3 line, 6 Ohm and 40 fF a 200 um cell pitch, 10 fF between the two buses a pitch; IB, IBF and IBY 20 fF
 a cell of distance; the wake lines 160 fF each; 5 fF from each cell's XN and YN to the next cell's XP and YP.
 
-Column figures (the column's sign-off in the clean-clone CI run of 1b4ea09; tt / ss cold / sf cold / ss hot / ff
+Column figures (the column's sign-off in the clean-clone CI run of 62126b3; tt / ss cold / sf cold / ss hot / ff
 hot; the core and Y side extracted, the other blocks schematic):
 
 - Wake (row column_wakeup, every cell at X = Y = +200 mV, EN phase 3, where EN meets a clock edge and the
@@ -539,7 +539,8 @@ hot; the core and Y side extracted, the other blocks schematic):
 - Headroom at the buses' level (row column_headroom, cells 1 and 8's mirrors, cascodes, cascode bias and
   followers over that ramp): 113.6 / 82.7 / 81.2 / 107.7 / 113.3 mV (at least 50), the cascode bias MCB the worst
   device; the output devices 115 mV at tt.
-- Power-down, the whole column asleep with CLK running (row column_powerdown, ff hot): 14.4 nA (limit 250; `signoff sim` of the bench after the CI run, whose transient op read 44.0 nA unsettled: README).
+- Power-down, the whole column asleep with CLK running (row column_powerdown, ff hot): 14.4 nA (limit 250; the
+  clean-clone CI run of 62126b3, README).
 - Start-up (row column_startup, every cell's tail after 10 us and 1 ms supply ramps and after a wake, on the reduced
   deck): 0.999-1.000.
 - Stability (row column_stability, cells 1 and 8's four mirror loops): 73.1 / 74.3 / 74.1 / 75.0 / 72.1 deg.
@@ -769,13 +770,12 @@ Not simulated: the top level's layout (it is not drawn: blocks other than the co
 with estimated wire loads); mismatch beyond the rows and records that run it (rows: feedthrough, Y feedthrough,
 offset, offset after trim, linearity, plane and plane at the cold corners, the ratio, core_linearity, the column's
 gain spread, dot product and feedthrough terms; records: ``make mismatch-hot``, ``make ready-mismatch``, ``make
-linearity-mismatch``); the column's long records (``make column-dot-long``, ``make column-crosstalk-all``) were not
-run. ``make linearity-mismatch`` (30 seeds, the netlist before the split): 0.50-1.02% FS at tt and 0.42-0.94% at sf
-cold; the one seed over 1% has an offset that takes out(X = Y = +200 mV), the row's full scale, to 4.3 uA (7.1
-nominal), so the same deviation reads larger (signoff/pending, linearity_per_part).
+linearity-mismatch``); the column's ``make column-dot-long`` was not run, ``make column-crosstalk-all`` at tt and
+ff hot (README). ``make linearity-mismatch`` on the split design (30 seeds): 0.45-0.80% FS at tt and 0.41-0.69% at sf
+cold, all met (before the split one seed of 30 at tt read 1.02%).
 
 Not met (signoff/pending): the output's error after a power-up at ss cold (1.06% FS, limit 1), the wake per part
-(three of six samples over 500 ns, four over 1% from READY on), and one of 30 seeds of the linearity record. Poor and stated: PSRR above 10 MHz
-(the cell's path: the bias block on a quiet supply leaves the 70 MHz peak), the offset after a trim over
-temperature, the noise over the output's own band. Later work for the column: a per-cell X-offset trim and gain
-trim (the mirror ratio, one code for both sides), a cascoded output for IB's supply dependence, a smaller fast path.
+(three of six samples over 500 ns, four over 1% from READY on). Poor and stated: PSRR above 10 MHz (the cell's
+path: the bias block on a quiet supply leaves the 70 MHz peak), the offset after a trim over temperature, the noise
+over the output's own band. Later work for the column: a per-cell X-offset trim and gain trim (the mirror ratio,
+one code for both sides), a cascoded output for IB's supply dependence, a smaller fast path.

@@ -1297,6 +1297,33 @@ powerup_output_error):
        more a cell at tt (MPN's current). The schematic view reads larger errors than the extracted one: the
        slices' level is set against the extracted replica. Not taken: the drawn Y side's common-centroid array
        (seven rows of 28 sink fingers with MND) has to be redrawn for it
+   * - the header twice as wide (hvt W=200 nf=20), so that the cells' current steps move VDDA half as far
+     - VDDA 6 mV higher, NBIAS as short at READY (-0.32 mV), the error larger: the wake's phase 1 0.88% (from
+       0.63), the power-up 1.32% (from 1.06). Not taken
+   * - the power-up's asleep state against the wake's: every node just before EN after the ramp, against the
+       asleep operating point (a scratch deck, ss cold)
+     - VDDA 0.86 V after the ramp against 0.09 V at the operating point, and with it the mirrors' inner nodes
+       (0.59 against 0.09 V), their gate lines (0.47 against 0.07 V), the bias block's fast-copy drain P2D (1.40
+       against 0.81 V) and the slices' QF (0.11 against 0.55 V). Traced over the wake, the power-up leaves NBIAS
+       0.175 mV lower than the wake does when FAST ends: the 0.4% FS between the two rows. Over the ramp SLEEP
+       stays near 0 V until the supplies pass about 0.8 V (the sleep driver's PMOS is not on yet), VDDA reaching
+       0.19 V by then, and VDDA then rises on to 0.97 V with SLEEP at VDD, through a path not traced
+   * - a pull-down on VDDA while asleep (nfet W=1 L=0.5, or W=0.42 L=8, gate SLEEP; scratch cell netlist)
+     - powerup_output_error 0.536% at ss cold, but the asleep junctions 95 mV at ss cold and 105 mV at ff hot
+       (limit 100): the tails sit above the quad's well QS once VDDA is at 0. Not taken
+   * - an NMOS diode clamp on VDDA, switched by SLEEP (diode nfet W=1 L=0.5, switch W=1 L=0.5)
+     - VDDA asleep 0.59 V (ss cold) and 0.47 V (ff hot); powerup_output_error 0.83% at ss cold, the asleep
+       junctions 0 mV. Lower is better, as long as VDDA stays over the tails
+   * - the clamp's diode lvt and wider (nfet_01v8_lvt W=4 L=0.5), the switch as before (scratch cell netlist)
+     - VDDA asleep 0.42 V (ss cold) and 0.29 V (ff hot); powerup_output_error 0.593% at ss cold (from 1.06) and
+       0.691% at ff hot, the asleep junctions 0.013 and 0.002 mV
+   * - that clamp as a leaf cell beside the header in each cell, on the junctions bench (a wake and a return to
+       sleep), ss cold and ff hot; then its switch long (W=0.42 L=8)
+     - rail_junctions_switching 223 and 277 mV (limit 300; 6.6 and 78.6 mV without the clamp), 164 and 258 mV with
+       the long switch, and the asleep junctions 16.4 mV at ss cold: at the return to sleep the clamp takes VDDA
+       down under p+ nodes of its wells that the column's diodes and the cell's own charge hold up. A clamp strong
+       enough to bring VDDA down in the 2 us before EN does this at every sleep; a weaker one leaves the power-up
+       as it was. Not taken: the row stays a miss, and the cause to remove is the ramp's charge on VDDA (above)
 
 The wake is met at the nominal corners, but with less margin than before the split (ready_settled 0.53% at ss cold
 then), and the power-up's output error at ss cold is not met (signoff/pending). The slow part is MND's own time
@@ -1305,10 +1332,10 @@ bring NBIAS close, and what it leaves decays on the drawn diode. FAST now ends a
 slices hold NBIAS through the mirrors' turn-on and the hand-over has 20 ns to decay before READY. The sensitivity
 run puts a number on it: with -3.1% FS per mV of NBIAS at ss cold, READY's 1% band allows about 0.3 mV of NBIAS
 error, and the slices' level differs from MND's by their mismatch, which the per-part record reads as errors up to
-8.2%. The hand-over as built also leans on a cancellation (NCORE's step, above). The fix is a drawn replica leg
-wide enough that its own time constant meets the budget (three times MND's current: about 25 ns with its own gates
-added, 48 uA more a cell at tt, the active row's margin 30 -> 18%), with the Y side's array redrawn; it is not
-done.
+8.2%. The hand-over as built also leans on a cancellation (NCORE's step, above). The fix for the wake per part is a
+drawn replica leg wide enough that its own time constant meets the budget (three times MND's current: about 25 ns
+with its own gates added, 48 uA more a cell at tt, the active row's margin 30 -> 18%), with the Y side's array
+redrawn; it is not done.
 
 The bias block's core (design review R69, R71, R72). Attempts, each on the macro's benches at tt unless stated (the
 bias block is a schematic); IB against VDD from a scratch deck of the bias block alone into a copy of a cell's
@@ -1397,17 +1424,22 @@ so it is the same operating point.
 
 CI run time with the column. Clean-clone runs of .ci/run: 85 minutes for bd73591 (the column at -j 4 beside the
 macro at -j 8 and two one-core chains, 14 runs at once), 69 minutes for 1b4ea09 (the macro at -j 6, the column at
--j 4, stailgm_fs then stailgm_steer at -j 2, stailgm_res then stailgm_core at -j 1: 13 runs). The column's
-configuration is the critical path (68.6 minutes in the second). Its runs hold 2.5-2.9 GB each (the kit's
-per-instance model cards for about 1000 devices), a macro run 0.6 GB; with 23 GB and no swap, scratch runs with more
-column runs at once were killed by the kernel's out-of-memory handler, so the column stays at -j 4. Changes in this
-revision, each checked on its bench at the corners named: reltol 1e-3 in the transient benches read against 1%
-bands (wakeup, power-up, start-up, junctions, the column's wake and start-up; the macro's wake at ss cold 12.3 ->
-8.5 minutes, t_wake 294.85 -> 294.83 ns, READY's error 0.8651 -> 0.8667% FS; junctions at ff hot 78.618 -> 78.612
-mV; the power-up at ss cold 1.388 -> 1.387%); not in the DC benches, where on the plane (sampled every 10 mV) it moved sf cold 0.570 ->
-0.598% FS. Not taken: sampling the plane every 10 mV instead of 5 (it read 0.02% FS lower at tt and sf cold, a
-weaker check); KLU (the column's linearity transient stopped on "timestep too small" at tt); moving the macro's
-wake 260 ns earlier in its record (8% less time).
+-j 4, stailgm_fs then stailgm_steer at -j 2, stailgm_res then stailgm_core at -j 1: 13 runs), 74 minutes for
+62126b3 (the same, with two scratch runs beside it for its first 40 minutes). The column's configuration is the
+critical path (68.6 minutes in the second). The runs' times in the second summed to about 35,800 s (the column
+15,650, the macro 14,290), about 75 minutes of eight cores: 30 minutes needs the work about halved, not a better
+order. The column is about 3,500 device instances, each cell's extracted Y side 269 unit fingers of them; on
+column_active at tt (ngspice's rusage) its DC point took 29 s in 53 iterations and its transient 255 s for 1464
+points, 58 ms an iteration. Its runs hold 2.5-2.9 GB each (the kit's per-instance model cards), a macro run 0.6 GB;
+with 23 GB and no swap, scratch runs with more column runs at once were killed by the kernel's out-of-memory
+handler, so the column stays at -j 4. Changes in this revision, each checked on its bench at the corners named:
+reltol 1e-3 in the transient benches read against 1% bands (wakeup, power-up, start-up, junctions, the column's
+wake and start-up; the macro's wake at ss cold 12.3 -> 8.5 minutes, t_wake 294.85 -> 294.83 ns, READY's error
+0.8651 -> 0.8667% FS; junctions at ff hot 78.618 -> 78.612 mV; the power-up at ss cold 1.388 -> 1.387%); not in the
+DC benches, where on the plane (sampled every 10 mV) it moved sf cold 0.570 -> 0.598% FS. Not taken: sampling the
+plane every 10 mV instead of 5 (it read 0.02% FS lower at tt and sf cold, a weaker check); KLU (the column's
+linearity transient stopped on "timestep too small" at tt); moving the macro's wake 260 ns earlier in its record
+(8% less time).
 
 The column's wake phase (bench failure). column_wakeup ran EN phase 2 as the macro's worst, reasoning that its
 release on edge 14 comes soonest after EN and leaves the least time to settle. With FAST ending an edge after the

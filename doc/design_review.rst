@@ -888,6 +888,6 @@ recorded in doc/design_notes.rst ("The split and the column").
      - cross-talk as defined cannot fail; the victim's state was unset
      - L
      - victim at X = Y = +200 mV, aggressor steps in X and in Y, route coupling of neighbouring cells' inputs
-       estimated in stailgm_column_routes; every aggressor position recorded at tt (``make
-       column-crosstalk-all``: 0.60-0.69% of the victim's full scale, ff hot not run)
+       estimated in stailgm_column_routes; every aggressor position recorded at tt and ff hot (``make
+       column-crosstalk-all``: 0.60-0.69% of the victim's full scale at tt, 0.64-0.74% at ff hot)
      - project row column_crosstalk; README (long records)

@@ -37,29 +37,32 @@ one bias block and one sequencer. Supply 1.62 to 1.98 V, 0 to 85 C; X and Y are 
 
 ## Results
 
-From the clean-clone run of `.ci/run` (an empty HOME, ../shared beside it, CI=true, 8 cores) on commit 1b4ea09,
-05:30-06:40 UTC. Verdicts: stailgm_core, stailgm_fs, stailgm_res, stailgm_steer and stailgm_column SIGNOFF PASS;
+From the clean-clone run of `.ci/run` (an empty HOME, ../shared beside it, CI=true, 8 cores) on commit 62126b3,
+09:50-11:04 UTC. Verdicts: stailgm_core, stailgm_fs, stailgm_res, stailgm_steer and stailgm_column SIGNOFF PASS;
 stailgm SIGNOFF OPEN, its one failing row pending (powerup_output_error at ss cold, 1.06% FS against 1%, below).
-CI exited 0. The figures are from each configuration's build/signoff/NAME/spec/values.csv in that run. The commit
-after it changes two of the column's benches and the documents: column_powerdown's operating point and
-column_wakeup's EN phase (both below); in the column's table their figures from `signoff sim` of the changed
-benches stand in brackets beside the run's. A clean-clone run of that commit (2947106, from 07:06 UTC) had ended
-five configurations with the same verdicts when this was written; its column configuration was still running,
-its wake and power-down rows reading as in brackets (282.7-311.8 ns, 14.39 nA).
+CI exited 0. The figures are from each configuration's build/signoff/NAME/spec/values.csv in that run; the macro's
+and the core's read as in the run of 1b4ea09 (69 minutes) to the last digit, the design being the same. Commits
+after 62126b3 change documents only.
 
-CI time: 69 minutes, against the aim of 30. The column's configuration is the critical path (68.6 minutes); the
-macro's took 42 minutes, stailgm_fs 18, stailgm_res 19, stailgm_core 16 and stailgm_steer 3. Memory sets the
-column's share: one of its runs holds 2.5-2.9 GB against 0.6 GB for a macro run, and the machine has 23 GB with no
-swap, so CI runs the column at -j 4 beside the macro at -j 6 (runs of the column killed by the kernel's
-out-of-memory handler when more ran at once, in scratch runs). The column's runs in that configuration, seconds
-summed over corners and samples with the cores shared: the dot product's mismatch samples 3125 (8), stability 2935,
-the dot product 2624, the wake 1914, bandwidth 1562, start-up 1248, power-down 929, linearity 832, active current
-346. The macro's wake took 2705 over its five corners (four EN phases each), the plane 2145 over 25 runs. This
-revision cut the wake, power-up, start-up and junction benches by about a third (reltol 1e-3 on those transient
-benches; the wake at ss cold moved 0.02 ns and READY's error 0.002% FS), the stability bench's nine operating points
-at ss cold from 24 to about 6 minutes (nodesets on the fast paths' off-state nodes), and the bandwidth bench by an
-operating point. Reaching 30 minutes needs the column's runs cheaper or fewer: its DC points cost 25-40 s each and
-its transient steps 0.2 s; that is open (design notes, the column's operating points and CI run time).
+CI time: 74 minutes, against the aim of 30; two scratch ngspice runs shared the cores for its first 40 minutes (the
+run of 1b4ea09, on an idle machine, took 69). The column's configuration is the critical path (73.6 minutes); the
+macro's took 48 minutes, stailgm_fs 23, stailgm_res 25, stailgm_core 15 after it and stailgm_steer 4 after
+stailgm_fs. The work does not fit 30 minutes on 8 cores: in the run of 1b4ea09 the runs' times summed to about
+35,800 s (the column 15,650, the macro 14,290, stailgm_fs 2,070, stailgm_core 1,820, stailgm_res 1,720,
+stailgm_steer 290), about 75 minutes of eight cores with the cores shared. The column is large for the simulator:
+each cell's extracted Y side is 269 unit fingers, so the column is about 3,500 device instances; a DC point of it
+takes 29 s (53 iterations) and a transient iteration 58 ms at tt (column_active under `signoff sim`, ngspice's own
+timing). Memory sets the column's share: one of its runs holds 2.5-2.9 GB against 0.6 GB for a macro run, and the
+machine has 23 GB with no swap, so CI runs the column at -j 4 beside the macro at -j 6 (runs of the column killed
+by the kernel's out-of-memory handler when more ran at once, in scratch runs). The column's runs, seconds summed
+over corners and samples: the dot product's mismatch samples 3125 (8), stability 2935, the dot product 2624, the
+wake 1914, bandwidth 1562, start-up 1248, power-down 929, linearity 832, active current 346; the macro's wake 2705
+over its five corners (four EN phases each), the plane 2145 over 25 runs. The revision before cut the wake,
+power-up, start-up and junction benches by about a third (reltol 1e-3 on those transient benches; the wake at ss
+cold moved 0.02 ns and READY's error 0.002% FS), the stability bench's nine operating points at ss cold from 24 to
+about 6 minutes (nodesets on the fast paths' off-state nodes), and the bandwidth bench by an operating point.
+Reaching 30 minutes needs the runs' work about halved, most of it in the column; that is open (design notes, the
+column's operating points and CI run time).
 
 Netlists: the ELTP core and the Y side are drawn (layout/stailgm_eltp.tcl, layout/stailgm_steer.tcl) and simulated
 extracted with capacitance; the bias block, the cell's local bias, the header, cascode bias, mirrors and clamp are
@@ -148,8 +151,8 @@ the worst device, the output devices themselves 115 mV at tt); column_crosstalk 
 |---|---|---|---|---|---|---|---|
 | column_linearity | <= 1 | 0.5486 | 0.5378 | 0.5051 | 0.5158 | 0.3892 | 45% |
 | column_bandwidth | >= 20 | 44.95 | 37.36 | 36.78 | 35.11 | 52.37 | 76% |
-| column_wakeup (phase 2 in this run; phase 3 below) | <= 500 | 268 [283.0] | 285.6 [311.8] | 268.8 [283.2] | 280.7 [286.6] | 267.7 [282.7] | 43% [38%] |
-| column_powerdown | <= 250 |  |  |  |  | 44 [14.39 after the bench fix, below] | 82% [94%] |
+| column_wakeup | <= 500 | 283 | 311.8 | 283.2 | 286.6 | 282.7 | 38% |
+| column_powerdown | <= 250 |  |  |  |  | 14.39 | 94% |
 | column_startup | 0.95..1.05 | 0.9996/1 | 0.9992/1 | 0.9991/1 | 0.9993/1 | 0.9997/1 |  |
 | column_stability | >= 60 | 73.1 | 74.25 | 74.14 | 75.02 | 72.08 | 20% |
 | column_dot_typical | <= 2 | 0.4097 |  |  |  |  | 80% |
@@ -162,17 +165,17 @@ the worst device, the output devices themselves 115 mV at tt); column_crosstalk 
 | column_crosstalk | <= 1 | 0.6317 |  |  |  | 0.6693 | 33% |
 | column_active | <= 400 | 266.3 |  |  |  |  | 33% |
 
-column_powerdown read 44.0 nA in the run above, its asleep operating point taken by ngspice's transient op, which
-left leakage-set nodes settling (2.4 nA between its two 1 us windows); the bench now takes gmin and source stepping
-for that operating point (EN low, no latch state at stake), and `signoff sim` of it at ff hot reads 14.39 nA with 0.002 nA between its windows (14.4 nA in earlier runs).
-In the run above ngspice's transient op also took the operating point of column_linearity, column_bandwidth,
-column_wakeup and column_dot at ss cold and column_wakeup's asleep point at ss hot (signoff notes each): the
-figures agree with earlier runs whose points converged by Newton or gmin stepping (column_linearity 0.538% FS,
-column_bandwidth 37.36 MHz, column_dot 0.46%, column_wakeup at ss hot 280 ns). The mismatch rows on the structured
-vectors (8 seeds at tt, stretch, printed): gain spread 2.6-5.2%, the dot product with mismatch 0.64-1.26% of the
-column's full scale, the worst X-side term |a_i| X_FS 0.80-1.91% and Y-side |b_i| Y_FS 0.45-1.19% of a cell's
-full scale (column_xfeed and column_yfeed miss their 1% bound in 7 and 4 of 8 seeds: a column offset trim cannot
-remove them; a per-cell X-offset trim is later work, design review C13).
+column_powerdown takes gmin and source stepping for its asleep operating point (EN low, no latch state at stake):
+14.39 nA with 0.002 nA between its two 1 us windows (the fixture's transient op, in the run of 1b4ea09, left
+leakage-set nodes settling: 44.0 nA). In the run above ngspice's transient op took the operating point of
+column_linearity, column_bandwidth, column_wakeup and column_dot at ss cold and column_wakeup's asleep point at ss
+hot (signoff notes each): the figures agree with earlier runs whose points converged by Newton or gmin stepping
+(column_linearity 0.538% FS, column_bandwidth 37.36 MHz, column_dot 0.46%); column_wakeup's 311.8 and 286.6 ns are
+the phase record's (below), a run of the same deck. The mismatch rows on the structured vectors (8 seeds at tt,
+stretch, printed): gain spread 2.6-5.2%, the dot product with mismatch 0.64-1.26% of the column's full scale, the
+worst X-side term |a_i| X_FS 0.80-1.91% and Y-side |b_i| Y_FS 0.45-1.19% of a cell's full scale (column_xfeed and
+column_yfeed miss their 1% bound in 7 and 4 of 8 seeds: a column offset trim cannot remove them; a per-cell
+X-offset trim is later work, design review C13).
 
 Long records (make targets, not in CI; the shipped design, `signoff sim`, the cores not shared with CI):
 - `make ready-mismatch`, the macro's wake per part at ss cold, six samples: wake-up 289.7 / 493.8 / 511.0 / 306.3 /
@@ -182,13 +185,16 @@ Long records (make targets, not in CI; the shipped design, `signoff sim`, the co
   tt 273.0 / 268.0 / 283.0 / 278.0; ss cold 285.5 / 285.6 / 311.8 / 308.2; sf cold 273.4 / 268.8 / 283.2 / 278.3;
   ss hot 280.8 / 280.7 / 286.6 / 283.4; ff hot 272.7 / 267.7 / 282.7 / 277.7 (limit 500; worst 311.8 ns at ss cold,
   38% margin). Phase 3, where EN meets a clock edge and the release comes latest, is the worst at every corner,
-  and the macro's worst at tt; the CI run above ran phase 2, taken as the macro's worst from the soonest release.
-  column_wakeup now runs phase 3: its figures are this record's phase 3.
-- `make column-crosstalk-all COLUMN_CROSSTALK_CORNERS=tt`, every neighbour pair and victim cell 4 against every
-  other cell, at tt (ff hot not run): 0.598-0.656% of the victim's full scale for the 14 neighbour pairs and
-  0.669-0.693% for victim 4 against cells 1, 2, 6, 7, 8 (limit 1; worst 0.693%, cell 8 on cell 4): the cells
-  farther off, with no route coupling to cell 4, couple as much as a neighbour or more, so the 5 fF route
-  estimate is not what carries it.
+  and the macro's worst at tt; column_wakeup runs phase 3, and the CI run above reads this record's phase 3.
+- `make column-crosstalk-all`, every neighbour pair and victim cell 4 against every other cell, at tt and (in a
+  later run, `COLUMN_CROSSTALK_CORNERS=ff_hot`) at ff hot: at tt 0.598-0.656% of the victim's full scale for the
+  14 neighbour pairs and 0.669-0.693% for victim 4 against cells 1, 2, 6, 7, 8; at ff hot 0.636-0.695% and
+  0.712-0.738% (limit 1; worst 0.738%, cell 8 on cell 4 at ff hot, 26% margin). The cells farther off, with no
+  route coupling to cell 4, couple as much as a neighbour or more, so the 5 fF route estimate is not what carries
+  it.
+- `make linearity-mismatch`, the macro's linearity over 30 seeds on the split design: 0.45-0.80% FS at tt and
+  0.41-0.69% at sf cold (limit 1; all met, 20% margin at tt; full scale over the seeds 5.46-9.69 uA at tt). Before
+  the split one seed of 30 read 1.02%.
 - `make column-dot-long` (500 vectors, 30 seeds at tt) was not run: about 30 runs of 40 minutes each.
 
 The drawn blocks alone, extracted. signoff/stailgm_core.toml: no DRC violation (KLayout deck and Magic's full
@@ -227,16 +233,19 @@ Planted faults, each a patch in tests/faults applied to a copy, all caught in th
   LVS.
 
 Open (signoff/pending, doc/design_review.rst):
-- powerup_output_error at ss cold: 1.06% FS (limit 1) after a power-up from 0 V, where VDDA sits at 0.86 V
-  asleep; 0.72% before the split, 1.39% before FAST was made to end an edge after the release. Cause: NBIAS is
-  0.3-0.5 mV short at READY, settling on the drawn replica leg (about 60 ns at ss cold), and the output moves -3.1% FS
-  per mV of NBIAS (a sensitivity run). Attempts in the design notes ("The split and the column"), among them an
-  earlier release (no change), a dummy on NCORE (1.32%) and the replica leg doubled on the Y side's schematic view
-  (2.60 -> 1.65% on that view). Not done: a replica leg of three times the current (48 uA more a cell at tt) with
-  the drawn Y side's array redrawn.
+- powerup_output_error at ss cold: 1.06% FS (limit 1) after a power-up from 0 V, where VDDA sits at 0.86 V asleep;
+  0.72% before the split, 1.39% before FAST was made to end an edge after the release. Cause: NBIAS is 0.3-0.5 mV
+  short at READY, settling on the drawn replica leg (about 60 ns at ss cold), and the output moves -3.1% FS per mV
+  of NBIAS (a sensitivity run). Attempts in the design notes ("The split and the column"), among them an earlier
+  release (no change), a dummy on NCORE (1.32%), a header twice as wide (1.32%), the replica leg doubled on the Y
+  side's schematic view (2.60 -> 1.65% on that view), and a pull-down or an lvt diode clamp on VDDA while asleep
+  (0.54-0.83%; the pull-down forward-biases the asleep junctions past their 100 mV row, the clamp takes the
+  switching junctions from 79 to 258-277 mV at ff hot against 300, a margin of 8-14%, and was not taken). The
+  power-up's extra error over a wake comes from its asleep state: the ramp leaves VDDA at 0.86 V, against 0.09 V at
+  the asleep operating point. Not done: a replica leg of three times the current (48 uA more a cell at tt) with the
+  drawn Y side's array redrawn.
 - The wake per part (wake_per_part): six samples at ss cold miss both the wake-up (three over 500 ns) and READY's
   error (four over 1%, the worst 8.2%), above.
-- linearity_per_part: one of 30 seeds of the linearity record at 1.02% (the record was not re-run after the split).
 - Margins under 30% at the worst corner: headroom 12% (sf cold res low, the mirror; fs hot, the tail sinks),
   stability and column_stability 20%, linearity_margin 17%, linearity_mismatch 20%, the ratio rows' bands.
 - The column's mismatch rows are printed (stretch): the per-cell feedthrough terms a_i, b_i exceed their 1% bound
