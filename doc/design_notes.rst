@@ -1307,7 +1307,10 @@ powerup_output_error):
        against 0.81 V) and the slices' QF (0.11 against 0.55 V). Traced over the wake, the power-up leaves NBIAS
        0.175 mV lower than the wake does when FAST ends: the 0.4% FS between the two rows. Over the ramp SLEEP
        stays near 0 V until the supplies pass about 0.8 V (the sleep driver's PMOS is not on yet), VDDA reaching
-       0.19 V by then, and VDDA then rises on to 0.97 V with SLEEP at VDD, through a path not traced
+       0.19 V by then; VDDA then rises on to 0.97 V with SLEEP at VDD and the header carrying 1e-16 A (every
+       device current saved): PBIAS, held at VDD asleep by MPU and MPUH, rises with the supply and drags VDDA
+       with it through the gate capacitance of the PMOS devices whose gate it is (MT, MPN, MPD, their wells and
+       sources on VDDA), and only leakage takes VDDA down again
    * - a pull-down on VDDA while asleep (nfet W=1 L=0.5, or W=0.42 L=8, gate SLEEP; scratch cell netlist)
      - powerup_output_error 0.536% at ss cold, but the asleep junctions 95 mV at ss cold and 105 mV at ff hot
        (limit 100): the tails sit above the quad's well QS once VDDA is at 0. Not taken
@@ -1323,7 +1326,9 @@ powerup_output_error):
        the long switch, and the asleep junctions 16.4 mV at ss cold: at the return to sleep the clamp takes VDDA
        down under p+ nodes of its wells that the column's diodes and the cell's own charge hold up. A clamp strong
        enough to bring VDDA down in the 2 us before EN does this at every sleep; a weaker one leaves the power-up
-       as it was. Not taken: the row stays a miss, and the cause to remove is the ramp's charge on VDDA (above)
+       as it was. Not taken: the row stays a miss. The cause to remove is PBIAS's coupling onto VDDA over the ramp
+       (above): a decoupling capacitor on VDDA several times that gate capacitance, or PBIAS held at VDDA rather
+       than VDD while asleep; neither is done (each changes the wake, which would need its corners run again)
 
 The wake is met at the nominal corners, but with less margin than before the split (ready_settled 0.53% at ss cold
 then), and the power-up's output error at ss cold is not met (signoff/pending). The slow part is MND's own time

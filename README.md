@@ -242,8 +242,9 @@ Open (signoff/pending, doc/design_review.rst):
   (0.54-0.83%; the pull-down forward-biases the asleep junctions past their 100 mV row, the clamp takes the
   switching junctions from 79 to 258-277 mV at ff hot against 300, a margin of 8-14%, and was not taken). The
   power-up's extra error over a wake comes from its asleep state: the ramp leaves VDDA at 0.86 V, against 0.09 V at
-  the asleep operating point. Not done: a replica leg of three times the current (48 uA more a cell at tt) with the
-  drawn Y side's array redrawn.
+  the asleep operating point, because PBIAS, held at VDD while asleep, drags VDDA up through the gate capacitance
+  of the PMOS devices it drives. Not done: a decoupling capacitor on VDDA or PBIAS held at VDDA while asleep; a
+  replica leg of three times the current (48 uA more a cell at tt) with the drawn Y side's array redrawn.
 - The wake per part (wake_per_part): six samples at ss cold miss both the wake-up (three over 500 ns) and READY's
   error (four over 1%, the worst 8.2%), above.
 - Margins under 30% at the worst corner: headroom 12% (sf cold res low, the mirror; fs hot, the tail sinks),
