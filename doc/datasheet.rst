@@ -351,7 +351,8 @@ at ff hot (project row ready_settled, limit 1%; 31% margin at ff hot; CI run). B
 0.08-0.53%: each cell's NBIAS settles on its own drawn diode after FAST ends, with about 60 ns. FAST ends one edge
 after the release, so the NBIAS slices hold NBIAS while the mirrors turn on (with FAST ending at the release, 0.87%
 at ss cold; design notes, "The split and the column"). After a power-up from 0 V the output's error from READY on
-is 1.06% FS at ss cold (project row powerup_output_error, limit 1%: not met, signoff/pending) and 0.69% at ff hot.
+is 0.54% FS at ss cold and 0.69% at ff hot (project row powerup_output_error, limit 1%; CI run), with VDDA's
+decoupling capacitor holding the rail at 0.32 V asleep after the ramp (1.06% and 0.86 V without it: below).
 
 These are figures of the nominal part. Per part (``make ready-mismatch``, six samples at ss cold, scratch record
 of the shipped design) the wake-up reads 290-628 ns (three over 500) and READY's error 0.84-8.2% FS (four over 1%):
@@ -373,13 +374,15 @@ READY does not fall in a supply dip: in the design review's run (VDD at 1.45 V f
 stayed high throughout, the output was 13% low with spikes at the edges and back within 1% 103 ns after the dip; a
 tile must not trust READY across a supply event (no brown-out detect is built).
 
-Asleep, NBIAS and VCAS are pulled to VSS and PBIAS to VDD; VDDA floats at a level set by header leakage. Rows
-rail_junctions_asleep and rail_junctions_switching (benches/junctions.sp) hold the largest p+ forward bias over
-its well, in the VDDA wells and in the source-tied wells of the quad (QS) and of its replicas (QSR, QSRF): 0 mV
-asleep, 6.6 mV (ss cold) and 71.8 mV (ff hot) over a wake and a return to sleep, against 300 mV (12.7 mV at ff
-hot before the cascode line's fade). Cells on a column
-must sleep together: an asleep macro beside awake ones on the column's lines carries current through its clamp
-and lifts its gated rail (the design review's R87 run); this revision does not change that.
+Asleep, NBIAS and VCAS are pulled to VSS and PBIAS to VDD; VDDA floats at a level set by header leakage, on its
+10 pF decoupling capacitor. Over a supply ramp with EN low PBIAS rises with VDD and couples onto VDDA through the
+gates of MT, MPN and MPD (about 3 pF): the capacitor holds VDDA at 0.32 V asleep after the ramp at ss cold, 0.86 V
+without it. Rows rail_junctions_asleep and rail_junctions_switching (benches/junctions.sp) hold the largest p+
+forward bias over its well, in the VDDA wells and in the source-tied wells of the quad (QS) and of its replicas
+(QSR, QSRF): 0 mV asleep, 213 mV (ss cold) and 76.9 mV (ff hot) over a wake and a return to sleep, against 300 mV
+(6.6 mV at ss cold before VDDA's decoupling capacitor; 12.7 mV at ff hot before the cascode line's fade). Cells on
+a column must sleep together: an asleep macro beside awake ones on the column's lines carries current through its
+clamp and lifts its gated rail (the design review's R87 run); this revision does not change that.
 
 Offset, feedthrough, supply and noise
 -------------------------------------
@@ -505,9 +508,10 @@ its ports and subcircuit are those of the last revision.
   um2), drawn as the drawn diode is so that they hold NBIAS where it will be: with FAST held they sit 0.1 mV from
   the drawn level (tt; 0.09-0.19 mV over five corners before the core's cascodes). After FAST the fast outputs fade
   over about 100 ns.
-- The cell: the header, the local bias (PBIAS from IB in the diode MPD; NBIAS from PBIAS through the drawn replica
-  leg in the Y side, so IP/(3 IT) is still a ratio of devices drawn together), the Y side and core (drawn), the
-  mirrors with their four loop ports open (stailgm_cell_closed joins them), the cascode bias and the clamp.
+- The cell: the header with VDDA's decoupling capacitor (10 pF, a MIM of 70 x 70 um: below), the local bias (PBIAS
+  from IB in the diode MPD; NBIAS from PBIAS through the drawn replica leg in the Y side, so IP/(3 IT) is still a
+  ratio of devices drawn together), the Y side and core (drawn), the mirrors with their four loop ports open
+  (stailgm_cell_closed joins them), the cascode bias and the clamp.
 - Supply dependence of IB (scratch deck, the bias block alone into a copy of MPD, 1.6-2.0 V): 13.7%/V at tt, 12-15%/V
   over corners, against 25%/V with the core uncascoded; what is left is the outputs' own drain effect (their drains
   follow VDDA through MPD). Full scale against supply (row supply_sensitivity) and the offset after a trim are in
@@ -774,8 +778,8 @@ linearity-mismatch``); the column's ``make column-dot-long`` was not run, ``make
 ff hot (README). ``make linearity-mismatch`` on the split design (30 seeds): 0.45-0.80% FS at tt and 0.41-0.69% at sf
 cold, all met (before the split one seed of 30 at tt read 1.02%).
 
-Not met (signoff/pending): the output's error after a power-up at ss cold (1.06% FS, limit 1), the wake per part
-(three of six samples over 500 ns, four over 1% from READY on). Poor and stated: PSRR above 10 MHz (the cell's
-path: the bias block on a quiet supply leaves the 70 MHz peak), the offset after a trim over temperature, the noise
-over the output's own band. Later work for the column: a per-cell X-offset trim and gain trim (the mirror ratio,
-one code for both sides), a cascoded output for IB's supply dependence, a smaller fast path.
+Not met (signoff/pending): the wake per part (three of six samples over 500 ns, four over 1% from READY on). Poor
+and stated: PSRR above 10 MHz (the cell's path: the bias block on a quiet supply leaves the 70 MHz peak), the
+offset after a trim over temperature, the noise over the output's own band. Later work for the column: a per-cell
+X-offset trim and gain trim (the mirror ratio, one code for both sides), a cascoded output for IB's supply
+dependence, a smaller fast path.

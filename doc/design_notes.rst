@@ -1326,21 +1326,27 @@ powerup_output_error):
        the long switch, and the asleep junctions 16.4 mV at ss cold: at the return to sleep the clamp takes VDDA
        down under p+ nodes of its wells that the column's diodes and the cell's own charge hold up. A clamp strong
        enough to bring VDDA down in the 2 us before EN does this at every sleep; a weaker one leaves the power-up
-       as it was. Not taken: the row stays a miss. The cause to remove is PBIAS's coupling onto VDDA over the ramp
-       (above): a decoupling capacitor on VDDA several times that gate capacitance, or PBIAS held at VDDA rather
-       than VDD while asleep; neither is done (each changes the wake, which would need its corners run again)
+       as it was. Not taken. The cause to remove is PBIAS's coupling onto VDDA over the ramp (above)
+   * - a decoupling capacitor on VDDA, about three times the gate capacitance that PBIAS couples onto it (MT, MPN
+       and MPD: about 3 pF): a kit MIM of 70 x 70 um (10 pF) from VDDA to VSS in each cell (taken)
+     - scratch cell netlist at ss cold: VDDA 0.32 V asleep after the ramp (from 0.86), powerup_output_error 0.543%
+       (from 1.06), the asleep junctions 0 mV; the wake from the asleep operating point unchanged (phase 1 0.631%
+       after READY, 0.632 without). In the clean-clone CI run of c110da9: powerup_output_error 0.543% at ss cold
+       and 0.691% at ff hot (31% margin); rail_junctions_switching 213 mV at ss cold (from 6.6; limit 300, 29%
+       margin) and 76.9 mV at ff hot (from 78.6). The node that the larger capacitor leaves over VDDA during the
+       wake or the return to sleep at ss cold was not isolated (its record is one figure a run)
 
 The wake is met at the nominal corners, but with less margin than before the split (ready_settled 0.53% at ss cold
-then), and the power-up's output error at ss cold is not met (signoff/pending). The slow part is MND's own time
-constant after the hand-over, about 60 ns at ss cold, against 20 ns from FAST's end to READY: a fast path can only
-bring NBIAS close, and what it leaves decays on the drawn diode. FAST now ends an edge after the release, so the
-slices hold NBIAS through the mirrors' turn-on and the hand-over has 20 ns to decay before READY. The sensitivity
-run puts a number on it: with -3.1% FS per mV of NBIAS at ss cold, READY's 1% band allows about 0.3 mV of NBIAS
-error, and the slices' level differs from MND's by their mismatch, which the per-part record reads as errors up to
-8.2%. The hand-over as built also leans on a cancellation (NCORE's step, above). The fix for the wake per part is a
-drawn replica leg wide enough that its own time constant meets the budget (three times MND's current: about 25 ns
-with its own gates added, 48 uA more a cell at tt, the active row's margin 30 -> 18%), with the Y side's array
-redrawn; it is not done.
+then); the power-up's output error is met since VDDA has its decoupling capacitor (above). The slow part is MND's
+own time constant after the hand-over, about 60 ns at ss cold, against 20 ns from FAST's end to READY: a fast path
+can only bring NBIAS close, and what it leaves decays on the drawn diode. FAST now ends an edge after the release,
+so the slices hold NBIAS through the mirrors' turn-on and the hand-over has 20 ns to decay before READY. The
+sensitivity run puts a number on it: with -3.1% FS per mV of NBIAS at ss cold, READY's 1% band allows about 0.3 mV
+of NBIAS error, and the slices' level differs from MND's by their mismatch, which the per-part record reads as
+errors up to 8.2%. The hand-over as built also leans on a cancellation (NCORE's step, above). The fix for the wake
+per part is a drawn replica leg wide enough that its own time constant meets the budget (three times MND's current:
+about 25 ns with its own gates added, 48 uA more a cell at tt, the active row's margin 30 -> 18%), with the Y
+side's array redrawn; it is not done.
 
 The bias block's core (design review R69, R71, R72). Attempts, each on the macro's benches at tt unless stated (the
 bias block is a schematic); IB against VDD from a scratch deck of the bias block alone into a copy of a cell's

@@ -37,17 +37,18 @@ one bias block and one sequencer. Supply 1.62 to 1.98 V, 0 to 85 C; X and Y are 
 
 ## Results
 
-From the clean-clone run of `.ci/run` (an empty HOME, ../shared beside it, CI=true, 8 cores) on commit 62126b3,
-09:50-11:04 UTC. Verdicts: stailgm_core, stailgm_fs, stailgm_res, stailgm_steer and stailgm_column SIGNOFF PASS;
-stailgm SIGNOFF OPEN, its one failing row pending (powerup_output_error at ss cold, 1.06% FS against 1%, below).
-CI exited 0. The figures are from each configuration's build/signoff/NAME/spec/values.csv in that run; the macro's
-and the core's read as in the run of 1b4ea09 (69 minutes) to the last digit, the design being the same. Commits
-after 62126b3 change documents only.
+From the clean-clone run of `.ci/run` (an empty HOME, ../shared beside it, CI=true, 8 cores) on commit c110da9,
+from 12:33 UTC. Verdicts: stailgm_core, stailgm, stailgm_fs, stailgm_res and stailgm_steer SIGNOFF PASS; the column's
+configuration was still running when this was written, and its table below is from the run of 62126b3 (the same
+column but for the capacitor). The figures are from each configuration's build/signoff/NAME/spec/values.csv. c110da9 adds VDDA's 10 pF decoupling capacitor to each cell
+(design notes, the split); the commits after it change documents and one comment only. The run before it (62126b3,
+09:50-11:04 UTC, without the capacitor) read stailgm SIGNOFF OPEN on powerup_output_error (1.06% FS at ss cold) and
+the other five configurations SIGNOFF PASS.
 
-CI time: 74 minutes, against the aim of 30; two scratch ngspice runs shared the cores for its first 40 minutes (the
-run of 1b4ea09, on an idle machine, took 69). The column's configuration is the critical path (73.6 minutes); the
-macro's took 48 minutes, stailgm_fs 23, stailgm_res 25, stailgm_core 15 after it and stailgm_steer 4 after
-stailgm_fs. The work does not fit 30 minutes on 8 cores: in the run of 1b4ea09 the runs' times summed to about
+CI time: the column's configuration, the critical path, was still running after 55 minutes, against the aim of 30,
+with nothing else on the machine (62126b3 took 74 minutes with two scratch ngspice runs beside it for 40 minutes,
+1b4ea09 69); the macro's took 54 minutes, stailgm_fs 26, stailgm_res 28, stailgm_core 18 after it and stailgm_steer 3
+after stailgm_fs. The work does not fit 30 minutes on 8 cores: in the run of 1b4ea09 the runs' times summed to about
 35,800 s (the column 15,650, the macro 14,290, stailgm_fs 2,070, stailgm_core 1,820, stailgm_res 1,720,
 stailgm_steer 290), about 75 minutes of eight cores with the cores shared. The column is large for the simulator:
 each cell's extracted Y side is 269 unit fingers, so the column is about 3,500 device instances; a DC point of it
@@ -89,10 +90,10 @@ The macro (signoff/stailgm.toml, stailgm_fs.toml, stailgm_res.toml):
 | model_agreement | -3..3 | -0.0135 | -0.01151 | 0.3202 | 0.2415 | 0.4389 |  |  |  |  |  |
 | model_multiply | <= 3 | 0.4355 | 0.4299 | 0.5094 | 0.4529 | 0.3444 |  |  |  |  | 83% |
 | multiply_typical | <= 2 | 0.4244 |  |  |  |  |  |  |  |  | 79% |
-| multiply_corners | <= 3 | 0.4244 | 0.5098 | 0.5397 | 0.4728 | 0.3274 | 0.5401 | 0.2905 | 0.4365 | 0.3858 | 82% |
-| startup | 0.95..1.05 | 1/1 | 1/1 | 1/1 | 1/1 | 1/1 |  |  |  |  |  |
-| startup_injector | <= 1 | 2.537e-06/2.538e-06 | 1.857e-07/1.857e-07 | 9.01e-07/9.011e-07 | 4.3e-05/4.3e-05 | 0.0001064/0.0001064 |  |  |  |  | 100% |
-| stability | >= 60 | 73.05 | 74.21 | 74.08 | 74.98 | 72.07 |  |  |  |  | 20% |
+| multiply_corners | <= 3 | 0.4244 | 0.5098 | 0.5397 | 0.4728 | 0.3274 | 0.54 | 0.2905 | 0.4366 | 0.3857 | 82% |
+| startup | 0.95..1.05 | 1/1/1 | 1/1 | 1/1 | 1/1 | 1/1 |  |  |  |  |  |
+| startup_injector | <= 1 | 2.537e-06/2.538e-06 | 1.857e-07/1.857e-07 | 9.01e-07/9.011e-07 | 4.3e-05/4.3e-05/4.3e-05 | 0.0001064/0.0001064 |  |  |  |  | 100% |
+| stability | >= 60 | 73.17 | 74.38 | 74.25 | 75.12 | 72.16 |  |  |  |  | 20% |
 | sequencer_bench | <= 0 | 0 |  |  |  |  |  |  |  |  |  |
 | sequencer_reset | <= 0 | 0 |  |  |  |  |  |  |  |  |  |
 | sequencer_route | <= 0 | 0 |  |  |  |  |  |  |  |  |  |
@@ -106,39 +107,41 @@ The macro (signoff/stailgm.toml, stailgm_fs.toml, stailgm_res.toml):
 | steer_law_corners | <= 1 | 0.2936 | 0.1085 | 0.1372 | 0.4937 | 0.3041 | 0.07735 | 0.2981 | 0.5211 | 0.3123 | 48% |
 | s ratio | 1.0..1.1 | 1.056 | 1.06 | 1.054 | 1.054 | 1.052 | 1.061 | 1.058 | 1.057 | 1.055 |  |
 | s ratio_full_scale | 1.0..1.1 | 1.055 | 1.059 | 1.052 | 1.054 | 1.052 | 1.061 | 1.059 | 1.057 | 1.054 |  |
-| ready_settled | <= 1 | 0.6093 | 0.6754 | 0.5663 | 0.4672 | 0.6867 |  |  |  |  | 31% |
+| ready_settled | <= 1 | 0.6093 | 0.6757 | 0.5667 | 0.4673 | 0.6867 |  |  |  |  | 31% |
 | rail_junctions_asleep | <= 100 |  | -1.836e-10 |  |  | -0.007143 |  |  |  |  | 100% |
-| rail_junctions_switching | <= 300 |  | 6.57 |  |  | 78.61 |  |  |  |  | 74% |
-| powerdown_settled | <= 2.5 |  | 0.003732 |  |  | 0.01308 |  |  |  |  | 99% |
+| rail_junctions_switching | <= 300 |  | 213.2 |  |  | 76.91 |  |  |  |  | 29% |
+| powerdown_settled | <= 2.5 |  | 0.003721 |  |  | 0.01299 |  |  |  |  | 99% |
 | powerdown_pins | <= 1 |  | 0.001483 |  |  | 0.01303 |  |  |  |  | 99% |
 | startup_injector_on | <= 1 | 2.538e-06 | 1.857e-07 | 9.011e-07 | 4.3e-05 | 0.0001064 |  |  |  |  | 100% |
-| linearity_mismatch | <= 1 | [0.544-0.799] |  |  |  |  |  |  |  |  | 20% |
+| linearity_mismatch | <= 1 | [0.477-0.738] |  |  |  |  |  |  |  |  | 26% |
 | powerup_iref_ratio | 0.95..1.05 |  | 1 |  |  | 1 |  |  |  |  |  |
-| powerup_output_error | <= 1 |  | 1.059 |  |  | 0.6907 |  |  |  |  | -6% |
-| powerup_junctions_asleep | <= 100 |  | -4.182 |  |  | -4.029 |  |  |  |  | 104% |
+| powerup_output_error | <= 1 |  | 0.5429 |  |  | 0.6907 |  |  |  |  | 31% |
+| powerup_junctions_asleep | <= 100 |  | 3.718e-05 |  |  | -0.05042 |  |  |  |  | 100% |
 | s offset_mismatch | -5..5 |  |  |  |  |  |  |  |  |  |  |
 | plane | <= 2 | 0.8276 |  |  |  |  |  |  |  |  | 59% |
-| plane_mismatch | <= 2 | [0.742-1.08] |  |  |  |  |  |  |  |  | 46% |
+| plane_mismatch | <= 2 | [0.611-1.1] |  |  |  |  |  |  |  |  | 45% |
 | s supply_sensitivity | -25..25 | 1.599 |  |  |  |  |  |  |  |  |  |
 | s noise_snr | >= 40 | 47.05 |  |  |  |  |  |  |  |  | 18% |
 | ratio_mismatch_tt | 1.0266..1.09 |  |  |  |  |  |  |  |  |  |  |
 | ratio_mismatch_sf_cold | 1.0239..1.0873 |  |  |  |  |  |  |  |  |  |  |
-| plane_mismatch_cold | <= 3 |  |  | [0.621-0.893] |  |  | [0.629-0.831] |  |  |  | 70% |
+| plane_mismatch_cold | <= 3 |  |  | [0.613-0.917] |  |  | [0.593-0.894] |  |  |  | 69% |
 | yfeedthrough | <= 3 |  |  |  |  |  |  |  |  |  |  |
-| s psrr_1mhz | 0..100 | 0.06191 | 0.1121 | 0.1511 | 0.09192 | 0.04161 |  |  |  |  |  |
-| s psrr_10mhz | 0..100 | 0.2152 | 0.5335 | 0.5235 | 0.4647 | 0.06514 |  |  |  |  |  |
-| s psrr_peak | 0..100 | 6.124 | 7.232 | 6.901 | 5.75 | 4.782 |  |  |  |  |  |
+| s psrr_1mhz | 0..100 | 0.06194 | 0.1122 | 0.1512 | 0.09199 | 0.04163 |  |  |  |  |  |
+| s psrr_10mhz | 0..100 | 0.2169 | 0.5355 | 0.5249 | 0.4666 | 0.06634 |  |  |  |  |  |
+| s psrr_peak | 0..100 | 6.011 | 7.044 | 6.735 | 5.61 | 4.704 |  |  |  |  |  |
 | s thd_100k | <= -50 | -53.67 |  |  |  |  |  |  |  |  | 7% |
 | s noise_snr_1g | >= 0 | 34.01 |  |  |  |  |  |  |  |  |  |
 | s offset_after_trim | <= 1 |  |  |  |  |  |  |  |  |  |  |
 | s offset_after_trim_fixed | <= 1 |  |  |  |  |  |  |  |  |  |  |
-| stability_corners | >= 60 |  |  |  |  |  | 74.01 | 72.62 | 72.89 | 72.23 | 20% |
+| stability_corners | >= 60 |  |  |  |  |  | 74.13 | 72.72 | 73.05 | 72.42 | 21% |
 
-What the split changed in the macro's figures: ready_settled 0.08-0.53% -> 0.47-0.69% FS (31% margin, ff hot; at
-ss cold 0.68%, 0.87% before FAST was made to end an edge after the release: design notes); the power-up's output
-error at ss cold 0.72 -> 1.06% FS, over its limit (pending); the supply sensitivity 1.9 -> 1.6%/V and the PSRR at
-1 MHz about half (the cascoded bias core); active current 284 -> 280 uA. The mismatch rows' seeds are a new draw
-(the new devices move every later device's draw).
+What the split changed in the macro's figures: ready_settled 0.08-0.53% -> 0.47-0.69% FS (31% margin, ff hot; at ss
+cold 0.68%, 0.87% before FAST was made to end an edge after the release: design notes); the power-up's output error
+at ss cold 0.72 -> 1.06% FS, and 0.54% since each cell has a 10 pF MIM on VDDA (a supply ramp had left VDDA at 0.86
+V asleep, PBIAS coupling onto it through the PMOS gates it drives; design notes); the switching junctions at ss
+cold 6.6 -> 213 mV with that capacitor (limit 300); the supply sensitivity 1.9 -> 1.6%/V and the PSRR at 1 MHz
+about half (the cascoded bias core); active current 284 -> 280 uA. The mismatch rows' seeds are a new draw (the new
+devices move every later device's draw).
 
 The column (signoff/stailgm_column.toml: eight cells on one bias block, the taps read through the bench's own
 meters, the buses into the tile's diodes in the bench fixture; the five macro corners). column_linearity is the
@@ -233,18 +236,6 @@ Planted faults, each a patch in tests/faults applied to a copy, all caught in th
   LVS.
 
 Open (signoff/pending, doc/design_review.rst):
-- powerup_output_error at ss cold: 1.06% FS (limit 1) after a power-up from 0 V, where VDDA sits at 0.86 V asleep;
-  0.72% before the split, 1.39% before FAST was made to end an edge after the release. Cause: NBIAS is 0.3-0.5 mV
-  short at READY, settling on the drawn replica leg (about 60 ns at ss cold), and the output moves -3.1% FS per mV
-  of NBIAS (a sensitivity run). Attempts in the design notes ("The split and the column"), among them an earlier
-  release (no change), a dummy on NCORE (1.32%), a header twice as wide (1.32%), the replica leg doubled on the Y
-  side's schematic view (2.60 -> 1.65% on that view), and a pull-down or an lvt diode clamp on VDDA while asleep
-  (0.54-0.83%; the pull-down forward-biases the asleep junctions past their 100 mV row, the clamp takes the
-  switching junctions from 79 to 258-277 mV at ff hot against 300, a margin of 8-14%, and was not taken). The
-  power-up's extra error over a wake comes from its asleep state: the ramp leaves VDDA at 0.86 V, against 0.09 V at
-  the asleep operating point, because PBIAS, held at VDD while asleep, drags VDDA up through the gate capacitance
-  of the PMOS devices it drives. Not done: a decoupling capacitor on VDDA or PBIAS held at VDDA while asleep; a
-  replica leg of three times the current (48 uA more a cell at tt) with the drawn Y side's array redrawn.
 - The wake per part (wake_per_part): six samples at ss cold miss both the wake-up (three over 500 ns) and READY's
   error (four over 1%, the worst 8.2%), above.
 - Margins under 30% at the worst corner: headroom 12% (sf cold res low, the mirror; fs hot, the tail sinks),
