@@ -239,7 +239,8 @@ Open (signoff/pending, doc/design_review.rst):
 - The wake per part (wake_per_part): six samples at ss cold miss both the wake-up (three over 500 ns) and READY's
   error (four over 1%, the worst 8.2%), above.
 - Margins under 30% at the worst corner: headroom 12% (sf cold res low, the mirror; fs hot, the tail sinks),
-  stability and column_stability 20%, linearity_margin 17%, linearity_mismatch 20%, the ratio rows' bands.
+  stability 20% and column_stability 20%, linearity_margin 17%, linearity_mismatch 26%, rail_junctions_switching
+  29% (ss cold, since VDDA's decoupling capacitor), the ratio rows' bands.
 - The column's mismatch rows are printed (stretch): the per-cell feedthrough terms a_i, b_i exceed their 1% bound
   in most seeds. column-dot-long was not run.
 - CI time: 69 minutes against the aim of 30 (above).
