@@ -38,16 +38,16 @@ one bias block and one sequencer. Supply 1.62 to 1.98 V, 0 to 85 C; X and Y are 
 ## Results
 
 From the clean-clone run of `.ci/run` (an empty HOME, ../shared beside it, CI=true, 8 cores) on commit c110da9,
-from 12:33 UTC. Verdicts: stailgm_core, stailgm, stailgm_fs, stailgm_res and stailgm_steer SIGNOFF PASS; the column's
-configuration was still running when this was written, and its table below is from the run of 62126b3 (the same
-column but for the capacitor). The figures are from each configuration's build/signoff/NAME/spec/values.csv. c110da9 adds VDDA's 10 pF decoupling capacitor to each cell
+12:33-13:52 UTC. Verdicts: all six configurations SIGNOFF PASS (stailgm_core, stailgm, stailgm_fs, stailgm_res,
+stailgm_steer, stailgm_column); CI exited 0. The figures are from each configuration's
+build/signoff/NAME/spec/values.csv. c110da9 adds VDDA's 10 pF decoupling capacitor to each cell
 (design notes, the split); the commits after it change documents and one comment only. The run before it (62126b3,
 09:50-11:04 UTC, without the capacitor) read stailgm SIGNOFF OPEN on powerup_output_error (1.06% FS at ss cold) and
 the other five configurations SIGNOFF PASS.
 
-CI time: the column's configuration, the critical path, was still running after 55 minutes, against the aim of 30,
-with nothing else on the machine (62126b3 took 74 minutes with two scratch ngspice runs beside it for 40 minutes,
-1b4ea09 69); the macro's took 54 minutes, stailgm_fs 26, stailgm_res 28, stailgm_core 18 after it and stailgm_steer 3
+CI time: 79 minutes, against the aim of 30, with nothing else on the machine; the column's configuration is the
+critical path (78.9 minutes). 62126b3 took 74 minutes with two scratch ngspice runs beside it for 40 minutes,
+1b4ea09 69; the macro's took 54 minutes, stailgm_fs 26, stailgm_res 28, stailgm_core 18 after it and stailgm_steer 3
 after stailgm_fs. The work does not fit 30 minutes on 8 cores: in the run of 1b4ea09 the runs' times summed to about
 35,800 s (the column 15,650, the macro 14,290, stailgm_fs 2,070, stailgm_core 1,820, stailgm_res 1,720,
 stailgm_steer 290), about 75 minutes of eight cores with the cores shared. The column is large for the simulator:
@@ -154,18 +154,18 @@ the worst device, the output devices themselves 115 mV at tt); column_crosstalk 
 |---|---|---|---|---|---|---|---|
 | column_linearity | <= 1 | 0.5486 | 0.5378 | 0.5051 | 0.5158 | 0.3892 | 45% |
 | column_bandwidth | >= 20 | 44.95 | 37.36 | 36.78 | 35.11 | 52.37 | 76% |
-| column_wakeup | <= 500 | 283 | 311.8 | 283.2 | 286.6 | 282.7 | 38% |
+| column_wakeup | <= 500 | 283 | 313.9 | 283.2 | 287.1 | 282.7 | 37% |
 | column_powerdown | <= 250 |  |  |  |  | 14.39 | 94% |
-| column_startup | 0.95..1.05 | 0.9996/1 | 0.9992/1 | 0.9991/1 | 0.9993/1 | 0.9997/1 |  |
-| column_stability | >= 60 | 73.1 | 74.25 | 74.14 | 75.02 | 72.08 | 20% |
-| column_dot_typical | <= 2 | 0.4097 |  |  |  |  | 80% |
-| column_dot_corners | <= 3 | 0.4097 | 0.4606 | 0.472 | 0.4616 | 0.3123 | 84% |
+| column_startup | 0.95..1.05 | 1 | 0.9992/1 | 0.9991/1 | 0.9993/1 | 0.9997/1 |  |
+| column_stability | >= 60 | 73.22 | 74.42 | 74.3 | 75.16 | 72.18 | 20% |
+| column_dot_typical | <= 2 | 0.4096 |  |  |  |  | 80% |
+| column_dot_corners | <= 3 | 0.4096 | 0.4611 | 0.4729 | 0.4619 | 0.3122 | 84% |
 | column_headroom | >= 50 | 113.6 | 82.72 | 81.2 | 107.7 | 113.3 | 62% |
-| s column_gain_spread | 0..10 | [2.58-5.24] |  |  |  |  |  |
-| s column_dot_mismatch | <= 2 | [0.64-1.26] |  |  |  |  | 37% |
-| s column_xfeed | <= 1 | [0.797-1.91] |  |  |  |  | -91% |
-| s column_yfeed | <= 1 | [0.449-1.19] |  |  |  |  | -19% |
-| column_crosstalk | <= 1 | 0.6317 |  |  |  | 0.6693 | 33% |
+| s column_gain_spread | 0..10 | [1.37-5.25] |  |  |  |  |  |
+| s column_dot_mismatch | <= 2 | [0.561-1.05] |  |  |  |  | 48% |
+| s column_xfeed | <= 1 | [0.54-1.79] |  |  |  |  | -79% |
+| s column_yfeed | <= 1 | [0.451-1.35] |  |  |  |  | -35% |
+| column_crosstalk | <= 1 | 0.6318 |  |  |  | 0.6693 | 33% |
 | column_active | <= 400 | 266.3 |  |  |  |  | 33% |
 
 column_powerdown takes gmin and source stepping for its asleep operating point (EN low, no latch state at stake):
