@@ -173,8 +173,8 @@ column_powerdown takes gmin and source stepping for its asleep operating point (
 leakage-set nodes settling: 44.0 nA). In the run above ngspice's transient op took the operating point of
 column_linearity, column_bandwidth, column_wakeup and column_dot at ss cold and column_wakeup's asleep point at ss
 hot (signoff notes each): the figures agree with earlier runs whose points converged by Newton or gmin stepping
-(column_linearity 0.538% FS, column_bandwidth 37.36 MHz, column_dot 0.46%); column_wakeup's 311.8 and 286.6 ns are
-the phase record's (below), a run of the same deck. The mismatch rows on the structured vectors (8 seeds at tt,
+(column_linearity 0.538% FS, column_bandwidth 37.36 MHz, column_dot 0.46%); column_wakeup's 313.9 and 287.1 ns are
+within 2.1 ns of the phase record's (below), run before the capacitor. The mismatch rows on the structured vectors (8 seeds at tt,
 stretch, printed): gain spread 2.6-5.2%, the dot product with mismatch 0.64-1.26% of the column's full scale, the
 worst X-side term |a_i| X_FS 0.80-1.91% and Y-side |b_i| Y_FS 0.45-1.19% of a cell's full scale (column_xfeed and
 column_yfeed miss their 1% bound in 7 and 4 of 8 seeds: a column offset trim cannot remove them; a per-cell
