@@ -3,9 +3,10 @@
 .subckt stailgm_cell VDD VSS XP XN YP YN IB IBF IBY SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B OUTP OUTN GPF GPM GNF GNM
 * power gate: VDD -> VDDA, one a cell
 xhdr VDD VDDA SLEEP stailgm_header
-* VDDA's decoupling: 10 pF (MIM 70 x 70 um, over the cell) against the ~3 pF of PMOS gates that PBIAS, held at VDD
-* asleep, couples onto VDDA; without it a supply ramp left VDDA at 0.86 V asleep (0.32 V with it, ss cold), and the
-* first wake's output error from READY on read 1.06% FS at ss cold (0.54% with it)
+* VDDA's decoupling: 10 pF (MIM 70 x 70 um, meant to sit over the cell; the cell is not drawn) against the ~3 pF of
+* PMOS gates that PBIAS, held at VDD asleep, couples onto VDDA (W x L x Cox of MT, MPN, MPD: an estimate). Without it
+* a supply ramp left VDDA at 0.86 V asleep (0.32 V with it, ss cold) and the first wake's output error from READY on
+* read 1.06% FS at ss cold (0.54% with it; powerup bench, CI runs of 62126b3 and c110da9)
 xcdd VDDA VSS sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1 m=1
 * PBIAS and NBIAS from this cell's IB, with their slices while FAST (IBF, IBY)
 xlb VDDA VDD VSS SLEEP SLEEP_B FAST FAST_B IB IBF IBY PBIAS NBIAS stailgm_localbias
