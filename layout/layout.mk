@@ -12,3 +12,14 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/$*.log 2>&1
 	@test -s $@ || { cat $(@D)/$*.log; echo "magic wrote no $@"; exit 1; }
 	@grep -q '^Magic DRC errors: 0$$' $(@D)/$*.log || { grep '^DRC\|^Magic DRC' $(@D)/$*.log; rm -f $@; exit 1; }
+
+# The drawn Y side as the macro's and the column's benches simulate it: Magic's flat extraction with wire capacitance
+# (layout/extract.tcl), its 269 unit fingers merged into 21 instances, m = mult = fingers; the same devices and
+# capacitance at a twelfth of the instances. stailgm_steer's own configuration extracts and simulates every finger.
+layout: build/extracted/stailgm_steer_merged.spice
+build/extracted/%_merged.spice: build/layout/%.gds layout/extract.tcl layout/merge_fingers.py
+	@mkdir -p $(@D)
+	@rm -f $(@D)/$*.magic.spice
+	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null > $(@D)/$*.extract.log 2>&1
+	@test -s $(@D)/$*.magic.spice || { cat $(@D)/$*.extract.log; echo "magic wrote no $(@D)/$*.magic.spice"; exit 1; }
+	python3 layout/merge_fingers.py $(@D)/$*.magic.spice $@

@@ -181,25 +181,25 @@ C {devices/lab_pin.sym} 1460 1960 0 0 {name=l88 lab=NCORE}
 C {devices/lab_pin.sym} 1500 1990 0 1 {name=l89 lab=VSS}
 C {devices/lab_pin.sym} 1500 1960 0 1 {name=l90 lab=VSS}
 T {MIB8: IB8: MN1's copy into cell 8's PBIAS diode, about 8 uA; drain at PBIAS level like MN2's} 1420 2010 0 0 0.15 0.15 {}
-T {Fast copy of the core, on VDD, on only while FAST and joined to NCORE: 8 units, each instance as the core device.} 0 2320 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 2440 0 0 {name=MP1F1 W=10 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {Fast copy of the core, on VDD, on only while FAST and joined to NCORE: 8 units of each core device, one instance a device (mult=8); the degeneration resistors as 8 instances (the kit's res_high_po_1p41 drops m when mult is set).} 0 2320 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 2440 0 0 {name=MP1F W=10 L=1 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 2410 0 1 {name=l91 lab=PCF}
 C {devices/lab_pin.sym} 180 2440 0 0 {name=l92 lab=PCF}
 C {devices/lab_pin.sym} 220 2470 0 1 {name=l93 lab=VDD}
 C {devices/lab_pin.sym} 220 2440 0 1 {name=l94 lab=VDD}
-T {MP1F1: copy unit of MP1} 140 2490 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 2440 0 0 {name=MP2F1 W=40 L=1 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+T {MP1F: 8 units of MP1 in one instance (mult=8: the kit scales mismatch by 1/sqrt(mult))} 140 2490 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 2440 0 0 {name=MP2F W=40 L=1 nf=4 mult=8 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 2410 0 1 {name=l95 lab=P2DF}
 C {devices/lab_pin.sym} 820 2440 0 0 {name=l96 lab=PCF}
 C {devices/lab_pin.sym} 860 2470 0 1 {name=l97 lab=PSF}
 C {devices/lab_pin.sym} 860 2440 0 1 {name=l98 lab=PSF}
-T {MP2F1: copy unit of MP2} 780 2490 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1480 2440 0 0 {name=MP2CF1 W=10 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {MP2F: 8 units of MP2 (mult=8)} 780 2490 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1480 2440 0 0 {name=MP2CF W=10 L=0.35 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1500 2410 0 1 {name=l99 lab=NCF}
 C {devices/lab_pin.sym} 1460 2440 0 0 {name=l100 lab=PCF}
 C {devices/lab_pin.sym} 1500 2470 0 1 {name=l101 lab=P2DF}
 C {devices/lab_pin.sym} 1500 2440 0 1 {name=l102 lab=P2DF}
-T {MP2CF1: copy unit of MP2C} 1420 2490 0 0 0.15 0.15 {}
+T {MP2CF: 8 units of MP2C (mult=8)} 1420 2490 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 2120 2440 0 0 {name=RDEGF1 W=1.41 L=12.1 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2120 2410 0 1 {name=l103 lab=VDD}
 C {devices/lab_pin.sym} 2120 2470 0 1 {name=l104 lab=PSFM}
@@ -210,42 +210,24 @@ C {devices/lab_pin.sym} 2760 2410 0 1 {name=l106 lab=PSFM}
 C {devices/lab_pin.sym} 2760 2470 0 1 {name=l107 lab=PSF}
 C {devices/lab_pin.sym} 2740 2440 0 0 {name=l108 lab=VSS}
 T {RDEGNF1: copy unit of RDEGN} 2700 2490 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 2700 0 0 {name=MN1F1 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2700 0 0 {name=MN1F W=4 L=1 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 2670 0 1 {name=l109 lab=NCF}
 C {devices/lab_pin.sym} 180 2700 0 0 {name=l110 lab=NCF}
 C {devices/lab_pin.sym} 220 2730 0 1 {name=l111 lab=VSS}
 C {devices/lab_pin.sym} 220 2700 0 1 {name=l112 lab=VSS}
-T {MN1F1: copy unit of MN1} 140 2750 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 2700 0 0 {name=MN2F1 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MN1F: 8 units of MN1 (mult=8)} 140 2750 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 2700 0 0 {name=MN2F W=4 L=1 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 2670 0 1 {name=l113 lab=N2DF}
 C {devices/lab_pin.sym} 820 2700 0 0 {name=l114 lab=NCF}
 C {devices/lab_pin.sym} 860 2730 0 1 {name=l115 lab=VSS}
 C {devices/lab_pin.sym} 860 2700 0 1 {name=l116 lab=VSS}
-T {MN2F1: copy unit of MN2} 780 2750 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1480 2700 0 0 {name=MN2CF1 W=16 L=0.35 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {MN2F: 8 units of MN2 (mult=8)} 780 2750 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1480 2700 0 0 {name=MN2CF W=16 L=0.35 nf=4 mult=8 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1500 2670 0 1 {name=l117 lab=PCF}
 C {devices/lab_pin.sym} 1460 2700 0 0 {name=l118 lab=NCF}
 C {devices/lab_pin.sym} 1500 2730 0 1 {name=l119 lab=N2DF}
 C {devices/lab_pin.sym} 1500 2700 0 1 {name=l120 lab=VSS}
-T {MN2CF1: copy unit of MN2C} 1420 2750 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2120 2700 0 0 {name=MP1F2 W=10 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2140 2670 0 1 {name=l121 lab=PCF}
-C {devices/lab_pin.sym} 2100 2700 0 0 {name=l122 lab=PCF}
-C {devices/lab_pin.sym} 2140 2730 0 1 {name=l123 lab=VDD}
-C {devices/lab_pin.sym} 2140 2700 0 1 {name=l124 lab=VDD}
-T {MP1F2: copy unit of MP1} 2060 2750 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2760 2700 0 0 {name=MP2F2 W=40 L=1 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2780 2670 0 1 {name=l125 lab=P2DF}
-C {devices/lab_pin.sym} 2740 2700 0 0 {name=l126 lab=PCF}
-C {devices/lab_pin.sym} 2780 2730 0 1 {name=l127 lab=PSF}
-C {devices/lab_pin.sym} 2780 2700 0 1 {name=l128 lab=PSF}
-T {MP2F2: copy unit of MP2} 2700 2750 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 2960 0 0 {name=MP2CF2 W=10 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 220 2930 0 1 {name=l129 lab=NCF}
-C {devices/lab_pin.sym} 180 2960 0 0 {name=l130 lab=PCF}
-C {devices/lab_pin.sym} 220 2990 0 1 {name=l131 lab=P2DF}
-C {devices/lab_pin.sym} 220 2960 0 1 {name=l132 lab=P2DF}
-T {MP2CF2: copy unit of MP2C} 140 3010 0 0 0.15 0.15 {}
+T {MN2CF: 8 units of MN2C (mult=8)} 1420 2750 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 840 2960 0 0 {name=RDEGF2 W=1.41 L=12.1 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 840 2930 0 1 {name=l133 lab=VDD}
 C {devices/lab_pin.sym} 840 2990 0 1 {name=l134 lab=PSFM}
@@ -256,42 +238,6 @@ C {devices/lab_pin.sym} 1480 2930 0 1 {name=l136 lab=PSFM}
 C {devices/lab_pin.sym} 1480 2990 0 1 {name=l137 lab=PSF}
 C {devices/lab_pin.sym} 1460 2960 0 0 {name=l138 lab=VSS}
 T {RDEGNF2: copy unit of RDEGN} 1420 3010 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2120 2960 0 0 {name=MN1F2 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2140 2930 0 1 {name=l139 lab=NCF}
-C {devices/lab_pin.sym} 2100 2960 0 0 {name=l140 lab=NCF}
-C {devices/lab_pin.sym} 2140 2990 0 1 {name=l141 lab=VSS}
-C {devices/lab_pin.sym} 2140 2960 0 1 {name=l142 lab=VSS}
-T {MN1F2: copy unit of MN1} 2060 3010 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2760 2960 0 0 {name=MN2F2 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2780 2930 0 1 {name=l143 lab=N2DF}
-C {devices/lab_pin.sym} 2740 2960 0 0 {name=l144 lab=NCF}
-C {devices/lab_pin.sym} 2780 2990 0 1 {name=l145 lab=VSS}
-C {devices/lab_pin.sym} 2780 2960 0 1 {name=l146 lab=VSS}
-T {MN2F2: copy unit of MN2} 2700 3010 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 3220 0 0 {name=MN2CF2 W=16 L=0.35 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 220 3190 0 1 {name=l147 lab=PCF}
-C {devices/lab_pin.sym} 180 3220 0 0 {name=l148 lab=NCF}
-C {devices/lab_pin.sym} 220 3250 0 1 {name=l149 lab=N2DF}
-C {devices/lab_pin.sym} 220 3220 0 1 {name=l150 lab=VSS}
-T {MN2CF2: copy unit of MN2C} 140 3270 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 3220 0 0 {name=MP1F3 W=10 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 860 3190 0 1 {name=l151 lab=PCF}
-C {devices/lab_pin.sym} 820 3220 0 0 {name=l152 lab=PCF}
-C {devices/lab_pin.sym} 860 3250 0 1 {name=l153 lab=VDD}
-C {devices/lab_pin.sym} 860 3220 0 1 {name=l154 lab=VDD}
-T {MP1F3: copy unit of MP1} 780 3270 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1480 3220 0 0 {name=MP2F3 W=40 L=1 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1500 3190 0 1 {name=l155 lab=P2DF}
-C {devices/lab_pin.sym} 1460 3220 0 0 {name=l156 lab=PCF}
-C {devices/lab_pin.sym} 1500 3250 0 1 {name=l157 lab=PSF}
-C {devices/lab_pin.sym} 1500 3220 0 1 {name=l158 lab=PSF}
-T {MP2F3: copy unit of MP2} 1420 3270 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2120 3220 0 0 {name=MP2CF3 W=10 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2140 3190 0 1 {name=l159 lab=NCF}
-C {devices/lab_pin.sym} 2100 3220 0 0 {name=l160 lab=PCF}
-C {devices/lab_pin.sym} 2140 3250 0 1 {name=l161 lab=P2DF}
-C {devices/lab_pin.sym} 2140 3220 0 1 {name=l162 lab=P2DF}
-T {MP2CF3: copy unit of MP2C} 2060 3270 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 2760 3220 0 0 {name=RDEGF3 W=1.41 L=12.1 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2760 3190 0 1 {name=l163 lab=VDD}
 C {devices/lab_pin.sym} 2760 3250 0 1 {name=l164 lab=PSFM}
@@ -302,42 +248,6 @@ C {devices/lab_pin.sym} 200 3450 0 1 {name=l166 lab=PSFM}
 C {devices/lab_pin.sym} 200 3510 0 1 {name=l167 lab=PSF}
 C {devices/lab_pin.sym} 180 3480 0 0 {name=l168 lab=VSS}
 T {RDEGNF3: copy unit of RDEGN} 140 3530 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 3480 0 0 {name=MN1F3 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 860 3450 0 1 {name=l169 lab=NCF}
-C {devices/lab_pin.sym} 820 3480 0 0 {name=l170 lab=NCF}
-C {devices/lab_pin.sym} 860 3510 0 1 {name=l171 lab=VSS}
-C {devices/lab_pin.sym} 860 3480 0 1 {name=l172 lab=VSS}
-T {MN1F3: copy unit of MN1} 780 3530 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 3480 0 0 {name=MN2F3 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1500 3450 0 1 {name=l173 lab=N2DF}
-C {devices/lab_pin.sym} 1460 3480 0 0 {name=l174 lab=NCF}
-C {devices/lab_pin.sym} 1500 3510 0 1 {name=l175 lab=VSS}
-C {devices/lab_pin.sym} 1500 3480 0 1 {name=l176 lab=VSS}
-T {MN2F3: copy unit of MN2} 1420 3530 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2120 3480 0 0 {name=MN2CF3 W=16 L=0.35 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2140 3450 0 1 {name=l177 lab=PCF}
-C {devices/lab_pin.sym} 2100 3480 0 0 {name=l178 lab=NCF}
-C {devices/lab_pin.sym} 2140 3510 0 1 {name=l179 lab=N2DF}
-C {devices/lab_pin.sym} 2140 3480 0 1 {name=l180 lab=VSS}
-T {MN2CF3: copy unit of MN2C} 2060 3530 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2760 3480 0 0 {name=MP1F4 W=10 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2780 3450 0 1 {name=l181 lab=PCF}
-C {devices/lab_pin.sym} 2740 3480 0 0 {name=l182 lab=PCF}
-C {devices/lab_pin.sym} 2780 3510 0 1 {name=l183 lab=VDD}
-C {devices/lab_pin.sym} 2780 3480 0 1 {name=l184 lab=VDD}
-T {MP1F4: copy unit of MP1} 2700 3530 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 3740 0 0 {name=MP2F4 W=40 L=1 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 3710 0 1 {name=l185 lab=P2DF}
-C {devices/lab_pin.sym} 180 3740 0 0 {name=l186 lab=PCF}
-C {devices/lab_pin.sym} 220 3770 0 1 {name=l187 lab=PSF}
-C {devices/lab_pin.sym} 220 3740 0 1 {name=l188 lab=PSF}
-T {MP2F4: copy unit of MP2} 140 3790 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 3740 0 0 {name=MP2CF4 W=10 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 860 3710 0 1 {name=l189 lab=NCF}
-C {devices/lab_pin.sym} 820 3740 0 0 {name=l190 lab=PCF}
-C {devices/lab_pin.sym} 860 3770 0 1 {name=l191 lab=P2DF}
-C {devices/lab_pin.sym} 860 3740 0 1 {name=l192 lab=P2DF}
-T {MP2CF4: copy unit of MP2C} 780 3790 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1480 3740 0 0 {name=RDEGF4 W=1.41 L=12.1 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1480 3710 0 1 {name=l193 lab=VDD}
 C {devices/lab_pin.sym} 1480 3770 0 1 {name=l194 lab=PSFM}
@@ -348,42 +258,6 @@ C {devices/lab_pin.sym} 2120 3710 0 1 {name=l196 lab=PSFM}
 C {devices/lab_pin.sym} 2120 3770 0 1 {name=l197 lab=PSF}
 C {devices/lab_pin.sym} 2100 3740 0 0 {name=l198 lab=VSS}
 T {RDEGNF4: copy unit of RDEGN} 2060 3790 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2760 3740 0 0 {name=MN1F4 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2780 3710 0 1 {name=l199 lab=NCF}
-C {devices/lab_pin.sym} 2740 3740 0 0 {name=l200 lab=NCF}
-C {devices/lab_pin.sym} 2780 3770 0 1 {name=l201 lab=VSS}
-C {devices/lab_pin.sym} 2780 3740 0 1 {name=l202 lab=VSS}
-T {MN1F4: copy unit of MN1} 2700 3790 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 4000 0 0 {name=MN2F4 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 3970 0 1 {name=l203 lab=N2DF}
-C {devices/lab_pin.sym} 180 4000 0 0 {name=l204 lab=NCF}
-C {devices/lab_pin.sym} 220 4030 0 1 {name=l205 lab=VSS}
-C {devices/lab_pin.sym} 220 4000 0 1 {name=l206 lab=VSS}
-T {MN2F4: copy unit of MN2} 140 4050 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 4000 0 0 {name=MN2CF4 W=16 L=0.35 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 860 3970 0 1 {name=l207 lab=PCF}
-C {devices/lab_pin.sym} 820 4000 0 0 {name=l208 lab=NCF}
-C {devices/lab_pin.sym} 860 4030 0 1 {name=l209 lab=N2DF}
-C {devices/lab_pin.sym} 860 4000 0 1 {name=l210 lab=VSS}
-T {MN2CF4: copy unit of MN2C} 780 4050 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1480 4000 0 0 {name=MP1F5 W=10 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1500 3970 0 1 {name=l211 lab=PCF}
-C {devices/lab_pin.sym} 1460 4000 0 0 {name=l212 lab=PCF}
-C {devices/lab_pin.sym} 1500 4030 0 1 {name=l213 lab=VDD}
-C {devices/lab_pin.sym} 1500 4000 0 1 {name=l214 lab=VDD}
-T {MP1F5: copy unit of MP1} 1420 4050 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2120 4000 0 0 {name=MP2F5 W=40 L=1 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2140 3970 0 1 {name=l215 lab=P2DF}
-C {devices/lab_pin.sym} 2100 4000 0 0 {name=l216 lab=PCF}
-C {devices/lab_pin.sym} 2140 4030 0 1 {name=l217 lab=PSF}
-C {devices/lab_pin.sym} 2140 4000 0 1 {name=l218 lab=PSF}
-T {MP2F5: copy unit of MP2} 2060 4050 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2760 4000 0 0 {name=MP2CF5 W=10 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2780 3970 0 1 {name=l219 lab=NCF}
-C {devices/lab_pin.sym} 2740 4000 0 0 {name=l220 lab=PCF}
-C {devices/lab_pin.sym} 2780 4030 0 1 {name=l221 lab=P2DF}
-C {devices/lab_pin.sym} 2780 4000 0 1 {name=l222 lab=P2DF}
-T {MP2CF5: copy unit of MP2C} 2700 4050 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 200 4260 0 0 {name=RDEGF5 W=1.41 L=12.1 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 4230 0 1 {name=l223 lab=VDD}
 C {devices/lab_pin.sym} 200 4290 0 1 {name=l224 lab=PSFM}
@@ -394,42 +268,6 @@ C {devices/lab_pin.sym} 840 4230 0 1 {name=l226 lab=PSFM}
 C {devices/lab_pin.sym} 840 4290 0 1 {name=l227 lab=PSF}
 C {devices/lab_pin.sym} 820 4260 0 0 {name=l228 lab=VSS}
 T {RDEGNF5: copy unit of RDEGN} 780 4310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 4260 0 0 {name=MN1F5 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1500 4230 0 1 {name=l229 lab=NCF}
-C {devices/lab_pin.sym} 1460 4260 0 0 {name=l230 lab=NCF}
-C {devices/lab_pin.sym} 1500 4290 0 1 {name=l231 lab=VSS}
-C {devices/lab_pin.sym} 1500 4260 0 1 {name=l232 lab=VSS}
-T {MN1F5: copy unit of MN1} 1420 4310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2120 4260 0 0 {name=MN2F5 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2140 4230 0 1 {name=l233 lab=N2DF}
-C {devices/lab_pin.sym} 2100 4260 0 0 {name=l234 lab=NCF}
-C {devices/lab_pin.sym} 2140 4290 0 1 {name=l235 lab=VSS}
-C {devices/lab_pin.sym} 2140 4260 0 1 {name=l236 lab=VSS}
-T {MN2F5: copy unit of MN2} 2060 4310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2760 4260 0 0 {name=MN2CF5 W=16 L=0.35 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2780 4230 0 1 {name=l237 lab=PCF}
-C {devices/lab_pin.sym} 2740 4260 0 0 {name=l238 lab=NCF}
-C {devices/lab_pin.sym} 2780 4290 0 1 {name=l239 lab=N2DF}
-C {devices/lab_pin.sym} 2780 4260 0 1 {name=l240 lab=VSS}
-T {MN2CF5: copy unit of MN2C} 2700 4310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 4520 0 0 {name=MP1F6 W=10 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 4490 0 1 {name=l241 lab=PCF}
-C {devices/lab_pin.sym} 180 4520 0 0 {name=l242 lab=PCF}
-C {devices/lab_pin.sym} 220 4550 0 1 {name=l243 lab=VDD}
-C {devices/lab_pin.sym} 220 4520 0 1 {name=l244 lab=VDD}
-T {MP1F6: copy unit of MP1} 140 4570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 4520 0 0 {name=MP2F6 W=40 L=1 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 860 4490 0 1 {name=l245 lab=P2DF}
-C {devices/lab_pin.sym} 820 4520 0 0 {name=l246 lab=PCF}
-C {devices/lab_pin.sym} 860 4550 0 1 {name=l247 lab=PSF}
-C {devices/lab_pin.sym} 860 4520 0 1 {name=l248 lab=PSF}
-T {MP2F6: copy unit of MP2} 780 4570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1480 4520 0 0 {name=MP2CF6 W=10 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1500 4490 0 1 {name=l249 lab=NCF}
-C {devices/lab_pin.sym} 1460 4520 0 0 {name=l250 lab=PCF}
-C {devices/lab_pin.sym} 1500 4550 0 1 {name=l251 lab=P2DF}
-C {devices/lab_pin.sym} 1500 4520 0 1 {name=l252 lab=P2DF}
-T {MP2CF6: copy unit of MP2C} 1420 4570 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 2120 4520 0 0 {name=RDEGF6 W=1.41 L=12.1 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2120 4490 0 1 {name=l253 lab=VDD}
 C {devices/lab_pin.sym} 2120 4550 0 1 {name=l254 lab=PSFM}
@@ -440,42 +278,6 @@ C {devices/lab_pin.sym} 2760 4490 0 1 {name=l256 lab=PSFM}
 C {devices/lab_pin.sym} 2760 4550 0 1 {name=l257 lab=PSF}
 C {devices/lab_pin.sym} 2740 4520 0 0 {name=l258 lab=VSS}
 T {RDEGNF6: copy unit of RDEGN} 2700 4570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 4780 0 0 {name=MN1F6 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 4750 0 1 {name=l259 lab=NCF}
-C {devices/lab_pin.sym} 180 4780 0 0 {name=l260 lab=NCF}
-C {devices/lab_pin.sym} 220 4810 0 1 {name=l261 lab=VSS}
-C {devices/lab_pin.sym} 220 4780 0 1 {name=l262 lab=VSS}
-T {MN1F6: copy unit of MN1} 140 4830 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 4780 0 0 {name=MN2F6 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 860 4750 0 1 {name=l263 lab=N2DF}
-C {devices/lab_pin.sym} 820 4780 0 0 {name=l264 lab=NCF}
-C {devices/lab_pin.sym} 860 4810 0 1 {name=l265 lab=VSS}
-C {devices/lab_pin.sym} 860 4780 0 1 {name=l266 lab=VSS}
-T {MN2F6: copy unit of MN2} 780 4830 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1480 4780 0 0 {name=MN2CF6 W=16 L=0.35 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1500 4750 0 1 {name=l267 lab=PCF}
-C {devices/lab_pin.sym} 1460 4780 0 0 {name=l268 lab=NCF}
-C {devices/lab_pin.sym} 1500 4810 0 1 {name=l269 lab=N2DF}
-C {devices/lab_pin.sym} 1500 4780 0 1 {name=l270 lab=VSS}
-T {MN2CF6: copy unit of MN2C} 1420 4830 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2120 4780 0 0 {name=MP1F7 W=10 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2140 4750 0 1 {name=l271 lab=PCF}
-C {devices/lab_pin.sym} 2100 4780 0 0 {name=l272 lab=PCF}
-C {devices/lab_pin.sym} 2140 4810 0 1 {name=l273 lab=VDD}
-C {devices/lab_pin.sym} 2140 4780 0 1 {name=l274 lab=VDD}
-T {MP1F7: copy unit of MP1} 2060 4830 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2760 4780 0 0 {name=MP2F7 W=40 L=1 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2780 4750 0 1 {name=l275 lab=P2DF}
-C {devices/lab_pin.sym} 2740 4780 0 0 {name=l276 lab=PCF}
-C {devices/lab_pin.sym} 2780 4810 0 1 {name=l277 lab=PSF}
-C {devices/lab_pin.sym} 2780 4780 0 1 {name=l278 lab=PSF}
-T {MP2F7: copy unit of MP2} 2700 4830 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 5040 0 0 {name=MP2CF7 W=10 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 220 5010 0 1 {name=l279 lab=NCF}
-C {devices/lab_pin.sym} 180 5040 0 0 {name=l280 lab=PCF}
-C {devices/lab_pin.sym} 220 5070 0 1 {name=l281 lab=P2DF}
-C {devices/lab_pin.sym} 220 5040 0 1 {name=l282 lab=P2DF}
-T {MP2CF7: copy unit of MP2C} 140 5090 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 840 5040 0 0 {name=RDEGF7 W=1.41 L=12.1 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 840 5010 0 1 {name=l283 lab=VDD}
 C {devices/lab_pin.sym} 840 5070 0 1 {name=l284 lab=PSFM}
@@ -486,42 +288,6 @@ C {devices/lab_pin.sym} 1480 5010 0 1 {name=l286 lab=PSFM}
 C {devices/lab_pin.sym} 1480 5070 0 1 {name=l287 lab=PSF}
 C {devices/lab_pin.sym} 1460 5040 0 0 {name=l288 lab=VSS}
 T {RDEGNF7: copy unit of RDEGN} 1420 5090 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2120 5040 0 0 {name=MN1F7 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2140 5010 0 1 {name=l289 lab=NCF}
-C {devices/lab_pin.sym} 2100 5040 0 0 {name=l290 lab=NCF}
-C {devices/lab_pin.sym} 2140 5070 0 1 {name=l291 lab=VSS}
-C {devices/lab_pin.sym} 2140 5040 0 1 {name=l292 lab=VSS}
-T {MN1F7: copy unit of MN1} 2060 5090 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2760 5040 0 0 {name=MN2F7 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2780 5010 0 1 {name=l293 lab=N2DF}
-C {devices/lab_pin.sym} 2740 5040 0 0 {name=l294 lab=NCF}
-C {devices/lab_pin.sym} 2780 5070 0 1 {name=l295 lab=VSS}
-C {devices/lab_pin.sym} 2780 5040 0 1 {name=l296 lab=VSS}
-T {MN2F7: copy unit of MN2} 2700 5090 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 5300 0 0 {name=MN2CF7 W=16 L=0.35 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 220 5270 0 1 {name=l297 lab=PCF}
-C {devices/lab_pin.sym} 180 5300 0 0 {name=l298 lab=NCF}
-C {devices/lab_pin.sym} 220 5330 0 1 {name=l299 lab=N2DF}
-C {devices/lab_pin.sym} 220 5300 0 1 {name=l300 lab=VSS}
-T {MN2CF7: copy unit of MN2C} 140 5350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 5300 0 0 {name=MP1F8 W=10 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 860 5270 0 1 {name=l301 lab=PCF}
-C {devices/lab_pin.sym} 820 5300 0 0 {name=l302 lab=PCF}
-C {devices/lab_pin.sym} 860 5330 0 1 {name=l303 lab=VDD}
-C {devices/lab_pin.sym} 860 5300 0 1 {name=l304 lab=VDD}
-T {MP1F8: copy unit of MP1} 780 5350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1480 5300 0 0 {name=MP2F8 W=40 L=1 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1500 5270 0 1 {name=l305 lab=P2DF}
-C {devices/lab_pin.sym} 1460 5300 0 0 {name=l306 lab=PCF}
-C {devices/lab_pin.sym} 1500 5330 0 1 {name=l307 lab=PSF}
-C {devices/lab_pin.sym} 1500 5300 0 1 {name=l308 lab=PSF}
-T {MP2F8: copy unit of MP2} 1420 5350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2120 5300 0 0 {name=MP2CF8 W=10 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2140 5270 0 1 {name=l309 lab=NCF}
-C {devices/lab_pin.sym} 2100 5300 0 0 {name=l310 lab=PCF}
-C {devices/lab_pin.sym} 2140 5330 0 1 {name=l311 lab=P2DF}
-C {devices/lab_pin.sym} 2140 5300 0 1 {name=l312 lab=P2DF}
-T {MP2CF8: copy unit of MP2C} 2060 5350 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 2760 5300 0 0 {name=RDEGF8 W=1.41 L=12.1 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2760 5270 0 1 {name=l313 lab=VDD}
 C {devices/lab_pin.sym} 2760 5330 0 1 {name=l314 lab=PSFM}
@@ -532,24 +298,6 @@ C {devices/lab_pin.sym} 200 5530 0 1 {name=l316 lab=PSFM}
 C {devices/lab_pin.sym} 200 5590 0 1 {name=l317 lab=PSF}
 C {devices/lab_pin.sym} 180 5560 0 0 {name=l318 lab=VSS}
 T {RDEGNF8: copy unit of RDEGN} 140 5610 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 5560 0 0 {name=MN1F8 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 860 5530 0 1 {name=l319 lab=NCF}
-C {devices/lab_pin.sym} 820 5560 0 0 {name=l320 lab=NCF}
-C {devices/lab_pin.sym} 860 5590 0 1 {name=l321 lab=VSS}
-C {devices/lab_pin.sym} 860 5560 0 1 {name=l322 lab=VSS}
-T {MN1F8: copy unit of MN1} 780 5610 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 5560 0 0 {name=MN2F8 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1500 5530 0 1 {name=l323 lab=N2DF}
-C {devices/lab_pin.sym} 1460 5560 0 0 {name=l324 lab=NCF}
-C {devices/lab_pin.sym} 1500 5590 0 1 {name=l325 lab=VSS}
-C {devices/lab_pin.sym} 1500 5560 0 1 {name=l326 lab=VSS}
-T {MN2F8: copy unit of MN2} 1420 5610 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2120 5560 0 0 {name=MN2CF8 W=16 L=0.35 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2140 5530 0 1 {name=l327 lab=PCF}
-C {devices/lab_pin.sym} 2100 5560 0 0 {name=l328 lab=NCF}
-C {devices/lab_pin.sym} 2140 5590 0 1 {name=l329 lab=N2DF}
-C {devices/lab_pin.sym} 2140 5560 0 1 {name=l330 lab=VSS}
-T {MN2CF8: copy unit of MN2C} 2060 5610 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2760 5560 0 0 {name=MPCO W=1 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2780 5530 0 1 {name=l331 lab=PCF}
 C {devices/lab_pin.sym} 2740 5560 0 0 {name=l332 lab=FAST}
