@@ -148,6 +148,23 @@ scratch ngspice decks of the signal path with an ideal bias current, before the 
      - mirror gate steps of 1 mV (18-30 points in the drains' range); levels 0.5-0.7 V, 25 mV apart (top 28-54
        uA, 1.5-2.7 times): residual 0.03-0.23% FS, model grid error 0.44-1.69% FS and full scale -0.14 to
        -0.03% against the transistors at the five corners (model bench); the fault reads 52.4% FS at tt
+   * - the bias block's fast core as one instance a device (m = mult = 8): the wake at tt 690 ns and READY's
+       error 98.9% FS, against 282.27 ns and 0.61% (bench)
+     - the kit's width-named poly resistors (res_high_po_1p41) are a wrapper that passes mult to the inner
+       res_high_po, and with both m and mult set ngspice carried one unit's current (m = 8 alone: 8 units; m =
+       mult = 8: one), so the fast core's degeneration was 8 times too large: NCORE 0.636 V against 0.701 V while
+       FAST (scratch run of the wake deck)
+     - the degeneration resistors stay 8 instances; the MOSFETs (one level of subcircuit) read 8 units with m =
+       mult = 8 (a scratch deck of each kind and size used): 282.269 ns and 0.6093% FS again at tt (bench)
+   * - b_tail_fingers no longer caught: "no item of spec:multiply_typical went from pass to fail" (fault check,
+       on a scratch configuration of that row and fault)
+     - with the merged Y side given to signoff as the project's own extraction, signoff refuses one that does not
+       match the schematic; the slip (six of each of cell B's sinks' fingers drawn onto VSS) made the row "gave no
+       value", an error, not a failing figure
+     - the planted slip is cell B's sinks entered at 24 of 28 fingers in both views (the schematic's MSB1-MSB3
+       and the layout script's finger counts), which LVS cannot see and only the multiply grid can; a layout-only
+       slip of the Y side is refused before any macro run, and fails the Y side's LVS (steer_replica_open). Caught:
+       multiply_typical 41.93% FS at tt (the same scratch configuration)
 
 Linearity over temperature: attempts (row linearity, limit 1% FS at every corner)
 ---------------------------------------------------------------------------------
