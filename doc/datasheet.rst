@@ -83,7 +83,8 @@ The paper's multiplier ran from +-2.5 V in 0.7 um CMOS. At 1.62 V:
   tail's 12+4 interdigitated fingers, L=3), two replica halves on YP and YN in a well of their own (so QSR follows
   QS at every Y), and the NBIAS diode MND, 29 unit fingers against each sink's 28 in one common-centroid array.
   IP/(3 IT) is a count of fingers drawn together plus the sinks' lower VDS: 1.052-1.061 over the macro corners
-  (ratio rows), sigma 0.64% at tt and 0.73% at sf cold over 10 seeds (CI run). MT at L=3, not 0.5: at a given current the
+  (ratio rows), sigma 0.47% at tt and 0.54% at sf cold over 10 seeds (CI run; 0.64 and 0.73% on the draw before
+  the parallel devices were merged: design notes, CI run time). MT at L=3, not 0.5: at a given current the
   VT part of a current ratio goes as 1/L (3.5% -> 0.71% in a scratch deck).
 - Common modes: X 1.03 V and Y 0.34 V, where the low-VT quad (its drains are the core's tails) and its tail MT
   (under VDDA) and the tail sinks share the room; the windows below are from headroom runs at their ends.
@@ -388,22 +389,23 @@ Offset, feedthrough, supply and noise
 -------------------------------------
 
 - Static offset (benches/offset.sp, X = Y = 0, tt, 30 mismatch seeds; stretch row offset_mismatch), now as % of
-  out(X = Y = +200 mV) - out(0, 0): 3 sigma about the mean -36.1 / +42.5% (CI run of the split design: its new devices
-  move every later device's draw, so the seeds are another set; -45.8 / +29.4% before the split), against a stretch goal of +-5%; zero with no mismatch. The output mirrors carry the whole common-mode drain current, about 66 uA (six sinks less the quad tail) against a 7.1 uA full
+  out(X = Y = +200 mV) - out(0, 0): 3 sigma about the mean -44.0 / +40.3% (CI run; -36.1 / +42.5% on the draw before the
+  parallel devices were merged, -45.8 / +29.4% before the split), against a stretch goal of +-5%; zero with no mismatch. The output mirrors carry the whole common-mode drain current, about 66 uA (six sinks less the quad tail) against a 7.1 uA full
   scale, so their VT mismatch is the main term. A column that sums cells needs a per-cell offset trim at X = Y = 0
   of about +-40% of one cell's full scale; the trim is not in this macro.
 - Offset left after a trim at 1.8 V 27 C (benches/offset_trim.sp, tt process, 30 seeds, each read again at 1.62
   and 1.98 V and at 0 and 85 C; stretch rows offset_after_trim and offset_after_trim_fixed, bound 1%): mean + 3
-  sigma 9.93% FS (CI run; 10.6% before the split), each offset against its own full scale, set by the 85 C end (full scale falls 25% there
+  sigma 10.45% FS (CI run; 9.93% on the draw before, 10.6% before the split), each offset against its own full scale, set by the 85 C end (full scale falls 25% there
   while out(0) falls about 4%, so the residue scales with the untrimmed offset). With a trim current that does not
-  scale with full scale, (out(0) - out(0) at the trim point) / full scale: 1.95% (2.23% before the split; the
+  scale with full scale, (out(0) - out(0) at the trim point) / full scale: 2.35% (1.95% on the draw before, 2.23%
+  before the split; the
   cascoded bias core takes most of the supply part: 0.05-0.20% over supply in four samples, against 0.05-0.79%). On the earlier draw of seeds
   (the bench's first run, before the cascode bias's three new devices): 8.78 and 1.72%, over supply alone 1.06%
   (1.19% at 1.62 V, 0.92% at 1.98 V, 0.45% at 0 C for the fixed trim). Poor: a trimmed cell does not hold 1% over temperature, because the
   offset, from the mirrors' common-mode current, does not track the product's mobility; a trim that tracks full
   scale, or a trim per temperature, is what a column needs.
-- X feedthrough at Y = 0 (row feedthrough, 30 seeds, tt): 3 sigma -1.78 / +1.94% FS (CI run). Y feedthrough at X = 0 (project
-  row yfeedthrough, peak |out(Y) - out(0)| over Y, 30 seeds, tt): mean + 3 sigma 1.25% FS (CI run); it is the X side's input
+- X feedthrough at Y = 0 (row feedthrough, 30 seeds, tt): 3 sigma -1.79 / +1.48% FS (CI run; -1.78 / +1.94% on the draw before). Y feedthrough at X = 0 (project
+  row yfeedthrough, peak |out(Y) - out(0)| over Y, 30 seeds, tt): mean + 3 sigma 1.16% FS (CI run; 1.25% on the draw before); it is the X side's input
   offset times the Y slope, so the W=12 L=11 pairs set it. The plane rows assume a trim of gain, offset (c) and
   both feedthroughs (aX, bY): each seed is fitted with its own k X Y + a X + b Y + c.
 - Gain against supply (benches/supply.sp, tt 27 C, VDD and VDD_LOGIC together): full scale 7.09 / 7.12 / 7.14 uA at
@@ -411,8 +413,9 @@ Offset, feedthrough, supply and noise
   supply_sensitivity, CI run).
 - Full scale against temperature and corner (linearity bench): 8.5-8.8 uA at 0 C, 7.1 uA at tt, 4.9-5.6 uA at 85 C:
   the product goes as the square root of the pairs' and the quad's transconductance factors, so it follows the
-  mobility. Full scale over mismatch seeds (the plane bench's fitted product k X_FS Y_FS, CI run, 10 seeds): 6.88-7.21
-  uA at tt (sigma 1.47%, nominal 7.06 uA) and 8.44-8.95 uA at sf cold (sigma 1.88%); a column trims gain per cell or
+  mobility. Full scale over mismatch seeds (the plane bench's fitted product k X_FS Y_FS, CI run, 10 seeds): 6.97-7.14
+  uA at tt (sigma 0.79%, nominal 7.06 uA) and 8.58-8.86 uA at sf cold (sigma 0.97%; 1.47 and 1.88% on the draw
+  before); a column trims gain per cell or
   accepts it.
 - Output noise (benches/noise.sp, tt, an estimate from ngspice .noise: there is no periodic noise analysis, and
   the sequencer is static in it): at X = Y = +200 mV 58.2 / 8.9 / 7.6 pA/sqrt(Hz) at 1 kHz / 100 kHz / 1 MHz, 32.5
@@ -528,13 +531,15 @@ V; row column_headroom reads the cells' output devices there). Route estimates: 
 4 um metal-3 line, 6 Ohm and 40 fF a 200 um cell pitch, 10 fF between the two buses a pitch; IB, IBF and IBY 20 fF
 a cell of distance; the wake lines 160 fF each; 5 fF from each cell's XN and YN to the next cell's XP and YP.
 
-Column figures (the column's sign-off in the clean-clone CI run of 62126b3; tt / ss cold / sf cold / ss hot / ff
-hot; the core and Y side extracted, the other blocks schematic):
+Column figures (the column's sign-off in the clean-clone CI run of 6267b64, whose nominal figures are 62126b3's
+to the digits shown; tt / ss cold / sf cold / ss hot / ff hot; the core and Y side extracted, the other blocks
+schematic):
 
 - Wake (row column_wakeup, every cell at X = Y = +200 mV, EN phase 3, where EN meets a clock edge and the
   release comes latest; the worst of the eight taps against each cell's own on-state output and of the buses
-  against the column's): 283.0 / 311.8 / 283.2 / 286.6 / 282.7 ns (limit 500; ``make column-wake-phases``, whose
-  other three phases read 268-308 ns). At ss cold cell 8, farthest from the bias block and the sequencer, is the
+  against the column's): 283.0 / 313.9 / 283.2 / 287.1 / 282.7 ns (limit 500; ``make column-wake-phases`` reads
+  phase 3 at 311.8 and 286.6 ns at ss cold and ss hot, before VDDA's capacitor, and its other three phases
+  268-308 ns). At ss cold cell 8, farthest from the bias block and the sequencer, is the
   last.
 - Bandwidth (row column_bandwidth, X of cell 1 and of cell 8 to the buses' current, worst of the two; the two
   differ by under 0.01%): 45.0 / 37.4 / 36.8 / 35.1 / 52.4 MHz (at least 20).
@@ -544,27 +549,28 @@ hot; the core and Y side extracted, the other blocks schematic):
   followers over that ramp): 113.6 / 82.7 / 81.2 / 107.7 / 113.3 mV (at least 50), the cascode bias MCB the worst
   device; the output devices 115 mV at tt.
 - Power-down, the whole column asleep with CLK running (row column_powerdown, ff hot): 14.4 nA (limit 250; the
-  clean-clone CI run of 62126b3, README).
+  clean-clone CI run, README).
 - Start-up (row column_startup, every cell's tail after 10 us and 1 ms supply ramps and after a wake, on the reduced
   deck): 0.999-1.000.
-- Stability (row column_stability, cells 1 and 8's four mirror loops): 73.1 / 74.3 / 74.1 / 75.0 / 72.1 deg.
+- Stability (row column_stability, cells 1 and 8's four mirror loops): 73.2 / 74.4 / 74.3 / 75.2 / 72.2 deg.
 - The dot product (rows column_dot_typical, column_dot_corners): 0.41 / 0.46 / 0.47 / 0.46 / 0.31% of the column's
   full scale (limits 2 at tt, 3).
 - Active current (row column_active, tt): 266 uA a cell, the column's supply over eight (limit 400).
 - Cross-talk (row column_crosstalk, the victim at X = Y = +200 mV, the neighbour's X and Y stepped): 0.63% (tt) and
   0.67% (ff hot) of the victim's full scale, carried by the buses rather than the 5 fF route couplings.
 - Mismatch on the structured vectors (8 seeds at tt, stretch rows, printed): gain spread max k_i / min k_i - 1 =
-  2.6-5.2%, the dot product 0.64-1.26% of the column's full scale, the worst X-side feedthrough term |a_i| X_FS
-  0.80-1.91% and Y-side |b_i| Y_FS 0.45-1.19% of a cell's full scale.
+  2.9-5.6%, the dot product 0.46-1.02% of the column's full scale, the worst X-side feedthrough term |a_i| X_FS
+  1.03-1.56% and Y-side |b_i| Y_FS 0.38-1.42% of a cell's full scale (CI run; on the draw before the parallel
+  devices were merged 2.6-5.2%, 0.64-1.26%, 0.80-1.91% and 0.45-1.19%).
 
 Accuracy budget and trims. The column's output is sum(k_i X_i Y_i + a_i X_i + b_i Y_i) + c (design review
-C13-C16). Per part: k_i spreads 2.6-5.2% across the eight cells (above; sigma of a cell's full scale about 1.5%,
-from the macro's plane runs); a_i and b_i reach 1-2% of a cell's full scale, move with each cell's inputs, and no
+C13-C16). Per part: k_i spreads 2.9-5.6% across the eight cells (above; sigma of a cell's full scale 0.8-1.0%
+from the macro's plane runs on this draw of 10 seeds, 1.5-1.9% on the draw before); a_i and b_i reach 1-2% of a cell's full scale, move with each cell's inputs, and no
 column offset trim removes them; c is each cell's static offset summed (the macro's offset row: 3 sigma about 40%
 of a cell's full scale, about 15% of the column's for eight cells) plus the tile's diode pair. Over temperature the
 common gain moves with the mobility (the column's full scale in the dot-product runs: 68 uA at ss 0 C, 57 uA at tt, 41-45 uA at 85 C), and a
-trimmed cell's offset returns by 9.9% of its full scale at 3 sigma (the macro's offset_after_trim row; 2.0% with
-a trim current that does not scale), about 3.5% of the column's for eight cells (root-sum). Trims the column needs,
+trimmed cell's offset returns by 10.5% of its full scale at 3 sigma (the macro's offset_after_trim row; 2.3% with
+a trim current that does not scale), about 3.7% of the column's for eight cells (root-sum). Trims the column needs,
 none built:
 
 .. list-table::

@@ -1481,3 +1481,48 @@ source stepping, column_powerdown's asleep operating point at ff hot came from t
 leakage-set nodes settling: 44.0 nA, and 2.4 nA between the bench's two 1 us windows, against 14.4 nA and 0.002 nA
 from gmin stepping. Asleep, EN low resets the sequencer and no latch state is at stake, so the bench takes
 ngspice's gmin and source stepping back: 14.39 nA, 0.002 nA between windows.
+
+CI run time: one instance for each group of parallel devices
+-------------------------------------------------------------
+
+ngspice's cost went with the device instances, not the circuit: each of the kit's MOSFETs is a subcircuit with
+its own model card, and one transient iteration cost about 16 us an instance (58 ms for the column's 3,500). Of
+those, 2,152 were the eight Y sides' unit fingers (269 a cell, the drawn common-centroid array as Magic extracts
+it) and 432 the bias block's and local biases' slices (8 or 10 copies a device, each its own instance). Both are
+groups of devices in parallel, on the same four nets, of one size.
+
+- The Y side: layout/extract.tcl runs Magic's flat extraction of the drawn cell (wire capacitance, no resistance,
+  as signoff's own: the same 1821.7 fF between the same nets), and layout/merge_fingers.py writes each group of
+  fingers with the same model, size, gate, bulk and drain-source pair as one instance with m = mult = fingers and
+  the mean of their junction areas and perimeters (tests/test_merge_fingers.py). The macro's and the column's
+  configurations take that netlist as the project's own extraction (``extracted``), which signoff matches against
+  the schematic before each run; stailgm_steer's own configuration still extracts and simulates every finger.
+- The bias block's fast core and each local bias's PBIAS and NBIAS slices: one instance a device in the
+  schematics, mult = 8 or 10 times the unit's. The degeneration resistors of the fast core stay 8 instances (the
+  failure above).
+- Mismatch: the kit draws one sample an instance and scales its sigma as 1/sqrt(W L mult), so a merged group has
+  the sigma of its fingers' mean, as before; the sample rows draw other numbers than before, from the same
+  distribution.
+
+The same figures, nominal: column_active at tt 266.287 uA before and after (2130.3 uA the column); the macro's
+wake at tt 282.269 ns and READY's error 0.6093% FS before and after; column_wakeup at tt 282.972 ns (283.0 in the
+last CI run); multiply_typical 0.42444% FS, headroom's worst 76.839 mV, y_law's 0.56321% FS, plane_corners'
+1.0179% FS, steer_law_corners' 0.49371% and ratio's 1.06 at the five corners, as in the last CI run (the fault
+check's scratch run). Run times under ``signoff sim`` at tt, one run alone: column_active 389 -> 175 s (the Y side)
+-> 142 s (and the slices); the macro's wakeup 387 -> 275 -> 203 s; column_wakeup 93 s. A column run holds about
+0.75 GB (column_wakeup at tt, its peak), against 2.5-2.9 GB, so memory no longer sets the column's share of CI.
+
+The clean-clone CI run of 6267b64: 26.0 minutes (79 for c110da9), all six configurations SIGNOFF PASS, at 12 runs
+at once (the macro at -j 5, the column at -j 3, two chains of the smaller configurations at -j 2); the column's
+configuration is the critical path, 25 minutes from its first run, the macro's 23. The runs' wall times summed to
+13,020 s against about 35,800: the macro 6,090 (its wake 1,530 over five corners, the plane 800 over 25 runs), the
+column 4,400 (the dot product's mismatch samples 890, the dot product 800, start-up 680, the wake 610, bandwidth
+420, stability 380, power-down 280), stailgm_fs 1,150, stailgm_res 610, stailgm_core 600, stailgm_steer 175. The
+column's MOSFET instances are 826 (about 3,200 before), the macro's 414. The nominal figures read as in c110da9's
+run to four digits, but for power-down (5.959 -> 5.955 nA at ff hot; the settling between its windows 0.0037 ->
+0.0009 nA at ss cold), the switching junctions (213.2 -> 213.3 mV) and the column's dot product (0.4729 -> 0.4719%
+FS at sf cold, its largest move); the mismatch rows drew new numbers (linearity_mismatch
+0.525-0.684% FS against 0.477-0.738, plane_mismatch 0.739-0.999 against 0.611-1.10; README).
+
+Not taken: ngspice's device bypass (option bypass=1) cut the macro's wake deck by 10% (49 -> 44 s for one phase)
+and moved NBIAS by 0.4 mV at the end of the record, about 1% FS at -3.1% FS a mV (scratch run at tt).

@@ -807,8 +807,10 @@ recorded in doc/design_notes.rst ("The split and the column").
      - CI runs the short set (one-phase wake and bandwidth at five corners, per-tap linearity from one ramp,
        the dot product's fixed vectors, power-down at ff hot, active at tt, one aggressor, 8 seeds at tt); the
        long records are make targets with their results in the README (the four-phase wake and every
-       aggressor at tt run; the 500-vector, 30-seed dot product not run). CI took 69 minutes in its clean-clone
-       run, against the aim of 30: the column, memory-bound at four runs at once, is the critical path (open)
+       aggressor at tt run; the 500-vector, 30-seed dot product not run). CI took 69 and then 79 minutes,
+       memory-bound at four column runs at once; with each group of parallel devices simulated as one instance
+       (the Y sides' unit fingers, the bias slices: design notes, CI run time) the clean-clone run of 6267b64 took
+       26 minutes, every figure but the mismatch draws as before
      - signoff/stailgm_column.toml; README (CI time, long records)
    * - C7
      - the bus hides each cell's law and gain

@@ -37,36 +37,33 @@ one bias block and one sequencer. Supply 1.62 to 1.98 V, 0 to 85 C; X and Y are 
 
 ## Results
 
-From the clean-clone run of `.ci/run` (an empty HOME, ../shared beside it, CI=true, 8 cores) on commit c110da9,
-12:33-13:52 UTC. Verdicts: all six configurations SIGNOFF PASS (stailgm_core, stailgm, stailgm_fs, stailgm_res,
+From the clean-clone run of `.ci/run` (an empty HOME, ../shared beside it, CI=true, 8 cores) on commit 6267b64,
+16:25-16:51 UTC. Verdicts: all six configurations SIGNOFF PASS (stailgm_core, stailgm, stailgm_fs, stailgm_res,
 stailgm_steer, stailgm_column); CI exited 0. The figures are from each configuration's
-build/signoff/NAME/spec/values.csv. c110da9 adds VDDA's 10 pF decoupling capacitor to each cell
-(design notes, the split); the commits after it change documents and one comment only. The run before it (62126b3,
-09:50-11:04 UTC, without the capacitor) read stailgm SIGNOFF OPEN on powerup_output_error (1.06% FS at ss cold) and
-the other five configurations SIGNOFF PASS.
+build/signoff/NAME/spec/values.csv. 6267b64 simulates each group of parallel devices as one instance (the drawn Y
+side's unit fingers, the bias block's and local biases' slices; design notes, CI run time): the nominal figures are
+those of the run before it (c110da9) to four digits but power-down (5.959 -> 5.955 nA; the settling between its
+windows 0.0037 -> 0.0009 nA at ss cold), the switching junctions (213.2 -> 213.3 mV) and the column's dot product
+(0.4729 -> 0.4719% FS at sf cold, its largest move); the mismatch rows are a new draw of their seeds. The commits
+after it change documents only.
 
-CI time: 79 minutes, against the aim of 30, with nothing else on the machine; the column's configuration is the
-critical path (78.9 minutes). 62126b3 took 74 minutes with two scratch ngspice runs beside it for 40 minutes,
-1b4ea09 69; the macro's took 54 minutes, stailgm_fs 26, stailgm_res 28, stailgm_core 18 after it and stailgm_steer 3
-after stailgm_fs. The work does not fit 30 minutes on 8 cores: in the run of 1b4ea09 the runs' times summed to about
-35,800 s (the column 15,650, the macro 14,290, stailgm_fs 2,070, stailgm_core 1,820, stailgm_res 1,720,
-stailgm_steer 290), about 75 minutes of eight cores with the cores shared. The column is large for the simulator:
-each cell's extracted Y side is 269 unit fingers, so the column is about 3,500 device instances; a DC point of it
-takes 29 s (53 iterations) and a transient iteration 58 ms at tt (column_active under `signoff sim`, ngspice's own
-timing). Memory sets the column's share: one of its runs holds 2.5-2.9 GB against 0.6 GB for a macro run, and the
-machine has 23 GB with no swap, so CI runs the column at -j 4 beside the macro at -j 6 (runs of the column killed
-by the kernel's out-of-memory handler when more ran at once, in scratch runs). The column's runs, seconds summed
-over corners and samples: the dot product's mismatch samples 3125 (8), stability 2935, the dot product 2624, the
-wake 1914, bandwidth 1562, start-up 1248, power-down 929, linearity 832, active current 346; the macro's wake 2705
-over its five corners (four EN phases each), the plane 2145 over 25 runs. The revision before cut the wake,
-power-up, start-up and junction benches by about a third (reltol 1e-3 on those transient benches; the wake at ss
-cold moved 0.02 ns and READY's error 0.002% FS), the stability bench's nine operating points at ss cold from 24 to
-about 6 minutes (nodesets on the fast paths' off-state nodes), and the bandwidth bench by an operating point.
-Reaching 30 minutes needs the runs' work about halved, most of it in the column; that is open (design notes, the
-column's operating points and CI run time).
+CI time: 26.0 minutes (1560 s), against the aim of 30, with nothing else on the machine; it was 79 minutes for
+c110da9. From the first run to its verdict: the column 25 minutes (the critical path), the macro 23, stailgm_fs 10
+then stailgm_steer 2, stailgm_core 5 then stailgm_res 6; the build and tests before them 45 s. The
+runs' wall times (signoff's run folders) summed to 13,020 s, against about 35,800 before: the macro 6,090, the
+column 4,400, stailgm_fs 1,150, stailgm_res 610, stailgm_core 600, stailgm_steer 175. ngspice's cost goes with the
+device instances, each of the kit's MOSFETs a subcircuit with its own model card: the column's MOSFETs went from
+about 3,200 to 826 (each Y side's 269 unit fingers now 21 instances, the bias slices 432 -> 46), the macro's to
+414. The runs of one row are identical in their figures (column_active at tt 266.287 uA; the macro's wake at tt 282.269 ns,
+0.6093% FS), a column run holds 0.75 GB against 2.5-2.9 GB, and CI runs 12 at once (the macro at -j 5, the column at
+-j 3, stailgm_fs then stailgm_steer and stailgm_core then stailgm_res at -j 2). The longest runs: the macro's wake,
+1,530 s over five corners; the column's dot product with mismatch, 890 s over 8 seeds; the column's dot product, 800
+s over five corners.
 
 Netlists: the ELTP core and the Y side are drawn (layout/stailgm_eltp.tcl, layout/stailgm_steer.tcl) and simulated
-extracted with capacitance; the bias block, the cell's local bias, the header, cascode bias, mirrors and clamp are
+extracted with capacitance (the Y side, in the macro and the column, as Magic's extraction with each group of parallel
+unit fingers as one instance, m = mult = fingers: layout/merge_fingers.py; its own configuration simulates every
+finger); the bias block, the cell's local bias, the header, cascode bias, mirrors and clamp are
 transistor schematics from xschem with junction areas and estimated wire loads; the sequencer's kit cells and the
 column's wake-line buffers are extracted from the kit layout. "Model" rows are the Verilog-A model, characterised
 from block simulations at the same corner. Corners: tt 1.8 V 27 C; ss, sf, fs 1.62 V 0 C (cold, res high); ss 1.62
@@ -82,9 +79,9 @@ The macro (signoff/stailgm.toml, stailgm_fs.toml, stailgm_res.toml):
 | bandwidth | >= 20 | 45.6 | 37.78 | 37.16 | 35.56 | 53.38 | 37.31 | 53.13 | 51.36 | 52.99 | 78% |
 | wakeup | <= 500 | 282.3 | 294.4 | 282.7 | 282.5 | 281.9 |  |  |  |  | 41% |
 | s wakeup_stretch | <= 200 | 282.3 | 294.4 | 282.7 | 282.5 | 281.9 |  |  |  |  | -47% |
-| powerdown_current | <= 250 |  |  |  |  | 5.959 |  |  |  |  | 98% |
+| powerdown_current | <= 250 |  |  |  |  | 5.955 |  |  |  |  | 98% |
 | active_current | <= 400 | 279.9 |  |  |  |  |  |  |  |  | 30% |
-| feedthrough | -3..3 |  |  |  |  |  |  |  |  |  |  |
+| feedthrough | -3..3 | 3 sigma -1.79/1.48 |  |  |  |  |  |  |  |  |  |
 | thd | <= -40 | -52.85 |  |  |  |  |  |  |  |  | 32% |
 | s thd_stretch | <= -50 | -52.85 |  |  |  |  |  |  |  |  | 6% |
 | model_agreement | -3..3 | -0.0135 | -0.01151 | 0.3202 | 0.2415 | 0.4389 |  |  |  |  |  |
@@ -92,7 +89,7 @@ The macro (signoff/stailgm.toml, stailgm_fs.toml, stailgm_res.toml):
 | multiply_typical | <= 2 | 0.4244 |  |  |  |  |  |  |  |  | 79% |
 | multiply_corners | <= 3 | 0.4244 | 0.5098 | 0.5397 | 0.4728 | 0.3274 | 0.54 | 0.2905 | 0.4366 | 0.3857 | 82% |
 | startup | 0.95..1.05 | 1/1/1 | 1/1 | 1/1 | 1/1 | 1/1 |  |  |  |  |  |
-| startup_injector | <= 1 | 2.537e-06/2.538e-06 | 1.857e-07/1.857e-07 | 9.01e-07/9.011e-07 | 4.3e-05/4.3e-05/4.3e-05 | 0.0001064/0.0001064 |  |  |  |  | 100% |
+| startup_injector | <= 1 | 2.538e-06/2.537e-06 | 1.857e-07/1.857e-07 | 9.01e-07/9.011e-07 | 4.3e-05/4.3e-05 | 0.0001064/0.0001064 |  |  |  |  | 100% |
 | stability | >= 60 | 73.17 | 74.38 | 74.25 | 75.12 | 72.16 |  |  |  |  | 20% |
 | sequencer_bench | <= 0 | 0 |  |  |  |  |  |  |  |  |  |
 | sequencer_reset | <= 0 | 0 |  |  |  |  |  |  |  |  |  |
@@ -105,34 +102,34 @@ The macro (signoff/stailgm.toml, stailgm_fs.toml, stailgm_res.toml):
 | plane_corners | <= 3 | 0.8276 | 0.6267 | 0.5925 | 1.018 | 0.7037 | 0.6185 | 0.6508 | 0.916 | 0.827 | 66% |
 | s plane_margin | <= 1 | 0.8276 | 0.6267 | 0.5925 | 1.018 | 0.7037 | 0.6185 | 0.6508 | 0.916 | 0.827 | -2% |
 | steer_law_corners | <= 1 | 0.2936 | 0.1085 | 0.1372 | 0.4937 | 0.3041 | 0.07735 | 0.2981 | 0.5211 | 0.3123 | 48% |
-| s ratio | 1.0..1.1 | 1.056 | 1.06 | 1.054 | 1.054 | 1.052 | 1.061 | 1.058 | 1.057 | 1.055 |  |
-| s ratio_full_scale | 1.0..1.1 | 1.055 | 1.059 | 1.052 | 1.054 | 1.052 | 1.061 | 1.059 | 1.057 | 1.054 |  |
+| s ratio | 1..1.1 | 1.056 | 1.06 | 1.054 | 1.054 | 1.052 | 1.061 | 1.058 | 1.057 | 1.055 |  |
+| s ratio_full_scale | 1..1.1 | 1.055 | 1.059 | 1.052 | 1.054 | 1.052 | 1.061 | 1.059 | 1.057 | 1.054 |  |
 | ready_settled | <= 1 | 0.6093 | 0.6757 | 0.5667 | 0.4673 | 0.6867 |  |  |  |  | 31% |
-| rail_junctions_asleep | <= 100 |  | -1.836e-10 |  |  | -0.007143 |  |  |  |  | 100% |
-| rail_junctions_switching | <= 300 |  | 213.2 |  |  | 76.91 |  |  |  |  | 29% |
-| powerdown_settled | <= 2.5 |  | 0.003721 |  |  | 0.01299 |  |  |  |  | 99% |
+| rail_junctions_asleep | <= 100 |  | -1.839e-10 |  |  | -0.007143 |  |  |  |  | 100% |
+| rail_junctions_switching | <= 300 |  | 213.3 |  |  | 76.91 |  |  |  |  | 29% |
+| powerdown_settled | <= 2.5 |  | 0.0009479 |  |  | 0.009735 |  |  |  |  | 100% |
 | powerdown_pins | <= 1 |  | 0.001483 |  |  | 0.01303 |  |  |  |  | 99% |
 | startup_injector_on | <= 1 | 2.538e-06 | 1.857e-07 | 9.011e-07 | 4.3e-05 | 0.0001064 |  |  |  |  | 100% |
-| linearity_mismatch | <= 1 | [0.477-0.738] |  |  |  |  |  |  |  |  | 26% |
+| linearity_mismatch | <= 1 | [0.525-0.684] |  |  |  |  |  |  |  |  | 32% |
 | powerup_iref_ratio | 0.95..1.05 |  | 1 |  |  | 1 |  |  |  |  |  |
 | powerup_output_error | <= 1 |  | 0.5429 |  |  | 0.6907 |  |  |  |  | 31% |
 | powerup_junctions_asleep | <= 100 |  | 3.718e-05 |  |  | -0.05042 |  |  |  |  | 100% |
-| s offset_mismatch | -5..5 |  |  |  |  |  |  |  |  |  |  |
+| s offset_mismatch | -5..5 | 3 sigma -44/40.3 |  |  |  |  |  |  |  |  |  |
 | plane | <= 2 | 0.8276 |  |  |  |  |  |  |  |  | 59% |
-| plane_mismatch | <= 2 | [0.611-1.1] |  |  |  |  |  |  |  |  | 45% |
+| plane_mismatch | <= 2 | [0.739-0.999] |  |  |  |  |  |  |  |  | 50% |
 | s supply_sensitivity | -25..25 | 1.599 |  |  |  |  |  |  |  |  |  |
 | s noise_snr | >= 40 | 47.05 |  |  |  |  |  |  |  |  | 18% |
-| ratio_mismatch_tt | 1.0266..1.09 |  |  |  |  |  |  |  |  |  |  |
-| ratio_mismatch_sf_cold | 1.0239..1.0873 |  |  |  |  |  |  |  |  |  |  |
-| plane_mismatch_cold | <= 3 |  |  | [0.613-0.917] |  |  | [0.593-0.894] |  |  |  | 69% |
-| yfeedthrough | <= 3 |  |  |  |  |  |  |  |  |  |  |
+| ratio_mismatch_tt | 1.0266..1.09 | 3 sigma 1.04/1.07 |  |  |  |  |  |  |  |  |  |
+| ratio_mismatch_sf_cold | 1.0239..1.0873 |  |  | 3 sigma 1.04/1.07 |  |  |  |  |  |  |  |
+| plane_mismatch_cold | <= 3 |  |  | [0.589-0.815] |  |  | [0.608-0.784] |  |  |  | 73% |
+| yfeedthrough | <= 3 | 3 sigma -0.28/1.16 |  |  |  |  |  |  |  |  | 61% |
 | s psrr_1mhz | 0..100 | 0.06194 | 0.1122 | 0.1512 | 0.09199 | 0.04163 |  |  |  |  |  |
 | s psrr_10mhz | 0..100 | 0.2169 | 0.5355 | 0.5249 | 0.4666 | 0.06634 |  |  |  |  |  |
 | s psrr_peak | 0..100 | 6.011 | 7.044 | 6.735 | 5.61 | 4.704 |  |  |  |  |  |
 | s thd_100k | <= -50 | -53.67 |  |  |  |  |  |  |  |  | 7% |
 | s noise_snr_1g | >= 0 | 34.01 |  |  |  |  |  |  |  |  |  |
-| s offset_after_trim | <= 1 |  |  |  |  |  |  |  |  |  |  |
-| s offset_after_trim_fixed | <= 1 |  |  |  |  |  |  |  |  |  |  |
+| s offset_after_trim | <= 1 | 3 sigma -5/10.5 |  |  |  |  |  |  |  |  | -945% |
+| s offset_after_trim_fixed | <= 1 | 3 sigma -1.22/2.35 |  |  |  |  |  |  |  |  | -135% |
 | stability_corners | >= 60 |  |  |  |  |  | 74.13 | 72.72 | 73.05 | 72.42 | 21% |
 
 What the split changed in the macro's figures: ready_settled 0.08-0.53% -> 0.47-0.69% FS (31% margin, ff hot; at ss
@@ -156,15 +153,15 @@ the worst device, the output devices themselves 115 mV at tt); column_crosstalk 
 | column_bandwidth | >= 20 | 44.95 | 37.36 | 36.78 | 35.11 | 52.37 | 76% |
 | column_wakeup | <= 500 | 283 | 313.9 | 283.2 | 287.1 | 282.7 | 37% |
 | column_powerdown | <= 250 |  |  |  |  | 14.39 | 94% |
-| column_startup | 0.95..1.05 | 1 | 0.9992/1 | 0.9991/1 | 0.9993/1 | 0.9997/1 |  |
+| column_startup | 0.95..1.05 | 0.9996/1 | 1/0.9992 | 0.9991/1 | 0.9993/1 | 0.9997/1 |  |
 | column_stability | >= 60 | 73.22 | 74.42 | 74.3 | 75.16 | 72.18 | 20% |
-| column_dot_typical | <= 2 | 0.4096 |  |  |  |  | 80% |
-| column_dot_corners | <= 3 | 0.4096 | 0.4611 | 0.4729 | 0.4619 | 0.3122 | 84% |
+| column_dot_typical | <= 2 | 0.4097 |  |  |  |  | 80% |
+| column_dot_corners | <= 3 | 0.4097 | 0.4615 | 0.4719 | 0.4622 | 0.3121 | 84% |
 | column_headroom | >= 50 | 113.6 | 82.72 | 81.2 | 107.7 | 113.3 | 62% |
-| s column_gain_spread | 0..10 | [1.37-5.25] |  |  |  |  |  |
-| s column_dot_mismatch | <= 2 | [0.561-1.05] |  |  |  |  | 48% |
-| s column_xfeed | <= 1 | [0.54-1.79] |  |  |  |  | -79% |
-| s column_yfeed | <= 1 | [0.451-1.35] |  |  |  |  | -35% |
+| s column_gain_spread | 0..10 | [2.95-5.59] |  |  |  |  |  |
+| s column_dot_mismatch | <= 2 | [0.463-1.02] |  |  |  |  | 49% |
+| s column_xfeed | <= 1 | [1.03-1.56] |  |  |  |  | -56% |
+| s column_yfeed | <= 1 | [0.379-1.42] |  |  |  |  | -42% |
 | column_crosstalk | <= 1 | 0.6318 |  |  |  | 0.6693 | 33% |
 | column_active | <= 400 | 266.3 |  |  |  |  | 33% |
 
@@ -175,12 +172,14 @@ column_linearity, column_bandwidth, column_wakeup and column_dot at ss cold and 
 hot (signoff notes each): the figures agree with earlier runs whose points converged by Newton or gmin stepping
 (column_linearity 0.538% FS, column_bandwidth 37.36 MHz, column_dot 0.46%); column_wakeup's 313.9 and 287.1 ns are
 within 2.1 ns of the phase record's (below), run before the capacitor. The mismatch rows on the structured vectors (8 seeds at tt,
-stretch, printed): gain spread 2.6-5.2%, the dot product with mismatch 0.64-1.26% of the column's full scale, the
-worst X-side term |a_i| X_FS 0.80-1.91% and Y-side |b_i| Y_FS 0.45-1.19% of a cell's full scale (column_xfeed and
-column_yfeed miss their 1% bound in 7 and 4 of 8 seeds: a column offset trim cannot remove them; a per-cell
+stretch, printed; a new draw since each group of parallel devices draws once): gain spread 2.9-5.6%, the dot
+product with mismatch 0.46-1.02% of the column's full scale, the worst X-side term |a_i| X_FS 1.03-1.56% and
+Y-side |b_i| Y_FS 0.38-1.42% of a cell's full scale (column_xfeed and column_yfeed miss their 1% bound in 8 and 2
+of 8 seeds: a column offset trim cannot remove them; a per-cell
 X-offset trim is later work, design review C13).
 
-Long records (make targets, not in CI; the shipped design, `signoff sim`, the cores not shared with CI):
+Long records (make targets, not in CI; the shipped design, `signoff sim`, the cores not shared with CI; all run
+before each group of parallel devices was simulated as one instance, whose nominal figures are the same):
 - `make ready-mismatch`, the macro's wake per part at ss cold, six samples: wake-up 289.7 / 493.8 / 511.0 / 306.3 /
   627.5 / 546.5 ns (limit 500: three over) and READY's error 0.84 / 1.50 / 2.20 / 0.97 / 8.23 / 2.39% FS (limit 1:
   four over); the nominal part 294.4 ns and 0.68%. A miss, pending (wake_per_part).
@@ -228,8 +227,8 @@ and is 27% under the last revision's 10.6 uA at tt: the price of the low-VT quad
 Planted faults, each a patch in tests/faults applied to a copy, all caught in the run above (the core's and the Y side's in their own configurations):
 - startup_gate_vdd (the start-up injector's gate on VDD in the bias block) fails startup_injector_on, the injector's
   current at the on-state operating point (78-83% of the reference at every corner).
-- b_tail_fingers (six of each of cell B's sinks' 28 fingers drawn onto VSS in the drawn Y side) fails
-  multiply_typical.
+- b_tail_fingers (cell B's sinks at 24 of 28 fingers in the schematic and the drawn Y side alike, which LVS
+  cannot see) fails multiply_typical.
 - terminal_count and ready_from_release fail sequencer_bench.
 - core_drain_swap (the drains of A1M and B1M swapped in the drawn core) fails the core's LVS.
 - steer_replica_open (the drain of one of MPN's fingers left off its track in the drawn Y side) fails the Y side's
@@ -239,11 +238,11 @@ Open (signoff/pending, doc/design_review.rst):
 - The wake per part (wake_per_part): six samples at ss cold miss both the wake-up (three over 500 ns) and READY's
   error (four over 1%, the worst 8.2%), above.
 - Margins under 30% at the worst corner: headroom 12% (sf cold res low, the mirror; fs hot, the tail sinks),
-  stability 20% and column_stability 20%, linearity_margin 17%, linearity_mismatch 26%, rail_junctions_switching
-  29% (ss cold, since VDDA's decoupling capacitor), the ratio rows' bands.
+  stability 20% and column_stability 20%, linearity_margin 17%, rail_junctions_switching 29% (ss cold, since
+  VDDA's decoupling capacitor), the ratio rows' bands. linearity_mismatch reads 32% on this draw of its 8 seeds
+  (26% on the last).
 - The column's mismatch rows are printed (stretch): the per-cell feedthrough terms a_i, b_i exceed their 1% bound
   in most seeds. column-dot-long was not run.
-- CI time: 69 minutes against the aim of 30 (above).
 - IB's remaining supply dependence (13.7%/V at tt, the outputs' own drain effect) and the PSRR peak (the cell's
   path) are stated in the datasheet; R91 and R92 stay open.
 
