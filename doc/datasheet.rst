@@ -355,9 +355,12 @@ at ss cold; design notes, "The split and the column"). After a power-up from 0 V
 is 0.54% FS at ss cold and 0.69% at ff hot (project row powerup_output_error, limit 1%; CI run), with VDDA's
 decoupling capacitor holding the rail at 0.32 V asleep after the ramp (1.06% and 0.86 V without it: below).
 
-These are figures of the nominal part. Per part (``make ready-mismatch``, six samples at ss cold, scratch record
-of the shipped design) the wake-up reads 290-628 ns (three over 500) and READY's error 0.84-8.2% FS (four over 1%):
-not met (signoff/pending, wake_per_part); before the split 390-557 ns and 1.65-10.6%.
+These are figures of the nominal part. Per part (``make ready-mismatch``, six samples at ss cold, a record of the
+shipped design's circuits, README) the wake-up reads 384-589 ns (three over 500) and READY's error 1.9-5.0% FS (all
+over 1%): not met (signoff/pending, wake_per_part); on the draw before 290-628 ns and 0.84-8.2%, before the split
+390-557 ns and 1.65-10.6%. The late wake-up comes from the bias block's fast copy of its core, which under
+mismatch holds NCORE off the core's own level until FAST ends; READY's error from the cells' own slices (design
+notes, the wake per part).
 
 While the clamp is shut the output difference peaks at 21% of full scale at tt, 48% at ss cold, 11% at sf cold,
 33% at ss hot and 24% at ff hot (clamped_peak_pct of the wakeup bench, CI run; 71% at fs 1.62 V 0 C res high in
@@ -784,7 +787,7 @@ linearity-mismatch``); the column's ``make column-dot-long`` was not run, ``make
 ff hot (README). ``make linearity-mismatch`` on the split design (30 seeds): 0.45-0.80% FS at tt and 0.41-0.69% at sf
 cold, all met (before the split one seed of 30 at tt read 1.02%).
 
-Not met (signoff/pending): the wake per part (three of six samples over 500 ns, four over 1% from READY on). Poor
+Not met (signoff/pending): the wake per part (three of six samples over 500 ns, all six over 1% from READY on). Poor
 and stated: PSRR above 10 MHz (the cell's path: the bias block on a quiet supply leaves the 70 MHz peak), the
 offset after a trim over temperature, the noise over the output's own band. Later work for the column: a per-cell
 X-offset trim and gain trim (the mirror ratio, one code for both sides), a cascoded output for IB's supply

@@ -1526,3 +1526,49 @@ FS at sf cold, its largest move); the mismatch rows drew new numbers (linearity_
 
 Not taken: ngspice's device bypass (option bypass=1) cut the macro's wake deck by 10% (49 -> 44 s for one phase)
 and moved NBIAS by 0.4 mV at the end of the record, about 1% FS at -3.1% FS a mV (scratch run at tt).
+
+The wake per part: what sets it (record and scratch runs)
+---------------------------------------------------------
+
+``make ready-mismatch`` on the circuits of 6267b64 (six samples at ss cold, 3.8 minutes): wake-up 383.6-588.8 ns
+(three over 500) and READY's error 1.88-5.02% FS (all six over 1%); the nominal part 294.4 ns and 0.68%. Scratch
+runs of the record's sample 5 (its own deck, EN phase 3, the nodes below saved; FAST ends at 612 ns, READY at 632
+ns, the release at 592 ns):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 28
+
+   * - run
+     - NCORE during FAST -> end (mV)
+     - PBIAS 650 ns -> end (mV)
+     - error at READY (% FS)
+     - last out of the 1% band (from EN)
+   * - nominal
+     - 719.7 -> 719.8
+     - 285.3 -> 286.6
+     - 0.67
+     - 294 ns
+   * - sample 5
+     - 717.3 -> 710.0
+     - 292.8 -> 304.8
+     - 3.45
+     - 585 ns
+   * - sample 5, the bias core's and its fast copy's devices without mismatch (mult = 1e9)
+     - 719.7 -> 719.8
+     - 284.1 -> 285.3
+     - 2.11
+     - 355 ns
+
+Two causes, then. The bias block's fast copy of its core (8 units of each core device, joined to NCORE while FAST)
+holds NCORE at the copy's level, which under mismatch is not the core's: 7.3 mV apart in sample 5. When FAST ends
+NCORE settles to the core's level (about 36 ns), IB with it, then PBIAS on its diode MPD (about 100 ns) and NBIAS
+after it; while IP and IT settle at their different rates the output leaves its band, which sets the late wake-up
+(585 ns against 355 ns without the bias core's mismatch). The cells' own PBIAS and NBIAS slices leave 2.1% at READY,
+20 ns after FAST ends, which is gone by 700 ns. The earlier note that the cells' slices alone set the wake per part
+(from the nominal part's sensitivity) had the second cause only.
+
+Fix, not made: release the bias block's fast copy some edges before the cells' FAST ends, so that NCORE and IB are
+at the core's level while the cells' slices still carry PBIAS and NBIAS (five edges, 100 ns, take NCORE's error to
+about 6%), and register READY more edges after FAST. Both are sequencer changes (a fourth output and a longer
+count) with the nominal wake, ready_settled and the model's wake to be run again.

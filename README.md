@@ -180,9 +180,11 @@ X-offset trim is later work, design review C13).
 
 Long records (make targets, not in CI; the shipped design, `signoff sim`, the cores not shared with CI; all run
 before each group of parallel devices was simulated as one instance, whose nominal figures are the same):
-- `make ready-mismatch`, the macro's wake per part at ss cold, six samples: wake-up 289.7 / 493.8 / 511.0 / 306.3 /
-  627.5 / 546.5 ns (limit 500: three over) and READY's error 0.84 / 1.50 / 2.20 / 0.97 / 8.23 / 2.39% FS (limit 1:
-  four over); the nominal part 294.4 ns and 0.68%. A miss, pending (wake_per_part).
+- `make ready-mismatch`, the macro's wake per part at ss cold, six samples, run again on the circuits of 6267b64
+  (VDDA's capacitor, parallel devices merged: a new draw; 3.8 minutes): wake-up 398.5 / 383.6 / 520.3 / 386.3 /
+  588.8 / 587.7 ns (limit 500: three over) and READY's error 1.95 / 2.33 / 1.88 / 3.31 / 4.03 / 5.02% FS (limit 1:
+  all over); the nominal part 294.4 ns and 0.68%. On the draw before (before the capacitor) 289.7-627.5 ns and
+  0.84-8.23%. A miss, pending (wake_per_part); its two causes are in the design notes (the wake per part).
 - `make column-wake-phases`, the column's wake at the four EN phases and five corners (ns, phases 1 / 2 / 3 / 4):
   tt 273.0 / 268.0 / 283.0 / 278.0; ss cold 285.5 / 285.6 / 311.8 / 308.2; sf cold 273.4 / 268.8 / 283.2 / 278.3;
   ss hot 280.8 / 280.7 / 286.6 / 283.4; ff hot 272.7 / 267.7 / 282.7 / 277.7 (limit 500; worst 311.8 ns at ss cold,
@@ -236,7 +238,8 @@ Planted faults, each a patch in tests/faults applied to a copy, all caught in th
 
 Open (signoff/pending, doc/design_review.rst):
 - The wake per part (wake_per_part): six samples at ss cold miss both the wake-up (three over 500 ns) and READY's
-  error (four over 1%, the worst 8.2%), above.
+  error (all six over 1%, the worst 5.0%), above: the bias block's fast copy of its core sets the late wake-up, the
+  cells' slices READY's error (design notes).
 - Margins under 30% at the worst corner: headroom 12% (sf cold res low, the mirror; fs hot, the tail sinks),
   stability 20% and column_stability 20%, linearity_margin 17%, rail_junctions_switching 29% (ss cold, since
   VDDA's decoupling capacitor), the ratio rows' bands. linearity_mismatch reads 32% on this draw of its 8 seeds
