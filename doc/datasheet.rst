@@ -384,7 +384,9 @@ gates of MT, MPN and MPD (about 3 pF): the capacitor holds VDDA at 0.32 V asleep
 without it. Rows rail_junctions_asleep and rail_junctions_switching (benches/junctions.sp) hold the largest p+
 forward bias over its well, in the VDDA wells and in the source-tied wells of the quad (QS) and of its replicas
 (QSR, QSRF): 0 mV asleep, 213 mV (ss cold) and 76.9 mV (ff hot) over a wake and a return to sleep, against 300 mV
-(6.6 mV at ss cold before VDDA's decoupling capacitor; 12.7 mV at ff hot before the cascode line's fade). Cells on
+(6.6 mV at ss cold before VDDA's decoupling capacitor; 12.7 mV at ff hot before the cascode line's fade). The
+213 mV is IB, the PBIAS diode's drain, 1.4 ns into the wake: MPI joins IB to PBIAS, still near VDD from sleep,
+while the header is still charging the capacitor (VDDA 0.42 V; design notes). Cells on
 a column must sleep together: an asleep macro beside awake ones on the column's lines carries current through its
 clamp and lifts its gated rail (the design review's R87 run); this revision does not change that.
 

@@ -1350,8 +1350,11 @@ powerup_output_error):
        (from 1.06), the asleep junctions 0 mV; the wake from the asleep operating point unchanged (phase 1 0.631%
        after READY, 0.632 without). In the clean-clone CI run of c110da9: powerup_output_error 0.543% at ss cold
        and 0.691% at ff hot (31% margin); rail_junctions_switching 213 mV at ss cold (from 6.6; limit 300, 29%
-       margin) and 76.9 mV at ff hot (from 78.6). The node that the larger capacitor leaves over VDDA during the
-       wake or the return to sleep at ss cold was not isolated (its record is one figure a run)
+       margin) and 76.9 mV at ff hot (from 78.6). The node, from a scratch copy of the junctions deck at ss cold that
+       writes every junction it judges: IB, the PBIAS diode MPD's p+ drain, 213.3 mV over VDDA at 301.4 ns, 1.4 ns
+       into the wake (VDDA 0.42 V, IB 0.63 V): SLEEP_B turns MPI on, which joins IB to PBIAS, still near VDD from
+       sleep, before the header has charged the 10 pF; every other junction stays under 20 mV. Not changed: MPI
+       enabled once VDDA is up, or a header sized for the capacitor, would each move the wake
 
 The wake is met at the nominal corners, but with less margin than before the split (ready_settled 0.53% at ss cold
 then); the power-up's output error is met since VDDA has its decoupling capacitor (above). The slow part is MND's

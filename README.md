@@ -242,7 +242,7 @@ Open (signoff/pending, doc/design_review.rst):
   cells' slices READY's error (design notes).
 - Margins under 30% at the worst corner: headroom 12% (sf cold res low, the mirror; fs hot, the tail sinks),
   stability 20% and column_stability 20%, linearity_margin 17%, rail_junctions_switching 29% (ss cold, since
-  VDDA's decoupling capacitor), the ratio rows' bands. linearity_mismatch reads 32% on this draw of its 8 seeds
+  VDDA's decoupling capacitor: IB, the PBIAS diode's drain, over VDDA 1.4 ns into the wake; design notes), the ratio rows' bands. linearity_mismatch reads 32% on this draw of its 8 seeds
   (26% on the last).
 - The column's mismatch rows are printed (stretch): the per-cell feedthrough terms a_i, b_i exceed their 1% bound
   in most seeds. column-dot-long was not run.
