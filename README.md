@@ -70,7 +70,7 @@ from block simulations at the same corner. Corners: tt 1.8 V 27 C; ss, sf, fs 1.
 V 85 C (res high); ff, fs 1.98 V 85 C (res low); ss_hot_rl and sf_cold_rl 1.62 V with res/cap low (configuration
 stailgm_res). Margin is at the worst corner, against the limit: (limit - worst) / limit, or the inverse for a lower
 bound. "s" marks a stretch row (printed, gates nothing). Ranges in brackets are over the mismatch samples; "3 sigma
-a/b" is the samples' mean less and plus three sigma, judged against both ends of the limit.
+a/b" is the samples' mean less and plus three sigma, each judged against the limit.
 
 The macro (signoff/stailgm.toml, stailgm_fs.toml, stailgm_res.toml):
 
