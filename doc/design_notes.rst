@@ -1515,8 +1515,8 @@ check's scratch run). Run times under ``signoff sim`` at tt, one run alone: colu
 -> 142 s (and the slices); the macro's wakeup 387 -> 275 -> 203 s; column_wakeup 93 s. A column run holds about
 0.75 GB (column_wakeup at tt, its peak), against 2.5-2.9 GB, so memory no longer sets the column's share of CI.
 
-The clean-clone CI run of 6267b64: 26.0 minutes (79 for c110da9), all six configurations SIGNOFF PASS, at 12 runs
-at once (the macro at -j 5, the column at -j 3, two chains of the smaller configurations at -j 2); the column's
+The clean-clone CI run of 6267b64: 26.0 minutes (79 for c110da9; 28.8 for a second run, of 637e93e, whose runs
+each took about 13% longer), all six configurations SIGNOFF PASS, at 12 runs at once (the macro at -j 5, the column at -j 3, two chains of the smaller configurations at -j 2); the column's
 configuration is the critical path, 25 minutes from its first run, the macro's 23. The runs' wall times summed to
 13,020 s against about 35,800: the macro 6,090 (its wake 1,530 over five corners, the plane 800 over 25 runs), the
 column 4,400 (the dot product's mismatch samples 890, the dot product 800, start-up 680, the wake 610, bandwidth

@@ -809,8 +809,8 @@ recorded in doc/design_notes.rst ("The split and the column").
        long records are make targets with their results in the README (the four-phase wake and every
        aggressor at tt run; the 500-vector, 30-seed dot product not run). CI took 69 and then 79 minutes,
        memory-bound at four column runs at once; with each group of parallel devices simulated as one instance
-       (the Y sides' unit fingers, the bias slices: design notes, CI run time) the clean-clone run of 6267b64 took
-       26 minutes, every figure but the mismatch draws as before
+       (the Y sides' unit fingers, the bias slices: design notes, CI run time) the clean-clone runs of 6267b64 and
+       637e93e took 26.0 and 28.8 minutes, every figure but the mismatch draws as before
      - signoff/stailgm_column.toml; README (CI time, long records)
    * - C7
      - the bus hides each cell's law and gain
