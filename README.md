@@ -49,8 +49,8 @@ after it change documents only.
 
 CI time: 26.0 minutes (1560 s), against the aim of 30, with nothing else on the machine; it was 79 minutes for
 c110da9. A second clean-clone run, of 637e93e (documents only since 6267b64), took 28.8 minutes with the same six
-verdicts, its figures within 0.1% of these (the column's dot product 0.4719 -> 0.4723% FS at sf cold, the largest
-move), its runs' times 13% longer each (14,680 s summed). From the first run to its verdict: the column 25 minutes (the critical path), the macro 23, stailgm_fs 10
+verdicts, its figures within 0.3% of these (the column's dot product, the largest moves: 0.4615 -> 0.4606% FS at ss
+cold, one mismatch seed 0.931 -> 0.934%), its runs' times 13% longer each (14,680 s summed). From the first run to its verdict: the column 25 minutes (the critical path), the macro 23, stailgm_fs 10
 then stailgm_steer 2, stailgm_core 5 then stailgm_res 6; the build and tests before them 45 s. The
 runs' wall times (signoff's run folders) summed to 13,020 s, against about 35,800 before: the macro 6,090, the
 column 4,400, stailgm_fs 1,150, stailgm_res 610, stailgm_core 600, stailgm_steer 175. ngspice's cost goes with the
