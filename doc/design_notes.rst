@@ -1505,7 +1505,10 @@ groups of devices in parallel, on the same four nets, of one size.
   failure above).
 - Mismatch: the kit draws one sample an instance and scales its sigma as 1/sqrt(W L mult), so a merged group has
   the sigma of its fingers' mean, as before; the sample rows draw other numbers than before, from the same
-  distribution.
+  distribution. Scratch Monte Carlo at tt, 48 seeds each: 28 separate sink fingers against one instance with m =
+  mult = 28, current sigma 0.40 against 0.39%; the whole drawn Y side, every finger against the merged netlist side
+  by side (PBIAS forced to 0.75 V, the tails at 0.8-0.9 V), NBIAS sigma 0.56 against 0.50 mV, the TA1/TB1 sink
+  ratio 14.1 against 13.9% (a sigma from 48 seeds is known to about 10%).
 
 The same figures, nominal: column_active at tt 266.287 uA before and after (2130.3 uA the column); the macro's
 wake at tt 282.269 ns and READY's error 0.6093% FS before and after; column_wakeup at tt 282.972 ns (283.0 in the
@@ -1572,6 +1575,6 @@ after it; while IP and IT settle at their different rates the output leaves its 
 (from the nominal part's sensitivity) had the second cause only.
 
 Fix, not made: release the bias block's fast copy some edges before the cells' FAST ends, so that NCORE and IB are
-at the core's level while the cells' slices still carry PBIAS and NBIAS (five edges, 100 ns, take NCORE's error to
-about 6%), and register READY more edges after FAST. Both are sequencer changes (a fourth output and a longer
+at the core's level while the cells' slices still carry PBIAS and NBIAS (five edges, 100 ns, would take NCORE's
+error to about 6% if its 36 ns from sample 5 holds: an estimate, not run), and register READY more edges after FAST. Both are sequencer changes (a fourth output and a longer
 count) with the nominal wake, ready_settled and the model's wake to be run again.
