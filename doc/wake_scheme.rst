@@ -1,0 +1,150 @@
+Every wake: the asleep state, the wake and the cell that sleeps alone
+=====================================================================
+
+The tile wakes the multiplier for every batch and sleeps it between batches. A wake after a sleep of any length
+(60 ns or more), or after EN drops mid-wake, must meet the rows of a wake from a long sleep, per part. This is the
+scheme, written before it was built and reviewed as W1... (doc/design_review.rst). What the build changed from it
+is marked "built:" where it differs.
+
+Asleep state (SLEEP high)
+-------------------------
+
+Every node of the switched rail is held, not left to leakage, so the state a wake starts from does not depend on
+how long the cell slept. Today VDDA floats (0.93 V after 5 us at ss cold) and drains through the mirrors and the
+core into the tails (design review R93, what-if 4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 34 30
+
+   * - node
+     - asleep
+     - held by
+     - restored after a wake within
+   * - VDDA
+     - 0 V
+     - NMOS switch to VSS, gate SLEEP (new)
+     - 60 ns: 10 pF through about 1 kOhm is 6 time constants
+   * - tails TA1-3, TB1-3 (and DP, DN through the X pairs, whose gates sit at the X common mode)
+     - 0 V
+     - six minimum NMOS to VSS, gate SLEEP (new)
+     - a few ns
+   * - QS, QSR (the quad's and replica's sources and wells)
+     - 0 V
+     - through the quad and replica halves into the tails and NBIAS; an NMOS reset each if a run shows them left
+       over a well
+     - with the tails
+   * - mirror gate lines GP, GN
+     - VDDA
+     - PMOS to VDDA, gate SLEEP_B (new): the mirrors are off while VDDA discharges
+     - with VDDA
+   * - PBIAS
+     - VDDA
+     - PMOS from VDDA, gate PWR (new, below); MPU and MPUH (PMOS from VDD) and RHG go: no PBIAS p+ in VDD's well
+       (R119), no PBIAS above VDDA while the header charges it (R113)
+     - with VDDA
+   * - IB, IBF
+     - 0 V, then PBIAS
+     - MDPD (gate SLEEP) asleep; joined to PBIAS from EN, so never above VDDA
+     - —
+   * - NBIAS, VCAS, FGV
+     - 0 V
+     - MNSL, MVSL and the fade as today
+     - a few ns
+   * - bias block: NCORE, FGN, PCORE
+     - 0 V / 0 V / VDD
+     - MNCS, MPGD, MPCS as today
+     - a few ns
+   * - OUTP, OUTN of the cell
+     - the bus's level
+     - output switches open (new): an asleep cell never joins the buses and its junctions never see them
+     - —
+
+The output clamp closes only while the cell is waking (EN high, before the release): asleep it is open.
+
+The wake (edges counted from EN; edge n comes 20 (n - 1) to 20 n ns after EN at 50 MHz)
+------------------------------------------------------------------------------------------
+
+::
+
+  EN↑     SLEEP↓: resets let go; trickle header on (current-limited); bias core and its fast copy on NCORE (FASTC)
+  edge 4  PWR: main header on, VDDA already charged by the trickle; PBIAS released to IB; cell slices on (FAST)
+  edge 7  FASTC ends: NCORE settles on the bias core alone (its fast outputs' gate line stays on the fast copy)
+  edge 10 FAST ends: PBIAS settles on MPD, NBIAS on MND, six edges (about 2 time constants of NBIAS) before READY
+  edge 13 the output clamp lets go
+  edge 16 READY
+
+The count stays at the specification's 16 cycles. The edges above are the plan's; the build sets them from runs
+with mismatch (built: see the sequencer's parameters in rtl/stailgm_wake.sv).
+
+What charges each bias line and what sets its final level
+--------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 43 43
+
+   * - line
+     - charged by (while its fast signal is high)
+     - final level, per part
+   * - NCORE
+     - the bias block's eight-unit fast copy (FASTC)
+     - the bias core's own diode MN1, from edge 7 (about 36 ns per time constant)
+   * - IB
+     - NCORE
+     - NCORE through MIB (IB's absolute level sets the full scale, not the product's balance)
+   * - PBIAS
+     - IB and the PBIAS slices (eight units of MPD on IBF, while FAST)
+     - MPD at IB; out = k X Y moves only -0.05% FS per mV of PBIAS (design notes), since MT and MPN share it
+   * - NBIAS
+     - the NBIAS slices (while FAST); their current from copies of the drawn replica leg rather than from IBY,
+       so that their level is the drawn leg's to the slices' own matching (built: whichever the runs show closer)
+     - MND, the drawn replica diode, after FAST. -3.1% FS per mV of NBIAS at ss cold: the line must be within
+       0.2 mV at READY, so the slices' offset decays for six edges on MND (about 60 ns per time constant)
+   * - VCAS
+     - its replica leg, the line held near VSS by a fading pull-down while NBIAS comes up
+     - the replica leg
+
+What READY waits for: the count, and VDD. READY is registered on edge 16. The count starts only once VDD is
+within its range: a comparator of VDD against VDD_LOGIC (VDD_LOGIC = VDD in the tile, both 1.62-1.98 V), on only
+while EN is high, holds the sequencer in reset while VDD is under about 95% of VDD_LOGIC, so that with EN high
+over a supply ramp the count, and READY, start once VDD is up (R115).
+
+The header and its inrush
+-------------------------
+
+Two PMOS headers a cell. A trickle header, on from EN, sized for its saturation current: at most about 0.7 mA at
+ff 1.98 V 85 C with VDDA at 0 V (the column's eight then draw 5.6 mA, the macro's one 0.7 mA, against the
+specification's limits of 10 and 2 mA for the largest 1 ns mean), and enough at ss 1.62 V 0 C to charge VDDA's
+10 pF before edge 4 (60 ns at the earliest). The main header, the present 100 um hvt device, turns on at edge 4
+with VDDA already up, so it carries the operating current with the present drop and no step. The cells' slices
+start at edge 4 too, so their current does not add to the trickle's.
+
+Both header gates are driven from VDD through a level shifter in the cell, whose outputs a PMOS with its gate on
+VDD_LOGIC pulls to VDD while VDD_LOGIC is absent: the headers stay off with VDD up and VDD_LOGIC at 0 V (R98),
+and no VDD-domain node drives a VDD_LOGIC drain. Supply order: either; EN low until VDD_LOGIC is valid (the
+sequencer's reset). The minimum EN pulse is stated from a run (R117).
+
+A cell that sleeps alone (the column)
+------------------------------------
+
+The column gets a static input ON_i a cell (ports ``... Y8P Y8N ON1 ... ON8 EN CLK OUTP OUTN READY``). In the
+column, kit gates at each cell make its SLEEP_i = SLEEP or not ON_i, its PWR_i, FAST_i and CLAMP_i the column's
+ANDed with ON_i. An off cell is in the asleep state above while the column is awake: header off, VDDA at 0 V,
+clamp open, output switches open, so it takes at most its switches' leakage from each bus (limit 1 nA) and
+draws at most 250/8 nA from VDD. The bias block's IB_i into an off cell flows from MDPD's drain at VSS, not from
+VDD. The macro's one cell is always on (its ON tied high inside the macro; the macro's ports do not change).
+
+The output switches: one NMOS a side between the mirror's output cascode and the cell's output pin, gate at the
+cell's ON level (VDD_LOGIC), sized so its drop at the peak output current is a few mV (the cascode takes it).
+
+Rows
+----
+
+rewake_wakeup and rewake_ready (sleeps of 60 ns, 200 ns, 1 us and 5 us, one transient, the macro's five
+corners); wakeup_mismatch and ready_mismatch (6 samples at ss cold in CI, 4 at sf cold and ff hot); the column's
+column_wakeup_mismatch (3 samples at ss cold) and column_rewake (after 1 us asleep, ss cold and ff hot);
+inrush_peak and column_inrush_peak (the largest 1 ns mean of I(VDD) over a wake, five corners); logic_off_current
+(VDD up, VDD_LOGIC at 0, tt and ff hot); column_off_cell (an off cell's current into each bus, and the bus against
+the sum of the on cells' taps, tt and ff hot). rail_junctions_switching and rail_junctions_asleep at every corner
+of the macro, with PBIAS's p+ (R119) and the n+ nodes that dip under VSS (R120) added.
