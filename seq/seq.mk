@@ -2,10 +2,12 @@
 # Included by the top Makefile and run from the repository root; outputs under build/seq/.
 
 PDK_ROOT ?= /opt/pdk
+PWR_EDGE ?= 4
+FASTC_END ?= 15
+FAST_END ?= 15
 RELEASE_EDGE ?= 14
-FAST_LAG ?= 1
-READY_LAG ?= 2
-SEQ_PARAMS = RELEASE_EDGE=$(RELEASE_EDGE) FAST_LAG=$(FAST_LAG) READY_LAG=$(READY_LAG)
+READY_EDGE ?= 16
+SEQ_PARAMS = PWR_EDGE=$(PWR_EDGE) FASTC_END=$(FASTC_END) FAST_END=$(FAST_END) RELEASE_EDGE=$(RELEASE_EDGE) READY_EDGE=$(READY_EDGE)
 
 SEQ_KIT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 SEQ_LIB := $(SEQ_KIT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
@@ -13,7 +15,9 @@ SEQ_KIT_SPICE := $(SEQ_KIT)/spice/sky130_fd_sc_hd.spice
 SEQ_KIT_VERILOG := $(SEQ_KIT)/verilog/primitives.v $(SEQ_KIT)/verilog/sky130_fd_sc_hd.v
 SEQ_RTL := rtl/stailgm_wake.sv
 SEQ_OUT := build/seq
-SEQ_PORTS := CLK EN READY SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B VDD_LOGIC VSS
+SEQ_PORTS := CLK EN VDD_OK READY SLEEP SLEEP_B PWR PWR_B FASTC FASTC_B FAST FAST_B CLAMP CLAMP_B VDD_LOGIC VSS
+# iverilog -P settings of the sequencer's parameters for top module $(1)
+seq_iverilog_params = $(foreach param,$(SEQ_PARAMS),-P $(1).$(param))
 # Kit models: functional, 1 ns clock-to-Q so the benches see edges in order.
 SEQ_IVERILOG_BASE := iverilog -g2012 -Wall -Wno-timescale -Wno-portbind -DFUNCTIONAL
 SEQ_IVERILOG := $(SEQ_IVERILOG_BASE) -DUNIT_DELAY=\#1
@@ -31,7 +35,7 @@ $(SEQ_OUT)/seq_params.txt: seq-params
 	@echo "$(SEQ_PARAMS)" | cmp -s - $@ || echo "$(SEQ_PARAMS)" > $@
 
 $(SEQ_OUT)/stailgm_wake.v: $(SEQ_RTL) seq/synth.tcl $(SEQ_OUT)/seq_params.txt
-	SEQ_LIB=$(SEQ_LIB) SEQ_RTL=$(SEQ_RTL) SEQ_OUT_DIR=$(SEQ_OUT) RELEASE_EDGE=$(RELEASE_EDGE) FAST_LAG=$(FAST_LAG) READY_LAG=$(READY_LAG) TMPDIR=/tmp \
+	SEQ_LIB=$(SEQ_LIB) SEQ_RTL=$(SEQ_RTL) SEQ_OUT_DIR=$(SEQ_OUT) $(SEQ_PARAMS) TMPDIR=/tmp \
 		yosys -q -l $(SEQ_OUT)/synth.log -c seq/synth.tcl
 
 $(SEQ_OUT)/stailgm_wake.spice $(SEQ_OUT)/cells.txt &: $(SEQ_OUT)/stailgm_wake.v seq/verilog_to_spice.py
@@ -42,17 +46,17 @@ $(SEQ_OUT)/stailgm_wake.spice $(SEQ_OUT)/cells.txt &: $(SEQ_OUT)/stailgm_wake.v 
 # Benches: vvp -N turns the bench's $stop into exit code 1; the figure is the last line printed.
 $(SEQ_OUT)/tb_wake.vvp: seq/tb/tb_wake.sv $(SEQ_RTL) $(SEQ_OUT)/seq_params.txt
 	@mkdir -p $(@D)
-	$(SEQ_IVERILOG) -P tb_wake.RELEASE_EDGE=$(RELEASE_EDGE) -P tb_wake.FAST_LAG=$(FAST_LAG) -P tb_wake.READY_LAG=$(READY_LAG) -s tb_wake -o $@ $(SEQ_KIT_VERILOG) $(SEQ_RTL) $<
+	$(SEQ_IVERILOG) $(call seq_iverilog_params,tb_wake) -s tb_wake -o $@ $(SEQ_KIT_VERILOG) $(SEQ_RTL) $<
 
 $(SEQ_OUT)/tb_reset.vvp: seq/tb/tb_reset.sv $(SEQ_RTL) $(SEQ_OUT)/seq_params.txt
 	@mkdir -p $(@D)
-	$(SEQ_IVERILOG) -P tb_reset.RELEASE_EDGE=$(RELEASE_EDGE) -P tb_reset.FAST_LAG=$(FAST_LAG) -P tb_reset.READY_LAG=$(READY_LAG) -s tb_reset -o $@ \
+	$(SEQ_IVERILOG) $(call seq_iverilog_params,tb_reset) -s tb_reset -o $@ \
 		$(SEQ_KIT_VERILOG) $(SEQ_RTL) $<
 
 # The RTL alone, for ngspice's d_cosim in the model-based sequencer bench (stailgm_meas/seqbench.py).
 $(SEQ_OUT)/stailgm_wake_cosim.vvp: $(SEQ_RTL) $(SEQ_OUT)/seq_params.txt
 	@mkdir -p $(@D)
-	$(SEQ_IVERILOG_COSIM) -P stailgm_wake.RELEASE_EDGE=$(RELEASE_EDGE) -P stailgm_wake.FAST_LAG=$(FAST_LAG) -P stailgm_wake.READY_LAG=$(READY_LAG) \
+	$(SEQ_IVERILOG_COSIM) $(call seq_iverilog_params,stailgm_wake) \
 		-s stailgm_wake -o $@ $(SEQ_KIT_VERILOG) $(SEQ_RTL)
 
 seq-bench: $(SEQ_OUT)/tb_wake.vvp
@@ -63,7 +67,7 @@ seq-reset: $(SEQ_OUT)/tb_reset.vvp
 
 # Gate-level run of the same bench on the synthesised netlist (not part of the rows).
 $(SEQ_OUT)/tb_wake_netlist.vvp: seq/tb/tb_wake.sv $(SEQ_OUT)/stailgm_wake.v
-	$(SEQ_IVERILOG) -DNETLIST -P tb_wake.RELEASE_EDGE=$(RELEASE_EDGE) -P tb_wake.FAST_LAG=$(FAST_LAG) -P tb_wake.READY_LAG=$(READY_LAG) -s tb_wake -o $@ \
+	$(SEQ_IVERILOG) -DNETLIST $(call seq_iverilog_params,tb_wake) -s tb_wake -o $@ \
 		$(SEQ_KIT_VERILOG) $(SEQ_OUT)/stailgm_wake.v $<
 
 seq-bench-netlist: $(SEQ_OUT)/tb_wake_netlist.vvp

@@ -4,7 +4,9 @@ set lib $::env(SEQ_LIB)
 set dont_use {-dont_use *lpflow* -dont_use *probe*}
 
 read_liberty -lib $lib
-read_slang -G RELEASE_EDGE=$::env(RELEASE_EDGE) -G FAST_LAG=$::env(FAST_LAG) -G READY_LAG=$::env(READY_LAG) --top stailgm_wake $::env(SEQ_RTL)
+set params {}
+foreach param {PWR_EDGE FASTC_END FAST_END RELEASE_EDGE READY_EDGE} {lappend params -G $param=$::env($param)}
+read_slang {*}$params --top stailgm_wake $::env(SEQ_RTL)
 hierarchy -check -top stailgm_wake
 synth -top stailgm_wake -flatten
 dfflibmap -liberty $lib {*}$dont_use

@@ -2,8 +2,10 @@
 * (spice/stailgm_cell.spice). Leaf cells are xschem (build/xschem/*.spice), the sequencer the Yosys cell netlist
 * (build/seq/stailgm_wake.spice) on sky130_fd_sc_hd. The bias block's seven unused outputs have their drains on VSS.
 .subckt stailgm VDD VDD_LOGIC VSS XP XN YP YN EN CLK OUTP OUTN READY
-xseq CLK EN READY SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B VDD_LOGIC VSS stailgm_wake
-xbias VDD VSS SLEEP SLEEP_B FAST FAST_B IB VSS VSS VSS VSS VSS VSS VSS IBF VSS VSS VSS VSS VSS VSS VSS IBY VSS VSS VSS VSS VSS VSS VSS stailgm_bias
+* VDD_OK tied high until the supply monitor is in (the sequencer restarts the wake while it is low)
+xseq CLK EN VDD_LOGIC READY SLEEP SLEEP_B PWR PWR_B FASTC FASTC_B FAST FAST_B CLAMP CLAMP_B VDD_LOGIC VSS stailgm_wake
+* the bias block's fast copy on FASTC, from EN; the cells' slices on FAST, from PWR
+xbias VDD VSS SLEEP SLEEP_B FASTC FASTC_B IB VSS VSS VSS VSS VSS VSS VSS IBF VSS VSS VSS VSS VSS VSS VSS IBY VSS VSS VSS VSS VSS VSS VSS stailgm_bias
 xcell VDD VSS XP XN YP YN IB IBF IBY SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B OUTP OUTN stailgm_cell_closed
 xwires_top IB IBF IBY SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B VSS stailgm_wires_top
 .ends stailgm
@@ -11,8 +13,10 @@ xwires_top IB IBF IBY SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B VSS stailgm_wires_
 * The same with the cell's output mirror loops open at its gate lines (GPF/GNF the follower outputs, GPM/GNM the
 * mirror gates), so the stability bench can break the loops where stailgm_cell_closed joins them.
 .subckt stailgm_core VDD VDD_LOGIC VSS XP XN YP YN EN CLK OUTP OUTN READY GPF GPM GNF GNM
-xseq CLK EN READY SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B VDD_LOGIC VSS stailgm_wake
-xbias VDD VSS SLEEP SLEEP_B FAST FAST_B IB VSS VSS VSS VSS VSS VSS VSS IBF VSS VSS VSS VSS VSS VSS VSS IBY VSS VSS VSS VSS VSS VSS VSS stailgm_bias
+* VDD_OK tied high until the supply monitor is in (the sequencer restarts the wake while it is low)
+xseq CLK EN VDD_LOGIC READY SLEEP SLEEP_B PWR PWR_B FASTC FASTC_B FAST FAST_B CLAMP CLAMP_B VDD_LOGIC VSS stailgm_wake
+* the bias block's fast copy on FASTC, from EN; the cells' slices on FAST, from PWR
+xbias VDD VSS SLEEP SLEEP_B FASTC FASTC_B IB VSS VSS VSS VSS VSS VSS VSS IBF VSS VSS VSS VSS VSS VSS VSS IBY VSS VSS VSS VSS VSS VSS VSS stailgm_bias
 xcell VDD VSS XP XN YP YN IB IBF IBY SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B OUTP OUTN GPF GPM GNF GNM stailgm_cell
 xwires_top IB IBF IBY SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B VSS stailgm_wires_top
 .ends stailgm_core

@@ -2,15 +2,20 @@
 * cell's outputs on its own ports (the taps); stailgm_column joins them on the two buses, as estimated wire.
 .subckt stailgm_column_cells VDD VDD_LOGIC VSS X1P X1N Y1P Y1N X2P X2N Y2P Y2N X3P X3N Y3P Y3N X4P X4N Y4P Y4N X5P X5N Y5P Y5N X6P X6N Y6P Y6N X7P X7N Y7P Y7N X8P X8N Y8P Y8N
 + EN CLK OUTP1 OUTN1 OUTP2 OUTN2 OUTP3 OUTN3 OUTP4 OUTN4 OUTP5 OUTN5 OUTP6 OUTN6 OUTP7 OUTN7 OUTP8 OUTN8 READY
-xseq CLK EN READY SLEEP0 SLEEP_B0 FAST0 FAST_B0 CLAMP0 CLAMP_B0 VDD_LOGIC VSS stailgm_wake
+* VDD_OK tied high until the supply monitor is in (the sequencer restarts the wake while it is low)
+xseq CLK EN VDD_LOGIC READY SLEEP0 SLEEP_B0 PWR0 PWR_B0 FASTC FASTC_B FAST0 FAST_B0 CLAMP0 CLAMP_B0 VDD_LOGIC VSS stailgm_wake
 * kit buffers carry the wake lines from the sequencer to the eight cells (8 header gates of about 0.3 pF on SLEEP)
 xbuf_sleep SLEEP0 VSS VSS VDD_LOGIC VDD_LOGIC SLEEP sky130_fd_sc_hd__buf_8
 xbuf_sleep_b SLEEP_B0 VSS VSS VDD_LOGIC VDD_LOGIC SLEEP_B sky130_fd_sc_hd__buf_8
+xbuf_pwr PWR0 VSS VSS VDD_LOGIC VDD_LOGIC PWR sky130_fd_sc_hd__buf_8
+xbuf_pwr_b PWR_B0 VSS VSS VDD_LOGIC VDD_LOGIC PWR_B sky130_fd_sc_hd__buf_8
 xbuf_fast FAST0 VSS VSS VDD_LOGIC VDD_LOGIC FAST sky130_fd_sc_hd__buf_8
 xbuf_fast_b FAST_B0 VSS VSS VDD_LOGIC VDD_LOGIC FAST_B sky130_fd_sc_hd__buf_8
 xbuf_clamp CLAMP0 VSS VSS VDD_LOGIC VDD_LOGIC CLAMP sky130_fd_sc_hd__buf_8
 xbuf_clamp_b CLAMP_B0 VSS VSS VDD_LOGIC VDD_LOGIC CLAMP_B sky130_fd_sc_hd__buf_8
-xbias VDD VSS SLEEP SLEEP_B FAST FAST_B IB1 IB2 IB3 IB4 IB5 IB6 IB7 IB8 IBF1 IBF2 IBF3 IBF4 IBF5 IBF6 IBF7 IBF8 IBY1 IBY2 IBY3 IBY4 IBY5 IBY6 IBY7 IBY8 stailgm_bias
+* the bias block's fast copy on FASTC, from EN (the bias block sits beside the sequencer: no buffer); the cells'
+* slices on FAST, from PWR
+xbias VDD VSS SLEEP SLEEP_B FASTC FASTC_B IB1 IB2 IB3 IB4 IB5 IB6 IB7 IB8 IBF1 IBF2 IBF3 IBF4 IBF5 IBF6 IBF7 IBF8 IBY1 IBY2 IBY3 IBY4 IBY5 IBY6 IBY7 IBY8 stailgm_bias
 xcell1 VDD VSS X1P X1N Y1P Y1N IB1 IBF1 IBY1 SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B OUTP1 OUTN1 stailgm_cell_closed
 xcell2 VDD VSS X2P X2N Y2P Y2N IB2 IBF2 IBY2 SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B OUTP2 OUTN2 stailgm_cell_closed
 xcell3 VDD VSS X3P X3N Y3P Y3N IB3 IBF3 IBY3 SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B OUTP3 OUTN3 stailgm_cell_closed

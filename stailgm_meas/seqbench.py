@@ -23,7 +23,7 @@ OUT_TOL = 0.01               # product within 1% FS while READY is high; differe
 # 2 ns drop mid-count, and one on an edge; each held past READY, then asleep.
 WAKES = ((305e-9, 700e-9), (909.5e-9, 1260e-9), (1315e-9, 1400e-9), (1402e-9, 1800e-9), (1950e-9, 2330e-9))
 STOP = 2500e-9
-COLUMNS = ("time", "clock", "enable", "ready_out", "sleep_out", "fast_out", "clamp_out", "out")
+COLUMNS = ("time", "clock", "enable", "ready_out", "sleep_out", "pwr_out", "fastc_out", "fast_out", "clamp_out", "out")
 
 
 def en_pwl(wakes, level, edge=0.5e-9):
@@ -45,7 +45,7 @@ def crossings(t, v, level, rising=True):
     return t[where] + (level - v[where]) * (t[where + 1] - t[where]) / (v[where + 1] - v[where])
 
 
-def check_run(data, vlogic, fs_on, release_edge, ready_lag, wakes=WAKES):
+def check_run(data, vlogic, fs_on, release_edge, ready_edge, wakes=WAKES):
     """Failed checks of a run (list of strings); data holds COLUMNS."""
     for name in COLUMNS:
         if name not in data:
@@ -80,7 +80,7 @@ def check_run(data, vlogic, fs_on, release_edge, ready_lag, wakes=WAKES):
         edges = clock_rises[(clock_rises > rise) & (clock_rises < fall)]
         released = releases[(releases > rise) & (releases < fall)]
         ready = readies[(readies > rise) & (readies < fall)]
-        full = edges.size >= release_edge + ready_lag + 1
+        full = edges.size >= ready_edge + 1
         if not full:  # EN dropped mid-count: nothing may happen
             if released.size or ready.size:
                 failures.append(f"{where}: released or READY within {edges.size} edges")
@@ -93,15 +93,18 @@ def check_run(data, vlogic, fs_on, release_edge, ready_lag, wakes=WAKES):
         meets = np.min(np.abs(clock_rises - rise)) < MEETS_EDGE
         if not (release_at == release_edge or (meets and release_at == release_edge + 1)):
             failures.append(f"{where}: clamp released on edge {release_at}, expected {release_edge}")
-        if ready_at != release_at + ready_lag or ready_at > MAX_READY_EDGE:
+        if ready_at - release_at != ready_edge - release_edge or ready_at > MAX_READY_EDGE:
             failures.append(f"{where}: READY on edge {ready_at}, release on edge {release_at}")
         counting = np.linspace(rise + SETTLE, released[0] - SETTLE, 20)
-        if not (np.all(~level("sleep_out", counting)) and np.all(level("fast_out", counting))
-                and np.all(level("clamp_out", counting)) and np.all(~level("ready_out", counting))):
-            failures.append(f"{where}: outputs while counting not SLEEP low, FAST high, CLAMP high, READY low")
+        if not (np.all(~level("sleep_out", counting)) and np.all(level("clamp_out", counting))
+                and np.all(~level("ready_out", counting))):
+            failures.append(f"{where}: outputs while counting not SLEEP low, CLAMP high, READY low")
+        if not level("fastc_out", rise + SETTLE):
+            failures.append(f"{where}: the bias block's fast copy (FASTC) not on at the wake's start")
         awake = t[(t > ready[0]) & (t < fall)]
-        if awake.size == 0 or np.any(level("fast_out", awake)) or np.any(level("clamp_out", awake)):
-            failures.append(f"{where}: FAST or CLAMP high while READY is up")
+        if (awake.size == 0 or np.any(level("fast_out", awake)) or np.any(level("fastc_out", awake))
+                or np.any(level("clamp_out", awake)) or np.any(~level("pwr_out", awake))):
+            failures.append(f"{where}: FAST, FASTC or CLAMP high, or PWR low, while READY is up")
         error = np.max(np.abs(value("out", awake) - fs_on)) / abs(fs_on) if awake.size else np.inf
         if error > OUT_TOL:
             failures.append(f"{where}: output {error * 100:.2f}% FS off the on-state product while READY is up")
@@ -112,20 +115,21 @@ def check_run(data, vlogic, fs_on, release_edge, ready_lag, wakes=WAKES):
             continue
         asleep = t[(t > start + SETTLE) & (t < end)]
         if not (np.all(level("sleep_out", asleep)) and np.all(~level("fast_out", asleep))
+                and np.all(~level("fastc_out", asleep)) and np.all(~level("pwr_out", asleep))
                 and np.all(level("clamp_out", asleep)) and np.all(~level("ready_out", asleep))):
-            failures.append(f"{where}: outputs not SLEEP high, FAST low, CLAMP high, READY low")
+            failures.append(f"{where}: outputs not SLEEP high, PWR, FASTC and FAST low, CLAMP high, READY low")
         if np.max(np.abs(value("out", asleep))) > OUT_TOL * abs(fs_on):
             failures.append(f"{where}: output difference above 1% FS")
     return failures
 
 
 def read_params(path):
-    """RELEASE_EDGE and READY_LAG from build/seq/seq_params.txt."""
+    """RELEASE_EDGE and READY_EDGE from build/seq/seq_params.txt."""
     try:
         fields = dict(item.split("=") for item in Path(path).read_text().split())
-        return int(fields["RELEASE_EDGE"]), int(fields["READY_LAG"])
+        return int(fields["RELEASE_EDGE"]), int(fields["READY_EDGE"])
     except (OSError, ValueError, KeyError) as err:
-        raise MeasurementError(f"{path}: no RELEASE_EDGE and READY_LAG ({err})") from None
+        raise MeasurementError(f"{path}: no RELEASE_EDGE and READY_EDGE ({err})") from None
 
 
 def main():
@@ -140,7 +144,7 @@ def main():
         vlogic = float(os.environ.get("SIGNOFF_VDD_LOGIC", "nan"))
         if not np.isfinite(vlogic) or vlogic <= 0:
             raise MeasurementError("SIGNOFF_VDD_LOGIC is not set")
-        release_edge, ready_lag = read_params(root / "build" / "seq" / "seq_params.txt")
+        release_edge, ready_edge = read_params(root / "build" / "seq" / "seq_params.txt")
         (folder / ".spiceinit").write_text("set ng_nomodcheck\nset ngbehavior=hsa\nset num_threads=1\n")
         wake = dict(model.wake_law(folder, root), vlogic_th=vlogic / 2)
         card = model.characterise(folder, root, wake)
@@ -155,7 +159,7 @@ def main():
             "DIR": folder, "ROOT": root, "OSDI": osdi, "VVP": vvp_local.name, "VTH": f"{vlogic / 2:.4f}",
             "VLOGIC": f"{vlogic:.4f}", "EN_PWL": en_pwl(WAKES, vlogic), "TSTOP": f"{STOP * 1e9:.0f}n"})
         data = read_wrdata(folder / "seq_bench.txt", COLUMNS)
-        failures = check_run(data, vlogic, fs_on, release_edge, ready_lag)
+        failures = check_run(data, vlogic, fs_on, release_edge, ready_edge)
     except MeasurementError as err:
         print(f"stailgm_meas.seqbench: error: {err}", file=sys.stderr)
         return 1

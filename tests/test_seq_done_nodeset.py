@@ -7,7 +7,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests/cases/seq_done_nodeset"
-FLOPS = ("xrelease_flop", "xg_ready_lag_flop", "xready_flop")
+FLOPS = ("xpwr_flop", "xfastc_end_flop", "xfast_end_flop", "xrelease_flop", "xready_flop")
 
 
 def generate(*extra):
@@ -31,8 +31,9 @@ def test_flop_nodes_checked_and_written():
         assert len(inner) == len(done_nodes()) == 11, flop
     assert not any("#" in name for name in names)
     assert "xdut.xseq.xg_count_0_flop.a_1108_47" not in names  # the counter's state does not matter
-    assert {"xdut.xseq.release_q", "xdut.xseq.ready_q", "xdut.xseq.release_d",
-            "xdut.clamp_b", "xdut.fast_b"} <= set(names)
+    assert {"xdut.xseq.pwr_q", "xdut.xseq.ready_q", "xdut.xseq.release_d", "xdut.xseq.pwr_d",
+            "xdut.clamp_b", "xdut.fast_b", "xdut.fastc_b", "xdut.pwr"} <= set(names)
+    assert re.search(r"v\(xdut\.pwr\)=\{vdd_logic\}", run.stdout) and "v(xdut.pwr_b)=0" in run.stdout
 
 
 def test_high_follows_the_logic_supply():
@@ -58,19 +59,15 @@ def test_macro_netlists_have_the_flop_nodes():
         assert not missing, f"{path} lacks {missing}"
 
 
-def test_lag_flop_found_by_its_net_whatever_synthesis_names_it():
-    # FAST_LAG = 1: the READY-lag flop's net also drives FAST, and synthesis may name it fast_end
-    run = subprocess.run([sys.executable, str(ROOT / "seq/done_nodeset.py"), str(CASE / "wake_fast_lag.spice"),
-                          "--prefix", "xdut.xseq"], capture_output=True, text=True)
-    assert run.returncode == 0, run.stderr
-    names = re.findall(r"v\(([^)=]+)\)=", run.stdout)
-    for flop in FLOPS:
-        assert len([name for name in names if name.startswith(f"xdut.xseq.{flop}.")]) == 11, flop
-    assert "xdut.xseq.fast_end" in names and "xdut.xseq.ready_d1" not in names
-
-
-def test_ready_flop_off_the_chain_fails():
-    run = subprocess.run([sys.executable, str(ROOT / "seq/done_nodeset.py"), str(CASE / "wake_broken_chain.spice"),
+def test_a_missing_event_flop_fails():
+    run = subprocess.run([sys.executable, str(ROOT / "seq/done_nodeset.py"), str(CASE / "wake_missing_event.spice"),
                           "--prefix", "xdut.xseq"], capture_output=True, text=True)
     assert run.returncode != 0
-    assert "neither release_q nor one flop on release_q" in run.stderr
+    assert "expected one dfrtp driving pwr_q, found 0" in run.stderr
+
+
+def test_two_drivers_of_an_event_net_fail():
+    run = subprocess.run([sys.executable, str(ROOT / "seq/done_nodeset.py"), str(CASE / "wake_two_ready.spice"),
+                          "--prefix", "xdut.xseq"], capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "expected one dfrtp driving ready_q, found 2" in run.stderr

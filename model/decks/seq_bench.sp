@@ -12,14 +12,18 @@ Cen en 0 5f
 Vclk clk_s 0 pulse(0 {vdd_logic} 10n 0.5n 0.5n 9.5n 20n)
 Rclk clk_s clk 1k
 Cclk clk 0 5f
-* the RTL: inputs CLK EN, outputs READY SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B in port order
-alogic_in [clk en] [clk_d en_d] logic_in
+* VDD_OK: the supply monitor's output, high (VDD is steady in this bench)
+Vvdd_ok vdd_ok 0 {vdd_logic}
+* the RTL: inputs CLK EN VDD_OK, outputs READY SLEEP SLEEP_B PWR PWR_B FASTC FASTC_B FAST FAST_B CLAMP CLAMP_B in
+* port order
+alogic_in [clk en vdd_ok] [clk_d en_d vdd_ok_d] logic_in
 .model logic_in adc_bridge in_low=@VTH@ in_high=@VTH@
-asequencer [clk_d en_d] [ready_d sleep_d sleep_b_d fast_d fast_b_d clamp_d clamp_b_d] sequencer
+asequencer [clk_d en_d vdd_ok_d] [ready_d sleep_d sleep_b_d pwr_d pwr_b_d fastc_d fastc_b_d fast_d fast_b_d clamp_d clamp_b_d] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["@VVP@"]
-alogic_out [ready_d sleep_d fast_d clamp_d] [ready sleep fast clamp] logic_out
+alogic_out [ready_d sleep_d pwr_d fastc_d fast_d clamp_d] [ready sleep pwr fastc fast clamp] logic_out
 .model logic_out dac_bridge out_low=0 out_high=@VLOGIC@ t_rise=0.3n t_fall=0.3n
-Nmodel xp xn yp yn outp outn sleep fast clamp stailgm_card
+* the model's fast-settle input is the bias block's fast copy (FASTC), which sets the bias's settling
+Nmodel xp xn yp yn outp outn sleep fastc clamp stailgm_card
 .control
 pre_osdi @OSDI@
 set num_threads=1
@@ -30,9 +34,11 @@ let clock = v(clk)
 let enable = v(en)
 let ready_out = v(ready)
 let sleep_out = v(sleep)
+let pwr_out = v(pwr)
+let fastc_out = v(fastc)
 let fast_out = v(fast)
 let clamp_out = v(clamp)
 let out = i(vmp) - i(vmn)
-wrdata seq_bench.txt clock enable ready_out sleep_out fast_out clamp_out out
+wrdata seq_bench.txt clock enable ready_out sleep_out pwr_out fastc_out fast_out clamp_out out
 .endc
 .end

@@ -1,18 +1,18 @@
 # Constraints of the wake sequencer: 50 MHz CLK, 0.5 ns bench edges, the analog loads, 5 % derate.
 create_clock -name clk -period 20.0 [get_ports CLK]
 set_clock_uncertainty 0.1 [get_clocks clk]
-set_input_transition 0.5 [get_ports {CLK EN}]
+set_input_transition 0.5 [get_ports {CLK EN VDD_OK}]
 
-# EN is asynchronous: it resets every register, gates the clock and drives SLEEP; the synchroniser's
-# first register is the one that resolves its release, so no path from EN is timed.
-set_false_path -from [get_ports EN]
+# EN and VDD_OK are asynchronous: with them every register resets, the clock is gated and SLEEP driven; the
+# synchroniser's first register is the one that resolves their release, so no path from them is timed.
+set_false_path -from [get_ports {EN VDD_OK}]
 
-# READY is read by the tile on CLK; FAST and CLAMP are READY's copies for the analog switches.
-set_output_delay 4.0 -clock clk [get_ports {READY FAST FAST_B CLAMP CLAMP_B}]
+# READY is read by the tile on CLK; PWR, FASTC, FAST and CLAMP drive the analog switches and level shifters.
+set_output_delay 4.0 -clock clk [get_ports {READY PWR PWR_B FASTC FASTC_B FAST FAST_B CLAMP CLAMP_B}]
 
 set_load 0.300 [get_ports SLEEP]
 set_load 0.010 [get_ports SLEEP_B]
-set_load 0.020 [get_ports {FAST FAST_B}]
+set_load 0.020 [get_ports {PWR PWR_B FASTC FASTC_B FAST FAST_B}]
 set_load 0.030 [get_ports {CLAMP CLAMP_B}]
 set_load 0.005 [get_ports READY]
 

@@ -1,23 +1,28 @@
 // Self-checking bench of stailgm_wake: EN rising at several phases of CLK, EN falling mid-count (clock
-// running and stopped), short EN drops and re-enables; checks the release, FAST's end and READY edge counts,
-// SLEEP, FAST and CLAMP.
+// running and stopped), short EN drops and re-enables, VDD_OK low mid-count; checks the edge of every event
+// (PWR, FASTC's and FAST's ends, the release, READY) and the levels of every output.
 `timescale 1ns / 1ps
 
 module tb_wake;
+    parameter int PWR_EDGE = 4;
+    parameter int FASTC_END = 15;
+    parameter int FAST_END = 15;
     parameter int RELEASE_EDGE = 14;
-    parameter int FAST_LAG = 1;
-    parameter int READY_LAG = 2;
-    localparam int READY_EDGE = RELEASE_EDGE + READY_LAG;
+    parameter int READY_EDGE = 16;
     localparam real CLK_PERIOD = 20.0;  // 50 MHz: rising edges at 10, 30, 50 ... ns
     localparam real SETTLE = 2.0;       // kit models: 1 ns clock-to-Q and reset-to-Q
-    localparam int MID_COUNT = RELEASE_EDGE / 2;  // edges before an EN drop "mid-count"
+    localparam int MID_COUNT = PWR_EDGE + 2;  // edges before an EN drop "mid-count": PWR and FAST already up
 
     logic clk_free = 1'b0;
     logic clk_run = 1'b1;
     logic clk_hold = 1'b0;
     logic clk;
     logic en;  // x until the supply is valid, then low (port condition)
-    wire ready, sleep, sleep_b, fast, fast_b, clamp, clamp_b;
+    logic vdd_ok = 1'b1;
+    logic awake;
+    wire ready, sleep, sleep_b, pwr, pwr_b, fastc, fastc_b, fast, fast_b, clamp, clamp_b;
+
+    assign awake = en & vdd_ok;
 
     always #(CLK_PERIOD / 2) clk_free = ~clk_free;
     assign clk = clk_run ? clk_free : clk_hold;
@@ -25,10 +30,12 @@ module tb_wake;
 `ifdef NETLIST
     stailgm_wake dut (
 `else
-    stailgm_wake #(.RELEASE_EDGE(RELEASE_EDGE), .FAST_LAG(FAST_LAG), .READY_LAG(READY_LAG)) dut (
+    stailgm_wake #(.PWR_EDGE(PWR_EDGE), .FASTC_END(FASTC_END), .FAST_END(FAST_END), .RELEASE_EDGE(RELEASE_EDGE),
+                   .READY_EDGE(READY_EDGE)) dut (
 `endif
-        .CLK(clk), .EN(en), .READY(ready), .SLEEP(sleep), .SLEEP_B(sleep_b),
-        .FAST(fast), .FAST_B(fast_b), .CLAMP(clamp), .CLAMP_B(clamp_b)
+        .CLK(clk), .EN(en), .VDD_OK(vdd_ok), .READY(ready), .SLEEP(sleep), .SLEEP_B(sleep_b), .PWR(pwr),
+        .PWR_B(pwr_b), .FASTC(fastc), .FASTC_B(fastc_b), .FAST(fast), .FAST_B(fast_b), .CLAMP(clamp),
+        .CLAMP_B(clamp_b)
     );
 
     int failures = 0;
@@ -41,26 +48,34 @@ module tb_wake;
     endtask
 
     function automatic string levels();
-        return $sformatf("EN=%b READY=%b SLEEP=%b SLEEP_B=%b FAST=%b FAST_B=%b CLAMP=%b CLAMP_B=%b",
-                         en, ready, sleep, sleep_b, fast, fast_b, clamp, clamp_b);
+        return $sformatf({"EN=%b VDD_OK=%b READY=%b SLEEP=%b SLEEP_B=%b PWR=%b PWR_B=%b FASTC=%b FASTC_B=%b ",
+                          "FAST=%b FAST_B=%b CLAMP=%b CLAMP_B=%b"}, en, vdd_ok, ready, sleep, sleep_b, pwr, pwr_b,
+                         fastc, fastc_b, fast, fast_b, clamp, clamp_b);
     endfunction
 
-    // Edge bookkeeping, restarted at each rising EN edge. Edge 1 is the first rising CLK edge after EN.
-    int  clk_edges;        // rising CLK edges since EN rose
+    // Edge bookkeeping, restarted at each rise of the wake request (EN and VDD_OK). Edge 1 is the first rising CLK
+    // edge after it.
+    int  clk_edges;        // rising CLK edges since the request rose
     int  gated_edges;      // rising edges of the gated clock since EN rose
     int  ready_edge;       // clk_edges when READY rose, -1 if it has not
     int  ready_rises;
     int  release_edge;     // clk_edges when CLAMP fell (clamp released), -1 if it has not
     int  release_falls;
-    int  fast_edge;        // clk_edges when FAST fell with EN high, -1 if it has not
+    int  fast_edge;        // clk_edges when FAST fell while awake, -1 if it has not
     int  fast_falls;
+    int  pwr_edge;         // clk_edges when PWR rose, -1 if it has not
+    int  pwr_rises;
+    int  fast_rise_edge;   // clk_edges when FAST rose
+    int  fast_rises;
+    int  fastc_edge;       // clk_edges when FASTC fell while awake
+    int  fastc_falls;
     int  gated_edges_asleep;
     int  gated_edges_after_ready;
     real en_changed_at = 0.0;
 
-    always @(en) en_changed_at = $realtime;
+    always @(awake) en_changed_at = $realtime;
 
-    always @(posedge en) begin
+    always @(posedge awake) begin
         clk_edges = 0;
         gated_edges = 0;
         ready_edge = -1;
@@ -69,66 +84,98 @@ module tb_wake;
         release_falls = 0;
         fast_edge = -1;
         fast_falls = 0;
+        pwr_edge = -1;
+        pwr_rises = 0;
+        fast_rise_edge = -1;
+        fast_rises = 0;
+        fastc_edge = -1;
+        fastc_falls = 0;
         gated_edges_after_ready = 0;
     end
 
-    always @(posedge clk) if (en) clk_edges++;
+    always @(posedge clk) if (awake) clk_edges++;
 
     always @(posedge dut.gated_clk) begin
-        if (!en && $realtime - en_changed_at >= SETTLE) gated_edges_asleep++;
-        if (en && ready === 1'b1) gated_edges_after_ready++;
-        if (en) gated_edges++;
+        if (!awake && $realtime - en_changed_at >= SETTLE) gated_edges_asleep++;
+        if (awake && ready === 1'b1) gated_edges_after_ready++;
+        if (awake) gated_edges++;
     end
 
     always @(posedge ready) begin
         ready_rises++;
         ready_edge = clk_edges;
-        check(en === 1'b1, "READY rose while EN is low");
+        check(awake === 1'b1, "READY rose while asleep");
     end
 
-    always @(negedge ready) check(en === 1'b0, "READY fell while EN is high");
+    always @(negedge ready) check(awake === 1'b0, "READY fell while awake");
 
     always @(negedge clamp) begin
         release_falls++;
         release_edge = clk_edges;
-        check(en === 1'b1, "clamp released while EN is low");
+        check(awake === 1'b1, "clamp released while asleep");
     end
 
     always @(negedge fast) begin
-        if (en === 1'b1) begin
+        if (awake === 1'b1) begin
             fast_falls++;
             fast_edge = clk_edges;
+        end
+    end
+
+    always @(posedge fast) begin
+        fast_rises++;
+        fast_rise_edge = clk_edges;
+    end
+
+    always @(posedge pwr) begin
+        pwr_rises++;
+        pwr_edge = clk_edges;
+        check(awake === 1'b1, "PWR rose while asleep");
+    end
+
+    always @(negedge fastc) begin
+        if (awake === 1'b1) begin
+            fastc_falls++;
+            fastc_edge = clk_edges;
         end
     end
 
     // Output relations, sampled mid-cycle once EN has settled.
     always @(negedge clk_free) begin
         if ($realtime - en_changed_at >= SETTLE) begin
-            check(sleep === !en && sleep_b === en, {"SLEEP follows !EN: ", levels()});
+            check(sleep === !awake && sleep_b === awake, {"SLEEP follows !(EN & VDD_OK): ", levels()});
+            check(pwr_b === !pwr, {"PWR_B = !PWR: ", levels()});
+            check(fastc_b === !fastc, {"FASTC_B = !FASTC: ", levels()});
             check(fast_b === !fast, {"FAST_B = !FAST: ", levels()});
-            check(!fast || en, {"FAST only while EN is high: ", levels()});
-            check(!(en && clamp) || fast, {"FAST on while the clamp holds: ", levels()});
-            check(!ready || !fast, {"FAST off once READY: ", levels()});
+            check(!pwr || awake, {"PWR only while awake: ", levels()});
+            check(!fast || pwr, {"FAST only with the main header on: ", levels()});
+            check(!fastc || awake, {"FASTC only while awake: ", levels()});
+            check(!ready || (!fast && !fastc), {"FAST and FASTC off once READY: ", levels()});
             check(clamp_b === !clamp, {"CLAMP_B = !CLAMP: ", levels()});
             check(!ready || !clamp, {"READY only with the clamp released: ", levels()});
-            check(en || ready === 1'b0, {"READY low while asleep: ", levels()});
+            check(!ready || pwr, {"READY only with the main header on: ", levels()});
+            check(awake || ready === 1'b0, {"READY low while asleep: ", levels()});
         end
     end
 
     task automatic check_asleep(input string where);
         #(SETTLE);
-        check(ready === 0 && sleep === 1 && sleep_b === 0 && fast === 0 && fast_b === 1 &&
-              clamp === 1 && clamp_b === 0, {where, ": outputs asleep: ", levels()});
+        check(ready === 0 && sleep === 1 && sleep_b === 0 && pwr === 0 && pwr_b === 1 && fastc === 0 &&
+              fastc_b === 1 && fast === 0 && fast_b === 1 && clamp === 1 && clamp_b === 0,
+              {where, ": outputs asleep: ", levels()});
     endtask
 
+    // just after the request: the trickle header and the bias block's fast copy on, nothing else yet
     task automatic check_counting(input string where);
-        check(ready === 0 && sleep === 0 && sleep_b === 1 && fast === 1 && fast_b === 0 &&
-              clamp === 1 && clamp_b === 0, {where, ": outputs counting: ", levels()});
+        check(ready === 0 && sleep === 0 && sleep_b === 1 && pwr === 0 && pwr_b === 1 && fastc === 1 &&
+              fastc_b === 0 && fast === 0 && fast_b === 1 && clamp === 1 && clamp_b === 0,
+              {where, ": outputs counting: ", levels()});
     endtask
 
     task automatic check_awake(input string where);
-        check(ready === 1 && sleep === 0 && sleep_b === 1 && fast === 0 && fast_b === 1 &&
-              clamp === 0 && clamp_b === 1, {where, ": outputs ready: ", levels()});
+        check(ready === 1 && sleep === 0 && sleep_b === 1 && pwr === 1 && pwr_b === 0 && fastc === 0 &&
+              fastc_b === 1 && fast === 0 && fast_b === 1 && clamp === 0 && clamp_b === 1,
+              {where, ": outputs ready: ", levels()});
     endtask
 
     // EN low for three periods, then EN rises `en_ahead` ns before a rising CLK edge.
@@ -139,8 +186,7 @@ module tb_wake;
         #(CLK_PERIOD - en_ahead) en = 1'b1;
     endtask
 
-    // Full wake: clamp released on edge RELEASE_EDGE and READY on edge READY_EDGE (each one later when EN
-    // meets the edge), then held.
+    // Full wake: every event on its edge (each one later when EN meets the edge), then held.
     task automatic full_wake(input real en_ahead, input bit may_add_one);
         string name = $sformatf("EN %0.2f ns before an edge", en_ahead);
         sleep_then_wake(en_ahead);
@@ -151,11 +197,21 @@ module tb_wake;
         check(release_falls == 1, $sformatf("%s: CLAMP fell %0d times", name, release_falls));
         check(release_edge == RELEASE_EDGE || (may_add_one && release_edge == RELEASE_EDGE + 1),
               $sformatf("%s: clamp released on edge %0d, expected %0d", name, release_edge, RELEASE_EDGE));
-        check(fast_falls == 1 && fast_edge == release_edge + FAST_LAG,
+        check(pwr_rises == 1 && pwr_edge == PWR_EDGE + (release_edge - RELEASE_EDGE),
+              $sformatf("%s: PWR rose %0d times, on edge %0d, expected %0d", name, pwr_rises, pwr_edge,
+                        PWR_EDGE + (release_edge - RELEASE_EDGE)));
+        check(fast_rises == 1 && fast_rise_edge == pwr_edge,
+              $sformatf("%s: FAST rose %0d times, on edge %0d, expected PWR's %0d", name, fast_rises,
+                        fast_rise_edge, pwr_edge));
+        check(fast_falls == 1 && fast_edge == FAST_END + (release_edge - RELEASE_EDGE),
               $sformatf("%s: FAST fell %0d times, on edge %0d, expected %0d", name, fast_falls, fast_edge,
-                        release_edge + FAST_LAG));
-        check(ready_edge == release_edge + READY_LAG,
-              $sformatf("%s: READY on edge %0d, expected %0d", name, ready_edge, release_edge + READY_LAG));
+                        FAST_END + (release_edge - RELEASE_EDGE)));
+        check(fastc_falls == 1 && fastc_edge == FASTC_END + (release_edge - RELEASE_EDGE),
+              $sformatf("%s: FASTC fell %0d times, on edge %0d, expected %0d", name, fastc_falls, fastc_edge,
+                        FASTC_END + (release_edge - RELEASE_EDGE)));
+        check(ready_edge == READY_EDGE + (release_edge - RELEASE_EDGE),
+              $sformatf("%s: READY on edge %0d, expected %0d", name, ready_edge,
+                        READY_EDGE + (release_edge - RELEASE_EDGE)));
         check(gated_edges_after_ready == 0,
               $sformatf("%s: %0d gated clock edges after READY", name, gated_edges_after_ready));
         check_awake(name);
@@ -211,6 +267,20 @@ module tb_wake;
         check(ready_edge == READY_EDGE,
               $sformatf("2 ns EN drop when ready: READY on edge %0d after EN, expected %0d",
                         ready_edge, READY_EDGE));
+
+        // VDD_OK low mid-count with EN high: asleep at once, then a full count once VDD is back.
+        sleep_then_wake(5.0);
+        repeat (MID_COUNT) @(posedge clk_free);
+        #(3.0) vdd_ok = 1'b0;
+        check_asleep("VDD_OK low mid-count");
+        check(ready_rises == 0, "VDD_OK low mid-count: READY rose");
+        repeat (3) @(posedge clk_free);
+        #(CLK_PERIOD - 5.0) vdd_ok = 1'b1;
+        #(SETTLE) check_counting("VDD_OK back");
+        repeat (READY_EDGE + 4) @(posedge clk_free);
+        check(ready_edge == READY_EDGE,
+              $sformatf("VDD_OK back: READY on edge %0d after it, expected %0d", ready_edge, READY_EDGE));
+        check_awake("VDD_OK back");
 
         // Asleep with CLK running: no flop sees a clock edge.
         en = 1'b0;
