@@ -114,6 +114,26 @@ Ccoln coln 0 30f
 * READY into the tile's logic: route and gate input, estimated
 Cready ready 0 20f
 
+* ON1..ON8: each cell's static on input from the tile's logic (VDD_LOGIC's levels) through 1 kOhm; cell_on_k = 0 puts
+* cell k to sleep while the column wakes (all on unless a deck says otherwise)
+.param cell_on_1=1 cell_on_2=1 cell_on_3=1 cell_on_4=1 cell_on_5=1 cell_on_6=1 cell_on_7=1 cell_on_8=1
+Von1 on1s 0 pwl(0 {vdd_logic*supply_from*cell_on_1} {supply_ramp} {vdd_logic*cell_on_1})
+Ron1 on1s on1 1k
+Von2 on2s 0 pwl(0 {vdd_logic*supply_from*cell_on_2} {supply_ramp} {vdd_logic*cell_on_2})
+Ron2 on2s on2 1k
+Von3 on3s 0 pwl(0 {vdd_logic*supply_from*cell_on_3} {supply_ramp} {vdd_logic*cell_on_3})
+Ron3 on3s on3 1k
+Von4 on4s 0 pwl(0 {vdd_logic*supply_from*cell_on_4} {supply_ramp} {vdd_logic*cell_on_4})
+Ron4 on4s on4 1k
+Von5 on5s 0 pwl(0 {vdd_logic*supply_from*cell_on_5} {supply_ramp} {vdd_logic*cell_on_5})
+Ron5 on5s on5 1k
+Von6 on6s 0 pwl(0 {vdd_logic*supply_from*cell_on_6} {supply_ramp} {vdd_logic*cell_on_6})
+Ron6 on6s on6 1k
+Von7 on7s 0 pwl(0 {vdd_logic*supply_from*cell_on_7} {supply_ramp} {vdd_logic*cell_on_7})
+Ron7 on7s on7 1k
+Von8 on8s 0 pwl(0 {vdd_logic*supply_from*cell_on_8} {supply_ramp} {vdd_logic*cell_on_8})
+Ron8 on8s on8 1k
+
 * The column's instance, each cell's taps on its own pair of nodes
 xdut vdd vddl 0 x1p x1n y1p y1n x2p x2n y2p y2n x3p x3n y3p y3n x4p x4n y4p y4n x5p x5n y5p y5n x6p x6n y6p y6n x7p x7n y7p y7n x8p x8n y8p y8n
-+ en clk outp1 outn1 outp2 outn2 outp3 outn3 outp4 outn4 outp5 outn5 outp6 outn6 outp7 outn7 outp8 outn8 ready stailgm_column_cells
++ on1 on2 on3 on4 on5 on6 on7 on8 en clk outp1 outn1 outp2 outn2 outp3 outn3 outp4 outn4 outp5 outn5 outp6 outn6 outp7 outn7 outp8 outn8 ready stailgm_column_cells

@@ -47,7 +47,7 @@ Ren en_s en 1k
 Vclk clk_s 0 0
 Rclk clk_s clk 1k
 xdut vdd vddl 0 x1p x1n y1p y1n x2p x2n y2p y2n x3p x3n y3p y3n x4p x4n y4p y4n x5p x5n y5p y5n x6p x6n y6p y6n
-+ x7p x7n y7p y7n x8p x8n y8p y8n en clk outp1 outn1 outp2 outn2 outp3 outn3 outp4 outn4 outp5 outn5 outp6 outn6
++ x7p x7n y7p y7n x8p x8n y8p y8n on1 on2 on3 on4 on5 on6 on7 on8 en clk outp1 outn1 outp2 outn2 outp3 outn3 outp4 outn4 outp5 outn5 outp6 outn6
 + outp7 outn7 outp8 outn8 ready gpf1 gpm1 gnf1 gnm1 gpf8 gpm8 gnf8 gnm8 stailgm_column_open
 * nodesets on every follower loop (its input and gate line) from the supply, as benches/column_mirror_nodeset.spice:
 * in HSPICE mode each operating point is solved from scratch, and falls back to gmin without them

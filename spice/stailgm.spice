@@ -6,7 +6,9 @@
 xseq CLK EN VDD_LOGIC READY SLEEP SLEEP_B PWR PWR_B FASTC FASTC_B FAST FAST_B CLAMP CLAMP_B VDD_LOGIC VSS stailgm_wake
 * the bias block's fast copy on FASTC, from EN; the cells' slices on FAST, from PWR
 xbias VDD VSS SLEEP SLEEP_B FASTC FASTC_B IB VSS VSS VSS VSS VSS VSS VSS IBF VSS VSS VSS VSS VSS VSS VSS IBY VSS VSS VSS VSS VSS VSS VSS stailgm_bias
-xcell VDD VSS XP XN YP YN IB IBF IBY SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B OUTP OUTN stailgm_cell_closed
+* the macro's one cell is always on
+xcell VDD VDD_LOGIC VSS XP XN YP YN IB IBF IBY VDD_LOGIC SLEEP SLEEP_B PWR PWR_B FAST FAST_B CLAMP CLAMP_B OUTP OUTN
++ stailgm_cell_closed
 xwires_top IB IBF IBY SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B VSS stailgm_wires_top
 .ends stailgm
 
@@ -17,7 +19,8 @@ xwires_top IB IBF IBY SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B VSS stailgm_wires_
 xseq CLK EN VDD_LOGIC READY SLEEP SLEEP_B PWR PWR_B FASTC FASTC_B FAST FAST_B CLAMP CLAMP_B VDD_LOGIC VSS stailgm_wake
 * the bias block's fast copy on FASTC, from EN; the cells' slices on FAST, from PWR
 xbias VDD VSS SLEEP SLEEP_B FASTC FASTC_B IB VSS VSS VSS VSS VSS VSS VSS IBF VSS VSS VSS VSS VSS VSS VSS IBY VSS VSS VSS VSS VSS VSS VSS stailgm_bias
-xcell VDD VSS XP XN YP YN IB IBF IBY SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B OUTP OUTN GPF GPM GNF GNM stailgm_cell
+xcell VDD VDD_LOGIC VSS XP XN YP YN IB IBF IBY VDD_LOGIC SLEEP SLEEP_B PWR PWR_B FAST FAST_B CLAMP CLAMP_B OUTP OUTN GPF GPM
++ GNF GNM stailgm_cell
 xwires_top IB IBF IBY SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B VSS stailgm_wires_top
 .ends stailgm_core
 

@@ -1,6 +1,9 @@
 * stailgm_cell: one multiplier of its own, for the macro and the column: header, local bias from IB, Y side, ELTP
 * core, output mirrors with their loops open, cascode bias, clamp. stailgm_cell_closed joins the loops.
-.subckt stailgm_cell VDD VSS XP XN YP YN IB IBF IBY SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B OUTP OUTN GPF GPM GNF GNM
+* ON (VDD_LOGIC level, static): high = this cell wakes with the column's wake lines; low = it stays asleep.
+* PWR, PWR_B: the sequencer's main-header command.
+.subckt stailgm_cell VDD VDD_LOGIC VSS XP XN YP YN IB IBF IBY ON SLEEP SLEEP_B PWR PWR_B FAST FAST_B CLAMP CLAMP_B OUTP OUTN GPF GPM
++ GNF GNM
 * power gate: VDD -> VDDA, one a cell
 xhdr VDD VDDA SLEEP stailgm_header
 * VDDA's decoupling: 10 pF (MIM 70 x 70 um, meant to sit over the cell; the cell is not drawn) against the ~3 pF of
@@ -26,8 +29,10 @@ xwells GPF GNF VDDA stailgm_wells_follower
 
 * The cell with each output mirror's follower output joined to its gate line: the loops closed. The macro and the
 * column both use it; the stability bench takes stailgm_cell with the loops open.
-.subckt stailgm_cell_closed VDD VSS XP XN YP YN IB IBF IBY SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B OUTP OUTN
-xc VDD VSS XP XN YP YN IB IBF IBY SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B OUTP OUTN GP GP GN GN stailgm_cell
+.subckt stailgm_cell_closed VDD VDD_LOGIC VSS XP XN YP YN IB IBF IBY ON SLEEP SLEEP_B PWR PWR_B FAST FAST_B CLAMP CLAMP_B OUTP
++ OUTN
+xc VDD VDD_LOGIC VSS XP XN YP YN IB IBF IBY ON SLEEP SLEEP_B PWR PWR_B FAST FAST_B CLAMP CLAMP_B OUTP OUTN GP GP GN GN
++ stailgm_cell
 .ends stailgm_cell_closed
 
 * Wire-load estimates: about 0.1 fF/um of metal-2 route over field, for routes of 50-500 um guessed for a cell of

@@ -1,7 +1,7 @@
 * stailgm column: eight stailgm cells on one bias block and one wake sequencer. stailgm_column_cells has each
 * cell's outputs on its own ports (the taps); stailgm_column joins them on the two buses, as estimated wire.
 .subckt stailgm_column_cells VDD VDD_LOGIC VSS X1P X1N Y1P Y1N X2P X2N Y2P Y2N X3P X3N Y3P Y3N X4P X4N Y4P Y4N X5P X5N Y5P Y5N X6P X6N Y6P Y6N X7P X7N Y7P Y7N X8P X8N Y8P Y8N
-+ EN CLK OUTP1 OUTN1 OUTP2 OUTN2 OUTP3 OUTN3 OUTP4 OUTN4 OUTP5 OUTN5 OUTP6 OUTN6 OUTP7 OUTN7 OUTP8 OUTN8 READY
++ ON1 ON2 ON3 ON4 ON5 ON6 ON7 ON8 EN CLK OUTP1 OUTN1 OUTP2 OUTN2 OUTP3 OUTN3 OUTP4 OUTN4 OUTP5 OUTN5 OUTP6 OUTN6 OUTP7 OUTN7 OUTP8 OUTN8 READY
 * VDD_OK tied high until the supply monitor is in (the sequencer restarts the wake while it is low)
 xseq CLK EN VDD_LOGIC READY SLEEP0 SLEEP_B0 PWR0 PWR_B0 FASTC FASTC_B FAST0 FAST_B0 CLAMP0 CLAMP_B0 VDD_LOGIC VSS stailgm_wake
 * kit buffers carry the wake lines from the sequencer to the eight cells (8 header gates of about 0.3 pF on SLEEP)
@@ -16,22 +16,22 @@ xbuf_clamp_b CLAMP_B0 VSS VSS VDD_LOGIC VDD_LOGIC CLAMP_B sky130_fd_sc_hd__buf_8
 * the bias block's fast copy on FASTC, from EN (the bias block sits beside the sequencer: no buffer); the cells'
 * slices on FAST, from PWR
 xbias VDD VSS SLEEP SLEEP_B FASTC FASTC_B IB1 IB2 IB3 IB4 IB5 IB6 IB7 IB8 IBF1 IBF2 IBF3 IBF4 IBF5 IBF6 IBF7 IBF8 IBY1 IBY2 IBY3 IBY4 IBY5 IBY6 IBY7 IBY8 stailgm_bias
-xcell1 VDD VSS X1P X1N Y1P Y1N IB1 IBF1 IBY1 SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B OUTP1 OUTN1 stailgm_cell_closed
-xcell2 VDD VSS X2P X2N Y2P Y2N IB2 IBF2 IBY2 SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B OUTP2 OUTN2 stailgm_cell_closed
-xcell3 VDD VSS X3P X3N Y3P Y3N IB3 IBF3 IBY3 SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B OUTP3 OUTN3 stailgm_cell_closed
-xcell4 VDD VSS X4P X4N Y4P Y4N IB4 IBF4 IBY4 SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B OUTP4 OUTN4 stailgm_cell_closed
-xcell5 VDD VSS X5P X5N Y5P Y5N IB5 IBF5 IBY5 SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B OUTP5 OUTN5 stailgm_cell_closed
-xcell6 VDD VSS X6P X6N Y6P Y6N IB6 IBF6 IBY6 SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B OUTP6 OUTN6 stailgm_cell_closed
-xcell7 VDD VSS X7P X7N Y7P Y7N IB7 IBF7 IBY7 SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B OUTP7 OUTN7 stailgm_cell_closed
-xcell8 VDD VSS X8P X8N Y8P Y8N IB8 IBF8 IBY8 SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B OUTP8 OUTN8 stailgm_cell_closed
+xcell1 VDD VDD_LOGIC VSS X1P X1N Y1P Y1N IB1 IBF1 IBY1 ON1 SLEEP SLEEP_B PWR PWR_B FAST FAST_B CLAMP CLAMP_B OUTP1 OUTN1 stailgm_cell_closed
+xcell2 VDD VDD_LOGIC VSS X2P X2N Y2P Y2N IB2 IBF2 IBY2 ON2 SLEEP SLEEP_B PWR PWR_B FAST FAST_B CLAMP CLAMP_B OUTP2 OUTN2 stailgm_cell_closed
+xcell3 VDD VDD_LOGIC VSS X3P X3N Y3P Y3N IB3 IBF3 IBY3 ON3 SLEEP SLEEP_B PWR PWR_B FAST FAST_B CLAMP CLAMP_B OUTP3 OUTN3 stailgm_cell_closed
+xcell4 VDD VDD_LOGIC VSS X4P X4N Y4P Y4N IB4 IBF4 IBY4 ON4 SLEEP SLEEP_B PWR PWR_B FAST FAST_B CLAMP CLAMP_B OUTP4 OUTN4 stailgm_cell_closed
+xcell5 VDD VDD_LOGIC VSS X5P X5N Y5P Y5N IB5 IBF5 IBY5 ON5 SLEEP SLEEP_B PWR PWR_B FAST FAST_B CLAMP CLAMP_B OUTP5 OUTN5 stailgm_cell_closed
+xcell6 VDD VDD_LOGIC VSS X6P X6N Y6P Y6N IB6 IBF6 IBY6 ON6 SLEEP SLEEP_B PWR PWR_B FAST FAST_B CLAMP CLAMP_B OUTP6 OUTN6 stailgm_cell_closed
+xcell7 VDD VDD_LOGIC VSS X7P X7N Y7P Y7N IB7 IBF7 IBY7 ON7 SLEEP SLEEP_B PWR PWR_B FAST FAST_B CLAMP CLAMP_B OUTP7 OUTN7 stailgm_cell_closed
+xcell8 VDD VDD_LOGIC VSS X8P X8N Y8P Y8N IB8 IBF8 IBY8 ON8 SLEEP SLEEP_B PWR PWR_B FAST FAST_B CLAMP CLAMP_B OUTP8 OUTN8 stailgm_cell_closed
 xroutes VSS IB1 IBF1 IBY1 IB2 IBF2 IBY2 IB3 IBF3 IBY3 IB4 IBF4 IBY4 IB5 IBF5 IBY5 IB6 IBF6 IBY6 IB7 IBF7 IBY7 IB8 IBF8 IBY8 SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B X1P X1N Y1P Y1N X2P X2N Y2P Y2N X3P X3N Y3P Y3N X4P X4N Y4P Y4N X5P X5N Y5P Y5N X6P X6N Y6P Y6N X7P X7N Y7P Y7N X8P X8N Y8P Y8N stailgm_column_routes
 .ends stailgm_column_cells
 
 * The column with its two output buses: the taps joined along the cells, the diodes (the tile's) at cell 1's end.
 .subckt stailgm_column VDD VDD_LOGIC VSS X1P X1N Y1P Y1N X2P X2N Y2P Y2N X3P X3N Y3P Y3N X4P X4N Y4P Y4N X5P X5N Y5P Y5N X6P X6N Y6P Y6N X7P X7N Y7P Y7N X8P X8N Y8P Y8N
-+ EN CLK OUTP OUTN READY
++ ON1 ON2 ON3 ON4 ON5 ON6 ON7 ON8 EN CLK OUTP OUTN READY
 xcells VDD VDD_LOGIC VSS X1P X1N Y1P Y1N X2P X2N Y2P Y2N X3P X3N Y3P Y3N X4P X4N Y4P Y4N X5P X5N Y5P Y5N X6P X6N Y6P Y6N X7P X7N Y7P Y7N X8P X8N Y8P Y8N
-+ EN CLK OUTP1 OUTN1 OUTP2 OUTN2 OUTP3 OUTN3 OUTP4 OUTN4 OUTP5 OUTN5 OUTP6 OUTN6 OUTP7 OUTN7 OUTP8 OUTN8 READY stailgm_column_cells
++ ON1 ON2 ON3 ON4 ON5 ON6 ON7 ON8 EN CLK OUTP1 OUTN1 OUTP2 OUTN2 OUTP3 OUTN3 OUTP4 OUTN4 OUTP5 OUTN5 OUTP6 OUTN6 OUTP7 OUTN7 OUTP8 OUTN8 READY stailgm_column_cells
 xbus OUTP1 OUTN1 OUTP2 OUTN2 OUTP3 OUTN3 OUTP4 OUTN4 OUTP5 OUTN5 OUTP6 OUTN6 OUTP7 OUTN7 OUTP8 OUTN8 OUTP OUTN VSS stailgm_column_bus
 .ends stailgm_column
 
