@@ -64,11 +64,11 @@ wrdata column_wakeup_fs.txt fs1 fs2 fs3 fs4 fs5 fs6 fs7 fs8 fs_bus
 alterparam en_on = 0
 reset
 save v(en) v(ready) i(vmp) i(vmn) i(vtp1) i(vtn1) i(vtp2) i(vtn2) i(vtp3) i(vtn3) i(vtp4) i(vtn4)
-save i(vtp5) i(vtn5) i(vtp6) i(vtn6) i(vtp7) i(vtn7) i(vtp8) i(vtn8)
+save i(vtp5) i(vtn5) i(vtp6) i(vtn6) i(vtp7) i(vtn7) i(vtp8) i(vtn8) i(vsup) v(xdut.fast)
 * 2 ns step cap: the edges are breakpoints with fine steps after them (the macro's 1 ns grid over the wake moved
-* this figure by 0.2 ns at ss cold, for 15% more time). The record ends 635 ns after EN: a wake up to about 570 ns
-* still holds in the band for the post's last tenth of the record.
-tran 0.2n 680n 0 2n
+* this figure by 0.2 ns at ss cold, for 15% more time). The record ends 1000 ns after EN, twice the wake-up limit,
+* so a wake that misses it is measured (up to about 900 ns, the post's last tenth of the record in the band).
+tran 0.2n 1050n 0 2n
 let en = v(en)
 let ready = v(ready)
 let tap1 = i(vtp1) - i(vtn1)
@@ -81,5 +81,9 @@ let tap7 = i(vtp7) - i(vtn7)
 let tap8 = i(vtp8) - i(vtn8)
 let bus = i(vmp) - i(vmn)
 wrdata column_wakeup.txt en ready tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 bus
+* the supply: VDD's current (the column's own pin, behind the fixture's grid resistor) and the cells' FAST line
+let ivdd = -i(vsup)
+let fast = v(xdut.fast)
+wrdata column_wakeup_supply.txt en ready ivdd fast
 .endc
 .end

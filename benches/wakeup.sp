@@ -55,6 +55,10 @@ foreach phase 1 2 3 4
   let ready = v(ready)
   let out = i(vmp) - i(vmn)
   wrdata wakeup_{$phase}.txt en ready out
+  * the supply: VDD's current (the macro's own pin, behind the fixture's grid resistor) and the cell's FAST line
+  let ivdd = -i(vsup)
+  let fast = v(xdut.fast)
+  wrdata wakeup_supply_{$phase}.txt en ready ivdd fast
 end
 .endc
 .end

@@ -3,8 +3,9 @@ Every wake: the asleep state, the wake and the cell that sleeps alone
 
 The tile wakes the multiplier for every batch and sleeps it between batches. A wake after a sleep of any length
 (60 ns or more), or after EN drops mid-wake, must meet the rows of a wake from a long sleep, per part. This is the
-scheme, written before it was built and reviewed as W1... (doc/design_review.rst). What the build changed from it
-is marked "built:" where it differs.
+scheme, written before it was built and reviewed (W1-W9 and R2-W1-R2-W7 in doc/design_review.rst); the section
+"After the review" at the end says what the review changed, and overrides the sections above it where they differ.
+What the build changed from it is marked "built:" where it differs.
 
 Asleep state (SLEEP high)
 -------------------------
@@ -115,7 +116,7 @@ The header and its inrush
 
 Two PMOS headers a cell. A trickle header, on from EN, sized for its saturation current: at most about 0.7 mA at
 ff 1.98 V 85 C with VDDA at 0 V (the column's eight then draw 5.6 mA, the macro's one 0.7 mA, against the
-specification's limits of 10 and 2 mA for the largest 1 ns mean), and enough at ss 1.62 V 0 C to charge VDDA's
+project's rows of 10 and 2 mA for the largest 1 ns mean), and enough at ss 1.62 V 0 C to charge VDDA's
 10 pF before edge 4 (60 ns at the earliest). The main header, the present 100 um hvt device, turns on at edge 4
 with VDDA already up, so it carries the operating current with the present drop and no step. The cells' slices
 start at edge 4 too, so their current does not add to the trickle's.
@@ -148,3 +149,45 @@ inrush_peak and column_inrush_peak (the largest 1 ns mean of I(VDD) over a wake,
 (VDD up, VDD_LOGIC at 0, tt and ff hot); column_off_cell (an off cell's current into each bus, and the bus against
 the sum of the on cells' taps, tt and ff hot). rail_junctions_switching and rail_junctions_asleep at every corner
 of the macro, with PBIAS's p+ (R119) and the n+ nodes that dip under VSS (R120) added.
+
+After the review
+----------------
+
+The review ran the plan's cases in scratch copies (doc/design_review.rst, W1-W9, R2-W1-R2-W7). What changes:
+
+- Asleep holds are NMOS to VSS on SLEEP, not PMOS to VDDA: a PMOS with its gate at 0 V turns off once VDDA falls
+  under its threshold, and PBIAS, IBF and the mirror gates then couple below VSS (W3). Held to VSS asleep: VDDA,
+  the six tails, QS and QSR (their devices are off with the gates at the Y common mode: W2), PBIAS, IBF, the
+  mirror gates GP and GN, NX and QF of the NBIAS slices (W7); in the bias block P2D and P2DF (W7). FGV reaches its
+  asleep level within a few ns (W6). PBIAS needs no hold while VDDA rises: from EN it sits on its diodes (MPD on
+  IB, the slices on IBF), a VSG under VDDA, so no PBIAS p+ is ever over VDDA.
+- No output switch (W5, R2-W5, R2-W6: an NMOS or PMOS with its gate at a logic level cannot carry the column's
+  current at the bus's 0.87 V with a few mV of drop, and leaks over 1 nA at ff hot). Instead the output stage's
+  n-wells (MIN, MOUT, MCIN, MCOUT of both mirrors, and the cascode bias diode MCD) sit on VDD, not VDDA: a pin at
+  the bus's level never forward-biases them whatever VDDA is (W4), and the body effect awake is the header's drop
+  (20-40 mV). Asleep, and in an off cell, VCAS is held at VDD: the output cascodes are off with their gate a volt
+  over their source, so an asleep or off cell takes only junction and sub-threshold leakage from the bus. At the
+  wake VCAS is pulled down by the fade device and settles on its replica leg as today.
+- The headers: the main header turns on at edge 8 (140 ns after EN at the earliest), not 4: a trickle sized for
+  its ff hot inrush charges VDDA at ss cold in 110-150 ns (W1). The cells' slices start at EN, not at PWR: started
+  at edge 4 the lines are 15 mV off at edge 10 (R2-W1). The trickle's current while the slices draw from VDDA is
+  in the inrush row, which covers the whole wake at every corner. VDDA's 10 pF was added for the supply ramp with
+  EN low (PBIAS held at VDD coupling onto a floating VDDA); with VDDA held at 0 V asleep that reason goes, so its
+  size is set from the inrush and the wake rows.
+- VDD_LOGIC absent: the current is in the bias block (its start-up MSP on SLEEP, its fast copy on FAST_B), not only
+  the header (R2-W3). Every wake line of the bias block and the cells is taken through a small VDD-powered gate
+  with a "logic absent" input (an inverter on VDD whose input is VDD_LOGIC), which forces the asleep state while
+  VDD_LOGIC is under about half of VDD.
+- The supply monitor holds the count in reset while VDD is under about 92% of VDD_LOGIC. It serves a tile whose
+  VDD_LOGIC tracks VDD (the ports' VDD_LOGIC = VDD, both 1.62-1.98 V): the datasheet states VDD and VDD_LOGIC
+  within 0.1 V of each other awake (R2-W4). It forces SLEEP with the reset, so a held wake starts from the asleep
+  state (the sequencer's SLEEP is not EN but EN and VDD_OK).
+- ON_i changes only while the column sleeps (EN low); a cell turned on while the column is awake gets no wake
+  (R2-W7). The datasheet says so.
+- The edges of FASTC's and FAST's ends are set from runs of the wake with mismatch samples at ss cold (R2-W1,
+  R2-W2): the NBIAS slices' offset decays on MND after FAST, and PBIAS must have settled before the NBIAS slices
+  let go. Slices whose level is set inside the cell (their current from the cell's own IB or PBIAS, not from the
+  bias block's separate IBY output, whose mirror sets most of today's 2 mV) are the first choice.
+- The 10 and 2 mA inrush bounds are the project's rows, not the specification's (W9).
+- The n+ junction row takes SUG, SUGF, N2D, N2DF and the held nodes (W8, R120); the asleep junction row is read
+  in a transient 60 ns and 5 us into a sleep, not only at the asleep operating point (W2).

@@ -17,12 +17,21 @@ WAKEUP_FILES = ("wakeup_1.txt", "wakeup_2.txt", "wakeup_3.txt", "wakeup_4.txt") 
 WAKEUP_COLUMNS = ("time", "en", "ready", "out")
 WAKEUP_FS_FILE = "wakeup_fs.txt"
 WAKEUP_FS_COLUMN = "fs_on"
+# each phase's supply record: VDD's current (A, drawn from the supply) and the cells' FAST line
+WAKEUP_SUPPLY_FILES = tuple(name.replace("wakeup_", "wakeup_supply_") for name in WAKEUP_FILES)
+WAKEUP_SUPPLY_COLUMNS = ("time", "en", "ready", "ivdd", "fast")
+
+# The re-wake record: one transient of several wakes, each after a sleep, and the supply as above.
+REWAKE_FILE = "rewake.txt"
+REWAKE_COLUMNS = ("time", "en", "ready", "out")
+REWAKE_MIN_AWAKE = 500e-9  # an EN-high stretch this long is a full wake; shorter ones are drops mid-wake
 
 COLUMN_CELLS = 8
 COLUMN_WAKEUP_FILE = "column_wakeup.txt"
 COLUMN_WAKEUP_TAPS = tuple(f"tap{i}" for i in range(1, COLUMN_CELLS + 1))  # each cell's own output
 COLUMN_WAKEUP_COLUMNS = ("time", "en", "ready") + COLUMN_WAKEUP_TAPS + ("bus",)
 COLUMN_WAKEUP_FS_FILE = "column_wakeup_fs.txt"
+COLUMN_WAKEUP_SUPPLY_FILE = "column_wakeup_supply.txt"  # columns as WAKEUP_SUPPLY_COLUMNS
 COLUMN_WAKEUP_FS_COLUMNS = tuple(f"fs{i}" for i in range(1, COLUMN_CELLS + 1)) + ("fs_bus",)
 
 PLANE_GLOB = "plane_*.txt"  # one file per Y level, any order
@@ -56,6 +65,7 @@ WAKE_BAND = 0.01  # 1% of the on-state output
 WAKE_FS_TOL = 0.03  # record end within 3% of the on-state full scale, else the macro did not wake
 WAKE_MIN_HOLD = 0.1  # in-band share of the record after EN needed to call it settled
 CLAMP_BEFORE_READY = 50e-9  # the clamp opens two 20 ns clock edges before READY: judge it shut up to here
+INRUSH_WINDOW = 1e-9  # the supply's peak is judged as its largest 1 ns mean
 PM_MAX_DC_PHASE_DEG = 30.0  # T's phase at the lowest frequency; near 180 means positive feedback
 
 # The column (stailgm_column_cells): eight cells, each read at its own tap and on the buses.

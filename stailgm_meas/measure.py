@@ -424,6 +424,109 @@ def worst_wake(records, fs_on, **options):
     return worst
 
 
+# The supply over a wake: inrush, charge and the current while a line is high.
+
+def _charge(t, i):
+    """Cumulative charge of i over t by the trapezoid rule, starting at 0."""
+    return np.concatenate([[0.0], np.cumsum(np.diff(t) * (i[1:] + i[:-1]) / 2)])
+
+
+def window_mean_peak(t, i, t_from, window=config.INRUSH_WINDOW):
+    """Largest mean of i over any window of the given length that starts at or after t_from, with the window
+    inside the record. The mean over [t0, t0 + window] is (Q(t0 + window) - Q(t0)) / window from the cumulative
+    charge Q; t0 takes every sample time and every time a window ends on a sample."""
+    t, i = _vectors(t, i)
+    if np.any(np.diff(t) < 0):
+        raise MeasurementError("time is not increasing")
+    if not window > 0:
+        raise MeasurementError(f"window {window} s: must be positive")
+    if t_from < t[0] or t_from + window > t[-1]:
+        raise MeasurementError(f"a {window * 1e9:g} ns window from {t_from:g} s does not fit the record "
+                               f"{t[0]:g}..{t[-1]:g} s")
+    q = _charge(t, i)
+    starts = np.concatenate([t, t - window, [t_from]])
+    starts = starts[(starts >= t_from) & (starts + window <= t[-1])]
+    means = (np.interp(starts + window, t, q) - np.interp(starts, t, q)) / window
+    return float(means.max())
+
+
+def charge_between(t, i, t_from, t_to):
+    """Charge of i from t_from to t_to (trapezoid rule, the ends interpolated)."""
+    t, i = _vectors(t, i)
+    if not t[0] <= t_from < t_to <= t[-1]:
+        raise MeasurementError(f"{t_from:g}..{t_to:g} s is not inside the record {t[0]:g}..{t[-1]:g} s")
+    q = _charge(t, i)
+    return float(np.interp(t_to, t, q) - np.interp(t_from, t, q))
+
+
+def mean_while_high(t, i, line, level):
+    """Time-weighted mean of i while line > level, over every stretch where it is; fails if it never is."""
+    t, i, line = _vectors(t, i, line)
+    high = line > level
+    if not high.any():
+        raise MeasurementError(f"the line never rises above {level:g}")
+    dt = np.diff(t)
+    both = high[1:] & high[:-1]  # whole steps inside a high stretch
+    span = float(np.sum(dt[both]))
+    if span <= 0:
+        raise MeasurementError("the line is high for no whole time step")
+    return float(np.sum(dt[both] * (i[1:][both] + i[:-1][both]) / 2) / span)
+
+
+def supply_figures(t, en, ready, ivdd, fast, vlogic_level):
+    """The supply over one wake: its largest 1 ns mean from EN's rise (mA), the charge from EN's rise to READY's
+    (pC) and the mean current while FAST is high (uA)."""
+    t_en, t_ready = rising_crossing(t, en), rising_crossing(t, ready)
+    if t_ready <= t_en:
+        raise MeasurementError(f"READY rises at {t_ready:.4g} s, not after EN at {t_en:.4g} s")
+    return {"inrush_ma": window_mean_peak(t, ivdd, t_en) * 1e3,
+            "wake_charge_pc": charge_between(t, ivdd, t_en, t_ready) * 1e12,
+            "fast_current_ua": mean_while_high(t, ivdd, fast, vlogic_level) * 1e6}
+
+
+def wake_windows(t, en, min_awake=config.REWAKE_MIN_AWAKE):
+    """(rise, fall) times at half of EN's top level of every EN-high stretch of a record; a stretch still high at
+    the record's end falls at its end. Only stretches of at least min_awake, and the EN drops before them, count:
+    returns (full wakes, all stretches)."""
+    t, en = _vectors(t, en)
+    top = float(en.max())
+    if top <= 0:
+        raise MeasurementError("EN never rises")
+    half = top / 2
+    above = en >= half
+    edges = np.nonzero(above[1:] != above[:-1])[0]
+    crossings = [float(t[k] + (half - en[k]) * (t[k + 1] - t[k]) / (en[k + 1] - en[k])) for k in edges]
+    if above[0]:
+        raise MeasurementError("EN is high at the record's start: the first wake has no sleep before it")
+    rises, falls = crossings[0::2], crossings[1::2]
+    if len(falls) < len(rises):
+        falls.append(float(t[-1]))
+    stretches = list(zip(rises, falls))
+    return [w for w in stretches if w[1] - w[0] >= min_awake], stretches
+
+
+def rewake_figures(t, en, ready, out, fs_on, min_awake=config.REWAKE_MIN_AWAKE):
+    """Each full wake after the first of a record, from the middle of the sleep before it to 2 ns before EN
+    falls: (sleep before it in ns, wake-up in ns, READY's error in % FS). The sleep is from the last EN fall
+    before the wake's rise, so an EN drop mid-wake counts as the sleep it is."""
+    t, en, ready, out = _vectors(t, en, ready, out)
+    full, stretches = wake_windows(t, en, min_awake)
+    if len(full) < 2:
+        raise MeasurementError(f"{len(full)} full wakes in the record: a re-wake needs a first wake and another")
+    figures = []
+    for rise, fall in full[1:]:
+        before = [f for _, f in stretches if f < rise]
+        sleep_from = before[-1]
+        keep = (t >= (sleep_from + rise) / 2) & (t <= fall - 2e-9)
+        label = f"wake after {(rise - sleep_from) * 1e9:.0f} ns asleep"
+        try:
+            figures.append(((rise - sleep_from) * 1e9, wake_ns(t[keep], en[keep], out[keep], fs_on),
+                            ready_error_pct(t[keep], ready[keep], out[keep], fs_on)))
+        except MeasurementError as err:
+            raise MeasurementError(f"{label}: {err}") from None
+    return figures
+
+
 # Stability: phase margin of a broken loop.
 
 def crossover(f, gain, max_dc_phase_deg=config.PM_MAX_DC_PHASE_DEG):

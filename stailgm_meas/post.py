@@ -14,7 +14,8 @@ import numpy as np
 from . import config
 from .column import cell_fits, check_vectors, column_linearity, crosstalk, dot_fit, dot_reads, dot_vectors
 from .measure import (MeasurementError, grid_error, linearity, plane_fit, read_wrdata, ready_delay_ns,
-                      ready_error_pct, steer_law, thd_dbc, wake_ns, worst_phase_margin, worst_wake)
+                      ready_error_pct, rewake_figures, steer_law, supply_figures, thd_dbc, wake_ns,
+                      worst_phase_margin, worst_wake)
 
 
 def _positive_full_scale(fs):
@@ -83,7 +84,42 @@ def wakeup(folder, args):
         data = read_wrdata(folder / name, config.WAKEUP_COLUMNS)
         records.append((name, *(data[column] for column in config.WAKEUP_COLUMNS)))
     worst = worst_wake(records, fs_on)
-    return [(name, worst[name]) for name in ("t_wake_ns", "ready_delay_ns", "ready_error_pct", "clamped_peak_pct")]
+    figures = [(name, worst[name]) for name in ("t_wake_ns", "ready_delay_ns", "ready_error_pct", "clamped_peak_pct")]
+    return figures + _supply(folder, config.WAKEUP_SUPPLY_FILES)
+
+
+def _supply(folder, names):
+    """The worst of each supply figure over the wake records named."""
+    worst = {}
+    for name in names:
+        data = read_wrdata(folder / name, config.WAKEUP_SUPPLY_COLUMNS)
+        logic_level = float(np.max(data["en"])) / 2
+        try:
+            figures = supply_figures(data["time"], data["en"], data["ready"], data["ivdd"], data["fast"],
+                                     logic_level)
+        except MeasurementError as err:
+            raise MeasurementError(f"{name}: {err}") from None
+        worst = {key: max(value, worst.get(key, -math.inf)) for key, value in figures.items()}
+    return list(worst.items())
+
+
+def rewake(folder, args):
+    """The re-wakes of one record: the worst wake-up and READY error over them, and each one's."""
+    fs_on = _fs_on_file(folder)
+    data = read_wrdata(folder / config.REWAKE_FILE, config.REWAKE_COLUMNS)
+    wakes = rewake_figures(data["time"], data["en"], data["ready"], data["out"], fs_on)
+    figures = [("t_wake_ns", max(w for _, w, _ in wakes)), ("ready_error_pct", max(e for _, _, e in wakes))]
+    for k, (sleep, wake, error) in enumerate(wakes, start=1):
+        figures += [(f"sleep_{k}_ns", sleep), (f"t_wake_{k}_ns", wake), (f"ready_error_{k}_pct", error)]
+    return figures
+
+
+def _fs_on_file(folder):
+    fs_path = folder / config.WAKEUP_FS_FILE
+    values = read_wrdata(fs_path, [config.WAKEUP_FS_COLUMN])[config.WAKEUP_FS_COLUMN]
+    if values.size != 1:
+        raise MeasurementError(f"{fs_path}: {values.size} rows, expected one value of {config.WAKEUP_FS_COLUMN}")
+    return float(values[0])
 
 
 def column_wakeup(folder, args):
@@ -109,7 +145,7 @@ def column_wakeup(folder, args):
               ("ready_delay_ns", ready_delay_ns(t, en, ready)),
               ("ready_error_pct", max(figure[2] for figure in figures))]
     result += [(f"t_wake_{name}_ns", wake) for name, wake, _ in figures]
-    return result
+    return result + _supply(folder, [config.COLUMN_WAKEUP_SUPPLY_FILE])
 
 
 def stability(folder, args):
@@ -185,6 +221,7 @@ BENCHES = {
     "steer": steer,
     "thd": thd,
     "wakeup": wakeup,
+    "rewake": rewake,
     "column_wakeup": column_wakeup,
     "stability": stability,
     "column_linearity": column_linearity_bench,

@@ -31,6 +31,11 @@ def write_column(folder, taus_ns, en_at=50 * NS, delay=100 * NS, ready_after=320
     on = {f"fs{i}": [fs] for i, fs in enumerate(CELL_FS, 1)}
     on["fs_bus"] = [sum(CELL_FS) if fs_bus is None else fs_bus]
     write_wrdata(folder / config.COLUMN_WAKEUP_FS_FILE, on)
+    # the supply: 2 mA for 3 ns from EN, then 1 mA; FAST from 20 to 120 ns after EN
+    ivdd = np.where((t >= en_at) & (t < en_at + 3 * NS), 2e-3, 1e-3)
+    fast = np.where((t >= en_at + 20 * NS) & (t < en_at + 120 * NS), VDD, 0.0)
+    write_wrdata(folder / config.COLUMN_WAKEUP_SUPPLY_FILE, {"time": t, "en": columns["en"], "ready": columns["ready"],
+                                                             "ivdd": ivdd, "fast": fast})
 
 
 def figures(capsys):

@@ -245,10 +245,18 @@ def test_worst_ready_figures_in_both_orders():
         assert worst["ready_error_pct"] == pytest.approx(100 * math.exp(-250.25 / 40), rel=1e-3)
 
 
+def write_supply(folder, name, t, en, ready, peak=2e-3):
+    """VDD's current: 0.1 uA asleep, peak for 4 ns from EN (at 100 ns), 0.5 mA to 300 ns while FAST, then 0.3 mA."""
+    ivdd = np.select([t < 100 * NS, t < 104 * NS, t < 300 * NS], [1e-7, peak, 5e-4], 3e-4)
+    fast = np.where((t >= 120 * NS) & (t < 300 * NS), VDD, 0.0)
+    write_wrdata(folder / name, {"time": t, "en": en, "ready": ready, "ivdd": ivdd, "fast": fast})
+
+
 def write_records(folder, taus=(40, 25, 30, 35)):
-    for name, tau in zip(config.WAKEUP_FILES, taus):
+    for name, supply, tau in zip(config.WAKEUP_FILES, config.WAKEUP_SUPPLY_FILES, taus):
         t, en, ready, out = record(tau=tau * NS, seed=tau)
         write_wrdata(folder / name, {"time": t, "en": en, "ready": ready, "out": out})
+        write_supply(folder, supply, t, en, ready)
 
 
 def printed(capsys):
@@ -261,7 +269,12 @@ def test_front_end(tmp_path, monkeypatch, capsys):
     write_wrdata(tmp_path / config.WAKEUP_FS_FILE, {"a": [0.0], "fs_on": [FS]})
     assert main(["wakeup"]) == 0
     figures = printed(capsys)
-    assert list(figures) == ["t_wake_ns", "ready_delay_ns", "ready_error_pct", "clamped_peak_pct"]
+    assert list(figures) == ["t_wake_ns", "ready_delay_ns", "ready_error_pct", "clamped_peak_pct", "inrush_ma",
+                             "wake_charge_pc", "fast_current_ua"]
+    assert float(figures["inrush_ma"]) == pytest.approx(2.0, rel=1e-3)
+    # 4 ns at 2 mA, 196 ns at 0.5 mA, 200 ns at 0.3 mA from EN (100.25 ns) to READY (500.25 ns)
+    assert float(figures["wake_charge_pc"]) == pytest.approx(3.75 * 2 + 196 * 0.5 + 200.25 * 0.3, rel=2e-3)
+    assert float(figures["fast_current_ua"]) == pytest.approx(500.0, rel=2e-3)
     assert float(figures["t_wake_ns"]) == pytest.approx(expected_ns(), abs=0.01)
     assert float(figures["ready_delay_ns"]) == pytest.approx(400.0, abs=1e-3)
     assert float(figures["ready_error_pct"]) == pytest.approx(100 * math.exp(-350.25 / 40), rel=1e-3)
@@ -273,9 +286,10 @@ def test_front_end(tmp_path, monkeypatch, capsys):
 def test_front_end_prints_the_worst_ready_delay(tmp_path, monkeypatch, capsys, delays):
     # READY 300..450 ns after EN over the four EN phases: the figure is the latest, wherever it stands
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    for name, delay in zip(config.WAKEUP_FILES, delays):
+    for name, supply, delay in zip(config.WAKEUP_FILES, config.WAKEUP_SUPPLY_FILES, delays):
         t, en, ready, out = record(ready_after=delay * NS, seed=delay)
         write_wrdata(tmp_path / name, {"time": t, "en": en, "ready": ready, "out": out})
+        write_supply(tmp_path, supply, t, en, ready)
     assert main(["wakeup", "--fs-on", str(FS)]) == 0
     figures = printed(capsys)
     assert float(figures["ready_delay_ns"]) == pytest.approx(450.0, abs=1e-3)
@@ -349,3 +363,104 @@ def test_clamped_peak_fails_with_ready_before_en():
 def test_clamped_peak_fails_without_full_scale():
     with pytest.raises(MeasurementError, match="full scale"):
         clamped_peak_pct(*clamped_record(), 0.0)
+
+
+# The supply over a wake: the largest 1 ns mean, the charge and the current while FAST is on.
+
+from stailgm_meas.measure import charge_between, mean_while_high, rewake_figures, wake_windows, window_mean_peak
+
+
+def pulse(width, height=5e-3, at=10 * NS, base=1e-4):
+    t = np.union1d(np.linspace(0, 40 * NS, 4001), [at, at + width])
+    return t, np.where((t >= at) & (t < at + width), height, base)
+
+
+@pytest.mark.parametrize("width, expected", [(3 * NS, 5e-3), (0.5 * NS, 0.5 * 5e-3 + 0.5 * 1e-4),
+                                             (0.1 * NS, 0.1 * 5e-3 + 0.9 * 1e-4)])
+def test_window_mean_of_a_pulse(width, expected):
+    # a pulse longer than the window reads its height; a shorter one its charge over the window
+    t, i = pulse(width)
+    assert window_mean_peak(t, i, 0.0) == pytest.approx(expected, rel=2e-3)
+
+
+def test_window_mean_picks_the_larger_pulse_in_either_order():
+    t = np.linspace(0, 40 * NS, 8001)
+    small = np.where((t >= 5 * NS) & (t < 8 * NS), 2e-3, 0.0)
+    large = np.where((t >= 25 * NS) & (t < 28 * NS), 4e-3, 0.0)
+    assert window_mean_peak(t, small + large, 0.0) == pytest.approx(4e-3, rel=1e-3)
+    assert window_mean_peak(t, small + large[::-1], 0.0) == pytest.approx(4e-3, rel=1e-3)
+    # a window starting after the larger pulse sees only the smaller one
+    assert window_mean_peak(t, large + small[::-1], 30 * NS) == pytest.approx(2e-3, rel=1e-3)
+
+
+def test_window_mean_bad_input_fails():
+    t, i = pulse(3 * NS)
+    with pytest.raises(MeasurementError, match="does not fit"):
+        window_mean_peak(t, i, 39.5 * NS)
+    with pytest.raises(MeasurementError, match="positive"):
+        window_mean_peak(t, i, 0.0, window=0.0)
+    with pytest.raises(MeasurementError, match="not increasing"):
+        window_mean_peak(t[::-1], i, 0.0)
+
+
+def test_charge_and_mean_while_high():
+    t, i = pulse(4 * NS, height=2e-3, base=0.0)
+    assert charge_between(t, i, 0.0, 40 * NS) == pytest.approx(8e-12, rel=1e-3)
+    line = np.where(t >= 20 * NS, 1.8, 0.0)
+    assert mean_while_high(t, i + 3e-4, line, 0.9) == pytest.approx(3e-4, rel=1e-6)
+    with pytest.raises(MeasurementError, match="never rises"):
+        mean_while_high(t, i, np.zeros_like(t), 0.9)
+    with pytest.raises(MeasurementError, match="not inside"):
+        charge_between(t, i, 30 * NS, 50 * NS)
+
+
+# The re-wake record: wakes after sleeps, an EN drop mid-wake, each judged as the first wake is.
+
+def rewake_record(schedule, errors, tau=40 * NS, delay=50 * NS, ready_after=320 * NS):
+    """EN high over each (rise, fall) of schedule (s); after each rise out settles as in record(), but to
+    final (1 + error) for that wake's entry of errors until READY, then to FS exactly. Returns t, en, ready, out."""
+    t = np.arange(0, schedule[-1][1] + 20 * NS, 0.25 * NS)
+    en, ready, out = np.zeros_like(t), np.zeros_like(t), np.zeros_like(t)
+    for (rise, fall), error in zip(schedule, errors):
+        on = (t >= rise) & (t < fall)
+        en[on] = VDD
+        x = np.maximum(t - rise - delay, 0)
+        settling = FS * (1 - np.exp(-x / tau))
+        out = np.where(on, np.where(t < rise + ready_after, settling * (1 + error), FS), out)
+        if fall - rise > ready_after:
+            ready[(t >= rise + ready_after) & (t < fall)] = VDD
+    return t, en, ready, out
+
+
+SCHEDULE = ((100 * NS, 800 * NS), (860 * NS, 1560 * NS), (1760 * NS, 2460 * NS), (2750 * NS, 2950 * NS),
+            (3100 * NS, 3800 * NS))
+
+
+def test_rewake_reads_each_wake_after_the_first():
+    # wakes after 60 and 200 ns asleep, an EN drop 200 ns into a wake (not a full wake), then one after 150 ns
+    t, en, ready, out = rewake_record(SCHEDULE, (0.0, 0.0, 0.0, 0.0, 0.0))
+    full, stretches = wake_windows(t, en)
+    assert len(full) == 4 and len(stretches) == 5
+    figures = rewake_figures(t, en, ready, out, FS)
+    assert [round(sleep) for sleep, _, _ in figures] == [60, 200, 150]
+    for _, wake, _ in figures:
+        assert wake == pytest.approx(expected_ns(), abs=0.5)  # EN steps on a 0.25 ns grid
+
+
+@pytest.mark.parametrize("errors, worst", [((0, 0.05, 0, 0, 0), 0), ((0, 0, 0, 0, -0.2), 2)])
+def test_rewake_error_stays_with_its_wake(errors, worst):
+    # a wake whose output sits off its final until READY reads a larger wake-up than the others
+    t, en, ready, out = rewake_record(SCHEDULE, errors)
+    wakes = [wake for _, wake, _ in rewake_figures(t, en, ready, out, FS)]
+    assert max(range(len(wakes)), key=lambda k: wakes[k]) == worst
+    assert max(wakes) == pytest.approx(320, abs=0.5)  # in the band only from READY, when it steps to FS
+
+
+def test_rewake_needs_two_full_wakes_and_a_sleep_first():
+    t, en, ready, out = rewake_record(SCHEDULE[:1], (0.0,))
+    with pytest.raises(MeasurementError, match="1 full wakes"):
+        rewake_figures(t, en, ready, out, FS)
+    t, en, ready, out = rewake_record(SCHEDULE, (0.0,) * 5)
+    en[0] = VDD
+    with pytest.raises(MeasurementError, match="high at the record's start"):
+        rewake_figures(t, en, ready, out, FS)
