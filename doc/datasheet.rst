@@ -559,7 +559,10 @@ schematic):
   deck): 0.999-1.000.
 - Stability (row column_stability, cells 1 and 8's four mirror loops): 73.2 / 74.4 / 74.3 / 75.2 / 72.2 deg.
 - The dot product (rows column_dot_typical, column_dot_corners): 0.41 / 0.46 / 0.47 / 0.46 / 0.31% of the column's
-  full scale (limits 2 at tt, 3).
+  full scale (limits 2 at tt, 3). The full scale is the buses' fitted product k sum(X_i Y_i) with every cell at
+  X = Y = +200 mV, the offset left out (at tt 56.78 uA against the buses' 56.94 uA there; the tt figure 0.410%).
+- The buses against their cells (row column_fs_ratio, 0.95-1.05): that full scale over the sum of the cells' own,
+  each from its tap's fit: 0.9997 at tt (one nominal run of column_dot, not yet the CI run).
 - Active current (row column_active, tt): 266 uA a cell, the column's supply over eight (limit 400).
 - Cross-talk (row column_crosstalk, the victim at X = Y = +200 mV, the neighbour's X and Y stepped): 0.63% (tt) and
   0.67% (ff hot) of the victim's full scale, carried by the buses rather than the 5 fF route couplings.

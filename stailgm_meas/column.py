@@ -147,32 +147,44 @@ def _full_scale_row(x, y, fs, tol):
     return rows[0]
 
 
-def dot_fit(x, y, out, fs=config.X_FS, tol=config.LEVEL_TOL):
-    """out ~ k sum_i(X_i Y_i) + c by least squares; worst |out - fit| as % of the column's full scale (out at
-    the vector with every cell at X = Y = +fs)."""
+def dot_fit(x, y, out, fs=config.X_FS, tol=config.LEVEL_TOL, expected_fs=None,
+            min_product=config.COLUMN_DOT_MIN_PRODUCT):
+    """out ~ k sum_i(X_i Y_i) + c by least squares; worst |out - fit| as % of the column's full scale, the fitted
+    product k sum_i(X_i Y_i) at the vector with every cell at X = Y = +fs (the offset is in the fit, not in the
+    scale). A bus with no product is refused: k not positive, or the full scale under min_product of the
+    expected one, expected_fs (the sum of the cells' own) where the caller has it, else half the bus's span."""
     x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
     (out,) = _vectors(out, min_points=3)
     if x.shape != y.shape or x.ndim != 2 or x.shape[0] != out.size:
         raise MeasurementError(f"inputs {x.shape} and {y.shape} do not match {out.size} outputs")
     top = _full_scale_row(x, y, fs, tol)
-    col_fs = float(out[top])
-    if col_fs <= 0:
-        raise MeasurementError(f"column full scale {col_fs:.4g} is not positive: the output is inverted")
+    bus_fs = float(out[top])
+    if bus_fs <= 0:
+        raise MeasurementError(f"column full scale {bus_fs:.4g} is not positive: the output is inverted")
     dot = np.sum(x * y, axis=1)
     if np.ptp(dot) == 0:
         raise MeasurementError("sum(X_i Y_i) does not vary: no gain to fit")
     basis = np.column_stack([dot / fs ** 2, np.ones_like(dot)])
     coef, *_ = np.linalg.lstsq(basis, out, rcond=None)
+    gain_k = float(coef[0]) / fs ** 2
+    col_fs = gain_k * float(dot[top])
+    if gain_k <= 0:
+        raise MeasurementError(f"fitted gain {gain_k:.4g} is not positive: no product on the bus, or inverted")
+    # a dot product's bus spans about -col_fs..+col_fs: the structured set holds every cell at X = +fs, Y = -fs
+    reference = float(np.ptp(out)) / 2 if expected_fs is None else float(expected_fs)
+    if not reference > 0 or col_fs < min_product * reference:
+        raise MeasurementError(f"no product: the fitted full scale {col_fs:.4g} is under {min_product:g} of the "
+                               f"expected {reference:.4g}")
     residual = out - basis @ coef
     worst = int(np.argmax(np.abs(residual)))
     return {"error_pct_col_fs": float(abs(residual[worst]) / col_fs * 100), "worst_vector": worst,
-            "col_fs": col_fs, "gain_k": float(coef[0]) / fs ** 2, "offset": float(coef[1])}
+            "col_fs": col_fs, "bus_fs": bus_fs, "gain_k": gain_k, "offset": float(coef[1])}
 
 
 def cell_fits(x, y, taps, fs=config.X_FS, tol=config.LEVEL_TOL):
     """Each tap fitted by k_i X_i Y_i + a_i X_i + b_i Y_i + c_i over every vector: the gains, and the X and Y
     feedthrough at full-scale input (a_i fs, b_i fs) as % of the cell's full scale (its tap at the vector with
-    every cell at X = Y = +fs)."""
+    every cell at X = Y = +fs), and each cell's fitted product there, k_i X_i Y_i (product_fs)."""
     x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
     taps = np.asarray(taps, dtype=float)
     if x.shape != y.shape or x.ndim != 2 or taps.shape != (x.shape[1], x.shape[0]):
@@ -180,7 +192,7 @@ def cell_fits(x, y, taps, fs=config.X_FS, tol=config.LEVEL_TOL):
     if not np.isfinite(taps).all():
         raise MeasurementError("non-finite value in the data")
     top = _full_scale_row(x, y, fs, tol)
-    gains, xfeed, yfeed = [], [], []
+    gains, xfeed, yfeed, products = [], [], [], []
     for i in range(x.shape[1]):
         xi, yi, tap = x[:, i], y[:, i], taps[i]
         basis = np.column_stack([xi * yi / fs ** 2, xi / fs, yi / fs, np.ones_like(xi)])
@@ -191,13 +203,23 @@ def cell_fits(x, y, taps, fs=config.X_FS, tol=config.LEVEL_TOL):
         if cell_fs <= 0:
             raise MeasurementError(f"cell {i + 1}: full scale {cell_fs:.4g} is not positive: inverted")
         gains.append(float(coef[0]) / fs ** 2)
+        products.append(gains[-1] * float(xi[top] * yi[top]))
         xfeed.append(float(coef[1]) / cell_fs * 100)
         yfeed.append(float(coef[2]) / cell_fs * 100)
     if min(gains) <= 0:
         raise MeasurementError(f"a cell's gain is not positive: {gains}")
     return {"gains": gains, "gain_spread_pct": (max(gains) / min(gains) - 1) * 100,
-            "xfeed_pct": xfeed, "yfeed_pct": yfeed,
+            "xfeed_pct": xfeed, "yfeed_pct": yfeed, "product_fs": products,
             "xfeed_worst_pct": max(abs(v) for v in xfeed), "yfeed_worst_pct": max(abs(v) for v in yfeed)}
+
+
+def full_scale_ratio(col_fs, cell_products):
+    """The column's full scale over the sum of its cells' (each a fitted product at the full-scale vector): the
+    bus against its own taps, 1 when the bus carries every cell's product and nothing scales it."""
+    cells_fs = float(np.sum(cell_products))
+    if not cells_fs > 0:
+        raise MeasurementError(f"the cells' full scales sum to {cells_fs:.4g}: no product on the taps")
+    return float(col_fs) / cells_fs
 
 
 # Cross-talk: a victim's tap after an aggressor's steps.

@@ -69,6 +69,9 @@ COLUMN_DOT_COLUMNS = ("time",) + (tuple(f"x{i}" for i in range(1, COLUMN_CELLS +
 COLUMN_DOT_SEED = 20261220  # the dot product's random vectors; fixed, so every run reads the same set
 COLUMN_DOT_RANDOM = 25  # random vectors in CI; the long record (make column-dot-long) takes 500
 COLUMN_DOT_INCLUDE = "build/column/dot_vectors.spice"
+# the bus's fitted full scale k sum(X_FS Y_FS) against the expected one (the cells' sum, else half the bus's span:
+# about 1 for a dot product) under which the fit is refused: no product on the bus
+COLUMN_DOT_MIN_PRODUCT = 0.25
 # each vector held 1 us, read at the hold's end (the next edge's start): at tt, 1 us holds read within 0.0015%
 # of the column's FS of 3 us holds, and the dot error the same to 0.0004%
 COLUMN_DOT_HOLD = 0.4e-6

@@ -12,7 +12,8 @@ from pathlib import Path
 import numpy as np
 
 from . import config
-from .column import cell_fits, check_vectors, column_linearity, crosstalk, dot_fit, dot_reads, dot_vectors
+from .column import (cell_fits, check_vectors, column_linearity, crosstalk, dot_fit, dot_reads, dot_vectors,
+                     full_scale_ratio)
 from .measure import (MeasurementError, grid_error, linearity, plane_fit, read_wrdata, ready_delay_ns,
                       ready_error_pct, steer_law, thd_dbc, wake_ns, worst_phase_margin, worst_wake)
 
@@ -152,14 +153,18 @@ def column_dot(folder, args):
     x = np.column_stack([end[f"x{i}"] for i in cells])
     y = np.column_stack([end[f"y{i}"] for i in cells])
     check_vectors(x, y, want_x, want_y)
-    result = dot_fit(x, y, end["bus"])
     fits = cell_fits(x, y, [end[f"tap{i}"] for i in cells])
+    # the bus's full scale is expected to be its cells' sum, each from its own tap
+    cells_fs = float(np.sum(fits["product_fs"]))
+    result = dot_fit(x, y, end["bus"], expected_fs=cells_fs)
+    fs_ratio = full_scale_ratio(result["col_fs"], fits["product_fs"])
     # settling: the hold's end against its earlier read, the bus on the column's full scale, taps on their own
     bus_settle = float(np.max(np.abs(end["bus"] - early["bus"])) / result["col_fs"] * 100)
     top = int(np.argmax(np.sum(x * y, axis=1)))
     tap_settle = max(float(np.max(np.abs(end[f"tap{i}"] - early[f"tap{i}"])) / end[f"tap{i}"][top] * 100)
                      for i in cells)
     return ([(name, result[name]) for name in ("error_pct_col_fs", "worst_vector", "col_fs", "gain_k")]
+            + [("cells_fs", cells_fs), ("column_fs_ratio", fs_ratio)]
             + [("settle_pct_col_fs", bus_settle), ("settle_tap_pct_fs", tap_settle)]
             + [(name, fits[name]) for name in ("gain_spread_pct", "xfeed_worst_pct", "yfeed_worst_pct")]
             + [(f"k{i}", k) for i, k in zip(cells, fits["gains"])]

@@ -77,10 +77,12 @@ def test_dot_fit_known_answer():
     residual = _orthogonal_residual(dot, 1, 0.3e-6)
     out = K * dot + 0.5e-6 + residual
     result = dot_fit(x, y, out)
-    col_fs = K * CELLS * FS ** 2 + 0.5e-6 + residual[np.all(x == FS, axis=1) & np.all(y == FS, axis=1)][0]
+    bus_fs = K * CELLS * FS ** 2 + 0.5e-6 + residual[np.all(x == FS, axis=1) & np.all(y == FS, axis=1)][0]
+    col_fs = K * CELLS * FS ** 2  # the fitted product at full scale: the offset and the residual are not in it
     assert result["gain_k"] == pytest.approx(K, rel=1e-9)
     assert result["offset"] == pytest.approx(0.5e-6, rel=1e-6)
-    assert result["col_fs"] == pytest.approx(col_fs, rel=1e-12)
+    assert result["bus_fs"] == pytest.approx(bus_fs, rel=1e-12)
+    assert result["col_fs"] == pytest.approx(col_fs, rel=1e-9)
     assert result["error_pct_col_fs"] == pytest.approx(0.3e-6 / col_fs * 100, rel=1e-9)
 
 
@@ -281,3 +283,81 @@ def test_dot_reads_end_and_early():
                                             abs=1e-5)
     with pytest.raises(MeasurementError, match="record spans"):
         dot_reads(t, {"out": settling}, 3, hold=hold, early=early, start=1e-6)
+
+
+# The dot fit's scale is the bus's fitted product, held to its cells' (design review R100).
+
+def _post_dot(tmp_path, monkeypatch, capsys, x, y, bus, taps):
+    _write_dot_run(tmp_path, x, y, bus, taps)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    status = main(["column_dot"])
+    captured = capsys.readouterr()
+    printed = dict(line.split(" = ") for line in captured.out.splitlines())
+    return status, {name: float(value) for name, value in printed.items()}, captured.err
+
+
+def test_dot_fit_refuses_a_bus_with_no_product():
+    _, x, y = dot_vectors()
+    with pytest.raises(MeasurementError, match="no product"):
+        dot_fit(x, y, np.full(x.shape[0], 10e-6))  # +10 uA of offset and nothing else
+    noise = np.random.default_rng(5).normal(scale=0.1e-6, size=x.shape[0])
+    with pytest.raises(MeasurementError, match="no product"):
+        dot_fit(x, y, 10e-6 + noise)
+    # a product the cells say should be there, at a tenth of it
+    out = K * np.sum(x * y, axis=1)
+    with pytest.raises(MeasurementError, match="no product"):
+        dot_fit(x, y, 0.1 * out, expected_fs=K * CELLS * FS ** 2)
+    assert dot_fit(x, y, 0.5 * out, expected_fs=K * CELLS * FS ** 2)["col_fs"] == pytest.approx(
+        0.5 * K * CELLS * FS ** 2, rel=1e-9)
+
+
+def test_dot_fit_offset_is_not_in_the_scale():
+    # the same residual on a +10 uA offset reads the same share of the product, not a smaller one of the bus
+    _, x, y = dot_vectors()
+    dot = np.sum(x * y, axis=1)
+    residual = _orthogonal_residual(dot, 2, 0.2e-6)
+    result = dot_fit(x, y, K * dot + 10e-6 + residual)
+    assert result["error_pct_col_fs"] == pytest.approx(0.2e-6 / (K * CELLS * FS ** 2) * 100, rel=1e-9)
+    assert result["bus_fs"] == pytest.approx(K * CELLS * FS ** 2 + 10e-6, abs=0.2e-6)
+
+
+def test_dot_fit_dead_cell_reads_its_share():
+    _, x, y = dot_vectors()
+    taps = K * (x * y).T
+    taps[2] = 0
+    # at least cell 3's own share at its single vectors, an eighth of the column; a factor of two either way is out
+    assert 12 < dot_fit(x, y, taps.sum(axis=0))["error_pct_col_fs"] < 16
+
+
+def test_post_column_dot_scale_against_the_cells(tmp_path, monkeypatch, capsys):
+    _, x, y = dot_vectors()
+    taps = K * (x * y).T
+    status, printed, _ = _post_dot(tmp_path, monkeypatch, capsys, x, y, taps.sum(axis=0), taps)
+    assert status == 0 and printed["error_pct_col_fs"] < 1e-6
+    assert printed["column_fs_ratio"] == pytest.approx(1, abs=1e-6)
+    assert printed["cells_fs"] == pytest.approx(K * CELLS * FS ** 2, rel=1e-6)
+    # the buses at half their cells' product: the ratio reads it; the dot error alone would not
+    status, printed, _ = _post_dot(tmp_path, monkeypatch, capsys, x, y, 0.5 * taps.sum(axis=0), taps)
+    assert status == 0 and printed["column_fs_ratio"] == pytest.approx(0.5, rel=1e-6)
+    assert printed["error_pct_col_fs"] < 1e-6
+    # a cell whose output misses the buses: its share of the ratio, and a large dot error
+    status, printed, _ = _post_dot(tmp_path, monkeypatch, capsys, x, y, taps.sum(axis=0) - taps[4], taps)
+    assert status == 0 and printed["column_fs_ratio"] == pytest.approx(0.877, abs=0.01)
+    assert 12 < printed["error_pct_col_fs"] < 16
+
+
+@pytest.mark.parametrize("case", ["constant_bus", "gain_tenth", "dead_cell"])
+def test_post_column_dot_without_a_product_fails(tmp_path, monkeypatch, capsys, case):
+    _, x, y = dot_vectors()
+    taps = K * (x * y).T
+    bus = taps.sum(axis=0)
+    if case == "constant_bus":
+        bus = np.full_like(bus, 10e-6)
+    elif case == "gain_tenth":
+        bus = 0.1 * bus
+    else:
+        taps[2] = 0
+        bus = taps.sum(axis=0)
+    status, _, err = _post_dot(tmp_path, monkeypatch, capsys, x, y, bus, taps)
+    assert status == 1
+    assert {"constant_bus": "no product", "gain_tenth": "no product", "dead_cell": "cell 3"}[case] in err
