@@ -129,8 +129,8 @@ def dot_reads(t, columns, count, hold=config.COLUMN_DOT_HOLD, early=config.COLUM
 def check_vectors(x, y, expected_x, expected_y, tol=config.LEVEL_TOL):
     """The inputs a run applied against the generator's, vector by vector."""
     if x.shape != expected_x.shape or y.shape != expected_y.shape:
-        raise MeasurementError(f"{x.shape[0]} vectors of {x.shape[1]} cells in the data, the generator has "
-                               f"{expected_x.shape[0]} of {expected_x.shape[1]}")
+        raise MeasurementError(f"the data's x is {x.shape} and y {y.shape} (vectors, cells), the generator has "
+                               f"{expected_x.shape} and {expected_y.shape}")
     for name, got, want in (("x", x, expected_x), ("y", y, expected_y)):
         off = np.argwhere(np.abs(got - want) > tol)
         if off.size:

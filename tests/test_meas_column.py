@@ -361,3 +361,61 @@ def test_post_column_dot_without_a_product_fails(tmp_path, monkeypatch, capsys, 
     status, _, err = _post_dot(tmp_path, monkeypatch, capsys, x, y, bus, taps)
     assert status == 1
     assert {"constant_bus": "no product", "gain_tenth": "no product", "dead_cell": "cell 3"}[case] in err
+
+
+# Known answers where the code takes a worst or refuses an input (design review R110).
+
+def test_cell_fits_yfeed_worst_is_the_largest_magnitude_in_both_orders():
+    _, x, y = dot_vectors()
+    b = np.zeros(CELLS)
+    b[1], b[5] = 1e-7, -2e-7  # A/V: the negative one is the worst
+    taps = K * (x * y).T + b[:, None] * y.T
+    cell_fs = K * FS ** 2 + b * FS
+    worst = 2e-7 * FS / cell_fs[5] * 100
+    assert cell_fits(x, y, taps)["yfeed_worst_pct"] == pytest.approx(worst, rel=1e-9)
+    assert cell_fits(x[:, ::-1], y[:, ::-1], taps[::-1])["yfeed_worst_pct"] == pytest.approx(worst, rel=1e-9)
+
+
+def test_cell_fits_refuses_a_cell_with_negative_gain():
+    # cell 4 inverted, its offset keeping its tap positive at full scale: only its gain shows it
+    _, x, y = dot_vectors()
+    taps = K * (x * y).T
+    taps[3] = -K * (x[:, 3] * y[:, 3]) + 2 * K * FS ** 2
+    assert taps[3][np.all(x == FS, axis=1) & np.all(y == FS, axis=1)][0] > 0
+    with pytest.raises(MeasurementError, match="gain is not positive"):
+        cell_fits(x, y, taps)
+
+
+def test_check_vectors_refuses_a_value_low_or_in_y():
+    _, x, y = dot_vectors()
+    low = x.copy()
+    low[30, 4] -= 1e-3  # under the generator's: the tolerance is on the magnitude
+    with pytest.raises(MeasurementError, match="vector 30: x5"):
+        check_vectors(low, y, x, y)
+    garbled = y.copy()
+    garbled[12, 2] += 1e-3  # y alone off
+    with pytest.raises(MeasurementError, match="vector 12: y3"):
+        check_vectors(x, garbled, x, y)
+    garbled[12, 2] -= 2e-3
+    with pytest.raises(MeasurementError, match="vector 12: y3"):
+        check_vectors(x, garbled, x, y)
+
+
+@pytest.mark.parametrize("cut", ["vector", "cell"])
+def test_check_vectors_refuses_y_of_another_shape(cut):
+    _, x, y = dot_vectors()
+    short = y[:-1] if cut == "vector" else y[:, :-1]
+    with pytest.raises(MeasurementError, match="the generator has"):
+        check_vectors(x, short, x, y)
+
+
+def test_dot_reads_refuses_a_record_that_starts_late():
+    # every read lies inside the record, but it begins after time zero: not the whole transient from its
+    # operating point (a cut record, or another run's)
+    hold, early = 3e-6, 2e-6
+    t = np.linspace(0.5e-6, 1e-6 + 3 * hold, 3001)
+    with pytest.raises(MeasurementError, match="record spans"):
+        dot_reads(t, {"out": np.ones_like(t)}, 3, hold=hold, early=early, start=1e-6)
+    end, _ = dot_reads(np.concatenate([[0.0], t]), {"out": np.ones(t.size + 1)}, 3, hold=hold, early=early,
+                       start=1e-6)
+    assert end["out"] == pytest.approx([1, 1, 1])
