@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from stailgm_meas.measure import MeasurementError
+from stailgm_meas.model import run_ngspice
 from stailgm_meas.ratio import TAILS, classify, deck, probe, ratio, read_printed, subckt_devices
 
 CASE = Path(__file__).parent / "cases" / "meas_ratio" / "steer_extracted.spice"
@@ -72,3 +73,45 @@ def test_deck_sums_every_finger_at_both_points(tmp_path):
     assert "let ip_zero = abs(@m.xdut.xcell.xc.xsteer.x0." in text and "+ abs(@m.xdut.xcell.xc.xsteer.x1." in text
     assert "let it_fs_ta1 = abs(@m.xdut.xcell.xc.xsteer.x4.msky130_fd_pr__nfet_01v8[id]) + abs(" in text
     assert all(f"print it_fs_{port.lower()}" in text for port in TAILS)
+
+
+DECOYS = Path(__file__).parent / "cases" / "meas_ratio" / "steer_decoys.spice"
+READY_LEVELS = Path(__file__).parent / "cases" / "meas_ratio" / "ready_levels.spice"
+
+
+def test_devices_one_net_or_type_off_are_not_counted():
+    tail, sinks = classify(subckt_devices(DECOYS.read_text(), "stailgm_steer"))
+    assert [name for name, _ in tail] == ["X0"]
+    assert {port: [name for name, _ in found] for port, found in sinks.items()} == {
+        "TA1": ["X3"], "TA2": ["X4"], "TA3": ["X5"], "TB1": ["X6"], "TB2": ["X7"], "TB3": ["X8"]}
+
+
+def _ready_guards(text):
+    """The control lines after each op of a ratio deck up to its first let: the checks made at that point."""
+    lines = text.splitlines()
+    starts = [n for n, line in enumerate(lines) if line == "op"]
+    guards = []
+    for n in starts:
+        end = next(m for m in range(n + 1, len(lines)) if lines[m].startswith("let "))
+        guards.append(lines[n + 1:end])
+    return guards
+
+
+@pytest.mark.parametrize("ready_level, passes", [(0.0, False), (1.6, False), (1.75, True), (1.8, True)])
+def test_deck_fails_its_run_unless_ready_is_high(tmp_path, ready_level, passes):
+    # the deck's own checks after each op, run in ngspice on READY at a level: under 95% of the logic supply the
+    # run must fail as run_ngspice reads it
+    (tmp_path / "build/seq").mkdir(parents=True)
+    (tmp_path / "build/seq/cells.txt").write_text("sky130_fd_sc_hd__inv_2\n")
+    tail, sinks = classify(subckt_devices(CASE.read_text(), "stailgm_steer"))
+    guards = _ready_guards(deck(tmp_path, "h.spice", "n.spice", tail, sinks))
+    assert len(guards) == 2 and all(guards)
+    for guard in guards:
+        lines = ["ready guard", f".param ready_level={ready_level}", READY_LEVELS.read_text(), ".control",
+                 "set num_threads=1", "op", *guard, ".endc", ".end"]
+        (tmp_path / "guard.sp").write_text("\n".join(lines) + "\n")
+        if passes:
+            run_ngspice(tmp_path, "guard")
+        else:
+            with pytest.raises(MeasurementError, match="READY is low"):
+                run_ngspice(tmp_path, "guard")
