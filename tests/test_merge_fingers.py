@@ -60,3 +60,15 @@ def test_missing_or_empty_input_fails(tmp_path):
     (tmp_path / "empty.spice").write_text("* nothing\n")
     with pytest.raises(merge_fingers.NetlistError, match="no .subckt"):
         merge_fingers.main(str(tmp_path / "empty.spice"), str(tmp_path / "out.spice"))
+
+
+def test_fingers_on_other_bodies_stay_apart():
+    bulks = Path(__file__).parent / "cases" / "merge_fingers" / "bulks.spice"
+    found = devices(merge_fingers.merge(bulks.read_text()))
+    assert [words[1:6] for words in found] == [["D", "G", "S", "VSS", "sky130_fd_pr__nfet_01v8"],
+                                               ["D", "G", "S", "PW", "sky130_fd_pr__nfet_01v8"]]
+    on_vss, on_pw = params(found[0]), params(found[1])
+    assert on_vss["m"] == 2 and on_pw["m"] == 2
+    # each body's junctions its own fingers' (X2 and X3 drawn S-G-D: their as and ps are on D)
+    assert 2 * on_vss["ad"] == pytest.approx(1 + 7) and 2 * on_vss["ps"] == pytest.approx(4 + 6)
+    assert 2 * on_pw["ad"] == pytest.approx(10 + 70) and 2 * on_pw["ps"] == pytest.approx(40 + 60)
