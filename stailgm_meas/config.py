@@ -32,6 +32,8 @@ COLUMN_WAKEUP_TAPS = tuple(f"tap{i}" for i in range(1, COLUMN_CELLS + 1))  # eac
 COLUMN_WAKEUP_COLUMNS = ("time", "en", "ready") + COLUMN_WAKEUP_TAPS + ("bus",)
 COLUMN_WAKEUP_FS_FILE = "column_wakeup_fs.txt"
 COLUMN_WAKEUP_SUPPLY_FILE = "column_wakeup_supply.txt"  # columns as WAKEUP_SUPPLY_COLUMNS
+COLUMN_REWAKE_FILE = "column_rewake.txt"  # columns as COLUMN_WAKEUP_COLUMNS, two wakes in one record
+COLUMN_REWAKE_FS_FILE = "column_rewake_fs.txt"  # columns as COLUMN_WAKEUP_FS_COLUMNS
 COLUMN_WAKEUP_FS_COLUMNS = tuple(f"fs{i}" for i in range(1, COLUMN_CELLS + 1)) + ("fs_bus",)
 
 PLANE_GLOB = "plane_*.txt"  # one file per Y level, any order

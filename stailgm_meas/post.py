@@ -115,6 +115,29 @@ def rewake(folder, args):
     return figures
 
 
+def column_rewake(folder, args):
+    """The column's re-wakes: the worst wake-up and READY error over the taps (each against its own cell's
+    on-state output) and the buses (against the column's)."""
+    fs_path = folder / config.COLUMN_REWAKE_FS_FILE
+    fs_data = read_wrdata(fs_path, config.COLUMN_WAKEUP_FS_COLUMNS)
+    if any(fs_data[name].size != 1 for name in config.COLUMN_WAKEUP_FS_COLUMNS):
+        raise MeasurementError(f"{fs_path}: expected one row of on-state outputs")
+    data = read_wrdata(folder / config.COLUMN_REWAKE_FILE, config.COLUMN_WAKEUP_COLUMNS)
+    worst_wake_ns, worst_error, worst_output = -math.inf, -math.inf, 0
+    for k, (name, fs_name) in enumerate(zip(config.COLUMN_WAKEUP_TAPS + ("bus",), config.COLUMN_WAKEUP_FS_COLUMNS)):
+        fs_on = float(fs_data[fs_name][0])
+        _positive_full_scale(fs_on)
+        try:
+            wakes = rewake_figures(data["time"], data["en"], data["ready"], data[name], fs_on)
+        except MeasurementError as err:
+            raise MeasurementError(f"{name}: {err}") from None
+        for _, wake, error in wakes:
+            if wake > worst_wake_ns:
+                worst_wake_ns, worst_output = wake, k + 1
+            worst_error = max(worst_error, error)
+    return [("t_wake_ns", worst_wake_ns), ("worst_output", float(worst_output)), ("ready_error_pct", worst_error)]
+
+
 def _fs_on_file(folder):
     fs_path = folder / config.WAKEUP_FS_FILE
     values = read_wrdata(fs_path, [config.WAKEUP_FS_COLUMN])[config.WAKEUP_FS_COLUMN]
@@ -227,6 +250,7 @@ BENCHES = {
     "thd": thd,
     "wakeup": wakeup,
     "rewake": rewake,
+    "column_rewake": column_rewake,
     "column_wakeup": column_wakeup,
     "stability": stability,
     "column_linearity": column_linearity_bench,

@@ -79,3 +79,45 @@ def test_inverted_tap_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert main(["column_wakeup"]) == 1
     assert "inverted" in capsys.readouterr().err
+
+
+# The column's re-wake: a first wake, a sleep and a second wake in one record, each tap against its own cell.
+
+def write_rewake(folder, taus_ns, second_delay_ns=100, en_at=50 * NS, sleep_at=650 * NS, rewake_at=1650 * NS):
+    """Taps settle after each EN rise with their own time constants; the second wake's delay may differ."""
+    t = np.union1d(np.arange(0, 2700 * NS, 0.5 * NS), [en_at, sleep_at, rewake_at])
+    en = edge(t, en_at) - edge(t, sleep_at) + edge(t, rewake_at)
+    ready = edge(t, en_at + 320 * NS) - edge(t, sleep_at) + edge(t, rewake_at + 320 * NS)
+    columns = {"time": t, "en": en, "ready": ready}
+    first = (t >= en_at) & (t < sleep_at)
+    second = t >= rewake_at
+    for i, (fs, tau) in enumerate(zip(CELL_FS, taus_ns), 1):
+        x1 = np.maximum(t - en_at - 100 * NS, 0)
+        x2 = np.maximum(t - rewake_at - second_delay_ns * NS, 0)
+        columns[f"tap{i}"] = np.where(first, fs * (1 - np.exp(-x1 / (tau * NS))),
+                                      np.where(second, fs * (1 - np.exp(-x2 / (tau * NS))), 0.0))
+    columns["bus"] = sum(columns[f"tap{i}"] for i in range(1, config.COLUMN_CELLS + 1))
+    write_wrdata(folder / config.COLUMN_REWAKE_FILE, columns)
+    on = {f"fs{i}": [fs] for i, fs in enumerate(CELL_FS, 1)}
+    on["fs_bus"] = [sum(CELL_FS)]
+    write_wrdata(folder / config.COLUMN_REWAKE_FS_FILE, on)
+
+
+@pytest.mark.parametrize("slow", [0, 7])
+def test_column_rewake_reads_the_second_wake_of_the_slowest_tap(tmp_path, monkeypatch, capsys, slow):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    taus = [20.0] * config.COLUMN_CELLS
+    taus[slow] = 40.0
+    write_rewake(tmp_path, taus, second_delay_ns=150)
+    assert main(["column_rewake"]) == 0
+    out = figures(capsys)
+    # the second wake only: 150 ns delay + 40 ns ln 100, from EN's 50% point (0.25 ns after its start)
+    assert float(out["t_wake_ns"]) == pytest.approx(150 + 40 * math.log(100) - 0.25, abs=0.5)
+    assert float(out["worst_output"]) == slow + 1
+
+
+def test_column_rewake_without_a_second_wake_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_rewake(tmp_path, [20.0] * config.COLUMN_CELLS, rewake_at=2690 * NS)
+    assert main(["column_rewake"]) == 1
+    assert "full wakes" in capsys.readouterr().err
