@@ -67,8 +67,9 @@ alterparam en_on = 0
 reset
 save v(en) v(ready) i(vmp) i(vmn) i(vtp1) i(vtn1) i(vtp2) i(vtn2) i(vtp3) i(vtn3) i(vtp4) i(vtn4)
 save i(vtp5) i(vtn5) i(vtp6) i(vtn6) i(vtp7) i(vtn7) i(vtp8) i(vtn8)
-* 2 ns step cap, as column_wakeup.sp: the edges are breakpoints with fine steps after them
-tran 0.2n {t_rewake+1000n} 0 2n
+* 2 ns step cap, as column_wakeup.sp: the edges are breakpoints with fine steps after them; to 1000 ns after
+* the second EN rise (t_rewake = 1650 ns at phase 3)
+tran 0.2n 2650n 0 2n
 let en = v(en)
 let ready = v(ready)
 let tap1 = i(vtp1) - i(vtn1)
