@@ -893,3 +893,211 @@ recorded in doc/design_notes.rst ("The split and the column").
        estimated in stailgm_column_routes; every aggressor position recorded at tt and ff hot (``make
        column-crosstalk-all``: 0.60-0.69% of the victim's full scale at tt, 0.64-0.74% at ff hot)
      - project row column_crosstalk; README (long records)
+
+Review of the column revision (R93-R120): the tile's duty cycle
+---------------------------------------------------------------
+
+The review of the column revision (be6d32f) ran the tile's own pattern: a wake per batch after any sleep, per part.
+Its findings and what the next revision does with them; R99, R102-R109, R111 and R112 are taken with the drawn
+cell (later work, recorded so). "Scheme" is doc/wake_scheme.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 4 30 26
+
+   * - id
+     - failing case
+     - sev
+     - fix
+     - covered by
+   * - R93
+     - a second wake after a short sleep at ss cold: READY's error 33.8-40.0% FS (the column's bus 32.6%); VDDA,
+       the tails, DP and QS still charged after 5 us asleep
+     - S
+     - every node of the switched rail held asleep by NMOS to VSS on SLEEP (VDDA, tails, QS/QSR reach, PBIAS,
+       IBF, mirror gates, NX, QF; P2D, P2DF in the bias block); the output stage's wells on VDD (scheme, "After
+       the review")
+     - rows rewake_wakeup, rewake_ready (sleeps of 60 ns, 200 ns, 1 us, 5 us and an EN drop mid-wake, five
+       corners), column_rewake_wakeup, column_rewake_ready (ss cold, ff hot); before the fix the column's second
+       wake read 39.57% FS at READY at ss cold (run of 0b40d63's circuits, column_rewake)
+   * - R94, R95
+     - the wake per part at ss cold: 4 of 6 samples over 500 ns, all 6 over 1% at READY (4.2%); the column 4.7-8.7%
+     - S
+     - slices that bring the lines to level and let the drawn diodes set the last millivolt; the bias block's
+       fast copy released from NCORE before the cells' FAST ends; the edges set from runs with samples
+     - rows wakeup_mismatch, ready_mismatch (6 samples at ss cold), column_wakeup_mismatch (3 samples at ss
+       cold); sf cold and ff hot (4 samples) in CI or `make ready-mismatch`
+   * - R96
+     - the 200 ns stretch: what sets the wake, node by node
+     - M
+     - the nodes' settling times tabled (design notes, the wake per part)
+     - design notes
+   * - R97
+     - inrush: 72.7 mA peak for the column, 11.1 mA for the macro
+     - S
+     - a trickle header from EN and the main header from PWR; VDDA's capacitor resized
+     - rows inrush_peak (2 mA), column_inrush_peak (10 mA), five corners; datasheet: peak, charge, current while
+       FAST
+   * - R98
+     - VDD up, VDD_LOGIC at 0 V: the header on, 101.6 uA
+     - M
+     - both headers and the bias block's wake lines forced asleep by a VDD-powered "logic absent" gate
+     - row logic_off_current (tt, ff hot), its junction row
+   * - R100
+     - column_dot cannot fail on gain (its normalisation included the offset)
+     - S
+     - the dot error over the fitted product k times the column's full-scale product; a fit with no product
+       refused; row column_fs_ratio (the column's full scale against its cells' sum)
+     - tests/test_meas_column.py (a constant bus, a gain of 0.1, a dead cell fail); rows column_dot_*,
+       column_fs_ratio (0.9997 at tt, run of 5a737bb's post on the column_dot bench)
+   * - R101
+     - no planted fault on a model row
+     - M
+     - b_tail_fingers_model: the same slip as b_tail_fingers, declared on spec:model_multiply
+     - the fault's run in CI
+   * - R110
+     - 9 of 35 mutants survive the measurement tests
+     - L
+     - a test that kills each (cell_fits, check_vectors, dot_reads, ratio, merge_fingers), each shown failing on
+       its mutant in a scratch copy
+     - tests/test_meas_column.py, tests/test_meas_ratio.py, tests/test_merge_fingers.py
+   * - R113
+     - rail_junctions_switching 334.5 mV at sf 1.62 V 85 C res high; the row ran at two corners
+     - S
+     - PBIAS's pull-ups from VDD removed (IB was dragged over VDDA through MPI at the wake's start); the row at
+       every corner
+     - rows rail_junctions_switching, rail_junctions_asleep at the macro's five corners
+   * - R114
+     - one asleep cell on an awake column joins the two buses through its shut clamp (-62% of the column's full
+       scale)
+     - S
+     - a static ON_i a cell; an off cell is asleep (header off, held) with its output cascodes' gate at VDD and
+       their wells on VDD, so it leaves the buses alone
+     - row column_off_cell (tt, ff hot)
+   * - R115
+     - EN high while VDD ramps: READY high, the output -100% FS until 9.2 us
+     - M
+     - VDD_OK into the sequencer from a supply monitor: the count restarts while VDD is low
+     - the supply-ramp bench
+   * - R116
+     - the clock stopped mid-wake: FAST stays on, 780.7 uA
+     - M
+     - stated in the datasheet (the wake resumes with the clock)
+     - datasheet
+   * - R117
+     - a 5 ns EN glitch wakes the header
+     - L
+     - the minimum EN pulse stated
+     - datasheet
+   * - R118
+     - the input current asleep at X = +200 mV
+     - L
+     - stated
+     - datasheet
+   * - R119
+     - PBIAS's p+ drains in VDD's well forward at every wake
+     - M
+     - no PBIAS pull-up in VDD's well any more (MPU, MPUH, RHG removed)
+     - rail_junctions_switching (its node list)
+   * - R120
+     - n+ nodes under VSS (SUG, SUGF) in no row
+     - L
+     - the n+ nodes in the junction rows
+     - rail_junctions_switching
+
+Review of the wake plan (W1-W9, R2-W1-R2-W7)
+--------------------------------------------
+
+The scheme (doc/wake_scheme.rst) was written before it was built and given with the specification to two
+reviewers who had no part in it. They worked the cases asked of them in scratch copies of the macro (a re-wake after
+60 ns at ss cold, a part with its bias 2 mV off, eight headers at once, VDD before VDD_LOGIC). Their findings, and
+what the scheme took from them (its section "After the review"):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 37 4 28 24
+
+   * - id
+     - failing case
+     - sev
+     - fix
+     - covered by
+   * - W1
+     - a trickle sized for 0.7 mA at ff 1.98 V 85 C gives 0.19 mA at ss 1.62 V 0 C: VDDA at 63-70% 60 ns after
+       EN; the main header at edge 4 then draws 3.9 mA (1 ns mean) a cell
+     - S
+     - the main header's edge set from a run at ss cold; VDDA's capacitor sized with the trickle
+     - rows inrush_peak, column_inrush_peak at every corner; wakeup
+   * - W2
+     - QS and QSR are not held by the quad (its gates at the Y common mode): 296-361 mV over VDDA asleep
+     - S
+     - held through what the cell reaches, VDDA's asleep level chosen so they sit under their wells; the asleep
+       junctions read 60 ns and 5 us into a sleep
+     - rail_junctions_asleep
+   * - W3
+     - a PMOS holder with its gate at 0 V cannot hold a node at VDDA = 0: PBIAS to -633 mV, IBF -463 mV
+     - S
+     - NMOS to VSS on SLEEP
+     - rail_junctions_switching (n+ nodes)
+   * - W4
+     - the output pin on MCOUT's p+ drain in the VDDA well: 425 mV over VDDA asleep
+     - S
+     - the output stage's wells on VDD
+     - rail_junctions_asleep, column_off_cell
+   * - W5
+     - the plan's output switch cannot be sized: about 10 mm of nfet for 5 mV at the column's bus at ss cold; 1 nA
+       of leakage allows 60 um
+     - S
+     - no output switch (the wells on VDD and VCAS at VDD asleep instead)
+     - column_off_cell
+   * - W6
+     - FGV takes about 160 ns to reach its asleep level
+     - M
+     - FGV set within a few ns of SLEEP
+     - rewake_ready (60 ns sleep)
+   * - W7
+     - NX, QF, P2D, P2DF not held asleep
+     - M
+     - held
+     - rewake_ready
+   * - W8
+     - N2D and N2DF 110-209 mV under VSS, not in a row
+     - L
+     - in the n+ junction row
+     - rail_junctions_switching
+   * - W9
+     - the plan called the 10 and 2 mA inrush bounds the specification's
+     - L
+     - they are the project's rows
+     - scheme, rows
+   * - R2-W1
+     - the plan's slices from edge 4 to edge 10: NBIAS -14.8 mV and PBIAS +26.7 mV at edge 10, READY -2.04% at ss
+       cold on the nominal part
+     - S
+     - slices from EN; the edges set from runs with mismatch
+     - ready_mismatch, ready_settled
+   * - R2-W2
+     - six edges after FAST allow at most 1.48 mV of slice offset; PBIAS must have settled first
+     - M
+     - slices whose level is set in the cell; the edges from runs with mismatch
+     - ready_mismatch
+   * - R2-W3
+     - VDD up, VDD_LOGIC at 0: 141 uA through the bias block's start-up and fast copy, with the headers off
+     - S
+     - the bias block's wake lines forced asleep while VDD_LOGIC is absent
+     - logic_off_current
+   * - R2-W4
+     - a 95% VDD-against-VDD_LOGIC comparator can hold READY low for ever within the supply range
+     - M
+     - about 92%, with VDD and VDD_LOGIC stated within 0.1 V of each other awake; the reset forces SLEEP
+     - supply-ramp bench; datasheet
+   * - R2-W5, R2-W6
+     - the output switch: too weak on, too leaky off
+     - S
+     - as W5
+     - column_off_cell
+   * - R2-W7
+     - ON_i rising while the column is awake skips the cell's wake
+     - M
+     - ON_i changes only while the column sleeps (datasheet)
+     - datasheet
