@@ -1,12 +1,12 @@
 // Wake sequencer of stailgm: gates CLK with the wake request at the pin, synchronises its release, and on
 // counted rising CLK edges after it turns the main header on (PWR), ends the bias block's fast copy (FASTC) and
-// the cells' slices (FAST), releases the output clamp and raises a registered READY. EN low, or VDD_OK low (VDD
+// the cells' slices (FAST, on from the request), releases the output clamp and raises a registered READY. EN low, or VDD_OK low (VDD
 // under its range), resets it as a level.
 // Kit cells are instantiated by name where drive, clock-gate structure or reset matters (sky130_fd_sc_hd).
 `timescale 1ns / 1ps
 
 module stailgm_wake #(
-    parameter int PWR_EDGE = 4,       // main header on and the cells' slices on: the trickle header has charged VDDA
+    parameter int PWR_EDGE = 4,       // main header on: the trickle header has charged VDDA
     parameter int FASTC_END = 15,     // the bias block's fast copy leaves NCORE (its fast outputs' line stays up)
     parameter int FAST_END = 15,      // the cells' PBIAS and NBIAS slices let go: the drawn diodes set the lines
     parameter int RELEASE_EDGE = 14,  // output clamp released
@@ -32,8 +32,8 @@ module stailgm_wake #(
     // Each event flop is set on its edge and holds itself until the reset.
     localparam int COUNT_BITS = $clog2(READY_EDGE - 3 + 1);
 
-    if (PWR_EDGE < 4 || PWR_EDGE >= FAST_END) begin : g_bad_pwr_edge
-        $error("stailgm_wake: PWR_EDGE must be 4..FAST_END-1");
+    if (PWR_EDGE < 4 || PWR_EDGE >= READY_EDGE) begin : g_bad_pwr_edge
+        $error("stailgm_wake: PWR_EDGE must be 4..READY_EDGE-1");
     end
     if (FASTC_END < 4 || FASTC_END >= READY_EDGE) begin : g_bad_fastc_end
         $error("stailgm_wake: FASTC_END must be 4..READY_EDGE-1");
@@ -105,8 +105,10 @@ module stailgm_wake #(
     sky130_fd_sc_hd__inv_2   pwr_b_driver   (.A(pwr_q), .Y(PWR_B));
     sky130_fd_sc_hd__nor2b_1 fastc_gate     (.A(fastc_end_q), .B_N(awake), .Y(FASTC));    // awake & !fastc_end
     sky130_fd_sc_hd__or2b_1  fastc_b_gate   (.A(fastc_end_q), .B_N(awake), .X(FASTC_B));  // !awake | fastc_end
-    sky130_fd_sc_hd__and2b_1 fast_gate      (.A_N(fast_end_q), .B(pwr_q), .X(FAST));      // pwr & !fast_end
-    sky130_fd_sc_hd__or2b_1  fast_b_gate    (.A(fast_end_q), .B_N(pwr_q), .X(FAST_B));    // !pwr | fast_end
+    // the cells' slices from the request, as the bias block's fast copy: started at PWR the bias lines were still
+    // 15 mV off six edges later (ss cold)
+    sky130_fd_sc_hd__nor2b_1 fast_gate      (.A(fast_end_q), .B_N(awake), .Y(FAST));      // awake & !fast_end
+    sky130_fd_sc_hd__or2b_1  fast_b_gate    (.A(fast_end_q), .B_N(awake), .X(FAST_B));    // !awake | fast_end
     sky130_fd_sc_hd__inv_2   clamp_driver   (.A(release_q), .Y(CLAMP));
     sky130_fd_sc_hd__buf_2   clamp_b_driver (.A(release_q), .X(CLAMP_B));
     sky130_fd_sc_hd__buf_2   ready_driver   (.A(ready_q), .X(READY));

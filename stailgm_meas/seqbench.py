@@ -101,6 +101,8 @@ def check_run(data, vlogic, fs_on, release_edge, ready_edge, wakes=WAKES):
             failures.append(f"{where}: outputs while counting not SLEEP low, CLAMP high, READY low")
         if not level("fastc_out", rise + SETTLE):
             failures.append(f"{where}: the bias block's fast copy (FASTC) not on at the wake's start")
+        if not level("fast_out", rise + SETTLE):
+            failures.append(f"{where}: the cells' slices (FAST) not on at the wake's start")
         awake = t[(t > ready[0]) & (t < fall)]
         if (awake.size == 0 or np.any(level("fast_out", awake)) or np.any(level("fastc_out", awake))
                 or np.any(level("clamp_out", awake)) or np.any(~level("pwr_out", awake))):

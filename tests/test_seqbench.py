@@ -27,7 +27,7 @@ def ideal_run(release=RELEASE, lag=LAG, out_scale=1.0, asleep_level=0.0, wakes=s
             clamp[(t >= release_at) & (t < fall + 0.25e-9)] = 0.0
             ready[(t >= ready_at) & (t < fall + 0.25e-9)] = VLOGIC
     sleep = VLOGIC - enable
-    # PWR from edge 4, FASTC from EN to edge 6, FAST from edge 4 to edge 7, each 1 ns after its edge
+    # PWR from edge 4, FASTC from EN to edge 6, FAST from EN to edge 7, each 1 ns after its edge
     pwr, fastc, fast = np.zeros_like(t), np.zeros_like(t), np.zeros_like(t)
     for rise, fall in wakes:
         en_mid = rise + 0.25e-9
@@ -35,7 +35,7 @@ def ideal_run(release=RELEASE, lag=LAG, out_scale=1.0, asleep_level=0.0, wakes=s
         awake = (t < fall + 0.25e-9)
         pwr[(t >= edges[3]) & awake] = VLOGIC
         fastc[(t >= en_mid) & (t < edges[5]) & awake] = VLOGIC
-        fast[(t >= edges[3]) & (t < edges[6]) & awake] = VLOGIC
+        fast[(t >= en_mid) & (t < edges[6]) & awake] = VLOGIC
     out = np.where(clamp > 0, asleep_level * FS, FS * out_scale)
     return {"time": t, "clock": clock, "enable": enable, "ready_out": ready, "sleep_out": sleep,
             "pwr_out": pwr, "fastc_out": fastc, "fast_out": fast, "clamp_out": clamp, "out": out}
@@ -191,6 +191,7 @@ def with_level(name, start, end, level):
 # READY at 491 ns (edge 10), EN falls at 700 ns.
 @pytest.mark.parametrize("name, start, end, level, message", [
     ("fastc_out", 305e-9, 320e-9, 0.0, "wake 1 (EN at 305.25 ns): the bias block's fast copy (FASTC) not on"),
+    ("fast_out", 305e-9, 320e-9, 0.0, "wake 1 (EN at 305.25 ns): the cells' slices (FAST) not on"),
     ("sleep_out", 350e-9, 400e-9, VLOGIC, "wake 1 (EN at 305.25 ns): outputs while counting"),
     ("fast_out", 550e-9, 600e-9, VLOGIC, "wake 1 (EN at 305.25 ns): FAST, FASTC or CLAMP high, or PWR low"),
     ("fastc_out", 550e-9, 600e-9, VLOGIC, "wake 1 (EN at 305.25 ns): FAST, FASTC or CLAMP high, or PWR low"),

@@ -11,7 +11,7 @@ module tb_wake;
     parameter int READY_EDGE = 16;
     localparam real CLK_PERIOD = 20.0;  // 50 MHz: rising edges at 10, 30, 50 ... ns
     localparam real SETTLE = 2.0;       // kit models: 1 ns clock-to-Q and reset-to-Q
-    localparam int MID_COUNT = PWR_EDGE + 2;  // edges before an EN drop "mid-count": PWR and FAST already up
+    localparam int MID_COUNT = PWR_EDGE + 2;  // edges before an EN drop "mid-count": PWR already up
 
     logic clk_free = 1'b0;
     logic clk_run = 1'b1;
@@ -148,7 +148,7 @@ module tb_wake;
             check(fastc_b === !fastc, {"FASTC_B = !FASTC: ", levels()});
             check(fast_b === !fast, {"FAST_B = !FAST: ", levels()});
             check(!pwr || awake, {"PWR only while awake: ", levels()});
-            check(!fast || pwr, {"FAST only with the main header on: ", levels()});
+            check(!fast || awake, {"FAST only while awake: ", levels()});
             check(!fastc || awake, {"FASTC only while awake: ", levels()});
             check(!ready || (!fast && !fastc), {"FAST and FASTC off once READY: ", levels()});
             check(clamp_b === !clamp, {"CLAMP_B = !CLAMP: ", levels()});
@@ -165,10 +165,10 @@ module tb_wake;
               {where, ": outputs asleep: ", levels()});
     endtask
 
-    // just after the request: the trickle header and the bias block's fast copy on, nothing else yet
+    // just after the request: the trickle header, the bias block's fast copy and the cells' slices on, nothing else
     task automatic check_counting(input string where);
         check(ready === 0 && sleep === 0 && sleep_b === 1 && pwr === 0 && pwr_b === 1 && fastc === 1 &&
-              fastc_b === 0 && fast === 0 && fast_b === 1 && clamp === 1 && clamp_b === 0,
+              fastc_b === 0 && fast === 1 && fast_b === 0 && clamp === 1 && clamp_b === 0,
               {where, ": outputs counting: ", levels()});
     endtask
 
@@ -200,9 +200,10 @@ module tb_wake;
         check(pwr_rises == 1 && pwr_edge == PWR_EDGE + (release_edge - RELEASE_EDGE),
               $sformatf("%s: PWR rose %0d times, on edge %0d, expected %0d", name, pwr_rises, pwr_edge,
                         PWR_EDGE + (release_edge - RELEASE_EDGE)));
-        check(fast_rises == 1 && fast_rise_edge == pwr_edge,
-              $sformatf("%s: FAST rose %0d times, on edge %0d, expected PWR's %0d", name, fast_rises,
-                        fast_rise_edge, pwr_edge));
+        // at the request: edge 0, or edge 1 when the request meets that edge
+        check(fast_rises == 1 && (fast_rise_edge == 0 || (may_add_one && fast_rise_edge == 1)),
+              $sformatf("%s: FAST rose %0d times, on edge %0d, expected at the request (0)", name, fast_rises,
+                        fast_rise_edge));
         check(fast_falls == 1 && fast_edge == FAST_END + (release_edge - RELEASE_EDGE),
               $sformatf("%s: FAST fell %0d times, on edge %0d, expected %0d", name, fast_falls, fast_edge,
                         FAST_END + (release_edge - RELEASE_EDGE)));
