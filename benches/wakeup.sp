@@ -12,6 +12,11 @@ stailgm wake-up: asleep with CLK running, EN rises at four phases of CLK; X = Y 
 * in time; on the macro's wake at ss cold it moved t_wake by 0.02 ns and READY's error by 0.002% FS, a third less run
 .option method=gear reltol=1e-3
 .param phase=1 enlevel=0
+* one_phase = 1..4 runs that EN phase alone (the mismatch rows run phase 3, EN meeting a CLK edge: the latest
+* release), 0 all four
+.param one_phase=0
+Vone_phase one_phase 0 {one_phase}
+Rone_phase one_phase 0 1meg
 Vxd xd 0 0.2
 Vyd yd 0 0.2
 * EN: 0.5 ns edge at ten through 1 kOhm; CLK: 50 MHz (clk_period, the stated maximum clock; make ready-max-clock
@@ -31,6 +36,8 @@ set wr_singlescale
 set wr_vecnames
 op
 let vl = v(vlogic)
+let phase_alone = v(one_phase)
+set phase_alone = "$&phase_alone"
 * on-state full scale: EN high, sequencer done
 alterparam enlevel = $&vl
 reset
@@ -46,19 +53,21 @@ wrdata wakeup_fs.txt fs_on
 * wakes: EN at 300, 305, 310, 315 ns against CLK rising at 10 ns + n 20 ns
 alterparam enlevel = 0
 foreach phase 1 2 3 4
-  alterparam phase = $phase
-  reset
-  * 2 ns step cap, with a 1 ns breakpoint grid from EN to READY: fine steps over the wake, coarse asleep and
-  * after READY, where little moves
-  tran 0.2n 1.1u 0 2n
-  let en = v(en)
-  let ready = v(ready)
-  let out = i(vmp) - i(vmn)
-  wrdata wakeup_{$phase}.txt en ready out
-  * the supply: VDD's current (the macro's own pin, behind the fixture's grid resistor) and the cell's FAST line
-  let ivdd = -i(vsup)
-  let fast = v(xdut.fast)
-  wrdata wakeup_supply_{$phase}.txt en ready ivdd fast
+  if $phase_alone = 0 | $phase_alone = $phase
+    alterparam phase = $phase
+    reset
+    * 2 ns step cap, with a 1 ns breakpoint grid from EN to READY: fine steps over the wake, coarse asleep and
+    * after READY, where little moves
+    tran 0.2n 1.1u 0 2n
+    let en = v(en)
+    let ready = v(ready)
+    let out = i(vmp) - i(vmn)
+    wrdata wakeup_{$phase}.txt en ready out
+    * the supply: VDD's current (the macro's own pin, behind the fixture's grid resistor) and the cell's FAST line
+    let ivdd = -i(vsup)
+    let fast = v(xdut.fast)
+    wrdata wakeup_supply_{$phase}.txt en ready ivdd fast
+  end
 end
 .endc
 .end

@@ -79,13 +79,15 @@ def wakeup(folder, args):
             raise MeasurementError(f"{fs_path}: {values.size} rows, expected one value of "
                                    f"{config.WAKEUP_FS_COLUMN}")
         fs_on = float(values[0])
+    phases = args.phases or range(1, len(config.WAKEUP_FILES) + 1)
     records = []
-    for name in config.WAKEUP_FILES:
+    for phase in phases:
+        name = config.WAKEUP_FILES[phase - 1]
         data = read_wrdata(folder / name, config.WAKEUP_COLUMNS)
         records.append((name, *(data[column] for column in config.WAKEUP_COLUMNS)))
     worst = worst_wake(records, fs_on)
     figures = [(name, worst[name]) for name in ("t_wake_ns", "ready_delay_ns", "ready_error_pct", "clamped_peak_pct")]
-    return figures + _supply(folder, config.WAKEUP_SUPPLY_FILES)
+    return figures + _supply(folder, [config.WAKEUP_SUPPLY_FILES[phase - 1] for phase in phases])
 
 
 def _supply(folder, names):
@@ -243,6 +245,8 @@ def parse_args(argv):
         if name == "wakeup":
             bench.add_argument("--fs-on", type=float,
                                help=f"on-state full scale, instead of {config.WAKEUP_FS_FILE}")
+            bench.add_argument("--phases", type=int, nargs="+", choices=range(1, len(config.WAKEUP_FILES) + 1),
+                               help="the EN phases the deck ran (its one_phase); default all four")
         if name == "column_dot":
             bench.add_argument("--random", type=int, default=config.COLUMN_DOT_RANDOM,
                                help="random vectors in the deck's include")

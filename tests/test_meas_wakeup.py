@@ -316,6 +316,19 @@ def test_front_end_missing_record_fails(tmp_path, monkeypatch, capsys):
     assert out == "" and config.WAKEUP_FILES[2] in err and "cannot read" in err
 
 
+def test_front_end_one_phase_reads_that_record_alone(tmp_path, monkeypatch, capsys):
+    # the deck's one_phase = 3 writes phase 3's records only; phase 3 (tau 40 ns) is the slowest of the four
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_records(tmp_path, taus=(25, 30, 40, 35))
+    for name in config.WAKEUP_FILES[:2] + config.WAKEUP_FILES[3:]:
+        (tmp_path / name).unlink()
+    assert main(["wakeup", "--fs-on", str(FS), "--phases", "3"]) == 0
+    figures = printed(capsys)
+    assert float(figures["ready_error_pct"]) == pytest.approx(100 * math.exp(-350.25 / 40), rel=1e-3)
+    assert main(["wakeup", "--fs-on", str(FS)]) == 1
+    assert config.WAKEUP_FILES[0] in capsys.readouterr().err
+
+
 def test_front_end_fs_file_with_two_values_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     write_records(tmp_path)
