@@ -13,7 +13,7 @@ xbuf_fast_b FAST_B0 VSS VSS VDD_LOGIC VDD_LOGIC FAST_B sky130_fd_sc_hd__buf_8
 * the clamp lines' buffers drive only their routes here (no clamp in this deck)
 xbuf_clamp CLAMP0 VSS VSS VDD_LOGIC VDD_LOGIC CLAMP sky130_fd_sc_hd__buf_8
 xbuf_clamp_b CLAMP_B0 VSS VSS VDD_LOGIC VDD_LOGIC CLAMP_B sky130_fd_sc_hd__buf_8
-xbias VDD VSS SLEEP SLEEP_B FASTC FASTC_B IB1 IB2 IB3 IB4 IB5 IB6 IB7 IB8 IBF1 IBF2 IBF3 IBF4 IBF5 IBF6 IBF7 IBF8 IBY1 IBY2 IBY3 IBY4 IBY5 IBY6 IBY7 IBY8 stailgm_bias
+xbias VDD VSS SLEEP SLEEP_B FAST FAST_B IB1 IB2 IB3 IB4 IB5 IB6 IB7 IB8 IBF1 IBF2 IBF3 IBF4 IBF5 IBF6 IBF7 IBF8 IBY1 IBY2 IBY3 IBY4 IBY5 IBY6 IBY7 IBY8 FASTC FASTC_B stailgm_bias
 xleg1 VDD VSS Y1P Y1N IB1 IBF1 IBY1 SLEEP SLEEP_B FAST FAST_B VDDA1 VDDAT1 stailgm_cell_bias_leg
 xleg2 VDD VSS Y2P Y2N IB2 IBF2 IBY2 SLEEP SLEEP_B FAST FAST_B VDDA2 VDDAT2 stailgm_cell_bias_leg
 xleg3 VDD VSS Y3P Y3N IB3 IBF3 IBY3 SLEEP SLEEP_B FAST FAST_B VDDA3 VDDAT3 stailgm_cell_bias_leg

@@ -14,9 +14,9 @@ xbuf_fast FAST0 VSS VSS VDD_LOGIC VDD_LOGIC FAST sky130_fd_sc_hd__buf_8
 xbuf_fast_b FAST_B0 VSS VSS VDD_LOGIC VDD_LOGIC FAST_B sky130_fd_sc_hd__buf_8
 xbuf_clamp CLAMP0 VSS VSS VDD_LOGIC VDD_LOGIC CLAMP sky130_fd_sc_hd__buf_8
 xbuf_clamp_b CLAMP_B0 VSS VSS VDD_LOGIC VDD_LOGIC CLAMP_B sky130_fd_sc_hd__buf_8
-* the bias block's fast copy on FASTC, from EN (the bias block sits beside the sequencer: no buffer); the cells'
-* slices on FAST, from PWR
-xbias VDD VSS SLEEP SLEEP_B FASTC FASTC_B IB1 IB2 IB3 IB4 IB5 IB6 IB7 IB8 IBF1 IBF2 IBF3 IBF4 IBF5 IBF6 IBF7 IBF8 IBY1 IBY2 IBY3 IBY4 IBY5 IBY6 IBY7 IBY8 stailgm_bias
+* the bias block's fast copy on FASTC (the bias block sits beside the sequencer: no buffer); its fast outputs, with
+* the cells' slices, on the buffered FAST (both from EN)
+xbias VDD VSS SLEEP SLEEP_B FAST FAST_B IB1 IB2 IB3 IB4 IB5 IB6 IB7 IB8 IBF1 IBF2 IBF3 IBF4 IBF5 IBF6 IBF7 IBF8 IBY1 IBY2 IBY3 IBY4 IBY5 IBY6 IBY7 IBY8 FASTC FASTC_B stailgm_bias
 * cell 1 open: stailgm_cell with its mirror loop ports on the subckt's ports
 xcell1 VDD VDD_LOGIC VSS X1P X1N Y1P Y1N IB1 IBF1 IBY1 ON1 SLEEP SLEEP_B PWR PWR_B FAST FAST_B CLAMP CLAMP_B OUTP1 OUTN1 GPF1 GPM1 GNF1 GNM1 stailgm_cell
 xcell2 VDD VDD_LOGIC VSS X2P X2N Y2P Y2N IB2 IBF2 IBY2 ON2 SLEEP SLEEP_B PWR PWR_B FAST FAST_B CLAMP CLAMP_B OUTP2 OUTN2 stailgm_cell_closed

@@ -6,9 +6,10 @@ S {}
 E {}
 T {stailgm_bias: the shared bias block of stailgm, one a column. A PMOS-degenerated beta multiplier (K = 4) on VDD
 with start-up, its NMOS gate line NCORE filtered by a MIM capacitor, and eight matched current outputs IB1-8 (one
-NMOS each, off asleep), one a cell: each cell makes its own PBIAS and NBIAS from its IB. The fast path while FAST: an
-eight-unit copy of the core joined to NCORE, and the fast outputs on FGN (NCORE's copy while FAST): IBF1-8 (8 units
-of IB) into each cell's PBIAS slices and IBY1-8 (10 units) into its NBIAS slices' gate line; they fade after FAST.
+NMOS each, off asleep), one a cell: each cell makes its own PBIAS and NBIAS from its IB. The fast path: an
+eight-unit copy of the core joined to NCORE while FASTC, and the fast outputs on FGN (NCORE while FAST, the cells'
+slices' line, which ends edges after FASTC): IBF1-8 (8 units of IB) into each cell's PBIAS slices and IBY1-8 (10
+units) into its NBIAS slices' gate line; they fade after FAST.
 In the macro the seven unused outputs of each kind have their drains tied to VSS.} -300 -600 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=VSS}
@@ -40,6 +41,8 @@ C {devices/iopin.sym} -300 1040 0 0 {name=p27 lab=IBY5}
 C {devices/iopin.sym} -300 1080 0 0 {name=p28 lab=IBY6}
 C {devices/iopin.sym} -300 1120 0 0 {name=p29 lab=IBY7}
 C {devices/iopin.sym} -300 1160 0 0 {name=p30 lab=IBY8}
+C {devices/ipin.sym} -300 1200 0 0 {name=p31 lab=FASTC}
+C {devices/ipin.sym} -300 1240 0 0 {name=p32 lab=FASTC_B}
 T {Core, on VDD: PMOS-degenerated beta multiplier, K = 4, cascoded. Its current does not see the cells' header drops.} 0 100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 220 0 0 {name=MP1 W=10 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 190 0 1 {name=l1 lab=PCORE}
@@ -300,16 +303,16 @@ C {devices/lab_pin.sym} 180 5560 0 0 {name=l318 lab=VSS}
 T {RDEGNF8: copy unit of RDEGN} 140 5610 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2760 5560 0 0 {name=MPCO W=1 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2780 5530 0 1 {name=l331 lab=PCF}
-C {devices/lab_pin.sym} 2740 5560 0 0 {name=l332 lab=FAST}
+C {devices/lab_pin.sym} 2740 5560 0 0 {name=l332 lab=FASTC}
 C {devices/lab_pin.sym} 2780 5590 0 1 {name=l333 lab=VDD}
 C {devices/lab_pin.sym} 2780 5560 0 1 {name=l334 lab=VDD}
-T {MPCO: copy off while FAST is low} 2700 5610 0 0 0.15 0.15 {}
+T {copy off while FASTC is low} 2700 5610 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 5820 0 0 {name=MNCO W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 5790 0 1 {name=l335 lab=NCF}
-C {devices/lab_pin.sym} 180 5820 0 0 {name=l336 lab=FAST_B}
+C {devices/lab_pin.sym} 180 5820 0 0 {name=l336 lab=FASTC_B}
 C {devices/lab_pin.sym} 220 5850 0 1 {name=l337 lab=VSS}
 C {devices/lab_pin.sym} 220 5820 0 1 {name=l338 lab=VSS}
-T {MNCO: copy off while FAST is low} 140 5870 0 0 0.15 0.15 {}
+T {copy off while FASTC is low} 140 5870 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 5820 0 0 {name=MSUF W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 5790 0 1 {name=l339 lab=PCF}
 C {devices/lab_pin.sym} 820 5820 0 0 {name=l340 lab=SUGF}
@@ -324,39 +327,39 @@ C {devices/lab_pin.sym} 1500 5820 0 1 {name=l346 lab=VSS}
 T {MSSF: senses the running copy} 1420 5870 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2120 5820 0 0 {name=MSPF W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2140 5790 0 1 {name=l347 lab=SUGF}
-C {devices/lab_pin.sym} 2100 5820 0 0 {name=l348 lab=FAST_B}
+C {devices/lab_pin.sym} 2100 5820 0 0 {name=l348 lab=FASTC_B}
 C {devices/lab_pin.sym} 2140 5850 0 1 {name=l349 lab=VDD}
 C {devices/lab_pin.sym} 2140 5820 0 1 {name=l350 lab=VDD}
-T {MSPF: weak pull-up of SUGF while FAST} 2060 5870 0 0 0.15 0.15 {}
+T {weak pull-up of SUGF while FASTC} 2060 5870 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2760 5820 0 0 {name=MSDF W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2780 5790 0 1 {name=l351 lab=SUGF}
-C {devices/lab_pin.sym} 2740 5820 0 0 {name=l352 lab=FAST_B}
+C {devices/lab_pin.sym} 2740 5820 0 0 {name=l352 lab=FASTC_B}
 C {devices/lab_pin.sym} 2780 5850 0 1 {name=l353 lab=VSS}
 C {devices/lab_pin.sym} 2780 5820 0 1 {name=l354 lab=VSS}
-T {MSDF: SUGF to VSS while FAST is low} 2700 5870 0 0 0.15 0.15 {}
+T {SUGF to VSS while FASTC is low} 2700 5870 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 6080 0 0 {name=CSUF model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 6050 0 1 {name=l355 lab=SUGF}
-C {devices/lab_pin.sym} 200 6110 0 1 {name=l356 lab=FAST}
-T {CSUF: 130 fF: FAST rising kicks the copy on} 140 6130 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 200 6110 0 1 {name=l356 lab=FASTC}
+T {130 fF: FASTC rising kicks the copy on} 140 6130 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 6080 0 0 {name=MNCF W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 860 6050 0 1 {name=l357 lab=NCF}
-C {devices/lab_pin.sym} 820 6080 0 0 {name=l358 lab=FAST}
+C {devices/lab_pin.sym} 820 6080 0 0 {name=l358 lab=FASTC}
 C {devices/lab_pin.sym} 860 6110 0 1 {name=l359 lab=NCORE}
 C {devices/lab_pin.sym} 860 6080 0 1 {name=l360 lab=VSS}
-T {MNCF: joins the copy's gate line to NCORE while FAST: nine cores charge NCORE, CNF and the outputs' gates; lvt for a low on-resistance at 0.7 V} 780 6130 0 0 0.15 0.15 {}
+T {joins the copy's gate line to NCORE while FASTC: nine cores charge NCORE, CNF and the outputs' gates; lvt for a low on-resistance at 0.7 V. FASTC ends edges before FAST, so NCORE settles on the core's own MN1 while the cells' slices still hold their lines (the copy sat up to 7 mV off the core under mismatch: wake record, ss cold)} 780 6130 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1480 6080 0 0 {name=MNCFD W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1500 6050 0 1 {name=l361 lab=NCORE}
-C {devices/lab_pin.sym} 1460 6080 0 0 {name=l362 lab=FAST_B}
+C {devices/lab_pin.sym} 1460 6080 0 0 {name=l362 lab=FASTC_B}
 C {devices/lab_pin.sym} 1500 6110 0 1 {name=l363 lab=NCORE}
 C {devices/lab_pin.sym} 1500 6080 0 1 {name=l364 lab=VSS}
-T {MNCFD: dummy on FAST_B: takes back MNCF's channel charge} 1420 6130 0 0 0.15 0.15 {}
+T {dummy on FASTC_B: takes back MNCF's channel charge} 1420 6130 0 0 0.15 0.15 {}
 T {Fast outputs on FGN, NCORE's copy while FAST: the cells' slice currents, fading after FAST so their VDDA steps gently.} 0 6440 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 6560 0 0 {name=MPGS W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 6530 0 1 {name=l365 lab=NCORE}
 C {devices/lab_pin.sym} 180 6560 0 0 {name=l366 lab=FAST}
 C {devices/lab_pin.sym} 220 6590 0 1 {name=l367 lab=FGN}
 C {devices/lab_pin.sym} 220 6560 0 1 {name=l368 lab=VSS}
-T {MPGS: FGN follows NCORE while FAST; W=4 (from W=1: FGN carries eight cells' fast-output gates, about 580 um2; the wider switch brought PBIAS up sooner in the scratch wake runs)} 140 6610 0 0 0.15 0.15 {}
+T {FGN follows NCORE while FAST (the cells' slices), past FASTC's end, so the slices' currents follow the core's own level once the copy has let go; W=4 (from W=1: FGN carries eight cells' fast-output gates, about 580 um2; the wider switch brought PBIAS up sooner in the scratch wake runs)} 140 6610 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 6560 0 0 {name=MPGO W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 6530 0 1 {name=l369 lab=FGN}
 C {devices/lab_pin.sym} 820 6560 0 0 {name=l370 lab=FAST_B}
@@ -470,3 +473,16 @@ C {devices/lab_pin.sym} 2740 7340 0 0 {name=l441 lab=FGN}
 C {devices/lab_pin.sym} 2780 7370 0 1 {name=l442 lab=VSS}
 C {devices/lab_pin.sym} 2780 7340 0 1 {name=l443 lab=VSS}
 T {MIBY8: IBY8: 10 units of MIB8 into cell 8's NBIAS slices' gate line, about 80 uA while FAST} 2700 7390 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 200 7600 0 0 {name=MP2H W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 7570 0 1 {name=l901 lab=P2D}
+C {devices/lab_pin.sym} 180 7600 0 0 {name=l902 lab=SLEEP}
+C {devices/lab_pin.sym} 220 7630 0 1 {name=l903 lab=VSS}
+C {devices/lab_pin.sym} 220 7600 0 1 {name=l904 lab=VSS}
+T {MP2H: P2D to VSS asleep: with MP2 off it floated at a level set by the sleep's length (plan review W7); minimum size, off awake} 140 7650 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 7600 0 0 {name=MP2FH W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 860 7570 0 1 {name=l905 lab=P2DF}
+C {devices/lab_pin.sym} 820 7600 0 0 {name=l906 lab=FASTC_B}
+C {devices/lab_pin.sym} 860 7630 0 1 {name=l907 lab=VSS}
+C {devices/lab_pin.sym} 860 7600 0 1 {name=l908 lab=VSS}
+T {MP2FH: P2DF to VSS while the copy is off (asleep and after FASTC): a fixed start for each wake (W7); minimum size} 780 7650 0 0 0.15 0.15 {}

@@ -10,7 +10,7 @@ the NBIAS diode MND (also in stailgm_steer) makes NBIAS. So IP/(3 IT) is a ratio
 bias lines' gate load stays inside the cell. While FAST the bias block's fast outputs IBF (8 IB) and IBY (10 IB)
 drive slices of this leg: PBIAS slices (8 units of MPD) tied to PBIAS, and NBIAS slices (10 copies of MPN into
 10 of MND, gates on their own line PY) tied to NBIAS. Both lines then slew on currents 9 and 11 times their own,
-at the levels that the drawn devices hold, within the slices' mismatch; FAST ends with the clamp's release.} -300 -600 0 0 0.3 0.3 {}
+at the levels that the drawn devices hold, within the slices' mismatch; FAST runs from EN to its own edge.} -300 -600 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=VDDA}
 C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=VDD}
 C {devices/iopin.sym} -300 80 0 0 {name=p3 lab=VSS}
@@ -132,3 +132,16 @@ C {devices/lab_pin.sym} 820 4260 0 0 {name=l239 lab=FAST_B}
 C {devices/lab_pin.sym} 860 4290 0 1 {name=l240 lab=NBIAS}
 C {devices/lab_pin.sym} 860 4260 0 1 {name=l241 lab=VSS}
 T {MNXD: dummy on FAST_B: takes back MNXS's channel charge} 780 4310 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 840 3740 0 0 {name=MNXH W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 860 3710 0 1 {name=l901 lab=NX}
+C {devices/lab_pin.sym} 820 3740 0 0 {name=l902 lab=SLEEP}
+C {devices/lab_pin.sym} 860 3770 0 1 {name=l903 lab=VSS}
+C {devices/lab_pin.sym} 860 3740 0 1 {name=l904 lab=VSS}
+T {MNXH: NX to VSS asleep: each wake starts the slices from one level whatever the sleep's length (plan review W7); minimum size} 780 3790 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 3220 0 0 {name=MQFH W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 860 3190 0 1 {name=l905 lab=QF}
+C {devices/lab_pin.sym} 820 3220 0 0 {name=l906 lab=SLEEP}
+C {devices/lab_pin.sym} 860 3250 0 1 {name=l907 lab=VSS}
+C {devices/lab_pin.sym} 860 3220 0 1 {name=l908 lab=VSS}
+T {MQFH: QF to VSS asleep (W7); minimum size} 780 3270 0 0 0.15 0.15 {}
