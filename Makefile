@@ -91,25 +91,23 @@ ready-max-clock: all
 	    { echo "ready-max-clock: a run at $$corner gave no figure"; exit 1; }; \
 	done
 
-# READY per part (design review R74): the wakeup bench with 6 fixed-seed mismatch samples at ss_cold, the
-# corner of least margin among the macro's; about 30 minutes on 3 cores, not run by CI. The configuration is
-# written here, since no sign-off configuration draws samples of the wake. A missed sample is a result; a sample
-# with no figure fails. Results go to build/ready_mismatch/.
+# The wake per part at the corners CI does not sample (design review R94): rows wakeup_mismatch and ready_mismatch
+# (EN phase 3) with 4 fixed-seed samples at sf_cold and ff_hot; CI runs them with 6 at ss_cold. About 10 minutes
+# on 3 cores, not run by CI. A missed sample is a result; a sample with no figure fails. Results go to
+# build/ready_mismatch/.
 READY_JOBS ?= 3
+READY_CORNERS := sf_cold ff_hot
 .PHONY: ready-mismatch
 ready-mismatch: all
 	@mkdir -p build/ready_mismatch
-	printf '%s\n' 'include = ["signoff/stailgm.limits.toml", "signoff/macro.toml"]' \
-	  '[[bench]]' 'name = "wakeup"' 'deck = "benches/wakeup.sp"' 'post = "python3 -m stailgm_meas.post wakeup"' \
-	  '[[spec]]' 'name = "ready_settled_mismatch"' 'figure = "wakeup.ready_error_pct"' 'max = 1' 'unit = "% FS"' \
-	  'samples = 6' 'corners = ["ss_cold"]' 'reason = "a record of the wake per part at its corner of least margin"' \
-	  > build/ready_mismatch/ready_mismatch.toml
-	signoff sim build/ready_mismatch/ready_mismatch.toml wakeup --corner ss_cold --samples 6 -j $(READY_JOBS) \
-	  --out build/ready_mismatch/ss_cold > build/ready_mismatch/ss_cold.log 2>&1; \
-	  cat build/ready_mismatch/ss_cold.log
-	@for run in build/ready_mismatch/ss_cold/spec/wakeup/ss_cold build/ready_mismatch/ss_cold/spec/wakeup/ss_cold_sample_[1-6]; do \
-	  grep -q 'ready_error_pct' $$run/post.log 2>/dev/null || { echo "ready-mismatch: $$run gave no figure"; exit 1; }; \
-	  echo "$$run: $$(grep -o 't_wake_ns = [^ ]*\|ready_error_pct = [^ ]*' $$run/post.log | tr '\n' ' ')"; done
+	@for corner in $(READY_CORNERS); do \
+	  signoff sim signoff/stailgm.toml wakeup_phase3 --corner $$corner --samples 4 --at one_phase=3 -j $(READY_JOBS) \
+	    --out build/ready_mismatch/$$corner > build/ready_mismatch/$$corner.log 2>&1; \
+	  cat build/ready_mismatch/$$corner.log; \
+	  for run in build/ready_mismatch/$$corner/spec/wakeup_phase3/$${corner}_one_phase_3.0_sample_[1-4]; do \
+	    grep -q 'ready_error_pct' $$run/post.log 2>/dev/null || { echo "ready-mismatch: $$run gave no figure"; exit 1; }; \
+	    echo "$$run: $$(grep -o 't_wake_ns = [^ ]*\|ready_error_pct = [^ ]*' $$run/post.log | tr '\n' ' ')"; done; \
+	done
 
 # Headroom and plane at each end of the common-mode windows, the other common mode nominal, at the headroom row's
 # worst corners (the mirror at sf cold res low, the sinks at fs hot, ss hot res low) and tt (design review R62,
