@@ -1578,3 +1578,97 @@ Fix, not made: release the bias block's fast copy some edges before the cells' F
 at the core's level while the cells' slices still carry PBIAS and NBIAS (five edges, 100 ns, would take NCORE's
 error to about 6% if its 36 ns from sample 5 holds: an estimate, not run), and register READY more edges after FAST. Both are sequencer changes (a fourth output and a longer
 count) with the nominal wake, ready_settled and the model's wake to be run again.
+
+The wake per part: the fast paths per part, and the bias block's fast copy released early
+------------------------------------------------------------------------------------------
+
+The cells' slices now start at EN (the sequencer's FAST = awake and not fast_end, plan review R2-W1), and the bias
+block takes two lines: FASTC for its fast copy (on, and joined to NCORE, from EN to FASTC_END) and FAST for its
+fast outputs' gate line FGN (joined to NCORE from EN to FAST_END, then faded), so the copy lets go of NCORE edges
+before the cells' slices end while IBF and IBY follow the core's own level (R95). Asleep holds added: P2D (MP2H,
+SLEEP) and P2DF (MP2FH, FASTC_B) in the bias block; NX (MNXH) and QF (MQFH) of the NBIAS slices (W7). Runs: the
+wake bench at EN phase 3 alone (bench wakeup_phase3, or a scratch copy of it that also writes NCORE, IB, PBIAS,
+NBIAS and VCAS), ss 1.62 V 0 C, six fixed-seed samples, schematic blocks with the Y side extracted:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - attempt (edges FASTC_END / FAST_END / release / READY)
+     - wake-up, samples 1-6 (ns)
+     - READY's error, samples 1-6 (% FS)
+   * - FAST from EN, the bias block as before (15 / 15 / 14 / 16)
+     - 525.0, 610.3, 332.9, 483.9, 581.8, 594.2 (nominal 294.2)
+     - 2.21, 6.41, 1.55, 1.10, 5.89, 4.06 (nominal 0.65)
+   * - A: the NBIAS slices fed from PBIAS (MPNF on VDDA, its gate line PY joined to PBIAS while FAST by MPYS W=2,
+       MPYF and the IBY outputs removed), the copy on FASTC (6 / 11 / 13 / 16)
+     - 418.5, 358.7, 422.3, 356.8, 385.7, 373.9
+     - 16.88, 8.61, 14.70, 13.00, 22.60, 12.50
+   * - D: as A with 16 PBIAS slice units (MIBF and MPDF mult 8 -> 16)
+     - 370.1, 372.5, 445.3, 376.9, 447.2, 412.5
+     - 11.53, 7.27, 11.77, 8.18, 18.55, 8.72
+   * - F (taken): the slices as before (NBIAS slices on IBY), the copy on FASTC, FGN on NCORE while FAST
+       (6 / 15 / 14 / 16)
+     - 282.7, 538.0, 388.4, 283.7, 502.3, 452.6
+     - 0.53, 3.48, 1.43, 0.35, 2.53, 1.03
+
+A and D (design failure): NCORE settles well (within 0.1 mV of the core's level at READY in every sample), but the
+PBIAS-fed NBIAS slices only conduct once PBIAS is within about 50 mV of its level, and PBIAS, held at VDD asleep,
+slews 1.35 V on 9 (D: 17) IB into its loads plus the slices' 840 um2 of MPNF gate: PBIAS 0.61 V at 60 ns after EN,
+0.29 V (final 0.27) at 160 ns; NBIAS starts at 130 ns and is still 6-30 mV low at FAST's end. VCAS's fade is over
+by then, and VCAS overshoots to 0.67 V (final 0.18) as NBIAS rises: 250-450 mV over its level at FAST's end, READY
+7-23% off. Not taken. With PBIAS held at VSS asleep (the cell's asleep holds, built apart) PBIAS comes up through
+its diodes from below, and the PBIAS-fed slices are the next attempt on that circuit; they were not run here.
+
+F against the first row: the copy's error on NCORE (up to 9 mV) no longer sets the slices' levels for the whole of
+FAST, and READY's error falls to 0.35-3.48% (from 1.10-6.41), the wake-up to 283-538 ns (from 333-610; two of six over 500). What is left,
+per sample: FGN's gate load (eight cells' IBF and IBY outputs, about 580 um2) on NCORE after FASTC, so NCORE is still
+0.8-2.5 mV off when FAST ends (R95's slow settle), and the slices' levels set by the IBF and IBY mirrors (PBIAS 2-11
+mV, NBIAS 0.4-3.6 mV off at FAST's end); after FAST PBIAS settles on MPD over about 100 ns and NBIAS follows. The
+rows still miss (wake_per_part stays pending).
+
+What sets the wake, node by node (R96), from the runs of F at ss cold: the time after EN at which each line enters
+and stays in a band about its on-state level (1% of the level; NBIAS also 0.3 mV, READY's budget), and its offset at
+FAST's end (edge 15, about 300 ns):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - line
+     - nominal (1%)
+     - nominal, at FAST's end
+     - sample 2 (1%)
+     - sample 2, at FAST's end
+   * - NCORE
+     - NOMNC
+     - NOMNCF
+     - 127 ns
+     - +2.04 mV
+   * - IB
+     - NOMIB
+     - NOMIBF
+     - 387 ns
+     - -10.06 mV
+   * - PBIAS
+     - NOMPB
+     - NOMPBF
+     - 393 ns
+     - -10.74 mV
+   * - NBIAS
+     - NOMNB
+     - NOMNBF
+     - 249 ns (0.3 mV: never within the record)
+     - +3.57 mV
+   * - VCAS
+     - NOMVC
+     - NOMVCF
+     - 533 ns
+     - -34.32 mV
+
+The 200 ns stretch (wakeup_stretch) needs every line in its band by about 190 ns after EN (the release and READY
+before edge 10): NCORE is there by 60-150 ns, but NBIAS's slices take about 180 ns to bring it up from VSS, PBIAS's
+drawn diode about 100 ns per time constant after the slices, and MND about 60 ns: a stretch wake needs fast paths
+whose own level is the drawn leg's per part (so that no settling on the drawn diodes is left after them) and an NBIAS
+slew about twice as fast (twice the slices' current, or the sinks' 21 pF of gate on NBIAS reduced), with the count
+shortened to ten edges.

@@ -191,3 +191,10 @@ The review ran the plan's cases in scratch copies (doc/design_review.rst, W1-W9,
 - The 10 and 2 mA inrush bounds are the project's rows, not the specification's (W9).
 - The n+ junction row takes SUG, SUGF, N2D, N2DF and the held nodes (W8, R120); the asleep junction row is read
   in a transient 60 ns and 5 us into a sleep, not only at the asleep operating point (W2).
+
+Built (the wake per part): the cells' slices start at EN; the bias block takes FASTC for its fast copy (on and
+joined to NCORE from EN to edge 6) and FAST for its fast outputs' gate line FGN (on NCORE until FAST ends, edge 15),
+so NCORE settles on the core's own diode for nine edges while the slices still hold PBIAS and NBIAS. The NBIAS
+slices still take their gates from the IBY mirror: PBIAS-fed slices were too slow with PBIAS held at VDD asleep
+(design notes, the fast paths per part). The rows with mismatch still miss (signoff/pending).
+
