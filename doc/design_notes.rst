@@ -1627,6 +1627,9 @@ per sample: FGN's gate load (eight cells' IBF and IBY outputs, about 580 um2) on
 mV, NBIAS 0.4-3.6 mV off at FAST's end); after FAST PBIAS settles on MPD over about 100 ns and NBIAS follows. The
 rows still miss (wake_per_part stays pending).
 
+The nominal part on F's circuit at ss cold (wakeup bench, four phases): wake-up 284.9 ns, ready_settled 0.599% FS
+(294.4 ns and 0.68% before); at tt 282.3 ns and 0.699% (282.3 ns and 0.609%).
+
 What sets the wake, node by node (R96), from the runs of F at ss cold: the time after EN at which each line enters
 and stays in a band about its on-state level (1% of the level; NBIAS also 0.3 mV, READY's budget), and its offset at
 FAST's end (edge 15, about 300 ns):
@@ -1641,28 +1644,28 @@ FAST's end (edge 15, about 300 ns):
      - sample 2 (1%)
      - sample 2, at FAST's end
    * - NCORE
-     - NOMNC
-     - NOMNCF
+     - 68 ns
+     - +0.34 mV
      - 127 ns
      - +2.04 mV
    * - IB
-     - NOMIB
-     - NOMIBF
+     - 305 ns
+     - -3.63 mV
      - 387 ns
      - -10.06 mV
    * - PBIAS
-     - NOMPB
-     - NOMPBF
+     - 312 ns
+     - -3.66 mV
      - 393 ns
      - -10.74 mV
    * - NBIAS
-     - NOMNB
-     - NOMNBF
-     - 249 ns (0.3 mV: never within the record)
+     - 176 ns (0.3 mV: 257 ns)
+     - +0.25 mV
+     - 249 ns (0.3 mV: 500 ns)
      - +3.57 mV
    * - VCAS
-     - NOMVC
-     - NOMVCF
+     - 381 ns
+     - -6.90 mV
      - 533 ns
      - -34.32 mV
 
