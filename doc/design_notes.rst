@@ -1628,7 +1628,8 @@ mV, NBIAS 0.4-3.6 mV off at FAST's end); after FAST PBIAS settles on MPD over ab
 rows still miss (wake_per_part stays pending).
 
 The nominal part on F's circuit at ss cold (wakeup bench, four phases): wake-up 284.9 ns, ready_settled 0.599% FS
-(294.4 ns and 0.68% before); at tt 282.3 ns and 0.699% (282.3 ns and 0.609%).
+(294.4 ns and 0.68% before); at tt 282.3 ns and 0.699% (282.3 ns and 0.609%); sf cold 282.7 ns and 0.759%, ss hot 282.7 ns and 0.758%, ff hot
+282.0 ns and 0.687%. seq_bench at tt: 0 failures.
 
 What sets the wake, node by node (R96), from the runs of F at ss cold: the time after EN at which each line enters
 and stays in a band about its on-state level (1% of the level; NBIAS also 0.3 mV, READY's budget), and its offset at
