@@ -1,0 +1,96 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {stailgm_sleep: the cell's switched-rail nodes held while asleep (SLEEP high), so a wake starts from one state
+whatever the sleep before it. Every hold is an NMOS to VSS on SLEEP: a PMOS hold with its gate at 0 V lets go once
+VDDA falls under its threshold (the mirror gates follow VDDA through an NMOS pass). QS and QSR (the quad's and replica's sources and wells, inside the drawn Y side)
+are no ports, so they are held through MT and MPN instead: VDDA sits about one NMOS threshold over VSS asleep
+(MVDI over MVSW) rather than at 0 V, PBIAS at 0 V, and MT and MPN then conduct QS and QSR down to VDDA.} -420 -460 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=VDDA}
+C {devices/iopin.sym} -400 -270 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} -400 -240 0 0 {name=p3 lab=SLEEP}
+C {devices/iopin.sym} -400 -210 0 0 {name=p4 lab=TA1}
+C {devices/iopin.sym} -400 -180 0 0 {name=p5 lab=TA2}
+C {devices/iopin.sym} -400 -150 0 0 {name=p6 lab=TA3}
+C {devices/iopin.sym} -400 -120 0 0 {name=p7 lab=TB1}
+C {devices/iopin.sym} -400 -90 0 0 {name=p8 lab=TB2}
+C {devices/iopin.sym} -400 -60 0 0 {name=p9 lab=TB3}
+C {devices/iopin.sym} -400 -30 0 0 {name=p10 lab=PBIAS}
+C {devices/iopin.sym} -400 0 0 0 {name=p11 lab=IBF}
+C {devices/iopin.sym} -400 30 0 0 {name=p12 lab=GPM}
+C {devices/iopin.sym} -400 60 0 0 {name=p13 lab=GNM}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MVSW W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -130 0 1 {name=l1 lab=VDH}
+C {devices/lab_pin.sym} -20 -100 0 0 {name=l2 lab=SLEEP}
+C {devices/lab_pin.sym} 20 -70 0 1 {name=l3 lab=VSS}
+C {devices/lab_pin.sym} 20 -100 0 1 {name=l4 lab=VSS}
+T {MVSW (W=1.5 L=0.15): VDDA's switch, under MVDI so its gate sees all of SLEEP; with MVDI it takes VDDA's 10 pF from 1.62 V to 0.95 V in 60 ns at ss cold} -60 -50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 -100 0 0 {name=MVDI W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 660 -130 0 1 {name=l5 lab=VDDA}
+C {devices/lab_pin.sym} 620 -100 0 0 {name=l6 lab=VDDA}
+C {devices/lab_pin.sym} 660 -70 0 1 {name=l7 lab=VDH}
+C {devices/lab_pin.sym} 660 -100 0 1 {name=l8 lab=VSS}
+T {MVDI (W=1.5 L=0.15, diode, nfet_01v8): stops VDDA's fall near one NMOS threshold (0.59-0.95 V from 5 us to 60 ns asleep, ss cold), where MT and MPN, gates at PBIAS = 0 V, hold QS and QSR within 40 mV of it; an lvt diode left 75 mV (rewake runs, design notes)} 580 -50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 -100 0 0 {name=MRTA1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 -130 0 1 {name=l9 lab=TA1}
+C {devices/lab_pin.sym} 1260 -100 0 0 {name=l10 lab=SLEEP}
+C {devices/lab_pin.sym} 1300 -70 0 1 {name=l11 lab=VSS}
+C {devices/lab_pin.sym} 1300 -100 0 1 {name=l12 lab=VSS}
+T {MRTA1 (minimum): tail TA1 to VSS; the core and the quad can then not leave charge on it} 1220 -50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 -100 0 0 {name=MRTA2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1940 -130 0 1 {name=l13 lab=TA2}
+C {devices/lab_pin.sym} 1900 -100 0 0 {name=l14 lab=SLEEP}
+C {devices/lab_pin.sym} 1940 -70 0 1 {name=l15 lab=VSS}
+C {devices/lab_pin.sym} 1940 -100 0 1 {name=l16 lab=VSS}
+T {MRTA2 (minimum, as MRTA1)} 1860 -50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 420 0 0 {name=MRTA3 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 390 0 1 {name=l17 lab=TA3}
+C {devices/lab_pin.sym} -20 420 0 0 {name=l18 lab=SLEEP}
+C {devices/lab_pin.sym} 20 450 0 1 {name=l19 lab=VSS}
+C {devices/lab_pin.sym} 20 420 0 1 {name=l20 lab=VSS}
+T {MRTA3 (minimum, as MRTA1)} -60 470 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 420 0 0 {name=MRTB1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 660 390 0 1 {name=l21 lab=TB1}
+C {devices/lab_pin.sym} 620 420 0 0 {name=l22 lab=SLEEP}
+C {devices/lab_pin.sym} 660 450 0 1 {name=l23 lab=VSS}
+C {devices/lab_pin.sym} 660 420 0 1 {name=l24 lab=VSS}
+T {MRTB1 (minimum, as MRTA1)} 580 470 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 420 0 0 {name=MRTB2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 390 0 1 {name=l25 lab=TB2}
+C {devices/lab_pin.sym} 1260 420 0 0 {name=l26 lab=SLEEP}
+C {devices/lab_pin.sym} 1300 450 0 1 {name=l27 lab=VSS}
+C {devices/lab_pin.sym} 1300 420 0 1 {name=l28 lab=VSS}
+T {MRTB2 (minimum, as MRTA1)} 1220 470 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 420 0 0 {name=MRTB3 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1940 390 0 1 {name=l29 lab=TB3}
+C {devices/lab_pin.sym} 1900 420 0 0 {name=l30 lab=SLEEP}
+C {devices/lab_pin.sym} 1940 450 0 1 {name=l31 lab=VSS}
+C {devices/lab_pin.sym} 1940 420 0 1 {name=l32 lab=VSS}
+T {MRTB3 (minimum, as MRTA1)} 1860 470 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 940 0 0 {name=MPBH W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 910 0 1 {name=l33 lab=PBIAS}
+C {devices/lab_pin.sym} -20 940 0 0 {name=l34 lab=SLEEP}
+C {devices/lab_pin.sym} 20 970 0 1 {name=l35 lab=VSS}
+C {devices/lab_pin.sym} 20 940 0 1 {name=l36 lab=VSS}
+T {MPBH (W=1 L=0.15): PBIAS to VSS: about 3 pF of MT, MPN and MPD gate; at 0 V it turns MT and MPN on, which hold QS and QSR at VDDA} -60 990 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 940 0 0 {name=MIBH W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 660 910 0 1 {name=l37 lab=IBF}
+C {devices/lab_pin.sym} 620 940 0 0 {name=l38 lab=SLEEP}
+C {devices/lab_pin.sym} 660 970 0 1 {name=l39 lab=VSS}
+C {devices/lab_pin.sym} 660 940 0 1 {name=l40 lab=VSS}
+T {MIBH (minimum): IBF, the PBIAS slices' diode, to VSS: else it floats at its awake level while VDDA falls} 580 990 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 940 0 0 {name=MGPH W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 910 0 1 {name=l41 lab=GPM}
+C {devices/lab_pin.sym} 1260 940 0 0 {name=l42 lab=SLEEP}
+C {devices/lab_pin.sym} 1300 970 0 1 {name=l43 lab=VDDA}
+C {devices/lab_pin.sym} 1300 940 0 1 {name=l44 lab=VSS}
+T {MGPH (minimum): mirror P's gate line to VDDA (an NMOS pass on SLEEP, so it holds at any VDDA level, and no n+ goes under VSS): the mirror is off at the wake's start; held at VSS instead, the mirrors recharged the tails at a wake from VDDA's asleep level, READY 27-32% FS at ss cold (design notes)} 1220 990 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 940 0 0 {name=MGNH W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1940 910 0 1 {name=l45 lab=GNM}
+C {devices/lab_pin.sym} 1900 940 0 0 {name=l46 lab=SLEEP}
+C {devices/lab_pin.sym} 1940 970 0 1 {name=l47 lab=VDDA}
+C {devices/lab_pin.sym} 1940 940 0 1 {name=l48 lab=VSS}
+T {MGNH (minimum): mirror N's gate line to VDDA, as MGPH} 1860 990 0 0 0.15 0.15 {}
