@@ -17,7 +17,7 @@ Vsleep sleep 0 0
 Vfast fast 0 0
 xhdr vdd vdda sleep stailgm_header
 xref vdda vdd 0 sleep vlogic fast vlogic nbias pbias bias_leaf
-xcas vcas nbias sleep vdda 0 stailgm_casbias
+xcas vcas nbias sleep vlogic vdda vdd 0 stailgm_casbias
 
 * Part 1: X = Y = +200 mV, each side from 1 kOhm about 1.03 V (X) and 0.34 V (Y), the macro's common modes
 Vxcm xcm 0 1.03
@@ -37,8 +37,8 @@ Vmtb2 tb2 sb2 0
 Vmtb3 tb3 sb3 0
 xcore1 x1p x1n dp1 dn1 ta1 ta2 ta3 tb1 tb2 tb3 0 stailgm_eltp
 xsteer yp yn sa1 sa2 sa3 sb1 sb2 sb3 nbias pbias vdda 0 stailgm_steer
-xmirp1 dp1 outp1 gp1 gp1 vcas nbias vdda 0 stailgm_mirror
-xmirn1 dn1 outn1 gn1 gn1 vcas nbias vdda 0 stailgm_mirror
+xmirp1 dp1 outp1 gp1 gp1 vcas nbias vdda vdd 0 stailgm_mirror
+xmirn1 dn1 outn1 gn1 gn1 vcas nbias vdda vdd 0 stailgm_mirror
 Xcolp1 outp1 outp1 0 0 sky130_fd_pr__nfet_01v8 L=1 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 Xcoln1 outn1 outn1 0 0 sky130_fd_pr__nfet_01v8 L=1 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 
@@ -66,8 +66,8 @@ Vmoa3 ta3c xcm 0
 Vmdp dpm dp 0
 Vmdn dnm dn 0
 xcore xp xn dp dn ta1c ta2c ta3c tb1c tb2c tb3c 0 stailgm_eltp
-xmirp dpm outp gp gp vcas nbias vdda 0 stailgm_mirror
-xmirn dnm outn gn gn vcas nbias vdda 0 stailgm_mirror
+xmirp dpm outp gp gp vcas nbias vdda vdd 0 stailgm_mirror
+xmirn dnm outn gn gn vcas nbias vdda vdd 0 stailgm_mirror
 Xcolp outp outp 0 0 sky130_fd_pr__nfet_01v8 L=1 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 Xcoln outn outn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 

@@ -6,7 +6,7 @@ S {}
 E {}
 T {stailgm_casbias: cascode gate line VCAS for both output mirrors, from a replica of the mirror's cascode leg.
 RB drops IB*RB below VDDA: the VSD that the mirror devices MIN/MOUT get. MCD is a diode copy of the cascodes
-at their current density, with its source at CN and its well at VDDA, so its VSG carries the cascodes' body
+at their current density, with its source at CN and its well at VDD as theirs, so its VSG carries the cascodes' body
 effect and VCAS = VDDA - IB*RB - VSG(cascode). IB*RB follows Vdsat: both scale with the reference current.} -420 -460 0 0 0.3 0.3 {}
 T {MCB (nfet_01v8 W=20 L=4 nf=4): IB from NBIAS (L=4 like the NBIAS diode), about 1/4 of a mirror's input current.
 MCD (pfet_01v8 W=12 L=0.5 nf=2): 1/4 of MCIN/MCOUT (W=48), so its current density is the cascodes'.
@@ -16,7 +16,9 @@ mirror devices share one budget there. L=50 left MCB 2 mV, L=37 the mirror devic
 C {devices/iopin.sym} -400 -200 0 0 {name=p31 lab=VCAS}
 C {devices/ipin.sym} -400 -170 0 0 {name=p32 lab=NBIAS}
 C {devices/ipin.sym} -400 -155 0 0 {name=p35 lab=SLEEP}
+C {devices/ipin.sym} -400 -140 0 0 {name=p36 lab=SLEEP_B}
 C {devices/iopin.sym} -400 -125 0 0 {name=p33 lab=VDDA}
+C {devices/iopin.sym} -400 -110 0 0 {name=p37 lab=VDD}
 C {devices/iopin.sym} -400 -95 0 0 {name=p34 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 20 -300 0 0 {name=RB W=0.35 L=40.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 -330 0 1 {name=l43 lab=VDDA}
@@ -26,26 +28,44 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MCD W=12 L=0.5 nf=2 mult=1 model
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l35 lab=CN}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l36 lab=VCAS}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l37 lab=VCAS}
-C {devices/lab_pin.sym} 20 -200 0 1 {name=l38 lab=VDDA}
+C {devices/lab_pin.sym} 20 -200 0 1 {name=l38 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=MCB W=20 L=4 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -90 0 1 {name=l39 lab=VCAS}
 C {devices/lab_pin.sym} -20 -60 0 0 {name=l40 lab=NBIAS}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l41 lab=VSS}
 C {devices/lab_pin.sym} 20 -60 0 1 {name=l42 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -60 0 0 {name=MVSL W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 -90 0 1 {name=l46 lab=VCAS}
-C {devices/lab_pin.sym} 180 -60 0 0 {name=l47 lab=SLEEP}
-C {devices/lab_pin.sym} 220 -30 0 1 {name=l48 lab=VSS}
-C {devices/lab_pin.sym} 220 -60 0 1 {name=l49 lab=VSS}
-T {MVSL (nfet_01v8 W=1 L=0.15): VCAS to VSS asleep, so no p+ of the cascodes' gate line floats. Without MVFD, MCD
-lifts VCAS near VDDA at the wake before NBIAS gives MCB its current, and IB then takes about 100 ns at ss cold
+C {sky130_fd_pr/pfet_01v8.sym} 200 -60 0 0 {name=MVSH W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 -90 0 1 {name=l46 lab=VDD}
+C {devices/lab_pin.sym} 180 -60 0 0 {name=l47 lab=SLEEP_B}
+C {devices/lab_pin.sym} 220 -30 0 1 {name=l48 lab=VCAS}
+C {devices/lab_pin.sym} 220 -60 0 1 {name=l49 lab=VDD}
+T {MVSH (pfet_01v8 W=1 L=0.15, well at VDD): VCAS to VDD asleep (it replaces MVSL, VCAS to VSS): the output
+cascodes MCIN, MCOUT, wells on VDD, are then off with their gate a volt over their source, so an asleep or off cell
+takes only junction and sub-threshold leakage from the buses. It only has to hold VCAS against leakage, and to
+charge the cascodes' gate (about 1 pF) to VDD within the 60 ns of the shortest sleep.
+Without MVFD, MCD lifts VCAS near VDDA at the wake before NBIAS gives MCB its current, and IB then takes about 100 ns at ss cold
 to bring it down through the cascodes' gates. Held at VSS through the whole count instead, the cascodes'
 release added a 2-3% step that settled over 100 ns after the clamp opened (design notes).} -420 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -60 0 0 {name=MVFD W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -90 0 1 {name=l50 lab=VCAS}
 C {devices/lab_pin.sym} 380 -60 0 0 {name=l51 lab=FGV}
-C {devices/lab_pin.sym} 420 -30 0 1 {name=l52 lab=VSS}
+C {devices/lab_pin.sym} 420 -30 0 1 {name=l52 lab=FDS}
 C {devices/lab_pin.sym} 420 -60 0 1 {name=l53 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 400 140 0 0 {name=MVFE W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 110 0 1 {name=l59 lab=FDS}
+C {devices/lab_pin.sym} 380 140 0 0 {name=l60 lab=SLEEP_B}
+C {devices/lab_pin.sym} 420 170 0 1 {name=l61 lab=VSS}
+C {devices/lab_pin.sym} 420 140 0 1 {name=l62 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -300 0 0 {name=MFGU W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -330 0 1 {name=l63 lab=SLEEP}
+C {devices/lab_pin.sym} 980 -300 0 0 {name=l64 lab=SLEEP_B}
+C {devices/lab_pin.sym} 1020 -270 0 1 {name=l65 lab=FGV}
+C {devices/lab_pin.sym} 1020 -300 0 1 {name=l66 lab=VDD}
+T {MVFE (nfet_01v8 W=2 L=0.15): MVFD's source switch, on SLEEP_B: asleep FGV is high and VCAS at VDD, so MVFD alone
+would draw MVSH's current; W=2, twice MVFD, so its drop stays small against MVFD's during the fade.
+MFGU (pfet_01v8 W=2 L=0.15, well at VDD): FGV to SLEEP while asleep, so FGV is at its asleep level within a few ns
+of SLEEP's rise whatever the sleep before (RFD alone charges CFD with a 160 ns time constant); off at the wake,
+when the fade through RFD starts from the same level every time.} 300 220 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 600 -300 0 0 {name=RFD W=0.35 L=270 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 -330 0 1 {name=l54 lab=SLEEP}
 C {devices/lab_pin.sym} 600 -270 0 1 {name=l55 lab=FGV}

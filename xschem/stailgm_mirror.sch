@@ -7,7 +7,9 @@ E {}
 T {stailgm_mirror: 1:1 low-voltage cascode PMOS mirror whose input is level-shifted by an NMOS follower.
 The follower MF holds the mirror gate G at VIN - VGS, so the input node IN sits near 1 V instead of
 VDDA - VSG (0.36 V at sf cold, too low for the lvt pair drains). IN, MF and MIN form a local loop. The follower output GF and the mirror gate G
-are separate ports, joined at the top level, so a bench can break the loop at G (Tian probe).} -420 -560 0 0 0.3 0.3 {}
+are separate ports, joined at the top level, so a bench can break the loop at G (Tian probe).
+MIN, MOUT, MCIN, MCOUT have their n-wells on VDD, not VDDA: OUT at the bus's level never forward-biases MCOUT's
+drain whatever VDDA is (asleep, or in an off cell); awake the body effect is the header's drop, 20-40 mV.} -420 -560 0 0 0.3 0.3 {}
 T {MIN MOUT (pfet_01v8 W=24 L=0.75 nf=3, 18 um2): the two mirrors' MIN-MOUT VT mismatch gives each a gain error
 that moves with its current, and carried most of the macro's linearity spread under mismatch: at W=16 L=0.5 one tt
 sample read 0.64% FS with it, 0.46% with these devices matched, 0.44% nominal. At W=16 L=0.5 (8 um2) the 30-seed record read up
@@ -32,27 +34,28 @@ C {devices/iopin.sym} -400 -250 0 0 {name=p2b lab=G}
 C {devices/ipin.sym} -400 -240 0 0 {name=p3 lab=VCAS}
 C {devices/ipin.sym} -400 -210 0 0 {name=p4 lab=NBIAS}
 C {devices/iopin.sym} -400 -180 0 0 {name=p5 lab=VDDA}
+C {devices/iopin.sym} -400 -165 0 0 {name=p5a lab=VDD}
 C {devices/iopin.sym} -400 -150 0 0 {name=p6 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MIN W=24 L=0.75 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l7 lab=VDDA}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l8 lab=G}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l9 lab=A}
-C {devices/lab_pin.sym} 20 -200 0 1 {name=l10 lab=VDDA}
+C {devices/lab_pin.sym} 20 -200 0 1 {name=l10 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=MCIN W=48 L=0.5 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -90 0 1 {name=l11 lab=A}
 C {devices/lab_pin.sym} -20 -60 0 0 {name=l12 lab=VCAS}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l13 lab=IN}
-C {devices/lab_pin.sym} 20 -60 0 1 {name=l14 lab=VDDA}
+C {devices/lab_pin.sym} 20 -60 0 1 {name=l14 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MOUT W=24 L=0.75 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -230 0 1 {name=l15 lab=VDDA}
 C {devices/lab_pin.sym} 180 -200 0 0 {name=l16 lab=G}
 C {devices/lab_pin.sym} 220 -170 0 1 {name=l17 lab=B}
-C {devices/lab_pin.sym} 220 -200 0 1 {name=l18 lab=VDDA}
+C {devices/lab_pin.sym} 220 -200 0 1 {name=l18 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -60 0 0 {name=MCOUT W=48 L=0.5 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -90 0 1 {name=l19 lab=B}
 C {devices/lab_pin.sym} 180 -60 0 0 {name=l20 lab=VCAS}
 C {devices/lab_pin.sym} 220 -30 0 1 {name=l21 lab=OUT}
-C {devices/lab_pin.sym} 220 -60 0 1 {name=l22 lab=VDDA}
+C {devices/lab_pin.sym} 220 -60 0 1 {name=l22 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -200 0 0 {name=MF W=80 L=0.5 nf=10 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -230 0 1 {name=l23 lab=VDDA}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l24 lab=IN}

@@ -13,7 +13,7 @@ Vsleep sleep 0 0
 Vfast fast 0 0
 xhdr vdd vdda sleep stailgm_header
 xref vdda vdd 0 sleep vlogic fast vlogic nbias pbias bias_leaf
-xcas vcas nbias sleep vdda 0 stailgm_casbias
+xcas vcas nbias sleep vlogic vdda vdd 0 stailgm_casbias
 Vnbias_ycm nbias_ycm 0 0.34
 Vnbias_tail nbias_tail 0 0.43
 xnbias nbias_ycm nbias_ycm nbias_tail nbias_tail nbias_tail nbias_tail nbias_tail nbias_tail nbias pbias vdda 0

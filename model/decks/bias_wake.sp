@@ -39,7 +39,7 @@ Ryp yps yp 1k
 Ryn yns yn 1k
 xhdr vdd vdda sleep stailgm_header
 xref vdda vdd 0 sleep sleep_b fast fast_b nbias pbias bias_leaf
-xcas vcas nbias sleep vdda 0 stailgm_casbias
+xcas vcas nbias sleep sleep_b vdda vdd 0 stailgm_casbias
 xcore xp xn dp dn ta1 ta2 ta3 tb1 tb2 tb3 0 stailgm_eltp
 Vmsink tb1 sb1 0
 xsteer yp yn ta1 ta2 ta3 sb1 tb2 tb3 nbias pbias vdda 0 stailgm_steer

@@ -4,7 +4,7 @@ stailgm model block: output mirror with its bias, input current from a kit sink,
 .include @ROOT@/model/decks/bias_awake.spice
 .include @ROOT@/build/xschem/stailgm_steer.spice
 .include @ROOT@/build/xschem/stailgm_mirror.spice
-xmir in out g g vcas nbias vdda 0 stailgm_mirror
+xmir in out g g vcas nbias vdda vdd 0 stailgm_mirror
 * nodesets on the follower loop (the mirror's input and its gate line) at the macro's drain current, from the
 * supply: in HSPICE mode each sweep point is solved from scratch, and without them the loop falls back to gmin
 .nodeset v(in)={vdd-0.75} v(g)={vdd-1.18}
