@@ -42,23 +42,6 @@ C {devices/lab_pin.sym} 1460 220 0 0 {name=l10 lab=SLEEP}
 C {devices/lab_pin.sym} 1500 250 0 1 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 1500 220 0 1 {name=l12 lab=VSS}
 T {MDPD: IB's line to VSS asleep: with MPD and MPI off it would float at its awake level while VDDA falls, forward over the well} 1420 270 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2120 220 0 0 {name=MPU W=1 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2140 190 0 1 {name=l13 lab=PBIAS}
-C {devices/lab_pin.sym} 2100 220 0 0 {name=l14 lab=SLEEP_B}
-C {devices/lab_pin.sym} 2140 250 0 1 {name=l15 lab=VDD}
-C {devices/lab_pin.sym} 2140 220 0 1 {name=l16 lab=VDD}
-T {MPU: PBIAS to VDD asleep: MT and MPN off} 2060 270 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2760 220 0 0 {name=MPUH W=40 L=0.35 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2780 190 0 1 {name=l17 lab=PBIAS}
-C {devices/lab_pin.sym} 2740 220 0 0 {name=l18 lab=HG}
-C {devices/lab_pin.sym} 2780 250 0 1 {name=l19 lab=VDD}
-C {devices/lab_pin.sym} 2780 220 0 1 {name=l20 lab=VDD}
-T {MPUH: holds PBIAS at VDD while VDDA rises (else the loads' gates lift it 0.6 V over VDD); off once VDDA is up} 2700 270 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 200 480 0 0 {name=RHG W=0.35 L=270 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 200 450 0 1 {name=l21 lab=HG}
-C {devices/lab_pin.sym} 200 510 0 1 {name=l22 lab=VDDA}
-C {devices/lab_pin.sym} 180 480 0 0 {name=l23 lab=VSS}
-T {RHG: 300 kOhm with MPUH's gate: the hold outlasts the 5..8 ns VDDA rise} 140 530 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 480 0 0 {name=MNSL W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 450 0 1 {name=l24 lab=NBIAS}
 C {devices/lab_pin.sym} 820 480 0 0 {name=l25 lab=SLEEP}
