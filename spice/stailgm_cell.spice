@@ -4,26 +4,38 @@
 * PWR, PWR_B: the sequencer's main-header command.
 .subckt stailgm_cell VDD VDD_LOGIC VSS XP XN YP YN IB IBF IBY ON SLEEP SLEEP_B PWR PWR_B FAST FAST_B CLAMP CLAMP_B OUTP OUTN GPF GPM
 + GNF GNM
+* ON gates the column's wake lines: with ON low the cell stays in its asleep state (SLEEP high, SLEEP_B, FAST, PWR
+* and CLAMP low) while the column wakes. Kit cells on VDD_LOGIC at the cell's edge; in the macro ON is tied high.
+xon_sleep SLEEP ON VSS VSS VDD_LOGIC VDD_LOGIC SLEEP_CELL sky130_fd_sc_hd__or2b_1
+xon_sleep_b SLEEP_B ON VSS VSS VDD_LOGIC VDD_LOGIC SLEEP_B_CELL sky130_fd_sc_hd__and2_1
+xon_pwr PWR ON VSS VSS VDD_LOGIC VDD_LOGIC PWR_CELL sky130_fd_sc_hd__and2_1
+xon_pwr_b PWR_B ON VSS VSS VDD_LOGIC VDD_LOGIC PWR_B_CELL sky130_fd_sc_hd__or2b_1
+xon_fast FAST ON VSS VSS VDD_LOGIC VDD_LOGIC FAST_CELL sky130_fd_sc_hd__and2_1
+xon_fast_b FAST_B ON VSS VSS VDD_LOGIC VDD_LOGIC FAST_B_CELL sky130_fd_sc_hd__or2b_1
+xon_clamp CLAMP ON VSS VSS VDD_LOGIC VDD_LOGIC CLAMP_CELL sky130_fd_sc_hd__and2_1
+xon_clamp_b CLAMP_B ON VSS VSS VDD_LOGIC VDD_LOGIC CLAMP_B_CELL sky130_fd_sc_hd__or2b_1
 * power gate: VDD -> VDDA, one a cell
-xhdr VDD VDDA SLEEP stailgm_header
+xhdr VDD VDDA SLEEP_CELL stailgm_header
 * VDDA's decoupling: 10 pF (MIM 70 x 70 um, meant to sit over the cell; the cell is not drawn) against the ~3 pF of
 * PMOS gates that PBIAS, held at VDD asleep, couples onto VDDA (W x L x Cox of MT, MPN, MPD: an estimate). Without it
 * a supply ramp left VDDA at 0.86 V asleep (0.32 V with it, ss cold) and the first wake's output error from READY on
 * read 1.06% FS at ss cold (0.54% with it; powerup bench, CI runs of 62126b3 and c110da9)
 xcdd VDDA VSS sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1 m=1
 * PBIAS and NBIAS from this cell's IB, with their slices while FAST (IBF, IBY)
-xlb VDDA VDD VSS SLEEP SLEEP_B FAST FAST_B IB IBF IBY PBIAS NBIAS stailgm_localbias
-xcas VCAS NBIAS SLEEP VDDA VSS stailgm_casbias
+xlb VDDA VDD VSS SLEEP_CELL SLEEP_B_CELL FAST_CELL FAST_B_CELL IB IBF IBY PBIAS NBIAS stailgm_localbias
+xcas VCAS NBIAS SLEEP_CELL SLEEP_B_CELL VDDA VDD VSS stailgm_casbias
+* the asleep state: VDDA down to about one NMOS threshold, the tails, PBIAS and IBF to VSS, the mirror gates to VDDA
+xsleep VDDA VSS SLEEP_CELL TA1 TA2 TA3 TB1 TB2 TB3 PBIAS IBF GPM GNM stailgm_sleep
 * signal path: ELTP cells, Y steering (with the NBIAS diode leg), output mirrors, clamp
 xeltp XP XN DP DN TA1 TA2 TA3 TB1 TB2 TB3 VSS stailgm_eltp
 xsteer YP YN TA1 TA2 TA3 TB1 TB2 TB3 NBIAS PBIAS VDDA VSS stailgm_steer
-xmirp DP OUTP GPF GPM VCAS NBIAS VDDA VSS stailgm_mirror
-xmirn DN OUTN GNF GNM VCAS NBIAS VDDA VSS stailgm_mirror
-xclamp OUTP OUTN CLAMP CLAMP_B VDD VSS stailgm_clamp
+xmirp DP OUTP GPF GPM VCAS NBIAS VDDA VDD VSS stailgm_mirror
+xmirn DN OUTN GNF GNM VCAS NBIAS VDDA VDD VSS stailgm_mirror
+xclamp OUTP OUTN CLAMP_CELL CLAMP_B_CELL VDD VSS stailgm_clamp
 * estimated loads of the cell's routes between blocks (not drawn; a drawn block's own wiring comes extracted)
 xwires_core XP XN DP DN TA1 TA2 TA3 TB1 TB2 TB3 VSS stailgm_wires_core
 xwires_bias VDDA NBIAS PBIAS VCAS YP YN OUTP OUTN VSS stailgm_wires_bias
-xwires_local IB IBF IBY SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B VSS stailgm_wires_local
+xwires_local IB IBF IBY SLEEP_CELL SLEEP_B_CELL FAST_CELL FAST_B_CELL CLAMP_CELL CLAMP_B_CELL VSS stailgm_wires_local
 xwells GPF GNF VDDA stailgm_wells_follower
 .ends stailgm_cell
 
@@ -75,7 +87,7 @@ coutn OUTN VSS 20f
 .ends stailgm_wires_bias
 
 * stailgm_wires_local: inside the cell, IB, IBF and IBY from its edge to the local bias (about 50 um), the wake lines
-* from its edge to the header and local bias (SLEEP two branches, about 150 um; the others about 80 um) and CLAMP
+* from the ON gates at its edge to the header and local bias (SLEEP two branches, about 150 um; the others about 80 um) and CLAMP
 * to the clamp at the output pins (about 150 um).
 .subckt stailgm_wires_local IB IBF IBY SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B VSS
 cib IB VSS 5f
