@@ -1,8 +1,9 @@
 stailgm junctions of the switched rail: asleep, a wake and a return to sleep, CLK running, X = Y = +200 mV
-* Largest forward bias of any p+ diffusion over its n-well (the VDDA wells, and the source-tied wells of the quad
-* and of its replicas in the reference): in the
-* asleep operating point (t = 0), which lasts, and over the wake and the return to sleep, which pass. Each
-* such junction is also the emitter of a p+/n-well/p-sub PNP that the MOS models leave out.
+* Largest forward bias of any p+ diffusion over its n-well (the VDDA wells, the output stage's VDD wells, the
+* source-tied wells of the quad, its replica and the NBIAS slices, the followers' p-wells over their deep n-wells
+* at VDDA) or of any n+ diffusion under VSS: asleep (t = 0, and 60 ns and 5 us into the sleep after a wake), which
+* lasts, and over the whole record, whose wake and return to sleep pass. Each p+ junction is also the emitter of
+* a p+/n-well/p-sub PNP that the MOS models leave out.
 .include benches/fixture.spice
 .include spice/stailgm.spice
 .include spice/stailgm_cell.spice
@@ -19,17 +20,18 @@ Vclk clk_s 0 pulse(0 {vdd_logic} 10n 0.5n 0.5n 9.5n 20n)
 Rclk clk_s clk 1k
 xdut vdd vddl 0 xp xn yp yn en clk outp outn ready stailgm
 * time-step grid: breakpoints every 0.5 ns (steps of about 0.2 ns at most) from EN to READY (300-620 ns) and over
-* the return to sleep (1.0-1.2 us), a node of its own
+* the return to sleep (1.0-1.2 us), a node of its own; the 5 us asleep after it on the 5 ns cap
 Vgrid_wake grid_wake 0 pulse(0 1 300n 0.5n 0.5n 0.5n 2n 160)
 Rgrid_wake grid_wake 0 1meg
 Vgrid_sleep grid_sleep 0 pulse(0 1 1u 0.5n 0.5n 0.5n 2n 100)
 Rgrid_sleep grid_sleep 0 1meg
 .control
 set num_threads=1
-* 2 ns step cap, with a 0.5 ns breakpoint grid over the wake (EN to READY) and the return to sleep, where the
+* 5 ns step cap, with a 0.5 ns breakpoint grid over the wake (EN to READY) and the return to sleep, where the
 * junctions swing for a few ns: fine steps where they move, coarse where nothing does
-tran 0.2n 3u 0 2n
+tran 0.2n 6.01u 0 5n
 let vdda = v(xdut.xcell.xc.vdda)
+let vddm = v(vdd)
 * a run that never woke judges nothing
 meas tran vdda_awake find v(xdut.xcell.xc.vdda) at=0.99u
 meas tran ready_awake find v(ready) at=0.99u
@@ -41,83 +43,215 @@ if ready_awake < 0.95*v(vlogic)[0]
 end
 let worst = -10
 let worst0 = -10
-* p+ in VDDA wells: cascode-bias diode and its source, mirror drains and sources, the Y side's MPN drain (QSR),
-* quad tail, the PBIAS diode's drain (IB) and its slices' (IBF); the NBIAS slices' MPNF are in VDD's wells
-foreach node xcell.xc.vcas xcell.xc.xcas.cn xcell.xc.dp xcell.xc.dn xcell.xc.xmirp.a xcell.xc.xmirp.b xcell.xc.xmirn.a xcell.xc.xmirn.b xcell.xc.xsteer.qsr xcell.xc.xsteer.qs ib ibf
+* fwd at t = 0, 60 ns and 5 us into the sleep from 1.0 us
+let t_short = 1.06u
+let t_long = 6.0u
+* p+ in VDDA wells: the Y side's MT and MPN drains (QS, QSR), the PBIAS diode's diffusion (IB) and its slices'
+* (IBF); the followers' p-wells (at GP, GN, their sources) over their deep n-wells at VDDA. PBIAS has no p+ left:
+* its pull-ups MPU and MPUH (p+ in VDD's well, design review R119) are gone, and MPD's diffusions are IB and VDDA.
+foreach node xcell.xc.xsteer.qsr xcell.xc.xsteer.qs ib ibf xcell.gp xcell.gn
   let fwd = v(xdut.{$node}) - vdda
+  meas tran f1 find fwd at=$&t_short
+  meas tran f2 find fwd at=$&t_long
   if vecmax(fwd) > worst
     let worst = vecmax(fwd)
   end
   if fwd[0] > worst0
     let worst0 = fwd[0]
   end
+  if f1 > worst0
+    let worst0 = f1
+  end
+  if f2 > worst0
+    let worst0 = f2
+  end
+  let node_max = vecmax(fwd)
+  echo "junction $node: largest $&node_max, t=0 $&fwd[0], 60 ns $&f1, 5 us $&f2"
 end
-* p+ in the source-tied wells: the quad halves' drains (the tails) in the QS well, the replica halves' drains
-* (NBIAS) in the QSR well, the NBIAS slices' MQRF drain in the QSRF well
-let fwd = v(xdut.xcell.xc.ta1) - v(xdut.xcell.xc.xsteer.qs)
-if vecmax(fwd) > worst
-  let worst = vecmax(fwd)
-end
-if fwd[0] > worst0
-  let worst0 = fwd[0]
-end
-let fwd = v(xdut.xcell.xc.ta2) - v(xdut.xcell.xc.xsteer.qs)
-if vecmax(fwd) > worst
-  let worst = vecmax(fwd)
-end
-if fwd[0] > worst0
-  let worst0 = fwd[0]
-end
-let fwd = v(xdut.xcell.xc.ta3) - v(xdut.xcell.xc.xsteer.qs)
-if vecmax(fwd) > worst
-  let worst = vecmax(fwd)
-end
-if fwd[0] > worst0
-  let worst0 = fwd[0]
-end
-let fwd = v(xdut.xcell.xc.tb1) - v(xdut.xcell.xc.xsteer.qs)
-if vecmax(fwd) > worst
-  let worst = vecmax(fwd)
-end
-if fwd[0] > worst0
-  let worst0 = fwd[0]
-end
-let fwd = v(xdut.xcell.xc.tb2) - v(xdut.xcell.xc.xsteer.qs)
-if vecmax(fwd) > worst
-  let worst = vecmax(fwd)
-end
-if fwd[0] > worst0
-  let worst0 = fwd[0]
-end
-let fwd = v(xdut.xcell.xc.tb3) - v(xdut.xcell.xc.xsteer.qs)
-if vecmax(fwd) > worst
-  let worst = vecmax(fwd)
-end
-if fwd[0] > worst0
-  let worst0 = fwd[0]
-end
-let fwd = v(xdut.xcell.xc.nbias) - v(xdut.xcell.xc.xsteer.qsr)
-if vecmax(fwd) > worst
-  let worst = vecmax(fwd)
-end
-if fwd[0] > worst0
-  let worst0 = fwd[0]
-end
-let fwd = v(xdut.xcell.xc.xlb.nx) - v(xdut.xcell.xc.xlb.qf)
-if vecmax(fwd) > worst
-  let worst = vecmax(fwd)
-end
-if fwd[0] > worst0
-  let worst0 = fwd[0]
+* p+ in VDD wells: the output stage (MIN, MOUT, MCIN, MCOUT of both mirrors: VDDA, A, B, the drains DP, DN and the
+* outputs), the cascode bias diode MCD (VCAS, CN) and VCAS's hold MVSH, FGV's switch MFGU (FGV, SLEEP), the
+* NBIAS slices (QF, IBY)
+foreach node xcell.xc.vdda xcell.xc.xmirp.a xcell.xc.xmirp.b xcell.xc.xmirn.a xcell.xc.xmirn.b xcell.xc.dp xcell.xc.dn xcell.xc.vcas xcell.xc.xcas.cn xcell.xc.xcas.fgv xcell.xc.sleep_cell xcell.xc.xlb.qf iby
+  let fwd = v(xdut.{$node}) - vddm
+  meas tran f1 find fwd at=$&t_short
+  meas tran f2 find fwd at=$&t_long
+  if vecmax(fwd) > worst
+    let worst = vecmax(fwd)
+  end
+  if fwd[0] > worst0
+    let worst0 = fwd[0]
+  end
+  if f1 > worst0
+    let worst0 = f1
+  end
+  if f2 > worst0
+    let worst0 = f2
+  end
+  let node_max = vecmax(fwd)
+  echo "junction $node: largest $&node_max, t=0 $&fwd[0], 60 ns $&f1, 5 us $&f2"
 end
 foreach node outp outn
-  let fwd = v({$node}) - vdda
+  let fwd = v({$node}) - vddm
+  meas tran f1 find fwd at=$&t_short
+  meas tran f2 find fwd at=$&t_long
   if vecmax(fwd) > worst
     let worst = vecmax(fwd)
   end
   if fwd[0] > worst0
     let worst0 = fwd[0]
   end
+  if f1 > worst0
+    let worst0 = f1
+  end
+  if f2 > worst0
+    let worst0 = f2
+  end
+  let node_max = vecmax(fwd)
+  echo "junction $node: largest $&node_max, t=0 $&fwd[0], 60 ns $&f1, 5 us $&f2"
+end
+* p+ in the source-tied wells: the quad halves' drains (the tails) in the QS well, the replica halves' drains
+* (NBIAS) in the QSR well, the NBIAS slices' MQRF drain (NX) in the QF well
+let fwd = v(xdut.xcell.xc.ta1) - v(xdut.xcell.xc.xsteer.qs)
+meas tran f1 find fwd at=$&t_short
+meas tran f2 find fwd at=$&t_long
+if vecmax(fwd) > worst
+  let worst = vecmax(fwd)
+end
+if fwd[0] > worst0
+  let worst0 = fwd[0]
+end
+if f1 > worst0
+  let worst0 = f1
+end
+if f2 > worst0
+  let worst0 = f2
+end
+let fwd = v(xdut.xcell.xc.ta2) - v(xdut.xcell.xc.xsteer.qs)
+meas tran f1 find fwd at=$&t_short
+meas tran f2 find fwd at=$&t_long
+if vecmax(fwd) > worst
+  let worst = vecmax(fwd)
+end
+if fwd[0] > worst0
+  let worst0 = fwd[0]
+end
+if f1 > worst0
+  let worst0 = f1
+end
+if f2 > worst0
+  let worst0 = f2
+end
+let fwd = v(xdut.xcell.xc.ta3) - v(xdut.xcell.xc.xsteer.qs)
+meas tran f1 find fwd at=$&t_short
+meas tran f2 find fwd at=$&t_long
+if vecmax(fwd) > worst
+  let worst = vecmax(fwd)
+end
+if fwd[0] > worst0
+  let worst0 = fwd[0]
+end
+if f1 > worst0
+  let worst0 = f1
+end
+if f2 > worst0
+  let worst0 = f2
+end
+let fwd = v(xdut.xcell.xc.tb1) - v(xdut.xcell.xc.xsteer.qs)
+meas tran f1 find fwd at=$&t_short
+meas tran f2 find fwd at=$&t_long
+if vecmax(fwd) > worst
+  let worst = vecmax(fwd)
+end
+if fwd[0] > worst0
+  let worst0 = fwd[0]
+end
+if f1 > worst0
+  let worst0 = f1
+end
+if f2 > worst0
+  let worst0 = f2
+end
+let fwd = v(xdut.xcell.xc.tb2) - v(xdut.xcell.xc.xsteer.qs)
+meas tran f1 find fwd at=$&t_short
+meas tran f2 find fwd at=$&t_long
+if vecmax(fwd) > worst
+  let worst = vecmax(fwd)
+end
+if fwd[0] > worst0
+  let worst0 = fwd[0]
+end
+if f1 > worst0
+  let worst0 = f1
+end
+if f2 > worst0
+  let worst0 = f2
+end
+let fwd = v(xdut.xcell.xc.tb3) - v(xdut.xcell.xc.xsteer.qs)
+meas tran f1 find fwd at=$&t_short
+meas tran f2 find fwd at=$&t_long
+if vecmax(fwd) > worst
+  let worst = vecmax(fwd)
+end
+if fwd[0] > worst0
+  let worst0 = fwd[0]
+end
+if f1 > worst0
+  let worst0 = f1
+end
+if f2 > worst0
+  let worst0 = f2
+end
+let fwd = v(xdut.xcell.xc.nbias) - v(xdut.xcell.xc.xsteer.qsr)
+meas tran f1 find fwd at=$&t_short
+meas tran f2 find fwd at=$&t_long
+if vecmax(fwd) > worst
+  let worst = vecmax(fwd)
+end
+if fwd[0] > worst0
+  let worst0 = fwd[0]
+end
+if f1 > worst0
+  let worst0 = f1
+end
+if f2 > worst0
+  let worst0 = f2
+end
+let fwd = v(xdut.xcell.xc.xlb.nx) - v(xdut.xcell.xc.xlb.qf)
+meas tran f1 find fwd at=$&t_short
+meas tran f2 find fwd at=$&t_long
+if vecmax(fwd) > worst
+  let worst = vecmax(fwd)
+end
+if fwd[0] > worst0
+  let worst0 = fwd[0]
+end
+if f1 > worst0
+  let worst0 = f1
+end
+if f2 > worst0
+  let worst0 = f2
+end
+* n+ under VSS (design review R120): the bias block's start-up gates SUG, SUGF and its diodes' drains N2D, N2DF; the
+* held nodes (VDDA's switch, the tails, PBIAS, IB, IBF, the mirror gates, NBIAS, VCAS, MVFD's source); the NBIAS
+* slices' NX
+foreach node xbias.sug xbias.sugf xbias.n2d xbias.n2df xcell.xc.vdda xcell.xc.ta1 xcell.xc.ta2 xcell.xc.ta3 xcell.xc.tb1 xcell.xc.tb2 xcell.xc.tb3 xcell.xc.pbias ib ibf xcell.gp xcell.gn xcell.xc.nbias xcell.xc.vcas xcell.xc.xcas.fds xcell.xc.xlb.nx
+  let fwd = -v(xdut.{$node})
+  meas tran f1 find fwd at=$&t_short
+  meas tran f2 find fwd at=$&t_long
+  if vecmax(fwd) > worst
+    let worst = vecmax(fwd)
+  end
+  if fwd[0] > worst0
+    let worst0 = fwd[0]
+  end
+  if f1 > worst0
+    let worst0 = f1
+  end
+  if f2 > worst0
+    let worst0 = f2
+  end
+  let node_max = vecmax(fwd)
+  echo "junction $node: largest $&node_max, t=0 $&fwd[0], 60 ns $&f1, 5 us $&f2"
 end
 let fwd_asleep_mv = worst0*1e3
 let fwd_switching_mv = worst*1e3
