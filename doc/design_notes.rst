@@ -1578,3 +1578,47 @@ Fix, not made: release the bias block's fast copy some edges before the cells' F
 at the core's level while the cells' slices still carry PBIAS and NBIAS (five edges, 100 ns, would take NCORE's
 error to about 6% if its 36 ns from sample 5 holds: an estimate, not run), and register READY more edges after FAST. Both are sequencer changes (a fourth output and a longer
 count) with the nominal wake, ready_settled and the model's wake to be run again.
+
+The asleep state (rewake bench; schematic, scratch copies of the build)
+-----------------------------------------------------------------------
+
+A wake after a short sleep read 33.8-40% FS at READY at ss cold (design review R93). The build holds every node of
+the switched rail on SLEEP (xschem/stailgm_sleep.sch), puts the output stage's wells on VDD and holds VCAS at VDD.
+Attempts, each the rewake bench at ss cold (schematic, nominal part; READY's error after 60 ns / 200 ns / 1 us /
+5 us asleep):
+
+- VDDA's switch over its diode (MVSW drain at VDDA, MVDI under it), the mirror gates held at VSS: 36.7 / 32.7 /
+  16.9 / 4.2%. The switch's source sat at the diode's VGS, so its own VGS was about 1 V with body effect: VDDA was
+  still 1.17 V after 60 ns and 0.60 V after 5 us. Fixed: the switch under the diode.
+- The switch under the diode, mirror gates at VSS: 31.6 / 13.8 / 4.9 / 3.9% (an lvt diode 27.0 / 7.6 / 3.9 / 3.1%).
+  VDDA now falls to 0.95 V at 60 ns and 0.59 V at 5 us; READY's error follows VDDA's level at the wake. The
+  mechanism is the review's what-if 4: with the mirror gates at VSS and VDDA's step at the wake small, the mirrors
+  start fully on and recharge the tails through the pairs, which then sit near VDDA with the quad carrying the
+  sinks' current (TA1 1.60 V 150 ns into the second wake against 0.30 V at the first).
+- VDDA switched to VSS, no diode: 0.41 / 0.41 / 0.40 / 0.39%, but QS and QSR stay 0.51-0.70 V over VDDA's well
+  asleep (MT's drain junction forward; the quad and MT cut off near |VTp| over VSS). Not taken: the asleep junction
+  row (100 mV) and the PNP it feeds.
+- Taken: the switch under the diode, and the mirror gates held at VDDA through an NMOS pass on SLEEP (MGPH, MGNH:
+  it holds at any VDDA level, and no n+ goes under VSS, which a PMOS hold with its gate at 0 V did, W3): 0.44 /
+  0.47 / 0.54 / 0.52%, the EN drop mid-wake 0.46%, the wake-up 286-298 ns. QS and QSR sit -40..+23 mV from VDDA
+  asleep (an lvt diode: 65-78 mV). At tt every re-wake reads 0.61% (the first wake 0.61%).
+
+VCAS asleep is at VDD (MVSH), so the fade device MVFD, whose gate FGV is high asleep, would draw MVSH's current:
+MVFE, on SLEEP_B, switches its source off asleep. MFGU resets FGV to SLEEP within a few ns of SLEEP's rise (W6),
+so the fade starts from one level after any sleep (FGV 1.62 V 1 ns before every wake at ss cold).
+
+The mirror wells on VDD: MIN and MOUT see VSB = the header's drop (VDD - VDDA), the cascodes and MCD that much more
+than before; MCD carries the same shift as the cascodes, so VCAS tracks it.
+
+Open: at sf cold (fast NMOS, slow PMOS) the nfet diode sets VDDA low enough that MT, gate at 0 V, no longer
+holds QS to it: QS and QSR 139-157 mV over VDDA from 200 ns to 5 us asleep (rewake, sf cold; 0.52-0.57% at
+READY), over the asleep junction row's 100 mV. A PMOS diode (pfet_01v8 W=9 L=3, as MPD, so its level tracks MT's
+threshold) keeps QS 130-200 mV under VDDA at sf and ss cold, and reads 0.42-0.60% at sf cold and 0.69% at ff hot,
+but discharges VDDA too slowly (1.16 V 60 ns into a sleep at ss cold): 3.14% after 60 ns, 0.32-0.39% after the
+longer sleeps. Next: a PMOS diode sized to reach its level within 60 ns (wider or shorter), judged at ss and sf
+cold. The junction rows also take the bias block's N2D, N2DF (to 178 mV under VSS 60 ns into a sleep, 116 mV at
+5 us, ss cold) and SUGF (156 mV), which that block does not hold yet (junctions bench, first cut of the asleep
+state, ss cold: fwd_asleep_mv 177.7, fwd_switching_mv 505.3).
+
+The re-wake's planted fault mirror_hold_vss (the mirror gate holds' sources on VSS): rewake_short_ready 31.6% at
+ss cold in a patched copy (limit 1).

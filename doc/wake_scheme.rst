@@ -191,3 +191,15 @@ The review ran the plan's cases in scratch copies (doc/design_review.rst, W1-W9,
 - The 10 and 2 mA inrush bounds are the project's rows, not the specification's (W9).
 - The n+ junction row takes SUG, SUGF, N2D, N2DF and the held nodes (W8, R120); the asleep junction row is read
   in a transient 60 ns and 5 us into a sleep, not only at the asleep operating point (W2).
+
+Built: the asleep state
+-----------------------
+
+- xschem/stailgm_sleep.sch holds the cell's rail on SLEEP: VDDA through a diode over an NMOS switch (VDDA stops
+  near one threshold, so QS and QSR, no ports of the drawn Y side, drain to it through MT and MPN with PBIAS at
+  0 V), the six tails, PBIAS and IBF to VSS; the mirror gates to VDDA through NMOS passes on SLEEP, not to VSS:
+  held at VSS the mirrors recharged the tails at a wake from VDDA's asleep level (27-32% FS at ss cold, design
+  notes, the asleep state).
+- VCAS held at VDD (MVSH); the fade's pull-down switched off asleep (MVFE) and FGV reset to SLEEP (MFGU).
+- In each cell kit gates on VDD_LOGIC take the wake lines through ON (or2b_1, and2_1); in the macro ON is high.
+- Not held yet: NX and QF of the NBIAS slices, P2D, P2DF, N2D, N2DF of the bias block (their owners' revisions).

@@ -16,7 +16,7 @@ xon_clamp CLAMP ON VSS VSS VDD_LOGIC VDD_LOGIC CLAMP_CELL sky130_fd_sc_hd__and2_
 xon_clamp_b CLAMP_B ON VSS VSS VDD_LOGIC VDD_LOGIC CLAMP_B_CELL sky130_fd_sc_hd__or2b_1
 * power gate: VDD -> VDDA, one a cell
 xhdr VDD VDDA SLEEP_CELL stailgm_header
-* VDDA's decoupling: 10 pF (MIM 70 x 70 um, meant to sit over the cell; the cell is not drawn) against the ~3 pF of
+* VDDA's decoupling: 10 pF (MIM 70 x 70 um, meant to sit over the cell; the cell is not drawn), first sized against the ~3 pF of
 * PMOS gates that PBIAS, held at VDD asleep, couples onto VDDA (W x L x Cox of MT, MPN, MPD: an estimate). Without it
 * a supply ramp left VDDA at 0.86 V asleep (0.32 V with it, ss cold) and the first wake's output error from READY on
 * read 1.06% FS at ss cold (0.54% with it; powerup bench, CI runs of 62126b3 and c110da9)
