@@ -198,3 +198,15 @@ so NCORE settles on the core's own diode for nine edges while the slices still h
 slices still take their gates from the IBY mirror: PBIAS-fed slices were too slow with PBIAS held at VDD asleep
 (design notes, the fast paths per part). The rows with mismatch still miss (signoff/pending).
 
+
+Built: the asleep state
+-----------------------
+
+- xschem/stailgm_sleep.sch holds the cell's rail on SLEEP: VDDA through a diode over an NMOS switch (VDDA stops
+  near one threshold, so QS and QSR, no ports of the drawn Y side, drain to it through MT and MPN with PBIAS at
+  0 V), the six tails, PBIAS and IBF to VSS; the mirror gates to VDDA through NMOS passes on SLEEP, not to VSS:
+  held at VSS the mirrors recharged the tails at a wake from VDDA's asleep level (27-32% FS at ss cold, design
+  notes, the asleep state).
+- VCAS held at VDD (MVSH); the fade's pull-down switched off asleep (MVFE) and FGV reset to SLEEP (MFGU).
+- In each cell kit gates on VDD_LOGIC take the wake lines through ON (or2b_1, and2_1); in the macro ON is high.
+- Not held yet: NX and QF of the NBIAS slices, P2D, P2DF, N2D, N2DF of the bias block (their owners' revisions).
