@@ -3,6 +3,8 @@ stailgm column start-up: every cell's tail after 10 us and 1 ms supply ramps fro
 * (benches/column_bias_legs.spice): the bias block and the cells' local bias legs. A cell's tail is read at its Y
 * side's supply pin (meter vtail), MT and its replica MPN, which share PBIAS in a drawn 3:1.
 .include benches/column_bias_legs.spice
+* the header drive and the bias block's wake gate
+.include spice/stailgm_cell.spice
 .include build/bench/steer_replica.spice
 .include build/seq/seq_done.spice
 .include spice/stailgm_column.spice

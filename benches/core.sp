@@ -15,7 +15,7 @@ Vlogic vlogic 0 {vdd_logic}
 * the sequencer's done-state levels at the bias blocks' control pins: header on, fast path off
 Vsleep sleep 0 0
 Vfast fast 0 0
-xhdr vdd vdda sleep stailgm_header
+xhdr vdd vdda sleep sleep stailgm_header
 xref vdda vdd 0 sleep vlogic fast vlogic nbias pbias bias_leaf
 xcas vcas nbias sleep vdda 0 stailgm_casbias
 

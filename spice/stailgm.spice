@@ -4,8 +4,10 @@
 .subckt stailgm VDD VDD_LOGIC VSS XP XN YP YN EN CLK OUTP OUTN READY
 * VDD_OK tied high until the supply monitor is in (the sequencer restarts the wake while it is low)
 xseq CLK EN VDD_LOGIC READY SLEEP SLEEP_B PWR PWR_B FASTC FASTC_B FAST FAST_B CLAMP CLAMP_B VDD_LOGIC VSS stailgm_wake
+* the bias block's wake lines through VDD-level gates that hold it asleep while VDD_LOGIC is absent
+xbias_gate VDD VDD_LOGIC VSS SLEEP SLEEP_B FASTC FASTC_B BIAS_SLEEP BIAS_SLEEP_B BIAS_FAST BIAS_FAST_B stailgm_wake_gate
 * the bias block's fast copy on FASTC, from EN; the cells' slices on FAST, from PWR
-xbias VDD VSS SLEEP SLEEP_B FASTC FASTC_B IB VSS VSS VSS VSS VSS VSS VSS IBF VSS VSS VSS VSS VSS VSS VSS IBY VSS VSS VSS VSS VSS VSS VSS stailgm_bias
+xbias VDD VSS BIAS_SLEEP BIAS_SLEEP_B BIAS_FAST BIAS_FAST_B IB VSS VSS VSS VSS VSS VSS VSS IBF VSS VSS VSS VSS VSS VSS VSS IBY VSS VSS VSS VSS VSS VSS VSS stailgm_bias
 * the macro's one cell is always on
 xcell VDD VDD_LOGIC VSS XP XN YP YN IB IBF IBY VDD_LOGIC SLEEP SLEEP_B PWR PWR_B FAST FAST_B CLAMP CLAMP_B OUTP OUTN
 + stailgm_cell_closed
@@ -17,8 +19,10 @@ xwires_top IB IBF IBY SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B VSS stailgm_wires_
 .subckt stailgm_core VDD VDD_LOGIC VSS XP XN YP YN EN CLK OUTP OUTN READY GPF GPM GNF GNM
 * VDD_OK tied high until the supply monitor is in (the sequencer restarts the wake while it is low)
 xseq CLK EN VDD_LOGIC READY SLEEP SLEEP_B PWR PWR_B FASTC FASTC_B FAST FAST_B CLAMP CLAMP_B VDD_LOGIC VSS stailgm_wake
+* the bias block's wake lines through VDD-level gates that hold it asleep while VDD_LOGIC is absent
+xbias_gate VDD VDD_LOGIC VSS SLEEP SLEEP_B FASTC FASTC_B BIAS_SLEEP BIAS_SLEEP_B BIAS_FAST BIAS_FAST_B stailgm_wake_gate
 * the bias block's fast copy on FASTC, from EN; the cells' slices on FAST, from PWR
-xbias VDD VSS SLEEP SLEEP_B FASTC FASTC_B IB VSS VSS VSS VSS VSS VSS VSS IBF VSS VSS VSS VSS VSS VSS VSS IBY VSS VSS VSS VSS VSS VSS VSS stailgm_bias
+xbias VDD VSS BIAS_SLEEP BIAS_SLEEP_B BIAS_FAST BIAS_FAST_B IB VSS VSS VSS VSS VSS VSS VSS IBF VSS VSS VSS VSS VSS VSS VSS IBY VSS VSS VSS VSS VSS VSS VSS stailgm_bias
 xcell VDD VDD_LOGIC VSS XP XN YP YN IB IBF IBY VDD_LOGIC SLEEP SLEEP_B PWR PWR_B FAST FAST_B CLAMP CLAMP_B OUTP OUTN GPF GPM
 + GNF GNM stailgm_cell
 xwires_top IB IBF IBY SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B VSS stailgm_wires_top

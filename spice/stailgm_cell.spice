@@ -4,13 +4,14 @@
 * PWR, PWR_B: the sequencer's main-header command.
 .subckt stailgm_cell VDD VDD_LOGIC VSS XP XN YP YN IB IBF IBY ON SLEEP SLEEP_B PWR PWR_B FAST FAST_B CLAMP CLAMP_B OUTP OUTN GPF GPM
 + GNF GNM
-* power gate: VDD -> VDDA, one a cell
-xhdr VDD VDDA SLEEP stailgm_header
-* VDDA's decoupling: 10 pF (MIM 70 x 70 um, meant to sit over the cell; the cell is not drawn) against the ~3 pF of
-* PMOS gates that PBIAS, held at VDD asleep, couples onto VDDA (W x L x Cox of MT, MPN, MPD: an estimate). Without it
-* a supply ramp left VDDA at 0.86 V asleep (0.32 V with it, ss cold) and the first wake's output error from READY on
-* read 1.06% FS at ss cold (0.54% with it; powerup bench, CI runs of 62126b3 and c110da9)
-xcdd VDDA VSS sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1 m=1
+* power gate: VDD -> VDDA, one a cell: the trickle header from SLEEP's fall, the main header from PWR, both gates
+* from VDD-level kit gates that hold them off while VDD_LOGIC is absent
+xhdrdrv VDD VDD_LOGIC VSS SLEEP PWR TG MG stailgm_header_drive
+xhdr VDD VDDA TG MG stailgm_header
+* VDDA's decoupling: 2 pF (MIM 32 x 32 um). It was 10 pF against PBIAS's coupling over a supply ramp with EN low;
+* with VDDA held at 0 V asleep it is sized for the wake: the trickle header charges it in about 40 ns at ss cold, and
+* the main header's turn-on charges what is left, about 0.1 V, without a step (inrush rows; design notes)
+xcdd VDDA VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32 MF=1 m=1
 * PBIAS and NBIAS from this cell's IB, with their slices while FAST (IBF, IBY)
 xlb VDDA VDD VSS SLEEP SLEEP_B FAST FAST_B IB IBF IBY PBIAS NBIAS stailgm_localbias
 xcas VCAS NBIAS SLEEP VDDA VSS stailgm_casbias
@@ -88,3 +89,34 @@ cfastb FAST_B VSS 8f
 cclamp CLAMP VSS 15f
 cclampb CLAMP_B VSS 15f
 .ends stailgm_wires_local
+
+* stailgm_header_drive: the headers' gates at VDD level from the sequencer's SLEEP and PWR (VDD_LOGIC level), kit
+* gates on VDD. LOGIC_ABSENT (an inverter on VDD whose input is VDD_LOGIC) is high while VDD_LOGIC is under about
+* half of VDD, and holds both headers off then (design review R98). The smallest cells: MH's gate (about 0.3 pF) is
+* switched once VDDA is charged, so a slow edge costs nothing.
+.subckt stailgm_header_drive VDD VDD_LOGIC VSS SLEEP PWR TG MG
+xlogic_absent VDD_LOGIC VSS VSS VDD VDD LOGIC_ABSENT sky130_fd_sc_hd__inv_1
+xlogic_present LOGIC_ABSENT VSS VSS VDD VDD LOGIC_PRESENT sky130_fd_sc_hd__inv_1
+* TG = SLEEP or LOGIC_ABSENT: the trickle header on while awake
+xtrickle_gate SLEEP LOGIC_ABSENT VSS VSS VDD VDD TG sky130_fd_sc_hd__or2_1
+* MG = not (PWR and LOGIC_PRESENT): the main header on from PWR
+xmain_gate PWR LOGIC_PRESENT VSS VSS VDD VDD MGD sky130_fd_sc_hd__nand2_1
+* RMG with MH's gate: a soft turn-on, so that what VDDA still lacks of VDD is charged over nanoseconds
+XRMG MGD MG VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=40 mult=1 m=1
+* routes from the gates to the headers beside them, about 30 um each (estimate, 0.1 fF/um)
+ctg TG VSS 3f
+cmg MG VSS 3f
+.ends stailgm_header_drive
+
+* stailgm_wake_gate: four wake lines (two high asleep, two low asleep) from the sequencer to a block on VDD, taken
+* through kit gates on VDD that force their asleep levels while VDD_LOGIC is absent (design review R2-W3): with the
+* logic supply down its outputs sit near 0 V, which would start the bias block's start-up and fast copy.
+.subckt stailgm_wake_gate VDD VDD_LOGIC VSS SLEEP_IN SLEEP_B_IN FAST_IN FAST_B_IN SLEEP SLEEP_B FAST FAST_B
+xlogic_absent VDD_LOGIC VSS VSS VDD VDD LOGIC_ABSENT sky130_fd_sc_hd__inv_1
+xlogic_present LOGIC_ABSENT VSS VSS VDD VDD LOGIC_PRESENT sky130_fd_sc_hd__inv_1
+* high asleep: in or LOGIC_ABSENT; low asleep: in and LOGIC_PRESENT
+xsleep SLEEP_IN LOGIC_ABSENT VSS VSS VDD VDD SLEEP sky130_fd_sc_hd__or2_1
+xsleep_b SLEEP_B_IN LOGIC_PRESENT VSS VSS VDD VDD SLEEP_B sky130_fd_sc_hd__and2_1
+xfast FAST_IN LOGIC_PRESENT VSS VSS VDD VDD FAST sky130_fd_sc_hd__and2_1
+xfast_b FAST_B_IN LOGIC_ABSENT VSS VSS VDD VDD FAST_B sky130_fd_sc_hd__or2_1
+.ends stailgm_wake_gate

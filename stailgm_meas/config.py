@@ -98,3 +98,8 @@ COLUMN_CROSSTALK_CELLS_COLUMNS = ("victim_cell", "aggressor_cell")
 CROSSTALK_LEAD = 1e-9  # a step's window opens this long before its driver's zero crossing
 CROSSTALK_SETTLED = 40e-9  # the settled value: mean over the last 40 ns of each step's window
 CROSSTALK_SETTLED_TOL = 0.05  # that span's own spread, % of the victim's full scale; more is not settled
+
+# The kit cells that command benches include themselves: the sequencer's (from synthesis) and the wake gates'
+# (the Makefile's WAKE_GATE_CELLS), each extracted under build/extracted.
+KIT_CELL_LISTS = ("build/seq/cells.txt", "build/extracted/wake_gate_cells.txt")
+

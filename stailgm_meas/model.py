@@ -285,16 +285,26 @@ def characterise(folder, root, wake=None):
     return model_card(rin, laws, cells["a"], cells["b"], gain, offset, wake)
 
 
+def kit_cell_names(root):
+    """The kit cells that the macro's netlists instance, each once (config.KIT_CELL_LISTS)."""
+    names = {}
+    for listed in config.KIT_CELL_LISTS:
+        path = root / listed
+        if not path.exists():
+            raise MeasurementError(f"{path} is missing (make model)")
+        names.update(dict.fromkeys(path.read_text().split()))
+    return list(names)
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     root = Path.cwd()
     osdi = root / "build" / "model" / "stailgm_model.osdi"
     try:
-        for needed in (folder / "header.spice", folder / "cells.spice", osdi, root / "build/seq/cells.txt"):
+        for needed in (folder / "header.spice", folder / "cells.spice", osdi):
             if not needed.exists():
                 raise MeasurementError(f"{needed} is missing")
-        kit_cells = [root / "build" / "extracted" / f"{cell}.spice"
-                     for cell in (root / "build/seq/cells.txt").read_text().split()]
+        kit_cells = [root / "build" / "extracted" / f"{cell}.spice" for cell in kit_cell_names(root)]
         missing = [str(path) for path in kit_cells if not path.exists()]
         if missing:
             raise MeasurementError(f"extracted kit cells missing (make model): {missing}")

@@ -10,7 +10,7 @@ import sys
 from pathlib import Path
 
 from .measure import MeasurementError
-from .model import run_ngspice
+from .model import kit_cell_names, run_ngspice
 
 TAILS = ("TA1", "TA2", "TA3", "TB1", "TB2", "TB3")
 POINTS = (("zero", 0.0), ("fs", 0.2))  # X = Y at each point (V, differential)
@@ -85,8 +85,7 @@ def deck(root, header, netlist, tail, sinks):
     cells = " ".join(f".include {root / 'build/xschem' / cell}.spice\n" for cell in
                      ("stailgm_header", "stailgm_bias", "stailgm_localbias", "stailgm_casbias", "stailgm_eltp", "stailgm_mirror",
                       "stailgm_clamp"))
-    kit = " ".join(f".include {root / 'build/extracted' / cell}.spice\n"
-                   for cell in (root / "build/seq/cells.txt").read_text().split())
+    kit = " ".join(f".include {root / 'build/extracted' / cell}.spice\n" for cell in kit_cell_names(root))
     ip = " + ".join(f"abs({probe(*device)})" for device in tail)  # a finger drawn D-S swapped reads negative
     lines = [f"stailgm ratio: IP/(3 IT) at X = Y = 0 and +200 mV",
              f".include {header}", f".include {netlist}", cells.replace("\n ", "\n").rstrip(),

@@ -67,12 +67,16 @@ def test_read_printed_takes_each_name_once():
 def test_deck_sums_every_finger_at_both_points(tmp_path):
     (tmp_path / "build/seq").mkdir(parents=True)
     (tmp_path / "build/seq/cells.txt").write_text("sky130_fd_sc_hd__inv_2\n")
+    (tmp_path / "build/extracted").mkdir(parents=True)
+    (tmp_path / "build/extracted/wake_gate_cells.txt").write_text("sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2\n")
     tail, sinks = classify(subckt_devices(CASE.read_text(), "stailgm_steer"))
     text = deck(tmp_path, "h.spice", "n.spice", tail, sinks)
     assert text.count("alterparam point=") == 2 and "point=0.2" in text
     assert "let ip_zero = abs(@m.xdut.xcell.xc.xsteer.x0." in text and "+ abs(@m.xdut.xcell.xc.xsteer.x1." in text
     assert "let it_fs_ta1 = abs(@m.xdut.xcell.xc.xsteer.x4.msky130_fd_pr__nfet_01v8[id]) + abs(" in text
     assert all(f"print it_fs_{port.lower()}" in text for port in TAILS)
+    # the sequencer's and the wake gates' kit cells, each included once
+    assert text.count("sky130_fd_sc_hd__inv_2.spice") == 1 and text.count("sky130_fd_sc_hd__inv_1.spice") == 1
 
 
 DECOYS = Path(__file__).parent / "cases" / "meas_ratio" / "steer_decoys.spice"
@@ -103,6 +107,8 @@ def test_deck_fails_its_run_unless_ready_is_high(tmp_path, ready_level, passes):
     # run must fail as run_ngspice reads it
     (tmp_path / "build/seq").mkdir(parents=True)
     (tmp_path / "build/seq/cells.txt").write_text("sky130_fd_sc_hd__inv_2\n")
+    (tmp_path / "build/extracted").mkdir(parents=True)
+    (tmp_path / "build/extracted/wake_gate_cells.txt").write_text("sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2\n")
     tail, sinks = classify(subckt_devices(CASE.read_text(), "stailgm_steer"))
     guards = _ready_guards(deck(tmp_path, "h.spice", "n.spice", tail, sinks))
     assert len(guards) == 2 and all(guards)

@@ -154,6 +154,7 @@ def test_main_prints_the_model_against_the_transistors(tmp_path, monkeypatch, ca
         (tmp_path / path).write_text("*\n")
     (tmp_path / "build/seq").mkdir(parents=True)
     (tmp_path / "build/seq/cells.txt").write_text("sky130_fd_sc_hd__inv_2\n")
+    (tmp_path / "build/extracted/wake_gate_cells.txt").write_text("sky130_fd_sc_hd__inv_2\n")
     levels = np.array([-0.2, -0.1, 0.0, 0.1, 0.2])
     x, y = (grid.ravel() for grid in np.meshgrid(levels, levels, indexing="ij"))
     out = 10.5e-6 / 0.04 * x * y + np.where((x == 0) & (y == 0), 0.1e-6, 0.0)
@@ -221,9 +222,10 @@ def test_main_prints_the_model_against_the_transistors(tmp_path, monkeypatch, ca
     folder = tmp_path / "run"
     folder.mkdir()
     for needed in (folder / "header.spice", folder / "cells.spice", tmp_path / "build/model/stailgm_model.osdi",
-                   tmp_path / "build/seq/cells.txt", tmp_path / "build/extracted/cell_a.spice"):
+                   tmp_path / "build/seq/cells.txt", tmp_path / "build/extracted/wake_gate_cells.txt",
+                   tmp_path / "build/extracted/cell_a.spice"):
         needed.parent.mkdir(parents=True, exist_ok=True)
-        needed.write_text("cell_a\n" if needed.name == "cells.txt" else "* stand-in\n")
+        needed.write_text("cell_a\n" if needed.name.endswith("cells.txt") else "* stand-in\n")
     def decks(name, where, root, substitutions):
         if name == "model_grid":
             write_wrdata(where / "model_grid.txt", {"x": x, "y": y, "out": out})
