@@ -103,3 +103,17 @@ CROSSTALK_SETTLED_TOL = 0.05  # that span's own spread, % of the victim's full s
 # (the Makefile's WAKE_GATE_CELLS), each extracted under build/extracted.
 KIT_CELL_LISTS = ("build/seq/cells.txt", "build/extracted/wake_gate_cells.txt")
 
+# VDD up with VDD_LOGIC absent (benches/logic_off.sp): the record's nodes, how the post reads their wells.
+LOGIC_OFF_RAW = "logic_off.raw"
+LOGIC_OFF_PREFIX = "xdut."                      # the macro's own nodes; the fixture's are not judged
+LOGIC_OFF_VDD, LOGIC_OFF_VDD_LOGIC = "vdd", "vddl"
+# the sequencer's nodes and the lines its drivers' drains sit on: p+ in VDD_LOGIC's wells
+LOGIC_OFF_LOGIC_PREFIXES = ("xdut.xseq.", "xdut.sleep", "xdut.pwr", "xdut.fastc", "xdut.fast", "xdut.clamp", "ready")
+# p+ in the cell's VDDA wells (as the junctions bench lists them) and in the Y side's source-tied wells
+_CELL = "xdut.xcell.xc."
+LOGIC_OFF_WELL_PAIRS = tuple((_CELL + node, _CELL + "vdda") for node in
+                             ("vcas", "xcas.cn", "dp", "dn", "xmirp.a", "xmirp.b", "xmirn.a", "xmirn.b",
+                              "xsteer.qsr", "xsteer.qs")) + \
+    (("xdut.ib", _CELL + "vdda"), ("xdut.ibf", _CELL + "vdda")) + \
+    tuple((_CELL + tail, _CELL + "xsteer.qs") for tail in ("ta1", "ta2", "ta3", "tb1", "tb2", "tb3")) + \
+    ((_CELL + "nbias", _CELL + "xsteer.qsr"), (_CELL + "xlb.nx", _CELL + "xlb.qf"))

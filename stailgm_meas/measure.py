@@ -568,3 +568,68 @@ def worst_phase_margin(loops, **options):
         except MeasurementError as err:
             raise MeasurementError(f"{label}: {err}") from None
     return min(margins)
+
+
+# Junctions of a whole record: every node of a transient, from ngspice's binary raw file.
+
+def read_raw(path):
+    """An ngspice binary raw file (one real plot) as {name: (type, array)}; names as ngspice writes them."""
+    path = Path(path)
+    try:
+        data = path.read_bytes()
+    except OSError as err:
+        raise MeasurementError(f"{path}: cannot read: {err.strerror or err}") from None
+    head, marker, body = data.partition(b"Binary:\n")
+    if not marker:
+        raise MeasurementError(f"{path}: no binary section (ascii raw, or not a raw file)")
+    lines = head.decode("latin-1").splitlines()
+    fields = {}
+    names = []
+    for k, line in enumerate(lines):
+        if line.startswith("Variables:"):
+            names = [entry.split()[1:3] for entry in lines[k + 1:] if entry.strip()]
+            break
+        key, _, value = line.partition(":")
+        fields[key.strip()] = value.strip()
+    if "complex" in fields.get("Flags", ""):
+        raise MeasurementError(f"{path}: a complex plot, expected a real one")
+    try:
+        n_vars, n_points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasurementError(f"{path}: no variable or point count in the header") from None
+    if len(names) != n_vars or any(len(entry) != 2 for entry in names):
+        raise MeasurementError(f"{path}: {len(names)} variables listed, the header says {n_vars}")
+    if len(body) < 8 * n_vars * n_points:
+        raise MeasurementError(f"{path}: {len(body)} bytes of data, {n_points} points need {8 * n_vars * n_points}")
+    values = np.frombuffer(body, dtype="<f8", count=n_vars * n_points).reshape(n_points, n_vars)
+    # node voltages are written v(node): keyed by the node's name
+    return {(name[2:-1] if kind == "voltage" and name.startswith("v(") and name.endswith(")") else name):
+            (kind, values[:, k]) for k, (name, kind) in enumerate(names)}
+
+
+def junction_forward(vectors, prefix, vdd, vdd_logic, logic_prefixes, well_pairs):
+    """Largest forward bias (V) over a record, and the node that sets it: any node under prefix below VSS (0 V,
+    an n+ in the substrate) or over vdd (a p+ in a VDD well); a node under one of logic_prefixes over vdd_logic
+    (the logic's wells); each (node, well) of well_pairs, node over well. Nodes as read_raw names them."""
+    def node(name):
+        if name not in vectors:
+            raise MeasurementError(f"node {name} is not in the record")
+        kind, values = vectors[name]
+        if kind != "voltage":
+            raise MeasurementError(f"{name} is a {kind}, not a node voltage")
+        return values
+    high, logic = node(vdd), node(vdd_logic)
+    nodes = [name for name, (kind, _) in vectors.items()
+             if kind == "voltage" and name.startswith(prefix) and "#" not in name]
+    if not nodes:
+        raise MeasurementError(f"no node under {prefix} in the record")
+    worst = (-math.inf, "")
+    for name in nodes:
+        values = node(name)
+        worst = max(worst, (float(np.max(-values)), f"{name} under VSS"), (float(np.max(values - high)),
+                                                                            f"{name} over {vdd}"))
+        if any(name.startswith(p) for p in logic_prefixes):
+            worst = max(worst, (float(np.max(values - logic)), f"{name} over {vdd_logic}"))
+    for name, well in well_pairs:
+        worst = max(worst, (float(np.max(node(name) - node(well))), f"{name} over {well}"))
+    return worst

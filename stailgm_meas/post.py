@@ -14,7 +14,8 @@ import numpy as np
 from . import config
 from .column import (cell_fits, check_vectors, column_linearity, crosstalk, dot_fit, dot_reads, dot_vectors,
                      full_scale_ratio)
-from .measure import (MeasurementError, grid_error, linearity, plane_fit, read_wrdata, ready_delay_ns,
+from .measure import (MeasurementError, grid_error, junction_forward, linearity, plane_fit, read_raw, read_wrdata,
+                      ready_delay_ns,
                       ready_error_pct, rewake_figures, steer_law, supply_figures, thd_dbc, wake_ns,
                       worst_phase_margin, worst_wake)
 
@@ -149,6 +150,16 @@ def column_wakeup(folder, args):
     return result + _supply(folder, [config.COLUMN_WAKEUP_SUPPLY_FILE])
 
 
+def logic_off(folder, args):
+    """The largest forward junction of the logic-off record (mV); the node is printed to stderr."""
+    vectors = read_raw(folder / config.LOGIC_OFF_RAW)
+    fwd, where = junction_forward(vectors, config.LOGIC_OFF_PREFIX, config.LOGIC_OFF_VDD,
+                                  config.LOGIC_OFF_VDD_LOGIC, config.LOGIC_OFF_LOGIC_PREFIXES,
+                                  config.LOGIC_OFF_WELL_PAIRS)
+    print(f"largest forward bias: {where}, {fwd * 1e3:.4g} mV", file=sys.stderr)
+    return [("fwd_mv", fwd * 1e3)]
+
+
 def stability(folder, args):
     paths = sorted(folder.glob(config.STABILITY_GLOB))
     if not paths:
@@ -229,6 +240,7 @@ BENCHES = {
     "rewake": rewake,
     "column_wakeup": column_wakeup,
     "stability": stability,
+    "logic_off": logic_off,
     "column_linearity": column_linearity_bench,
     "column_dot": column_dot,
     "column_crosstalk": column_crosstalk,
