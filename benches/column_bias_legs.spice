@@ -37,8 +37,8 @@ xroutes VSS IB1 IBF1 IBY1 IB2 IBF2 IBY2 IB3 IBF3 IBY3 IB4 IBF4 IBY4 IB5 IBF5 IBY
 .subckt stailgm_cell_bias_leg VDD VDD_LOGIC VSS YP YN IB IBF IBY SLEEP SLEEP_B PWR FAST FAST_B VDDA VDDAT
 xhdrdrv VDD VDD_LOGIC VSS SLEEP PWR TG MG stailgm_header_drive
 xhdr VDD VDDA TG MG stailgm_header
-* VDDA's 2 pF decoupling, sized in stailgm_cell
-xcdd VDDA VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32 MF=1 m=1
+* VDDA's 1 pF decoupling, sized in stailgm_cell
+xcdd VDDA VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 xlb VDDA VDD VSS SLEEP SLEEP_B FAST FAST_B IB IBF IBY PBIAS NBIAS stailgm_localbias
 xsteer YP YN TA1 TA2 TA3 TB1 TB2 TB3 NBIAS PBIAS VDDAT VSS steer_replica
 * the cell's route estimates on these nets (stailgm_wires_bias, stailgm_wires_local)

@@ -8,10 +8,10 @@
 * from VDD-level kit gates that hold them off while VDD_LOGIC is absent
 xhdrdrv VDD VDD_LOGIC VSS SLEEP PWR TG MG stailgm_header_drive
 xhdr VDD VDDA TG MG stailgm_header
-* VDDA's decoupling: 2 pF (MIM 32 x 32 um). It was 10 pF against PBIAS's coupling over a supply ramp with EN low;
-* with VDDA held at 0 V asleep it is sized for the wake: the trickle header charges it in about 40 ns at ss cold, and
-* the main header's turn-on charges what is left, about 0.1 V, without a step (inrush rows; design notes)
-xcdd VDDA VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32 MF=1 m=1
+* VDDA's decoupling: 1 pF (MIM 22 x 22 um). It was 10 pF against PBIAS's coupling over a supply ramp with EN low;
+* with VDDA held at 0 V asleep it is sized for the wake: the trickle header charges it within about 20 ns at ss cold,
+* and the main header's soft turn-on charges what is left without a step (inrush rows; design notes)
+xcdd VDDA VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 * PBIAS and NBIAS from this cell's IB, with their slices while FAST (IBF, IBY)
 xlb VDDA VDD VSS SLEEP SLEEP_B FAST FAST_B IB IBF IBY PBIAS NBIAS stailgm_localbias
 xcas VCAS NBIAS SLEEP VDDA VSS stailgm_casbias
