@@ -36,9 +36,11 @@ build/extracted/column_cells.done: build/extracted/seq_cells.done
 	signoff extract signoff/stailgm_column.toml sky130_fd_sc_hd__buf_8
 	touch $@
 
-# The kit gates of the headers' drive and the bias block's wake gate (spice/stailgm_cell.spice), extracted as the
-# sequencer's cells are; the command benches that include kit cells themselves read the list.
-WAKE_GATE_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__or2_1 sky130_fd_sc_hd__and2_1 sky130_fd_sc_hd__nand2_1
+# The kit gates of the headers' drive and the bias block's wake gate (spice/stailgm_cell.spice) and the supply
+# monitor's buffer, extracted as the sequencer's cells are; the command benches that include kit cells themselves
+# read the list.
+WAKE_GATE_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__or2_1 sky130_fd_sc_hd__and2_1 sky130_fd_sc_hd__nand2_1 \
+	sky130_fd_sc_hd__buf_2
 model: build/extracted/wake_gate_cells.txt
 build/extracted/wake_gate_cells.txt: build/extracted/seq_cells.done Makefile
 	signoff extract signoff/stailgm.toml $(WAKE_GATE_CELLS)

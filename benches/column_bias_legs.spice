@@ -3,7 +3,10 @@
 * the core, mirrors, cascode bias and clamp. Instances and routes as in stailgm_column_cells.
 .subckt stailgm_column_bias_legs VDD VDD_LOGIC VSS XQ Y1P Y1N Y2P Y2N Y3P Y3N Y4P Y4N Y5P Y5N Y6P Y6N Y7P Y7N Y8P Y8N
 + EN CLK READY VDDA1 VDDAT1 VDDA2 VDDAT2 VDDA3 VDDAT3 VDDA4 VDDAT4 VDDA5 VDDAT5 VDDA6 VDDAT6 VDDA7 VDDAT7 VDDA8 VDDAT8
-xseq CLK EN VDD_LOGIC READY SLEEP0 SLEEP_B0 PWR0 PWR_B0 FASTC FASTC_B FAST0 FAST_B0 CLAMP0 CLAMP_B0 VDD_LOGIC VSS stailgm_wake
+* VDD against VDD_LOGIC while EN is high: VDD_OK low holds the sequencer in reset and SLEEP high (R115)
+xmon VDD VDD_LOGIC VSS EN VDD_OK_A stailgm_monitor
+xbuf_ok VDD_OK_A VSS VSS VDD_LOGIC VDD_LOGIC VDD_OK sky130_fd_sc_hd__buf_2
+xseq CLK EN VDD_OK READY SLEEP0 SLEEP_B0 PWR0 PWR_B0 FASTC FASTC_B FAST0 FAST_B0 CLAMP0 CLAMP_B0 VDD_LOGIC VSS stailgm_wake
 xbuf_sleep SLEEP0 VSS VSS VDD_LOGIC VDD_LOGIC SLEEP sky130_fd_sc_hd__buf_8
 xbuf_sleep_b SLEEP_B0 VSS VSS VDD_LOGIC VDD_LOGIC SLEEP_B sky130_fd_sc_hd__buf_8
 xbuf_pwr PWR0 VSS VSS VDD_LOGIC VDD_LOGIC PWR sky130_fd_sc_hd__buf_8

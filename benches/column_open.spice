@@ -3,8 +3,10 @@
 * stailgm_core brings out the macro's. A copy: keep it in step with stailgm_column_cells.
 .subckt stailgm_column_open VDD VDD_LOGIC VSS X1P X1N Y1P Y1N X2P X2N Y2P Y2N X3P X3N Y3P Y3N X4P X4N Y4P Y4N X5P X5N Y5P Y5N X6P X6N Y6P Y6N X7P X7N Y7P Y7N X8P X8N Y8P Y8N
 + ON1 ON2 ON3 ON4 ON5 ON6 ON7 ON8 EN CLK OUTP1 OUTN1 OUTP2 OUTN2 OUTP3 OUTN3 OUTP4 OUTN4 OUTP5 OUTN5 OUTP6 OUTN6 OUTP7 OUTN7 OUTP8 OUTN8 READY GPF1 GPM1 GNF1 GNM1 GPF8 GPM8 GNF8 GNM8
-* VDD_OK tied high until the supply monitor is in (the sequencer restarts the wake while it is low)
-xseq CLK EN VDD_LOGIC READY SLEEP0 SLEEP_B0 PWR0 PWR_B0 FASTC FASTC_B FAST0 FAST_B0 CLAMP0 CLAMP_B0 VDD_LOGIC VSS stailgm_wake
+* VDD against VDD_LOGIC while EN is high: VDD_OK low holds the sequencer in reset and SLEEP high (R115)
+xmon VDD VDD_LOGIC VSS EN VDD_OK_A stailgm_monitor
+xbuf_ok VDD_OK_A VSS VSS VDD_LOGIC VDD_LOGIC VDD_OK sky130_fd_sc_hd__buf_2
+xseq CLK EN VDD_OK READY SLEEP0 SLEEP_B0 PWR0 PWR_B0 FASTC FASTC_B FAST0 FAST_B0 CLAMP0 CLAMP_B0 VDD_LOGIC VSS stailgm_wake
 * kit buffers carry the wake lines from the sequencer to the eight cells (their routes, 160 fF, and the cells' gates)
 xbuf_sleep SLEEP0 VSS VSS VDD_LOGIC VDD_LOGIC SLEEP sky130_fd_sc_hd__buf_8
 xbuf_sleep_b SLEEP_B0 VSS VSS VDD_LOGIC VDD_LOGIC SLEEP_B sky130_fd_sc_hd__buf_8

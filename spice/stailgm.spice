@@ -2,8 +2,10 @@
 * (spice/stailgm_cell.spice). Leaf cells are xschem (build/xschem/*.spice), the sequencer the Yosys cell netlist
 * (build/seq/stailgm_wake.spice) on sky130_fd_sc_hd. The bias block's seven unused outputs have their drains on VSS.
 .subckt stailgm VDD VDD_LOGIC VSS XP XN YP YN EN CLK OUTP OUTN READY
-* VDD_OK tied high until the supply monitor is in (the sequencer restarts the wake while it is low)
-xseq CLK EN VDD_LOGIC READY SLEEP SLEEP_B PWR PWR_B FASTC FASTC_B FAST FAST_B CLAMP CLAMP_B VDD_LOGIC VSS stailgm_wake
+* VDD against VDD_LOGIC while EN is high: VDD_OK low holds the sequencer in reset and SLEEP high (R115)
+xmon VDD VDD_LOGIC VSS EN VDD_OK_A stailgm_monitor
+xbuf_ok VDD_OK_A VSS VSS VDD_LOGIC VDD_LOGIC VDD_OK sky130_fd_sc_hd__buf_2
+xseq CLK EN VDD_OK READY SLEEP SLEEP_B PWR PWR_B FASTC FASTC_B FAST FAST_B CLAMP CLAMP_B VDD_LOGIC VSS stailgm_wake
 * the bias block's wake lines through VDD-level gates that hold it asleep while VDD_LOGIC is absent
 xbias_gate VDD VDD_LOGIC VSS SLEEP SLEEP_B FASTC FASTC_B BIAS_SLEEP BIAS_SLEEP_B BIAS_FAST BIAS_FAST_B stailgm_wake_gate
 * the bias block's fast copy on FASTC, from EN; the cells' slices on FAST, from PWR
@@ -17,8 +19,10 @@ xwires_top IB IBF IBY SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B VSS stailgm_wires_
 * The same with the cell's output mirror loops open at its gate lines (GPF/GNF the follower outputs, GPM/GNM the
 * mirror gates), so the stability bench can break the loops where stailgm_cell_closed joins them.
 .subckt stailgm_core VDD VDD_LOGIC VSS XP XN YP YN EN CLK OUTP OUTN READY GPF GPM GNF GNM
-* VDD_OK tied high until the supply monitor is in (the sequencer restarts the wake while it is low)
-xseq CLK EN VDD_LOGIC READY SLEEP SLEEP_B PWR PWR_B FASTC FASTC_B FAST FAST_B CLAMP CLAMP_B VDD_LOGIC VSS stailgm_wake
+* VDD against VDD_LOGIC while EN is high: VDD_OK low holds the sequencer in reset and SLEEP high (R115)
+xmon VDD VDD_LOGIC VSS EN VDD_OK_A stailgm_monitor
+xbuf_ok VDD_OK_A VSS VSS VDD_LOGIC VDD_LOGIC VDD_OK sky130_fd_sc_hd__buf_2
+xseq CLK EN VDD_OK READY SLEEP SLEEP_B PWR PWR_B FASTC FASTC_B FAST FAST_B CLAMP CLAMP_B VDD_LOGIC VSS stailgm_wake
 * the bias block's wake lines through VDD-level gates that hold it asleep while VDD_LOGIC is absent
 xbias_gate VDD VDD_LOGIC VSS SLEEP SLEEP_B FASTC FASTC_B BIAS_SLEEP BIAS_SLEEP_B BIAS_FAST BIAS_FAST_B stailgm_wake_gate
 * the bias block's fast copy on FASTC, from EN; the cells' slices on FAST, from PWR

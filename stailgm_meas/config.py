@@ -117,3 +117,7 @@ LOGIC_OFF_WELL_PAIRS = tuple((_CELL + node, _CELL + "vdda") for node in
     (("xdut.ib", _CELL + "vdda"), ("xdut.ibf", _CELL + "vdda")) + \
     tuple((_CELL + tail, _CELL + "xsteer.qs") for tail in ("ta1", "ta2", "ta3", "tb1", "tb2", "tb3")) + \
     ((_CELL + "nbias", _CELL + "xsteer.qsr"), (_CELL + "xlb.nx", _CELL + "xlb.qf"))
+
+# READY over a supply ramp (benches/supply_ramp.sp); the on-state full scale in WAKEUP_FS_FILE
+SUPPLY_RAMP_FILE = "supply_ramp.txt"
+SUPPLY_RAMP_COLUMNS = ("time", "en", "ready", "out", "vdd")

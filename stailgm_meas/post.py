@@ -15,7 +15,7 @@ from . import config
 from .column import (cell_fits, check_vectors, column_linearity, crosstalk, dot_fit, dot_reads, dot_vectors,
                      full_scale_ratio)
 from .measure import (MeasurementError, grid_error, junction_forward, linearity, plane_fit, read_raw, read_wrdata,
-                      ready_delay_ns,
+                      ready_delay_ns, rising_crossing,
                       ready_error_pct, rewake_figures, steer_law, supply_figures, thd_dbc, wake_ns,
                       worst_phase_margin, worst_wake)
 
@@ -114,6 +114,16 @@ def rewake(folder, args):
     for k, (sleep, wake, error) in enumerate(wakes, start=1):
         figures += [(f"sleep_{k}_ns", sleep), (f"t_wake_{k}_ns", wake), (f"ready_error_{k}_pct", error)]
     return figures
+
+
+def supply_ramp(folder, args):
+    """READY over a supply ramp: the output's largest error from READY's rise, and when READY rose (VDD then)."""
+    fs_on = _fs_on_file(folder)
+    data = read_wrdata(folder / config.SUPPLY_RAMP_FILE, config.SUPPLY_RAMP_COLUMNS)
+    t, ready, out, vdd = (data[name] for name in ("time", "ready", "out", "vdd"))
+    t_ready = rising_crossing(t, ready)
+    return [("ready_error_pct", ready_error_pct(t, ready, out, fs_on)), ("t_ready_us", t_ready * 1e6),
+            ("vdd_at_ready", float(np.interp(t_ready, t, vdd)))]
 
 
 def _fs_on_file(folder):
@@ -241,6 +251,7 @@ BENCHES = {
     "column_wakeup": column_wakeup,
     "stability": stability,
     "logic_off": logic_off,
+    "supply_ramp": supply_ramp,
     "column_linearity": column_linearity_bench,
     "column_dot": column_dot,
     "column_crosstalk": column_crosstalk,

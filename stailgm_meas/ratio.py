@@ -84,7 +84,7 @@ def deck(root, header, netlist, tail, sinks):
     """The macro at each point, the sequencer done, printing each group's summed current."""
     cells = " ".join(f".include {root / 'build/xschem' / cell}.spice\n" for cell in
                      ("stailgm_header", "stailgm_bias", "stailgm_localbias", "stailgm_casbias", "stailgm_eltp", "stailgm_mirror",
-                      "stailgm_clamp"))
+                      "stailgm_clamp", "stailgm_monitor"))
     kit = " ".join(f".include {root / 'build/extracted' / cell}.spice\n" for cell in kit_cell_names(root))
     ip = " + ".join(f"abs({probe(*device)})" for device in tail)  # a finger drawn D-S swapped reads negative
     lines = [f"stailgm ratio: IP/(3 IT) at X = Y = 0 and +200 mV",

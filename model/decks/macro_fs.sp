@@ -10,6 +10,7 @@ stailgm model reference: the transistor macro at X = Y = +200 mV, out = I(OUTP) 
 .include @ROOT@/build/xschem/stailgm_steer.spice
 .include @ROOT@/build/xschem/stailgm_mirror.spice
 .include @ROOT@/build/xschem/stailgm_clamp.spice
+.include @ROOT@/build/xschem/stailgm_monitor.spice
 .include @KIT_CELLS@
 .include @ROOT@/benches/fixture.spice
 .include @ROOT@/build/seq/seq_done.spice

@@ -1,0 +1,84 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {stailgm_monitor: VDD against VDD_LOGIC while EN is high; OK (VDD_LOGIC level, through a kit buffer to the
+sequencer's VDD_OK) is low while VDD is under about 91% of VDD_LOGIC (design review R115, R2-W4).
+Two dividers, VA = VDD / 2 and VB = 0.455 VDD_LOGIC, into an NMOS pair on a long tail. All on EN: asleep the
+dividers and the tail are open and MPOK holds OK high, so a wake starts at once; a low VDD pulls OK down in ns.
+OK goes to the sequencer through a kit buffer on VDD_LOGIC, which squares it.} -420 -520 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -400 -270 0 0 {name=p2 lab=VDD_LOGIC}
+C {devices/iopin.sym} -400 -240 0 0 {name=p3 lab=VSS}
+C {devices/ipin.sym} -400 -210 0 0 {name=p4 lab=EN}
+C {devices/opin.sym} -400 -180 0 0 {name=p5 lab=OK}
+C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RA1 W=0.35 L=220 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 lab=VDD}
+C {devices/lab_pin.sym} 0 30 0 1 {name=l2 lab=VA}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=VSS}
+T {RA1 RA2: VA = VDD / 2, about 250 kOhm each (3.6 uA at 1.8 V while EN)} -60 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=RA2 W=0.35 L=220 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 -30 0 1 {name=l4 lab=VA}
+C {devices/lab_pin.sym} 400 30 0 1 {name=l5 lab=NA}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l6 lab=VSS}
+T {RA2: as RA1, the same width, so the ratio is one of lengths} 340 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 800 0 0 0 {name=RB1 W=0.35 L=240 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 -30 0 1 {name=l7 lab=VDD_LOGIC}
+C {devices/lab_pin.sym} 800 30 0 1 {name=l8 lab=VB}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l9 lab=VSS}
+T {RB1 RB2: VB = 200/440 = 0.455 VDD_LOGIC: OK falls under VDD = 0.91 VDD_LOGIC} 740 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=RB2 W=0.35 L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 -30 0 1 {name=l10 lab=VB}
+C {devices/lab_pin.sym} 1200 30 0 1 {name=l11 lab=NB}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l12 lab=VSS}
+T {RB2: as RB1} 1140 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MSA W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 270 0 1 {name=l13 lab=NA}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l14 lab=EN}
+C {devices/lab_pin.sym} 20 330 0 1 {name=l15 lab=VSS}
+C {devices/lab_pin.sym} 20 300 0 1 {name=l16 lab=VSS}
+T {MSA MSB: the dividers open asleep; about 1 kOhm on, 0.4% of a divider, alike in both} -60 350 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MSB W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 270 0 1 {name=l17 lab=NB}
+C {devices/lab_pin.sym} 380 300 0 0 {name=l18 lab=EN}
+C {devices/lab_pin.sym} 420 330 0 1 {name=l19 lab=VSS}
+C {devices/lab_pin.sym} 420 300 0 1 {name=l20 lab=VSS}
+T {MSB: as MSA} 340 350 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=M1 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 270 0 1 {name=l21 lab=D1}
+C {devices/lab_pin.sym} 780 300 0 0 {name=l22 lab=VA}
+C {devices/lab_pin.sym} 820 330 0 1 {name=l23 lab=TAIL}
+C {devices/lab_pin.sym} 820 300 0 1 {name=l24 lab=VSS}
+T {M1 M2 (W=4 L=1): the pair, a few mV of offset (0.5% of the threshold)} 740 350 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=M2 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 270 0 1 {name=l25 lab=OK}
+C {devices/lab_pin.sym} 1180 300 0 0 {name=l26 lab=VB}
+C {devices/lab_pin.sym} 1220 330 0 1 {name=l27 lab=TAIL}
+C {devices/lab_pin.sym} 1220 300 0 1 {name=l28 lab=VSS}
+T {M2: as M1} 1140 350 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MTL W=0.42 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 570 0 1 {name=l29 lab=TAIL}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l30 lab=EN}
+C {devices/lab_pin.sym} 20 630 0 1 {name=l31 lab=VSS}
+C {devices/lab_pin.sym} 20 600 0 1 {name=l32 lab=VSS}
+T {MTL (W=0.42 L=8, gate EN): the tail, 1-3 uA over the corners, off asleep} -60 650 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MP1 W=2 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 570 0 1 {name=l33 lab=VDD_LOGIC}
+C {devices/lab_pin.sym} 380 600 0 0 {name=l34 lab=D1}
+C {devices/lab_pin.sym} 420 630 0 1 {name=l35 lab=D1}
+C {devices/lab_pin.sym} 420 600 0 1 {name=l36 lab=VDD_LOGIC}
+T {MP1 MP2 (W=2 L=1): the mirror load} 340 650 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=MP2 W=2 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 570 0 1 {name=l37 lab=VDD_LOGIC}
+C {devices/lab_pin.sym} 780 600 0 0 {name=l38 lab=D1}
+C {devices/lab_pin.sym} 820 630 0 1 {name=l39 lab=OK}
+C {devices/lab_pin.sym} 820 600 0 1 {name=l40 lab=VDD_LOGIC}
+T {MP2: as MP1} 740 650 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=MPOK W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 570 0 1 {name=l41 lab=VDD_LOGIC}
+C {devices/lab_pin.sym} 1180 600 0 0 {name=l42 lab=EN}
+C {devices/lab_pin.sym} 1220 630 0 1 {name=l43 lab=OK}
+C {devices/lab_pin.sym} 1220 600 0 1 {name=l44 lab=VDD_LOGIC}
+T {MPOK: OUTC high asleep (EN low), the pair off} 1140 650 0 0 0.15 0.15 {}
