@@ -1578,3 +1578,58 @@ Fix, not made: release the bias block's fast copy some edges before the cells' F
 at the core's level while the cells' slices still carry PBIAS and NBIAS (five edges, 100 ns, would take NCORE's
 error to about 6% if its 36 ns from sample 5 holds: an estimate, not run), and register READY more edges after FAST. Both are sequencer changes (a fourth output and a longer
 count) with the nominal wake, ready_settled and the model's wake to be run again.
+
+The header's inrush and the logic supply (design review R97, R98, R115-R118; plan review W1, R2-W3, R2-W4)
+-----------------------------------------------------------------------------------------------------------
+
+Each cell now has two headers (xschem/stailgm_header.sch): a trickle header MT on from EN and the 100 um main
+header MH from PWR, both gates from VDD-level kit gates (stailgm_header_drive in spice/stailgm_cell.spice) with a
+"logic absent" inverter on VDD whose input is VDD_LOGIC, which holds both off while VDD_LOGIC is down. The bias
+block's four wake lines go through the same kind of gate (stailgm_wake_gate). Attempts, on a scratch copy of the
+wakeup bench (EN phase 2 only; figures of that phase unless "four phases"), schematic:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - attempt
+     - result
+   * - MT W=2 L=0.15, VDDA's MIM kept at 10 pF, MH on at edge 8 (PWR_EDGE = 8, as the plan)
+     - VDDA only 1.27 V at edge 8 at ss cold (78%; the trickle also carries the PBIAS slices' current): MH's
+       turn-on into 0.35 V x 10 pF reads inrush 2.46 mA at ss cold, 2.33 mA at ff hot; and ready_settled 25.6% at
+       ss cold, since FAST starts at PWR in this sequencer and the slices get 7 edges instead of 11. Not taken
+   * - MT W=3, MIM 4 pF, MH's gate through 40 um of res_high_po (a soft turn-on over about 10 ns)
+     - the header's own peaks under 1.15 mA; the largest 1 ns mean is now the cell's own turn-on (below).
+       PWR_EDGE 8: READY's error 25% at ss cold; 5: 2.9%; 4: 1.29% (0.71% on the shipped circuits)
+   * - MT W=3, MIM 2 pF, PWR_EDGE 4; then MT W=5
+     - 1.15%, then 0.94% (four phases 1.083%) at ss cold: PBIAS, held at VDD asleep by MPU and MPUH, whose hold
+       lets go about 30 ns after VDDA rises (RHG), is lifted over VDD (to 1.78-1.82 V at ss cold) by VDDA's rise after
+       the hold lets go, and only IB takes it down again until FAST: the slower VDDA comes up, the later PBIAS and
+       NBIAS settle
+   * - MT W=5, MIM 1 pF (four phases)
+     - ready_settled 1.019% at ss cold (missed), 0.718% at ss hot
+   * - MT W=7, MIM 1 pF, PWR_EDGE 4 (taken)
+     - four phases: ready_settled 0.959% at ss cold (0.796% on the shipped circuits, the same bench), inrush_peak
+       1.04 mA at ss cold (6.05 mA shipped)
+
+PWR_EDGE stays at 4, not the plan's 8: with 1 pF the trickle header charges VDDA within about 20 ns of EN at ss
+cold, before edge 4 (60 ns at the earliest), and in this sequencer FAST starts at PWR, so a later PWR shortens the
+slices' time. The plan's edge 8 came from the review's 10 pF trickle; it belongs with the slices from EN.
+
+What sets the inrush now. At ff hot the largest 1 ns mean (1.54 mA, MT W=5) is not the header's: it comes about 80
+ns after FAST starts, when NBIAS reaches its level and the core and the output mirrors turn on behind the clamp
+(VDDA dips 30 mV through the main header); the header's own peaks are the trickle at EN (1.08 mA with the bias
+block's start, W=5) and MH's turn-on (0.63 mA). The 1.4 mA target at ff hot needs that turn-on slowed in the cell,
+not the header. Not done.
+
+Depends on the other halves of the plan: PBIAS's pull-ups (MPU, MPUH) are still in the local bias here, and they
+set the trickle's size (the PBIAS lift above); with PBIAS on its diodes from EN and the slices from EN, the trickle
+carries the cell's whole current before PWR, and VDDA's level at edge 4 and the wake rows must be run again. The
+power-up bench's reason for the 10 pF (PBIAS coupling onto a floating VDDA with EN low) goes with VDDA's NMOS
+switch; until then the power-up rows are to be read on this branch with 1 pF.
+
+The supply monitor (xschem/stailgm_monitor.sch): VDD / 2 against 0.455 VDD_LOGIC on an NMOS pair, all on EN; asleep
+MPOK holds its output high, so a wake starts at once and a low VDD pulls VDD_OK down within nanoseconds. Its
+threshold read 91.7% of VDD_LOGIC at tt, 92.2% at ss cold, 91.3% at ff hot (a 10 us VDD ramp into the block
+alone); it draws 10.4 uA awake at tt (6.5 uA from VDD_LOGIC, 3.9 uA from VDD; 7.9 uA ss cold, 13.0 uA ff hot) and
+0.17 nA asleep at tt.
