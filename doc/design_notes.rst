@@ -1633,3 +1633,12 @@ MPOK holds its output high, so a wake starts at once and a low VDD pulls VDD_OK 
 threshold read 91.7% of VDD_LOGIC at tt, 92.2% at ss cold, 91.3% at ff hot (a 10 us VDD ramp into the block
 alone); it draws 10.4 uA awake at tt (6.5 uA from VDD_LOGIC, 3.9 uA from VDD; 7.9 uA ss cold, 13.0 uA ff hot) and
 0.17 nA asleep at tt.
+
+The supply ramp at ss cold (bench failure, supply_ramp, not fixed). VDD ramped 0 to 1.62 V over 10 us with
+VDD_LOGIC and EN high: the monitor lets the sequencer go at 9.19 us (VDD 1.49 V, 92%), READY rises at 9.51 us with
+VDD at 1.54 V, and the output is still at zero then (0.16% of full scale at 9.50 us, 93.9% at 9.60 us, within 1%
+from about 9.8 us): 99.79% FS against the row's 1%. At tt the same ramp reads 0.49% (READY at 9.47 us, VDD 1.70 V).
+The cause is the threshold, not the monitor: under about 1.55 V at ss cold the cell's output does not come up in
+the wake's time. A threshold at about 97% of VDD_LOGIC would serve, but with VDD_LOGIC 0.1 V over VDD (the plan's
+stated tolerance) it would hold READY low with both supplies in range (R2-W4): the supply order must then be
+stated tighter (VDD within about 3% of VDD_LOGIC awake) or the monitor given a reference of its own.
