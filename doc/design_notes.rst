@@ -1642,3 +1642,11 @@ The cause is the threshold, not the monitor: under about 1.55 V at ss cold the c
 the wake's time. A threshold at about 97% of VDD_LOGIC would serve, but with VDD_LOGIC 0.1 V over VDD (the plan's
 stated tolerance) it would hold READY low with both supplies in range (R2-W4): the supply order must then be
 stated tighter (VDD within about 3% of VDD_LOGIC awake) or the monitor given a reference of its own.
+
+The column's inrush and the power-up with 1 pF (bench failures, not fixed here). column_wakeup at ff hot (MT W=7,
+1 pF): column_inrush_peak 10.44 mA against 10 (72.7 mA before). Per 20 ns: 5.1 mA at EN (eight trickle headers and
+the bias block), 2.3-5.3 mA to 140 ns, then 8.4-10.4 mA at 140-200 ns on 6.6 mA of slice current: the cells' turn-on
+behind the clamp (the macro's 1.51 mA, above), eight at once. The header is no longer the largest term; the fix is
+in the cell's turn-on or the slices' current. The power-up at ss cold reads 1.38% FS (powerup_output_error, limit 1;
+VDDA 0.87 V asleep after the ramp): with 1 pF instead of 10 the old coupling of PBIAS onto a floating VDDA is back;
+it goes with VDDA's NMOS switch to VSS asleep and PBIAS's pull-ups removed.
