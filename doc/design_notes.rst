@@ -1650,3 +1650,17 @@ behind the clamp (the macro's 1.51 mA, above), eight at once. The header is no l
 in the cell's turn-on or the slices' current. The power-up at ss cold reads 1.38% FS (powerup_output_error, limit 1;
 VDDA 0.87 V asleep after the ramp): with 1 pF instead of 10 the old coupling of PBIAS onto a floating VDDA is back;
 it goes with VDDA's NMOS switch to VSS asleep and PBIAS's pull-ups removed.
+
+Figures for the datasheet (scratch copies of the benches named, schematic, on this branch: MT W=7, 1 pF, PWR_EDGE 4):
+
+- EN glitch (R117; the wakeup deck, a 5 ns EN pulse over the CLK edge at 310 ns, asleep, tt, 20 us record): the
+  trickle header turns on for the pulse and takes VDDA to 1.00 V; the main header does not (PWR stays at 0 V) and
+  READY stays low. VDD's current: 0.21 nA before, 181 nA at 1 us, 63 nA at 3 us, 8.1 nA at 19-20 us, VDDA 0.68 V at
+  20 us (it floats asleep until VDDA's NMOS switch is in). The trickle header wakes on any EN pulse that passes its
+  gates (about a nanosecond); the main header needs EN high through edge 4, 60-80 ns at 50 MHz.
+- Clock stopped 1 us mid-wake (R116; the wakeup deck, CLK held high 390.5-1390.5 ns, EN phase 2, tt): FAST stays
+  on, 787.5 uA from VDD over the stall (780.7 uA before the headers changed); READY stays low and rises at 1611 ns,
+  0.59% FS after it.
+- Input current asleep (R118; the powerdown deck with X = +200 mV, ff 1.98 V 85 C): 9.24 uA into XP and out of XN
+  (through the cell's X string, not to VSS); Y, EN, CLK, OUTP, OUTN, READY each under 0.02 nA; VDD + VDD_LOGIC 8.08 nA
+  (2.46 + 5.62), the supply monitor and wake gates included.
