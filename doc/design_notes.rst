@@ -1720,3 +1720,89 @@ state, ss cold: fwd_asleep_mv 177.7, fwd_switching_mv 505.3).
 
 The re-wake's planted fault mirror_hold_vss (the mirror gate holds' sources on VSS): rewake_short_ready 31.6% at
 ss cold in a patched copy (limit 1).
+
+The header's inrush and the logic supply (design review R97, R98, R115-R118; plan review W1, R2-W3, R2-W4)
+-----------------------------------------------------------------------------------------------------------
+
+Each cell now has two headers (xschem/stailgm_header.sch): a trickle header MT on from EN and the 100 um main
+header MH from PWR, both gates from VDD-level kit gates (stailgm_header_drive in spice/stailgm_cell.spice) with a
+"logic absent" inverter on VDD whose input is VDD_LOGIC, which holds both off while VDD_LOGIC is down. The bias
+block's four wake lines go through the same kind of gate (stailgm_wake_gate). Attempts, on a scratch copy of the
+wakeup bench (EN phase 2 only; figures of that phase unless "four phases"), schematic:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - attempt
+     - result
+   * - MT W=2 L=0.15, VDDA's MIM kept at 10 pF, MH on at edge 8 (PWR_EDGE = 8, as the plan)
+     - VDDA only 1.27 V at edge 8 at ss cold (78%; the trickle also carries the PBIAS slices' current): MH's
+       turn-on into 0.35 V x 10 pF reads inrush 2.46 mA at ss cold, 2.33 mA at ff hot; and ready_settled 25.6% at
+       ss cold, since FAST starts at PWR in this sequencer and the slices get 7 edges instead of 11. Not taken
+   * - MT W=3, MIM 4 pF, MH's gate through 40 um of res_high_po (a soft turn-on over about 10 ns)
+     - the header's own peaks under 1.15 mA; the largest 1 ns mean is now the cell's own turn-on (below).
+       PWR_EDGE 8: READY's error 25% at ss cold; 5: 2.9%; 4: 1.29% (0.71% on the shipped circuits)
+   * - MT W=3, MIM 2 pF, PWR_EDGE 4; then MT W=5
+     - 1.15%, then 0.94% (four phases 1.083%) at ss cold: PBIAS, held at VDD asleep by MPU and MPUH, whose hold
+       lets go about 30 ns after VDDA rises (RHG), is lifted over VDD (to 1.78-1.82 V at ss cold) by VDDA's rise after
+       the hold lets go, and only IB takes it down again until FAST: the slower VDDA comes up, the later PBIAS and
+       NBIAS settle
+   * - MT W=5, MIM 1 pF (four phases)
+     - ready_settled 1.019% at ss cold (missed), 0.718% at ss hot
+   * - MT W=7, MIM 1 pF, PWR_EDGE 4 (taken)
+     - four phases: ready_settled 0.959% at ss cold (0.796% on the shipped circuits, the same bench), inrush_peak
+       1.04 mA at ss cold (6.05 mA shipped)
+
+PWR_EDGE stays at 4, not the plan's 8: with 1 pF the trickle header charges VDDA within about 20 ns of EN at ss
+cold, before edge 4 (60 ns at the earliest), and in this sequencer FAST starts at PWR, so a later PWR shortens the
+slices' time. The plan's edge 8 came from the review's 10 pF trickle; it belongs with the slices from EN.
+
+What sets the inrush now. At ff hot the largest 1 ns mean (1.54 mA, MT W=5) is not the header's: it comes about 80
+ns after FAST starts, when NBIAS reaches its level and the core and the output mirrors turn on behind the clamp
+(VDDA dips 30 mV through the main header); the header's own peaks are the trickle at EN (1.08 mA with the bias
+block's start, W=5) and MH's turn-on (0.63 mA). The 1.4 mA target at ff hot needs that turn-on slowed in the cell,
+not the header. Not done.
+
+Depends on the other halves of the plan: PBIAS's pull-ups (MPU, MPUH) are still in the local bias here, and they
+set the trickle's size (the PBIAS lift above); with PBIAS on its diodes from EN and the slices from EN, the trickle
+carries the cell's whole current before PWR, and VDDA's level at edge 4 and the wake rows must be run again. The
+power-up bench's reason for the 10 pF (PBIAS coupling onto a floating VDDA with EN low) goes with VDDA's NMOS
+switch; until then the power-up rows are to be read on this branch with 1 pF.
+
+The supply monitor (xschem/stailgm_monitor.sch): VDD / 2 against 0.455 VDD_LOGIC on an NMOS pair, all on EN; asleep
+MPOK holds its output high, so a wake starts at once and a low VDD pulls VDD_OK down within nanoseconds. Its
+threshold read 91.7% of VDD_LOGIC at tt, 92.2% at ss cold, 91.3% at ff hot (a 10 us VDD ramp into the block
+alone); it draws 10.4 uA awake at tt (6.5 uA from VDD_LOGIC, 3.9 uA from VDD; 7.9 uA ss cold, 13.0 uA ff hot) and
+0.17 nA asleep at tt.
+
+The supply ramp at ss cold (bench failure, supply_ramp, not fixed). VDD ramped 0 to 1.62 V over 10 us with
+VDD_LOGIC and EN high: the monitor lets the sequencer go at 9.19 us (VDD 1.49 V, 92%), READY rises at 9.51 us with
+VDD at 1.54 V, and the output is still at zero then (0.16% of full scale at 9.50 us, 93.9% at 9.60 us, within 1%
+from about 9.8 us): 99.79% FS against the row's 1%. At tt the same ramp reads 0.49% (READY at 9.47 us, VDD 1.70 V).
+The cause is the threshold, not the monitor: under about 1.55 V at ss cold the cell's output does not come up in
+the wake's time. A threshold at about 97% of VDD_LOGIC would serve, but with VDD_LOGIC 0.1 V over VDD (the plan's
+stated tolerance) it would hold READY low with both supplies in range (R2-W4): the supply order must then be
+stated tighter (VDD within about 3% of VDD_LOGIC awake) or the monitor given a reference of its own.
+
+The column's inrush and the power-up with 1 pF (bench failures, not fixed here). column_wakeup at ff hot (MT W=7,
+1 pF): column_inrush_peak 10.44 mA against 10 (72.7 mA before). Per 20 ns: 5.1 mA at EN (eight trickle headers and
+the bias block), 2.3-5.3 mA to 140 ns, then 8.4-10.4 mA at 140-200 ns on 6.6 mA of slice current: the cells' turn-on
+behind the clamp (the macro's 1.51 mA, above), eight at once. The header is no longer the largest term; the fix is
+in the cell's turn-on or the slices' current. The power-up at ss cold reads 1.38% FS (powerup_output_error, limit 1;
+VDDA 0.87 V asleep after the ramp): with 1 pF instead of 10 the old coupling of PBIAS onto a floating VDDA is back;
+it goes with VDDA's NMOS switch to VSS asleep and PBIAS's pull-ups removed.
+
+Figures for the datasheet (scratch copies of the benches named, schematic, on this branch: MT W=7, 1 pF, PWR_EDGE 4):
+
+- EN glitch (R117; the wakeup deck, a 5 ns EN pulse over the CLK edge at 310 ns, asleep, tt, 20 us record): the
+  trickle header turns on for the pulse and takes VDDA to 1.00 V; the main header does not (PWR stays at 0 V) and
+  READY stays low. VDD's current: 0.21 nA before, 181 nA at 1 us, 63 nA at 3 us, 8.1 nA at 19-20 us, VDDA 0.68 V at
+  20 us (it floats asleep until VDDA's NMOS switch is in). The trickle header wakes on any EN pulse that passes its
+  gates (about a nanosecond); the main header needs EN high through edge 4, 60-80 ns at 50 MHz.
+- Clock stopped 1 us mid-wake (R116; the wakeup deck, CLK held high 390.5-1390.5 ns, EN phase 2, tt): FAST stays
+  on, 787.5 uA from VDD over the stall (780.7 uA before the headers changed); READY stays low and rises at 1611 ns,
+  0.59% FS after it.
+- Input current asleep (R118; the powerdown deck with X = +200 mV, ff 1.98 V 85 C): 9.24 uA into XP and out of XN
+  (through the cell's X string, not to VSS); Y, EN, CLK, OUTP, OUTN, READY each under 0.02 nA; VDD + VDD_LOGIC 8.08 nA
+  (2.46 + 5.62), the supply monitor and wake gates included.

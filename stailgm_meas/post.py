@@ -14,7 +14,8 @@ import numpy as np
 from . import config
 from .column import (cell_fits, check_vectors, column_linearity, crosstalk, dot_fit, dot_reads, dot_vectors,
                      full_scale_ratio)
-from .measure import (MeasurementError, grid_error, linearity, plane_fit, read_wrdata, ready_delay_ns,
+from .measure import (MeasurementError, grid_error, junction_forward, linearity, plane_fit, read_raw, read_wrdata,
+                      ready_delay_ns, rising_crossing,
                       ready_error_pct, rewake_figures, steer_law, supply_figures, thd_dbc, wake_ns,
                       worst_phase_margin, worst_wake)
 
@@ -140,6 +141,16 @@ def column_rewake(folder, args):
     return [("t_wake_ns", worst_wake_ns), ("worst_output", float(worst_output)), ("ready_error_pct", worst_error)]
 
 
+def supply_ramp(folder, args):
+    """READY over a supply ramp: the output's largest error from READY's rise, and when READY rose (VDD then)."""
+    fs_on = _fs_on_file(folder)
+    data = read_wrdata(folder / config.SUPPLY_RAMP_FILE, config.SUPPLY_RAMP_COLUMNS)
+    t, ready, out, vdd = (data[name] for name in ("time", "ready", "out", "vdd"))
+    t_ready = rising_crossing(t, ready)
+    return [("ready_error_pct", ready_error_pct(t, ready, out, fs_on)), ("t_ready_us", t_ready * 1e6),
+            ("vdd_at_ready", float(np.interp(t_ready, t, vdd)))]
+
+
 def _fs_on_file(folder):
     fs_path = folder / config.WAKEUP_FS_FILE
     values = read_wrdata(fs_path, [config.WAKEUP_FS_COLUMN])[config.WAKEUP_FS_COLUMN]
@@ -172,6 +183,16 @@ def column_wakeup(folder, args):
               ("ready_error_pct", max(figure[2] for figure in figures))]
     result += [(f"t_wake_{name}_ns", wake) for name, wake, _ in figures]
     return result + _supply(folder, [config.COLUMN_WAKEUP_SUPPLY_FILE])
+
+
+def logic_off(folder, args):
+    """The largest forward junction of the logic-off record (mV); the node is printed to stderr."""
+    vectors = read_raw(folder / config.LOGIC_OFF_RAW)
+    fwd, where = junction_forward(vectors, config.LOGIC_OFF_PREFIX, config.LOGIC_OFF_VDD,
+                                  config.LOGIC_OFF_VDD_LOGIC, config.LOGIC_OFF_LOGIC_PREFIXES,
+                                  config.LOGIC_OFF_WELL_PAIRS)
+    print(f"largest forward bias: {where}, {fwd * 1e3:.4g} mV", file=sys.stderr)
+    return [("fwd_mv", fwd * 1e3)]
 
 
 def stability(folder, args):
@@ -255,6 +276,8 @@ BENCHES = {
     "column_rewake": column_rewake,
     "column_wakeup": column_wakeup,
     "stability": stability,
+    "logic_off": logic_off,
+    "supply_ramp": supply_ramp,
     "column_linearity": column_linearity_bench,
     "column_dot": column_dot,
     "column_crosstalk": column_crosstalk,
