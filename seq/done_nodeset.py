@@ -95,7 +95,9 @@ def main():
     # Nets between the cells: the same in both netlists. Each event flop's Q and D, and the clock held high.
     nets = list(events) + [fields[2].lower() for fields in events.values()]
     print(" ".join([".nodeset"] + [f"v({args.prefix}.{net})={high}" for net in nets]))
-    print(f".nodeset v({args.prefix}.gated_clk)={high}")
+    print(f".nodeset v({args.prefix}.gated_clk)={high} v({args.prefix}.awake)={high}")
+    # the supply monitor's output and its buffered copy, the sequencer's VDD_OK: high with VDD in range
+    print(f".nodeset v({parent}.vdd_ok_a)={high} v({parent}.vdd_ok)={high}")
     # The lines the events drive: main header on, fast paths off, clamp open.
     print(f".nodeset v({parent}.pwr)={high} v({parent}.pwr_b)=0 v({parent}.fastc)=0 v({parent}.fastc_b)={high}")
     print(f".nodeset v({parent}.clamp)=0 v({parent}.clamp_b)={high} v({parent}.fast)=0 v({parent}.fast_b)={high}")

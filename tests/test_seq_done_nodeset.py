@@ -32,7 +32,7 @@ def test_flop_nodes_checked_and_written():
     assert not any("#" in name for name in names)
     assert "xdut.xseq.xg_count_0_flop.a_1108_47" not in names  # the counter's state does not matter
     assert {"xdut.xseq.pwr_q", "xdut.xseq.ready_q", "xdut.xseq.release_d", "xdut.xseq.pwr_d",
-            "xdut.clamp_b", "xdut.fast_b", "xdut.fastc_b", "xdut.pwr"} <= set(names)
+            "xdut.clamp_b", "xdut.fast_b", "xdut.fastc_b", "xdut.pwr", "xdut.vdd_ok", "xdut.xseq.awake"} <= set(names)
     assert re.search(r"v\(xdut\.pwr\)=\{vdd_logic\}", run.stdout) and "v(xdut.pwr_b)=0" in run.stdout
 
 
