@@ -66,7 +66,8 @@ foreach node xcell.xc.xsteer.qsr xcell.xc.xsteer.qs ib ibf xcell.gp xcell.gn
     let worst0 = f2
   end
   let node_max = vecmax(fwd)
-  echo "junction $node: largest $&node_max, t=0 $&fwd[0], 60 ns $&f1, 5 us $&f2"
+  let node_op = fwd[0]
+  echo "junction $node: largest $&node_max, t=0 $&node_op, 60 ns $&f1, 5 us $&f2"
 end
 * p+ in VDD wells: the output stage (MIN, MOUT, MCIN, MCOUT of both mirrors: VDDA, A, B, the drains DP, DN and the
 * outputs), the cascode bias diode MCD (VCAS, CN) and VCAS's hold MVSH, FGV's switch MFGU (FGV, SLEEP), the
@@ -88,7 +89,8 @@ foreach node xcell.xc.vdda xcell.xc.xmirp.a xcell.xc.xmirp.b xcell.xc.xmirn.a xc
     let worst0 = f2
   end
   let node_max = vecmax(fwd)
-  echo "junction $node: largest $&node_max, t=0 $&fwd[0], 60 ns $&f1, 5 us $&f2"
+  let node_op = fwd[0]
+  echo "junction $node: largest $&node_max, t=0 $&node_op, 60 ns $&f1, 5 us $&f2"
 end
 foreach node outp outn
   let fwd = v({$node}) - vddm
@@ -107,7 +109,8 @@ foreach node outp outn
     let worst0 = f2
   end
   let node_max = vecmax(fwd)
-  echo "junction $node: largest $&node_max, t=0 $&fwd[0], 60 ns $&f1, 5 us $&f2"
+  let node_op = fwd[0]
+  echo "junction $node: largest $&node_max, t=0 $&node_op, 60 ns $&f1, 5 us $&f2"
 end
 * p+ in the source-tied wells: the quad halves' drains (the tails) in the QS well, the replica halves' drains
 * (NBIAS) in the QSR well, the NBIAS slices' MQRF drain (NX) in the QF well
@@ -251,7 +254,8 @@ foreach node xbias.sug xbias.sugf xbias.n2d xbias.n2df xcell.xc.vdda xcell.xc.ta
     let worst0 = f2
   end
   let node_max = vecmax(fwd)
-  echo "junction $node: largest $&node_max, t=0 $&fwd[0], 60 ns $&f1, 5 us $&f2"
+  let node_op = fwd[0]
+  echo "junction $node: largest $&node_max, t=0 $&node_op, 60 ns $&f1, 5 us $&f2"
 end
 let fwd_asleep_mv = worst0*1e3
 let fwd_switching_mv = worst*1e3
