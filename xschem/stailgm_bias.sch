@@ -486,3 +486,27 @@ C {devices/lab_pin.sym} 820 7600 0 0 {name=l906 lab=FASTC_B}
 C {devices/lab_pin.sym} 860 7630 0 1 {name=l907 lab=VSS}
 C {devices/lab_pin.sym} 860 7600 0 1 {name=l908 lab=VSS}
 T {MP2FH: P2DF to VSS while the copy is off (asleep and after FASTC): a fixed start for each wake (W7); minimum size} 780 7650 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 7900 0 0 {name=MN2H W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 7870 0 1 {name=l909 lab=N2D}
+C {devices/lab_pin.sym} 180 7900 0 0 {name=l910 lab=SLEEP}
+C {devices/lab_pin.sym} 220 7930 0 1 {name=l911 lab=VSS}
+C {devices/lab_pin.sym} 220 7900 0 1 {name=l912 lab=VSS}
+T {MN2H: N2D to VSS asleep: with NCORE pulled down MN2C's gate coupled it 178 mV under VSS (junctions bench, ss cold); minimum size, off awake} 140 7950 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 7900 0 0 {name=MN2FH W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 860 7870 0 1 {name=l913 lab=N2DF}
+C {devices/lab_pin.sym} 820 7900 0 0 {name=l914 lab=FASTC_B}
+C {devices/lab_pin.sym} 860 7930 0 1 {name=l915 lab=VSS}
+C {devices/lab_pin.sym} 860 7900 0 1 {name=l916 lab=VSS}
+T {MN2FH: N2DF to VSS while the copy is off, as MN2H (171 mV under VSS 60 ns into a sleep, ss cold); minimum size} 780 7950 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 7900 0 0 {name=MSDW W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 7870 0 1 {name=l917 lab=SUG}
+C {devices/lab_pin.sym} 1460 7900 0 0 {name=l918 lab=SLEEP}
+C {devices/lab_pin.sym} 1500 7930 0 1 {name=l919 lab=VSS}
+C {devices/lab_pin.sym} 1500 7900 0 1 {name=l920 lab=VSS}
+T {MSDW (W=4 L=0.15): beside MSD: SLEEP rises a gate ahead of SLEEP_B's fall, so it takes CSU's kick as it comes; MSD alone left SUG 505-673 mV under VSS (R120); about 10x MSD's current} 1420 7950 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2120 7900 0 0 {name=MSCF W=8 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2140 7870 0 1 {name=l921 lab=SUGF}
+C {devices/lab_pin.sym} 2100 7900 0 0 {name=l922 lab=NCF}
+C {devices/lab_pin.sym} 2140 7930 0 1 {name=l923 lab=VSS}
+C {devices/lab_pin.sym} 2140 7900 0 1 {name=l924 lab=VSS}
+T {MSCF (W=8 L=0.15, gate NCF): SUGF's clamp at FASTC's end: FASTC falls a gate ahead of FASTC_B, so MSDF comes late, while NCF is still up and this device conducts as CSUF kicks SUGF under VSS (467-567 mV before, R120); with the copy running it only adds to MSSF's pull-down} 2060 7950 0 0 0.15 0.15 {}
