@@ -24,8 +24,8 @@ xcdd VDDA VSS sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1 m=1
 * PBIAS and NBIAS from this cell's IB, with their slices while FAST (IBF, IBY)
 xlb VDDA VDD VSS SLEEP_CELL SLEEP_B_CELL FAST_CELL FAST_B_CELL IB IBF IBY PBIAS NBIAS stailgm_localbias
 xcas VCAS NBIAS SLEEP_CELL SLEEP_B_CELL VDDA VDD VSS stailgm_casbias
-* the asleep state: VDDA down to about one NMOS threshold, the tails, PBIAS and IBF to VSS, the mirror gates to VDDA
-xsleep VDDA VSS SLEEP_CELL TA1 TA2 TA3 TB1 TB2 TB3 PBIAS IBF GPM GNM stailgm_sleep
+* the asleep state: VDDA down to about one PMOS threshold, the tails, PBIAS and IBF to VSS, the mirror gates to VDDA
+xsleep VDDA VSS SLEEP_CELL SLEEP_B_CELL TA1 TA2 TA3 TB1 TB2 TB3 PBIAS IBF GPM GNM stailgm_sleep
 * signal path: ELTP cells, Y steering (with the NBIAS diode leg), output mirrors, clamp
 xeltp XP XN DP DN TA1 TA2 TA3 TB1 TB2 TB3 VSS stailgm_eltp
 xsteer YP YN TA1 TA2 TA3 TB1 TB2 TB3 NBIAS PBIAS VDDA VSS stailgm_steer

@@ -6,12 +6,14 @@ S {}
 E {}
 T {stailgm_sleep: the cell's switched-rail nodes held while asleep (SLEEP high), so a wake starts from one state
 whatever the sleep before it. Every hold is an NMOS to VSS on SLEEP: a PMOS hold with its gate at 0 V lets go once
-VDDA falls under its threshold (the mirror gates follow VDDA through an NMOS pass). QS and QSR (the quad's and replica's sources and wells, inside the drawn Y side)
-are no ports, so they are held through MT and MPN instead: VDDA sits about one NMOS threshold over VSS asleep
-(MVDI over MVSW) rather than at 0 V, PBIAS at 0 V, and MT and MPN then conduct QS and QSR down to VDDA.} -420 -460 0 0 0.3 0.3 {}
+VDDA falls under its threshold (the mirror gates follow VDDA through NMOS and PMOS passes). QS and QSR (the quad's and
+replica's sources and wells, inside the drawn Y side) are no ports, so they are held through MT and MPN instead:
+VDDA sits about one PMOS threshold over VSS asleep (the PMOS diode MVDI over MVSW) rather than at 0 V, PBIAS at 0 V,
+and MT and MPN then conduct QS and QSR down to VDDA.} -420 -460 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=VDDA}
 C {devices/iopin.sym} -400 -270 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -400 -240 0 0 {name=p3 lab=SLEEP}
+C {devices/ipin.sym} -400 90 0 0 {name=p14 lab=SLEEP_B}
 C {devices/iopin.sym} -400 -210 0 0 {name=p4 lab=TA1}
 C {devices/iopin.sym} -400 -180 0 0 {name=p5 lab=TA2}
 C {devices/iopin.sym} -400 -150 0 0 {name=p6 lab=TA3}
@@ -22,18 +24,18 @@ C {devices/iopin.sym} -400 -30 0 0 {name=p10 lab=PBIAS}
 C {devices/iopin.sym} -400 0 0 0 {name=p11 lab=IBF}
 C {devices/iopin.sym} -400 30 0 0 {name=p12 lab=GPM}
 C {devices/iopin.sym} -400 60 0 0 {name=p13 lab=GNM}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MVSW W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MVSW W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -130 0 1 {name=l1 lab=VDH}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l2 lab=SLEEP}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l4 lab=VSS}
-T {MVSW (W=1.5 L=0.15): VDDA's switch, under MVDI so its gate sees all of SLEEP; with MVDI it takes VDDA's 10 pF from 1.62 V to 0.95 V in 60 ns at ss cold} -60 -50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 -100 0 0 {name=MVDI W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MVSW (W=3 L=0.15): VDDA's switch, under MVDI so its gate sees all of SLEEP; W=3 carries the PMOS diode's 0.3-1 mA at a sleep's start with VDH under 0.1 V} -60 -50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 640 -100 0 0 {name=MVDI W=168 L=1 nf=24 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 660 -130 0 1 {name=l5 lab=VDDA}
-C {devices/lab_pin.sym} 620 -100 0 0 {name=l6 lab=VDDA}
+C {devices/lab_pin.sym} 620 -100 0 0 {name=l6 lab=VDH}
 C {devices/lab_pin.sym} 660 -70 0 1 {name=l7 lab=VDH}
-C {devices/lab_pin.sym} 660 -100 0 1 {name=l8 lab=VSS}
-T {MVDI (W=1.5 L=0.15, diode, nfet_01v8): stops VDDA's fall near one NMOS threshold (0.59-0.95 V from 5 us to 60 ns asleep, ss cold), where MT and MPN, gates at PBIAS = 0 V, hold QS and QSR within 40 mV of it; an lvt diode left 75 mV (rewake runs, design notes)} 580 -50 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 660 -100 0 1 {name=l8 lab=VDDA}
+T {MVDI (pfet_01v8 diode W=168 L=1, 24 fingers of MT's 7 um): VDDA stops near one PMOS threshold, which tracks MT's, so MT (gate at PBIAS = 0 V) holds QS and QSR under VDDA at every corner; the nfet diode it replaces set VDDA under QS's floor at sf cold (QS 157 mV over VDDA); W/L 168 takes VDDA's 10 pF to 1.08 V in 60 ns at sf cold (junctions bench, design notes)} 580 -50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 -100 0 0 {name=MRTA1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -130 0 1 {name=l9 lab=TA1}
 C {devices/lab_pin.sym} 1260 -100 0 0 {name=l10 lab=SLEEP}
@@ -94,3 +96,15 @@ C {devices/lab_pin.sym} 1900 940 0 0 {name=l46 lab=SLEEP}
 C {devices/lab_pin.sym} 1940 970 0 1 {name=l47 lab=VDDA}
 C {devices/lab_pin.sym} 1940 940 0 1 {name=l48 lab=VSS}
 T {MGNH (minimum): mirror N's gate line to VDDA, as MGPH} 1860 990 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 1300 0 0 {name=MGPP W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 1270 0 1 {name=l49 lab=VDDA}
+C {devices/lab_pin.sym} 1260 1300 0 0 {name=l50 lab=SLEEP_B}
+C {devices/lab_pin.sym} 1300 1330 0 1 {name=l51 lab=GPM}
+C {devices/lab_pin.sym} 1300 1300 0 1 {name=l52 lab=VDDA}
+T {MGPP (minimum, well at VDDA): PMOS half of MGPH's pass: the NMOS pass alone holds GP only up to SLEEP less its threshold, under VDDA while VDDA is still over 0.9 V early in a sleep} 1220 1350 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 1300 0 0 {name=MGNP W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1940 1270 0 1 {name=l53 lab=VDDA}
+C {devices/lab_pin.sym} 1900 1300 0 0 {name=l54 lab=SLEEP_B}
+C {devices/lab_pin.sym} 1940 1330 0 1 {name=l55 lab=GNM}
+C {devices/lab_pin.sym} 1940 1300 0 1 {name=l56 lab=VDDA}
+T {MGNP (minimum): PMOS half of MGNH's pass, as MGPP} 1860 1350 0 0 0.15 0.15 {}
