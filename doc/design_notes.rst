@@ -1720,3 +1720,42 @@ state, ss cold: fwd_asleep_mv 177.7, fwd_switching_mv 505.3).
 
 The re-wake's planted fault mirror_hold_vss (the mirror gate holds' sources on VSS): rewake_short_ready 31.6% at
 ss cold in a patched copy (limit 1).
+
+
+The asleep state's second round (junctions bench and rewake; schematic; scratch copies, then the build)
+-------------------------------------------------------------------------------------------------------
+
+The junctions bench had not run since its per-node echo was added: ``$&fwd[0]`` is no variable in an echo, so
+every node's line failed (all five corners, first run of this round). Fixed: the value through a vector.
+
+Run on the first round's build (sf cold): QS and QSR 157 mV over VDDA 5 us into a sleep (70 mV at 60 ns); the
+bias block's SUG 549 mV and SUGF 495 mV under VSS for under a nanosecond (ff hot 673 and 567), N2D and N2DF 170
+and 238 mV under VSS, still 61 and 58 mV at 5 us.
+
+- N2D, N2DF: NCORE (NCF) pulled down at a sleep couples MN2C's source under VSS and nothing holds it. Fixed: MN2H
+  (SLEEP) and MN2FH (FASTC_B), minimum NMOS to VSS: 24 and 104 mV largest over the record, under 1 uV asleep.
+- SUG: SLEEP_B's fall kicks it through CSU (130 fF) faster than MSD (W=0.42) pulls it back. SLEEP's driver is one
+  gate ahead of SLEEP_B's, so a hold beside MSD is on as the kick comes: MSDW (W=4) leaves 109-142 mV.
+- SUGF: attempt 1, a W=4 hold on FASTC_B beside MSDF: 452 mV (sf cold), no better: FASTC (nor2b) falls a gate
+  before FASTC_B (or2b) rises. Attempt 2, taken: MSCF (W=8 L=0.15), gate NCF, which is still up when FASTC falls:
+  152-206 mV. With the copy running it only adds to MSSF's pull-down.
+- VDDA's holder (QS at sf cold): attempt 1, a PMOS diode W=84 L=3 (MT's fingers and length) with a W=3 switch:
+  QS 100-169 mV under VDDA, but VDDA 1.15 V 60 ns into a sleep at sf cold, and the mirrors' A and B nodes, kicked
+  up by VCAS's rise to VDD, then sit 94-119 mV over their VDD wells (MIN can drain them only to VDDA plus a
+  threshold). Attempt 2, taken: W=168 L=1 (24 fingers of 7 um): VDDA 1.08 V at 60 ns and 0.83 V at 5 us (sf cold),
+  1.05 / 0.80 V at ss cold; QS 111-142 mV under VDDA at sf cold, A and B 53-67 mV over VDD at 60 ns at ss cold.
+  With VDDA over 0.9 V early in a sleep the NMOS passes on the mirror gates hold GP and GN only to SLEEP less a
+  threshold, so each got a minimum PMOS half on SLEEP_B (MGPP, MGNP).
+  rewake at ss cold (scratch copy of the build): READY 0.79 / 0.66 / 0.66 / 0.66%, the EN drop 0.69%, wake-up
+  299-316 ns, against 0.88 / 0.70 / 0.70 / 0.70%, 0.77% and 285-319 ns on the first round's build (same bench).
+
+Open: at ss hot the asleep row reads 100.24 mV (limit 100): NX, the NBIAS slices' MQRF source, is 100 mV over
+its QF well 60 ns into a sleep; NX's and QF's holds are the local bias slices' (signoff/pending).
+
+The output while clamped (clamped_peak_pct, ss cold, junctions and rewake records): the clamp is shut throughout
+(CLAMP_CELL at VDD_LOGIC, CLAMP_B_CELL at 0 from EN to the release) and holds OUTP to OUTN within 4 mV. The peak
+is the mirrors' loops slewing when NBIAS comes up 120-160 ns into the wake: the mirror gates, held at VDDA
+asleep, fall to 17 mV 200-220 ns after EN, both mirrors turn fully on, the buses rise to 0.76 V (the diodes'
+gm is then high and the clamp's NMOS has 0.86 V of gate drive), so 4 mV between the buses reads 3.5 uA, 41% of
+full scale at 240 ns (first wake 66%, after 60 ns asleep 163%). Not a clamp fault; not fixed in this round: a
+wake that brings the mirror gates down with NBIAS rather than after it is the next step.

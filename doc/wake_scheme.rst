@@ -209,4 +209,6 @@ Built: the asleep state
   notes, the asleep state).
 - VCAS held at VDD (MVSH); the fade's pull-down switched off asleep (MVFE) and FGV reset to SLEEP (MFGU).
 - In each cell kit gates on VDD_LOGIC take the wake lines through ON (or2b_1, and2_1); in the macro ON is high.
-- Not held yet: NX and QF of the NBIAS slices, P2D, P2DF, N2D, N2DF of the bias block (their owners' revisions).
+- VDDA's holder is a PMOS diode (W=168 L=1) over MVSW, so VDDA's asleep level tracks MT's threshold and QS, QSR
+  stay under VDDA at every corner; the mirror gate passes have PMOS halves on SLEEP_B.
+- The bias block: N2D, N2DF held (MN2H, MN2FH); SUG's hold widened (MSDW); SUGF clamped on NCF (MSCF).
