@@ -192,6 +192,16 @@ column-crosstalk-all: all
 	    --at victim=$$victim --at aggressor=$$aggressor --out $$run > $$run.log 2>&1; \
 	  echo "$$run: $$(grep -o "crosstalk_pct_fs=[^,]*" $$run.log || echo no figure)"'
 
+# The off cell's supply current (column_off_cell): a bench copy of the column whose cell 8 takes VDD through a
+# 0 V source, so the bench meters it without a meter in the product's netlist.
+all: build/bench/column_meter8.spice
+build/bench/column_meter8.spice: spice/stailgm_column.spice
+	@mkdir -p $(@D)
+	@test $$(grep -c '^xcell8 VDD ' $<) = 1 || { echo "$<: expected one instance xcell8 on VDD"; exit 1; }
+	{ echo "* $< with cell 8's VDD through the meter vcell8"; \
+	  sed 's/^xcell8 VDD /vcell8 VDD VDD_CELL8 0\nxcell8 VDD_CELL8 /' $<; } > $@
+	@test $$(grep -c '^xcell8 VDD_CELL8 ' $@) = 1 || { echo "$@: cell 8 is not on its meter"; exit 1; }
+
 # The column's transient and AC benches. The stability bench instantiates its own column (benches/column_open.spice,
 # cells 1 and 8 with their mirror loops open), so it takes the column fixture without the fixture's instance xdut.
 all: build/bench/column_fixture_open.spice

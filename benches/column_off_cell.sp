@@ -5,7 +5,8 @@ stailgm column, one cell off: cell 8's ON low while the column is awake and read
 .include build/seq/seq_done.spice
 .include benches/column_mirror_nodeset.spice
 .include spice/stailgm_cell.spice
-.include spice/stailgm_column.spice
+* the column with cell 8's VDD on a 0 V meter (Makefile: the same netlist, the meter added)
+.include build/bench/column_meter8.spice
 .include build/seq/stailgm_wake.spice
 .option method=gear
 .param cell_on_8=0
@@ -62,6 +63,7 @@ meas tran itn5 avg i(vtn5) from=0.5u to=1u
 meas tran itn6 avg i(vtn6) from=0.5u to=1u
 meas tran itn7 avg i(vtn7) from=0.5u to=1u
 meas tran vdda8 avg v(xdut.xcell8.xc.vdda) from=0.5u to=1u
+meas tran ivdd8 avg i(v.xdut.vcell8) from=0.5u to=1u
 if itp1 < 10u | itn7 < 10u
   echo "Error: an on cell's tap carries under 10 uA: the column is not biased"
 end
@@ -70,7 +72,10 @@ let sum_p = itp1 + itp2 + itp3 + itp4 + itp5 + itp6 + itp7
 let sum_n = itn1 + itn2 + itn3 + itn4 + itn5 + itn6 + itn7
 * each bus against the on cells' taps, as % of the bus (the off cell's share and the bus's own leakage)
 let bus_vs_taps_pct = 100*max(abs(ibusp - sum_p)/abs(sum_p), abs(ibusn - sum_n)/abs(sum_n))
+* the off cell's own VDD current: its header's and wells' leakage, VCAS's hold
+let off_vdd_na = 1e9*ivdd8
 echo "off_tap_na = $&off_tap_na"
+echo "off_vdd_na = $&off_vdd_na"
 echo "bus_vs_taps_pct = $&bus_vs_taps_pct"
 .endc
 .end
