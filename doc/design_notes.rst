@@ -1749,6 +1749,12 @@ and 238 mV under VSS, still 61 and 58 mV at 5 us.
   rewake at ss cold (scratch copy of the build): READY 0.79 / 0.66 / 0.66 / 0.66%, the EN drop 0.69%, wake-up
   299-316 ns, against 0.88 / 0.70 / 0.70 / 0.70%, 0.77% and 285-319 ns on the first round's build (same bench).
 
+The build (junctions bench, schematic): asleep / switching 31.1 / 275.6 mV at tt, 94.1 / 197.5 at ss cold, 41.9 /
+192.3 at sf cold, 100.24 / 205.4 at ss hot, 16.5 / 226.3 at ff hot; the switching figure is SUGF or MVFD's source
+FDS (182-226 mV under VSS at the wake) at every corner but tt. rewake at sf cold: READY 0.75% worst, wake-up
+284-297 ns. The off cell (column_off_cell, ff hot): 1.08 nA from VDD, 0.0037 nA from each bus. powerdown at ff
+hot: 14.3 nA (README 5.96 nA, before the first round's VDD wells and VCAS hold; not run on that build).
+
 Open: at ss hot the asleep row reads 100.24 mV (limit 100): NX, the NBIAS slices' MQRF source, is 100 mV over
 its QF well 60 ns into a sleep; NX's and QF's holds are the local bias slices' (signoff/pending).
 
