@@ -63,7 +63,8 @@ save v(outp) v(outn) v(xdut.xcell.xc.vdda) v(xdut.xcell.xc.vcas) v(xdut.xcell.xc
 save v(xdut.xcell.xc.xmirp.a) v(xdut.xcell.xc.xmirp.b) v(xdut.xcell.xc.xmirn.a) v(xdut.xcell.xc.xmirn.b)
 save v(xdut.ib) v(xdut.xcell.xc.nbias) v(xdut.ibf) v(xdut.xcell.xc.xsteer.qs) v(xdut.xcell.xc.xcas.cn)
 save v(xdut.xcell.xc.ta1) v(xdut.xcell.xc.ta2) v(xdut.xcell.xc.ta3) v(xdut.xcell.xc.tb1) v(xdut.xcell.xc.tb2) v(xdut.xcell.xc.tb3)
-save v(xdut.xcell.xc.xsteer.qsr) v(xdut.xcell.xc.xlb.qf) v(xdut.xcell.xc.xlb.nx)
+save v(xdut.xcell.xc.xsteer.qsr) v(xdut.xcell.xc.xlb.qf) v(xdut.xcell.xc.xlb.nx) v(vdd) v(xdut.iby)
+save v(xdut.xcell.gp) v(xdut.xcell.gn) v(xdut.xcell.xc.xcas.fgv) v(xdut.xcell.xc.sleep_cell)
 * 2 ns max step: the clock edges are breakpoints, and little else moves before EN
 tran 2n $t_stop 0 2n
 let n_end = length(time) - 1
@@ -113,10 +114,19 @@ let asleep = (time ge $t_ramp)*before_en
 let off = 10*(asleep - 1)
 let vdda = v(xdut.xcell.xc.vdda)
 let worst = -10
-* p+ in VDDA wells: cascode-bias diode and its source, mirror drains and sources, the Y side's MPN drain (QSR),
-* quad tail, the PBIAS diode's drain (IB) and its slices' (IBF); the NBIAS slices' MPNF are in VDD's wells
-foreach node xcell.xc.vcas xcell.xc.xcas.cn xcell.xc.dp xcell.xc.dn xcell.xc.xmirp.a xcell.xc.xmirp.b xcell.xc.xmirn.a xcell.xc.xmirn.b xcell.xc.xsteer.qsr xcell.xc.xsteer.qs ib ibf
+* p+ in VDDA wells: the Y side's MT and MPN drains (QS, QSR), the PBIAS diode's diffusion (IB) and its slices'
+* (IBF); the followers' p-wells (GP, GN, their sources) over their deep n-wells at VDDA (as benches/junctions.sp)
+foreach node xcell.xc.xsteer.qsr xcell.xc.xsteer.qs ib ibf xcell.gp xcell.gn
   let fwd = (v(xdut.{$node}) - vdda)*asleep + off
+  if vecmax(fwd) > worst
+    let worst = vecmax(fwd)
+  end
+end
+* p+ in VDD wells: the output stage (VDDA, A, B, DP, DN), the cascode bias (VCAS, CN, FGV, SLEEP's switch), the
+* NBIAS slices (QF, IBY)
+let vddm = v(vdd)
+foreach node xcell.xc.vdda xcell.xc.xmirp.a xcell.xc.xmirp.b xcell.xc.xmirn.a xcell.xc.xmirn.b xcell.xc.dp xcell.xc.dn xcell.xc.vcas xcell.xc.xcas.cn xcell.xc.xcas.fgv xcell.xc.sleep_cell xcell.xc.xlb.qf iby
+  let fwd = (v(xdut.{$node}) - vddm)*asleep + off
   if vecmax(fwd) > worst
     let worst = vecmax(fwd)
   end
