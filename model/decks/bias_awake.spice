@@ -11,7 +11,8 @@ Vsup vdd 0 {vdd}
 Vlogic vlogic 0 {vdd_logic}
 Vsleep sleep 0 0
 Vfast fast 0 0
-xhdr vdd vdda sleep stailgm_header
+* both headers on SLEEP: the block awake, or waking at once (the trickle and PWR stages are the macro's, not the model's)
+xhdr vdd vdda sleep sleep stailgm_header
 xref vdda vdd 0 sleep vlogic fast vlogic nbias pbias bias_leaf
 xcas vcas nbias sleep vlogic vdda vdd 0 stailgm_casbias
 Vnbias_ycm nbias_ycm 0 0.34

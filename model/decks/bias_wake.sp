@@ -37,7 +37,8 @@ Eyp yps ycm yd 0 0.5
 Eyn yns ycm yd 0 -0.5
 Ryp yps yp 1k
 Ryn yns yn 1k
-xhdr vdd vdda sleep stailgm_header
+* both headers on SLEEP: the block awake, or waking at once (the trickle and PWR stages are the macro's, not the model's)
+xhdr vdd vdda sleep sleep stailgm_header
 xref vdda vdd 0 sleep sleep_b fast fast_b nbias pbias bias_leaf
 xcas vcas nbias sleep sleep_b vdda vdd 0 stailgm_casbias
 xcore xp xn dp dn ta1 ta2 ta3 tb1 tb2 tb3 0 stailgm_eltp
