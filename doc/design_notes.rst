@@ -1851,3 +1851,87 @@ asleep, fall to 17 mV 200-220 ns after EN, both mirrors turn fully on, the buses
 gm is then high and the clamp's NMOS has 0.86 V of gate drive), so 4 mV between the buses reads 3.5 uA, 41% of
 full scale at 240 ns (first wake 66%, after 60 ns asleep 163%). Not a clamp fault; not fixed in this round: a
 wake that brings the mirror gates down with NBIAS rather than after it is the next step.
+
+The wake per part on the asleep state: PBIAS on its own nine-unit diode (not taken)
+-----------------------------------------------------------------------------------
+
+The asleep state (PBIAS and IBF held at VSS by NMOS on SLEEP, VDDA held near one threshold) was merged under
+attempt F. Runs: the wake bench at EN phase 3 (bench wakeup_phase3, or a scratch copy of it that also writes the
+bias lines, with the same figures: checked on the merged circuit), ss 1.62 V 0 C, six fixed-seed samples,
+schematic blocks with the Y side extracted, edges 6 / 15 / 14 / 16 (FASTC_END / FAST_END / release / READY).
+Each attempt adds or removes devices, so a sample number draws another part in each row: the rows compare as sets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - attempt
+     - wake-up, samples 1-6 (ns)
+     - READY's error, samples 1-6 (% FS)
+   * - F on the asleep state (the merge, no change)
+     - 282.9, 541.1, 404.0, 355.7, 513.3, 370.9
+     - 0.64, 3.66, 1.44, 2.15, 3.04, 2.23
+   * - G: A again on the asleep state (NBIAS slices MPNF on VDDA, their gate line joined to PBIAS while FAST by
+       MPYS W=2 L=0.15, MPYF and the bias block's IBY outputs removed)
+     - 386.6, 501.7, 308.5, 409.5, 501.1, 424.9
+     - 2.44, 6.60, 0.93, 2.54, 6.18, 5.52
+   * - H: PBIAS on its own diode of nine MPD units at nine units of IB (MPD mult 9, MIB1-8 mult 9, MPI W=9);
+       the PBIAS slices (MPDF, MPXS, MPXD) and the IBF outputs (MIBF1-8) removed; NBIAS slices as F
+     - 283.4, 483.2, 283.3, 283.3, 477.1, 524.3
+     - 0.90, 2.50, 0.66, 0.63, 2.75, 2.15
+   * - H': H with MPGSD, a dummy (W=2 L=0.15, half of MPGS) on FAST_B at NCORE
+     - 283.1, 504.4, 284.0, 382.6, 473.1, 512.2
+     - 0.37, 1.62, 0.78, 2.04, 2.68, 2.03
+   * - J: H with FGN on the copy's own line NCF (the copy on FAST, joined to NCORE only while FASTC)
+     - 460.4, 497.0, 402.6, 413.8, 489.2, 517.2
+     - 12.82, 11.13, 3.32, 4.05, 13.66, 14.16
+
+G (design failure): PBIAS held at VSS asleep does not come up on its diodes from below. VDDA rises in 5-10 ns at
+EN while PBIAS is released, and the PMOS gates on PBIAS (MT, MPN, MPD, the slices, now also MPNF's 840 um2) couple
+it up with VDDA: PBIAS 1.39 V at 10 ns after EN with VDDA 1.62 V (VSG 0.23 V, every PMOS on it off), against 0.27 V
+on. It then slews down on 9 IB as in A: VSG 131 mV short at 100 ns, 11 mV at 180 ns; the NBIAS slices start only
+at about 130 ns, NBIAS is in its band at 211-223 ns and VCAS overshoots to 440 mV over its level. At FAST's end
+NBIAS tracks PBIAS (about 0.5 mV per mV of VSG) but PBIAS's slices sit 4-22 mV off their level, and after FAST
+PBIAS settles on MPD (about 40 ns per time constant) with NBIAS lagging it on MND. Not taken.
+
+What sets the PBIAS slices' level (a scratch operating point of the bias block and the cell with FAST held high
+against FAST low, six seeds, ss cold, on G's circuit): VSG during FAST 0.2-9.5 mV under its level (mean 3.8 mV),
+NBIAS 0.4-4.4 mV under its, VDDA 11-16 mV lower (the slices' current through the header). The VSG offset is the
+ratio of IBF to IB: IB is one W=4 L=1 unit (kit slope 3.4 mV um, 1.7 mV sigma of VT), so larger IBF units alone
+cannot remove it. H makes PBIAS's own diode strong instead: nine units of MPD at nine units of IB keep the current
+density (MT and MPN unchanged), PBIAS's time constant falls to about 6 ns and no slice is left on PBIAS. On H
+PBIAS is in its band about 60 ns after EN (F: 80 ns) and NBIAS about 160 ns (F: 180 ns). The cost is eight more
+units of IB a cell awake (61.6 uA at tt, below).
+
+H's nominal part at ss cold (wakeup bench, four phases) read 1.195% FS from READY on (F: 0.599%): MPGS's channel
+charge kicks NCORE about 1 mV when FAST ends, and PBIAS, which the old slices' 40 ns settling filtered, now
+follows it within a few ns while NBIAS lags on MND. MPGSD takes that charge back: 0.820% (H'), and NCORE moves
+smoothly through FAST's end (0.61 mV over its level at 300 ns, 0.45 mV at READY).
+
+The nominal rows on H' (schematic blocks, Y side extracted): wakeup and ready_settled (wakeup bench, four phases)
+283.5 ns and 0.820% at ss cold (F: 284.9 ns, 0.599%), 282.5 ns and 0.169% at tt (0.699%), 283.0 ns and 0.323% at
+sf cold (0.759%), 283.5 ns and 0.553% at ss hot (0.758%), 282.1 ns and 0.178% at ff hot (0.687%);
+powerup_output_error 0.691% at ss cold and 0.168% at ff hot; column_wakeup 283.8 ns at ss cold (READY's error
+0.236%); active_current 341.5 uA at tt (279.9 uA before: the eight more units of IB, 61.6 uA). The edges did not
+change (6 / 15 / 14 / 16, PWR_EDGE 4), so seq_bench was not run again.
+
+What H leaves: in the three samples that miss (2, 5, 6) NCORE is 7.5-10.4 mV over its level when FASTC ends
+(edge 6) and still 1.7-2.7 mV at FAST's end: after the copy lets go, NCORE settles on MN1 at about 130 ns per
+time constant with the IB and IBY gates on it (288 um2 of MIB and 320 um2 of MIBY through FGN, and CNF), and
+PBIAS, then NBIAS on MND, follow it after FAST; those parts' outputs drift 2.2-2.8% after READY. In the other
+three NCORE is within 1.2 mV at FASTC's end and READY's error is 0.63-0.90%. H' misses in four of its six parts (other parts than H's: MPGSD moves the draws); they were not traced node by node.
+
+J (design failure): with FGN on NCF NCORE settles faster (0.3-0.8 mV at FAST's end), but the NBIAS slices'
+current then follows the copy's level, which under mismatch is not the core's: NBIAS 1.4-6.8 mV off at FAST's
+end and READY 3.3-14.2% off. Not taken.
+
+Next, not made: NCORE has to be at the core's level well before FAST ends, with the slices' gates still on it. The
+copy's offset against the core comes from the core's single-unit devices (MN1, MP1, MP2 and the degeneration);
+NCORE's settling after the copy is set by MN1's gm, the core's loop gain and the 6 pF on NCORE. Either fewer units
+on NCORE while it settles (IBY from fewer, longer units) or the copy released earlier (FASTC_END 4) with the
+NBIAS slices' end moved earlier so that their IBY offset decays on MND for more edges.
+
+H' is not taken into the design: it still misses in four of six parts, and it spends eight more units of IB a cell
+(active_current 341.5 uA at tt, 15% margin against 400 uA where F has 30%; the column's eight cells 490 uA more),
+while the nominal part's READY error at ss cold rises from 0.599 to 0.820% FS. The design keeps F; H' is the best
+per-part figure recorded (signoff/pending). The next attempt is the one above, with NCORE settled before FAST's end.
