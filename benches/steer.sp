@@ -16,6 +16,7 @@ stailgm steer: the Y law, X ramped -50..+50 mV at 17 Y levels -200..+200 mV (25 
 .include build/xschem/stailgm_mirror.spice
 .include build/xschem/stailgm_clamp.spice
 .include build/xschem/stailgm_sleep.spice
+.include build/xschem/stailgm_monitor.spice
 .include build/seq/stailgm_wake.spice
 .param settle=2u ramp=4u edge=0.1u period={settle+ramp}
 .csparam settle={settle} ramp={ramp}
