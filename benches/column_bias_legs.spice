@@ -33,8 +33,8 @@ xroutes VSS IB1 IBF1 IBY1 IB2 IBF2 IBY2 IB3 IBF3 IBY3 IB4 IBF4 IBY4 IB5 IBF5 IBY
 + XQ XQ Y1P Y1N XQ XQ Y2P Y2N XQ XQ Y3P Y3N XQ XQ Y4P Y4N XQ XQ Y5P Y5N XQ XQ Y6P Y6N XQ XQ Y7P Y7N XQ XQ Y8P Y8N stailgm_column_routes
 .ends stailgm_column_bias_legs
 
-* One cell's bias legs, as in stailgm_cell: the headers with their drive and VDDA's decoupling, the local bias from IB (NBIAS slices
-* while FAST) and
+* One cell's bias legs, as in stailgm_cell: the headers with their drive and VDDA's decoupling, the local bias from IB (slices on IBF
+* and IBY while FAST) and
 * the Y side as its schematic (steer_replica: the drawn block's extraction is 270 devices a cell and carries no
 * start-up path of its own; the macro's start-up rows take it extracted), whose supply pin VDDAT the bench meters from VDDA (MT, the tail, and MPN, its replica). The six
 * tails join only the quad's drains and the sinks, so the sinks carry MT's current.
@@ -43,9 +43,7 @@ xhdrdrv VDD VDD_LOGIC VSS SLEEP PWR TG MG stailgm_header_drive
 xhdr VDD VDDA TG MG stailgm_header
 * VDDA's 1 pF decoupling, sized in stailgm_cell
 xcdd VDDA VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
-* PWR_B as the cell makes it (a kit gate on VDD_LOGIC)
-xpwr_b PWR VSS VSS VDD_LOGIC VDD_LOGIC PWR_B sky130_fd_sc_hd__inv_1
-xlb VDDA VDD VSS SLEEP SLEEP_B FAST FAST_B PWR PWR_B IB IBF IBY PBIAS NBIAS stailgm_localbias
+xlb VDDA VDD VSS SLEEP SLEEP_B FAST FAST_B IB IBF IBY PBIAS NBIAS stailgm_localbias
 xsteer YP YN TA1 TA2 TA3 TB1 TB2 TB3 NBIAS PBIAS VDDAT VSS steer_replica
 * the cell's route estimates on these nets (stailgm_wires_bias, stailgm_wires_local)
 cvdda VDDA VSS 50f

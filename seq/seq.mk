@@ -3,7 +3,7 @@
 
 PDK_ROOT ?= /opt/pdk
 PWR_EDGE ?= 4
-FASTC_END ?= 4
+FASTC_END ?= 6
 FAST_END ?= 15
 RELEASE_EDGE ?= 14
 READY_EDGE ?= 16

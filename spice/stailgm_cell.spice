@@ -22,9 +22,8 @@ xhdr VDD VDDA TG MG stailgm_header
 * with VDDA held at 0 V asleep it is sized for the wake: the trickle header charges it within about 20 ns at ss cold,
 * and the main header's soft turn-on charges what is left without a step (inrush rows; design notes)
 xcdd VDDA VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
-* PBIAS and NBIAS from this cell's IB (PBIAS on its own four-unit diode), NBIAS with its slices while FAST (their
-* gate line on IBY until PWR, then on PBIAS); IBF is no longer driven
-xlb VDDA VDD VSS SLEEP_CELL SLEEP_B_CELL FAST_CELL FAST_B_CELL PWR_CELL PWR_B_CELL IB IBF IBY PBIAS NBIAS stailgm_localbias
+* PBIAS and NBIAS from this cell's IB, with their slices while FAST (IBF, IBY)
+xlb VDDA VDD VSS SLEEP_CELL SLEEP_B_CELL FAST_CELL FAST_B_CELL IB IBF IBY PBIAS NBIAS stailgm_localbias
 xcas VCAS NBIAS SLEEP_CELL SLEEP_B_CELL VDDA VDD VSS stailgm_casbias
 * the asleep state: VDDA down to about one PMOS threshold, the tails, PBIAS and IBF to VSS, the mirror gates to VDDA
 xsleep VDDA VSS SLEEP_CELL SLEEP_B_CELL TA1 TA2 TA3 TB1 TB2 TB3 PBIAS IBF GPM GNM stailgm_sleep

@@ -6,10 +6,10 @@ S {}
 E {}
 T {stailgm_bias: the shared bias block of stailgm, one a column. A PMOS-degenerated beta multiplier (K = 4) on VDD
 with start-up, its NMOS gate line NCORE filtered by a MIM capacitor, and eight matched current outputs IB1-8 (one
-four-unit NMOS each, off asleep), one a cell: each cell makes its own PBIAS and NBIAS from its IB. The fast path: an
-eight-unit copy of the core joined to NCORE while FASTC, and the fast outputs IBY1-8 (10 units each) on the copy's
-own line NCF into each cell's NBIAS slices' gate line until PWR: they stop with the copy at FASTC's end, so NCORE
-settles on the core with only the IB outputs' gates on it. IBF1-8 and FAST, FAST_B are no longer used.
+NMOS each, off asleep), one a cell: each cell makes its own PBIAS and NBIAS from its IB. The fast path: an
+eight-unit copy of the core joined to NCORE while FASTC, and the fast outputs on FGN (NCORE while FAST, the cells'
+slices' line, which ends edges after FASTC): IBF1-8 (8 units of IB) into each cell's PBIAS slices and IBY1-8 (10
+units) into its NBIAS slices' gate line; they fade after FAST.
 In the macro the seven unused outputs of each kind have their drains tied to VSS.} -300 -600 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=VSS}
@@ -135,55 +135,55 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2760 1220 0 0 {name=CSU model=cap_mim_m3_1 W=8
 C {devices/lab_pin.sym} 2760 1190 0 1 {name=l57 lab=SUG}
 C {devices/lab_pin.sym} 2760 1250 0 1 {name=l58 lab=SLEEP_B}
 T {CSU: 130 fF: SLEEP_B rising at a wake kicks SUG up, core running in 30..60 ns} 2700 1270 0 0 0.15 0.15 {}
-T {Outputs: four units of MN1 a cell on NCORE (one unit's sigma about 2.6% by the design review's estimate, four units' about 1.3%; not simulated here); each a separate device.} 0 1580 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1700 0 0 {name=MIB1 W=4 L=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+T {Outputs: one unit of MN1 a cell on NCORE (sigma about 2.6% an output by the design review's estimate, not simulated here; target 3%); each a separate device.} 0 1580 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1700 0 0 {name=MIB1 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 1670 0 1 {name=l59 lab=IB1}
 C {devices/lab_pin.sym} 180 1700 0 0 {name=l60 lab=NCORE}
 C {devices/lab_pin.sym} 220 1730 0 1 {name=l61 lab=VSS}
 C {devices/lab_pin.sym} 220 1700 0 1 {name=l62 lab=VSS}
-T {MIB1: IB1: four units of MN1 (mult=4, one draw) into cell 1's four-unit PBIAS diode, about 31 uA; drain at PBIAS level like MN2's; four units so PBIAS comes down on its own diode in the wake, with no slices} 140 1750 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 1700 0 0 {name=MIB2 W=4 L=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+T {MIB1: IB1: MN1's copy into cell 1's PBIAS diode, about 8 uA; drain at PBIAS level like MN2's} 140 1750 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 1700 0 0 {name=MIB2 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 1670 0 1 {name=l63 lab=IB2}
 C {devices/lab_pin.sym} 820 1700 0 0 {name=l64 lab=NCORE}
 C {devices/lab_pin.sym} 860 1730 0 1 {name=l65 lab=VSS}
 C {devices/lab_pin.sym} 860 1700 0 1 {name=l66 lab=VSS}
-T {MIB2: IB2: four units of MN1 (mult=4, one draw) into cell 2's four-unit PBIAS diode, about 31 uA; drain at PBIAS level like MN2's; four units so PBIAS comes down on its own diode in the wake, with no slices} 780 1750 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 1700 0 0 {name=MIB3 W=4 L=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+T {MIB2: IB2: MN1's copy into cell 2's PBIAS diode, about 8 uA; drain at PBIAS level like MN2's} 780 1750 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 1700 0 0 {name=MIB3 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 1670 0 1 {name=l67 lab=IB3}
 C {devices/lab_pin.sym} 1460 1700 0 0 {name=l68 lab=NCORE}
 C {devices/lab_pin.sym} 1500 1730 0 1 {name=l69 lab=VSS}
 C {devices/lab_pin.sym} 1500 1700 0 1 {name=l70 lab=VSS}
-T {MIB3: IB3: four units of MN1 (mult=4, one draw) into cell 3's four-unit PBIAS diode, about 31 uA; drain at PBIAS level like MN2's; four units so PBIAS comes down on its own diode in the wake, with no slices} 1420 1750 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2120 1700 0 0 {name=MIB4 W=4 L=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+T {MIB3: IB3: MN1's copy into cell 3's PBIAS diode, about 8 uA; drain at PBIAS level like MN2's} 1420 1750 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2120 1700 0 0 {name=MIB4 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2140 1670 0 1 {name=l71 lab=IB4}
 C {devices/lab_pin.sym} 2100 1700 0 0 {name=l72 lab=NCORE}
 C {devices/lab_pin.sym} 2140 1730 0 1 {name=l73 lab=VSS}
 C {devices/lab_pin.sym} 2140 1700 0 1 {name=l74 lab=VSS}
-T {MIB4: IB4: four units of MN1 (mult=4, one draw) into cell 4's four-unit PBIAS diode, about 31 uA; drain at PBIAS level like MN2's; four units so PBIAS comes down on its own diode in the wake, with no slices} 2060 1750 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2760 1700 0 0 {name=MIB5 W=4 L=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+T {MIB4: IB4: MN1's copy into cell 4's PBIAS diode, about 8 uA; drain at PBIAS level like MN2's} 2060 1750 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2760 1700 0 0 {name=MIB5 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2780 1670 0 1 {name=l75 lab=IB5}
 C {devices/lab_pin.sym} 2740 1700 0 0 {name=l76 lab=NCORE}
 C {devices/lab_pin.sym} 2780 1730 0 1 {name=l77 lab=VSS}
 C {devices/lab_pin.sym} 2780 1700 0 1 {name=l78 lab=VSS}
-T {MIB5: IB5: four units of MN1 (mult=4, one draw) into cell 5's four-unit PBIAS diode, about 31 uA; drain at PBIAS level like MN2's; four units so PBIAS comes down on its own diode in the wake, with no slices} 2700 1750 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1960 0 0 {name=MIB6 W=4 L=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+T {MIB5: IB5: MN1's copy into cell 5's PBIAS diode, about 8 uA; drain at PBIAS level like MN2's} 2700 1750 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1960 0 0 {name=MIB6 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 1930 0 1 {name=l79 lab=IB6}
 C {devices/lab_pin.sym} 180 1960 0 0 {name=l80 lab=NCORE}
 C {devices/lab_pin.sym} 220 1990 0 1 {name=l81 lab=VSS}
 C {devices/lab_pin.sym} 220 1960 0 1 {name=l82 lab=VSS}
-T {MIB6: IB6: four units of MN1 (mult=4, one draw) into cell 6's four-unit PBIAS diode, about 31 uA; drain at PBIAS level like MN2's; four units so PBIAS comes down on its own diode in the wake, with no slices} 140 2010 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 1960 0 0 {name=MIB7 W=4 L=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+T {MIB6: IB6: MN1's copy into cell 6's PBIAS diode, about 8 uA; drain at PBIAS level like MN2's} 140 2010 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 1960 0 0 {name=MIB7 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 1930 0 1 {name=l83 lab=IB7}
 C {devices/lab_pin.sym} 820 1960 0 0 {name=l84 lab=NCORE}
 C {devices/lab_pin.sym} 860 1990 0 1 {name=l85 lab=VSS}
 C {devices/lab_pin.sym} 860 1960 0 1 {name=l86 lab=VSS}
-T {MIB7: IB7: four units of MN1 (mult=4, one draw) into cell 7's four-unit PBIAS diode, about 31 uA; drain at PBIAS level like MN2's; four units so PBIAS comes down on its own diode in the wake, with no slices} 780 2010 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 1960 0 0 {name=MIB8 W=4 L=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+T {MIB7: IB7: MN1's copy into cell 7's PBIAS diode, about 8 uA; drain at PBIAS level like MN2's} 780 2010 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 1960 0 0 {name=MIB8 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 1930 0 1 {name=l87 lab=IB8}
 C {devices/lab_pin.sym} 1460 1960 0 0 {name=l88 lab=NCORE}
 C {devices/lab_pin.sym} 1500 1990 0 1 {name=l89 lab=VSS}
 C {devices/lab_pin.sym} 1500 1960 0 1 {name=l90 lab=VSS}
-T {MIB8: IB8: four units of MN1 (mult=4, one draw) into cell 8's four-unit PBIAS diode, about 31 uA; drain at PBIAS level like MN2's; four units so PBIAS comes down on its own diode in the wake, with no slices} 1420 2010 0 0 0.15 0.15 {}
+T {MIB8: IB8: MN1's copy into cell 8's PBIAS diode, about 8 uA; drain at PBIAS level like MN2's} 1420 2010 0 0 0.15 0.15 {}
 T {Fast copy of the core, on VDD, on only while FAST and joined to NCORE: 8 units of each core device, one instance a device (mult=8); the degeneration resistors as 8 instances (the kit's res_high_po_1p41 drops m when mult is set).} 0 2320 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 2440 0 0 {name=MP1F W=10 L=1 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 2410 0 1 {name=l91 lab=PCF}
@@ -353,55 +353,126 @@ C {devices/lab_pin.sym} 1460 6080 0 0 {name=l362 lab=FASTC_B}
 C {devices/lab_pin.sym} 1500 6110 0 1 {name=l363 lab=NCORE}
 C {devices/lab_pin.sym} 1500 6080 0 1 {name=l364 lab=VSS}
 T {dummy on FASTC_B: takes back MNCF's channel charge} 1420 6130 0 0 0.15 0.15 {}
-T {Fast outputs on NCF, the copy's line, while FASTC: the cells' NBIAS slices' gate lines until PWR.} 0 6440 0 0 0.3 0.3 {}
+T {Fast outputs on FGN, NCORE's copy while FAST: the cells' slice currents, fading after FAST so their VDDA steps gently.} 0 6440 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 6560 0 0 {name=MPGS W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 6530 0 1 {name=l365 lab=NCORE}
+C {devices/lab_pin.sym} 180 6560 0 0 {name=l366 lab=FAST}
+C {devices/lab_pin.sym} 220 6590 0 1 {name=l367 lab=FGN}
+C {devices/lab_pin.sym} 220 6560 0 1 {name=l368 lab=VSS}
+T {FGN follows NCORE while FAST (the cells' slices), past FASTC's end, so the slices' currents follow the core's own level once the copy has let go; W=4 (from W=1: FGN carries eight cells' fast-output gates, about 580 um2; the wider switch brought PBIAS up sooner in the scratch wake runs)} 140 6610 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 6560 0 0 {name=MPGO W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 860 6530 0 1 {name=l369 lab=FGN}
+C {devices/lab_pin.sym} 820 6560 0 0 {name=l370 lab=FAST_B}
+C {devices/lab_pin.sym} 860 6590 0 1 {name=l371 lab=FGQ}
+C {devices/lab_pin.sym} 860 6560 0 1 {name=l372 lab=VSS}
+T {MPGO: after FAST, RGO drains FGN} 780 6610 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1480 6560 0 0 {name=RGO W=0.35 L=450 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1480 6530 0 1 {name=l373 lab=VSS}
+C {devices/lab_pin.sym} 1480 6590 0 1 {name=l374 lab=FGQ}
+C {devices/lab_pin.sym} 1460 6560 0 0 {name=l375 lab=VSS}
+T {RGO: 500 kOhm with the fast outputs' gates: their current fades over ~100 ns after FAST} 1420 6610 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2120 6560 0 0 {name=MPGD W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2140 6530 0 1 {name=l376 lab=FGN}
+C {devices/lab_pin.sym} 2100 6560 0 0 {name=l377 lab=SLEEP}
+C {devices/lab_pin.sym} 2140 6590 0 1 {name=l378 lab=VSS}
+C {devices/lab_pin.sym} 2140 6560 0 1 {name=l379 lab=VSS}
+T {MPGD: FGN to VSS asleep} 2060 6610 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2760 6560 0 0 {name=MIBF1 W=4 L=1 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2780 6530 0 1 {name=l380 lab=IBF1}
+C {devices/lab_pin.sym} 2740 6560 0 0 {name=l381 lab=FGN}
+C {devices/lab_pin.sym} 2780 6590 0 1 {name=l382 lab=VSS}
+C {devices/lab_pin.sym} 2780 6560 0 1 {name=l383 lab=VSS}
+T {MIBF1: IBF1: 8 units of MIB1 (mult=8, one draw: a fast current, not a matched one), about 64 uA while FAST} 2700 6610 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 6820 0 0 {name=MIBF2 W=4 L=1 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 6790 0 1 {name=l384 lab=IBF2}
+C {devices/lab_pin.sym} 180 6820 0 0 {name=l385 lab=FGN}
+C {devices/lab_pin.sym} 220 6850 0 1 {name=l386 lab=VSS}
+C {devices/lab_pin.sym} 220 6820 0 1 {name=l387 lab=VSS}
+T {MIBF2: IBF2: 8 units of MIB2 (mult=8, one draw: a fast current, not a matched one), about 64 uA while FAST} 140 6870 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 6820 0 0 {name=MIBF3 W=4 L=1 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 860 6790 0 1 {name=l388 lab=IBF3}
+C {devices/lab_pin.sym} 820 6820 0 0 {name=l389 lab=FGN}
+C {devices/lab_pin.sym} 860 6850 0 1 {name=l390 lab=VSS}
+C {devices/lab_pin.sym} 860 6820 0 1 {name=l391 lab=VSS}
+T {MIBF3: IBF3: 8 units of MIB3 (mult=8, one draw: a fast current, not a matched one), about 64 uA while FAST} 780 6870 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 6820 0 0 {name=MIBF4 W=4 L=1 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 6790 0 1 {name=l392 lab=IBF4}
+C {devices/lab_pin.sym} 1460 6820 0 0 {name=l393 lab=FGN}
+C {devices/lab_pin.sym} 1500 6850 0 1 {name=l394 lab=VSS}
+C {devices/lab_pin.sym} 1500 6820 0 1 {name=l395 lab=VSS}
+T {MIBF4: IBF4: 8 units of MIB4 (mult=8, one draw: a fast current, not a matched one), about 64 uA while FAST} 1420 6870 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2120 6820 0 0 {name=MIBF5 W=4 L=1 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2140 6790 0 1 {name=l396 lab=IBF5}
+C {devices/lab_pin.sym} 2100 6820 0 0 {name=l397 lab=FGN}
+C {devices/lab_pin.sym} 2140 6850 0 1 {name=l398 lab=VSS}
+C {devices/lab_pin.sym} 2140 6820 0 1 {name=l399 lab=VSS}
+T {MIBF5: IBF5: 8 units of MIB5 (mult=8, one draw: a fast current, not a matched one), about 64 uA while FAST} 2060 6870 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2760 6820 0 0 {name=MIBF6 W=4 L=1 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2780 6790 0 1 {name=l400 lab=IBF6}
+C {devices/lab_pin.sym} 2740 6820 0 0 {name=l401 lab=FGN}
+C {devices/lab_pin.sym} 2780 6850 0 1 {name=l402 lab=VSS}
+C {devices/lab_pin.sym} 2780 6820 0 1 {name=l403 lab=VSS}
+T {MIBF6: IBF6: 8 units of MIB6 (mult=8, one draw: a fast current, not a matched one), about 64 uA while FAST} 2700 6870 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 7080 0 0 {name=MIBF7 W=4 L=1 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 7050 0 1 {name=l404 lab=IBF7}
+C {devices/lab_pin.sym} 180 7080 0 0 {name=l405 lab=FGN}
+C {devices/lab_pin.sym} 220 7110 0 1 {name=l406 lab=VSS}
+C {devices/lab_pin.sym} 220 7080 0 1 {name=l407 lab=VSS}
+T {MIBF7: IBF7: 8 units of MIB7 (mult=8, one draw: a fast current, not a matched one), about 64 uA while FAST} 140 7130 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 7080 0 0 {name=MIBF8 W=4 L=1 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 860 7050 0 1 {name=l408 lab=IBF8}
+C {devices/lab_pin.sym} 820 7080 0 0 {name=l409 lab=FGN}
+C {devices/lab_pin.sym} 860 7110 0 1 {name=l410 lab=VSS}
+C {devices/lab_pin.sym} 860 7080 0 1 {name=l411 lab=VSS}
+T {MIBF8: IBF8: 8 units of MIB8 (mult=8, one draw: a fast current, not a matched one), about 64 uA while FAST} 780 7130 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1480 7080 0 0 {name=MIBY1 W=4 L=1 nf=1 mult=10 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 7050 0 1 {name=l412 lab=IBY1}
-C {devices/lab_pin.sym} 1460 7080 0 0 {name=l413 lab=NCF}
+C {devices/lab_pin.sym} 1460 7080 0 0 {name=l413 lab=FGN}
 C {devices/lab_pin.sym} 1500 7110 0 1 {name=l414 lab=VSS}
 C {devices/lab_pin.sym} 1500 7080 0 1 {name=l415 lab=VSS}
-T {MIBY1: IBY1: 10 units of MN1 on the copy's line NCF into cell 1's NBIAS slices' gate line, about 80 uA while FASTC} 1420 7130 0 0 0.15 0.15 {}
+T {MIBY1: IBY1: 10 units of MIB1 into cell 1's NBIAS slices' gate line, about 80 uA while FAST} 1420 7130 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2120 7080 0 0 {name=MIBY2 W=4 L=1 nf=1 mult=10 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2140 7050 0 1 {name=l416 lab=IBY2}
-C {devices/lab_pin.sym} 2100 7080 0 0 {name=l417 lab=NCF}
+C {devices/lab_pin.sym} 2100 7080 0 0 {name=l417 lab=FGN}
 C {devices/lab_pin.sym} 2140 7110 0 1 {name=l418 lab=VSS}
 C {devices/lab_pin.sym} 2140 7080 0 1 {name=l419 lab=VSS}
-T {MIBY2: IBY2: 10 units of MN1 on the copy's line NCF into cell 2's NBIAS slices' gate line, about 80 uA while FASTC} 2060 7130 0 0 0.15 0.15 {}
+T {MIBY2: IBY2: 10 units of MIB2 into cell 2's NBIAS slices' gate line, about 80 uA while FAST} 2060 7130 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2760 7080 0 0 {name=MIBY3 W=4 L=1 nf=1 mult=10 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2780 7050 0 1 {name=l420 lab=IBY3}
-C {devices/lab_pin.sym} 2740 7080 0 0 {name=l421 lab=NCF}
+C {devices/lab_pin.sym} 2740 7080 0 0 {name=l421 lab=FGN}
 C {devices/lab_pin.sym} 2780 7110 0 1 {name=l422 lab=VSS}
 C {devices/lab_pin.sym} 2780 7080 0 1 {name=l423 lab=VSS}
-T {MIBY3: IBY3: 10 units of MN1 on the copy's line NCF into cell 3's NBIAS slices' gate line, about 80 uA while FASTC} 2700 7130 0 0 0.15 0.15 {}
+T {MIBY3: IBY3: 10 units of MIB3 into cell 3's NBIAS slices' gate line, about 80 uA while FAST} 2700 7130 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 7340 0 0 {name=MIBY4 W=4 L=1 nf=1 mult=10 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 7310 0 1 {name=l424 lab=IBY4}
-C {devices/lab_pin.sym} 180 7340 0 0 {name=l425 lab=NCF}
+C {devices/lab_pin.sym} 180 7340 0 0 {name=l425 lab=FGN}
 C {devices/lab_pin.sym} 220 7370 0 1 {name=l426 lab=VSS}
 C {devices/lab_pin.sym} 220 7340 0 1 {name=l427 lab=VSS}
-T {MIBY4: IBY4: 10 units of MN1 on the copy's line NCF into cell 4's NBIAS slices' gate line, about 80 uA while FASTC} 140 7390 0 0 0.15 0.15 {}
+T {MIBY4: IBY4: 10 units of MIB4 into cell 4's NBIAS slices' gate line, about 80 uA while FAST} 140 7390 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 7340 0 0 {name=MIBY5 W=4 L=1 nf=1 mult=10 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 7310 0 1 {name=l428 lab=IBY5}
-C {devices/lab_pin.sym} 820 7340 0 0 {name=l429 lab=NCF}
+C {devices/lab_pin.sym} 820 7340 0 0 {name=l429 lab=FGN}
 C {devices/lab_pin.sym} 860 7370 0 1 {name=l430 lab=VSS}
 C {devices/lab_pin.sym} 860 7340 0 1 {name=l431 lab=VSS}
-T {MIBY5: IBY5: 10 units of MN1 on the copy's line NCF into cell 5's NBIAS slices' gate line, about 80 uA while FASTC} 780 7390 0 0 0.15 0.15 {}
+T {MIBY5: IBY5: 10 units of MIB5 into cell 5's NBIAS slices' gate line, about 80 uA while FAST} 780 7390 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1480 7340 0 0 {name=MIBY6 W=4 L=1 nf=1 mult=10 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 7310 0 1 {name=l432 lab=IBY6}
-C {devices/lab_pin.sym} 1460 7340 0 0 {name=l433 lab=NCF}
+C {devices/lab_pin.sym} 1460 7340 0 0 {name=l433 lab=FGN}
 C {devices/lab_pin.sym} 1500 7370 0 1 {name=l434 lab=VSS}
 C {devices/lab_pin.sym} 1500 7340 0 1 {name=l435 lab=VSS}
-T {MIBY6: IBY6: 10 units of MN1 on the copy's line NCF into cell 6's NBIAS slices' gate line, about 80 uA while FASTC} 1420 7390 0 0 0.15 0.15 {}
+T {MIBY6: IBY6: 10 units of MIB6 into cell 6's NBIAS slices' gate line, about 80 uA while FAST} 1420 7390 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2120 7340 0 0 {name=MIBY7 W=4 L=1 nf=1 mult=10 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2140 7310 0 1 {name=l436 lab=IBY7}
-C {devices/lab_pin.sym} 2100 7340 0 0 {name=l437 lab=NCF}
+C {devices/lab_pin.sym} 2100 7340 0 0 {name=l437 lab=FGN}
 C {devices/lab_pin.sym} 2140 7370 0 1 {name=l438 lab=VSS}
 C {devices/lab_pin.sym} 2140 7340 0 1 {name=l439 lab=VSS}
-T {MIBY7: IBY7: 10 units of MN1 on the copy's line NCF into cell 7's NBIAS slices' gate line, about 80 uA while FASTC} 2060 7390 0 0 0.15 0.15 {}
+T {MIBY7: IBY7: 10 units of MIB7 into cell 7's NBIAS slices' gate line, about 80 uA while FAST} 2060 7390 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2760 7340 0 0 {name=MIBY8 W=4 L=1 nf=1 mult=10 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2780 7310 0 1 {name=l440 lab=IBY8}
-C {devices/lab_pin.sym} 2740 7340 0 0 {name=l441 lab=NCF}
+C {devices/lab_pin.sym} 2740 7340 0 0 {name=l441 lab=FGN}
 C {devices/lab_pin.sym} 2780 7370 0 1 {name=l442 lab=VSS}
 C {devices/lab_pin.sym} 2780 7340 0 1 {name=l443 lab=VSS}
-T {MIBY8: IBY8: 10 units of MN1 on the copy's line NCF into cell 8's NBIAS slices' gate line, about 80 uA while FASTC} 2700 7390 0 0 0.15 0.15 {}
+T {MIBY8: IBY8: 10 units of MIB8 into cell 8's NBIAS slices' gate line, about 80 uA while FAST} 2700 7390 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 200 7600 0 0 {name=MP2H W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 7570 0 1 {name=l901 lab=P2D}

@@ -4,14 +4,13 @@ K {}
 V {}
 S {}
 E {}
-T {stailgm_localbias: a cell's own bias lines from its current IB. IB (four units of the bias block's output) flows
-into the PMOS diode MPD (four units), which makes PBIAS for MT and its replica MPN (stailgm_steer, drawn beside MT);
-MPN's current, through the replica halves, into the NBIAS diode MND (also in stailgm_steer) makes NBIAS. So
-IP/(3 IT) is a ratio of devices drawn together and the bias lines' gate load stays inside the cell. PBIAS has no
-slices: its level is MPD's at IB per part from EN on. While FAST the NBIAS slices (10 copies of MPN into 10 of
-MND, gates on their own line PY, on VDDA) are tied to NBIAS: PY sits on the bias block's IBY (10 units, the fast
-copy's line) on its own diode until PWR, then on PBIAS itself, so the slices' level is set inside the cell.
-IBF is no longer used; the port stays until the asleep cell's hold on it goes.} -300 -600 0 0 0.3 0.3 {}
+T {stailgm_localbias: a cell's own bias lines from its current IB. IB flows into the PMOS diode MPD, which makes
+PBIAS for MT and its replica MPN (stailgm_steer, drawn beside MT); MPN's current, through the replica halves, into
+the NBIAS diode MND (also in stailgm_steer) makes NBIAS. So IP/(3 IT) is a ratio of devices drawn together and the
+bias lines' gate load stays inside the cell. While FAST the bias block's fast outputs IBF (8 IB) and IBY (10 IB)
+drive slices of this leg: PBIAS slices (8 units of MPD) tied to PBIAS, and NBIAS slices (10 copies of MPN into
+10 of MND, gates on their own line PY) tied to NBIAS. Both lines then slew on currents 9 and 11 times their own,
+at the levels that the drawn devices hold, within the slices' mismatch; FAST runs from EN to its own edge.} -300 -600 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=VDDA}
 C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=VDD}
 C {devices/iopin.sym} -300 80 0 0 {name=p3 lab=VSS}
@@ -19,26 +18,24 @@ C {devices/ipin.sym} -300 120 0 0 {name=p4 lab=SLEEP}
 C {devices/ipin.sym} -300 160 0 0 {name=p5 lab=SLEEP_B}
 C {devices/ipin.sym} -300 200 0 0 {name=p6 lab=FAST}
 C {devices/ipin.sym} -300 240 0 0 {name=p7 lab=FAST_B}
-C {devices/ipin.sym} -300 480 0 0 {name=p13 lab=PWR}
-C {devices/ipin.sym} -300 520 0 0 {name=p14 lab=PWR_B}
 C {devices/iopin.sym} -300 280 0 0 {name=p8 lab=IB}
 C {devices/iopin.sym} -300 320 0 0 {name=p9 lab=IBF}
 C {devices/iopin.sym} -300 360 0 0 {name=p10 lab=IBY}
 C {devices/opin.sym} -300 400 0 0 {name=p11 lab=PBIAS}
 C {devices/iopin.sym} -300 440 0 0 {name=p12 lab=NBIAS}
-T {PBIAS diode, on VDDA like its loads; IB (four units, about 31 uA at tt) enters at MPD's drain.} 0 100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 220 0 0 {name=MPD W=9 L=3 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+T {PBIAS diode, on VDDA like its loads; IB (about 8 uA at tt) enters at MPD's drain.} 0 100 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 220 0 0 {name=MPD W=9 L=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 190 0 1 {name=l1 lab=IB}
 C {devices/lab_pin.sym} 180 220 0 0 {name=l2 lab=PBIAS}
 C {devices/lab_pin.sym} 220 250 0 1 {name=l3 lab=VDDA}
 C {devices/lab_pin.sym} 220 220 0 1 {name=l4 lab=VDDA}
-T {MPD: PBIAS diode, four units of W=9 L=3 (mult=4) at four units of IB: the unit's current density, so MT (84/36 of IB, 9.3 units) and MPN keep their currents; L as MT and MPN; four units bring PBIAS into its band about 100 ns after EN with no slices (one unit with slices left them 0.2-9.5 mV off at FAST's end)} 140 270 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 220 0 0 {name=MPI W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MPD: PBIAS diode W=9 L=3, one finger: L as MT and MPN, so IP follows IB by W, 84/9 = 9.3 times; L=3 for the tail's matching against its replica} 140 270 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 220 0 0 {name=MPI W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 190 0 1 {name=l5 lab=IB}
 C {devices/lab_pin.sym} 820 220 0 0 {name=l6 lab=SLEEP_B}
 C {devices/lab_pin.sym} 860 250 0 1 {name=l7 lab=PBIAS}
 C {devices/lab_pin.sym} 860 220 0 1 {name=l8 lab=VSS}
-T {MPI: MPD's drain to PBIAS only awake: asleep PBIAS = VDD would forward MPD's drain-well diode into VDDA; W=4 for four units of IB at the old drop} 780 270 0 0 0.15 0.15 {}
+T {MPI: MPD's drain to PBIAS only awake: asleep PBIAS = VDD would forward MPD's drain-well diode into VDDA} 780 270 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1480 220 0 0 {name=MDPD W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 190 0 1 {name=l9 lab=IB}
 C {devices/lab_pin.sym} 1460 220 0 0 {name=l10 lab=SLEEP}
@@ -55,43 +52,45 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 480 0 0 {name=CNB model=cap_mim_m3_1 W=22
 C {devices/lab_pin.sym} 1480 450 0 1 {name=l28 lab=NBIAS}
 C {devices/lab_pin.sym} 1480 510 0 1 {name=l29 lab=VSS}
 T {CNB: 1 pF MIM with the sinks' 12 pF of gate: VSS-referred, damps the FAST-edge charge} 1420 530 0 0 0.15 0.15 {}
-T {NBIAS slices' gate line PY, on VDDA: on the bias block's IBY through its own diode MPYF until PWR, then on PBIAS until FAST ends.} 0 1580 0 0 0.3 0.3 {}
+T {PBIAS slices, on VDDA: 8 units of MPD on the bias block's IBF (8 units of IB), tied to PBIAS while FAST.} 0 840 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 960 0 0 {name=MPDF W=9 L=3 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 930 0 1 {name=l30 lab=IBF}
+C {devices/lab_pin.sym} 180 960 0 0 {name=l31 lab=IBF}
+C {devices/lab_pin.sym} 220 990 0 1 {name=l32 lab=VDDA}
+C {devices/lab_pin.sym} 220 960 0 1 {name=l33 lab=VDDA}
+T {MPDF: 8 slice units of MPD (W=9 L=3) in one instance (mult=8: the kit scales mismatch by 1/sqrt(mult))} 140 1010 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2120 1220 0 0 {name=MPXS W=0.6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2140 1190 0 1 {name=l62 lab=IBF}
+C {devices/lab_pin.sym} 2100 1220 0 0 {name=l63 lab=FAST}
+C {devices/lab_pin.sym} 2140 1250 0 1 {name=l64 lab=PBIAS}
+C {devices/lab_pin.sym} 2140 1220 0 1 {name=l65 lab=VSS}
+T {MPXS: ties the slices to PBIAS while FAST; small, to keep its charge off PBIAS} 2060 1270 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2760 1220 0 0 {name=MPXD W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2780 1190 0 1 {name=l66 lab=PBIAS}
+C {devices/lab_pin.sym} 2740 1220 0 0 {name=l67 lab=FAST_B}
+C {devices/lab_pin.sym} 2780 1250 0 1 {name=l68 lab=PBIAS}
+C {devices/lab_pin.sym} 2780 1220 0 1 {name=l69 lab=VSS}
+T {MPXD: dummy on FAST_B: takes back MPXS's channel charge} 2700 1270 0 0 0.15 0.15 {}
+T {NBIAS slices' gate line PY, on VDD (the slices' 250 uA stays off the header): 10 units of MPD on IBY (10 units of IB).} 0 1580 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1700 0 0 {name=MPYF W=9 L=3 nf=1 mult=10 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 1670 0 1 {name=l70 lab=IBY}
 C {devices/lab_pin.sym} 180 1700 0 0 {name=l71 lab=IBY}
-C {devices/lab_pin.sym} 220 1730 0 1 {name=l72 lab=VDDA}
-C {devices/lab_pin.sym} 220 1700 0 1 {name=l73 lab=VDDA}
-T {MPYF: 10 units of MPD (W=9 L=3, mult=10) on IBY (10 units of IB from the bias block's fast copy), on VDDA: PY sits near PBIAS's level from EN while PBIAS itself comes down} 140 1750 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 1700 0 0 {name=MPYP W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 860 1670 0 1 {name=l74 lab=IBY}
-C {devices/lab_pin.sym} 820 1700 0 0 {name=l75 lab=PWR_B}
-C {devices/lab_pin.sym} 860 1730 0 1 {name=l76 lab=PY}
-C {devices/lab_pin.sym} 860 1700 0 1 {name=l77 lab=VSS}
-T {MPYP: PY on MPYF until PWR (edge 4, when the copy also lets go of IBY); W=4 for PY's 8 pF of gate} 780 1750 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 1700 0 0 {name=MPYS W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1500 1670 0 1 {name=l78 lab=PY}
-C {devices/lab_pin.sym} 1460 1700 0 0 {name=l79 lab=FAST}
-C {devices/lab_pin.sym} 1500 1730 0 1 {name=l80 lab=PYM}
-C {devices/lab_pin.sym} 1500 1700 0 1 {name=l81 lab=VSS}
-T {MPYS, MPYT: PY on PBIAS from PWR until FAST ends: the slices then carry 10 times MPN's current at PBIAS's own level; W=4 each} 1420 1750 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2120 1700 0 0 {name=MPYT W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2140 1670 0 1 {name=l82 lab=PYM}
-C {devices/lab_pin.sym} 2100 1700 0 0 {name=l83 lab=PWR}
-C {devices/lab_pin.sym} 2140 1730 0 1 {name=l84 lab=PBIAS}
-C {devices/lab_pin.sym} 2140 1700 0 1 {name=l85 lab=VSS}
+C {devices/lab_pin.sym} 220 1730 0 1 {name=l72 lab=VDD}
+C {devices/lab_pin.sym} 220 1700 0 1 {name=l73 lab=VDD}
+T {MPYF: 10 gate-line units of MPD (W=9 L=3, mult=10), on VDD: PY sits an MPD VSG under VDD at IB a unit, as PBIAS does under VDDA} 140 1750 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 2220 0 0 {name=MPYO W=1 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 2190 0 1 {name=l110 lab=PY}
+C {devices/lab_pin.sym} 220 2190 0 1 {name=l110 lab=IBY}
 C {devices/lab_pin.sym} 180 2220 0 0 {name=l111 lab=FAST}
-C {devices/lab_pin.sym} 220 2250 0 1 {name=l112 lab=VDDA}
-C {devices/lab_pin.sym} 220 2220 0 1 {name=l113 lab=VDDA}
-T {MPYO: PY to VDDA while FAST is low: the slices off} 140 2270 0 0 0.15 0.15 {}
-T {NBIAS slices, on VDDA: 10 copies of the replica leg (MPN, MND as drawn) in one instance a device, tied to NBIAS while FAST.} 0 2580 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 220 2250 0 1 {name=l112 lab=VDD}
+C {devices/lab_pin.sym} 220 2220 0 1 {name=l113 lab=VDD}
+T {MPYO: PY to VDD while FAST is low: the slices off} 140 2270 0 0 0.15 0.15 {}
+T {NBIAS slices, on VDD: 10 copies of the replica leg (MPN, MND as drawn) in one instance a device, tied to NBIAS while FAST.} 0 2580 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 2700 0 0 {name=MPNF W=7 L=3 nf=1 mult=40 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 2670 0 1 {name=l114 lab=QF}
-C {devices/lab_pin.sym} 180 2700 0 0 {name=l115 lab=PY}
-C {devices/lab_pin.sym} 220 2730 0 1 {name=l116 lab=VDDA}
-C {devices/lab_pin.sym} 220 2700 0 1 {name=l117 lab=VDDA}
-T {MPNF: 10 copies of MPN as drawn, 4 fingers of 7 um each (mult=40), on VDDA as MPN, gate PY: from PWR on PBIAS itself, so 10 times the replica's current, about 250 uA, at the cell's own level} 140 2750 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 180 2700 0 0 {name=l115 lab=IBY}
+C {devices/lab_pin.sym} 220 2730 0 1 {name=l116 lab=VDD}
+C {devices/lab_pin.sym} 220 2700 0 1 {name=l117 lab=VDD}
+T {MPNF: 10 copies of MPN as drawn, 4 fingers of 7 um each (mult=40), gate PY on VDD: MPN's VSG, so 10 times the replica's current, about 250 uA} 140 2750 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 3220 0 0 {name=MQRF W=30 L=2 nf=6 mult=10 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 3190 0 1 {name=l154 lab=NX}
 C {devices/lab_pin.sym} 180 3220 0 0 {name=l155 lab=VSS}

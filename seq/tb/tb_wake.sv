@@ -5,7 +5,7 @@
 
 module tb_wake;
     parameter int PWR_EDGE = 4;
-    parameter int FASTC_END = 4;
+    parameter int FASTC_END = 6;
     parameter int FAST_END = 15;
     parameter int RELEASE_EDGE = 14;
     parameter int READY_EDGE = 16;
