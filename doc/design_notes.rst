@@ -1935,3 +1935,112 @@ H' is not taken into the design: it still misses in four of six parts, and it sp
 (active_current 341.5 uA at tt, 15% margin against 400 uA where F has 30%; the column's eight cells 490 uA more),
 while the nominal part's READY error at ss cold rises from 0.599 to 0.820% FS. The design keeps F; H' is the best
 per-part figure recorded (signoff/pending). The next attempt is the one above, with NCORE settled before FAST's end.
+
+The wake per part, third round: G with a four-unit PBIAS diode, the copy released at edge 4, the NBIAS slices on PBIAS from PWR (not taken)
+-------------------------------------------------------------------------------------------------------------------------------------------
+
+Runs: bench wakeup_phase3 at ss 1.62 V 0 C, six fixed-seed samples (``signoff sim ... --samples 6``), schematic
+blocks with the Y side extracted, on the new headers (VDDA up over 10-20 ns from EN), each attempt in a scratch
+copy of the build with its netlists edited and a bench copy that also writes NCORE, PBIAS, NBIAS, VDDA and VCAS
+(the figures are the bench's own). Edges FASTC_END / FAST_END / release / READY; PWR_EDGE 4 throughout. As in the
+last round a sample number draws another part in each row where devices change.
+
+Some on-state operating points leave the sequencer out of its done state (READY low after dynamic gmin stepping,
+the deck's "READY is low in the on-state operating point"), one or two samples in six, on F as well (sample 6):
+the row is then not measured. For those samples (marked *) the full scale is taken from the transient's end
+(1.1 us, 780 ns after READY; 0.003% from the operating point's where both exist) and the post run on it. This is
+a scratch figure; the bench is unchanged and the failure is open (the rows cannot pass while it stands).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - attempt (edges)
+     - wake-up, samples 1-6 (ns)
+     - READY's error, samples 1-6 (% FS)
+   * - F on today's state (6 / 15 / 14 / 16)
+     - 489.4, 319.8, 439.6, 417.8, 294.5, 310.6*
+     - 2.75, 0.99, 1.11, 2.47, 0.45, 0.99*
+   * - K: G (MPNF on VDDA, its gate line PY joined to PBIAS while FAST by MPYS W=2, MPYF and IBY removed) with
+       PBIAS on a four-unit diode at four units of IB (MPD and MIB1-8 mult 4, MPI W=4), the PBIAS slices and IBF
+       removed (6 / 15 / 14 / 16)
+     - 398.6*, 444.6, 452.5, 435.6, 420.0, 416.7
+     - 26.55*, 22.45, 8.91, 12.71, 15.77, 21.84
+   * - F4: F with the copy released at edge 4 (4 / 15 / 14 / 16)
+     - 462.6, 501.6, 472.2, 422.8, 465.2, 519.1
+     - 2.80, 3.59, 3.13, 4.41, 2.23, 4.54
+   * - L: H with four units (MPD, MIB1-8 mult 4, MPI W=4, no PBIAS slices), MPGSD, NBIAS slices as F
+       (4 / 15 / 14 / 16)
+     - 339.9, 392.2, 292.7, 389.0, 377.5, 405.7
+     - 1.36, 2.98, 0.95, 4.79, 4.34, 1.02
+   * - C: F with the bias core doubled (MP1, MP2, MP2C, MN1, MN2, MN2C mult 2, RDEG and RDEGN two in parallel)
+       (4 / 15 / 14 / 16)
+     - 287.2*, 487.4, 291.8, 426.7, 437.5, 332.1
+     - 0.73*, 3.75, 0.90, 1.84, 1.54, 1.25
+   * - M: L with the NBIAS slices on VDDA, their gate line PY on IBY through MPYF (on VDDA) until PWR (MPYP W=4,
+       PWR_B), then on PBIAS until FAST ends (MPYS, MPYT W=4 in series, FAST and PWR); MIBY1-8 on the copy's
+       line NCF, so IBY stops with the copy (4 / 15 / 14 / 16)
+     - 321.0, 376.7, 361.6*, 389.8*, 316.9, 315.8
+     - 0.98, 2.08, 1.36*, 3.03*, 0.59, 0.43
+   * - N: M without FGN's devices (MPGS, MPGO, RGO, MPGD, MPGSD) and the IBF outputs (4 / 15 / 14 / 16;
+       commits 80cc1c8, 34c69b4, reverted)
+     - 314.7, 314.3, 322.8, 374.0, 302.1*, 302.0
+     - 0.37, 0.43, 1.07, 2.20, 0.68*, 0.79
+   * - N, FAST's end at edge 12 (4 / 12 / 14 / 16)
+     - 319.2, 338.1, 326.6, 330.9, 283.6, 283.6
+     - 0.95, 1.42, 1.10, 1.27, 0.16, 0.28
+   * - N, FAST's end at 12 and the release at 13 (4 / 12 / 13 / 16)
+     - 343.8, 339.4*, 350.9, 299.3, 358.1, 326.3*
+     - 1.09, 1.42*, 1.86, 0.57, 2.27, 1.11*
+
+K (design failure): VDDA's slower rise does not save G. PBIAS, released at VSS with about 1300 um2 of PMOS gate on
+it (MT, MPN, MPD and MPNF's 840 um2), is coupled up with VDDA to about 1.37 V (VSG 0.24 V, every PMOS on it off) 20
+ns after EN and slews down on four IB: still 120 mV short at 140 ns. The PBIAS-fed slices conduct only from about
+150 ns, NBIAS is in its band at about 260 ns and VCAS overshoots 530 mV over its level: 9-27% at READY. Three
+units would slew slower still, so they were not run.
+
+F4 (design failure): released at edge 4 the copy leaves NCORE no nearer the core's level (it is itself still
+settling: NCORE 25 mV over at 60 ns, 9 mV at 100 ns) and NCORE settles on the core at about 110 ns per time
+constant with FGN's 580 um2 on it; the PBIAS slices (up to 10 mV off) and the NBIAS slices (up to 3.5 mV) are
+unchanged, so every sample misses.
+
+What sets NCORE's settling (runs L and C): after the copy lets go NCORE settles on MN1 through the core's loop,
+about 100 ns per time constant with about 5 pF on it (CNF 1 pF, the IB outputs, IBY's 320 um2 through FGN). On
+L PBIAS is in its band about 100 ns after EN (four units slew it from the coupled level in time), but NCORE is
+still 0.5-0.9 mV off at READY and PBIAS follows it (about 2 mV of PBIAS per mV of NCORE; sample 4: NCORE 0.92
+mV and PBIAS 2.1 mV off at READY, 4.79% FS). Doubling the core (C) halves that time constant (NCORE within 0.1 mV at FAST's end)
+at about 16 uA more in the bias block (its two 8 uA branches; not run), and leaves the slices' offsets (sample 2: NBIAS 2.5 mV off at READY). Taking
+IBY off NCORE does the same at no current: in M and N IBY hangs on the copy's line NCF and stops with it at
+edge 4, NCORE then carries only CNF, the core and the IB outputs and is within 0.1 mV of its level by 300 ns in
+every sample. From PWR the slices' gate line sits on PBIAS itself, so their level is the cell's own (NBIAS 0.3-0.8
+mV under MND's level during FAST: the ten-copy leg's own matching and MQRF's level shift). N removes FGN, which
+then drives nothing, and with it MPGS's charge step on NCORE at FAST's end (M's sample 2: NCORE 0.07 mV off at 300 ns
+and 0.37 mV at READY, PBIAS following it within a few ns on its four-unit diode; N: 0.02 mV).
+
+N per part is F's best rival: every wake-up within 500 ns (302-374 ns against F's 295-489) and four of six
+samples within 1% (0.37-2.20% against 0.45-2.75%); the two that miss (1.07 and 2.20%) are NBIAS 0.4 mV under its
+level at READY, decaying on MND one edge after FAST. Its cost is three more units of IB a cell: active_current
+313.9 uA at tt against F's 290.8 uA on the same state (23.1 uA, 21.5% margin against 400 uA).
+
+N's nominal part fails ready_settled at ss cold (wakeup bench, four phases, on the build of 80cc1c8 and
+34c69b4): wake-up 319.5 ns and READY's error 1.064% FS (F on today's state: 290.7 ns, 0.505%); at tt 311.8 ns,
+0.700%; inrush_peak 0.894 mA at ss cold, 1.365 mA at tt. Cause (a scratch copy writing the mirror gates GP, GN,
+the core's drains DP, DN, TA1, QS, QSR, EN phase 3): the NBIAS slices' 250 uA now comes through the header,
+so VDDA sits 10 mV under its level during FAST and steps up within about 15 ns when FAST ends (edge 15); the
+mirror gates and DP, DN follow it (-11.9 mV at 300 ns, -5.0 mV at READY, -0.5 mV at 340 ns after EN), and the
+output with them: 2.24% at 310 ns, 0.91% at READY, 0.81% at 340 ns. On F (slices on VDD) the same nodes sit 2.9
+mV low from 280 to 340 ns and READY reads 0.22%. Ending FAST at edge 12 moves the step before the release
+but reads worse (1.31% on phase 3, against N's 0.88%: after the release at edge 14 the output starts 1.9% off
+and settles at about 50 ns per time constant with the bias lines already in their bands; not traced further).
+
+Next, not made: keep N's NCORE (IBY on the copy's line) and PBIAS (four-unit diode), and take the NBIAS slices'
+step off VDDA: either fade their current over several edges after FAST (MPYO weak, PY rising slowly) with FAST
+ending some edges earlier, or feed their 250 uA from VDD through a copy whose level PBIAS sets (a VDDA-referred
+gate line needs the header's drop, 10-30 mV, made up between them). The on-state operating point that leaves
+the done state is the rows' first blocker whichever circuit is kept.
+
+Kept: F. N beats it per part by a clear margin on the wake-up and a small one on READY's error, within 25 uA a
+cell, but turns a met nominal row (ready_settled at ss cold, 0.505%) into a miss (1.064%). The edges are F's
+(6 / 15 / 14 / 16, PWR_EDGE 4) and signoff/pending is unchanged. F's nominal rows on today's state (wakeup bench):
+wake-up 290.7 ns and ready_settled 0.505% FS at ss cold, 282.4 ns and 0.685% at tt; inrush_peak 0.885 mA at ss
+cold (1.319 mA at tt); active_current 290.8 uA at tt (schematic, the build of a8d1a3d).
