@@ -1992,6 +1992,9 @@ a scratch figure; the bench is unchanged and the failure is open (the rows canno
    * - N, FAST's end at 12 and the release at 13 (4 / 12 / 13 / 16)
      - 343.8, 339.4*, 350.9, 299.3, 358.1, 326.3*
      - 1.09, 1.42*, 1.86, 0.57, 2.27, 1.11*
+   * - N with the slices' current faded after FAST (MPYO W=0.42 L=1, from W=1 L=0.35) (4 / 15 / 14 / 16)
+     - 283.1, 282.9, 340.6, 373.1, 301.9, 284.2
+     - 0.44, 0.43, 1.07, 2.17, 0.44, 0.49
 
 K (design failure): VDDA's slower rise does not save G. PBIAS, released at VSS with about 1300 um2 of PMOS gate on
 it (MT, MPN, MPD and MPNF's 840 um2), is coupled up with VDDA to about 1.37 V (VSG 0.24 V, every PMOS on it off) 20
@@ -2033,11 +2036,16 @@ mV low from 280 to 340 ns and READY reads 0.22%. Ending FAST at edge 12 moves th
 but reads worse (1.31% on phase 3, against N's 0.88%: after the release at edge 14 the output starts 1.9% off
 and settles at about 50 ns per time constant with the bias lines already in their bands; not traced further).
 
-Next, not made: keep N's NCORE (IBY on the copy's line) and PBIAS (four-unit diode), and take the NBIAS slices'
-step off VDDA: either fade their current over several edges after FAST (MPYO weak, PY rising slowly) with FAST
-ending some edges earlier, or feed their 250 uA from VDD through a copy whose level PBIAS sets (a VDDA-referred
-gate line needs the header's drop, 10-30 mV, made up between them). The on-state operating point that leaves
-the done state is the rows' first blocker whichever circuit is kept.
+The fade (last row) does not help the nominal part: with MPYO weak VDDA stays low for longer after FAST and
+READY's error at ss cold reads 1.25% (wakeup bench, four phases; its on-state operating point also fell out of
+the done state, so the full scale is the transient's end, as above). The error follows VDDA's level, not only its
+step: during FAST, with the clamp released, the output is already 1.1-1.4% off with VDDA 10 mV low. The NBIAS
+slices' current has to stay off the header, as on F.
+
+Next, not made: keep N's NCORE (IBY on the copy's line) and PBIAS (four-unit diode), and feed the NBIAS slices'
+250 uA from VDD again with a gate line whose level PBIAS sets (a VDD-referred copy of PBIAS that makes up the
+header's drop, 10-30 mV, between them), so that VDDA does not move at FAST's end. The on-state operating point
+that leaves the done state is the rows' first blocker whichever circuit is kept.
 
 Kept: F. N beats it per part by a clear margin on the wake-up and a small one on READY's error, within 25 uA a
 cell, but turns a met nominal row (ready_settled at ss cold, 0.505%) into a miss (1.064%). The edges are F's
