@@ -1983,7 +1983,8 @@ a scratch figure; the bench is unchanged and the failure is open (the rows canno
      - 321.0, 376.7, 361.6*, 389.8*, 316.9, 315.8
      - 0.98, 2.08, 1.36*, 3.03*, 0.59, 0.43
    * - N: M without FGN's devices (MPGS, MPGO, RGO, MPGD, MPGSD) and the IBF outputs (4 / 15 / 14 / 16;
-       commits 80cc1c8, 34c69b4, reverted)
+       commits 80cc1c8, 34c69b4, whose schematics netlist to
+       the scratch copy's devices; reverted)
      - 314.7, 314.3, 322.8, 374.0, 302.1*, 302.0
      - 0.37, 0.43, 1.07, 2.20, 0.68*, 0.79
    * - N, FAST's end at edge 12 (4 / 12 / 14 / 16)
