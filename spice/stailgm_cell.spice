@@ -25,8 +25,9 @@ xcdd VDDA VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 * PBIAS and NBIAS from this cell's IB, with their slices while FAST (IBF, IBY)
 xlb VDDA VDD VSS SLEEP_CELL SLEEP_B_CELL FAST_CELL FAST_B_CELL IB IBF IBY PBIAS NBIAS stailgm_localbias
 xcas VCAS NBIAS SLEEP_CELL SLEEP_B_CELL VDDA VDD VSS stailgm_casbias
-* the asleep state: VDDA down to about one PMOS threshold, the tails, PBIAS and IBF to VSS, the mirror gates to VDDA
-xsleep VDDA VSS SLEEP_CELL SLEEP_B_CELL TA1 TA2 TA3 TB1 TB2 TB3 PBIAS IBF GPM GNM stailgm_sleep
+* the asleep state: VDDA down to about one PMOS threshold, the tails, PBIAS and IBF to VSS, the mirror gates to VDDA;
+* while the clamp is shut (CLAMP_B low) the mirror gates' limiters, so the mirrors do not slew fully on at the wake
+xsleep VDDA VSS SLEEP_CELL SLEEP_B_CELL TA1 TA2 TA3 TB1 TB2 TB3 PBIAS IBF GPM GNM CLAMP_B_CELL VDD stailgm_sleep
 * signal path: ELTP cells, Y steering (with the NBIAS diode leg), output mirrors, clamp
 xeltp XP XN DP DN TA1 TA2 TA3 TB1 TB2 TB3 VSS stailgm_eltp
 xsteer YP YN TA1 TA2 TA3 TB1 TB2 TB3 NBIAS PBIAS VDDA VSS stailgm_steer
@@ -110,7 +111,12 @@ cclampb CLAMP_B VSS 15f
 xlogic_absent VDD_LOGIC VSS VSS VDD VDD LOGIC_ABSENT sky130_fd_sc_hd__inv_1
 xlogic_present LOGIC_ABSENT VSS VSS VDD VDD LOGIC_PRESENT sky130_fd_sc_hd__inv_1
 * TG = SLEEP or LOGIC_ABSENT: the trickle header on while awake
-xtrickle_gate SLEEP LOGIC_ABSENT VSS VSS VDD VDD TG sky130_fd_sc_hd__or2_1
+xtrickle_gate SLEEP LOGIC_ABSENT VSS VSS VDD VDD TGD sky130_fd_sc_hd__or2_1
+* RTG (143 squares of high_po, about 46 kOhm) into CTG (8 x 8 um MIM, about 0.13 pF, to VDD): MT's gate falls over about 7 ns, not the gate's
+* 0.3 ns, so MT's current ramps while VDDA charges: its 1.2 mA saturation current at ff hot (eight at once, 10.1 mA,
+* set column_inrush_peak at EN) is never reached; at ss cold VDDA is still up within 25 ns of EN
+XRTG TGD TG VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=50 mult=1 m=1
+XCTG TG VDD sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
 * MG = not (PWR and LOGIC_PRESENT): the main header on from PWR
 xmain_gate PWR LOGIC_PRESENT VSS VSS VDD VDD MGD sky130_fd_sc_hd__nand2_1
 * RMG with MH's gate: a soft turn-on, so that what VDDA still lacks of VDD is charged over nanoseconds
