@@ -1856,48 +1856,54 @@ wake that brings the mirror gates down with NBIAS rather than after it is the ne
 The column's inrush: the mirror gates limited while clamped, the trickle header's gate slowed (schematic)
 --------------------------------------------------------------------------------------------------------
 
-column_inrush_peak read 10.91 mA at ff hot (column_wakeup, scratch copy of 7305ac6 with cell 1's nodes saved;
+column_inrush_peak read 10.91 mA at ff hot (column_wakeup, a scratch copy of 7305ac6 with cell 1's nodes saved;
 limit 10). Two peaks of the 1 ns mean, not one: 10.08 mA 1.8 ns after EN, the eight trickle headers at their
-saturation current (hvt W=7, about 1.2 mA each at ff 1.98 V, VDDA's 1 pF charged in about 1.5 ns; the 5.1 mA in
-the earlier note was a 20 ns mean), and 10.91 mA 120 ns after EN, the cells' turn-on behind the clamp on FAST's
+saturation current (hvt W=7, about 1.2 mA each at ff 1.98 V 85 C, VDDA's 1 pF charged in about 1.5 ns; the 5.1 mA
+in the earlier note was a 20 ns mean), and 10.91 mA 120 ns after EN, the cells' turn-on behind the clamp on FAST's
 6.47 mA plateau.
 
 The turn-on (the macro's wakeup deck, phase 3, cell nodes and the mirror devices' currents saved). The input node
 DP carries about 7 pF (the 1.25 pF MIM and, with the X pairs in triode, the tails and the pairs' channels): it
-starts each wake at 0 V and must reach G + VGS(MF), 0.87 V at ss cold and 1.24 V at ff hot. As NBIAS comes up the
-core pulls DP low, MF is cut off, and MFS pulls the gate line G down at its full current (13.8 uA into about
+starts each wake near 0 V and must reach G + VGS(MF), 0.87 V at ss cold and 1.24 V at ff hot. As NBIAS comes up
+the core holds DP low, MF is cut off, and MFS pulls the gate line G down at its full current (13.8 uA into about
 0.5 pF at ff hot) until DP catches up: G fell to 0.63 V at ff hot (MIN and MOUT 155 uA against 43.4 uA on-state)
 and to 0.020 V at ss cold (107 against 30.8 uA). The four devices' excess is the 0.5 mA a cell; MOUT's half goes
 into the bus's diodes behind the clamp (clamped_peak_pct 50% at ff hot, 67% at ss cold). On-state MIN against MFS
 is 3.14-3.20 at tt, ss cold and ff hot (X = Y = +200 mV): both come from NBIAS.
 
-Fix: a limiter on each gate line while the clamp is shut (xschem/stailgm_sleep.sch: MGLP, MGLN, PMOS diodes of
-MIN's length from VDDA onto GP and GN, through switches MGLSP, MGLSN on CLAMP_B, wells at VDD). With MF cut off,
-MFS's current goes into the diode instead of pulling G to VSS, so the mirror draws at most W(MIN)/W(MGLP) times
-MFS's current, which comes up with NBIAS as the core's does. After the release the switches are off and the loop
-runs on MF alone, as before. The cell's xsleep instance takes CLAMP_B_CELL and VDD for it.
+Fix: a limiter on each gate line while the clamp is shut (xschem/stailgm_sleep.sch: MGLP, MGLN, diodes from VDDA
+onto GP and GN through switches MGLSP, MGLSN on CLAMP_B, wells at VDD; the cell's xsleep takes CLAMP_B_CELL and
+VDD). With MF cut off MFS's current goes into the diode instead of taking G to VSS, so the mirror draws at most a
+multiple of MFS's current, which comes up with NBIAS as the core's does. After the release the switches are off and
+the loop runs on MF alone, as before. The header: RTG into CTG slows TG's fall to about 7 ns, so MT's current ramps
+while VDDA charges and never reaches its saturation current. Attempts, scratch copies of the build (wakeup deck one
+EN phase, the rewake deck to its second wake, column_wakeup):
 
 .. list-table::
    :header-rows: 1
    :widths: 40 60
 
-   * - attempt (scratch copies of the build)
+   * - attempt
      - result
-   * - limit 5 x MFS (MGLP W=4.8)
-     - the macro at ff hot: turn-on 1.14 mA (1.64 before), clamped 15.3%; the column at ff hot: turn-on 7.42 mA,
-       but 10.03 mA at EN (the headers), so the row still 10.02. ss cold: READY 5.60% FS, wake-up 344 ns: 1.7 times
-       the on-state current charges DP's 7 pF too slowly once NBIAS is up (from 175 ns after EN at ss cold), DP
-       0.55 V at the clamp's release against 0.87. Not taken
-   * - limit 8 x MFS (MGLP W=3), MT's gate through RTG into CTG (taken)
-     - the macro: ss cold READY 0.30% (0.51% before), wake-up 312.8 ns (290.7), clamped 54.5%; ff hot inrush 1.24
-       mA (1.64), clamped 17.3%, wake-up 296.2 ns (282.1). The column at ff hot: 8.22 mA (4.23 at EN, 8.22 at 141
-       ns, the limited turn-on on FAST's plateau)
+   * - svt diode W=4.8 (5 x MFS), TG as before
+     - the macro at ff hot: turn-on 1.14 mA (1.64 before), clamped 15.3%; the column at ff hot: turn-on 7.42 mA, but
+       10.03 mA at EN (the headers), so the row still 10.02. ss cold: READY 5.60% FS, wake-up 344 ns: 1.7 times the
+       on-state current charges DP too slowly once NBIAS is up (175 ns after EN at ss cold), DP 0.55 V at the clamp's
+       release against 0.87. Not taken
+   * - svt diode W=3 (8 x), RTG and CTG on TG
+     - the column at ff hot 8.22 mA (4.23 at EN); the macro's phase 3 at ss cold 0.30%, but all four phases 1.71%
+       (phase 2, the soonest release: DP still short at the release) and rewake at ss cold 1.12%. Not taken
+   * - as above with a pull-down on each gate line from EN (res_high_po L=220, about 200 kOhm, through NMOS on CLAMP
+       and SLEEP_B), so the mirror charges DP before NBIAS is up
+     - ss cold phase 2 0.66% (W=3 or W=4); the column at ff hot 8.11 mA (W=4.8); but the wake after 60 ns asleep at ss
+       cold 5.38% (W=4.8), 7.47% (W=3), 2.5% (W=3, 440 um): after a short sleep the mirrors' early current leaves the
+       tails at 0.85 V (0.48 V settled) when the sinks come up, and they settle past READY. Not taken
+   * - hvt diode W=6 (taken)
+     - the limit moves with the corner: the mirror peaks at 83.6 uA at ff hot (1.9 times its on-state) and 75.4 uA at
+       ss cold (2.4 times), since an hvt diode's overdrive falls faster than MIN's where thresholds are high. ss cold:
+       phase 2 0.37%, the rewake deck's first wake 0.40%, after 60 ns asleep 0.80%; the macro's turn-on at ff hot 1.19 mA
 
-The header at EN: RTG (high_po, 143 squares) into CTG (MIM 8 x 8 um to VDD) slows TG's fall to about 7 ns, so MT's
-current ramps while VDDA charges and never reaches its saturation current (eight headers 10.08 -> 4.23 mA at ff
-hot; the macro's EN peak 1.63 -> 1.25 mA).
-
-Not reached: the aim of 7 mA at ff hot. What is left is DP's charge (about 0.9 V x 7 pF a side, and MOUT's copy of
-it into the bus) within the wake's time: a lower limit (5 x) left DP short at ss cold. Next step: charge DP before
-NBIAS comes up (from EN to about 60 ns the column draws 1.6-4.5 mA), e.g. a fixed pull-down on the limiter from EN,
-so that only the core's own current is left to the turn-on.
+Not reached: the aim of 7 mA at ff hot. What is left is DP's charge (about 0.9-1.2 V on 7 pF a side, and MOUT's copy
+of it into the bus) within the wake's time, on FAST's 6.47 mA. A lower limit leaves DP short at ss cold, and a
+pull-down from EN costs the short-sleep wake (above). Next step if the margin is wanted: the slices' plateau, or
+DP's own swing at the wake (a smaller MIM, which the loop's phase margin sets).

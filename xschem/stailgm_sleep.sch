@@ -116,21 +116,21 @@ C {devices/lab_pin.sym} 1260 1660 0 0 {name=l58 lab=CLAMP_B}
 C {devices/lab_pin.sym} 1300 1690 0 1 {name=l59 lab=GLP}
 C {devices/lab_pin.sym} 1300 1660 0 1 {name=l60 lab=VDD}
 T {MGLSP (W=2 L=0.15, well at VDD): the limiter's switch, on while the output clamp is shut (CLAMP_B low, from EN to the release) and off awake, so the loop runs on MF alone once the clamp lets go; W=2 drops a few mV at MGLP's 10-30 uA} 1220 1710 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1280 2020 0 0 {name=MGLP W=6 L=0.75 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1280 2020 0 0 {name=MGLP W=3.5 L=0.75 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1300 1990 0 1 {name=l61 lab=GLP}
 C {devices/lab_pin.sym} 1260 2020 0 0 {name=l62 lab=GPM}
 C {devices/lab_pin.sym} 1300 2050 0 1 {name=l63 lab=GPM}
 C {devices/lab_pin.sym} 1300 2020 0 1 {name=l64 lab=VDD}
-T {MGLP (pfet_01v8_hvt W=6 L=0.75, MIN's length, well at VDD as MIN's): a diode from VDDA onto GP while the output clamp is shut. With MF cut off (the input node DP still low as the core's tails come up) MFS's current goes into it instead of taking GP to VSS, so the mirror draws at most a fixed multiple of MFS's current, which comes up with NBIAS as the core's does: 83.6 uA at ff hot (1.9 times the on-state 43.4 uA) and 75.4 uA at ss cold (2.4 times 30.8), where a gate line pulled to VSS reached 155 and 107 uA (each cell's turn-on behind the clamp: column_inrush_peak 10.9 mA at ff hot). hvt, so that the limit is higher where NBIAS comes late (ss cold, 165 ns after EN) and DP's 7 pF must still charge before the release: an svt diode W=3 (8 times MFS at every corner) left READY 1.70% at ss cold (EN phase 2), W=4.8 5.60%} 1220 2070 0 0 0.15 0.15 {}
+T {MGLP (pfet_01v8_hvt W=3.5 L=0.75, MIN's length, well at VDD as MIN's): a diode from VDDA onto GP while the output clamp is shut. With MF cut off (the input node DP still low as the core's tails come up) MFS's current goes into it instead of taking GP to VSS, so the mirror draws at most a multiple of MFS's current, which comes up with NBIAS as the core's does (a gate line pulled to VSS took MIN to 3.6 times its on-state at ff hot: each cell's turn-on behind the clamp, column_inrush_peak 10.9 mA). hvt, so that the limit is higher where thresholds are high and NBIAS comes late (ss and sf cold, 150-165 ns after EN), where DP's 7 pF must still charge before the release. W=6 left READY 2.77% at sf cold, W=5 1.87%, W=4 0.97% (EN phase 2); an svt W=3 1.71% at ss cold} 1220 2070 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1920 1660 0 0 {name=MGLSN W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1940 1630 0 1 {name=l65 lab=VDDA}
 C {devices/lab_pin.sym} 1900 1660 0 0 {name=l66 lab=CLAMP_B}
 C {devices/lab_pin.sym} 1940 1690 0 1 {name=l67 lab=GLN}
 C {devices/lab_pin.sym} 1940 1660 0 1 {name=l68 lab=VDD}
 T {MGLSN (W=2 L=0.15): mirror N's limiter switch, as MGLSP} 1860 1710 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1920 2020 0 0 {name=MGLN W=6 L=0.75 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1920 2020 0 0 {name=MGLN W=3.5 L=0.75 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1940 1990 0 1 {name=l69 lab=GLN}
 C {devices/lab_pin.sym} 1900 2020 0 0 {name=l70 lab=GNM}
 C {devices/lab_pin.sym} 1940 2050 0 1 {name=l71 lab=GNM}
 C {devices/lab_pin.sym} 1940 2020 0 1 {name=l72 lab=VDD}
-T {MGLN (pfet_01v8_hvt W=6 L=0.75): mirror N's gate line limiter, as MGLP} 1860 2070 0 0 0.15 0.15 {}
+T {MGLN (pfet_01v8_hvt W=3.5 L=0.75): mirror N's gate line limiter, as MGLP} 1860 2070 0 0 0.15 0.15 {}
