@@ -1898,12 +1898,40 @@ EN phase, the rewake deck to its second wake, column_wakeup):
      - ss cold phase 2 0.66% (W=3 or W=4); the column at ff hot 8.11 mA (W=4.8); but the wake after 60 ns asleep at ss
        cold 5.38% (W=4.8), 7.47% (W=3), 2.5% (W=3, 440 um): after a short sleep the mirrors' early current leaves the
        tails at 0.85 V (0.48 V settled) when the sinks come up, and they settle past READY. Not taken
-   * - hvt diode W=6 (taken)
+   * - hvt diode W=6
      - the limit moves with the corner: the mirror peaks at 83.6 uA at ff hot (1.9 times its on-state) and 75.4 uA at
        ss cold (2.4 times), since an hvt diode's overdrive falls faster than MIN's where thresholds are high. ss cold:
-       phase 2 0.37%, the rewake deck's first wake 0.40%, after 60 ns asleep 0.80%; the macro's turn-on at ff hot 1.19 mA
+       all four phases 0.76%, rewake 0.92% (after 60 ns asleep); the column at ff hot 7.95 mA. But sf cold (slow PMOS,
+       fast NMOS: the on-state mirror current is the lowest, NBIAS up about 150 ns after EN) 2.77% (phase 2: MIN held
+       at 64.5 uA, 2.1 times, DP 0.71 V at the release against 0.78). W=5: 1.87%; W=4: 0.97% (phase 2). Not taken
+   * - hvt diode W=3.5 (taken)
+     - sf cold phase 2 0.67%; the macro's turn-on at ff hot 1.26 mA; figures of the build below
+
+The build (hvt W=3.5, RTG and CTG; schematic blocks, the drawn core and Y side extracted; signoff sim, 479e9a2):
+column_inrush_peak 7.20 mA at tt, 6.04 ss cold, 5.72 sf cold, 6.89 ss hot, 8.76 ff hot (10.91 before; at ff hot the
+header's EN peak 4.2 mA, the turn-on at about 140 ns the largest); column_wakeup 306.5 ns at ss cold, 296.9 ns at ff
+hot (READY 0.63% and 0.66%). The macro: wakeup 291.4 / 300.1 / 305.1 / 290.2 ns and ready_settled 0.68 / 0.42 / 0.60 /
+0.68% at tt / ss cold / sf cold / ff hot (282.3 / 294.4 / 282.7 / 281.9 ns recorded): the limited turn-on ends about
+10-20 ns later; inrush_peak 0.97 / 0.80 / 0.74 / 1.31 mA. rewake: worst 0.95% at ss cold (after 60 ns asleep; 320.4
+ns), 0.78% at sf cold, 0.66% at tt, 0.67% at ff hot. The clamped peak: 20.6% at ff hot (50% before), 25.7% at tt,
+13.0% at sf cold, but 70.7% at ss cold (67% before): there the limit is 2.4 times or more, about what the gate line
+pulled to VSS reached, so the limiter hardly acts where the inrush is small.
 
 Not reached: the aim of 7 mA at ff hot. What is left is DP's charge (about 0.9-1.2 V on 7 pF a side, and MOUT's copy
 of it into the bus) within the wake's time, on FAST's 6.47 mA. A lower limit leaves DP short at ss cold, and a
 pull-down from EN costs the short-sleep wake (above). Next step if the margin is wanted: the slices' plateau, or
 DP's own swing at the wake (a smaller MIM, which the loop's phase margin sets).
+
+Found on the way (scratch copies of 7305ac6, before any change here):
+
+- The macro's wakeup deck at ss hot stops: its on-state operating point misses Newton, dynamic gmin stepping follows
+  and leaves the sequencer out of its done state ("READY is low in the on-state operating point"), so wakeup,
+  ready_settled and inrush_peak get no figure at ss hot. The same on the build with the limiters, with and without
+  the header's RC, and with a nodeset on the limiters' inner nodes. Not fixed here: the column's fixture takes
+  gminsteps=0 srcsteps=0 for this reason (the transient op keeps the latches); the macro's fixture does not.
+- rail_junctions_switching at ss cold: 316.88 mV (limit 300), SUG, the bias block's start-up gate, under VSS at a
+  sleep (junctions bench; 316.88 mV on the build too, so not from this change); sf cold 308.2 mV on the first
+  build of this round. The earlier note's 197.5 mV at ss cold was read before the merges.
+- rail_junctions_asleep at ss hot reads 94.13 mV (NX 94.1 mV over QF 60 ns into a sleep), not 100.24: met, with 6%
+  margin. A hold on NX stronger than QF's fixes it for good: MNXH W=2 (from 0.42) in a scratch copy puts NX 1.5 mV
+  under QF at 60 ns (asleep figure 2.83 mV, now PBIAS's), switching figure unchanged (247.2 mV, SUG).
