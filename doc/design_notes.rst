@@ -1917,6 +1917,16 @@ ns), 0.78% at sf cold, 0.66% at tt, 0.67% at ff hot. The clamped peak: 20.6% at 
 13.0% at sf cold, but 70.7% at ss cold (67% before): there the limit is 2.4 times or more, about what the gate line
 pulled to VSS reached, so the limiter hardly acts where the inrush is small.
 
+Against 7305ac6 before this change (the same benches, scratch copy): rewake at ss cold after 60 ns asleep 0.94% and
+320.1 ns there (0.95% and 320.4 ns here: that margin is the asleep state's, not the limiter's); powerdown at ff hot
+15.22 nA there, 15.24 nA here. The awake rows do not see the limiters (their switches are off once the clamp lets go):
+linearity 0.5508 / 0.5414% FS at tt / ss cold (0.5508 / 0.5413 recorded at 6267b64), multiply 0.4264 / 0.5114 / 0.3256%
+at tt / ss cold / ff hot (0.4244 / 0.5098 / 0.3274), bandwidth 45.74 / 37.90 MHz (45.6 / 37.78), stability 72.82 /
+74.02 deg at tt / ss cold (73.17 / 74.38: each limiter adds an hvt gate and a drain, about 25 fF, on the gate line's
+0.5 pF), active 290.8 uA at tt (279.9: the supply monitor's 10.4 uA, added after 6267b64), column_active 267.7 uA a
+cell (266.3: the monitor's share); column_powerdown 33.54 nA at ff hot against 33.39 nA on 7305ac6 (14.39 recorded: the
+asleep state's holds and VDD wells, the monitor and the wake gates since, 15.20 nA of it from VDD_LOGIC).
+
 Not reached: the aim of 7 mA at ff hot. What is left is DP's charge (about 0.9-1.2 V on 7 pF a side, and MOUT's copy
 of it into the bus) within the wake's time, on FAST's 6.47 mA. A lower limit leaves DP short at ss cold, and a
 pull-down from EN costs the short-sleep wake (above). Next step if the margin is wanted: the slices' plateau, or
