@@ -2053,3 +2053,97 @@ cell, but turns a met nominal row (ready_settled at ss cold, 0.505%) into a miss
 (6 / 15 / 14 / 16, PWR_EDGE 4) and signoff/pending is unchanged. F's nominal rows on today's state (wakeup bench):
 wake-up 290.7 ns and ready_settled 0.505% FS at ss cold, 282.4 ns and 0.685% at tt; inrush_peak 0.885 mA at ss
 cold (1.319 mA at tt); active_current 290.8 uA at tt (schematic, the build of a8d1a3d).
+
+
+The column's inrush: the mirror gates limited while clamped, the trickle header's gate slowed (schematic)
+--------------------------------------------------------------------------------------------------------
+
+column_inrush_peak read 10.91 mA at ff hot (column_wakeup, a scratch copy of 7305ac6 with cell 1's nodes saved;
+limit 10). Two peaks of the 1 ns mean, not one: 10.08 mA 1.8 ns after EN, the eight trickle headers at their
+saturation current (hvt W=7, about 1.2 mA each at ff 1.98 V 85 C, VDDA's 1 pF charged in about 1.5 ns; the 5.1 mA
+in the earlier note was a 20 ns mean), and 10.91 mA 120 ns after EN, the cells' turn-on behind the clamp on FAST's
+6.47 mA plateau.
+
+The turn-on (the macro's wakeup deck, phase 3, cell nodes and the mirror devices' currents saved). The input node
+DP carries about 7 pF (the 1.25 pF MIM and, with the X pairs in triode, the tails and the pairs' channels): it
+starts each wake near 0 V and must reach G + VGS(MF), 0.87 V at ss cold and 1.24 V at ff hot. As NBIAS comes up
+the core holds DP low, MF is cut off, and MFS pulls the gate line G down at its full current (13.8 uA into about
+0.5 pF at ff hot) until DP catches up: G fell to 0.63 V at ff hot (MIN and MOUT 155 uA against 43.4 uA on-state)
+and to 0.020 V at ss cold (107 against 30.8 uA). The four devices' excess is the 0.5 mA a cell; MOUT's half goes
+into the bus's diodes behind the clamp (clamped_peak_pct 50% at ff hot, 67% at ss cold). On-state MIN against MFS
+is 3.14-3.20 at tt, ss cold and ff hot (X = Y = +200 mV): both come from NBIAS.
+
+Fix: a limiter on each gate line while the clamp is shut (xschem/stailgm_sleep.sch: MGLP, MGLN, diodes from VDDA
+onto GP and GN through switches MGLSP, MGLSN on CLAMP_B, wells at VDD; the cell's xsleep takes CLAMP_B_CELL and
+VDD). With MF cut off MFS's current goes into the diode instead of taking G to VSS, so the mirror draws at most a
+multiple of MFS's current, which comes up with NBIAS as the core's does. After the release the switches are off and
+the loop runs on MF alone, as before. The header: RTG into CTG slows TG's fall to about 7 ns, so MT's current ramps
+while VDDA charges and never reaches its saturation current. Attempts, scratch copies of the build (wakeup deck one
+EN phase, the rewake deck to its second wake, column_wakeup):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - attempt
+     - result
+   * - svt diode W=4.8 (5 x MFS), TG as before
+     - the macro at ff hot: turn-on 1.14 mA (1.64 before), clamped 15.3%; the column at ff hot: turn-on 7.42 mA, but
+       10.03 mA at EN (the headers), so the row still 10.02. ss cold: READY 5.60% FS, wake-up 344 ns: 1.7 times the
+       on-state current charges DP too slowly once NBIAS is up (175 ns after EN at ss cold), DP 0.55 V at the clamp's
+       release against 0.87. Not taken
+   * - svt diode W=3 (8 x), RTG and CTG on TG
+     - the column at ff hot 8.22 mA (4.23 at EN); the macro's phase 3 at ss cold 0.30%, but all four phases 1.71%
+       (phase 2, the soonest release: DP still short at the release) and rewake at ss cold 1.12%. Not taken
+   * - as above with a pull-down on each gate line from EN (res_high_po L=220, about 200 kOhm, through NMOS on CLAMP
+       and SLEEP_B), so the mirror charges DP before NBIAS is up
+     - ss cold phase 2 0.66% (W=3 or W=4); the column at ff hot 8.11 mA (W=4.8); but the wake after 60 ns asleep at ss
+       cold 5.38% (W=4.8), 7.47% (W=3), 2.5% (W=3, 440 um): after a short sleep the mirrors' early current leaves the
+       tails at 0.85 V (0.48 V settled) when the sinks come up, and they settle past READY. Not taken
+   * - hvt diode W=6
+     - the limit moves with the corner: the mirror peaks at 83.6 uA at ff hot (1.9 times its on-state) and 75.4 uA at
+       ss cold (2.4 times), since an hvt diode's overdrive falls faster than MIN's where thresholds are high. ss cold:
+       all four phases 0.76%, rewake 0.92% (after 60 ns asleep); the column at ff hot 7.95 mA. But sf cold (slow PMOS,
+       fast NMOS: the on-state mirror current is the lowest, NBIAS up about 150 ns after EN) 2.77% (phase 2: MIN held
+       at 64.5 uA, 2.1 times, DP 0.71 V at the release against 0.78). W=5: 1.87%; W=4: 0.97% (phase 2). Not taken
+   * - hvt diode W=3.5 (taken)
+     - sf cold phase 2 0.67%; the macro's turn-on at ff hot 1.26 mA; figures of the build below
+
+The build (hvt W=3.5, RTG and CTG; schematic blocks, the drawn core and Y side extracted; signoff sim, 479e9a2):
+column_inrush_peak 7.20 mA at tt, 6.04 ss cold, 5.72 sf cold, 6.89 ss hot, 8.76 ff hot (10.91 before; at ff hot the
+header's EN peak 4.2 mA, the turn-on at about 140 ns the largest); column_wakeup 306.5 ns at ss cold, 296.9 ns at ff
+hot (READY 0.63% and 0.66%). The macro: wakeup 291.4 / 300.1 / 305.1 / 290.2 ns and ready_settled 0.68 / 0.42 / 0.60 /
+0.68% at tt / ss cold / sf cold / ff hot (282.3 / 294.4 / 282.7 / 281.9 ns recorded): the limited turn-on ends about
+10-20 ns later; inrush_peak 0.97 / 0.80 / 0.74 / 1.31 mA. rewake: worst 0.95% at ss cold (after 60 ns asleep; 320.4
+ns), 0.78% at sf cold, 0.66% at tt, 0.67% at ff hot. The clamped peak: 20.6% at ff hot (50% before), 25.7% at tt,
+13.0% at sf cold, but 70.7% at ss cold (67% before): there the limit is 2.4 times or more, about what the gate line
+pulled to VSS reached, so the limiter hardly acts where the inrush is small.
+
+Against 7305ac6 before this change (the same benches, scratch copy): rewake at ss cold after 60 ns asleep 0.94% and
+320.1 ns there (0.95% and 320.4 ns here: that margin is the asleep state's, not the limiter's); powerdown at ff hot
+15.22 nA there, 15.24 nA here. The awake rows do not see the limiters (their switches are off once the clamp lets go):
+linearity 0.5508 / 0.5414% FS at tt / ss cold (0.5508 / 0.5413 recorded at 6267b64), multiply 0.4264 / 0.5114 / 0.3256%
+at tt / ss cold / ff hot (0.4244 / 0.5098 / 0.3274), bandwidth 45.74 / 37.90 MHz (45.6 / 37.78), stability 72.82 /
+74.02 deg at tt / ss cold (73.17 / 74.38: each limiter adds an hvt gate and a drain, about 25 fF, on the gate line's
+0.5 pF), active 290.8 uA at tt (279.9: the supply monitor's 10.4 uA, added after 6267b64), column_active 267.7 uA a
+cell (266.3: the monitor's share); column_powerdown 33.54 nA at ff hot against 33.39 nA on 7305ac6 (14.39 recorded: the
+asleep state's holds and VDD wells, the monitor and the wake gates since, 15.20 nA of it from VDD_LOGIC).
+
+Not reached: the aim of 7 mA at ff hot. What is left is DP's charge (about 0.9-1.2 V on 7 pF a side, and MOUT's copy
+of it into the bus) within the wake's time, on FAST's 6.47 mA. A lower limit leaves DP short at ss cold, and a
+pull-down from EN costs the short-sleep wake (above). Next step if the margin is wanted: the slices' plateau, or
+DP's own swing at the wake (a smaller MIM, which the loop's phase margin sets).
+
+Found on the way (scratch copies of 7305ac6, before any change here):
+
+- The macro's wakeup deck at ss hot stops: its on-state operating point misses Newton, dynamic gmin stepping follows
+  and leaves the sequencer out of its done state ("READY is low in the on-state operating point"), so wakeup,
+  ready_settled and inrush_peak get no figure at ss hot. The same on the build with the limiters, with and without
+  the header's RC, and with a nodeset on the limiters' inner nodes. Not fixed here: the column's fixture takes
+  gminsteps=0 srcsteps=0 for this reason (the transient op keeps the latches); the macro's fixture does not.
+- rail_junctions_switching at ss cold: 316.88 mV (limit 300), SUG, the bias block's start-up gate, under VSS at a
+  sleep (junctions bench; 316.88 mV on the build too, so not from this change); sf cold 308.2 mV on the first
+  build of this round. The earlier note's 197.5 mV at ss cold was read before the merges.
+- rail_junctions_asleep at ss hot reads 94.13 mV (NX 94.1 mV over QF 60 ns into a sleep), not 100.24: met, with 6%
+  margin. A hold on NX stronger than QF's fixes it for good: MNXH W=2 (from 0.42) in a scratch copy puts NX 1.5 mV
+  under QF at 60 ns (asleep figure 2.83 mV, now PBIAS's), switching figure unchanged (247.2 mV, SUG).
