@@ -133,8 +133,14 @@ C {devices/lab_pin.sym} 2140 1220 0 1 {name=l56 lab=VSS}
 T {MSD: SUG to VSS asleep} 2060 1270 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2760 1220 0 0 {name=CSU model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2760 1190 0 1 {name=l57 lab=SUG}
-C {devices/lab_pin.sym} 2760 1250 0 1 {name=l58 lab=SLEEP_B}
+C {devices/lab_pin.sym} 2760 1250 0 1 {name=l58 lab=CSUB}
 T {CSU: 130 fF: SLEEP_B rising at a wake kicks SUG up, core running in 30..60 ns} 2700 1270 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 2960 1220 0 0 {name=RCSU W=0.35 L=17 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2960 1190 0 1 {name=l58a lab=CSUB}
+C {devices/lab_pin.sym} 2960 1250 0 1 {name=l58b lab=SLEEP_B}
+C {devices/lab_pin.sym} 2940 1220 0 0 {name=l58c lab=VSS}
+T {RCSU: about 20 kOhm in series with CSU (2.6 ns with it): SLEEP_B's edge, now from a kit gate on VDD, kicked SUG 317 mV
+under VSS at a sleep at ss cold (junctions bench); the wake's kick still charges SUG within a few ns} 2900 1270 0 0 0.15 0.15 {}
 T {Outputs: one unit of MN1 a cell on NCORE (sigma about 2.6% an output by the design review's estimate, not simulated here; target 3%); each a separate device.} 0 1580 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1700 0 0 {name=MIB1 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 1670 0 1 {name=l59 lab=IB1}
