@@ -111,12 +111,13 @@ LOGIC_OFF_PREFIX = "xdut."                      # the macro's own nodes; the fix
 LOGIC_OFF_VDD, LOGIC_OFF_VDD_LOGIC = "vdd", "vddl"
 # the sequencer's nodes and the lines its drivers' drains sit on: p+ in VDD_LOGIC's wells
 LOGIC_OFF_LOGIC_PREFIXES = ("xdut.xseq.", "xdut.sleep", "xdut.pwr", "xdut.fastc", "xdut.fast", "xdut.clamp", "ready")
-# p+ in the cell's VDDA wells (as the junctions bench lists them) and in the Y side's source-tied wells
+# p+ in the cell's VDDA wells (as the junctions bench lists them: the output stage and the cascode bias sit in VDD's
+# wells, which the check of every node against VDD covers), the followers' p-wells over their deep n-wells at VDDA,
+# and the Y side's and the NBIAS slices' source-tied wells
 _CELL = "xdut.xcell.xc."
-LOGIC_OFF_WELL_PAIRS = tuple((_CELL + node, _CELL + "vdda") for node in
-                             ("vcas", "xcas.cn", "dp", "dn", "xmirp.a", "xmirp.b", "xmirn.a", "xmirn.b",
-                              "xsteer.qsr", "xsteer.qs")) + \
-    (("xdut.ib", _CELL + "vdda"), ("xdut.ibf", _CELL + "vdda")) + \
+LOGIC_OFF_WELL_PAIRS = tuple((_CELL + node, _CELL + "vdda") for node in ("xsteer.qsr", "xsteer.qs")) + \
+    (("xdut.ib", _CELL + "vdda"), ("xdut.ibf", _CELL + "vdda"), ("xdut.xcell.gp", _CELL + "vdda"),
+     ("xdut.xcell.gn", _CELL + "vdda")) + \
     tuple((_CELL + tail, _CELL + "xsteer.qs") for tail in ("ta1", "ta2", "ta3", "tb1", "tb2", "tb3")) + \
     ((_CELL + "nbias", _CELL + "xsteer.qsr"), (_CELL + "xlb.nx", _CELL + "xlb.qf"))
 

@@ -116,14 +116,15 @@ C {devices/lab_pin.sym} 860 4290 0 1 {name=l240 lab=NBIAS}
 C {devices/lab_pin.sym} 860 4260 0 1 {name=l241 lab=VSS}
 T {MNXD: dummy on FAST_B: takes back MNXS's channel charge} 780 4310 0 0 0.15 0.15 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 840 3740 0 0 {name=MNXH W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 840 3740 0 0 {name=MNXH W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 3710 0 1 {name=l901 lab=NX}
 C {devices/lab_pin.sym} 820 3740 0 0 {name=l902 lab=SLEEP}
 C {devices/lab_pin.sym} 860 3770 0 1 {name=l903 lab=VSS}
 C {devices/lab_pin.sym} 860 3740 0 1 {name=l904 lab=VSS}
 T {MNXH: NX to VSS asleep: each wake starts the slices from one level whatever the sleep's length (plan review W7);
-W=4, ten times QF's hold: NX carries MNNF's 290 gates (about 25 pF), so at minimum size it lagged QF and sat
-100.2 mV over the QF well 60 ns into a sleep at ss hot (junctions bench)} 780 3790 0 0 0.15 0.15 {}
+minimum size: at W=2 and W=4 NX (MNNF's 290 gates, about 25 pF) empties faster than the rest of the cell in a 60 ns
+sleep and READY's error after it at ss cold rose from 1.04 to 1.39 and 1.28% FS (rewake_short, rewake); at this
+size NX sits up to 94 mV over its QF well 60 ns into a sleep at ss hot (junctions bench, limit 100)} 780 3790 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 3220 0 0 {name=MQFH W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 3190 0 1 {name=l905 lab=QF}
 C {devices/lab_pin.sym} 820 3220 0 0 {name=l906 lab=SLEEP}

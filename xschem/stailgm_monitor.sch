@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {stailgm_monitor: VDD against VDD_LOGIC while EN is high; OK (VDD_LOGIC level, through a kit buffer to the
-sequencer's VDD_OK) is low while VDD is under about 96% of VDD_LOGIC (design review R115, R2-W4).
-Two dividers, VA = VDD / 2 and VB = 0.480 VDD_LOGIC, into an NMOS pair on a long tail. All on EN: asleep the
+sequencer's VDD_OK) is low while VDD is under about 97% of VDD_LOGIC (design review R115, R2-W4).
+Two dividers, VA = VDD / 2 and VB = 0.485 VDD_LOGIC, into an NMOS pair on a long tail. All on EN: asleep the
 dividers and the tail are open and MPOK holds OK high, so a wake starts at once; a low VDD pulls OK down in ns.
 OK goes to the sequencer through a kit buffer on VDD_LOGIC, which squares it.} -420 -520 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=VDD}
@@ -24,14 +24,15 @@ C {devices/lab_pin.sym} 400 -30 0 1 {name=l4 lab=VA}
 C {devices/lab_pin.sym} 400 30 0 1 {name=l5 lab=NA}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l6 lab=VSS}
 T {RA2: as RA1, the same width, so the ratio is one of lengths} 340 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 800 0 0 0 {name=RB1 W=0.35 L=229 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 0 0 0 {name=RB1 W=0.35 L=226.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 -30 0 1 {name=l7 lab=VDD_LOGIC}
 C {devices/lab_pin.sym} 800 30 0 1 {name=l8 lab=VB}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l9 lab=VSS}
-T {RB1 RB2: VB = 211/440 = 0.480 VDD_LOGIC: OK falls under VDD = 0.96 VDD_LOGIC. At 0.91 a 10 us ramp at ss cold
-released the wake at VDD = 1.49 V and READY came 300 ns before the output was valid (1.59 V); the pair's 3 sigma
-offset, about 0.8% of the threshold, leaves VDD_LOGIC - VDD up to about 50 mV awake} 740 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=RB2 W=0.35 L=211 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {RB1 RB2: VB = 213.5/440 = 0.485 VDD_LOGIC: OK falls under VDD = 0.97 VDD_LOGIC. At 0.91 a 10 us ramp at ss cold
+released the wake at VDD = 1.49 V and READY came 300 ns before the output was valid (1.59 V); at 0.96 READY's error
+after the ramp read 1.03% FS at ss cold (CI run of e9f6b32); the pair's 3 sigma offset, about 0.8% of the threshold,
+leaves VDD_LOGIC - VDD up to about 30 mV awake} 740 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=RB2 W=0.35 L=213.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 -30 0 1 {name=l10 lab=VB}
 C {devices/lab_pin.sym} 1200 30 0 1 {name=l11 lab=NB}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l12 lab=VSS}
