@@ -25,7 +25,8 @@ Ports
    * - VDD_LOGIC
      - supply
      - = VDD
-     - wake sequencer, always on
+     - wake sequencer, always on; awake, VDD_LOGIC - VDD under about 30 mV (the supply monitor restarts the wake
+       while VDD is under 97% of VDD_LOGIC); with VDD_LOGIC absent the headers and the bias block stay asleep
    * - VSS
      - ground
      - 0
@@ -42,7 +43,8 @@ Ports
    * - EN
      - in
      - CMOS
-     - asynchronous, high = awake; must be low until VDD_LOGIC is valid (it is the sequencer's reset)
+     - asynchronous, high = awake; must be low until VDD_LOGIC is valid (it is the sequencer's reset); a pulse
+       over about 1 ns turns the trickle header on, and a full wake needs EN high through edge 16
    * - CLK
      - in
      - at most 50 MHz
@@ -58,7 +60,13 @@ Ports
      - out
      - CMOS
      - registered; rises two clock edges after the clamp opens (edge 16, about 321 ns after EN at 50 MHz); the
-       output's error from READY on is the project row ready_settled, 0.47-0.69% FS at the five corners
+       output's error from READY on is the project row ready_settled (README); low while VDD is under 97% of
+       VDD_LOGIC
+   * - ON1 ... ON8 (the column only)
+     - in
+     - CMOS, static
+     - high: cell i wakes with the column; low: it stays asleep while the column wakes and leaves the buses alone;
+       change it only while the column sleeps (EN low): a cell turned on while the column is awake gets no wake
 
 What changed from the original and why
 --------------------------------------
@@ -308,87 +316,132 @@ high.
 Wake sequence
 -------------
 
-Rising CLK edges counted from EN's rise (the first edge after EN is edge 1; an EN edge that meets a clock
-edge may add one):
+Rising CLK edges counted from the wake request (EN and VDD_OK, the supply monitor's output: below); the first edge
+after it is edge 1, and a request that meets a clock edge may add one. The edges are parameters of
+rtl/stailgm_wake.sv (PWR_EDGE, FASTC_END, FAST_END, RELEASE_EDGE, READY_EDGE):
 
 .. list-table::
    :header-rows: 1
 
    * - when
      - SLEEP
+     - PWR
+     - FASTC
      - FAST
      - CLAMP
      - READY
-   * - EN low (asleep)
-     - high: header off
+   * - asleep (EN low, or VDD under 96% of VDD_LOGIC)
+     - high: headers off, the cell's nodes held (below)
+     - low
+     - low
      - low
      - high: OUTP, OUTN shorted
      - low
-   * - EN rises
-     - low: header on
-     - high: bias lines charged fast
+   * - the request rises
+     - low: trickle header on, holds let go
+     - low
+     - high: the bias block's fast copy on NCORE
+     - high: the cells' PBIAS and NBIAS slices
+     - high
+     - low
+   * - edge 4
+     - low
+     - high: main header on
+     - high
+     - high
+     - high
+     - low
+   * - edge 6
+     - low
+     - high
+     - low: NCORE on the bias core alone
+     - high
      - high
      - low
    * - edge 14 (release)
      - low
-     - high: the slices hold NBIAS through the mirrors' turn-on
+     - high
+     - low
+     - high
      - low: output free
      - low
    * - edge 15
      - low
+     - high
+     - low
+     - low: the lines on the drawn diodes
      - low
      - low
+   * - edge 16
      - low
-   * - edge 16, 40 ns after the release
+     - high
      - low
      - low
      - low
      - high
 
-The output is within 1% of its final value 282-294 ns after EN at the five corners (row wakeup, limit 500 ns; 41%
-margin at ss cold), so the stretch goal of 200 ns is missed; READY rises about 321 ns after EN. From READY on the
-output is within 0.61% FS of its on-state value at tt, 0.68% at ss cold, 0.57% at sf cold, 0.47% at ss hot and 0.69%
-at ff hot (project row ready_settled, limit 1%; 31% margin at ff hot; CI run). Before the split these were
-0.08-0.53%: each cell's NBIAS settles on its own drawn diode after FAST ends, with about 60 ns. FAST ends one edge
-after the release, so the NBIAS slices hold NBIAS while the mirrors turn on (with FAST ending at the release, 0.87%
-at ss cold; design notes, "The split and the column"). After a power-up from 0 V the output's error from READY on
-is 0.54% FS at ss cold and 0.69% at ff hot (project row powerup_output_error, limit 1%; CI run), with VDDA's
-decoupling capacitor holding the rail at 0.32 V asleep after the ramp (1.06% and 0.86 V without it: below).
+The specification's 16-cycle count holds: READY is registered on edge 16. The trickle header (pfet_01v8_hvt W=7
+L=0.15, its gate falling over about 7 ns through an RC) charges VDDA's 1 pF from EN; the main header (hvt W=100)
+turns on at edge 4 through 40 um of poly, by when VDDA is up. The bias block's fast copy is joined to NCORE from
+EN to edge 6, so NCORE settles on the bias core for nine edges while the cells' slices still hold PBIAS and NBIAS;
+the slices end on edge 15, one edge after the release. While the clamp is shut, two hvt diodes limit each mirror's
+gate line (its current is then capped at a multiple of its follower sink's), so the mirrors do not slew fully on
+behind the clamp. Figures per corner are the README's (CI run); the wake-up is 282-307 ns after EN (row wakeup,
+limit 500 ns), READY rises about 321 ns after EN, and from READY on the output is within 0.42-0.68% FS of its
+on-state value (row ready_settled), nominal parts. The stretch goal of 200 ns is missed: what sets the wake node
+by node at ss cold is tabled in the design notes (the wake per part).
 
-These are figures of the nominal part. Per part (``make ready-mismatch``, six samples at ss cold, a record of the
-shipped design's circuits, README) the wake-up reads 384-589 ns (three over 500) and READY's error 1.9-5.0% FS (all
-over 1%): not met (signoff/pending, wake_per_part); on the draw before 290-628 ns and 0.84-8.2%, before the split
-390-557 ns and 1.65-10.6%. The late wake-up comes from the bias block's fast copy of its core, which under
-mismatch holds NCORE off the core's own level until FAST ends; READY's error from the cells' own slices (design
-notes, the wake per part).
+Per part (row ready_mismatch, bench wakeup_phase3, six fixed-seed samples at ss cold, EN phase 3) the wake-up is
+within 500 ns in every sample but READY's error reads 0.45-2.75% FS, three of six over 1%: not met
+(signoff/pending, wake_per_part; three rounds of attempts in the design notes). A tile that samples on READY
+gets the product within 1% on the nominal part only; per part it must wait about 200 ns more (the slowest sample
+is within 1% 489 ns after EN).
 
-While the clamp is shut the output difference peaks at 21% of full scale at tt, 48% at ss cold, 11% at sf cold,
-33% at ss hot and 24% at ff hot (clamped_peak_pct of the wakeup bench, CI run; 71% at fs 1.62 V 0 C res high in
-the scratch run): the clamp's on-resistance against the column diodes. Both edge counts are parameters of
-rtl/stailgm_wake.sv (RELEASE_EDGE, READY_LAG), as is FAST's end after the release (FAST_LAG, 0 or 1; 1 shipped);
-READY is on the 16th edge, the most the specification's count allows.
+Every wake is like the first. Asleep (SLEEP high) every node of the switched rail is held, not left to leakage
+(xschem/stailgm_sleep.sch; doc/wake_scheme.rst): VDDA on a PMOS diode over an NMOS switch (it stops near one PMOS
+threshold, so the quad's and the replica's sources, which are not ports of the drawn Y side, drain under it through
+MT and MPN), the six tails, PBIAS and IBF to VSS, the mirror gates to VDDA through NMOS and PMOS passes, NX and QF
+of the NBIAS slices to VSS, VCAS to VDD, and in the bias block P2D, P2DF, N2D and N2DF. The output stage's n-wells
+(the mirrors' four devices and the cascode bias diode) sit on VDD, so an output at the bus's level never forward
+biases them whatever VDDA does. A wake after a sleep of 200 ns, 1 us or 5 us, or after EN drops 290 ns into a wake
+for 200 ns, reads as a first wake (row rewake_ready, README); after a 60 ns sleep at ss cold READY's error is
+1.04% FS, a miss (signoff/pending: one node is not back yet in 60 ns at that corner). Before this revision a second
+wake read 33.8-40.0% FS at ss cold.
 
-READY is a count of CLK edges, so it assumes the clock: the stated maximum is the specification's 50 MHz, where
-the row ready_settled runs. Above it (``make ready-max-clock``, the wakeup bench with a shorter period, same
-circuits, nominal): READY's error at ss cold 1.25% FS at 55.6 MHz (READY 290 ns after EN) and 2.28% at 62.5 MHz
-(256 ns), against 0.53% at 50 MHz; at sf cold 0.65% and 1.47%, against 0.28%. So 50 MHz is the maximum with
-little to spare at ss cold.
+READY is a count of CLK edges, so it assumes the clock: the stated maximum is the specification's 50 MHz. Faster
+clocks (``make ready-max-clock``) were recorded before this revision (1.25% FS at 55.6 MHz at ss cold) and not run
+again. With the clock stopped 1 us mid-wake (tt, the design review's R116 case, a scratch run on the new headers)
+FAST stays on and VDD draws 787.5 uA through the stall, READY stays low, and the wake completes when the clock
+returns (READY's error 0.59%). READY does not fall in a supply dip shorter than the monitor's response; a VDD under
+97% of VDD_LOGIC while awake restarts the wake (below).
 
-READY does not fall in a supply dip: in the design review's run (VDD at 1.45 V for 1 us while awake, tt) READY
-stayed high throughout, the output was 13% low with spikes at the edges and back within 1% 103 ns after the dip; a
-tile must not trust READY across a supply event (no brown-out detect is built).
+Supply current over a wake
+--------------------------
 
-Asleep, NBIAS and VCAS are pulled to VSS and PBIAS to VDD; VDDA floats at a level set by header leakage, on its
-10 pF decoupling capacitor. Over a supply ramp with EN low PBIAS rises with VDD and couples onto VDDA through the
-gates of MT, MPN and MPD (about 3 pF): the capacitor holds VDDA at 0.32 V asleep after the ramp at ss cold, 0.86 V
-without it. Rows rail_junctions_asleep and rail_junctions_switching (benches/junctions.sp) hold the largest p+
-forward bias over its well, in the VDDA wells and in the source-tied wells of the quad (QS) and of its replicas
-(QSR, QSRF): 0 mV asleep, 213 mV (ss cold) and 76.9 mV (ff hot) over a wake and a return to sleep, against 300 mV
-(6.6 mV at ss cold before VDDA's decoupling capacitor; 12.7 mV at ff hot before the cascode line's fade). The
-213 mV is IB, the PBIAS diode's drain, 1.4 ns into the wake: MPI joins IB to PBIAS, still near VDD from sleep,
-while the header is still charging the capacitor (VDDA 0.42 V; design notes). Cells on
-a column must sleep together: an asleep macro beside awake ones on the column's lines carries current through its
-clamp and lifts its gated rail (the design review's R87 run); this revision does not change that.
+The largest 1 ns mean of VDD's current from EN (rows inrush_peak, limit 2 mA, and column_inrush_peak, limit 10 mA,
+the project's rows; the README has every corner): the trickle header at EN and the cells' slices while FAST is on
+set it. The wake draws its charge from EN to READY (wake_charge_pc) and a mean current while FAST is on
+(fast_current_ua), both printed by the wakeup bench in its run log and listed in the README. Before this revision
+the macro drew an 11.1 mA peak and the column 72.7 mA, 1.3 ns after EN (design review R97).
+
+Supply order and the logic supply
+---------------------------------
+
+- VDD_LOGIC first, then VDD, or both together; EN low until VDD_LOGIC is valid (it resets the sequencer).
+- VDD up with VDD_LOGIC at 0 V: both headers and the bias block's six wake lines are held asleep by VDD-powered kit
+  gates with a "logic absent" input (an inverter on VDD whose input is VDD_LOGIC); VDD then draws 0.2 nA at tt and
+  2.4 nA at ff hot, no junction forward (row logic_off_current, limit 1000 nA; logic_off_junctions, limit 300 mV).
+  It was 101.6 uA (design review R98).
+- Awake, VDD_LOGIC - VDD must stay under about 30 mV: the supply monitor (xschem/stailgm_monitor.sch, on only
+  while EN is high, 10.4 uA at tt awake, 0.17 nA asleep) holds the sequencer in reset and SLEEP high while VDD is
+  under 97% of VDD_LOGIC (its pair's 3 sigma offset is about 0.8% of that). So with EN high over a VDD ramp READY
+  stays low until the output is valid: row supply_ramp_ready (0 to VDD over 10 us with VDD_LOGIC and EN up), the
+  output within 1% from READY on.
+- The minimum EN pulse: any EN pulse longer than the gates' delay (about 1 ns) turns the trickle header on; the main
+  header needs EN high through edge 4 (60-80 ns). A 5 ns EN glitch asleep at tt (design review R117, scratch run)
+  leaves READY low, and VDD's current back under 10 nA within 20 us (181 nA at 1 us, 63 nA at 3 us).
+- Asleep, the X drivers still see the averaging string: 9.24 uA into XP and out of XN at X = +200 mV, ff 1.98 V
+  85 C (design review R118); every other pin under 0.02 nA.
 
 Offset, feedthrough, supply and noise
 -------------------------------------
@@ -605,6 +658,22 @@ none built:
      - -30 / +20%
      - 0.5%
 
+
+The column's wake and sleep after this revision (figures per corner in the README's column table, CI run):
+
+- Off cells (ON_i low; row column_off_cell, tt and ff hot): an off cell is in the asleep state while the column is
+  awake; its output cascodes' gate is held at VDD and their wells sit on VDD, so it takes 0.0012 nA (tt) and
+  0.0037 nA (ff hot) from each bus (limit 1 nA), the buses reading the sum of the on cells' taps within 2e-5%; the
+  off cell draws about 1.1 nA from VDD at ff hot (row column_off_cell_vdd, limit 250/8 nA; a bench-only meter on
+  cell 8's VDD). Before this revision one asleep cell on an awake column joined the buses through its shut clamp
+  (-62% of the column's full scale, design review R114).
+- A second wake after 1 us asleep (rows column_rewake_wakeup, column_rewake_ready, ss cold and ff hot): as a first
+  wake (the column's bus was 32.6% off at its second READY before, 39.6% at ss cold in this revision's first run).
+- The wake record ends 1000 ns after EN, twice the wake-up limit, so a miss is measured.
+- The column's inrush (row column_inrush_peak): eight trickle headers with soft gates and the mirrors' gate-line
+  limiters while the clamp is shut; before, 72.7 mA 1.3 ns after EN.
+- Per part (rows column_wakeup_mismatch, column_ready_mismatch, 3 samples at ss cold): 483.7-526.5 ns and 2.50-5.11%
+  FS, not met (signoff/pending, wake_per_part).
 
 Plots
 -----

@@ -918,15 +918,18 @@ cell (later work, recorded so). "Scheme" is doc/wake_scheme.rst.
        IBF, mirror gates, NX, QF; P2D, P2DF in the bias block); the output stage's wells on VDD (scheme, "After
        the review")
      - rows rewake_wakeup, rewake_ready (sleeps of 60 ns, 200 ns, 1 us, 5 us and an EN drop mid-wake, five
-       corners), column_rewake_wakeup, column_rewake_ready (ss cold, ff hot); before the fix the column's second
-       wake read 39.57% FS at READY at ss cold (run of 0b40d63's circuits, column_rewake)
+       corners), column_rewake_wakeup, column_rewake_ready (ss cold, ff hot): met but the 60 ns sleep at ss cold,
+       1.04% FS (pending, rewake_ready); before the fix the column's second wake read 39.57% FS at READY at ss cold
+       (run of 0b40d63's circuits, column_rewake); planted fault mirror_hold_vss on rewake_short_ready (31.6% FS in
+       a copy; pending until its row is met)
    * - R94, R95
      - the wake per part at ss cold: 4 of 6 samples over 500 ns, all 6 over 1% at READY (4.2%); the column 4.7-8.7%
      - S
      - slices that bring the lines to level and let the drawn diodes set the last millivolt; the bias block's
        fast copy released from NCORE before the cells' FAST ends; the edges set from runs with samples
-     - rows wakeup_mismatch, ready_mismatch (6 samples at ss cold), column_wakeup_mismatch (3 samples at ss
-       cold); sf cold and ff hot (4 samples) in CI or `make ready-mismatch`
+     - rows wakeup_mismatch (met: 294.5-489.4 ns), ready_mismatch (0.45-2.75%, pending), column_wakeup_mismatch
+       and column_ready_mismatch (3 samples at ss cold: 483.7-526.5 ns, 2.50-5.11%, pending); three rounds of
+       attempts in the design notes; sf cold and ff hot (4 samples, `make ready-mismatch`) not run on this design
    * - R96
      - the 200 ns stretch: what sets the wake, node by node
      - M
@@ -936,13 +939,14 @@ cell (later work, recorded so). "Scheme" is doc/wake_scheme.rst.
      - inrush: 72.7 mA peak for the column, 11.1 mA for the macro
      - S
      - a trickle header from EN and the main header from PWR; VDDA's capacitor resized
-     - rows inrush_peak (2 mA), column_inrush_peak (10 mA), five corners; datasheet: peak, charge, current while
-       FAST
+     - rows inrush_peak (2 mA), column_inrush_peak (10 mA), five corners (README); the column's mirrors slewing
+       fully on behind the clamp were the second peak: gate-line limiters while the clamp is shut; datasheet:
+       peak, charge, current while FAST
    * - R98
      - VDD up, VDD_LOGIC at 0 V: the header on, 101.6 uA
      - M
      - both headers and the bias block's wake lines forced asleep by a VDD-powered "logic absent" gate
-     - row logic_off_current (tt, ff hot), its junction row
+     - rows logic_off_current (0.2 nA at tt, 2.4 nA at ff hot against 1000) and logic_off_junctions
    * - R100
      - column_dot cannot fail on gain (its normalisation included the offset)
      - S
@@ -966,19 +970,21 @@ cell (later work, recorded so). "Scheme" is doc/wake_scheme.rst.
      - S
      - PBIAS's pull-ups from VDD removed (IB was dragged over VDDA through MPI at the wake's start); the row at
        every corner
-     - rows rail_junctions_switching, rail_junctions_asleep at the macro's five corners
+     - rows rail_junctions_switching, rail_junctions_asleep at the macro's five corners; SUG's kick at a sleep
+       through CSU (317 mV under VSS at ss cold once SLEEP_B came from a VDD-level gate) taken through 20 kOhm
    * - R114
      - one asleep cell on an awake column joins the two buses through its shut clamp (-62% of the column's full
        scale)
      - S
      - a static ON_i a cell; an off cell is asleep (header off, held) with its output cascodes' gate at VDD and
        their wells on VDD, so it leaves the buses alone
-     - row column_off_cell (tt, ff hot)
+     - rows column_off_cell (0.0012 nA at tt, 0.0037 nA at ff hot against 1 nA), column_off_cell_vdd
    * - R115
      - EN high while VDD ramps: READY high, the output -100% FS until 9.2 us
      - M
      - VDD_OK into the sequencer from a supply monitor: the count restarts while VDD is low
-     - the supply-ramp bench
+     - row supply_ramp_ready (tt, ss cold): the monitor at 97% of VDD_LOGIC (at 91% READY read 99.8% off at ss
+       cold, at 96% 1.03%)
    * - R116
      - the clock stopped mid-wake: FAST stays on, 780.7 uA
      - M
