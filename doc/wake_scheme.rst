@@ -212,3 +212,19 @@ Built: the asleep state
 - VDDA's holder is a PMOS diode (W=168 L=1) over MVSW, so VDDA's asleep level tracks MT's threshold and QS, QSR
   stay under VDDA at every corner; the mirror gate passes have PMOS halves on SLEEP_B.
 - The bias block: N2D, N2DF held (MN2H, MN2FH); SUG's hold widened (MSDW); SUGF clamped on NCF (MSCF).
+
+Built: the headers, the supply and the edges
+--------------------------------------------
+
+- The edges: PWR at 4 (not 8: VDDA's capacitor is 1 pF, charged by the trickle within about 20 ns at ss cold),
+  FASTC's end at 6, FAST from EN to 15, the release at 14, READY at 16. Earlier ends of FAST left NBIAS short of
+  its level (design notes, the three rounds of the wake per part).
+- The trickle header hvt W=7 L=0.15 with its gate falling over about 7 ns (an RC), the main header hvt W=100 from
+  PWR through 40 um of poly; both gates from VDD-level kit gates that hold them off while VDD_LOGIC is absent. The
+  bias block's six wake lines go through the same kind of gate.
+- While the clamp is shut, hvt diodes (W=3.5 L=0.75) on each mirror gate line cap the mirrors' current, which had
+  slewed fully on behind the clamp and set the column's second inrush peak.
+- The supply monitor compares VDD / 2 with 0.485 VDD_LOGIC while EN is high (97%): at 96% READY read 1.03% FS off
+  after a 10 us ramp at ss cold.
+- ON gates the column's lines in each cell (kit gates on VDD_LOGIC); no output switch.
+- Open (signoff/pending): the wake per part, the 60 ns re-wake at ss cold.
