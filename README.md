@@ -13,25 +13,30 @@ PMOS-degenerated beta multiplier with start-up, a MIM filter and a fast copy, an
 cell, with two fast outputs IBF and IBY a cell while FAST); the cell (header, a local bias that makes PBIAS and
 NBIAS from its own IB with slices of its own leg while FAST, the drawn Y side and core, low-voltage cascode PMOS
 output mirrors with level-shifted inputs, their cascode bias and an output clamp); and a SystemVerilog wake
-sequencer. The macro is the bias block, the sequencer and one cell; spice/stailgm_column.spice puts eight cells on
-one bias block and one sequencer. Supply 1.62 to 1.98 V, 0 to 85 C; X and Y are each +-200 mV differential about
+sequencer with a supply monitor. Every wake starts from one asleep state (each node of the switched rail held while
+asleep, doc/wake_scheme.rst), the header limits its turn-on current (a trickle header from EN, the main one from
+edge 4), and with VDD_LOGIC absent the headers and the bias block stay asleep. The macro is the bias block, the
+sequencer and one cell; spice/stailgm_column.spice puts eight cells on one bias block and one sequencer, each cell
+with a static ON input (an off cell sleeps while the column wakes and leaves the buses alone). Supply 1.62 to 1.98 V, 0 to 85 C; X and Y are each +-200 mV differential about
 1.03 V and 0.34 V; the output is the difference of two currents into the summing column's NMOS diodes.
 
 ```
  VDD ── bias block (on VDD): cascoded beta multiplier, start-up,      VDD_LOGIC ─ wake sequencer
         MIM filter on NCORE, fast copy joined to NCORE while FAST       CLK, EN ─► OR-type clock gate,
         ─► IB_1..8 (one a cell), IBF_1..8 and IBY_1..8 (while FAST)               2-flop sync, 4-bit counter,
-                │ currents, not gate lines                                        release 14, FAST off 15, READY 16
- VDD ─[header, pfet_01v8_hvt]─ VDDA (one a cell)                                          │ SLEEP FAST CLAMP READY
+                │ currents, not gate lines                PWR 4, FASTC off 6, release 14, FAST off 15, READY 16
+ VDD ─[trickle hdr from EN, main hdr from PWR]─ VDDA (one a cell)       │ SLEEP PWR FASTC FAST CLAMP READY
+  asleep: VDDA on a PMOS diode, tails, PBIAS, IBF, NX, QF to VSS, mirror gates to VDDA, VCAS to VDD;
+  supply monitor: VDD against VDD_LOGIC while EN (97%) ─► VDD_OK; VDD-level gates hold all asleep without VDD_LOGIC
   local bias: IB ─► MPD ─► PBIAS; PBIAS slices on IBF, NBIAS slices on IBY (their own line PY), while FAST
   Y side (drawn): YP,YN ─► quad, 3 lvt halves a side (W=20 L=4), tail MT (12 fingers, L=3) from PBIAS
      replica: MPN (4 fingers beside MT's) ─► 2 replica halves on YP, YN ─► MND ─► NBIAS
              │ into cell B's 3 tails  │ into cell A's 3 tails   (six sinks, 28 fingers each against MND's 29)
   XP ─ R ─ X1 ─ R ─ X2 ─ R ─ XN   ELTP cell A (drawn): pairs (XP,X1) (X1,X2) (X2,XN); cell B the same
                      │ DP, DN: drains cross-coupled, DP - DN = B - A
-  2 x LV cascode PMOS mirror, input level-shifted by an NMOS follower (local loop, 1.21 pF MIM, loop ports open
-  in stailgm_cell, joined in stailgm_cell_closed); cascode bias from a replica leg, its line held near VSS by a
-  fading pull-down while NBIAS comes up
+  2 x LV cascode PMOS mirror (wells on VDD), input level-shifted by an NMOS follower (local loop, 1.21 pF MIM, loop
+  ports open in stailgm_cell, joined in stailgm_cell_closed; gate lines limited while the clamp is shut); cascode
+  bias from a replica leg, its line held near VSS by a fading pull-down while NBIAS comes up
         OUTP ◄──┘        └──► OUTN        (clamp OUTP-OUTN until release)
 ```
 
