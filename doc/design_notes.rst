@@ -2147,3 +2147,20 @@ Found on the way (scratch copies of 7305ac6, before any change here):
 - rail_junctions_asleep at ss hot reads 94.13 mV (NX 94.1 mV over QF 60 ns into a sleep), not 100.24: met, with 6%
   margin. A hold on NX stronger than QF's fixes it for good: MNXH W=2 (from 0.42) in a scratch copy puts NX 1.5 mV
   under QF at 60 ns (asleep figure 2.83 mV, now PBIAS's), switching figure unchanged (247.2 mV, SUG).
+
+CI run time and DC operating points after the wake revision
+-----------------------------------------------------------
+
+The revision adds the re-wake bench (five corners, an 11 us record), the junction bench at five corners with 6 us
+records, the wake with mismatch (six samples at ss cold, one EN phase), the logic-off and supply-ramp benches, the
+column's re-wake, off-cell and mismatch runs and two planted faults. Clean-clone runs of `.ci/run` on 8 cores:
+39.2 minutes for e9f6b32 (with three other workers' simulations on the machine), 28.5 minutes for bba1361 (the
+machine otherwise idle but for two scratch runs).
+
+Two operating-point failures met on the way, both the same mechanism: in HSPICE mode (each DC point solved from
+scratch) Newton missed, and dynamic gmin stepping converged to a state with every event flop of the sequencer
+reset (READY low, FAST on), which the benches refuse. First the supply monitor's nodes (a DC run of the plane at fs
+cold with mismatch, 3 of 10 samples), then the asleep state's nodes that float awake (VDDA's holder diode's drain
+VDH and the mirror gate limiters' switch nodes: one feedthrough sample of 30 at tt). Fix: nodesets at their awake
+levels (seq/done_nodeset.py for the monitor, benches/mirror_nodeset.spice and column_mirror_nodeset.spice for the
+cell); in a copy of the failing sample's deck each set let Newton converge without stepping.
