@@ -386,16 +386,16 @@ turns on at edge 4 through 40 um of poly, by when VDDA is up. The bias block's f
 EN to edge 6, so NCORE settles on the bias core for nine edges while the cells' slices still hold PBIAS and NBIAS;
 the slices end on edge 15, one edge after the release. While the clamp is shut, two hvt diodes limit each mirror's
 gate line (its current is then capped at a multiple of its follower sink's), so the mirrors do not slew fully on
-behind the clamp. Figures per corner are the README's (CI run); the wake-up is 282-307 ns after EN (row wakeup,
-limit 500 ns), READY rises about 321 ns after EN, and from READY on the output is within 0.42-0.68% FS of its
+behind the clamp. Figures per corner are the README's (CI run of 3377de8); the wake-up is 290-320 ns after EN (row wakeup,
+limit 500 ns), READY rises about 321 ns after EN, and from READY on the output is within 0.38-0.68% FS of its
 on-state value (row ready_settled), nominal parts. The stretch goal of 200 ns is missed: what sets the wake node
 by node at ss cold is tabled in the design notes (the wake per part).
 
-Per part (row ready_mismatch, bench wakeup_phase3, six fixed-seed samples at ss cold, EN phase 3) the wake-up is
-within 500 ns in every sample but READY's error reads 0.45-2.75% FS, three of six over 1%: not met
-(signoff/pending, wake_per_part; three rounds of attempts in the design notes). A tile that samples on READY
+Per part (rows wakeup_mismatch and ready_mismatch, bench wakeup_phase3, six fixed-seed samples at ss cold, EN phase
+3) the wake-up reads 306-513 ns (one of six over 500) and READY's error 0.97-3.12% FS, five of six over 1%: not
+met (signoff/pending, wake_per_part; three rounds of attempts in the design notes). A tile that samples on READY
 gets the product within 1% on the nominal part only; per part it must wait about 200 ns more (the slowest sample
-is within 1% 489 ns after EN).
+is within 1% 513 ns after EN).
 
 Every wake is like the first. Asleep (SLEEP high) every node of the switched rail is held, not left to leakage
 (xschem/stailgm_sleep.sch; doc/wake_scheme.rst): VDDA on a PMOS diode over an NMOS switch (it stops near one PMOS
@@ -429,8 +429,8 @@ Supply order and the logic supply
 
 - VDD_LOGIC first, then VDD, or both together; EN low until VDD_LOGIC is valid (it resets the sequencer).
 - VDD up with VDD_LOGIC at 0 V: both headers and the bias block's six wake lines are held asleep by VDD-powered kit
-  gates with a "logic absent" input (an inverter on VDD whose input is VDD_LOGIC); VDD then draws 0.2 nA at tt and
-  2.4 nA at ff hot, no junction forward (row logic_off_current, limit 1000 nA; logic_off_junctions, limit 300 mV).
+  gates with a "logic absent" input (an inverter on VDD whose input is VDD_LOGIC); VDD then draws 0.42 nA at tt and
+  8.7 nA at ff hot (CI run), no junction forward (row logic_off_current, limit 1000 nA; logic_off_junctions, limit 300 mV).
   It was 101.6 uA (design review R98).
 - Awake, VDD_LOGIC - VDD must stay under about 30 mV: the supply monitor (xschem/stailgm_monitor.sch, on only
   while EN is high, 10.4 uA at tt awake, 0.17 nA asleep) holds the sequencer in reset and SLEEP high while VDD is
@@ -606,8 +606,9 @@ schematic):
 - Headroom at the buses' level (row column_headroom, cells 1 and 8's mirrors, cascodes, cascode bias and
   followers over that ramp): 113.6 / 82.7 / 81.2 / 107.7 / 113.3 mV (at least 50), the cascode bias MCB the worst
   device; the output devices 115 mV at tt.
-- Power-down, the whole column asleep with CLK running (row column_powerdown, ff hot): 14.4 nA (limit 250; the
-  clean-clone CI run, README).
+- Power-down, the whole column asleep with CLK running (row column_powerdown, ff hot): 33.5 nA (limit 250; the
+  clean-clone CI run of 3377de8, README; 14.4 nA before the asleep holds, the VDD wells, the monitor and the wake
+  gates).
 - Start-up (row column_startup, every cell's tail after 10 us and 1 ms supply ramps and after a wake, on the reduced
   deck): 0.999-1.000.
 - Stability (row column_stability, cells 1 and 8's four mirror loops): 73.2 / 74.4 / 74.3 / 75.2 / 72.2 deg.
@@ -664,7 +665,7 @@ The column's wake and sleep after this revision (figures per corner in the READM
 - Off cells (ON_i low; row column_off_cell, tt and ff hot): an off cell is in the asleep state while the column is
   awake; its output cascodes' gate is held at VDD and their wells sit on VDD, so it takes 0.0012 nA (tt) and
   0.0037 nA (ff hot) from each bus (limit 1 nA), the buses reading the sum of the on cells' taps within 2e-5%; the
-  off cell draws about 1.1 nA from VDD at ff hot (row column_off_cell_vdd, limit 250/8 nA; a bench-only meter on
+  off cell draws 1.30 nA from VDD at ff hot (0.20 nA at tt) (row column_off_cell_vdd, limit 250/8 nA; a bench-only meter on
   cell 8's VDD). Before this revision one asleep cell on an awake column joined the buses through its shut clamp
   (-62% of the column's full scale, design review R114).
 - A second wake after 1 us asleep (rows column_rewake_wakeup, column_rewake_ready, ss cold and ff hot): as a first
@@ -672,7 +673,7 @@ The column's wake and sleep after this revision (figures per corner in the READM
 - The wake record ends 1000 ns after EN, twice the wake-up limit, so a miss is measured.
 - The column's inrush (row column_inrush_peak): eight trickle headers with soft gates and the mirrors' gate-line
   limiters while the clamp is shut; before, 72.7 mA 1.3 ns after EN.
-- Per part (rows column_wakeup_mismatch, column_ready_mismatch, 3 samples at ss cold): 483.7-526.5 ns and 2.50-5.11%
+- Per part (rows column_wakeup_mismatch, column_ready_mismatch, 3 samples at ss cold): 472-554 ns and 3.20-5.83%
   FS, not met (signoff/pending, wake_per_part).
 
 Plots

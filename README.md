@@ -28,7 +28,7 @@ with a static ON input (an off cell sleeps while the column wakes and leaves the
  VDD ─[trickle hdr from EN, main hdr from PWR]─ VDDA (one a cell)       │ SLEEP PWR FASTC FAST CLAMP READY
   asleep: VDDA on a PMOS diode, tails, PBIAS, IBF, NX, QF to VSS, mirror gates to VDDA, VCAS to VDD;
   supply monitor: VDD against VDD_LOGIC while EN (97%) ─► VDD_OK; VDD-level gates hold all asleep without VDD_LOGIC
-  local bias: IB ─► MPD ─► PBIAS; PBIAS slices on IBF, NBIAS slices on IBY (their own line PY), while FAST
+  local bias: IB ─► MPD ─► PBIAS; PBIAS slices on IBF, NBIAS slices on IBY (their own line PY), while FAST (from EN)
   Y side (drawn): YP,YN ─► quad, 3 lvt halves a side (W=20 L=4), tail MT (12 fingers, L=3) from PBIAS
      replica: MPN (4 fingers beside MT's) ─► 2 replica halves on YP, YN ─► MND ─► NBIAS
              │ into cell B's 3 tails  │ into cell A's 3 tails   (six sinks, 28 fingers each against MND's 29)
@@ -42,38 +42,40 @@ with a static ON input (an off cell sleeps while the column wakes and leaves the
 
 ## Results
 
-From the clean-clone run of `.ci/run` (an empty HOME, ../shared beside it, CI=true, 8 cores) on commit COMMIT,
-TIMES. Verdicts: VERDICTS. The figures are from each configuration's build/signoff/NAME/spec/values.csv; every
+From the clean-clone run of `.ci/run` (an empty HOME, ../shared beside it, CI=true, 8 cores) on commit 3377de8,
+23:58 (21 December) to 00:28 UTC. Verdicts: stailgm_core, stailgm_fs, stailgm_res and stailgm_steer SIGNOFF PASS; stailgm and stailgm_column SIGNOFF OPEN (all that failed is on the pending list, below); CI exited 0. The figures are from each configuration's build/signoff/NAME/spec/values.csv; every
 analog block but the drawn ELTP core and Y side is a transistor schematic with junction areas and estimated wire
 loads ("schematic" in signoff's words), the sequencer's and the wake gates' kit cells extracted from the kit layout.
 
-CI time: CITIME, against the aim of 30 minutes (26.0 minutes for 6267b64): this revision adds the re-wake rows at
+CI time: 29.5 minutes (1771 s; 28.5 minutes for bba1361, whose circuits are the same), against the aim of 30 minutes (26.0 minutes for 6267b64): this revision adds the re-wake rows at
 five corners, the junction rows at five corners with 6 us records, the wake with mismatch (six samples at ss cold),
 the logic-off and supply-ramp benches, the column's re-wake, off-cell and mismatch runs, and two planted faults.
-The aim is missed; the next revision's share of CI is to be cut (design notes, CI run time).
+It is within the aim, with little to spare (design notes, CI run time after the wake revision).
 
 Corners: tt 1.8 V 27 C; ss, sf, fs 1.62 V 0 C (cold, res high); ss 1.62 V 85 C (res high); ff, fs 1.98 V 85 C (res
 low); ss_hot_rl and sf_cold_rl 1.62 V with res/cap low (configuration stailgm_res). Margin is at the worst corner,
 against the limit: (limit - worst) / |limit|, or the inverse for a lower bound. "s" marks a stretch row (printed,
 gates nothing). Ranges in brackets are over the mismatch samples; "3 sigma a/b" is the samples' mean less and plus
-three sigma, each judged against the limit. Rows in signoff/pending are marked "(pending)" below the table.
+three sigma, each judged against the limit. The rows that miss are on signoff/pending ("Open", below):
+wakeup_mismatch, ready_mismatch, rewake_ready and rewake_short_ready (the 60 ns sleep at ss cold),
+column_wakeup_mismatch and column_ready_mismatch.
 
 The macro (signoff/stailgm.toml, stailgm_fs.toml, stailgm_res.toml):
 
 | row | limit | tt | ss_cold | sf_cold | ss_hot | ff_hot | fs_cold | fs_hot | ss_hot_rl | sf_cold_rl | margin |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | linearity | <= 1 | 0.5508 | 0.5414 | 0.5087 | 0.5176 | 0.3903 | 0.5838 | 0.3401 | 0.3792 | 0.5347 | 42% |
-| bandwidth | >= 20 | 45.74 | 37.9 | 37.27 | 35.69 | 53.53 | 37.44 | 53.3 | 51.5 | 53.08 | 78% |
+| bandwidth | >= 20 | 45.74 | 37.91 | 37.27 | 35.69 | 53.53 | 37.44 | 53.3 | 51.5 | 53.08 | 78% |
 | wakeup | <= 500 | 291.4 | 301.1 | 319.9 | 319.9 | 290.2 |  |  |  |  | 36% |
 | s wakeup_stretch | <= 200 | 291.4 | 301.1 | 319.9 | 319.9 | 290.2 |  |  |  |  | -60% |
 | powerdown_current | <= 250 |  |  |  |  | 15.24 |  |  |  |  | 94% |
 | active_current | <= 400 | 290.9 |  |  |  |  |  |  |  |  | 27% |
 | thd | <= -40 | -52.85 |  |  |  |  |  |  |  |  | 32% |
 | s thd_stretch | <= -50 | -52.85 |  |  |  |  |  |  |  |  | 6% |
-| model_agreement | -3..3 | -0.01354 | -0.01145 | 0.3197 | 0.2406 | 0.4388 |  |  |  |  |  |
+| model_agreement | -3..3 | -0.01354 | -0.01137 | 0.3197 | 0.2406 | 0.4389 |  |  |  |  |  |
 | model_multiply | <= 3 | 0.4356 | 0.4298 | 0.5084 | 0.4529 | 0.3444 |  |  |  |  | 83% |
 | multiply_typical | <= 2 | 0.4264 |  |  |  |  |  |  |  |  | 79% |
-| multiply_corners | <= 3 | 0.4264 | 0.5114 | 0.5412 | 0.4732 | 0.3256 | 0.5418 | 0.2913 | 0.4362 | 0.384 | 82% |
+| multiply_corners | <= 3 | 0.4264 | 0.5113 | 0.5412 | 0.4732 | 0.3259 | 0.5418 | 0.2913 | 0.4362 | 0.384 | 82% |
 | startup | 0.95..1.05 | [1-1] | [1-1] | [1-1] | 1 | [1-1] |  |  |  |  |  |
 | startup_injector | <= 1 | [2.54e-06-2.54e-06] | [1.86e-07-1.86e-07] | [9.01e-07-9.01e-07] | [4.3e-05-4.3e-05] | [0.000106-0.000106] |  |  |  |  | 100% |
 | stability | >= 60 | 72.82 | 74.02 | 73.89 | 74.77 | 71.8 |  |  |  |  | 20% |
@@ -82,29 +84,29 @@ The macro (signoff/stailgm.toml, stailgm_fs.toml, stailgm_res.toml):
 | sequencer_route | <= 0 | 0 |  |  |  |  |  |  |  |  |  |
 | sequencer_slack_slow | >= 0 | 0.651 |  |  |  |  |  |  |  |  |  |
 | sequencer_slack_fast | >= 0 | 0.133 |  |  |  |  |  |  |  |  |  |
-| headroom | >= 50 | 113.4 | 76.85 | 75.26 | 102.3 | 112.4 | 115.2 | 71.23 | 73.22 | 54.19 | 8% |
+| headroom | >= 50 | 113.4 | 76.85 | 75.26 | 102.3 | 112.4 | 115.3 | 71.23 | 73.22 | 54.19 | 8% |
 | s linearity_margin | <= 0.7 | 0.5508 | 0.5414 | 0.5087 | 0.5176 | 0.3903 | 0.5838 | 0.3401 | 0.3792 | 0.5347 | 17% |
-| s y_law | <= 2 | 0.3096 | 0.1847 | 0.4477 | 0.5634 | 0.3692 | 0.1336 | 0.3588 | 0.6351 | 0.3091 | 68% |
-| plane_corners | <= 3 | 0.8277 | 0.6267 | 0.592 | 1.018 | 0.7037 | 0.6185 | 0.6507 | 0.9156 | 0.8267 | 66% |
-| s plane_margin | <= 1 | 0.8277 | 0.6267 | 0.592 | 1.018 | 0.7037 | 0.6185 | 0.6507 | 0.9156 | 0.8267 | -2% |
+| s y_law | <= 2 | 0.3096 | 0.1848 | 0.4477 | 0.5634 | 0.3692 | 0.1336 | 0.3588 | 0.6351 | 0.3091 | 68% |
+| plane_corners | <= 3 | 0.8277 | 0.6267 | 0.592 | 1.018 | 0.7036 | 0.6185 | 0.6507 | 0.9156 | 0.8267 | 66% |
+| s plane_margin | <= 1 | 0.8277 | 0.6267 | 0.592 | 1.018 | 0.7036 | 0.6185 | 0.6507 | 0.9156 | 0.8267 | -2% |
 | steer_law_corners | <= 1 | 0.2937 | 0.1087 | 0.1366 | 0.4938 | 0.3041 | 0.07743 | 0.2981 | 0.5209 | 0.3128 | 48% |
 | s ratio | 1..1.1 | 1.056 | 1.06 | 1.054 | 1.054 | 1.052 | 1.061 | 1.058 | 1.057 | 1.055 |  |
 | s ratio_full_scale | 1..1.1 | 1.055 | 1.059 | 1.052 | 1.054 | 1.052 | 1.061 | 1.059 | 1.058 | 1.054 |  |
-| ready_settled | <= 1 | 0.6749 | 0.376 | 0.5763 | 0.4314 | 0.6767 |  |  |  |  | 32% |
+| ready_settled | <= 1 | 0.6748 | 0.3761 | 0.5764 | 0.4314 | 0.6766 |  |  |  |  | 32% |
 | wakeup_mismatch | <= 500 |  | [306-513] |  |  |  |  |  |  |  | -3% |
-| ready_mismatch | <= 1 |  | [0.975-3.12] |  |  |  |  |  |  |  | -212% |
+| ready_mismatch | <= 1 |  | [0.974-3.12] |  |  |  |  |  |  |  | -212% |
 | inrush_peak | <= 2 | 0.9723 | 0.7943 | 0.7398 | 0.8952 | 1.304 |  |  |  |  | 35% |
 | rail_junctions_asleep | <= 100 | 28.88 | 86.24 | 26.83 | 96.07 | 15.36 |  |  |  |  | 4% |
-| rail_junctions_switching | <= 300 | 228.5 | 201.4 | 242.3 | 217.5 | 214.1 |  |  |  |  | 19% |
-| powerdown_settled | <= 2.5 |  | 0.00363 |  |  | 0.004549 |  |  |  |  | 100% |
+| rail_junctions_switching | <= 300 | 228.5 | 201.4 | 242.3 | 221.4 | 214.1 |  |  |  |  | 19% |
+| powerdown_settled | <= 2.5 |  | 0.003627 |  |  | 0.004549 |  |  |  |  | 100% |
 | powerdown_pins | <= 1 |  | 0.003533 |  |  | 0.0253 |  |  |  |  | 97% |
 | logic_off_current | <= 1000 | 0.417 |  |  |  | 8.72 |  |  |  |  | 99% |
-| logic_off_junctions | <= 300 | 2.761e-09 |  |  |  | 5.098e-09 |  |  |  |  | 100% |
-| supply_ramp_ready | <= 1 | 0.6331 | 0.4505 |  |  |  |  |  |  |  | 37% |
+| logic_off_junctions | <= 300 | 2.759e-09 |  |  |  | 5.106e-09 |  |  |  |  | 100% |
+| supply_ramp_ready | <= 1 | 0.6331 | 0.4506 |  |  |  |  |  |  |  | 37% |
 | startup_injector_on | <= 1 | 2.538e-06 | 1.857e-07 | 9.011e-07 | 4.3e-05 | 0.0001064 |  |  |  |  | 100% |
 | linearity_mismatch | <= 1 | [0.463-0.786] |  |  |  |  |  |  |  |  | 21% |
 | powerup_iref_ratio | 0.95..1.05 |  | 1 |  |  | 1 |  |  |  |  |  |
-| powerup_output_error | <= 1 |  | 0.3574 |  |  | 0.6711 |  |  |  |  | 33% |
+| powerup_output_error | <= 1 |  | 0.3576 |  |  | 0.6709 |  |  |  |  | 33% |
 | powerup_junctions_asleep | <= 100 |  | 0.05894 |  |  | 0.01696 |  |  |  |  | 100% |
 | plane | <= 2 | 0.8277 |  |  |  |  |  |  |  |  | 59% |
 | plane_mismatch | <= 2 | [0.778-1.17] |  |  |  |  |  |  |  |  | 42% |
@@ -112,14 +114,15 @@ The macro (signoff/stailgm.toml, stailgm_fs.toml, stailgm_res.toml):
 | s noise_snr | >= 40 | 46.88 |  |  |  |  |  |  |  |  | 17% |
 | plane_mismatch_cold | <= 3 |  |  | [0.637-0.804] |  |  | [0.619-0.927] |  |  |  | 69% |
 | s psrr_1mhz | 0..100 | 0.06226 | 0.1117 | 0.151 | 0.09177 | 0.04189 |  |  |  |  |  |
-| s psrr_10mhz | 0..100 | 0.2125 | 0.5301 | 0.5196 | 0.4615 | 0.06314 |  |  |  |  |  |
-| s psrr_peak | 0..100 | 6.034 | 7.08 | 6.751 | 5.634 | 4.71 |  |  |  |  |  |
+| s psrr_10mhz | 0..100 | 0.2125 | 0.5302 | 0.5196 | 0.4615 | 0.06315 |  |  |  |  |  |
+| s psrr_peak | 0..100 | 6.034 | 7.08 | 6.751 | 5.634 | 4.709 |  |  |  |  |  |
 | s thd_100k | <= -50 | -53.67 |  |  |  |  |  |  |  |  | 7% |
 | s noise_snr_1g | >= 0 | 31.1 |  |  |  |  |  |  |  |  |  |
 | rewake_wakeup | <= 500 | 291.5 | 322.4 | 311.3 | 295.2 | 290.2 |  |  |  |  | 36% |
-| rewake_ready | <= 1 | 0.654 | 1.039 | 0.8578 | 0.4794 | 0.6686 |  |  |  |  | -4% |
+| rewake_ready | <= 1 | 0.6539 | 1.039 | 0.8578 | 0.4794 | 0.6685 |  |  |  |  | -4% |
 | rewake_short_ready | <= 1 |  | 1.039 |  |  |  |  |  |  |  | -4% |
 | stability_corners | >= 60 |  |  |  |  |  | 73.8 | 72.37 | 72.69 | 72.07 | 20% |
+| feedthrough | -3..3 | 3 sigma -1.685/1.668 |  |  |  |  |  |  |  |  |  |
 | s offset_mismatch | -5..5 | 3 sigma -35.88/27.59 |  |  |  |  |  |  |  |  |  |
 | ratio_mismatch_tt | 1.0266..1.09 | 3 sigma 1.037/1.077 |  |  |  |  |  |  |  |  |  |
 | ratio_mismatch_sf_cold | 1.0239..1.0873 |  |  | 3 sigma 1.032/1.077 |  |  |  |  |  |  |  |
@@ -128,28 +131,28 @@ The macro (signoff/stailgm.toml, stailgm_fs.toml, stailgm_res.toml):
 Every wake (this revision; doc/wake_scheme.rst, design review R93-R120 and W1-W9, R2-W1-R2-W7):
 - A wake after a sleep: rewake_wakeup and rewake_ready read every wake after sleeps of 60 ns, 200 ns, 1 us and 5 us
   and after EN dropped 290 ns into a wake for 200 ns, in one transient (figures per sleep in each run's post.log).
-  All are within the first wake's figures but the 60 ns sleep at ss cold, whose READY error is REWAKE60 (pending;
-  200 ns to 5 us at ss cold: REWAKELONG). Before this revision the second wake at ss cold read 33.8-40.0% FS (the
+  All are within the first wake's figures but the 60 ns sleep at ss cold, whose READY error is 1.04% FS (limit 1) (pending;
+  200 ns to 5 us at ss cold: 0.30-0.38%; every sleep at the other corners 0.43-0.86%). Before this revision the second wake at ss cold read 33.8-40.0% FS (the
   design review's runs; 39.57% on the column in this revision's first run, before the asleep holds).
 - The wake per part: wakeup_mismatch (six samples at ss cold, EN phase 3) is met, ready_mismatch is not (pending,
   wake_per_part; three rounds of attempts in the design notes).
-- Inrush: the largest 1 ns mean of VDD's current over the wake, INRUSH for the macro (limit 2 mA) and
-  COLINRUSH for the column (limit 10 mA), against 11.1 and 72.7 mA before (R97). The wake's charge from EN to
+- Inrush: the largest 1 ns mean of VDD's current over the wake, 0.74-1.30 mA over the five corners (35% margin, ff hot) for the macro (limit 2 mA) and
+  COL0.74-1.30 mA over the five corners (35% margin, ff hot) for the column (limit 10 mA), against 11.1 and 72.7 mA before (R97). The wake's charge from EN to
   READY and the current while FAST is on are printed by the wakeup bench (wake_charge_pc, fast_current_ua):
-  SUPPLYFIG.
-- Supply orders: VDD up with VDD_LOGIC at 0 V, VDD draws LOGICOFF (logic_off_current, limit 1000 nA; 101.6 uA
+  for the macro 155-263 pC and 485-832 uA (ss cold to ff hot), for the column 1002-1838 pC and 3.10-5.77 mA.
+- Supply orders: VDD up with VDD_LOGIC at 0 V, VDD draws 0.42 nA at tt and 8.7 nA at ff hot (logic_off_current, limit 1000 nA; 101.6 uA
   before, R98), no junction forward; with EN high over a 10 us VDD ramp the output is within 1% from READY on
-  (supply_ramp_ready, RAMP). The datasheet states the supply order, the minimum EN pulse and the stopped clock.
+  (supply_ramp_ready, 0.63% at tt, 0.45% at ss cold, with the monitor at 97%). The datasheet states the supply order, the minimum EN pulse and the stopped clock.
 - Junctions: rail_junctions_switching and rail_junctions_asleep at the macro's five corners, the asleep figure read
   at the asleep operating point and 60 ns and 5 us into a sleep, with PBIAS's p+ (none left in VDD's well) and the
   n+ nodes that dip under VSS (SUG, SUGF, N2D, N2DF, the held nodes).
 - The column's off cells: ON1..ON8 (the column's ports VDD VDD_LOGIC VSS X1P ... Y8N ON1 ... ON8 EN CLK OUTP OUTN
-  READY); an off cell adds OFFCELL to each bus (column_off_cell, limit 1 nA) and draws OFFVDD from VDD
+  READY); an off cell adds 0.0012 nA at tt and 0.0037 nA at ff hot to each bus (column_off_cell, limit 1 nA) and draws 0.20 and 1.30 nA from VDD
   (column_off_cell_vdd, limit 31.25 nA).
 - What the revision moved in the awake figures (CI runs of 6267b64 and of this commit): active_current 279.9 ->
-  ACTIVE uA at tt (the supply monitor's 10.4 uA), power-down at ff hot 5.96 -> PD nA (the asleep holds, the VDD
-  wells, the monitor and the wake gates; limit 250), stability 73.2 -> STAB deg at tt (the gate-line limiters'
-  25 fF), headroom at sf cold res low 56.2 -> HEAD mV (the output stage's wells on VDD: the header's drop as body
+  290.9 uA at tt (the supply monitor's 10.4 uA), power-down at ff hot 5.96 -> 15.2 nA (the asleep holds, the VDD
+  wells, the monitor and the wake gates; limit 250), stability 73.2 -> 72.8 deg at tt (the gate-line limiters'
+  25 fF), headroom at sf cold res low 56.2 -> 54.2 mV (the output stage's wells on VDD: the header's drop as body
   effect; limit 50), the mismatch rows a new draw (every new device moves every later device's draw).
 
 The column (signoff/stailgm_column.toml: eight cells on one bias block, the taps read through the bench's own
@@ -162,27 +165,27 @@ cells 1 and 8's mirrors, cascodes, cascode bias and followers over the linearity
 | row | limit | tt | ss_cold | sf_cold | ss_hot | ff_hot | margin |
 |---|---|---|---|---|---|---|---|
 | column_linearity | <= 1 | 0.5486 | 0.5379 | 0.5047 | 0.5156 | 0.3891 | 45% |
-| column_bandwidth | >= 20 | 45.1 | 37.49 | 36.88 | 35.24 | 52.52 | 76% |
-| column_wakeup | <= 500 | 292.1 | 306.7 | 319.3 | 316.1 | 296.9 | 36% |
+| column_bandwidth | >= 20 | 45.1 | 37.49 | 36.88 | 35.24 | 52.53 | 76% |
+| column_wakeup | <= 500 | 292.1 | 308.1 | 319.9 | 316.1 | 296.9 | 36% |
 | column_powerdown | <= 250 |  |  |  |  | 33.54 | 87% |
 | column_startup | 0.95..1.05 | [0.985-1] | [0.965-1] | [0.957-1] | [0.97-1] | [0.989-1] |  |
 | column_stability | >= 60 | 72.87 | 74.06 | 73.96 | 74.82 | 71.82 | 20% |
-| column_dot_typical | <= 2 | 0.4109 |  |  |  |  | 79% |
-| column_dot_corners | <= 3 | 0.4109 | 0.4618 | 0.4727 | 0.4636 | 0.3129 | 84% |
+| column_dot_typical | <= 2 | 0.4112 |  |  |  |  | 79% |
+| column_dot_corners | <= 3 | 0.4112 | 0.4613 | 0.4712 | 0.4636 | 0.313 | 84% |
 | column_headroom | >= 50 | 113.4 | 81.18 | 79.65 | 105.8 | 112.4 | 59% |
 | column_fs_ratio | 0.95..1.05 | 0.9997 | 0.9998 | 0.9998 | 0.9996 | 0.9997 |  |
 | s column_gain_spread | 0..10 | [2.21-7.52] |  |  |  |  |  |
-| s column_dot_mismatch | <= 2 | [0.636-1.09] |  |  |  |  | 45% |
-| s column_xfeed | <= 1 | [0.609-1.94] |  |  |  |  | -94% |
+| s column_dot_mismatch | <= 2 | [0.635-1.09] |  |  |  |  | 45% |
+| s column_xfeed | <= 1 | [0.608-1.94] |  |  |  |  | -94% |
 | s column_yfeed | <= 1 | [0.443-1.69] |  |  |  |  | -69% |
 | column_crosstalk | <= 1 | 0.63 |  |  |  | 0.6662 | 33% |
 | column_off_cell | <= 1 | 0.001166 |  |  |  | 0.003683 | 100% |
 | column_off_cell_vdd | <= 31.25 | 0.1965 |  |  |  | 1.301 | 96% |
-| column_inrush_peak | <= 10 | 7.178 | 6.01 | 5.693 | 6.916 | 8.738 | 13% |
+| column_inrush_peak | <= 10 | 7.188 | 6.018 | 5.676 | 6.916 | 8.738 | 13% |
 | column_rewake_wakeup | <= 500 |  | 308 |  |  | 297 | 38% |
-| column_rewake_ready | <= 1 |  | 0.7294 |  |  | 0.6617 | 27% |
-| column_wakeup_mismatch | <= 500 |  | [471-554] |  |  |  | -11% |
-| column_ready_mismatch | <= 1 |  | [3.1-5.83] |  |  |  | -483% |
+| column_rewake_ready | <= 1 |  | 0.7294 |  |  | 0.6616 | 27% |
+| column_wakeup_mismatch | <= 500 |  | [472-554] |  |  |  | -11% |
+| column_ready_mismatch | <= 1 |  | [3.2-5.83] |  |  |  | -483% |
 | column_active | <= 400 | 267.7 |  |  |  |  | 33% |
 
 The long records below predate this revision (its circuits changed the wake, the asleep state and the headers); they
@@ -253,8 +256,7 @@ Open (signoff/pending, doc/design_review.rst):
 - The 60 ns re-wake at ss cold (rewake_ready, rewake_short_ready, and with them the fault mirror_hold_vss).
 - ratio_mismatch_sf_cold: a new draw whose spread is twice the last revision's; not understood yet.
 - The drawn cell (stailgm_cell): its locked limits are copied; its configuration waits for the cell to be drawn.
-- Margins under 30% at the worst corner: MARGINS.
-- CI time over its 30-minute aim.
+- Margins under 30% at the worst corner: rail_junctions_asleep 4% (96.1 mV at ss hot: NX over its QF well 60 ns into a sleep), headroom 8% (sf cold res low; 12% before, the output stage's wells on VDD), column_inrush_peak 13%, rail_junctions_switching 19%, stability, stability_corners and column_stability 20%, linearity_mismatch 21%, active_current 27%, column_rewake_ready 27%; column_startup reads 0.957 at sf cold against 0.95 (was 0.999).
 
 ## Commands
 
