@@ -298,15 +298,17 @@ stated windows are the tested ones; wider ones would need those runs of the plan
 Current budget (tt, 1.8 V, 27 C)
 ---------------------------------
 
-Active supply current at the macro's own pins (VDD + VDD_LOGIC, from a transient, CLK running, X = Y = 0): 279.9
-uA against 400 uA (row active_current, CI run; 283.7 uA before the split); the column's mirror outputs in the bench fixture have their own supply
+Active supply current at the macro's own pins (VDD + VDD_LOGIC, from a transient, CLK running, X = Y = 0): 290.9
+uA against 400 uA (row active_current, CI run of 3377de8; 279.9 uA before the supply monitor's 10.4 uA, 283.7 uA
+before the split); the column's mirror outputs in the bench fixture have their own supply
 (71.8 uA, printed apart). The quad tail carries 73 uA and its replica a third of that, 24.5 uA (operating point);
 the six tail sinks 23-25 uA each; the bias block (its core and one IB output of 7.7 uA), the followers and the
 cascode bias take the rest. The split between them was not measured in the macro.
 
 Asleep (benches/powerdown.sp: EN low, settled, then CLK at 50 MHz; each pin's current read as charge over the last
-1 us, which must agree with the 1 us before it, and the pins' sum checked against VSS): VDD + VDD_LOGIC 5.96 nA at
-ff hot (CI run; the figures that follow are the last revision's run, before the split: 5.48 nA then) and 0.40 nA at ss cold (row powerdown_current, limit 250 nA); VDD 1.39 / 0.11 nA and VDD_LOGIC 4.09 / 0.29 nA
+1 us, which must agree with the 1 us before it, and the pins' sum checked against VSS): VDD + VDD_LOGIC 15.2 nA at
+ff hot (CI run of 3377de8; 5.96 nA before the asleep holds, the VDD wells, the monitor and the wake gates; the
+figures that follow are an older revision's run, before the split: 5.48 nA then) and 0.40 nA at ss cold (row powerdown_current, limit 250 nA); VDD 1.39 / 0.11 nA and VDD_LOGIC 4.09 / 0.29 nA
 (ff hot / ss cold); out of OUTP and OUTN into the column 13 / 1.5 pA each; CLK 0.7 pA at ff hot; EN, XP, XN, YP, YN
 and READY under 0.1 pA (project rows powerdown_settled, the two windows within 2.5 nA, and powerdown_pins, the
 largest other pin within 1 nA: seven asleep cells would add at most 7 nA to an awake cell's output, 0.14% of the
@@ -569,7 +571,8 @@ its ports and subcircuit are those of the last revision.
   um2), drawn as the drawn diode is so that they hold NBIAS where it will be: with FAST held they sit 0.1 mV from
   the drawn level (tt; 0.09-0.19 mV over five corners before the core's cascodes). After FAST the fast outputs fade
   over about 100 ns.
-- The cell: the header with VDDA's decoupling capacitor (10 pF, a MIM of 70 x 70 um: below), the local bias (PBIAS
+- The cell: the trickle and main headers with VDDA's decoupling capacitor (1 pF, a MIM of 22 x 22 um; 10 pF
+  before this revision), the local bias (PBIAS
   from IB in the diode MPD; NBIAS from PBIAS through the drawn replica leg in the Y side, so IP/(3 IT) is still a
   ratio of devices drawn together), the Y side and core (drawn), the mirrors with their four loop ports open
   (stailgm_cell_closed joins them), the cascode bias and the clamp.
