@@ -412,7 +412,8 @@ wake read 33.8-40.0% FS at ss cold.
 
 READY is a count of CLK edges, so it assumes the clock: the stated maximum is the specification's 50 MHz. Faster
 clocks (``make ready-max-clock``) were recorded before this revision (1.25% FS at 55.6 MHz at ss cold) and not run
-again. With the clock stopped 1 us mid-wake (tt, the design review's R116 case, a scratch run on the new headers)
+again. With the clock stopped 1 us mid-wake (tt, the design review's R116 case, a scratch run on the new headers before the asleep holds were merged, not
+repeated)
 FAST stays on and VDD draws 787.5 uA through the stall, READY stays low, and the wake completes when the clock
 returns (READY's error 0.59%). READY does not fall in a supply dip shorter than the monitor's response; a VDD under
 97% of VDD_LOGIC while awake restarts the wake (below).
@@ -435,15 +436,15 @@ Supply order and the logic supply
   8.7 nA at ff hot (CI run), no junction forward (row logic_off_current, limit 1000 nA; logic_off_junctions, limit 300 mV).
   It was 101.6 uA (design review R98).
 - Awake, VDD_LOGIC - VDD must stay under about 30 mV: the supply monitor (xschem/stailgm_monitor.sch, on only
-  while EN is high, 10.4 uA at tt awake, 0.17 nA asleep) holds the sequencer in reset and SLEEP high while VDD is
+  while EN is high, 10.4 uA at tt awake, 0.17 nA asleep: scratch runs of the monitor's first cut at 92%) holds the sequencer in reset and SLEEP high while VDD is
   under 97% of VDD_LOGIC (its pair's 3 sigma offset is about 0.8% of that). So with EN high over a VDD ramp READY
   stays low until the output is valid: row supply_ramp_ready (0 to VDD over 10 us with VDD_LOGIC and EN up), the
   output within 1% from READY on.
 - The minimum EN pulse: any EN pulse longer than the gates' delay (about 1 ns) turns the trickle header on; the main
-  header needs EN high through edge 4 (60-80 ns). A 5 ns EN glitch asleep at tt (design review R117, scratch run)
+  header needs EN high through edge 4 (60-80 ns). A 5 ns EN glitch asleep at tt (design review R117, a scratch run before the asleep holds were merged)
   leaves READY low, and VDD's current back under 10 nA within 20 us (181 nA at 1 us, 63 nA at 3 us).
 - Asleep, the X drivers still see the averaging string: 9.24 uA into XP and out of XN at X = +200 mV, ff 1.98 V
-  85 C (design review R118); every other pin under 0.02 nA.
+  85 C (design review R118, a scratch run before the asleep holds were merged); every other pin under 0.02 nA.
 
 Offset, feedthrough, supply and noise
 -------------------------------------
@@ -667,7 +668,8 @@ The column's wake and sleep after this revision (figures per corner in the READM
 
 - Off cells (ON_i low; row column_off_cell, tt and ff hot): an off cell is in the asleep state while the column is
   awake; its output cascodes' gate is held at VDD and their wells sit on VDD, so it takes 0.0012 nA (tt) and
-  0.0037 nA (ff hot) from each bus (limit 1 nA), the buses reading the sum of the on cells' taps within 2e-5%; the
+  0.0037 nA (ff hot) from each bus (limit 1 nA, CI run of 3377de8), the buses reading the sum of the on cells' taps
+  within 2e-5% (tt, a scratch run of the asleep state's first round, not repeated on the final circuits); the
   off cell draws 1.30 nA from VDD at ff hot (0.20 nA at tt) (row column_off_cell_vdd, limit 250/8 nA; a bench-only meter on
   cell 8's VDD). Before this revision one asleep cell on an awake column joined the buses through its shut clamp
   (-62% of the column's full scale, design review R114).

@@ -7,8 +7,10 @@ E {}
 T {stailgm_header: PMOS headers from VDD to the switched analog rail VDDA. Gates from VDD-level kit gates in the cell
 (stailgm_header_drive): TG low from EN, MG low from the sequencer's PWR edge.
 MT (trickle, pfet_01v8_hvt W=7 L=0.15): a current limit into VDDA at 0 V, 1.16 mA at ff 1.98 V 85 C (inrush
-rows), 0.51 mA at ss 1.62 V 0 C: VDDA's 1 pF charged within about 20 ns of EN at ss cold, while PBIAS's hold
-still clamps PBIAS to VDD (a slower rise lifts PBIAS over VDD: ready_settled at ss cold); MH turns on at edge 4.
+rows), 0.51 mA at ss 1.62 V 0 C: VDDA's 1 pF charged within about 20 ns of EN at ss cold, before MH turns on at
+edge 4 (a narrower one, W=5, read ready_settled 1.02% at ss cold when PBIAS was still pulled to VDD asleep; that
+pull-up is gone since, and W was not reduced again). Its gate falls over about 7 ns through the drive's RC, so the
+eight headers of the column charge VDDA without a step (column_inrush_peak).
 MH (main, pfet_01v8_hvt W=100 L=0.15 nf=10): 18 mV drop at 360 uA at ss/sf 1.62 V 0 C (budget 40 mV);
 hvt for off-state leakage at ff 1.98 V 85 C (budget 100 nA).} -420 -460 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -300 0 0 {name=p43 lab=VDD}

@@ -50,7 +50,10 @@ loads ("schematic" in signoff's words), the sequencer's and the wake gates' kit 
 CI time: 29.5 minutes (1771 s; 28.5 minutes for bba1361, whose circuits are the same), against the aim of 30 minutes (26.0 minutes for 6267b64): this revision adds the re-wake rows at
 five corners, the junction rows at five corners with 6 us records, the wake with mismatch (six samples at ss cold),
 the logic-off and supply-ramp benches, the column's re-wake, off-cell and mismatch runs, and two planted faults.
-It is within the aim, with little to spare (design notes, CI run time after the wake revision).
+It is within the aim, with little to spare (design notes, CI run time after the wake revision). Operating points that fell to gmin
+stepping in that run (each still gave its figure in its done or asleep state): startup at all five corners,
+column_startup at four, powerup at ss cold and ff hot, three offset_trim samples, noise at tt, logic_off at tt
+and one wakeup_phase3 sample (5) at ss cold; not mended. Whether any transient sits at its step cap was not checked.
 
 Corners: tt 1.8 V 27 C; ss, sf, fs 1.62 V 0 C (cold, res high); ss 1.62 V 85 C (res high); ff, fs 1.98 V 85 C (res
 low); ss_hot_rl and sf_cold_rl 1.62 V with res/cap low (configuration stailgm_res). Margin is at the worst corner,
