@@ -6,7 +6,7 @@ S {}
 E {}
 T {stailgm_header: PMOS headers from VDD to the switched analog rail VDDA. Gates from VDD-level kit gates in the cell
 (stailgm_header_drive): TG low from EN, MG low from the sequencer's PWR edge.
-MT (trickle, pfet_01v8_hvt W=7 L=0.15): a current limit into VDDA at 0 V, 1.16 mA at ff 1.98 V 85 C (inrush
+MT (trickle, pfet_01v8_hvt W=7 L=0.15; the header's MT, not the Y side's tail MT): a current limit into VDDA at 0 V, 1.16 mA at ff 1.98 V 85 C (inrush
 rows), 0.51 mA at ss 1.62 V 0 C: VDDA's 1 pF charged within about 20 ns of EN at ss cold, before MH turns on at
 edge 4 (a narrower one, W=5, read ready_settled 1.02% at ss cold when PBIAS was still pulled to VDD asleep; that
 pull-up is gone since, and W was not reduced again). Its gate falls over about 7 ns through the drive's RC, so the
