@@ -2164,3 +2164,142 @@ cold with mismatch, 3 of 10 samples), then the asleep state's nodes that float a
 VDH and the mirror gate limiters' switch nodes: one feedthrough sample of 30 at tt). Fix: nodesets at their awake
 levels (seq/done_nodeset.py for the monitor, benches/mirror_nodeset.spice and column_mirror_nodeset.spice for the
 cell); in a copy of the failing sample's deck each set let Newton converge without stepping.
+The wake per part, fourth round: what sets READY's error node by node at ss cold, and a candidate (not taken)
+-----------------------------------------------------------------------------------------------------------
+
+Runs: bench wakeup_phase3 (EN phase 3) at ss 1.62 V 0 C, the six fixed seeds of the row (``signoff sim ... --samples
+6``), schematic blocks with the Y side extracted; each attempt a scratch copy of the build with its netlists edited
+and a bench copy that also writes NCORE, PBIAS, NBIAS, VDDA, VCAS, the mirror gates, DP, DN, the tails TA1 and TB1 and
+the limiters' inner nodes (the figures are the row's own; the node errors are against the record's end, 780 ns after
+READY). Edges FASTC_END / FAST_END / release / READY, PWR_EDGE 4 throughout. Adding devices draws other parts under a
+sample number, so a sample is compared only within a row.
+
+What sets the error (R96), on F, the design of 3377de8 (its CI figures reproduced: 305.6-513.1 ns, 0.97-3.12% FS):
+
+- the lines settle as a chain, NCORE into IB into PBIAS (2 mV per mV of NCORE) into NBIAS (0.45 mV per mV of PBIAS);
+  the output moves about 3-5% FS per mV of NBIAS in the on-state operating point (a 2 nA step into NBIAS in a copy of
+  the deck: -2.8% at 5.6 uV on F), so NBIAS has to be within about 0.1 mV at READY;
+- NCORE is still 0.5-1.1 mV off at READY: FGN (the slices' gate line, 580 um2 of outputs) sits on it to FAST's end;
+- PBIAS sits on its one-unit diode (gm 55 uS at ss cold, about 2.1 pF: 38 ns a time constant) and is 2-6 mV off at
+  FAST's end, 20 ns before READY;
+- NBIAS's own time constant on MND is 35 ns (0.39 mS, about 14 pF: the sinks 8.8 pF, MND 1.5, MFS 1.3, CNB 1.0, MCB
+  0.5, wiring), so nothing released at edge 15 can settle by edge 16;
+- with the lines settled (attempt H below) one part in six still missed by 4%: its tail TA1 (the tails the quad
+  feeds most at Y = +200 mV) ends at 0.761 V against 0.50-0.57 V in the others, its X devices nearly off, and
+  creeps up at about 0.4 mV/ns for 400 ns after READY. The quad's share of that tail is within a few per cent of its
+  sink's current in that part: at X = Y = full scale the tail is starved.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - attempt (edges)
+     - wake-up, 6 samples (ns)
+     - READY's error (% FS)
+   * - F, 3377de8 (6 / 15 / 14 / 16)
+     - 305.6-513.1
+     - 0.97-3.12
+   * - P1: the copy on FAST (runs from the request to FAST's end), its join to NCORE on FASTC; IBF and IBY on the
+       copy's line NCF; FGN's devices removed (6 / 10 / 14 / 16)
+     - 390.0-518.4
+     - 2.22-12.8
+   * - P1 with PBIAS on four units (MPD and MIB mult 4, MPI W=4) (6 / 10 / 14 / 16)
+     - 349.6-482.3
+     - 1.61-10.6
+   * - the same, the copy's join ending at edge 4 (4 / 10 / 14 / 16)
+     - 292.5-367.0
+     - 0.20-2.70
+   * - the same without CNF (4 / 10 / 14 / 16)
+     - 292.9-401.1
+     - 0.70-6.37
+   * - H: the last with an NBIAS helper leg (MPNH, a copy of MPN, into MNDH, a copy of MND)
+     - 305.6-440.2
+     - 0.31-4.01
+   * - the last but one with the sinks' share trimmed 8% (MPNX W=4.5 into NBIAS), no helper
+     - 292.8-366.9
+     - 0.36-3.48
+   * - H with the 8% trim (MPNX W=4.5)
+     - 293.3-310.9
+     - 0.019-0.65
+   * - H with the trim, PBIAS on two units (MPD, MIB mult 2, MPI W=2)
+     - 293.2-322.4
+     - 0.14-1.03
+   * - the same, half a helper (MPNH mult 2, MNDH mult 14, MPNX W=3.4)
+     - 294.0-339.9
+     - 0.20-1.84
+   * - H with the trim, PBIAS on one unit
+     - 294.2-371.6
+     - 0.12-2.57
+   * - H with the trim, two units, FAST's end at edge 9 (4 / 9 / 14 / 16)
+     - 291.8-305.4
+     - 0.062-0.38
+   * - the same on one unit (4 / 9 / 14 / 16)
+     - 304.4-343.3
+     - 0.39-1.49
+   * - the same on two units, the release at edge 13 (4 / 9 / 13 / 16)
+     - 283.4-315.0
+     - 0.10-0.79
+   * - the candidate: two units, helper, 8% trim, CNF kept (4 / 9 / 14 / 16)
+     - 292.6-304.2
+     - 0.079-0.64
+   * - the candidate without the trim
+     - 312.1-480.9
+     - 0.46-5.02
+
+At sf 1.62 V 0 C and ff 1.98 V 85 C, four samples each (the make ready-mismatch corners, run here with ``signoff sim
+--corner sf_cold,ff_hot --samples 4``): the candidate reads 292.6-315.1 ns and 0.091-0.72% FS at sf cold,
+289.3-294.7 ns and 0.046-0.10% at ff hot. Without CNF (otherwise the same) sf cold read 0.042-1.15% (one part over 1%),
+with the release at edge 13 0.16-0.87%, with a 12% trim 0.11-1.09%: CNF is kept, as the noise row wants it anyway.
+
+Design failures on the way: P1 (the slices released at edge 10 with PBIAS's one-unit diode: PBIAS 19 mV under its
+level when its slices let go, and 38 ns a time constant left it 2 mV off at READY, VCAS 17-27 mV off with it); without
+CNF the copy's offset decays faster but the sf cold part reads worse; H without the trim fixes the lines but not the
+starved tail; half a helper or one unit of PBIAS leaves NBIAS 0.2-0.5 mV off at READY.
+
+The candidate, built on a branch of its own (wake-round4: commit ed2d428, the schematics and the sequencer's edges;
+not in this design):
+
+- NCORE: the copy's join to NCORE ends at edge 4 (FASTC_END 4), once NCORE is up; the copy runs on to FAST's end on
+  its own line NCF, and the fast outputs IBF and IBY hang on NCF, not on NCORE. From edge 4 NCORE carries the core,
+  CNF and the IB outputs only and settles on MN1 in about 30 ns a time constant: 0.00-0.3 mV at READY.
+- PBIAS: MPD and each IB output are two units (16 uA at tt a cell): the diode's time constant halves.
+- NBIAS: a second diode leg, always on awake (MPNH, MPN's copy as drawn, into MNDH, MND's copy as drawn: the same
+  density, so the level is the drawn leg's), doubles the line's gm; its time constant is about 20 ns at ss cold.
+- The sinks' share: MPNX (W=4.5 L=3, 8% of MPN and MPNH) into NBIAS's two legs, so the sinks carry 8% over the
+  replica ratio and the starved tails keep a few uA in their X devices at full scale (TA1 0.47-0.52 V in every
+  sample, from up to 0.761 V).
+- FAST_END 9: the slices and the copy let go seven edges before READY; the release stays at 14 and READY at 16.
+- The sequencer's new edges synthesise to four more kit cells (a21oi_1, and3_1, nor2_1, o21a_1), listed extracted.
+
+Its full run (``signoff run signoff/stailgm.toml`` on ed2d428, schematic blocks with the core and Y side extracted,
+924 s of rows): every wake row is met with margin: wakeup 289.5-319.3 ns, ready_settled 0.011-0.46% FS,
+wakeup_mismatch 292.6-304.2 ns, ready_mismatch 0.079-0.64%, rewake_ready 0.011-0.41% (the 60 ns sleep at ss cold
+included: 1.04% here), rewake_short_ready 0.15%, inrush_peak 0.84-1.34 mA, rail_junctions_asleep 77.1 mV at worst (96.1
+here), rail_junctions_switching 222.2 mV (242 here), powerdown_current 15.16 nA. But the trim moves the static law,
+and these fail:
+
+- headroom 43.2 mV at sf cold (limit 50; 75.3 here): the sinks' 8% pulls the tails down under the quad;
+- steer_law_corners 1.18% of the slope at Y = +200 mV at sf cold (limit 1);
+- ratio_mismatch_tt 0.953-0.988 (limit 1.0266-1.09) and the stretch ratio 0.966 at sf cold: the full scale against
+  the Y law's product moves with the sinks' share;
+- model_agreement 4.53% at ss hot (limit 3): the Verilog-A model's parameters are the old law's;
+- sequencer_bench: its bias-block check expects the fast outputs on the old FAST line ("bias block, FAST on: output
+  ends at 18.3 uA, outside the 1% band about 19.8 uA");
+- operating points that leave the sequencer out of its done state in HSPICE mode (feedthrough 2 of 30 samples,
+  plane_mismatch 1 of 10, ratio_mismatch_sf_cold 1 of 10, offset_trim 1 of 30): the new nodes (NCF's loads, the
+  helper's NHD, the trim's drain) have no nodesets yet;
+- the planted faults on sequencer_bench cannot be judged while it fails.
+
+So the starved tail, not the bias lines' settling, is what the per-part wake rows finally need, and its cure is a
+margin between the quad's share at Y = full scale and its sink's current: a property of the Y side's drawn ratio
+(MT against MPN and the sinks against MND), which the headroom, the steer law and the ratio rows also depend on, and
+which the drawn cell's revision resizes (R99: the quad's overdrive, MCB and RB). The bias-line part of the candidate
+(the copy's join to edge 4 on its own line, FAST to edge 9, two units of PBIAS, the helper leg) changes no static
+ratio and could be taken alone, but without the trim it still misses (0.46-5.02% at ss cold, one sample's tail
+starved) and it costs about 37 uA a cell. This design keeps F; signoff/pending names this round.
+
+The candidate's cost is current: active_current reads 353.0 uA at tt (schematic, the run above; 290.9 uA at 3377de8),
+against 400 uA: 12% margin, from 27%. The shares: PBIAS's second unit and IB's about 9 uA, the helper leg
+about 28 uA, the trim and the sinks' 8% about 16 uA (estimates from the devices' currents), about 9 uA not traced. Where it could come back
+from (not done): the supply monitor's 10.4 uA, the followers' sinks MFS (2 x 13 uA at tt), or a smaller quad current
+for the same full scale, which the drawn Y side sets.

@@ -928,12 +928,15 @@ cell (later work, recorded so). "Scheme" is doc/wake_scheme.rst.
      - slices that bring the lines to level and let the drawn diodes set the last millivolt; the bias block's
        fast copy released from NCORE before the cells' FAST ends; the edges set from runs with samples
      - rows wakeup_mismatch (met: 294.5-489.4 ns), ready_mismatch (0.45-2.75%, pending), column_wakeup_mismatch
-       and column_ready_mismatch (3 samples at ss cold: 483.7-526.5 ns, 2.50-5.11%, pending); three rounds of
-       attempts in the design notes; sf cold and ff hot (4 samples, `make ready-mismatch`) not run on this design
+       and column_ready_mismatch (3 samples at ss cold: 483.7-526.5 ns, 2.50-5.11%, pending); four rounds of
+       attempts in the design notes; sf cold and ff hot (4 samples, `make ready-mismatch`) not run on this design;
+       the fourth round's candidate (not taken: it moves the static law) reads 0.079-0.72% at ss cold, sf cold
+       and ff hot
    * - R96
      - the 200 ns stretch: what sets the wake, node by node
      - M
-     - the nodes' settling times tabled (design notes, the wake per part)
+     - the nodes' settling times tabled (design notes, the wake per part); node by node at ss cold, with each
+       line's time constant and the starved tail, in its fourth round
      - design notes
    * - R97
      - inrush: 72.7 mA peak for the column, 11.1 mA for the macro
