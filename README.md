@@ -138,9 +138,15 @@ Every wake (this revision; doc/wake_scheme.rst, design review R93-R120 and W1-W9
   200 ns to 5 us at ss cold: 0.30-0.38%; every sleep at the other corners 0.43-0.86%). Before this revision the second wake at ss cold read 33.8-40.0% FS (the
   design review's runs; 39.57% on the column in this revision's first run, before the asleep holds).
 - The wake per part: wakeup_mismatch (six samples at ss cold, EN phase 3) is met, ready_mismatch is not (pending,
-  wake_per_part; three rounds of attempts in the design notes).
+  wake_per_part; four rounds of attempts in the design notes). The fourth round tables what sets READY's error node
+  by node at ss cold: the bias lines' chain (NCORE, PBIAS, NBIAS on diodes of 30-38 ns a time constant released one
+  edge before READY) and, once that is mended, a tail starved at X = Y = full scale in one part in six. Its candidate
+  (bias lines released at edge 9, a second NBIAS leg, two units of PBIAS and the sinks' share trimmed 8%) meets the
+  per-part rows at ss cold, sf cold and ff hot (0.079-0.72% FS) and the 60 ns re-wake (0.41%), but the trim moves the
+  static law (headroom 43.2 mV, the steer law, the ratio and the model fail in its full run) and costs 62 uA a cell:
+  not taken; the margin belongs to the Y side's drawn ratio.
 - Inrush: the largest 1 ns mean of VDD's current over the wake, 0.74-1.30 mA over the five corners (35% margin, ff hot) for the macro (limit 2 mA) and
-  COL0.74-1.30 mA over the five corners (35% margin, ff hot) for the column (limit 10 mA), against 11.1 and 72.7 mA before (R97). The wake's charge from EN to
+  5.68-8.74 mA over the five corners (13% margin, ff hot) for the column (limit 10 mA), against 11.1 and 72.7 mA before (R97). The wake's charge from EN to
   READY and the current while FAST is on are printed by the wakeup bench (wake_charge_pc, fast_current_ua):
   for the macro 155-263 pC and 485-832 uA (ss cold to ff hot), for the column 1002-1838 pC and 3.10-5.77 mA.
 - Supply orders: VDD up with VDD_LOGIC at 0 V, VDD draws 0.42 nA at tt and 8.7 nA at ff hot (logic_off_current, limit 1000 nA; 101.6 uA
