@@ -2303,3 +2303,60 @@ against 400 uA: 12% margin, from 27%. The shares: PBIAS's second unit and IB's a
 about 28 uA, the trim and the sinks' 8% about 16 uA (estimates from the devices' currents), about 9 uA not traced. Where it could come back
 from (not done): the supply monitor's 10.4 uA, the followers' sinks MFS (2 x 13 uA at tt), or a smaller quad current
 for the same full scale, which the drawn Y side sets.
+
+The 60 ns re-wake at ss cold: the nodes not back at their asleep level (found, not mended)
+------------------------------------------------------------------------------------------
+
+Run: bench rewake_short at ss 1.62 V 0 C (a first wake, 60 ns asleep, a full wake; the circuits of 7c2af63), a copy
+of the bench that writes every node (``write`` of the whole transient), read at 309 ns (the asleep operating point,
+just before the first EN) and at 1069 ns (59 ns into the sleep, just before the second EN). READY's error of the
+second wake: 1.039% FS (the row's 1.04%). Every node that differs by more than 25 mV, the sequencer's and the logic's
+left out:
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - asleep operating point (V)
+     - 59 ns into the sleep (V)
+   * - VDDA (and every well and source on it)
+     - 0.490
+     - 0.926
+   * - QS, QSR (the quad's and the replica's sources, inside the drawn Y side)
+     - 0.179
+     - 0.880, 0.875
+   * - the mirrors' cascode nodes A, B
+     - 1.099
+     - 1.476-1.488
+   * - OUTP, OUTN and the column load's diodes
+     - 0.103
+     - 0.478
+   * - GP, GN
+     - 0.490
+     - 0.711, 0.709
+   * - the X taps X1, X2 (the averaging string's midpoints)
+     - 1.061, 0.999
+     - 0.913, 0.855
+   * - NX
+     - 0.000
+     - 0.091
+   * - DP, DN; the six tails
+     - 0.000
+     - 0.045; 0.027-0.032
+
+What holds them: QS and QSR drain only through the quad and the replica into the held tails, and those stop
+conducting once QS is a PMOS threshold over Y (about 0.88 V at Y's common mode of 0.34 V); from there QS follows its
+leakage for microseconds. VDDA follows its holder diode MVDI, whose current near its threshold is subthreshold, and
+it cannot be pulled lower sooner without forward-biasing QS's and QSR's p+ drains in MT's and MPN's well (the
+reason the holder stops at a PMOS threshold). The output nodes and the load's diodes have no path but their own
+subthreshold current once the clamp shuts. The X taps are pulled about 150 mV down by the X devices' channel charge
+when the tails fall at SLEEP, and recover through the 1 kOhm source and the averaging string at about 40 ns a time
+constant (they are also kicked 130 mV up by the wake itself, 130 ns after EN, and are back within 0.8 mV at READY in
+both wakes).
+
+Which of these moves READY's error from 0.42% (the first wake) to 1.04% was not separated. QS is the one that no
+hold outside the drawn Y side can reach: a reset of QS and QSR needs a device inside the Y side (its drawing) or a
+port for them; the output nodes and the load are the bench's column, not the cell. The fourth round's candidate
+(design notes, the wake per part) reads 0.41% on this wake with the same asleep state: its bias lines settle in
+half the time, so the same starting error has decayed by READY. Not mended here; rewake_ready, rewake_short_ready
+and the fault on it stay pending.
