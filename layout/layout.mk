@@ -1,4 +1,5 @@
 # Layouts of the ELTP core and the Y side: Magic scripts draw them with the kit's device generators.
+# The scripts share their drawing procedures (layout/magic_lib.tcl).
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -6,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: build/layout/stailgm_eltp.gds build/layout/stailgm_steer.gds
 
 # Magic exits 0 even when the script stops on an error: check for the GDS and Magic's DRC count.
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/magic_lib.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/$*.log 2>&1

@@ -59,67 +59,9 @@ set end_dummies 1
 set out_dir build/layout
 file mkdir $out_dir
 
-# All coordinates in um, snapped to the 5 nm grid.
-proc um {value} { return [format "%.3fum" [expr {round($value / 0.005) * 0.005}]] }
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-# A square via of the given layer's minimum drawn size, centred on (x, y); via1 gets an m1 pad 0.03 um past
-# the via along dir (via.5a).
-proc via {layer x y {dir y}} {
-    set half [dict get {via1 0.13 via2 0.14 mcon 0.085} $layer]
-    if {$layer eq "via1"} {
-        set dx [expr {$dir eq "x" ? 0.03 : 0}]
-        set dy [expr {$dir eq "y" ? 0.03 : 0}]
-        rect m1 [expr {$x - $half - $dx}] [expr {$y - $half - $dy}] [expr {$x + $half + $dx}] [expr {$y + $half + $dy}]
-    }
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-# An m2 wire between via centres; its ends reach 0.045 um past a via2 (via2.4a).
-proc m2_link {xa xb y} {
-    rect m2 [expr {min($xa,$xb) - 0.185}] [expr {$y - 0.14}] [expr {max($xa,$xb) + 0.185}] [expr {$y + 0.14}]
-}
+# Drawing procedures shared with the other layout scripts; ports in the schematic's order.
+source layout/magic_lib.tcl
 set ports {YP YN TA1 TA2 TA3 TB1 TB2 TB3 NBIAS PBIAS VDDA VSS}
-# Label the box as a port, numbered in the schematic's port order; other nets get a plain label.
-proc net_label {net layer} {
-    global ports
-    label $net n $layer
-    set index [lsearch $ports $net]
-    if {$index >= 0} { port make [expr {$index + 1}] }
-}
-proc place {cell x y} {
-    box values 0 0 0 0
-    return [getcell $cell 0 child 0 0 parent [um $x] [um $y]]
-}
-# Bounding box (um) of some layers of a generated cell.
-proc layer_bbox {cell layers} {
-    load $cell
-    select top cell
-    select clear
-    select area $layers
-    set b [lmap v [select bbox] {expr {$v * 0.005}}]
-    select clear
-    return $b
-}
-# A tap bar (p+ in the substrate or n+ in a well: tap, contacts, li, mcon, m1) along a centre line; the
-# contacts stop 0.12 um short of the ends, so bars that cross at a ring's corner join as one contact.
-proc tap_bar {type x1 y1 x2 y2} {
-    if {$y1 == $y2} {
-        set lo [list $x1 [expr {$y1 - 0.205}]]; set hi [list $x2 [expr {$y1 + 0.205}]]
-        set cut [list [expr {$x1 + 0.12}] [expr {$y1 - 0.085}] [expr {$x2 - 0.12}] [expr {$y1 + 0.085}]]
-        set metal [list $x1 [expr {$y1 - 0.165}] $x2 [expr {$y1 + 0.165}]]
-    } else {
-        set lo [list [expr {$x1 - 0.205}] $y1]; set hi [list [expr {$x1 + 0.205}] $y2]
-        set cut [list [expr {$x1 - 0.085}] [expr {$y1 + 0.12}] [expr {$x1 + 0.085}] [expr {$y2 - 0.12}]]
-        set metal [list [expr {$x1 - 0.165}] $y1 [expr {$x1 + 0.165}] $y2]
-    }
-    rect [expr {$type eq "p" ? "psd" : "nsd"}] {*}$lo {*}$hi
-    rect li {*}$metal
-    rect m1 {*}$metal
-    rect [expr {$type eq "p" ? "psc" : "nsc"}] {*}$cut
-    rect mcon {*}$cut
-}
 # A ring of tap bars on centre lines x1..x2, y1..y2; its top and bottom bars are landing places for m3.
 proc tap_ring {name type x1 y1 x2 y2} {
     global bars
@@ -526,7 +468,7 @@ proc block_tracks {block kind net} {
 # A port label at the vertical's end on the cell's edge (or an inner net's label beside its first landing).
 proc end_label {net x y} {
     box values [um [expr {$x - 0.19}]] [um $y] [um [expr {$x + 0.19}]] [um [expr {$y + 0.38}]]
-    net_label $net metal3
+    port_label $net metal3
 }
 # Bottom edge: the six tails and NBIAS, into the core's tails and to the mirrors; VSS on its ring bars.
 set xq $centre(quad)
@@ -563,7 +505,7 @@ foreach id [array names track_y] {
 }
 
 box values [um -$ring_x] [um [expr {$bar_bot - 0.165}]] [um [expr {-$ring_x + 0.33}]] [um [expr {$bar_bot + 0.165}]]
-net_label VSS metal1
+port_label VSS metal1
 
 select top cell
 set size [lmap v [box size] {expr {$v * 0.005}}]

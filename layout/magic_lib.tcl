@@ -1,0 +1,72 @@
+# Magic drawing procedures shared by the layout scripts (layout/*.tcl source it from the repository root).
+# Coordinates in um, snapped to the 5 nm grid; a script sets `ports` (its schematic's port order) before labelling.
+
+proc um {value} { return [format "%.3fum" [expr {round($value / 0.005) * 0.005}]] }
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+# A square via of the given layer's minimum drawn size, centred on (x, y); via1 gets an m1 pad 0.03 um past
+# the via along dir (via.5a): the strips and buses it lands on are 0.23 um wide.
+proc via {layer x y {dir y}} {
+    set half [dict get {via1 0.13 via2 0.14 mcon 0.085} $layer]
+    if {$layer eq "via1"} {
+        set dx [expr {$dir eq "x" ? 0.03 : 0}]
+        set dy [expr {$dir eq "y" ? 0.03 : 0}]
+        rect m1 [expr {$x - $half - $dx}] [expr {$y - $half - $dy}] [expr {$x + $half + $dx}] [expr {$y + $half + $dy}]
+    }
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+# An m2 wire between via centres; its ends reach 0.045 um past a via2 (via2.4a).
+proc m2_link {xa xb y} {
+    rect m2 [expr {min($xa,$xb) - 0.185}] [expr {$y - 0.14}] [expr {max($xa,$xb) + 0.185}] [expr {$y + 0.14}]
+}
+# An m3 wire between via2 centres, horizontal or vertical.
+proc m3_link {xa ya xb yb} {
+    rect m3 [expr {min($xa,$xb) - 0.19}] [expr {min($ya,$yb) - 0.165}] [expr {max($xa,$xb) + 0.19}] [expr {max($ya,$yb) + 0.165}]
+}
+# Label the box with a net; a net of `ports` becomes a port, numbered in the schematic's port order.
+proc port_label {net layer} {
+    global ports
+    label $net n $layer
+    set index [lsearch $ports $net]
+    if {$index >= 0} { port make [expr {$index + 1}] }
+}
+proc place {cell x y {orient 0}} {
+    box values 0 0 0 0
+    return [getcell $cell $orient child 0 0 parent [um $x] [um $y]]
+}
+# Bounding box of a generated cell in um.
+proc cell_bbox {cell} {
+    load $cell
+    select top cell
+    return [lmap v [box values] {expr {$v * 0.005}}]
+}
+# Bounding box (um) of some layers of a generated cell.
+proc layer_bbox {cell layers} {
+    load $cell
+    select top cell
+    select clear
+    select area $layers
+    set b [lmap v [select bbox] {expr {$v * 0.005}}]
+    select clear
+    return $b
+}
+# A tap bar (p+ in the substrate or n+ in a well: tap, contacts, li, mcon, m1) along a centre line; the
+# contacts stop 0.12 um short of the ends, so bars that cross at a ring's corner join as one contact.
+proc tap_bar {type x1 y1 x2 y2} {
+    if {$y1 == $y2} {
+        set lo [list $x1 [expr {$y1 - 0.205}]]; set hi [list $x2 [expr {$y1 + 0.205}]]
+        set cut [list [expr {$x1 + 0.12}] [expr {$y1 - 0.085}] [expr {$x2 - 0.12}] [expr {$y1 + 0.085}]]
+        set metal [list $x1 [expr {$y1 - 0.165}] $x2 [expr {$y1 + 0.165}]]
+    } else {
+        set lo [list [expr {$x1 - 0.205}] $y1]; set hi [list [expr {$x1 + 0.205}] $y2]
+        set cut [list [expr {$x1 - 0.085}] [expr {$y1 + 0.12}] [expr {$x1 + 0.085}] [expr {$y2 - 0.12}]]
+        set metal [list [expr {$x1 - 0.165}] $y1 [expr {$x1 + 0.165}] $y2]
+    }
+    rect [expr {$type eq "p" ? "psd" : "nsd"}] {*}$lo {*}$hi
+    rect li {*}$metal
+    rect m1 {*}$metal
+    rect [expr {$type eq "p" ? "psc" : "nsc"}] {*}$cut
+    rect mcon {*}$cut
+}
