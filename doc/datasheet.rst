@@ -801,6 +801,22 @@ MPN's fingers left off its drain track) fails its LVS.
 
 The drawn Y side (doc/layout_png.py from build/layout/stailgm_steer.gds).
 
+Drawn clamp
+-----------
+
+layout/stailgm_clamp.tcl draws the output clamp, a transmission gate between OUTP and OUTN (nfet_01v8 on CLAMP and
+pfet_01v8 on CLAMP_B, each W=10 L=0.15 as two 5 um fingers in its own tap ring), in Magic from the kit's device
+generators: 7.1 x 8.0 um (56.6 um2). OUTP and OUTN cross both devices on metal 2, the gates leave on metal 3 under
+the rings, the rings' bars carry VSS and VDD on metal 1. It shares its drawing procedures with the other blocks
+(layout/magic_lib.tcl). signoff/stailgm_steer.toml holds it to the kit's DRC (KLayout deck and Magic's full rules)
+and to netgen LVS (2 devices, 6 ports); its extracted wiring is 12.7 fF. The macro's and the column's decks take it
+extracted: bandwidth 45.68 and 37.86 MHz at tt and ss cold, wakeup 290.2 ns and powerdown_current 15.24 nA at ff
+hot (signoff sim on this build; 45.74, 37.91, 290.2 and 15.24 with the schematic clamp, CI run of 3377de8).
+
+.. image:: clamp_layout.png
+
+The drawn clamp (doc/layout_png.py from build/layout/stailgm_clamp.gds): nfet left, pfet right.
+
 Verilog-A model
 ---------------
 
