@@ -901,7 +901,8 @@ The review of the column revision (be6d32f) ran the tile's own pattern: a wake p
 Its findings and what the next revision does with them; R99, R102-R109, R111 and R112 are taken with the drawn
 cell (later work, recorded so). "Scheme" is doc/wake_scheme.rst. Begun since: R112's shared drawing procedures (layout/magic_lib.tcl,
 sourced by every layout script; the core's and the Y side's GDS unchanged layer by layer) and the first further block of
-the cell, the output clamp (layout/stailgm_clamp.tcl; DRC and LVS in signoff/stailgm_steer.toml).
+the cell, the output clamp and the header (layout/stailgm_clamp.tcl, stailgm_header.tcl; DRC and LVS in
+signoff/stailgm_steer.toml).
 
 .. list-table::
    :header-rows: 1

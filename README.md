@@ -228,10 +228,10 @@ segments merged in series) and 11 port stubs; the 7 shorted dummy nfets and 2 du
 signoff/stailgm_steer.toml: no DRC violation, LVS match, 13780 um2; netgen merges the extracted unit fingers into
 the schematic's 17 devices (six sinks, MND, six quad halves, two replica halves, MT, MPN) and 12 ports, the 24
 shorted dummies dropping out on both sides. Its row steer_law is in the table above; the blocks not yet drawn
-(bias block, local bias, header, cascode bias, mirrors) are its bench's own schematic netlists, as benches/core.sp has
-them for the core. The output clamp (layout/stailgm_clamp.tcl, 56.6 um2) is drawn and checked in the same
-configuration: no DRC violation, LVS match (2 devices, 6 ports), 12.7 fF of wiring; the macro and the column take it
-extracted. The three layout scripts share their drawing procedures (layout/magic_lib.tcl).
+(bias block, local bias, cascode bias, mirrors) are its bench's own schematic netlists, as benches/core.sp has
+them for the core. The output clamp (layout/stailgm_clamp.tcl, 56.1 um2) and the header (layout/stailgm_header.tcl,
+141.8 um2) are drawn and checked in the same configuration: no DRC violation, LVS match (2 devices and 6 ports; 2
+and 4), 12.7 and 40.4 fF of wiring; the macro and the column take them extracted. The three layout scripts share their drawing procedures (layout/magic_lib.tcl).
 
 | row | limit | tt | ss_cold | sf_cold | ss_hot | ff_hot | fs_cold | fs_hot | ss_hot_rl | sf_cold_rl | margin |
 |---|---|---|---|---|---|---|---|---|---|---|---|
