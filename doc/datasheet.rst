@@ -809,9 +809,10 @@ pfet_01v8 on CLAMP_B, each W=10 L=0.15 as two 5 um fingers in its own tap ring),
 generators: 7.1 x 8.0 um (56.1 um2 by signoff's LVS figure). OUTP and OUTN cross both devices on metal 2, the gates leave on metal 3 under
 the rings, the rings' bars carry VSS and VDD on metal 1. It shares its drawing procedures with the other blocks
 (layout/magic_lib.tcl). signoff/stailgm_steer.toml holds it to the kit's DRC (KLayout deck and Magic's full rules)
-and to netgen LVS (2 devices, 6 ports); its extracted wiring is 12.7 fF. The macro's and the column's decks take it
-extracted: bandwidth 45.68 and 37.86 MHz at tt and ss cold, wakeup 290.2 ns and powerdown_current 15.24 nA at ff
-hot (signoff sim on this build; 45.74, 37.91, 290.2 and 15.24 with the schematic clamp, CI run of 3377de8).
+and to netgen LVS (2 devices, 6 ports); its extracted wiring is 12.7 fF. The macro's and the column's configurations
+still simulate its schematic (design notes, the drawn clamp and header); with it extracted, scratch runs read
+bandwidth 45.68 and 37.86 MHz at tt and ss cold, wakeup 290.2 ns and powerdown_current 15.24 nA at ff hot (45.74,
+37.91, 290.2 and 15.24 with the schematic clamp, CI run of 3377de8).
 
 .. image:: clamp_layout.png
 
@@ -825,9 +826,10 @@ fingers) and the trickle header MT (W=7, one finger), each in its own n-well and
 (141.8 um2). VDD and VDDA run across both devices on metal 2, a via on every strip; MH's ten gate pads (five at each
 end) join on two metal 2 bars and a metal 3 riser, MG's port; TG leaves on metal 3. signoff/stailgm_steer.toml holds it
 to the kit's DRC and to netgen LVS (2 devices, 4 ports); its extracted wiring is 40.4 fF, and the extraction is of
-capacitance only, so the header's drop is still the devices' own. The macro and the column take it extracted: wakeup
-291.4 ns at tt and 290.2 ns at ff hot, inrush_peak 0.97 and 1.30 mA, powerdown_current 15.27 nA, logic_off_current
-8.75 nA at ff hot (signoff sim on this build).
+capacitance only, so the header's drop is still the devices' own. The macro and the column still simulate its
+schematic (design notes, the drawn clamp and header); with it and the clamp extracted, scratch runs read wakeup 291.4
+ns at tt and 290.2 ns at ff hot, inrush_peak 0.97 and 1.30 mA, powerdown_current 15.27 nA and logic_off_current 8.75
+nA at ff hot.
 
 .. image:: header_layout.png
 

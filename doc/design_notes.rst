@@ -2360,3 +2360,24 @@ port for them; the output nodes and the load are the bench's column, not the cel
 (design notes, the wake per part) reads 0.41% on this wake with the same asleep state: its bias lines settle in
 half the time, so the same starting error has decayed by READY. Not mended here; rewake_ready, rewake_short_ready
 and the fault on it stay pending.
+
+The drawn clamp and header (layout/stailgm_clamp.tcl, layout/stailgm_header.tcl)
+---------------------------------------------------------------------------------
+
+Both are drawn from the kit's generators with the shared procedures of layout/magic_lib.tcl (the core's and the Y
+side's scripts source the same file now; their GDS are unchanged layer by layer and label by label, a KLayout XOR of
+before and after). signoff/stailgm_steer.toml holds them to DRC (KLayout deck and Magic) and LVS: the clamp 2 devices
+and 6 ports, 56.1 um2, 12.7 fF of wiring; the header 2 devices and 4 ports, 141.8 um2, 40.4 fF. Magic's DRC on the
+way: mcon spacing on the tap bars (the contacts 0.35 um apart: 0.72 taken), m1's enclosure of mcon on the bars, m2's
+enclosures of via1 and via2 on the gate pads (an m2 pad added), and an li island where the trickle header's shorter
+ring ended under a contact.
+
+Design failure: the macro and the column taking both extracted. Scratch runs of single corners read the same as the
+schematics (bandwidth 45.68 / 37.86 MHz at tt / ss cold, wakeup 290.2 ns, powerdown_current 15.24 nA at ff hot), but
+the clean-clone CI run of d1ef2df failed: the extracted header adds nine instances (MH's fingers), so every
+fixed-seed sample after it draws another part, and four samples (feedthrough tt samples 2 and two more, yfeedthrough
+sample 9) fell out of the sequencer's done state in the HSPICE-mode operating point (Newton, gmin and true gmin
+stepping failed; source stepping converged with the flops reset). The new draws also moved the pending rows:
+ready_mismatch 1.16-7.16% FS, rewake_ready 1.099%. Fix taken for now: the macro and the column simulate the schematic
+header and clamp again (the draws of the CI runs before), while the drawn blocks stay checked; taking them extracted
+waits for nodesets that hold every sample's operating point (R111), with the rest of the drawn cell.

@@ -231,7 +231,10 @@ shorted dummies dropping out on both sides. Its row steer_law is in the table ab
 (bias block, local bias, cascode bias, mirrors) are its bench's own schematic netlists, as benches/core.sp has
 them for the core. The output clamp (layout/stailgm_clamp.tcl, 56.1 um2) and the header (layout/stailgm_header.tcl,
 141.8 um2) are drawn and checked in the same configuration: no DRC violation, LVS match (2 devices and 6 ports; 2
-and 4), 12.7 and 40.4 fF of wiring; the macro and the column take them extracted. The three layout scripts share their drawing procedures (layout/magic_lib.tcl).
+and 4), 12.7 and 40.4 fF of wiring. The macro and the column still simulate both as schematics: taken extracted,
+they add instances, every fixed-seed mismatch sample draws another part, and four of sixty feedthrough and
+yfeedthrough samples then fell out of the sequencer's done state in their operating point (design notes, the drawn
+clamp and header). The three layout scripts share their drawing procedures (layout/magic_lib.tcl).
 
 | row | limit | tt | ss_cold | sf_cold | ss_hot | ff_hot | fs_cold | fs_hot | ss_hot_rl | sf_cold_rl | margin |
 |---|---|---|---|---|---|---|---|---|---|---|---|
