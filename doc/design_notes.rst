@@ -2374,7 +2374,8 @@ ring ended under a contact.
 
 Design failure: the macro and the column taking both extracted. Scratch runs of single corners read the same as the
 schematics (bandwidth 45.68 / 37.86 MHz at tt / ss cold, wakeup 290.2 ns, powerdown_current 15.24 nA at ff hot), but
-the clean-clone CI run of d1ef2df failed: the extracted header adds nine instances (MH's fingers), so every
+the macro's configuration failed in the clean-clone CI run of d1ef2df (the column's run was stopped before its
+end): the extracted header adds nine instances (MH's fingers), so every
 fixed-seed sample after it draws another part, and four samples (feedthrough tt samples 2 and two more, yfeedthrough
 sample 9) fell out of the sequencer's done state in the HSPICE-mode operating point (Newton, gmin and true gmin
 stepping failed; source stepping converged with the flops reset). The new draws also moved the pending rows:

@@ -43,11 +43,14 @@ with a static ON input (an off cell sleeps while the column wakes and leaves the
 ## Results
 
 From the clean-clone run of `.ci/run` (an empty HOME, ../shared beside it, CI=true, 8 cores) on commit 3377de8,
-23:58 (21 December) to 00:28 UTC. Verdicts: stailgm_core, stailgm_fs, stailgm_res and stailgm_steer SIGNOFF PASS; stailgm and stailgm_column SIGNOFF OPEN (all that failed is on the pending list, below); CI exited 0. The figures are from each configuration's build/signoff/NAME/spec/values.csv; every
+23:58 (21 December) to 00:28 UTC. The clean-clone run of 5a11163 (22 December, 03:43 to 04:21 UTC; the same circuits
+in the macro and the column, the clamp and the header drawn and checked beside them) gave the same verdicts and
+exit 0, and the same figures but for the fourth digit in a few rows (rail_junctions_switching at ss hot 217.6 mV,
+powerdown_settled 0.0065 nA at ss cold, column_dot 0.4109% at tt). Verdicts: stailgm_core, stailgm_fs, stailgm_res and stailgm_steer SIGNOFF PASS; stailgm and stailgm_column SIGNOFF OPEN (all that failed is on the pending list, below); CI exited 0. The figures are from each configuration's build/signoff/NAME/spec/values.csv; every
 analog block but the drawn ELTP core and Y side is a transistor schematic with junction areas and estimated wire
 loads ("schematic" in signoff's words), the sequencer's and the wake gates' kit cells extracted from the kit layout.
 
-CI time: 29.5 minutes (1771 s; 28.5 minutes for bba1361, whose circuits are the same), against the aim of 30 minutes (26.0 minutes for 6267b64): this revision adds the re-wake rows at
+CI time: 29.5 minutes (1771 s; 28.5 minutes for bba1361, whose circuits are the same; 37.3 minutes for 5a11163 and 35.8 for 537fae4 on 22 December, the same work, over the aim: the column's configuration at -j 3 is the critical path), against the aim of 30 minutes (26.0 minutes for 6267b64): this revision adds the re-wake rows at
 five corners, the junction rows at five corners with 6 us records, the wake with mismatch (six samples at ss cold),
 the logic-off and supply-ramp benches, the column's re-wake, off-cell and mismatch runs, and two planted faults.
 It is within the aim, with little to spare (design notes, CI run time after the wake revision). Operating points that fell to gmin
