@@ -70,3 +70,20 @@ proc tap_bar {type x1 y1 x2 y2} {
     rect [expr {$type eq "p" ? "psc" : "nsc"}] {*}$cut
     rect mcon {*}$cut
 }
+# The end of every layout script: the cell's size, Magic's full DRC (the Makefile reads the count), the GDS into
+# out_dir and .mag views of the cell and its device cells, written from the folder (save with a path renames a cell).
+proc write_cell {name out_dir} {
+    load $name
+    select top cell
+    set size [lmap v [box size] {expr {$v * 0.005}}]
+    puts "$name size (um): $size, area [format %.1f [expr {[lindex $size 0] * [lindex $size 1]}]] um2"
+    drc check
+    drc catchup
+    puts "Magic DRC errors: [drc list count total]"
+    foreach {why boxes} [drc listall why] { puts "DRC: $why ([llength $boxes]) [lrange $boxes 0 1]" }
+    gds write $out_dir/$name.gds
+    set root [pwd]
+    cd $out_dir
+    writeall force
+    cd $root
+}

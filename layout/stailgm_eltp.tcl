@@ -395,18 +395,5 @@ foreach net {XP XN} x [list $xp_tap $xn_tap] {
 box values [um -$ring_x] [um [expr {$ring_top - 0.165}]] [um [expr {-$ring_x + 0.33}]] [um [expr {$ring_top + 0.165}]]
 port_label VSS metal1
 
-select top cell
-set size [lmap v [box size] {expr {$v * 0.005}}]
-puts "stailgm_eltp size (um): $size"
-drc check
-drc catchup
-puts "Magic DRC errors: [drc list count total]"
-foreach {why boxes} [drc listall why] { puts "DRC: $why ([llength $boxes]) [lrange $boxes 0 1]" }
-gds write $out_dir/stailgm_eltp.gds
-# .mag views of the cell and its device cells, for viewing; written from the folder, as save with a
-# path renames the cell.
-set root [pwd]
-cd $out_dir
-writeall force
-cd $root
+write_cell stailgm_eltp $out_dir
 quit -noprompt

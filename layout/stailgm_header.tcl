@@ -84,18 +84,5 @@ port_label VDD metal2
 box values [um -2.105] [um [expr {$vdda_y - 0.14}]] [um -1.735] [um [expr {$vdda_y + 0.14}]]
 port_label VDDA metal2
 
-select top cell
-set size [lmap v [box size] {expr {$v * 0.005}}]
-puts "stailgm_header size (um): $size, area [format %.1f [expr {[lindex $size 0] * [lindex $size 1]}]] um2"
-drc check
-drc catchup
-puts "Magic DRC errors: [drc list count total]"
-foreach {why boxes} [drc listall why] { puts "DRC: $why ([llength $boxes]) [lrange $boxes 0 1]" }
-gds write $out_dir/stailgm_header.gds
-# .mag views of the cell and its device cells, for viewing; written from the folder, as save with a path
-# renames the cell.
-set root [pwd]
-cd $out_dir
-writeall force
-cd $root
+write_cell stailgm_header $out_dir
 quit -noprompt

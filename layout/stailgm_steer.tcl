@@ -507,18 +507,5 @@ foreach id [array names track_y] {
 box values [um -$ring_x] [um [expr {$bar_bot - 0.165}]] [um [expr {-$ring_x + 0.33}]] [um [expr {$bar_bot + 0.165}]]
 port_label VSS metal1
 
-select top cell
-set size [lmap v [box size] {expr {$v * 0.005}}]
-puts "stailgm_steer size (um): $size, area [format %.1f [expr {[lindex $size 0] * [lindex $size 1]}]] um2"
-drc check
-drc catchup
-puts "Magic DRC errors: [drc list count total]"
-foreach {why boxes} [drc listall why] { puts "DRC: $why ([llength $boxes]) [lrange $boxes 0 1]" }
-gds write $out_dir/stailgm_steer.gds
-# .mag views of the cell and its device cells, for viewing; written from the folder, as save with a path
-# renames the cell.
-set root [pwd]
-cd $out_dir
-writeall force
-cd $root
+write_cell stailgm_steer $out_dir
 quit -noprompt
