@@ -50,7 +50,7 @@ powerdown_settled 0.0065 nA at ss cold, column_dot 0.4109% at tt). Verdicts: sta
 analog block but the drawn ELTP core and Y side is a transistor schematic with junction areas and estimated wire
 loads ("schematic" in signoff's words), the sequencer's and the wake gates' kit cells extracted from the kit layout.
 
-CI time: 29.5 minutes (1771 s; 28.5 minutes for bba1361, whose circuits are the same; 37.3 minutes for 5a11163 and 35.8 for 537fae4 on 22 December, the same work, over the aim: the column's configuration at -j 3 is the critical path), against the aim of 30 minutes (26.0 minutes for 6267b64): this revision adds the re-wake rows at
+CI time: 29.5 minutes (1771 s; 28.5 minutes for bba1361, whose circuits are the same; 37.3 minutes for 5a11163, 35.8 for 537fae4 and 45.9 for 4ff53bc on 22 December, the same work, over the aim: the column's configuration at -j 3 is the critical path, and the machine ran the same work slower run by run), against the aim of 30 minutes (26.0 minutes for 6267b64): this revision adds the re-wake rows at
 five corners, the junction rows at five corners with 6 us records, the wake with mismatch (six samples at ss cold),
 the logic-off and supply-ramp benches, the column's re-wake, off-cell and mismatch runs, and two planted faults.
 It is within the aim, with little to spare (design notes, CI run time after the wake revision). Operating points that fell to gmin
@@ -237,7 +237,7 @@ them for the core. The output clamp (layout/stailgm_clamp.tcl, 56.1 um2) and the
 and 4), 12.7 and 40.4 fF of wiring. The macro and the column still simulate both as schematics: taken extracted,
 they add instances, every fixed-seed mismatch sample draws another part, and four of sixty feedthrough and
 yfeedthrough samples then fell out of the sequencer's done state in their operating point (design notes, the drawn
-clamp and header). The three layout scripts share their drawing procedures (layout/magic_lib.tcl).
+clamp and header). The four layout scripts share their drawing procedures and their ending (layout/magic_lib.tcl).
 
 | row | limit | tt | ss_cold | sf_cold | ss_hot | ff_hot | fs_cold | fs_hot | ss_hot_rl | sf_cold_rl | margin |
 |---|---|---|---|---|---|---|---|---|---|---|---|
