@@ -2177,13 +2177,16 @@ sample number, so a sample is compared only within a row.
 What sets the error (R96), on F, the design of 3377de8 (its CI figures reproduced: 305.6-513.1 ns, 0.97-3.12% FS):
 
 - the lines settle as a chain, NCORE into IB into PBIAS (2 mV per mV of NCORE) into NBIAS (0.45 mV per mV of PBIAS);
-  the output moves about 3-5% FS per mV of NBIAS in the on-state operating point (a 2 nA step into NBIAS in a copy of
-  the deck: -2.8% at 5.6 uV on F), so NBIAS has to be within about 0.1 mV at READY;
+  the output moves 2.8% FS per mV of NBIAS on F and 5.1% on the first candidate without CNF in the on-state
+  operating point (a 2 nA step into NBIAS in a copy of the deck, sample 4 only), and during the wake's settling
+  about 13% per mV (the transient's output error over NBIAS's, the same sample, with its starved tail below in it), so NBIAS has to be within about
+  0.1 mV at READY;
 - NCORE is still 0.5-1.1 mV off at READY: FGN (the slices' gate line, 580 um2 of outputs) sits on it to FAST's end;
-- PBIAS sits on its one-unit diode (gm 55 uS at ss cold, about 2.1 pF: 38 ns a time constant) and is 2-6 mV off at
-  FAST's end, 20 ns before READY;
-- NBIAS's own time constant on MND is 35 ns (0.39 mS, about 14 pF: the sinks 8.8 pF, MND 1.5, MFS 1.3, CNB 1.0, MCB
-  0.5, wiring), so nothing released at edge 15 can settle by edge 16;
+- PBIAS sits on its one-unit diode (gm 55 uS at ss cold from the operating point; about 2.1 pF, an estimate from the
+  gates' areas: about 38 ns a time constant) and is 2-6 mV off at FAST's end, 20 ns before READY;
+- NBIAS's own time constant on MND is about 35 ns (MND's gm 0.39 mS and the gates' cgg from the operating point of
+  sample 4: the sinks 8.8 pF, MND 1.5, MFS 1.3, MCB 0.5; with CNB's 1.0 pF and the wiring about 14 pF), so nothing
+  released at edge 15 can settle by edge 16;
 - with the lines settled (attempt H below) one part in six still missed by 4%: its tail TA1 (the tails the quad
   feeds most at Y = +200 mV) ends at 0.761 V against 0.50-0.57 V in the others, its X devices nearly off, and
   creeps up at about 0.4 mV/ns for 400 ns after READY. The quad's share of that tail is within a few per cent of its
@@ -2266,8 +2269,8 @@ not in this design):
 - NBIAS: a second diode leg, always on awake (MPNH, MPN's copy as drawn, into MNDH, MND's copy as drawn: the same
   density, so the level is the drawn leg's), doubles the line's gm; its time constant is about 20 ns at ss cold.
 - The sinks' share: MPNX (W=4.5 L=3, 8% of MPN and MPNH) into NBIAS's two legs, so the sinks carry 8% over the
-  replica ratio and the starved tails keep a few uA in their X devices at full scale (TA1 0.47-0.52 V in every
-  sample, from up to 0.761 V).
+  replica ratio and the starved tails keep a few uA in their X devices at full scale (TA1 at 0.445-0.504 V in all
+  14 samples of the candidate, six at ss cold and four each at sf cold and ff hot, from up to 0.761 V).
 - FAST_END 9: the slices and the copy let go seven edges before READY; the release stays at 14 and READY at 16.
 - The sequencer's new edges synthesise to four more kit cells (a21oi_1, and3_1, nor2_1, o21a_1), listed extracted.
 

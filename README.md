@@ -50,7 +50,7 @@ powerdown_settled 0.0065 nA at ss cold, column_dot 0.4109% at tt). Verdicts: sta
 analog block but the drawn ELTP core and Y side is a transistor schematic with junction areas and estimated wire
 loads ("schematic" in signoff's words), the sequencer's and the wake gates' kit cells extracted from the kit layout.
 
-CI time: 29.5 minutes (1771 s; 28.5 minutes for bba1361, whose circuits are the same; 37.3 minutes for 5a11163, 35.8 for 537fae4 and 45.9 for 4ff53bc on 22 December, the same work, over the aim: the column's configuration at -j 3 is the critical path, and the machine ran the same work slower run by run), against the aim of 30 minutes (26.0 minutes for 6267b64): this revision adds the re-wake rows at
+CI time: 29.5 minutes (1771 s; 28.5 minutes for bba1361, whose circuits are the same; 37.3 minutes for 5a11163, 35.8 for 537fae4 and 45.9 for 4ff53bc on 22 December, the same work, over the aim: the column's configuration at -j 3 is the critical path; why the same work took longer run by run was not found), against the aim of 30 minutes (26.0 minutes for 6267b64): this revision adds the re-wake rows at
 five corners, the junction rows at five corners with 6 us records, the wake with mismatch (six samples at ss cold),
 the logic-off and supply-ramp benches, the column's re-wake, off-cell and mismatch runs, and two planted faults.
 It is within the aim, with little to spare (design notes, CI run time after the wake revision). Operating points that fell to gmin
