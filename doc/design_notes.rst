@@ -2307,6 +2307,122 @@ about 28 uA, the trim and the sinks' 8% about 16 uA (estimates from the devices'
 from (not done): the supply monitor's 10.4 uA, the followers' sinks MFS (2 x 13 uA at tt), or a smaller quad current
 for the same full scale, which the drawn Y side sets.
 
+The wake per part, fifth round: the quad's overdrive against the steer law and the headroom (not taken)
+---------------------------------------------------------------------------------------------------------
+
+Runs: bench wakeup_phase3 (EN phase 3, ``signoff sim ... --samples N``), schematic blocks with the core and Y side
+extracted, on a branch of its own (wake-round5, f0769fb; not in this design). The base of every attempt is the
+fourth round's candidate without its 8% trim (MPNX and MNXX removed): the copy on NCF ending at edge 4, FAST at edge
+9, PBIAS on two units, the NBIAS helper leg. Its ss cold figures reproduced the fourth round's: 312.1-480.9 ns,
+0.46-5.02% FS. The fourth round found one part in six with a tail starved at X = Y = full scale (the quad's share of
+that tail within a few per cent of its sink's current); the trim cured it by moving the sinks' share, so the static
+law moved. Here the same margin comes from the quad's steering instead: a larger overdrive steers less of the tail
+at Y = +200 mV, and IP/(3 IT), which the locked ratio rows hold near 1.056, is left alone.
+
+First, the quad halves (and the replica halves and dummies with them) resized in the extracted netlist and the
+schematic netlist alike, the same instances, so the same draws (ss cold, six samples):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - quad half (W/L)
+     - wake-up (ns)
+     - READY's error (% FS)
+   * - W=20 L=4 (5), the base
+     - 312.1-480.9
+     - 0.46-5.02
+   * - W=15 L=4 (3.75)
+     - 304.7-354.2
+     - 0.11-2.14
+   * - W=20 L=5 (4)
+     - 307.7-374.6
+     - 0.14-2.89
+   * - W=20 L=6 (3.33)
+     - 303.6-335.2
+     - 0.11-1.58
+   * - W=20 L=7 (2.86)
+     - 292.6-317.0
+     - 0.22-0.76
+   * - W=20 L=8 (2.5)
+     - 291.5-309.4
+     - 0.18-0.92
+   * - W=15 L=6 (2.5)
+     - 292.8-306.3
+     - 0.11-0.62
+   * - W=15 L=8 (1.875)
+     - 292.2-327.8
+     - 0.63-1.09
+
+Then drawn: layout/stailgm_steer.tcl with the quad as four fingers of 3.75 x 6 um a half (13,340 um2, from
+13,780; every centroid on its group's centre, rms spreads 20.8-26.8 um), the schematic the same, Magic DRC clean,
+extracted and merged as before (other instance names, so other draws). Each row below is its own build:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - quad half (drawn)
+     - ss cold: READY's error (% FS)
+     - sf cold: READY's error (% FS)
+     - the static rows (one corner each)
+   * - W=15 L=6 (2.5)
+     - 0.17-0.61 (6 samples; 292.1-303.9 ns)
+     - 0.15-2.78 (4; 1 over); ff hot 0.047-0.38 (4)
+     - headroom 44.9 mV at sf cold (MPN; limit 50, 75.3 at 3377de8); steer_law 1.18% at ss cold (limit 1; 0.11)
+   * - W=15 L=5 (3.0)
+     - 0.084-0.76 (5)
+     - 0.22-2.75 (5; 2 over)
+     - headroom 75.6 mV; steer_law 1.35%
+   * - W=20 L=7 (2.86)
+     - 0.25-0.94 (5)
+     - 0.30-5.77 (5; 2 over)
+     - headroom 63.6 mV; steer_law 1.32%
+   * - W=12 L=4 (3.0)
+     - not run
+     - not run
+     - headroom 75.9 mV; steer_law 1.30%
+
+What it shows:
+
+- At ss cold the overdrive does what the trim did: at W/L 2.5 to 3 every sample meets READY within 1% (0.61% at
+  worst) with no change to the ratio.
+- It breaks two static rows. The steer law at ss cold (the small-X slope against its line in Y) reads 1.18-1.35% of
+  the slope at every W/L of 3 or under, at L=4 as at L=5-7, against 0.11% at W/L 5: it follows the overdrive, not the
+  model bin. The headroom at sf cold falls to 44.9 mV at W/L 2.5: the quad's source rises with its VSG, and MT and its
+  replica MPN (Vdsat 0.24 V) lose the difference.
+- sf cold still misses in one or two parts of four or five at every size: 2.75-5.77% FS. That miss has another
+  cause. Node by node (sf cold, the drawn W=15 L=6, its sample 3 against sample 1; and the FAST-at-8,
+  release-at-13 build's sample 1, the same at 3.05%): at READY the output is still settling from the clamp's
+  release, -13.1% FS 20 ns before READY, -3.1% at READY, -0.6% 20 ns after. The drains DP and DN come up about 20 ns
+  later than in the parts that meet the row, and are still 60-70 mV under their level at the release. They start up
+  only once NBIAS is at its level (about 160 ns after EN) and the mirror gates have come down (GP 0.55 V over its
+  level at 140 ns, 0.10 V at 180 ns; the other build's sample 1). The tails overshoot by 50-80 mV as the drains
+  arrive. VCAS moves with them (the other build's sample 1): -43 mV 20 ns before READY, -15 mV at READY.
+- Attempts on the sf cold miss, each a build of its own with other draws: the release at edge 13 (0.24-1.49%, 1 of
+  4 over), FAST's end at edge 8 (0.31-0.95% at sf cold, 0.42-0.84% at ss cold, 4 samples each), FAST at 8 with the
+  release at 13 (0.13-3.05%, 2 of 6 over), FAST at 8 with the release at 12 (0.14-2.32%, 2 of 6 over), the cascode
+  bias at twice and three times its current (MCB, MCD and RB scaled; the same draws: the worst part 2.78% to 2.12%
+  and 1.99%, the best from 0.15% to 0.32% and 0.42%). None holds every part.
+- The model's wake follows the copy's new window. With FAST held on, the fourth round's bias block settles to the
+  fast paths' own level. The model's bias now settles towards that level while FAST, a parameter fast_level
+  characterised by the same deck (0.999 at tt on the branch). Its input is FAST, not FASTC. On that branch
+  sequencer_bench reads 0 failures at tt.
+
+The design (F, 3377de8's circuit) is kept. Its own record at the corners CI does not run, from ``make ready-mismatch``
+on 45a9f0a (4 samples each): sf cold 359.2-514.2 ns (1 over 500) and 1.12-3.19% FS (4 of 4 over); ff hot 290.9-467.8
+ns and 0.92-2.25% (3 of 4 over).
+
+What the wake per part still needs, from these five rounds:
+
+- a Y side whose quad steers with margin at full scale and still keeps the steer law at ss cold, and MT and MPN with
+  the headroom for the larger overdrive (wider tail devices at the same current, so also a wider PBIAS family);
+- drains that are at their level by the release at sf cold: they now wait for NBIAS and the mirror gates;
+- the current: the bias-line part costs about 37 uA a cell (active current about 328 uA at tt, an estimate from the
+  fourth round's shares).
+
+The first is the drawn cell's revision of the Y side (R99: the quad's overdrive, MCB and RB).
+
 The 60 ns re-wake at ss cold: the nodes not back at their asleep level (found, not mended)
 ------------------------------------------------------------------------------------------
 

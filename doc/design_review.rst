@@ -930,11 +930,13 @@ signoff/stailgm_steer.toml).
      - S
      - slices that bring the lines to level and let the drawn diodes set the last millivolt; the bias block's
        fast copy released from NCORE before the cells' FAST ends; the edges set from runs with samples
-     - rows wakeup_mismatch (met: 294.5-489.4 ns), ready_mismatch (0.45-2.75%, pending), column_wakeup_mismatch
-       and column_ready_mismatch (3 samples at ss cold: 483.7-526.5 ns, 2.50-5.11%, pending); four rounds of
-       attempts in the design notes; sf cold and ff hot (4 samples, `make ready-mismatch`) not run on this design;
-       the fourth round's candidate (not taken: it moves the static law) reads 0.079-0.72% at ss cold, sf cold
-       and ff hot
+     - rows wakeup_mismatch (305.6-513.1 ns, 1 of 6 over) and ready_mismatch (0.97-3.12%), column_wakeup_mismatch
+       and column_ready_mismatch (3 samples at ss cold: 472.4-553.8 ns, 3.20-5.83%), all pending (CI run of
+       4ff53bc); five rounds of attempts in the design notes; sf cold and ff hot (4 samples, `make ready-mismatch` on 45a9f0a): 1.12-3.19%
+       and 0.92-2.25%, pending; the fourth round's candidate (not taken: it moves the static law) reads
+       0.079-0.72% at ss cold, sf cold and ff hot; the fifth round's larger quad overdrive (not taken) meets ss
+       cold in every sample (0.084-0.76%) but fails steer_law_corners at ss cold (1.18-1.35%) and, at W/L 2.5, the
+       headroom at sf cold (44.9 mV), and still misses at sf cold (2.75-5.77% in 1-2 parts of 4-5)
    * - R96
      - the 200 ns stretch: what sets the wake, node by node
      - M

@@ -140,14 +140,19 @@ Every wake (this revision; doc/wake_scheme.rst, design review R93-R120 and W1-W9
   All are within the first wake's figures but the 60 ns sleep at ss cold, whose READY error is 1.04% FS (limit 1) (pending;
   200 ns to 5 us at ss cold: 0.30-0.38%; every sleep at the other corners 0.43-0.86%). Before this revision the second wake at ss cold read 33.8-40.0% FS (the
   design review's runs; 39.57% on the column in this revision's first run, before the asleep holds).
-- The wake per part: wakeup_mismatch (six samples at ss cold, EN phase 3) is met, ready_mismatch is not (pending,
-  wake_per_part; four rounds of attempts in the design notes). The fourth round tables what sets READY's error node
+- The wake per part: neither wakeup_mismatch (six samples at ss cold, EN phase 3: 305.6-513.1 ns, 1 of 6 over 500)
+  nor ready_mismatch (0.97-3.12% FS) is met (pending, wake_per_part; five rounds of attempts in the design notes).
+  `make ready-mismatch` (4 samples each, 45a9f0a) reads 1.12-3.19% at sf cold and 0.92-2.25% at ff hot. The fourth round tables what sets READY's error node
   by node at ss cold: the bias lines' chain (NCORE, PBIAS, NBIAS on diodes of 30-38 ns a time constant released one
   edge before READY) and, once that is mended, a tail starved at X = Y = full scale in one part in six. Its candidate
   (bias lines released at edge 9, a second NBIAS leg, two units of PBIAS and the sinks' share trimmed 8%) meets the
   per-part rows at ss cold, sf cold and ff hot (0.079-0.72% FS) and the 60 ns re-wake (0.41%), but the trim moves the
   static law (headroom 43.2 mV, the steer law, the ratio and the model fail in its full run) and costs 62 uA a cell:
-  not taken; the margin belongs to the Y side's drawn ratio.
+  not taken; the margin belongs to the Y side's drawn ratio. The fifth round takes that margin from the quad's
+  overdrive instead (the quad redrawn at W/L 2.5-3 on a branch): every ss cold sample meets READY (0.084-0.76% FS), but
+  the steer law at ss cold reads 1.18-1.35% of the slope (limit 1), the headroom at sf cold 44.9 mV at W/L 2.5 (limit
+  50), and sf cold still misses in one or two parts of four or five (the drains still rising at the clamp's release):
+  not taken.
 - Inrush: the largest 1 ns mean of VDD's current over the wake, 0.74-1.30 mA over the five corners (35% margin, ff hot) for the macro (limit 2 mA) and
   5.68-8.74 mA over the five corners (13% margin, ff hot) for the column (limit 10 mA), against 11.1 and 72.7 mA before (R97). The wake's charge from EN to
   READY and the current while FAST is on are printed by the wakeup bench (wake_charge_pc, fast_current_ua):
