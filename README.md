@@ -49,11 +49,14 @@ exit 0, and the same figures but for the fourth digit in a few rows (rail_juncti
 powerdown_settled 0.0065 nA at ss cold, column_dot 0.4109% at tt). Verdicts: stailgm_core, stailgm_fs, stailgm_res and stailgm_steer SIGNOFF PASS; stailgm and stailgm_column SIGNOFF OPEN (all that failed is on the pending list, below); CI exited 0. The figures are from each configuration's build/signoff/NAME/spec/values.csv; every
 analog block but the drawn ELTP core and Y side is a transistor schematic with junction areas and estimated wire
 loads ("schematic" in signoff's words), the sequencer's and the wake gates' kit cells extracted from the kit layout.
+The clean-clone run of f345ac8 (22 December, 06:48 to 07:22 UTC; the same circuits, documents changed) gave the same
+verdicts, exit 0, and every figure within 1.7% of 4ff53bc's run (the most: rail_junctions_switching at ss hot, 220.8
+mV against 217.1; the column's within 0.36%).
 
-CI time: 29.5 minutes (1771 s; 28.5 minutes for bba1361, whose circuits are the same; 37.3 minutes for 5a11163, 35.8 for 537fae4 and 45.9 for 4ff53bc on 22 December, the same work, over the aim: the column's configuration at -j 3 is the critical path; why the same work took longer run by run was not found), against the aim of 30 minutes (26.0 minutes for 6267b64): this revision adds the re-wake rows at
+CI time: 29.5 minutes (1771 s; 28.5 minutes for bba1361, whose circuits are the same; 37.3 minutes for 5a11163, 35.8 for 537fae4 and 45.9 for 4ff53bc and 33.3 for f345ac8 (06:48-07:22 UTC, exit 0, no other simulation running on the machine; the column's spec 1979 s, the macro's 1514 s) on 22 December, the same work, over the aim: the column's configuration at -j 3 is the critical path; why the same work took longer in some runs was not found), against the aim of 30 minutes (26.0 minutes for 6267b64): this revision adds the re-wake rows at
 five corners, the junction rows at five corners with 6 us records, the wake with mismatch (six samples at ss cold),
 the logic-off and supply-ramp benches, the column's re-wake, off-cell and mismatch runs, and two planted faults.
-It is within the aim, with little to spare (design notes, CI run time after the wake revision). Operating points that fell to gmin
+It was within the aim at 3377de8, with little to spare (design notes, CI run time after the wake revision); the later runs are over it. Operating points that fell to gmin
 stepping in that run (each still gave its figure in its done or asleep state): startup at all five corners,
 column_startup at four, powerup at ss cold and ff hot, three offset_trim samples, noise at tt, logic_off at tt
 and one wakeup_phase3 sample (5) at ss cold; not mended. Whether any transient sits at its step cap was not checked.
