@@ -466,7 +466,7 @@ Offset, feedthrough, supply and noise
   offset, from the mirrors' common-mode current, does not track the product's mobility; a trim that tracks full
   scale, or a trim per temperature, is what a column needs.
 - X feedthrough at Y = 0 (row feedthrough, 30 seeds, tt): 3 sigma -1.79 / +1.48% FS (CI run; -1.78 / +1.94% on the draw before). Y feedthrough at X = 0 (project
-  row yfeedthrough, peak |out(Y) - out(0)| over Y, 30 seeds, tt): mean + 3 sigma 1.16% FS (CI run; 1.25% on the draw before); it is the X side's input
+  row yfeedthrough, peak ``|out(Y) - out(0)|`` over Y, 30 seeds, tt): mean + 3 sigma 1.16% FS (CI run; 1.25% on the draw before); it is the X side's input
   offset times the Y slope, so the W=12 L=11 pairs set it. The plane rows assume a trim of gain, offset (c) and
   both feedthroughs (aX, bY): each seed is fitted with its own k X Y + a X + b Y + c.
 - Gain against supply (benches/supply.sp, tt 27 C, VDD and VDD_LOGIC together): full scale 7.09 / 7.12 / 7.14 uA at
@@ -550,7 +550,7 @@ Offset, feedthrough, supply and noise
   Y = full scale (cell B alone -59.2 dBc in the design review's run). The paper states under 0.18% at 0.5 Vpp.
 
 The bias block, the cell and the column
---------------------------------------
+---------------------------------------
 
 The macro is three blocks, each one netlist shared with the column: the bias block stailgm_bias
 (xschem/stailgm_bias.sch), the cell stailgm_cell (spice/stailgm_cell.spice, with its local bias
@@ -625,8 +625,8 @@ schematic):
 - Cross-talk (row column_crosstalk, the victim at X = Y = +200 mV, the neighbour's X and Y stepped): 0.63% (tt) and
   0.67% (ff hot) of the victim's full scale, carried by the buses rather than the 5 fF route couplings.
 - Mismatch on the structured vectors (8 seeds at tt, stretch rows, printed): gain spread max k_i / min k_i - 1 =
-  2.9-5.6%, the dot product 0.46-1.02% of the column's full scale, the worst X-side feedthrough term |a_i| X_FS
-  1.03-1.56% and Y-side |b_i| Y_FS 0.38-1.42% of a cell's full scale (CI run; on the draw before the parallel
+  2.9-5.6%, the dot product 0.46-1.02% of the column's full scale, the worst X-side feedthrough term ``|a_i|`` X_FS
+  1.03-1.56% and Y-side ``|b_i|`` Y_FS 0.38-1.42% of a cell's full scale (CI run; on the draw before the parallel
   devices were merged 2.6-5.2%, 0.64-1.26%, 0.80-1.91% and 0.45-1.19%).
 
 Accuracy budget and trims. The column's output is sum(k_i X_i Y_i + a_i X_i + b_i Y_i) + c (design review

@@ -671,7 +671,7 @@ Junctions going to sleep (project row rail_junctions_switching)
 With the sinks at W=100 the tail nodes hold up when the sinks let go, while the quad's source QS falls with
 VDDA: 338 mV of forward bias on the quad drains' p+ in their QS-tied wells at ff hot (259 mV at ss cold), against
 300; with W=50 sinks it read 205 mV. Attempt 1: NMOS switches from the tails to VSS while asleep. QS then stayed
-at about |VTp| + Y above the falling VDDA: 320 mV at ss cold and 398 mV at ff hot on the quad tail's drain;
+at about ``|VTp|`` + Y above the falling VDDA: 320 mV at ss cold and 398 mV at ff hot on the quad tail's drain;
 reverted. Attempt 2: the quad's wells at VDDA instead of QS, so the tails' p+ sit in wells that fall with the
 rail: 311 mV at ff hot, now on the PBIAS diode's drain DPD, which floats at its awake level when MPD and MPI turn
 off (296 mV before this change). Attempt 3: as 2, with MDPD pulling DPD to VSS while asleep: 11 mV at ff hot,
@@ -695,7 +695,7 @@ cell compressing more), against x^2 / (32 Vov,B^2) compressive for one cell alon
 x^2 / (72 Vov,A Vov,B), 1.5 times better than the two-stage core at the same cell current split three ways.
 
 Attempts, each a scratch run of the macro (schematic core, sequencer cells extracted) with X ramped at the 17 Y
-levels of the plane row in 9 us a level; "plane" is the worst |out - (kXY + aX + bY + c)| in % FS, "lin" the X
+levels of the plane row in 9 us a level; "plane" is the worst ``|out - (kXY + aX + bY + c)|`` in % FS, "lin" the X
 law at Y = +200 mV, rho = IP / (3 IT). All with the three-stage core (pairs W=3 L=2.75), six sinks W=70 (or 65)
 L=4, no quad degeneration.
 
@@ -1099,7 +1099,7 @@ read 2.3% FS at ss cold. The slices' copies are now separate fingers too (MNNF W
 the drawn devices are; the 0.25 mV left is the last attempt above.
 
 The wake's last percent: the cascode line held while NBIAS comes up (design review R74)
---------------------------------------------------------------------------------------
+---------------------------------------------------------------------------------------
 
 A scratch copy of the wakeup bench (one EN phase, EN at 300 ns, ss cold; Y side and core extracted, other
 blocks schematic) wrote the bias lines against their on-state levels. At READY (edge 16, 311 ns after EN) the
@@ -1694,7 +1694,7 @@ Attempts, each the rewake bench at ss cold (schematic, nominal part; READY's err
   start fully on and recharge the tails through the pairs, which then sit near VDDA with the quad carrying the
   sinks' current (TA1 1.60 V 150 ns into the second wake against 0.30 V at the first).
 - VDDA switched to VSS, no diode: 0.41 / 0.41 / 0.40 / 0.39%, but QS and QSR stay 0.51-0.70 V over VDDA's well
-  asleep (MT's drain junction forward; the quad and MT cut off near |VTp| over VSS). Not taken: the asleep junction
+  asleep (MT's drain junction forward; the quad and MT cut off near ``|VTp|`` over VSS). Not taken: the asleep junction
   row (100 mV) and the PNP it feeds.
 - Taken: the switch under the diode, and the mirror gates held at VDDA through an NMOS pass on SLEEP (MGPH, MGNH:
   it holds at any VDDA level, and no n+ goes under VSS, which a PMOS hold with its gate at 0 V did, W3): 0.44 /
@@ -1947,7 +1947,7 @@ last round a sample number draws another part in each row where devices change.
 
 Some on-state operating points leave the sequencer out of its done state (READY low after dynamic gmin stepping,
 the deck's "READY is low in the on-state operating point"), one or two samples in six, on F as well (sample 6):
-the row is then not measured. For those samples (marked *) the full scale is taken from the transient's end
+the row is then not measured. For those samples (marked ``*``) the full scale is taken from the transient's end
 (1.1 us, 780 ns after READY; 0.003% from the operating point's where both exist) and the post run on it. This is
 a scratch figure; the bench is unchanged and the failure is open (the rows cannot pass while it stands).
 
@@ -2056,7 +2056,7 @@ cold (1.319 mA at tt); active_current 290.8 uA at tt (schematic, the build of a8
 
 
 The column's inrush: the mirror gates limited while clamped, the trickle header's gate slowed (schematic)
---------------------------------------------------------------------------------------------------------
+---------------------------------------------------------------------------------------------------------
 
 column_inrush_peak read 10.91 mA at ff hot (column_wakeup, a scratch copy of 7305ac6 with cell 1's nodes saved;
 limit 10). Two peaks of the 1 ns mean, not one: 10.08 mA 1.8 ns after EN, the eight trickle headers at their
@@ -2165,7 +2165,7 @@ VDH and the mirror gate limiters' switch nodes: one feedthrough sample of 30 at 
 levels (seq/done_nodeset.py for the monitor, benches/mirror_nodeset.spice and column_mirror_nodeset.spice for the
 cell); in a copy of the failing sample's deck each set let Newton converge without stepping.
 The wake per part, fourth round: what sets READY's error node by node at ss cold, and a candidate (not taken)
------------------------------------------------------------------------------------------------------------
+-------------------------------------------------------------------------------------------------------------
 
 Runs: bench wakeup_phase3 (EN phase 3) at ss 1.62 V 0 C, the six fixed seeds of the row (``signoff sim ... --samples
 6``), schematic blocks with the Y side extracted; each attempt a scratch copy of the build with its netlists edited
@@ -2316,8 +2316,8 @@ fourth round's candidate without its 8% trim (MPNX and MNXX removed): the copy o
 9, PBIAS on two units, the NBIAS helper leg. Its ss cold figures reproduced the fourth round's: 312.1-480.9 ns,
 0.46-5.02% FS. The fourth round found one part in six with a tail starved at X = Y = full scale (the quad's share of
 that tail within a few per cent of its sink's current); the trim cured it by moving the sinks' share, so the static
-law moved. Here the same margin comes from the quad's steering instead: a larger overdrive steers less of the tail
-at Y = +200 mV, and IP/(3 IT), which the locked ratio rows hold near 1.056, is left alone.
+law moved. Here the same margin is sought from the quad's steering instead: a larger overdrive should steer less of the
+tail at Y = +200 mV, and IP/(3 IT), which the locked ratio rows hold near 1.056, is left alone.
 
 First, the quad halves (and the replica halves and dummies with them) resized in the extracted netlist and the
 schematic netlist alike, the same instances, so the same draws (ss cold, six samples):
@@ -2355,8 +2355,8 @@ schematic netlist alike, the same instances, so the same draws (ss cold, six sam
      - 0.63-1.09
 
 Then drawn: layout/stailgm_steer.tcl with the quad as four fingers of 3.75 x 6 um a half (13,340 um2, from
-13,780; every centroid on its group's centre, rms spreads 20.8-26.8 um), the schematic the same, Magic DRC clean,
-extracted and merged as before (other instance names, so other draws). Each row below is its own build:
+13,780; every centroid on its group's centre, rms spreads 20.8-26.8 um), the schematic the same, Magic DRC clean (the
+KLayout deck and LVS not run on it), extracted and merged as before (other instance names, so other draws). Each row below is its own build:
 
 .. list-table::
    :header-rows: 1
@@ -2385,11 +2385,12 @@ extracted and merged as before (other instance names, so other draws). Each row 
 
 What it shows:
 
-- At ss cold the overdrive does what the trim did: at W/L 2.5 to 3 every sample meets READY within 1% (0.61% at
-  worst) with no change to the ratio.
+- At ss cold the overdrive does what the trim did: at W/L 2.5 to 3 every sample run meets READY within 1% (0.94% at
+  worst, W/L 2.86; 0.61% at W/L 2.5) with no change to the ratio. The tails' voltages were not recorded on these
+  builds, so that the tail the quad feeds most no longer starves is inferred from the fourth round, not measured.
 - It breaks two static rows. The steer law at ss cold (the small-X slope against its line in Y) reads 1.18-1.35% of
-  the slope at every W/L of 3 or under, at L=4 as at L=5-7, against 0.11% at W/L 5: it follows the overdrive, not the
-  model bin. The headroom at sf cold falls to 44.9 mV at W/L 2.5: the quad's source rises with its VSG, and MT and its
+  the slope at every W/L tried of 3 or under (four builds), at L=4 as at L=5-7, against 0.11% at W/L 5: it follows
+  the overdrive, not the channel length. The headroom at sf cold falls to 44.9 mV at W/L 2.5: the quad's source rises with its VSG, and MT and its
   replica MPN (Vdsat 0.24 V) lose the difference.
 - sf cold still misses in one or two parts of four or five at every size: 2.75-5.77% FS. That miss has another
   cause. Node by node (sf cold, the drawn W=15 L=6, its sample 3 against sample 1; and the FAST-at-8,

@@ -570,7 +570,7 @@ recorded in doc/design_notes.rst ("The Y side per part").
    * - R66
      - Y feedthrough 3 sigma -6.1 / +5.5% FS, no row
      - M
-     - benches/yfeedthrough.sp (X = 0, Y ramped, peak |out(Y) - out(0)| over the product); pairs W=12 L=11 (R70)
+     - benches/yfeedthrough.sp (X = 0, Y ramped, peak ``|out(Y) - out(0)|`` over the product); pairs W=12 L=11 (R70)
      - project row yfeedthrough (30 seeds at tt, mean + 3 sigma within 3%): 1.57% FS in the CI run
    * - R67
      - the worst nominal corner lay outside the configurations
@@ -935,7 +935,7 @@ signoff/stailgm_steer.toml).
        4ff53bc); five rounds of attempts in the design notes; sf cold and ff hot (4 samples, `make ready-mismatch` on 45a9f0a): 1.12-3.19%
        and 0.92-2.25%, pending; the fourth round's candidate (not taken: it moves the static law) reads
        0.079-0.72% at ss cold, sf cold and ff hot; the fifth round's larger quad overdrive (not taken) meets ss
-       cold in every sample (0.084-0.76%) but fails steer_law_corners at ss cold (1.18-1.35%) and, at W/L 2.5, the
+       cold in every sample run (0.084-0.94%, 5-6 a build) but fails steer_law_corners at ss cold (1.18-1.35%) and, at W/L 2.5, the
        headroom at sf cold (44.9 mV), and still misses at sf cold (2.75-5.77% in 1-2 parts of 4-5)
    * - R96
      - the 200 ns stretch: what sets the wake, node by node

@@ -79,7 +79,7 @@ The count stays at the specification's 16 cycles. The edges above are the plan's
 with mismatch (built: see the sequencer's parameters in rtl/stailgm_wake.sv).
 
 What charges each bias line and what sets its final level
---------------------------------------------------------
+---------------------------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -127,7 +127,7 @@ and no VDD-domain node drives a VDD_LOGIC drain. Supply order: either; EN low un
 sequencer's reset). The minimum EN pulse is stated from a run (R117).
 
 A cell that sleeps alone (the column)
-------------------------------------
+-------------------------------------
 
 The column gets a static input ON_i a cell (ports ``... Y8P Y8N ON1 ... ON8 EN CLK OUTP OUTN READY``). In the
 column, kit gates at each cell make its SLEEP_i = SLEEP or not ON_i, its PWR_i, FAST_i and CLAMP_i the column's

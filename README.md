@@ -53,11 +53,11 @@ The clean-clone run of f345ac8 (22 December, 06:48 to 07:22 UTC; the same circui
 verdicts, exit 0, and every figure within 1.7% of 4ff53bc's run (the most: rail_junctions_switching at ss hot, 220.8
 mV against 217.1; the column's within 0.36%).
 
-CI time: 29.5 minutes (1771 s; 28.5 minutes for bba1361, whose circuits are the same; 37.3 minutes for 5a11163, 35.8 for 537fae4 and 45.9 for 4ff53bc and 33.3 for f345ac8 (06:48-07:22 UTC, exit 0, no other simulation running on the machine; the column's spec 1979 s, the macro's 1514 s) on 22 December, the same work, over the aim: the column's configuration at -j 3 is the critical path; why the same work took longer in some runs was not found), against the aim of 30 minutes (26.0 minutes for 6267b64): this revision adds the re-wake rows at
+CI time: 33.3 minutes for the latest clean-clone run (f345ac8, 06:48-07:22 UTC on 22 December, exit 0, no other simulation running on the machine; the column's spec 1979 s, the macro's 1514 s), over the aim of 30 minutes. The same work took 29.5 minutes at 3377de8 (1771 s), 28.5 at bba1361, 35.8 at 537fae4, 37.3 at 5a11163 and 45.9 at 4ff53bc; why some runs took longer was not found. The column's configuration at -j 3 is the critical path. Against 26.0 minutes for 6267b64, this revision adds the re-wake rows at
 five corners, the junction rows at five corners with 6 us records, the wake with mismatch (six samples at ss cold),
 the logic-off and supply-ramp benches, the column's re-wake, off-cell and mismatch runs, and two planted faults.
 It was within the aim at 3377de8, with little to spare (design notes, CI run time after the wake revision); the later runs are over it. Operating points that fell to gmin
-stepping in that run (each still gave its figure in its done or asleep state): startup at all five corners,
+stepping in the runs of 3377de8 and f345ac8 (each still gave its figure in its done or asleep state): startup at all five corners,
 column_startup at four, powerup at ss cold and ff hot, three offset_trim samples, noise at tt, logic_off at tt
 and one wakeup_phase3 sample (5) at ss cold; not mended. Whether any transient sits at its step cap was not checked.
 
@@ -152,7 +152,7 @@ Every wake (this revision; doc/wake_scheme.rst, design review R93-R120 and W1-W9
   per-part rows at ss cold, sf cold and ff hot (0.079-0.72% FS) and the 60 ns re-wake (0.41%), but the trim moves the
   static law (headroom 43.2 mV, the steer law, the ratio and the model fail in its full run) and costs 62 uA a cell:
   not taken; the margin belongs to the Y side's drawn ratio. The fifth round takes that margin from the quad's
-  overdrive instead (the quad redrawn at W/L 2.5-3 on a branch): every ss cold sample meets READY (0.084-0.76% FS), but
+  overdrive instead (the quad redrawn at W/L 2.5-3 on a branch): every ss cold sample run meets READY (0.084-0.94% FS, five or six a build), but
   the steer law at ss cold reads 1.18-1.35% of the slope (limit 1), the headroom at sf cold 44.9 mV at W/L 2.5 (limit
   50), and sf cold still misses in one or two parts of four or five (the drains still rising at the clamp's release):
   not taken.
