@@ -5,7 +5,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: layout
 layout: build/layout/stailgm_eltp.gds build/layout/stailgm_steer.gds build/layout/stailgm_clamp.gds \
-	build/layout/stailgm_header.gds
+	build/layout/stailgm_header.gds build/layout/stailgm_casbias.gds
 
 # Magic exits 0 even when the script stops on an error: check for the GDS and Magic's DRC count.
 build/layout/%.gds: layout/%.tcl layout/magic_lib.tcl

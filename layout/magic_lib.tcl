@@ -9,7 +9,7 @@ proc rect {layer x1 y1 x2 y2} {
 # A square via of the given layer's minimum drawn size, centred on (x, y); via1 gets an m1 pad 0.03 um past
 # the via along dir (via.5a): the strips and buses it lands on are 0.23 um wide.
 proc via {layer x y {dir y}} {
-    set half [dict get {via1 0.13 via2 0.14 mcon 0.085} $layer]
+    set half [dict get {via1 0.13 via2 0.14 via3 0.16 mcon 0.085} $layer]
     if {$layer eq "via1"} {
         set dx [expr {$dir eq "x" ? 0.03 : 0}]
         set dy [expr {$dir eq "y" ? 0.03 : 0}]
@@ -24,6 +24,19 @@ proc m2_link {xa xb y} {
 # An m3 wire between via2 centres, horizontal or vertical.
 proc m3_link {xa ya xb yb} {
     rect m3 [expr {min($xa,$xb) - 0.19}] [expr {min($ya,$yb) - 0.165}] [expr {max($xa,$xb) + 0.19}] [expr {max($ya,$yb) + 0.165}]
+}
+# via1 and via2 stacked on (x, y) with the m2 pad both need (via.4a, via2.4a): m1 to m3 in one place.
+proc via_stack {x y} {
+    via via1 $x $y x
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.225}] [expr {$x + 0.14}] [expr {$y + 0.225}]
+    via via2 $x $y
+}
+# An mcon strip over li (a generator's tap ring bar or resistor head, which carry li only) with m1 0.03 um past
+# it across and 0.06 um along (m1.4, m1.5).
+proc mcon_bar {x1 y1 x2 y2} {
+    rect mcon $x1 $y1 $x2 $y2
+    if {$x2 - $x1 < $y2 - $y1} { set dx 0.03; set dy 0.06 } else { set dx 0.06; set dy 0.03 }
+    rect m1 [expr {$x1 - $dx}] [expr {$y1 - $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
 }
 # Label the box with a net; a net of `ports` becomes a port, numbered in the schematic's port order.
 proc port_label {net layer} {
