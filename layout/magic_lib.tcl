@@ -9,7 +9,7 @@ proc rect {layer x1 y1 x2 y2} {
 # A square via of the given layer's minimum drawn size, centred on (x, y); via1 gets an m1 pad 0.03 um past
 # the via along dir (via.5a): the strips and buses it lands on are 0.23 um wide.
 proc via {layer x y {dir y}} {
-    set half [dict get {via1 0.13 via2 0.14 mcon 0.085} $layer]
+    set half [dict get {via1 0.13 via2 0.14 via3 0.16 mcon 0.085} $layer]
     if {$layer eq "via1"} {
         set dx [expr {$dir eq "x" ? 0.03 : 0}]
         set dy [expr {$dir eq "y" ? 0.03 : 0}]
@@ -69,6 +69,55 @@ proc tap_bar {type x1 y1 x2 y2} {
     rect m1 {*}$metal
     rect [expr {$type eq "p" ? "psc" : "nsc"}] {*}$cut
     rect mcon {*}$cut
+}
+# A ring of tap bars on centre lines x1..x2, y1..y2; its top and bottom bars are landing places for m3.
+proc tap_ring {name type x1 y1 x2 y2} {
+    global bars
+    tap_bar $type [expr {$x1 - 0.205}] $y1 [expr {$x2 + 0.205}] $y1
+    tap_bar $type [expr {$x1 - 0.205}] $y2 [expr {$x2 + 0.205}] $y2
+    tap_bar $type $x1 [expr {$y1 - 0.205}] $x1 [expr {$y2 + 0.205}]
+    tap_bar $type $x2 [expr {$y1 - 0.205}] $x2 [expr {$y2 + 0.205}]
+    set bars($name,bot) [list $x1 $x2 $y1]
+    set bars($name,top) [list $x1 $x2 $y2]
+}
+# m1 with contacts along a generator's li tap bar (0.17 um wide, on a centre line), so the ring can be wired.
+proc tap_strap {x1 y1 x2 y2} {
+    if {$y1 == $y2} {
+        rect m1 $x1 [expr {$y1 - 0.115}] $x2 [expr {$y1 + 0.115}]
+        for {set x [expr {$x1 + 0.2}]} {$x <= $x2 - 0.2} {set x [expr {$x + 0.4}]} { via mcon $x $y1 }
+    } else {
+        rect m1 [expr {$x1 - 0.115}] $y1 [expr {$x1 + 0.115}] $y2
+        for {set y [expr {$y1 + 0.2}]} {$y <= $y2 - 0.2} {set y [expr {$y + 0.4}]} { via mcon $x1 $y }
+    }
+}
+# An isolated p-well: deep n-well over x1..x2, y1..y2, its n-well ring from 1.03 um inside the edge (nwell.6) to
+# 0.4 um outside (nwell.5a), an n-tap ring on the ring's centre line (bars(name,bot/top) as tap_ring's).
+proc isolated_pwell {name x1 y1 x2 y2} {
+    rect dnwell $x1 $y1 $x2 $y2
+    set o 0.4; set i 1.03
+    rect nwell [expr {$x1 - $o}] [expr {$y1 - $o}] [expr {$x2 + $o}] [expr {$y1 + $i}]
+    rect nwell [expr {$x1 - $o}] [expr {$y2 - $i}] [expr {$x2 + $o}] [expr {$y2 + $o}]
+    rect nwell [expr {$x1 - $o}] [expr {$y1 - $o}] [expr {$x1 + $i}] [expr {$y2 + $o}]
+    rect nwell [expr {$x2 - $i}] [expr {$y1 - $o}] [expr {$x2 + $o}] [expr {$y2 + $o}]
+    tap_ring $name n [expr {$x1 + 0.315}] [expr {$y1 + 0.315}] [expr {$x2 - 0.315}] [expr {$y2 - 0.315}]
+}
+# Matching check of a common-centroid group: points is a dict of device name to finger centres {x y}, counts
+# the fingers each device must have. Prints each centroid and rms spread; stops if a count or centroid is off.
+proc centroid_check {group cx cy points counts} {
+    dict for {name want} $counts {
+        set xy [dict get $points $name]
+        if {[llength $xy] != $want} { error "$name: [llength $xy] fingers drawn, $want wanted" }
+        set sx 0.0; set sy 0.0; set sxx 0.0; set syy 0.0
+        foreach point $xy {
+            set dx [expr {[lindex $point 0] - $cx}]
+            set dy [expr {[lindex $point 1] - $cy}]
+            set sx [expr {$sx + $dx}]; set sy [expr {$sy + $dy}]
+            set sxx [expr {$sxx + $dx * $dx}]; set syy [expr {$syy + $dy * $dy}]
+        }
+        if {abs($sx) > 1e-6 || abs($sy) > 1e-6} { error "$name: centroid off its group's centre ($sx, $sy) um" }
+        puts [format "%s: %d fingers, centroid at the %s centre (%.2f, %.2f) um, rms spread x %.2f y %.2f um" \
+            $name $want $group $cx $cy [expr {sqrt($sxx / $want)}] [expr {sqrt($syy / $want)}]]
+    }
 }
 # The end of every layout script: the cell's size, Magic's full DRC (the Makefile reads the count), the GDS into
 # out_dir and .mag views of the cell and its device cells, written from the folder (save with a path renames a cell).

@@ -62,16 +62,6 @@ file mkdir $out_dir
 # Drawing procedures shared with the other layout scripts; ports in the schematic's order.
 source layout/magic_lib.tcl
 set ports {YP YN TA1 TA2 TA3 TB1 TB2 TB3 NBIAS PBIAS VDDA VSS}
-# A ring of tap bars on centre lines x1..x2, y1..y2; its top and bottom bars are landing places for m3.
-proc tap_ring {name type x1 y1 x2 y2} {
-    global bars
-    tap_bar $type [expr {$x1 - 0.205}] $y1 [expr {$x2 + 0.205}] $y1
-    tap_bar $type [expr {$x1 - 0.205}] $y2 [expr {$x2 + 0.205}] $y2
-    tap_bar $type $x1 [expr {$y1 - 0.205}] $x1 [expr {$y2 + 0.205}]
-    tap_bar $type $x2 [expr {$y1 - 0.205}] $x2 [expr {$y2 + 0.205}]
-    set bars($name,bot) [list $x1 $x2 $y1]
-    set bars($name,top) [list $x1 $x2 $y2]
-}
 
 # Per-row finger counts of a device of n fingers over rows: mirror pairs within a row, rows r and
 # rows-1-r alike, an odd finger at the centre of the middle row; the least filled row takes the next pair.

@@ -10,8 +10,9 @@ VDDA - VSG (0.36 V at sf cold, too low for the lvt pair drains). IN, MF and MIN 
 are separate ports, joined at the top level, so a bench can break the loop at G (Tian probe).
 MIN, MOUT, MCIN, MCOUT have their n-wells on VDD, not VDDA: OUT at the bus's level never forward-biases MCOUT's
 drain whatever VDDA is (asleep, or in an off cell); awake the body effect is the header's drop, 20-40 mV.} -420 -560 0 0 0.3 0.3 {}
-T {MIN MOUT (pfet_01v8 W=24 L=0.75 nf=3, 18 um2): the two mirrors' MIN-MOUT VT mismatch gives each a gain error
-that moves with its current, and carried most of the macro's linearity spread under mismatch: at W=16 L=0.5 one tt
+T {MIN MOUT (pfet_01v8 W=24 L=0.75 nf=4, 18 um2; 4 fingers as drawn, as 3 a device have no common centroid): the two
+mirrors' MIN-MOUT VT mismatch gives each a gain error that moves with its current, and carried most of the macro's
+linearity spread under mismatch: at W=16 L=0.5 one tt
 sample read 0.64% FS with it, 0.46% with these devices matched, 0.44% nominal. At W=16 L=0.5 (8 um2) the 30-seed record read up
 to 1.12% at sf cold; at 18 um2 0.97% (make linearity-mismatch). W=32 L=1 (32 um2) put 4 times the gate on G,
 the loop's second pole, and left 46 deg with CC 16 x 16 um. MIN keeps 74-167 mV over Vdsat over the nine macro corners (headroom bench). Their VSD is IB*RB of the cascode bias (stailgm_casbias).
@@ -36,7 +37,7 @@ C {devices/ipin.sym} -400 -210 0 0 {name=p4 lab=NBIAS}
 C {devices/iopin.sym} -400 -180 0 0 {name=p5 lab=VDDA}
 C {devices/iopin.sym} -400 -165 0 0 {name=p5a lab=VDD}
 C {devices/iopin.sym} -400 -150 0 0 {name=p6 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MIN W=24 L=0.75 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MIN W=24 L=0.75 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l7 lab=VDDA}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l8 lab=G}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l9 lab=A}
@@ -46,7 +47,7 @@ C {devices/lab_pin.sym} 20 -90 0 1 {name=l11 lab=A}
 C {devices/lab_pin.sym} -20 -60 0 0 {name=l12 lab=VCAS}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l13 lab=IN}
 C {devices/lab_pin.sym} 20 -60 0 1 {name=l14 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MOUT W=24 L=0.75 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MOUT W=24 L=0.75 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -230 0 1 {name=l15 lab=VDDA}
 C {devices/lab_pin.sym} 180 -200 0 0 {name=l16 lab=G}
 C {devices/lab_pin.sym} 220 -170 0 1 {name=l17 lab=B}
