@@ -36,7 +36,7 @@ Vmtb1 tb1 sb1 0
 Vmtb2 tb2 sb2 0
 Vmtb3 tb3 sb3 0
 xcore1 x1p x1n dp1 dn1 ta1 ta2 ta3 tb1 tb2 tb3 0 stailgm_eltp
-xsteer yp yn sa1 sa2 sa3 sb1 sb2 sb3 nbias pbias vdda 0 stailgm_steer
+xsteer yp yn sa1 sa2 sa3 sb1 sb2 sb3 nbias pbias vdda 0 0 stailgm_steer
 xmirp1 dp1 outp1 gp1 gp1 vcas nbias vdda vdd 0 stailgm_mirror
 xmirn1 dn1 outn1 gn1 gn1 vcas nbias vdda vdd 0 stailgm_mirror
 Xcolp1 outp1 outp1 0 0 sky130_fd_pr__nfet_01v8 L=1 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74

@@ -3,7 +3,7 @@
 * In HSPICE mode each DC point is solved from scratch, and without them the loop falls back to gmin stepping.
 .nodeset v(xdut.xcell.xc.dp)={vdd-0.75} v(xdut.xcell.gp)={vdd-1.18}
 .nodeset v(xdut.xcell.xc.dn)={vdd-0.75} v(xdut.xcell.gn)={vdd-1.18}
-* The asleep state's nodes that float awake (design notes, CI run time): VDDA's holder diode's drain VDH and the
+* The asleep state's nodes that float awake (design notes, CI run time): the
 * mirror gate limiters' switch nodes; without them Newton missed on one mismatch sample in HSPICE mode and gmin
 * stepping left the sequencer out of its done state (feedthrough at tt, CI run of bba1361)
-.nodeset v(xdut.xcell.xc.xsleep.vdh)={vdd-0.6} v(xdut.xcell.xc.xsleep.glp)={vdd} v(xdut.xcell.xc.xsleep.gln)={vdd}
+.nodeset v(xdut.xcell.xc.xsleep.glp)={vdd} v(xdut.xcell.xc.xsleep.gln)={vdd}

@@ -400,15 +400,14 @@ gets the product within 1% on the nominal part only; per part it must wait about
 is within 1% 513 ns after EN).
 
 Every wake is like the first. Asleep (SLEEP high) every node of the switched rail is held, not left to leakage
-(xschem/stailgm_sleep.sch; doc/wake_scheme.rst): VDDA on a PMOS diode over an NMOS switch (it stops near one PMOS
-threshold, so the quad's and the replica's sources, which are not ports of the drawn Y side, drain under it through
-MT and MPN), the six tails, PBIAS and IBF to VSS, the mirror gates to VDDA through NMOS and PMOS passes, NX and QF
+(xschem/stailgm_sleep.sch; doc/wake_scheme.rst): VDDA on a slow NMOS switch to VSS (the quad's and the replica's
+sources follow it down through MT and MPN, and have their own resets inside the drawn Y side), the six tails, PBIAS and IBF to VSS, the mirror gates to VDDA through NMOS and PMOS passes, NX and QF
 of the NBIAS slices to VSS, VCAS to VDD, and in the bias block P2D, P2DF, N2D and N2DF. The output stage's n-wells
 (the mirrors' four devices and the cascode bias diode) sit on VDD, so an output at the bus's level never forward
-biases them whatever VDDA does. A wake after a sleep of 200 ns, 1 us or 5 us, or after EN drops 290 ns into a wake
-for 200 ns, reads as a first wake (row rewake_ready, README); after a 60 ns sleep at ss cold READY's error is
-1.04% FS, a miss (signoff/pending: one node is not back yet in 60 ns at that corner). Before this revision a second
-wake read 33.8-40.0% FS at ss cold.
+biases them whatever VDDA does. A wake after a sleep of 60 ns, 200 ns, 1 us or 5 us, or after EN drops 290 ns into a
+wake for 200 ns, reads as a first wake, within 0.1% FS of it at each corner (rows rewake_ready and
+rewake_short_ready, README); the minimum sleep is 60 ns. Before the resets of the quad's sources the 60 ns sleep
+read 1.04% FS at ss cold, and before this revision a second wake read 33.8-40.0% FS at ss cold.
 
 READY is a count of CLK edges, so it assumes the clock: the stated maximum is the specification's 50 MHz. Faster
 clocks (``make ready-max-clock``) were recorded before this revision (1.25% FS at 55.6 MHz at ss cold) and not run

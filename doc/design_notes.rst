@@ -2424,8 +2424,11 @@ What the wake per part still needs, from these five rounds:
 
 The first is the drawn cell's revision of the Y side (R99: the quad's overdrive, MCB and RB).
 
-The 60 ns re-wake at ss cold: the nodes not back at their asleep level (found, not mended)
-------------------------------------------------------------------------------------------
+The 60 ns re-wake at ss cold: the nodes not back at their asleep level (found; mended by the next section)
+-----------------------------------------------------------------------------------------------------------
+
+Superseded in part: the next section ("The asleep state's third round") adds the reset of QS and QSR inside the
+drawn Y side and takes VDDA to 0 V, and the row is met. The table below is the design before it.
 
 Run: bench rewake_short at ss 1.62 V 0 C (a first wake, 60 ns asleep, a full wake; the circuits of 7c2af63), a copy
 of the bench that writes every node (``write`` of the whole transient), read at 309 ns (the asleep operating point,
@@ -2480,6 +2483,82 @@ port for them; the output nodes and the load are the bench's column, not the cel
 (design notes, the wake per part) reads 0.41% on this wake with the same asleep state: its bias lines settle in
 half the time, so the same starting error has decayed by READY. Not mended here; rewake_ready, rewake_short_ready
 and the fault on it stay pending.
+
+The asleep state's third round: QS and QSR reset inside the drawn Y side, VDDA to 0 V (rewake bench)
+---------------------------------------------------------------------------------------------------
+
+The 60 ns re-wake at ss cold read 1.04% FS because QS and QSR, the quad's and the replica's sources and wells, were
+still at 0.88 V 60 ns into the sleep, and no hold outside the drawn Y side could reach them (previous section).
+The Y side now has a SLEEP pin and two resets of its own (xschem/stailgm_steer.sch, layout/stailgm_steer.tcl):
+MQSH (nfet_01v8 W=1 L=0.5) from QS and MQRH (W=0.42 L=4) from QSR to VSS. With QS no longer held through MT, VDDA
+no longer has to stop a threshold over VSS: MVDI goes and MVSW takes VDDA to VSS (xschem/stailgm_sleep.sch), so every
+node of the rail has one asleep level. Runs: benches rewake, rewake_short and junctions (``signoff sim``, schematic
+blocks with the core and the Y side extracted), first on scratch copies with the netlists edited, then on the
+build. Rewake figures are READY's error of each wake (% FS): the sleeps of 60 ns, 200 ns, 1 us and 5 us, then the
+EN drop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - attempt
+     - ss cold
+     - sf cold
+     - junctions, switching (mV, limit 300)
+   * - the design before (MVDI, no resets)
+     - 1.04, 0.30-0.38 (CI run of f345ac8)
+     - 0.65, 0.50, 0.51, 0.53, 0.86
+     - 220.8 (CI run)
+   * - P: the two resets (W=1 L=0.5 each), MVDI kept
+     - 0.50, 0.35, 0.38, 0.39, 0.32
+     - 0.58, 0.86, 0.68, 0.49, 2.05
+     - not run
+   * - Q: P with VDDA on MVSW (W=3 L=0.15) alone
+     - 0.50, 0.41, 0.40, 0.40, 0.36
+     - 0.64, 0.60, 0.59, 0.59, 0.60
+     - 572 at ss cold: QS over VDDA; PBIAS 288
+   * - Q with MVSW W=0.42 L=1
+     - not run
+     - not run
+     - 447 at ss cold: NBIAS over QSR
+   * - Q with MVSW W=0.42 L=0.5, the resets W=2 L=0.15
+     - not run
+     - not run
+     - 575 at ss cold
+   * - MVSW W=0.42 L=1 without MQRH
+     - not run
+     - not run
+     - 682; asleep 512 (QSR over VDDA at 0 V)
+   * - taken: MVSW W=0.42 L=1, MQSH W=1 L=0.5, MQRH W=0.42 L=4
+     - 0.49, 0.41, 0.40, 0.40, 0.36
+     - 0.63, 0.60, 0.59, 0.59, 0.60
+     - 242.5 (FDS of the cascode bias, sf cold); asleep 96.6
+
+At ff hot every wake of the taken circuit reads 0.66-0.67%, as before. Design failures on the way:
+
+- P: with VDDA held a threshold up by MVDI, MT (gate at PBIAS = 0 V) still pulls QS up towards VDDA, and the wake
+  after the EN drop at sf cold read 2.05%: the output was still 10% FS off 20 ns before READY, against 5.4% in the
+  design before, while it settles from the clamp's release. Q, which differs from P only in VDDA's holder, reads
+  0.60% there: the residue is VDDA's, not QS's.
+- Q: VDDA on a strong switch falls faster than QS can follow. QS follows VDDA down through MT until VDDA is under a
+  PMOS threshold; then QS is left a threshold over VDDA (572 mV over it, p+ in MT's VDDA well), and PBIAS and IBF
+  lead it on their holds.
+- A slower VDDA (W=0.42 L=1) fixes that, but a reset of QSR as strong as QS's takes QSR under NBIAS (447 mV): the
+  replica halves' drains sit on NBIAS, whose 14 pF of sink gate falls slowly on MNSL. Stronger resets (W=2 L=0.15, with
+  MVSW W=0.42 L=0.5) read 575 mV; which junction was not traced. With no reset of QSR, QSR stays high and its p+ in MPN's well is 512 mV over
+  VDDA at 0 V for as long as the cell sleeps.
+- Taken: MQRH is weak (W/L 0.1), so QSR follows NBIAS down. VDDA is at 0.48 V 60 ns into a sleep at ss cold and
+  0.03 V after 200 ns; PBIAS leads it by 106-213 mV at most over the four corners run (213 at ff hot).
+
+The first wake is unchanged (bench wakeup, five corners, the taken circuit in a scratch copy): 290.2-320.0 ns and
+READY's error 0.39-0.68% FS (0.38-0.68% before), inrush 1.31 mA at ff hot (1.30). The planted fault mirror_hold_vss
+reads 1.04% FS on rewake_short (the circuit without it 0.49%), so its row catches it, with a thin margin. Two other
+slips in the new circuit were tried as faults on the same row and not kept: the Y side's SLEEP pin on SLEEP_B_CELL
+(the resets on the wrong phase) kills the output, so the bench's post refuses the run (a crash, no catch); the pin
+left on VSS (the resets never on) reads 0.75% at ss cold and 0.66% at sf cold, under the limit (its nodes were not
+traced). MVSW's gate on SLEEP_B reads 0.54% at ss cold, not caught either. The wake
+per part is not changed by it: six samples at ss cold read 302.8-514.9 ns and 0.66-4.46% FS on a scratch copy
+(other draws than CI's: the two added devices move them), and wake_per_part stays pending.
 
 The drawn clamp and header (layout/stailgm_clamp.tcl, layout/stailgm_header.tcl)
 ---------------------------------------------------------------------------------

@@ -917,14 +917,16 @@ signoff/stailgm_steer.toml).
      - a second wake after a short sleep at ss cold: READY's error 33.8-40.0% FS (the column's bus 32.6%); VDDA,
        the tails, DP and QS still charged after 5 us asleep
      - S
-     - every node of the switched rail held asleep by NMOS to VSS on SLEEP (VDDA, tails, QS/QSR reach, PBIAS,
-       IBF, mirror gates, NX, QF; P2D, P2DF in the bias block); the output stage's wells on VDD (scheme, "After
-       the review")
+     - every node of the switched rail held asleep by NMOS to VSS on SLEEP (VDDA, tails, PBIAS, IBF, mirror
+       gates, NX, QF; P2D, P2DF in the bias block); the output stage's wells on VDD (scheme, "After the review");
+       then QS and QSR reset inside the drawn Y side (MQSH, MQRH on its new SLEEP pin) and VDDA taken to 0 V on a
+       slow switch, MVDI removed (design notes, the asleep state's third round)
      - rows rewake_wakeup, rewake_ready (sleeps of 60 ns, 200 ns, 1 us, 5 us and an EN drop mid-wake, five
-       corners), column_rewake_wakeup, column_rewake_ready (ss cold, ff hot): met but the 60 ns sleep at ss cold,
-       1.04% FS (pending, rewake_ready); before the fix the column's second wake read 39.57% FS at READY at ss cold
-       (run of 0b40d63's circuits, column_rewake); planted fault mirror_hold_vss on rewake_short_ready (31.6% FS in
-       a copy; pending until its row is met)
+       corners), rewake_short_ready, column_rewake_wakeup, column_rewake_ready (ss cold, ff hot): the 60 ns sleep
+       at ss cold read 1.04% FS before the resets, 0.49% after (``signoff sim`` of rewake_short on the build; the
+       CI run the README names); before the asleep holds the column's second wake read 39.57% FS at READY at ss
+       cold (run of 0b40d63's circuits, column_rewake); planted fault mirror_hold_vss on rewake_short_ready
+       (1.04% FS on the build with the resets, 0.49% without the fault)
    * - R94, R95
      - the wake per part at ss cold: 4 of 6 samples over 500 ns, all 6 over 1% at READY (4.2%); the column 4.7-8.7%
      - S

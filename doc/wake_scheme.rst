@@ -202,15 +202,16 @@ slices still take their gates from the IBY mirror: PBIAS-fed slices were too slo
 Built: the asleep state
 -----------------------
 
-- xschem/stailgm_sleep.sch holds the cell's rail on SLEEP: VDDA through a diode over an NMOS switch (VDDA stops
-  near one threshold, so QS and QSR, no ports of the drawn Y side, drain to it through MT and MPN with PBIAS at
-  0 V), the six tails, PBIAS and IBF to VSS; the mirror gates to VDDA through NMOS passes on SLEEP, not to VSS:
+- xschem/stailgm_sleep.sch holds the cell's rail on SLEEP: VDDA on a slow NMOS switch to VSS (W=0.42 L=1, so QS
+  and QSR follow it down through MT and MPN), the six tails, PBIAS and IBF to VSS; QS and QSR have their own resets
+  inside the drawn Y side (MQSH, MQRH on its SLEEP pin: the asleep state's third round in the design notes); the mirror gates to VDDA through NMOS passes on SLEEP, not to VSS:
   held at VSS the mirrors recharged the tails at a wake from VDDA's asleep level (27-32% FS at ss cold, design
   notes, the asleep state).
 - VCAS held at VDD (MVSH); the fade's pull-down switched off asleep (MVFE) and FGV reset to SLEEP (MFGU).
 - In each cell kit gates on VDD_LOGIC take the wake lines through ON (or2b_1, and2_1); in the macro ON is high.
-- VDDA's holder is a PMOS diode (W=168 L=1) over MVSW, so VDDA's asleep level tracks MT's threshold and QS, QSR
-  stay under VDDA at every corner; the mirror gate passes have PMOS halves on SLEEP_B.
+- VDDA's holder was first a PMOS diode (W=168 L=1) over MVSW, so that QS and QSR, then no nodes any hold could
+  reach, stayed under VDDA; it left VDDA at 0.93 V 60 ns into a sleep at ss cold. With the Y side's own resets it
+  went, and VDDA is at 0 V asleep, as the table above has it. The mirror gate passes have PMOS halves on SLEEP_B.
 - The bias block: N2D, N2DF held (MN2H, MN2FH); SUG's hold widened (MSDW); SUGF clamped on NCF (MSCF).
 
 Built: the headers, the supply and the edges
@@ -227,4 +228,4 @@ Built: the headers, the supply and the edges
 - The supply monitor compares VDD / 2 with 0.485 VDD_LOGIC while EN is high (97%): at 96% READY read 1.03% FS off
   after a 10 us ramp at ss cold.
 - ON gates the column's lines in each cell (kit gates on VDD_LOGIC); no output switch.
-- Open (signoff/pending): the wake per part, the 60 ns re-wake at ss cold.
+- Open (signoff/pending): the wake per part.

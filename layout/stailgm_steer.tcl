@@ -53,15 +53,16 @@ set end_dummies 1
 #   second moments: a linear or quadratic gradient along the rows leaves the two cells' tails equal.
 # - Tail: d T P T T T T T P | P T T T T T P T d (T MT, P MPN): MPN at +-0.5 and +-6.5 pitches, where its mean
 #   square offset equals MT's, so both centroids sit at the row centre and both rms spreads are 17.7 um.
-# LVS (signoff): netgen compares 17 devices, the unit fingers merged into the schematic's (6 sinks, MND, 6 quad
-# halves, 2 replica halves, MT, MPN), and 12 ports; the 24 dummies are dropped as shorted on both sides.
+# - Asleep resets MQSH (QS) and MQRH (QSR) in the substrate right of the replica's well.
+# LVS (signoff): netgen compares 19 devices, the unit fingers merged into the schematic's (6 sinks, MND, 6 quad
+# halves, 2 replica halves, MT, MPN, the two resets), and 13 ports; the 24 dummies are dropped as shorted on both sides.
 
 set out_dir build/layout
 file mkdir $out_dir
 
 # Drawing procedures shared with the other layout scripts; ports in the schematic's order.
 source layout/magic_lib.tcl
-set ports {YP YN TA1 TA2 TA3 TB1 TB2 TB3 NBIAS PBIAS VDDA VSS}
+set ports {YP YN TA1 TA2 TA3 TB1 TB2 TB3 NBIAS PBIAS VDDA VSS SLEEP}
 
 # Per-row finger counts of a device of n fingers over rows: mirror pairs within a row, rows r and
 # rows-1-r alike, an odd finger at the centre of the middle row; the least filled row takes the next pair.
@@ -483,6 +484,55 @@ set x [vertical PBIAS -2.0 [block_tracks tail g PBIAS] {} "" $cell_hi]
 end_label PBIAS $x [expr {$cell_hi - 0.38}]
 set x [vertical VDDA 2.0 [block_tracks tail sd VDDA] {tail,top} "" $cell_hi]
 end_label VDDA $x [expr {$cell_hi - 0.38}]
+
+# ---- Asleep resets: QS and QSR to VSS on SLEEP, in the substrate right of the replica's well ------------------
+# Asleep the quad and the replica stop conducting once QS and QSR are a threshold over Y, and their wells then
+# keep their charge for microseconds; each reset takes its node to VSS (sizes in xschem/stailgm_steer.sch). One
+# finger each, S left, D right, the gate contact on top.
+set reset_size(MQSH) {1.0 0.5}
+set reset_size(MQRH) {0.42 4.0}
+set reset_track(MQSH) quad,0,sd,QS
+set reset_track(MQRH) quad,0,sd,QSR
+set reset_y [expr {$quad_well_lo + 2.6}]      ;# diffusion centre line 0.155 um under the device's origin
+set reset_x(MQRH) [expr {[lindex $well_x(replica) 1] + 5.1}]
+set reset_x(MQSH) [expr {$reset_x(MQRH) + 6.0}]
+set gate_line_y [expr {$reset_y + 1.035}]
+set vss_line_y [expr {$reset_y - 0.95}]
+foreach name {MQRH MQSH} {
+    lassign $reset_size($name) w l
+    set reset_gen($name) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w $w l $l nf 1 m 1 guard 0 topc 1 botc 0 full_metal 1]
+    set reset_pad_lo($name) [lindex [layer_bbox $reset_gen($name) polycont] 1]
+}
+load stailgm_steer
+foreach name {MQRH MQSH} {
+    lassign $reset_size($name) w l
+    set py1 $reset_pad_lo($name)
+    set x0 $reset_x($name)
+    place $reset_gen($name) $x0 $reset_y
+    set sdx [expr {$l / 2.0 + 0.145}]
+    set strip_lo [expr {$reset_y - 0.155 - $w / 2.0}]
+    # drain: via1 at the strip's middle, m2 to its node's track, which the track loop below extends to it
+    set xd [expr {$x0 + $sdx}]
+    set yd [expr {$reset_y - 0.155}]
+    set yt $track_y($reset_track($name))
+    via via1 $xd $yd
+    rect m2 [expr {$xd - 0.14}] [expr {min($yt, $yd) - 0.185}] [expr {$xd + 0.14}] [expr {max($yt, $yd) + 0.185}]
+    lappend track_lands($reset_track($name)) $xd
+    # source strip down to the VSS line
+    rect m1 [expr {$x0 - $sdx - 0.115}] [expr {$vss_line_y - 0.115}] [expr {$x0 - $sdx + 0.115}] [expr {$strip_lo + 0.1}]
+    # gate contact up to the SLEEP line
+    rect m1 [expr {$x0 - 0.2}] [expr {$reset_y + $py1 - 0.03}] [expr {$x0 + 0.2}] [expr {$gate_line_y + 0.115}]
+}
+# VSS: an m1 line under both devices to the substrate ring's right bar
+rect m1 [expr {$reset_x(MQRH) - 2.3}] [expr {$vss_line_y - 0.115}] [expr {$ring_x + 0.165}] [expr {$vss_line_y + 0.115}]
+# SLEEP: the gates joined on m1, up to m3 between the devices and out at the top edge
+rect m1 [expr {$reset_x(MQRH) - 0.2}] [expr {$gate_line_y - 0.115}] [expr {$reset_x(MQSH) + 0.2}] [expr {$gate_line_y + 0.115}]
+set xs [expr {($reset_x(MQRH) + $reset_x(MQSH)) / 2.0 + 0.5}]
+via via1 $xs $gate_line_y x
+rect m2 [expr {$xs - 0.185}] [expr {$gate_line_y - 0.14}] [expr {$xs + 0.185}] [expr {$gate_line_y + 0.14}]
+via via2 $xs $gate_line_y
+rect m3 [expr {$xs - 0.19}] [expr {$gate_line_y - 0.165}] [expr {$xs + 0.19}] $cell_hi
+end_label SLEEP $xs [expr {$cell_hi - 0.38}]
 
 # Tracks: m2 across each track's via1 drops and via2 landings.
 foreach id [array names track_y] {

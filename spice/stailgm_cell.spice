@@ -30,7 +30,7 @@ xcas VCAS NBIAS SLEEP_CELL SLEEP_B_CELL VDDA VDD VSS stailgm_casbias
 xsleep VDDA VSS SLEEP_CELL SLEEP_B_CELL TA1 TA2 TA3 TB1 TB2 TB3 PBIAS IBF GPM GNM CLAMP_B_CELL VDD stailgm_sleep
 * signal path: ELTP cells, Y steering (with the NBIAS diode leg), output mirrors, clamp
 xeltp XP XN DP DN TA1 TA2 TA3 TB1 TB2 TB3 VSS stailgm_eltp
-xsteer YP YN TA1 TA2 TA3 TB1 TB2 TB3 NBIAS PBIAS VDDA VSS stailgm_steer
+xsteer YP YN TA1 TA2 TA3 TB1 TB2 TB3 NBIAS PBIAS VDDA VSS SLEEP_CELL stailgm_steer
 xmirp DP OUTP GPF GPM VCAS NBIAS VDDA VDD VSS stailgm_mirror
 xmirn DN OUTN GNF GNM VCAS NBIAS VDDA VDD VSS stailgm_mirror
 xclamp OUTP OUTN CLAMP_CELL CLAMP_B_CELL VDD VSS stailgm_clamp

@@ -6,10 +6,9 @@ S {}
 E {}
 T {stailgm_sleep: the cell's switched-rail nodes held while asleep (SLEEP high), so a wake starts from one state
 whatever the sleep before it. Every hold is an NMOS to VSS on SLEEP: a PMOS hold with its gate at 0 V lets go once
-VDDA falls under its threshold (the mirror gates follow VDDA through NMOS and PMOS passes). QS and QSR (the quad's and
-replica's sources and wells, inside the drawn Y side) are no ports, so they are held through MT and MPN instead:
-VDDA sits about one PMOS threshold over VSS asleep (the PMOS diode MVDI over MVSW) rather than at 0 V, PBIAS at 0 V,
-and MT and MPN then conduct QS and QSR down to VDDA.} -420 -460 0 0 0.3 0.3 {}
+VDDA falls under its threshold (the mirror gates follow VDDA through NMOS and PMOS passes). VDDA goes to 0 V on MVSW;
+QS and QSR (the quad's and replica's sources and wells) have their resets inside the drawn Y side (MQSH, MQRH), so
+every node of the rail is at its asleep level within about 60 ns of SLEEP, whatever the sleep before it.} -420 -460 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=VDDA}
 C {devices/iopin.sym} -400 -270 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -400 -240 0 0 {name=p3 lab=SLEEP}
@@ -26,18 +25,12 @@ C {devices/iopin.sym} -400 30 0 0 {name=p12 lab=GPM}
 C {devices/iopin.sym} -400 60 0 0 {name=p13 lab=GNM}
 C {devices/ipin.sym} -400 120 0 0 {name=p15 lab=CLAMP_B}
 C {devices/iopin.sym} -400 150 0 0 {name=p16 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MVSW W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -130 0 1 {name=l1 lab=VDH}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MVSW W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -130 0 1 {name=l1 lab=VDDA}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l2 lab=SLEEP}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l4 lab=VSS}
-T {MVSW (W=3 L=0.15): VDDA's switch, under MVDI so its gate sees all of SLEEP; W=3 carries the PMOS diode's 0.3-1 mA at a sleep's start with VDH under 0.1 V} -60 -50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 640 -100 0 0 {name=MVDI W=168 L=1 nf=24 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 660 -130 0 1 {name=l5 lab=VDDA}
-C {devices/lab_pin.sym} 620 -100 0 0 {name=l6 lab=VDH}
-C {devices/lab_pin.sym} 660 -70 0 1 {name=l7 lab=VDH}
-C {devices/lab_pin.sym} 660 -100 0 1 {name=l8 lab=VDDA}
-T {MVDI (pfet_01v8 diode W=168 L=1, 24 fingers of MT's 7 um): VDDA stops near one PMOS threshold, which tracks MT's, so MT (gate at PBIAS = 0 V) holds QS and QSR under VDDA at every corner; the nfet diode it replaces set VDDA under QS's floor at sf cold (QS 157 mV over VDDA); W/L 168 takes VDDA's 10 pF to 1.08 V in 60 ns at sf cold (junctions bench, design notes)} 580 -50 0 0 0.15 0.15 {}
+T {MVSW (W=0.42 L=1): VDDA to VSS asleep. Slow on purpose: with PBIAS at 0 V, MT and MPN carry QS and QSR down with VDDA until it is under a PMOS threshold, and PBIAS and IBF fall on their own holds. At W=3 L=0.15 VDDA fell under QS by 572 mV and under PBIAS by 288 mV at ss cold; here PBIAS leads it by 213 mV at most (ff hot; 106-132 mV at ss and sf cold and ss hot). VDDA is at 0.48 V 60 ns into a sleep at ss cold and 0.03 V after 200 ns (junctions bench, schematic)} -60 -50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 -100 0 0 {name=MRTA1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -130 0 1 {name=l9 lab=TA1}
 C {devices/lab_pin.sym} 1260 -100 0 0 {name=l10 lab=SLEEP}

@@ -26,6 +26,7 @@ C {devices/iopin.sym} -400 80 0 0 {name=p9 lab=NBIAS}
 C {devices/ipin.sym} -400 110 0 0 {name=p10 lab=PBIAS}
 C {devices/iopin.sym} -400 140 0 0 {name=p11 lab=VDDA}
 C {devices/iopin.sym} -400 170 0 0 {name=p12 lab=VSS}
+C {devices/ipin.sym} -400 200 0 0 {name=p13 lab=SLEEP}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MSA1 W=70 L=4 nf=28 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l1 lab=TA1}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l2 lab=NBIAS}
@@ -152,3 +153,15 @@ C {devices/lab_pin.sym} 940 700 0 0 {name=l94 lab=VDDA}
 C {devices/lab_pin.sym} 980 730 0 1 {name=l95 lab=VDDA}
 C {devices/lab_pin.sym} 980 700 0 1 {name=l96 lab=VDDA}
 T {dummy: 2 tail fingers (7 um, L=3), one at each end of the MT/MPN row, all on VDDA} 900 750 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 700 0 0 {name=MQSH W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 670 0 1 {name=l97 lab=QS}
+C {devices/lab_pin.sym} 1260 700 0 0 {name=l98 lab=SLEEP}
+C {devices/lab_pin.sym} 1300 730 0 1 {name=l99 lab=VSS}
+C {devices/lab_pin.sym} 1300 700 0 1 {name=l100 lab=VSS}
+T {MQSH (nfet_01v8 W=1 L=0.5): QS to VSS asleep. The quad stops conducting once QS is a threshold over Y, so QS held 0.88 V 60 ns into a sleep at ss cold, and the next READY read 1.04% FS; with VDDA on its switch to VSS it reads 0.49%, like the wake from a long sleep (rewake bench). No stronger: QS must not fall under the tails faster than their holds take them down (junctions bench)} 1220 750 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 700 0 0 {name=MQRH W=0.42 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 670 0 1 {name=l101 lab=QSR}
+C {devices/lab_pin.sym} 1580 700 0 0 {name=l102 lab=SLEEP}
+C {devices/lab_pin.sym} 1620 730 0 1 {name=l103 lab=VSS}
+C {devices/lab_pin.sym} 1620 700 0 1 {name=l104 lab=VSS}
+T {MQRH (nfet_01v8 W=0.42 L=4): QSR to VSS asleep, weak: NBIAS (the replica halves' drains, p+ in QSR's well) falls on MNSL with the sinks' 14 pF of gate, and a reset as MQSH's took QSR 447 mV under it at ss cold; without one QSR stays high and its p+ reads 512 mV over VDDA at 0 V (junctions bench, schematic)} 1540 750 0 0 0.15 0.15 {}

@@ -17,5 +17,5 @@ xref vdda vdd 0 sleep vlogic fast vlogic nbias pbias bias_leaf
 xcas vcas nbias sleep vlogic vdda vdd 0 stailgm_casbias
 Vnbias_ycm nbias_ycm 0 0.34
 Vnbias_tail nbias_tail 0 0.43
-xnbias nbias_ycm nbias_ycm nbias_tail nbias_tail nbias_tail nbias_tail nbias_tail nbias_tail nbias pbias vdda 0
+xnbias nbias_ycm nbias_ycm nbias_tail nbias_tail nbias_tail nbias_tail nbias_tail nbias_tail nbias pbias vdda 0 0
 + stailgm_steer

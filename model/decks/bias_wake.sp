@@ -43,7 +43,7 @@ xref vdda vdd 0 sleep sleep_b fast fast_b nbias pbias bias_leaf
 xcas vcas nbias sleep sleep_b vdda vdd 0 stailgm_casbias
 xcore xp xn dp dn ta1 ta2 ta3 tb1 tb2 tb3 0 stailgm_eltp
 Vmsink tb1 sb1 0
-xsteer yp yn ta1 ta2 ta3 sb1 tb2 tb3 nbias pbias vdda 0 stailgm_steer
+xsteer yp yn ta1 ta2 ta3 sb1 tb2 tb3 nbias pbias vdda 0 0 stailgm_steer
 xwires_core xp xn dp dn ta1 ta2 ta3 tb1 tb2 tb3 0 stailgm_wires_core
 xwires_bias vdda nbias pbias vcas yp yn outp outn 0 stailgm_wires_bias
 .control

@@ -29,7 +29,7 @@ Vmtb1 tb1 sb1 0
 Vmtb2 tb2 sb2 0
 Vmtb3 tb3 sb3 0
 xcore xp xn dp dn ta1 ta2 ta3 tb1 tb2 tb3 0 stailgm_eltp
-xsteer yp yn sa1 sa2 sa3 sb1 sb2 sb3 nbias pbias vdda 0 stailgm_steer
+xsteer yp yn sa1 sa2 sa3 sb1 sb2 sb3 nbias pbias vdda 0 0 stailgm_steer
 .control
 set num_threads=1
 set wr_singlescale
