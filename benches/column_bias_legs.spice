@@ -44,7 +44,7 @@ xhdr VDD VDDA TG MG stailgm_header
 * VDDA's 1 pF decoupling, sized in stailgm_cell
 xcdd VDDA VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 xlb VDDA VDD VSS SLEEP SLEEP_B FAST FAST_B IB IBF IBY PBIAS NBIAS stailgm_localbias
-xsteer YP YN TA1 TA2 TA3 TB1 TB2 TB3 NBIAS PBIAS VDDAT VSS steer_replica
+xsteer YP YN TA1 TA2 TA3 TB1 TB2 TB3 NBIAS PBIAS VDDAT VSS SLEEP steer_replica
 * the cell's route estimates on these nets (stailgm_wires_bias, stailgm_wires_local)
 cvdda VDDA VSS 50f
 cnbias NBIAS VSS 40f

@@ -40,7 +40,7 @@ Esyn syn 0 yn 0 1
 Esnb snb 0 xdut.xcell.xc.nbias 0 1
 Espb spb 0 xdut.xcell.xc.pbias 0 1
 Esvdda svdda 0 xdut.xcell.xc.vdda 0 1
-xsrep syp syn rta1 rta2 rta3 rtb1 rtb2 rtb3 snb spb svdda 0 steer_replica
+xsrep syp syn rta1 rta2 rta3 rtb1 rtb2 rtb3 snb spb svdda 0 0 steer_replica
 .control
 set num_threads=1
 save @m.xsrep.xmsa1.msky130_fd_pr__nfet_01v8[vds] @m.xsrep.xmsa1.msky130_fd_pr__nfet_01v8[vdsat]

@@ -26,7 +26,7 @@ with a static ON input (an off cell sleeps while the column wakes and leaves the
         ─► IB_1..8 (one a cell), IBF_1..8 and IBY_1..8 (while FAST)               2-flop sync, 4-bit counter,
                 │ currents, not gate lines                PWR 4, FASTC off 6, release 14, FAST off 15, READY 16
  VDD ─[trickle hdr from EN, main hdr from PWR]─ VDDA (one a cell)       │ SLEEP PWR FASTC FAST CLAMP READY
-  asleep: VDDA on a PMOS diode, tails, PBIAS, IBF, NX, QF to VSS, mirror gates to VDDA, VCAS to VDD;
+  asleep: VDDA (slow switch), tails, PBIAS, IBF, NX, QF, QS, QSR to VSS, mirror gates to VDDA, VCAS to VDD;
   supply monitor: VDD against VDD_LOGIC while EN (97%) ─► VDD_OK; VDD-level gates hold all asleep without VDD_LOGIC
   local bias: IB ─► MPD ─► PBIAS; PBIAS slices on IBF, NBIAS slices on IBY (their own line PY), while FAST (from EN)
   Y side (drawn): YP,YN ─► quad, 3 lvt halves a side (W=20 L=4), tail MT (12 fingers, L=3) from PBIAS
@@ -66,8 +66,7 @@ low); ss_hot_rl and sf_cold_rl 1.62 V with res/cap low (configuration stailgm_re
 against the limit: (limit - worst) / |limit|, or the inverse for a lower bound. "s" marks a stretch row (printed,
 gates nothing). Ranges in brackets are over the mismatch samples; "3 sigma a/b" is the samples' mean less and plus
 three sigma, each judged against the limit. The rows that miss are on signoff/pending ("Open", below):
-wakeup_mismatch, ready_mismatch, rewake_ready and rewake_short_ready (the 60 ns sleep at ss cold),
-column_wakeup_mismatch and column_ready_mismatch.
+wakeup_mismatch, ready_mismatch, column_wakeup_mismatch and column_ready_mismatch (the wake per part).
 
 The macro (signoff/stailgm.toml, stailgm_fs.toml, stailgm_res.toml):
 
@@ -237,15 +236,18 @@ The drawn blocks alone, extracted. signoff/stailgm_core.toml: no DRC violation (
 rules), LVS match, 5549 um2. netgen compares 26 devices a side: 12 pair nfets, 3 string resistors (each one's four
 segments merged in series) and 11 port stubs; the 7 shorted dummy nfets and 2 dummy strips drop out on both sides.
 signoff/stailgm_steer.toml: no DRC violation, LVS match, 13780 um2; netgen merges the extracted unit fingers into
-the schematic's 17 devices (six sinks, MND, six quad halves, two replica halves, MT, MPN) and 12 ports, the 24
-shorted dummies dropping out on both sides. Its row steer_law is in the table above; the blocks not yet drawn
+the schematic's 19 devices (six sinks, MND, six quad halves, two replica halves, MT, MPN, the asleep resets MQSH and
+MQRH) and 13 ports, the 24 shorted dummies dropping out on both sides. Its row steer_law is in the table above; the blocks not yet drawn
 (bias block, local bias, cascode bias, mirrors) are its bench's own schematic netlists, as benches/core.sp has
-them for the core. The output clamp (layout/stailgm_clamp.tcl, 56.1 um2) and the header (layout/stailgm_header.tcl,
-141.8 um2) are drawn and checked in the same configuration: no DRC violation, LVS match (2 devices and 6 ports; 2
-and 4), 12.7 and 40.4 fF of wiring. The macro and the column still simulate both as schematics: taken extracted,
+them for the core. The output clamp (layout/stailgm_clamp.tcl, 56.1 um2), the header (layout/stailgm_header.tcl,
+141.8 um2), the cascode bias (layout/stailgm_casbias.tcl, 850.7 um2) and the output mirror (layout/stailgm_mirror.tcl,
+997.2 um2: MIN and MOUT four fingers each in two rows, B A A B over A B B A, the cascodes point-symmetric, MF in its
+isolated p-well, CC over the PMOS array) are drawn and checked in the same configuration: no DRC violation, LVS match
+(2 devices and 6 ports; 2 and 4; 9 and 7; 7 and 9), 12.7, 40.4, 64.9 and 324 fF of wiring. The macro and the column
+still simulate all four as schematics (the mirror's schematic now in its drawn finger form, MIN and MOUT nf=4): taken extracted,
 they add instances, every fixed-seed mismatch sample draws another part, and four of sixty feedthrough and
 yfeedthrough samples then fell out of the sequencer's done state in their operating point (design notes, the drawn
-clamp and header). The four layout scripts share their drawing procedures and their ending (layout/magic_lib.tcl).
+clamp and header). The six layout scripts share their drawing procedures and their ending (layout/magic_lib.tcl).
 
 | row | limit | tt | ss_cold | sf_cold | ss_hot | ff_hot | fs_cold | fs_hot | ss_hot_rl | sf_cold_rl | margin |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -269,8 +271,8 @@ Planted faults, each a patch in tests/faults applied to a copy (the core's and t
   cannot see) fails multiply_typical; b_tail_fingers_model, the same slip, fails the model's row model_multiply
   (design review R101).
 - mirror_hold_vss (the asleep holds of the mirror gate lines taken to VSS instead of VDDA, a designer's slip in the
-  new asleep state) is declared on rewake_short_ready, the 60 ns re-wake at ss cold; in a copy it read 31.6% FS.
-  Its row misses without the fault too (1.04%), so signoff cannot judge it: pending.
+  asleep state) fails rewake_short_ready, the 60 ns re-wake at ss cold: 1.04% FS against 0.49% without it (a thin
+  catch: with VDDA at 0 V asleep the slip only acts while VDDA falls; 31.6% on the asleep state's first round).
 - terminal_count (every event one edge late) and ready_from_release fail sequencer_bench.
 - core_drain_swap (the drains of A1M and B1M swapped in the drawn core) fails the core's LVS.
 - steer_replica_open (the drain of one of MPN's fingers left off its track in the drawn Y side) fails the Y side's
@@ -278,7 +280,6 @@ Planted faults, each a patch in tests/faults applied to a copy (the core's and t
 
 Open (signoff/pending, doc/design_review.rst):
 - The wake per part (wake_per_part): READY's error per part at ss cold and the column's wake per part (above).
-- The 60 ns re-wake at ss cold (rewake_ready, rewake_short_ready, and with them the fault mirror_hold_vss).
 - ratio_mismatch_sf_cold: a new draw whose spread is twice the last revision's; not understood yet.
 - The drawn cell (stailgm_cell): its locked limits are copied; its configuration waits for the cell to be drawn.
 - Margins under 30% at the worst corner: rail_junctions_asleep 4% (96.1 mV at ss hot: NX over its QF well 60 ns into a sleep), headroom 8% (sf cold res low; 12% before, the output stage's wells on VDD), column_inrush_peak 13%, rail_junctions_switching 19%, stability, stability_corners and column_stability 20%, linearity_mismatch 21%, active_current 27%, column_rewake_ready 27%; column_startup reads 0.957 at sf cold against 0.95 (was 0.999).
