@@ -45,6 +45,11 @@ proc port_label {net layer} {
     set index [lsearch $ports $net]
     if {$index >= 0} { port make [expr {$index + 1}] }
 }
+# port_label on a box given in um.
+proc label_box {net layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    port_label $net $layer
+}
 proc place {cell x y {orient 0}} {
     box values 0 0 0 0
     return [getcell $cell $orient child 0 0 parent [um $x] [um $y]]
