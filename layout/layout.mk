@@ -1,12 +1,13 @@
-# Layouts of the ELTP core, the Y side, the clamp, the header and the output mirror: Magic scripts draw them with the
-# kit's device generators.
+# Layouts of the ELTP core, the Y side, the clamp, the header, the output mirror and the local bias: Magic scripts
+# draw them with the kit's device generators.
 # The scripts share their drawing procedures (layout/magic_lib.tcl).
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: layout
 layout: build/layout/stailgm_eltp.gds build/layout/stailgm_steer.gds build/layout/stailgm_clamp.gds \
-	build/layout/stailgm_header.gds build/layout/stailgm_casbias.gds build/layout/stailgm_mirror.gds
+	build/layout/stailgm_header.gds build/layout/stailgm_casbias.gds build/layout/stailgm_mirror.gds \
+	build/layout/stailgm_localbias.gds
 
 # Magic exits 0 even when the script stops on an error: check for the GDS and Magic's DRC count.
 build/layout/%.gds: layout/%.tcl layout/magic_lib.tcl

@@ -45,6 +45,15 @@ proc port_label {net layer} {
     set index [lsearch $ports $net]
     if {$index >= 0} { port make [expr {$index + 1}] }
 }
+# A label on an m3 wire (0.38 um wide) or an m2 track (0.28 um) centred on (x, y).
+proc m3_label {net x y} {
+    box values [um [expr {$x - 0.19}]] [um [expr {$y - 0.19}]] [um [expr {$x + 0.19}]] [um [expr {$y + 0.19}]]
+    port_label $net metal3
+}
+proc m2_label {net x y} {
+    box values [um [expr {$x - 0.185}]] [um [expr {$y - 0.14}]] [um [expr {$x + 0.185}]] [um [expr {$y + 0.14}]]
+    port_label $net metal2
+}
 proc place {cell x y {orient 0}} {
     box values 0 0 0 0
     return [getcell $cell $orient child 0 0 parent [um $x] [um $y]]
@@ -148,4 +157,142 @@ proc write_cell {name out_dir} {
     cd $out_dir
     writeall force
     cd $root
+}
+
+# ---- Unit fingers on m2 tracks, m3 verticals between them (layout/stailgm_localbias.tcl) ----------------------
+# Geometry (um from the origin) of a generator's one-finger cell, S left, D right, gate contact on top: the
+# diffusion's half width and y extent, the gate contact's y extent and m1 half width, the S/D strips' offset.
+proc finger_geometry {cell l} {
+    lassign [layer_bbox $cell ndiff,ndiffc,nmos,pdiff,pdiffc,pmos] x1 dlo half dhi
+    lassign [layer_bbox $cell polycont] px1 padlo px2 padhi
+    lassign [layer_bbox $cell poly] qx1 poly_lo qx2 poly_hi
+    if {abs($half - ($l / 2.0 + 0.29)) > 0.003 || abs($px2 - max(0.085, $l / 2.0 - 0.08)) > 0.003} {
+        error "$cell: diffusion to $half, gate contact to $px2 um; expected [expr {$l / 2.0 + 0.29}],\
+            [expr {max(0.085, $l / 2.0 - 0.08)}]"
+    }
+    return [dict create l $l half $half dlo $dlo dhi $dhi padlo $padlo padhi $padhi poly_hi $poly_hi \
+        sdx [expr {$l / 2.0 + 0.145}] pad_half [expr {$px2 + 0.06}]]
+}
+# Slot centres of n unit fingers (diffusion half width half) at a pitch, from a left diffusion edge.
+proc slot_centres {x_left half pitch n} {
+    set xs {}
+    for {set i 0} {$i < $n} {incr i} { lappend xs [expr {$x_left + $half + $i * $pitch}] }
+    return $xs
+}
+# Rows of one finger geometry stacked from a floor (the lowest via pad's lower edge), tracks 0.46 um apart: row
+# origins row_y(group,r); tracks track_y(group,r,net) of the S/D nets under each row (the first nearest the
+# diffusion) and track_y(group,r,g,net) of the gate nets over it. Returns the top of the highest via pad.
+proc track_rows {group geom rows sd_nets gate_nets floor} {
+    global track_y row_y
+    set dlo [dict get $geom dlo]
+    set padhi [dict get $geom padhi]
+    set nsd [llength $sd_nets]
+    for {set r 0} {$r < $rows} {incr r} {
+        set y0 [expr {$floor + 0.16 - $dlo + 0.35 + ($nsd - 1) * 0.46}]
+        set row_y($group,$r) $y0
+        foreach net $sd_nets j [lsearch -all $sd_nets *] {
+            set track_y($group,$r,$net) [expr {$y0 + $dlo - 0.35 - $j * 0.46}]
+        }
+        set top [expr {$y0 + $padhi + 0.03}]
+        foreach net $gate_nets j [lsearch -all $gate_nets *] {
+            set track_y($group,$r,g,$net) [expr {$y0 + $padhi + 0.38 + $j * 0.46}]
+            set top [expr {$track_y($group,$r,g,$net) + 0.16}]
+        }
+        set floor [expr {$top + 0.25}]
+    }
+    return $top
+}
+# Tracks: m2 wires on track_y(id). track_drop puts a via1 on one (a strip or gate riser, a ring bar under it),
+# track_land a via2 (an m3 vertical); draw_tracks runs each track's m2 across all of them.
+proc track_drop {id x} {
+    global track_y track_drops
+    via via1 $x $track_y($id)
+    lappend track_drops($id) $x
+}
+proc track_land {id x} {
+    global track_y track_lands
+    via via2 $x $track_y($id)
+    lappend track_lands($id) $x
+}
+proc draw_tracks {} {
+    global track_y track_drops track_lands
+    foreach id [lsort [array names track_y]] {
+        set xs {}
+        if {[info exists track_drops($id)]} { lappend xs {*}$track_drops($id) }
+        if {[info exists track_lands($id)]} { lappend xs {*}$track_lands($id) }
+        if {[llength $xs] == 0} { error "track $id: no vias" }
+        m2_link [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $track_y($id)
+    }
+}
+# One unit finger (geometry from finger_geometry) at (x, y0), wired: gate, source and drain each name a track,
+# "" for none, or {bar Y} for a strip run on m1 to a tap bar's centre line. Tie diode joins the gate contact to
+# the drain strip; dummy joins it to both strips, which go to the source's track.
+proc finger {cell geom x y0 gate source drain {tie ""}} {
+    global track_y
+    dict with geom {}
+    place $cell $x $y0
+    set tie_lo [expr {$y0 + $dhi - 0.145}]
+    set tie_hi [expr {$y0 + $padhi + 0.03}]
+    if {$tie eq "dummy"} {
+        rect m1 [expr {$x - $sdx - 0.115}] $tie_lo [expr {$x + $sdx + 0.115}] $tie_hi
+        set drain $source
+    } elseif {$tie eq "diode"} {
+        rect m1 [expr {$x + $pad_half - 0.2}] $tie_lo [expr {$x + $sdx + 0.115}] $tie_hi
+    }
+    set strip_top [expr {$y0 + $dlo + 0.1}]
+    foreach sx [list [expr {$x - $sdx}] [expr {$x + $sdx}]] net [list $source $drain] {
+        if {$net eq ""} continue
+        if {[lindex $net 0] eq "bar"} {
+            rect m1 [expr {$sx - 0.115}] [lindex $net 1] [expr {$sx + 0.115}] $strip_top
+            continue
+        }
+        rect m1 [expr {$sx - 0.115}] [expr {$track_y($net) - 0.16}] [expr {$sx + 0.115}] $strip_top
+        track_drop $net $sx
+    }
+    if {$gate ne ""} {
+        # riser off the gate centre for long gates (as the steer rows), its width within the contact's m1
+        set gx [expr {$x - max(0.0, $l / 2.0 - 0.3)}]
+        set rh [expr {min(0.2, $pad_half)}]
+        rect m1 [expr {$gx - $rh}] [expr {$y0 + $padlo - 0.03}] [expr {$gx + $rh}] [expr {$track_y($gate) + 0.16}]
+        track_drop $gate $gx
+    }
+}
+# An m3 vertical of net near x_want: via2 on the m2 tracks given, via1 and via2 (via_stack) on the m1 bars given
+# ({y x1 x2 xs}: centre line, extent, x of m2 to keep 0.45 um clear), from ylo to yhi (default: its landings).
+# x is the first on a 0.05 um grid with no via1 of a landing track within 0.45 um and every other net's m3 in
+# m3_keep ({net x1 y1 x2 y2 gap}) at its gap; the vertical joins m3_keep at 0.34 um (m3 0.3 apart).
+proc m3_vertical {net x_want tracks {bars {}} {ylo ""} {yhi ""}} {
+    global track_y track_drops m3_keep
+    set ys {}
+    foreach id $tracks { lappend ys $track_y($id) }
+    foreach b $bars { lappend ys [lindex $b 0] }
+    if {$ylo eq ""} { set ylo [expr {[tcl::mathfunc::min {*}$ys] - 0.165}] }
+    if {$yhi eq ""} { set yhi [expr {[tcl::mathfunc::max {*}$ys] + 0.165}] }
+    for {set k 0} {$k < 4000} {incr k} {
+        set x [expr {$x_want + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * 0.05}]
+        set free 1
+        foreach id $tracks {
+            if {![info exists track_drops($id)]} continue
+            foreach vx $track_drops($id) { if {abs($vx - $x) < 0.45} { set free 0 } }
+        }
+        foreach b $bars {
+            lassign $b by bx1 bx2 bxs
+            if {$x < $bx1 + 0.5 || $x > $bx2 - 0.5} { set free 0 }
+            foreach vx $bxs { if {abs($vx - $x) < 0.45} { set free 0 } }
+        }
+        foreach r $m3_keep {
+            lassign $r rnet rx1 ry1 rx2 ry2 gap
+            if {$rnet eq $net} continue
+            set dx [expr {max($rx1 - ($x + 0.19), ($x - 0.19) - $rx2)}]
+            set dy [expr {max($ry1 - $yhi, $ylo - $ry2)}]
+            if {max($dx, $dy) < $gap} { set free 0; break }
+        }
+        if {$free} break
+    }
+    if {!$free} { error "$net: no free place for its vertical near $x_want" }
+    foreach id $tracks { track_land $id $x }
+    foreach b $bars { via_stack $x [lindex $b 0] }
+    rect m3 [expr {$x - 0.19}] $ylo [expr {$x + 0.19}] $yhi
+    lappend m3_keep [list $net [expr {$x - 0.19}] $ylo [expr {$x + 0.19}] $yhi 0.34]
+    return $x
 }

@@ -247,14 +247,6 @@ via via1 $vdda_x $rb_y x
 m2_link [expr {$vdda_x - 0.4}] [expr {$vdda_x + 0.4}] $rb_y
 
 # ---- Labels: the ports in the schematic's order, the inner nets by name ----------------------------------------
-proc m3_label {net x y} {
-    box values [um [expr {$x - 0.19}]] [um [expr {$y - 0.19}]] [um [expr {$x + 0.19}]] [um [expr {$y + 0.19}]]
-    port_label $net metal3
-}
-proc m2_label {net x y} {
-    box values [um [expr {$x - 0.185}]] [um [expr {$y - 0.14}]] [um [expr {$x + 0.185}]] [um [expr {$y + 0.14}]]
-    port_label $net metal2
-}
 m3_label VCAS $vcas_x 9.0
 m2_label NBIAS [expr {$mcb_x - 6.435}] $nbias_y
 m3_label SLEEP $sleep_x 10.0
