@@ -7,9 +7,9 @@
 * mirror gate limiters' switch nodes; without them Newton missed on one mismatch sample in HSPICE mode and gmin
 * stepping left the sequencer out of its done state (feedthrough at tt, CI run of bba1361)
 .nodeset v(xdut.xcell.xc.xsleep.glp)={vdd} v(xdut.xcell.xc.xsleep.gln)={vdd}
-* The quad's and the replica's sources, the bias lines, VCAS and VDDA at their awake levels (plane at the five
-* corners: QS 1.01-1.22 V, PBIAS 0.26-0.71 V, 1.30-1.36 V under VDD, NBIAS 0.61-0.66 V, VCAS 0.17-0.61 V): with QS and
-* QSR now reset asleep and VDDA's holder gone, Newton from 0 V missed on one sf cold sample and fell to gmin
-* stepping, which left the sequencer out of its done state (plane_mismatch_cold, CI run of ac122a2)
+* The quad's and the replica's sources and VDDA at their awake levels (plane at the five corners: QS and QSR
+* 1.01-1.22 V): with QS and QSR now reset asleep and VDDA's holder gone, Newton from 0 V missed on one sf cold plane
+* sample and one yfeedthrough sample and fell to gmin stepping, which left the sequencer out of its done state (CI
+* run of ac122a2). PBIAS, NBIAS and VCAS nodesets as well made another yfeedthrough sample miss; these three alone
+* let all three reach the done state.
 .nodeset v(xdut.xcell.xc.xsteer.qs)=1.12 v(xdut.xcell.xc.xsteer.qsr)=1.12 v(xdut.xcell.xc.vdda)={vdd-0.01}
-.nodeset v(xdut.xcell.xc.pbias)={vdd-1.3} v(xdut.xcell.xc.nbias)=0.63 v(xdut.xcell.xc.vcas)={vdd-1.4}

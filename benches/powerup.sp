@@ -165,8 +165,10 @@ let fwd = (v(xdut.xcell.xc.xlb.nx) - v(xdut.xcell.xc.xlb.qf))*asleep + off
 if vecmax(fwd) > worst
   let worst = vecmax(fwd)
 end
+* the outputs' p+ (MCOUT's drain, the clamp's pfet) sit in VDD wells, as benches/junctions.sp has them; VDDA was
+* their well before the output stage's revision, and read 0.19 V under the bus here once VDDA went to 0 V asleep
 foreach node outp outn
-  let fwd = (v({$node}) - vdda)*asleep + off
+  let fwd = (v({$node}) - vddm)*asleep + off
   if vecmax(fwd) > worst
     let worst = vecmax(fwd)
   end

@@ -2560,6 +2560,26 @@ traced). MVSW's gate on SLEEP_B reads 0.54% at ss cold, not caught either. The w
 per part is not changed by it: six samples at ss cold read 302.8-514.9 ns and 0.66-4.46% FS on a scratch copy
 (other draws than CI's: the two added devices move them), and wake_per_part stays pending.
 
+The asleep state's third round in CI (clean-clone run of ac122a2): bench failures and their fixes
+---------------------------------------------------------------------------------------------------
+
+The first clean-clone CI run of the new asleep state exited 1 (27.2 minutes). What failed, and why:
+
+- headroom (every corner) and column_startup (every corner) gave no value: the bench's Y-side replica
+  (build/bench/steer_replica.spice, made from the schematic netlist) has the new SLEEP pin, and benches/headroom.sp
+  and benches/column_bias_legs.spice did not connect it. Fixed: tied to 0 V in the headroom replica (static) and to
+  the leg's SLEEP in the column's bias legs.
+- powerup_junctions_asleep read 193 mV at ss cold (limit 100): benches/powerup.sp compared OUTP and OUTN with VDDA,
+  which was their wells' net before the output stage's wells moved to VDD (MCOUT's drain and the clamp's pfet; as
+  benches/junctions.sp already has it). With VDDA a threshold up asleep that read negative; with VDDA at 0 V it
+  reads the bus's 0.19 V. Fixed: compared with VDD, the wells they sit in. No junction of the design moved.
+- plane_mismatch_cold (sf cold and fs cold sample 10) and yfeedthrough (tt sample 14) gave no value: their
+  operating points fell to gmin stepping and left the sequencer out of its done state: Newton from 0 V on QS and
+  QSR missed in those two draws. Fixed: nodesets on QS, QSR and VDDA at their awake levels
+  (benches/mirror_nodeset.spice); each failing deck then reached its done state without gmin stepping (a copy of
+  the run folder, its operating point only). Nodesets on PBIAS, NBIAS and VCAS as well made another yfeedthrough
+  sample (13) fall to gmin stepping, so they are not kept.
+
 The drawn clamp and header (layout/stailgm_clamp.tcl, layout/stailgm_header.tcl)
 ---------------------------------------------------------------------------------
 

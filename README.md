@@ -139,9 +139,9 @@ The macro (signoff/stailgm.toml, stailgm_fs.toml, stailgm_res.toml):
 Every wake (this revision; doc/wake_scheme.rst, design review R93-R120 and W1-W9, R2-W1-R2-W7):
 - A wake after a sleep: rewake_wakeup and rewake_ready read every wake after sleeps of 60 ns, 200 ns, 1 us and 5 us
   and after EN dropped 290 ns into a wake for 200 ns, in one transient (figures per sleep in each run's post.log).
-  All are within the first wake's figures but the 60 ns sleep at ss cold, whose READY error is 1.04% FS (limit 1) (pending;
-  200 ns to 5 us at ss cold: 0.30-0.38%; every sleep at the other corners 0.43-0.86%). Before this revision the second wake at ss cold read 33.8-40.0% FS (the
-  design review's runs; 39.57% on the column in this revision's first run, before the asleep holds).
+  Since the asleep state's third round (QS and QSR reset inside the drawn Y side, VDDA to 0 V on a slow switch;
+  design notes) every one reads as the first wake: RW_RANGE. The 60 ns sleep at ss cold read 1.04% FS before it;
+  before this revision the second wake at ss cold read 33.8-40.0% FS (the design review's runs).
 - The wake per part: neither wakeup_mismatch (six samples at ss cold, EN phase 3: 305.6-513.1 ns, 1 of 6 over 500)
   nor ready_mismatch (0.97-3.12% FS) is met (pending, wake_per_part; five rounds of attempts in the design notes).
   `make ready-mismatch` (4 samples each, 45a9f0a) reads 1.12-3.19% at sf cold and 0.92-2.25% at ff hot. The fourth round tables what sets READY's error node
