@@ -1,5 +1,6 @@
 # Layouts of the ELTP core, the Y side, the clamp, the header, the cascode bias, the output mirror, the asleep
-# holds and the local bias: Magic scripts draw them with the kit's device generators.
+# holds, the local bias and the header drive: Magic scripts draw them with the kit's device generators (the header
+# drive's gates are kit cells).
 # The scripts share their drawing procedures (layout/magic_lib.tcl).
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -7,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 .PHONY: layout
 layout: build/layout/stailgm_eltp.gds build/layout/stailgm_steer.gds build/layout/stailgm_clamp.gds \
 	build/layout/stailgm_header.gds build/layout/stailgm_casbias.gds build/layout/stailgm_mirror.gds \
-	build/layout/stailgm_sleep.gds build/layout/stailgm_localbias.gds
+	build/layout/stailgm_sleep.gds build/layout/stailgm_localbias.gds build/layout/stailgm_header_drive.gds
 
 # Magic exits 0 even when the script stops on an error: check for the GDS and Magic's DRC count.
 build/layout/%.gds: layout/%.tcl layout/magic_lib.tcl

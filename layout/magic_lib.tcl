@@ -25,6 +25,27 @@ proc m2_link {xa xb y} {
 proc m3_link {xa ya xb yb} {
     rect m3 [expr {min($xa,$xb) - 0.19}] [expr {min($ya,$yb) - 0.165}] [expr {max($xa,$xb) + 0.19}] [expr {max($ya,$yb) + 0.165}]
 }
+# A wire of one layer and width along a Manhattan path {x1 y1 x2 y2 ...}; each piece runs half a width past its
+# points, so the corners are filled.
+proc wire_path {layer width points} {
+    set half [expr {$width / 2.0}]
+    for {set i 0} {$i + 3 < [llength $points]} {incr i 2} {
+        lassign [lrange $points $i [expr {$i + 3}]] xa ya xb yb
+        rect $layer [expr {min($xa,$xb) - $half}] [expr {min($ya,$yb) - $half}] \
+            [expr {max($xa,$xb) + $half}] [expr {max($ya,$yb) + $half}]
+    }
+}
+# An mcon on a kit cell's li pin with its m1 pad, 0.06 um past the cut along x and 0.03 along y (m1.4, m1.5);
+# li_via1 adds via1 over it to an m2 pad 0.03 um past the via along y (met2.5), for a vertical m2 wire.
+proc li_pad {x y} {
+    via mcon $x $y
+    rect m1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+}
+proc li_via1 {x y} {
+    li_pad $x $y
+    via via1 $x $y x
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.16}] [expr {$x + 0.14}] [expr {$y + 0.16}]
+}
 # via1 and via2 stacked on (x, y) with the m2 pad both need (via.4a, via2.4a): m1 to m3 in one place.
 proc via_stack {x y} {
     via via1 $x $y x
