@@ -40,6 +40,9 @@ xroutes VSS IB1 IBF1 IBY1 IB2 IBF2 IBY2 IB3 IBF3 IBY3 IB4 IBF4 IBY4 IB5 IBF5 IBY
 * tails join only the quad's drains and the sinks, so the sinks carry MT's current.
 .subckt stailgm_cell_bias_leg VDD VDD_LOGIC VSS YP YN IB IBF IBY SLEEP SLEEP_B PWR FAST FAST_B VDDA VDDAT
 xhdrdrv VDD VDD_LOGIC VSS SLEEP PWR TG MG stailgm_header_drive
+* the headers' gate routes, as stailgm_cell has them
+ctg TG VSS 3f
+cmg MG VSS 3f
 xhdr VDD VDDA TG MG stailgm_header
 * VDDA's 1 pF decoupling, sized in stailgm_cell
 xcdd VDDA VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1

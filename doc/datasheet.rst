@@ -788,9 +788,10 @@ and MND are seven rows of 2.5 um fingers (28 a sink, 29 for MND) with the cycle 
 seven centroids sit at the array centre, dummies at every row end and substrate tap bars under rows 2 and 5; the
 quad's two rows hold the six halves with cell A's and cell B's sides at equal first and second moments, the
 replica halves beside them in their own QSR well; MT and MPN share one row of 16 fingers, MPN's four where both
-its centroid and its second moment equal MT's. signoff/stailgm_steer.toml (kind analog) holds it to the kit's DRC
-(KLayout deck and Magic's full rules), to netgen LVS (the unit fingers merged into the schematic's 17 devices,
-12 ports, the 24 shorted dummies dropped on both sides) and to the locked row steer_law: the small-X slope of
+its centroid and its second moment equal MT's. The asleep resets of QS and QSR (MQSH, MQRH, on the SLEEP pin) sit
+in the substrate right of the replica's well, their drains on their nodes' m2 tracks. signoff/stailgm_steer.toml
+(kind analog) holds it to the kit's DRC (KLayout deck and Magic's full rules), to netgen LVS (the unit fingers
+merged into the schematic's 19 devices, 13 ports, the 24 shorted dummies dropped on both sides) and to the locked row steer_law: the small-X slope of
 the macro's product at 17 Y levels against its line in Y, 0.07-0.30% at its five corners with the block and the
 core extracted (limit 1%). Extracted wiring (``signoff extract``): each tail about 212 fF (79 fF of it to its
 neighbouring tail), NBIAS 555 fF, PBIAS 44 fF, YP 69 and YN 76 fF. Planted fault steer_replica_open (one of
@@ -833,6 +834,67 @@ nA at ff hot.
 .. image:: header_layout.png
 
 The drawn header (doc/layout_png.py from build/layout/stailgm_header.gds): MH left, MT right.
+
+Drawn cascode bias, output mirror, asleep holds, local bias and the headers' drive
+--------------------------------------------------------------------------------
+
+Five more blocks of the cell are drawn in Magic from the kit's device generators and held by
+signoff/stailgm_steer.toml to the kit's DRC (KLayout deck and Magic's full rules, no violation) and to netgen LVS
+(every device and port matched; shorted dummies dropped). The macro and the column still simulate their schematics;
+the cell is not assembled, so their routes are still estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 12 12 36
+
+   * - block
+     - script
+     - area (um2, signoff)
+     - wiring (fF)
+     - drawing
+   * - cascode bias
+     - layout/stailgm_casbias.tcl
+     - 850.7
+     - 64.9
+     - RB straight along the bottom edge (no bend in the headroom budget), RFD an 18-finger snake under CFD, each
+       device in its own tap ring; 9 devices, 7 ports
+   * - output mirror (one of two)
+     - layout/stailgm_mirror.tcl
+     - 997.2
+     - 324.2
+     - MIN and MOUT four 6 um fingers each, rows B A A B over A B B A, centroids on the group's centre; the cascodes
+       point-symmetric; MF in an isolated p-well over a deep n-well at VDDA; CC over the PMOS array; 7 devices, 9
+       ports. The schematic takes the drawn finger form (MIN and MOUT nf=4, from 3: three fingers a device have no
+       common centroid)
+   * - asleep holds
+     - layout/stailgm_sleep.tcl
+     - 137.9
+     - 30.7
+     - the NMOS holds in one row in a p-tap ring, on one SLEEP bar; the PMOS passes in a VDDA well, the limiters in two
+       VDD wells; P and N sides mirror images; 17 devices, 16 ports
+   * - local bias
+     - layout/stailgm_localbias.tcl
+     - 11285
+     - 1457.5
+     - MPD at the centre of its eight slice units (centroid on the row's centre), MPYF and MPNF in VDD wells, MQRF in
+       its own QF well, MNNF's 290 units in eight facing row pairs on a shared NX line, CNB over part of them; 17
+       devices, 12 ports
+
+   * - headers' drive
+     - layout/stailgm_header_drive.tcl
+     - 163.1
+     - 23.0
+     - the four kit gates in one abutted row with the kit's tap cell at each end, RTG and RMG generator snakes in one
+       p-tap ring under CTG's MIM; 17 devices, 7 ports (its route estimates ctg and cmg moved to stailgm_cell, so
+       that the subcircuit is what is drawn)
+
+.. image:: mirror_layout.png
+
+The drawn output mirror (doc/layout_png.py from build/layout/stailgm_mirror.gds).
+
+.. image:: localbias_layout.png
+
+The drawn local bias (doc/layout_png.py from build/layout/stailgm_localbias.gds).
 
 Verilog-A model
 ---------------

@@ -900,9 +900,11 @@ Review of the column revision (R93-R120): the tile's duty cycle
 The review of the column revision (be6d32f) ran the tile's own pattern: a wake per batch after any sleep, per part.
 Its findings and what the next revision does with them; R99, R102-R109, R111 and R112 are taken with the drawn
 cell (later work, recorded so). "Scheme" is doc/wake_scheme.rst. Begun since: R112's shared drawing procedures (layout/magic_lib.tcl,
-sourced by every layout script; the core's and the Y side's GDS unchanged layer by layer) and the first further block of
-the cell, the output clamp and the header (layout/stailgm_clamp.tcl, stailgm_header.tcl; DRC and LVS in
-signoff/stailgm_steer.toml).
+sourced by every layout script; the core's and the Y side's GDS unchanged layer by layer) and further blocks of the
+cell: the output clamp and the header (layout/stailgm_clamp.tcl, stailgm_header.tcl), then the cascode bias, the
+output mirror, the asleep holds, the local bias and the headers' drive (stailgm_casbias.tcl, stailgm_mirror.tcl,
+stailgm_sleep.tcl, stailgm_localbias.tcl, stailgm_header_drive.tcl), each with DRC and LVS in signoff/stailgm_steer.toml (CI run the README names); and R102's
+finger form for the mirror (MIN and MOUT nf=4, as drawn). The cell is not assembled yet.
 
 .. list-table::
    :header-rows: 1

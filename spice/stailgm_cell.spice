@@ -18,6 +18,10 @@ xon_clamp_b CLAMP_B ON VSS VSS VDD_LOGIC VDD_LOGIC CLAMP_B_CELL sky130_fd_sc_hd_
 * from VDD-level kit gates that hold them off while VDD_LOGIC is absent
 xhdrdrv VDD VDD_LOGIC VSS SLEEP_CELL PWR_CELL TG MG stailgm_header_drive
 xhdr VDD VDDA TG MG stailgm_header
+* the headers' gate routes from their drive, about 30 um each (estimate, 0.1 fF/um): outside stailgm_header_drive,
+* whose drawn layout LVS compares with that subcircuit
+ctg TG VSS 3f
+cmg MG VSS 3f
 * VDDA's decoupling: 1 pF (MIM 22 x 22 um). It was 10 pF against PBIAS's coupling over a supply ramp with EN low;
 * with VDDA held at 0 V asleep it is sized for the wake: the trickle header charges it within about 20 ns at ss cold,
 * and the main header's soft turn-on charges what is left without a step (inrush rows; design notes)
@@ -121,9 +125,6 @@ XCTG TG VDD sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
 xmain_gate PWR LOGIC_PRESENT VSS VSS VDD VDD MGD sky130_fd_sc_hd__nand2_1
 * RMG with MH's gate: a soft turn-on, so that what VDDA still lacks of VDD is charged over nanoseconds
 XRMG MGD MG VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=40 mult=1 m=1
-* routes from the gates to the headers beside them, about 30 um each (estimate, 0.1 fF/um)
-ctg TG VSS 3f
-cmg MG VSS 3f
 .ends stailgm_header_drive
 
 * stailgm_wake_gate: six wake lines (three high asleep, three low asleep) from the sequencer to a block on VDD, taken

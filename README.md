@@ -240,14 +240,18 @@ the schematic's 19 devices (six sinks, MND, six quad halves, two replica halves,
 MQRH) and 13 ports, the 24 shorted dummies dropping out on both sides. Its row steer_law is in the table above; the blocks not yet drawn
 (bias block, local bias, cascode bias, mirrors) are its bench's own schematic netlists, as benches/core.sp has
 them for the core. The output clamp (layout/stailgm_clamp.tcl, 56.1 um2), the header (layout/stailgm_header.tcl,
-141.8 um2), the cascode bias (layout/stailgm_casbias.tcl, 850.7 um2) and the output mirror (layout/stailgm_mirror.tcl,
+141.8 um2), the cascode bias (layout/stailgm_casbias.tcl, 850.7 um2), the output mirror (layout/stailgm_mirror.tcl,
 997.2 um2: MIN and MOUT four fingers each in two rows, B A A B over A B B A, the cascodes point-symmetric, MF in its
-isolated p-well, CC over the PMOS array) are drawn and checked in the same configuration: no DRC violation, LVS match
-(2 devices and 6 ports; 2 and 4; 9 and 7; 7 and 9), 12.7, 40.4, 64.9 and 324 fF of wiring. The macro and the column
-still simulate all four as schematics (the mirror's schematic now in its drawn finger form, MIN and MOUT nf=4): taken extracted,
+isolated p-well, CC over the PMOS array), the asleep holds (layout/stailgm_sleep.tcl, 137.9 um2), the local bias
+(layout/stailgm_localbias.tcl, 11285 um2: MPD at the centre of its eight slice units) and the headers' drive
+(layout/stailgm_header_drive.tcl, 163.1 um2: four kit gates, two poly resistors, a MIM) are drawn and checked in the
+same configuration: no DRC violation, LVS match (2 devices and 6 ports; 2 and 4; 9 and 7; 7 and 9; 17 and 16; 17 and
+12; 17 and 7), 12.7, 40.4, 64.9, 324, 30.7, 1457 and 23.0 fF of wiring (datasheet, the drawn blocks). The macro and
+the column still simulate all seven as schematics (the mirror's schematic now in its drawn finger form, MIN and MOUT nf=4), and the
+cell is not assembled: taken extracted,
 they add instances, every fixed-seed mismatch sample draws another part, and four of sixty feedthrough and
 yfeedthrough samples then fell out of the sequencer's done state in their operating point (design notes, the drawn
-clamp and header). The six layout scripts share their drawing procedures and their ending (layout/magic_lib.tcl).
+clamp and header). The nine layout scripts share their drawing procedures and their ending (layout/magic_lib.tcl).
 
 | row | limit | tt | ss_cold | sf_cold | ss_hot | ff_hot | fs_cold | fs_hot | ss_hot_rl | sf_cold_rl | margin |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -281,7 +285,8 @@ Planted faults, each a patch in tests/faults applied to a copy (the core's and t
 Open (signoff/pending, doc/design_review.rst):
 - The wake per part (wake_per_part): READY's error per part at ss cold and the column's wake per part (above).
 - ratio_mismatch_sf_cold: a new draw whose spread is twice the last revision's; not understood yet.
-- The drawn cell (stailgm_cell): its locked limits are copied; its configuration waits for the cell to be drawn.
+- The drawn cell (stailgm_cell): its locked limits are copied; its configuration waits for the cell to be assembled
+  (VDDA's MIM, the ON gates and the routes between the drawn blocks are not drawn) and extracted.
 - Margins under 30% at the worst corner: rail_junctions_asleep 4% (96.1 mV at ss hot: NX over its QF well 60 ns into a sleep), headroom 8% (sf cold res low; 12% before, the output stage's wells on VDD), column_inrush_peak 13%, rail_junctions_switching 19%, stability, stability_corners and column_stability 20%, linearity_mismatch 21%, active_current 27%, column_rewake_ready 27%; column_startup reads 0.957 at sf cold against 0.95 (was 0.999).
 
 ## Commands
@@ -313,7 +318,7 @@ of SIGNOFF PASS is signed off; SIGNOFF OPEN means all that failed is on the pend
 | folder | what |
 |---|---|
 | xschem/ | leaf cells: bias block, a cell's local bias, ELTP core, Y steering, mirror, cascode bias, header, clamp |
-| layout/ | the ELTP core's and the Y side's layouts, Magic Tcl scripts |
+| layout/ | the drawn blocks' layouts (core, Y side, clamp, header, cascode bias, mirror, asleep holds, local bias, headers' drive), Magic Tcl scripts |
 | model/ | the Verilog-A model and its block-simulation decks |
 | spice/ | the macro (stailgm.spice), the cell (stailgm_cell.spice) and the 8-cell column (stailgm_column.spice) |
 | rtl/, seq/ | the wake sequencer, its synthesis, Icarus benches and OpenROAD flow |
