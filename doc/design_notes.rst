@@ -2563,7 +2563,7 @@ per part is not changed by it: six samples at ss cold read 302.8-514.9 ns and 0.
 The asleep state's third round in CI (clean-clone run of ac122a2): bench failures and their fixes
 ---------------------------------------------------------------------------------------------------
 
-The first clean-clone CI run of the new asleep state exited 1 (27.2 minutes). What failed, and why:
+The first clean-clone CI run of the new asleep state (ac122a2) exited 1 (27.2 minutes). What failed, and why:
 
 - headroom (every corner) and column_startup (every corner) gave no value: the bench's Y-side replica
   (build/bench/steer_replica.spice, made from the schematic netlist) has the new SLEEP pin, and benches/headroom.sp
@@ -2579,6 +2579,16 @@ The first clean-clone CI run of the new asleep state exited 1 (27.2 minutes). Wh
   (benches/mirror_nodeset.spice); each failing deck then reached its done state without gmin stepping (a copy of
   the run folder, its operating point only). Nodesets on PBIAS, NBIAS and VCAS as well made another yfeedthrough
   sample (13) fall to gmin stepping, so they are not kept.
+
+The second clean-clone run (45c4a49, 31.6 minutes, exit 1) had three other operating points out of the done state:
+ratio_mismatch_tt sample 5, headroom at fs cold, and startup_injector_on at tt in the planted fault startup_gate_vdd
+(so that fault read as no catch). Which draws miss moves with every change of the circuit or the nodesets: in a
+scratch copy with the mirror's schematic back at nf=3 and without the new nodesets ratio sample 6 missed instead,
+and with nf=3 the plane sample of the first run converged. Newton had not diverged: with the DC iteration limit
+raised from ngspice's default 100 to 500 (``itl1=500``) each failing deck (ratio sample 5, headroom at fs cold, the
+first run's plane sample) reached the done state without gmin stepping. The limit is now in the macro's and the
+column's [spice] options, so every deck of theirs, the faults' copies included, takes it. The mirror keeps its drawn
+finger form (MIN and MOUT nf=4).
 
 The drawn clamp and header (layout/stailgm_clamp.tcl, layout/stailgm_header.tcl)
 ---------------------------------------------------------------------------------
