@@ -2586,9 +2586,12 @@ ratio_mismatch_tt sample 5, headroom at fs cold, and startup_injector_on at tt i
 scratch copy with the mirror's schematic back at nf=3 and without the new nodesets ratio sample 6 missed instead,
 and with nf=3 the plane sample of the first run converged. Newton had not diverged: with the DC iteration limit
 raised from ngspice's default 100 to 500 (``itl1=500``) each failing deck (ratio sample 5, headroom at fs cold, the
-first run's plane sample) reached the done state without gmin stepping. The limit is now in the macro's and the
-column's [spice] options, so every deck of theirs, the faults' copies included, takes it. The mirror keeps its drawn
-finger form (MIN and MOUT nf=4).
+first run's plane sample) reached the done state without gmin stepping. The third run (4a1f6b4, 36.4 minutes, exit 1)
+took 500 in the macro's and the column's decks and still had two: the Y side's configuration (not given the limit)
+at sf cold, and startup_gate_vdd's copy (the injector bench at tt, with the fault), which needed 3000: at 500 it fell
+to gmin stepping, at 3000 it reached the done state (its deck's operating point alone). The limit is now 3000 in the
+[spice] options of the macro, the column, the Y side and the core, so every deck of theirs, the faults' copies
+included, takes it. The mirror keeps its drawn finger form (MIN and MOUT nf=4).
 
 The drawn clamp and header (layout/stailgm_clamp.tcl, layout/stailgm_header.tcl)
 ---------------------------------------------------------------------------------
