@@ -2560,6 +2560,12 @@ traced). MVSW's gate on SLEEP_B reads 0.54% at ss cold, not caught either. The w
 per part is not changed by it: six samples at ss cold read 302.8-514.9 ns and 0.66-4.46% FS on a scratch copy
 (other draws than CI's: the two added devices move them), and wake_per_part stays pending.
 
+What it cost, from the CI run of 4a1f6b4: the column's READY error at ss cold rose from 0.747% to 0.885% FS on its
+first wake and from 0.729% to 0.883% after 1 us asleep (the column's rows, limit 1: 12% margin, from 25%); its
+wake-up fell from 308.1 to 301.6 ns. A scratch copy with the mirror's schematic back at nf=3 read 0.890%, so the rise
+is the asleep state's (VDDA now starts each wake from 0 V in all eight cells), not the mirror's finger form. The
+macro's first wake at ss cold moved from 0.376% to 0.401%. Not mended.
+
 The asleep state's third round in CI (clean-clone run of ac122a2): bench failures and their fixes
 ---------------------------------------------------------------------------------------------------
 
