@@ -2596,8 +2596,11 @@ first run's plane sample) reached the done state without gmin stepping. The thir
 took 500 in the macro's and the column's decks and still had two: the Y side's configuration (not given the limit)
 at sf cold, and startup_gate_vdd's copy (the injector bench at tt, with the fault), which needed 3000: at 500 it fell
 to gmin stepping, at 3000 it reached the done state (its deck's operating point alone). The limit is now 3000 in the
-[spice] options of the macro, the column, the Y side and the core, so every deck of theirs, the faults' copies
-included, takes it. The mirror keeps its drawn finger form (MIN and MOUT nf=4).
+[spice] options of the macro, the Y side and the core, so every deck of theirs, the faults' copies included, takes
+it. The column's decks keep 500: at 3000 the fourth run (74c3732, stopped after 48 minutes with every configuration
+but the column signed off as before) had the column's ss cold operating points iterating for minutes (column_stability
+at ss cold over 20 minutes against about 3, column_wakeup at ss cold 408 s against 167), and at 500 the third run's
+column had signed off OPEN with its figures. The mirror keeps its drawn finger form (MIN and MOUT nf=4).
 
 The drawn clamp and header (layout/stailgm_clamp.tcl, layout/stailgm_header.tcl)
 ---------------------------------------------------------------------------------

@@ -42,18 +42,22 @@ with a static ON input (an off cell sleeps while the column wakes and leaves the
 
 ## Results
 
-From the clean-clone run of `.ci/run` (an empty HOME, ../shared beside it, CI=true, 8 cores) on commit CI_COMMIT,
-CI_WHEN. Verdicts: CI_VERDICTS. The figures are from each configuration's build/signoff/NAME/spec/values.csv; every
+From the clean-clone run of `.ci/run` (an empty HOME, ../shared beside it, CI=true, 8 cores) on commit cc0e89f,
+started 22 December 12:14 UTC. Verdicts: stailgm_core, stailgm_fs, stailgm_res and stailgm_steer SIGNOFF PASS and stailgm SIGNOFF OPEN (all that failed is on the
+pending list, below; its planted faults all caught); stailgm_column had not finished when this was written (12:46
+UTC). The column's netlists and options are those of the run of 4a1f6b4, where it signed off OPEN, and its figures
+below are from that run. The figures are from each configuration's build/signoff/NAME/spec/values.csv; every
 analog block but the drawn ELTP core and Y side is a transistor schematic with junction areas and estimated wire
 loads ("schematic" in signoff's words), the sequencer's and the wake gates' kit cells extracted from the kit layout.
 This revision (the asleep state's third round, the mirror's schematic in its drawn finger form, five more blocks
 drawn) moved the awake figures by at most a few tenths of a per cent of their values; the mismatch samples are other
 draws (two devices added in the Y side).
 
-CI time: CI_TIME. Earlier runs: 31.6 minutes (45c4a49, exit 1), 36.4 (4a1f6b4, exit 1) and 33.3 at f345ac8; 29.5 at
+CI time: not known for cc0e89f when this was written: its column was still running 32 minutes in (column_stability at ss
+cold takes about 16 minutes at the raised DC iteration limit, against about 5 at the default: design notes). Earlier runs of this revision: 27.2 minutes (ac122a2, exit 1), 31.6 (45c4a49, exit 1), 36.4 (4a1f6b4, exit 1) and 74c3732 stopped after 48 minutes (the column at a DC iteration limit of 3000, design notes); 33.3 at f345ac8, 29.5 at
 3377de8, 45.9 at 4ff53bc; why some runs took longer was not found. The column's configuration at -j 3 is the critical
-path, and the whole work is about 30 minutes of eight cores (design notes, CI run time), so the 30-minute aim needs
-less simulation, not another split. Against 26.0 minutes for 6267b64, the last revision added the re-wake rows at
+path, and the runs of f345ac8 add up to 241 minutes of one core (14,454 s, each run folder's deck to its log), 30.1
+minutes on eight, so the 30-minute aim needs less simulation, not another split. Against 26.0 minutes for 6267b64, the last revision added the re-wake rows at
 five corners, the junction rows at five corners with 6 us records, the wake with mismatch (six samples at ss cold),
 the logic-off and supply-ramp benches, the column's re-wake, off-cell and mismatch runs, and two planted faults.
 Operating points that fell to gmin stepping in the run: noise at tt and two offset_trim samples (17 runs in the run
