@@ -8,7 +8,8 @@ T {stailgm_sleep: the cell's switched-rail nodes held while asleep (SLEEP high),
 whatever the sleep before it. Every hold is an NMOS to VSS on SLEEP: a PMOS hold with its gate at 0 V lets go once
 VDDA falls under its threshold (the mirror gates follow VDDA through NMOS and PMOS passes). VDDA goes to 0 V on MVSW;
 QS and QSR (the quad's and replica's sources and wells) have their resets inside the drawn Y side (MQSH, MQRH), so
-every node of the rail is at its asleep level within about 60 ns of SLEEP, whatever the sleep before it.} -420 -460 0 0 0.3 0.3 {}
+every node of the rail goes to one asleep level whatever the sleep before it: VDDA is at 0.48 V 60 ns into a sleep
+at ss cold and 0.03 V after 200 ns, and a wake after 60 ns reads as the first (junctions and rewake benches).} -420 -460 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=VDDA}
 C {devices/iopin.sym} -400 -270 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -400 -240 0 0 {name=p3 lab=SLEEP}
