@@ -108,6 +108,9 @@ Xcolp colp colp 0 0 sky130_fd_pr__nfet_01v8 L=1 W=32 nf=4 ad=4.64 as=6.96 pd=33.
 Xcolpo vcol colp 0 0 sky130_fd_pr__nfet_01v8 L=1 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 Xcoln coln coln 0 0 sky130_fd_pr__nfet_01v8 L=1 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 Xcolno vcol coln 0 0 sky130_fd_pr__nfet_01v8 L=1 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+* Nodesets on the diodes (0.80-0.88 V at ss cold): from 0 V Newton missed at ss cold in 500 iterations and each
+* operating point took the transient op (column_stability's nine took 19 minutes in CI; design notes)
+.nodeset v(colp)=0.8 v(coln)=0.8
 * the diodes' own route and the tile's input past them, estimated
 Ccolp colp 0 30f
 Ccoln coln 0 30f

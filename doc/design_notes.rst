@@ -2623,3 +2623,18 @@ stepping failed; source stepping converged with the flops reset). The new draws 
 ready_mismatch 1.16-7.16% FS, rewake_ready 1.099%. Fix taken for now: the macro and the column simulate the schematic
 header and clamp again (the draws of the CI runs before), while the drawn blocks stay checked; taking them extracted
 waits for nodesets that hold every sample's operating point (R111), with the rest of the drawn cell.
+
+The column's operating points at ss cold, second round: the load diodes' nodesets (CI time, R111)
+--------------------------------------------------------------------------------------------------
+
+The clean-clone run of cc0e89f took 38 minutes; column_stability at ss cold alone took 1,144 s and column_bandwidth
+583 s. Both decks alter one AC source at a time, and every ``ac`` solves its operating point again: at ss cold Newton
+missed within the limit of 500 iterations (about 60 s each) and every point took the transient op (nine in
+column_stability, three in column_bandwidth; one each in column_dot, column_linearity, column_rewake and
+column_wakeup). Run: a copy of CI's run folder (column_stability, ss cold), its operating point alone, with nodesets
+from the converged solution on groups of nodes. Any one group let Newton converge directly (the bias block, the cells,
+or the bench's own nodes); of the bench's nodes, the buses and the load diodes (36 nodes) did, and the diodes' two
+gates alone did, at 0.7, 0.8 or 0.9 V. Taken: ``.nodeset v(colp)=0.8 v(coln)=0.8`` in benches/column_fixture.spice,
+which every column bench includes. ``signoff sim`` at ss cold: column_stability 148.7 s (74.14 deg, the loop gains
+the same as CI's to six digits), column_bandwidth 64.6 s (37.43 MHz). The stale nodesets on cells 1 and 8's QF in
+column_stability (they named the closed cells' path) now name the open cells' nodes.
