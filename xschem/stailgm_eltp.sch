@@ -8,13 +8,14 @@ T {stailgm_eltp: two three-stage ELTP cells (A, B) sharing one averaging string 
 three nfet_01v8_lvt pairs, (XP,X1), (X1,X2) and (X2,XN), on their own tails, so each pair sees X/3: against
 one pair the cubic term relative to the linear one falls nine times (36 ISS in place of 4 ISS), against the
 two-stage cell 2.25 times. Drains are cross-coupled as in a Gilbert cell: DP - DN = (cell B) - (cell A),
-XP-side minus XN-side currents.} -420 -660 0 0 0.3 0.3 {}
+XP-side minus XN-side currents.} -420 -690 0 0 0.3 0.3 {}
 T {Pairs: W=12 L=11, 132 um2 a device: 16 times the area of W=3 L=2.75 at the same W/L (1.09), so the overdrive
 and the X law stay. One cell's X-referred offset sigma 1.33 mV against 4.46 mV at W=3 L=2.75 (scratch deck,
 schematic cell, tt, the same 100 mismatch draws, 20 uA a tail); the Y feedthrough sees the mean of the two
 cells' offsets, sigma 0.94 mV (3.15 mV before), within the 1.3 mV that 3% FS with margin asks. Core bench,
 extracted: 0.27% FS at tt, 0.42% at fs cold (0.29, 0.45 at W=3 L=2.75). lvt keeps VGS low: the drains sit
-under a PMOS mirror.} -420 -520 0 0 0.3 0.3 {}
+under a PMOS mirror. Pairs and dummies are one finger each, as drawn (W=12 L=11 nf=1 m=1): the model bin and the
+junctions (3.48 um2 a side) are the extraction's, each device its own mismatch draw.} -420 -550 0 0 0.3 0.3 {}
 T {Averaging string: 3 resistors of 4 x res_high_po_2p85 L=15 in series, the segments as drawn: 7.36 kOhm a resistor
 at tt (scratch op, 0.1 V across), so the X source (1 kOhm a side) sees 22 kOhm across, an 8.3% linear attenuation.
 2p85, not 0p69 (31.1 kOhm): X1 and X2 see the W=12 L=11 pairs' gates (about 3 pF a node); through 31 kOhm that was a
