@@ -46,10 +46,15 @@ proc li_via1 {x y} {
     via via1 $x $y x
     rect m2 [expr {$x - 0.14}] [expr {$y - 0.16}] [expr {$x + 0.14}] [expr {$y + 0.16}]
 }
-# via1 and via2 stacked on (x, y) with the m2 pad both need (via.4a, via2.4a): m1 to m3 in one place.
-proc via_stack {x y} {
+# via1 and via2 stacked on (x, y) with the m2 pad both need (via.4a, via2.4a): m1 to m3 in one place. The pad
+# runs along dir: y by default, x as a horizontal m2 wire's end (m2_link's) on a horizontal bar.
+proc via_stack {x y {dir y}} {
     via via1 $x $y x
-    rect m2 [expr {$x - 0.14}] [expr {$y - 0.225}] [expr {$x + 0.14}] [expr {$y + 0.225}]
+    if {$dir eq "x"} {
+        rect m2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
+    } else {
+        rect m2 [expr {$x - 0.14}] [expr {$y - 0.225}] [expr {$x + 0.14}] [expr {$y + 0.225}]
+    }
     via via2 $x $y
 }
 # An mcon strip over li (a generator's tap ring bar or resistor head, which carry li only) with m1 0.03 um past
@@ -284,7 +289,8 @@ proc finger {cell geom x y0 gate source drain {tie ""}} {
     }
 }
 # An m3 vertical of net near x_want: via2 on the m2 tracks given, via1 and via2 (via_stack) on the m1 bars given
-# ({y x1 x2 xs}: centre line, extent, x of m2 to keep 0.45 um clear), from ylo to yhi (default: its landings).
+# ({y x1 x2 xs dir}: centre line, extent, x of m2 to keep 0.45 um clear, via_stack's pad direction, default y),
+# from ylo to yhi (default: its landings).
 # x is the first on a 0.05 um grid with no via1 of a landing track within 0.45 um and every other net's m3 in
 # m3_keep ({net x1 y1 x2 y2 gap}) at its gap; the vertical joins m3_keep at 0.34 um (m3 0.3 apart).
 proc m3_vertical {net x_want tracks {bars {}} {ylo ""} {yhi ""}} {
@@ -317,7 +323,10 @@ proc m3_vertical {net x_want tracks {bars {}} {ylo ""} {yhi ""}} {
     }
     if {!$free} { error "$net: no free place for its vertical near $x_want" }
     foreach id $tracks { track_land $id $x }
-    foreach b $bars { via_stack $x [lindex $b 0] }
+    foreach b $bars {
+        set dir [lindex $b 4]
+        via_stack $x [lindex $b 0] [expr {$dir eq "" ? "y" : $dir}]
+    }
     rect m3 [expr {$x - 0.19}] $ylo [expr {$x + 0.19}] $yhi
     lappend m3_keep [list $net [expr {$x - 0.19}] $ylo [expr {$x + 0.19}] $yhi 0.34]
     return $x

@@ -319,18 +319,13 @@ set cell_lo [expr {$bar_bot - 0.205}]
 set cell_hi [expr {$bar_top + 0.205}]
 
 # ---- Devices, strips and risers -------------------------------------------------------------------------
-# Via1 x positions on each track (no via2 may land near one) and via2 landings.
-proc track_via {id x} {
-    global track_y track_vias
-    via via1 $x $track_y($id)
-    lappend track_vias($id) $x
-}
+# Via1 drops on each track (track_drop, track_drops: no via2 may land near one) and via2 landings (track_lands).
 # An S/D strip's m1 taken down to its net's track.
 proc strip_down {block row net x} {
     global row_y dlo track_y
     set id $block,$row,sd,$net
     rect m1 [expr {$x - 0.115}] [expr {$track_y($id) - 0.16}] [expr {$x + 0.115}] [expr {$row_y($block,$row) + $dlo($block) + 0.1}]
-    track_via $id $x
+    track_drop $id $x
 }
 set device_xy [dict create]
 foreach group $group_names {
@@ -359,7 +354,7 @@ foreach group $group_names {
             set gx [expr {$x + $gate_dx($block)}]
             set id $block,$r,g,$gate
             rect m1 [expr {$gx - 0.2}] [expr {$y0 + $padhi($block) - 0.1}] [expr {$gx + 0.2}] [expr {$track_y($id) + 0.16}]
-            track_via $id $gx
+            track_drop $id $gx
             dict lappend device_xy $name [list $x [expr {$y0 + ($dlo($block) + $dhi($block)) / 2.0}]]
         }
     }
@@ -406,49 +401,11 @@ set bars(sub,mid) [list -$ring_x $ring_x $bar_mid]
 foreach y $gap_bars { tap_bar p [expr {-$ring_x - 0.205}] $y [expr {$ring_x + 0.205}] $y }
 
 # ---- m3 verticals: each net's tracks joined, out to its port at the bottom or top edge ---------------------
-set verticals {}
-# A vertical near x_want, landing via2 on the given tracks and ring bars, from ylo to yhi (or to the landings):
-# the first x on a 0.05 um grid at which no via1 on a landing track is within 0.45 um and no other vertical
-# within 0.72 um (m3 0.38 wide, 0.3 apart).
-proc vertical {net x_want tracks ring_bars {ylo ""} {yhi ""}} {
-    global track_y track_vias bars verticals track_lands
-    set ys {}
-    foreach id $tracks { lappend ys $track_y($id) }
-    foreach b $ring_bars { lappend ys [lindex $bars($b) 2] }
-    if {$ylo eq ""} { set ylo [expr {[tcl::mathfunc::min {*}$ys] - 0.165}] }
-    if {$yhi eq ""} { set yhi [expr {[tcl::mathfunc::max {*}$ys] + 0.165}] }
-    for {set k 0} {$k < 4000} {incr k} {
-        set x [expr {$x_want + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * 0.05}]
-        set free 1
-        foreach id $tracks {
-            if {![info exists track_vias($id)]} continue
-            foreach vx $track_vias($id) { if {abs($vx - $x) < 0.45} { set free 0; break } }
-            if {!$free} break
-        }
-        foreach b $ring_bars {
-            lassign $bars($b) bx1 bx2
-            if {$x < $bx1 + 0.5 || $x > $bx2 - 0.5} { set free 0 }
-        }
-        foreach v $verticals {
-            lassign $v vx vlo vhi
-            if {abs($vx - $x) < 0.72 && $vlo < $yhi + 0.3 && $vhi > $ylo - 0.3} { set free 0; break }
-        }
-        if {$free} break
-    }
-    if {!$free} { error "$net: no free place for its vertical near $x_want" }
-    foreach id $tracks {
-        via via2 $x $track_y($id)
-        lappend track_lands($id) $x
-    }
-    foreach b $ring_bars {
-        set y [lindex $bars($b) 2]
-        via via1 $x $y x
-        m2_link $x $x $y
-        via via2 $x $y
-    }
-    rect m3 [expr {$x - 0.19}] $ylo [expr {$x + 0.19}] $yhi
-    lappend verticals [list $x $ylo $yhi]
-    return $x
+set m3_keep {}
+# A tap ring's bar as an m3_vertical landing (magic_lib.tcl): its centre line and extent, the m2 pad along x.
+proc ring_landings {names} {
+    global bars
+    return [lmap b $names { lassign $bars($b) x1 x2 y; list $y $x1 $x2 {} x }]
 }
 proc block_tracks {block kind net} {
     global block_rows
@@ -464,25 +421,25 @@ proc end_label {net x y} {
 # Bottom edge: the six tails and NBIAS, into the core's tails and to the mirrors; VSS on its ring bars.
 set xq $centre(quad)
 foreach net {TA1 TB1 TA2 TB2 TA3 TB3} i {0 1 2 3 4 5} {
-    set x [vertical $net [expr {$xq + ($i - 2.5) * 2.4}] [concat [block_tracks sink sd $net] [block_tracks quad sd $net]] {} $cell_lo]
+    set x [m3_vertical $net [expr {$xq + ($i - 2.5) * 2.4}] [concat [block_tracks sink sd $net] [block_tracks quad sd $net]] {} $cell_lo]
     end_label $net $x $cell_lo
 }
-set x [vertical NBIAS [expr {$xq + 8.0}] [concat [block_tracks sink sd NBIAS] [block_tracks sink g NBIAS] [block_tracks quad sd NBIAS]] {} $cell_lo]
+set x [m3_vertical NBIAS [expr {$xq + 8.0}] [concat [block_tracks sink sd NBIAS] [block_tracks sink g NBIAS] [block_tracks quad sd NBIAS]] {} $cell_lo]
 end_label NBIAS $x $cell_lo
-vertical VSS [expr {$xq - 8.0}] [block_tracks sink sd VSS] {sub,bot sub,mid}
+m3_vertical VSS [expr {$xq - 8.0}] [block_tracks sink sd VSS] [ring_landings {sub,bot sub,mid}]
 # Inner nets: QS and QSR from the tail row down to their quad-block tracks and well rings.
-set x [vertical QS [expr {$xq - 3.0}] [concat [block_tracks tail sd QS] [block_tracks quad sd QS]] {quad,top}]
+set x [m3_vertical QS [expr {$xq - 3.0}] [concat [block_tracks tail sd QS] [block_tracks quad sd QS]] [ring_landings {quad,top}]]
 end_label QS $x [expr {$quad_ring_hi + 0.3}]
-set x [vertical QSR $centre(replica) [concat [block_tracks tail sd QSR] [block_tracks quad sd QSR]] {replica,top}]
+set x [m3_vertical QSR $centre(replica) [concat [block_tracks tail sd QSR] [block_tracks quad sd QSR]] [ring_landings {replica,top}]]
 end_label QSR $x [expr {$quad_ring_hi + 0.3}]
 # Top edge: YP, YN (the quad's and the replica's gate lines), PBIAS, VDDA.
 foreach net {YP YN} dx {-10.0 -12.0} {
-    set x [vertical $net [expr {$xq + $dx}] [block_tracks quad g $net] {} "" $cell_hi]
+    set x [m3_vertical $net [expr {$xq + $dx}] [block_tracks quad g $net] {} "" $cell_hi]
     end_label $net $x [expr {$cell_hi - 0.38}]
 }
-set x [vertical PBIAS -2.0 [block_tracks tail g PBIAS] {} "" $cell_hi]
+set x [m3_vertical PBIAS -2.0 [block_tracks tail g PBIAS] {} "" $cell_hi]
 end_label PBIAS $x [expr {$cell_hi - 0.38}]
-set x [vertical VDDA 2.0 [block_tracks tail sd VDDA] {tail,top} "" $cell_hi]
+set x [m3_vertical VDDA 2.0 [block_tracks tail sd VDDA] [ring_landings {tail,top}] "" $cell_hi]
 end_label VDDA $x [expr {$cell_hi - 0.38}]
 
 # ---- Asleep resets: QS and QSR to VSS on SLEEP, in the substrate right of the replica's well ------------------
@@ -537,7 +494,7 @@ end_label SLEEP $xs [expr {$cell_hi - 0.38}]
 # Tracks: m2 across each track's via1 drops and via2 landings.
 foreach id [array names track_y] {
     set xs {}
-    if {[info exists track_vias($id)]} { set xs [concat $xs $track_vias($id)] }
+    if {[info exists track_drops($id)]} { set xs [concat $xs $track_drops($id)] }
     if {[info exists track_lands($id)]} { set xs [concat $xs $track_lands($id)] }
     if {[llength $xs] == 0} continue
     if {![info exists track_lands($id)]} { error "track $id has drops and no vertical" }
