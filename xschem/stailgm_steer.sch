@@ -14,11 +14,12 @@ feeds two replica halves MRA (gate YP) and MRB (gate YN) in a well of their own 
 The replica is the quad at a third of its size at the same Y, so QSR = QS and MPN sits at MT's VSD at every Y and
 corner, and I(MND) = IP/3. The sinks have 28 of MND's 29 fingers: IP/(3 IT) = 29/28 = 1.036, a designed excess that
 keeps the weak cell's pairs conducting near full steer. The ratio is a count of fingers drawn together.} -420 -600 0 0 0.3 0.3 {}
-T {Finger form (R102): every device is written as its layout (layout/stailgm_steer.tcl) and the extraction draw it, W per finger,
-nf=1, m = fingers, so the symbols give each finger its own junctions (W x 0.29 um a side). The kit bins its models by each
-instance's W: W=70 nf=28 and the drawn 2.5 um fingers sat in different bins. m copies share one mismatch draw in ngspice,
-its sigma scaled by l*w*mult as for the mean of m fingers: each device's offset keeps its drawn area and its own draw, the spread
-among one device's fingers is not modelled (the extracted netlist, which signs off, draws each finger).} -420 -440 0 0 0.3 0.3 {}
+T {Finger form (R102): every device is written as its layout (layout/stailgm_steer.tcl) and the extraction draw it,
+W per finger, nf=1, m = fingers, so the symbols give each finger its own junctions (W x 0.29 um a side). Plain ngspice
+bins the kit's models by each instance's W (W=70 nf=28 read 7.7 mV less VGS than the drawn fingers); signoff's HSPICE
+mode reads both alike. m copies share one mismatch draw in ngspice, its sigma scaled by l*w*mult as for the mean of m
+fingers: each device keeps its drawn area and its own draw; the spread among one device's fingers is not modelled (the
+extracted netlist, which signs off, draws each finger).} -420 -440 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -400 -160 0 0 {name=p1 lab=YP}
 C {devices/ipin.sym} -400 -130 0 0 {name=p2 lab=YN}
 C {devices/iopin.sym} -400 -100 0 0 {name=p3 lab=TA1}
