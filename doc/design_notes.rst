@@ -2623,3 +2623,38 @@ stepping failed; source stepping converged with the flops reset). The new draws 
 ready_mismatch 1.16-7.16% FS, rewake_ready 1.099%. Fix taken for now: the macro and the column simulate the schematic
 header and clamp again (the draws of the CI runs before), while the drawn blocks stay checked; taking them extracted
 waits for nodesets that hold every sample's operating point (R111), with the rest of the drawn cell.
+
+Drawn finger form of the sinks and the quad (R102)
+--------------------------------------------------
+
+The Y side's schematic (xschem/stailgm_steer.sch) now writes each device as layout/stailgm_steer.tcl draws it and
+the extraction has it, W per finger, nf=1, m = fingers: the sinks MSA1-3, MSB1-3 W=2.5 L=4 m=28 (were W=70 nf=28),
+MND W=2.5 m=29 (W=72.5 nf=29), the quad halves M5A-C, M6A-C and the replica halves MRA, MRB W=5 L=4 m=4 (W=20
+nf=4), MT W=7 L=3 m=12 (W=84 nf=12), MPN W=7 m=4 (W=28 nf=4), and the dummies MDS W=2.5 m=14, MDQ and MDR W=5 m=4,
+MDT W=7 m=2. The symbols then give every finger its own junctions, as extracted (a sink's drain area 28 x 0.725 =
+20.3 um2, against 10.15 um2 with shared diffusions at nf=28). The resets MQSH and MQRH were single fingers already,
+and so were the ELTP core's pairs and dummies (W=12 L=11 nf=1 m=1, xschem/stailgm_eltp.sch; its netlist is
+unchanged). Each device is still one instance in the same order, with one mismatch draw whose sigma scales with
+l*w*mult, the same area as before: a fixed seed draws the same part, and the spread among one device's own fingers is
+not modelled (the extracted netlist draws each finger). LVS matches: stailgm_steer 23 devices and 13 ports,
+stailgm_eltp 33 devices and 11 ports, DRC clean (signoff run --only drc,lvs of the Y side's and the core's
+configurations).
+
+Schematic figures at tt, before (bd82891) and after (05b238e), scratch runs sim_core_before, sim_core_after,
+sim_core_weak_tail_before and sim_core_weak_tail_after (signoff sim signoff/stailgm_core.toml ... --schematic; the
+bench's part 1 simulates this schematic): core 0.287532 and 0.287532% FS, strong-cell tail 17.662 and 17.662 uA,
+weak-cell tail 3.9384 and 3.9384 uA; its 30 mismatch samples 0.24751-0.33766 and 0.24751-0.33761% FS (sigma
+0.0227 both), the strong tail's sigma 1.22 uA both, no sample's tail moved more than 0.013 uA; core_weak_tail 0.575813
+and 0.575813% FS. The Y law on the extracted Y side (sim_steer_before, sim_steer_after, signoff sim
+signoff/stailgm_steer.toml steer): 0.292753 and 0.292753% of the slope; its deck is the same file before and after,
+as the drawn block is unchanged. The schematic figures do not move because signoff's decks run ngspice in HSPICE mode
+(ngbehavior=hsa in its .spiceinit), which picks the bin by the finger width: in a scratch diode deck at tt the two
+forms read the same VGS within 0.1 uV (sink at 23.2 uA, quad half at 12 uA, MT at 73 uA). Plain ngspice (no hsa) picks
+another bin and reads the finger form 7.7 mV higher on a sink (the signoff notes' figure) and 2.4 mV lower on a quad half,
+MT unchanged. The Y side's currents are ratios of like devices in either case. What the finger form changes in
+signoff's decks is the tails' and QS's junction capacitance, which these DC benches do not read.
+
+layout/stailgm_steer.tcl now draws its m3 verticals with magic_lib.tcl's m3_vertical in place of its own copy; a
+ring bar is a landing of via_stack with its m2 pad along x, a new optional direction (the default keeps the local
+bias's drawing). A KLayout XOR of all nine blocks' GDS against the build before the change found no difference in
+shapes or labels (stailgm_steer 151.70 x 90.435 um as before).
