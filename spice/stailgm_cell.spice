@@ -18,10 +18,6 @@ xon_clamp_b CLAMP_B ON VSS VSS VDD_LOGIC VDD_LOGIC CLAMP_B_CELL sky130_fd_sc_hd_
 * from VDD-level kit gates that hold them off while VDD_LOGIC is absent
 xhdrdrv VDD VDD_LOGIC VSS SLEEP_CELL PWR_CELL TG MG stailgm_header_drive
 xhdr VDD VDDA TG MG stailgm_header
-* the headers' gate routes from their drive, about 30 um each (estimate, 0.1 fF/um): outside stailgm_header_drive,
-* whose drawn layout LVS compares with that subcircuit
-ctg TG VSS 3f
-cmg MG VSS 3f
 * VDDA's decoupling: 1 pF (MIM 22 x 22 um). It was 10 pF against PBIAS's coupling over a supply ramp with EN low;
 * with VDDA held at 0 V asleep it is sized for the wake: the trickle header charges it within about 20 ns at ss cold,
 * and the main header's soft turn-on charges what is left without a step (inrush rows; design notes)
@@ -38,11 +34,6 @@ xsteer YP YN TA1 TA2 TA3 TB1 TB2 TB3 NBIAS PBIAS VDDA VSS SLEEP_CELL stailgm_ste
 xmirp DP OUTP GPF GPM VCAS NBIAS VDDA VDD VSS stailgm_mirror
 xmirn DN OUTN GNF GNM VCAS NBIAS VDDA VDD VSS stailgm_mirror
 xclamp OUTP OUTN CLAMP_CELL CLAMP_B_CELL VDD VSS stailgm_clamp
-* estimated loads of the cell's routes between blocks (not drawn; a drawn block's own wiring comes extracted)
-xwires_core XP XN DP DN TA1 TA2 TA3 TB1 TB2 TB3 VSS stailgm_wires_core
-xwires_bias VDDA NBIAS PBIAS VCAS YP YN OUTP OUTN VSS stailgm_wires_bias
-xwires_local IB IBF IBY SLEEP_CELL SLEEP_B_CELL FAST_CELL FAST_B_CELL CLAMP_CELL CLAMP_B_CELL VSS stailgm_wires_local
-xwells GPF GNF VDDA stailgm_wells_follower
 .ends stailgm_cell
 
 * The cell with each output mirror's follower output joined to its gate line: the loops closed. The macro and the
@@ -51,7 +42,25 @@ xwells GPF GNF VDDA stailgm_wells_follower
 + OUTN
 xc VDD VDD_LOGIC VSS XP XN YP YN IB IBF IBY ON SLEEP SLEEP_B PWR PWR_B FAST FAST_B CLAMP CLAMP_B OUTP OUTN GP GP GN GN
 + stailgm_cell
+* the route estimates on xc's inner nets by their hierarchical names (xc.dp is xc's DP)
+xloads XP XN YP YN IB IBF IBY OUTP OUTN GP GN VSS xc.tg xc.mg xc.dp xc.dn xc.ta1 xc.ta2 xc.ta3 xc.tb1 xc.tb2 xc.tb3
++ xc.vdda xc.nbias xc.pbias xc.vcas xc.sleep_cell xc.sleep_b_cell xc.fast_cell xc.fast_b_cell xc.clamp_cell
++ xc.clamp_b_cell stailgm_cell_loads
 .ends stailgm_cell_closed
+
+* Estimated wire loads of stailgm_cell's routes between its blocks (not drawn there; a drawn block's own wiring comes
+* extracted): ideal capacitors, kept out of stailgm_cell so that LVS compares its drawn layout. Whatever instantiates
+* stailgm_cell takes this beside it on the same nets, as stailgm_cell_closed does.
+.subckt stailgm_cell_loads XP XN YP YN IB IBF IBY OUTP OUTN GPF GNF VSS TG MG DP DN TA1 TA2 TA3 TB1 TB2 TB3 VDDA NBIAS
++ PBIAS VCAS SLEEP_CELL SLEEP_B_CELL FAST_CELL FAST_B_CELL CLAMP_CELL CLAMP_B_CELL
+* the headers' gate routes from their drive, about 30 um each (estimate, 0.1 fF/um)
+ctg TG VSS 3f
+cmg MG VSS 3f
+xwires_core XP XN DP DN TA1 TA2 TA3 TB1 TB2 TB3 VSS stailgm_wires_core
+xwires_bias VDDA NBIAS PBIAS VCAS YP YN OUTP OUTN VSS stailgm_wires_bias
+xwires_local IB IBF IBY SLEEP_CELL SLEEP_B_CELL FAST_CELL FAST_B_CELL CLAMP_CELL CLAMP_B_CELL VSS stailgm_wires_local
+xwells GPF GNF VDDA stailgm_wells_follower
+.ends stailgm_cell_loads
 
 * Wire-load estimates: about 0.1 fF/um of metal-2 route over field, for routes of 50-500 um guessed for a cell of
 * about 200 x 150 um (no floorplan is drawn yet). Parasitic models, not designed capacitors.
