@@ -8,7 +8,8 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 .PHONY: layout
 layout: build/layout/stailgm_eltp.gds build/layout/stailgm_steer.gds build/layout/stailgm_clamp.gds \
 	build/layout/stailgm_header.gds build/layout/stailgm_casbias.gds build/layout/stailgm_mirror.gds \
-	build/layout/stailgm_sleep.gds build/layout/stailgm_localbias.gds build/layout/stailgm_header_drive.gds
+	build/layout/stailgm_sleep.gds build/layout/stailgm_localbias.gds build/layout/stailgm_header_drive.gds \
+	build/layout/stailgm_cell.gds
 
 # Magic exits 0 even when the script stops on an error: check for the GDS and Magic's DRC count.
 build/layout/%.gds: layout/%.tcl layout/magic_lib.tcl
@@ -28,3 +29,8 @@ build/extracted/%_merged.spice: build/layout/%.gds layout/extract.tcl layout/mer
 	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null > $(@D)/$*.extract.log 2>&1
 	@test -s $(@D)/$*.magic.spice || { cat $(@D)/$*.extract.log; echo "magic wrote no $(@D)/$*.magic.spice"; exit 1; }
 	python3 layout/merge_fingers.py $(@D)/$*.magic.spice $@
+
+# stailgm_cell places the blocks' .mag views as subcells: it needs them drawn first.
+build/layout/stailgm_cell.gds: build/layout/stailgm_eltp.gds build/layout/stailgm_steer.gds build/layout/stailgm_clamp.gds \
+	build/layout/stailgm_header.gds build/layout/stailgm_casbias.gds build/layout/stailgm_mirror.gds \
+	build/layout/stailgm_sleep.gds build/layout/stailgm_localbias.gds build/layout/stailgm_header_drive.gds
