@@ -34,3 +34,10 @@ build/extracted/%_merged.spice: build/layout/%.gds layout/extract.tcl layout/mer
 build/layout/stailgm_cell.gds: build/layout/stailgm_eltp.gds build/layout/stailgm_steer.gds build/layout/stailgm_clamp.gds \
 	build/layout/stailgm_header.gds build/layout/stailgm_casbias.gds build/layout/stailgm_mirror.gds \
 	build/layout/stailgm_sleep.gds build/layout/stailgm_localbias.gds build/layout/stailgm_header_drive.gds
+
+# The cell's LEF abstract (layout/lef.tcl): CLASS BLOCK, pins on their own metal, the inside as obstruction.
+layout: build/layout/stailgm_cell.lef
+build/layout/%.lef: build/layout/%.gds layout/lef.tcl
+	@rm -f $@
+	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl < /dev/null > $(@D)/$*.lef.log 2>&1
+	@test -s $@ || { cat $(@D)/$*.lef.log; echo "magic wrote no $@"; exit 1; }
