@@ -186,6 +186,14 @@ foreach net {OUTP OUTN} x {149.1 148.4} {
     drop $net $x $y
 }
 foreach net {CLAMP CLAMP_B} { drop $net [px clamp,$net] [py clamp,$net] }
+# VSS (its nfet's p-tap ring): m2 out left under its m3, m4 up to the Y side's ring above
+set x [expr {[px clamp,VSS] - 0.7}]
+set y [py clamp,VSS]
+stack $x $y 1 2
+hline m2 $y 147.5 $x 0.28
+stack 147.5 $y 2 4
+vline m4 147.5 $y [py steer,VSS] 0.4
+stack 147.5 [py steer,VSS] 1 4
 set x [expr {[px clamp,VDD] + 0.6}]
 stack $x [py clamp,VDD] 1 2
 vline m2 $x [py clamp,VDD] 80.6 0.28
