@@ -43,7 +43,11 @@ def merge(text):
     for line in text.splitlines():
         head = line.split()[0].lower() if line.split() else ""
         if line.startswith("+"):
-            raise NetlistError(f"a continuation line, which Magic's flat netlist does not write: {line}")
+            # Magic folds a long .subckt port list; a device line it writes whole
+            if not out or not out[-1].lower().startswith(".subckt") or groups:
+                raise NetlistError(f"a continuation line that does not continue a .subckt port list: {line}")
+            out[-1] += " " + line[1:].strip()
+            continue
         if head == ".subckt":
             if inside:
                 raise NetlistError(f"a .subckt inside another: {line}")

@@ -54,6 +54,16 @@ def test_garbled_netlist_fails(change, message):
         merge_fingers.merge(CASE.read_text().replace(*change))
 
 
+def test_folded_port_list_is_joined():
+    text = CASE.read_text()
+    header = next(line for line in text.splitlines() if line.startswith(".subckt"))
+    ports = header.split()[2:]
+    folded = text.replace(header, f".subckt block {ports[0]}\n+ {' '.join(ports[1:])}")
+    merged = merge_fingers.merge(folded)
+    assert f".subckt block {' '.join(ports)}" in merged.splitlines()
+    assert devices(merged) == devices(merge_fingers.merge(text))
+
+
 def test_missing_or_empty_input_fails(tmp_path):
     with pytest.raises(OSError):
         merge_fingers.main(str(tmp_path / "none.spice"), str(tmp_path / "out.spice"))
