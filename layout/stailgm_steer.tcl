@@ -13,8 +13,8 @@ set sink_rows 7
 # middle, so that every n-diffusion is within 15 um of a p-tap (LU.2).
 set sink_tap_gaps {2 5}
 # Quad halves M5A-C, M6A-C and replica halves MRA, MRB: pfet_01v8_lvt fingers of quad_w x quad_l.
-set quad_w 5.0
-set quad_l 4.0
+set quad_w 3.75
+set quad_l 6.0
 set quad_nf 4
 set replica_nf 4
 set quad_rows 2
@@ -49,7 +49,7 @@ set end_dummies 1
 #     quad row 1   d 5A 6A 5B 6B 5C 6C | 6C 5C 6B 5B 6A 5A d      replica row 1   d RA RB | RB RA d
 #     quad row 0   d 6C 5C 6B 5B 6A 5A | 5A 6A 5B 6B 5C 6C d      replica row 0   d RB RA | RA RB d
 #   (5A-5C M5A-C, 6A-6C M6A-C, RA MRA, RB MRB.) Every half at its group's centre; row 1 reversed, so cell B's
-#   side (M5A-C, rms x 18.9, 14.8, 16.3 um) and cell A's side (M6A-C, 16.3, 14.8, 18.9) have equal first and
+#   side (M5A-C, rms x 26.8, 20.8, 23.0 um) and cell A's side (M6A-C, 23.0, 20.8, 26.8) have equal first and
 #   second moments: a linear or quadratic gradient along the rows leaves the two cells' tails equal.
 # - Tail: d T P T T T T T P | P T T T T T P T d (T MT, P MPN): MPN at +-0.5 and +-6.5 pitches, where its mean
 #   square offset equals MT's, so both centroids sit at the row centre and both rms spreads are 17.7 um.

@@ -68,49 +68,49 @@ C {devices/lab_pin.sym} 1900 400 0 0 {name=l26 lab=NBIAS}
 C {devices/lab_pin.sym} 1940 430 0 1 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 1940 400 0 1 {name=l28 lab=VSS}
 T {MND: NBIAS diode, 29 fingers of the sinks' 2.5 um: IT = (IP/3) x 28/29; IP/(3 IT) reads 1.058 at tt, 1.056 sf cold (ratio bench): the finger count's 1.036 and the sinks' lower VDS (tails 0.3-0.4 V against NBIAS 0.63 V)} 1860 450 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 100 0 0 {name=M5A W=20 L=4 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 100 0 0 {name=M5A W=15 L=6 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 70 0 1 {name=l29 lab=TB1}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l30 lab=YP}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l31 lab=QS}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l32 lab=QS}
-T {M5A: pfet_01v8_lvt W=20 L=4 (well at QS): low VT, so MT keeps 129 mV over Vdsat at sf 1.62 V 0 C res low (Y at 0.3 V); W/L 5 for an overdrive at which the small-X Y law holds cold: 0.08-0.32% at the drawn block's corners (vs 1.3-1.9% for W=15 L=2 regular VT); the on-side half 76 mV over Vdsat at ff 1.98 V 85 C (op); L=4 and 80 um2 for Y offset} -60 150 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 100 0 0 {name=M5B W=20 L=4 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {M5A: pfet_01v8_lvt W=15 L=6, four 3.75 um fingers (well at QS): low VT for MT's headroom; W/L 2.5, half of the first cut's 5, so that at Y = +200 mV the quad's share of a tail stays under its sink's current in every part and the weak tails keep their X devices on (at W/L 5 one part in six starved and settled 400 ns late: design notes, the wake per part, fifth round); L=6 and 90 um2 for Y offset} -60 150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 100 0 0 {name=M5B W=15 L=6 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 340 70 0 1 {name=l33 lab=TB2}
 C {devices/lab_pin.sym} 300 100 0 0 {name=l34 lab=YP}
 C {devices/lab_pin.sym} 340 130 0 1 {name=l35 lab=QS}
 C {devices/lab_pin.sym} 340 100 0 1 {name=l36 lab=QS}
-T {M5B: pfet_01v8_lvt W=20 L=4 (well at QS): low VT, so MT keeps 129 mV over Vdsat at sf 1.62 V 0 C res low (Y at 0.3 V); W/L 5 for an overdrive at which the small-X Y law holds cold: 0.08-0.32% at the drawn block's corners (vs 1.3-1.9% for W=15 L=2 regular VT); the on-side half 76 mV over Vdsat at ff 1.98 V 85 C (op); L=4 and 80 um2 for Y offset} 260 150 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 100 0 0 {name=M5C W=20 L=4 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {M5B: pfet_01v8_lvt W=15 L=6, four 3.75 um fingers (well at QS): low VT for MT's headroom; W/L 2.5, half of the first cut's 5, so that at Y = +200 mV the quad's share of a tail stays under its sink's current in every part and the weak tails keep their X devices on (at W/L 5 one part in six starved and settled 400 ns late: design notes, the wake per part, fifth round); L=6 and 90 um2 for Y offset} 260 150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 100 0 0 {name=M5C W=15 L=6 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 660 70 0 1 {name=l37 lab=TB3}
 C {devices/lab_pin.sym} 620 100 0 0 {name=l38 lab=YP}
 C {devices/lab_pin.sym} 660 130 0 1 {name=l39 lab=QS}
 C {devices/lab_pin.sym} 660 100 0 1 {name=l40 lab=QS}
-T {M5C: pfet_01v8_lvt W=20 L=4 (well at QS): low VT, so MT keeps 129 mV over Vdsat at sf 1.62 V 0 C res low (Y at 0.3 V); W/L 5 for an overdrive at which the small-X Y law holds cold: 0.08-0.32% at the drawn block's corners (vs 1.3-1.9% for W=15 L=2 regular VT); the on-side half 76 mV over Vdsat at ff 1.98 V 85 C (op); L=4 and 80 um2 for Y offset} 580 150 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 100 0 0 {name=M6A W=20 L=4 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {M5C: pfet_01v8_lvt W=15 L=6, four 3.75 um fingers (well at QS): low VT for MT's headroom; W/L 2.5, half of the first cut's 5, so that at Y = +200 mV the quad's share of a tail stays under its sink's current in every part and the weak tails keep their X devices on (at W/L 5 one part in six starved and settled 400 ns late: design notes, the wake per part, fifth round); L=6 and 90 um2 for Y offset} 580 150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 100 0 0 {name=M6A W=15 L=6 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 980 70 0 1 {name=l41 lab=TA1}
 C {devices/lab_pin.sym} 940 100 0 0 {name=l42 lab=YN}
 C {devices/lab_pin.sym} 980 130 0 1 {name=l43 lab=QS}
 C {devices/lab_pin.sym} 980 100 0 1 {name=l44 lab=QS}
-T {M6A: pfet_01v8_lvt W=20 L=4 (well at QS): low VT, so MT keeps 129 mV over Vdsat at sf 1.62 V 0 C res low (Y at 0.3 V); W/L 5 for an overdrive at which the small-X Y law holds cold: 0.08-0.32% at the drawn block's corners (vs 1.3-1.9% for W=15 L=2 regular VT); the on-side half 76 mV over Vdsat at ff 1.98 V 85 C (op); L=4 and 80 um2 for Y offset} 900 150 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 100 0 0 {name=M6B W=20 L=4 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {M6A: pfet_01v8_lvt W=15 L=6, four 3.75 um fingers (well at QS): low VT for MT's headroom; W/L 2.5, half of the first cut's 5, so that at Y = +200 mV the quad's share of a tail stays under its sink's current in every part and the weak tails keep their X devices on (at W/L 5 one part in six starved and settled 400 ns late: design notes, the wake per part, fifth round); L=6 and 90 um2 for Y offset} 900 150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 100 0 0 {name=M6B W=15 L=6 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1300 70 0 1 {name=l45 lab=TA2}
 C {devices/lab_pin.sym} 1260 100 0 0 {name=l46 lab=YN}
 C {devices/lab_pin.sym} 1300 130 0 1 {name=l47 lab=QS}
 C {devices/lab_pin.sym} 1300 100 0 1 {name=l48 lab=QS}
-T {M6B: pfet_01v8_lvt W=20 L=4 (well at QS): low VT, so MT keeps 129 mV over Vdsat at sf 1.62 V 0 C res low (Y at 0.3 V); W/L 5 for an overdrive at which the small-X Y law holds cold: 0.08-0.32% at the drawn block's corners (vs 1.3-1.9% for W=15 L=2 regular VT); the on-side half 76 mV over Vdsat at ff 1.98 V 85 C (op); L=4 and 80 um2 for Y offset} 1220 150 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 100 0 0 {name=M6C W=20 L=4 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {M6B: pfet_01v8_lvt W=15 L=6, four 3.75 um fingers (well at QS): low VT for MT's headroom; W/L 2.5, half of the first cut's 5, so that at Y = +200 mV the quad's share of a tail stays under its sink's current in every part and the weak tails keep their X devices on (at W/L 5 one part in six starved and settled 400 ns late: design notes, the wake per part, fifth round); L=6 and 90 um2 for Y offset} 1220 150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 100 0 0 {name=M6C W=15 L=6 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 70 0 1 {name=l49 lab=TA3}
 C {devices/lab_pin.sym} 1580 100 0 0 {name=l50 lab=YN}
 C {devices/lab_pin.sym} 1620 130 0 1 {name=l51 lab=QS}
 C {devices/lab_pin.sym} 1620 100 0 1 {name=l52 lab=QS}
-T {M6C: pfet_01v8_lvt W=20 L=4 (well at QS): low VT, so MT keeps 129 mV over Vdsat at sf 1.62 V 0 C res low (Y at 0.3 V); W/L 5 for an overdrive at which the small-X Y law holds cold: 0.08-0.32% at the drawn block's corners (vs 1.3-1.9% for W=15 L=2 regular VT); the on-side half 76 mV over Vdsat at ff 1.98 V 85 C (op); L=4 and 80 um2 for Y offset} 1540 150 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 100 0 0 {name=MRA W=20 L=4 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {M6C: pfet_01v8_lvt W=15 L=6, four 3.75 um fingers (well at QS): low VT for MT's headroom; W/L 2.5, half of the first cut's 5, so that at Y = +200 mV the quad's share of a tail stays under its sink's current in every part and the weak tails keep their X devices on (at W/L 5 one part in six starved and settled 400 ns late: design notes, the wake per part, fifth round); L=6 and 90 um2 for Y offset} 1540 150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 100 0 0 {name=MRA W=15 L=6 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1940 70 0 1 {name=l53 lab=NBIAS}
 C {devices/lab_pin.sym} 1900 100 0 0 {name=l54 lab=YP}
 C {devices/lab_pin.sym} 1940 130 0 1 {name=l55 lab=QSR}
 C {devices/lab_pin.sym} 1940 100 0 1 {name=l56 lab=QSR}
 T {MRA: replica half, the size of a quad half, gate YP, well at QSR: QSR follows QS at every Y; at ff hot it leaves saturation (drain at NBIAS), QSR then within 40 mV of QS, the ratio unmoved (op)} 1860 150 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 100 0 0 {name=MRB W=20 L=4 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 100 0 0 {name=MRB W=15 L=6 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2260 70 0 1 {name=l57 lab=NBIAS}
 C {devices/lab_pin.sym} 2220 100 0 0 {name=l58 lab=YN}
 C {devices/lab_pin.sym} 2260 130 0 1 {name=l59 lab=QSR}
@@ -134,18 +134,18 @@ C {devices/lab_pin.sym} -20 700 0 0 {name=l82 lab=VSS}
 C {devices/lab_pin.sym} 20 730 0 1 {name=l83 lab=VSS}
 C {devices/lab_pin.sym} 20 700 0 1 {name=l84 lab=VSS}
 T {dummy: 14 sink fingers (2.5 um, L=4), one at each end of the array's 7 rows, gate, source, drain and body on VSS} -60 750 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 700 0 0 {name=MDQ W=20 L=4 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 700 0 0 {name=MDQ W=15 L=6 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 340 670 0 1 {name=l85 lab=QS}
 C {devices/lab_pin.sym} 300 700 0 0 {name=l86 lab=QS}
 C {devices/lab_pin.sym} 340 730 0 1 {name=l87 lab=QS}
 C {devices/lab_pin.sym} 340 700 0 1 {name=l88 lab=QS}
-T {dummy: 4 quad fingers (5 um, L=4), one at each end of the quad's 2 rows, all on QS} 260 750 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 700 0 0 {name=MDR W=20 L=4 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {dummy: 4 quad fingers (3.75 um, L=6), one at each end of the quad's 2 rows, all on QS} 260 750 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 700 0 0 {name=MDR W=15 L=6 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 660 670 0 1 {name=l89 lab=QSR}
 C {devices/lab_pin.sym} 620 700 0 0 {name=l90 lab=QSR}
 C {devices/lab_pin.sym} 660 730 0 1 {name=l91 lab=QSR}
 C {devices/lab_pin.sym} 660 700 0 1 {name=l92 lab=QSR}
-T {dummy: 4 replica fingers (5 um, L=4), one at each end of the replica's 2 rows, all on QSR} 580 750 0 0 0.15 0.15 {}
+T {dummy: 4 replica fingers (3.75 um, L=6), one at each end of the replica's 2 rows, all on QSR} 580 750 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 700 0 0 {name=MDT W=14 L=3 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 670 0 1 {name=l93 lab=VDDA}
 C {devices/lab_pin.sym} 940 700 0 0 {name=l94 lab=VDDA}
