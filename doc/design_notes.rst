@@ -2673,3 +2673,77 @@ layout/stailgm_steer.tcl now draws its m3 verticals with magic_lib.tcl's m3_vert
 ring bar is a landing of via_stack with its m2 pad along x, a new optional direction (the default keeps the local
 bias's drawing). A KLayout XOR of all nine blocks' GDS against the build before the change found no difference in
 shapes or labels (stailgm_steer 151.70 x 90.435 um as before).
+
+The wake per part, sixth round: the quad at W/L 3 and the replica leg drawn twice (taken)
+-----------------------------------------------------------------------------------------
+
+Runs: bench wakeup_phase3 (EN phase 3, ``signoff sim ... --samples N``), steer (ss cold) and headroom (sf cold), on
+scratch copies of the build with the Y side's netlists resized (the extracted and merged netlist, the schematic
+netlist and the headroom bench's replica alike, so the same instances draw the same parts), schematic blocks with the
+core and the Y side extracted. Each variant is named by a letter; the base is the current design (F of the fourth
+round, with the asleep state's third round).
+
+The fifth round had put the steer law's failure at ss cold (1.18-1.35% of the slope, limit 1) on the quad's
+overdrive. It is not. On the current design the quad at W=15 L=6 alone reads 0.22% (v1; 0.11% at W/L 5), and the
+fifth round's own base, the fourth round's bias lines with the quad unchanged, reads 1.91% (A). The cause is the
+NBIAS helper leg (MPNH into MNDH beside the Y side): its drain sits at NBIAS, not at QSR, so its current is not the
+replica's at the cold corners and the sinks' share moves with it (A's slope at Y = +200 mV is 5.01e-5 against
+4.21e-5). Without the helper the fifth round's bias lines miss per part (C: 1.07-1.54% in three of six seeds at ss
+cold), so NBIAS still needs the second leg's gm. Here it gets it from the replica leg itself, drawn twice (MPN eight
+fingers, MRA and MRB eight each, MND 58): the same density and the same drain voltage as the drawn leg, so no static
+shift.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 30
+
+   * - variant
+     - steer law, ss cold (% of slope)
+     - headroom, sf cold (mV)
+     - ss cold, 6 seeds: wake-up (ns), READY's error (% FS)
+   * - base (3377de8's circuit with the asleep resets)
+     - 0.109
+     - 75.3 (cascode)
+     - 302.1-514.4, 0.69-4.48 (CI)
+   * - v2: quad W=15 L=6, PBIAS family twice as wide (MT, MPN, MPD, MPDF)
+     - 0.231
+     - 70.8
+     - 369.9-526.0, 3.46-7.43 (5 of 6; PBIAS slower on MT's doubled gate)
+   * - A: the fifth round's base (bias lines, helper leg), quad W/L 5
+     - 1.911
+     - 74.0
+     - (fifth round: 312.1-480.9, 0.46-5.02)
+   * - B: A with the quad at W=15 L=6 (the fifth round's build)
+     - 1.18
+     - 45.3 (quad)
+     - (fifth round: 0.11-0.62)
+   * - C: B without the helper leg
+     - (op out of the done state)
+     - 46.3 (quad)
+     - 294.0-349.3, 0.54-1.54 (3 of 6)
+   * - E: C with the replica leg drawn twice
+     - 0.218
+     - 45.4 (quad)
+     - 293.7-324.1, 0.29-1.09
+   * - F: E with the quad at W=15 L=5 (W/L 3)
+     - 0.219
+     - 77.1 (quad)
+     - 293.4-320.4, 0.33-0.97; sf cold 4 seeds 0.25-1.07; ff hot 0.09-0.23
+   * - G: F with FAST's end at edge 8 (from 9)
+     - 0.219
+     - 77.1
+     - 294.2-311.6, 0.077-0.80; sf cold 6 seeds 293.9-309.1 ns, 0.086-0.82; ff hot 4 seeds 290.2-291.5 ns, 0.003-0.077
+   * - H: F with the release at edge 13 (from 14)
+     - 
+     - 
+     - 273.1-354.5, 0.08-2.03; sf cold 0.12-1.92 (3 of 6 over)
+
+Design failures on the way: v2 (a wider PBIAS family for the headroom) slows PBIAS, whose gate is mostly MT's;
+C's and E's first runs had on-state operating points out of the done state (dynamic gmin stepping): the nodesets on QS
+and QSR at a fixed 1.12 V, the W/L 5 quad's level, against 1.29 V at W/L 3; from {vdd-0.33} they converge
+(benches/mirror_nodeset.spice). The release one edge earlier (H) lets the drains' start from the clamp show at READY.
+
+Taken (G): the fourth round's bias lines without the helper or the trim (the copy's join to NCORE ending at edge 4 on
+its own line NCF, PBIAS on two units), FAST's end at edge 8, the quad at W=3.75 L=5 four fingers a half, the replica
+leg drawn twice. Cost: active current 322.3 uA at tt (F, schematic; 290.9 before), the full scale at Y = +200 mV
+18% lower (steer bench slope 3.44e-5 against 4.21e-5 at ss cold), the Y side and the local bias redrawn.

@@ -8,7 +8,7 @@
 module stailgm_wake #(
     parameter int PWR_EDGE = 4,       // main header on: the trickle header has charged VDDA
     parameter int FASTC_END = 4,      // the bias block's fast copy leaves NCORE, which then settles on the core alone
-    parameter int FAST_END = 9,       // the cells' slices and the copy let go: the drawn diodes set the lines, 7 edges before READY
+    parameter int FAST_END = 8,       // the cells' slices and the copy let go: the drawn diodes set the lines, 8 edges before READY
     parameter int RELEASE_EDGE = 14,  // output clamp released
     parameter int READY_EDGE = 16     // READY, registered: at most the specification's 16 cycles
 ) (

@@ -10,8 +10,8 @@ the NBIAS diode MND (also in stailgm_steer) makes NBIAS. So IP/(3 IT) is a ratio
 bias lines' gate load stays inside the cell. While FAST the bias block's fast outputs IBF (8 IB) and IBY (10 IB)
 drive slices of this leg: PBIAS slices (8 units of MPD) tied to PBIAS, and NBIAS slices (10 copies of MPN into
 10 of MND, gates on their own line PY) tied to NBIAS. Both lines then slew on currents 9 and 11 times their own,
-at the levels that the drawn devices hold, within the slices' mismatch; FAST runs from EN to edge 9, and from there the
-drawn diodes set both lines for seven edges before READY. NBIAS's second diode leg is in the Y side (its replica leg
+at the levels that the drawn devices hold, within the slices' mismatch; FAST runs from EN to edge 8, and from there the
+drawn diodes set both lines for eight edges before READY. NBIAS's second diode leg is in the Y side (its replica leg
 drawn twice).} -300 -600 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=VDDA}
 C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=VDD}

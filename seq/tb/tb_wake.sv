@@ -6,7 +6,7 @@
 module tb_wake;
     parameter int PWR_EDGE = 4;
     parameter int FASTC_END = 4;
-    parameter int FAST_END = 9;
+    parameter int FAST_END = 8;
     parameter int RELEASE_EDGE = 14;
     parameter int READY_EDGE = 16;
     localparam real CLK_PERIOD = 20.0;  // 50 MHz: rising edges at 10, 30, 50 ... ns
