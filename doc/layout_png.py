@@ -25,7 +25,7 @@ BLOCKS = {
     "sleep": ("stailgm_sleep.gds", "sleep_layout.png", 600, 380),
     "localbias": ("stailgm_localbias.gds", "localbias_layout.png", 600, 640),
     "header_drive": ("stailgm_header_drive.gds", "header_drive_layout.png", 380, 600),
-    "cell": ("stailgm_cell.gds", "cell_layout.png", 1000, 745),
+    "cell": ("stailgm_cell.gds", "cell_layout.png", 1100, 745),
 }
 
 
