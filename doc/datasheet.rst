@@ -783,19 +783,22 @@ Drawn Y side
 ------------
 
 layout/stailgm_steer.tcl draws the quad, its tail and the tail's replica, the six tail sinks and the NBIAS diode
-in Magic from the kit's device generators, every device as unit fingers: 151.7 x 90.4 um (13780 um2). The sinks
-and MND are seven rows of 2.5 um fingers (28 a sink, 29 for MND) with the cycle turned one device a row, so all
-seven centroids sit at the array centre, dummies at every row end and substrate tap bars under rows 2 and 5; the
-quad's two rows hold the six halves with cell A's and cell B's sides at equal first and second moments, the
-replica halves beside them in their own QSR well; MT and MPN share one row of 16 fingers, MPN's four where both
-its centroid and its second moment equal MT's. The asleep resets of QS and QSR (MQSH, MQRH, on the SLEEP pin) sit
-in the substrate right of the replica's well, their drains on their nodes' m2 tracks. signoff/stailgm_steer.toml
-(kind analog) holds it to the kit's DRC (KLayout deck and Magic's full rules), to netgen LVS (the unit fingers
-merged into the schematic's 19 devices, 13 ports, the 24 shorted dummies dropped on both sides) and to the locked row steer_law: the small-X slope of
-the macro's product at 17 Y levels against its line in Y, 0.07-0.30% at its five corners with the block and the
-core extracted (limit 1%). Extracted wiring (``signoff extract``): each tail about 212 fF (79 fF of it to its
-neighbouring tail), NBIAS 555 fF, PBIAS 44 fF, YP 69 and YN 76 fF. Planted fault steer_replica_open (one of
-MPN's fingers left off its drain track) fails its LVS.
+in Magic from the kit's device generators, every device as unit fingers: 176.0 x 87.9 um (15538 um2 by signoff's
+LVS figure). The sinks and MND are seven rows of 2.5 um fingers (28 a sink, 58 for MND), each half row two
+periods of a cycle of the seven devices turned one device a row with MND's second finger on a fixed place of the
+period, so all seven centroids sit at the array centre, the six sinks have one rms spread (45.3 um in x) and MND
+is within 0.5% of it (45.1 um); dummies at every row end and substrate tap bars under rows 2 and 5. The quad's two
+rows hold the six halves (3.75 x 5 um fingers) with cell A's and cell B's sides at equal first and second moments,
+the replica halves (8 fingers each) beside them in their own QSR well; MT and MPN share one row of 20 fingers,
+MPN's eight where both its centroid and its second moment equal MT's. The asleep resets of QS and QSR (MQSH, MQRH,
+on the SLEEP pin) sit in the substrate right of the replica's well, their drains on their nodes' m2 tracks.
+signoff/stailgm_steer.toml (kind analog) holds it to the kit's DRC (KLayout deck and Magic's full rules), to
+netgen LVS (the unit fingers merged into the schematic's 23 devices, the four dummy sets among them, 13 ports) and
+to the locked row steer_law: the small-X slope of the macro's product at 17 Y levels against its line in Y,
+0.07-0.30% at its five corners with the block and the core extracted (limit 1%; from the drawing before the sixth
+round's sizes, not run again with this one). Extracted wiring (``signoff extract``): each tail 234-243 fF (82-90
+fF of it to a neighbouring tail), NBIAS 672 fF, PBIAS 54 fF, YP 94 and YN 105 fF. Planted fault steer_replica_open
+(one of MPN's fingers left off its drain track) fails its LVS.
 
 .. image:: steer_layout.png
 
@@ -875,10 +878,10 @@ the cell is not assembled, so their routes are still estimates.
    * - local bias
      - layout/stailgm_localbias.tcl
      - 11285
-     - 1457.5
-     - MPD at the centre of its eight slice units (centroid on the row's centre), MPYF and MPNF in VDD wells, MQRF in
-       its own QF well, MNNF's 290 units in eight facing row pairs on a shared NX line, CNB over part of them; 17
-       devices, 12 ports
+     - 1470.3
+     - MPD's two units at the centre of its eight slice units (centroids on the row's centre), MPYF and MPNF in VDD
+       wells, MQRF in its own QF well, MNNF's 290 units in eight facing row pairs on a shared NX line, CNB over part
+       of them; 17 devices, 12 ports
 
    * - headers' drive
      - layout/stailgm_header_drive.tcl
