@@ -4,7 +4,7 @@ stailgm steer: the Y law, X ramped -50..+50 mV at 17 Y levels -200..+200 mV (25 
 * a ramp of 25 mV/us read every 5 mV, X going up at one level and down at the next. Files steer_K.txt, K = 0..16.
 .include benches/fixture.spice
 .include build/seq/seq_done.spice
-.include benches/mirror_nodeset.spice
+.include benches/mirror_nodeset_cell.spice
 .include spice/stailgm.spice
 .include spice/stailgm_cell.spice
 * the macro's blocks as schematics: where a configuration lists a block, the sign-off puts its own netlist in place

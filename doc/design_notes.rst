@@ -2747,3 +2747,24 @@ Taken (G): the fourth round's bias lines without the helper or the trim (the cop
 its own line NCF, PBIAS on two units), FAST's end at edge 8, the quad at W=3.75 L=5 four fingers a half, the replica
 leg drawn twice. Cost: active current 322.3 uA at tt (F, schematic; 290.9 before), the full scale at Y = +200 mV
 18% lower (steer bench slope 3.44e-5 against 4.21e-5 at ss cold), the Y side and the local bias redrawn.
+
+The column on the sixth round's circuit (signoff run of signoff/stailgm_column.toml on the round's scratch build, the
+Y side's netlists resized): column_wakeup_mismatch is met (320.2-339.7 ns, from 466.6-550.2), column_ready_mismatch is
+not (0.95-1.93% FS at ss cold, two of three samples over 1%, from 2.82-9.01%). In the worst sample every tap is off by
+about the same (0.96-1.93%) and settles from the release on about 28 ns a time constant (+8 to +11% FS 8 ns after the
+release, 1.5-1.9% at READY, 0.3% 50 ns later); at READY (cell 8, a copy of the run folder writing its nodes) NBIAS is
+0.11 mV under its level and PBIAS 0.09 mV over, the mirror gates 0.8-1.3 mV over, VCAS 1.7 mV over, NCORE settled.
+The mirrors turn on late in the wake (the gate lines still 140 mV off 70 ns after FAST's end), and VDDA, PBIAS and
+NBIAS take the disturbance after the slices have let go. Attempts, the column's bench at ss cold on the same three
+draws: the cascode bias at twice its current (MCB, MCD, RB scaled) 0.97-2.04%; the release at edge 13 0.28-1.49%, but
+the macro at sf cold then reads 2.57% in one seed of six; FAST's end at edge 10 1.03-1.96%; VDDA's decoupling at 4 pF
+0.92-1.89%; the bench's load diodes twice as wide (the output stage's headroom) 0.95-1.93%. None holds; the row stays
+pending (wake_per_part).
+
+The sixth round's cost, a regression: column_startup. With EN high and CLK low after a supply ramp the sequencer
+never reaches edge 4, so the cells run on the trickle header alone with FAST on. VDDA then sags to 1.490 V (1.614 V
+on-state, sf cold), and the W/L 3 quad's source (1.287 V) leaves MT 0.20 V of VSD against 0.31 V on-state: the tail
+reads 0.916 of its on-state value at sf cold, 0.940 at ss cold, 0.944 at ss hot (limit 0.95; a copy of the run folder
+printing VDDA, PBIAS, QS and the headers' commands). The W/L 5 quad had kept MT 0.37 V. Not mended; candidates: a
+lower-density PBIAS family for MT (v2 above slowed PBIAS), a trickle header that carries the FAST-state load (the
+column's inrush row is at 9.33 mA of 10 at ff hot), or a quad between W/L 3 and 5 with its own wake runs.
