@@ -2674,8 +2674,8 @@ ring bar is a landing of via_stack with its m2 pad along x, a new optional direc
 bias's drawing). A KLayout XOR of all nine blocks' GDS against the build before the change found no difference in
 shapes or labels (stailgm_steer 151.70 x 90.435 um as before).
 
-The wake per part, sixth round: the quad at W/L 3 and the replica leg drawn twice (taken)
------------------------------------------------------------------------------------------
+The wake per part, sixth round: the quad at W/L 3 and the replica leg drawn twice (not taken)
+---------------------------------------------------------------------------------------------
 
 Runs: bench wakeup_phase3 (EN phase 3, ``signoff sim ... --samples N``), steer (ss cold) and headroom (sf cold), on
 scratch copies of the build with the Y side's netlists resized (the extracted and merged netlist, the schematic
@@ -2743,7 +2743,7 @@ C's and E's first runs had on-state operating points out of the done state (dyna
 and QSR at a fixed 1.12 V, the W/L 5 quad's level, against 1.29 V at W/L 3; from {vdd-0.33} they converge
 (benches/mirror_nodeset.spice). The release one edge earlier (H) lets the drains' start from the clamp show at READY.
 
-Taken (G): the fourth round's bias lines without the helper or the trim (the copy's join to NCORE ending at edge 4 on
+The candidate (G): the fourth round's bias lines without the helper or the trim (the copy's join to NCORE ending at edge 4 on
 its own line NCF, PBIAS on two units), FAST's end at edge 8, the quad at W=3.75 L=5 four fingers a half, the replica
 leg drawn twice. Cost: active current 322.3 uA at tt (F, schematic; 290.9 before), the full scale at Y = +200 mV
 18% lower (steer bench slope 3.44e-5 against 4.21e-5 at ss cold), the Y side and the local bias redrawn.
@@ -2768,3 +2768,25 @@ reads 0.916 of its on-state value at sf cold, 0.940 at ss cold, 0.944 at ss hot 
 printing VDDA, PBIAS, QS and the headers' commands). The W/L 5 quad had kept MT 0.37 V. Not mended; candidates: a
 lower-density PBIAS family for MT (v2 above slowed PBIAS), a trickle header that carries the FAST-state load (the
 column's inrush row is at 9.33 mA of 10 at ff hot), or a quad between W/L 3 and 5 with its own wake runs.
+
+Why the sixth round is not taken. It was built whole on a branch (round6: the schematics, the sequencer's edges, the Y
+side and the local bias redrawn, the cell re-fitted to 301.5 x 204 um) and merged, and the clean-clone CI run of
+ede8c48 (38.8 minutes) read it with the drawn Y side extracted. The macro's per-part rows held (wakeup_mismatch and
+ready_mismatch within their limits; 294.2-315.9 ns and 0.072-0.88% FS in a ``signoff sim`` of the build at ss cold,
+six seeds), but on the drawn Y side four rows that the design before meets did not:
+
+- ready_settled 1.037% FS at ss cold, the nominal part, worst of the four EN phases (limit 1; 0.925% with the Y side's
+  netlists resized instead of drawn, 0.40% on the design before);
+- rail_junctions_asleep 105.1 mV at sf cold (limit 100; 77.1 mV resized, 96.9 mV before): QSR's well carries the
+  doubled replica's drains, and its reset MQRH was sized for the one-third leg;
+- headroom 2.4 mV at sf 1.62 V 0 C res low and 28.1 mV at ss 1.62 V 85 C res low (limit 50; 54.2 and 73.2 before):
+  at the high-current res-low corners the W/L 3 quad's larger VSG leaves MT at the edge of saturation;
+- column_startup 0.916 at sf cold (above), and the column's operating points at ff hot fell to the transient op
+  (column_stability at ff hot 1,105 s against 112 s before);
+- and column_ready_mismatch still 1.11-2.15% FS.
+
+The trade is a worse one than the design's: nominal rows and margins lost for per-part rows gained. What the round
+shows for the next: the starved tail and NBIAS's settling are cured by the quad's overdrive and the doubled replica
+leg, and MT then needs the headroom back, from a lower-density PBIAS family (MT, MPN, MPD and MPDF about 1.5 times as
+wide: a scratch copy, not run) with QSR's reset resized to the doubled leg. The design stays the fifth round's
+(3377de8's circuit with the asleep state's third round); the branch round6 keeps the round.

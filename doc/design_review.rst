@@ -933,16 +933,14 @@ finger form for the mirror (MIN and MOUT nf=4, as drawn). The cell is not assemb
      - the wake per part at ss cold: 4 of 6 samples over 500 ns, all 6 over 1% at READY (4.2%); the column 4.7-8.7%
      - S
      - slices that bring the lines to level and let the drawn diodes set the last millivolt; the bias block's
-       fast copy released from NCORE at edge 4 and run on its own line to FAST's end at edge 8; PBIAS on two units;
-       the Y side's replica leg drawn twice (NBIAS on twice the gm, at the drawn leg's own density); the quad at W/L
-       3, so no tail starves at X = Y = full scale (design notes, the wake per part, sixth round)
-     - rows wakeup_mismatch (294.2-311.6 ns) and ready_mismatch (0.077-0.80% FS), six samples at ss cold, met (full
-       run of the macro's configuration on the sixth round's circuit, the Y side's netlists resized; then CI, the
-       README's run); sf cold (six seeds) 0.086-0.82% and ff hot (four) 0.003-0.077% in the round's scratch runs;
-       column_wakeup_mismatch met (320.2-339.7 ns), column_ready_mismatch not met (0.95-1.93% FS, three samples at
-       ss cold; pending, wake_per_part, with its two further attempts); six rounds of attempts in the design notes.
-       The fifth round's reading that a larger overdrive breaks the steer law was wrong: its base's NBIAS helper
-       leg did (1.91% at W/L 5)
+       fast copy released from NCORE before the cells' FAST ends; the edges set from runs with samples
+     - rows wakeup_mismatch (305.6-513.1 ns, 1 of 6 over) and ready_mismatch (0.97-3.12%), column_wakeup_mismatch
+       and column_ready_mismatch (3 samples at ss cold: 472.4-553.8 ns, 3.20-5.83%), all pending (CI run of
+       4ff53bc); five rounds of attempts in the design notes; sf cold and ff hot (4 samples, `make ready-mismatch` on 45a9f0a): 1.12-3.19%
+       and 0.92-2.25%, pending; the fourth round's candidate (not taken: it moves the static law) reads
+       0.079-0.72% at ss cold, sf cold and ff hot; the fifth round's larger quad overdrive (not taken) meets ss
+       cold in every sample run (0.084-0.94%, 5-6 a build) but fails steer_law_corners at ss cold (1.18-1.35%) and, at W/L 2.5, the
+       headroom at sf cold (44.9 mV), and still misses at sf cold (2.75-5.77% in 1-2 parts of 4-5)
    * - R96
      - the 200 ns stretch: what sets the wake, node by node
      - M

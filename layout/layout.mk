@@ -20,8 +20,8 @@ build/layout/%.gds: layout/%.tcl layout/magic_lib.tcl
 	@grep -q '^Magic DRC errors: 0$$' $(@D)/$*.log || { grep '^DRC\|^Magic DRC' $(@D)/$*.log; rm -f $@; exit 1; }
 
 # The drawn Y side as the macro's and the column's benches simulate it: Magic's flat extraction with wire capacitance
-# (layout/extract.tcl), its 312 fingers merged into 23 instances, m = mult = fingers; the same devices and
-# capacitance at a thirteenth of the instances. stailgm_steer's own configuration extracts and simulates every finger.
+# (layout/extract.tcl), its 269 unit fingers merged into 21 instances, m = mult = fingers; the same devices and
+# capacitance at a twelfth of the instances. stailgm_steer's own configuration extracts and simulates every finger.
 layout: build/extracted/stailgm_steer_merged.spice
 build/extracted/%_merged.spice: build/layout/%.gds layout/extract.tcl layout/merge_fingers.py
 	@mkdir -p $(@D)

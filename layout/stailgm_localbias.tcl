@@ -3,9 +3,8 @@
 # Writes build/layout/stailgm_localbias.gds and .mag views.
 
 # ---- Sizes, as xschem/stailgm_localbias.sch: a unit is the schematic's W/nf x L, mult units ------------------
-set pd_w 9.0          ;# MPD (2 units), MPDF (8 units), MPYF (10 units): MPD's unit
+set pd_w 9.0          ;# MPD, MPDF (8 units), MPYF (10 units): MPD's unit
 set pd_l 3.0
-set pd_units 2
 set pdf_units 8
 set pyf_units 10
 set pyo_w 1.0         ;# MPYO
@@ -26,7 +25,7 @@ set nnf_pairs 8
 set cnb_side 22.0     ;# CNB: cap_mim_m3_1 22 x 22 um
 # Switches, one finger each, left to right in their row: name, W, L, lvt, {gate source drain}.
 set switches {
-    MPI  2.0  0.5  0 {SLEEP_B PBIAS IB}
+    MPI  1.0  0.5  0 {SLEEP_B PBIAS IB}
     MDPD 0.42 0.15 0 {SLEEP VSS IB}
     MPXS 0.6  0.15 0 {FAST PBIAS IBF}
     MPXD 0.42 0.15 0 {FAST_B PBIAS PBIAS}
@@ -48,13 +47,12 @@ set switches {
 #   | MNNF, 8 pairs of rows on p-tap bars, CNB over its lower left   |
 #   +----------------------------------------------------------------+
 # Unit fingers S left, D right, gate contact on top; d is a dummy at a row's end (gate, source and drain on its
-# well's net or VSS). The PBIAS row d F F F F D D F F F F d (D MPD, F MPDF) has MPD's two units at its centre and
-# the slices mirrored about them: both centroids on the centre, so a linear gradient moves the slices as it moves
-# MPD. MPDF, MPYF and MNNF are diodes, each gate contact tied to its drain strip. A row's S/D nets run on m2
-# tracks under it, its gate nets on tracks over it; m3 verticals join rows and groups, FAST with a jog over
-# MPNF's well. MNNF's rows face in pairs across one NX bar (m1) on both rows' gate contacts, their sources on the
-# p-tap bars (VSS); m2 verticals join the bars, so no m3 runs under CNB. The substrate tap ring (VSS) runs round
-# the block.
+# well's net or VSS). The PBIAS row d F F F F D F F F F d (D MPD, F MPDF) has MPD at its centre and the slices
+# mirrored about it: both centroids on the centre, so a linear gradient moves the slices as it moves MPD. MPDF,
+# MPYF and MNNF are diodes, each gate contact tied to its drain strip. A row's S/D nets run on m2 tracks under
+# it, its gate nets on tracks over it; m3 verticals join rows and groups, FAST with a jog over MPNF's well. MNNF's
+# rows face in pairs across one NX bar (m1) on both rows' gate contacts, their sources on the p-tap bars (VSS);
+# m2 verticals join the bars, so no m3 runs under CNB. The substrate tap ring (VSS) runs round the block.
 # LVS (signoff) compares 17 devices and 12 ports; the 40 dummies drop out as shorted.
 
 set out_dir build/layout
@@ -177,7 +175,7 @@ set well_in 0.805                              ;# ring bar centre line to an n-w
 set pitch [expr {$pd_l + 0.85}]
 set pd_half [dict get $geom(pd) half]
 # MPD's row at the left, MPYF's right of it, MPYO 0.6 um right of MPYF's row.
-set pd_map [concat d [lrepeat [expr {$pdf_units / 2}] F] [lrepeat $pd_units D] [lrepeat [expr {$pdf_units / 2}] F] d]
+set pd_map [concat d [lrepeat [expr {$pdf_units / 2}] F] D [lrepeat [expr {$pdf_units / 2}] F] d]
 set pd_xs [slot_centres [expr {$well_in + 0.385 + 0.605}] $pd_half $pitch [llength $pd_map]]
 set pd_ring_x1 [expr {[lindex $pd_xs 0] - $pd_half - 0.605}]
 set pd_ring_x2 [expr {[lindex $pd_xs end] + $pd_half + 0.605}]
@@ -338,7 +336,7 @@ pmos_row pd 0 $pd_map $pd_xs $geom(pd) $gen(pd) [dict create \
     d {"" pd,0,VDDA pd,0,VDDA dummy} F {"" pd,0,VDDA pd,0,IBF diode} D {pd,0,g,PBIAS pd,0,VDDA pd,0,IB ""}]
 centroid_check PBIAS [expr {([lindex $pd_xs 0] + [lindex $pd_xs end]) / 2.0}] \
     [lindex [dict get $points D] 0 1] [dict create MPD [dict get $points D] MPDF [dict get $points F]] \
-    [dict create MPD $pd_units MPDF $pdf_units]
+    [dict create MPD 1 MPDF $pdf_units]
 pmos_row pyf 0 $pyf_map $pyf_xs $geom(pd) $gen(pd) [dict create \
     d {"" pyf,0,VDD pyf,0,VDD dummy} Y {"" pyf,0,VDD pyf,0,IBY diode}] ", MPYO right of it"
 # MPYO: S on IBY, D on VDD, its diffusion's top on MPYF's (the gate contacts on one line)
