@@ -940,7 +940,9 @@ finger form for the mirror (MIN and MOUT nf=4, as drawn). The cell is not assemb
        and 0.92-2.25%, pending; the fourth round's candidate (not taken: it moves the static law) reads
        0.079-0.72% at ss cold, sf cold and ff hot; the fifth round's larger quad overdrive (not taken) meets ss
        cold in every sample run (0.084-0.94%, 5-6 a build) but fails steer_law_corners at ss cold (1.18-1.35%) and, at W/L 2.5, the
-       headroom at sf cold (44.9 mV), and still misses at sf cold (2.75-5.77% in 1-2 parts of 4-5)
+       headroom at sf cold (44.9 mV), and still misses at sf cold (2.75-5.77% in 1-2 parts of 4-5); a sixth round (the quad at W/L 3, the replica leg drawn twice, notes) met the macro's per-part rows
+       (0.072-0.88% FS at ss cold on the drawn Y side) but lost ready_settled, rail_junctions_asleep, the res-low
+       headroom and column_startup (CI run of ede8c48): not taken, kept on the branch round6
    * - R96
      - the 200 ns stretch: what sets the wake, node by node
      - M
@@ -1022,6 +1024,63 @@ finger form for the mirror (MIN and MOUT nf=4, as drawn). The cell is not assemb
      - L
      - the n+ nodes in the junction rows
      - rail_junctions_switching
+
+The drawn cell's items (R99, R102-R109, R111, R112)
+---------------------------------------------------
+
+The items of the column revision's review taken with the drawn cell. What was done, what was not, and the run that
+covers each; "notes" is doc/design_notes.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 52
+
+   * - id
+     - item
+     - state and run
+   * - R99
+     - headroom per part; fs 1.62 V 85 C res high in a project configuration; common-mode windows from runs;
+       resize MCB, RB and the quad's overdrive
+     - not done. The sixth round of the wake per part resized the quad (W/L 3) and lost the headroom at the res-low
+       corners (2.4 mV at sf cold res low, CI run of ede8c48), so it is not taken (notes, sixth round); the
+       cascode bias at twice its current (MCB, MCD, RB) was run for the column's READY and did not help. Not done:
+       mismatch samples on the headroom row, the fs hot corner in a configuration, the common-mode windows from
+       runs
+   * - R102
+     - drawn devices in their finger form
+     - done: the Y side's schematic in finger form (sinks, MND, quad, replica, MT, MPN, dummies); the core was
+       already; the mirror's MIN and MOUT before. Under signoff's HSPICE-mode ngspice both forms bin alike: core and
+       steer figures unchanged to six digits (notes, drawn finger form)
+   * - R103
+     - the scale factor over temperature, a coefficient and a way to track it
+     - not done this revision; the datasheet's full-scale-against-temperature figures are the last revision's runs
+   * - R104
+     - per-cell trims
+     - later work, recorded so
+   * - R105
+     - the model judged on the extracted netlists, per-cell parameters, make column-dot-long on the model
+     - not done: the macro still simulates schematic blocks around the extracted core and Y side
+   * - R106, R107
+     - the datasheet's tables regenerated from the runs they name; estimates marked; the ratio's range
+     - in part: the README's tables are refilled from the CI run it names; the datasheet's figures still name the
+       runs they came from
+   * - R108
+     - a Y step figure: the bus after a full Y reversal at 50 and 100 ns
+     - not done
+   * - R109
+     - the bias block's beta-multiplier loop margin
+     - not done
+   * - R111
+     - CI time: transients at their step cap, operating points that fall to the transient op
+     - in part: the column's load diodes get nodesets, so its ss cold operating points converge in Newton
+       (column_stability at ss cold 1,144 s to 149 s, column_bandwidth 583 s to 65 s; notes, the column's
+       operating points, second round); CI's time is in the README. Step caps not reviewed
+   * - R112
+     - for a successor: the shared drawing procedures, a sizing table, superseded notes marked, the review's
+       operating points brought up to date, the core benches' shared lines in one file
+     - in part: every layout script sources layout/magic_lib.tcl, and the Y side's verticals now use its shared
+       m3_vertical (D2); superseded notes are marked where a later section replaces them. Not done: the sizing table,
+       the operating points, the core benches' shared lines
 
 Review of the wake plan (W1-W9, R2-W1-R2-W7)
 --------------------------------------------
