@@ -841,7 +841,7 @@ Drawn cascode bias, output mirror, asleep holds, local bias and the headers' dri
 Five more blocks of the cell are drawn in Magic from the kit's device generators and held by
 signoff/stailgm_steer.toml to the kit's DRC (KLayout deck and Magic's full rules, no violation) and to netgen LVS
 (every device and port matched; shorted dummies dropped). The macro and the column still simulate their schematics;
-the cell is not assembled, so their routes are still estimates.
+the cell is assembled (below), but they still take the blocks' schematics and the route estimates.
 
 .. list-table::
    :header-rows: 1
@@ -967,3 +967,73 @@ and stated: PSRR above 10 MHz (the cell's path: the bias block on a quiet supply
 offset after a trim over temperature, the noise over the output's own band. Later work for the column: a per-cell
 X-offset trim and gain trim (the mirror ratio, one code for both sides), a cascoded output for IB's supply
 dependence, a smaller fast path.
+
+The drawn cell
+--------------
+
+layout/stailgm_cell.tcl assembles the whole cell from the drawn blocks, placed as they are, with the eight ON gates
+(kit cells in one row with taps) under VDDA's 22 x 22 um MIM, and routes between them by the script on metal 2 to
+metal 4 (straight tracks, no router). Outline 274.5 x 204 um (56,000 um2), aspect 1.35. Top row: the Y side and the
+local bias, the wake and bias lines and VDDA in the gap between them; a channel of metal 2 tracks at y 72-81 um with
+the asleep holds under the Y side's tails and the clamp between the mirrors; bottom row: the ELTP core, the two
+output mirrors (the second flipped, so that inputs and outputs meet between them), the cascode bias, the headers'
+drive, the header and the ON gates. VSS straps run on the left and bottom edges and VDD on the right and top, metal
+4, 3 um wide; in a column the cells stack flipped in turn so that like straps meet. signoff/stailgm_steer.toml holds
+it to the kit's DRC (KLayout deck and Magic's full rules: no violation), netgen LVS (191 devices, 25 ports) and the
+LEF check (build/layout/stailgm_cell.lef from Magic, CLASS BLOCK, pins on their own metal, the rest obstruction);
+its steer row there runs on the cell extracted whole (0.108% of the slope at ss cold, ``signoff sim``). The macro
+and the column still simulate the schematic blocks with the core and the Y side extracted, and their route
+estimates (stailgm_cell_loads beside the cell): their benches probe nodes inside the blocks by the schematic's names,
+which the flat extraction does not keep.
+
+.. list-table:: Pins (x from the left edge, y from the bottom, um)
+   :header-rows: 1
+
+   * - edge
+     - pins
+     - metal
+     - y
+   * - left
+     - XN, XP
+     - m3
+     - 26.3, 28.3
+   * - left
+     - YN, YP
+     - m3
+     - 184.0, 185.5
+   * - left
+     - VSS (strap)
+     - m4
+     - x 0-3
+   * - right
+     - GPF, GNF (the mirrors' loop ports)
+     - m2
+     - 4.0, 4.6
+   * - right
+     - VDD_LOGIC
+     - m3
+     - 33.2
+   * - right
+     - ON, CLAMP_B, CLAMP, FAST_B, FAST, PWR_B, PWR, SLEEP_B, SLEEP
+     - m3
+     - 38.0 to 44.4, every 0.8
+   * - right
+     - OUTP, OUTN
+     - m2
+     - 74.15, 74.70
+   * - right
+     - GPM, GNM
+     - m3
+     - 79.9, 80.6
+   * - right
+     - IB, IBY, IBF
+     - m3
+     - 183.48, 185.48, 187.43
+   * - right
+     - VDD (strap)
+     - m4
+     - x 271.5-274.5
+
+.. image:: cell_layout.png
+
+The drawn cell (doc/layout_png.py from build/layout/stailgm_cell.gds).
