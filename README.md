@@ -42,28 +42,28 @@ with a static ON input (an off cell sleeps while the column wakes and leaves the
 
 ## Results
 
-From the clean-clone run of `.ci/run` (an empty HOME, ../shared beside it, CI=true, 8 cores) on commit cc0e89f,
-started 22 December 12:14 UTC. Verdicts: stailgm_core, stailgm_fs, stailgm_res and stailgm_steer SIGNOFF PASS and stailgm SIGNOFF OPEN (all that failed is on the
-pending list, below; its planted faults all caught); stailgm_column had not finished when this was written (12:46
-UTC). The column's netlists and options are those of the run of 4a1f6b4, where it signed off OPEN, and its figures
-below are from that run. The figures are from each configuration's build/signoff/NAME/spec/values.csv; every
-analog block but the drawn ELTP core and Y side is a transistor schematic with junction areas and estimated wire
-loads ("schematic" in signoff's words), the sequencer's and the wake gates' kit cells extracted from the kit layout.
-This revision (the asleep state's third round, the mirror's schematic in its drawn finger form, five more blocks
-drawn) moved the awake figures by at most a few tenths of a per cent of their values; the mismatch samples are other
-draws (two devices added in the Y side).
+From the clean-clone run of `.ci/run` (an empty HOME, ../shared beside it, CI=true, 8 cores) on commit 39a15a5,
+started 22 December 16:08 UTC, exit 0. Verdicts: stailgm_core, stailgm_fs, stailgm_res and stailgm_steer SIGNOFF
+PASS; stailgm and stailgm_column SIGNOFF OPEN (all that failed is on the pending list, below; the macro's planted
+faults all caught). The figures are from each configuration's build/signoff/NAME/spec/values.csv; every analog block
+but the drawn ELTP core and Y side is a transistor schematic with junction areas and estimated wire loads
+("schematic" in signoff's words), the sequencer's and the wake gates' kit cells extracted from the kit layout. This
+revision (the whole cell drawn and its LEF, the Y side's schematic in its drawn finger form, the column's operating
+points converging in Newton) moved few figures, and those a little, where a bench runs the Y side's schematic
+(now in finger form, with that form's junction areas): model_multiply at sf cold 0.509 to 0.553% FS, headroom at fs
+hot 71.3 to 73.3 mV. The mismatch samples draw the same parts as the run before. A sixth round of the wake per part was built, run in CI
+(ede8c48) and not taken (design notes): it met the macro's per-part rows but lost four rows that this design meets.
 
-CI time: not known for cc0e89f when this was written: its column was still running 32 minutes in (column_stability at ss
-cold takes about 16 minutes at the raised DC iteration limit, against about 5 at the default: design notes). Earlier runs of this revision: 27.2 minutes (ac122a2, exit 1), 31.6 (45c4a49, exit 1), 36.4 (4a1f6b4, exit 1) and 74c3732 stopped after 48 minutes (the column at a DC iteration limit of 3000, design notes); 33.3 at f345ac8, 29.5 at
-3377de8, 45.9 at 4ff53bc; why some runs took longer was not found. The column's configuration at -j 3 is the critical
-path, and the runs of f345ac8 add up to 241 minutes of one core (14,454 s, each run folder's deck to its log), 30.1
-minutes on eight, so the 30-minute aim needs less simulation, not another split. Against 26.0 minutes for 6267b64, the last revision added the re-wake rows at
-five corners, the junction rows at five corners with 6 us records, the wake with mismatch (six samples at ss cold),
-the logic-off and supply-ramp benches, the column's re-wake, off-cell and mismatch runs, and two planted faults.
-Operating points that fell to gmin stepping in the run: noise at tt and two offset_trim samples (17 runs in the run
-of f345ac8: startup, column_startup, powerup, logic_off and a wakeup_phase3 sample now converge in Newton with the
-raised DC iteration limit; each still gave its figure in its done or asleep state). Whether any transient sits at its
-step cap was not checked.
+CI time: 41.6 minutes (16:08:49 to 16:50:27), over the 30-minute aim. A scratch ngspice run of the session's was
+left running on one core throughout, so the run had seven cores. Wall time a configuration: stailgm 37.5 minutes at
+-j 5, stailgm_column 41.2 at -j 3 (the critical path), stailgm_fs 11.0, stailgm_res 6.8, stailgm_core 3.0,
+stailgm_steer 3.9. The column's operating points at ss cold now converge in Newton (nodesets on the load diodes'
+gates: column_stability at ss cold 247 s in this run against 1,144 s in the run of cc0e89f, no transient op in any
+column run; design notes, the column's operating points, second round). The landing run of bd82891 (cc0e89f's circuits) took
+38.0 minutes (exit 0) before that fix and before the cell's layout; earlier runs: 27.2 minutes (ac122a2, exit 1), 31.6 (45c4a49,
+exit 1), 36.4 (4a1f6b4, exit 1), 33.3 at f345ac8, 29.5 at 3377de8, 45.9 at 4ff53bc. Each configuration's runs now
+fill the cores for most of the run, so the 30-minute aim needs less simulation, not another split; which
+transients sit at their step cap was not checked.
 
 Corners: tt 1.8 V 27 C; ss, sf, fs 1.62 V 0 C (cold, res high); ss 1.62 V 85 C (res high); ff, fs 1.98 V 85 C (res
 low); ss_hot_rl and sf_cold_rl 1.62 V with res/cap low (configuration stailgm_res). Margin is at the worst corner,
@@ -84,8 +84,8 @@ The macro (signoff/stailgm.toml, stailgm_fs.toml, stailgm_res.toml):
 | active_current | <= 400 | 290.9 |  |  |  |  |  |  |  |  | 27% |
 | thd | <= -40 | -52.85 |  |  |  |  |  |  |  |  | 32% |
 | s thd_stretch | <= -50 | -52.85 |  |  |  |  |  |  |  |  | 6% |
-| model_agreement | -3..3 | -0.01325 | -0.01123 | 0.3203 | 0.2411 | 0.4391 |  |  |  |  |  |
-| model_multiply | <= 3 | 0.4356 | 0.4299 | 0.5091 | 0.453 | 0.3444 |  |  |  |  | 83% |
+| model_agreement | -3..3 | -0.01325 | -0.01118 | 0.3236 | 0.2428 | 0.437 |  |  |  |  |  |
+| model_multiply | <= 3 | 0.4356 | 0.432 | 0.553 | 0.4512 | 0.3435 |  |  |  |  | 82% |
 | multiply_typical | <= 2 | 0.4261 |  |  |  |  |  |  |  |  | 79% |
 | multiply_corners | <= 3 | 0.4261 | 0.5112 | 0.5416 | 0.4732 | 0.3264 | 0.5415 | 0.2912 | 0.4361 | 0.3851 | 82% |
 | startup | 0.95..1.05 | [1-1] | [1-1] | [1-1] | 1 | [1-1] |  |  |  |  |  |
@@ -96,7 +96,7 @@ The macro (signoff/stailgm.toml, stailgm_fs.toml, stailgm_res.toml):
 | sequencer_route | <= 0 | 0 |  |  |  |  |  |  |  |  |  |
 | sequencer_slack_slow | >= 0 | 0.651 |  |  |  |  |  |  |  |  |  |
 | sequencer_slack_fast | >= 0 | 0.133 |  |  |  |  |  |  |  |  |  |
-| headroom | >= 50 | 112 | 76.85 | 75.26 | 102.3 | 111.1 | 113.9 | 71.25 | 73.24 | 54.18 | 8% |
+| headroom | >= 50 | 112 | 76.82 | 75.23 | 102.3 | 111.1 | 113.9 | 73.26 | 74.35 | 54.2 | 8% |
 | s linearity_margin | <= 0.7 | 0.5508 | 0.5414 | 0.5096 | 0.5179 | 0.3903 | 0.5838 | 0.3401 | 0.3795 | 0.536 | 17% |
 | s y_law | <= 2 | 0.3096 | 0.1851 | 0.4482 | 0.5633 | 0.3693 | 0.1338 | 0.3589 | 0.6351 | 0.3088 | 68% |
 | plane_corners | <= 3 | 0.8277 | 0.6268 | 0.5927 | 1.018 | 0.7037 | 0.6185 | 0.6507 | 0.9159 | 0.8278 | 66% |
@@ -110,10 +110,10 @@ The macro (signoff/stailgm.toml, stailgm_fs.toml, stailgm_res.toml):
 | inrush_peak | <= 2 | 1.021 | 0.7907 | 0.7416 | 0.8988 | 1.321 |  |  |  |  | 34% |
 | rail_junctions_asleep | <= 100 | 29.18 | 87.37 | 27.3 | 96.92 | 18.43 |  |  |  |  | 3% |
 | rail_junctions_switching | <= 300 | 228.7 | 197.7 | 242.4 | 217.7 | 229.9 |  |  |  |  | 19% |
-| powerdown_settled | <= 2.5 |  | 0.0008626 |  |  | 0.007574 |  |  |  |  | 100% |
+| powerdown_settled | <= 2.5 |  | 0.003534 |  |  | 0.004504 |  |  |  |  | 100% |
 | powerdown_pins | <= 1 |  | 0.003533 |  |  | 0.0253 |  |  |  |  | 97% |
 | logic_off_current | <= 1000 | 0.4187 |  |  |  | 8.715 |  |  |  |  | 99% |
-| logic_off_junctions | <= 300 | 7.202 |  |  |  | 4.979e-08 |  |  |  |  | 98% |
+| logic_off_junctions | <= 300 | 7.202 |  |  |  | 4.98e-08 |  |  |  |  | 98% |
 | supply_ramp_ready | <= 1 | 0.6323 | 0.4512 |  |  |  |  |  |  |  | 37% |
 | startup_injector_on | <= 1 | 2.538e-06 | 1.857e-07 | 9.011e-07 | 4.3e-05 | 0.0001064 |  |  |  |  | 100% |
 | linearity_mismatch | <= 1 | [0.534-0.735] |  |  |  |  |  |  |  |  | 27% |
@@ -195,18 +195,18 @@ cells 1 and 8's mirrors, cascodes, cascode bias and followers over the linearity
 | column_powerdown | <= 250 |  |  |  |  | 34.96 | 86% |
 | column_startup | 0.95..1.05 | [0.985-1] | [0.965-1] | [0.957-1] | [0.97-1] | [0.989-1] |  |
 | column_stability | >= 60 | 72.95 | 74.14 | 74 | 74.9 | 71.9 | 20% |
-| column_dot_typical | <= 2 | 0.4107 |  |  |  |  | 79% |
-| column_dot_corners | <= 3 | 0.4107 | 0.4595 | 0.473 | 0.4636 | 0.3129 | 84% |
+| column_dot_typical | <= 2 | 0.4112 |  |  |  |  | 79% |
+| column_dot_corners | <= 3 | 0.4112 | 0.4622 | 0.4718 | 0.4635 | 0.3129 | 84% |
 | column_headroom | >= 50 | 112 | 81.18 | 79.64 | 105.8 | 111.1 | 59% |
 | column_fs_ratio | 0.95..1.05 | 0.9997 | 0.9998 | 0.9998 | 0.9996 | 0.9997 |  |
 | s column_gain_spread | 0..10 | [1.79-5.26] |  |  |  |  |  |
-| s column_dot_mismatch | <= 2 | [0.683-1.23] |  |  |  |  | 39% |
+| s column_dot_mismatch | <= 2 | [0.684-1.23] |  |  |  |  | 39% |
 | s column_xfeed | <= 1 | [0.6-1.95] |  |  |  |  | -95% |
 | s column_yfeed | <= 1 | [0.468-1.56] |  |  |  |  | -56% |
 | column_crosstalk | <= 1 | 0.6297 |  |  |  | 0.6663 | 33% |
 | column_off_cell | <= 1 | 0.001166 |  |  |  | 0.003683 | 100% |
 | column_off_cell_vdd | <= 31.25 | 0.2154 |  |  |  | 1.485 | 95% |
-| column_inrush_peak | <= 10 | 7.14 | 5.986 | 5.686 | 6.948 | 8.722 | 13% |
+| column_inrush_peak | <= 10 | 7.14 | 5.984 | 5.686 | 6.948 | 8.722 | 13% |
 | column_rewake_wakeup | <= 500 |  | 301.4 |  |  | 296.7 | 40% |
 | column_rewake_ready | <= 1 |  | 0.8828 |  |  | 0.6601 | 12% |
 | column_wakeup_mismatch | <= 500 |  | [467-550] |  |  |  | -10% |
@@ -242,8 +242,8 @@ The drawn blocks alone, extracted. signoff/stailgm_core.toml: no DRC violation (
 rules), LVS match, 5549 um2. netgen compares 26 devices a side: 12 pair nfets, 3 string resistors (each one's four
 segments merged in series) and 11 port stubs; the 7 shorted dummy nfets and 2 dummy strips drop out on both sides.
 signoff/stailgm_steer.toml: no DRC violation, LVS match, 13780 um2; netgen merges the extracted unit fingers into
-the schematic's 19 devices (six sinks, MND, six quad halves, two replica halves, MT, MPN, the asleep resets MQSH and
-MQRH) and 13 ports, the 24 shorted dummies dropping out on both sides. Its row steer_law is in the table above; the blocks not yet drawn
+the schematic's 23 devices, now written in their drawn finger form (six sinks, MND, six quad halves, two replica
+halves, MT, MPN, the asleep resets MQSH and MQRH, and the dummies that are not shorted) and 13 ports. Its row steer_law is in the table above; the blocks not yet drawn
 (bias block, local bias, cascode bias, mirrors) are its bench's own schematic netlists, as benches/core.sp has
 them for the core. The output clamp (layout/stailgm_clamp.tcl, 56.1 um2), the header (layout/stailgm_header.tcl,
 141.8 um2), the cascode bias (layout/stailgm_casbias.tcl, 850.7 um2), the output mirror (layout/stailgm_mirror.tcl,
@@ -252,18 +252,24 @@ isolated p-well, CC over the PMOS array), the asleep holds (layout/stailgm_sleep
 (layout/stailgm_localbias.tcl, 11285 um2: MPD at the centre of its eight slice units) and the headers' drive
 (layout/stailgm_header_drive.tcl, 163.1 um2: four kit gates, two poly resistors, a MIM) are drawn and checked in the
 same configuration: no DRC violation, LVS match (2 devices and 6 ports; 2 and 4; 9 and 7; 7 and 9; 17 and 16; 17 and
-12; 17 and 7), 12.7, 40.4, 64.9, 324, 30.7, 1457 and 23.0 fF of wiring (datasheet, the drawn blocks). The macro and
-the column still simulate all seven as schematics (the mirror's schematic now in its drawn finger form, MIN and MOUT nf=4), and the
-cell is not assembled: taken extracted,
-they add instances, every fixed-seed mismatch sample draws another part, and four of sixty feedthrough and
-yfeedthrough samples then fell out of the sequencer's done state in their operating point (design notes, the drawn
-clamp and header). The nine layout scripts share their drawing procedures and their ending (layout/magic_lib.tcl).
+12; 17 and 7), 12.7, 40.4, 64.9, 324, 30.7, 1457 and 23.0 fF of wiring (datasheet, the drawn blocks). The cell is drawn whole (layout/stailgm_cell.tcl: the blocks above placed as they are, the eight ON gates under
+VDDA's 22 x 22 um MIM, routed by the script on metal 2 to metal 4): 274.5 x 204 um, 56,000 um2, aspect 1.35; no DRC
+violation, LVS match (191 devices, 25 ports) and its LEF (build/layout/stailgm_cell.lef, Magic's, CLASS BLOCK) passes
+signoff's lef check, all in signoff/stailgm_steer.toml, whose steer row runs on the cell extracted whole (0.1075%
+of the slope at ss cold there). Picture: doc/cell_layout.png; pins and floorplan: the datasheet, the drawn cell.
+The macro and the column still simulate the blocks as schematics with the core and the Y side extracted, and the
+route estimates beside the cell (stailgm_cell_loads): their benches name nodes inside the blocks by the schematic's
+hierarchy (nodesets and probes on xsteer.qs, xsleep.glp, the mirrors' devices), which the flat extraction renames
+(xsteer_qs) or renumbers, and a .nodeset through a flattened instance stops ngspice (signoff/pending, stailgm_cell).
+Earlier, the header and the clamp taken extracted added instances, every fixed-seed mismatch sample drew another
+part, and four of sixty feedthrough and yfeedthrough samples fell out of the sequencer's done state in their
+operating point (design notes, the drawn clamp and header). The nine layout scripts share their drawing procedures and their ending (layout/magic_lib.tcl).
 
 | row | limit | tt | ss_cold | sf_cold | ss_hot | ff_hot | fs_cold | fs_hot | ss_hot_rl | sf_cold_rl | margin |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| core_linearity | <= 1 | 0.2879 | 0.4037 | 0.4206 |  | 0.1729 | 0.445 |  |  |  | 55% |
-| core_linearity_mismatch | <= 1 | [0.252-0.352] |  |  |  |  | [0.378-0.556] |  |  |  | 44% |
-| core_weak_tail | <= 1 | 0.5754 | 0.5737 | 0.5409 |  | 0.437 | 0.6237 |  |  |  | 38% |
+| core_linearity | <= 1 | 0.2879 | 0.4044 | 0.4234 |  | 0.1728 | 0.4424 |  |  |  | 56% |
+| core_linearity_mismatch | <= 1 | [0.252-0.352] |  |  |  |  | [0.376-0.552] |  |  |  | 45% |
+| core_weak_tail | <= 1 | 0.5754 | 0.5733 | 0.5401 |  | 0.4364 | 0.6241 |  |  |  | 38% |
 
 core_linearity holds cell A off; core_weak_tail sinks its three tails at the weak cell's current that the macro's
 steering gives at Y = +200 mV (2.1-6.8 uA over these corners, measured on the macro in a scratch deck), the state
@@ -289,10 +295,15 @@ Planted faults, each a patch in tests/faults applied to a copy (the core's and t
   LVS.
 
 Open (signoff/pending, doc/design_review.rst):
-- The wake per part (wake_per_part): READY's error per part at ss cold and the column's wake per part (above).
-- ratio_mismatch_sf_cold: a new draw whose spread is twice the last revision's; not understood yet.
-- The drawn cell (stailgm_cell): its locked limits are copied; its configuration waits for the cell to be assembled
-  (VDDA's MIM, the ON gates and the routes between the drawn blocks are not drawn) and extracted.
+- The wake per part (wake_per_part): READY's error per part at ss cold and the column's wake per part (above). A
+  sixth round (the quad at W/L 3, the replica leg drawn twice) met the macro's per-part rows on the drawn Y side but
+  lost ready_settled (1.037% at ss cold), rail_junctions_asleep (105.1 mV), the res-low headroom (2.4 mV) and
+  column_startup (0.916), and the column's READY per part still read 1.11-2.15%: not taken (design notes; branch
+  round6).
+- ratio_mismatch_sf_cold (met): a draw whose spread is twice that of the revision before it; not understood yet.
+- CI time: 41.6 minutes against the 30-minute aim (above, R111).
+- The drawn cell (stailgm_cell): drawn, checked and with its LEF, but its configuration is not built and the macro and
+  the column do not simulate it extracted yet (above).
 - Margins under 30% at the worst corner: rail_junctions_asleep 3% (96.9 mV at ss hot: NX over its QF well 60 ns into a sleep), headroom 8% (sf cold res low), column_rewake_ready 12% and the column's first wake at ss cold (0.88% FS, from 0.75: the asleep state's third round, design notes), column_inrush_peak 13%, rail_junctions_switching 19%, stability, stability_corners and column_stability 20%, active_current 27%, linearity_mismatch 27%; column_startup reads 0.957 at sf cold against 0.95.
 
 ## Commands
