@@ -256,7 +256,10 @@ same configuration: no DRC violation, LVS match (2 devices and 6 ports; 2 and 4;
 VDDA's 22 x 22 um MIM, routed by the script on metal 2 to metal 4): 274.5 x 204 um, 56,000 um2, aspect 1.35; no DRC
 violation, LVS match (191 devices, 25 ports) and its LEF (build/layout/stailgm_cell.lef, Magic's, CLASS BLOCK) passes
 signoff's lef check, all in signoff/stailgm_steer.toml, whose steer row runs on the cell extracted whole (0.1075%
-of the slope at ss cold there). Picture: doc/cell_layout.png; pins and floorplan: the datasheet, the drawn cell.
+of the slope at ss cold there). Pins and floorplan: the datasheet, the drawn cell.
+
+![The drawn cell, 274.5 x 204 um (doc/layout_png.py from build/layout/stailgm_cell.gds)](doc/cell_layout.png)
+
 The macro and the column still simulate the blocks as schematics with the core and the Y side extracted, and the
 route estimates beside the cell (stailgm_cell_loads): their benches name nodes inside the blocks by the schematic's
 hierarchy (nodesets and probes on xsteer.qs, xsleep.glp, the mirrors' devices), which the flat extraction renames
