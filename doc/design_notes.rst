@@ -5,6 +5,879 @@ Each line is a design failure met while building stailgm, its cause and the fix.
 scratch ngspice decks of the signal path with an ideal bias current, before the reference existed;
 "bench" runs are the project's decks under ``signoff sim``.
 
+Sizing table (current design)
+-----------------------------
+
+Every device of the cell (stailgm_cell and its blocks) and of the column's shared blocks (stailgm_bias,
+stailgm_monitor): size, role and the reason for the size. Read from the schematics at commit 6af712c, not from a run:
+W, L, nf and mult from ``xschem/*.sch``, the reason from the text beside each device (or the block's note where one
+note covers several devices); the cell's own devices and the header drive from spice/stailgm_cell.spice. The
+figures in "why" are the source's own, with the run it names; "no reason recorded" where it gives none. "sch" is
+the block's schematic. W is the device's total width in um (nf fingers share it); m is the instance count (m copies
+of W / L, one mismatch draw scaled as for their mean).
+
+Drawn at these sizes (each script's size variables and generator calls read against its schematic):
+layout/stailgm_eltp.tcl, stailgm_steer.tcl, stailgm_mirror.tcl (placed twice), stailgm_casbias.tcl,
+stailgm_localbias.tcl, stailgm_sleep.tcl, stailgm_header.tcl, stailgm_clamp.tcl, stailgm_header_drive.tcl, and
+stailgm_cell.tcl (the ON gates and VDDA's MIM; it places the blocks). stailgm_bias and stailgm_monitor have no
+layout script: schematic only. Drawn but not in the schematics (LVS drops them as shorted): 8 dummy fingers in each
+mirror, 40 in the local bias. Left out: the route estimates of stailgm_cell_loads (wire capacitance, not designed
+devices) and stailgm_wake_gate (the bias block's wake-line kit gates, in the macro's and the column's netlists).
+
+.. list-table:: stailgm_eltp, ELTP core (drawn: layout/stailgm_eltp.tcl)
+   :header-rows: 1
+   :widths: 17 12 11 18 28 14
+
+   * - device
+     - type
+     - W / L / fingers or mult
+     - role
+     - why this size
+     - source of the figure
+   * - MA1P, MA1M, MA2P, MA2M, MA3P, MA3M
+     - nfet_01v8_lvt
+     - 12 / 11, nf 1
+     - cell A's pairs (XP-X1, X1-X2, X2-XN) on tails TA1-TA3
+     - 16x the area of W=3 L=2.75 at the same W/L (1.09): X offset sigma 1.33 mV against 4.46 mV; lvt for low
+       VGS under the PMOS mirror
+     - sch (scratch deck, tt, 100 draws; core bench, extracted: 0.27% FS tt)
+   * - MB1P, MB1M, MB2P, MB2M, MB3P, MB3M
+     - nfet_01v8_lvt
+     - 12 / 11, nf 1
+     - cell B's pairs on tails TB1-TB3, drains crossed to A's
+     - as cell A's
+     - sch
+   * - MDUM0L, MDUM0R, MDUM1L, MDUM1C, MDUM1R, MDUM2L, MDUM2R
+     - nfet_01v8_lvt
+     - 12 / 11, nf 1
+     - row-end and row-1 centre dummies, all on VSS
+     - W, L of the pairs
+     - sch
+   * - RAVG1A-D, RAVG2A-D, RAVG3A-D
+     - res_high_po_2p85
+     - 2.85 / 15, 4 in series a resistor
+     - averaging string XP-X1-X2-XN
+     - 7.36 kOhm a resistor, 22 kOhm across a 1 kOhm source: 8.3% attenuation; 2p85 not 0p69 (31 kOhm into 3 pF:
+       a 60 ns pole at the wake)
+     - sch (scratch op, tt; wakeup bench)
+   * - RDUML, RDUMR
+     - res_high_po_2p85
+     - 2.85 / 15
+     - dummy strips at the string's ends, on VSS
+     - one segment of the string
+     - sch
+
+.. list-table:: stailgm_steer, Y side (drawn: layout/stailgm_steer.tcl; finger form as drawn, W a finger,
+   nf 1, m fingers, R102)
+   :header-rows: 1
+   :widths: 17 12 11 18 28 14
+
+   * - device
+     - type
+     - W / L / fingers or mult
+     - role
+     - why this size
+     - source of the figure
+   * - MSA1, MSA2, MSA3, MSB1, MSB2, MSB3
+     - nfet_01v8
+     - 2.5 / 4, m 28
+     - tail sinks IT on TA1-TA3, TB1-TB3, gate NBIAS
+     - MND's finger, so IP/(3 IT) is a finger count; 280 um2 for A/B tail match (feedthrough); L=4 leaves 68 mV
+       over Vdsat at worst
+     - sch (op, tt: 23.2 uA; headroom bench, ss 1.62 V 0 C res low)
+   * - MND
+     - nfet_01v8
+     - 2.5 / 4, m 29
+     - NBIAS diode, drain of the replica halves
+     - 29 of the sinks' 28 fingers: IP/(3 IT) = 1.036 designed excess keeps the weak cell on at full steer; reads
+       1.058 tt, 1.056 sf cold
+     - sch (ratio bench)
+   * - M5A, M5B, M5C, M6A, M6B, M6C
+     - pfet_01v8_lvt
+     - 5 / 4, m 4
+     - quad halves (M5 gate YP into TB1-3, M6 gate YN into TA1-3), well at QS
+     - lvt: MT keeps 129 mV over Vdsat at sf 1.62 V 0 C res low; W/L 5: small-X Y law 0.08-0.32% cold (1.3-1.9%
+       at W=15 L=2 svt); L=4, 80 um2 for Y offset
+     - sch (op; the drawn block's corners)
+   * - MRA, MRB
+     - pfet_01v8_lvt
+     - 5 / 4, m 4
+     - replica halves (gates YP, YN), well at QSR, into MND
+     - a quad half's size, so QSR follows QS at every Y; at ff hot out of saturation, QSR within 40 mV of QS, ratio
+       unmoved
+     - sch (op)
+   * - MT
+     - pfet_01v8
+     - 7 / 3, m 12
+     - quad tail IP, gate PBIAS
+     - L=3 as the PBIAS diode for IP/(3 IT) match: sigma 0.81% tt, 0.93% sf cold (3.0% at L=0.5); 73 uA, Vdsat
+       0.24 V
+     - sch (op, tt; ratio bench, CI run, 10 seeds)
+   * - MPN
+     - pfet_01v8
+     - 7 / 3, m 4
+     - MT's replica: IP/3 into the replica halves
+     - 4 of MT's fingers on its gate line, MT's bin
+     - sch
+   * - MDS
+     - nfet_01v8
+     - 2.5 / 4, m 14
+     - sink dummies, all on VSS
+     - one at each end of the array's 7 rows, as drawn
+     - sch
+   * - MDQ
+     - pfet_01v8_lvt
+     - 5 / 4, m 4
+     - quad dummies, all on QS
+     - one at each end of the quad's 2 rows, as drawn
+     - sch
+   * - MDR
+     - pfet_01v8_lvt
+     - 5 / 4, m 4
+     - replica dummies, all on QSR
+     - one at each end of the replica's 2 rows, as drawn
+     - sch
+   * - MDT
+     - pfet_01v8
+     - 7 / 3, m 2
+     - tail dummies, all on VDDA
+     - one at each end of the MT/MPN row, as drawn
+     - sch
+   * - MQSH
+     - nfet_01v8
+     - 1 / 0.5
+     - QS to VSS asleep
+     - without it the 60 ns re-wake read 1.04% FS (0.49% with it and VDDA to VSS); no stronger: QS must not fall
+       under the tails faster than their holds
+     - sch (rewake bench; junctions bench)
+   * - MQRH
+     - nfet_01v8
+     - 0.42 / 4
+     - QSR to VSS asleep
+     - weak: a reset as MQSH's took QSR 447 mV under NBIAS at ss cold; none leaves QSR's p+ 512 mV over VDDA
+     - sch (junctions bench, schematic)
+
+.. list-table:: stailgm_mirror, output mirror, two a cell (xmirp, xmirn) (drawn: layout/stailgm_mirror.tcl)
+   :header-rows: 1
+   :widths: 17 12 11 18 28 14
+
+   * - device
+     - type
+     - W / L / fingers or mult
+     - role
+     - why this size
+     - source of the figure
+   * - MIN, MOUT
+     - pfet_01v8
+     - 24 / 0.75, nf 4
+     - 1:1 mirror pair, wells on VDD
+     - 18 um2 for MIN-MOUT VT match: linearity under mismatch up to 0.97% FS sf cold (1.12% at W=16 L=0.5); W=32
+       L=1 left 46 deg (CC 16 x 16); 4 fingers for a common centroid
+     - sch (make linearity-mismatch, 30 seeds; headroom bench: 74-167 mV over Vdsat)
+   * - MCIN, MCOUT
+     - pfet_01v8
+     - 48 / 0.5, nf 6
+     - cascodes from VCAS, wells on VDD
+     - Vdsat 0.15 V (0.22 V at W=16) to fit VDDA - IN, 0.50 V at ff hot, with MIN's
+     - sch
+   * - MF
+     - nfet_01v8_lvt
+     - 80 / 0.5, nf 10
+     - level-shift follower, isolated p-well, body at GF
+     - no body effect, VGS 0.47-0.52 V (body at VSS: 80 mV short at 1.98 V hot); W=10 at 24 uA put IN at 1.55-1.63 V
+       at ff hot
+     - sch (headroom bench)
+   * - MFS
+     - nfet_01v8
+     - 30 / 4, nf 6
+     - follower sink, 12 uA from NBIAS
+     - no reason recorded for W/L (note: MF's gm at this current sets the loop's second pole)
+     - sch
+   * - CC
+     - cap_mim_m3_1
+     - 25 x 25 um (1.21 pF)
+     - loop's dominant pole, IN to VSS
+     - 72.1-75.0 deg at the nine macro corners, X bandwidth 35.7 MHz ss hot; 21 x 21 left 66.1 deg
+     - sch (CI run)
+
+.. list-table:: stailgm_casbias, cascode line VCAS (drawn: layout/stailgm_casbias.tcl)
+   :header-rows: 1
+   :widths: 17 12 11 18 28 14
+
+   * - device
+     - type
+     - W / L / fingers or mult
+     - role
+     - why this size
+     - source of the figure
+   * - RB
+     - res_high_po_0p35
+     - 0.35 / 40.5
+     - drop IB x RB under VDDA: MIN/MOUT's VSD
+     - MIN/MOUT 58 mV and MCB 65 mV over Vdsat at sf 1.62 V 0 C res low; L=50 left MCB 2 mV, L=37 the mirror 51 mV
+     - sch (headroom bench, CI run; design notes)
+   * - MCD
+     - pfet_01v8
+     - 12 / 0.5, nf 2
+     - diode copy of the cascodes, well at VDD
+     - 1/4 of MCIN/MCOUT's W (48), so its current density is the cascodes'
+     - sch
+   * - MCB
+     - nfet_01v8
+     - 20 / 4, nf 4
+     - IB sink from NBIAS
+     - L=4 as the NBIAS diode; IB about 1/4 of a mirror's input current
+     - sch
+   * - MVSH
+     - pfet_01v8
+     - 1 / 0.15
+     - VCAS to VDD asleep
+     - holds VCAS against leakage, charges the cascodes' 1 pF of gate within the 60 ns shortest sleep
+     - sch
+   * - MVFD
+     - nfet_01v8
+     - 1 / 0.15
+     - fading pull-down on VCAS at the wake
+     - only out-pulls MCD's few uA near VSS; with the fade READY 1.33 -> 0.53% FS ss cold, 1.24 -> 0.28% sf cold
+     - sch (wakeup bench, four EN phases)
+   * - MVFE
+     - nfet_01v8
+     - 2 / 0.15
+     - MVFD's source switch, on SLEEP_B
+     - twice MVFD, so its drop stays small during the fade
+     - sch
+   * - MFGU
+     - pfet_01v8
+     - 2 / 0.15
+     - FGV to SLEEP asleep, well at VDD
+     - FGV at its asleep level within a few ns of SLEEP (RFD alone: 160 ns); no figure for W
+     - sch
+   * - RFD
+     - res_high_po_0p35
+     - 0.35 / 270 (about 300 kOhm)
+     - fade RC with CFD on FGV
+     - 147-174 ns time constant; a 40 ns one left 0.59% on one EN phase
+     - sch (scratch deck of the cell alone; design notes)
+   * - CFD
+     - cap_mim_m3_1
+     - 16 x 16 um (about 0.5 pF)
+     - fade RC with RFD
+     - as RFD
+     - sch
+
+.. list-table:: stailgm_localbias, PBIAS, NBIAS and their wake slices (drawn: layout/stailgm_localbias.tcl)
+   :header-rows: 1
+   :widths: 17 12 11 18 28 14
+
+   * - device
+     - type
+     - W / L / fingers or mult
+     - role
+     - why this size
+     - source of the figure
+   * - MPD
+     - pfet_01v8
+     - 9 / 3, nf 1
+     - PBIAS diode on VDDA, takes IB (about 8 uA tt)
+     - L as MT and MPN, so IP = 84/9 = 9.3 IB by W; L=3 for the tail's match against its replica
+     - sch
+   * - MPI
+     - nfet_01v8
+     - 1 / 0.5
+     - MPD's drain to PBIAS, awake only
+     - no reason recorded
+     - sch
+   * - MDPD
+     - nfet_01v8
+     - 0.42 / 0.15
+     - IB's line to VSS asleep
+     - no reason recorded (minimum size)
+     - sch
+   * - MNSL
+     - nfet_01v8
+     - 1 / 0.15
+     - NBIAS to VSS asleep
+     - no reason recorded
+     - sch
+   * - CNB
+     - cap_mim_m3_1
+     - 22 x 22 um (1 pF)
+     - NBIAS to VSS
+     - 1 pF with the sinks' 12 pF of gate damps the FAST-edge charge
+     - sch
+   * - MPDF
+     - pfet_01v8
+     - 9 / 3, m 8
+     - PBIAS slices on IBF (8 IB) while FAST
+     - 8 units of MPD
+     - sch
+   * - MPXS
+     - nfet_01v8
+     - 0.6 / 0.15
+     - ties the PBIAS slices to PBIAS while FAST
+     - small, to keep its charge off PBIAS
+     - sch
+   * - MPXD
+     - nfet_01v8
+     - 0.42 / 0.15
+     - charge dummy on FAST_B
+     - takes back MPXS's channel charge; no figure for W
+     - sch
+   * - MPYF
+     - pfet_01v8
+     - 9 / 3, m 10
+     - PY gate-line diode on VDD, on IBY (10 IB)
+     - 10 units of MPD: PY an MPD VSG under VDD at IB a unit
+     - sch
+   * - MPYO
+     - pfet_01v8
+     - 1 / 0.35
+     - PY to VDD while FAST is low
+     - no reason recorded
+     - sch
+   * - MPNF
+     - pfet_01v8
+     - 7 / 3, m 40
+     - NBIAS slices' PMOS, gate PY, on VDD
+     - 10 copies of MPN as drawn: MPN's VSG, 10x the replica's current (about 250 uA)
+     - sch
+   * - MQRF
+     - pfet_01v8
+     - 30 / 2, nf 6, m 10
+     - level shift QF into NX, well at QF
+     - holds MPNF's drain near MPN's (about 60 mV short at ss cold); W=55 took a fifth of the NBIAS error, not taken
+     - sch (the last revision's notes)
+   * - MNNF
+     - nfet_01v8
+     - 2.5 / 4, m 290
+     - NBIAS slices' diodes into NX
+     - 10 copies of MND as separate fingers (about 9 mV more VGS than nf=29), so NX sits where MND will
+     - sch
+   * - MNXS
+     - nfet_01v8_lvt
+     - 6 / 0.15
+     - ties the NBIAS slices to NBIAS while FAST
+     - lvt for a low on-resistance at 0.7 V
+     - sch
+   * - MNXD
+     - nfet_01v8_lvt
+     - 3 / 0.15
+     - charge dummy on FAST_B
+     - takes back MNXS's channel charge; no figure for W
+     - sch
+   * - MNXH
+     - nfet_01v8
+     - 0.42 / 0.15
+     - NX to VSS asleep
+     - minimum: W=2 and 4 raised the 60 ns re-wake from 1.04 to 1.39, 1.28% FS; NX up to 94 mV over QF (limit 100)
+     - sch (rewake_short, rewake; junctions bench)
+   * - MQFH
+     - nfet_01v8
+     - 0.42 / 0.15
+     - QF to VSS asleep
+     - minimum size (W7); no other reason recorded
+     - sch
+
+.. list-table:: stailgm_sleep, asleep holds (drawn: layout/stailgm_sleep.tcl)
+   :header-rows: 1
+   :widths: 17 12 11 18 28 14
+
+   * - device
+     - type
+     - W / L / fingers or mult
+     - role
+     - why this size
+     - source of the figure
+   * - MVSW
+     - nfet_01v8
+     - 0.42 / 1
+     - VDDA to VSS asleep
+     - slow on purpose: W=3 L=0.15 put VDDA 572 mV under QS at ss cold; here PBIAS leads it by 213 mV at most
+     - sch (junctions bench, schematic)
+   * - MRTA1, MRTA2, MRTA3, MRTB1, MRTB2, MRTB3
+     - nfet_01v8
+     - 0.42 / 0.15
+     - tails TA1-3, TB1-3 to VSS asleep
+     - minimum; core and quad cannot leave charge on the tails
+     - sch
+   * - MPBH
+     - nfet_01v8
+     - 1 / 0.15
+     - PBIAS to VSS asleep
+     - about 3 pF of MT, MPN and MPD gate to discharge; no other figure
+     - sch
+   * - MIBH
+     - nfet_01v8
+     - 0.42 / 0.15
+     - IBF to VSS asleep
+     - minimum
+     - sch
+   * - MGPH, MGNH
+     - nfet_01v8
+     - 0.42 / 0.15
+     - mirror gate lines GP, GN to VDDA asleep (NMOS pass)
+     - minimum (held at VSS instead: READY 27-32% FS at ss cold)
+     - sch (design notes)
+   * - MGPP, MGNP
+     - pfet_01v8
+     - 0.42 / 0.15
+     - PMOS halves of those passes, well at VDDA
+     - minimum; the NMOS alone holds GP only to SLEEP less VT while VDDA is over 0.9 V
+     - sch
+   * - MGLSP, MGLSN
+     - pfet_01v8
+     - 2 / 0.15
+     - limiter switches on CLAMP_B, well at VDD
+     - W=2 drops a few mV at MGLP's 10-30 uA
+     - sch
+   * - MGLP, MGLN
+     - pfet_01v8_hvt
+     - 3.5 / 0.75
+     - gate-line limiter diodes from VDDA while the clamp is shut
+     - L as MIN; hvt so the limit rises where VT is high; W=6, 5, 4 left READY 2.77, 1.87, 0.97% sf cold, svt W=3
+       1.71% ss cold
+     - sch (EN phase 2 runs; column_inrush_peak 10.9 mA with the gate line pulled to VSS)
+
+.. list-table:: stailgm_header, power gate VDD to VDDA (drawn: layout/stailgm_header.tcl)
+   :header-rows: 1
+   :widths: 17 12 11 18 28 14
+
+   * - device
+     - type
+     - W / L / fingers or mult
+     - role
+     - why this size
+     - source of the figure
+   * - MH
+     - pfet_01v8_hvt
+     - 100 / 0.15, nf 10
+     - main header, gate MG (from PWR)
+     - 18 mV drop at 360 uA at ss/sf 1.62 V 0 C (budget 40 mV); hvt for off leakage at ff 1.98 V 85 C (budget
+       100 nA)
+     - sch
+   * - MT (header)
+     - pfet_01v8_hvt
+     - 7 / 0.15
+     - trickle header, gate TG (from EN)
+     - current limit 1.16 mA ff hot, 0.51 mA ss cold; charges VDDA's 1 pF within about 20 ns at ss cold, before MH
+       at edge 4
+     - sch (inrush rows)
+
+.. list-table:: stailgm_clamp, output clamp (drawn: layout/stailgm_clamp.tcl)
+   :header-rows: 1
+   :widths: 17 12 11 18 28 14
+
+   * - device
+     - type
+     - W / L / fingers or mult
+     - role
+     - why this size
+     - source of the figure
+   * - MCN
+     - nfet_01v8
+     - 10 / 0.15, nf 2
+     - transmission gate OUTP-OUTN until READY, on CLAMP
+     - about 0.3 kOhm on against 1.2 kOhm of each column diode: the clamped difference about a tenth of the free one
+     - sch
+   * - MCP
+     - pfet_01v8
+     - 10 / 0.15, nf 2
+     - its PMOS half, on CLAMP_B, well at VDD
+     - as MCN
+     - sch
+
+.. list-table:: stailgm_header_drive, the headers' gate drive (spice/stailgm_cell.spice; drawn:
+   layout/stailgm_header_drive.tcl)
+   :header-rows: 1
+   :widths: 17 12 11 18 28 14
+
+   * - device
+     - type
+     - W / L / fingers or mult
+     - role
+     - why this size
+     - source of the figure
+   * - xlogic_absent, xlogic_present
+     - sky130_fd_sc_hd__inv_1
+     - kit cell
+     - LOGIC_ABSENT: high while VDD_LOGIC is under about half VDD, holds both headers off (R98)
+     - the smallest cells: MH's gate (about 0.3 pF) is switched once VDDA is charged, so a slow edge costs nothing
+     - cell.spice
+   * - xtrickle_gate
+     - sky130_fd_sc_hd__or2_1
+     - kit cell
+     - TG = SLEEP or LOGIC_ABSENT
+     - as above
+     - cell.spice
+   * - xmain_gate
+     - sky130_fd_sc_hd__nand2_1
+     - kit cell
+     - MG = not (PWR and LOGIC_PRESENT)
+     - as above
+     - cell.spice
+   * - XRTG
+     - res_high_po_0p35
+     - 0.35 / 50 (143 squares, about 46 kOhm)
+     - with CTG, TG's fall over about 7 ns
+     - MT's 1.2 mA saturation current at ff hot (10.1 mA for eight) is never reached; VDDA up within 25 ns of EN at
+       ss cold
+     - cell.spice (column_inrush_peak)
+   * - XCTG
+     - cap_mim_m3_1
+     - 8 x 8 um (about 0.13 pF), to VDD
+     - with RTG
+     - as RTG
+     - cell.spice
+   * - XRMG
+     - res_high_po_0p35
+     - 0.35 / 40
+     - with MH's gate, a soft turn-on
+     - what VDDA still lacks of VDD is charged over nanoseconds; no figure for L
+     - cell.spice
+
+.. list-table:: stailgm_cell's own devices (spice/stailgm_cell.spice; drawn: layout/stailgm_cell.tcl)
+   :header-rows: 1
+   :widths: 17 12 11 18 28 14
+
+   * - device
+     - type
+     - W / L / fingers or mult
+     - role
+     - why this size
+     - source of the figure
+   * - xon_sleep, xon_pwr_b, xon_fast_b, xon_clamp_b
+     - sky130_fd_sc_hd__or2b_1
+     - kit cell
+     - ON gates (VDD_LOGIC) of the lines high asleep: held high while ON is low
+     - no reason recorded
+     - cell.spice
+   * - xon_sleep_b, xon_pwr, xon_fast, xon_clamp
+     - sky130_fd_sc_hd__and2_1
+     - kit cell
+     - ON gates of the lines low asleep: held low while ON is low
+     - no reason recorded
+     - cell.spice
+   * - xcdd
+     - cap_mim_m3_1
+     - 22 x 22 um (1 pF)
+     - VDDA's decoupling to VSS
+     - sized for the wake: the trickle header charges it within about 20 ns at ss cold (it was 10 pF)
+     - cell.spice (inrush rows; design notes)
+
+.. list-table:: stailgm_bias, the column's bias block (schematic only)
+   :header-rows: 1
+   :widths: 17 12 11 18 28 14
+
+   * - device
+     - type
+     - W / L / fingers or mult
+     - role
+     - why this size
+     - source of the figure
+   * - MP1
+     - pfet_01v8
+     - 10 / 1
+     - core PMOS diode
+     - a 10 um finger, L=1; 8 uA at tt
+     - sch
+   * - MP2
+     - pfet_01v8
+     - 40 / 1, nf 4
+     - the core's K side
+     - K = 4 x MP1; well at its source, so K is pure W
+     - sch
+   * - MP2C
+     - pfet_01v8_lvt
+     - 10 / 0.35
+     - MP2's cascode, gate PCORE
+     - lvt so MP2 keeps 0.55 V at ss 1.62 V 0 C; W=10 keeps its gate off PCORE for the wake
+     - sch
+   * - RDEG
+     - res_high_po_1p41
+     - 1.41 / 12.1
+     - a quarter of the degeneration, poly
+     - 2.9 kOhm (+4.6% 0-85 C); 8% under the uncascoded core's, so IB stays 7.7 uA at tt
+     - sch
+   * - RDEGN
+     - res_generic_nd
+     - 1 / 72.5
+     - the rest of the degeneration, n+ diffusion
+     - 8.7 kOhm (+12.8% 0-85 C): the current rises about 17% over 0-85 C, not 25%
+     - sch
+   * - MN1
+     - nfet_01v8
+     - 4 / 1
+     - core NMOS diode on NCORE, the unit of every output
+     - 2 uA/um, Vdsat 0.12 V
+     - sch
+   * - MN2
+     - nfet_01v8
+     - 4 / 1
+     - mirror of MN1
+     - as MN1
+     - sch
+   * - MN2C
+     - nfet_01v8_lvt
+     - 16 / 0.35, nf 4
+     - MN2's cascode, gate NCORE
+     - lvt W=16 L=0.35: low VGS, little gate on NCORE; MN2's VDS no longer follows PCORE
+     - sch
+   * - CNF
+     - cap_mim_m3_1
+     - 22 x 22 um (1 pF)
+     - NCORE filter
+     - filters the core's noise for every output; no other figure
+     - sch
+   * - MNCS
+     - nfet_01v8
+     - 0.42 / 0.15
+     - core and outputs off asleep
+     - no reason recorded
+     - sch
+   * - MPCS
+     - pfet_01v8
+     - 0.42 / 0.35
+     - core off asleep
+     - L=0.35: 2 pA/um off at ff 85 C (L=0.15 leaks 10 nA/um)
+     - sch
+   * - MSU
+     - nfet_01v8
+     - 2 / 0.5
+     - start-up injector on PCORE
+     - no reason recorded (under 1e-11 A once started)
+     - sch
+   * - MSS
+     - nfet_01v8
+     - 2 / 0.5
+     - senses NCORE
+     - no reason recorded (a running core holds SUG at about 8 mV)
+     - sch
+   * - MSP
+     - pfet_01v8
+     - 0.42 / 20
+     - weak pull-up of SUG
+     - 0.3-0.85 uA
+     - sch
+   * - MSD
+     - nfet_01v8
+     - 0.42 / 0.15
+     - SUG to VSS asleep
+     - no reason recorded
+     - sch
+   * - MSDW
+     - nfet_01v8
+     - 4 / 0.15
+     - beside MSD, takes CSU's kick at a sleep
+     - about 10x MSD's current: MSD alone left SUG 505-673 mV under VSS
+     - sch (R120)
+   * - CSU
+     - cap_mim_m3_1
+     - 8 x 8 um (130 fF)
+     - start-up kick from SLEEP_B
+     - core running in 30-60 ns
+     - sch
+   * - RCSU
+     - res_high_po_0p35
+     - 0.35 / 17 (about 20 kOhm)
+     - in series with CSU (2.6 ns)
+     - without it SLEEP_B's edge kicked SUG 317 mV under VSS at ss cold
+     - sch (junctions bench)
+   * - MIB1-MIB8
+     - nfet_01v8
+     - 4 / 1
+     - IB1-8, one a cell, about 8 uA
+     - one unit of MN1 each, separate devices (sigma about 2.6% an output, target 3%)
+     - sch (design review's estimate, not simulated)
+   * - MP1F, MP2F, MP2CF, MN1F, MN2F, MN2CF
+     - as MP1, MP2, MP2C, MN1, MN2, MN2C
+     - as those, m 8
+     - fast copy of the core while FASTC
+     - 8 units of each core device, one instance each
+     - sch
+   * - RDEGF1-8, RDEGNF1-8
+     - as RDEG, RDEGN
+     - as those
+     - the fast copy's degeneration
+     - 8 instances each: the kit's res_high_po_1p41 drops m when mult is set
+     - sch
+   * - MPCO
+     - pfet_01v8
+     - 1 / 0.35
+     - copy off while FASTC is low
+     - no reason recorded
+     - sch
+   * - MNCO
+     - nfet_01v8
+     - 1 / 0.15
+     - copy off while FASTC is low
+     - no reason recorded
+     - sch
+   * - MSUF
+     - nfet_01v8
+     - 4 / 0.5
+     - the copy's start-up injector
+     - no reason recorded
+     - sch
+   * - MSSF
+     - nfet_01v8
+     - 2 / 0.5
+     - senses the running copy
+     - no reason recorded
+     - sch
+   * - MSPF
+     - pfet_01v8
+     - 0.42 / 20
+     - weak pull-up of SUGF while FASTC
+     - no reason recorded
+     - sch
+   * - MSDF
+     - nfet_01v8
+     - 0.42 / 0.15
+     - SUGF to VSS while FASTC is low
+     - no reason recorded
+     - sch
+   * - MSCF
+     - nfet_01v8
+     - 8 / 0.15, nf 2
+     - SUGF's clamp at FASTC's end, gate NCF
+     - CSUF kicked SUGF 467-567 mV under VSS before; no figure for W
+     - sch (R120)
+   * - CSUF
+     - cap_mim_m3_1
+     - 8 x 8 um (130 fF)
+     - FASTC's rise kicks the copy on
+     - no reason recorded
+     - sch
+   * - MNCF
+     - nfet_01v8_lvt
+     - 2 / 0.15
+     - joins the copy's line to NCORE while FASTC
+     - lvt for a low on-resistance at 0.7 V
+     - sch
+   * - MNCFD
+     - nfet_01v8_lvt
+     - 1 / 0.15
+     - charge dummy on FASTC_B
+     - takes back MNCF's channel charge
+     - sch
+   * - MPGS
+     - nfet_01v8
+     - 4 / 0.15
+     - FGN to NCORE while FAST
+     - W=4 from 1: FGN carries about 580 um2 of fast-output gates; PBIAS came up sooner
+     - sch (scratch wake runs)
+   * - MPGO
+     - nfet_01v8
+     - 0.42 / 0.15
+     - after FAST, RGO drains FGN
+     - no reason recorded
+     - sch
+   * - RGO
+     - res_high_po_0p35
+     - 0.35 / 450 (500 kOhm)
+     - FGN's fade after FAST
+     - with the fast outputs' gates the current fades over about 100 ns
+     - sch
+   * - MPGD
+     - nfet_01v8
+     - 0.42 / 0.15
+     - FGN to VSS asleep
+     - no reason recorded
+     - sch
+   * - MIBF1-MIBF8
+     - nfet_01v8
+     - 4 / 1, m 8
+     - IBF1-8, about 64 uA while FAST
+     - 8 units of MIB, one draw: a fast current, not a matched one
+     - sch
+   * - MIBY1-MIBY8
+     - nfet_01v8
+     - 4 / 1, m 10
+     - IBY1-8 into each cell's PY line, about 80 uA while FAST
+     - 10 units of MIB
+     - sch
+   * - MP2H
+     - nfet_01v8
+     - 0.42 / 0.15
+     - P2D to VSS asleep
+     - minimum; P2D floated at a level set by the sleep's length (W7)
+     - sch
+   * - MP2FH
+     - nfet_01v8
+     - 0.42 / 0.15
+     - P2DF to VSS while the copy is off
+     - minimum; a fixed start for each wake (W7)
+     - sch
+   * - MN2H
+     - nfet_01v8
+     - 0.42 / 0.15
+     - N2D to VSS asleep
+     - minimum; MN2C's gate coupled N2D 178 mV under VSS at ss cold
+     - sch (junctions bench)
+   * - MN2FH
+     - nfet_01v8
+     - 0.42 / 0.15
+     - N2DF to VSS while the copy is off
+     - minimum; N2DF 171 mV under VSS 60 ns into a sleep at ss cold
+     - sch
+
+.. list-table:: stailgm_monitor, supply monitor (schematic only)
+   :header-rows: 1
+   :widths: 17 12 11 18 28 14
+
+   * - device
+     - type
+     - W / L / fingers or mult
+     - role
+     - why this size
+     - source of the figure
+   * - RA1, RA2
+     - res_high_po_0p35
+     - 0.35 / 220
+     - VA = VDD / 2
+     - about 250 kOhm each, 3.6 uA at 1.8 V while EN; same width, so the ratio is one of lengths
+     - sch
+   * - RB1, RB2
+     - res_high_po_0p35
+     - 0.35 / 226.5, 0.35 / 213.5
+     - VB = 213.5/440 = 0.485 VDD_LOGIC
+     - OK falls under VDD = 0.97 VDD_LOGIC: at 0.91 READY came 300 ns early on a 10 us ramp; at 0.96 READY's
+       error after it 1.03% FS
+     - sch (CI run of e9f6b32, ss cold)
+   * - MSA, MSB
+     - nfet_01v8
+     - 1 / 0.15
+     - divider switches, open asleep
+     - about 1 kOhm on, 0.4% of a divider, alike in both
+     - sch
+   * - M1, M2
+     - nfet_01v8
+     - 4 / 1
+     - comparator pair
+     - a few mV of offset (0.5% of the threshold)
+     - sch
+   * - MTL
+     - nfet_01v8
+     - 0.42 / 8
+     - tail, gate EN
+     - 1-3 uA over the corners
+     - sch
+   * - MP1, MP2 (monitor)
+     - pfet_01v8
+     - 2 / 1
+     - mirror load
+     - no reason recorded
+     - sch
+   * - MPOK
+     - pfet_01v8
+     - 0.42 / 0.15
+     - OUTC high asleep
+     - no reason recorded
+     - sch
+
+Failures met and their fixes
+----------------------------
+
 .. list-table::
    :header-rows: 1
    :widths: 30 35 35
@@ -214,6 +1087,9 @@ over the resistor corners (the ff hot grid collapsed to 0.9 uA of full scale).
 
 The core linear by itself: pair size and steering (design review R26-R30)
 -------------------------------------------------------------------------
+
+Superseded: see `The Y side linear by construction: three-stage core, strong-inversion quad, IP/IT held
+(design review R43-R58)`_.
 
 The core must hold 1% FS with the other cell off, at the strong cell's own tail current: 24-27 uA at the cold
 corners, 31-33 uA at tt, 36-38 uA at 85 C (benches/core.sp, core_tail_strong_ua). One ELTP cell alone, scratch
@@ -465,6 +1341,8 @@ keeps its DC sweeps.
 
 Core linearity under mismatch (design review R42)
 --------------------------------------------------
+
+Superseded: see `Linearity under mismatch: longer pairs, the quad tail, the mirror devices (design review R42)`_.
 
 core_linearity_mismatch at fs cold: 6 of 30 samples over 1% FS (0.70-1.11%), nominal 0.81%; at tt 0.51-0.76%.
 Ten fs-cold samples re-run with one device family's mismatch parameter at zero (core bench, % FS):
