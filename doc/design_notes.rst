@@ -3363,7 +3363,7 @@ half the time, so the same starting error has decayed by READY. Not mended here;
 and the fault on it stay pending.
 
 The asleep state's third round: QS and QSR reset inside the drawn Y side, VDDA to 0 V (rewake bench)
----------------------------------------------------------------------------------------------------
+----------------------------------------------------------------------------------------------------
 
 The 60 ns re-wake at ss cold read 1.04% FS because QS and QSR, the quad's and the replica's sources and wells, were
 still at 0.88 V 60 ns into the sleep, and no hold outside the drawn Y side could reach them (previous section).

@@ -1079,8 +1079,9 @@ covers each; "notes" is doc/design_notes.rst.
      - for a successor: the shared drawing procedures, a sizing table, superseded notes marked, the review's
        operating points brought up to date, the core benches' shared lines in one file
      - in part: every layout script sources layout/magic_lib.tcl, and the Y side's verticals now use its shared
-       m3_vertical (D2); superseded notes are marked where a later section replaces them. Not done: the sizing table,
-       the operating points, the core benches' shared lines
+       m3_vertical (D2); a device-by-device sizing table with each size's recorded reason heads the design notes
+       (read from the schematics, not a run); sections whose design a later one replaced are marked superseded. Not
+       done: the review's operating points brought up to date, the core benches' shared lines in one file
 
 Review of the wake plan (W1-W9, R2-W1-R2-W7)
 --------------------------------------------
