@@ -836,7 +836,7 @@ nA at ff hot.
 The drawn header (doc/layout_png.py from build/layout/stailgm_header.gds): MH left, MT right.
 
 Drawn cascode bias, output mirror, asleep holds, local bias and the headers' drive
---------------------------------------------------------------------------------
+----------------------------------------------------------------------------------
 
 Five more blocks of the cell are drawn in Magic from the kit's device generators and held by
 signoff/stailgm_steer.toml to the kit's DRC (KLayout deck and Magic's full rules, no violation) and to netgen LVS
