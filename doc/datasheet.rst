@@ -588,9 +588,11 @@ Ports of stailgm_column, in order: VDD VDD_LOGIC VSS X1P X1N Y1P Y1N ... X8P X8N
 The column's NMOS diodes are the tile's and sit in the bench (benches/column_fixture.spice: W=32 L=1 nf=4 each, as
 the macro's fixture, for eight cells' current; the buses sit at 0.79-0.84 V with every cell at X = 0, Y = +200 mV
 over tt, ss cold, sf cold and ss hot, scratch operating points, against the design review's estimate of 0.80-0.88
-V; row column_headroom reads the cells' output devices there). Route estimates: each bus a
-4 um metal-3 line, 6 Ohm and 40 fF a 200 um cell pitch, 10 fF between the two buses a pitch; IB, IBF and IBY 20 fF
-a cell of distance; the wake lines 160 fF each; 5 fF from each cell's XN and YN to the next cell's XP and YP.
+V; row column_headroom reads the cells' output devices there). Route estimates, from the drawn cell's
+outline and pins (the cells stacked at 204 um and flipped in turn): each bus a 4 um metal-3 line up the right edge,
+0.03 Ohm/um and 0.2 fF/um, its taps 74 um from the diodes and then 260 and 148 um apart in turn, 0.05 fF/um between
+the two buses; IB, IBF and IBY 0.1 fF/um to each cell's pins (18.5-145 fF); the wake lines 163 fF each; 5 fF from
+each cell's XN and YN to the next cell's XP and YP.
 
 Column figures (the column's sign-off in the clean-clone CI run of 6267b64, whose nominal figures are 62126b3's
 to the digits shown; tt / ss cold / sf cold / ss hot / ff hot; the core and Y side extracted, the other blocks

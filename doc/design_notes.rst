@@ -3668,3 +3668,10 @@ shows for the next: the starved tail and NBIAS's settling are cured by the quad'
 leg, and MT then needs the headroom back, from a lower-density PBIAS family (MT, MPN, MPD and MPDF about 1.5 times as
 wide: a scratch copy, not run) with QSR's reset resized to the doubled leg. The design stays the fifth round's
 (3377de8's circuit with the asleep state's third round); the branch round6 keeps the round.
+
+The column's route estimates from the drawn cell (issue of the drawn cell, section 2). The column's netlist took a
+200 um pitch guessed before the cell was drawn. The drawn cell is 274.5 x 204 um with OUTP and OUTN on its right
+edge 74 um up, IB, IBF and IBY 185 um up, and like straps meet only if the cells stack flipped in turn. So the buses'
+taps now sit 74 um from the diodes and then 260 and 148 um apart in turn (1558 um in all, against 8 x 200), and the
+bias lines run 185 to 1447 um (against 200 to 1600); the wake lines 1632 um. The per-um figures are the old
+estimates' (spice/stailgm_column.spice). Run: the CI run the README names.

@@ -40,89 +40,92 @@ xcells VDD VDD_LOGIC VSS X1P X1N Y1P Y1N X2P X2N Y2P Y2N X3P X3N Y3P Y3N X4P X4N
 xbus OUTP1 OUTN1 OUTP2 OUTN2 OUTP3 OUTN3 OUTP4 OUTN4 OUTP5 OUTN5 OUTP6 OUTN6 OUTP7 OUTN7 OUTP8 OUTN8 OUTP OUTN VSS stailgm_column_bus
 .ends stailgm_column
 
-* stailgm_column_bus: each bus a metal-3 route 4 um wide along the column, one 200 um segment a cell pitch (1.6 mm
-* in all), at about 0.03 Ohm/sq (6 Ohm a segment: 280 uA at the far end drops under 10 mV) and 0.2 fF/um to VSS
-* (40 fF a segment); the two buses side by side, 10 fF a segment between them. Estimates, not drawn.
+* stailgm_column_bus: each bus a metal-3 route 4 um wide up the column's right edge, the cells stacked at the drawn
+* cell's 204 um height and flipped in turn (like straps meet), so the taps (OUTP, OUTN at 74 um up an unflipped cell,
+* 130 um up a flipped one) sit 74 um from the diodes, then 260 and 148 um apart in turn (1558 um in all). About
+* 0.03 Ohm/um with the vias (280 uA at the far end drops under 10 mV) and 0.2 fF/um to VSS; the two buses side by
+* side, 0.05 fF/um between them. Estimates from the drawn outline and pins (layout/stailgm_cell.tcl), not drawn.
 .subckt stailgm_column_bus OUTP1 OUTN1 OUTP2 OUTN2 OUTP3 OUTN3 OUTP4 OUTN4 OUTP5 OUTN5 OUTP6 OUTN6 OUTP7 OUTN7 OUTP8 OUTN8 OUTP OUTN VSS
-rbusp1 OUTP OUTP1 6
-cbusp1 OUTP1 VSS 40f
-rbusp2 OUTP1 OUTP2 6
-cbusp2 OUTP2 VSS 40f
-rbusp3 OUTP2 OUTP3 6
-cbusp3 OUTP3 VSS 40f
-rbusp4 OUTP3 OUTP4 6
-cbusp4 OUTP4 VSS 40f
-rbusp5 OUTP4 OUTP5 6
-cbusp5 OUTP5 VSS 40f
-rbusp6 OUTP5 OUTP6 6
-cbusp6 OUTP6 VSS 40f
-rbusp7 OUTP6 OUTP7 6
-cbusp7 OUTP7 VSS 40f
-rbusp8 OUTP7 OUTP8 6
-cbusp8 OUTP8 VSS 40f
-rbusn1 OUTN OUTN1 6
-cbusn1 OUTN1 VSS 40f
-rbusn2 OUTN1 OUTN2 6
-cbusn2 OUTN2 VSS 40f
-rbusn3 OUTN2 OUTN3 6
-cbusn3 OUTN3 VSS 40f
-rbusn4 OUTN3 OUTN4 6
-cbusn4 OUTN4 VSS 40f
-rbusn5 OUTN4 OUTN5 6
-cbusn5 OUTN5 VSS 40f
-rbusn6 OUTN5 OUTN6 6
-cbusn6 OUTN6 VSS 40f
-rbusn7 OUTN6 OUTN7 6
-cbusn7 OUTN7 VSS 40f
-rbusn8 OUTN7 OUTN8 6
-cbusn8 OUTN8 VSS 40f
-cbusx1 OUTP1 OUTN1 10f
-cbusx2 OUTP2 OUTN2 10f
-cbusx3 OUTP3 OUTN3 10f
-cbusx4 OUTP4 OUTN4 10f
-cbusx5 OUTP5 OUTN5 10f
-cbusx6 OUTP6 OUTN6 10f
-cbusx7 OUTP7 OUTN7 10f
-cbusx8 OUTP8 OUTN8 10f
+rbusp1 OUTP OUTP1 2.22
+cbusp1 OUTP1 VSS 14.8f
+rbusp2 OUTP1 OUTP2 7.8
+cbusp2 OUTP2 VSS 52f
+rbusp3 OUTP2 OUTP3 4.44
+cbusp3 OUTP3 VSS 29.6f
+rbusp4 OUTP3 OUTP4 7.8
+cbusp4 OUTP4 VSS 52f
+rbusp5 OUTP4 OUTP5 4.44
+cbusp5 OUTP5 VSS 29.6f
+rbusp6 OUTP5 OUTP6 7.8
+cbusp6 OUTP6 VSS 52f
+rbusp7 OUTP6 OUTP7 4.44
+cbusp7 OUTP7 VSS 29.6f
+rbusp8 OUTP7 OUTP8 7.8
+cbusp8 OUTP8 VSS 52f
+rbusn1 OUTN OUTN1 2.22
+cbusn1 OUTN1 VSS 14.8f
+rbusn2 OUTN1 OUTN2 7.8
+cbusn2 OUTN2 VSS 52f
+rbusn3 OUTN2 OUTN3 4.44
+cbusn3 OUTN3 VSS 29.6f
+rbusn4 OUTN3 OUTN4 7.8
+cbusn4 OUTN4 VSS 52f
+rbusn5 OUTN4 OUTN5 4.44
+cbusn5 OUTN5 VSS 29.6f
+rbusn6 OUTN5 OUTN6 7.8
+cbusn6 OUTN6 VSS 52f
+rbusn7 OUTN6 OUTN7 4.44
+cbusn7 OUTN7 VSS 29.6f
+rbusn8 OUTN7 OUTN8 7.8
+cbusn8 OUTN8 VSS 52f
+cbusx1 OUTP1 OUTN1 3.7f
+cbusx2 OUTP2 OUTN2 13f
+cbusx3 OUTP3 OUTN3 7.4f
+cbusx4 OUTP4 OUTN4 13f
+cbusx5 OUTP5 OUTN5 7.4f
+cbusx6 OUTP6 OUTN6 13f
+cbusx7 OUTP7 OUTN7 7.4f
+cbusx8 OUTP8 OUTN8 13f
 .ends stailgm_column_bus
 
 * stailgm_column_routes: estimated loads of the column's routes, at about 0.1 fF/um, the bias block and the
-* sequencer at cell 1's end, cells 200 um apart. IB_i, IBF_i and IBY_i run (i x 200 um) to their cell: 20 fF a cell of
-* distance. The six wake lines run the column, 1.6 mm: 160 fF each. Each cell's X and Y pins come in beside its
-* neighbour's: about 100 um of parallel route at 0.05 fF/um, 5 fF from a cell's XN to the next cell's XP and
-* its YN to the next YP (the cross-talk row's coupling).
+* sequencer at cell 1's end, the cells stacked at the drawn cell's 204 um and flipped in turn. IB_i, IBF_i and IBY_i
+* enter each cell at its right edge, 185 um up an unflipped cell and 19 um up a flipped one: 185, 223, 593, 631, 1001,
+* 1039, 1409 and 1447 um from the bias block. The six wake lines run the column, 1632 um: 163 fF each. Each cell's X
+* and Y pins come in beside its neighbour's: about 100 um of parallel route at 0.05 fF/um, 5 fF from a cell's XN to
+* the next cell's XP and its YN to the next YP (the cross-talk row's coupling).
 .subckt stailgm_column_routes VSS IB1 IBF1 IBY1 IB2 IBF2 IBY2 IB3 IBF3 IBY3 IB4 IBF4 IBY4 IB5 IBF5 IBY5 IB6 IBF6 IBY6 IB7 IBF7 IBY7 IB8 IBF8 IBY8 SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B
 + X1P X1N Y1P Y1N X2P X2N Y2P Y2N X3P X3N Y3P Y3N X4P X4N Y4P Y4N X5P X5N Y5P Y5N X6P X6N Y6P Y6N X7P X7N Y7P Y7N X8P X8N Y8P Y8N
-cib1 IB1 VSS 20f
-cibf1 IBF1 VSS 20f
-ciby1 IBY1 VSS 20f
-cib2 IB2 VSS 40f
-cibf2 IBF2 VSS 40f
-ciby2 IBY2 VSS 40f
-cib3 IB3 VSS 60f
-cibf3 IBF3 VSS 60f
-ciby3 IBY3 VSS 60f
-cib4 IB4 VSS 80f
-cibf4 IBF4 VSS 80f
-ciby4 IBY4 VSS 80f
+cib1 IB1 VSS 18.5f
+cibf1 IBF1 VSS 18.5f
+ciby1 IBY1 VSS 18.5f
+cib2 IB2 VSS 22.3f
+cibf2 IBF2 VSS 22.3f
+ciby2 IBY2 VSS 22.3f
+cib3 IB3 VSS 59.3f
+cibf3 IBF3 VSS 59.3f
+ciby3 IBY3 VSS 59.3f
+cib4 IB4 VSS 63.1f
+cibf4 IBF4 VSS 63.1f
+ciby4 IBY4 VSS 63.1f
 cib5 IB5 VSS 100f
 cibf5 IBF5 VSS 100f
 ciby5 IBY5 VSS 100f
-cib6 IB6 VSS 120f
-cibf6 IBF6 VSS 120f
-ciby6 IBY6 VSS 120f
-cib7 IB7 VSS 140f
-cibf7 IBF7 VSS 140f
-ciby7 IBY7 VSS 140f
-cib8 IB8 VSS 160f
-cibf8 IBF8 VSS 160f
-ciby8 IBY8 VSS 160f
-csleep SLEEP VSS 160f
-csleep_b SLEEP_B VSS 160f
-cfast FAST VSS 160f
-cfast_b FAST_B VSS 160f
-cclamp CLAMP VSS 160f
-cclamp_b CLAMP_B VSS 160f
+cib6 IB6 VSS 104f
+cibf6 IBF6 VSS 104f
+ciby6 IBY6 VSS 104f
+cib7 IB7 VSS 141f
+cibf7 IBF7 VSS 141f
+ciby7 IBY7 VSS 141f
+cib8 IB8 VSS 145f
+cibf8 IBF8 VSS 145f
+ciby8 IBY8 VSS 145f
+csleep SLEEP VSS 163f
+csleep_b SLEEP_B VSS 163f
+cfast FAST VSS 163f
+cfast_b FAST_B VSS 163f
+cclamp CLAMP VSS 163f
+cclamp_b CLAMP_B VSS 163f
 cxx1 X1N X2P 5f
 cyy1 Y1N Y2P 5f
 cxx2 X2N X3P 5f
