@@ -3669,7 +3669,7 @@ leg, and MT then needs the headroom back, from a lower-density PBIAS family (MT,
 wide: a scratch copy, not run) with QSR's reset resized to the doubled leg. The design stays the fifth round's
 (3377de8's circuit with the asleep state's third round); the branch round6 keeps the round.
 
-The column's route estimates from the drawn cell (issue of the drawn cell, section 2). The column's netlist took a
+The column's route estimates from the drawn cell. The column's netlist took a
 200 um pitch guessed before the cell was drawn. The drawn cell is 274.5 x 204 um with OUTP and OUTN on its right
 edge 74 um up, IB, IBF and IBY 185 um up, and like straps meet only if the cells stack flipped in turn. So the buses'
 taps now sit 74 um from the diodes and then 260 and 148 um apart in turn (1558 um in all, against 8 x 200), and the
