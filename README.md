@@ -42,28 +42,29 @@ with a static ON input (an off cell sleeps while the column wakes and leaves the
 
 ## Results
 
-From the clean-clone run of `.ci/run` (an empty HOME, ../shared beside it, CI=true, 8 cores) on commit 39a15a5,
-started 22 December 16:08 UTC, exit 0. Verdicts: stailgm_core, stailgm_fs, stailgm_res and stailgm_steer SIGNOFF
+From the clean-clone run of `.ci/run` (an empty HOME, ../shared beside it, CI=true, 8 cores) on commit 729ed37,
+started 22 December 17:00 UTC, exit 0. Verdicts: stailgm_core, stailgm_fs, stailgm_res and stailgm_steer SIGNOFF
 PASS; stailgm and stailgm_column SIGNOFF OPEN (all that failed is on the pending list, below; the macro's planted
 faults all caught). The figures are from each configuration's build/signoff/NAME/spec/values.csv; every analog block
 but the drawn ELTP core and Y side is a transistor schematic with junction areas and estimated wire loads
 ("schematic" in signoff's words), the sequencer's and the wake gates' kit cells extracted from the kit layout. This
 revision (the whole cell drawn and its LEF, the Y side's schematic in its drawn finger form, the column's operating
-points converging in Newton) moved few figures, and those a little, where a bench runs the Y side's schematic
+points converging in Newton, the column's route estimates from the drawn cell's outline and pins) moved few figures, and those a little, where a bench runs the Y side's schematic
 (now in finger form, with that form's junction areas): model_multiply at sf cold 0.509 to 0.553% FS, headroom at fs
 hot 71.3 to 73.3 mV. The mismatch samples draw the same parts as the run before. A sixth round of the wake per part was built, run in CI
 (ede8c48) and not taken (design notes): it met the macro's per-part rows but lost four rows that this design meets.
 
-CI time: 41.6 minutes (16:08:49 to 16:50:27), over the 30-minute aim. A scratch ngspice run of the session's was
-left running on one core throughout, so the run had seven cores. Wall time a configuration: stailgm 37.5 minutes at
--j 5, stailgm_column 41.2 at -j 3 (the critical path), stailgm_fs 11.0, stailgm_res 6.8, stailgm_core 3.0,
-stailgm_steer 3.9. The column's operating points at ss cold now converge in Newton (nodesets on the load diodes'
-gates: column_stability at ss cold 247 s in this run against 1,144 s in the run of cc0e89f, no transient op in any
-column run; design notes, the column's operating points, second round). The landing run of bd82891 (cc0e89f's circuits) took
-38.0 minutes (exit 0) before that fix and before the cell's layout; earlier runs: 27.2 minutes (ac122a2, exit 1), 31.6 (45c4a49,
-exit 1), 36.4 (4a1f6b4, exit 1), 33.3 at f345ac8, 29.5 at 3377de8, 45.9 at 4ff53bc. Each configuration's runs now
-fill the cores for most of the run, so the 30-minute aim needs less simulation, not another split; which
-transients sit at their step cap was not checked.
+CI time: 30.7 minutes (17:00:52 to 17:31:34), just over the 30-minute aim. Wall time a configuration: stailgm 28.9
+minutes at -j 5, stailgm_column 30.3 at -j 3 (the critical path), stailgm_fs 8.9, stailgm_res 5.0, stailgm_core
+2.7, stailgm_steer 2.7. The column's operating points at ss cold now converge in Newton (nodesets on the load diodes'
+gates: column_stability at ss cold 158 s in this run against 1,144 s in the run of cc0e89f, no transient op in any
+column run; design notes, the column's operating points, second round). The run of 39a15a5 (the same circuits but
+the column's route estimates) took 41.6 minutes with a scratch ngspice run of the session's on one core throughout.
+The landing run of bd82891 (cc0e89f's circuits) took 38.0 minutes (exit 0) before the nodesets and before the cell's
+layout; earlier runs: 27.2 minutes (ac122a2, exit 1), 31.6 (45c4a49, exit 1), 36.4 (4a1f6b4, exit 1), 33.3 at
+f345ac8, 29.5 at 3377de8, 45.9 at 4ff53bc. Each configuration's runs now fill the cores for most of the run, so a
+margin under the aim needs less simulation, not another split; which transients sit at their step cap was not
+checked.
 
 Corners: tt 1.8 V 27 C; ss, sf, fs 1.62 V 0 C (cold, res high); ss 1.62 V 85 C (res high); ff, fs 1.98 V 85 C (res
 low); ss_hot_rl and sf_cold_rl 1.62 V with res/cap low (configuration stailgm_res). Margin is at the worst corner,
@@ -110,10 +111,10 @@ The macro (signoff/stailgm.toml, stailgm_fs.toml, stailgm_res.toml):
 | inrush_peak | <= 2 | 1.021 | 0.7907 | 0.7416 | 0.8988 | 1.321 |  |  |  |  | 34% |
 | rail_junctions_asleep | <= 100 | 29.18 | 87.37 | 27.3 | 96.92 | 18.43 |  |  |  |  | 3% |
 | rail_junctions_switching | <= 300 | 228.7 | 197.7 | 242.4 | 217.7 | 229.9 |  |  |  |  | 19% |
-| powerdown_settled | <= 2.5 |  | 0.003534 |  |  | 0.004504 |  |  |  |  | 100% |
+| powerdown_settled | <= 2.5 |  | 0.0008159 |  |  | 0.004515 |  |  |  |  | 100% |
 | powerdown_pins | <= 1 |  | 0.003533 |  |  | 0.0253 |  |  |  |  | 97% |
 | logic_off_current | <= 1000 | 0.4187 |  |  |  | 8.715 |  |  |  |  | 99% |
-| logic_off_junctions | <= 300 | 7.202 |  |  |  | 4.98e-08 |  |  |  |  | 98% |
+| logic_off_junctions | <= 300 | 7.202 |  |  |  | 4.983e-08 |  |  |  |  | 98% |
 | supply_ramp_ready | <= 1 | 0.6323 | 0.4512 |  |  |  |  |  |  |  | 37% |
 | startup_injector_on | <= 1 | 2.538e-06 | 1.857e-07 | 9.011e-07 | 4.3e-05 | 0.0001064 |  |  |  |  | 100% |
 | linearity_mismatch | <= 1 | [0.534-0.735] |  |  |  |  |  |  |  |  | 27% |
@@ -190,27 +191,27 @@ cells 1 and 8's mirrors, cascodes, cascode bias and followers over the linearity
 | row | limit | tt | ss_cold | sf_cold | ss_hot | ff_hot | margin |
 |---|---|---|---|---|---|---|---|
 | column_linearity | <= 1 | 0.5486 | 0.5379 | 0.5056 | 0.5158 | 0.3892 | 45% |
-| column_bandwidth | >= 20 | 45.06 | 37.43 | 36.88 | 35.21 | 52.52 | 76% |
-| column_wakeup | <= 500 | 292.1 | 301.6 | 309.6 | 316.2 | 296.6 | 37% |
+| column_bandwidth | >= 20 | 45.08 | 37.45 | 36.89 | 35.22 | 52.56 | 76% |
+| column_wakeup | <= 500 | 292.1 | 301.5 | 310.4 | 316.2 | 296.6 | 37% |
 | column_powerdown | <= 250 |  |  |  |  | 34.96 | 86% |
 | column_startup | 0.95..1.05 | [0.985-1] | [0.965-1] | [0.957-1] | [0.97-1] | [0.989-1] |  |
 | column_stability | >= 60 | 72.95 | 74.14 | 74 | 74.9 | 71.9 | 20% |
-| column_dot_typical | <= 2 | 0.4112 |  |  |  |  | 79% |
-| column_dot_corners | <= 3 | 0.4112 | 0.4622 | 0.4718 | 0.4635 | 0.3129 | 84% |
+| column_dot_typical | <= 2 | 0.4105 |  |  |  |  | 79% |
+| column_dot_corners | <= 3 | 0.4105 | 0.4628 | 0.4727 | 0.4636 | 0.313 | 84% |
 | column_headroom | >= 50 | 112 | 81.18 | 79.64 | 105.8 | 111.1 | 59% |
 | column_fs_ratio | 0.95..1.05 | 0.9997 | 0.9998 | 0.9998 | 0.9996 | 0.9997 |  |
 | s column_gain_spread | 0..10 | [1.79-5.26] |  |  |  |  |  |
 | s column_dot_mismatch | <= 2 | [0.684-1.23] |  |  |  |  | 39% |
 | s column_xfeed | <= 1 | [0.6-1.95] |  |  |  |  | -95% |
 | s column_yfeed | <= 1 | [0.468-1.56] |  |  |  |  | -56% |
-| column_crosstalk | <= 1 | 0.6297 |  |  |  | 0.6663 | 33% |
-| column_off_cell | <= 1 | 0.001166 |  |  |  | 0.003683 | 100% |
+| column_crosstalk | <= 1 | 0.6278 |  |  |  | 0.6651 | 33% |
+| column_off_cell | <= 1 | 0.001168 |  |  |  | 0.003686 | 100% |
 | column_off_cell_vdd | <= 31.25 | 0.2154 |  |  |  | 1.485 | 95% |
-| column_inrush_peak | <= 10 | 7.14 | 5.984 | 5.686 | 6.948 | 8.722 | 13% |
+| column_inrush_peak | <= 10 | 7.143 | 5.986 | 5.682 | 6.951 | 8.726 | 13% |
 | column_rewake_wakeup | <= 500 |  | 301.4 |  |  | 296.7 | 40% |
-| column_rewake_ready | <= 1 |  | 0.8828 |  |  | 0.6601 | 12% |
+| column_rewake_ready | <= 1 |  | 0.8821 |  |  | 0.6604 | 12% |
 | column_wakeup_mismatch | <= 500 |  | [467-550] |  |  |  | -10% |
-| column_ready_mismatch | <= 1 |  | [2.82-9.01] |  |  |  | -801% |
+| column_ready_mismatch | <= 1 |  | [2.83-9.01] |  |  |  | -801% |
 | column_active | <= 400 | 267.7 |  |  |  |  | 33% |
 
 The long records below predate this revision (its circuits changed the wake, the asleep state and the headers); they
@@ -304,7 +305,7 @@ Open (signoff/pending, doc/design_review.rst):
   column_startup (0.916), and the column's READY per part still read 1.11-2.15%: not taken (design notes; branch
   round6).
 - ratio_mismatch_sf_cold (met): a draw whose spread is twice that of the revision before it; not understood yet.
-- CI time: 41.6 minutes against the 30-minute aim (above, R111).
+- CI time: 30.7 minutes against the 30-minute aim (above, R111).
 - The drawn cell (stailgm_cell): drawn, checked and with its LEF, but its configuration is not built and the macro and
   the column do not simulate it extracted yet (above).
 - Margins under 30% at the worst corner: rail_junctions_asleep 3% (96.9 mV at ss hot: NX over its QF well 60 ns into a sleep), headroom 8% (sf cold res low), column_rewake_ready 12% and the column's first wake at ss cold (0.88% FS, from 0.75: the asleep state's third round, design notes), column_inrush_peak 13%, rail_junctions_switching 19%, stability, stability_corners and column_stability 20%, active_current 27%, linearity_mismatch 27%; column_startup reads 0.957 at sf cold against 0.95.
