@@ -983,7 +983,8 @@ drive, the header and the ON gates. VSS straps run on the left and bottom edges 
 4, 3 um wide; in a column the cells stack flipped in turn so that like straps meet. signoff/stailgm_steer.toml holds
 it to the kit's DRC (KLayout deck and Magic's full rules: no violation), netgen LVS (191 devices, 25 ports) and the
 LEF check (build/layout/stailgm_cell.lef from Magic, CLASS BLOCK, pins on their own metal, the rest obstruction);
-its steer row there runs on the cell extracted whole (0.108% of the slope at ss cold, ``signoff sim``). The macro
+its steer row there runs on the cell extracted whole (0.108% of the slope at ss cold, ``signoff sim``; the route
+estimates still sit beside it there, so its wiring is counted twice). The macro
 and the column still simulate the schematic blocks with the core and the Y side extracted, and their route
 estimates (stailgm_cell_loads beside the cell): their benches probe nodes inside the blocks by the schematic's names,
 which the flat extraction does not keep.

@@ -3675,3 +3675,14 @@ edge 74 um up, IB, IBF and IBY 185 um up, and like straps meet only if the cells
 taps now sit 74 um from the diodes and then 260 and 148 um apart in turn (1558 um in all, against 8 x 200), and the
 bias lines run 185 to 1447 um (against 200 to 1600); the wake lines 1632 um. The per-um figures are the old
 estimates' (spice/stailgm_column.spice). Run: the CI run the README names.
+
+Two bench failures met while checking the drawn cell (runs: ``signoff sim signoff/stailgm_steer.toml steer`` and
+``make test``):
+
+- The Y side's configuration lists the assembled cell, so its steer bench simulates the cell's flat extraction,
+  where the blocks' instances are gone (xsteer.qs becomes xsteer_qs). benches/mirror_nodeset.spice set nodes through
+  those instances, and ngspice 45 stops on such a .nodeset with a syntax error (a .nodeset on a missing node inside
+  an existing instance is only a warning). Fix: the steer bench takes benches/mirror_nodeset_cell.spice, nodesets on
+  the cell's own nets only; steer_law reads 0.1075% at ss cold on the extracted cell.
+- tests/test_column_open.py still expected the open cells 1 and 8 alone, after their route estimates were moved
+  beside them (stailgm_cell_loads). Fix: the test builds the expected lines from stailgm_cell_closed's own loads line.

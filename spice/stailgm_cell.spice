@@ -63,7 +63,9 @@ xwells GPF GNF VDDA stailgm_wells_follower
 .ends stailgm_cell_loads
 
 * Wire-load estimates: about 0.1 fF/um of metal-2 route over field, for routes of 50-500 um guessed for a cell of
-* about 200 x 150 um (no floorplan is drawn yet). Parasitic models, not designed capacitors.
+* about 200 x 150 um before the floorplan was drawn; the drawn cell (layout/stailgm_cell.tcl) is 274.5 x 204 um and
+* these were not checked against it. Where a configuration takes the drawn cell extracted (the Y side's), its wiring
+* comes extracted and these still sit beside it, counted twice. Parasitic models, not designed capacitors.
 * stailgm_wires_core holds the routes from the pins and to the steering and mirror cells at the drawn core's
 * ports, not the core's own wiring. The drawn Y side (stailgm_steer) carries its own wiring extracted: its tail
 * tracks and its NBIAS, QS and QSR nets inside the block. TA1-3 and TB1-3 here are the routes from the core's

@@ -64,7 +64,8 @@ The landing run of bd82891 (cc0e89f's circuits) took 38.0 minutes (exit 0) befor
 layout; earlier runs: 27.2 minutes (ac122a2, exit 1), 31.6 (45c4a49, exit 1), 36.4 (4a1f6b4, exit 1), 33.3 at
 f345ac8, 29.5 at 3377de8, 45.9 at 4ff53bc. Each configuration's runs now fill the cores for most of the run, so a
 margin under the aim needs less simulation, not another split; which transients sit at their step cap was not
-checked.
+checked. Operating points that fell to gmin stepping in the run: noise at tt and offset_trim samples 13 and 28 (as in
+the runs before; each still gave its figure), against the aim of none; not mended.
 
 Corners: tt 1.8 V 27 C; ss, sf, fs 1.62 V 0 C (cold, res high); ss 1.62 V 85 C (res high); ff, fs 1.98 V 85 C (res
 low); ss_hot_rl and sf_cold_rl 1.62 V with res/cap low (configuration stailgm_res). Margin is at the worst corner,
@@ -257,7 +258,8 @@ same configuration: no DRC violation, LVS match (2 devices and 6 ports; 2 and 4;
 VDDA's 22 x 22 um MIM, routed by the script on metal 2 to metal 4): 274.5 x 204 um, 56,000 um2, aspect 1.35; no DRC
 violation, LVS match (191 devices, 25 ports) and its LEF (build/layout/stailgm_cell.lef, Magic's, CLASS BLOCK) passes
 signoff's lef check, all in signoff/stailgm_steer.toml, whose steer row runs on the cell extracted whole (0.1075%
-of the slope at ss cold there). Pins and floorplan: the datasheet, the drawn cell.
+of the slope at ss cold there, with the route estimates of stailgm_cell_loads still beside it, so that its wiring
+is counted twice). Pins and floorplan: the datasheet, the drawn cell.
 
 ![The drawn cell, 274.5 x 204 um (doc/layout_png.py from build/layout/stailgm_cell.gds)](doc/cell_layout.png)
 
