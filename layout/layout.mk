@@ -30,6 +30,18 @@ build/extracted/%_merged.spice: build/layout/%.gds layout/extract.tcl layout/mer
 	@test -s $(@D)/$*.magic.spice || { cat $(@D)/$*.extract.log; echo "magic wrote no $(@D)/$*.magic.spice"; exit 1; }
 	python3 layout/merge_fingers.py $(@D)/$*.magic.spice $@
 
+# The drawn cell as the cell's configuration simulates it: signoff's flat extraction (the schematic's net names,
+# xsteer/qs as xsteer_qs, for the benches' nodesets), its parallel fingers merged as the Y side's are. It is
+# extracted under signoff/stailgm_steer.toml, which lists the cell without a project extraction of its own.
+layout: build/extracted/stailgm_cell_merged.spice
+build/extracted/stailgm_cell_merged.spice: build/layout/stailgm_cell.gds spice/stailgm_cell.spice layout/merge_fingers.py \
+	$(foreach block,eltp steer clamp header casbias mirror sleep localbias,build/xschem/stailgm_$(block).spice)
+	@rm -f $(@D)/stailgm_cell.spice
+	signoff extract signoff/stailgm_steer.toml stailgm_cell > $(@D)/stailgm_cell.signoff_extract.log 2>&1 \
+	  || { cat $(@D)/stailgm_cell.signoff_extract.log; exit 1; }
+	@test -s $(@D)/stailgm_cell.spice || { cat $(@D)/stailgm_cell.signoff_extract.log; echo "signoff wrote no $(@D)/stailgm_cell.spice"; exit 1; }
+	python3 layout/merge_fingers.py $(@D)/stailgm_cell.spice $@
+
 # stailgm_cell places the blocks' .mag views as subcells: it needs them drawn first.
 build/layout/stailgm_cell.gds: build/layout/stailgm_eltp.gds build/layout/stailgm_steer.gds build/layout/stailgm_clamp.gds \
 	build/layout/stailgm_header.gds build/layout/stailgm_casbias.gds build/layout/stailgm_mirror.gds \
