@@ -17,11 +17,11 @@
 .nodeset v(xdut.xcell8.xc.dp)={vdd-0.75} v(xdut.xcell8.gp)={vdd-1.18}
 .nodeset v(xdut.xcell8.xc.dn)={vdd-0.75} v(xdut.xcell8.gn)={vdd-1.18}
 * The asleep state's nodes that float awake, as benches/mirror_nodeset.spice has them for the macro
-.nodeset v(xdut.xcell1.xc.xsleep.glp)={vdd} v(xdut.xcell1.xc.xsleep.gln)={vdd}
-.nodeset v(xdut.xcell2.xc.xsleep.glp)={vdd} v(xdut.xcell2.xc.xsleep.gln)={vdd}
-.nodeset v(xdut.xcell3.xc.xsleep.glp)={vdd} v(xdut.xcell3.xc.xsleep.gln)={vdd}
-.nodeset v(xdut.xcell4.xc.xsleep.glp)={vdd} v(xdut.xcell4.xc.xsleep.gln)={vdd}
-.nodeset v(xdut.xcell5.xc.xsleep.glp)={vdd} v(xdut.xcell5.xc.xsleep.gln)={vdd}
-.nodeset v(xdut.xcell6.xc.xsleep.glp)={vdd} v(xdut.xcell6.xc.xsleep.gln)={vdd}
-.nodeset v(xdut.xcell7.xc.xsleep.glp)={vdd} v(xdut.xcell7.xc.xsleep.gln)={vdd}
-.nodeset v(xdut.xcell8.xc.xsleep.glp)={vdd} v(xdut.xcell8.xc.xsleep.gln)={vdd}
+.nodeset v(xdut.xcell1.xc.xsleep_glp)={vdd} v(xdut.xcell1.xc.xsleep_gln)={vdd}
+.nodeset v(xdut.xcell2.xc.xsleep_glp)={vdd} v(xdut.xcell2.xc.xsleep_gln)={vdd}
+.nodeset v(xdut.xcell3.xc.xsleep_glp)={vdd} v(xdut.xcell3.xc.xsleep_gln)={vdd}
+.nodeset v(xdut.xcell4.xc.xsleep_glp)={vdd} v(xdut.xcell4.xc.xsleep_gln)={vdd}
+.nodeset v(xdut.xcell5.xc.xsleep_glp)={vdd} v(xdut.xcell5.xc.xsleep_gln)={vdd}
+.nodeset v(xdut.xcell6.xc.xsleep_glp)={vdd} v(xdut.xcell6.xc.xsleep_gln)={vdd}
+.nodeset v(xdut.xcell7.xc.xsleep_glp)={vdd} v(xdut.xcell7.xc.xsleep_gln)={vdd}
+.nodeset v(xdut.xcell8.xc.xsleep_glp)={vdd} v(xdut.xcell8.xc.xsleep_gln)={vdd}

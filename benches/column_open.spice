@@ -24,11 +24,8 @@ xbias_gate VDD VDD_LOGIC VSS SLEEP SLEEP_B FAST FAST_B FASTC FASTC_B BIAS_SLEEP 
 xbias VDD VSS BIAS_SLEEP BIAS_SLEEP_B BIAS_FAST BIAS_FAST_B IB1 IB2 IB3 IB4 IB5 IB6 IB7 IB8 IBF1 IBF2 IBF3 IBF4 IBF5 IBF6 IBF7 IBF8 IBY1 IBY2 IBY3 IBY4 IBY5 IBY6 IBY7 IBY8 BIAS_FASTC BIAS_FASTC_B stailgm_bias
 * cell 1 open: stailgm_cell with its mirror loop ports on the subckt's ports
 xcell1 VDD VDD_LOGIC VSS X1P X1N Y1P Y1N IB1 IBF1 IBY1 ON1 SLEEP SLEEP_B PWR PWR_B FAST FAST_B CLAMP CLAMP_B OUTP1 OUTN1 GPF1 GPM1 GNF1 GNM1 stailgm_cell
-* its route estimates on its inner nets, as stailgm_cell_closed has them
-xcell1_loads X1P X1N Y1P Y1N IB1 IBF1 IBY1 OUTP1 OUTN1 GPF1 GNF1 VSS xcell1.tg xcell1.mg xcell1.dp xcell1.dn
-+ xcell1.ta1 xcell1.ta2 xcell1.ta3 xcell1.tb1 xcell1.tb2 xcell1.tb3 xcell1.vdda xcell1.nbias xcell1.pbias xcell1.vcas
-+ xcell1.sleep_cell xcell1.sleep_b_cell xcell1.fast_cell xcell1.fast_b_cell xcell1.clamp_cell xcell1.clamp_b_cell
-+ stailgm_cell_loads
+* its followers' isolated p-wells over VDDA, as stailgm_cell_closed has them
+xcell1_wells GPF1 GNF1 xcell1.vdda stailgm_wells_follower
 xcell2 VDD VDD_LOGIC VSS X2P X2N Y2P Y2N IB2 IBF2 IBY2 ON2 SLEEP SLEEP_B PWR PWR_B FAST FAST_B CLAMP CLAMP_B OUTP2 OUTN2 stailgm_cell_closed
 xcell3 VDD VDD_LOGIC VSS X3P X3N Y3P Y3N IB3 IBF3 IBY3 ON3 SLEEP SLEEP_B PWR PWR_B FAST FAST_B CLAMP CLAMP_B OUTP3 OUTN3 stailgm_cell_closed
 xcell4 VDD VDD_LOGIC VSS X4P X4N Y4P Y4N IB4 IBF4 IBY4 ON4 SLEEP SLEEP_B PWR PWR_B FAST FAST_B CLAMP CLAMP_B OUTP4 OUTN4 stailgm_cell_closed
@@ -37,10 +34,7 @@ xcell6 VDD VDD_LOGIC VSS X6P X6N Y6P Y6N IB6 IBF6 IBY6 ON6 SLEEP SLEEP_B PWR PWR
 xcell7 VDD VDD_LOGIC VSS X7P X7N Y7P Y7N IB7 IBF7 IBY7 ON7 SLEEP SLEEP_B PWR PWR_B FAST FAST_B CLAMP CLAMP_B OUTP7 OUTN7 stailgm_cell_closed
 * cell 8 open: stailgm_cell with its mirror loop ports on the subckt's ports
 xcell8 VDD VDD_LOGIC VSS X8P X8N Y8P Y8N IB8 IBF8 IBY8 ON8 SLEEP SLEEP_B PWR PWR_B FAST FAST_B CLAMP CLAMP_B OUTP8 OUTN8 GPF8 GPM8 GNF8 GNM8 stailgm_cell
-* its route estimates on its inner nets, as stailgm_cell_closed has them
-xcell8_loads X8P X8N Y8P Y8N IB8 IBF8 IBY8 OUTP8 OUTN8 GPF8 GNF8 VSS xcell8.tg xcell8.mg xcell8.dp xcell8.dn
-+ xcell8.ta1 xcell8.ta2 xcell8.ta3 xcell8.tb1 xcell8.tb2 xcell8.tb3 xcell8.vdda xcell8.nbias xcell8.pbias xcell8.vcas
-+ xcell8.sleep_cell xcell8.sleep_b_cell xcell8.fast_cell xcell8.fast_b_cell xcell8.clamp_cell xcell8.clamp_b_cell
-+ stailgm_cell_loads
+* its followers' isolated p-wells over VDDA, as stailgm_cell_closed has them
+xcell8_wells GPF8 GNF8 xcell8.vdda stailgm_wells_follower
 xroutes VSS IB1 IBF1 IBY1 IB2 IBF2 IBY2 IB3 IBF3 IBY3 IB4 IBF4 IBY4 IB5 IBF5 IBY5 IB6 IBF6 IBY6 IB7 IBF7 IBY7 IB8 IBF8 IBY8 SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B X1P X1N Y1P Y1N X2P X2N Y2P Y2N X3P X3N Y3P Y3N X4P X4N Y4P Y4N X5P X5N Y5P Y5N X6P X6N Y6P Y6N X7P X7N Y7P Y7N X8P X8N Y8P Y8N stailgm_column_routes
 .ends stailgm_column_open

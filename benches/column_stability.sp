@@ -17,14 +17,14 @@ stailgm column stability: each output mirror loop of cells 1 and 8 broken at its
 * Newton converges at every corner, without them it missed at ss cold, and each of this deck's nine operating
 * points then took the transient op (design notes, the column's operating points).
 .nodeset v(xdut.xbias.p2df)={vdd-0.7}
-.nodeset v(xdut.ibf1)={vdd-0.6} v(xdut.xcell1.xlb.qf)=0.5
-.nodeset v(xdut.ibf2)={vdd-0.6} v(xdut.xcell2.xc.xlb.qf)=0.5
-.nodeset v(xdut.ibf3)={vdd-0.6} v(xdut.xcell3.xc.xlb.qf)=0.5
-.nodeset v(xdut.ibf4)={vdd-0.6} v(xdut.xcell4.xc.xlb.qf)=0.5
-.nodeset v(xdut.ibf5)={vdd-0.6} v(xdut.xcell5.xc.xlb.qf)=0.5
-.nodeset v(xdut.ibf6)={vdd-0.6} v(xdut.xcell6.xc.xlb.qf)=0.5
-.nodeset v(xdut.ibf7)={vdd-0.6} v(xdut.xcell7.xc.xlb.qf)=0.5
-.nodeset v(xdut.ibf8)={vdd-0.6} v(xdut.xcell8.xlb.qf)=0.5
+.nodeset v(xdut.ibf1)={vdd-0.6} v(xdut.xcell1.xlb_qf)=0.5
+.nodeset v(xdut.ibf2)={vdd-0.6} v(xdut.xcell2.xc.xlb_qf)=0.5
+.nodeset v(xdut.ibf3)={vdd-0.6} v(xdut.xcell3.xc.xlb_qf)=0.5
+.nodeset v(xdut.ibf4)={vdd-0.6} v(xdut.xcell4.xc.xlb_qf)=0.5
+.nodeset v(xdut.ibf5)={vdd-0.6} v(xdut.xcell5.xc.xlb_qf)=0.5
+.nodeset v(xdut.ibf6)={vdd-0.6} v(xdut.xcell6.xc.xlb_qf)=0.5
+.nodeset v(xdut.ibf7)={vdd-0.6} v(xdut.xcell7.xc.xlb_qf)=0.5
+.nodeset v(xdut.ibf8)={vdd-0.6} v(xdut.xcell8.xlb_qf)=0.5
 .param vx=0.2 vy=0.2
 Vx1d x1d 0 {vx}
 Vx2d x2d 0 {vx}

@@ -1,8 +1,7 @@
 stailgm headroom: VDS - Vdsat of every signal-path device, X swept at Y = -200, 0 and +200 mV, worst printed
-* The drawn blocks' devices are renumbered by extraction, so the pairs and the Y side are read from replicas of
-* their schematics at the same terminal voltages (controlled-source copies: the replicas load nothing; the Y side's
-* replica makes its own QS and QSR from the same port voltages). Mirror, follower and cascode-bias devices are read
-* from their operating points. Margins are magnitudes, so one line serves nfet and pfet. A pair or quad device
+* The drawn cell comes extracted flat, its devices renumbered, so every device is read from a replica of its block's
+* schematic at the same terminal voltages (controlled-source copies: the replicas load nothing; the Y side's replica
+* makes its own QS and QSR, each mirror's its own cascode sources A and B, from the same port voltages). Margins are magnitudes, so one line serves nfet and pfet. A pair or quad device
 * under 10 nA (0.1% of full scale) is off: its margin is left out. X is a quasi-static ramp at each Y (80 us,
 * as the linearity bench, each after a 2 us settle): a transient keeps the sequencer's latches done.
 .include benches/fixture.spice
@@ -13,6 +12,8 @@ stailgm headroom: VDS - Vdsat of every signal-path device, X swept at Y = -200, 
 .include build/seq/stailgm_wake.spice
 .include build/bench/eltp_replica.spice
 .include build/bench/steer_replica.spice
+.include build/bench/mirror_replica.spice
+.include build/bench/casbias_replica.spice
 Vxd xd 0 pwl(0 -0.2 2u -0.2 82u 0.2 84u 0.2 164u -0.2 166u -0.2 246u 0.2)
 Vyd yd 0 pwl(0 0.2 82u 0.2 82.1u 0 164u 0 164.1u -0.2 246u -0.2)
 Ven en_s 0 {vdd_logic}
@@ -41,6 +42,21 @@ Esnb snb 0 xdut.xcell.xc.nbias 0 1
 Espb spb 0 xdut.xcell.xc.pbias 0 1
 Esvdda svdda 0 xdut.xcell.xc.vdda 0 1
 xsrep syp syn rta1 rta2 rta3 rtb1 rtb2 rtb3 snb spb svdda 0 0 steer_replica
+* mirror replicas (build/bench/mirror_replica.spice) on copies of each mirror's ports: input (the core's drain),
+* output, the joined gate line, the cascode bias, NBIAS, VDDA and VDD; the cascode bias's replica on its own ports
+Emdp mdp 0 xdut.xcell.xc.dp 0 1
+Emop mop 0 outp 0 1
+Emgp mgp 0 xdut.xcell.gp 0 1
+Emdn mdn 0 xdut.xcell.xc.dn 0 1
+Emon mon 0 outn 0 1
+Emgn mgn 0 xdut.xcell.gn 0 1
+Emvcas mvcas 0 xdut.xcell.xc.vcas 0 1
+Emvdd mvdd 0 vdd 0 1
+xmirp mdp mop mgp mgp mvcas snb svdda mvdd 0 mirror_replica
+xmirn mdn mon mgn mgn mvcas snb svdda mvdd 0 mirror_replica
+Emsl msl 0 xdut.xcell.xc.sleep_cell 0 1
+Emslb mslb 0 xdut.xcell.xc.sleep_b_cell 0 1
+xcas mvcas snb msl mslb svdda mvdd 0 casbias_replica
 .control
 set num_threads=1
 save @m.xsrep.xmsa1.msky130_fd_pr__nfet_01v8[vds] @m.xsrep.xmsa1.msky130_fd_pr__nfet_01v8[vdsat]
@@ -82,26 +98,28 @@ save @m.xrep.xmb2m.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrep.xmb2m.msky130_fd_
 save @m.xrep.xmb3p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep.xmb3p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 save @m.xrep.xmb3p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xrep.xmb3m.msky130_fd_pr__nfet_01v8_lvt[vds]
 save @m.xrep.xmb3m.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrep.xmb3m.msky130_fd_pr__nfet_01v8_lvt[id]
-save @m.xdut.xcell.xc.xmirp.xmin.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcell.xc.xmirp.xmin.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xdut.xcell.xc.xmirp.xmout.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcell.xc.xmirp.xmout.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xdut.xcell.xc.xmirn.xmin.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcell.xc.xmirn.xmin.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xdut.xcell.xc.xmirn.xmout.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcell.xc.xmirn.xmout.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xdut.xcell.xc.xmirp.xmcin.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcell.xc.xmirp.xmcin.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xdut.xcell.xc.xmirp.xmcout.msky130_fd_pr__pfet_01v8[vds]
-save @m.xdut.xcell.xc.xmirp.xmcout.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xdut.xcell.xc.xmirn.xmcin.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcell.xc.xmirn.xmcin.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xdut.xcell.xc.xmirn.xmcout.msky130_fd_pr__pfet_01v8[vds]
-save @m.xdut.xcell.xc.xmirn.xmcout.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcell.xc.xcas.xmcb.msky130_fd_pr__nfet_01v8[vds]
-save @m.xdut.xcell.xc.xcas.xmcb.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xcell.xc.xmirp.xmf.msky130_fd_pr__nfet_01v8_lvt[vds]
-save @m.xdut.xcell.xc.xmirp.xmf.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-save @m.xdut.xcell.xc.xmirn.xmf.msky130_fd_pr__nfet_01v8_lvt[vds]
-save @m.xdut.xcell.xc.xmirn.xmf.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-save @m.xdut.xcell.xc.xmirp.xmfs.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcell.xc.xmirp.xmfs.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xcell.xc.xmirn.xmfs.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcell.xc.xmirn.xmfs.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xcell.xc.xmirp.xmin.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcell.xc.xmirn.xmin.msky130_fd_pr__pfet_01v8[id]
+save @m.xmirp.xmin.msky130_fd_pr__pfet_01v8[vds] @m.xmirp.xmin.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xmirp.xmout.msky130_fd_pr__pfet_01v8[vds] @m.xmirp.xmout.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xmirn.xmin.msky130_fd_pr__pfet_01v8[vds] @m.xmirn.xmin.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xmirn.xmout.msky130_fd_pr__pfet_01v8[vds] @m.xmirn.xmout.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xmirp.xmcin.msky130_fd_pr__pfet_01v8[vds] @m.xmirp.xmcin.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xmirp.xmcout.msky130_fd_pr__pfet_01v8[vds]
+save @m.xmirp.xmcout.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xmirn.xmcin.msky130_fd_pr__pfet_01v8[vds] @m.xmirn.xmcin.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xmirn.xmcout.msky130_fd_pr__pfet_01v8[vds]
+save @m.xmirn.xmcout.msky130_fd_pr__pfet_01v8[vdsat] @m.xcas.xmcb.msky130_fd_pr__nfet_01v8[vds]
+save @m.xcas.xmcb.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xmirp.xmf.msky130_fd_pr__nfet_01v8_lvt[vds]
+save @m.xmirp.xmf.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xmirn.xmf.msky130_fd_pr__nfet_01v8_lvt[vds]
+save @m.xmirn.xmf.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xmirp.xmfs.msky130_fd_pr__nfet_01v8[vds] @m.xmirp.xmfs.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xmirn.xmfs.msky130_fd_pr__nfet_01v8[vds] @m.xmirn.xmfs.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xmirp.xmin.msky130_fd_pr__pfet_01v8[id] @m.xmirn.xmin.msky130_fd_pr__pfet_01v8[id]
 save v(ready) v(vlogic) v(xdut.fast_b) v(xdut.clamp_b)
-save v(xdut.xcell.xc.xsteer.qs) v(xsrep.qs) v(xdut.xcell.xc.xsteer.qsr) v(xsrep.qsr)
+save v(xdut.xcell.xc.xsteer_qs) v(xsrep.qs) v(xdut.xcell.xc.xsteer_qsr) v(xsrep.qsr)
+save v(xdut.xcell.xc.xmirp_a) v(xmirp.a) v(xdut.xcell.xc.xmirp_b) v(xmirp.b)
+save v(xdut.xcell.xc.xmirn_a) v(xmirn.a) v(xdut.xcell.xc.xmirn_b) v(xmirn.b)
 op
 if v(ready) < 0.95*v(vlogic)
   echo "Error: READY is low in the operating point: the sequencer is not in its done state"
@@ -111,14 +129,21 @@ if v(xdut.fast_b) < 0.95*v(vlogic) | v(xdut.clamp_b) < 0.95*v(vlogic)
 end
 tran 1u 246u 0 0.2u
 * the Y side's replica must sit where the drawn block does: its QS and QSR against the block's labelled nodes
-if vecmax(abs(v(xdut.xcell.xc.xsteer.qs) - v(xsrep.qs))) > 5m | vecmax(abs(v(xdut.xcell.xc.xsteer.qsr) - v(xsrep.qsr))) > 5m
+if vecmax(abs(v(xdut.xcell.xc.xsteer_qs) - v(xsrep.qs))) > 5m | vecmax(abs(v(xdut.xcell.xc.xsteer_qsr) - v(xsrep.qsr))) > 5m
   echo "Error: the Y side replica's QS or QSR is over 5 mV from the drawn block's"
 end
+* and each mirror's replica where the drawn mirror is: its cascode sources A and B against the extracted nets
+if vecmax(abs(v(xdut.xcell.xc.xmirp_a) - v(xmirp.a))) > 5m | vecmax(abs(v(xdut.xcell.xc.xmirp_b) - v(xmirp.b))) > 5m
+  echo "Error: the P mirror replica's A or B is over 5 mV from the drawn mirror's"
+end
+if vecmax(abs(v(xdut.xcell.xc.xmirn_a) - v(xmirn.a))) > 5m | vecmax(abs(v(xdut.xcell.xc.xmirn_b) - v(xmirn.b))) > 5m
+  echo "Error: the N mirror replica's A or B is over 5 mV from the drawn mirror's"
+end
 * a dead or unbiased macro would read well inside every margin: each mirror input carries 15-30 uA at X = 0
-if vecmin(abs(@m.xdut.xcell.xc.xmirp.xmin.msky130_fd_pr__pfet_01v8[id])) < 5u
+if vecmin(abs(@m.xmirp.xmin.msky130_fd_pr__pfet_01v8[id])) < 5u
   echo "Error: the P-side mirror input carries under 5 uA: the macro is not biased"
 end
-if vecmin(abs(@m.xdut.xcell.xc.xmirn.xmin.msky130_fd_pr__pfet_01v8[id])) < 5u
+if vecmin(abs(@m.xmirn.xmin.msky130_fd_pr__pfet_01v8[id])) < 5u
   echo "Error: the N-side mirror input carries under 5 uA: the macro is not biased"
 end
 * worst over the three sweeps for each device, then the worst of each group and of all; the worst device's name
@@ -170,7 +195,7 @@ foreach dev ma1p ma1m ma2p ma2m ma3p ma3m mb1p mb1m mb2p mb2m mb3p mb3m
 end
 let margin_mirror_mv = 1e9
 foreach dev mirp.xmin mirp.xmout mirn.xmin mirn.xmout
-  let m = 1000 * vecmin(abs(@m.xdut.xcell.xc.x{$dev}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcell.xc.x{$dev}.msky130_fd_pr__pfet_01v8[vdsat]))
+  let m = 1000 * vecmin(abs(@m.x{$dev}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x{$dev}.msky130_fd_pr__pfet_01v8[vdsat]))
   if m < margin_mirror_mv
     let margin_mirror_mv = m
   end
@@ -181,7 +206,7 @@ foreach dev mirp.xmin mirp.xmout mirn.xmin mirn.xmout
 end
 let margin_cascode_mv = 1e9
 foreach dev mirp.xmcin mirp.xmcout mirn.xmcin mirn.xmcout
-  let m = 1000 * vecmin(abs(@m.xdut.xcell.xc.x{$dev}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcell.xc.x{$dev}.msky130_fd_pr__pfet_01v8[vdsat]))
+  let m = 1000 * vecmin(abs(@m.x{$dev}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x{$dev}.msky130_fd_pr__pfet_01v8[vdsat]))
   if m < margin_cascode_mv
     let margin_cascode_mv = m
   end
@@ -191,7 +216,7 @@ foreach dev mirp.xmcin mirp.xmcout mirn.xmcin mirn.xmcout
   end
 end
 foreach dev cas.xmcb
-  let m = 1000 * vecmin(abs(@m.xdut.xcell.xc.x{$dev}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcell.xc.x{$dev}.msky130_fd_pr__nfet_01v8[vdsat]))
+  let m = 1000 * vecmin(abs(@m.x{$dev}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x{$dev}.msky130_fd_pr__nfet_01v8[vdsat]))
   if m < margin_cascode_mv
     let margin_cascode_mv = m
   end
@@ -202,7 +227,7 @@ foreach dev cas.xmcb
 end
 let margin_follower_mv = 1e9
 foreach dev mirp.xmf mirn.xmf
-  let m = 1000 * vecmin(abs(@m.xdut.xcell.xc.x{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcell.xc.x{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+  let m = 1000 * vecmin(abs(@m.x{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.x{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
   if m < margin_follower_mv
     let margin_follower_mv = m
   end
@@ -212,7 +237,7 @@ foreach dev mirp.xmf mirn.xmf
   end
 end
 foreach dev mirp.xmfs mirn.xmfs
-  let m = 1000 * vecmin(abs(@m.xdut.xcell.xc.x{$dev}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcell.xc.x{$dev}.msky130_fd_pr__nfet_01v8[vdsat]))
+  let m = 1000 * vecmin(abs(@m.x{$dev}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x{$dev}.msky130_fd_pr__nfet_01v8[vdsat]))
   if m < margin_follower_mv
     let margin_follower_mv = m
   end

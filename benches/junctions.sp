@@ -49,8 +49,8 @@ let t_long = 6.0u
 * p+ in VDDA wells: the Y side's MT and MPN drains (QS, QSR), the PBIAS diode's diffusion (IB) and its slices'
 * (IBF); the followers' p-wells (at GP, GN, their sources) over their deep n-wells at VDDA. PBIAS has no p+ left:
 * its pull-ups MPU and MPUH (p+ in VDD's well, design review R119) are gone, and MPD's diffusions are IB and VDDA.
-foreach node xcell.xc.xsteer.qsr xcell.xc.xsteer.qs ib ibf xcell.gp xcell.gn
-  let fwd = v(xdut.{$node}) - vdda
+foreach node xdut.xcell.xc.xsteer_qsr xdut.xcell.xc.xsteer_qs xdut.ib xdut.ibf xdut.xcell.gp xdut.xcell.gn
+  let fwd = v({$node}) - vdda
   meas tran f1 find fwd at=$&t_short
   meas tran f2 find fwd at=$&t_long
   if vecmax(fwd) > worst
@@ -72,8 +72,8 @@ end
 * p+ in VDD wells: the output stage (MIN, MOUT, MCIN, MCOUT of both mirrors: VDDA, A, B, the drains DP, DN and the
 * outputs), the cascode bias diode MCD (VCAS, CN) and VCAS's hold MVSH, FGV's switch MFGU (FGV, SLEEP), the
 * NBIAS slices (QF, IBY)
-foreach node xcell.xc.vdda xcell.xc.xmirp.a xcell.xc.xmirp.b xcell.xc.xmirn.a xcell.xc.xmirn.b xcell.xc.dp xcell.xc.dn xcell.xc.vcas xcell.xc.xcas.cn xcell.xc.xcas.fgv xcell.xc.sleep_cell xcell.xc.xlb.qf iby
-  let fwd = v(xdut.{$node}) - vddm
+foreach node xdut.xcell.xc.vdda xdut.xcell.xc.xmirp_a xdut.xcell.xc.xmirp_b xdut.xcell.xc.xmirn_a xdut.xcell.xc.xmirn_b xdut.xcell.xc.dp xdut.xcell.xc.dn xdut.xcell.xc.vcas xdut.xcell.xc.xcas_cn xdut.xcell.xc.xcas_fgv xdut.xcell.xc.sleep_cell xdut.xcell.xc.xlb_qf xdut.iby
+  let fwd = v({$node}) - vddm
   meas tran f1 find fwd at=$&t_short
   meas tran f2 find fwd at=$&t_long
   if vecmax(fwd) > worst
@@ -114,7 +114,7 @@ foreach node outp outn
 end
 * p+ in the source-tied wells: the quad halves' drains (the tails) in the QS well, the replica halves' drains
 * (NBIAS) in the QSR well, the NBIAS slices' MQRF drain (NX) in the QF well
-let fwd = v(xdut.xcell.xc.ta1) - v(xdut.xcell.xc.xsteer.qs)
+let fwd = v(xdut.xcell.xc.ta1) - v(xdut.xcell.xc.xsteer_qs)
 meas tran f1 find fwd at=$&t_short
 meas tran f2 find fwd at=$&t_long
 if vecmax(fwd) > worst
@@ -129,7 +129,7 @@ end
 if f2 > worst0
   let worst0 = f2
 end
-let fwd = v(xdut.xcell.xc.ta2) - v(xdut.xcell.xc.xsteer.qs)
+let fwd = v(xdut.xcell.xc.ta2) - v(xdut.xcell.xc.xsteer_qs)
 meas tran f1 find fwd at=$&t_short
 meas tran f2 find fwd at=$&t_long
 if vecmax(fwd) > worst
@@ -144,7 +144,7 @@ end
 if f2 > worst0
   let worst0 = f2
 end
-let fwd = v(xdut.xcell.xc.ta3) - v(xdut.xcell.xc.xsteer.qs)
+let fwd = v(xdut.xcell.xc.ta3) - v(xdut.xcell.xc.xsteer_qs)
 meas tran f1 find fwd at=$&t_short
 meas tran f2 find fwd at=$&t_long
 if vecmax(fwd) > worst
@@ -159,7 +159,7 @@ end
 if f2 > worst0
   let worst0 = f2
 end
-let fwd = v(xdut.xcell.xc.tb1) - v(xdut.xcell.xc.xsteer.qs)
+let fwd = v(xdut.xcell.xc.tb1) - v(xdut.xcell.xc.xsteer_qs)
 meas tran f1 find fwd at=$&t_short
 meas tran f2 find fwd at=$&t_long
 if vecmax(fwd) > worst
@@ -174,7 +174,7 @@ end
 if f2 > worst0
   let worst0 = f2
 end
-let fwd = v(xdut.xcell.xc.tb2) - v(xdut.xcell.xc.xsteer.qs)
+let fwd = v(xdut.xcell.xc.tb2) - v(xdut.xcell.xc.xsteer_qs)
 meas tran f1 find fwd at=$&t_short
 meas tran f2 find fwd at=$&t_long
 if vecmax(fwd) > worst
@@ -189,7 +189,7 @@ end
 if f2 > worst0
   let worst0 = f2
 end
-let fwd = v(xdut.xcell.xc.tb3) - v(xdut.xcell.xc.xsteer.qs)
+let fwd = v(xdut.xcell.xc.tb3) - v(xdut.xcell.xc.xsteer_qs)
 meas tran f1 find fwd at=$&t_short
 meas tran f2 find fwd at=$&t_long
 if vecmax(fwd) > worst
@@ -204,7 +204,7 @@ end
 if f2 > worst0
   let worst0 = f2
 end
-let fwd = v(xdut.xcell.xc.nbias) - v(xdut.xcell.xc.xsteer.qsr)
+let fwd = v(xdut.xcell.xc.nbias) - v(xdut.xcell.xc.xsteer_qsr)
 meas tran f1 find fwd at=$&t_short
 meas tran f2 find fwd at=$&t_long
 if vecmax(fwd) > worst
@@ -219,7 +219,7 @@ end
 if f2 > worst0
   let worst0 = f2
 end
-let fwd = v(xdut.xcell.xc.xlb.nx) - v(xdut.xcell.xc.xlb.qf)
+let fwd = v(xdut.xcell.xc.xlb_nx) - v(xdut.xcell.xc.xlb_qf)
 meas tran f1 find fwd at=$&t_short
 meas tran f2 find fwd at=$&t_long
 if vecmax(fwd) > worst
@@ -237,8 +237,8 @@ end
 * n+ under VSS (design review R120): the bias block's start-up gates SUG, SUGF and its diodes' drains N2D, N2DF; the
 * held nodes (VDDA's switch, the tails, PBIAS, IB, IBF, the mirror gates, NBIAS, VCAS, MVFD's source); the NBIAS
 * slices' NX
-foreach node xbias.sug xbias.sugf xbias.n2d xbias.n2df xcell.xc.vdda xcell.xc.ta1 xcell.xc.ta2 xcell.xc.ta3 xcell.xc.tb1 xcell.xc.tb2 xcell.xc.tb3 xcell.xc.pbias ib ibf xcell.gp xcell.gn xcell.xc.nbias xcell.xc.vcas xcell.xc.xcas.fds xcell.xc.xlb.nx
-  let fwd = -v(xdut.{$node})
+foreach node xdut.xbias.sug xdut.xbias.sugf xdut.xbias.n2d xdut.xbias.n2df xdut.xcell.xc.vdda xdut.xcell.xc.ta1 xdut.xcell.xc.ta2 xdut.xcell.xc.ta3 xdut.xcell.xc.tb1 xdut.xcell.xc.tb2 xdut.xcell.xc.tb3 xdut.xcell.xc.pbias xdut.ib xdut.ibf xdut.xcell.gp xdut.xcell.gn xdut.xcell.xc.nbias xdut.xcell.xc.vcas xdut.xcell.xc.xcas_fds xdut.xcell.xc.xlb_nx
+  let fwd = -v({$node})
   meas tran f1 find fwd at=$&t_short
   meas tran f2 find fwd at=$&t_long
   if vecmax(fwd) > worst

@@ -6,10 +6,10 @@
 * The asleep state's nodes that float awake (design notes, CI run time): the
 * mirror gate limiters' switch nodes; without them Newton missed on one mismatch sample in HSPICE mode and gmin
 * stepping left the sequencer out of its done state (feedthrough at tt, CI run of bba1361)
-.nodeset v(xdut.xcell.xc.xsleep.glp)={vdd} v(xdut.xcell.xc.xsleep.gln)={vdd}
+.nodeset v(xdut.xcell.xc.xsleep_glp)={vdd} v(xdut.xcell.xc.xsleep_gln)={vdd}
 * The quad's and the replica's sources and VDDA at their awake levels (plane at the five corners: QS and QSR
 * 1.01-1.22 V): with QS and QSR now reset asleep and VDDA's holder gone, Newton from 0 V missed on one sf cold plane
 * sample and one yfeedthrough sample and fell to gmin stepping, which left the sequencer out of its done state (CI
 * run of ac122a2). PBIAS, NBIAS and VCAS nodesets as well made another yfeedthrough sample miss; these three alone
 * let all three reach the done state.
-.nodeset v(xdut.xcell.xc.xsteer.qs)=1.12 v(xdut.xcell.xc.xsteer.qsr)=1.12 v(xdut.xcell.xc.vdda)={vdd-0.01}
+.nodeset v(xdut.xcell.xc.xsteer_qs)=1.12 v(xdut.xcell.xc.xsteer_qsr)=1.12 v(xdut.xcell.xc.vdda)={vdd-0.01}

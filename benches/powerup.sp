@@ -60,11 +60,11 @@ alterparam t_en = $t_en
 reset
 save @m.xdut.xbias.xmp1.msky130_fd_pr__pfet_01v8[id] v(en) v(ready) v(vsup) v(vlogic) i(vmp) i(vmn)
 save v(outp) v(outn) v(xdut.xcell.xc.vdda) v(xdut.xcell.xc.vcas) v(xdut.xcell.xc.dp) v(xdut.xcell.xc.dn)
-save v(xdut.xcell.xc.xmirp.a) v(xdut.xcell.xc.xmirp.b) v(xdut.xcell.xc.xmirn.a) v(xdut.xcell.xc.xmirn.b)
-save v(xdut.ib) v(xdut.xcell.xc.nbias) v(xdut.ibf) v(xdut.xcell.xc.xsteer.qs) v(xdut.xcell.xc.xcas.cn)
+save v(xdut.xcell.xc.xmirp_a) v(xdut.xcell.xc.xmirp_b) v(xdut.xcell.xc.xmirn_a) v(xdut.xcell.xc.xmirn_b)
+save v(xdut.ib) v(xdut.xcell.xc.nbias) v(xdut.ibf) v(xdut.xcell.xc.xsteer_qs) v(xdut.xcell.xc.xcas_cn)
 save v(xdut.xcell.xc.ta1) v(xdut.xcell.xc.ta2) v(xdut.xcell.xc.ta3) v(xdut.xcell.xc.tb1) v(xdut.xcell.xc.tb2) v(xdut.xcell.xc.tb3)
-save v(xdut.xcell.xc.xsteer.qsr) v(xdut.xcell.xc.xlb.qf) v(xdut.xcell.xc.xlb.nx) v(vdd) v(xdut.iby)
-save v(xdut.xcell.gp) v(xdut.xcell.gn) v(xdut.xcell.xc.xcas.fgv) v(xdut.xcell.xc.sleep_cell)
+save v(xdut.xcell.xc.xsteer_qsr) v(xdut.xcell.xc.xlb_qf) v(xdut.xcell.xc.xlb_nx) v(vdd) v(xdut.iby)
+save v(xdut.xcell.gp) v(xdut.xcell.gn) v(xdut.xcell.xc.xcas_fgv) v(xdut.xcell.xc.sleep_cell)
 * 2 ns max step: the clock edges are breakpoints, and little else moves before EN
 tran 2n $t_stop 0 2n
 let n_end = length(time) - 1
@@ -116,8 +116,8 @@ let vdda = v(xdut.xcell.xc.vdda)
 let worst = -10
 * p+ in VDDA wells: the Y side's MT and MPN drains (QS, QSR), the PBIAS diode's diffusion (IB) and its slices'
 * (IBF); the followers' p-wells (GP, GN, their sources) over their deep n-wells at VDDA (as benches/junctions.sp)
-foreach node xcell.xc.xsteer.qsr xcell.xc.xsteer.qs ib ibf xcell.gp xcell.gn
-  let fwd = (v(xdut.{$node}) - vdda)*asleep + off
+foreach node xdut.xcell.xc.xsteer_qsr xdut.xcell.xc.xsteer_qs xdut.ib xdut.ibf xdut.xcell.gp xdut.xcell.gn
+  let fwd = (v({$node}) - vdda)*asleep + off
   if vecmax(fwd) > worst
     let worst = vecmax(fwd)
   end
@@ -125,43 +125,43 @@ end
 * p+ in VDD wells: the output stage (VDDA, A, B, DP, DN), the cascode bias (VCAS, CN, FGV, SLEEP's switch), the
 * NBIAS slices (QF, IBY)
 let vddm = v(vdd)
-foreach node xcell.xc.vdda xcell.xc.xmirp.a xcell.xc.xmirp.b xcell.xc.xmirn.a xcell.xc.xmirn.b xcell.xc.dp xcell.xc.dn xcell.xc.vcas xcell.xc.xcas.cn xcell.xc.xcas.fgv xcell.xc.sleep_cell xcell.xc.xlb.qf iby
-  let fwd = (v(xdut.{$node}) - vddm)*asleep + off
+foreach node xdut.xcell.xc.vdda xdut.xcell.xc.xmirp_a xdut.xcell.xc.xmirp_b xdut.xcell.xc.xmirn_a xdut.xcell.xc.xmirn_b xdut.xcell.xc.dp xdut.xcell.xc.dn xdut.xcell.xc.vcas xdut.xcell.xc.xcas_cn xdut.xcell.xc.xcas_fgv xdut.xcell.xc.sleep_cell xdut.xcell.xc.xlb_qf xdut.iby
+  let fwd = (v({$node}) - vddm)*asleep + off
   if vecmax(fwd) > worst
     let worst = vecmax(fwd)
   end
 end
 * p+ in the source-tied wells: the quad halves' drains (the tails) in the QS well, the replica halves' drains
 * (NBIAS) in the QSR well, the NBIAS slices' MQRF drain in the QSRF well
-let fwd = (v(xdut.xcell.xc.ta1) - v(xdut.xcell.xc.xsteer.qs))*asleep + off
+let fwd = (v(xdut.xcell.xc.ta1) - v(xdut.xcell.xc.xsteer_qs))*asleep + off
 if vecmax(fwd) > worst
   let worst = vecmax(fwd)
 end
-let fwd = (v(xdut.xcell.xc.ta2) - v(xdut.xcell.xc.xsteer.qs))*asleep + off
+let fwd = (v(xdut.xcell.xc.ta2) - v(xdut.xcell.xc.xsteer_qs))*asleep + off
 if vecmax(fwd) > worst
   let worst = vecmax(fwd)
 end
-let fwd = (v(xdut.xcell.xc.ta3) - v(xdut.xcell.xc.xsteer.qs))*asleep + off
+let fwd = (v(xdut.xcell.xc.ta3) - v(xdut.xcell.xc.xsteer_qs))*asleep + off
 if vecmax(fwd) > worst
   let worst = vecmax(fwd)
 end
-let fwd = (v(xdut.xcell.xc.tb1) - v(xdut.xcell.xc.xsteer.qs))*asleep + off
+let fwd = (v(xdut.xcell.xc.tb1) - v(xdut.xcell.xc.xsteer_qs))*asleep + off
 if vecmax(fwd) > worst
   let worst = vecmax(fwd)
 end
-let fwd = (v(xdut.xcell.xc.tb2) - v(xdut.xcell.xc.xsteer.qs))*asleep + off
+let fwd = (v(xdut.xcell.xc.tb2) - v(xdut.xcell.xc.xsteer_qs))*asleep + off
 if vecmax(fwd) > worst
   let worst = vecmax(fwd)
 end
-let fwd = (v(xdut.xcell.xc.tb3) - v(xdut.xcell.xc.xsteer.qs))*asleep + off
+let fwd = (v(xdut.xcell.xc.tb3) - v(xdut.xcell.xc.xsteer_qs))*asleep + off
 if vecmax(fwd) > worst
   let worst = vecmax(fwd)
 end
-let fwd = (v(xdut.xcell.xc.nbias) - v(xdut.xcell.xc.xsteer.qsr))*asleep + off
+let fwd = (v(xdut.xcell.xc.nbias) - v(xdut.xcell.xc.xsteer_qsr))*asleep + off
 if vecmax(fwd) > worst
   let worst = vecmax(fwd)
 end
-let fwd = (v(xdut.xcell.xc.xlb.nx) - v(xdut.xcell.xc.xlb.qf))*asleep + off
+let fwd = (v(xdut.xcell.xc.xlb_nx) - v(xdut.xcell.xc.xlb_qf))*asleep + off
 if vecmax(fwd) > worst
   let worst = vecmax(fwd)
 end

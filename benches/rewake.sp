@@ -60,8 +60,8 @@ let fs_on = i(vmp) - i(vmn)
 wrdata wakeup_fs.txt fs_on
 alterparam enlevel = 0
 reset
-save v(en) v(ready) i(vmp) i(vmn) v(xdut.xcell.xc.vdda) v(xdut.xcell.xc.xsteer.qs) v(xdut.xcell.xc.xsteer.qsr)
-+ v(xdut.xcell.xc.ta1) v(xdut.xcell.xc.vcas) v(xdut.xcell.xc.xcas.fgv) v(xdut.xcell.xc.pbias) v(xdut.xcell.gp)
+save v(en) v(ready) i(vmp) i(vmn) v(xdut.xcell.xc.vdda) v(xdut.xcell.xc.xsteer_qs) v(xdut.xcell.xc.xsteer_qsr)
++ v(xdut.xcell.xc.ta1) v(xdut.xcell.xc.vcas) v(xdut.xcell.xc.xcas_fgv) v(xdut.xcell.xc.pbias) v(xdut.xcell.gp)
 tran 0.2n 11.46u 0 5n
 let en = v(en)
 let ready = v(ready)
@@ -71,11 +71,11 @@ wrdata rewake.txt en ready out
 echo "asleep state before each wake: vdda qs-vdda qsr-vdda ta1 vcas fgv pbias gp"
 foreach rise 1069n 1969n 3669n 9369n 10759n
   meas tran s1 find v(xdut.xcell.xc.vdda) at=$rise
-  meas tran s2 find v(xdut.xcell.xc.xsteer.qs) at=$rise
-  meas tran s3 find v(xdut.xcell.xc.xsteer.qsr) at=$rise
+  meas tran s2 find v(xdut.xcell.xc.xsteer_qs) at=$rise
+  meas tran s3 find v(xdut.xcell.xc.xsteer_qsr) at=$rise
   meas tran s4 find v(xdut.xcell.xc.ta1) at=$rise
   meas tran s5 find v(xdut.xcell.xc.vcas) at=$rise
-  meas tran s6 find v(xdut.xcell.xc.xcas.fgv) at=$rise
+  meas tran s6 find v(xdut.xcell.xc.xcas_fgv) at=$rise
   meas tran s7 find v(xdut.xcell.xc.pbias) at=$rise
   meas tran s8 find v(xdut.xcell.gp) at=$rise
   let d2 = s2 - s1

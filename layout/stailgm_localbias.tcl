@@ -23,14 +23,15 @@ set nnf_l 4.0
 set nnf_units 290
 set nnf_pairs 8
 set cnb_side 22.0     ;# CNB: cap_mim_m3_1 22 x 22 um
-# Switches, one finger each, left to right in their row: name, W, L, lvt, {gate source drain}.
+# Switches, one finger each, left to right in their row: name, W, L, lvt, {gate source drain}. MQFH is L=0.5 so
+# that QF falls behind NX into a sleep (the schematic says why).
 set switches {
     MPI  1.0  0.5  0 {SLEEP_B PBIAS IB}
     MDPD 0.42 0.15 0 {SLEEP VSS IB}
     MPXS 0.6  0.15 0 {FAST PBIAS IBF}
     MPXD 0.42 0.15 0 {FAST_B PBIAS PBIAS}
     MNSL 1.0  0.15 0 {SLEEP VSS NBIAS}
-    MQFH 0.42 0.15 0 {SLEEP VSS QF}
+    MQFH 0.42 0.5 0 {SLEEP VSS QF}
     MNXH 0.42 0.15 0 {SLEEP VSS NX}
     MNXS 6.0  0.15 1 {FAST NBIAS NX}
     MNXD 3.0  0.15 1 {FAST_B NBIAS NBIAS}

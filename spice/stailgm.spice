@@ -31,10 +31,8 @@ xbias_gate VDD VDD_LOGIC VSS SLEEP SLEEP_B FAST FAST_B FASTC FASTC_B BIAS_SLEEP 
 xbias VDD VSS BIAS_SLEEP BIAS_SLEEP_B BIAS_FAST BIAS_FAST_B IB VSS VSS VSS VSS VSS VSS VSS IBF VSS VSS VSS VSS VSS VSS VSS IBY VSS VSS VSS VSS VSS VSS VSS BIAS_FASTC BIAS_FASTC_B stailgm_bias
 xcell VDD VDD_LOGIC VSS XP XN YP YN IB IBF IBY VDD_LOGIC SLEEP SLEEP_B PWR PWR_B FAST FAST_B CLAMP CLAMP_B OUTP OUTN GPF GPM
 + GNF GNM stailgm_cell
-* the cell's route estimates on its inner nets, as stailgm_cell_closed has them
-xcell_loads XP XN YP YN IB IBF IBY OUTP OUTN GPF GNF VSS xcell.tg xcell.mg xcell.dp xcell.dn xcell.ta1 xcell.ta2
-+ xcell.ta3 xcell.tb1 xcell.tb2 xcell.tb3 xcell.vdda xcell.nbias xcell.pbias xcell.vcas xcell.sleep_cell
-+ xcell.sleep_b_cell xcell.fast_cell xcell.fast_b_cell xcell.clamp_cell xcell.clamp_b_cell stailgm_cell_loads
+* the followers' isolated p-wells over VDDA, as stailgm_cell_closed has them
+xwells GPF GNF xcell.vdda stailgm_wells_follower
 xwires_top IB IBF IBY SLEEP SLEEP_B FAST FAST_B CLAMP CLAMP_B VSS stailgm_wires_top
 .ends stailgm_core
 

@@ -42,35 +42,18 @@ xclamp OUTP OUTN CLAMP_CELL CLAMP_B_CELL VDD VSS stailgm_clamp
 + OUTN
 xc VDD VDD_LOGIC VSS XP XN YP YN IB IBF IBY ON SLEEP SLEEP_B PWR PWR_B FAST FAST_B CLAMP CLAMP_B OUTP OUTN GP GP GN GN
 + stailgm_cell
-* the route estimates on xc's inner nets by their hierarchical names (xc.dp is xc's DP)
-xloads XP XN YP YN IB IBF IBY OUTP OUTN GP GN VSS xc.tg xc.mg xc.dp xc.dn xc.ta1 xc.ta2 xc.ta3 xc.tb1 xc.tb2 xc.tb3
-+ xc.vdda xc.nbias xc.pbias xc.vcas xc.sleep_cell xc.sleep_b_cell xc.fast_cell xc.fast_b_cell xc.clamp_cell
-+ xc.clamp_b_cell stailgm_cell_loads
+* the followers' isolated p-wells over their deep n-well at VDDA: a junction the MOS models leave out and the
+* extraction does not give (xc.vdda is xc's VDDA)
+xwells GP GN xc.vdda stailgm_wells_follower
 .ends stailgm_cell_closed
 
-* Estimated wire loads of stailgm_cell's routes between its blocks (not drawn there; a drawn block's own wiring comes
-* extracted): ideal capacitors, kept out of stailgm_cell so that LVS compares its drawn layout. Whatever instantiates
-* stailgm_cell takes this beside it on the same nets, as stailgm_cell_closed does.
-.subckt stailgm_cell_loads XP XN YP YN IB IBF IBY OUTP OUTN GPF GNF VSS TG MG DP DN TA1 TA2 TA3 TB1 TB2 TB3 VDDA NBIAS
-+ PBIAS VCAS SLEEP_CELL SLEEP_B_CELL FAST_CELL FAST_B_CELL CLAMP_CELL CLAMP_B_CELL
-* the headers' gate routes from their drive, about 30 um each (estimate, 0.1 fF/um)
-ctg TG VSS 3f
-cmg MG VSS 3f
-xwires_core XP XN DP DN TA1 TA2 TA3 TB1 TB2 TB3 VSS stailgm_wires_core
-xwires_bias VDDA NBIAS PBIAS VCAS YP YN OUTP OUTN VSS stailgm_wires_bias
-xwires_local IB IBF IBY SLEEP_CELL SLEEP_B_CELL FAST_CELL FAST_B_CELL CLAMP_CELL CLAMP_B_CELL VSS stailgm_wires_local
-xwells GPF GNF VDDA stailgm_wells_follower
-.ends stailgm_cell_loads
 
-* Wire-load estimates: about 0.1 fF/um of metal-2 route over field, for routes of 50-500 um guessed for a cell of
-* about 200 x 150 um before the floorplan was drawn; the drawn cell (layout/stailgm_cell.tcl) is 274.5 x 204 um and
-* these were not checked against it. Where a configuration takes the drawn cell extracted (the Y side's), its wiring
-* comes extracted and these still sit beside it, counted twice. Parasitic models, not designed capacitors.
-* stailgm_wires_core holds the routes from the pins and to the steering and mirror cells at the drawn core's
-* ports, not the core's own wiring. The drawn Y side (stailgm_steer) carries its own wiring extracted: its tail
-* tracks and its NBIAS, QS and QSR nets inside the block. TA1-3 and TB1-3 here are the routes from the core's
-* tail ports to the Y side's; NBIAS, PBIAS, YP and YN in stailgm_wires_bias are routes from the Y side to the
-* mirrors, cascode bias and local bias, and from the pins. None lies inside the drawn block, so all stay.
+* Wire-load estimates for the model's block decks (model/decks), which build a cell from its schematic blocks: about
+* 0.1 fF/um of metal-2 route over field, for routes of 50-500 um guessed for a cell of about 200 x 150 um before
+* the floorplan was drawn. The macro and the column take the drawn cell extracted, its wiring from the layout, and
+* use none of these. Parasitic models, not designed capacitors. stailgm_wires_core: the routes from the pins and
+* between the core's tail ports and the Y side's and to the mirrors; stailgm_wires_bias: NBIAS, PBIAS, VCAS, VDDA,
+* Y and the outputs; stailgm_wires_local: the bias inputs and wake lines inside the cell.
 .subckt stailgm_wires_core XP XN DP DN TA1 TA2 TA3 TB1 TB2 TB3 VSS
 cxp XP VSS 15f
 cxn XN VSS 15f

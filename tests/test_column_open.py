@@ -25,17 +25,16 @@ def test_open_column_matches_the_column():
     open_column = subckt("benches/column_open.spice", "stailgm_column_open")
     loops = {n: f"GPF{n} GPM{n} GNF{n} GNM{n}" for n in (1, 8)}
     expected = [column[0].replace("stailgm_column_cells", "stailgm_column_open") + f" {loops[1]} {loops[8]}"]
-    # an open cell takes the route estimates that stailgm_cell_closed puts beside its cell, on the same nets
+    # an open cell takes the follower wells that stailgm_cell_closed puts beside its cell, on the same nets
     closed = subckt("spice/stailgm_cell.spice", "stailgm_cell_closed")
-    loads = next(line for line in closed if line.startswith("xloads "))
+    wells = next(line for line in closed if line.startswith("xwells "))
     for line in column[1:-1]:
         name = line.split()[0]
         expected.append(line)
         if name in ("xcell1", "xcell8"):
             n = name[-1]
             expected[-1] = line.replace("stailgm_cell_closed", f"{loops[int(n)]} stailgm_cell")
-            ports = {"XP": f"X{n}P", "XN": f"X{n}N", "YP": f"Y{n}P", "YN": f"Y{n}N", "IB": f"IB{n}", "IBF": f"IBF{n}",
-                     "IBY": f"IBY{n}", "OUTP": f"OUTP{n}", "OUTN": f"OUTN{n}", "GP": f"GPF{n}", "GN": f"GNF{n}"}
-            words = [ports.get(w, w.replace("xc.", f"{name}.")) for w in loads.split()[1:]]
-            expected.append(" ".join([f"{name}_loads"] + words))
+            ports = {"GP": f"GPF{n}", "GN": f"GNF{n}"}
+            words = [ports.get(w, w.replace("xc.", f"{name}.")) for w in wells.split()[1:]]
+            expected.append(" ".join([f"{name}_wells"] + words))
     assert open_column[:-1] == expected
