@@ -44,6 +44,8 @@ STEER_GLOB = "steer_*.txt"  # one file per Y level, any order; columns as the pl
 STABILITY_GLOB = "stability_*.txt"  # one file per loop and condition, any number
 STABILITY_FREQ_COLUMN = "frequency"
 STABILITY_GAIN_COLUMN = "t"  # complex return ratio
+# the bias block's beta multiplier (a positive-feedback loop, columns as the mirror loops'), with --bias-loop
+BIAS_LOOP_FILE = "bias_loop.txt"
 
 # Input levels (V, differential).
 X_FS = 0.2  # FS point of the linearity sweep

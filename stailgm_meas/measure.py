@@ -529,8 +529,7 @@ def rewake_figures(t, en, ready, out, fs_on, min_awake=config.REWAKE_MIN_AWAKE):
 
 # Stability: phase margin of a broken loop.
 
-def crossover(f, gain, max_dc_phase_deg=config.PM_MAX_DC_PHASE_DEG):
-    """(unity-gain frequency, phase margin in degrees) of a return ratio T(f), T > 0 at DC."""
+def _loop_vectors(f, gain):
     f = np.array(f, dtype=float)
     gain = np.array(gain, dtype=complex)
     if f.ndim != 1 or f.shape != gain.shape or f.size < 2:
@@ -539,6 +538,12 @@ def crossover(f, gain, max_dc_phase_deg=config.PM_MAX_DC_PHASE_DEG):
         raise MeasurementError("non-finite value in the data")
     if f[0] <= 0 or np.any(np.diff(f) <= 0):
         raise MeasurementError("frequency must be positive and increasing")
+    return f, gain
+
+
+def crossover(f, gain, max_dc_phase_deg=config.PM_MAX_DC_PHASE_DEG):
+    """(unity-gain frequency, phase margin in degrees) of a return ratio T(f), T > 0 at DC."""
+    f, gain = _loop_vectors(f, gain)
     mag = np.abs(gain)
     if mag[0] <= 1:
         raise MeasurementError(f"|T| = {mag[0]:.4g} at the lowest frequency {f[0]:g} Hz: no crossover to find")
@@ -555,6 +560,25 @@ def crossover(f, gain, max_dc_phase_deg=config.PM_MAX_DC_PHASE_DEG):
     f_cross = math.exp(math.log(f[i]) + frac * (math.log(f[i + 1]) - math.log(f[i])))
     margin = 180.0 + phase[i] + frac * (phase[i + 1] - phase[i])
     return f_cross, float(margin)
+
+
+def positive_loop_margin(f, gain, max_dc_phase_deg=config.PM_MAX_DC_PHASE_DEG):
+    """A positive-feedback loop's return ratio T(f), in crossover's sign convention (T near -|T| at DC): |T| at
+    the lowest frequency, the largest |T| and its frequency, and the gain margin 1/max|T| in dB (the small-gain
+    bound). Its operating point is stable while |T| < 1 at every frequency; a loop that reaches 1 has a unity
+    crossing, which crossover reads."""
+    f, gain = _loop_vectors(f, gain)
+    mag = np.abs(gain)
+    dc_phase = math.degrees(math.atan2(gain[0].imag, gain[0].real))
+    if abs(abs(dc_phase) - 180.0) > max_dc_phase_deg:
+        raise MeasurementError(f"T's phase is {dc_phase:.1f} deg at {f[0]:g} Hz, not near 180: not a "
+                               f"positive-feedback loop, or the return ratio's sign is reversed")
+    peak = int(np.argmax(mag))
+    if mag[peak] >= 1:
+        raise MeasurementError(f"|T| reaches {mag[peak]:.4g} at {f[peak]:g} Hz: the loop has a unity crossing, "
+                               f"read its phase margin")
+    return {"dc_gain": float(mag[0]), "peak_gain": float(mag[peak]), "f_peak": float(f[peak]),
+            "gain_margin_db": float(-20 * math.log10(mag[peak]))}
 
 
 def worst_phase_margin(loops, **options):

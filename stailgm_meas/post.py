@@ -17,7 +17,7 @@ from .column import (cell_fits, check_vectors, column_linearity, crosstalk, dot_
 from .measure import (MeasurementError, grid_error, junction_forward, linearity, plane_fit, read_raw, read_wrdata,
                       ready_delay_ns, rising_crossing,
                       ready_error_pct, rewake_figures, steer_law, supply_figures, thd_dbc, wake_ns,
-                      worst_phase_margin, worst_wake)
+                      worst_phase_margin, worst_wake, positive_loop_margin)
 
 
 def _positive_full_scale(fs):
@@ -195,15 +195,27 @@ def logic_off(folder, args):
     return [("fwd_mv", fwd * 1e3)]
 
 
+def _loop_record(path):
+    data = read_wrdata(path, [config.STABILITY_FREQ_COLUMN], [config.STABILITY_GAIN_COLUMN])
+    return data[config.STABILITY_FREQ_COLUMN], data[config.STABILITY_GAIN_COLUMN]
+
+
 def stability(folder, args):
     paths = sorted(folder.glob(config.STABILITY_GLOB))
     if not paths:
         raise MeasurementError(f"no {config.STABILITY_GLOB} in {folder}")
-    loops = []
-    for path in paths:
-        data = read_wrdata(path, [config.STABILITY_FREQ_COLUMN], [config.STABILITY_GAIN_COLUMN])
-        loops.append((path.name, data[config.STABILITY_FREQ_COLUMN], data[config.STABILITY_GAIN_COLUMN]))
-    return [("phase_margin_deg", worst_phase_margin(loops))]
+    loops = [(path.name, *_loop_record(path)) for path in paths]
+    figures = [("phase_margin_deg", worst_phase_margin(loops))]
+    if args.bias_loop:
+        # the beta multiplier: positive feedback, stable while |T| < 1 (no unity crossing, so no phase margin)
+        path = folder / config.BIAS_LOOP_FILE
+        try:
+            margin = positive_loop_margin(*_loop_record(path))
+        except MeasurementError as err:
+            raise MeasurementError(f"{path.name}: {err}") from None
+        figures += [("bias_loop_gain", margin["dc_gain"]), ("bias_loop_peak_gain", margin["peak_gain"]),
+                    ("bias_loop_gain_margin_db", margin["gain_margin_db"])]
+    return figures
 
 
 def _no_stepping(folder):
@@ -299,6 +311,9 @@ def parse_args(argv):
                                help=f"on-state full scale, instead of {config.WAKEUP_FS_FILE}")
             bench.add_argument("--phases", type=int, nargs="+", choices=range(1, len(config.WAKEUP_FILES) + 1),
                                help="the EN phases the deck ran (its one_phase); default all four")
+        if name == "stability":
+            bench.add_argument("--bias-loop", action="store_true",
+                               help=f"also the bias block's beta multiplier, from {config.BIAS_LOOP_FILE}")
         if name == "column_dot":
             bench.add_argument("--random", type=int, default=config.COLUMN_DOT_RANDOM,
                                help="random vectors in the deck's include")

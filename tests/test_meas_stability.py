@@ -1,5 +1,5 @@
-# Row stability: phase margin of broken loops against one-, two- and three-pole return ratios, and ngspice's
-# own output for a two-pole loop (tests/cases/meas_stability/two_pole.cir).
+# Row stability: phase margin of broken loops against one-, two- and three-pole return ratios, ngspice's own output
+# for a two-pole loop (tests/cases/meas_stability/two_pole.cir), and the beta multiplier's positive-feedback loop.
 import math
 import shutil
 from pathlib import Path
@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from stailgm_meas.measure import MeasurementError, crossover, write_wrdata, worst_phase_margin
+from stailgm_meas.measure import (MeasurementError, crossover, positive_loop_margin, write_wrdata,
+                                   worst_phase_margin)
 from stailgm_meas.post import main
 
 CASE = Path(__file__).parent / "cases" / "meas_stability" / "two_pole.txt"
@@ -106,3 +107,61 @@ def test_front_end_magnitude_only_file_fails(tmp_path, monkeypatch, capsys):
     write_wrdata(tmp_path / "stability_1.txt", {"frequency": F, "t": np.abs(poles(100, 1e3)(F))})
     assert main(["stability"]) == 1
     assert "complex column 't'" in capsys.readouterr().err
+
+
+# The bias block's beta multiplier: a positive-feedback loop, T = -A0 / (1 + j f / p) in the same convention.
+def test_positive_loop_gain_margin():
+    result = positive_loop_margin(F, -poles(0.54, 1e7)(F))
+    assert result["dc_gain"] == pytest.approx(0.54, rel=1e-6)
+    assert result["peak_gain"] == pytest.approx(0.54, rel=1e-6)
+    assert result["gain_margin_db"] == pytest.approx(-20 * math.log10(0.54), abs=1e-4)  # 5.352 dB
+    # half the loop gain is 6.02 dB more margin
+    assert positive_loop_margin(F, -poles(0.27, 1e7)(F))["gain_margin_db"] == pytest.approx(11.372, abs=1e-3)
+
+
+def test_positive_loop_peak_above_dc_counts():
+    # a resonance (Q 1.6 at 1 MHz) lifts |T| from 0.5 at DC to 0.5 Q / sqrt(1 - 1/(4 Q^2)) = 0.842 at
+    # 1 MHz sqrt(1 - 1/(2 Q^2)): the margin is set by the peak
+    q = 1.6
+    resonant = -0.5 / (1 - (F / 1e6) ** 2 + 1j * F / (1e6 * q))
+    result = positive_loop_margin(F, resonant)
+    assert result["dc_gain"] == pytest.approx(0.5, rel=1e-6)
+    assert result["peak_gain"] == pytest.approx(0.5 * q / math.sqrt(1 - 1 / (4 * q * q)), rel=2e-3)
+    assert result["gain_margin_db"] == pytest.approx(1.496, abs=0.02)
+    assert result["f_peak"] == pytest.approx(1e6 * math.sqrt(1 - 1 / (2 * q * q)), rel=0.03)
+
+
+def test_positive_loop_negative_feedback_fails():
+    # a return ratio with the sign reversed (T > 0 at DC) is no beta multiplier
+    with pytest.raises(MeasurementError, match="not near 180"):
+        positive_loop_margin(F, poles(0.54, 1e7)(F))
+
+
+def test_positive_loop_unity_crossing_fails():
+    with pytest.raises(MeasurementError, match="unity crossing"):
+        positive_loop_margin(F, -poles(1.5, 1e7)(F))
+
+
+def test_front_end_bias_loop(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_wrdata(tmp_path / "stability_mirror_p.txt", {"frequency": F, "t": poles(100, 1e3)(F)})
+    write_wrdata(tmp_path / "bias_loop.txt", {"frequency": F, "t": -poles(0.54, 1e7)(F)})
+    assert main(["stability", "--bias-loop"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["bias_loop_gain"]) == pytest.approx(0.54, rel=1e-5)
+    assert float(figures["bias_loop_gain_margin_db"]) == pytest.approx(5.352, abs=1e-3)
+    # without the option the bias record is not read, and the mirror loops alone give the figure
+    assert main(["stability"]) == 0
+    assert "bias_loop" not in capsys.readouterr().out
+
+
+def test_front_end_bias_loop_missing_or_garbled_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_wrdata(tmp_path / "stability_mirror_p.txt", {"frequency": F, "t": poles(100, 1e3)(F)})
+    assert main(["stability", "--bias-loop"]) == 1
+    out, err = capsys.readouterr()
+    assert out == "" and "bias_loop.txt" in err
+    (tmp_path / "bias_loop.txt").write_text("frequency t t\n1e3 -0.54 nan\n1e4 -0.54 0\n")
+    assert main(["stability", "--bias-loop"]) == 1
+    out, err = capsys.readouterr()
+    assert out == "" and "not a finite number" in err
