@@ -264,3 +264,15 @@ column-wake-phases: all
 	  [ $$(grep -c "^column_wakeup $$corner phase=.*t_wake_ns=" build/column_wake_phases/$$corner.log) = 4 ] || \
 	    { echo "column-wake-phases: a run at $$corner gave no figure"; exit 1; }; \
 	done
+
+# Full scale over temperature and supply at tt (design review R103): benches/fs_temp.sp, 0, 27, 55 and 85 C at 1.62,
+# 1.8 and 1.98 V, and the coefficients from stailgm_meas.post fs_temp; about 2 minutes on one core, not run by CI. A
+# run with no figure fails. Results go to $(FS_TEMP_OUT); the datasheet records them.
+FS_TEMP_OUT ?= build/fs_temp
+.PHONY: fs-temp
+fs-temp: all
+	@mkdir -p $(FS_TEMP_OUT)
+	signoff sim signoff/stailgm.toml fs_temp --corner tt --samples 0 -j 1 --out $(FS_TEMP_OUT)/tt \
+	  > $(FS_TEMP_OUT)/tt.log 2>&1; cat $(FS_TEMP_OUT)/tt.log
+	@grep -q '^fs_temp tt: .*calibration_interval_c=' $(FS_TEMP_OUT)/tt.log || \
+	  { echo "fs-temp: the run gave no figure"; exit 1; }

@@ -47,6 +47,15 @@ STABILITY_GAIN_COLUMN = "t"  # complex return ratio
 # the bias block's beta multiplier (a positive-feedback loop, columns as the mirror loops'), with --bias-loop
 BIAS_LOOP_FILE = "bias_loop.txt"
 
+# Full scale over temperature and supply (benches/fs_temp.sp): one row per operating point
+FS_TEMP_FILE = "fs_temp.txt"
+FS_TEMP_COLUMNS = ("temp", "vdd", "fs", "iref", "beta_n", "beta_p")
+FS_TEMP_REF_C = 27.0  # the coefficients are %/C of full scale here
+FS_TEMP_REF_VDD = 1.8
+FS_TEMP_MIN_POINTS = 3  # temperatures a supply needs for a fit
+VDD_TOL = 1e-4  # a supply matches a level within 0.1 mV
+CALIBRATION_BOUND_PCT = 1.0  # the scale's drift a calibration allows, % FS
+
 # Input levels (V, differential).
 X_FS = 0.2  # FS point of the linearity sweep
 GRID_LEVELS = (-0.2, -0.1, 0.0, 0.1, 0.2)

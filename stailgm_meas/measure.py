@@ -594,6 +594,33 @@ def worst_phase_margin(loops, **options):
     return min(margins)
 
 
+# Scale factor over temperature.
+
+def temperature_coefficient(temp, value, t_ref=config.FS_TEMP_REF_C, min_points=config.FS_TEMP_MIN_POINTS):
+    """value over temperature as %/C of its value at t_ref: the least-squares slope, and the steepest slope
+    between neighbouring temperatures (signed)."""
+    temp, value = _vectors(temp, value, min_points=min_points)
+    order = np.argsort(temp)
+    temp, value = temp[order], value[order]
+    if np.any(np.diff(temp) <= 0):
+        raise MeasurementError(f"a temperature appears twice: {temp.tolist()}")
+    ref = value_at(temp, value, t_ref, what="temperature")
+    if ref <= 0:
+        raise MeasurementError(f"the value at {t_ref:g} C is {ref:.4g}: no coefficient in % of it")
+    slope = np.polyfit(temp, value, 1)[0]
+    local = np.diff(value) / np.diff(temp)
+    steepest = local[int(np.argmax(np.abs(local)))]
+    return {"coefficient_pct": float(slope / ref * 100), "steepest_pct": float(steepest / ref * 100),
+            "at_ref": ref}
+
+
+def calibration_interval(coefficient_pct, bound_pct=config.CALIBRATION_BOUND_PCT):
+    """Degrees of drift that keep a scale of this coefficient (%/C) within bound_pct of its calibrated value."""
+    if not math.isfinite(coefficient_pct) or coefficient_pct == 0:
+        raise MeasurementError(f"coefficient {coefficient_pct}: no interval to give")
+    return bound_pct / abs(coefficient_pct)
+
+
 # Junctions of a whole record: every node of a transient, from ngspice's binary raw file.
 
 def read_raw(path):

@@ -14,10 +14,10 @@ import numpy as np
 from . import config
 from .column import (cell_fits, check_vectors, column_linearity, crosstalk, dot_fit, dot_reads, dot_vectors,
                      full_scale_ratio)
-from .measure import (MeasurementError, grid_error, junction_forward, linearity, plane_fit, read_raw, read_wrdata,
-                      ready_delay_ns, rising_crossing,
-                      ready_error_pct, rewake_figures, steer_law, supply_figures, thd_dbc, wake_ns,
-                      worst_phase_margin, worst_wake, positive_loop_margin)
+from .measure import (MeasurementError, calibration_interval, grid_error, junction_forward, linearity, plane_fit,
+                      positive_loop_margin, read_raw, read_wrdata, ready_delay_ns, rising_crossing,
+                      ready_error_pct, rewake_figures, steer_law, supply_figures, temperature_coefficient, thd_dbc,
+                      value_at, wake_ns, worst_phase_margin, worst_wake)
 
 
 def _positive_full_scale(fs):
@@ -218,6 +218,48 @@ def stability(folder, args):
     return figures
 
 
+def _supply_tag(vdd):
+    return f"{vdd:g}".replace(".", "v")
+
+
+def fs_temp(folder, args):
+    """Full scale over temperature at each supply: its coefficient (%/C of full scale at 27 C), the steepest slope
+    between neighbouring temperatures, the drift a calibration allows, the supply coefficient, and the
+    coefficients of the reference current and of the reference devices' transconductance factors."""
+    data = read_wrdata(folder / config.FS_TEMP_FILE, config.FS_TEMP_COLUMNS)
+    for fs in data["fs"]:
+        _positive_full_scale(fs)
+    supplies = sorted({round(float(v), 4) for v in data["vdd"]})
+    rows = {vdd: np.abs(data["vdd"] - vdd) <= config.VDD_TOL for vdd in supplies}
+    if config.FS_TEMP_REF_VDD not in supplies or len(supplies) < 2:
+        raise MeasurementError(f"supplies {supplies}: need {config.FS_TEMP_REF_VDD} V and at least one other")
+    fits = {vdd: temperature_coefficient(data["temp"][rows[vdd]], data["fs"][rows[vdd]]) for vdd in supplies}
+    ref = fits[config.FS_TEMP_REF_VDD]
+    steepest = max((fit["steepest_pct"] for fit in fits.values()), key=abs)
+    figures = [("fs_tc_pct_per_c", ref["coefficient_pct"]), ("fs_tc_steepest_pct_per_c", steepest),
+               ("calibration_interval_c", calibration_interval(steepest)), ("fs_ref_ua", ref["at_ref"] * 1e6)]
+    figures += [(f"fs_tc_{_supply_tag(vdd)}_pct_per_c", fit["coefficient_pct"]) for vdd, fit in fits.items()
+                if vdd != config.FS_TEMP_REF_VDD]
+    # the supply coefficient at each temperature, over the reference supply's full scale there
+    low, high = supplies[0], supplies[-1]
+    per_volt = []
+    for temp in sorted({float(t) for t in data["temp"]}):
+        at = {vdd: value_at(data["temp"][rows[vdd]], data["fs"][rows[vdd]], temp, what="temperature")
+              for vdd in (low, config.FS_TEMP_REF_VDD, high)}
+        per_volt.append((temp, (at[high] - at[low]) / (high - low) / at[config.FS_TEMP_REF_VDD] * 100))
+    figures += [("fs_supply_pct_per_v", next(v for t, v in per_volt if t == config.FS_TEMP_REF_C)),
+                ("fs_supply_worst_pct_per_v", max((v for _, v in per_volt), key=abs))]
+    at_ref = rows[config.FS_TEMP_REF_VDD]
+    temps = data["temp"][at_ref]
+    figures += [("iref_tc_pct_per_c", temperature_coefficient(temps, data["iref"][at_ref])["coefficient_pct"]),
+                ("beta_tc_pct_per_c", temperature_coefficient(
+                    temps, np.sqrt(data["beta_n"][at_ref] * data["beta_p"][at_ref]))["coefficient_pct"])]
+    for vdd in supplies:
+        for temp, fs in sorted(zip(data["temp"][rows[vdd]], data["fs"][rows[vdd]])):
+            figures.append((f"fs_{temp:g}c_{_supply_tag(vdd)}_ua", fs * 1e6))
+    return figures
+
+
 def _no_stepping(folder):
     # a column point that fell back to gmin or source stepping costs about ten times a converged one (C12)
     log = folder / "run.log"
@@ -288,6 +330,7 @@ BENCHES = {
     "column_rewake": column_rewake,
     "column_wakeup": column_wakeup,
     "stability": stability,
+    "fs_temp": fs_temp,
     "logic_off": logic_off,
     "supply_ramp": supply_ramp,
     "column_linearity": column_linearity_bench,
