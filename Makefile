@@ -276,3 +276,20 @@ fs-temp: all
 	  > $(FS_TEMP_OUT)/tt.log 2>&1; cat $(FS_TEMP_OUT)/tt.log
 	@grep -q '^fs_temp tt: .*calibration_interval_c=' $(FS_TEMP_OUT)/tt.log || \
 	  { echo "fs-temp: the run gave no figure"; exit 1; }
+
+# The column after a full Y reversal at tt and ss cold (design review R108): benches/column_ystep.sp, the buses' and
+# the worst tap's error 50 and 100 ns after the step; a few minutes a corner, not run by CI (the column's
+# configuration is its longest). A run with no figure fails. Results go to $(COLUMN_YSTEP_OUT); the datasheet
+# records them.
+COLUMN_YSTEP_OUT ?= build/column_ystep
+.PHONY: column-ystep
+column-ystep: all
+	@mkdir -p $(COLUMN_YSTEP_OUT)
+	@for corner in tt ss_cold; do \
+	  echo "signoff sim signoff/stailgm_column.toml column_ystep --corner $$corner"; \
+	  signoff sim signoff/stailgm_column.toml column_ystep --corner $$corner --samples 0 -j 1 \
+	    --out $(COLUMN_YSTEP_OUT)/$$corner > $(COLUMN_YSTEP_OUT)/$$corner.log 2>&1; \
+	  cat $(COLUMN_YSTEP_OUT)/$$corner.log; \
+	  grep -q "^column_ystep $$corner: .*bus_100ns_pct_col_fs=" $(COLUMN_YSTEP_OUT)/$$corner.log || \
+	    { echo "column-ystep: the run at $$corner gave no figure"; exit 1; }; \
+	done

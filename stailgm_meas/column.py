@@ -1,4 +1,4 @@
-"""The column's measurements: per-tap linearity, the dot product's vectors and fits, cross-talk after a step.
+"""The column's measurements: per-tap linearity, the dot product's vectors and fits, cross-talk and the Y step.
 
 python3 -m stailgm_meas.column vectors PATH [--random N] writes the dot product's deck include.
 """
@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import config
-from .measure import MeasurementError, _vectors, line_deviation_pct, value_at
+from .measure import MeasurementError, _vectors, band_exit_ns, line_deviation_pct, value_at
 
 
 # Per-tap linearity: all eight X swept together at Y = +FS.
@@ -265,6 +265,59 @@ def crosstalk(t, xa, ya, victim_tap, lead=config.CROSSTALK_LEAD):
     x_pct = step_deviation_pct(t, victim_tap, t_x - lead, t_y - lead)
     y_pct = step_deviation_pct(t, victim_tap, t_y - lead, t[-1])
     return {"crosstalk_pct_fs": max(x_pct, y_pct), "x_step_pct_fs": x_pct, "y_step_pct_fs": y_pct}
+
+
+# The Y step: every Y reversed from -FS to +FS at X = +FS, each output read against its settled +FS.
+
+def _settled_value(t, v, what, settled=config.CROSSTALK_SETTLED, settled_tol=config.CROSSTALK_SETTLED_TOL):
+    """Mean of v over the record's last `settled` seconds; fails if that span moves more than settled_tol % of it
+    or the value is not positive (the outputs end at +FS)."""
+    end = t >= t[-1] - settled
+    if end.sum() < 3:
+        raise MeasurementError(f"{what}: under 3 samples in the record's last {settled * 1e9:g} ns")
+    final = float(np.mean(v[end]))
+    if final <= 0:
+        raise MeasurementError(f"{what} ends at {final:.4g}, not positive: not at +FS after the step")
+    spread = float(np.ptp(v[end]) / final * 100)
+    if spread > settled_tol:
+        raise MeasurementError(f"{what} moves {spread:.3g}% of its final value over the record's last "
+                               f"{settled * 1e9:g} ns: not settled")
+    return final
+
+
+def step_errors(t, y, out, reads=config.YSTEP_READS, what="output", settled=config.CROSSTALK_SETTLED):
+    """|out - settled| / settled in % at each read time after Y's one rise through zero, and the settled value.
+    The output must start near minus its settled value (a full reversal)."""
+    t, y, out = _vectors(t, y, out, min_points=10)
+    if np.any(np.diff(t) < 0):
+        raise MeasurementError("time is not increasing")
+    t_step = _zero_crossing(t, y, "the Y drive")
+    final = _settled_value(t, out, what, settled)
+    if t_step + max(reads) > t[-1] - settled:
+        raise MeasurementError(f"the last read at {(t_step + max(reads)) * 1e9:.4g} ns falls in the settled span "
+                               f"or after the record's end {t[-1] * 1e9:.4g} ns")
+    before = float(np.interp(t_step - config.YSTEP_BEFORE, t, out))
+    if before / final > -config.YSTEP_MIN_REVERSAL:
+        raise MeasurementError(f"{what} is {before:.4g} before the step and {final:.4g} after: not a reversal "
+                               f"from -FS to +FS")
+    errors = [float(abs(np.interp(t_step + read, t, out) - final) / final * 100) for read in reads]
+    return errors, final, t_step
+
+
+def ystep(t, y, bus, taps, reads=config.YSTEP_READS):
+    """The buses' error at each read against the column's settled full scale, the worst tap's against its own,
+    and the buses' settling time into a 1% band."""
+    if not taps:
+        raise MeasurementError("no taps")
+    bus_errors, col_fs, t_step = step_errors(t, y, bus, reads, "the buses")
+    tap_errors = []
+    for i, tap in enumerate(taps, 1):
+        tap_errors.append(step_errors(t, y, tap, reads, f"tap {i}")[0])
+    worst = [max(range(len(taps)), key=lambda i: tap_errors[i][k]) for k in range(len(reads))]
+    return {"bus_errors": bus_errors, "col_fs": col_fs,
+            "tap_errors": [tap_errors[worst[k]][k] for k in range(len(reads))],
+            "worst_taps": [i + 1 for i in worst],
+            "settle_ns": band_exit_ns(t, bus, t_step, col_fs)}
 
 
 def main(argv=None):

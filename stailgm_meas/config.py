@@ -111,6 +111,11 @@ COLUMN_CROSSTALK_CELLS_COLUMNS = ("victim_cell", "aggressor_cell")
 CROSSTALK_LEAD = 1e-9  # a step's window opens this long before its driver's zero crossing
 CROSSTALK_SETTLED = 40e-9  # the settled value: mean over the last 40 ns of each step's window
 CROSSTALK_SETTLED_TOL = 0.05  # that span's own spread, % of the victim's full scale; more is not settled
+COLUMN_YSTEP_FILE = "column_ystep.txt"
+COLUMN_YSTEP_COLUMNS = ("time", "y", "bus") + tuple(f"tap{i}" for i in range(1, COLUMN_CELLS + 1))
+YSTEP_READS = (50e-9, 100e-9)  # after the Y drive's zero crossing; settled as CROSSTALK_SETTLED
+YSTEP_BEFORE = 1e-9  # the output before the step is read this long before the drive's zero crossing
+YSTEP_MIN_REVERSAL = 0.5  # ... and must be under -0.5 times the settled value: a full reversal, not a small step
 
 # The kit cells that command benches include themselves: the sequencer's (from synthesis) and the wake gates'
 # (the Makefile's WAKE_GATE_CELLS), each extracted under build/extracted.

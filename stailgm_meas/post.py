@@ -13,7 +13,7 @@ import numpy as np
 
 from . import config
 from .column import (cell_fits, check_vectors, column_linearity, crosstalk, dot_fit, dot_reads, dot_vectors,
-                     full_scale_ratio)
+                     full_scale_ratio, ystep)
 from .measure import (MeasurementError, calibration_interval, grid_error, junction_forward, linearity, plane_fit,
                       positive_loop_margin, read_raw, read_wrdata, ready_delay_ns, rising_crossing,
                       ready_error_pct, rewake_figures, steer_law, supply_figures, temperature_coefficient, thd_dbc,
@@ -319,6 +319,20 @@ def column_crosstalk(folder, args):
     return [(name, result[name]) for name in ("crosstalk_pct_fs", "x_step_pct_fs", "y_step_pct_fs")]
 
 
+def column_ystep(folder, args):
+    _no_stepping(folder)
+    data = read_wrdata(folder / config.COLUMN_YSTEP_FILE, config.COLUMN_YSTEP_COLUMNS)
+    taps = [data[f"tap{i}"] for i in range(1, config.COLUMN_CELLS + 1)]
+    result = ystep(data["time"], data["y"], data["bus"], taps)
+    figures = [("col_fs_ua", result["col_fs"] * 1e6), ("settle_1pct_ns", result["settle_ns"])]
+    for read, bus_error, tap_error, tap in zip(config.YSTEP_READS, result["bus_errors"], result["tap_errors"],
+                                               result["worst_taps"]):
+        ns = f"{read * 1e9:g}ns"
+        figures += [(f"bus_{ns}_pct_col_fs", bus_error), (f"tap_{ns}_pct_fs", tap_error),
+                    (f"tap_{ns}_worst", float(tap))]
+    return figures
+
+
 BENCHES = {
     "multiply": multiply,
     "linearity": linearity_bench,
@@ -336,6 +350,7 @@ BENCHES = {
     "column_linearity": column_linearity_bench,
     "column_dot": column_dot,
     "column_crosstalk": column_crosstalk,
+    "column_ystep": column_ystep,
 }
 
 
