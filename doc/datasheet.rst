@@ -473,7 +473,8 @@ Offset, feedthrough, supply and noise
   supply_sensitivity, CI run).
 - Full scale against temperature and corner (linearity bench): 8.5-8.8 uA at 0 C, 7.1 uA at tt, 4.9-5.6 uA at 85 C:
   the product goes as the square root of the pairs' and the quad's transconductance factors, so it follows the
-  mobility. Full scale over mismatch seeds (the plane bench's fitted product k X_FS Y_FS, CI run, 10 seeds): 6.97-7.14
+  mobility (its coefficient and the tile's calibration: "Scale factor over temperature and its calibration" below).
+  Full scale over mismatch seeds (the plane bench's fitted product k X_FS Y_FS, CI run, 10 seeds): 6.97-7.14
   uA at tt (sigma 0.79%, nominal 7.06 uA) and 8.58-8.86 uA at sf cold (sigma 0.97%; 1.47 and 1.88% on the draw
   before); a column trims gain per cell or
   accepts it.
@@ -548,6 +549,68 @@ Offset, feedthrough, supply and noise
   (0.21%), the same as at 1 MHz (-52.9 dBc): the distortion is static, from the weak cell that still conducts at
   Y = full scale (cell B alone -59.2 dBc in the design review's run). The paper states under 0.18% at 0.5 Vpp.
 
+Scale factor over temperature and its calibration
+-------------------------------------------------
+
+Full scale (out at X = Y = +200 mV, uA) at tt, the nominal part (``make fs-temp`` on 0e38232: benches/fs_temp.sp, the
+blocks schematic with the ELTP core and the Y side extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - VDD
+     - 0 C
+     - 27 C
+     - 55 C
+     - 85 C
+     - coefficient, %/C
+   * - 1.62 V
+     - 8.223
+     - 7.095
+     - 6.159
+     - 5.352
+     - -0.474
+   * - 1.80 V
+     - 8.258
+     - 7.120
+     - 6.177
+     - 5.364
+     - -0.477
+   * - 1.98 V
+     - 8.282
+     - 7.136
+     - 6.187
+     - 5.371
+     - -0.478
+
+- Coefficient: -0.48%/C (least squares over 0-85 C, as % of the 27 C full scale); steepest between neighbouring
+  temperatures -0.60%/C (0-27 C at 1.98 V). Against supply +1.60%/V at 27 C, at most +2.01%/V.
+- Cause: in the square law each cell's X slope goes as sqrt(beta_n I_tail) and the quad splits IP between the cells'
+  tails as sqrt(beta_p IP) times Y; with IP / (3 IT) a ratio of devices the tail currents cancel, and full scale goes
+  as sqrt(beta_n beta_p), beta = mu Cox W/L: it follows the carriers' mobility (about T^-1.5, -0.50%/C at 27 C), not
+  the bias. In the same run the beta multiplier's current rises +0.17%/C and two reference devices of the bench (a
+  pair's and a quad finger's size, at fixed currents) give sqrt(beta_n beta_p) falling -0.43%/C (design notes, full
+  scale over temperature). No bias current holds the scale, so the tile calibrates it.
+
+Calibration (the tile's procedure; the four reads were not simulated as a sequence):
+
+1. Read, awake with READY high, the output at the four corners of the input square, X = +-200 mV and Y = +-200 mV
+   (the known products +-X_FS Y_FS). Then k_cal = (out(+,+) - out(-,+) - out(+,-) + out(-,-)) / 4 is k X_FS Y_FS,
+   free of the part's offset and both feedthroughs, which the same four reads give too: c is their mean, a X_FS =
+   (out(+,+) - out(-,+) + out(+,-) - out(-,-)) / 4 and b Y_FS = (out(+,+) + out(-,+) - out(+,-) - out(-,-)) / 4. The
+   law's own residue at the corners (within the plane row's 0.83% of full scale at tt) stays in k_cal. On the column,
+   drive every cell alike and read the buses: the column's common scale (each cell's own gain spread is a per-cell
+   trim, the column's trims table below). Read each corner once the output has settled: after a Y reversal the
+   column's buses take 80.9 ns (tt) and 98.4 ns (ss cold) to come within 1% (Y step, below).
+2. Scale the products by k_nominal / k_cal (or set the tile's converter reference from k_cal).
+3. Repeat whenever the die has moved 1.7 C since the last calibration: at the steepest -0.60%/C that keeps the scale
+   within 1% of full scale (2.1 C at the mean coefficient). The supply over its whole 1.62-1.98 V range moves the
+   scale at most 0.72%, so it needs no calibration of its own, but its move since the last one takes its share of
+   the 1% (0.1 V, 0.2%, leaves 1.3 C). A tile with no temperature sensor calibrates at every wake, and then a batch
+   must be short enough that the die moves less than that within it. The 1% is the scale's drift alone: the
+   product's own error (plane row 0.83% FS at tt) adds to it, and the offset's drift over temperature (above) needs
+   the offset read again too.
+
 The bias block, the cell and the column
 ---------------------------------------
 
@@ -562,6 +625,13 @@ its ports and subcircuit are those of the last revision.
   each of eight cells one current output IB (one unit of MN1, about 8 uA at tt, sigma about 2.6% an output) and
   two fast outputs on FGN, NCORE's copy while FAST: IBF (8 units) and IBY (10 units). The macro uses output 1 of
   each kind and ties the other seven drains of each kind to VSS: they carry no current.
+- The beta multiplier's loop (the stability bench breaks it at PCORE, MP1's diode to the gates of MP2 and MP2C, by
+  Middlebrook double injection, X = Y = 0, awake; stretch row bias_loop_gain): positive feedback, abs(T) 0.540 /
+  0.539 / 0.535 / 0.529 / 0.541 at 1 kHz (tt / ss cold / sf cold / ss hot / ff hot), at its largest there and halved
+  by about 11-16 MHz; it has no unity crossing, so no phase margin, and its gain margin (1 / max abs(T)) is 5.35 /
+  5.37 / 5.44 / 5.52 / 5.34 dB (``signoff sim`` of the stability bench on f007b5b; the bias block schematic, the core
+  and the Y side extracted). The start-up's path runs through the same line and has no gain awake; the fast copy is
+  held off in the done state (design notes, the bias block's local loops).
 - The fast-current interface, a cell: IBF into the cell's PBIAS slices (8 units of its PBIAS diode, on VDDA) and IBY
   into its NBIAS slices' gate line (10 diode units on VDD), which drives 10 copies of the replica leg (MPN into MND,
   on VDD) tied to NBIAS. With FAST held high (DC, tt, the bias block and one cell: scratch deck
@@ -606,6 +676,11 @@ schematic):
   last.
 - Bandwidth (row column_bandwidth, X of cell 1 and of cell 8 to the buses' current, worst of the two; the two
   differ by under 0.01%): 45.0 / 37.4 / 36.8 / 35.1 / 52.4 MHz (at least 20).
+- Y step (``make column-ystep`` on 0e38232, tt and ss cold only, not in CI; every cell at X = +200 mV, every Y
+  reversed from -200 to +200 mV at once through the fixture's 1 kOhm drivers, 0.5 ns edge): the buses 8.55 / 12.39%
+  of the column's full scale off 50 ns after the step and 0.135 / 0.907% at 100 ns (tt / ss cold), within 1% from
+  80.9 / 98.4 ns on; the worst tap 8.41 / 12.22% and 0.130 / 0.895% of its own full scale (design notes, the
+  column's Y step).
 - Linearity (row column_linearity, each tap against its own line and its own full scale, one ramp of all eight X
   inputs at Y = +200 mV): 0.55 / 0.54 / 0.51 / 0.52 / 0.39% FS (the eight taps agree to 0.0001%).
 - Headroom at the buses' level (row column_headroom, cells 1 and 8's mirrors, cascodes, cascode bias and
@@ -660,7 +735,8 @@ none built:
      - +-5%
      - 0.25%
    * - common gain against temperature
-     - once, in the tile (a reference that tracks the mobility, or a scale per temperature)
+     - once, in the tile: the calibration in "Scale factor over temperature and its calibration" (a bias current
+       cannot hold it)
      - -30 / +20%
      - 0.5%
 
@@ -963,6 +1039,10 @@ gain spread, dot product and feedthrough terms; records: ``make mismatch-hot``, 
 linearity-mismatch``); the column's ``make column-dot-long`` was not run, ``make column-crosstalk-all`` at tt and
 ff hot (README). ``make linearity-mismatch`` on the split design (30 seeds): 0.45-0.80% FS at tt and 0.41-0.69% at sf
 cold, all met (before the split one seed of 30 at tt read 1.02%).
+
+Not run: the beta multiplier's loop while FASTC joins the fast copy to it (the stability bench breaks it in the done
+state only); full scale over temperature at corners other than tt and with mismatch, and the calibration's four reads
+as a sequence; the column's Y step at corners other than tt and ss cold.
 
 Not met (signoff/pending): the wake per part (three of six samples over 500 ns, all six over 1% from READY on). Poor
 and stated: PSRR above 10 MHz (the cell's path: the bias block on a quiet supply leaves the 70 MHz peak), the

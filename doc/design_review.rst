@@ -1053,7 +1053,13 @@ covers each; "notes" is doc/design_notes.rst.
        steer figures unchanged to six digits (notes, drawn finger form)
    * - R103
      - the scale factor over temperature, a coefficient and a way to track it
-     - not done this revision; the datasheet's full-scale-against-temperature figures are the last revision's runs
+     - done: bench fs_temp (tt, the nominal part, 0 / 27 / 55 / 85 C at 1.62 / 1.8 / 1.98 V) and ``make fs-temp``;
+       full scale -0.48%/C (least squares), -0.60%/C at its steepest (0-27 C), +1.60%/V; the cause read from the
+       ELTP law and the bench's reference devices (the scale goes as sqrt(beta_n beta_p), the bias current cancels:
+       notes, full scale over temperature); the datasheet's calibration for the tile: four reads at the corners of
+       the input square, again every 1.7 C. Run: ``make fs-temp`` on 0e38232 (schematic blocks, core and Y side
+       extracted). Not done: other corners, mismatch, the four reads simulated as a sequence; no circuit holds the
+       scale
    * - R104
      - per-cell trims
      - later work, recorded so
@@ -1066,10 +1072,20 @@ covers each; "notes" is doc/design_notes.rst.
        runs they came from
    * - R108
      - a Y step figure: the bus after a full Y reversal at 50 and 100 ns
-     - not done
+     - done: bench column_ystep (every cell at X = +200 mV, every Y -200 to +200 mV through the fixture's drivers,
+       0.5 ns edge) and ``make column-ystep`` at tt and ss cold, not a CI row: the buses 8.55 / 12.39% of the
+       column's full scale at 50 ns, 0.135 / 0.907% at 100 ns (tt / ss cold; datasheet, notes). Run: ``make
+       column-ystep`` on 0e38232 (schematic blocks, core and Y side extracted). The review's 2.5 / 0.46% were not
+       reproduced; what sets the settling was not analysed
    * - R109
      - the bias block's beta-multiplier loop margin
-     - not done
+     - done: every loop of the bias block listed (notes, the bias block's local loops); the beta multiplier, with the
+       start-up's path, broken at its PCORE gate line in the stability bench (Middlebrook double injection, awake
+       done state): abs(T) 0.529-0.541, no unity crossing at any of the five corners, gain margin 5.34-5.52 dB,
+       printed as stability.bias_loop_gain_margin_db with stretch row bias_loop_gain; the row stability's phase
+       margin stays the mirror loops' (71.9-74.8 deg). Run: ``signoff sim`` of the stability bench on f007b5b at the
+       five corners (bias block schematic, core and Y side extracted); not yet in a CI run. Not broken: the fast
+       copy's loop while FASTC (held off in the done state)
    * - R111
      - CI time: transients at their step cap, operating points that fall to the transient op
      - in part: the column's load diodes get nodesets, so its ss cold operating points converge in Newton

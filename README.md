@@ -239,6 +239,17 @@ before each group of parallel devices was simulated as one instance, whose nomin
   0.41-0.69% at sf cold (limit 1; all met, 20% margin at tt; full scale over the seeds 5.46-9.69 uA at tt). Before
   the split one seed of 30 read 1.02%.
 - `make column-dot-long` (500 vectors, 30 seeds at tt) was not run: about 30 runs of 40 minutes each.
+- `make fs-temp`, run on 0e38232 (this revision, about 2 minutes): full scale at tt -0.48%/C over 0-85 C (steepest
+  -0.60%/C, 0-27 C), +1.60%/V at 27 C; the datasheet's table and the tile's calibration (again every 1.7 C).
+- `make column-ystep`, run on 0e38232 (about a minute a corner): after every Y reversed from -200 to +200 mV at X =
+  +200 mV the buses are 8.55 / 12.39% of the column's full scale off at 50 ns and 0.135 / 0.907% at 100 ns (tt / ss
+  cold).
+
+Since the CI run above (not yet in a CI run): the stability bench breaks the bias block's beta multiplier too (design
+review R109). It has no unity crossing, so row stability is still the mirror loops' phase margin (unchanged to the
+table's digits); its gain margin is the stretch row bias_loop_gain, 5.35 / 5.37 / 5.44 / 5.52 / 5.34 dB at tt / ss
+cold / sf cold / ss hot / ff hot (`signoff sim` of the stability bench on f007b5b). The bench's added operating point
+and two AC sweeps are about 5% of its analyses by count.
 
 The drawn blocks alone, extracted. signoff/stailgm_core.toml: no DRC violation (KLayout deck and Magic's full
 rules), LVS match, 5549 um2. netgen compares 26 devices a side: 12 pair nfets, 3 string resistors (each one's four
@@ -329,6 +340,8 @@ Open (signoff/pending, doc/design_review.rst):
     make column-dot-long                    # the column's dot product, 500 vectors and 30 seeds at tt (not in CI)
     make column-crosstalk-all               # every neighbour pair's cross-talk at tt and ff_hot (not in CI)
     make column-wake-phases                 # the column's wake at four EN phases and five corners (not in CI)
+    make fs-temp                            # full scale over 0-85 C and 1.62-1.98 V at tt, its coefficient (not in CI)
+    make column-ystep                       # the column after a full Y reversal, tt and ss_cold (not in CI)
 
 `signoff` is the project's sign-off command and a required tool, with ngspice 45 (with d_cosim and Icarus's
 libvvp), xschem, Magic, OpenVAF, Yosys (read_slang built in), Icarus Verilog, OpenROAD with its flow scripts,
