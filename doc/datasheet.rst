@@ -630,7 +630,7 @@ its ports and subcircuit are those of the last revision.
   0.539 / 0.535 / 0.529 / 0.541 at 1 kHz (tt / ss cold / sf cold / ss hot / ff hot), at its largest there and halved
   by about 11-16 MHz; it has no unity crossing, so no phase margin, and its gain margin (1 / max abs(T)) is 5.35 /
   5.37 / 5.44 / 5.52 / 5.34 dB (``signoff sim`` of the stability bench on f007b5b; the bias block schematic, the core
-  and the Y side extracted). The start-up's path runs through the same line and has no gain awake; the fast copy is
+  and the Y side extracted); at fs cold, fs hot and the two res-low corners 5.13-5.42 dB. The start-up's path runs through the same line and has no gain awake; the fast copy is
   held off in the done state (design notes, the bias block's local loops).
 - The fast-current interface, a cell: IBF into the cell's PBIAS slices (8 units of its PBIAS diode, on VDDA) and IBY
   into its NBIAS slices' gate line (10 diode units on VDD), which drives 10 copies of the replica leg (MPN into MND,

@@ -3759,7 +3759,9 @@ check from the tt operating point (a scratch op of the same deck): R = 11.6 kOhm
 gm1 = 0.598, gmN2 / gmN1 = 0.890, product 0.532 against the bench's 0.540; the currents of MP1 and MP2 differ by 10%
 (7.15 and 7.89 uA) with their drains at different voltages. The figure is printed as stability.bias_loop_gain_margin_db
 with the stretch row bias_loop_gain (at least 0 dB: abs(T) under 1 at every frequency) at every corner of
-signoff/stailgm.toml; the fs and res configurations print it with no row.
+signoff/stailgm.toml; the fs and res configurations print it with no row: 5.42 / 5.29 dB at fs cold / fs hot and
+5.25 / 5.13 dB at ss hot / sf cold with the resistors low (abs(T) 0.536-0.554, no unity crossing; ``signoff sim`` of
+their stability bench on f007b5b, their stability_corners figures the README's CI figures).
 
 Full scale over temperature (R103)
 ----------------------------------
