@@ -3841,13 +3841,19 @@ value, its mean over the record's last 40 ns (about 360-400 ns after the step; f
      - 12.22 / 0.895%
      - 98.4 ns
 
-Times from the Y drive's zero crossing, errors as % of the settled value (the column's full scale; a tap's own for the
-taps). The record: the buses move 1.4-2.4% of full scale the wrong way about 4 ns after the edge, start about 6 ns
-after it and cross zero at 17.9 ns (tt) and 19.7 ns (ss cold), then settle with about 13-14 ns a time constant at tt
-and 17-20 ns at ss cold, overshoot by at most 0.10% (tt, 133 ns) and 0.07% (ss cold, 170 ns), and stay within 0.03%
-(tt) and 0.06% (ss cold) from 200 ns on. The eight taps agree within 0.01% of each other at 50 and 100 ns; the buses
-read 0.1-0.2% more than the taps at 50 ns. What sets the 14 ns was not analysed. Step cap: at tt a 0.5 ns cap reads
-within 0.01% of a 0.25 ns one, and a 2 ns cap read 0.21% low at 50 ns (``signoff sim ... --at t_cap=0.25n`` and a
-2 ns run of the same circuits), so the bench caps at 0.5 ns; a corner runs in about a minute. The design review's
-2.5% at 50 ns and 0.46% at 100 ns were not reproduced: its conditions are not recorded, and this bench reads from the
-drive's zero crossing.
+Times from the Y drive's zero crossing, errors as % of the settled value (the column's full scale; a tap's own for
+the taps). The record: the buses move 1.4-2.4% of full scale the wrong way about 4 ns after the edge, start about 6
+ns after it and cross zero at 17.9 ns (tt) and 19.7 ns (ss cold), then settle with about 13-14 ns a time constant at
+tt and 17-20 ns at ss cold, overshoot by at most 0.10% (tt, 133 ns) and 0.07% (ss cold, 170 ns), and stay within
+0.03% (tt) and 0.06% (ss cold) from 200 ns on. The eight taps agree within 0.01% of each other at 50 and 100 ns; the
+buses read 0.1-0.2% more than the taps at 50 ns. What sets it: a scratch copy of the tt run writing cell 1's nodes
+(not committed) shows the tails swap between 0.351 and 0.476 V (TA1 rising as cell A turns weak, TB1 falling) and
+settle as the buses do (TA1 38 mV off its final level at 20 ns, 18.5 mV at 30 ns, 3.3 mV at 50 ns, about 14 ns a time
+constant; TB1 22, 8.6 and 3.1 mV, and still 1.25 mV at 70 ns), while QS and QSR are within 0.3 mV by 20 ns, NBIAS
+moves at most 0.6 mV, PBIAS and VDDA at most 0.4 mV, NCORE not at all and VCAS, the cascodes' gate line, at most 7.7
+mV. So the core's tail nodes set the settling, not the bias lines; why they take 14 ns (the pairs' W=12 L=11
+gate-source capacitance on each tail, moved by the cells' changing currents) is an inference, not separated further.
+Step cap: at tt a 0.5 ns cap reads within 0.01% of a 0.25 ns one, and a 2 ns cap read 0.21% low at 50 ns
+(``signoff sim ... --at t_cap=0.25n`` and a 2 ns run of the same circuits), so the bench caps at 0.5 ns; a corner runs
+in about a minute. The design review's 2.5% at 50 ns and 0.46% at 100 ns were not reproduced: its conditions are not recorded,
+and this bench reads from the drive's zero crossing.

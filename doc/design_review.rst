@@ -1076,7 +1076,7 @@ covers each; "notes" is doc/design_notes.rst.
        0.5 ns edge) and ``make column-ystep`` at tt and ss cold, not a CI row: the buses 8.55 / 12.39% of the
        column's full scale at 50 ns, 0.135 / 0.907% at 100 ns (tt / ss cold; datasheet, notes). Run: ``make
        column-ystep`` on 0e38232 (schematic blocks, core and Y side extracted). The review's 2.5 / 0.46% were not
-       reproduced; what sets the settling was not analysed
+       reproduced; a scratch node record puts the settling on the core's tail nodes, not the bias lines (notes)
    * - R109
      - the bias block's beta-multiplier loop margin
      - done: every loop of the bias block listed (notes, the bias block's local loops); the beta multiplier, with the
