@@ -1,7 +1,7 @@
 stailgm fs_temp: full scale (out at X = Y = +200 mV) at 0, 27, 55 and 85 C, each at VDD = 1.62, 1.8 and 1.98 V
 * Twelve operating points of the corner's process in the sequencer's done state, with the reference current (MP1)
 * and the transconductance factor gm^2/(2 I) of two reference devices of the bench's own: an X pair device and one
-* finger of a quad half at their currents at tt (python3 -m stailgm_meas.post fs_temp fits the coefficients).
+* finger of a quad half at about their currents at tt (python3 -m stailgm_meas.post fs_temp fits the coefficients).
 .include benches/fixture.spice
 .include build/seq/seq_done.spice
 .include benches/mirror_nodeset.spice
