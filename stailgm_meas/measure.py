@@ -529,8 +529,7 @@ def rewake_figures(t, en, ready, out, fs_on, min_awake=config.REWAKE_MIN_AWAKE):
 
 # Stability: phase margin of a broken loop.
 
-def crossover(f, gain, max_dc_phase_deg=config.PM_MAX_DC_PHASE_DEG):
-    """(unity-gain frequency, phase margin in degrees) of a return ratio T(f), T > 0 at DC."""
+def _loop_vectors(f, gain):
     f = np.array(f, dtype=float)
     gain = np.array(gain, dtype=complex)
     if f.ndim != 1 or f.shape != gain.shape or f.size < 2:
@@ -539,6 +538,12 @@ def crossover(f, gain, max_dc_phase_deg=config.PM_MAX_DC_PHASE_DEG):
         raise MeasurementError("non-finite value in the data")
     if f[0] <= 0 or np.any(np.diff(f) <= 0):
         raise MeasurementError("frequency must be positive and increasing")
+    return f, gain
+
+
+def crossover(f, gain, max_dc_phase_deg=config.PM_MAX_DC_PHASE_DEG):
+    """(unity-gain frequency, phase margin in degrees) of a return ratio T(f), T > 0 at DC."""
+    f, gain = _loop_vectors(f, gain)
     mag = np.abs(gain)
     if mag[0] <= 1:
         raise MeasurementError(f"|T| = {mag[0]:.4g} at the lowest frequency {f[0]:g} Hz: no crossover to find")
@@ -557,6 +562,25 @@ def crossover(f, gain, max_dc_phase_deg=config.PM_MAX_DC_PHASE_DEG):
     return f_cross, float(margin)
 
 
+def positive_loop_margin(f, gain, max_dc_phase_deg=config.PM_MAX_DC_PHASE_DEG):
+    """A positive-feedback loop's return ratio T(f), in crossover's sign convention (T near -|T| at DC): |T| at
+    the lowest frequency, the largest |T| and its frequency, and the gain margin 1/max|T| in dB (the small-gain
+    bound). Its operating point is stable while |T| < 1 at every frequency; a loop that reaches 1 has a unity
+    crossing, which crossover reads."""
+    f, gain = _loop_vectors(f, gain)
+    mag = np.abs(gain)
+    dc_phase = math.degrees(math.atan2(gain[0].imag, gain[0].real))
+    if abs(abs(dc_phase) - 180.0) > max_dc_phase_deg:
+        raise MeasurementError(f"T's phase is {dc_phase:.1f} deg at {f[0]:g} Hz, not near 180: not a "
+                               f"positive-feedback loop, or the return ratio's sign is reversed")
+    peak = int(np.argmax(mag))
+    if mag[peak] >= 1:
+        raise MeasurementError(f"|T| reaches {mag[peak]:.4g} at {f[peak]:g} Hz: the loop has a unity crossing, "
+                               f"read its phase margin")
+    return {"dc_gain": float(mag[0]), "peak_gain": float(mag[peak]), "f_peak": float(f[peak]),
+            "gain_margin_db": float(-20 * math.log10(mag[peak]))}
+
+
 def worst_phase_margin(loops, **options):
     """Smallest phase margin over loops, a sequence of (label, f, T)."""
     if not loops:
@@ -568,6 +592,33 @@ def worst_phase_margin(loops, **options):
         except MeasurementError as err:
             raise MeasurementError(f"{label}: {err}") from None
     return min(margins)
+
+
+# Scale factor over temperature.
+
+def temperature_coefficient(temp, value, t_ref=config.FS_TEMP_REF_C, min_points=config.FS_TEMP_MIN_POINTS):
+    """value over temperature as %/C of its value at t_ref: the least-squares slope, and the steepest slope
+    between neighbouring temperatures (signed)."""
+    temp, value = _vectors(temp, value, min_points=min_points)
+    order = np.argsort(temp)
+    temp, value = temp[order], value[order]
+    if np.any(np.diff(temp) <= 0):
+        raise MeasurementError(f"a temperature appears twice: {temp.tolist()}")
+    ref = value_at(temp, value, t_ref, what="temperature")
+    if ref <= 0:
+        raise MeasurementError(f"the value at {t_ref:g} C is {ref:.4g}: no coefficient in % of it")
+    slope = np.polyfit(temp, value, 1)[0]
+    local = np.diff(value) / np.diff(temp)
+    steepest = local[int(np.argmax(np.abs(local)))]
+    return {"coefficient_pct": float(slope / ref * 100), "steepest_pct": float(steepest / ref * 100),
+            "at_ref": ref}
+
+
+def calibration_interval(coefficient_pct, bound_pct=config.CALIBRATION_BOUND_PCT):
+    """Degrees of drift that keep a scale of this coefficient (%/C) within bound_pct of its calibrated value."""
+    if not math.isfinite(coefficient_pct) or coefficient_pct == 0:
+        raise MeasurementError(f"coefficient {coefficient_pct}: no interval to give")
+    return bound_pct / abs(coefficient_pct)
 
 
 # Junctions of a whole record: every node of a transient, from ngspice's binary raw file.

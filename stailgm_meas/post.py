@@ -13,11 +13,11 @@ import numpy as np
 
 from . import config
 from .column import (cell_fits, check_vectors, column_linearity, crosstalk, dot_fit, dot_reads, dot_vectors,
-                     full_scale_ratio)
-from .measure import (MeasurementError, grid_error, junction_forward, linearity, plane_fit, read_raw, read_wrdata,
-                      ready_delay_ns, rising_crossing,
-                      ready_error_pct, rewake_figures, steer_law, supply_figures, thd_dbc, wake_ns,
-                      worst_phase_margin, worst_wake)
+                     full_scale_ratio, ystep)
+from .measure import (MeasurementError, calibration_interval, grid_error, junction_forward, linearity, plane_fit,
+                      positive_loop_margin, read_raw, read_wrdata, ready_delay_ns, rising_crossing,
+                      ready_error_pct, rewake_figures, steer_law, supply_figures, temperature_coefficient, thd_dbc,
+                      value_at, wake_ns, worst_phase_margin, worst_wake)
 
 
 def _positive_full_scale(fs):
@@ -195,15 +195,69 @@ def logic_off(folder, args):
     return [("fwd_mv", fwd * 1e3)]
 
 
+def _loop_record(path):
+    data = read_wrdata(path, [config.STABILITY_FREQ_COLUMN], [config.STABILITY_GAIN_COLUMN])
+    return data[config.STABILITY_FREQ_COLUMN], data[config.STABILITY_GAIN_COLUMN]
+
+
 def stability(folder, args):
     paths = sorted(folder.glob(config.STABILITY_GLOB))
     if not paths:
         raise MeasurementError(f"no {config.STABILITY_GLOB} in {folder}")
-    loops = []
-    for path in paths:
-        data = read_wrdata(path, [config.STABILITY_FREQ_COLUMN], [config.STABILITY_GAIN_COLUMN])
-        loops.append((path.name, data[config.STABILITY_FREQ_COLUMN], data[config.STABILITY_GAIN_COLUMN]))
-    return [("phase_margin_deg", worst_phase_margin(loops))]
+    loops = [(path.name, *_loop_record(path)) for path in paths]
+    figures = [("phase_margin_deg", worst_phase_margin(loops))]
+    if args.bias_loop:
+        # the beta multiplier: positive feedback, stable while |T| < 1 (no unity crossing, so no phase margin)
+        path = folder / config.BIAS_LOOP_FILE
+        try:
+            margin = positive_loop_margin(*_loop_record(path))
+        except MeasurementError as err:
+            raise MeasurementError(f"{path.name}: {err}") from None
+        figures += [("bias_loop_gain", margin["dc_gain"]), ("bias_loop_peak_gain", margin["peak_gain"]),
+                    ("bias_loop_gain_margin_db", margin["gain_margin_db"])]
+    return figures
+
+
+def _supply_tag(vdd):
+    return f"{vdd:g}".replace(".", "v")
+
+
+def fs_temp(folder, args):
+    """Full scale over temperature at each supply: its coefficient (%/C of full scale at 27 C), the steepest slope
+    between neighbouring temperatures, the drift a calibration allows, the supply coefficient, and the
+    coefficients of the reference current and of the reference devices' transconductance factors."""
+    data = read_wrdata(folder / config.FS_TEMP_FILE, config.FS_TEMP_COLUMNS)
+    for fs in data["fs"]:
+        _positive_full_scale(fs)
+    supplies = sorted({round(float(v), 4) for v in data["vdd"]})
+    rows = {vdd: np.abs(data["vdd"] - vdd) <= config.VDD_TOL for vdd in supplies}
+    if config.FS_TEMP_REF_VDD not in supplies or len(supplies) < 2:
+        raise MeasurementError(f"supplies {supplies}: need {config.FS_TEMP_REF_VDD} V and at least one other")
+    fits = {vdd: temperature_coefficient(data["temp"][rows[vdd]], data["fs"][rows[vdd]]) for vdd in supplies}
+    ref = fits[config.FS_TEMP_REF_VDD]
+    steepest = max((fit["steepest_pct"] for fit in fits.values()), key=abs)
+    figures = [("fs_tc_pct_per_c", ref["coefficient_pct"]), ("fs_tc_steepest_pct_per_c", steepest),
+               ("calibration_interval_c", calibration_interval(steepest)), ("fs_ref_ua", ref["at_ref"] * 1e6)]
+    figures += [(f"fs_tc_{_supply_tag(vdd)}_pct_per_c", fit["coefficient_pct"]) for vdd, fit in fits.items()
+                if vdd != config.FS_TEMP_REF_VDD]
+    # the supply coefficient at each temperature, over the reference supply's full scale there
+    low, high = supplies[0], supplies[-1]
+    per_volt = []
+    for temp in sorted({float(t) for t in data["temp"]}):
+        at = {vdd: value_at(data["temp"][rows[vdd]], data["fs"][rows[vdd]], temp, what="temperature")
+              for vdd in (low, config.FS_TEMP_REF_VDD, high)}
+        per_volt.append((temp, (at[high] - at[low]) / (high - low) / at[config.FS_TEMP_REF_VDD] * 100))
+    figures += [("fs_supply_pct_per_v", next(v for t, v in per_volt if t == config.FS_TEMP_REF_C)),
+                ("fs_supply_worst_pct_per_v", max((v for _, v in per_volt), key=abs))]
+    at_ref = rows[config.FS_TEMP_REF_VDD]
+    temps = data["temp"][at_ref]
+    figures += [("iref_tc_pct_per_c", temperature_coefficient(temps, data["iref"][at_ref])["coefficient_pct"]),
+                ("beta_tc_pct_per_c", temperature_coefficient(
+                    temps, np.sqrt(data["beta_n"][at_ref] * data["beta_p"][at_ref]))["coefficient_pct"])]
+    for vdd in supplies:
+        for temp, fs in sorted(zip(data["temp"][rows[vdd]], data["fs"][rows[vdd]])):
+            figures.append((f"fs_{temp:g}c_{_supply_tag(vdd)}_ua", fs * 1e6))
+    return figures
 
 
 def _no_stepping(folder):
@@ -265,6 +319,20 @@ def column_crosstalk(folder, args):
     return [(name, result[name]) for name in ("crosstalk_pct_fs", "x_step_pct_fs", "y_step_pct_fs")]
 
 
+def column_ystep(folder, args):
+    _no_stepping(folder)
+    data = read_wrdata(folder / config.COLUMN_YSTEP_FILE, config.COLUMN_YSTEP_COLUMNS)
+    taps = [data[f"tap{i}"] for i in range(1, config.COLUMN_CELLS + 1)]
+    result = ystep(data["time"], data["y"], data["bus"], taps)
+    figures = [("col_fs_ua", result["col_fs"] * 1e6), ("settle_1pct_ns", result["settle_ns"])]
+    for read, bus_error, tap_error, tap in zip(config.YSTEP_READS, result["bus_errors"], result["tap_errors"],
+                                               result["worst_taps"]):
+        ns = f"{read * 1e9:g}ns"
+        figures += [(f"bus_{ns}_pct_col_fs", bus_error), (f"tap_{ns}_pct_fs", tap_error),
+                    (f"tap_{ns}_worst", float(tap))]
+    return figures
+
+
 BENCHES = {
     "multiply": multiply,
     "linearity": linearity_bench,
@@ -276,11 +344,13 @@ BENCHES = {
     "column_rewake": column_rewake,
     "column_wakeup": column_wakeup,
     "stability": stability,
+    "fs_temp": fs_temp,
     "logic_off": logic_off,
     "supply_ramp": supply_ramp,
     "column_linearity": column_linearity_bench,
     "column_dot": column_dot,
     "column_crosstalk": column_crosstalk,
+    "column_ystep": column_ystep,
 }
 
 
@@ -299,6 +369,9 @@ def parse_args(argv):
                                help=f"on-state full scale, instead of {config.WAKEUP_FS_FILE}")
             bench.add_argument("--phases", type=int, nargs="+", choices=range(1, len(config.WAKEUP_FILES) + 1),
                                help="the EN phases the deck ran (its one_phase); default all four")
+        if name == "stability":
+            bench.add_argument("--bias-loop", action="store_true",
+                               help=f"also the bias block's beta multiplier, from {config.BIAS_LOOP_FILE}")
         if name == "column_dot":
             bench.add_argument("--random", type=int, default=config.COLUMN_DOT_RANDOM,
                                help="random vectors in the deck's include")
