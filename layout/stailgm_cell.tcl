@@ -240,7 +240,9 @@ foreach net {GPM GNM} tap_dx {-0.8 6.2} y {79.9 80.6} mir {mirp mirn} {
 }
 
 # ---- The gap between the Y side and the local bias: m3 verticals up from the channel -------------------------------
-set gap_x {VDDA 159.2 SLEEP 160.3 CLAMP_B 161.05 SLEEP_B 161.8 FAST_B 162.55 FAST 163.3 PBIAS 164.05 IBF 164.8
+# PBIAS between IBF and NBIAS, away from FAST: beside FAST (7.2 fF) the FAST edge kicked PBIAS 5 mV at the wake's end
+# and READY read 2.6% FS at ss cold; here FAST couples 0.4 fF (design notes, the drawn cell in the macro)
+set gap_x {VDDA 159.2 SLEEP 160.3 CLAMP_B 161.05 SLEEP_B 161.8 FAST_B 162.55 FAST 163.3 IBF 164.05 PBIAS 164.8
     NBIAS 165.55}
 # the local bias's m2 wake ports run left out of it to their verticals (via2 with its m2 pad along the wire)
 foreach net {SLEEP SLEEP_B FAST_B} {
