@@ -3,7 +3,12 @@ stailgm start-up injector: current left in MSU at the on-state operating point, 
 * held low, sequencer done, X = Y = +200 mV. The reference current is that of the beta multiplier's diode MP1.
 .include benches/fixture.spice
 .include build/seq/seq_done.spice
-.include benches/mirror_nodeset.spice
+* the follower loops' and the gate limiters' nodesets of benches/mirror_nodeset.spice, not its fixed QS, QSR and VDDA
+* levels: with the start-up leg stuck on (the planted fault startup_gate_vdd) the tails carry about 1.8 times their
+* current, and from those levels Newton missed at tt and gmin stepping left the sequencer out of its done state
+.nodeset v(xdut.xcell.xc.dp)={vdd-0.75} v(xdut.xcell.gp)={vdd-1.18}
+.nodeset v(xdut.xcell.xc.dn)={vdd-0.75} v(xdut.xcell.gn)={vdd-1.18}
+.nodeset v(xdut.xcell.xc.xsleep_glp)={vdd} v(xdut.xcell.xc.xsleep_gln)={vdd}
 .include spice/stailgm.spice
 .include spice/stailgm_cell.spice
 .include build/seq/stailgm_wake.spice

@@ -3857,3 +3857,56 @@ Step cap: at tt a 0.5 ns cap reads within 0.01% of a 0.25 ns one, and a 2 ns cap
 (``signoff sim ... --at t_cap=0.25n`` and a 2 ns run of the same circuits), so the bench caps at 0.5 ns; a corner runs
 in about a minute. The design review's 2.5% at 50 ns and 0.46% at 100 ns were not reproduced: its conditions are not recorded,
 and this bench reads from the drive's zero crossing.
+
+The drawn cell in the macro and the column
+------------------------------------------
+
+The macro's, the fs and res configurations' and the column's decks now take the drawn cell (layout/stailgm_cell.tcl)
+extracted, flat, with wiring capacitance; the route estimates that sat beside the schematic cell (stailgm_cell_loads:
+the core's, the bias lines' and the wake lines' routes inside the cell) are gone, and the followers' isolated p-wells
+over VDDA (stailgm_wells_follower, 30 fF each, a junction that neither the MOS models nor the extraction give) stay
+beside it. The bias block, the supply monitor and the sequencer are as before (schematics and the kit cells
+extracted); the macro's top-level and the column's route estimates stay, the column's from the drawn outline.
+
+- The netlist: signoff's own flat extraction of the cell (``signoff extract``, under signoff/stailgm_steer.toml, which
+  lists the cell with no project extraction), so that the nets keep the schematic's names with the instance path
+  joined by underscores (xsteer/qs is xsteer_qs); then layout/merge_fingers.py merges its 966 MOS fingers into 166
+  instances, as the Y side's. The configurations give signoff that netlist as the project's extraction
+  (``extracted``), which it matches against the schematic before each run. The merge, checked: the cell's
+  configuration on the merged and on the unmerged netlist read the same figures to six digits (cell_active 290.495
+  uA at tt, cell_linearity 0.540838% FS at ss cold, ``signoff sim signoff/stailgm_cell.toml``); linearity at ss cold
+  took 31 s against 3.5 minutes.
+- Probes: the decks' nodesets and readings name the flat nets (xdut.xcell.xc.xsteer_qs, xmirp_a, xlb_qf, xsleep_glp);
+  a .nodeset through an instance the extraction flattened stops ngspice 45. Signoff rewrites a bare word of the form
+  xcell.xc.NET in a control-block list as if xcell were the stailgm_cell instance (it is that in stailgm_core) and
+  breaks it (xcell.xc_vdda): the junctions and powerup benches' lists give whole paths from xdut instead. The
+  headroom bench (and the column linearity bench's headroom figures) read the mirrors, followers and the cascode
+  bias from replicas of their schematics on copies of the extracted nets, as the pairs and the Y side were read,
+  each checked within 5 mV of the drawn block's own cascode sources A and B.
+- ``--schematic`` no longer runs these decks: the flat names do not exist in the schematic hierarchy.
+
+Two design failures the drawn wiring showed (runs: ``signoff sim`` of the benches named on scratch builds of the
+branch, schematic blocks around the extracted cell):
+
+- The wake's end kicked PBIAS. READY's error on the drawn cell read 2.43% FS at ss cold (cell_wakeup's post, t_wake
+  433 ns, against 0.40% and 293 ns on the schematic cell). A node record of the wake: 302 ns after EN, at FAST's end,
+  PBIAS steps 5 mV down (0.2859 to 0.2808 V), the tails rise and the output leaves its 1% band 20 ns after READY and
+  comes back on PBIAS's own settling. Cause: in the gap between the Y side and the local bias, the cell's m3 vertical
+  of FAST ran beside PBIAS's, 7.18 fF of coupling (FAST_B 0.20 fF, on the far side of FAST), against about 2.5 pF on
+  PBIAS (MT's and the replica's gates): 1.62 V x 7.2 fF / 2.5 pF is about 4.7 mV. Fix: PBIAS's vertical moved between
+  IBF and NBIAS (FAST to PBIAS 0.41 fF); ready_settled at ss cold 2.61 to 0.62% FS and the wake 366.8 to 312.8 ns
+  (wakeup bench, four EN phases).
+- The NBIAS slices' junction asleep. rail_junctions_asleep read 100.007 mV at ss hot (limit 100; 96.9 mV on the
+  schematic cell): NX, MQRF's sources, 100 mV over QF, their well, 60 ns into a sleep. NX carries MNNF's 290 gates and
+  its hold MNXH is minimum by choice (a wider one slowed the re-wake, MNXH's note); QF's hold MQFH, the same size,
+  emptied the smaller QF first. Fix: MQFH at L=0.5 (from 0.15), so QF falls behind NX: 31.8 mV at ss hot, and the
+  re-wake after 60 ns unchanged (rewake_short at ss cold 2.3600 against 2.3586% FS on the same build). L=1 does not
+  fit the drawn switch row (a metal-3 area error in the cell).
+
+The planted asleep fault (mirror_hold_vss) was a schematic-only slip; with the cell simulated from its layout it must
+be in both views. Its patch now puts MGPH's and MGNH's VDDA side on VSS in the schematic and in layout/stailgm_sleep.tcl
+(MGPP's and MGNP's VSS sides have no route in the script, so the slip is two devices, not four), keeping the sleep
+block's VDDA track at its length (without that the track ended short of the cell's VDDA tap and LVS failed); it reads
+rewake_short_ready 4.24% FS at ss cold (limit 1). A slip in the cell's own drawing is planted in the cell's
+configuration (cell_fast_pbias_swap: FAST's and PBIAS's entry points into the local bias swapped), which its LVS
+catches.

@@ -129,13 +129,14 @@ LOGIC_OFF_VDD, LOGIC_OFF_VDD_LOGIC = "vdd", "vddl"
 LOGIC_OFF_LOGIC_PREFIXES = ("xdut.xseq.", "xdut.sleep", "xdut.pwr", "xdut.fastc", "xdut.fast", "xdut.clamp", "ready")
 # p+ in the cell's VDDA wells (as the junctions bench lists them: the output stage and the cascode bias sit in VDD's
 # wells, which the check of every node against VDD covers), the followers' p-wells over their deep n-wells at VDDA,
-# and the Y side's and the NBIAS slices' source-tied wells
+# and the Y side's and the NBIAS slices' source-tied wells; the drawn cell comes extracted flat, so its inner blocks'
+# nets are xsteer_qs (not xsteer.qs)
 _CELL = "xdut.xcell.xc."
-LOGIC_OFF_WELL_PAIRS = tuple((_CELL + node, _CELL + "vdda") for node in ("xsteer.qsr", "xsteer.qs")) + \
+LOGIC_OFF_WELL_PAIRS = tuple((_CELL + node, _CELL + "vdda") for node in ("xsteer_qsr", "xsteer_qs")) + \
     (("xdut.ib", _CELL + "vdda"), ("xdut.ibf", _CELL + "vdda"), ("xdut.xcell.gp", _CELL + "vdda"),
      ("xdut.xcell.gn", _CELL + "vdda")) + \
-    tuple((_CELL + tail, _CELL + "xsteer.qs") for tail in ("ta1", "ta2", "ta3", "tb1", "tb2", "tb3")) + \
-    ((_CELL + "nbias", _CELL + "xsteer.qsr"), (_CELL + "xlb.nx", _CELL + "xlb.qf"))
+    tuple((_CELL + tail, _CELL + "xsteer_qs") for tail in ("ta1", "ta2", "ta3", "tb1", "tb2", "tb3")) + \
+    ((_CELL + "nbias", _CELL + "xsteer_qsr"), (_CELL + "xlb_nx", _CELL + "xlb_qf"))
 
 # READY over a supply ramp (benches/supply_ramp.sp); the on-state full scale in WAKEUP_FS_FILE
 SUPPLY_RAMP_FILE = "supply_ramp.txt"

@@ -91,7 +91,7 @@ def deck(root, header, netlist, tail, sinks):
              f".include {header}", f".include {netlist}", cells.replace("\n ", "\n").rstrip(),
              kit.replace("\n ", "\n").rstrip(),
              f".include {root / 'benches/fixture.spice'}", f".include {root / 'build/seq/seq_done.spice'}",
-             f".include {root / 'benches/mirror_nodeset.spice'}",
+             f".include {root / 'benches/mirror_nodeset_schematic.spice'}",
              f".include {root / 'spice/stailgm.spice'}", f".include {root / 'spice/stailgm_cell.spice'}",
              f".include {root / 'build/seq/stailgm_wake.spice'}",
              ".param point=0", "Vxd xd 0 {point}", "Vyd yd 0 {point}", "Ven en_s 0 {vdd_logic}",

@@ -15,7 +15,7 @@ stailgm model reference: the transistor macro at X = Y = +200 mV, out = I(OUTP) 
 .include @KIT_CELLS@
 .include @ROOT@/benches/fixture.spice
 .include @ROOT@/build/seq/seq_done.spice
-.include @ROOT@/benches/mirror_nodeset.spice
+.include @ROOT@/benches/mirror_nodeset_schematic.spice
 .include @ROOT@/spice/stailgm.spice
 .include @ROOT@/spice/stailgm_cell.spice
 .include @ROOT@/build/seq/stailgm_wake.spice
