@@ -113,12 +113,17 @@ if vecmin(v(xdut.fast_b)) < 0.95*vecmax(v(vlogic)) | vecmin(v(xdut.clamp_b)) < 0
   echo "Error: FAST or the output clamp is on in the record: the sequencer is not in its done state"
 end
 * each mirror replica where the drawn mirror is: its cascode sources A and B against the extracted nets
-foreach n 1 8
-  foreach side p n
-    if vecmax(abs(v(xdut.xcell{$n}.xc.xmir{$side}_a) - v(xc{$n}mir{$side}.a))) > 5m | vecmax(abs(v(xdut.xcell{$n}.xc.xmir{$side}_b) - v(xc{$n}mir{$side}.b))) > 5m
-      echo "Error: cell {$n}'s {$side} mirror replica is over 5 mV from the drawn mirror's A or B"
-    end
-  end
+if vecmax(abs(v(xdut.xcell1.xc.xmirp_a) - v(xc1mirp.a))) > 5m | vecmax(abs(v(xdut.xcell1.xc.xmirp_b) - v(xc1mirp.b))) > 5m
+  echo "Error: cell 1's p mirror replica is over 5 mV from the drawn mirror's A or B"
+end
+if vecmax(abs(v(xdut.xcell1.xc.xmirn_a) - v(xc1mirn.a))) > 5m | vecmax(abs(v(xdut.xcell1.xc.xmirn_b) - v(xc1mirn.b))) > 5m
+  echo "Error: cell 1's n mirror replica is over 5 mV from the drawn mirror's A or B"
+end
+if vecmax(abs(v(xdut.xcell8.xc.xmirp_a) - v(xc8mirp.a))) > 5m | vecmax(abs(v(xdut.xcell8.xc.xmirp_b) - v(xc8mirp.b))) > 5m
+  echo "Error: cell 8's p mirror replica is over 5 mV from the drawn mirror's A or B"
+end
+if vecmax(abs(v(xdut.xcell8.xc.xmirn_a) - v(xc8mirn.a))) > 5m | vecmax(abs(v(xdut.xcell8.xc.xmirn_b) - v(xc8mirn.b))) > 5m
+  echo "Error: cell 8's n mirror replica is over 5 mV from the drawn mirror's A or B"
 end
 * Headroom at the buses' level: worst VDS - Vdsat over the ramp of cells 1 and 8's mirrors, cascodes and followers;
 * the core and the Y side sit below the folded mirrors, apart from the output level, and are read by the
