@@ -120,9 +120,11 @@ set channel_nets {DP DN TA1 TA2 TA3 TB1 TB2 TB3 NBIAS VDDA VDD PBIAS IBF SLEEP F
 foreach net $channel_nets k [lsearch -all $channel_nets *] { set track($net) [expr {72.5 + $k * $track_pitch}] }
 # tracks clear of the tails' x range (left of x 101) share the tails' rows
 set track(VCAS) $track(TA1)
+# OUTP and OUTN a track apart, CLAMP between them: side by side they coupled 15.8 fF, which a neighbour's step on the
+# column's buses doubles into each tap (column_crosstalk 1.43% at ff hot; 1.27% so; design notes)
 set track(OUTP) $track(TA2)
-set track(OUTN) $track(TA3)
-set track(CLAMP) $track(TB1)
+set track(OUTN) $track(TB1)
+set track(CLAMP) $track(TA3)
 set track(CLAMP_B) $track(TB2)
 set track(SLEEP_B) $track(TB3)
 proc drop {net x y_from {w 0.38}} {
