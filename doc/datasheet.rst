@@ -1060,14 +1060,15 @@ local bias, the wake and bias lines and VDDA in the gap between them; a channel 
 the asleep holds under the Y side's tails and the clamp between the mirrors; bottom row: the ELTP core, the two
 output mirrors (the second flipped, so that inputs and outputs meet between them), the cascode bias, the headers'
 drive, the header and the ON gates. VSS straps run on the left and bottom edges and VDD on the right and top, metal
-4, 3 um wide; in a column the cells stack flipped in turn so that like straps meet. signoff/stailgm_steer.toml holds
-it to the kit's DRC (KLayout deck and Magic's full rules: no violation), netgen LVS (191 devices, 25 ports) and the
-LEF check (build/layout/stailgm_cell.lef from Magic, CLASS BLOCK, pins on their own metal, the rest obstruction);
-its steer row there runs on the cell extracted whole (0.108% of the slope at ss cold, ``signoff sim``; the route
-estimates still sit beside it there, so its wiring is counted twice). The macro
-and the column still simulate the schematic blocks with the core and the Y side extracted, and their route
-estimates (stailgm_cell_loads beside the cell): their benches probe nodes inside the blocks by the schematic's names,
-which the flat extraction does not keep.
+4, 3 um wide; in a column the cells stack flipped in turn so that like straps meet. OUTP and OUTN run a track
+apart with CLAMP between them. signoff/stailgm_cell.toml holds it to the kit's DRC (KLayout deck and Magic's full
+rules: no violation), netgen LVS (191 devices, 25 ports) and the LEF check (build/layout/stailgm_cell.lef from
+Magic, CLASS BLOCK, pins on their own metal, the rest obstruction), and runs the specification's rows on it
+extracted (the table below). The macro, its fs and res-low configurations and the column simulate this cell
+extracted: signoff's flat extraction with wiring capacitance, its 966 fingers merged into 166 instances
+(layout/merge_fingers.py; the merged and unmerged netlists read the same figures to six digits). Around it the
+bias block and the supply monitor are schematics and the sequencer is its kit cells extracted; the macro's top
+level and the column's buses keep their route estimates (the column's from this outline and these pins).
 
 .. list-table:: Pins (x from the left edge, y from the bottom, um)
    :header-rows: 1
@@ -1103,7 +1104,7 @@ which the flat extraction does not keep.
    * - right
      - OUTP, OUTN
      - m2
-     - 74.15, 74.70
+     - 74.15, 75.25
    * - right
      - GPM, GNM
      - m3

@@ -3885,8 +3885,8 @@ extracted); the macro's top-level and the column's route estimates stay, the col
   each checked within 5 mV of the drawn block's own cascode sources A and B.
 - ``--schematic`` no longer runs these decks: the flat names do not exist in the schematic hierarchy.
 
-Two design failures the drawn wiring showed (runs: ``signoff sim`` of the benches named on scratch builds of the
-branch, schematic blocks around the extracted cell):
+Design failures the drawn wiring showed (runs: ``signoff sim`` and ``signoff run`` of the benches named, on scratch
+builds of this revision, the bias block and the supply monitor as schematics around the extracted cell):
 
 - The wake's end kicked PBIAS. READY's error on the drawn cell read 2.43% FS at ss cold (cell_wakeup's post, t_wake
   433 ns, against 0.40% and 293 ns on the schematic cell). A node record of the wake: 302 ns after EN, at FAST's end,
@@ -3902,6 +3902,26 @@ branch, schematic blocks around the extracted cell):
   emptied the smaller QF first. Fix: MQFH at L=0.5 (from 0.15), so QF falls behind NX: 31.8 mV at ss hot, and the
   re-wake after 60 ns unchanged (rewake_short at ss cold 2.3600 against 2.3586% FS on the same build). L=1 does not
   fit the drawn switch row (a metal-3 area error in the cell).
+
+- The neighbour's step on the buses. column_crosstalk read 1.32% (tt) and 1.43% (ff hot) of the victim's full scale
+  (limit 1; 0.63 and 0.67% on the schematic cells), the first signoff run of the column on the drawn cell. A node
+  record of the ff hot run (cell 4 the victim, cell 5 the aggressor): none of the victim's bias or signal nodes
+  moves (PBIAS, NBIAS, VDDA, VCAS, the tails, DP, DN, the gate lines within 0.1 mV); the tap spikes 1.4% for about
+  6 ns while the buses swing 2.7 mV (the aggressor's output reversing), and is back within 0.1% 15 ns after the
+  step. It is the buses' dV/dt on the victim's output capacitance. The drawn outputs run about 120 um of metal 2
+  from the mirrors to the right edge: 51.6 fF of wiring on OUTP, of which 15.8 fF is OUTN beside it, and a
+  differential swing doubles that; the estimate had 20 fF. Attempts: OUTN a track away with CLAMP between them
+  (OUTP to OUTN 6.4 fF; CLAMP then couples the two alike, 8.5 and 8.2 fF, where it coupled OUTN alone): 1.27% at ff
+  hot. Not met; the row is pending (signoff/pending). What would: the outputs on metal 4 clear of other lines, or
+  pins where the mirrors are, which moves the column's bus taps.
+- Bench fixes the drawn cell needed: the model's macro reference (model/decks/macro_fs.sp) and the ratio bench
+  (stailgm_meas.ratio) build the cell from its schematic blocks around the Y side's extraction, so they keep the
+  schematic's nodeset names (benches/mirror_nodeset_schematic.spice); the logic_off post reads the flat names
+  (stailgm_meas/config.py). With the planted stuck injector (startup_gate_vdd) the injector bench's operating point
+  at tt missed in Newton from the fixed QS, QSR and VDDA nodesets (the tails at about 1.8 times their current) and
+  gmin stepping left the sequencer out of its done state, so the fault gave no figure there (a run with no figure
+  catches nothing); the injector bench now takes only the follower and limiter nodesets, and reads 79.4-83.1% with
+  the fault and at most 0.0001% without it at the five corners.
 
 The planted asleep fault (mirror_hold_vss) was a schematic-only slip; with the cell simulated from its layout it must
 be in both views. Its patch now puts MGPH's and MGNH's VDDA side on VSS in the schematic and in layout/stailgm_sleep.tcl

@@ -1045,7 +1045,9 @@ covers each; "notes" is doc/design_notes.rst.
        corners (2.4 mV at sf cold res low, CI run of ede8c48), so it is not taken (notes, sixth round); the
        cascode bias at twice its current (MCB, MCD, RB) was run for the column's READY and did not help. Not done:
        mismatch samples on the headroom row, the fs hot corner in a configuration, the common-mode windows from
-       runs
+       runs. With the drawn cell extracted the headroom bench reads every device (the mirrors, followers and
+       cascode bias too) from replicas on the extracted nets; its worst at sf cold 69.5 mV (75.2 on the schematic
+       cell)
    * - R102
      - drawn devices in their finger form
      - done: the Y side's schematic in finger form (sinks, MND, quad, replica, MT, MPN, dummies); the core was
@@ -1065,7 +1067,11 @@ covers each; "notes" is doc/design_notes.rst.
      - later work, recorded so
    * - R105
      - the model judged on the extracted netlists, per-cell parameters, make column-dot-long on the model
-     - not done: the macro still simulates schematic blocks around the extracted core and Y side
+     - in part: the macro's and the column's rows now run on the drawn cell extracted (notes, the drawn cell in the
+       macro and the column), so the model_agreement and model_multiply rows compare the model with that macro at
+       the corner; the model's own characterisation decks (model/decks) still build a cell from its schematic
+       blocks around the extracted core and Y side, and its macro reference (macro_fs.sp) too. Not done: per-cell
+       parameters from the column's mismatch runs, ``make column-dot-long`` on the model
    * - R106, R107
      - the datasheet's tables regenerated from the runs they name; estimates marked; the ratio's range
      - in part: the README's tables are refilled from the CI run it names; the datasheet's figures still name the
