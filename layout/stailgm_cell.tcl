@@ -507,7 +507,18 @@ foreach mir {mirp mirn} net {GPF GNF} y {4.0 4.6} {
     set edge_pin($net) [list metal2 $y]
 }
 # channel tracks reaching the right edge or the VDD strap
-foreach net {OUTP OUTN} { touch $net [expr {$W - 0.185}]; set edge_pin($net) [list metal2 $track($net)] }
+# OUTP and OUTN leave the channel at x 168 (right of the gap's verticals) on metal 4 clear of other lines, and drop back
+# to metal 2 under the VDD strap for their edge pins, 5.6 um apart: on metal 2 beside the channel's tracks they carried
+# 49 fF of wiring, which a neighbour's step on the column's buses puts into each tap (design notes)
+foreach net {OUTP OUTN} y4 {72.15 77.75} {
+    set y $track($net)
+    touch $net 168.0
+    stack 168.0 $y 2 4
+    wire_path m4 0.3 [list 168.0 $y 168.0 $y4 270.3 $y4 270.3 $y]
+    stack 270.3 $y 2 4
+    hline m2 $y 270.3 $W 0.28
+    set edge_pin($net) [list metal2 $y]
+}
 stack [expr {$W - 1.5}] $track(VDD) 2 4
 touch VDD [expr {$W - 1.5}]
 
