@@ -1060,8 +1060,8 @@ local bias, the wake and bias lines and VDDA in the gap between them; a channel 
 the asleep holds under the Y side's tails and the clamp between the mirrors; bottom row: the ELTP core, the two
 output mirrors (the second flipped, so that inputs and outputs meet between them), the cascode bias, the headers'
 drive, the header and the ON gates. VSS straps run on the left and bottom edges and VDD on the right and top, metal
-4, 3 um wide; in a column the cells stack flipped in turn so that like straps meet. OUTP and OUTN run a track
-apart with CLAMP between them. signoff/stailgm_cell.toml holds it to the kit's DRC (KLayout deck and Magic's full
+4, 3 um wide; in a column the cells stack flipped in turn so that like straps meet. OUTP and OUTN leave the
+channel at x 168 on metal 4, 5.6 um apart, and come back to metal 2 under the VDD strap for their pins. signoff/stailgm_cell.toml holds it to the kit's DRC (KLayout deck and Magic's full
 rules: no violation), netgen LVS (191 devices, 25 ports) and the LEF check (build/layout/stailgm_cell.lef from
 Magic, CLASS BLOCK, pins on their own metal, the rest obstruction), and runs the specification's rows on it
 extracted (the table below). The macro, its fs and res-low configurations and the column simulate this cell

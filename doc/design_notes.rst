@@ -3910,10 +3910,18 @@ builds of this revision, the bias block and the supply monitor as schematics aro
   6 ns while the buses swing 2.7 mV (the aggressor's output reversing), and is back within 0.1% 15 ns after the
   step. It is the buses' dV/dt on the victim's output capacitance. The drawn outputs run about 120 um of metal 2
   from the mirrors to the right edge: 51.6 fF of wiring on OUTP, of which 15.8 fF is OUTN beside it, and a
-  differential swing doubles that; the estimate had 20 fF. Attempts: OUTN a track away with CLAMP between them
-  (OUTP to OUTN 6.4 fF; CLAMP then couples the two alike, 8.5 and 8.2 fF, where it coupled OUTN alone): 1.27% at ff
-  hot. Not met; the row is pending (signoff/pending). What would: the outputs on metal 4 clear of other lines, or
-  pins where the mirrors are, which moves the column's bus taps.
+  differential swing doubles that; the estimate had 20 fF. Attempts, each a scratch build read at ff hot:
+
+  1. OUTN a track away with CLAMP between them (OUTP to OUTN 6.4 fF; CLAMP then couples the two alike, 8.5 and
+     8.2 fF, where it coupled OUTN alone): 1.27%. Taken.
+  2. Both outputs off the channel at x 168 onto metal 4 at their tracks' y, 1.1 um apart: OUTP to OUTN back up to
+     12.1 fF (metal 4's sidewalls over 100 um). Not run.
+  3. The same on metal 4 at y 72.15 and 77.75, 5.6 um apart, back to metal 2 under the VDD strap for the pins:
+     OUTP 45.1 fF of wiring (OUTN 6.8 fF of it), OUTN 48.5 fF; 1.18%. Taken.
+
+  Not met; the row is pending (signoff/pending). What is left is mostly inside the blocks: the mirror's own
+  cascode sources A and B (11 fF on each output), the clamp and the kit devices' junctions. What would: pins where
+  the mirrors are, which moves the column's bus taps, or a lower-impedance summing node in the tile.
 - Bench fixes the drawn cell needed: the model's macro reference (model/decks/macro_fs.sp) and the ratio bench
   (stailgm_meas.ratio) build the cell from its schematic blocks around the Y side's extraction, so they keep the
   schematic's nodeset names (benches/mirror_nodeset_schematic.spice); the logic_off post reads the flat names
