@@ -3935,6 +3935,6 @@ The planted asleep fault (mirror_hold_vss) was a schematic-only slip; with the c
 be in both views. Its patch now puts MGPH's and MGNH's VDDA side on VSS in the schematic and in layout/stailgm_sleep.tcl
 (MGPP's and MGNP's VSS sides have no route in the script, so the slip is two devices, not four), keeping the sleep
 block's VDDA track at its length (without that the track ended short of the cell's VDDA tap and LVS failed); it reads
-rewake_short_ready 4.24% FS at ss cold (limit 1). A slip in the cell's own drawing is planted in the cell's
+rewake_short_ready 3.28% FS at ss cold against 0.65% without it (limit 1). A slip in the cell's own drawing is planted in the cell's
 configuration (cell_fast_pbias_swap: FAST's and PBIAS's entry points into the local bias swapped), which its LVS
 catches.

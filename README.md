@@ -265,22 +265,38 @@ isolated p-well, CC over the PMOS array), the asleep holds (layout/stailgm_sleep
 (layout/stailgm_localbias.tcl, 11285 um2: MPD at the centre of its eight slice units) and the headers' drive
 (layout/stailgm_header_drive.tcl, 163.1 um2: four kit gates, two poly resistors, a MIM) are drawn and checked in the
 same configuration: no DRC violation, LVS match (2 devices and 6 ports; 2 and 4; 9 and 7; 7 and 9; 17 and 16; 17 and
-12; 17 and 7), 12.7, 40.4, 64.9, 324, 30.7, 1457 and 23.0 fF of wiring (datasheet, the drawn blocks). The cell is drawn whole (layout/stailgm_cell.tcl: the blocks above placed as they are, the eight ON gates under
-VDDA's 22 x 22 um MIM, routed by the script on metal 2 to metal 4): 274.5 x 204 um, 56,000 um2, aspect 1.35; no DRC
-violation, LVS match (191 devices, 25 ports) and its LEF (build/layout/stailgm_cell.lef, Magic's, CLASS BLOCK) passes
-signoff's lef check, all in signoff/stailgm_steer.toml, whose steer row runs on the cell extracted whole (0.1075%
-of the slope at ss cold there, with the route estimates of stailgm_cell_loads still beside it, so that its wiring
-is counted twice). Pins and floorplan: the datasheet, the drawn cell.
+12; 17 and 7), 12.7, 40.4, 64.9, 324, 30.7, 1457 and 23.0 fF of wiring (datasheet, the drawn blocks). The cell is drawn whole
+(layout/stailgm_cell.tcl: the blocks above placed as they are, the eight ON gates under VDDA's 22 x 22 um MIM,
+routed by the script on metal 2 to metal 4): 274.5 x 204 um, 56,000 um2, aspect 1.35; signoff/stailgm_cell.toml
+holds it to DRC (no violation), LVS (191 devices, 25 ports) and the LEF check (build/layout/stailgm_cell.lef,
+Magic's, CLASS BLOCK), and runs the specification's rows on it extracted (the table below). Pins and floorplan: the
+datasheet, the drawn cell.
 
 ![The drawn cell, 274.5 x 204 um (doc/layout_png.py from build/layout/stailgm_cell.gds)](doc/cell_layout.png)
 
-The macro and the column still simulate the blocks as schematics with the core and the Y side extracted, and the
-route estimates beside the cell (stailgm_cell_loads): their benches name nodes inside the blocks by the schematic's
-hierarchy (nodesets and probes on xsteer.qs, xsleep.glp, the mirrors' devices), which the flat extraction renames
-(xsteer_qs) or renumbers, and a .nodeset through a flattened instance stops ngspice (signoff/pending, stailgm_cell).
-Earlier, the header and the clamp taken extracted added instances, every fixed-seed mismatch sample drew another
-part, and four of sixty feedthrough and yfeedthrough samples fell out of the sequencer's done state in their
-operating point (design notes, the drawn clamp and header). The nine layout scripts share their drawing procedures and their ending (layout/magic_lib.tcl).
+The drawn cell (signoff/stailgm_cell.toml): the specification's rows on the cell extracted, in the macro with the bias
+block, the monitor and the sequencer as the macro has them.
+
+| row | limit | tt | ss_cold | sf_cold | ss_hot | ff_hot | margin |
+|---|---|---|---|---|---|---|---|
+| cell_linearity | <= 1 |  |  |  |  |  |  |
+| cell_bandwidth | >= 20 |  |  |  |  |  |  |
+| cell_wakeup | <= 500 |  |  |  |  |  |  |
+| cell_powerdown | <= 250 |  |  |  |  |  |  |
+| cell_active | <= 400 |  |  |  |  |  |  |
+| cell_thd | <= -40 |  |  |  |  |  |  |
+| cell_multiply_typical | <= 2 |  |  |  |  |  |  |
+| cell_multiply_corners | <= 3 |  |  |  |  |  |  |
+| cell_stability | >= 60 |  |  |  |  |  |  |
+
+The macro, its fs and res-low configurations and the column simulate the drawn cell extracted: signoff's flat
+extraction with wiring capacitance, its 966 fingers merged into 166 instances (the merged and the unmerged netlists
+read the same figures to six digits), the followers' p-well junctions beside it; the bias block and the supply
+monitor are schematics, the sequencer its kit cells extracted, and the macro's top level and the column's buses keep
+their route estimates. The drawn wiring showed three design failures, each with its cause, fix and run in the design
+notes (the drawn cell in the macro and the column): FAST's vertical beside PBIAS's kicked PBIAS 5 mV at the wake's
+end (READY 2.6% FS at ss cold; the verticals reordered), the NBIAS slices' junction asleep at 100.0 mV (MQFH at
+L=0.5), and the outputs' wiring capacitance under a neighbour's step (column_crosstalk, pending). The nine layout scripts share their drawing procedures and their ending (layout/magic_lib.tcl).
 
 | row | limit | tt | ss_cold | sf_cold | ss_hot | ff_hot | fs_cold | fs_hot | ss_hot_rl | sf_cold_rl | margin |
 |---|---|---|---|---|---|---|---|---|---|---|---|
