@@ -3938,3 +3938,201 @@ block's VDDA track at its length (without that the track ended short of the cell
 rewake_short_ready 3.28% FS at ss cold against 0.65% without it (limit 1). A slip in the cell's own drawing is planted in the cell's
 configuration (cell_fast_pbias_swap: FAST's and PBIAS's entry points into the local bias swapped), which its LVS
 catches.
+
+The wake per part, seventh round: the PBIAS family at L=2 and the quad at W/L 3.75 (branch round7, not merged)
+--------------------------------------------------------------------------------------------------------------
+
+This round was built and run on the branch round7: e1e3885 (the design before the drawn cell entered the macro)
+with the sixth round re-applied (e45b29a), so its figures are on that arrangement, the schematic blocks around the
+extracted core and Y side with the route estimates. It is not merged into this revision: the drawn cell's switch
+(above) landed beside it, both change the cell's layout (stailgm_cell.tcl, the Y side, the local bias) and the
+benches' nodesets, and the drawn wiring slowed the wake (the PBIAS kick above, READY per part 1.02-4.97% at ss cold
+on this revision's circuit), so the round's per-part figures must be read again on the drawn cell before it is
+taken. The round's own record follows as it was written on the branch; "taken" there means taken on the branch.
+
+The base is the sixth round's circuit as e45b29a re-applies it (the quad W=3.75 L=5, four fingers a half, the
+replica leg drawn twice, the fifth round's bias lines without the helper leg, FAST ending at edge 8), built and
+extracted as drawn. Its four lost rows, reproduced first (``signoff sim`` on a copy of that build, schematic blocks
+with the core and the drawn Y side extracted; run folders in a scratch area, named in brackets, not kept):
+
+- ready_settled 1.037% FS at ss cold, EN phase 2 (phases 1, 3, 4: 0.778, 0.440, 0.579%) (base_wakeup_ss);
+- rail_junctions_asleep 105.1 mV at sf cold: QSR 105 mV over VDDA 60 ns into the sleep (base_junc_sf);
+- headroom 2.4 mV at sf cold res low, MPN and MT: VSD 0.240 V against Vdsat 0.238 V at Y = 0, QS 1.363 V, VDDA
+  1.604 V (base_head_sfrl, and an operating point of its deck at Y = -200, 0 and +200 mV);
+- column_startup 0.916 at sf cold (base_colstart_sf).
+
+What each needs, node by node:
+
+- MT's margin is VDDA - QS - Vdsat(MT). QS is Y's common mode plus the W/L 3 quad's VSG (1.02 V at sf cold res low,
+  12.4 uA a half); Vdsat 0.238 V is the PBIAS family's density (MT, MPN, MPD and MPDF, L=3). The 50 mV row needs
+  about 50 mV more: a denser family (Vdsat goes about as sqrt(L/W)), a lower QS (a quad of more W/L), or both.
+- Two rows bound the family. IP/(3 IT) per part (ratio_mismatch_tt, mean -+ 3 sigma within 1.0266-1.09) takes MT's
+  and MPN's mismatch, and a mirror's current mismatch at a given current goes about as 1/L whatever its W (sigma VT
+  as 1/sqrt(WL), gm/I as sqrt(W/L)); PBIAS's time constant, its gates' area over MPD's gm, goes about as
+  L^1.5 W^0.5. So the family is made denser by a shorter L, not a wider W: the sixth round's v2, twice as wide at
+  L=3, slowed PBIAS.
+- Saturated, MT and MPN carry their full current, and the cascode bias's sink MCB loses margin. At sf cold res low
+  VCAS came out 4.1 mV under main's (e1e3885) on vD below: 1.9 mV of it VDDA's (the doubled replica leg's 25 uA through the
+  header), the rest MCD's VSG (MCB at 7.39 against 7.36 uA; an operating point of the headroom deck on each).
+  MCB and the mirror devices share that budget, and RB moves it from one to the other at about 4.5 and 3.75 mV per
+  um (the cascode bias's attempts above).
+- column_startup: with EN high and CLK low after a ramp the cell runs on the trickle header alone with FAST on, and
+  VDDA sags 130 mV (1.614 to 1.484 V at sf cold). The tail's deficit is then part MT's VSD and part PBIAS: IB's sink
+  in the bias block (MIB, nfet L=1) sits at PBIAS, which falls with VDDA (0.32-0.35 V to 0.19-0.24 V), and MT's VSG
+  came out 2.2-3.5 mV lower (2.5-3.4% of its current at gm/I 9.6-10.8 /V) in each sizing probed (copies of the run
+  folder printing VDDA, QS, PBIAS and MT's operating point at the 10 us ramp's end, cell 8).
+- QSR's reset: MQRH (W=0.42 L=4) was sized for the one-third leg; the leg drawn twice has twice QSR's well and the
+  replica halves' drains on it, and QSR fell behind VDDA. Twice the width keeps its current to QSR's capacitance.
+
+Variants. Each is a scratch copy of the build with the Y side's three netlists resized alike (the extracted and merged
+netlist, the schematic netlist and the benches' replica), the local bias's (MPD, MPDF) and, where named, the cascode
+bias's (RB): "resized netlists", on the drawn sixth-round block's extraction, so within a row the same instances draw
+the same parts. W and L are a finger's; MT, MPN and MDT keep W=7 and MPD, MPDF W=9 unless named; the quad is W=3.75
+L=5 unless named. Headroom at sf cold res low (stailgm_res's headroom bench), column_startup at sf cold, the wake per
+part at ss cold (six seeds, EN phase 3) and IP/(3 IT) over ten seeds at tt:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 12 20 16
+
+   * - variant (run folders)
+     - headroom, sf cold res low (mV, worst device)
+     - column_startup, sf cold
+     - ss cold, 6 seeds: wake-up (ns), READY (% FS)
+     - IP/(3 IT), tt: sigma (mean -+ 3 sigma)
+   * - base: the sixth round, drawn (base_*)
+     - 2.4 (MPN)
+     - 0.916
+     - sixth round: 294.2-311.6, 0.077-0.80
+     - met (CI run of ede8c48)
+   * - vA: the family 1.5 times as wide at L=3 (MT W=10.5, MPD W=13.5); MQRH W=0.84 (vA_*)
+     - 37.0 (MPN); MCB 52.7
+     - not run
+     - not run
+     - not run
+   * - vB: the family at L=2; MQRH W=0.84 (vB_*)
+     - 34.9 (MPN); MCB 53.4
+     - not run
+     - not run (ready_settled at ss cold 0.695%)
+     - not run
+   * - vC: the family at L=2 and twice the density (MT W=9.33, MPD W=12); MQRH W=0.84 (vC_*)
+     - 50.0 (MCB); MPN 57.1
+     - not run
+     - not run
+     - not run
+   * - vD: the family at L=1.5 (twice the density); MQRH W=0.84 (vD_*)
+     - 50.8 (MCB); MPN 56.2, MIN 62.9
+     - not run
+     - not run
+     - not run
+   * - vE: vD with RB L=39.5 (vE_*)
+     - 56.2 (MPN); MCB 57.2, MIN 57.6
+     - 0.947
+     - 294.3-295.8, 0.028-0.44
+     - 1.05% (1.0266-1.0898: on the bound)
+   * - vS1: the family at L=1.25; RB L=39.5 (vS1_*)
+     - 56.6 (MCB); MPN 68.6
+     - 0.951
+     - not run
+     - 1.21% (1.0223-1.0948: misses)
+   * - vH: vC with RB L=39.5 (vH_*)
+     - 56.4 (MCB); MPN 57.1
+     - 0.948
+     - not run
+     - 0.83% (1.0327-1.0826)
+   * - vG: the family at L=2; the quad, its replica halves and dummies at W=3.75 L=4 (W/L 3.75); MQRH W=0.84 (vG_*)
+     - 50.0 (MCB); MPN 75.0
+     - 0.951
+     - not run
+     - not run
+   * - vG1, the candidate: vG with RB L=39.5 (vG1_*)
+     - 56.4 (MCB); MIN 56.5, MPN 75.0; ss hot res low 78.2 (the sinks)
+     - 0.951 (ss cold 0.961, ss hot 0.965)
+     - 294.1-295.9, 0.050-0.50
+     - 0.85% (1.0323-1.0832)
+
+Other runs on the same resized netlists:
+
+- rail_junctions_asleep at sf cold with MQRH W=0.84: 23.2 mV on vA, vB, vE and vG1 (switching 260.0-261.8 mV): QSR
+  now follows VDDA down.
+- steer_law_corners at ss cold (the macro configuration's steer bench): vE 0.229% of the slope (slope 3.44e-5),
+  vG1 0.204% (3.73e-5: the W/L 3.75 quad gives 9% more full scale at Y = +200 mV than W/L 3).
+- vG1: ready_settled at ss cold 0.602% (four phases; vG1_wakeup_ss); at sf cold, six seeds, 293.9-301.7 ns and
+  0.054-0.49% FS (vG1_wp3_sf6); at ff hot, four seeds, 290.2-291.4 ns and 0.0034-0.036% (vG1_wp3_ff4b, after the
+  nodeset below).
+- Denser still at L=1.5 (MT W=8.75, MPD W=11.25) and at L=1.25 (W kept): column_startup 0.953 and 0.951 (copies of
+  vE's run folder with the sizes edited). Density buys little there: a good part of the deficit is PBIAS's.
+- The trickle header twice as wide (stailgm_header's MT, two 7 um fingers), on vE's and vH's sizes: VDDA sags 60 mV
+  (to 1.554 V) and column_startup reads 0.983 (copies of the run folders). With it the wake per part at ss cold read
+  0.050-0.50% on vG1's sizes (vG2_wp3_ss6) and 0.061-0.63% on vH's (vH2_wp3_ss6), the macro's inrush at ss cold
+  0.79-0.81 mA (0.71 without). Not taken: the header is drawn, and its inrush at EN in the column (eight at once,
+  ff hot) was not run.
+- vG1's first ff hot run (vG1_wp3_ff4): sample 3's on-state operating point fell to gmin stepping and left the
+  sequencer out of its done state, so no figure. The nodesets on QS and QSR were {vdd-0.33}: 1.65 V at 1.98 V,
+  where QS sits at 1.08 V with the W/L 3.75 quad (1.21-1.23 V at ss cold). At a fixed 1.2 V that point and the six
+  ss cold points reach the done state by Newton (the operating points alone, copies of the run folders). Taken
+  (benches/mirror_nodeset.spice).
+
+Design failures: the family 1.5 times as dense (vA, vB) leaves MT and MPN 35-37 mV; twice as dense they saturate,
+and MCB's share of the cascode budget falls to 50 mV (vC, vD, vG) until RB is 1 um shorter; L=1.25 (vS1) breaks
+IP/(3 IT)'s matching and L=1.5 (vE) leaves it on the bound; W wider at L=2 (vH) saturates MT and MPN but reads
+column_startup 0.948, where the W/L 3.75 quad's QS, about 40 mV lower, gives 0.951.
+
+Taken (vG1; commit 909de3a): MT, MPN and the tail dummies MDT at W=7 L=2; MPD and MPDF at W=9 L=2 (MPYF stays at L=3
+with MPNF, the NBIAS slices' own family); the quad halves, the replica halves and their dummies at W=3.75 L=4; MQRH
+W=0.84 L=4; RB L=39.5; the QS and QSR nodesets at 1.2 V. Drawn: layout/stailgm_steer.tcl (the block is 17 um
+narrower), stailgm_localbias.tcl (MPD's row on its own L, MPYF's and MPNF's on theirs), stailgm_casbias.tcl (RB's
+left end kept; its VDDA port stays at x = 44.41, where the cell's via stack clears CFD's plate, capm.11) and
+stailgm_cell.tcl: the Y side sits 5 um further left so that its TA3 drop again shares the core's via2, the outline
+stays 301.5 x 204 um (the width is now at least that), and the gap's verticals are placed from the local bias's left
+edge, where they were. Magic DRC clean, LVS matched (the Y side 23 devices), the LEF check passed
+(``signoff run signoff/stailgm_steer.toml --only drc,lvs,lef``).
+
+The full run (``signoff run signoff/stailgm.toml -j 4`` on 909de3a, 33.2 minutes, schematic blocks with the core and
+the drawn Y side extracted; the drawn block draws other parts than the resized netlists): every gating row of the
+specification and of the project is met (the stretch rows wakeup_stretch, 290.1-319.5 ns against 200, and
+offset_mismatch miss; they gate nothing). The wake: wakeup 290.1-319.5 ns, ready_settled 0.0091-0.589% FS (ss cold
+the worst; 1.037% before), wakeup_mismatch 294.1-296.0 ns and ready_mismatch 0.049-0.485% at ss cold (six seeds),
+rewake_ready 0.0066-0.403%, rewake_short_ready 0.104%, inrush_peak 0.71-1.34 mA. The lost rows:
+rail_junctions_asleep 18.3-77.5 mV (ss hot the worst, 23.2 mV at sf cold; 105.1 before), headroom 79.4-107.4 mV
+over the five corners (MCB the worst at the cold corners). The static law: steer_law_corners 0.10-0.43% of the
+slope, IP/(3 IT) 1.052-1.060 (ratio_mismatch_tt 1.050-1.062, ratio_mismatch_sf_cold 1.047-1.061), linearity
+0.39-0.60% FS, bandwidth 35.7-53.6 MHz, model_agreement -0.04 to 0.53%, active_current 324.6 uA at tt (322.3 in the
+sixth round, 290.9 before the replica leg was drawn twice). The two pending rows wakeup_mismatch and ready_mismatch
+failed as met and are removed. On the same build (``signoff sim``): at sf cold, six seeds, 293.7-295.7 ns and
+0.022-0.50% FS; at ff hot, four seeds, 290.2-291.4 ns and 0.0042-0.033%; headroom at sf cold res low 56.4 mV (MCB;
+MPN 75.0) and at ss hot res low 78.2 mV (stailgm_res's bench), at fs cold 110.6 and fs hot 76.4 mV (stailgm_fs's);
+steer_law on the drawn cell extracted (stailgm_steer's bench, its five corners) 0.099-0.268% of the slope.
+
+What the run did not pass, all in the planted faults (the specification's rows all met):
+
+- mirror_hold_vss is no longer caught: rewake_short_ready reads 0.232% FS with the slip against 0.104% without
+  (limit 1; 1.04% against 0.49% when it was planted). The mirror gates held at VSS matter only while VDDA is still
+  up early in a sleep, and the bias lines now settle the disturbance by READY. On the same slip in a scratch copy the
+  first wake's rows read as without it (ff hot 1.341 mA inrush, ss cold 0.589% from READY; fmh_wakeup), and the
+  short re-wake at tt, sf cold, ss hot and ff hot 0.0037-0.058% (fmh_rewake_short).
+- b_tail_fingers_model: with the slip the model's characterisation stops at ff hot on its own check of the ELTP
+  block's law (0.52% of full scale at 5.84 uA, at most 0.5%), so model_multiply gives no figure to fail.
+- startup_gate_vdd: with the slip the injector deck's operating point at sf cold falls to gmin stepping and leaves
+  the sequencer out of its done state (with the QS nodesets at 1.2 V or at {vdd-0.33} alike; with itl1=20000 it had
+  not converged after 500 s), so startup_injector_on gives no figure.
+- Not a fault: the stretch row offset_after_trim has no figure for seed 27 at tt (its condition 4's operating point
+  out of the done state).
+
+The faults stand in signoff/pending with these causes (under keys stailgm:faults:NAME; no run has read that file
+yet: ``signoff run signoff/stailgm.toml --only faults`` reruns the rows first and was stopped after 15 minutes). The column (``signoff run signoff/stailgm_column.toml -j 4``
+on 909de3a's circuits with these notes' pending file, 26.9 minutes, SIGNOFF PASS): column_wakeup_mismatch
+296.2-321.3 ns and column_ready_mismatch 0.53-0.99% FS at ss cold (three seeds; 466.6-550.2 ns and 2.82-9.01%
+before), every sample within its limit but the worst at 0.99%; column_wakeup 295.3-315.1 ns, column_rewake_ready
+0.011-0.27%, column_inrush_peak 3.68-9.19 mA (ff hot the most, against 10), column_startup 0.951-1.0 (sf cold the
+least, against 0.95; main read 0.957), column_headroom 80.2-110.0 mV, column_stability 72.0-75.0 deg (its ff hot
+operating point still by ngspice's transient fallback, as in the sixth round), column_bandwidth 35.3-52.6 MHz,
+column_linearity 0.38-0.60% FS. stailgm_res and stailgm_fs, run whole on the same build (``signoff run ... -j 2``
+each): SIGNOFF PASS, 3.3 and 5.2 minutes. stailgm_steer: its DRC, LVS and LEF checks and its steer bench (above)
+were run, not the configuration whole; stailgm_core (its block unchanged) was not run.
+
+What to try next: margin for the column's READY per part and for column_startup, both under 1% of their bounds:
+the trickle header that carries the FAST-state load (0.983 above), with its inrush at EN in the column run at ff
+hot; then the three faults: a re-wake row that reads the mirror gates' slip (or a slip that this asleep state is
+sensitive to), nodesets that hold the injector deck's operating point with the injector left on, and the model
+characterisation's law check at ff hot with the B tails' slip.

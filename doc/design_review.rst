@@ -942,7 +942,11 @@ finger form for the mirror (MIN and MOUT nf=4, as drawn). The cell is not assemb
        cold in every sample run (0.084-0.94%, 5-6 a build) but fails steer_law_corners at ss cold (1.18-1.35%) and, at W/L 2.5, the
        headroom at sf cold (44.9 mV), and still misses at sf cold (2.75-5.77% in 1-2 parts of 4-5); a sixth round (the quad at W/L 3, the replica leg drawn twice, notes) met the macro's per-part rows
        (0.072-0.88% FS at ss cold on the drawn Y side) but lost ready_settled, rail_junctions_asleep, the res-low
-       headroom and column_startup (CI run of ede8c48): not taken, kept on the branch round6
+       headroom and column_startup (CI run of ede8c48): not taken, kept on the branch round6; a seventh round
+       (the PBIAS family at L=2, the quad at W/L 3.75, QSR's reset twice as wide, RB 1 um shorter; branch round7,
+       notes) meets every gating row on the arrangement before the drawn cell (ready_mismatch 0.049-0.485% at ss
+       cold, the column's 0.53-0.99%, in its runs on 909de3a) but loses three planted faults, and is not merged:
+       it must be read again on the drawn cell
    * - R96
      - the 200 ns stretch: what sets the wake, node by node
      - M

@@ -15,7 +15,7 @@ set mvfd_w 1
 set mvfe_w 2
 set mfgu_w 2
 set switch_l 0.15
-set rb_l 40.5
+set rb_l 39.5          ;# MCB's and the mirrors' margins balanced at sf cold res low (the schematic)
 set cfd_side 16
 # RFD (L=270) as the generator's snake of 18 fingers: its l is a finger's length; Magic extracts the snake,
 # bends included, as l = 270.03 um.
@@ -38,7 +38,8 @@ snap internal
 #   (pfet) or -0.655..0.345 (nfet), gate pad y 0.64 / 0.62, ring y +-1.155 / +-1.13. W=2 with the gate
 #   contact below (MVFE, MFGU): strips y -0.845..1.155 / -0.82..1.18, gate pad y -1.12 / -1.14, ring
 #   y +-1.63 / +-1.655.
-# - RB: heads (m1) at y +-(20.195..22.3); ring bars at x +-0.74, y +-22.895; drawn turned, along x.
+# - RB: heads (m1) at y +-(L/2 - 0.055 .. L/2 + 2.05); ring bars at x +-0.74, y +-(L/2 + 2.645); drawn turned,
+#   along x.
 # - RFD: heads at x +-7.055, y -7.555..-5.395 (li only); ring bars x +-7.795, y +-8.12; drawn turned.
 # - CFD: bottom plate on m3 +-8.93 x +-8.2 (and on m4 at x 8.43..8.91); top plate on m4 -8.535..7.075 x +-7.805.
 set mcb [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
@@ -60,9 +61,9 @@ set rfd [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
 set cfd [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
     w $cfd_side l $cfd_side nx 1 ny 1]
 # The offsets above hold for these bounding boxes (half width, half height).
-foreach cell [list $mcb $mcd $mvsh $mvfd $mvfe $mfgu $rb $rfd] want {
-    {9.415 3.395} {1.625 3.92} {1.055 1.42} {1.055 1.395} {1.055 1.895} {1.055 1.92} {1.005 23.16} {8.06 8.385}
-} {
+foreach cell [list $mcb $mcd $mvsh $mvfd $mvfe $mfgu $rb $rfd] want [list \
+    {9.415 3.395} {1.625 3.92} {1.055 1.42} {1.055 1.395} {1.055 1.895} {1.055 1.92} \
+    [list 1.005 [expr {$rb_l / 2.0 + 2.91}]] {8.06 8.385}] {
     lassign [cell_bbox $cell] x1 y1 x2 y2
     if {abs($x2 - [lindex $want 0]) > 0.003 || abs($y2 - [lindex $want 1]) > 0.003} {
         error "$cell: bounding box [cell_bbox $cell], expected +-$want"
@@ -83,7 +84,7 @@ snap internal
 #   +---------------------------------------------------------+
 # Abutting wells (MCD and MVSH; the p-wells of RB, MCB, MVFE, MVFD) leave 0.36 um between their rings. The
 # MIM's plate on VSS shields RFD from the lines above it.
-set rb_x 23.16
+set rb_x [expr {$rb_l / 2.0 + 2.91}]   ;# RB's left end at x = 0, its CN head at x = 1.91 under MCD
 set rb_y 1.005
 set mcb_x 9.415
 set mcb_y 5.405
@@ -109,7 +110,7 @@ place $mfgu $col_x $mfgu_y
 place $rfd $rfd_x $rfd_y 90
 place $cfd $cfd_x $cfd_y
 
-# Turned resistors: RB's heads at x = rb_x -+ 21.25 (CN left, VDDA right), its ring's top bar at y = rb_y + 0.74;
+# Turned resistors: RB's heads at x = rb_x -+ (L/2 + 1.0) (CN left, VDDA right), its ring's top bar at y = rb_y + 0.74;
 # RFD's heads at x = rfd_x - 6.475, y = rfd_y -+ 7.055 (SLEEP, FGV), given mcon and m1 (the snake has li only).
 set rb_bar_y [expr {$rb_y + 0.74}]
 set rfd_head_x [expr {$rfd_x - 6.475}]
@@ -242,9 +243,11 @@ via via3 $fgv_x $plate_m4_y
 rect m4 [expr {$fgv_x - 0.2}] [expr {$plate_m4_y - 0.2}] [expr {$cfd_x - 8.535 + 0.35}] [expr {$plate_m4_y + 0.2}]
 
 # ---- VDDA: RB's right head to an m2 pad -------------------------------------------------------------------
-set vdda_x [expr {$rb_x + 21.25}]
-via via1 $vdda_x $rb_y x
-m2_link [expr {$vdda_x - 0.4}] [expr {$vdda_x + 0.4}] $rb_y
+# the port stays at x = 44.41 (RB's head at L=40.5), where the cell's via stack clears CFD's plate (capm.11)
+set vdda_head_x [expr {$rb_x + $rb_l / 2.0 + 1.0}]
+set vdda_x 44.41
+via via1 $vdda_head_x $rb_y x
+m2_link [expr {$vdda_head_x - 0.4}] [expr {$vdda_x + 0.4}] $rb_y
 
 # ---- Labels: the ports in the schematic's order, the inner nets by name ----------------------------------------
 m3_label VCAS $vcas_x 9.0
