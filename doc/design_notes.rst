@@ -3922,6 +3922,14 @@ builds of this revision, the bias block and the supply monitor as schematics aro
   Not met; the row is pending (signoff/pending). What is left is mostly inside the blocks: the mirror's own
   cascode sources A and B (11 fF on each output), the clamp and the kit devices' junctions. What would: pins where
   the mirrors are, which moves the column's bus taps, or a lower-impedance summing node in the tile.
+- The cascode bias's sink at sf cold res low. headroom read 49.50 mV there (limit 50; 54.2 on the schematic cell),
+  the cascode bias's MCB the worst and the mirrors' MIN/MOUT at 63.3 mV (the first CI run of this revision).
+  MCB and the mirror devices share VCAS's budget and RB moves it between them, about 4.5 mV an um (the cascode
+  bias's notes). Fix: RB at L=39.5 (from 40.5), drawn so, its VDDA port where it was: MCB 55.9 and the mirrors 57.9
+  mV (``signoff sim signoff/stailgm_res.toml headroom --corner sf_cold_rl``).
+- The planted layout slips of the core and the Y side (core_drain_swap, steer_replica_open) were built with ``make
+  layout``, which now also writes the cell's merged netlist through signoff's extraction, and that stops on their
+  mismatch: a build that fails catches nothing. Each now builds its block's GDS alone, which its LVS reads.
 - Bench fixes the drawn cell needed: the model's macro reference (model/decks/macro_fs.sp) and the ratio bench
   (stailgm_meas.ratio) build the cell from its schematic blocks around the Y side's extraction, so they keep the
   schematic's nodeset names (benches/mirror_nodeset_schematic.spice); the logic_off post reads the flat names
