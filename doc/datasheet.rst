@@ -887,8 +887,8 @@ pfet_01v8 on CLAMP_B, each W=10 L=0.15 as two 5 um fingers in its own tap ring),
 generators: 7.1 x 8.0 um (56.1 um2 by signoff's LVS figure). OUTP and OUTN cross both devices on metal 2, the gates leave on metal 3 under
 the rings, the rings' bars carry VSS and VDD on metal 1. It shares its drawing procedures with the other blocks
 (layout/magic_lib.tcl). signoff/stailgm_steer.toml holds it to the kit's DRC (KLayout deck and Magic's full rules)
-and to netgen LVS (2 devices, 6 ports); its extracted wiring is 12.7 fF. The macro's and the column's configurations
-still simulate its schematic (design notes, the drawn clamp and header); with it extracted, scratch runs read
+and to netgen LVS (2 devices, 6 ports); its extracted wiring is 12.7 fF. The macro and the column now simulate it
+within the drawn cell extracted (the drawn cell, below); before that, with the clamp alone extracted, scratch runs read
 bandwidth 45.68 and 37.86 MHz at tt and ss cold, wakeup 290.2 ns and powerdown_current 15.24 nA at ff hot (45.74,
 37.91, 290.2 and 15.24 with the schematic clamp, CI run of 3377de8).
 
@@ -904,8 +904,8 @@ fingers) and the trickle header MT (W=7, one finger), each in its own n-well and
 (141.8 um2). VDD and VDDA run across both devices on metal 2, a via on every strip; MH's ten gate pads (five at each
 end) join on two metal 2 bars and a metal 3 riser, MG's port; TG leaves on metal 3. signoff/stailgm_steer.toml holds it
 to the kit's DRC and to netgen LVS (2 devices, 4 ports); its extracted wiring is 40.4 fF, and the extraction is of
-capacitance only, so the header's drop is still the devices' own. The macro and the column still simulate its
-schematic (design notes, the drawn clamp and header); with it and the clamp extracted, scratch runs read wakeup 291.4
+capacitance only, so the header's drop is still the devices' own. The macro and the column now simulate it within the
+drawn cell extracted (below); before that, with it and the clamp alone extracted, scratch runs read wakeup 291.4
 ns at tt and 290.2 ns at ff hot, inrush_peak 0.97 and 1.30 mA, powerdown_current 15.27 nA and logic_off_current 8.75
 nA at ff hot.
 
@@ -918,8 +918,8 @@ Drawn cascode bias, output mirror, asleep holds, local bias and the headers' dri
 
 Five more blocks of the cell are drawn in Magic from the kit's device generators and held by
 signoff/stailgm_steer.toml to the kit's DRC (KLayout deck and Magic's full rules, no violation) and to netgen LVS
-(every device and port matched; shorted dummies dropped). The macro and the column still simulate their schematics;
-the cell is assembled (below), but they still take the blocks' schematics and the route estimates.
+(every device and port matched; shorted dummies dropped). The macro and the column simulate them within the drawn
+cell extracted (below); the figures below are each block's own extraction.
 
 .. list-table::
    :header-rows: 1
@@ -1121,3 +1121,88 @@ level and the column's buses keep their route estimates (the column's from this 
 .. image:: cell_layout.png
 
 The drawn cell (doc/layout_png.py from build/layout/stailgm_cell.gds).
+
+.. list-table:: The drawn cell's rows (signoff/stailgm_cell.toml; the cell extracted, the CI run of 83ffe5a)
+   :header-rows: 1
+
+   * - row
+     - limit
+     - unit
+     - tt
+     - ss_cold
+     - sf_cold
+     - ss_hot
+     - ff_hot
+   * - cell_linearity
+     - <= 1
+     - % FS
+     - 0.5511
+     - 0.5409
+     - 0.509
+     - 0.5183
+     - 0.391
+   * - cell_bandwidth
+     - >= 20
+     - MHz
+     - 45.23
+     - 37.79
+     - 37.17
+     - 35.6
+     - 52.32
+   * - cell_wakeup
+     - <= 500
+     - ns
+     - 311.8
+     - 313.2
+     - 330.2
+     - 339.6
+     - 312.7
+   * - cell_powerdown
+     - <= 250
+     - nA
+     - 
+     - 
+     - 
+     - 
+     - 16.14
+   * - cell_active
+     - <= 400
+     - uA
+     - 290.5
+     - 
+     - 
+     - 
+     - 
+   * - cell_thd
+     - <= -40
+     - dBc
+     - -52.77
+     - 
+     - 
+     - 
+     - 
+   * - cell_multiply_typical
+     - <= 2
+     - % FS
+     - 0.4807
+     - 
+     - 
+     - 
+     - 
+   * - cell_multiply_corners
+     - <= 3
+     - % FS
+     - 0.4807
+     - 0.5499
+     - 0.575
+     - 0.4911
+     - 0.3418
+   * - cell_stability
+     - >= 60
+     - deg
+     - 68.78
+     - 70.04
+     - 70.13
+     - 70.8
+     - 67.71
+

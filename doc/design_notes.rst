@@ -21,8 +21,8 @@ layout/stailgm_eltp.tcl, stailgm_steer.tcl, stailgm_mirror.tcl (placed twice), s
 stailgm_localbias.tcl, stailgm_sleep.tcl, stailgm_header.tcl, stailgm_clamp.tcl, stailgm_header_drive.tcl, and
 stailgm_cell.tcl (the ON gates and VDDA's MIM; it places the blocks). stailgm_bias and stailgm_monitor have no
 layout script: schematic only. Drawn but not in the schematics (LVS drops them as shorted): 8 dummy fingers in each
-mirror, 40 in the local bias. Left out: the route estimates of stailgm_cell_loads (wire capacitance, not designed
-devices) and stailgm_wake_gate (the bias block's wake-line kit gates, in the macro's and the column's netlists).
+mirror, 40 in the local bias. Left out: the route estimates the schematic cell had beside it (wire capacitance, not
+designed devices; gone since the macro takes the drawn cell) and stailgm_wake_gate (the bias block's wake-line kit gates, in the macro's and the column's netlists).
 
 .. list-table:: stailgm_eltp, ELTP core (drawn: layout/stailgm_eltp.tcl)
    :header-rows: 1
@@ -3954,7 +3954,7 @@ This round was built and run on the branch round7: e1e3885 (the design before th
 with the sixth round re-applied (e45b29a), so its figures are on that arrangement, the schematic blocks around the
 extracted core and Y side with the route estimates. It is not merged into this revision: the drawn cell's switch
 (above) landed beside it, both change the cell's layout (stailgm_cell.tcl, the Y side, the local bias) and the
-benches' nodesets, and the drawn wiring slowed the wake (the PBIAS kick above, READY per part 1.02-4.97% at ss cold
+benches' nodesets, and the drawn wiring slowed the wake (the PBIAS kick above, READY per part 1.02-4.93% at ss cold
 on this revision's circuit), so the round's per-part figures must be read again on the drawn cell before it is
 taken. The round's own record follows as it was written on the branch; "taken" there means taken on the branch.
 

@@ -1100,7 +1100,9 @@ covers each; "notes" is doc/design_notes.rst.
      - CI time: transients at their step cap, operating points that fall to the transient op
      - in part: the column's load diodes get nodesets, so its ss cold operating points converge in Newton
        (column_stability at ss cold 1,144 s to 149 s, column_bandwidth 583 s to 65 s; notes, the column's
-       operating points, second round); CI's time is in the README. Step caps not reviewed
+       operating points, second round); the local bias merged for the column's start-up bench (735 s to 129 s at
+       sf cold). With the drawn cell extracted CI takes 39.2 minutes (the clean-clone run of 83ffe5a; 30.7 on the
+       schematic cells): the macro's runs about 1.5 times as long; not mended. Step caps not reviewed
    * - R112
      - for a successor: the shared drawing procedures, a sizing table, superseded notes marked, the review's
        operating points brought up to date, the core benches' shared lines in one file

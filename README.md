@@ -42,105 +42,103 @@ with a static ON input (an off cell sleeps while the column wakes and leaves the
 
 ## Results
 
-From the clean-clone run of `.ci/run` (an empty HOME, ../shared beside it, CI=true, 8 cores) on commit 729ed37,
-started 22 December 17:00 UTC, exit 0. Verdicts: stailgm_core, stailgm_fs, stailgm_res and stailgm_steer SIGNOFF
-PASS; stailgm and stailgm_column SIGNOFF OPEN (all that failed is on the pending list, below; the macro's planted
-faults all caught). The figures are from each configuration's build/signoff/NAME/spec/values.csv; every analog block
-but the drawn ELTP core and Y side is a transistor schematic with junction areas and estimated wire loads
-("schematic" in signoff's words), the sequencer's and the wake gates' kit cells extracted from the kit layout. This
-revision (the whole cell drawn and its LEF, the Y side's schematic in its drawn finger form, the column's operating
-points converging in Newton, the column's route estimates from the drawn cell's outline and pins) moved few figures, and those a little, where a bench runs the Y side's schematic
-(now in finger form, with that form's junction areas): model_multiply at sf cold 0.509 to 0.553% FS, headroom at fs
-hot 71.3 to 73.3 mV. The mismatch samples draw the same parts as the run before. A sixth round of the wake per part was built, run in CI
-(ede8c48) and not taken (design notes): it met the macro's per-part rows but lost four rows that this design meets.
+From the clean-clone run of `.ci/run` (an empty HOME, ../shared beside it, CI=true, 8 cores) on commit 83ffe5a,
+started 22 December 22:14 UTC, exit 0. Verdicts: stailgm_core, stailgm_fs, stailgm_res, stailgm_steer and stailgm_cell SIGNOFF PASS;
+stailgm and stailgm_column SIGNOFF OPEN (all that failed is on the pending list, below; every planted fault caught). The figures are from each configuration's
+build/signoff/NAME/spec/values.csv. This revision simulates the drawn cell extracted in the macro, its fs and
+res-low configurations and the column (signoff's flat extraction with wiring capacitance, its fingers merged), and
+runs the specification's rows on the cell in its own configuration, stailgm_cell; the bias block and the supply
+monitor are transistor schematics ("schematic" in signoff's words, since a run with any schematic block is named
+so), the sequencer's and the wake gates' kit cells extracted from the kit layout. Against the schematic cells with
+route estimates (the CI run of 729ed37) the drawn wiring slows the wake by 20-30 ns (wakeup 311.8-339.6 ns), moves
+ready_settled to 0.59-0.96% FS and the column's crosstalk over its bound, and brings rail_junctions_asleep from 96.9
+to 38.2 mV at its worst (MQFH's length); the mismatch samples draw other parts (other instances). The design
+failures it showed, with their fixes: the design notes, the drawn cell in the macro and the column.
 
-CI time: 30.7 minutes (17:00:52 to 17:31:34), just over the 30-minute aim. Wall time a configuration: stailgm 28.9
-minutes at -j 5, stailgm_column 30.3 at -j 3 (the critical path), stailgm_fs 8.9, stailgm_res 5.0, stailgm_core
-2.7, stailgm_steer 2.7. The column's operating points at ss cold now converge in Newton (nodesets on the load diodes'
-gates: column_stability at ss cold 158 s in this run against 1,144 s in the run of cc0e89f, no transient op in any
-column run; design notes, the column's operating points, second round). The run of 39a15a5 (the same circuits but
-the column's route estimates) took 41.6 minutes with a scratch ngspice run of the session's on one core throughout.
-The landing run of bd82891 (cc0e89f's circuits) took 38.0 minutes (exit 0) before the nodesets and before the cell's
-layout; earlier runs: 27.2 minutes (ac122a2, exit 1), 31.6 (45c4a49, exit 1), 36.4 (4a1f6b4, exit 1), 33.3 at
-f345ac8, 29.5 at 3377de8, 45.9 at 4ff53bc. Each configuration's runs now fill the cores for most of the run, so a
-margin under the aim needs less simulation, not another split; which transients sit at their step cap was not
-checked. Operating points that fell to gmin stepping in the run: noise at tt and offset_trim samples 13 and 28 (as in
-the runs before; each still gave its figure), against the aim of none; not mended.
+CI time: 39.2 minutes (22:14:26 to 22:53:39), against the 30-minute aim. Wall time a configuration (from about
+22:16): stailgm 37.5 minutes at -j 5, stailgm_column 34.6 at -j 4, stailgm_fs 8.2 then stailgm_steer 4.3, stailgm_core
+1.5, stailgm_res 5.8 then stailgm_cell 15.3. The drawn cell costs simulation:
+the macro's runs took about 1.4 times and the junctions bench about 3 times as long as on the schematic cells, and
+an earlier run of this revision (f85c9c7) took 46 minutes; sparser coupling (the cell's couplings under 0.2 fF
+folded to ground) did not speed the junctions bench (175 s against 158 s, one run each), so the time is not in the
+coupling capacitors' count. Not mended. Operating points that fell to gmin stepping in the run: noise at tt and offset_trim samples 13 and 28 (as before;
+offset_trim's two now give no figure, a stretch row), and column_startup at sf cold (new; it still gave its figure);
+not mended.
 
 Corners: tt 1.8 V 27 C; ss, sf, fs 1.62 V 0 C (cold, res high); ss 1.62 V 85 C (res high); ff, fs 1.98 V 85 C (res
 low); ss_hot_rl and sf_cold_rl 1.62 V with res/cap low (configuration stailgm_res). Margin is at the worst corner,
 against the limit: (limit - worst) / |limit|, or the inverse for a lower bound. "s" marks a stretch row (printed,
 gates nothing). Ranges in brackets are over the mismatch samples; "3 sigma a/b" is the samples' mean less and plus
 three sigma, each judged against the limit. The rows that miss are on signoff/pending ("Open", below):
-wakeup_mismatch, ready_mismatch, column_wakeup_mismatch and column_ready_mismatch (the wake per part).
+ready_mismatch, column_wakeup_mismatch and column_ready_mismatch (the wake per part) and column_crosstalk.
 
 The macro (signoff/stailgm.toml, stailgm_fs.toml, stailgm_res.toml):
 
 | row | limit | tt | ss_cold | sf_cold | ss_hot | ff_hot | fs_cold | fs_hot | ss_hot_rl | sf_cold_rl | margin |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| linearity | <= 1 | 0.5508 | 0.5414 | 0.5096 | 0.5179 | 0.3903 | 0.5838 | 0.3401 | 0.3795 | 0.536 | 42% |
-| bandwidth | >= 20 | 45.71 | 37.85 | 37.26 | 35.66 | 53.53 | 37.4 | 53.26 | 51.44 | 53.09 | 78% |
-| wakeup | <= 500 | 291.4 | 293 | 311.2 | 319.9 | 290.2 |  |  |  |  | 36% |
-| s wakeup_stretch | <= 200 | 291.4 | 293 | 311.2 | 319.9 | 290.2 |  |  |  |  | -60% |
-| powerdown_current | <= 250 |  |  |  |  | 15.41 |  |  |  |  | 94% |
-| active_current | <= 400 | 290.9 |  |  |  |  |  |  |  |  | 27% |
-| thd | <= -40 | -52.85 |  |  |  |  |  |  |  |  | 32% |
-| s thd_stretch | <= -50 | -52.85 |  |  |  |  |  |  |  |  | 6% |
-| model_agreement | -3..3 | -0.01325 | -0.01118 | 0.3236 | 0.2428 | 0.437 |  |  |  |  |  |
+| linearity | <= 1 | 0.5511 | 0.5409 | 0.509 | 0.5183 | 0.391 | 0.5834 | 0.3412 | 0.3805 | 0.5363 | 42% |
+| bandwidth | >= 20 | 45.23 | 37.79 | 37.17 | 35.6 | 52.32 | 37.34 | 52.19 | 50.35 | 52.06 | 78% |
+| wakeup | <= 500 | 311.8 | 313.2 | 330.2 | 339.6 | 312.7 |  |  |  |  | 32% |
+| s wakeup_stretch | <= 200 | 311.8 | 313.2 | 330.2 | 339.6 | 312.7 |  |  |  |  | -70% |
+| powerdown_current | <= 250 |  |  |  |  | 16.14 |  |  |  |  | 94% |
+| active_current | <= 400 | 290.5 |  |  |  |  |  |  |  |  | 27% |
+| thd | <= -40 | -52.77 |  |  |  |  |  |  |  |  | 32% |
+| s thd_stretch | <= -50 | -52.77 |  |  |  |  |  |  |  |  | 6% |
+| model_agreement | -3..3 | -0.01323 | -0.01122 | 0.3235 | 0.2428 | 0.4368 |  |  |  |  |  |
 | model_multiply | <= 3 | 0.4356 | 0.432 | 0.553 | 0.4512 | 0.3435 |  |  |  |  | 82% |
-| multiply_typical | <= 2 | 0.4261 |  |  |  |  |  |  |  |  | 79% |
-| multiply_corners | <= 3 | 0.4261 | 0.5112 | 0.5416 | 0.4732 | 0.3264 | 0.5415 | 0.2912 | 0.4361 | 0.3851 | 82% |
+| multiply_typical | <= 2 | 0.4807 |  |  |  |  |  |  |  |  | 76% |
+| multiply_corners | <= 3 | 0.4807 | 0.5499 | 0.575 | 0.4911 | 0.3418 | 0.5848 | 0.3197 | 0.4426 | 0.4404 | 81% |
 | startup | 0.95..1.05 | [1-1] | [1-1] | [1-1] | 1 | [1-1] |  |  |  |  |  |
 | startup_injector | <= 1 | [2.54e-06-2.54e-06] | [1.86e-07-1.86e-07] | [9.01e-07-9.01e-07] | [4.3e-05-4.3e-05] | [0.000106-0.000106] |  |  |  |  | 100% |
-| stability | >= 60 | 72.89 | 74.09 | 73.93 | 74.85 | 71.88 |  |  |  |  | 20% |
+| stability | >= 60 | 68.78 | 70.04 | 70.13 | 70.8 | 67.71 |  |  |  |  | 13% |
 | sequencer_bench | <= 0 | 0 |  |  |  |  |  |  |  |  |  |
 | sequencer_reset | <= 0 | 0 |  |  |  |  |  |  |  |  |  |
 | sequencer_route | <= 0 | 0 |  |  |  |  |  |  |  |  |  |
 | sequencer_slack_slow | >= 0 | 0.651 |  |  |  |  |  |  |  |  |  |
 | sequencer_slack_fast | >= 0 | 0.133 |  |  |  |  |  |  |  |  |  |
-| headroom | >= 50 | 112 | 76.82 | 75.23 | 102.3 | 111.1 | 113.9 | 73.26 | 74.35 | 54.2 | 8% |
-| s linearity_margin | <= 0.7 | 0.5508 | 0.5414 | 0.5096 | 0.5179 | 0.3903 | 0.5838 | 0.3401 | 0.3795 | 0.536 | 17% |
-| s y_law | <= 2 | 0.3096 | 0.1851 | 0.4482 | 0.5633 | 0.3693 | 0.1338 | 0.3589 | 0.6351 | 0.3088 | 68% |
-| plane_corners | <= 3 | 0.8277 | 0.6268 | 0.5927 | 1.018 | 0.7037 | 0.6185 | 0.6507 | 0.9159 | 0.8278 | 66% |
-| s plane_margin | <= 1 | 0.8277 | 0.6268 | 0.5927 | 1.018 | 0.7037 | 0.6185 | 0.6507 | 0.9159 | 0.8278 | -2% |
-| steer_law_corners | <= 1 | 0.2937 | 0.1087 | 0.1369 | 0.4938 | 0.3041 | 0.07739 | 0.2981 | 0.521 | 0.3126 | 48% |
+| headroom | >= 50 | 105.1 | 89.26 | 76.46 | 117 | 106.7 | 102.8 | 73.55 | 74.58 | 55.94 | 12% |
+| s linearity_margin | <= 0.7 | 0.5511 | 0.5409 | 0.509 | 0.5183 | 0.391 | 0.5834 | 0.3412 | 0.3805 | 0.5363 | 17% |
+| s y_law | <= 2 | 0.308 | 0.1902 | 0.454 | 0.5623 | 0.3693 | 0.1376 | 0.3592 | 0.6355 | 0.3068 | 68% |
+| plane_corners | <= 3 | 0.8298 | 0.6312 | 0.597 | 1.022 | 0.708 | 0.6232 | 0.6556 | 0.9209 | 0.8244 | 66% |
+| s plane_margin | <= 1 | 0.8298 | 0.6312 | 0.597 | 1.022 | 0.708 | 0.6232 | 0.6556 | 0.9209 | 0.8244 | -2% |
+| steer_law_corners | <= 1 | 0.293 | 0.1076 | 0.1405 | 0.4934 | 0.3045 | 0.07673 | 0.2987 | 0.5216 | 0.3117 | 48% |
 | s ratio | 1..1.1 | 1.056 | 1.06 | 1.054 | 1.054 | 1.052 | 1.061 | 1.058 | 1.057 | 1.055 |  |
 | s ratio_full_scale | 1..1.1 | 1.055 | 1.059 | 1.052 | 1.054 | 1.052 | 1.061 | 1.059 | 1.057 | 1.054 |  |
-| ready_settled | <= 1 | 0.6734 | 0.401 | 0.5641 | 0.431 | 0.676 |  |  |  |  | 32% |
-| wakeup_mismatch | <= 500 |  | [302-514] |  |  |  |  |  |  |  | -3% |
-| ready_mismatch | <= 1 |  | [0.687-4.48] |  |  |  |  |  |  |  | -348% |
-| inrush_peak | <= 2 | 1.021 | 0.7907 | 0.7416 | 0.8988 | 1.321 |  |  |  |  | 34% |
-| rail_junctions_asleep | <= 100 | 29.18 | 87.37 | 27.3 | 96.92 | 18.43 |  |  |  |  | 3% |
-| rail_junctions_switching | <= 300 | 228.7 | 197.7 | 242.4 | 217.7 | 229.9 |  |  |  |  | 19% |
-| powerdown_settled | <= 2.5 |  | 0.0008159 |  |  | 0.004515 |  |  |  |  | 100% |
-| powerdown_pins | <= 1 |  | 0.003533 |  |  | 0.0253 |  |  |  |  | 97% |
-| logic_off_current | <= 1000 | 0.4187 |  |  |  | 8.715 |  |  |  |  | 99% |
-| logic_off_junctions | <= 300 | 7.202 |  |  |  | 4.983e-08 |  |  |  |  | 98% |
-| supply_ramp_ready | <= 1 | 0.6323 | 0.4512 |  |  |  |  |  |  |  | 37% |
+| ready_settled | <= 1 | 0.8865 | 0.7034 | 0.9575 | 0.5893 | 0.8879 |  |  |  |  | 4% |
+| wakeup_mismatch | <= 500 |  | [396-499] |  |  |  |  |  |  |  | 0% |
+| ready_mismatch | <= 1 |  | [1.02-4.93] |  |  |  |  |  |  |  | -393% |
+| inrush_peak | <= 2 | 0.9881 | 0.7763 | 0.737 | 0.8791 | 1.267 |  |  |  |  | 37% |
+| rail_junctions_asleep | <= 100 | 15.76 | 38.23 | 16.77 | 31.78 | 14.82 |  |  |  |  | 62% |
+| rail_junctions_switching | <= 300 | 228.7 | 199 | 194.4 | 216.8 | 226.5 |  |  |  |  | 24% |
+| powerdown_settled | <= 2.5 |  | 0.007528 |  |  | 0.004303 |  |  |  |  | 100% |
+| powerdown_pins | <= 1 |  | 0.01193 |  |  | 0.0493 |  |  |  |  | 95% |
+| logic_off_current | <= 1000 | 0.5453 |  |  |  | 9.391 |  |  |  |  | 99% |
+| logic_off_junctions | <= 300 | 4.46e-08 |  |  |  | 8.531e-08 |  |  |  |  | 100% |
+| supply_ramp_ready | <= 1 | 0.8437 | 0.372 |  |  |  |  |  |  |  | 16% |
 | startup_injector_on | <= 1 | 2.538e-06 | 1.857e-07 | 9.011e-07 | 4.3e-05 | 0.0001064 |  |  |  |  | 100% |
-| linearity_mismatch | <= 1 | [0.534-0.735] |  |  |  |  |  |  |  |  | 27% |
+| linearity_mismatch | <= 1 | [0.493-0.709] |  |  |  |  |  |  |  |  | 29% |
 | powerup_iref_ratio | 0.95..1.05 |  | 1 |  |  | 1 |  |  |  |  |  |
-| powerup_output_error | <= 1 |  | 0.3739 |  |  | 0.6705 |  |  |  |  | 33% |
-| powerup_junctions_asleep | <= 100 |  | 0.02538 |  |  | 0.02078 |  |  |  |  | 100% |
-| plane | <= 2 | 0.8277 |  |  |  |  |  |  |  |  | 59% |
-| plane_mismatch | <= 2 | [0.756-1.12] |  |  |  |  |  |  |  |  | 44% |
-| s supply_sensitivity | -25..25 | 1.602 |  |  |  |  |  |  |  |  |  |
-| s noise_snr | >= 40 | 46.88 |  |  |  |  |  |  |  |  | 17% |
-| plane_mismatch_cold | <= 3 |  |  | [0.65-0.823] |  |  | [0.662-0.904] |  |  |  | 70% |
-| s psrr_1mhz | 0..100 | 0.0623 | 0.1117 | 0.15 | 0.09168 | 0.04193 |  |  |  |  |  |
-| s psrr_10mhz | 0..100 | 0.2113 | 0.529 | 0.518 | 0.46 | 0.06202 |  |  |  |  |  |
-| s psrr_peak | 0..100 | 5.989 | 7.031 | 6.705 | 5.598 | 4.67 |  |  |  |  |  |
+| powerup_output_error | <= 1 |  | 0.4894 |  |  | 0.882 |  |  |  |  | 12% |
+| powerup_junctions_asleep | <= 100 |  | 0.027 |  |  | 0.02178 |  |  |  |  | 100% |
+| plane | <= 2 | 0.8298 |  |  |  |  |  |  |  |  | 59% |
+| plane_mismatch | <= 2 | [0.789-1.06] |  |  |  |  |  |  |  |  | 47% |
+| s supply_sensitivity | -25..25 | 1.608 |  |  |  |  |  |  |  |  |  |
+| s noise_snr | >= 40 | 46.87 |  |  |  |  |  |  |  |  | 17% |
+| plane_mismatch_cold | <= 3 |  |  | [0.641-0.828] |  |  | [0.655-0.79] |  |  |  | 72% |
+| s psrr_1mhz | 0..100 | 0.04317 | 0.09449 | 0.1298 | 0.07139 | 0.0226 |  |  |  |  |  |
+| s psrr_10mhz | 0..100 | 0.3257 | 0.6581 | 0.6558 | 0.5959 | 0.1806 |  |  |  |  |  |
+| s psrr_peak | 0..100 | 6.573 | 7.569 | 7.358 | 6.023 | 5.179 |  |  |  |  |  |
 | s thd_100k | <= -50 | -53.67 |  |  |  |  |  |  |  |  | 7% |
-| s noise_snr_1g | >= 0 | 31.1 |  |  |  |  |  |  |  |  |  |
-| rewake_wakeup | <= 500 | 291.4 | 292.5 | 293.3 | 295 | 290.2 |  |  |  |  | 41% |
-| rewake_ready | <= 1 | 0.6523 | 0.4888 | 0.6339 | 0.474 | 0.668 |  |  |  |  | 33% |
-| rewake_short_ready | <= 1 |  | 0.4888 |  |  |  |  |  |  |  | 51% |
-| stability_corners | >= 60 |  |  |  |  |  | 73.87 | 72.45 | 72.78 | 72.11 | 20% |
-| feedthrough | -3..3 | 3 sigma -1.531/1.677 |  |  |  |  |  |  |  |  |  |
-| s offset_mismatch | -5..5 | 3 sigma -32.95/25.29 |  |  |  |  |  |  |  |  |  |
+| s noise_snr_1g | >= 0 | 31.12 |  |  |  |  |  |  |  |  |  |
+| rewake_wakeup | <= 500 | 311.8 | 315.2 | 316.6 | 315 | 312.7 |  |  |  |  | 37% |
+| rewake_ready | <= 1 | 0.8641 | 0.6367 | 0.759 | 0.6333 | 0.8792 |  |  |  |  | 12% |
+| rewake_short_ready | <= 1 |  | 0.6367 |  |  |  |  |  |  |  | 36% |
+| stability_corners | >= 60 |  |  |  |  |  | 69.67 | 68.18 | 68.66 | 68.32 | 14% |
+| feedthrough | -3..3 | 3 sigma -2.058/1.741 |  |  |  |  |  |  |  |  |  |
+| s offset_mismatch | -5..5 | 3 sigma -37.33/39.02 |  |  |  |  |  |  |  |  |  |
 | ratio_mismatch_tt | 1.0266..1.09 | 3 sigma 1.039/1.075 |  |  |  |  |  |  |  |  |  |
 | ratio_mismatch_sf_cold | 1.0239..1.0873 |  |  | 3 sigma 1.034/1.076 |  |  |  |  |  |  |  |
-| yfeedthrough | <= 3 | 3 sigma -0.3874/1.294 |  |  |  |  |  |  |  |  | 57% |
+| yfeedthrough | <= 3 | 3 sigma -0.2528/1.032 |  |  |  |  |  |  |  |  | 66% |
 
 Every wake (this revision; doc/wake_scheme.rst, design review R93-R120 and W1-W9, R2-W1-R2-W7):
 - A wake after a sleep: rewake_wakeup and rewake_ready read every wake after sleeps of 60 ns, 200 ns, 1 us and 5 us
@@ -191,29 +189,29 @@ cells 1 and 8's mirrors, cascodes, cascode bias and followers over the linearity
 
 | row | limit | tt | ss_cold | sf_cold | ss_hot | ff_hot | margin |
 |---|---|---|---|---|---|---|---|
-| column_linearity | <= 1 | 0.5486 | 0.5379 | 0.5056 | 0.5158 | 0.3892 | 45% |
-| column_bandwidth | >= 20 | 45.08 | 37.45 | 36.89 | 35.22 | 52.56 | 76% |
-| column_wakeup | <= 500 | 292.1 | 301.5 | 310.4 | 316.2 | 296.6 | 37% |
-| column_powerdown | <= 250 |  |  |  |  | 34.96 | 86% |
-| column_startup | 0.95..1.05 | [0.985-1] | [0.965-1] | [0.957-1] | [0.97-1] | [0.989-1] |  |
-| column_stability | >= 60 | 72.95 | 74.14 | 74 | 74.9 | 71.9 | 20% |
-| column_dot_typical | <= 2 | 0.4105 |  |  |  |  | 79% |
-| column_dot_corners | <= 3 | 0.4105 | 0.4628 | 0.4727 | 0.4636 | 0.313 | 84% |
-| column_headroom | >= 50 | 112 | 81.18 | 79.64 | 105.8 | 111.1 | 59% |
+| column_linearity | <= 1 | 0.5488 | 0.5372 | 0.5049 | 0.5162 | 0.3898 | 45% |
+| column_bandwidth | >= 20 | 44.37 | 37.2 | 36.63 | 34.97 | 51.1 | 75% |
+| column_wakeup | <= 500 | 312.9 | 316.4 | 324.7 | 334.7 | 313.8 | 33% |
+| column_powerdown | <= 250 |  |  |  |  | 40.77 | 84% |
+| column_startup | 0.95..1.05 | [0.987-1] | [0.97-1] | [0.963-1] | [0.974-1] | [0.99-1] |  |
+| column_stability | >= 60 | 68.73 | 69.98 | 70.09 | 70.75 | 67.63 | 13% |
+| column_dot_typical | <= 2 | 0.4112 |  |  |  |  | 79% |
+| column_dot_corners | <= 3 | 0.4112 | 0.4619 | 0.4732 | 0.4635 | 0.3136 | 84% |
+| column_headroom | >= 50 | 105.1 | 93.52 | 80.72 | 117.9 | 106.7 | 61% |
 | column_fs_ratio | 0.95..1.05 | 0.9997 | 0.9998 | 0.9998 | 0.9996 | 0.9997 |  |
-| s column_gain_spread | 0..10 | [1.79-5.26] |  |  |  |  |  |
-| s column_dot_mismatch | <= 2 | [0.684-1.23] |  |  |  |  | 39% |
-| s column_xfeed | <= 1 | [0.6-1.95] |  |  |  |  | -95% |
-| s column_yfeed | <= 1 | [0.468-1.56] |  |  |  |  | -56% |
-| column_crosstalk | <= 1 | 0.6278 |  |  |  | 0.6651 | 33% |
-| column_off_cell | <= 1 | 0.001168 |  |  |  | 0.003686 | 100% |
-| column_off_cell_vdd | <= 31.25 | 0.2154 |  |  |  | 1.485 | 95% |
-| column_inrush_peak | <= 10 | 7.143 | 5.986 | 5.682 | 6.951 | 8.726 | 13% |
-| column_rewake_wakeup | <= 500 |  | 301.4 |  |  | 296.7 | 40% |
-| column_rewake_ready | <= 1 |  | 0.8821 |  |  | 0.6604 | 12% |
-| column_wakeup_mismatch | <= 500 |  | [467-550] |  |  |  | -10% |
-| column_ready_mismatch | <= 1 |  | [2.83-9.01] |  |  |  | -801% |
-| column_active | <= 400 | 267.7 |  |  |  |  | 33% |
+| s column_gain_spread | 0..10 | [0.713-4.97] |  |  |  |  |  |
+| s column_dot_mismatch | <= 2 | [0.541-1.1] |  |  |  |  | 45% |
+| s column_xfeed | <= 1 | [1.03-1.71] |  |  |  |  | -71% |
+| s column_yfeed | <= 1 | [0.419-1.18] |  |  |  |  | -18% |
+| column_crosstalk | <= 1 | 1.078 |  |  |  | 1.174 | -17% |
+| column_off_cell | <= 1 | 0.006356 |  |  |  | 0.02015 | 98% |
+| column_off_cell_vdd | <= 31.25 | 0.3839 |  |  |  | 2.207 | 93% |
+| column_inrush_peak | <= 10 | 6.992 | 5.874 | 5.654 | 6.788 | 8.453 | 15% |
+| column_rewake_wakeup | <= 500 |  | 316.2 |  |  | 313.8 | 37% |
+| column_rewake_ready | <= 1 |  | 0.7738 |  |  | 0.8417 | 16% |
+| column_wakeup_mismatch | <= 500 |  | [470-539] |  |  |  | -8% |
+| column_ready_mismatch | <= 1 |  | [3.82-5.97] |  |  |  | -497% |
+| column_active | <= 400 | 267.3 |  |  |  |  | 33% |
 
 The long records below predate this revision (its circuits changed the wake, the asleep state and the headers); they
 were not run again except where said:
@@ -279,15 +277,15 @@ block, the monitor and the sequencer as the macro has them.
 
 | row | limit | tt | ss_cold | sf_cold | ss_hot | ff_hot | margin |
 |---|---|---|---|---|---|---|---|
-| cell_linearity | <= 1 |  |  |  |  |  |  |
-| cell_bandwidth | >= 20 |  |  |  |  |  |  |
-| cell_wakeup | <= 500 |  |  |  |  |  |  |
-| cell_powerdown | <= 250 |  |  |  |  |  |  |
-| cell_active | <= 400 |  |  |  |  |  |  |
-| cell_thd | <= -40 |  |  |  |  |  |  |
-| cell_multiply_typical | <= 2 |  |  |  |  |  |  |
-| cell_multiply_corners | <= 3 |  |  |  |  |  |  |
-| cell_stability | >= 60 |  |  |  |  |  |  |
+| cell_linearity | <= 1 | 0.5511 | 0.5409 | 0.509 | 0.5183 | 0.391 | 45% |
+| cell_bandwidth | >= 20 | 45.23 | 37.79 | 37.17 | 35.6 | 52.32 | 78% |
+| cell_wakeup | <= 500 | 311.8 | 313.2 | 330.2 | 339.6 | 312.7 | 32% |
+| cell_powerdown | <= 250 |  |  |  |  | 16.14 | 94% |
+| cell_active | <= 400 | 290.5 |  |  |  |  | 27% |
+| cell_thd | <= -40 | -52.77 |  |  |  |  | 32% |
+| cell_multiply_typical | <= 2 | 0.4807 |  |  |  |  | 76% |
+| cell_multiply_corners | <= 3 | 0.4807 | 0.5499 | 0.575 | 0.4911 | 0.3418 | 81% |
+| cell_stability | >= 60 | 68.78 | 70.04 | 70.13 | 70.8 | 67.71 | 13% |
 
 The macro, its fs and res-low configurations and the column simulate the drawn cell extracted: signoff's flat
 extraction with wiring capacitance, its 966 fingers merged into 166 instances (the merged and the unmerged netlists
@@ -300,9 +298,9 @@ L=0.5), and the outputs' wiring capacitance under a neighbour's step (column_cro
 
 | row | limit | tt | ss_cold | sf_cold | ss_hot | ff_hot | fs_cold | fs_hot | ss_hot_rl | sf_cold_rl | margin |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| core_linearity | <= 1 | 0.2879 | 0.4044 | 0.4234 |  | 0.1728 | 0.4424 |  |  |  | 56% |
+| core_linearity | <= 1 | 0.2879 | 0.4044 | 0.4235 |  | 0.1728 | 0.4424 |  |  |  | 56% |
 | core_linearity_mismatch | <= 1 | [0.252-0.352] |  |  |  |  | [0.376-0.552] |  |  |  | 45% |
-| core_weak_tail | <= 1 | 0.5754 | 0.5733 | 0.5401 |  | 0.4364 | 0.6241 |  |  |  | 38% |
+| core_weak_tail | <= 1 | 0.5754 | 0.5733 | 0.54 |  | 0.4365 | 0.6241 |  |  |  | 38% |
 
 core_linearity holds cell A off; core_weak_tail sinks its three tails at the weak cell's current that the macro's
 steering gives at Y = +200 mV (2.1-6.8 uA over these corners, measured on the macro in a scratch deck), the state
@@ -319,25 +317,31 @@ Planted faults, each a patch in tests/faults applied to a copy (the core's and t
 - b_tail_fingers (cell B's sinks at 24 of 28 fingers in the schematic and the drawn Y side alike, which LVS
   cannot see) fails multiply_typical; b_tail_fingers_model, the same slip, fails the model's row model_multiply
   (design review R101).
-- mirror_hold_vss (the asleep holds of the mirror gate lines taken to VSS instead of VDDA, a designer's slip in the
-  asleep state) fails rewake_short_ready, the 60 ns re-wake at ss cold: 1.04% FS against 0.49% without it (a thin
-  catch: with VDDA at 0 V asleep the slip only acts while VDDA falls; 31.6% on the asleep state's first round).
+- mirror_hold_vss (the asleep holds MGPH and MGNH of the mirror gate lines on VSS instead of VDDA, in the schematic
+  and the layout alike, since the cell is simulated from its layout) fails rewake_short_ready, the 60 ns re-wake at
+  ss cold: 3.28% FS against 0.65% without it.
 - terminal_count (every event one edge late) and ready_from_release fail sequencer_bench.
 - core_drain_swap (the drains of A1M and B1M swapped in the drawn core) fails the core's LVS.
 - steer_replica_open (the drain of one of MPN's fingers left off its track in the drawn Y side) fails the Y side's
   LVS.
+- cell_fast_pbias_swap (the FAST and PBIAS entry points into the local bias swapped in the cell's assembly script)
+  fails the drawn cell's LVS (signoff/stailgm_cell.toml).
 
 Open (signoff/pending, doc/design_review.rst):
-- The wake per part (wake_per_part): READY's error per part at ss cold and the column's wake per part (above). A
-  sixth round (the quad at W/L 3, the replica leg drawn twice) met the macro's per-part rows on the drawn Y side but
-  lost ready_settled (1.037% at ss cold), rail_junctions_asleep (105.1 mV), the res-low headroom (2.4 mV) and
-  column_startup (0.916), and the column's READY per part still read 1.11-2.15%: not taken (design notes; branch
-  round6).
+- The wake per part (wake_per_part): READY's error per part at ss cold and the column's wake per part (above), now on
+  the drawn cell. A seventh round (branch round7: the PBIAS family at L=2, the quad at W/L 3.75, QSR's reset twice
+  as wide, RB 1 um shorter) meets every per-part row on the schematic cells with route estimates (ready_mismatch
+  0.049-0.485% at ss cold, the column's 0.53-0.99%) but loses three planted faults; it is not merged and must be
+  read again on the drawn cell (design notes).
+- column_crosstalk: 1.08-1.17% of the victim's full scale against 1% on the drawn cell (the outputs' wiring
+  capacitance under a neighbour's step on the buses; three attempts, design notes).
+- CI time: 39.2 minutes against the 30-minute aim (above, R111).
 - ratio_mismatch_sf_cold (met): a draw whose spread is twice that of the revision before it; not understood yet.
-- CI time: 30.7 minutes against the 30-minute aim (above, R111).
-- The drawn cell (stailgm_cell): drawn, checked and with its LEF, but its configuration is not built and the macro and
-  the column do not simulate it extracted yet (above).
-- Margins under 30% at the worst corner: rail_junctions_asleep 3% (96.9 mV at ss hot: NX over its QF well 60 ns into a sleep), headroom 8% (sf cold res low), column_rewake_ready 12% and the column's first wake at ss cold (0.88% FS, from 0.75: the asleep state's third round, design notes), column_inrush_peak 13%, rail_junctions_switching 19%, stability, stability_corners and column_stability 20%, active_current 27%, linearity_mismatch 27%; column_startup reads 0.957 at sf cold against 0.95.
+- Margins under 30% at the worst corner (gating rows): wakeup_mismatch 0% (499.5 ns at ss cold, sample 4),
+  ready_settled 4% (0.958% FS at sf cold), headroom 12% (sf cold res low), powerup_output_error 12%, rewake_ready
+  12%, stability, cell_stability and column_stability 13%, stability_corners 14%, column_inrush_peak 15%,
+  column_rewake_ready and supply_ramp_ready 16%, rail_junctions_switching 24%, active_current and cell_active 27%,
+  linearity_mismatch 29%. The drawn wiring took most of the wake rows' margin (ready_settled had 33%).
 
 ## Commands
 
