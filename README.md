@@ -58,7 +58,7 @@ failures it showed, with their fixes: the design notes, the drawn cell in the ma
 CI time: 39.2 minutes (22:14:26 to 22:53:39), against the 30-minute aim. Wall time a configuration (from about
 22:16): stailgm 37.5 minutes at -j 5, stailgm_column 34.6 at -j 4, stailgm_fs 8.2 then stailgm_steer 4.3, stailgm_core
 1.5, stailgm_res 5.8 then stailgm_cell 15.3. The drawn cell costs simulation:
-the macro's runs took about 1.4 times and the junctions bench about 3 times as long as on the schematic cells, and
+the macro's runs took about 1.5 times and the junctions bench about 3 times as long as on the schematic cells, and
 an earlier run of this revision (f85c9c7) took 46 minutes; sparser coupling (the cell's couplings under 0.2 fF
 folded to ground) did not speed the junctions bench (175 s against 158 s, one run each), so the time is not in the
 coupling capacitors' count. Not mended. Operating points that fell to gmin stepping in the run: noise at tt and offset_trim samples 13 and 28 (as before;
