@@ -1066,7 +1066,8 @@ rules: no violation), netgen LVS (191 devices, 25 ports) and the LEF check (buil
 Magic, CLASS BLOCK, pins on their own metal, the rest obstruction), and runs the specification's rows on it
 extracted (the table below). The macro, its fs and res-low configurations and the column simulate this cell
 extracted: signoff's flat extraction with wiring capacitance, its 966 fingers merged into 166 instances
-(layout/merge_fingers.py; the merged and unmerged netlists read the same figures to six digits). Around it the
+(layout/merge_fingers.py; the merged and unmerged netlists read the same to six digits on the two benches compared,
+cell_active at tt and cell_linearity at ss cold). Around it the
 bias block and the supply monitor are schematics and the sequencer is its kit cells extracted; the macro's top
 level and the column's buses keep their route estimates (the column's from this outline and these pins).
 

@@ -124,7 +124,7 @@ C {devices/lab_pin.sym} 860 3740 0 1 {name=l904 lab=VSS}
 T {MNXH: NX to VSS asleep: each wake starts the slices from one level whatever the sleep's length (plan review W7);
 minimum size: at W=2 and W=4 NX (MNNF's 290 gates, about 25 pF) empties faster than the rest of the cell in a 60 ns
 sleep and READY's error after it at ss cold rose from 1.04 to 1.39 and 1.28% FS (rewake_short, rewake); at this
-size NX sits up to 94 mV over its QF well 60 ns into a sleep at ss hot (junctions bench, limit 100)} 780 3790 0 0 0.15 0.15 {}
+size NX sat up to 100.0 mV over its QF well 60 ns into a sleep at ss hot on the drawn cell with MQFH at L=0.15, 31.8 mV with MQFH at L=0.5 (junctions bench, limit 100)} 780 3790 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 3220 0 0 {name=MQFH W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 3190 0 1 {name=l905 lab=QF}
 C {devices/lab_pin.sym} 820 3220 0 0 {name=l906 lab=SLEEP}

@@ -50,7 +50,7 @@ res-low configurations and the column (signoff's flat extraction with wiring cap
 runs the specification's rows on the cell in its own configuration, stailgm_cell; the bias block and the supply
 monitor are transistor schematics ("schematic" in signoff's words, since a run with any schematic block is named
 so), the sequencer's and the wake gates' kit cells extracted from the kit layout. Against the schematic cells with
-route estimates (the CI run of 729ed37) the drawn wiring slows the wake by 20-30 ns (wakeup 311.8-339.6 ns), moves
+route estimates (the CI run of 729ed37) the drawn wiring slows the wake by 19-22 ns at each corner (wakeup 311.8-339.6 ns), moves
 ready_settled to 0.59-0.96% FS and the column's crosstalk over its bound, and brings rail_junctions_asleep from 96.9
 to 38.2 mV at its worst (MQFH's length); the mismatch samples draw other parts (other instances). The design
 failures it showed, with their fixes: the design notes, the drawn cell in the macro and the column.
@@ -289,7 +289,7 @@ block, the monitor and the sequencer as the macro has them.
 
 The macro, its fs and res-low configurations and the column simulate the drawn cell extracted: signoff's flat
 extraction with wiring capacitance, its 966 fingers merged into 166 instances (the merged and the unmerged netlists
-read the same figures to six digits), the followers' p-well junctions beside it; the bias block and the supply
+read the same to six digits on the two benches compared, cell_active at tt and cell_linearity at ss cold), the followers' p-well junctions beside it; the bias block and the supply
 monitor are schematics, the sequencer its kit cells extracted, and the macro's top level and the column's buses keep
 their route estimates. The drawn wiring showed three design failures, each with its cause, fix and run in the design
 notes (the drawn cell in the macro and the column): FAST's vertical beside PBIAS's kicked PBIAS 5 mV at the wake's
