@@ -7,9 +7,10 @@
 * mirror gate limiters' switch nodes; without them Newton missed on one mismatch sample in HSPICE mode and gmin
 * stepping left the sequencer out of its done state (feedthrough at tt, CI run of bba1361)
 .nodeset v(xdut.xcell.xc.xsleep_glp)={vdd} v(xdut.xcell.xc.xsleep_gln)={vdd}
-* The quad's and the replica's sources and VDDA at their awake levels (plane at the five corners: QS and QSR
-* 1.01-1.22 V): with QS and QSR now reset asleep and VDDA's holder gone, Newton from 0 V missed on one sf cold plane
-* sample and one yfeedthrough sample and fell to gmin stepping, which left the sequencer out of its done state (CI
-* run of ac122a2). PBIAS, NBIAS and VCAS nodesets as well made another yfeedthrough sample miss; these three alone
-* let all three reach the done state.
-.nodeset v(xdut.xcell.xc.xsteer_qs)=1.12 v(xdut.xcell.xc.xsteer_qsr)=1.12 v(xdut.xcell.xc.vdda)={vdd-0.01}
+* The quad's and the replica's sources and VDDA at their awake levels (QS and QSR 1.08 V at ff hot, 1.21-1.23 V at
+* ss cold with the W/L 3.75 quad): with QS and QSR reset asleep and VDDA's holder gone, Newton from 0 V missed on one
+* sf cold plane sample and one yfeedthrough sample and fell to gmin stepping, which left the sequencer out of its
+* done state (CI run of ac122a2). At {vdd-0.33} (1.65 V at 1.98 V) one ff hot on-state point fell to gmin stepping;
+* a fixed 1.2 V reaches the done state by Newton at ff hot and ss cold. PBIAS, NBIAS and VCAS nodesets as well made
+* another yfeedthrough sample miss; these three alone let all three reach the done state.
+.nodeset v(xdut.xcell.xc.xsteer_qs)=1.2 v(xdut.xcell.xc.xsteer_qsr)=1.2 v(xdut.xcell.xc.vdda)={vdd-0.01}

@@ -15,4 +15,4 @@
 * sample and one yfeedthrough sample and fell to gmin stepping, which left the sequencer out of its done state (CI
 * run of ac122a2). PBIAS, NBIAS and VCAS nodesets as well made another yfeedthrough sample miss; these three alone
 * let all three reach the done state.
-.nodeset v(xdut.xcell.xc.xsteer.qs)=1.12 v(xdut.xcell.xc.xsteer.qsr)=1.12 v(xdut.xcell.xc.vdda)={vdd-0.01}
+.nodeset v(xdut.xcell.xc.xsteer.qs)=1.2 v(xdut.xcell.xc.xsteer.qsr)=1.2 v(xdut.xcell.xc.vdda)={vdd-0.01}

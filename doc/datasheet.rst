@@ -80,16 +80,18 @@ The paper's multiplier ran from +-2.5 V in 0.7 um CMOS. At 1.62 V:
   are 16 times the first drawing's area at the same W/L, for the X-referred offset that sets the Y feedthrough (one
   cell's sigma 4.46 -> 1.33 mV, scratch deck); the string is wide and short because 31 kOhm against those gates
   made a 60 ns pole that held the wake-up.
-- Y side: the quad is three matched halves a side in the kit's low-VT PMOS, pfet_01v8_lvt W=20 L=4 (the
+- Y side: the quad is three matched halves a side in the kit's low-VT PMOS, pfet_01v8_lvt, four 3.75 x 5 um fingers a half (W/L 3; the
   specification names pfet_01v8 for the control devices). With pfet_01v8 the quad's source QS sits about 1.3 V over
   Y, and the overdrive that the square law needs at 0 C with the resistors high (the law bent 1.3-1.9% there at
   W=15 L=2, under about 190 mV of overdrive) leaves the quad tail no VSD at 1.62 V. The low-VT quad takes about
-  0.4 V less, so W/L 5 can run at the overdrive where the small-X Y law holds at every corner tried (0.08-0.32% at
-  the drawn block's five, row steer_law; 0.06-0.61% over 27 scratch corners), at the cost of full scale: about
-  7.6 uA at tt against 10.6 uA in the last revision.
-- IP against IT: the NBIAS diode leg is inside the Y side, a third-scale copy of the whole quad: MPN (4 of the
-  tail's 12+4 interdigitated fingers, L=3), two replica halves on YP and YN in a well of their own (so QSR follows
-  QS at every Y), and the NBIAS diode MND, 29 unit fingers against each sink's 28 in one common-centroid array.
+  0.4 V less. W/L 3 (from 5) keeps the quad's share of each tail clear of its sink's current at Y = full scale in
+  every part, so no tail starves and the wake settles per part; the small-X Y law stays within 0.15-0.38% of the slope
+  over the macro's corners (row steer_law_corners) and the quad tail keeps 77 mV over Vdsat at sf cold (row
+  headroom), at the cost of full scale: 18% less at Y = +200 mV than at W/L 5 (the sixth round's runs).
+- IP against IT: the NBIAS diode leg is inside the Y side, a two-thirds-scale copy of the whole quad: MPN (8 of
+  the tail's 12+8 interdigitated fingers, L=3), two replica halves of eight fingers on YP and YN in a well of their own
+  (so QSR follows QS at every Y), and the NBIAS diode MND, 58 unit fingers against each sink's 28 (29 per IP/3) in one
+  common-centroid array. The leg is drawn twice the one-third copy it was so that NBIAS settles on twice the gm.
   IP/(3 IT) is a count of fingers drawn together plus the sinks' lower VDS: 1.052-1.061 over the macro corners
   (ratio rows), sigma 0.47% at tt and 0.54% at sf cold over 10 seeds (CI run; 0.64 and 0.73% on the draw before
   the parallel devices were merged: design notes, CI run time). MT at L=3, not 0.5: at a given current the
@@ -298,11 +300,12 @@ stated windows are the tested ones; wider ones would need those runs of the plan
 Current budget (tt, 1.8 V, 27 C)
 ---------------------------------
 
-Active supply current at the macro's own pins (VDD + VDD_LOGIC, from a transient, CLK running, X = Y = 0): 290.9
-uA against 400 uA (row active_current, CI run of 3377de8; 279.9 uA before the supply monitor's 10.4 uA, 283.7 uA
-before the split); the column's mirror outputs in the bench fixture have their own supply
-(71.8 uA, printed apart). The quad tail carries 73 uA and its replica a third of that, 24.5 uA (operating point);
-the six tail sinks 23-25 uA each; the bias block (its core and one IB output of 7.7 uA), the followers and the
+Active supply current at the macro's own pins (VDD + VDD_LOGIC, from a transient, CLK running, X = Y = 0): 322.3
+uA against 400 uA (row active_current, the sixth round's full run of the macro's configuration, schematic blocks with
+the core and the Y side's netlists resized; 290.9 uA before the replica leg was drawn twice and PBIAS took two units); the column's mirror outputs in the bench fixture have their own supply
+(71.8 uA, printed apart). The quad tail carries about 73 uA and its replica two thirds of that, about 49 uA (from the
+last revision's operating point, 24.5 uA for the one-third leg, doubled; not re-read on this circuit); the six tail
+sinks 23-25 uA each; the bias block (its core and one IB output of two units, about 15 uA), the followers and the
 cascode bias take the rest. The split between them was not measured in the macro.
 
 Asleep (benches/powerdown.sp: EN low, settled, then CLK at 50 MHz; each pin's current read as charge over the last
@@ -353,26 +356,26 @@ rtl/stailgm_wake.sv (PWR_EDGE, FASTC_END, FAST_END, RELEASE_EDGE, READY_EDGE):
      - high
      - high
      - low
-   * - edge 6
+   * - edge 4 (FASTC's end)
      - low
      - high
-     - low: NCORE on the bias core alone
+     - low: NCORE on the bias core alone; the copy runs on, on its own line NCF
      - high
+     - high
+     - low
+   * - edge 8
+     - low
+     - high
+     - low
+     - low: the copy and the slices let go; the lines on the drawn diodes
      - high
      - low
    * - edge 14 (release)
      - low
      - high
      - low
-     - high
+     - low
      - low: output free
-     - low
-   * - edge 15
-     - low
-     - high
-     - low
-     - low: the lines on the drawn diodes
-     - low
      - low
    * - edge 16
      - low
@@ -385,19 +388,23 @@ rtl/stailgm_wake.sv (PWR_EDGE, FASTC_END, FAST_END, RELEASE_EDGE, READY_EDGE):
 The specification's 16-cycle count holds: READY is registered on edge 16. The trickle header (pfet_01v8_hvt W=7
 L=0.15, its gate falling over about 7 ns through an RC) charges VDDA's 1 pF from EN; the main header (hvt W=100)
 turns on at edge 4 through 40 um of poly, by when VDDA is up. The bias block's fast copy is joined to NCORE from
-EN to edge 6, so NCORE settles on the bias core for nine edges while the cells' slices still hold PBIAS and NBIAS;
-the slices end on edge 15, one edge after the release. While the clamp is shut, two hvt diodes limit each mirror's
+EN to edge 4, once NCORE is up, and runs on to edge 8 on its own line NCF, which carries the cells' fast outputs, so
+NCORE settles on the bias core with only its IB outputs on it; the cells' slices and the copy end on edge 8, and the
+drawn diodes then set PBIAS (two units, 16 uA at tt) and NBIAS (the Y side's replica leg drawn twice) for eight edges
+before READY. While the clamp is shut, two hvt diodes limit each mirror's
 gate line (its current is then capped at a multiple of its follower sink's), so the mirrors do not slew fully on
-behind the clamp. Figures per corner are the README's (CI run of 3377de8); the wake-up is 290-320 ns after EN (row wakeup,
-limit 500 ns), READY rises about 321 ns after EN, and from READY on the output is within 0.38-0.68% FS of its
-on-state value (row ready_settled), nominal parts. The stretch goal of 200 ns is missed: what sets the wake node
-by node at ss cold is tabled in the design notes (the wake per part).
+behind the clamp. The wake-up is 290-320 ns after EN (row wakeup, limit 500 ns; schematic blocks with the core and
+Y side extracted, the scratch run of the sixth round's circuit named in the design notes), READY rises about 321 ns
+after EN, and from READY on the output is within 1% FS of its on-state value (row ready_settled: 0.015-0.92%, worst
+at ss cold), nominal parts. The stretch goal of 200 ns is missed: what sets the wake node by node at ss cold is
+tabled in the design notes (the wake per part).
 
 Per part (rows wakeup_mismatch and ready_mismatch, bench wakeup_phase3, six fixed-seed samples at ss cold, EN phase
-3) the wake-up reads 306-513 ns (one of six over 500) and READY's error 0.97-3.12% FS, five of six over 1%: not
-met (signoff/pending, wake_per_part; three rounds of attempts in the design notes). A tile that samples on READY
-gets the product within 1% on the nominal part only; per part it must wait about 200 ns more (the slowest sample
-is within 1% 513 ns after EN).
+3) the wake-up reads 294-312 ns and READY's error 0.077-0.80% FS, every sample within its limits; at sf cold (six
+seeds) 294-309 ns and 0.086-0.82%, at ff hot (four seeds) 290-291 ns and 0.003-0.077% (design notes, the wake per
+part, sixth round; schematic blocks with the core and the Y side's netlists resized, not yet the drawn Y side). The
+column's taps at ss cold (three seeds) wake within 320-340 ns but READY's error reads 0.95-1.93% FS: not met
+(signoff/pending, wake_per_part).
 
 Every wake is like the first. Asleep (SLEEP high) every node of the switched rail is held, not left to leakage
 (xschem/stailgm_sleep.sch; doc/wake_scheme.rst): VDDA on a slow NMOS switch to VSS (the quad's and the replica's
@@ -861,19 +868,22 @@ Drawn Y side
 ------------
 
 layout/stailgm_steer.tcl draws the quad, its tail and the tail's replica, the six tail sinks and the NBIAS diode
-in Magic from the kit's device generators, every device as unit fingers: 151.7 x 90.4 um (13780 um2). The sinks
-and MND are seven rows of 2.5 um fingers (28 a sink, 29 for MND) with the cycle turned one device a row, so all
-seven centroids sit at the array centre, dummies at every row end and substrate tap bars under rows 2 and 5; the
-quad's two rows hold the six halves with cell A's and cell B's sides at equal first and second moments, the
-replica halves beside them in their own QSR well; MT and MPN share one row of 16 fingers, MPN's four where both
-its centroid and its second moment equal MT's. The asleep resets of QS and QSR (MQSH, MQRH, on the SLEEP pin) sit
-in the substrate right of the replica's well, their drains on their nodes' m2 tracks. signoff/stailgm_steer.toml
-(kind analog) holds it to the kit's DRC (KLayout deck and Magic's full rules), to netgen LVS (the unit fingers
-merged into the schematic's 19 devices, 13 ports, the 24 shorted dummies dropped on both sides) and to the locked row steer_law: the small-X slope of
-the macro's product at 17 Y levels against its line in Y, 0.07-0.30% at its five corners with the block and the
-core extracted (limit 1%). Extracted wiring (``signoff extract``): each tail about 212 fF (79 fF of it to its
-neighbouring tail), NBIAS 555 fF, PBIAS 44 fF, YP 69 and YN 76 fF. Planted fault steer_replica_open (one of
-MPN's fingers left off its drain track) fails its LVS.
+in Magic from the kit's device generators, every device as unit fingers: 176.0 x 87.9 um (15538 um2 by signoff's
+LVS figure). The sinks and MND are seven rows of 2.5 um fingers (28 a sink, 58 for MND), each half row two
+periods of a cycle of the seven devices turned one device a row with MND's second finger on a fixed place of the
+period, so all seven centroids sit at the array centre, the six sinks have one rms spread (45.3 um in x) and MND
+is within 0.5% of it (45.1 um); dummies at every row end and substrate tap bars under rows 2 and 5. The quad's two
+rows hold the six halves (3.75 x 5 um fingers) with cell A's and cell B's sides at equal first and second moments,
+the replica halves (8 fingers each) beside them in their own QSR well; MT and MPN share one row of 20 fingers,
+MPN's eight where both its centroid and its second moment equal MT's. The asleep resets of QS and QSR (MQSH, MQRH,
+on the SLEEP pin) sit in the substrate right of the replica's well, their drains on their nodes' m2 tracks.
+signoff/stailgm_steer.toml (kind analog) holds it to the kit's DRC (KLayout deck and Magic's full rules), to
+netgen LVS (the unit fingers merged into the schematic's 23 devices, the four dummy sets among them, 13 ports) and
+to the locked row steer_law: the small-X slope of the macro's product at 17 Y levels against its line in Y,
+0.07-0.30% at its five corners with the block and the core extracted (limit 1%; from the drawing before the sixth
+round's sizes, not run again with this one). Extracted wiring (``signoff extract``): each tail 234-243 fF (82-90
+fF of it to a neighbouring tail), NBIAS 672 fF, PBIAS 54 fF, YP 94 and YN 105 fF. Planted fault steer_replica_open
+(one of MPN's fingers left off its drain track) fails its LVS.
 
 .. image:: steer_layout.png
 
@@ -953,10 +963,10 @@ cell extracted (below); the figures below are each block's own extraction.
    * - local bias
      - layout/stailgm_localbias.tcl
      - 11285
-     - 1457.5
-     - MPD at the centre of its eight slice units (centroid on the row's centre), MPYF and MPNF in VDD wells, MQRF in
-       its own QF well, MNNF's 290 units in eight facing row pairs on a shared NX line, CNB over part of them; 17
-       devices, 12 ports
+     - 1470.3
+     - MPD's two units at the centre of its eight slice units (centroids on the row's centre), MPYF and MPNF in VDD
+       wells, MQRF in its own QF well, MNNF's 290 units in eight facing row pairs on a shared NX line, CNB over part
+       of them; 17 devices, 12 ports
 
    * - headers' drive
      - layout/stailgm_header_drive.tcl

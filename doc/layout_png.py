@@ -17,7 +17,7 @@ LAYERS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" 
 # block: GDS, picture, width and height in pixels (about the block's aspect)
 BLOCKS = {
     "eltp": ("stailgm_eltp.gds", "eltp_layout.png", 640, 500),
-    "steer": ("stailgm_steer.gds", "steer_layout.png", 1200, 730),
+    "steer": ("stailgm_steer.gds", "steer_layout.png", 1200, 610),
     "clamp": ("stailgm_clamp.gds", "clamp_layout.png", 360, 400),
     "header": ("stailgm_header.gds", "header_layout.png", 430, 500),
     "casbias": ("stailgm_casbias.gds", "casbias_layout.png", 1000, 410),
@@ -25,7 +25,7 @@ BLOCKS = {
     "sleep": ("stailgm_sleep.gds", "sleep_layout.png", 600, 380),
     "localbias": ("stailgm_localbias.gds", "localbias_layout.png", 600, 640),
     "header_drive": ("stailgm_header_drive.gds", "header_drive_layout.png", 380, 600),
-    "cell": ("stailgm_cell.gds", "cell_layout.png", 1000, 745),
+    "cell": ("stailgm_cell.gds", "cell_layout.png", 1100, 745),
 }
 
 

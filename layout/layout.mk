@@ -20,10 +20,10 @@ build/layout/%.gds: layout/%.tcl layout/magic_lib.tcl
 	@grep -q '^Magic DRC errors: 0$$' $(@D)/$*.log || { grep '^DRC\|^Magic DRC' $(@D)/$*.log; rm -f $@; exit 1; }
 
 # The drawn Y side as the macro's and the column's benches simulate it: Magic's flat extraction with wire capacitance
-# (layout/extract.tcl), its 269 unit fingers merged into 21 instances, m = mult = fingers; the same devices and
-# capacitance at a twelfth of the instances. stailgm_steer's own configuration extracts and simulates every finger.
-# The local bias the same way (its slices and MNNF's 290 units), for the column's start-up bench, which builds the
-# cells' bias legs from the blocks.
+# (layout/extract.tcl), its unit fingers merged into one instance for each group, m = mult = fingers; the same
+# devices and capacitance at a tenth of the instances. stailgm_steer's own configuration extracts and simulates
+# every finger. The local bias the same way (its slices and MNNF's 290 units), for the column's start-up bench,
+# which builds the cells' bias legs from the blocks.
 layout: build/extracted/stailgm_steer_merged.spice build/extracted/stailgm_localbias_merged.spice
 build/extracted/%_merged.spice: build/layout/%.gds layout/extract.tcl layout/merge_fingers.py
 	@mkdir -p $(@D)

@@ -1,6 +1,7 @@
 # stailgm_cell: one multiplier cell assembled from the drawn blocks, the eight ON gates (kit cells) and VDDA's
-# 22 x 22 um MIM, routed on m2 to m4 by this script. Outline 274.5 x 204 um (origin at the lower left); XP XN YP YN
-# on the left edge, outputs, bias currents and wake lines on the right; VSS straps left and bottom, VDD right and top.
+# 22 x 22 um MIM, routed on m2 to m4 by this script. Outline 301.5 x 204 um (origin at the lower left), its width
+# from the top row's blocks; XP XN YP YN on the left edge, outputs, bias currents and wake lines on the right; VSS
+# straps left and bottom, VDD right and top.
 set out_dir build/layout
 file mkdir $out_dir
 source layout/magic_lib.tcl
@@ -48,7 +49,7 @@ proc py {key} { global pin; return [lindex $pin($key) 1] }
 #   | VDD strap (m4)                                                                     |
 #   |  top strip: YP, YN, PBIAS and VDDA on m4       | |                                 |V |
 #   | +--------------------------------------------+g| stailgm_localbias (103 x 109)   |D |
-#   |V| stailgm_steer (152 x 90)                   |a|  IB, IBF, IBY out on m4 to the  |D |
+#   |V| stailgm_steer (176 x 88)                   |a|  IB, IBF, IBY out on m4 to the  |D |
 #   |S|                                            |p|  right edge                     |  |
 #   |S+--------------------------------------------+-+---------------------------------+  |
 #   | |channel: tails, DP, DN, bias lines on m2 tracks, m3 drops; sleep and clamp in it |  |
@@ -59,29 +60,43 @@ proc py {key} { global pin; return [lindex $pin($key) 1] }
 #   | VSS strap (m4)                                                                     |
 #   +------------------------------------------------------------------------------------+
 # The gap between steer and local bias carries the wake and bias lines between the channel and the top row on m3.
-set W 274.5
+# The top row sets the width: the Y side where its tail ports meet the core's, the gap, the local bias and the VDD
+# strap; the bottom row's right zone (cascode bias, headers, ON gates, MIM) keeps its place from the right edge.
+set steer_x 92.2      ;# the Y side's TA3 drop shares a via2 with the core's, its other drops 1.1 um or more from them
+set steer_y 91.205
+set lb_y 91.225
+lassign [cell_bbox stailgm_steer] sx1 sy1 sx2 sy2
+lassign [cell_bbox stailgm_localbias] bx1 by1 bx2 by2
+set steer_right [expr {$steer_x + $sx2}]
+# 9.6 um or more between the two blocks for the gap's nine verticals, 3.5 um from the local bias to the right edge
+# (the VDD strap over it), the width rounded up to 0.5 um; at least 301.5 um, which the bottom row's blocks and
+# its right zone need
+set W [expr {max(301.5, ceil(($steer_right + 9.645 + ($bx2 - $bx1) + 3.505) * 2.0) / 2.0)}]
 set H 204.0
+set lb_x [expr {$W - 3.505 - $bx2}]
+set zone [expr {$W - 85.5}]           ;# the bottom right zone's left edge: the cascode bias
 
 cellname create stailgm_cell
 load stailgm_cell
 snap internal
 set eltp_x 77.75      ;# its tail ports 1.1 um or more from the steer's, so their drops pass each other
 place_block eltp stailgm_eltp $eltp_x 50.1
-place_block steer stailgm_steer 82.5 91.205
+place_block steer stailgm_steer $steer_x $steer_y
 place_block sleep stailgm_sleep 96.0 83.0
 place_block mirp stailgm_mirror 128.4 51.55
 place_block mirn stailgm_mirror 180.99 51.55 h   ;# mirrored: inputs and outputs meet in the middle; 6.5 um apart for
                                                   # their followers' deep n-wells (dnwell.3)
 place_block clamp stailgm_clamp 151.0 85.5
-place_block lb stailgm_localbias 168.2 91.225
-place_block cas stailgm_casbias 189.0 44.0
-place_block drive stailgm_header_drive 210.0 30.0 180   ;# its ports up, TG next to the header
-place_block hdr stailgm_header 217.0 24.0
+place_block lb stailgm_localbias $lb_x $lb_y
+place_block cas stailgm_casbias $zone 44.0
+set drive_x0 [expr {$zone + 21.0}]
+place_block drive stailgm_header_drive $drive_x0 30.0 180   ;# its ports up, TG next to the header
+place_block hdr stailgm_header [expr {$zone + 28.0}] 24.0
 # the headers' drive is turned 180 degrees: its pins as mag_ports gives them are mirrored in y too
 foreach key [array names pin drive,*] {
     set name [lindex [split $key ,] 1]
     lassign [dict get [mag_ports stailgm_header_drive] $name] layer x1 y1 x2 y2
-    set pin($key) [list [expr {210.0 - ($x1 + $x2) / 2.0}] [expr {30.0 - ($y1 + $y2) / 2.0}]]
+    set pin($key) [list [expr {$drive_x0 - ($x1 + $x2) / 2.0}] [expr {30.0 - ($y1 + $y2) / 2.0}]]
 }
 
 # ---- Via stacks and wires --------------------------------------------------------------------------------
@@ -242,10 +257,13 @@ foreach net {GPM GNM} tap_dx {-0.8 6.2} y {79.9 80.6} mir {mirp mirn} {
 }
 
 # ---- The gap between the Y side and the local bias: m3 verticals up from the channel -------------------------------
-# PBIAS between IBF and NBIAS, away from FAST: beside FAST (7.2 fF) the FAST edge kicked PBIAS 5 mV at the wake's end
-# and READY read 2.6% FS at ss cold; here FAST couples 0.4 fF (design notes, the drawn cell in the macro)
-set gap_x {VDDA 159.2 SLEEP 160.3 CLAMP_B 161.05 SLEEP_B 161.8 FAST_B 162.55 FAST 163.3 IBF 164.05 PBIAS 164.8
-    NBIAS 165.55}
+set gap_x {}
+# from the local bias's left edge; VDDA's 1 um wide drop 0.3 um clear of mirn's NBIAS drop under the gap. PBIAS between
+# IBF and NBIAS, away from FAST: beside FAST (7.2 fF) the FAST edge kicked PBIAS 5 mV at the wake's end and READY read
+# 2.6% FS at ss cold; here FAST couples 0.4 fF (design notes, the drawn cell in the macro)
+foreach {net dx} {VDDA 1.85 SLEEP 2.95 CLAMP_B 3.7 SLEEP_B 4.45 FAST_B 5.2 FAST 5.95 IBF 6.7 PBIAS 7.45 NBIAS 8.2} {
+    dict set gap_x $net [expr {$lb_x - 10.025 + $dx}]
+}
 # the local bias's m2 wake ports run left out of it to their verticals (via2 with its m2 pad along the wire)
 foreach net {SLEEP SLEEP_B FAST_B} {
     set x [dict get $gap_x $net]
@@ -274,8 +292,8 @@ wire_path m4 0.4 [list $x 92.5 $clamp_b_tap 92.5 $clamp_b_tap [py sleep,CLAMP_B]
 # FAST, PBIAS, IBF, NBIAS: m4 from their verticals into the local bias, via3 onto its m3 lines
 foreach {net lx ly} {FAST 18.825 70.0 PBIAS 6.8 59.6 IBF 5.0 58.5} {
     set x [dict get $gap_x $net]
-    set tx [expr {168.2 + $lx}]
-    set ty [expr {91.225 + $ly}]
+    set tx [expr {$lb_x + $lx}]
+    set ty [expr {$lb_y + $ly}]
     drop $net $x $ty
     stack $x $ty 3 4
     hline m4 $ty $x $tx 0.4
@@ -294,20 +312,20 @@ stack $x 183.4 3 4
 stack $x 190.5 3 4
 wire_path m4 0.8 [list $x 183.4 [px steer,VDDA] 183.4 [px steer,VDDA] [py steer,VDDA]]
 stack [px steer,VDDA] [py steer,VDDA] 3 4
-set tx [expr {168.2 + 12.0}]
-set ty [expr {91.225 + 107.45}]
+set tx [expr {$lb_x + 12.0}]
+set ty [expr {$lb_y + 107.45}]
 wire_path m4 0.8 [list $x 190.5 $tx 190.5 $tx $ty]
 stack $tx $ty 1 4
 # ---- PBIAS: the local bias's line at its top to the Y side's port over the top strip -------------------------------
-set tx [expr {168.2 + 6.8}]
-set ty [expr {91.225 + 106.8}]
+set tx [expr {$lb_x + 6.8}]
+set ty [expr {$lb_y + 106.8}]
 stack $tx $ty 3 4
 wire_path m4 0.4 [list $tx $ty [px steer,PBIAS] $ty [px steer,PBIAS] [py steer,PBIAS]]
 stack [px steer,PBIAS] [py steer,PBIAS] 3 4
 # ---- IB, IBF, IBY: m4 from the local bias's lines to the right edge, m3 under the VDD strap ----------------------
 foreach {net lx ly} {IB 3.0 92.255 IBF 5.0 96.2 IBY 80.83 94.255} {
-    set tx [expr {168.2 + $lx}]
-    set ty [expr {91.225 + $ly}]
+    set tx [expr {$lb_x + $lx}]
+    set ty [expr {$lb_y + $ly}]
     stack $tx $ty 3 4
     hline m4 $ty $tx [expr {$W - 4.2}] 0.4
     stack [expr {$W - 4.2}] $ty 3 4
@@ -315,8 +333,8 @@ foreach {net lx ly} {IB 3.0 92.255 IBF 5.0 96.2 IBY 80.83 94.255} {
     set edge_pin($net) [list metal3 $ty]
 }
 # ---- VDD of the local bias: its top bar up to the VDD strap --------------------------------------------------------
-set tx [expr {168.2 + 60.0}]
-set ty [expr {91.225 + 106.985}]
+set tx [expr {$lb_x + 60.0}]
+set ty [expr {$lb_y + 106.985}]
 stack $tx $ty 1 4
 vline m4 $tx $ty [expr {$H - 1.5}] 1.0
 
@@ -338,11 +356,11 @@ foreach net {XN XP} y {26.3 28.3} x0 {34.0 33.0} {
 }
 
 # ---- VSS: the core's and the Y side's rings to the left strap, the Y side's ring to the local bias's ------------------
-foreach {x y} [list 35.85 70.2 7.0 91.255] {
+foreach {x y} [list 35.85 70.2 [px steer,VSS] [expr {[py steer,VSS] + 0.05}]] {
     stack $x $y 1 4
     hline m4 $y 1.5 $x 0.6
 }
-rect m1 157.9 100.0 168.3 101.0
+rect m1 [expr {$steer_right - 0.45}] 100.0 [expr {$lb_x + 0.1}] 101.0
 foreach mir {mirp mirn} {
     stack [px $mir,VSS] [py $mir,VSS] 1 4
     vline m4 [px $mir,VSS] 1.5 [py $mir,VSS] 0.6
@@ -356,7 +374,7 @@ set mim [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 22 l 22 nx
 lassign [layer_bbox $mim capm] cx1 cy1 cx2 cy2
 if {abs($cx1 + 11.73) > 0.003 || abs($cy2 - 11.0) > 0.003} { error "$mim: capm $cx1..$cx2, $cy1..$cy2" }
 load stailgm_cell
-set mim_x 257.0
+set mim_x [expr {$zone + 68.0}]
 set mim_y 16.6
 place $mim $mim_x $mim_y
 rect m4 [expr {$mim_x + 11.4}] 1.5 [expr {$mim_x + 11.91}] $mim_y
@@ -372,7 +390,7 @@ set gates {
     sky130_fd_sc_hd__and2_1 2.30 SLEEP_B
     sky130_fd_sc_hd__or2b_1 2.76 SLEEP
 }
-set row_x 246.9
+set row_x [expr {$zone + 57.9}]
 set row_y 24.1
 place sky130_fd_sc_hd__tapvpwrvgnd_1 $row_x $row_y
 set x [expr {$row_x + 0.46}]
@@ -444,14 +462,16 @@ hline m4 $gate_y(VDD_LOGIC) $drive_x(VDD_LOGIC) [expr {$W - 4.2}] 0.3
 stack [expr {$W - 4.2}] $gate_y(VDD_LOGIC) 3 4
 hline m3 $gate_y(VDD_LOGIC) [expr {$W - 4.2}] $W 0.38
 set edge_pin(VDD_LOGIC) [list metal3 $gate_y(VDD_LOGIC)]
-wire_path m3 0.38 [list [px drive,TG] [py drive,TG] 211.5 [py drive,TG] 211.5 16.0 [px hdr,TG] 16.0 [px hdr,TG] [py hdr,TG]]
-hline m3 [py drive,MG] 199.3 [expr {[px drive,MG] + 0.2}] 0.38
-stack 199.3 [py drive,MG] 3 4
-wire_path m4 0.4 [list 199.3 [py drive,MG] 199.3 13.0 [px hdr,MG] 13.0 [px hdr,MG] [py hdr,MG]]
+set tg_x [expr {$zone + 22.5}]
+set mg_x [expr {$zone + 10.3}]
+wire_path m3 0.38 [list [px drive,TG] [py drive,TG] $tg_x [py drive,TG] $tg_x 16.0 [px hdr,TG] 16.0 [px hdr,TG] [py hdr,TG]]
+hline m3 [py drive,MG] $mg_x [expr {[px drive,MG] + 0.2}] 0.38
+stack $mg_x [py drive,MG] 3 4
+wire_path m4 0.4 [list $mg_x [py drive,MG] $mg_x 13.0 [px hdr,MG] 13.0 [px hdr,MG] [py hdr,MG]]
 stack [px hdr,MG] [py hdr,MG] 3 4
 # the drive's VSS ring round its MG wire to the VSS strap
 stack [px drive,VSS] [py drive,VSS] 1 4
-wire_path m4 0.6 [list [px drive,VSS] [py drive,VSS] 198.3 [py drive,VSS] 198.3 1.5]
+wire_path m4 0.6 [list [px drive,VSS] [py drive,VSS] [expr {$zone + 9.3}] [py drive,VSS] [expr {$zone + 9.3}] 1.5]
 # VDD: the drive's rail and the header's m2 on an m4 strap at y 30.2 to the VDD strap (0.5 mA)
 stack [px drive,VDD] 30.2 1 4
 set hx [expr {[px hdr,VDD] - 0.43}]
@@ -463,7 +483,7 @@ hline m4 30.2 [px drive,VDD] $W 0.8
 set hx [expr {[px hdr,VDDA] - 1.68}]
 hline m2 [py hdr,VDDA] $hx [px hdr,VDDA] 0.28
 stack $hx [py hdr,VDDA] 2 4
-set zone_vdda 242.3
+set zone_vdda [expr {$zone + 53.3}]
 hline m4 [py hdr,VDDA] $hx [expr {$mim_x - 11.0}] 0.8
 stack $zone_vdda [py hdr,VDDA] 3 4
 drop VDDA $zone_vdda [py hdr,VDDA] 1.0
@@ -483,7 +503,8 @@ foreach net {SLEEP SLEEP_B} {
 stack [px cas,VDD] [py cas,VDD] 2 3
 drop VDD [px cas,VDD] [py cas,VDD]
 # outputs' m4 tracks to the left: to the zone's m3 verticals (and the drive, the cascode bias)
-set zone_x {SLEEP 236.6 SLEEP_B 237.35 CLAMP 238.1 CLAMP_B 238.85 FAST 239.6 FAST_B 240.35}
+set zone_x {}
+foreach {net dx} {SLEEP 47.6 SLEEP_B 48.35 CLAMP 49.1 CLAMP_B 49.85 FAST 50.6 FAST_B 51.35} { dict set zone_x $net [expr {$zone + $dx}] }
 foreach net {SLEEP SLEEP_B CLAMP CLAMP_B FAST FAST_B PWR} {
     set left [expr {[dict exists $zone_x $net] ? [dict get $zone_x $net] : 1e9}]
     if {$net eq "SLEEP"} { set left $drive_x(SLEEP) }
@@ -507,16 +528,18 @@ foreach mir {mirp mirn} net {GPF GNF} y {4.0 4.6} {
     set edge_pin($net) [list metal2 $y]
 }
 # channel tracks reaching the right edge or the VDD strap
-# OUTP and OUTN leave the channel at x 168 (right of the gap's verticals) on metal 4 clear of other lines, and drop back
+# OUTP and OUTN leave the channel right of the gap's verticals on metal 4 clear of other lines, and drop back
 # to metal 2 under the VDD strap for their edge pins, 5.6 um apart: on metal 2 beside the channel's tracks they carried
 # 49 fF of wiring, which a neighbour's step on the column's buses puts into each tap (design notes)
+set out_x1 [expr {[dict get $gap_x NBIAS] + 2.45}]
+set out_x2 [expr {$W - 4.2}]
 foreach net {OUTP OUTN} y4 {72.15 77.75} {
     set y $track($net)
-    touch $net 168.0
-    stack 168.0 $y 2 4
-    wire_path m4 0.3 [list 168.0 $y 168.0 $y4 270.3 $y4 270.3 $y]
-    stack 270.3 $y 2 4
-    hline m2 $y 270.3 $W 0.28
+    touch $net $out_x1
+    stack $out_x1 $y 2 4
+    wire_path m4 0.3 [list $out_x1 $y $out_x1 $y4 $out_x2 $y4 $out_x2 $y]
+    stack $out_x2 $y 2 4
+    hline m2 $y $out_x2 $W 0.28
     set edge_pin($net) [list metal2 $y]
 }
 stack [expr {$W - 1.5}] $track(VDD) 2 4

@@ -3,8 +3,11 @@
 # Writes build/layout/stailgm_localbias.gds and .mag views.
 
 # ---- Sizes, as xschem/stailgm_localbias.sch: a unit is the schematic's W/nf x L, mult units ------------------
-set pd_w 9.0          ;# MPD, MPDF (8 units), MPYF (10 units): MPD's unit
-set pd_l 3.0
+set pd_w 9.0          ;# MPD (2 units), MPDF (8 units): MPD's unit
+set pd_l 2.0
+set pyf_w 9.0         ;# MPYF (10 units), at L=3 with MPNF, the NBIAS slices' family
+set pyf_l 3.0
+set pd_units 2
 set pdf_units 8
 set pyf_units 10
 set pyo_w 1.0         ;# MPYO
@@ -26,7 +29,7 @@ set cnb_side 22.0     ;# CNB: cap_mim_m3_1 22 x 22 um
 # Switches, one finger each, left to right in their row: name, W, L, lvt, {gate source drain}. MQFH is L=0.5 so
 # that QF falls behind NX into a sleep (the schematic says why).
 set switches {
-    MPI  1.0  0.5  0 {SLEEP_B PBIAS IB}
+    MPI  2.0  0.5  0 {SLEEP_B PBIAS IB}
     MDPD 0.42 0.15 0 {SLEEP VSS IB}
     MPXS 0.6  0.15 0 {FAST PBIAS IBF}
     MPXD 0.42 0.15 0 {FAST_B PBIAS PBIAS}
@@ -48,12 +51,13 @@ set switches {
 #   | MNNF, 8 pairs of rows on p-tap bars, CNB over its lower left   |
 #   +----------------------------------------------------------------+
 # Unit fingers S left, D right, gate contact on top; d is a dummy at a row's end (gate, source and drain on its
-# well's net or VSS). The PBIAS row d F F F F D F F F F d (D MPD, F MPDF) has MPD at its centre and the slices
-# mirrored about it: both centroids on the centre, so a linear gradient moves the slices as it moves MPD. MPDF,
-# MPYF and MNNF are diodes, each gate contact tied to its drain strip. A row's S/D nets run on m2 tracks under
-# it, its gate nets on tracks over it; m3 verticals join rows and groups, FAST with a jog over MPNF's well. MNNF's
-# rows face in pairs across one NX bar (m1) on both rows' gate contacts, their sources on the p-tap bars (VSS);
-# m2 verticals join the bars, so no m3 runs under CNB. The substrate tap ring (VSS) runs round the block.
+# well's net or VSS). The PBIAS row d F F F F D D F F F F d (D MPD, F MPDF) has MPD's two units at its centre and
+# the slices mirrored about them: both centroids on the centre, so a linear gradient moves the slices as it moves
+# MPD. MPDF, MPYF and MNNF are diodes, each gate contact tied to its drain strip. A row's S/D nets run on m2
+# tracks under it, its gate nets on tracks over it; m3 verticals join rows and groups, FAST with a jog over
+# MPNF's well. MNNF's rows face in pairs across one NX bar (m1) on both rows' gate contacts, their sources on the
+# p-tap bars (VSS); m2 verticals join the bars, so no m3 runs under CNB. The substrate tap ring (VSS) runs round
+# the block.
 # LVS (signoff) compares 17 devices and 12 ports; the 40 dummies drop out as shorted.
 
 set out_dir build/layout
@@ -70,10 +74,12 @@ proc unit_cell {type w l args} {
     return [magic::gencell_makecell sky130::sky130_fd_pr__$type w $w l $l nf 1 m 1 guard 0 topc 1 botc 0 {*}$args]
 }
 set gen(pd) [unit_cell pfet_01v8 $pd_w $pd_l]
+set gen(pyf) [unit_cell pfet_01v8 $pyf_w $pyf_l]
 set gen(pyo) [unit_cell pfet_01v8 $pyo_w $pyo_l]
 set gen(pnf) [unit_cell pfet_01v8 $pnf_w $pnf_l]
 set gen(nnf) [unit_cell nfet_01v8 $nnf_w $nnf_l]
 set geom(pd) [finger_geometry $gen(pd) $pd_l]
+set geom(pyf) [finger_geometry $gen(pyf) $pyf_l]
 set geom(pyo) [finger_geometry $gen(pyo) $pyo_l]
 set geom(pnf) [finger_geometry $gen(pnf) $pnf_l]
 set geom(nnf) [finger_geometry $gen(nnf) $nnf_l]
@@ -160,7 +166,7 @@ set pnf_well_hi [expr {$pnf_ring_hi + 0.385}]
 set top_well_lo [expr {$pnf_well_hi + 1.4}]
 set top_ring_lo [expr {$top_well_lo + 0.385}]
 set pd_ring_hi [expr {[track_rows pd $geom(pd) 1 {VDDA IBF IB} {PBIAS} [expr {$top_ring_lo + 0.365}]] + 0.365}]
-set pyf_ring_hi [expr {[track_rows pyf $geom(pd) 1 {VDD IBY} {FAST} [expr {$top_ring_lo + 0.365}]] + 0.365}]
+set pyf_ring_hi [expr {[track_rows pyf $geom(pyf) 1 {VDD IBY} {FAST} [expr {$top_ring_lo + 0.365}]] + 0.365}]
 set top_well_hi [expr {max($pd_ring_hi, $pyf_ring_hi) + 0.385}]
 set ring_top [expr {$top_well_hi + 0.6 + 0.205}]
 set y_jog [expr {$pnf_well_hi + 0.7}]        ;# FAST's m3 jog, between the wells
@@ -175,21 +181,24 @@ set ring_right [expr {2 * $nnf_cx}]
 set well_in 0.805                              ;# ring bar centre line to an n-well (0.6 um past the bar)
 set pitch [expr {$pd_l + 0.85}]
 set pd_half [dict get $geom(pd) half]
+set pyf_pitch [expr {$pyf_l + 0.85}]
+set pyf_half [dict get $geom(pyf) half]
+set pnf_pitch [expr {$pnf_l + 0.85}]
 # MPD's row at the left, MPYF's right of it, MPYO 0.6 um right of MPYF's row.
-set pd_map [concat d [lrepeat [expr {$pdf_units / 2}] F] D [lrepeat [expr {$pdf_units / 2}] F] d]
+set pd_map [concat d [lrepeat [expr {$pdf_units / 2}] F] [lrepeat $pd_units D] [lrepeat [expr {$pdf_units / 2}] F] d]
 set pd_xs [slot_centres [expr {$well_in + 0.385 + 0.605}] $pd_half $pitch [llength $pd_map]]
 set pd_ring_x1 [expr {[lindex $pd_xs 0] - $pd_half - 0.605}]
 set pd_ring_x2 [expr {[lindex $pd_xs end] + $pd_half + 0.605}]
 set pyf_map [concat d [lrepeat $pyf_units Y] d]
-set pyf_xs [slot_centres [expr {$pd_ring_x2 + 0.385 + 1.4 + 0.385 + 0.605}] $pd_half $pitch [llength $pyf_map]]
-set pyo_x [expr {[lindex $pyf_xs end] + $pd_half + 0.6 + [dict get $geom(pyo) half]}]
-set pyf_ring_x1 [expr {[lindex $pyf_xs 0] - $pd_half - 0.605}]
+set pyf_xs [slot_centres [expr {$pd_ring_x2 + 0.385 + 1.4 + 0.385 + 0.605}] $pyf_half $pyf_pitch [llength $pyf_map]]
+set pyo_x [expr {[lindex $pyf_xs end] + $pyf_half + 0.6 + [dict get $geom(pyo) half]}]
+set pyf_ring_x1 [expr {[lindex $pyf_xs 0] - $pyf_half - 0.605}]
 set pyf_ring_x2 [expr {$pyo_x + [dict get $geom(pyo) half] + 0.605}]
 # MPNF's rows at the left.
 set pnf_half [dict get $geom(pnf) half]
 set pnf_per_row [expr {$pnf_units / $pnf_rows}]
 set pnf_map [concat d [lrepeat $pnf_per_row N] d]
-set pnf_xs [slot_centres [expr {$well_in + 0.385 + 0.605}] $pnf_half $pitch [llength $pnf_map]]
+set pnf_xs [slot_centres [expr {$well_in + 0.385 + 0.605}] $pnf_half $pnf_pitch [llength $pnf_map]]
 set pnf_ring_x1 [expr {[lindex $pnf_xs 0] - $pnf_half - 0.605}]
 set pnf_ring_x2 [expr {[lindex $pnf_xs end] + $pnf_half + 0.605}]
 # MQRF's units at the right, 0.27 um between their diffusions.
@@ -337,11 +346,11 @@ pmos_row pd 0 $pd_map $pd_xs $geom(pd) $gen(pd) [dict create \
     d {"" pd,0,VDDA pd,0,VDDA dummy} F {"" pd,0,VDDA pd,0,IBF diode} D {pd,0,g,PBIAS pd,0,VDDA pd,0,IB ""}]
 centroid_check PBIAS [expr {([lindex $pd_xs 0] + [lindex $pd_xs end]) / 2.0}] \
     [lindex [dict get $points D] 0 1] [dict create MPD [dict get $points D] MPDF [dict get $points F]] \
-    [dict create MPD 1 MPDF $pdf_units]
-pmos_row pyf 0 $pyf_map $pyf_xs $geom(pd) $gen(pd) [dict create \
+    [dict create MPD $pd_units MPDF $pdf_units]
+pmos_row pyf 0 $pyf_map $pyf_xs $geom(pyf) $gen(pyf) [dict create \
     d {"" pyf,0,VDD pyf,0,VDD dummy} Y {"" pyf,0,VDD pyf,0,IBY diode}] ", MPYO right of it"
 # MPYO: S on IBY, D on VDD, its diffusion's top on MPYF's (the gate contacts on one line)
-set pyo_y [expr {$row_y(pyf,0) + [dict get $geom(pd) dhi] - [dict get $geom(pyo) dhi]}]
+set pyo_y [expr {$row_y(pyf,0) + [dict get $geom(pyf) dhi] - [dict get $geom(pyo) dhi]}]
 finger $gen(pyo) $geom(pyo) $pyo_x $pyo_y pyf,0,g,FAST pyf,0,IBY pyf,0,VDD
 for {set r 0} {$r < $pnf_rows} {incr r} {
     pmos_row pnf $r $pnf_map $pnf_xs $geom(pnf) $gen(pnf) [dict create \

@@ -7,22 +7,22 @@
 set sink_w 2.5
 set sink_l 4.0
 set sink_nf 28
-set diode_nf 29
+set diode_nf 58
 set sink_rows 7
 # Substrate tap bars across the array in these gaps between rows (gap g under row g), symmetric about the
 # middle, so that every n-diffusion is within 15 um of a p-tap (LU.2).
 set sink_tap_gaps {2 5}
 # Quad halves M5A-C, M6A-C and replica halves MRA, MRB: pfet_01v8_lvt fingers of quad_w x quad_l.
-set quad_w 5.0
+set quad_w 3.75
 set quad_l 4.0
 set quad_nf 4
-set replica_nf 4
+set replica_nf 8
 set quad_rows 2
 # Quad tail MT and its replica MPN: pfet_01v8 fingers of tail_w x tail_l on one gate line.
 set tail_w 7.0
-set tail_l 3.0
+set tail_l 2.0
 set tail_nf 12
-set tail_replica_nf 4
+set tail_replica_nf 8
 set tail_rows 1
 # Dummy fingers at each end of every row (schematic: MDS, MDQ, MDR, MDT, each 2 x end_dummies x rows fingers).
 set end_dummies 1
@@ -33,29 +33,32 @@ set end_dummies 1
 # it its gate nets; m3 verticals join the rows and reach the ports. Each row is mirror-symmetric about its
 # group's centre and rows r and rows-1-r hold the same counts, so every device's centroid sits on its group's
 # centre in x and y; an odd count puts one finger at the centre of the middle row. d is a dummy.
-# - Sinks and MND (A1-A3 MSA1-3, B1-B3 MSB1-3, D MND), 7 rows of 28 (the middle row 29, half a pitch over)
-#   with substrate tap bars under rows 2 and 5; right half of each row from the centre out (the left mirrors it):
-#     row 6   B1 A2 B2 A3 B3 D  A1 B1 A2 B2 A3 B3 D  A1 d
-#     row 5   A2 B2 A3 B3 D  A1 B1 A2 B2 A3 B3 D  A1 B1 d
-#     row 4   B2 A3 B3 D  A1 B1 A2 B2 A3 B3 D  A1 B1 A2 d
-#     row 3   (D) A3 B3 D  A1 B1 A2 B2 A3 B3 D  A1 B1 A2 B2 d     (D) at the centre
-#     row 2   B3 D  A1 B1 A2 B2 A3 B3 D  A1 B1 A2 B2 A3 d
-#     row 1   D  A1 B1 A2 B2 A3 B3 D  A1 B1 A2 B2 A3 B3 d
-#     row 0   A1 B1 A2 B2 A3 B3 D  A1 B1 A2 B2 A3 B3 D  d
-#   4 fingers of each a row (MND 5 in row 3), the cycle turned one device a row, so each device takes every
-#   slot of the cycle once: all seven centroids at the array centre and rms spreads 39.4-39.6 um in x (MND
-#   38.8), 15.1 in y (MND 14.8). A linear gradient moves IT and IP/3 alike; a quadratic one nearly so.
-# - Quad (2 rows of 12) and beside it, in a well of its own, the replica (2 rows of 4):
-#     quad row 1   d 5A 6A 5B 6B 5C 6C | 6C 5C 6B 5B 6A 5A d      replica row 1   d RA RB | RB RA d
-#     quad row 0   d 6C 5C 6B 5B 6A 5A | 5A 6A 5B 6B 5C 6C d      replica row 0   d RB RA | RA RB d
+# - Sinks and MND (A1-A3 MSA1-3, B1-B3 MSB1-3, D MND), 7 rows of 32 (the middle row 34, a pitch over at each
+#   end) with substrate tap bars under rows 2 and 5; right half of each row from the centre out (the left mirrors it):
+#     row 6   B1 A2 B2 D  A3 B3 D  A1 B1 A2 B2 D  A3 B3 D  A1 d
+#     row 5   A2 B2 A3 D  B3 D  A1 B1 A2 B2 A3 D  B3 D  A1 B1 d
+#     row 4   B2 A3 B3 D  D  A1 B1 A2 B2 A3 B3 D  D  A1 B1 A2 d
+#     row 3   A3 B3 D  D  A1 B1 A2 B2 A3 B3 D  D  A1 B1 A2 B2 D  d
+#     row 2   B3 D  A1 D  B1 A2 B2 A3 B3 D  A1 D  B1 A2 B2 A3 d
+#     row 1   D  A1 B1 D  A2 B2 A3 B3 D  A1 B1 D  A2 B2 A3 B3 d
+#     row 0   A1 B1 A2 D  B2 A3 B3 D  A1 B1 A2 D  B2 A3 B3 D  d
+#   A half row is two periods of eight: the seven devices in a cycle turned one device a row, and MND's second
+#   finger on the period's fourth place (cycle_fixed's choice); the middle row's two more MND fingers at its
+#   outer ends. Each sink takes every place of the cycle once: all seven centroids at the array centre, rms
+#   spreads in x 45.3 um for every sink and 45.1 for MND, in y 15.1 (MND 14.8). A linear gradient moves IT and
+#   2 IP/3 alike; a quadratic one moves the six sinks alike and MND within 0.5% of them in rms.
+# - Quad (2 rows of 12) and beside it, in a well of its own, the replica (2 rows of 8):
+#     quad row 1   d 5A 6A 5B 6B 5C 6C | 6C 5C 6B 5B 6A 5A d      replica row 1   d RA RB RA RB | RB RA RB RA d
+#     quad row 0   d 6C 5C 6B 5B 6A 5A | 5A 6A 5B 6B 5C 6C d      replica row 0   d RB RA RB RA | RA RB RA RB d
 #   (5A-5C M5A-C, 6A-6C M6A-C, RA MRA, RB MRB.) Every half at its group's centre; row 1 reversed, so cell B's
-#   side (M5A-C, rms x 18.9, 14.8, 16.3 um) and cell A's side (M6A-C, 16.3, 14.8, 18.9) have equal first and
-#   second moments: a linear or quadratic gradient along the rows leaves the two cells' tails equal.
-# - Tail: d T P T T T T T P | P T T T T T P T d (T MT, P MPN): MPN at +-0.5 and +-6.5 pitches, where its mean
-#   square offset equals MT's, so both centroids sit at the row centre and both rms spreads are 17.7 um.
+#   side (M5A-C, rms x 22.8, 17.8, 19.6 um) and cell A's side (M6A-C, 19.6, 17.8, 22.8) have equal first and
+#   second moments: a linear or quadratic gradient along the rows leaves the two cells' tails equal. MRA and
+#   MRB take every place of the replica's rows once (rms x 13.4 um each).
+# - Tail: d P T T T P T P T T P | P T T P T P T T T P d (T MT, P MPN): MPN at +-0.5, 3.5, 5.5 and 9.5 pitches,
+#   where its mean square offset equals MT's, so both centroids sit at the row centre and both rms spreads are 22.2 um.
 # - Asleep resets MQSH (QS) and MQRH (QSR) in the substrate right of the replica's well.
-# LVS (signoff): netgen compares 19 devices, the unit fingers merged into the schematic's (6 sinks, MND, 6 quad
-# halves, 2 replica halves, MT, MPN, the two resets), and 13 ports; the 24 dummies are dropped as shorted on both sides.
+# LVS (signoff): netgen matches 23 devices, the unit fingers merged into the schematic's (6 sinks, MND, 6 quad
+# halves, 2 replica halves, MT, MPN, the two resets and the four dummy sets of 24 fingers), and 13 ports.
 
 set out_dir build/layout
 file mkdir $out_dir
@@ -122,49 +125,112 @@ proc equal_moment_slots {xs h} {
     }
     return $best
 }
-# One row of a group, left to right: dummies, the left half (mirror of the right), the centre finger if
-# any, the right half, dummies. In a half row each device's k-th of h fingers wants slot (k + 1/2) S / h;
-# ties go round the devices, one device further each row, when the group has a row for each device (each
-# device then takes every slot once: equal second moments), else every other half row is reversed (slot k
-# of one row pairs with slot S + 1 - k of the next).
-proc row_slots {devices counts_of row end rows} {
-    set keyed {}
-    set centre {}
+# The right half of a row in a group with a row for each device: periods of a cycle that holds each device
+# once and turns one device a row, so over the rows each device takes every place of the cycle once (equal
+# first and second moments). The half row has u periods, u the least half-row count; a device of m times u
+# fingers puts its m - 1 further ones a period on the places that fixed gives (place -> device); fingers past
+# whole periods sit at the row's outer end. Empty if the row's counts do not fit the cycle.
+proc cycle_half_row {devices hs row fixed} {
     set ndev [llength $devices]
-    foreach name $devices index [lsearch -all $devices *] {
+    set u [tcl::mathfunc::min {*}$hs]
+    if {$u < 1} { return {} }
+    set start [expr {($ndev - $row % $ndev) % $ndev}]
+    set order [concat [lrange $devices $start end] [lrange $devices 0 [expr {$start - 1}]]]
+    set places {}
+    foreach name $devices h $hs { set places [concat $places [lrepeat [expr {$h / $u}] {}]] }
+    dict for {place name} $fixed {
+        if {$place >= [llength $places]} { return {} }
+        lset places $place $name
+    }
+    foreach name $devices h $hs {
+        if {[llength [lsearch -all -exact $places $name]] != $h / $u - 1} { return {} }
+    }
+    foreach i [lsearch -all -exact $places {}] name $order { lset places $i $name }
+    set right [concat {*}[lrepeat $u $places]]
+    foreach name $devices h $hs { set right [concat $right [lrepeat [expr {$h - $h / $u * $u}] $name]] }
+    return $right
+}
+# One row of a group, left to right: dummies, the left half (mirror of the right), the centre finger if
+# any, the right half, dummies. With a row for each device the half row is cycle_half_row's where the counts
+# fit it; otherwise each device's k-th of h fingers wants slot (k + 1/2) S / h, ties going round the devices (one
+# device further each row when the group has a row for each device), and with fewer rows every other half row
+# is reversed (slot k of one row pairs with slot S + 1 - k of the next).
+proc row_slots {devices counts_of row end rows {fixed {}}} {
+    set centre {}
+    set hs {}
+    foreach name $devices {
         set c [lindex [dict get $counts_of $name] $row]
         if {$c % 2} { lappend centre $name }
-    }
-    set side 0
-    foreach name $devices { incr side [expr {[lindex [dict get $counts_of $name] $row] / 2}] }
-    set index 0
-    foreach name $devices {
-        set h [expr {[lindex [dict get $counts_of $name] $row] / 2}]
-        for {set k 0} {$k < $h} {incr k} {
-            set turn [expr {$rows >= $ndev ? $row : 0}]
-            set ideal [expr {($k + 0.5) * $side / double($h) + 1e-3 * (($index + $turn) % $ndev)}]
-            lappend keyed [list $ideal $name]
-        }
-        incr index
-    }
-    set right [lmap e [lsort -real -index 0 $keyed] {lindex $e 1}]
-    if {$rows < $ndev && $row % 2} { set right [lreverse $right] }
-    # Two devices of unequal counts (MT and MPN): the smaller one's slots chosen so that both have the same
-    # second moment about the centre, so a quadratic gradient too moves them alike; the most spread such set.
-    if {$ndev == 2 && [llength $centre] == 0} {
-        lassign $devices big small
-        if {[llength [lsearch -all $right $small]] > [llength [lsearch -all $right $big]]} { lassign $devices small big }
-        set h [llength [lsearch -all $right $small]]
-        if {$h < $side - $h} {
-            set xs {}
-            for {set i 0} {$i < $side} {incr i} { lappend xs [expr {$i + 0.5}] }
-            set right [lrepeat $side $big]
-            foreach i [equal_moment_slots $xs $h] { lset right $i $small }
-        }
+        lappend hs [expr {$c / 2}]
     }
     if {[llength $centre] > 1} { error "row $row: more than one device wants the centre ($centre)" }
-    set slots [concat [lrepeat $end dum] [lreverse $right] $centre $right [lrepeat $end dum]]
-    return $slots
+    set ndev [llength $devices]
+    set side [tcl::mathop::+ {*}$hs]
+    set right {}
+    if {$rows >= $ndev} { set right [cycle_half_row $devices $hs $row $fixed] }
+    if {[llength $right] == 0} {
+        set turn [expr {$rows >= $ndev ? $row : 0}]
+        set keyed {}
+        foreach name $devices h $hs index [lsearch -all $devices *] {
+            for {set k 0} {$k < $h} {incr k} {
+                lappend keyed [list [expr {($k + 0.5) * $side / double($h) + 1e-3 * (($index + $turn) % $ndev)}] $name]
+            }
+        }
+        set right [lmap e [lsort -real -index 0 $keyed] {lindex $e 1}]
+        if {$rows < $ndev && $row % 2} { set right [lreverse $right] }
+        # Two devices of unequal counts (MT and MPN): the smaller one's slots chosen so that both have the same
+        # second moment about the centre, so a quadratic gradient too moves them alike; the most spread such set.
+        if {$ndev == 2 && [llength $centre] == 0} {
+            lassign $devices big small
+            if {[llength [lsearch -all $right $small]] > [llength [lsearch -all $right $big]]} { lassign $devices small big }
+            set h [llength [lsearch -all $right $small]]
+            if {$h < $side - $h} {
+                set xs {}
+                for {set i 0} {$i < $side} {incr i} { lappend xs [expr {$i + 0.5}] }
+                set right [lrepeat $side $big]
+                foreach i [equal_moment_slots $xs $h] { lset right $i $small }
+            }
+        }
+    }
+    return [concat [lrepeat $end dum] [lreverse $right] $centre $right [lrepeat $end dum]]
+}
+# Mean square x offset (slot pitches) of each device's fingers over a group's rows, and their spread
+# (max - min) / max.
+proc moment_spread {devices counts_of end rows fixed} {
+    foreach name $devices { set sum($name) 0.0; set n($name) 0 }
+    for {set r 0} {$r < $rows} {incr r} {
+        set slots [row_slots $devices $counts_of $r $end $rows $fixed]
+        foreach name $slots i [lsearch -all $slots *] {
+            if {$name eq "dum"} continue
+            set sum($name) [expr {$sum($name) + ($i - ([llength $slots] - 1) / 2.0) ** 2}]
+            incr n($name)
+        }
+    }
+    set ms [lmap name $devices {expr {$sum($name) / $n($name)}}]
+    return [expr {([tcl::mathfunc::max {*}$ms] - [tcl::mathfunc::min {*}$ms]) / [tcl::mathfunc::max {*}$ms]}]
+}
+# The fixed places of a group's cycle (cycle_half_row): m - 1 places of the period for each device of m times the
+# least count (MND's second finger among the sinks' one each), those that bring the devices' mean square offsets
+# closest together over all rows.
+proc cycle_fixed {devices counts_of end rows} {
+    if {$rows < [llength $devices]} { return {} }
+    set hs [lmap name $devices {expr {[lindex [dict get $counts_of $name] 0] / 2}}]
+    set u [tcl::mathfunc::min {*}$hs]
+    set owners {}
+    set period 0
+    foreach name $devices h $hs {
+        set owners [concat $owners [lrepeat [expr {$h / $u - 1}] $name]]
+        incr period [expr {$h / $u}]
+    }
+    if {[llength $owners] == 0} { return {} }
+    set best {}; set best_spread 1e9
+    foreach combo [combinations [lsearch -all [lrepeat $period 0] *] [llength $owners]] {
+        set fixed {}
+        foreach place $combo name $owners { dict set fixed $place $name }
+        set spread [moment_spread $devices $counts_of $end $rows $fixed]
+        if {$spread < $best_spread - 1e-9} { set best $fixed; set best_spread $spread }
+    }
+    return $best
 }
 
 snap internal
@@ -234,9 +300,11 @@ foreach {group devices dummy block} $groups {
     set group_block($group) $block
     set counts_of [dict create]
     foreach name $devices { dict set counts_of $name [row_counts $fingers($name) $block_rows($block)] }
+    set fixed [cycle_fixed $devices $counts_of $end_dummies $block_rows($block)]
+    if {[dict size $fixed]} { puts "$group: fixed places of the cycle $fixed" }
     set width 0
     for {set r 0} {$r < $block_rows($block)} {incr r} {
-        set row_map($group,$r) [row_slots $devices $counts_of $r $end_dummies $block_rows($block)]
+        set row_map($group,$r) [row_slots $devices $counts_of $r $end_dummies $block_rows($block) $fixed]
         set width [expr {max($width, [llength $row_map($group,$r)])}]
     }
     # diffusion half extent of the widest row
@@ -447,7 +515,7 @@ end_label VDDA $x [expr {$cell_hi - 0.38}]
 # keep their charge for microseconds; each reset takes its node to VSS (sizes in xschem/stailgm_steer.sch). One
 # finger each, S left, D right, the gate contact on top.
 set reset_size(MQSH) {1.0 0.5}
-set reset_size(MQRH) {0.42 4.0}
+set reset_size(MQRH) {0.84 4.0}
 set reset_track(MQSH) quad,0,sd,QS
 set reset_track(MQRH) quad,0,sd,QSR
 set reset_y [expr {$quad_well_lo + 2.6}]      ;# diffusion centre line 0.155 um under the device's origin

@@ -1,8 +1,8 @@
 // stailgm behavioural model: the macro's transfer built from its blocks' characterised laws, and its wake.
 // Parameters come from block simulations at the same corner (stailgm_meas/model.py); none is fitted at the
 // macro output. The output is the pair of currents into the summing column's diodes, I(OUTP) and I(OUTN).
-// SLEEP, FAST and CLAMP are the sequencer's outputs: the bias settles with a first-order lag (fast while
-// FAST), and the clamp shorts the two outputs.
+// SLEEP, FAST and CLAMP are the sequencer's outputs: the bias settles with a first-order lag, while FAST fast
+// and towards the fast paths' own level, and the clamp shorts the two outputs.
 `include "disciplines.vams"
 
 module stailgm_model(xp, xn, yp, yn, outp, outn, sleep, fast, clamp);
@@ -43,11 +43,12 @@ module stailgm_model(xp, xn, yp, yn, outp, outn, sleep, fast, clamp);
     parameter real mgain = 1.0;
     parameter real mout0 = 0.0;
 
-    // Wake: logic threshold of the control pins, and the bias settling time constants with and without
-    // the fast-settle path
+    // Wake: logic threshold of the control pins, the bias settling time constants with and without
+    // the fast-settle path, and the share of the on-state bias that the fast paths hold while FAST
     parameter real vlogic_th = 0.9;
     parameter real tau_fast = 20e-9 from (0:inf);
     parameter real tau_slow = 500e-9 from (0:inf);
+    parameter real fast_level = 1.0 from (0:inf);
     localparam real logic_width = 0.02;  // V: the control inputs switch over about 0.1 V
 
     real x, y;
@@ -116,8 +117,8 @@ module stailgm_model(xp, xn, yp, yn, outp, outn, sleep, fast, clamp);
         asleep = 0.5 * (1 + tanh((V(sleep) - vlogic_th) / logic_width));
         fasting = 0.5 * (1 + tanh((V(fast) - vlogic_th) / logic_width));
         clamped = 0.5 * (1 + tanh((V(clamp) - vlogic_th) / logic_width));
-        // tau d(bias)/dt = (1 - asleep) - bias, on a 1 S internal node
-        I(bias) <+ V(bias) - (1 - asleep);
+        // tau d(bias)/dt = (1 - asleep) (1 + (fast_level - 1) fasting) - bias, on a 1 S internal node
+        I(bias) <+ V(bias) - (1 - asleep) * (1 + (fast_level - 1) * fasting);
         I(bias) <+ (tau_slow + (tau_fast - tau_slow) * fasting) * ddt(V(bias));
         on = max(V(bias), 0.0);
 

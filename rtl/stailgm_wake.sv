@@ -7,8 +7,8 @@
 
 module stailgm_wake #(
     parameter int PWR_EDGE = 4,       // main header on: the trickle header has charged VDDA
-    parameter int FASTC_END = 6,      // the bias block's fast copy leaves NCORE: NCORE settles on the core while FAST holds
-    parameter int FAST_END = 15,      // the cells' PBIAS and NBIAS slices let go: the drawn diodes set the lines
+    parameter int FASTC_END = 4,      // the bias block's fast copy leaves NCORE, which then settles on the core alone
+    parameter int FAST_END = 8,       // the cells' slices and the copy let go: the drawn diodes set the lines, 8 edges before READY
     parameter int RELEASE_EDGE = 14,  // output clamp released
     parameter int READY_EDGE = 16     // READY, registered: at most the specification's 16 cycles
 ) (

@@ -120,7 +120,7 @@ def level_at(x, y, x0):
 
 
 def model_card(rin, steer, cell_a, cell_b, mirror_gain, mirror_offset, wake=None):
-    """The .model card of the compiled stailgm_model, as text; wake adds vlogic_th, tau_fast, tau_slow."""
+    """The .model card of the compiled stailgm_model, as text; wake adds vlogic_th, tau_fast, tau_slow, fast_level."""
     values = {"rin": rin, "mgain": mirror_gain, "mout0": mirror_offset}
     values.update(wake or {})
     for name, coefficients in steer.items():
@@ -181,19 +181,37 @@ def settle_tau(t, wake, current, on_current, band=0.01):
 
 
 def wake_law(folder, root):
-    """Bias settling time constants with the fast-settle path held on and held off."""
+    """Bias settling with the fast-settle path held on and held off: the time constants, and the share of the
+    on-state bias that the fast paths hold (they are released before READY, so their level is not the diodes')."""
     run_deck("bias_wake", folder, root, {"DIR": folder, "ROOT": root})
     on_current = float(read_wrdata(folder / "bias_on.txt", ("i_on",))["i_on"][0])
     if on_current < 1e-6:
         raise MeasurementError(f"bias block: {on_current * 1e6:.3g} uA awake: the bias is not running")
-    taus = {}
+    law = {}
     for flag, name in ((1, "tau_fast"), (0, "tau_slow")):
         data = read_wrdata(folder / f"bias_wake_{flag}.txt", ("time", "wake", "isink"))
         try:
-            taus[name] = settle_tau(data["time"], data["wake"], data["isink"], on_current)
+            if flag:
+                law["fast_level"] = fast_level(data["isink"], on_current)
+                final = law["fast_level"] * on_current
+            else:
+                final = on_current
+            law[name] = settle_tau(data["time"], data["wake"], data["isink"], final)
         except MeasurementError as err:
             raise MeasurementError(f"bias block, FAST {'on' if flag else 'off'}: {err}") from None
-    return taus
+    return law
+
+
+def fast_level(current, on_current, lowest=0.5, highest=1.5):
+    """The record's end over the on-state current: the share of the bias the fast paths hold; refused outside
+    lowest..highest (a fast path that does not run, or runs away)."""
+    current = np.asarray(current, dtype=float)
+    if current.size == 0 or not np.isfinite(current[-1]):
+        raise MeasurementError("no current at the record's end")
+    share = float(current[-1] / on_current)
+    if not lowest <= share <= highest:
+        raise MeasurementError(f"the fast paths hold {share * 100:.1f}% of the on-state current")
+    return share
 
 
 def tail_laws(steer):

@@ -246,3 +246,16 @@ def test_main_prints_the_model_against_the_transistors(tmp_path, monkeypatch, ca
     assert figures["error_pct_fs"] == pytest.approx(0.24, rel=1e-5)
     assert figures["fs_model_ua"] == pytest.approx(0.8, rel=1e-5)
     assert figures["fs_tran_ua"] == pytest.approx(0.8 / 1.02, rel=1e-5)
+
+
+def test_fast_level_is_the_end_over_the_on_current():
+    # the fast paths hold 92.4% of the on-state current: the share, not its complement or its inverse
+    current = np.concatenate([np.zeros(10), np.full(90, 0.924 * 40e-6)])
+    assert model.fast_level(current, 40e-6) == pytest.approx(0.924, rel=1e-9)
+    assert model.fast_level(np.full(5, 1.08 * 20e-6), 20e-6) == pytest.approx(1.08, rel=1e-9)
+    with pytest.raises(MeasurementError, match="hold 20.0%"):
+        model.fast_level(np.full(5, 8e-6), 40e-6)
+    with pytest.raises(MeasurementError, match="no current"):
+        model.fast_level(np.array([]), 40e-6)
+    with pytest.raises(MeasurementError, match="no current"):
+        model.fast_level(np.array([1e-6, np.nan]), 40e-6)

@@ -7,9 +7,9 @@ E {}
 T {stailgm_bias: the shared bias block of stailgm, one a column. A PMOS-degenerated beta multiplier (K = 4) on VDD
 with start-up, its NMOS gate line NCORE filtered by a MIM capacitor, and eight matched current outputs IB1-8 (one
 NMOS each, off asleep), one a cell: each cell makes its own PBIAS and NBIAS from its IB. The fast path: an
-eight-unit copy of the core joined to NCORE while FASTC, and the fast outputs on FGN (NCORE while FAST, the cells'
-slices' line, which ends edges after FASTC): IBF1-8 (8 units of IB) into each cell's PBIAS slices and IBY1-8 (10
-units) into its NBIAS slices' gate line; they fade after FAST.
+eight-unit copy of the core, on from the request to FAST's end and joined to NCORE while FASTC (to edge 4), and the
+fast outputs on the copy's line NCF: IBF1-8 (8 units of IB) into each cell's PBIAS slices and IBY1-8 (10 units) into
+its NBIAS slices' gate line. IB1-8 are two units each.
 In the macro the seven unused outputs of each kind have their drains tied to VSS.} -300 -600 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=VSS}
@@ -142,49 +142,49 @@ C {devices/lab_pin.sym} 2940 1220 0 0 {name=l58c lab=VSS}
 T {RCSU: about 20 kOhm in series with CSU (2.6 ns with it): SLEEP_B's edge, now from a kit gate on VDD, kicked SUG 317 mV
 under VSS at a sleep at ss cold (junctions bench); the wake's kick still charges SUG within a few ns} 2900 1270 0 0 0.15 0.15 {}
 T {Outputs: one unit of MN1 a cell on NCORE (sigma about 2.6% an output by the design review's estimate, not simulated here; target 3%); each a separate device.} 0 1580 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1700 0 0 {name=MIB1 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1700 0 0 {name=MIB1 W=4 L=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 1670 0 1 {name=l59 lab=IB1}
 C {devices/lab_pin.sym} 180 1700 0 0 {name=l60 lab=NCORE}
 C {devices/lab_pin.sym} 220 1730 0 1 {name=l61 lab=VSS}
 C {devices/lab_pin.sym} 220 1700 0 1 {name=l62 lab=VSS}
-T {MIB1: IB1: MN1's copy into cell 1's PBIAS diode, about 8 uA; drain at PBIAS level like MN2's} 140 1750 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 1700 0 0 {name=MIB2 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MIB1: IB1: two units of MN1 (mult=2) into cell 1's PBIAS diode, about 16 uA: the diode's gm doubled, so PBIAS settles in half the time after the wake's slices let go (with one unit four of six parts at sf and ss cold missed READY's 1%: design notes, the wake per part, fourth round); drain at PBIAS level like MN2's} 140 1750 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 1700 0 0 {name=MIB2 W=4 L=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 1670 0 1 {name=l63 lab=IB2}
 C {devices/lab_pin.sym} 820 1700 0 0 {name=l64 lab=NCORE}
 C {devices/lab_pin.sym} 860 1730 0 1 {name=l65 lab=VSS}
 C {devices/lab_pin.sym} 860 1700 0 1 {name=l66 lab=VSS}
 T {MIB2: IB2: MN1's copy into cell 2's PBIAS diode, about 8 uA; drain at PBIAS level like MN2's} 780 1750 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 1700 0 0 {name=MIB3 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 1700 0 0 {name=MIB3 W=4 L=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 1670 0 1 {name=l67 lab=IB3}
 C {devices/lab_pin.sym} 1460 1700 0 0 {name=l68 lab=NCORE}
 C {devices/lab_pin.sym} 1500 1730 0 1 {name=l69 lab=VSS}
 C {devices/lab_pin.sym} 1500 1700 0 1 {name=l70 lab=VSS}
 T {MIB3: IB3: MN1's copy into cell 3's PBIAS diode, about 8 uA; drain at PBIAS level like MN2's} 1420 1750 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2120 1700 0 0 {name=MIB4 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2120 1700 0 0 {name=MIB4 W=4 L=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2140 1670 0 1 {name=l71 lab=IB4}
 C {devices/lab_pin.sym} 2100 1700 0 0 {name=l72 lab=NCORE}
 C {devices/lab_pin.sym} 2140 1730 0 1 {name=l73 lab=VSS}
 C {devices/lab_pin.sym} 2140 1700 0 1 {name=l74 lab=VSS}
 T {MIB4: IB4: MN1's copy into cell 4's PBIAS diode, about 8 uA; drain at PBIAS level like MN2's} 2060 1750 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2760 1700 0 0 {name=MIB5 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2760 1700 0 0 {name=MIB5 W=4 L=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2780 1670 0 1 {name=l75 lab=IB5}
 C {devices/lab_pin.sym} 2740 1700 0 0 {name=l76 lab=NCORE}
 C {devices/lab_pin.sym} 2780 1730 0 1 {name=l77 lab=VSS}
 C {devices/lab_pin.sym} 2780 1700 0 1 {name=l78 lab=VSS}
 T {MIB5: IB5: MN1's copy into cell 5's PBIAS diode, about 8 uA; drain at PBIAS level like MN2's} 2700 1750 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1960 0 0 {name=MIB6 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1960 0 0 {name=MIB6 W=4 L=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 1930 0 1 {name=l79 lab=IB6}
 C {devices/lab_pin.sym} 180 1960 0 0 {name=l80 lab=NCORE}
 C {devices/lab_pin.sym} 220 1990 0 1 {name=l81 lab=VSS}
 C {devices/lab_pin.sym} 220 1960 0 1 {name=l82 lab=VSS}
 T {MIB6: IB6: MN1's copy into cell 6's PBIAS diode, about 8 uA; drain at PBIAS level like MN2's} 140 2010 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 1960 0 0 {name=MIB7 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 840 1960 0 0 {name=MIB7 W=4 L=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 1930 0 1 {name=l83 lab=IB7}
 C {devices/lab_pin.sym} 820 1960 0 0 {name=l84 lab=NCORE}
 C {devices/lab_pin.sym} 860 1990 0 1 {name=l85 lab=VSS}
 C {devices/lab_pin.sym} 860 1960 0 1 {name=l86 lab=VSS}
 T {MIB7: IB7: MN1's copy into cell 7's PBIAS diode, about 8 uA; drain at PBIAS level like MN2's} 780 2010 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 1960 0 0 {name=MIB8 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 1960 0 0 {name=MIB8 W=4 L=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 1930 0 1 {name=l87 lab=IB8}
 C {devices/lab_pin.sym} 1460 1960 0 0 {name=l88 lab=NCORE}
 C {devices/lab_pin.sym} 1500 1990 0 1 {name=l89 lab=VSS}
@@ -309,16 +309,16 @@ C {devices/lab_pin.sym} 180 5560 0 0 {name=l318 lab=VSS}
 T {RDEGNF8: copy unit of RDEGN} 140 5610 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2760 5560 0 0 {name=MPCO W=1 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2780 5530 0 1 {name=l331 lab=PCF}
-C {devices/lab_pin.sym} 2740 5560 0 0 {name=l332 lab=FASTC}
+C {devices/lab_pin.sym} 2740 5560 0 0 {name=l332 lab=FAST}
 C {devices/lab_pin.sym} 2780 5590 0 1 {name=l333 lab=VDD}
 C {devices/lab_pin.sym} 2780 5560 0 1 {name=l334 lab=VDD}
-T {copy off while FASTC is low} 2700 5610 0 0 0.15 0.15 {}
+T {copy off while FAST is low: it runs from the request to FAST's end, feeding the slices' outputs on NCF} 2700 5610 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 5820 0 0 {name=MNCO W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 5790 0 1 {name=l335 lab=NCF}
-C {devices/lab_pin.sym} 180 5820 0 0 {name=l336 lab=FASTC_B}
+C {devices/lab_pin.sym} 180 5820 0 0 {name=l336 lab=FAST_B}
 C {devices/lab_pin.sym} 220 5850 0 1 {name=l337 lab=VSS}
 C {devices/lab_pin.sym} 220 5820 0 1 {name=l338 lab=VSS}
-T {copy off while FASTC is low} 140 5870 0 0 0.15 0.15 {}
+T {NCF to VSS while FAST is low} 140 5870 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 5820 0 0 {name=MSUF W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 5790 0 1 {name=l339 lab=PCF}
 C {devices/lab_pin.sym} 820 5820 0 0 {name=l340 lab=SUGF}
@@ -333,153 +333,129 @@ C {devices/lab_pin.sym} 1500 5820 0 1 {name=l346 lab=VSS}
 T {MSSF: senses the running copy} 1420 5870 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2120 5820 0 0 {name=MSPF W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2140 5790 0 1 {name=l347 lab=SUGF}
-C {devices/lab_pin.sym} 2100 5820 0 0 {name=l348 lab=FASTC_B}
+C {devices/lab_pin.sym} 2100 5820 0 0 {name=l348 lab=FAST_B}
 C {devices/lab_pin.sym} 2140 5850 0 1 {name=l349 lab=VDD}
 C {devices/lab_pin.sym} 2140 5820 0 1 {name=l350 lab=VDD}
-T {weak pull-up of SUGF while FASTC} 2060 5870 0 0 0.15 0.15 {}
+T {weak pull-up of SUGF while FAST} 2060 5870 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2760 5820 0 0 {name=MSDF W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2780 5790 0 1 {name=l351 lab=SUGF}
-C {devices/lab_pin.sym} 2740 5820 0 0 {name=l352 lab=FASTC_B}
+C {devices/lab_pin.sym} 2740 5820 0 0 {name=l352 lab=FAST_B}
 C {devices/lab_pin.sym} 2780 5850 0 1 {name=l353 lab=VSS}
 C {devices/lab_pin.sym} 2780 5820 0 1 {name=l354 lab=VSS}
-T {SUGF to VSS while FASTC is low} 2700 5870 0 0 0.15 0.15 {}
+T {SUGF to VSS while FAST is low} 2700 5870 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 6080 0 0 {name=CSUF model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 6050 0 1 {name=l355 lab=SUGF}
-C {devices/lab_pin.sym} 200 6110 0 1 {name=l356 lab=FASTC}
-T {130 fF: FASTC rising kicks the copy on} 140 6130 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 200 6110 0 1 {name=l356 lab=FAST}
+T {130 fF: FAST rising kicks the copy on} 140 6130 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 6080 0 0 {name=MNCF W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 860 6050 0 1 {name=l357 lab=NCF}
 C {devices/lab_pin.sym} 820 6080 0 0 {name=l358 lab=FASTC}
 C {devices/lab_pin.sym} 860 6110 0 1 {name=l359 lab=NCORE}
 C {devices/lab_pin.sym} 860 6080 0 1 {name=l360 lab=VSS}
-T {joins the copy's gate line to NCORE while FASTC: nine cores charge NCORE, CNF and the outputs' gates; lvt for a low on-resistance at 0.7 V. FASTC ends edges before FAST, so NCORE settles on the core's own MN1 while the cells' slices still hold their lines (the copy sat up to 7 mV off the core under mismatch: wake record, ss cold)} 780 6130 0 0 0.15 0.15 {}
+T {joins the copy's gate line to NCORE while FASTC: nine cores charge NCORE, CNF and the outputs' gates; lvt for a low on-resistance at 0.7 V. FASTC ends at edge 4, once NCORE is up: from there NCORE carries only the core, CNF and the IB outputs and settles on MN1 by itself (about 30 ns a time constant, against 100 ns with the slices' outputs on it), while the copy runs on alone to FAST's end with the slices' outputs on its own line NCF (the copy sits up to 7 mV off the core under mismatch: wake record, ss cold)} 780 6130 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1480 6080 0 0 {name=MNCFD W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1500 6050 0 1 {name=l361 lab=NCORE}
 C {devices/lab_pin.sym} 1460 6080 0 0 {name=l362 lab=FASTC_B}
 C {devices/lab_pin.sym} 1500 6110 0 1 {name=l363 lab=NCORE}
 C {devices/lab_pin.sym} 1500 6080 0 1 {name=l364 lab=VSS}
 T {dummy on FASTC_B: takes back MNCF's channel charge} 1420 6130 0 0 0.15 0.15 {}
-T {Fast outputs on FGN, NCORE's copy while FAST: the cells' slice currents, fading after FAST so their VDDA steps gently.} 0 6440 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 6560 0 0 {name=MPGS W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 6530 0 1 {name=l365 lab=NCORE}
-C {devices/lab_pin.sym} 180 6560 0 0 {name=l366 lab=FAST}
-C {devices/lab_pin.sym} 220 6590 0 1 {name=l367 lab=FGN}
-C {devices/lab_pin.sym} 220 6560 0 1 {name=l368 lab=VSS}
-T {FGN follows NCORE while FAST (the cells' slices), past FASTC's end, so the slices' currents follow the core's own level once the copy has let go; W=4 (from W=1: FGN carries eight cells' fast-output gates, about 580 um2; the wider switch brought PBIAS up sooner in the scratch wake runs)} 140 6610 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 6560 0 0 {name=MPGO W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 860 6530 0 1 {name=l369 lab=FGN}
-C {devices/lab_pin.sym} 820 6560 0 0 {name=l370 lab=FAST_B}
-C {devices/lab_pin.sym} 860 6590 0 1 {name=l371 lab=FGQ}
-C {devices/lab_pin.sym} 860 6560 0 1 {name=l372 lab=VSS}
-T {MPGO: after FAST, RGO drains FGN} 780 6610 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1480 6560 0 0 {name=RGO W=0.35 L=450 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1480 6530 0 1 {name=l373 lab=VSS}
-C {devices/lab_pin.sym} 1480 6590 0 1 {name=l374 lab=FGQ}
-C {devices/lab_pin.sym} 1460 6560 0 0 {name=l375 lab=VSS}
-T {RGO: 500 kOhm with the fast outputs' gates: their current fades over ~100 ns after FAST} 1420 6610 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2120 6560 0 0 {name=MPGD W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2140 6530 0 1 {name=l376 lab=FGN}
-C {devices/lab_pin.sym} 2100 6560 0 0 {name=l377 lab=SLEEP}
-C {devices/lab_pin.sym} 2140 6590 0 1 {name=l378 lab=VSS}
-C {devices/lab_pin.sym} 2140 6560 0 1 {name=l379 lab=VSS}
-T {MPGD: FGN to VSS asleep} 2060 6610 0 0 0.15 0.15 {}
+T {Fast outputs on NCF, the copy's own line: the cells' slice currents from the request to FAST's end.} 0 6440 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2760 6560 0 0 {name=MIBF1 W=4 L=1 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2780 6530 0 1 {name=l380 lab=IBF1}
-C {devices/lab_pin.sym} 2740 6560 0 0 {name=l381 lab=FGN}
+C {devices/lab_pin.sym} 2740 6560 0 0 {name=l381 lab=NCF}
 C {devices/lab_pin.sym} 2780 6590 0 1 {name=l382 lab=VSS}
 C {devices/lab_pin.sym} 2780 6560 0 1 {name=l383 lab=VSS}
-T {MIBF1: IBF1: 8 units of MIB1 (mult=8, one draw: a fast current, not a matched one), about 64 uA while FAST} 2700 6610 0 0 0.15 0.15 {}
+T {MIBF1: IBF1: 8 units of MN1 (mult=8, one draw: a fast current, not a matched one), about 64 uA while FAST, from the copy's line NCF} 2700 6610 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 6820 0 0 {name=MIBF2 W=4 L=1 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 6790 0 1 {name=l384 lab=IBF2}
-C {devices/lab_pin.sym} 180 6820 0 0 {name=l385 lab=FGN}
+C {devices/lab_pin.sym} 180 6820 0 0 {name=l385 lab=NCF}
 C {devices/lab_pin.sym} 220 6850 0 1 {name=l386 lab=VSS}
 C {devices/lab_pin.sym} 220 6820 0 1 {name=l387 lab=VSS}
 T {MIBF2: IBF2: 8 units of MIB2 (mult=8, one draw: a fast current, not a matched one), about 64 uA while FAST} 140 6870 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 6820 0 0 {name=MIBF3 W=4 L=1 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 6790 0 1 {name=l388 lab=IBF3}
-C {devices/lab_pin.sym} 820 6820 0 0 {name=l389 lab=FGN}
+C {devices/lab_pin.sym} 820 6820 0 0 {name=l389 lab=NCF}
 C {devices/lab_pin.sym} 860 6850 0 1 {name=l390 lab=VSS}
 C {devices/lab_pin.sym} 860 6820 0 1 {name=l391 lab=VSS}
 T {MIBF3: IBF3: 8 units of MIB3 (mult=8, one draw: a fast current, not a matched one), about 64 uA while FAST} 780 6870 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1480 6820 0 0 {name=MIBF4 W=4 L=1 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 6790 0 1 {name=l392 lab=IBF4}
-C {devices/lab_pin.sym} 1460 6820 0 0 {name=l393 lab=FGN}
+C {devices/lab_pin.sym} 1460 6820 0 0 {name=l393 lab=NCF}
 C {devices/lab_pin.sym} 1500 6850 0 1 {name=l394 lab=VSS}
 C {devices/lab_pin.sym} 1500 6820 0 1 {name=l395 lab=VSS}
 T {MIBF4: IBF4: 8 units of MIB4 (mult=8, one draw: a fast current, not a matched one), about 64 uA while FAST} 1420 6870 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2120 6820 0 0 {name=MIBF5 W=4 L=1 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2140 6790 0 1 {name=l396 lab=IBF5}
-C {devices/lab_pin.sym} 2100 6820 0 0 {name=l397 lab=FGN}
+C {devices/lab_pin.sym} 2100 6820 0 0 {name=l397 lab=NCF}
 C {devices/lab_pin.sym} 2140 6850 0 1 {name=l398 lab=VSS}
 C {devices/lab_pin.sym} 2140 6820 0 1 {name=l399 lab=VSS}
 T {MIBF5: IBF5: 8 units of MIB5 (mult=8, one draw: a fast current, not a matched one), about 64 uA while FAST} 2060 6870 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2760 6820 0 0 {name=MIBF6 W=4 L=1 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2780 6790 0 1 {name=l400 lab=IBF6}
-C {devices/lab_pin.sym} 2740 6820 0 0 {name=l401 lab=FGN}
+C {devices/lab_pin.sym} 2740 6820 0 0 {name=l401 lab=NCF}
 C {devices/lab_pin.sym} 2780 6850 0 1 {name=l402 lab=VSS}
 C {devices/lab_pin.sym} 2780 6820 0 1 {name=l403 lab=VSS}
 T {MIBF6: IBF6: 8 units of MIB6 (mult=8, one draw: a fast current, not a matched one), about 64 uA while FAST} 2700 6870 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 7080 0 0 {name=MIBF7 W=4 L=1 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 7050 0 1 {name=l404 lab=IBF7}
-C {devices/lab_pin.sym} 180 7080 0 0 {name=l405 lab=FGN}
+C {devices/lab_pin.sym} 180 7080 0 0 {name=l405 lab=NCF}
 C {devices/lab_pin.sym} 220 7110 0 1 {name=l406 lab=VSS}
 C {devices/lab_pin.sym} 220 7080 0 1 {name=l407 lab=VSS}
 T {MIBF7: IBF7: 8 units of MIB7 (mult=8, one draw: a fast current, not a matched one), about 64 uA while FAST} 140 7130 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 7080 0 0 {name=MIBF8 W=4 L=1 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 7050 0 1 {name=l408 lab=IBF8}
-C {devices/lab_pin.sym} 820 7080 0 0 {name=l409 lab=FGN}
+C {devices/lab_pin.sym} 820 7080 0 0 {name=l409 lab=NCF}
 C {devices/lab_pin.sym} 860 7110 0 1 {name=l410 lab=VSS}
 C {devices/lab_pin.sym} 860 7080 0 1 {name=l411 lab=VSS}
 T {MIBF8: IBF8: 8 units of MIB8 (mult=8, one draw: a fast current, not a matched one), about 64 uA while FAST} 780 7130 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1480 7080 0 0 {name=MIBY1 W=4 L=1 nf=1 mult=10 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 7050 0 1 {name=l412 lab=IBY1}
-C {devices/lab_pin.sym} 1460 7080 0 0 {name=l413 lab=FGN}
+C {devices/lab_pin.sym} 1460 7080 0 0 {name=l413 lab=NCF}
 C {devices/lab_pin.sym} 1500 7110 0 1 {name=l414 lab=VSS}
 C {devices/lab_pin.sym} 1500 7080 0 1 {name=l415 lab=VSS}
-T {MIBY1: IBY1: 10 units of MIB1 into cell 1's NBIAS slices' gate line, about 80 uA while FAST} 1420 7130 0 0 0.15 0.15 {}
+T {MIBY1: IBY1: 10 units of MN1 into cell 1's NBIAS slices' gate line, about 80 uA while FAST, from the copy's line NCF} 1420 7130 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2120 7080 0 0 {name=MIBY2 W=4 L=1 nf=1 mult=10 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2140 7050 0 1 {name=l416 lab=IBY2}
-C {devices/lab_pin.sym} 2100 7080 0 0 {name=l417 lab=FGN}
+C {devices/lab_pin.sym} 2100 7080 0 0 {name=l417 lab=NCF}
 C {devices/lab_pin.sym} 2140 7110 0 1 {name=l418 lab=VSS}
 C {devices/lab_pin.sym} 2140 7080 0 1 {name=l419 lab=VSS}
 T {MIBY2: IBY2: 10 units of MIB2 into cell 2's NBIAS slices' gate line, about 80 uA while FAST} 2060 7130 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2760 7080 0 0 {name=MIBY3 W=4 L=1 nf=1 mult=10 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2780 7050 0 1 {name=l420 lab=IBY3}
-C {devices/lab_pin.sym} 2740 7080 0 0 {name=l421 lab=FGN}
+C {devices/lab_pin.sym} 2740 7080 0 0 {name=l421 lab=NCF}
 C {devices/lab_pin.sym} 2780 7110 0 1 {name=l422 lab=VSS}
 C {devices/lab_pin.sym} 2780 7080 0 1 {name=l423 lab=VSS}
 T {MIBY3: IBY3: 10 units of MIB3 into cell 3's NBIAS slices' gate line, about 80 uA while FAST} 2700 7130 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 7340 0 0 {name=MIBY4 W=4 L=1 nf=1 mult=10 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 7310 0 1 {name=l424 lab=IBY4}
-C {devices/lab_pin.sym} 180 7340 0 0 {name=l425 lab=FGN}
+C {devices/lab_pin.sym} 180 7340 0 0 {name=l425 lab=NCF}
 C {devices/lab_pin.sym} 220 7370 0 1 {name=l426 lab=VSS}
 C {devices/lab_pin.sym} 220 7340 0 1 {name=l427 lab=VSS}
 T {MIBY4: IBY4: 10 units of MIB4 into cell 4's NBIAS slices' gate line, about 80 uA while FAST} 140 7390 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 7340 0 0 {name=MIBY5 W=4 L=1 nf=1 mult=10 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 7310 0 1 {name=l428 lab=IBY5}
-C {devices/lab_pin.sym} 820 7340 0 0 {name=l429 lab=FGN}
+C {devices/lab_pin.sym} 820 7340 0 0 {name=l429 lab=NCF}
 C {devices/lab_pin.sym} 860 7370 0 1 {name=l430 lab=VSS}
 C {devices/lab_pin.sym} 860 7340 0 1 {name=l431 lab=VSS}
 T {MIBY5: IBY5: 10 units of MIB5 into cell 5's NBIAS slices' gate line, about 80 uA while FAST} 780 7390 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1480 7340 0 0 {name=MIBY6 W=4 L=1 nf=1 mult=10 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 7310 0 1 {name=l432 lab=IBY6}
-C {devices/lab_pin.sym} 1460 7340 0 0 {name=l433 lab=FGN}
+C {devices/lab_pin.sym} 1460 7340 0 0 {name=l433 lab=NCF}
 C {devices/lab_pin.sym} 1500 7370 0 1 {name=l434 lab=VSS}
 C {devices/lab_pin.sym} 1500 7340 0 1 {name=l435 lab=VSS}
 T {MIBY6: IBY6: 10 units of MIB6 into cell 6's NBIAS slices' gate line, about 80 uA while FAST} 1420 7390 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2120 7340 0 0 {name=MIBY7 W=4 L=1 nf=1 mult=10 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2140 7310 0 1 {name=l436 lab=IBY7}
-C {devices/lab_pin.sym} 2100 7340 0 0 {name=l437 lab=FGN}
+C {devices/lab_pin.sym} 2100 7340 0 0 {name=l437 lab=NCF}
 C {devices/lab_pin.sym} 2140 7370 0 1 {name=l438 lab=VSS}
 C {devices/lab_pin.sym} 2140 7340 0 1 {name=l439 lab=VSS}
 T {MIBY7: IBY7: 10 units of MIB7 into cell 7's NBIAS slices' gate line, about 80 uA while FAST} 2060 7390 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2760 7340 0 0 {name=MIBY8 W=4 L=1 nf=1 mult=10 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2780 7310 0 1 {name=l440 lab=IBY8}
-C {devices/lab_pin.sym} 2740 7340 0 0 {name=l441 lab=FGN}
+C {devices/lab_pin.sym} 2740 7340 0 0 {name=l441 lab=NCF}
 C {devices/lab_pin.sym} 2780 7370 0 1 {name=l442 lab=VSS}
 C {devices/lab_pin.sym} 2780 7340 0 1 {name=l443 lab=VSS}
 T {MIBY8: IBY8: 10 units of MIB8 into cell 8's NBIAS slices' gate line, about 80 uA while FAST} 2700 7390 0 0 0.15 0.15 {}
-
 C {sky130_fd_pr/nfet_01v8.sym} 200 7600 0 0 {name=MP2H W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 7570 0 1 {name=l901 lab=P2D}
 C {devices/lab_pin.sym} 180 7600 0 0 {name=l902 lab=SLEEP}
@@ -488,10 +464,10 @@ C {devices/lab_pin.sym} 220 7600 0 1 {name=l904 lab=VSS}
 T {MP2H: P2D to VSS asleep: with MP2 off it floated at a level set by the sleep's length (plan review W7); minimum size, off awake} 140 7650 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 7600 0 0 {name=MP2FH W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 7570 0 1 {name=l905 lab=P2DF}
-C {devices/lab_pin.sym} 820 7600 0 0 {name=l906 lab=FASTC_B}
+C {devices/lab_pin.sym} 820 7600 0 0 {name=l906 lab=FAST_B}
 C {devices/lab_pin.sym} 860 7630 0 1 {name=l907 lab=VSS}
 C {devices/lab_pin.sym} 860 7600 0 1 {name=l908 lab=VSS}
-T {MP2FH: P2DF to VSS while the copy is off (asleep and after FASTC): a fixed start for each wake (W7); minimum size} 780 7650 0 0 0.15 0.15 {}
+T {MP2FH: P2DF to VSS while the copy is off (asleep and after FAST): a fixed start for each wake (W7); minimum size} 780 7650 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 7900 0 0 {name=MN2H W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 7870 0 1 {name=l909 lab=N2D}
 C {devices/lab_pin.sym} 180 7900 0 0 {name=l910 lab=SLEEP}
@@ -500,7 +476,7 @@ C {devices/lab_pin.sym} 220 7900 0 1 {name=l912 lab=VSS}
 T {MN2H: N2D to VSS asleep: with NCORE pulled down MN2C's gate coupled it 178 mV under VSS (junctions bench, ss cold); minimum size, off awake} 140 7950 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 7900 0 0 {name=MN2FH W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 7870 0 1 {name=l913 lab=N2DF}
-C {devices/lab_pin.sym} 820 7900 0 0 {name=l914 lab=FASTC_B}
+C {devices/lab_pin.sym} 820 7900 0 0 {name=l914 lab=FAST_B}
 C {devices/lab_pin.sym} 860 7930 0 1 {name=l915 lab=VSS}
 C {devices/lab_pin.sym} 860 7900 0 1 {name=l916 lab=VSS}
 T {MN2FH: N2DF to VSS while the copy is off, as MN2H (171 mV under VSS 60 ns into a sleep, ss cold); minimum size} 780 7950 0 0 0.15 0.15 {}
@@ -515,4 +491,4 @@ C {devices/lab_pin.sym} 2140 7870 0 1 {name=l921 lab=SUGF}
 C {devices/lab_pin.sym} 2100 7900 0 0 {name=l922 lab=NCF}
 C {devices/lab_pin.sym} 2140 7930 0 1 {name=l923 lab=VSS}
 C {devices/lab_pin.sym} 2140 7900 0 1 {name=l924 lab=VSS}
-T {MSCF (W=8 L=0.15, gate NCF): SUGF's clamp at FASTC's end: FASTC falls a gate ahead of FASTC_B, so MSDF comes late, while NCF is still up and this device conducts as CSUF kicks SUGF under VSS (467-567 mV before, R120); with the copy running it only adds to MSSF's pull-down} 2060 7950 0 0 0.15 0.15 {}
+T {MSCF (W=8 L=0.15, gate NCF): SUGF's clamp at FAST's end: FAST falls a gate ahead of FAST_B, so MSDF comes late, while NCF is still up and this device conducts as CSUF kicks SUGF under VSS (467-567 mV before, R120); with the copy running it only adds to MSSF's pull-down} 2060 7950 0 0 0.15 0.15 {}

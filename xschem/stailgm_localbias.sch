@@ -10,7 +10,9 @@ the NBIAS diode MND (also in stailgm_steer) makes NBIAS. So IP/(3 IT) is a ratio
 bias lines' gate load stays inside the cell. While FAST the bias block's fast outputs IBF (8 IB) and IBY (10 IB)
 drive slices of this leg: PBIAS slices (8 units of MPD) tied to PBIAS, and NBIAS slices (10 copies of MPN into
 10 of MND, gates on their own line PY) tied to NBIAS. Both lines then slew on currents 9 and 11 times their own,
-at the levels that the drawn devices hold, within the slices' mismatch; FAST runs from EN to its own edge.} -300 -600 0 0 0.3 0.3 {}
+at the levels that the drawn devices hold, within the slices' mismatch; FAST runs from EN to edge 8, and from there the
+drawn diodes set both lines for eight edges before READY. NBIAS's second diode leg is in the Y side (its replica leg
+drawn twice).} -300 -600 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=VDDA}
 C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=VDD}
 C {devices/iopin.sym} -300 80 0 0 {name=p3 lab=VSS}
@@ -23,19 +25,19 @@ C {devices/iopin.sym} -300 320 0 0 {name=p9 lab=IBF}
 C {devices/iopin.sym} -300 360 0 0 {name=p10 lab=IBY}
 C {devices/opin.sym} -300 400 0 0 {name=p11 lab=PBIAS}
 C {devices/iopin.sym} -300 440 0 0 {name=p12 lab=NBIAS}
-T {PBIAS diode, on VDDA like its loads; IB (about 8 uA at tt) enters at MPD's drain.} 0 100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 220 0 0 {name=MPD W=9 L=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {PBIAS diode, on VDDA like its loads; IB (two units, about 16 uA at tt) enters at MPD's drain.} 0 100 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 220 0 0 {name=MPD W=9 L=2 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 190 0 1 {name=l1 lab=IB}
 C {devices/lab_pin.sym} 180 220 0 0 {name=l2 lab=PBIAS}
 C {devices/lab_pin.sym} 220 250 0 1 {name=l3 lab=VDDA}
 C {devices/lab_pin.sym} 220 220 0 1 {name=l4 lab=VDDA}
-T {MPD: PBIAS diode W=9 L=3, one finger: L as MT and MPN, so IP follows IB by W, 84/9 = 9.3 times; L=3 for the tail's matching against its replica} 140 270 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 220 0 0 {name=MPI W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MPD: PBIAS diode, two fingers W=9 L=2 (mult=2) at IB's two units: L as MT and MPN, so IP follows IB by W, 84/18 times IB; two units so PBIAS settles in half the time once the wake's slices let go; L=2 (from 3) with MT and MPN for headroom, a shorter L rather than a wider W, since PBIAS's time constant goes about as L^1.5 W^0.5 (design notes, seventh round)} 140 270 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 220 0 0 {name=MPI W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 190 0 1 {name=l5 lab=IB}
 C {devices/lab_pin.sym} 820 220 0 0 {name=l6 lab=SLEEP_B}
 C {devices/lab_pin.sym} 860 250 0 1 {name=l7 lab=PBIAS}
 C {devices/lab_pin.sym} 860 220 0 1 {name=l8 lab=VSS}
-T {MPI: MPD's drain to PBIAS only awake: asleep PBIAS = VDD would forward MPD's drain-well diode into VDDA} 780 270 0 0 0.15 0.15 {}
+T {MPI: MPD's drain to PBIAS only awake: asleep PBIAS = VDD would forward MPD's drain-well diode into VDDA; W=2 for IB's two units} 780 270 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1480 220 0 0 {name=MDPD W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 190 0 1 {name=l9 lab=IB}
 C {devices/lab_pin.sym} 1460 220 0 0 {name=l10 lab=SLEEP}
@@ -53,12 +55,12 @@ C {devices/lab_pin.sym} 1480 450 0 1 {name=l28 lab=NBIAS}
 C {devices/lab_pin.sym} 1480 510 0 1 {name=l29 lab=VSS}
 T {CNB: 1 pF MIM with the sinks' 12 pF of gate: VSS-referred, damps the FAST-edge charge} 1420 530 0 0 0.15 0.15 {}
 T {PBIAS slices, on VDDA: 8 units of MPD on the bias block's IBF (8 units of IB), tied to PBIAS while FAST.} 0 840 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 960 0 0 {name=MPDF W=9 L=3 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 960 0 0 {name=MPDF W=9 L=2 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 930 0 1 {name=l30 lab=IBF}
 C {devices/lab_pin.sym} 180 960 0 0 {name=l31 lab=IBF}
 C {devices/lab_pin.sym} 220 990 0 1 {name=l32 lab=VDDA}
 C {devices/lab_pin.sym} 220 960 0 1 {name=l33 lab=VDDA}
-T {MPDF: 8 slice units of MPD (W=9 L=3) in one instance (mult=8: the kit scales mismatch by 1/sqrt(mult))} 140 1010 0 0 0.15 0.15 {}
+T {MPDF: 8 slice units of MPD (W=9 L=2) in one instance (mult=8: the kit scales mismatch by 1/sqrt(mult))} 140 1010 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2120 1220 0 0 {name=MPXS W=0.6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2140 1190 0 1 {name=l62 lab=IBF}
 C {devices/lab_pin.sym} 2100 1220 0 0 {name=l63 lab=FAST}
@@ -77,7 +79,7 @@ C {devices/lab_pin.sym} 220 1670 0 1 {name=l70 lab=IBY}
 C {devices/lab_pin.sym} 180 1700 0 0 {name=l71 lab=IBY}
 C {devices/lab_pin.sym} 220 1730 0 1 {name=l72 lab=VDD}
 C {devices/lab_pin.sym} 220 1700 0 1 {name=l73 lab=VDD}
-T {MPYF: 10 gate-line units of MPD (W=9 L=3, mult=10), on VDD: PY sits an MPD VSG under VDD at IB a unit, as PBIAS does under VDDA} 140 1750 0 0 0.15 0.15 {}
+T {MPYF: 10 gate-line units W=9 L=3 (mult=10), on VDD; L=3 with MPNF, the NBIAS slices' own family: PY sits an MPD VSG under VDD at IB a unit, as PBIAS does under VDDA} 140 1750 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 2220 0 0 {name=MPYO W=1 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 2190 0 1 {name=l110 lab=IBY}
 C {devices/lab_pin.sym} 180 2220 0 0 {name=l111 lab=FAST}
@@ -115,7 +117,6 @@ C {devices/lab_pin.sym} 820 4260 0 0 {name=l239 lab=FAST_B}
 C {devices/lab_pin.sym} 860 4290 0 1 {name=l240 lab=NBIAS}
 C {devices/lab_pin.sym} 860 4260 0 1 {name=l241 lab=VSS}
 T {MNXD: dummy on FAST_B: takes back MNXS's channel charge} 780 4310 0 0 0.15 0.15 {}
-
 C {sky130_fd_pr/nfet_01v8.sym} 840 3740 0 0 {name=MNXH W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 3710 0 1 {name=l901 lab=NX}
 C {devices/lab_pin.sym} 820 3740 0 0 {name=l902 lab=SLEEP}

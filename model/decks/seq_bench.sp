@@ -22,8 +22,8 @@ asequencer [clk_d en_d vdd_ok_d] [ready_d sleep_d sleep_b_d pwr_d pwr_b_d fastc_
 .model sequencer d_cosim simulation="ivlng" sim_args=["@VVP@"]
 alogic_out [ready_d sleep_d pwr_d fastc_d fast_d clamp_d] [ready sleep pwr fastc fast clamp] logic_out
 .model logic_out dac_bridge out_low=0 out_high=@VLOGIC@ t_rise=0.3n t_fall=0.3n
-* the model's fast-settle input is the bias block's fast copy (FASTC), which sets the bias's settling
-Nmodel xp xn yp yn outp outn sleep fastc clamp stailgm_card
+* the model's fast-settle input is FAST, the window in which the fast copy and the cells' slices hold the bias lines
+Nmodel xp xn yp yn outp outn sleep fast clamp stailgm_card
 .control
 pre_osdi @OSDI@
 set num_threads=1

@@ -5,8 +5,8 @@
 
 module tb_wake;
     parameter int PWR_EDGE = 4;
-    parameter int FASTC_END = 6;
-    parameter int FAST_END = 15;
+    parameter int FASTC_END = 4;
+    parameter int FAST_END = 8;
     parameter int RELEASE_EDGE = 14;
     parameter int READY_EDGE = 16;
     localparam real CLK_PERIOD = 20.0;  // 50 MHz: rising edges at 10, 30, 50 ... ns
