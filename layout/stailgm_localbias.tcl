@@ -3,11 +3,11 @@
 # Writes build/layout/stailgm_localbias.gds and .mag views.
 
 # ---- Sizes, as xschem/stailgm_localbias.sch: a unit is the schematic's W/nf x L, mult units ------------------
-set pd_w 9.0          ;# MPD (2 units), MPDF (8 units): MPD's unit
+set pd_w 9.0          ;# MPD (4 units), MPDF (8 units): MPD's unit
 set pd_l 2.0
 set pyf_w 9.0         ;# MPYF (10 units), at L=3 with MPNF, the NBIAS slices' family
 set pyf_l 3.0
-set pd_units 2
+set pd_units 4
 set pdf_units 8
 set pyf_units 10
 set pyo_w 1.0         ;# MPYO
@@ -29,7 +29,7 @@ set cnb_side 22.0     ;# CNB: cap_mim_m3_1 22 x 22 um
 # Switches, one finger each, left to right in their row: name, W, L, lvt, {gate source drain}. MQFH is L=0.5 so
 # that QF falls behind NX into a sleep (the schematic says why).
 set switches {
-    MPI  2.0  0.5  0 {SLEEP_B PBIAS IB}
+    MPI  4.0  0.5  0 {SLEEP_B PBIAS IB}
     MDPD 0.42 0.15 0 {SLEEP VSS IB}
     MPXS 0.6  0.15 0 {FAST PBIAS IBF}
     MPXD 0.42 0.15 0 {FAST_B PBIAS PBIAS}
@@ -51,7 +51,7 @@ set switches {
 #   | MNNF, 8 pairs of rows on p-tap bars, CNB over its lower left   |
 #   +----------------------------------------------------------------+
 # Unit fingers S left, D right, gate contact on top; d is a dummy at a row's end (gate, source and drain on its
-# well's net or VSS). The PBIAS row d F F F F D D F F F F d (D MPD, F MPDF) has MPD's two units at its centre and
+# well's net or VSS). The PBIAS row d F F F F D D D D F F F F d (D MPD, F MPDF) has MPD's four units at its centre and
 # the slices mirrored about them: both centroids on the centre, so a linear gradient moves the slices as it moves
 # MPD. MPDF, MPYF and MNNF are diodes, each gate contact tied to its drain strip. A row's S/D nets run on m2
 # tracks under it, its gate nets on tracks over it; m3 verticals join rows and groups, FAST with a jog over

@@ -142,54 +142,54 @@ C {devices/lab_pin.sym} 2940 1220 0 0 {name=l58c lab=VSS}
 T {RCSU: about 20 kOhm in series with CSU (2.6 ns with it): SLEEP_B's edge, now from a kit gate on VDD, kicked SUG 317 mV
 under VSS at a sleep at ss cold (junctions bench); the wake's kick still charges SUG within a few ns} 2900 1270 0 0 0.15 0.15 {}
 T {Outputs: one unit of MN1 a cell on NCORE (sigma about 2.6% an output by the design review's estimate, not simulated here; target 3%); each a separate device.} 0 1580 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1700 0 0 {name=MIB1 W=4 L=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1700 0 0 {name=MIB1 W=4 L=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 1670 0 1 {name=l59 lab=IB1}
 C {devices/lab_pin.sym} 180 1700 0 0 {name=l60 lab=NCORE}
 C {devices/lab_pin.sym} 220 1730 0 1 {name=l61 lab=VSS}
 C {devices/lab_pin.sym} 220 1700 0 1 {name=l62 lab=VSS}
-T {MIB1: IB1: two units of MN1 (mult=2) into cell 1's PBIAS diode, about 16 uA: the diode's gm doubled, so PBIAS settles in half the time after the wake's slices let go (with one unit four of six parts at sf and ss cold missed READY's 1%: design notes, the wake per part, fourth round); drain at PBIAS level like MN2's} 140 1750 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 1700 0 0 {name=MIB2 W=4 L=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+T {MIB1: IB1: four units of MN1 (mult=4) into cell 1's PBIAS diode, about 32 uA: the diode's gm four times one unit's, so PBIAS settles on MPD's own level soon after the wake's slices let go (with two units the line was still 0.11 mV off at READY at ss cold, READY 1.13% FS in one of six parts on the drawn cell; with four 0.04 mV: design notes, the seventh round on the drawn cell); drain at PBIAS level like MN2's} 140 1750 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 1700 0 0 {name=MIB2 W=4 L=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 1670 0 1 {name=l63 lab=IB2}
 C {devices/lab_pin.sym} 820 1700 0 0 {name=l64 lab=NCORE}
 C {devices/lab_pin.sym} 860 1730 0 1 {name=l65 lab=VSS}
 C {devices/lab_pin.sym} 860 1700 0 1 {name=l66 lab=VSS}
-T {MIB2: IB2: MN1's copy into cell 2's PBIAS diode, about 8 uA; drain at PBIAS level like MN2's} 780 1750 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 1700 0 0 {name=MIB3 W=4 L=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+T {MIB2: IB2: MIB1's copy into cell 2's PBIAS diode, about 32 uA; drain at PBIAS level like MN2's} 780 1750 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 1700 0 0 {name=MIB3 W=4 L=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 1670 0 1 {name=l67 lab=IB3}
 C {devices/lab_pin.sym} 1460 1700 0 0 {name=l68 lab=NCORE}
 C {devices/lab_pin.sym} 1500 1730 0 1 {name=l69 lab=VSS}
 C {devices/lab_pin.sym} 1500 1700 0 1 {name=l70 lab=VSS}
-T {MIB3: IB3: MN1's copy into cell 3's PBIAS diode, about 8 uA; drain at PBIAS level like MN2's} 1420 1750 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2120 1700 0 0 {name=MIB4 W=4 L=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+T {MIB3: IB3: MIB1's copy into cell 3's PBIAS diode, about 32 uA; drain at PBIAS level like MN2's} 1420 1750 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2120 1700 0 0 {name=MIB4 W=4 L=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2140 1670 0 1 {name=l71 lab=IB4}
 C {devices/lab_pin.sym} 2100 1700 0 0 {name=l72 lab=NCORE}
 C {devices/lab_pin.sym} 2140 1730 0 1 {name=l73 lab=VSS}
 C {devices/lab_pin.sym} 2140 1700 0 1 {name=l74 lab=VSS}
-T {MIB4: IB4: MN1's copy into cell 4's PBIAS diode, about 8 uA; drain at PBIAS level like MN2's} 2060 1750 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2760 1700 0 0 {name=MIB5 W=4 L=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+T {MIB4: IB4: MIB1's copy into cell 4's PBIAS diode, about 32 uA; drain at PBIAS level like MN2's} 2060 1750 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2760 1700 0 0 {name=MIB5 W=4 L=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2780 1670 0 1 {name=l75 lab=IB5}
 C {devices/lab_pin.sym} 2740 1700 0 0 {name=l76 lab=NCORE}
 C {devices/lab_pin.sym} 2780 1730 0 1 {name=l77 lab=VSS}
 C {devices/lab_pin.sym} 2780 1700 0 1 {name=l78 lab=VSS}
-T {MIB5: IB5: MN1's copy into cell 5's PBIAS diode, about 8 uA; drain at PBIAS level like MN2's} 2700 1750 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1960 0 0 {name=MIB6 W=4 L=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+T {MIB5: IB5: MIB1's copy into cell 5's PBIAS diode, about 32 uA; drain at PBIAS level like MN2's} 2700 1750 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1960 0 0 {name=MIB6 W=4 L=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 1930 0 1 {name=l79 lab=IB6}
 C {devices/lab_pin.sym} 180 1960 0 0 {name=l80 lab=NCORE}
 C {devices/lab_pin.sym} 220 1990 0 1 {name=l81 lab=VSS}
 C {devices/lab_pin.sym} 220 1960 0 1 {name=l82 lab=VSS}
-T {MIB6: IB6: MN1's copy into cell 6's PBIAS diode, about 8 uA; drain at PBIAS level like MN2's} 140 2010 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 1960 0 0 {name=MIB7 W=4 L=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+T {MIB6: IB6: MIB1's copy into cell 6's PBIAS diode, about 32 uA; drain at PBIAS level like MN2's} 140 2010 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 1960 0 0 {name=MIB7 W=4 L=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 1930 0 1 {name=l83 lab=IB7}
 C {devices/lab_pin.sym} 820 1960 0 0 {name=l84 lab=NCORE}
 C {devices/lab_pin.sym} 860 1990 0 1 {name=l85 lab=VSS}
 C {devices/lab_pin.sym} 860 1960 0 1 {name=l86 lab=VSS}
-T {MIB7: IB7: MN1's copy into cell 7's PBIAS diode, about 8 uA; drain at PBIAS level like MN2's} 780 2010 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 1960 0 0 {name=MIB8 W=4 L=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+T {MIB7: IB7: MIB1's copy into cell 7's PBIAS diode, about 32 uA; drain at PBIAS level like MN2's} 780 2010 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 1960 0 0 {name=MIB8 W=4 L=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 1930 0 1 {name=l87 lab=IB8}
 C {devices/lab_pin.sym} 1460 1960 0 0 {name=l88 lab=NCORE}
 C {devices/lab_pin.sym} 1500 1990 0 1 {name=l89 lab=VSS}
 C {devices/lab_pin.sym} 1500 1960 0 1 {name=l90 lab=VSS}
-T {MIB8: IB8: MN1's copy into cell 8's PBIAS diode, about 8 uA; drain at PBIAS level like MN2's} 1420 2010 0 0 0.15 0.15 {}
+T {MIB8: IB8: MIB1's copy into cell 8's PBIAS diode, about 32 uA; drain at PBIAS level like MN2's} 1420 2010 0 0 0.15 0.15 {}
 T {Fast copy of the core, on VDD, on only while FAST and joined to NCORE: 8 units of each core device, one instance a device (mult=8); the degeneration resistors as 8 instances (the kit's res_high_po_1p41 drops m when mult is set).} 0 2320 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 2440 0 0 {name=MP1F W=10 L=1 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 2410 0 1 {name=l91 lab=PCF}

@@ -7,9 +7,9 @@ E {}
 T {stailgm_localbias: a cell's own bias lines from its current IB. IB flows into the PMOS diode MPD, which makes
 PBIAS for MT and its replica MPN (stailgm_steer, drawn beside MT); MPN's current, through the replica halves, into
 the NBIAS diode MND (also in stailgm_steer) makes NBIAS. So IP/(3 IT) is a ratio of devices drawn together and the
-bias lines' gate load stays inside the cell. While FAST the bias block's fast outputs IBF (8 IB) and IBY (10 IB)
-drive slices of this leg: PBIAS slices (8 units of MPD) tied to PBIAS, and NBIAS slices (10 copies of MPN into
-10 of MND, gates on their own line PY) tied to NBIAS. Both lines then slew on currents 9 and 11 times their own,
+bias lines' gate load stays inside the cell. While FAST the bias block's fast outputs IBF (8 of IB's units, 2 IB) and IBY
+(10 units) drive slices of this leg: PBIAS slices (8 units of MPD) tied to PBIAS, and NBIAS slices (10 copies of MPN
+into 10 of MND, gates on their own line PY) tied to NBIAS. Both lines then slew on about three times their own currents,
 at the levels that the drawn devices hold, within the slices' mismatch; FAST runs from EN to edge 8, and from there the
 drawn diodes set both lines for eight edges before READY. NBIAS's second diode leg is in the Y side (its replica leg
 drawn twice).} -300 -600 0 0 0.3 0.3 {}
@@ -25,19 +25,19 @@ C {devices/iopin.sym} -300 320 0 0 {name=p9 lab=IBF}
 C {devices/iopin.sym} -300 360 0 0 {name=p10 lab=IBY}
 C {devices/opin.sym} -300 400 0 0 {name=p11 lab=PBIAS}
 C {devices/iopin.sym} -300 440 0 0 {name=p12 lab=NBIAS}
-T {PBIAS diode, on VDDA like its loads; IB (two units, about 16 uA at tt) enters at MPD's drain.} 0 100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 220 0 0 {name=MPD W=9 L=2 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+T {PBIAS diode, on VDDA like its loads; IB (four units, about 32 uA at tt) enters at MPD's drain.} 0 100 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 220 0 0 {name=MPD W=9 L=2 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 190 0 1 {name=l1 lab=IB}
 C {devices/lab_pin.sym} 180 220 0 0 {name=l2 lab=PBIAS}
 C {devices/lab_pin.sym} 220 250 0 1 {name=l3 lab=VDDA}
 C {devices/lab_pin.sym} 220 220 0 1 {name=l4 lab=VDDA}
-T {MPD: PBIAS diode, two fingers W=9 L=2 (mult=2) at IB's two units: L as MT and MPN, so IP follows IB by W, 84/18 times IB; two units so PBIAS settles in half the time once the wake's slices let go; L=2 (from 3) with MT and MPN for headroom, a shorter L rather than a wider W, since PBIAS's time constant goes about as L^1.5 W^0.5 (design notes, seventh round)} 140 270 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 220 0 0 {name=MPI W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MPD: PBIAS diode, four fingers W=9 L=2 (mult=4) at IB's four units: L as MT and MPN, so IP follows IB by W, 84/36 times IB; four units so PBIAS settles on four units' gm once the wake's slices let go (two left the line 0.11 mV off at READY at ss cold); L=2 (from 3) with MT and MPN for headroom, a shorter L rather than a wider W, since PBIAS's time constant goes about as L^1.5 W^0.5 (design notes, seventh round)} 140 270 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 220 0 0 {name=MPI W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 190 0 1 {name=l5 lab=IB}
 C {devices/lab_pin.sym} 820 220 0 0 {name=l6 lab=SLEEP_B}
 C {devices/lab_pin.sym} 860 250 0 1 {name=l7 lab=PBIAS}
 C {devices/lab_pin.sym} 860 220 0 1 {name=l8 lab=VSS}
-T {MPI: MPD's drain to PBIAS only awake: asleep PBIAS = VDD would forward MPD's drain-well diode into VDDA; W=2 for IB's two units} 780 270 0 0 0.15 0.15 {}
+T {MPI: MPD's drain to PBIAS only awake: asleep PBIAS = VDD would forward MPD's drain-well diode into VDDA; W=4 for IB's four units} 780 270 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1480 220 0 0 {name=MDPD W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 190 0 1 {name=l9 lab=IB}
 C {devices/lab_pin.sym} 1460 220 0 0 {name=l10 lab=SLEEP}
