@@ -9,7 +9,7 @@ Sizing table (current design)
 -----------------------------
 
 Every device of the cell (stailgm_cell and its blocks) and of the column's shared blocks (stailgm_bias,
-stailgm_monitor): size, role and the reason for the size. Read from the schematics at commit 6af712c, not from a run:
+stailgm_monitor): size, role and the reason for the size. Read from the schematics of this revision, not from a run:
 W, L, nf and mult from ``xschem/*.sch``, the reason from the text beside each device (or the block's note where one
 note covers several devices); the cell's own devices and the header drive from spice/stailgm_cell.spice. The
 figures in "why" are the source's own, with the run it names; "no reason recorded" where it gives none. "sch" is
@@ -87,37 +87,38 @@ designed devices; gone since the macro takes the drawn cell) and stailgm_wake_ga
      - sch (op, tt: 23.2 uA; headroom bench, ss 1.62 V 0 C res low)
    * - MND
      - nfet_01v8
-     - 2.5 / 4, m 29
-     - NBIAS diode, drain of the replica halves
-     - 29 of the sinks' 28 fingers: IP/(3 IT) = 1.036 designed excess keeps the weak cell on at full steer; reads
-       1.058 tt, 1.056 sf cold
+     - 2.5 / 4, m 58
+     - NBIAS diode, drain of the replica halves (the replica leg drawn twice)
+     - twice 29 of the sinks' 28 fingers: IP/(3 IT) = 1.036 designed excess keeps the weak cell on at full steer;
+       the leg drawn twice so NBIAS settles on twice MND's gm after the slices let go (sixth round)
      - sch (ratio bench)
    * - M5A, M5B, M5C, M6A, M6B, M6C
      - pfet_01v8_lvt
-     - 5 / 4, m 4
+     - 3.75 / 4, m 4
      - quad halves (M5 gate YP into TB1-3, M6 gate YN into TA1-3), well at QS
-     - lvt: MT keeps 129 mV over Vdsat at sf 1.62 V 0 C res low; W/L 5: small-X Y law 0.08-0.32% cold (1.3-1.9%
-       at W=15 L=2 svt); L=4, 80 um2 for Y offset
+     - lvt, W/L 3.75: QS low enough that MT at L=2 keeps its VSD over Vdsat at sf 1.62 V 0 C res low; at
+       Y = +200 mV the quad's share of a tail stays clear of its sink's current in every part, so the wake settles
+       per part (sixth and seventh rounds); 60 um2 a half for Y offset
      - sch (op; the drawn block's corners)
    * - MRA, MRB
      - pfet_01v8_lvt
-     - 5 / 4, m 4
-     - replica halves (gates YP, YN), well at QSR, into MND
+     - 3.75 / 4, m 8
+     - replica halves (gates YP, YN), well at QSR, into MND (the leg drawn twice)
      - a quad half's size, so QSR follows QS at every Y; at ff hot out of saturation, QSR within 40 mV of QS, ratio
        unmoved
      - sch (op)
    * - MT
      - pfet_01v8
-     - 7 / 3, m 12
+     - 7 / 2, m 12
      - quad tail IP, gate PBIAS
-     - L=3 as the PBIAS diode for IP/(3 IT) match: sigma 0.81% tt, 0.93% sf cold (3.0% at L=0.5); 73 uA, Vdsat
-       0.24 V
-     - sch (op, tt; ratio bench, CI run, 10 seeds)
+     - L as the PBIAS diode for IP/(3 IT) match; L=2 (from 3) for headroom (Vdsat 0.24 V at L=3 left 2.4 mV at sf
+       cold res low); L=1.5 left IP/(3 IT) on its bound, L=1.25 broke it; about 73 uA
+     - sch (headroom and ratio benches; design notes, seventh round)
    * - MPN
      - pfet_01v8
-     - 7 / 3, m 4
-     - MT's replica: IP/3 into the replica halves
-     - 4 of MT's fingers on its gate line, MT's bin
+     - 7 / 2, m 8
+     - MT's replica: 2 IP/3 into the replica halves (the leg drawn twice)
+     - 8 of MT's fingers on its gate line, MT's bin
      - sch
    * - MDS
      - nfet_01v8
@@ -127,19 +128,19 @@ designed devices; gone since the macro takes the drawn cell) and stailgm_wake_ga
      - sch
    * - MDQ
      - pfet_01v8_lvt
-     - 5 / 4, m 4
+     - 3.75 / 4, m 4
      - quad dummies, all on QS
      - one at each end of the quad's 2 rows, as drawn
      - sch
    * - MDR
      - pfet_01v8_lvt
-     - 5 / 4, m 4
+     - 3.75 / 4, m 4
      - replica dummies, all on QSR
      - one at each end of the replica's 2 rows, as drawn
      - sch
    * - MDT
      - pfet_01v8
-     - 7 / 3, m 2
+     - 7 / 2, m 2
      - tail dummies, all on VDDA
      - one at each end of the MT/MPN row, as drawn
      - sch
@@ -152,9 +153,10 @@ designed devices; gone since the macro takes the drawn cell) and stailgm_wake_ga
      - sch (rewake bench; junctions bench)
    * - MQRH
      - nfet_01v8
-     - 0.42 / 4
+     - 0.84 / 4
      - QSR to VSS asleep
-     - weak: a reset as MQSH's took QSR 447 mV under NBIAS at ss cold; none leaves QSR's p+ 512 mV over VDDA
+     - weak: a reset as MQSH's took QSR 447 mV under NBIAS at ss cold; none leaves QSR's p+ 512 mV over VDDA;
+       W=0.84 for the leg drawn twice (at 0.42 QSR's p+ read 105 mV over VDDA at sf cold)
      - sch (junctions bench, schematic)
 
 .. list-table:: stailgm_mirror, output mirror, two a cell (xmirp, xmirn) (drawn: layout/stailgm_mirror.tcl)
@@ -212,9 +214,10 @@ designed devices; gone since the macro takes the drawn cell) and stailgm_wake_ga
      - source of the figure
    * - RB
      - res_high_po_0p35
-     - 0.35 / 40.5
+     - 0.35 / 39.5
      - drop IB x RB under VDDA: MIN/MOUT's VSD
-     - MIN/MOUT 58 mV and MCB 65 mV over Vdsat at sf 1.62 V 0 C res low; L=50 left MCB 2 mV, L=37 the mirror 51 mV
+     - MCB and the mirror devices share one budget at sf 1.62 V 0 C res low, about 4.5 mV an um of RB; on the drawn
+       cell L=40.5 left MCB 49.5 mV, L=39.5 55.9 mV; L=50 left MCB 2 mV, L=37 the mirror 51 mV
      - sch (headroom bench, CI run; design notes)
    * - MCD
      - pfet_01v8
@@ -277,15 +280,16 @@ designed devices; gone since the macro takes the drawn cell) and stailgm_wake_ga
      - source of the figure
    * - MPD
      - pfet_01v8
-     - 9 / 3, nf 1
-     - PBIAS diode on VDDA, takes IB (about 8 uA tt)
-     - L as MT and MPN, so IP = 84/9 = 9.3 IB by W; L=3 for the tail's match against its replica
+     - 9 / 2, m 4
+     - PBIAS diode on VDDA, takes IB (four units, about 32 uA tt)
+     - L as MT and MPN, so IP = 84/36 IB by W; four units so PBIAS settles on four units' gm after the slices let go
+       (two left READY 1.13% FS in one part at ss cold on the drawn cell: seventh round on the drawn cell)
      - sch
    * - MPI
      - nfet_01v8
-     - 1 / 0.5
+     - 4 / 0.5
      - MPD's drain to PBIAS, awake only
-     - no reason recorded
+     - W with IB's four units (at four times the width the wake read the same: not what sets PBIAS's settling)
      - sch
    * - MDPD
      - nfet_01v8
@@ -307,8 +311,8 @@ designed devices; gone since the macro takes the drawn cell) and stailgm_wake_ga
      - sch
    * - MPDF
      - pfet_01v8
-     - 9 / 3, m 8
-     - PBIAS slices on IBF (8 IB) while FAST
+     - 9 / 2, m 8
+     - PBIAS slices on IBF (8 of IB's units) while FAST
      - 8 units of MPD
      - sch
    * - MPXS
@@ -326,8 +330,8 @@ designed devices; gone since the macro takes the drawn cell) and stailgm_wake_ga
    * - MPYF
      - pfet_01v8
      - 9 / 3, m 10
-     - PY gate-line diode on VDD, on IBY (10 IB)
-     - 10 units of MPD: PY an MPD VSG under VDD at IB a unit
+     - PY gate-line diode on VDD, on IBY (10 of IB's units)
+     - 10 units W=9 L=3 (MPD's unit before the seventh round), at L=3 with MPNF, the NBIAS slices' own family
      - sch
    * - MPYO
      - pfet_01v8
@@ -339,7 +343,7 @@ designed devices; gone since the macro takes the drawn cell) and stailgm_wake_ga
      - pfet_01v8
      - 7 / 3, m 40
      - NBIAS slices' PMOS, gate PY, on VDD
-     - 10 copies of MPN as drawn: MPN's VSG, 10x the replica's current (about 250 uA)
+     - 10 copies of MPN's finger at L=3 (MPN is now at L=2; the slices keep their own family): MPN's VSG, 10x the replica's current (about 250 uA)
      - sch
    * - MQRF
      - pfet_01v8
@@ -684,9 +688,9 @@ designed devices; gone since the macro takes the drawn cell) and stailgm_wake_ga
      - sch (junctions bench)
    * - MIB1-MIB8
      - nfet_01v8
-     - 4 / 1
-     - IB1-8, one a cell, about 8 uA
-     - one unit of MN1 each, separate devices (sigma about 2.6% an output, target 3%)
+     - 4 / 1, m 4
+     - IB1-8, one a cell, about 32 uA
+     - four units of MN1 each, separate devices, for the PBIAS diode's four units
      - sch (design review's estimate, not simulated)
    * - MP1F, MP2F, MP2CF, MN1F, MN2F, MN2CF
      - as MP1, MP2, MP2C, MN1, MN2, MN2C

@@ -6,11 +6,13 @@ S {}
 E {}
 T {stailgm_header: PMOS headers from VDD to the switched analog rail VDDA. Gates from VDD-level kit gates in the cell
 (stailgm_header_drive): TG low from EN, MG low from the sequencer's PWR edge.
-MT (trickle, pfet_01v8_hvt W=7 L=0.15; the header's MT, not the Y side's tail MT): a current limit into VDDA at 0 V, 1.16 mA at ff 1.98 V 85 C (inrush
-rows), 0.51 mA at ss 1.62 V 0 C: VDDA's 1 pF charged within about 20 ns of EN at ss cold, before MH turns on at
-edge 4 (a narrower one, W=5, read ready_settled 1.02% at ss cold when PBIAS was still pulled to VDD asleep; that
-pull-up is gone since, and W was not reduced again). Its gate falls over about 7 ns through the drive's RC, so the
-eight headers of the column charge VDDA without a step (column_inrush_peak).
+MT (trickle, pfet_01v8_hvt, two fingers W=7 L=0.15, mult=2; the header's MT, not the Y side's tail MT): a current
+limit into VDDA at 0 V that charges VDDA's 1 pF within about 20 ns of EN, before MH turns on at edge 4. Two fingers
+(from one) because it alone carries the cell while a supply ramp leaves the sequencer before edge 4 with FAST on:
+with one, VDDA sagged 130 mV there and a tail fell to 0.951 of its on-state current at sf cold (column_startup,
+limit 0.95); with two, 0.984 (design notes). Its gate falls over about 7 ns through the drive's RC, so the eight
+headers of the column charge VDDA without a step (column_inrush_peak 8.90 mA at ff hot with two fingers, 9.03 with
+one: the peak is MH's, after edge 4).
 MH (main, pfet_01v8_hvt W=100 L=0.15 nf=10): 18 mV drop at 360 uA at ss/sf 1.62 V 0 C (budget 40 mV);
 hvt for off-state leakage at ff 1.98 V 85 C (budget 100 nA).} -420 -460 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -300 0 0 {name=p43 lab=VDD}
@@ -22,7 +24,7 @@ C {devices/lab_pin.sym} 20 -230 0 1 {name=l46 lab=VDD}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l47 lab=MG}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l48 lab=VDDA}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l49 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -200 0 0 {name=MT W=7 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -200 0 0 {name=MT W=7 L=0.15 nf=1 mult=2 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -230 0 1 {name=l50 lab=VDD}
 C {devices/lab_pin.sym} 180 -200 0 0 {name=l51 lab=TG}
 C {devices/lab_pin.sym} 220 -170 0 1 {name=l52 lab=VDDA}
