@@ -4144,3 +4144,43 @@ the trickle header that carries the FAST-state load (0.983 above), with its inru
 hot; then the three faults: a re-wake row that reads the mirror gates' slip (or a slip that this asleep state is
 sensitive to), nodesets that hold the injector deck's operating point with the injector left on, and the model
 characterisation's law check at ff hot with the B tails' slip.
+
+The planted faults on the drawn cell, seventh round
+---------------------------------------------------
+
+The three faults the round lost on the earlier arrangement, and tail_holds_off, read again on this revision (0bd7a32,
+the drawn cell extracted in the macro): each patch applied to a scratch copy of the build, its build command run, then
+``signoff sim`` of the named row's bench (run folders in brackets, not kept).
+
+- tail_holds_off was a schematic-only slip (the six tail holds' gates on VSS), which the macro no longer simulates.
+  In layout/stailgm_sleep.tcl the NMOS gates share one m1 SLEEP bar, so a gate on VSS is no simple slip there; the
+  patch now puts the holds' held-node strip on VSS in both views (the drain's label copied from the other strip in
+  the schematic, the row table's entry in the script), so they hold nothing, and keeps the held nodes' m2 strips at
+  their length to the cell's bottom edge. Built with ``make xschem layout``: Magic DRC clean on the sleep block and
+  the cell, the merged netlist built through signoff's match (TA1-TB3 each lose the hold and nothing else).
+  rewake_short_ready at ss cold 14.12% FS with the slip (wake-up 379.8 ns) against 0.371% without (296.0 ns)
+  (tho_rs_ss, base_rs_ss).
+- mirror_hold_vss is caught again on the drawn cell: rewake_short_ready at ss cold 1.044% FS with the slip against
+  0.371% without (mhv_rs_ss); rewake_ready over the five corners 0.070-1.044% with it (ss cold after 60 ns asleep
+  the worst, wake-up 322.3 ns) against 0.070-0.771% without (ss cold after EN dropped mid-wake) (mhv_rw, base_rw).
+  The catch is thin: 4% over the limit.
+- startup_gate_vdd: the injector bench's operating point converges by Newton at all five corners with and without the
+  slip (no gmin stepping in any run.log; 43-75 iterations, from a copy of each run folder with ``rusage totiter``).
+  startup_injector_on reads 80.96, 81.64, 83.07, 79.37 and 79.82% with the slip at tt, ss cold, sf cold, ss hot and
+  ff hot, and 2.5e-6, 1.9e-7, 9.0e-7, 4.3e-5 and 1.1e-4% without (sgv_inj, base_inj). The sf cold miss was on the
+  earlier arrangement (schematic blocks around the extracted core and Y side), whose injector deck took the fixed QS,
+  QSR (1.2 V) and VDDA nodesets of benches/mirror_nodeset.spice; since the drawn cell (3025b50) the deck takes only
+  the follower and limiter nodesets. With the slip at sf cold QS sits at 1.427 V (1.264 V without), PCORE at 0.071 V
+  (0.413 V), PBIAS at 0.134 V (0.312 V). Those fixed nodesets put back still converge by Newton on the drawn cell at
+  sf cold (72 iterations with the slip and without), so the earlier miss is not reproduced here; its build is not
+  in the repository. The bench is unchanged. The same five corners each way converge on round7's dc76bbc.
+- b_tail_fingers_model: with the slip model_multiply reads 44.71% FS at tt, 38.64 at ss cold, 36.51 at sf cold and
+  47.49 at ss hot (0.431, 0.453, 0.455 and 0.439% without); at ff hot the characterisation stops on its check of the
+  ELTP block's law, 0.52% of full scale at 5.84 uA against at most 0.5%; without the slip it finishes there at 0.359%
+  (btf_model, base_model). The law does not move: its largest residual at ff hot is 19.1 nA with the slip and
+  without, since the ELTP deck drives the tails from its own sinks. The full scale it is judged against, the macro's
+  I(DP) - I(DN) at X = Y = +FS from the steering block, falls from 4.579 to 3.404 uA with cell B's sinks at 24
+  fingers, so the same residual reads 0.417% without and 0.561% with. A crash is no catch, so the fault stands in
+  signoff/pending. For model_multiply to read it at ff hot the characterisation must finish there: a law fitted
+  within 17.0 nA at ff hot (11% closer than now), or its residual judged against a scale that the Y side does not
+  set; the bound itself is not eased for a fault.
