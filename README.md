@@ -316,10 +316,13 @@ Planted faults, each a patch in tests/faults applied to a copy (the core's and t
 - startup_gate_vdd (the start-up injector's gate on VDD in the bias block) fails startup_injector_on.
 - b_tail_fingers (cell B's sinks at 24 of 28 fingers in the schematic and the drawn Y side alike, which LVS
   cannot see) fails multiply_typical; b_tail_fingers_model, the same slip, fails the model's row model_multiply
-  (design review R101).
+  (design review R101); on the seventh round's drawn cell it reads 36.5-47.5% FS at four corners, and at ff hot the
+  model's characterisation stops on its law check, so that fault is pending (design notes).
 - mirror_hold_vss (the asleep holds MGPH and MGNH of the mirror gate lines on VSS instead of VDDA, in the schematic
   and the layout alike, since the cell is simulated from its layout) fails rewake_short_ready, the 60 ns re-wake at
-  ss cold: 3.28% FS against 0.65% without it.
+  ss cold: 3.28% FS against 0.65% without it (1.04 against 0.37% on the seventh round's drawn cell).
+- tail_holds_off (the six tail holds' held-node strip on VSS, in the schematic and the layout alike, so they hold
+  nothing) fails rewake_short_ready: 14.1% FS against 0.37% without it on the seventh round's drawn cell.
 - terminal_count (every event one edge late) and ready_from_release fail sequencer_bench.
 - core_drain_swap (the drains of A1M and B1M swapped in the drawn core) fails the core's LVS.
 - steer_replica_open (the drain of one of MPN's fingers left off its track in the drawn Y side) fails the Y side's
@@ -335,6 +338,8 @@ Open (signoff/pending, doc/design_review.rst):
   read again on the drawn cell (design notes).
 - column_crosstalk: 1.08-1.17% of the victim's full scale against 1% on the drawn cell (the outputs' wiring
   capacitance under a neighbour's step on the buses; three attempts, design notes).
+- The planted fault b_tail_fingers_model (stailgm:faults:b_tail_fingers_model): on the seventh round's drawn cell the
+  model's characterisation stops at ff hot on its law check, whose full scale the slip lowers (design notes).
 - CI time: 39.2 minutes against the 30-minute aim (above, R111).
 - ratio_mismatch_sf_cold (met): a draw whose spread is twice that of the revision before it; not understood yet.
 - Margins under 30% at the worst corner (gating rows): wakeup_mismatch 0% (499.5 ns at ss cold, sample 4),
