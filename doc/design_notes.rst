@@ -214,10 +214,10 @@ designed devices; gone since the macro takes the drawn cell) and stailgm_wake_ga
      - source of the figure
    * - RB
      - res_high_po_0p35
-     - 0.35 / 39.5
+     - 0.35 / 38.8
      - drop IB x RB under VDDA: MIN/MOUT's VSD
-     - MCB and the mirror devices share one budget at sf 1.62 V 0 C res low, about 4.5 mV an um of RB; on the drawn
-       cell L=40.5 left MCB 49.5 mV, L=39.5 55.9 mV; L=50 left MCB 2 mV, L=37 the mirror 51 mV
+     - MCB and the mirror devices share one budget at sf 1.62 V 0 C res low, about 6 mV an um of RB; with the
+       seventh round L=39.5 left MCB 52.4 mV and MIN/MOUT 60.6, L=38.5 59.0 and 55.1: L=38.8 between
      - sch (headroom bench, CI run; design notes)
    * - MCD
      - pfet_01v8
@@ -4188,3 +4188,70 @@ the drawn cell extracted in the macro): each patch applied to a scratch copy of 
   signoff/pending. For model_multiply to read it at ff hot the characterisation must finish there: a law fitted
   within 17.0 nA at ff hot (11% closer than now), or its residual judged against a scale that the Y side does not
   set; the bound itself is not eased for a fault.
+
+The seventh round on the drawn cell, and the PBIAS diode at four units
+----------------------------------------------------------------------
+
+The branch that held the seventh round was not kept. Its record (above) names every change, and this revision
+re-applies them on the drawn cell: the sixth round's revert reverted (the quad at W=3.75 with four fingers a half,
+the replica leg drawn twice, FAST's end at edge 8, the NBIAS slices' own gate line), then the seventh round's sizes
+in the schematics and the scripts (MT, MPN and MDT at W=7 L=2; MPD and MPDF at W=9 L=2, MPYF and MPNF kept at L=3;
+the quad, the replica halves and their dummies at L=4; MQRH W=0.84; the QS and QSR nodesets at 1.2 V). The Y side
+keeps its width (the sink array sets it, 176 um) and sits 5 um further left, so that its TA3 drop again meets the
+core's; the local bias's MPD row is shorter at L=2; the cell keeps its 301.5 x 204 um outline (at least that, so the
+bottom row's zone keeps its place), the gap's verticals are placed from the local bias's left edge where the sixth
+round had them, and OUTP and OUTN leave the channel 2.45 um right of the gap's last vertical. Magic DRC clean, LVS
+matched and the LEF check passed (``signoff run signoff/stailgm_steer.toml --only drc,lvs,lef`` and the same on
+stailgm_cell.toml).
+
+On the drawn cell extracted (``signoff sim``, wakeup_phase3, six seeds; run folders in a scratch area, not kept):
+
+- ss cold: wake-up 295.2-324.9 ns (all within 500; 395.8-499.5 before the round), READY's error 0.074-1.132% FS, one
+  sample over 1% (4.93% at worst before);
+- sf cold: 296.0-324.2 ns and 0.218-1.102%, one over;
+- the headroom bench at sf cold res low (stailgm_res's) 52.1 mV (the cascode bias's sink MCB; the mirror devices
+  60.6), and the junctions bench at sf cold 14.0 mV asleep and 160.8 mV switching.
+
+What sets READY's error, from copies of the worst run folder with more nodes written (sample 2 at ss cold):
+
+- the clamp releases at edge 14, 40 ns before READY; the output then settles in two parts, 8% to about 1.2% within 10
+  ns, then a slower part with a hump about 30 ns after the release (1.47% at READY - 10 ns, 1.13% at READY);
+- every sample carries a common part that decays with about 55 ns: at READY PBIAS's VSG is 0.11-0.12 mV under its
+  final value and NBIAS 0.11-0.14 mV under, in the nominal part as in sample 2 (0.49% FS of READY's error in the
+  nominal part). The bias core (NCORE, PCORE) is settled to 0.01 mV there, and VDDA to 0.05 mV: the slow part is the
+  PBIAS diode's own settling after the slices let go at edge 8, on MPD's gm against the line's gates;
+- the cascode line VCAS is kicked about 5 mV at the release and recovers over 40-60 ns.
+
+Attempts, each on copies of the run folders (the cell's netlist edited alike) unless named:
+
+- MPI (MPD's drain to PBIAS, nfet W=2 L=0.5, about 8 kOhm at ss cold) four times as wide, and as nfet_01v8_lvt: the
+  nominal part reads 0.488 and 0.491% at READY against 0.490%: the switch does not set the line's settling.
+- The release at edge 12 or 13 (scratch copies of the build with the sequencer resynthesised): ss cold 0.135-0.961%
+  and 0.090-1.006%. The sequencer's new kit cells draw other mismatch values, so the samples are other parts; in one
+  part an early release leaves a slow negative tail (-14% for 20 ns after a release at edge 12, -0.98% at READY;
+  VCAS kicked 60 mV by the mirrors' recovery from FAST's end, which edge 14 lets settle while clamped). Not taken.
+- The PBIAS diode at three and at four units (MPD mult=3 and 4 with IB's sink MIB1 at three and four units, so IP/IB
+  keeps MT's ratio to MPD): sample 2 at ss cold 0.86 and 0.73%, sf cold 0.85 and 0.74% (1.13 and 1.10% at two
+  units); the nominal part's PBIAS VSG at READY 0.04 mV and NBIAS 0.03 mV (0.11 and 0.11 at two), READY's error
+  0.29%. Taken at four units (MPD, MIB1-MIB8, MPI W=4; the local bias redrawn with four MPD units at the PBIAS row's
+  centre, DRC, LVS and LEF passed). Cost: IB is 32 uA a cell (active_current 316.4 uA a cell in the column at tt).
+- The cascode bias at twice its current (MCB and MCD twice, RB half as long) on the four-unit circuit: sample 2 at ss
+  cold 0.92% against 0.76%: the faster VCAS kicks harder at the release. Not taken.
+
+With four units, on the build (``signoff sim``): ss cold 295.5-305.4 ns and 0.102-0.760% FS; sf cold 296.2-308.4 ns
+and 0.072-0.771%; ff hot (four seeds) 296.6-302.2 ns and 0.112-0.572%; the column at ss cold (three seeds) 297.6-320.2
+ns and 0.561-0.952%. The full runs of the macro's and the column's configurations on this circuit (``signoff run -j
+3`` each, side by side): every row of the specification and of the project met but column_crosstalk (1.14% tt, 1.23%
+ff hot), with the stale pending rows of the wake per part now failing as met. Two figures were thin:
+
+- column_startup 0.951 at sf cold (limit 0.95): with EN high and no clock after a ramp the cell runs on the trickle
+  header alone with FAST on, and VDDA sags. The trickle header at two 7 um fingers (stailgm_header, a copy of the run
+  folder first) reads 0.984; taken, drawn (layout/stailgm_header.tcl, the generator's two fingers with their gate
+  pads at top and bottom joined on m3). The column's inrush at ff hot 8.90 mA with it against 9.03 without (the peak
+  is MH's, 125 ns after EN), the macro's 1.53 mA against 1.36 (limit 2).
+- column_ready_mismatch 0.952% (margin 5%): the same release transient in every tap alike. Not mended.
+
+The planted faults on this circuit (the full macro run): tail_holds_off in both views is caught (above);
+mirror_hold_vss is not: the slip reads rewake_short_ready 0.93% FS at ss cold against 0.17% without it, five times
+the error but inside the row's 1%, since the faster PBIAS settles the disturbance by READY (signoff/pending);
+b_tail_fingers_model as above.

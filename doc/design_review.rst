@@ -933,8 +933,14 @@ finger form for the mirror (MIN and MOUT nf=4, as drawn). The cell is not assemb
      - the wake per part at ss cold: 4 of 6 samples over 500 ns, all 6 over 1% at READY (4.2%); the column 4.7-8.7%
      - S
      - slices that bring the lines to level and let the drawn diodes set the last millivolt; the bias block's
-       fast copy released from NCORE before the cells' FAST ends; the edges set from runs with samples
-     - rows wakeup_mismatch (305.6-513.1 ns, 1 of 6 over) and ready_mismatch (0.97-3.12%), column_wakeup_mismatch
+       fast copy released from NCORE before the cells' FAST ends; the edges set from runs with samples; the
+       seventh round (the PBIAS family at L=2, the quad at W/L 3.75, the replica leg drawn twice, FAST's end at
+       edge 8) re-applied on the drawn cell, and the PBIAS diode at four units (MPD and IB), so the line settles on
+       twice the gm after the slices let go; the trickle header at two fingers for column_startup
+     - rows wakeup_mismatch and ready_mismatch (six seeds at ss cold) and column_wakeup_mismatch and
+       column_ready_mismatch (three seeds at ss cold), met on the drawn cell extracted (the CI run the README
+       names; design notes, the seventh round on the drawn cell, with sf cold and ff hot from ``signoff sim``);
+       before: rows wakeup_mismatch (305.6-513.1 ns, 1 of 6 over) and ready_mismatch (0.97-3.12%), column_wakeup_mismatch
        and column_ready_mismatch (3 samples at ss cold: 472.4-553.8 ns, 3.20-5.83%), all pending (CI run of
        4ff53bc); five rounds of attempts in the design notes; sf cold and ff hot (4 samples, `make ready-mismatch` on 45a9f0a): 1.12-3.19%
        and 0.92-2.25%, pending; the fourth round's candidate (not taken: it moves the static law) reads
@@ -945,8 +951,11 @@ finger form for the mirror (MIN and MOUT nf=4, as drawn). The cell is not assemb
        headroom and column_startup (CI run of ede8c48): not taken, kept on the branch round6; a seventh round
        (the PBIAS family at L=2, the quad at W/L 3.75, QSR's reset twice as wide, RB 1 um shorter; branch round7,
        notes) meets every gating row on the arrangement before the drawn cell (ready_mismatch 0.049-0.485% at ss
-       cold, the column's 0.53-0.99%, in its runs on 909de3a) but loses three planted faults, and is not merged:
-       it must be read again on the drawn cell
+       cold, the column's 0.53-0.99%, in its runs on 909de3a) but lost three planted faults; read again on the
+       drawn cell it missed ready_mismatch in one part of six at ss cold and at sf cold (1.13, 1.10%), which the
+       PBIAS diode at four units mends; of its three faults tail_holds_off (in both views) and startup_gate_vdd
+       are caught, mirror_hold_vss reads 0.93% against 0.17% (inside the row's 1%) and b_tail_fingers_model stops
+       at ff hot on the model's own law check, both in signoff/pending
    * - R96
      - the 200 ns stretch: what sets the wake, node by node
      - M

@@ -15,7 +15,7 @@ set mvfd_w 1
 set mvfe_w 2
 set mfgu_w 2
 set switch_l 0.15
-set rb_l 39.5          ;# MCB's and the mirrors' margins balanced at sf cold res low (the schematic)
+set rb_l 38.8          ;# MCB's and the mirrors' margins balanced at sf cold res low (the schematic)
 set cfd_side 16
 # RFD (L=270) as the generator's snake of 18 fingers: its l is a finger's length; Magic extracts the snake,
 # bends included, as l = 270.03 um.
