@@ -4251,7 +4251,9 @@ ff hot), with the stale pending rows of the wake per part now failing as met. Tw
   is MH's, 125 ns after EN), the macro's 1.53 mA against 1.36 (limit 2).
 - column_ready_mismatch 0.952% (margin 5%): the same release transient in every tap alike. Not mended.
 
-The planted faults on this circuit (the full macro run): tail_holds_off in both views is caught (above);
-mirror_hold_vss is not: the slip reads rewake_short_ready 0.93% FS at ss cold against 0.17% without it, five times
-the error but inside the row's 1%, since the faster PBIAS settles the disturbance by READY (signoff/pending);
-b_tail_fingers_model as above.
+The planted faults on this circuit: in the full macro run (before the trickle header's second finger and RB at
+38.8) tail_holds_off in both views was caught and mirror_hold_vss was not: the slip read rewake_short_ready 0.93% FS
+at ss cold against 0.17% without it, five times the error but inside the row's 1%. On the final circuit (copies of
+the build with each patch applied, ``make xschem layout``, ``signoff sim`` of rewake_short at ss cold):
+mirror_hold_vss 1.264% against 0.202% without, tail_holds_off 14.84%: both caught, mirror_hold_vss with 26% to
+spare. b_tail_fingers_model as above (signoff/pending).

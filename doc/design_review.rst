@@ -954,8 +954,8 @@ finger form for the mirror (MIN and MOUT nf=4, as drawn). The cell is not assemb
        cold, the column's 0.53-0.99%, in its runs on 909de3a) but lost three planted faults; read again on the
        drawn cell it missed ready_mismatch in one part of six at ss cold and at sf cold (1.13, 1.10%), which the
        PBIAS diode at four units mends; of its three faults tail_holds_off (in both views) and startup_gate_vdd
-       are caught, mirror_hold_vss reads 0.93% against 0.17% (inside the row's 1%) and b_tail_fingers_model stops
-       at ff hot on the model's own law check, both in signoff/pending
+       are caught, mirror_hold_vss too (1.26% against 0.20% at the 60 ns re-wake, ss cold), and
+       b_tail_fingers_model stops at ff hot on the model's own law check (signoff/pending)
    * - R96
      - the 200 ns stretch: what sets the wake, node by node
      - M
