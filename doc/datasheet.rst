@@ -80,22 +80,23 @@ The paper's multiplier ran from +-2.5 V in 0.7 um CMOS. At 1.62 V:
   are 16 times the first drawing's area at the same W/L, for the X-referred offset that sets the Y feedthrough (one
   cell's sigma 4.46 -> 1.33 mV, scratch deck); the string is wide and short because 31 kOhm against those gates
   made a 60 ns pole that held the wake-up.
-- Y side: the quad is three matched halves a side in the kit's low-VT PMOS, pfet_01v8_lvt, four 3.75 x 5 um fingers a half (W/L 3; the
+- Y side: the quad is three matched halves a side in the kit's low-VT PMOS, pfet_01v8_lvt, four 3.75 x 4 um fingers a half (W/L 3.75; the
   specification names pfet_01v8 for the control devices). With pfet_01v8 the quad's source QS sits about 1.3 V over
   Y, and the overdrive that the square law needs at 0 C with the resistors high (the law bent 1.3-1.9% there at
   W=15 L=2, under about 190 mV of overdrive) leaves the quad tail no VSD at 1.62 V. The low-VT quad takes about
-  0.4 V less. W/L 3 (from 5) keeps the quad's share of each tail clear of its sink's current at Y = full scale in
-  every part, so no tail starves and the wake settles per part; the small-X Y law stays within 0.15-0.38% of the slope
-  over the macro's corners (row steer_law_corners) and the quad tail keeps 77 mV over Vdsat at sf cold (row
-  headroom), at the cost of full scale: 18% less at Y = +200 mV than at W/L 5 (the sixth round's runs).
+  0.4 V less. W/L 3.75 (from 5; the sixth round's W/L 3 left the quad tail no headroom at sf cold res low) keeps
+  the quad's share of each tail clear of its sink's current at Y = full scale in every part, so no tail starves and
+  the wake settles per part, and puts QS about 40 mV under W/L 3's, so the quad tail MT, at L=2, keeps its VSD over
+  Vdsat at sf cold res low (row headroom; the design notes' seventh round).
 - IP against IT: the NBIAS diode leg is inside the Y side, a two-thirds-scale copy of the whole quad: MPN (8 of
-  the tail's 12+8 interdigitated fingers, L=3), two replica halves of eight fingers on YP and YN in a well of their own
+  the tail's 12+8 interdigitated fingers, L=2), two replica halves of eight fingers on YP and YN in a well of their own
   (so QSR follows QS at every Y), and the NBIAS diode MND, 58 unit fingers against each sink's 28 (29 per IP/3) in one
   common-centroid array. The leg is drawn twice the one-third copy it was so that NBIAS settles on twice the gm.
   IP/(3 IT) is a count of fingers drawn together plus the sinks' lower VDS: 1.052-1.061 over the macro corners
   (ratio rows), sigma 0.47% at tt and 0.54% at sf cold over 10 seeds (CI run; 0.64 and 0.73% on the draw before
-  the parallel devices were merged: design notes, CI run time). MT at L=3, not 0.5: at a given current the
-  VT part of a current ratio goes as 1/L (3.5% -> 0.71% in a scratch deck).
+  the parallel devices were merged: design notes, CI run time). MT at L=2, not 0.5: at a given current the
+  VT part of a current ratio goes as 1/L (3.5% -> 0.71% in a scratch deck at L=3); L=2 rather than 3 for headroom,
+  since L=1.5 left IP/(3 IT)'s spread on its bound and L=1.25 broke it (the design notes' seventh round).
 - Common modes: X 1.03 V and Y 0.34 V, where the low-VT quad (its drains are the core's tails) and its tail MT
   (under VDDA) and the tail sinks share the room; the windows below are from headroom runs at their ends.
 - Headroom: a PMOS diode mirror input would sit at VDDA - VSG = 0.36 V at sf cold, under the 0.7 V that the lvt
@@ -385,12 +386,12 @@ rtl/stailgm_wake.sv (PWR_EDGE, FASTC_END, FAST_END, RELEASE_EDGE, READY_EDGE):
      - low
      - high
 
-The specification's 16-cycle count holds: READY is registered on edge 16. The trickle header (pfet_01v8_hvt W=7
-L=0.15, its gate falling over about 7 ns through an RC) charges VDDA's 1 pF from EN; the main header (hvt W=100)
+The specification's 16-cycle count holds: READY is registered on edge 16. The trickle header (pfet_01v8_hvt, two
+7 um fingers at L=0.15, its gate falling over about 7 ns through an RC) charges VDDA's 1 pF from EN; the main header (hvt W=100)
 turns on at edge 4 through 40 um of poly, by when VDDA is up. The bias block's fast copy is joined to NCORE from
 EN to edge 4, once NCORE is up, and runs on to edge 8 on its own line NCF, which carries the cells' fast outputs, so
 NCORE settles on the bias core with only its IB outputs on it; the cells' slices and the copy end on edge 8, and the
-drawn diodes then set PBIAS (two units, 16 uA at tt) and NBIAS (the Y side's replica leg drawn twice) for eight edges
+drawn diodes then set PBIAS (four units, 32 uA at tt) and NBIAS (the Y side's replica leg drawn twice) for eight edges
 before READY. While the clamp is shut, two hvt diodes limit each mirror's
 gate line (its current is then capped at a multiple of its follower sink's), so the mirrors do not slew fully on
 behind the clamp. The wake-up is 290-320 ns after EN (row wakeup, limit 500 ns; schematic blocks with the core and
@@ -629,7 +630,7 @@ its ports and subcircuit are those of the last revision.
 - Bias block, on VDD (always the supply, not a cell's gated VDDA): a PMOS-degenerated beta multiplier (K = 4)
   with an NMOS cascode on MN2 and a PMOS cascode on MP2, so its own current does not follow VDD; its start-up; a
   1 pF MIM filter on its NMOS gate line NCORE; an eight-unit copy of the core joined to NCORE while FAST; and for
-  each of eight cells one current output IB (one unit of MN1, about 8 uA at tt, sigma about 2.6% an output) and
+  each of eight cells one current output IB (four units of MN1, about 32 uA at tt) and
   two fast outputs on FGN, NCORE's copy while FAST: IBF (8 units) and IBY (10 units). The macro uses output 1 of
   each kind and ties the other seven drains of each kind to VSS: they carry no current.
 - The beta multiplier's loop (the stability bench breaks it at PCORE, MP1's diode to the gates of MP2 and MP2C, by
@@ -964,7 +965,7 @@ cell extracted (below); the figures below are each block's own extraction.
      - layout/stailgm_localbias.tcl
      - 11285
      - 1470.3
-     - MPD's two units at the centre of its eight slice units (centroids on the row's centre), MPYF and MPNF in VDD
+     - MPD's four units at the centre of its eight slice units (centroids on the row's centre), MPYF and MPNF in VDD
        wells, MQRF in its own QF well, MNNF's 290 units in eight facing row pairs on a shared NX line, CNB over part
        of them; 17 devices, 12 ports
 
@@ -1065,17 +1066,18 @@ The drawn cell
 
 layout/stailgm_cell.tcl assembles the whole cell from the drawn blocks, placed as they are, with the eight ON gates
 (kit cells in one row with taps) under VDDA's 22 x 22 um MIM, and routes between them by the script on metal 2 to
-metal 4 (straight tracks, no router). Outline 274.5 x 204 um (56,000 um2), aspect 1.35. Top row: the Y side and the
+metal 4 (straight tracks, no router). Outline 301.5 x 204 um (61,500 um2), aspect 1.48. Top row: the Y side and the
 local bias, the wake and bias lines and VDDA in the gap between them; a channel of metal 2 tracks at y 72-81 um with
 the asleep holds under the Y side's tails and the clamp between the mirrors; bottom row: the ELTP core, the two
 output mirrors (the second flipped, so that inputs and outputs meet between them), the cascode bias, the headers'
 drive, the header and the ON gates. VSS straps run on the left and bottom edges and VDD on the right and top, metal
 4, 3 um wide; in a column the cells stack flipped in turn so that like straps meet. OUTP and OUTN leave the
-channel at x 168 on metal 4, 5.6 um apart, and come back to metal 2 under the VDD strap for their pins. signoff/stailgm_cell.toml holds it to the kit's DRC (KLayout deck and Magic's full
+channel at x 195.8 (right of the gap's verticals) on metal 4, 5.6 um apart, and come back to metal 2 under the VDD
+strap for their pins. signoff/stailgm_cell.toml holds it to the kit's DRC (KLayout deck and Magic's full
 rules: no violation), netgen LVS (191 devices, 25 ports) and the LEF check (build/layout/stailgm_cell.lef from
 Magic, CLASS BLOCK, pins on their own metal, the rest obstruction), and runs the specification's rows on it
 extracted (the table below). The macro, its fs and res-low configurations and the column simulate this cell
-extracted: signoff's flat extraction with wiring capacitance, its 966 fingers merged into 166 instances
+extracted: signoff's flat extraction with wiring capacitance, its 994 fingers merged into 166 instances
 (layout/merge_fingers.py; the merged and unmerged netlists read the same to six digits on the two benches compared,
 cell_active at tt and cell_linearity at ss cold). Around it the
 bias block and the supply monitor are schematics and the sequencer is its kit cells extracted; the macro's top
@@ -1127,7 +1129,7 @@ level and the column's buses keep their route estimates (the column's from this 
    * - right
      - VDD (strap)
      - m4
-     - x 271.5-274.5
+     - x 298.5-301.5
 
 .. image:: cell_layout.png
 

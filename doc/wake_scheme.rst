@@ -193,10 +193,12 @@ The review ran the plan's cases in scratch copies (doc/design_review.rst, W1-W9,
   in a transient 60 ns and 5 us into a sleep, not only at the asleep operating point (W2).
 
 Built (the wake per part): the cells' slices start at EN; the bias block takes FASTC for its fast copy (on and
-joined to NCORE from EN to edge 6) and FAST for its fast outputs' gate line FGN (on NCORE until FAST ends, edge 15),
-so NCORE settles on the core's own diode for nine edges while the slices still hold PBIAS and NBIAS. The NBIAS
-slices still take their gates from the IBY mirror: PBIAS-fed slices were too slow with PBIAS held at VDD asleep
-(design notes, the fast paths per part). The rows with mismatch still miss (signoff/pending).
+joined to NCORE from EN to edge 4) and runs its fast outputs on their own line NCF, so NCORE settles on the core
+alone from edge 4; the slices and the fast outputs end at edge 8, and the drawn diodes then set PBIAS (MPD, four
+units of IB's 8 uA) and NBIAS (MND, the Y side's replica leg drawn twice) for eight edges before READY. The NBIAS
+slices take their gates from the IBY mirror on their own line PY. Per part on the drawn cell extracted (six seeds at
+ss cold and sf cold, four at ff hot, three for the column at ss cold) every wake is within 500 ns and READY's error
+within 1% (design notes, the seventh round on the drawn cell; the CI run the README names).
 
 
 Built: the asleep state
@@ -218,9 +220,10 @@ Built: the headers, the supply and the edges
 --------------------------------------------
 
 - The edges: PWR at 4 (not 8: VDDA's capacitor is 1 pF, charged by the trickle within about 20 ns at ss cold),
-  FASTC's end at 6, FAST from EN to 15, the release at 14, READY at 16. Earlier ends of FAST left NBIAS short of
-  its level (design notes, the three rounds of the wake per part).
-- The trickle header hvt W=7 L=0.15 with its gate falling over about 7 ns (an RC), the main header hvt W=100 from
+  FASTC's end at 4, FAST from EN to 8, the release at 14, READY at 16. The release at 12 or 13 left a slow tail in
+  some parts (design notes, the seventh round on the drawn cell).
+- The trickle header hvt, two 7 um fingers at L=0.15 (it alone carries the cell, FAST on, while a supply ramp holds
+  the sequencer before edge 4), with its gate falling over about 7 ns (an RC), the main header hvt W=100 from
   PWR through 40 um of poly; both gates from VDD-level kit gates that hold them off while VDD_LOGIC is absent. The
   bias block's six wake lines go through the same kind of gate.
 - While the clamp is shut, hvt diodes (W=3.5 L=0.75) on each mirror gate line cap the mirrors' current, which had
@@ -228,4 +231,4 @@ Built: the headers, the supply and the edges
 - The supply monitor compares VDD / 2 with 0.485 VDD_LOGIC while EN is high (97%): at 96% READY read 1.03% FS off
   after a 10 us ramp at ss cold.
 - ON gates the column's lines in each cell (kit gates on VDD_LOGIC); no output switch.
-- Open (signoff/pending): the wake per part.
+- Open (signoff/pending): none of the wake's rows.

@@ -24,14 +24,14 @@ with a static ON input (an off cell sleeps while the column wakes and leaves the
  VDD ── bias block (on VDD): cascoded beta multiplier, start-up,      VDD_LOGIC ─ wake sequencer
         MIM filter on NCORE, fast copy joined to NCORE while FAST       CLK, EN ─► OR-type clock gate,
         ─► IB_1..8 (one a cell), IBF_1..8 and IBY_1..8 (while FAST)               2-flop sync, 4-bit counter,
-                │ currents, not gate lines                PWR 4, FASTC off 6, release 14, FAST off 15, READY 16
+                │ currents, not gate lines                PWR 4, FASTC off 4, FAST off 8, release 14, READY 16
  VDD ─[trickle hdr from EN, main hdr from PWR]─ VDDA (one a cell)       │ SLEEP PWR FASTC FAST CLAMP READY
   asleep: VDDA (slow switch), tails, PBIAS, IBF, NX, QF, QS, QSR to VSS, mirror gates to VDDA, VCAS to VDD;
   supply monitor: VDD against VDD_LOGIC while EN (97%) ─► VDD_OK; VDD-level gates hold all asleep without VDD_LOGIC
-  local bias: IB ─► MPD ─► PBIAS; PBIAS slices on IBF, NBIAS slices on IBY (their own line PY), while FAST (from EN)
-  Y side (drawn): YP,YN ─► quad, 3 lvt halves a side (W=20 L=4), tail MT (12 fingers, L=3) from PBIAS
-     replica: MPN (4 fingers beside MT's) ─► 2 replica halves on YP, YN ─► MND ─► NBIAS
-             │ into cell B's 3 tails  │ into cell A's 3 tails   (six sinks, 28 fingers each against MND's 29)
+  local bias: IB (32 uA) ─► MPD ─► PBIAS; PBIAS slices on IBF, NBIAS slices on IBY (own line PY), EN to edge 8
+  Y side (drawn): YP,YN ─► quad, 3 lvt halves a side (4 x 3.75/4), tail MT (12 fingers, L=2) from PBIAS
+     replica: MPN (8 fingers beside MT's) ─► 2 replica halves on YP, YN ─► MND ─► NBIAS
+             │ into cell B's 3 tails  │ into cell A's 3 tails   (six sinks, 28 fingers each against MND's 58)
   XP ─ R ─ X1 ─ R ─ X2 ─ R ─ XN   ELTP cell A (drawn): pairs (XP,X1) (X1,X2) (X2,XN); cell B the same
                      │ DP, DN: drains cross-coupled, DP - DN = B - A
   2 x LV cascode PMOS mirror (wells on VDD), input level-shifted by an NMOS follower (local loop, 1.21 pF MIM, loop
@@ -288,7 +288,7 @@ block, the monitor and the sequencer as the macro has them.
 | cell_stability | >= 60 | 68.78 | 70.04 | 70.13 | 70.8 | 67.71 | 13% |
 
 The macro, its fs and res-low configurations and the column simulate the drawn cell extracted: signoff's flat
-extraction with wiring capacitance, its 966 fingers merged into 166 instances (the merged and the unmerged netlists
+extraction with wiring capacitance, its 994 fingers merged into 166 instances (the merged and the unmerged netlists
 read the same to six digits on the two benches compared, cell_active at tt and cell_linearity at ss cold), the followers' p-well junctions beside it; the bias block and the supply
 monitor are schematics, the sequencer its kit cells extracted, and the macro's top level and the column's buses keep
 their route estimates. The drawn wiring showed three design failures, each with its cause, fix and run in the design
