@@ -122,9 +122,9 @@ let last = length(x) - 1
 let fs = out[last]
 let core_dev_pct_fs = 100 * vecmax(dev) / abs(fs)
 let core_fs_ua = 1e6 * fs
-* a dead or inverted core judges nothing
-if core_fs_ua < 5
-  echo "Error: the core's output at X = +200 mV is under 5 uA: the core is not biased or is inverted"
+* a dead or inverted core judges nothing; the full scale is 4.6-8.8 uA over the corners (4.6 at ff hot)
+if core_fs_ua < 2
+  echo "Error: the core's output at X = +200 mV is under 2 uA: the core is not biased or is inverted"
 end
 echo "core_dev_pct_fs = $&core_dev_pct_fs"
 echo "core_fs_ua = $&core_fs_ua"
