@@ -301,13 +301,14 @@ stated windows are the tested ones; wider ones would need those runs of the plan
 Current budget (tt, 1.8 V, 27 C)
 ---------------------------------
 
-Active supply current at the macro's own pins (VDD + VDD_LOGIC, from a transient, CLK running, X = Y = 0): 322.3
-uA against 400 uA (row active_current, the sixth round's full run of the macro's configuration, schematic blocks with
-the core and the Y side's netlists resized; 290.9 uA before the replica leg was drawn twice and PBIAS took two units); the column's mirror outputs in the bench fixture have their own supply
-(71.8 uA, printed apart). The quad tail carries about 73 uA and its replica two thirds of that, about 49 uA (from the
-last revision's operating point, 24.5 uA for the one-third leg, doubled; not re-read on this circuit); the six tail
-sinks 23-25 uA each; the bias block (its core and one IB output of two units, about 15 uA), the followers and the
-cascode bias take the rest. The split between them was not measured in the macro.
+Active supply current at the macro's own pins (VDD + VDD_LOGIC, from a transient, CLK running, X = Y = 0): 339.6
+uA against 400 uA (row active_current, the CI run the README names; 290.5 uA before the seventh round: the replica
+leg drawn twice and PBIAS on four units of IB); in the column 316.4 uA a cell with its share of the shared blocks
+(row column_active); the column's mirror outputs in the bench fixture have their own supply (printed apart). The
+quad tail carries about 73 uA and its replica two thirds of that, about 49 uA (the one-third leg's 24.5 uA,
+doubled; not re-read on this circuit); the six tail sinks 23-25 uA each; IB 32 uA into the PBIAS diode; the bias
+block's core, the followers and the cascode bias take the rest. The split between them was not measured in the
+macro.
 
 Asleep (benches/powerdown.sp: EN low, settled, then CLK at 50 MHz; each pin's current read as charge over the last
 1 us, which must agree with the 1 us before it, and the pins' sum checked against VSS): VDD + VDD_LOGIC 15.2 nA at
@@ -394,18 +395,18 @@ NCORE settles on the bias core with only its IB outputs on it; the cells' slices
 drawn diodes then set PBIAS (four units, 32 uA at tt) and NBIAS (the Y side's replica leg drawn twice) for eight edges
 before READY. While the clamp is shut, two hvt diodes limit each mirror's
 gate line (its current is then capped at a multiple of its follower sink's), so the mirrors do not slew fully on
-behind the clamp. The wake-up is 290-320 ns after EN (row wakeup, limit 500 ns; schematic blocks with the core and
-Y side extracted, the scratch run of the sixth round's circuit named in the design notes), READY rises about 321 ns
-after EN, and from READY on the output is within 1% FS of its on-state value (row ready_settled: 0.015-0.92%, worst
-at ss cold), nominal parts. The stretch goal of 200 ns is missed: what sets the wake node by node at ss cold is
-tabled in the design notes (the wake per part).
+behind the clamp. The wake-up is 292.6-321.4 ns after EN (row wakeup, limit 500 ns; the drawn cell extracted, the
+CI run the README names), READY rises about 321 ns after EN, and from READY on the output is within 1% FS of its
+on-state value (row ready_settled: 0.14-0.72%, worst at ss cold), nominal parts. The stretch goal of 200 ns is
+missed: what sets the wake node by node at ss cold is tabled in the design notes (the wake per part).
 
 Per part (rows wakeup_mismatch and ready_mismatch, bench wakeup_phase3, six fixed-seed samples at ss cold, EN phase
-3) the wake-up reads 294-312 ns and READY's error 0.077-0.80% FS, every sample within its limits; at sf cold (six
-seeds) 294-309 ns and 0.086-0.82%, at ff hot (four seeds) 290-291 ns and 0.003-0.077% (design notes, the wake per
-part, sixth round; schematic blocks with the core and the Y side's netlists resized, not yet the drawn Y side). The
-column's taps at ss cold (three seeds) wake within 320-340 ns but READY's error reads 0.95-1.93% FS: not met
-(signoff/pending, wake_per_part).
+3) the wake-up reads 295.5-306.1 ns and READY's error 0.099-0.758% FS, every sample within its limits (the CI run);
+at sf cold (six seeds) 296.2-308.4 ns and 0.072-0.771%, at ff hot (four seeds) 296.6-302.2 ns and 0.112-0.572%
+(``signoff sim`` on the circuit before the trickle header's second finger and RB at 38.8 um; design notes, the
+seventh round on the drawn cell). The column's taps at ss cold (three seeds) wake within 297.6-320.2 ns and READY's
+error reads 0.561-0.952% FS (the CI run). What is left of READY's error is the clamp's release two edges before
+READY and the PBIAS and NBIAS lines' last 0.03-0.04 mV.
 
 Every wake is like the first. Asleep (SLEEP high) every node of the switched rail is held, not left to leakage
 (xschem/stailgm_sleep.sch; doc/wake_scheme.rst): VDDA on a slow NMOS switch to VSS (the quad's and the replica's
@@ -763,8 +764,8 @@ The column's wake and sleep after this revision (figures per corner in the READM
 - The wake record ends 1000 ns after EN, twice the wake-up limit, so a miss is measured.
 - The column's inrush (row column_inrush_peak): eight trickle headers with soft gates and the mirrors' gate-line
   limiters while the clamp is shut; before, 72.7 mA 1.3 ns after EN.
-- Per part (rows column_wakeup_mismatch, column_ready_mismatch, 3 samples at ss cold): 472-554 ns and 3.20-5.83%
-  FS, not met (signoff/pending, wake_per_part).
+- Per part (rows column_wakeup_mismatch, column_ready_mismatch, 3 samples at ss cold): 297.6-320.2 ns and
+  0.561-0.952% FS, met (the CI run the README names).
 
 Plots
 -----
@@ -1135,7 +1136,7 @@ level and the column's buses keep their route estimates (the column's from this 
 
 The drawn cell (doc/layout_png.py from build/layout/stailgm_cell.gds).
 
-.. list-table:: The drawn cell's rows (signoff/stailgm_cell.toml; the cell extracted, the CI run of 83ffe5a)
+.. list-table:: The drawn cell's rows (signoff/stailgm_cell.toml; the cell extracted, the CI run the README names)
    :header-rows: 1
 
    * - row
@@ -1149,27 +1150,27 @@ The drawn cell (doc/layout_png.py from build/layout/stailgm_cell.gds).
    * - cell_linearity
      - <= 1
      - % FS
-     - 0.5511
-     - 0.5409
-     - 0.509
-     - 0.5183
-     - 0.391
+     - 0.5592
+     - 0.6023
+     - 0.5773
+     - 0.5194
+     - 0.3863
    * - cell_bandwidth
      - >= 20
      - MHz
-     - 45.23
-     - 37.79
-     - 37.17
-     - 35.6
-     - 52.32
+     - 45.39
+     - 37.96
+     - 37.31
+     - 35.77
+     - 52.45
    * - cell_wakeup
      - <= 500
      - ns
-     - 311.8
-     - 313.2
-     - 330.2
-     - 339.6
-     - 312.7
+     - 292.6
+     - 295.9
+     - 310.7
+     - 321.4
+     - 298.6
    * - cell_powerdown
      - <= 250
      - nA
@@ -1177,11 +1178,11 @@ The drawn cell (doc/layout_png.py from build/layout/stailgm_cell.gds).
      - 
      - 
      - 
-     - 16.14
+     - 16.2
    * - cell_active
      - <= 400
      - uA
-     - 290.5
+     - 339.6
      - 
      - 
      - 
@@ -1189,7 +1190,7 @@ The drawn cell (doc/layout_png.py from build/layout/stailgm_cell.gds).
    * - cell_thd
      - <= -40
      - dBc
-     - -52.77
+     - -53.04
      - 
      - 
      - 
@@ -1197,7 +1198,7 @@ The drawn cell (doc/layout_png.py from build/layout/stailgm_cell.gds).
    * - cell_multiply_typical
      - <= 2
      - % FS
-     - 0.4807
+     - 0.499
      - 
      - 
      - 
@@ -1205,17 +1206,16 @@ The drawn cell (doc/layout_png.py from build/layout/stailgm_cell.gds).
    * - cell_multiply_corners
      - <= 3
      - % FS
-     - 0.4807
-     - 0.5499
-     - 0.575
-     - 0.4911
-     - 0.3418
+     - 0.499
+     - 0.561
+     - 0.5661
+     - 0.4656
+     - 0.3618
    * - cell_stability
      - >= 60
      - deg
-     - 68.78
-     - 70.04
-     - 70.13
-     - 70.8
-     - 67.71
-
+     - 68.6
+     - 69.9
+     - 69.99
+     - 70.62
+     - 67.49

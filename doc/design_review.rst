@@ -1110,8 +1110,9 @@ covers each; "notes" is doc/design_notes.rst.
      - in part: the column's load diodes get nodesets, so its ss cold operating points converge in Newton
        (column_stability at ss cold 1,144 s to 149 s, column_bandwidth 583 s to 65 s; notes, the column's
        operating points, second round); the local bias merged for the column's start-up bench (735 s to 129 s at
-       sf cold). With the drawn cell extracted CI takes 39.2 minutes (the clean-clone run of 83ffe5a; 30.7 on the
-       schematic cells): the macro's runs about 1.5 times as long; not mended. Step caps not reviewed
+       sf cold). With the drawn cell extracted CI took 39.2 minutes (the clean-clone run of 83ffe5a; 30.7 on the
+       schematic cells) and 35.7 with the seventh round (the README's run): the macro's runs about 1.5 times as
+       long as on the schematic cells; not mended. Step caps not reviewed
    * - R112
      - for a successor: the shared drawing procedures, a sizing table, superseded notes marked, the review's
        operating points brought up to date, the core benches' shared lines in one file
