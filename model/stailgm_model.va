@@ -30,14 +30,14 @@ module stailgm_model(xp, xn, yp, yn, outp, outn, sleep, fast, clamp);
                    tb3_9 = 40e-6, tb3_10 = 40e-6, tb3_11 = 40e-6, tb3_12 = 40e-6, tb3_13 = 40e-6, tb3_14 = 40e-6, tb3_15 = 40e-6, tb3_16 = 40e-6;
 
     // ELTP cells: differential drain current of a cell with all three pair tails at it (A, x in V),
-    // F = g1 x + g3 x^3 + g5 x^5, each gk = sum over j = 1..5 of ck_j it^(j/2): square law at the top,
+    // F = g1 x + g3 x^3 + g5 x^5, each gk = sum over j = 1..6 of ck_j it^(j/2): square law at the top,
     // exponential at the bottom of the characterised range
-    parameter real a1_1 = 0, a1_2 = 0, a1_3 = 0, a1_4 = 0, a1_5 = 0;
-    parameter real a3_1 = 0, a3_2 = 0, a3_3 = 0, a3_4 = 0, a3_5 = 0;
-    parameter real a5_1 = 0, a5_2 = 0, a5_3 = 0, a5_4 = 0, a5_5 = 0;
-    parameter real b1_1 = 0, b1_2 = 0, b1_3 = 0, b1_4 = 0, b1_5 = 0;
-    parameter real b3_1 = 0, b3_2 = 0, b3_3 = 0, b3_4 = 0, b3_5 = 0;
-    parameter real b5_1 = 0, b5_2 = 0, b5_3 = 0, b5_4 = 0, b5_5 = 0;
+    parameter real a1_1 = 0, a1_2 = 0, a1_3 = 0, a1_4 = 0, a1_5 = 0, a1_6 = 0;
+    parameter real a3_1 = 0, a3_2 = 0, a3_3 = 0, a3_4 = 0, a3_5 = 0, a3_6 = 0;
+    parameter real a5_1 = 0, a5_2 = 0, a5_3 = 0, a5_4 = 0, a5_5 = 0, a5_6 = 0;
+    parameter real b1_1 = 0, b1_2 = 0, b1_3 = 0, b1_4 = 0, b1_5 = 0, b1_6 = 0;
+    parameter real b3_1 = 0, b3_2 = 0, b3_3 = 0, b3_4 = 0, b3_5 = 0, b3_6 = 0;
+    parameter real b5_1 = 0, b5_2 = 0, b5_3 = 0, b5_4 = 0, b5_5 = 0, b5_6 = 0;
 
     // Output mirrors: I(OUT) = mgain I(IN) + mout0
     parameter real mgain = 1.0;
@@ -90,14 +90,14 @@ module stailgm_model(xp, xn, yp, yn, outp, outn, sleep, fast, clamp);
         end
     endfunction
 
-    // a coefficient's law in the tail current: sum over j = 1..5 of c_j it^(j/2)
+    // a coefficient's law in the tail current: sum over j = 1..6 of c_j it^(j/2)
     analog function real law;
-        input it, c1, c2, c3, c4, c5;
-        real it, c1, c2, c3, c4, c5;
+        input it, c1, c2, c3, c4, c5, c6;
+        real it, c1, c2, c3, c4, c5, c6;
         real sqrt_it;
         begin
             sqrt_it = sqrt(it);
-            law = sqrt_it * (c1 + sqrt_it * (c2 + sqrt_it * (c3 + sqrt_it * (c4 + sqrt_it * c5))));
+            law = sqrt_it * (c1 + sqrt_it * (c2 + sqrt_it * (c3 + sqrt_it * (c4 + sqrt_it * (c5 + sqrt_it * c6)))));
         end
     endfunction
 
@@ -141,18 +141,18 @@ module stailgm_model(xp, xn, yp, yn, outp, outn, sleep, fast, clamp);
                         tb3_8, tb3_9, tb3_10, tb3_11, tb3_12, tb3_13, tb3_14, tb3_15, tb3_16);
 
         // each pair at its own tail current, on its cell's law
-        da1 = pair(ita1, x, law(ita1, a1_1, a1_2, a1_3, a1_4, a1_5), law(ita1, a3_1, a3_2, a3_3, a3_4, a3_5),
-                   law(ita1, a5_1, a5_2, a5_3, a5_4, a5_5));
-        da2 = pair(ita2, x, law(ita2, a1_1, a1_2, a1_3, a1_4, a1_5), law(ita2, a3_1, a3_2, a3_3, a3_4, a3_5),
-                   law(ita2, a5_1, a5_2, a5_3, a5_4, a5_5));
-        da3 = pair(ita3, x, law(ita3, a1_1, a1_2, a1_3, a1_4, a1_5), law(ita3, a3_1, a3_2, a3_3, a3_4, a3_5),
-                   law(ita3, a5_1, a5_2, a5_3, a5_4, a5_5));
-        db1 = pair(itb1, x, law(itb1, b1_1, b1_2, b1_3, b1_4, b1_5), law(itb1, b3_1, b3_2, b3_3, b3_4, b3_5),
-                   law(itb1, b5_1, b5_2, b5_3, b5_4, b5_5));
-        db2 = pair(itb2, x, law(itb2, b1_1, b1_2, b1_3, b1_4, b1_5), law(itb2, b3_1, b3_2, b3_3, b3_4, b3_5),
-                   law(itb2, b5_1, b5_2, b5_3, b5_4, b5_5));
-        db3 = pair(itb3, x, law(itb3, b1_1, b1_2, b1_3, b1_4, b1_5), law(itb3, b3_1, b3_2, b3_3, b3_4, b3_5),
-                   law(itb3, b5_1, b5_2, b5_3, b5_4, b5_5));
+        da1 = pair(ita1, x, law(ita1, a1_1, a1_2, a1_3, a1_4, a1_5, a1_6), law(ita1, a3_1, a3_2, a3_3, a3_4, a3_5, a3_6),
+                   law(ita1, a5_1, a5_2, a5_3, a5_4, a5_5, a5_6));
+        da2 = pair(ita2, x, law(ita2, a1_1, a1_2, a1_3, a1_4, a1_5, a1_6), law(ita2, a3_1, a3_2, a3_3, a3_4, a3_5, a3_6),
+                   law(ita2, a5_1, a5_2, a5_3, a5_4, a5_5, a5_6));
+        da3 = pair(ita3, x, law(ita3, a1_1, a1_2, a1_3, a1_4, a1_5, a1_6), law(ita3, a3_1, a3_2, a3_3, a3_4, a3_5, a3_6),
+                   law(ita3, a5_1, a5_2, a5_3, a5_4, a5_5, a5_6));
+        db1 = pair(itb1, x, law(itb1, b1_1, b1_2, b1_3, b1_4, b1_5, b1_6), law(itb1, b3_1, b3_2, b3_3, b3_4, b3_5, b3_6),
+                   law(itb1, b5_1, b5_2, b5_3, b5_4, b5_5, b5_6));
+        db2 = pair(itb2, x, law(itb2, b1_1, b1_2, b1_3, b1_4, b1_5, b1_6), law(itb2, b3_1, b3_2, b3_3, b3_4, b3_5, b3_6),
+                   law(itb2, b5_1, b5_2, b5_3, b5_4, b5_5, b5_6));
+        db3 = pair(itb3, x, law(itb3, b1_1, b1_2, b1_3, b1_4, b1_5, b1_6), law(itb3, b3_1, b3_2, b3_3, b3_4, b3_5, b3_6),
+                   law(itb3, b5_1, b5_2, b5_3, b5_4, b5_5, b5_6));
 
         // drains cross-coupled: cell A's XP-side devices on DN, cell B's on DP
         idp = 0.5 * (ita1 - da1 + ita2 - da2 + ita3 - da3 + itb1 + db1 + itb2 + db2 + itb3 + db3);

@@ -15,7 +15,9 @@ from . import config
 from .measure import MeasurementError, band_exit_ns, grid_error, read_wrdata, rising_crossing
 
 STEER_KNOTS = np.linspace(-0.2, 0.2, 17)  # the model's Y knots for the tail currents (V)
-TAIL_POWERS = (0.5, 1.0, 1.5, 2.0, 2.5)  # each ELTP coefficient against the pair's tail current
+# each ELTP coefficient against the pair's tail current; it^3 (from 2.5) fits the law at ff hot to 1.65 nA against
+# 19.1 (0.036% of the macro's full scale against 0.417%: records of the CI run of 9687e71)
+TAIL_POWERS = (0.5, 1.0, 1.5, 2.0, 2.5, 3.0)
 X_POWERS = (1, 3, 5)      # odd terms of a cell's differential current against X
 MIN_TAIL = 0.5e-6         # a cell's level counts for the law from this tail current up
 MIN_LEVELS = 6

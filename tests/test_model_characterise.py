@@ -17,10 +17,10 @@ DIFFERENCE = 16.5e-6 * Y / 0.2              # I(DP) - I(DN): 16.5 uA at full sca
 # Mirror: a line within the drains' range 26.25..42.75 uA (34.5 -+ 8.25 uA at Y = +-FS), bent outside it
 MIRROR_GAIN, MIRROR_OFFSET = 1.0029, -4.3e-8
 LOW, HIGH = 26.25e-6, 42.75e-6
-# ELTP block: each cell's law (rows g1, g3, g5; columns it^0.5 .. it^2.5), a tail per VG level, and the
+# ELTP block: each cell's law (rows g1, g3, g5; columns it^0.5 .. it^3), a tail per VG level, and the
 # split between a cell's three pair tails (their mean is the cell's tail; no one pair's tail is)
-LAW_A = [[4e-3, 8.0, 0, 0, 0], [-0.12, 70.0, 0, 0, 0], [0.6, 0, 0, 0, 0]]
-LAW_B = [[3e-3, 12.0, 0, 0, 0], [-0.2, 0, 0, 0, 0], [0, 0, 0, 0, 0]]
+LAW_A = [[4e-3, 8.0, 0, 0, 0, 0], [-0.12, 70.0, 0, 0, 0, 0], [0.6, 0, 0, 0, 0, 0]]
+LAW_B = [[3e-3, 12.0, 0, 0, 0, 0], [-0.2, 0, 0, 0, 0, 0], [0, 0, 0, 0, 0, 0]]
 LEVEL_TAILS = (0.3e-6, 1.05e-6, 3.2e-6, 8.9e-6, 20.5e-6, 39e-6, 57e-6, 65e-6, 74e-6)
 PAIR_SPLIT = (1.3, 0.9, 0.8)
 DECK_FLAGS = (("a", 1), ("b", 0))  # eltp.sp: cell_a = 1 runs cell A, 0 cell B
@@ -100,7 +100,7 @@ def card_law(values, cell):
 
 def test_known_block_gives_every_parameter(tmp_path, monkeypatch):
     values, _ = characterise(tmp_path, monkeypatch)
-    assert len(values) == 3 + 6 * Y.size + 2 * 15
+    assert len(values) == 3 + 6 * Y.size + 2 * 18
     assert values["rin"] == pytest.approx(RIN, rel=1e-6)
     # the mirror's line over the drains' range only: over 5..90 uA the bend reads 4% more gain
     assert values["mgain"] == pytest.approx(MIRROR_GAIN, rel=1e-7)

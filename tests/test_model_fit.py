@@ -63,7 +63,7 @@ FULL_SCALE = 40e-6  # the macro's full-scale drain current, the scale of the law
 
 def synthetic_cell(scale=1.0):
     """Levels of a cell with g1 = 5e-2 sqrt(it) and g3 = -2 sqrt(it) (square-law pair), tails 1..100 uA."""
-    law = [[5e-2 * scale, 0, 0, 0, 0], [-2.0 * scale, 0, 0, 0, 0], [0, 0, 0, 0, 0]]
+    law = [[5e-2 * scale, 0, 0, 0, 0, 0], [-2.0 * scale, 0, 0, 0, 0, 0], [0, 0, 0, 0, 0, 0]]
     tails = [1e-6, 3e-6, 9e-6, 20e-6, 40e-6, 67e-6, 100e-6]
     return law, [(tail, X, model.cell_current(law, tail, X)) for tail in tails]
 
@@ -114,8 +114,8 @@ def test_model_card_names_every_parameter():
     card = model.model_card(88e3, steer, law, law, 1.008, -1.3e-7, {"tau_fast": 9e-9})
     assert card.startswith(".model stailgm_card stailgm_model\n")
     names = [line.split("=")[0][2:] for line in card.splitlines()[1:]]
-    assert len(names) == 3 + 1 + 6 * 17 + 2 * 15 and len(set(names)) == len(names)
-    assert "+ rin=8.800000000e+04" in card and "+ tb3_16=1.600000000e-05" in card and "+ b5_5=" in card
+    assert len(names) == 3 + 1 + 6 * 17 + 2 * 18 and len(set(names)) == len(names)
+    assert "+ rin=8.800000000e+04" in card and "+ tb3_16=1.600000000e-05" in card and "+ b5_6=" in card
     assert "+ ta3_0=0.000000000e+00" in card
     assert "+ tau_fast=9.000000000e-09" in card
 
