@@ -4256,4 +4256,9 @@ The planted faults on this circuit: in the full macro run (before the trickle he
 at ss cold against 0.17% without it, five times the error but inside the row's 1%. On the final circuit (copies of
 the build with each patch applied, ``make xschem layout``, ``signoff sim`` of rewake_short at ss cold):
 mirror_hold_vss 1.264% against 0.202% without, tail_holds_off 14.84%: both caught, mirror_hold_vss with 26% to
-spare. b_tail_fingers_model as above (signoff/pending).
+spare. b_tail_fingers_model: the law's residual does not move with the slip (19.1 nA at ff hot), so the law is
+fitted closer: each ELTP coefficient's law in the tail current takes an it^3 term (six terms, the Verilog-A
+model's law function with them), and on the CI run's records of 9687e71 the residual at ff hot is 1.65 nA with the
+slip and without (0.036% and 0.049% of the full scales). ``signoff sim`` of the model bench at ff hot on the build:
+model_agreement -0.066% (0.499% before), model_multiply 0.294% (0.359%); on a copy with the slip the
+characterisation finishes and model_multiply reads 56.2% FS: caught, and its pending row removed.

@@ -984,8 +984,12 @@ finger form for the mirror (MIN and MOUT nf=4, as drawn). The cell is not assemb
    * - R101
      - no planted fault on a model row
      - M
-     - b_tail_fingers_model: the same slip as b_tail_fingers, declared on spec:model_multiply
-     - the fault's run in CI
+     - b_tail_fingers_model: the same slip as b_tail_fingers, declared on spec:model_multiply; with the seventh
+       round the model's characterisation stopped at ff hot on its law check (the slip lowers the full scale the
+       residual is judged against), so the ELTP law takes an it^3 term and fits ten times closer (1.65 nA at ff
+       hot against 19.1), and the characterisation finishes with the slip
+     - the fault's run in CI (model_multiply 56.2% FS at ff hot with the slip in ``signoff sim`` on a copy of the
+       build, 0.294% without)
    * - R110
      - 9 of 35 mutants survive the measurement tests
      - L

@@ -306,8 +306,8 @@ Planted faults, each a patch in tests/faults applied to a copy (the core's and t
 - startup_gate_vdd (the start-up injector's gate on VDD in the bias block) fails startup_injector_on (79.4-83.1%).
 - b_tail_fingers (cell B's sinks at 24 of 28 fingers in the schematic and the drawn Y side alike, which LVS
   cannot see) fails multiply_typical (45.2% FS); b_tail_fingers_model, the same slip judged on the model's row
-  model_multiply (design review R101), is not caught: at ff hot the model's characterisation stops on its own law
-  check, whose full scale the slip lowers (pending; design notes, the planted faults on the drawn cell).
+  model_multiply (design review R101), fails it (56.2% FS at ff hot in ``signoff sim`` on a copy of the build; the
+  ELTP law now has an it^3 term, so the characterisation finishes with the slip: design notes).
 - mirror_hold_vss (the asleep holds MGPH and MGNH of the mirror gate lines on VSS instead of VDDA, in the schematic
   and the layout alike, since the cell is simulated from its layout) fails rewake_short_ready, the 60 ns re-wake at
   ss cold: 1.26% FS against 0.20% without it.
@@ -324,7 +324,6 @@ Open (signoff/pending, doc/design_review.rst):
 - column_crosstalk: 1.14% (tt) and 1.23% (ff hot) of the victim's full scale against 1% on the drawn cell: the
   outputs' capacitance (about 80 fF a side, 50 fF of it wiring) under a neighbour's step on the buses; three
   attempts on the routes, and what is left, in the design notes and the pending row.
-- The planted fault b_tail_fingers_model (above).
 - CI time: 35.7 minutes against the 30-minute aim (R111).
 - Margins under 30% at the worst corner (gating rows): column_ready_mismatch 5% (0.952% FS at ss cold, sample 1),
   column_inrush_peak 11%, stability, cell_stability and column_stability 12%, headroom 13% (sf cold res low),
