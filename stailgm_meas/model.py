@@ -49,11 +49,17 @@ def fit_powers(x, y, powers):
         raise MeasurementError(f"fit: {x.size} points for {len(powers)} coefficients")
     if not (np.isfinite(x).all() and np.isfinite(y).all()):
         raise MeasurementError("fit: non-finite data")
-    basis = np.column_stack([np.power(x, p) for p in powers])
-    coefficients, _, rank, _ = np.linalg.lstsq(basis, y, rcond=None)
+    # fitted on x over its largest magnitude, so that powers of a tail current (1e-6 ** 3) keep the basis'
+    # columns comparable; the coefficients are then taken back to x's own scale
+    scale = float(np.max(np.abs(x)))
+    if not scale > 0:
+        raise MeasurementError("fit: every x is zero")
+    basis = np.column_stack([np.power(x / scale, p) for p in powers])
+    scaled, _, rank, _ = np.linalg.lstsq(basis, y, rcond=None)
     if rank < len(powers):
         raise MeasurementError(f"fit: rank {rank} for {len(powers)} coefficients (points do not spread)")
-    return coefficients, float(np.max(np.abs(basis @ coefficients - y)))
+    coefficients = np.array([c / scale ** p for c, p in zip(scaled, powers)])
+    return coefficients, float(np.max(np.abs(basis @ scaled - y)))
 
 
 def fit_line(x, y):

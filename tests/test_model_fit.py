@@ -259,3 +259,17 @@ def test_fast_level_is_the_end_over_the_on_current():
         model.fast_level(np.array([]), 40e-6)
     with pytest.raises(MeasurementError, match="no current"):
         model.fast_level(np.array([1e-6, np.nan]), 40e-6)
+
+
+def test_fit_powers_keeps_its_rank_on_tail_currents():
+    # six powers of the tails at ss cold (0.7..28 uA, eight levels): the raw basis loses a rank there; a known
+    # law must come back whole
+    tails = np.geomspace(0.7e-6, 28e-6, 8)
+    known = np.array([0.1, 0, 0, 0, -3e4, 1e9])
+    y = sum(c * tails ** p for c, p in zip(known, model.TAIL_POWERS))
+    fitted, residual = model.fit_powers(tails, y, model.TAIL_POWERS)
+    assert fitted[0] == pytest.approx(0.1, rel=1e-6) and fitted[5] == pytest.approx(1e9, rel=1e-6)
+    assert fitted[4] == pytest.approx(-3e4, rel=1e-6)
+    assert residual < 1e-9 * np.max(np.abs(y))
+    with pytest.raises(MeasurementError, match="every x is zero"):
+        model.fit_powers(np.zeros(8), y, model.TAIL_POWERS)
