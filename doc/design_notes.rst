@@ -4261,4 +4261,7 @@ fitted closer: each ELTP coefficient's law in the tail current takes an it^3 ter
 model's law function with them), and on the CI run's records of 9687e71 the residual at ff hot is 1.65 nA with the
 slip and without (0.036% and 0.049% of the full scales). ``signoff sim`` of the model bench at ff hot on the build:
 model_agreement -0.066% (0.499% before), model_multiply 0.294% (0.359%); on a copy with the slip the
-characterisation finishes and model_multiply reads 56.2% FS: caught, and its pending row removed.
+characterisation finishes and model_multiply reads 56.2% FS: caught, and its pending row removed. At ss cold the
+six-term fit lost a rank (the tails there are 0.7-28 uA, and their sixth powers in the raw basis fall under
+lstsq's cut-off), so every fit now runs on x over its largest magnitude and takes the coefficients back to x's
+scale; the law's residual over the five corners then reads 0.023-0.040% of full scale (1.1-3.0 nA).
