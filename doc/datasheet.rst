@@ -1000,7 +1000,7 @@ at the macro output:
   to 1.5-2.7 times the steering's largest, drains into the output mirrors, each mirror's input topped up to
   the macro's drain current at X = Y = +200 mV less the cell's own, so the drains sit and move as the
   macro's): each cell's differential current F = g1 X + g3 X^3 + g5 X^5, each g_k a
-  sum of it^(j/2), j = 1..5, within 0.5% of the macro's full scale at every level; and the averaging network's
+  sum of it^(j/2), j = 1..6 (0.023-0.040% of the macro's full scale at the worst level, bound 0.5%); and the averaging network's
   input resistance;
 - mirror block (mirror with its bias into the column diode): I(OUT) = m I(IN) + I0, fitted over the drain
   currents of the steering block's sweep (the range the macro uses);

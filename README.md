@@ -42,13 +42,10 @@ with a static ON input (an off cell sleeps while the column wakes and leaves the
 
 ## Results
 
-From the clean-clone run of `.ci/run` (an empty HOME, ../shared beside it, CI=true, 8 cores) on commit 9687e71,
-started 23 December 01:51 UTC, exit 1. Verdicts: stailgm_fs, stailgm_res, stailgm_steer and stailgm_cell SIGNOFF PASS;
-stailgm_core SIGNOFF FAIL on its bench's own guard, not a row: core_weak_tail at ff hot stopped because the core's
-full scale, 4.58 uA there with the W/L 3.75 quad, is under the guard's 5 uA (mended in the next commit: the guard at
-2 uA; the row reads 0.428% FS there, as the table below gives it);
-stailgm and stailgm_column SIGNOFF OPEN (all that failed is on the pending list, below: the column's crosstalk and
-the planted fault b_tail_fingers_model; every other planted fault is caught). The figures are from each
+From the clean-clone run of `.ci/run` (an empty HOME, ../shared beside it, CI=true, 8 cores) on commit 5ed4622,
+started 23 December 03:11 UTC, exit 0. Verdicts: stailgm, stailgm_core, stailgm_fs, stailgm_res, stailgm_steer and
+stailgm_cell SIGNOFF PASS; stailgm_column SIGNOFF OPEN (all that failed is on the pending list, below: its row
+column_crosstalk). Every planted fault is caught. The figures are from each
 configuration's build/signoff/NAME/spec/values.csv. The macro, its fs and res-low configurations and the column
 simulate the drawn cell extracted (signoff's flat extraction with wiring capacitance, its fingers merged), and
 stailgm_cell runs the specification's rows on the cell in its own configuration; the bias block and the supply
@@ -64,10 +61,16 @@ wake is within 500 ns and READY's error within 1% in every sample run: the macro
 Its costs: active current 339.6 uA at tt (290.5 before; IB at 32 uA and the replica leg drawn twice), full scale
 6.34 uA at tt (7.12 before), and the cell 301.5 um wide (274.5 before).
 
-CI time: 35.7 minutes (01:51:29 to 02:27:09), against the 30-minute aim. Time in each configuration's checks: stailgm
-35.0 minutes at -j 5 (its rows 33.5, the faults 1.5), stailgm_column 32.6 at -j 4, stailgm_fs 9.2 then stailgm_steer
-7.3, stailgm_core 2.7, stailgm_res 5.9 then stailgm_cell 16.6. Operating points that fell to gmin stepping: noise at tt (as
-before; not mended); offset_trim's 30 samples all reached their figures by Newton in this run.
+CI time: 35.6 minutes (03:11:02 to 03:46:40), against the 30-minute aim. Time in each configuration's checks: stailgm
+35.1 minutes at -j 5 (its rows 33.2, the faults 1.9), stailgm_column 32.1 at -j 4, stailgm_fs 8.9 then stailgm_steer
+6.2, stailgm_core 2.5, stailgm_res 5.4 then stailgm_cell 14.5. The wake benches carry the macro's time: rewake,
+wakeup, junctions, supply_ramp and powerup take 3-4.6 minutes a corner on the drawn cell (about 73 of its 165
+run-minutes in the CI run of 5c07a02). Operating points that fell to gmin stepping: noise at tt (as before; not
+mended); offset_trim's 30 samples reached their figures by Newton. Two earlier clean-clone runs of this revision
+read the same but for the model: on 9687e71 (01:51 UTC, 35.7 minutes, exit 1) stailgm_core stopped on its core
+bench's own 5 uA dead-core guard at ff hot (the full scale there is 4.58 uA; the guard is 2 uA since); on 5c07a02
+(02:33 UTC, 36.6 minutes, exit 0) stailgm was OPEN, with the model fault b_tail_fingers_model on the pending list
+before the model's law took its it^3 term.
 
 Corners: tt 1.8 V 27 C; ss, sf, fs 1.62 V 0 C (cold, res high); ss 1.62 V 85 C (res high); ff, fs 1.98 V 85 C (res
 low); ss_hot_rl and sf_cold_rl 1.62 V with res/cap low (configuration stailgm_res). Margin is at the worst corner,
@@ -89,8 +92,8 @@ The macro (signoff/stailgm.toml, stailgm_fs.toml, stailgm_res.toml):
 | feedthrough | -3..3 | 3 sigma -1.815/2.215 |  |  |  |  |  |  |  |  |  |
 | thd | <= -40 | -53.04 |  |  |  |  |  |  |  |  | 33% |
 | s thd_stretch | <= -50 | -53.04 |  |  |  |  |  |  |  |  | 6% |
-| model_agreement | -3..3 | -0.04185 | 0.007343 | 0.5301 | 0.3037 | 0.499 |  |  |  |  |  |
-| model_multiply | <= 3 | 0.4306 | 0.4527 | 0.4555 | 0.4394 | 0.359 |  |  |  |  | 85% |
+| model_agreement | -3..3 | -0.01255 | 0.02636 | 0.05831 | -0.01164 | -0.06646 |  |  |  |  |  |
+| model_multiply | <= 3 | 0.393 | 0.4404 | 0.4529 | 0.4437 | 0.2945 |  |  |  |  | 85% |
 | multiply_typical | <= 2 | 0.499 |  |  |  |  |  |  |  |  | 75% |
 | multiply_corners | <= 3 | 0.499 | 0.561 | 0.5661 | 0.4656 | 0.3618 | 0.6014 | 0.3241 | 0.3928 | 0.4606 | 80% |
 | startup | 0.95..1.05 | [1-1] | [1-1] | [1-1] | [1-1] | [1-1] |  |  |  |  |  |
@@ -290,8 +293,6 @@ L=0.5), and the outputs' wiring capacitance under a neighbour's step (column_cro
 | core_linearity_mismatch | <= 1 | [0.2589-0.3446] |  |  |  |  | [0.3873-0.5392] | 46% |
 | core_weak_tail | <= 1 | 0.5818 | 0.6309 | 0.6044 |  | 0.4277 | 0.6618 | 34% |
 
-(core_weak_tail at ff hot from the run's log: the bench's dead-core guard at 5 uA stopped it there, above.)
-
 core_linearity holds cell A off; core_weak_tail sinks its three tails at the weak cell's current that the macro's
 steering gives at Y = +200 mV (2.1-6.8 uA over these corners, measured on the macro in a scratch deck), the state
 the macro is in, and reads as the macro's linearity row does.
@@ -306,8 +307,8 @@ Planted faults, each a patch in tests/faults applied to a copy (the core's and t
 - startup_gate_vdd (the start-up injector's gate on VDD in the bias block) fails startup_injector_on (79.4-83.1%).
 - b_tail_fingers (cell B's sinks at 24 of 28 fingers in the schematic and the drawn Y side alike, which LVS
   cannot see) fails multiply_typical (45.2% FS); b_tail_fingers_model, the same slip judged on the model's row
-  model_multiply (design review R101), fails it (56.2% FS at ff hot in ``signoff sim`` on a copy of the build; the
-  ELTP law now has an it^3 term, so the characterisation finishes with the slip: design notes).
+  model_multiply (design review R101), fails it: 37.7-56.2% FS over the five corners (the ELTP law now has an it^3
+  term, so the characterisation finishes with the slip: design notes).
 - mirror_hold_vss (the asleep holds MGPH and MGNH of the mirror gate lines on VSS instead of VDDA, in the schematic
   and the layout alike, since the cell is simulated from its layout) fails rewake_short_ready, the 60 ns re-wake at
   ss cold: 1.26% FS against 0.20% without it.
@@ -324,7 +325,7 @@ Open (signoff/pending, doc/design_review.rst):
 - column_crosstalk: 1.14% (tt) and 1.23% (ff hot) of the victim's full scale against 1% on the drawn cell: the
   outputs' capacitance (about 80 fF a side, 50 fF of it wiring) under a neighbour's step on the buses; three
   attempts on the routes, and what is left, in the design notes and the pending row.
-- CI time: 35.7 minutes against the 30-minute aim (R111).
+- CI time: 35.6 minutes against the 30-minute aim (R111).
 - Margins under 30% at the worst corner (gating rows): column_ready_mismatch 5% (0.952% FS at ss cold, sample 1),
   column_inrush_peak 11%, stability, cell_stability and column_stability 12%, headroom 13% (sf cold res low),
   stability_corners 13%, active_current and cell_active 15%, linearity_mismatch 20%, column_active 21%,
