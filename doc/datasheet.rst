@@ -402,9 +402,8 @@ missed: what sets the wake node by node at ss cold is tabled in the design notes
 
 Per part (rows wakeup_mismatch and ready_mismatch, bench wakeup_phase3, six fixed-seed samples at ss cold, EN phase
 3) the wake-up reads 295.5-306.1 ns and READY's error 0.099-0.758% FS, every sample within its limits (the CI run);
-at sf cold (six seeds) 296.2-308.4 ns and 0.072-0.771%, at ff hot (four seeds) 296.6-302.2 ns and 0.112-0.572%
-(``signoff sim`` on the circuit before the trickle header's second finger and RB at 38.8 um; design notes, the
-seventh round on the drawn cell). The column's taps at ss cold (three seeds) wake within 297.6-320.2 ns and READY's
+at sf cold and ff hot (four seeds each, ``make ready-mismatch``) 295.9-309.7 ns and 0.154-0.781%, and 296.7-302.2
+ns and 0.112-0.547%. The column's taps at ss cold (three seeds) wake within 297.6-320.2 ns and READY's
 error reads 0.561-0.952% FS (the CI run). What is left of READY's error is the clamp's release two edges before
 READY and the PBIAS and NBIAS lines' last 0.03-0.04 mV.
 

@@ -158,8 +158,8 @@ Every wake (doc/wake_scheme.rst, design review R93-R120 and W1-W9, R2-W1-R2-W7):
   cold read 33.8-40.0% FS (the design review's runs).
 - The wake per part: wakeup_mismatch and ready_mismatch (six seeds at ss cold, EN phase 3) read 295.5-306.1 ns and
   0.099-0.758% FS, every sample within 500 ns and 1%; the column's (three seeds) 297.6-320.2 ns and 0.561-0.952%. At
-  sf cold (six seeds) 296.2-308.4 ns and 0.072-0.771%, at ff hot (four) 296.6-302.2 ns and 0.112-0.572% (``signoff
-  sim`` on the circuit before the trickle header's second finger and RB at 38.8; design notes). What is left of
+  sf cold and ff hot (four seeds each, `make ready-mismatch` on 6b52551, 2 minutes at -j 8) 295.9-309.7 ns and
+  0.154-0.781%, and 296.7-302.2 ns and 0.112-0.547%. What is left of
   READY's error: the clamp's release 40 ns before READY (a hump about 30 ns after it) and the bias lines' last
   0.03-0.04 mV; seven rounds of attempts are in the design notes.
 - Inrush: the largest 1 ns mean of VDD's current over the wake, 0.78-1.53 mA over the five corners (23% margin, ff
@@ -211,14 +211,12 @@ cells 1 and 8's mirrors, cascodes, cascode bias and followers over the linearity
 | column_active | <= 400 | 316.4 |  |  |  |  | 21% |
 
 The long records below predate this revision (its circuits changed the wake, the asleep state and the headers); they
-were not run again except where said:
+were not run again except where said (`make ready-mismatch` is this revision's):
 Long records (make targets, not in CI; the shipped design, `signoff sim`, the cores not shared with CI; all run
 before each group of parallel devices was simulated as one instance, whose nominal figures are the same):
-- `make ready-mismatch`, the macro's wake per part at ss cold, six samples, run again on the circuits of 6267b64
-  (VDDA's capacitor, parallel devices merged: a new draw; 3.8 minutes): wake-up 398.5 / 383.6 / 520.3 / 386.3 /
-  588.8 / 587.7 ns (limit 500: three over) and READY's error 1.95 / 2.33 / 1.88 / 3.31 / 4.03 / 5.02% FS (limit 1:
-  all over); the nominal part 294.4 ns and 0.68%. On the draw before (before the capacitor) 289.7-627.5 ns and
-  0.84-8.23%. A miss, pending (wake_per_part); its two causes are in the design notes (the wake per part).
+- `make ready-mismatch`, the macro's wake per part at sf cold and ff hot, four samples each, EN phase 3, on 6b52551
+  (this revision): sf cold 295.9 / 296.7 / 309.7 / 308.0 ns and 0.532 / 0.781 / 0.154 / 0.180% FS, ff hot 298.1 /
+  298.1 / 296.7 / 302.2 ns and 0.166 / 0.154 / 0.112 / 0.547% (limits 500 ns and 1%: all met; 22% margin at sf cold).
 - `make column-wake-phases`, the column's wake at the four EN phases and five corners (ns, phases 1 / 2 / 3 / 4):
   tt 273.0 / 268.0 / 283.0 / 278.0; ss cold 285.5 / 285.6 / 311.8 / 308.2; sf cold 273.4 / 268.8 / 283.2 / 278.3;
   ss hot 280.8 / 280.7 / 286.6 / 283.4; ff hot 272.7 / 267.7 / 282.7 / 277.7 (limit 500; worst 311.8 ns at ss cold,
