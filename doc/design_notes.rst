@@ -4265,3 +4265,40 @@ characterisation finishes and model_multiply reads 56.2% FS: caught, and its pen
 six-term fit lost a rank (the tails there are 0.7-28 uA, and their sixth powers in the raw basis fall under
 lstsq's cut-off), so every fit now runs on x over its largest magnitude and takes the coefficients back to x's
 scale; the law's residual over the five corners then reads 0.023-0.040% of full scale (1.1-3.0 nA).
+
+column_crosstalk on the seventh round: what the outputs' capacitance is made of (not mended)
+-------------------------------------------------------------------------------------------
+
+column_crosstalk reads 1.14% at tt and 1.23% at ff hot in the CI run of 5ed4622 (limit 1). Copies of that run's ff
+hot folder with the cell's wiring couplings on OUTP and OUTN edited (every cell alike, since the column's eight cells
+share one subcircuit):
+
+.. list-table::
+   :header-rows: 1
+
+   * - copy
+     - column_crosstalk at ff hot (% of the victim's FS)
+   * - as run
+     - 1.23
+   * - every wiring capacitance on OUTP and OUTN removed
+     - 0.42
+   * - their 6.8 fF to each other removed
+     - 1.03
+   * - their 10.7 fF to VSS removed
+     - 1.09
+   * - to the mirrors' inner nodes (cascode sources) removed
+     - 1.13
+   * - to CLAMP and CLAMP_B removed
+     - 1.13
+   * - to VCAS removed
+     - 1.15
+   * - 20 fF more on each output (the revision before's copy)
+     - 1.54
+
+The wiring carries two thirds of the figure, and the outputs' coupling to each other the largest share: the
+aggressor's step moves the two buses in opposite directions, so that capacitance sees twice the swing. The clamp
+block alone holds 3.4 fF of it (its switches' source and drain strips face each other; the steer configuration's
+extraction of stailgm_clamp), and each mirror block's own OUT wiring is about 21 fF (to its inner nodes a and b, VSS,
+VDDA and VCAS). Moving OUTN's channel track two rows further from OUTP's (a scratch copy of the build, extracted)
+changed their coupling from 6.75 to 6.43 fF only: the channel is not where it is. What is left to try: the clamp
+drawn smaller or with its two nets apart, the mirror's output wiring redrawn, or a lower-impedance summing node.
