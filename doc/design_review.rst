@@ -635,8 +635,9 @@ recorded in doc/design_notes.rst ("The Y side per part").
        cascode bias), so the mirrors settle before the release; ``make ready-max-clock`` records faster clocks and
        ``make ready-mismatch`` six seeds at ss cold
      - project row ready_settled: 0.08-0.53% FS (47% margin at ss cold); records: 1.25% at 55.6 MHz and 2.28% at
-       62.5 MHz at ss cold, 0.65 and 1.47% at sf cold (so 50 MHz is the maximum); per part 1.65-10.6% FS and the wake-up 390-557 ns at ss cold
-       (six seeds): not met, in signoff/pending (wake_per_part) with its cause, the fast path's NBIAS level
+       62.5 MHz at ss cold, 0.65 and 1.47% at sf cold (so 50 MHz is the maximum; these records predate the
+       seventh round and were not run again); per part then 1.65-10.6% FS and 390-557 ns at ss cold (six seeds),
+       now rows wakeup_mismatch and ready_mismatch, met (R94, R95)
    * - R75
      - a bias shared by eight cells wakes in 1495 ns
      - S (column)
