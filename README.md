@@ -50,14 +50,15 @@ configuration's build/signoff/NAME/spec/values.csv. The macro, its fs and res-lo
 simulate the drawn cell extracted (signoff's flat extraction with wiring capacitance, its fingers merged), and
 stailgm_cell runs the specification's rows on the cell in its own configuration; the bias block and the supply
 monitor are transistor schematics ("schematic" in signoff's words, since a run with any schematic block is named
-so), the sequencer's and the wake gates' kit cells extracted from the kit layout.
+so), the sequencer's and the wake gates' kit cells extracted from the kit layout. The commits after 5ed4622 change
+documents only, and the wording of the one pending row (its key unchanged).
 
 This revision is the seventh round of the wake per part on the drawn cell (design notes, the seventh round on the
 drawn cell): the PBIAS family (MT, MPN, MPD) at L=2, the quad at W/L 3.75, the replica leg drawn twice, FAST's end
 at edge 8, the PBIAS diode at four units of IB (32 uA), the trickle header at two fingers and RB at 38.8 um. Every
 wake is within 500 ns and READY's error within 1% in every sample run: the macro at ss cold 295.5-306.1 ns and
 0.099-0.758% FS (six seeds; 395.8-499.5 ns and 1.02-4.93% before), the column at ss cold 297.6-320.2 ns and
-0.561-0.952% (three seeds; 469.8-539.0 ns and 3.82-5.97% before); at sf cold and ff hot, outside CI: the design notes.
+0.561-0.952% (three seeds; 469.8-539.0 ns and 3.82-5.97% before); at sf cold and ff hot `make ready-mismatch` (below).
 Its costs: active current 339.6 uA at tt (290.5 before; IB at 32 uA and the replica leg drawn twice), full scale
 6.34 uA at tt (7.12 before), and the cell 301.5 um wide (274.5 before).
 
