@@ -51,7 +51,9 @@ simulate the drawn cell extracted (signoff's flat extraction with wiring capacit
 stailgm_cell runs the specification's rows on the cell in its own configuration; the bias block and the supply
 monitor are transistor schematics ("schematic" in signoff's words, since a run with any schematic block is named
 so), the sequencer's and the wake gates' kit cells extracted from the kit layout. The commits after 5ed4622 change
-documents only, and the wording of the one pending row (its key unchanged).
+documents only, and the wording of the one pending row (its key unchanged); a clean-clone run of 897af07 (started
+03:54 UTC, exit 0) read the same values.csv in every configuration, in 41.2 minutes (stailgm 40.5 minutes of
+checks, stailgm_column 37.8, for the same runs).
 
 This revision is the seventh round of the wake per part on the drawn cell (design notes, the seventh round on the
 drawn cell): the PBIAS family (MT, MPN, MPD) at L=2, the quad at W/L 3.75, the replica leg drawn twice, FAST's end
