@@ -4300,5 +4300,8 @@ aggressor's step moves the two buses in opposite directions, so that capacitance
 block alone holds 3.4 fF of it (its switches' source and drain strips face each other; the steer configuration's
 extraction of stailgm_clamp), and each mirror block's own OUT wiring is about 21 fF (to its inner nodes a and b, VSS,
 VDDA and VCAS). Moving OUTN's channel track two rows further from OUTP's (a scratch copy of the build, extracted)
-changed their coupling from 6.75 to 6.43 fF only: the channel is not where it is. What is left to try: the clamp
-drawn smaller or with its two nets apart, the mirror's output wiring redrawn, or a lower-impedance summing node.
+changed their coupling from 6.75 to 6.43 fF only: the channel is not where it is. An estimate, not drawn: the clamp's
+two switches at half their width (W=2.5, m=2, their junctions halved and half the clamp block's 3.4 fF between the
+outputs taken off, in a copy of the CI run of 897af07's ff hot folder) reads 1.12%: the clamp alone does not bring
+the row under 1%. What is left to try: the clamp smaller and drawn with its two nets apart together with the
+mirror's output wiring redrawn, or a lower-impedance summing node.
