@@ -289,7 +289,8 @@ designed devices; gone since the macro takes the drawn cell) and stailgm_wake_ga
      - nfet_01v8
      - 4 / 0.5
      - MPD's drain to PBIAS, awake only
-     - W with IB's four units (at four times the width the wake read the same: not what sets PBIAS's settling)
+     - W with IB's four units (with IB at two units MPI at W=8, four times its width then, read the same wake:
+       not what sets PBIAS's settling)
      - sch
    * - MDPD
      - nfet_01v8

@@ -141,7 +141,7 @@ C {devices/lab_pin.sym} 2960 1250 0 1 {name=l58b lab=SLEEP_B}
 C {devices/lab_pin.sym} 2940 1220 0 0 {name=l58c lab=VSS}
 T {RCSU: about 20 kOhm in series with CSU (2.6 ns with it): SLEEP_B's edge, now from a kit gate on VDD, kicked SUG 317 mV
 under VSS at a sleep at ss cold (junctions bench); the wake's kick still charges SUG within a few ns} 2900 1270 0 0 0.15 0.15 {}
-T {Outputs: one unit of MN1 a cell on NCORE (sigma about 2.6% an output by the design review's estimate, not simulated here; target 3%); each a separate device.} 0 1580 0 0 0.3 0.3 {}
+T {Outputs: four units of MN1 a cell on NCORE (about 32 uA a cell at tt, for the PBIAS diode's four units; their matching not simulated here); each a separate device.} 0 1580 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1700 0 0 {name=MIB1 W=4 L=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 1670 0 1 {name=l59 lab=IB1}
 C {devices/lab_pin.sym} 180 1700 0 0 {name=l60 lab=NCORE}

@@ -12,7 +12,7 @@ T {MCB (nfet_01v8 W=20 L=4 nf=4): IB from NBIAS (L=4 like the NBIAS diode), abou
 MCD (pfet_01v8 W=12 L=0.5 nf=2): 1/4 of MCIN/MCOUT (W=48), so its current density is the cascodes'.
 RB (res_high_po_0p35 L=38.8): MCB and the mirror devices share one budget at sf 1.62 V 0 C res low. L=50 left MCB
 2 mV, L=37 the mirror devices 51 mV; with the drawn cell extracted L=40.5 left MCB 49.5 and MIN/MOUT 63.3 mV, and
-each um of RB moves about 4.5 mV from one to the other; at L=39.5 MCB 55.9 and MIN/MOUT 57.9 mV (headroom bench at sf cold res low; design notes, the drawn cell in the macro). With the seventh round and the PBIAS diode at four units L=39.5 left MCB 52.4 and MIN/MOUT 60.6 mV, L=38.5 59.0 and 55.1 mV: L=38.8 balances them.} -420 -340 0 0 0.3 0.3 {}
+each um of RB moves about 4.5 mV from one to the other; at L=39.5 MCB 55.9 and MIN/MOUT 57.9 mV (headroom bench at sf cold res low; design notes, the drawn cell in the macro). With the seventh round and the PBIAS diode at four units L=39.5 left MCB 52.4 and MIN/MOUT 60.6 mV, L=38.5 59.0 and 55.1 mV: L=38.8 balances them, 56.9 and 56.7 mV (headroom bench at sf cold res low, signoff sim).} -420 -340 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -200 0 0 {name=p31 lab=VCAS}
 C {devices/ipin.sym} -400 -170 0 0 {name=p32 lab=NBIAS}
 C {devices/ipin.sym} -400 -155 0 0 {name=p35 lab=SLEEP}

@@ -9,8 +9,8 @@ T {stailgm_header: PMOS headers from VDD to the switched analog rail VDDA. Gates
 MT (trickle, pfet_01v8_hvt, two fingers W=7 L=0.15, mult=2; the header's MT, not the Y side's tail MT): a current
 limit into VDDA at 0 V that charges VDDA's 1 pF within about 20 ns of EN, before MH turns on at edge 4. Two fingers
 (from one) because it alone carries the cell while a supply ramp leaves the sequencer before edge 4 with FAST on:
-with one, VDDA sagged 130 mV there and a tail fell to 0.951 of its on-state current at sf cold (column_startup,
-limit 0.95); with two, 0.984 (design notes). Its gate falls over about 7 ns through the drive's RC, so the eight
+with one a tail fell to 0.951 of its on-state current at sf cold on the drawn cell (column_startup, limit 0.95;
+VDDA sagged 130 mV there in the seventh round's record before the drawn cell); with two, 0.984 (design notes). Its gate falls over about 7 ns through the drive's RC, so the eight
 headers of the column charge VDDA without a step (column_inrush_peak 8.90 mA at ff hot with two fingers, 9.03 with
 one: the peak is MH's, after edge 4).
 MH (main, pfet_01v8_hvt W=100 L=0.15 nf=10): 18 mV drop at 360 uA at ss/sf 1.62 V 0 C (budget 40 mV);
