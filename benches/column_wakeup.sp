@@ -64,7 +64,7 @@ wrdata column_wakeup_fs.txt fs1 fs2 fs3 fs4 fs5 fs6 fs7 fs8 fs_bus
 alterparam en_on = 0
 reset
 save v(en) v(ready) i(vmp) i(vmn) i(vtp1) i(vtn1) i(vtp2) i(vtn2) i(vtp3) i(vtn3) i(vtp4) i(vtn4)
-save i(vtp5) i(vtn5) i(vtp6) i(vtn6) i(vtp7) i(vtn7) i(vtp8) i(vtn8) i(vsup) v(xdut.fast)
+save i(vtp5) i(vtn5) i(vtp6) i(vtn6) i(vtp7) i(vtn7) i(vtp8) i(vtn8) i(vsup) v(xdut.fast) v(clk) v(xdut.vdd_ok)
 * 2 ns step cap: the edges are breakpoints with fine steps after them (the macro's 1 ns grid over the wake moved
 * this figure by 0.2 ns at ss cold, for 15% more time). The record ends 1000 ns after EN, twice the wake-up limit,
 * so a wake that misses it is measured (up to about 900 ns, the post's last tenth of the record in the band).
@@ -85,5 +85,9 @@ wrdata column_wakeup.txt en ready tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 bus
 let ivdd = -i(vsup)
 let fast = v(xdut.fast)
 wrdata column_wakeup_supply.txt en ready ivdd fast
+* the sequencer: CLK at the pin and VDD_OK, the supply monitor's output as the sequencer takes it
+let clk = v(clk)
+let vdd_ok = v(xdut.vdd_ok)
+wrdata column_wakeup_seq.txt en clk ready vdd_ok
 .endc
 .end

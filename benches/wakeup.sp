@@ -67,6 +67,10 @@ foreach phase 1 2 3 4
     let ivdd = -i(vsup)
     let fast = v(xdut.fast)
     wrdata wakeup_supply_{$phase}.txt en ready ivdd fast
+    * the sequencer: CLK at the pin and VDD_OK, the supply monitor's output as the sequencer takes it
+    let clk = v(clk)
+    let vdd_ok = v(xdut.vdd_ok)
+    wrdata wakeup_seq_{$phase}.txt en clk ready vdd_ok
   end
 end
 .endc

@@ -20,6 +20,9 @@ WAKEUP_FS_COLUMN = "fs_on"
 # each phase's supply record: VDD's current (A, drawn from the supply) and the cells' FAST line
 WAKEUP_SUPPLY_FILES = tuple(name.replace("wakeup_", "wakeup_supply_") for name in WAKEUP_FILES)
 WAKEUP_SUPPLY_COLUMNS = ("time", "en", "ready", "ivdd", "fast")
+# each phase's sequencer record: CLK at the macro's pin and the sequencer's VDD_OK (the monitor's output, buffered)
+WAKEUP_SEQ_FILES = tuple(name.replace("wakeup_", "wakeup_seq_") for name in WAKEUP_FILES)
+WAKEUP_SEQ_COLUMNS = ("time", "en", "clk", "ready", "vdd_ok")
 
 # The re-wake record: one transient of several wakes, each after a sleep, and the supply as above.
 REWAKE_FILE = "rewake.txt"
@@ -32,6 +35,7 @@ COLUMN_WAKEUP_TAPS = tuple(f"tap{i}" for i in range(1, COLUMN_CELLS + 1))  # eac
 COLUMN_WAKEUP_COLUMNS = ("time", "en", "ready") + COLUMN_WAKEUP_TAPS + ("bus",)
 COLUMN_WAKEUP_FS_FILE = "column_wakeup_fs.txt"
 COLUMN_WAKEUP_SUPPLY_FILE = "column_wakeup_supply.txt"  # columns as WAKEUP_SUPPLY_COLUMNS
+COLUMN_WAKEUP_SEQ_FILE = "column_wakeup_seq.txt"  # columns as WAKEUP_SEQ_COLUMNS
 COLUMN_REWAKE_FILE = "column_rewake.txt"  # columns as COLUMN_WAKEUP_COLUMNS, two wakes in one record
 COLUMN_REWAKE_FS_FILE = "column_rewake_fs.txt"  # columns as COLUMN_WAKEUP_FS_COLUMNS
 COLUMN_WAKEUP_FS_COLUMNS = tuple(f"fs{i}" for i in range(1, COLUMN_CELLS + 1)) + ("fs_bus",)

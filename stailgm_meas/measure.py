@@ -424,6 +424,47 @@ def worst_wake(records, fs_on, **options):
     return worst
 
 
+# The sequencer over a wake: CLK edges from EN to READY, and the supply monitor's output after EN.
+
+def rising_times(t, v, level):
+    """Every rising crossing of level by v (interpolated), in order."""
+    t, v = _vectors(t, v)
+    up = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
+    return t[up] + (level - v[up]) * (t[up + 1] - t[up]) / (v[up + 1] - v[up])
+
+
+def clk_rises(t, en, clk, ready):
+    """CLK's rising crossings of half its top level after EN's 50% rise, up to and including READY's 50% rise:
+    the clock cycles a tile waits from enable to ready."""
+    t, en, clk, ready = _vectors(t, en, clk, ready)
+    if np.any(np.diff(t) < 0):
+        raise MeasurementError("time is not increasing")
+    top = float(clk.max())
+    if top <= 0 or float(clk.min()) > 0.5 * top:
+        raise MeasurementError(f"CLK spans {clk.min():g}..{top:g}: it does not toggle")
+    t_en, t_ready = rising_crossing(t, en), rising_crossing(t, ready)
+    if t_ready <= t_en:
+        raise MeasurementError(f"READY rises at {t_ready:.4g} s, not after EN at {t_en:.4g} s")
+    rises = rising_times(t, clk, top / 2)
+    count = int(np.count_nonzero((rises > t_en) & (rises <= t_ready)))
+    if count == 0:
+        raise MeasurementError(f"no CLK rise between EN at {t_en:.4g} s and READY at {t_ready:.4g} s")
+    return count
+
+
+def lowest_after_enable_pct(t, en, v):
+    """Lowest v from EN's 50% rise to the record's end, as % of EN's final level (the logic supply: EN is driven
+    to it and draws no DC current). Fails if EN falls again after its rise."""
+    t, en, v = _vectors(t, en, v)
+    t_en = rising_crossing(t, en)
+    level = float(en[-1])
+    after = t >= t_en
+    if np.any(en[after] < level / 2):
+        raise MeasurementError(f"EN falls under half its level after its rise at {t_en:.4g} s: one wake expected")
+    lowest = min(float(np.interp(t_en, t, v)), float(v[after].min()))
+    return lowest / level * 100
+
+
 # The supply over a wake: inrush, charge and the current while a line is high.
 
 def _charge(t, i):

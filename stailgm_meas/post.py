@@ -14,10 +14,10 @@ import numpy as np
 from . import config
 from .column import (cell_fits, check_vectors, column_linearity, crosstalk, dot_fit, dot_reads, dot_vectors,
                      full_scale_ratio, ystep)
-from .measure import (MeasurementError, calibration_interval, grid_error, junction_forward, linearity, plane_fit,
-                      positive_loop_margin, read_raw, read_wrdata, ready_delay_ns, rising_crossing,
-                      ready_error_pct, rewake_figures, steer_law, supply_figures, temperature_coefficient, thd_dbc,
-                      value_at, wake_ns, worst_phase_margin, worst_wake)
+from .measure import (MeasurementError, calibration_interval, clk_rises, grid_error, junction_forward, linearity,
+                      lowest_after_enable_pct, plane_fit, positive_loop_margin, read_raw, read_wrdata,
+                      ready_delay_ns, rising_crossing, ready_error_pct, rewake_figures, steer_law, supply_figures,
+                      temperature_coefficient, thd_dbc, value_at, wake_ns, worst_phase_margin, worst_wake)
 
 
 def _positive_full_scale(fs):
@@ -89,7 +89,8 @@ def wakeup(folder, args):
         records.append((name, *(data[column] for column in config.WAKEUP_COLUMNS)))
     worst = worst_wake(records, fs_on)
     figures = [(name, worst[name]) for name in ("t_wake_ns", "ready_delay_ns", "ready_error_pct", "clamped_peak_pct")]
-    return figures + _supply(folder, [config.WAKEUP_SUPPLY_FILES[phase - 1] for phase in phases])
+    return (figures + _supply(folder, [config.WAKEUP_SUPPLY_FILES[phase - 1] for phase in phases])
+            + _sequence(folder, [config.WAKEUP_SEQ_FILES[phase - 1] for phase in phases]))
 
 
 def _supply(folder, names):
@@ -105,6 +106,19 @@ def _supply(folder, names):
             raise MeasurementError(f"{name}: {err}") from None
         worst = {key: max(value, worst.get(key, -math.inf)) for key, value in figures.items()}
     return list(worst.items())
+
+
+def _sequence(folder, names):
+    """Over the wake records named: the most CLK rises from EN to READY, and VDD_OK's lowest level after EN."""
+    most, lowest = -math.inf, math.inf
+    for name in names:
+        data = read_wrdata(folder / name, config.WAKEUP_SEQ_COLUMNS)
+        try:
+            most = max(most, clk_rises(data["time"], data["en"], data["clk"], data["ready"]))
+            lowest = min(lowest, lowest_after_enable_pct(data["time"], data["en"], data["vdd_ok"]))
+        except MeasurementError as err:
+            raise MeasurementError(f"{name}: {err}") from None
+    return [("clk_rises", float(most)), ("vdd_ok_min_pct", lowest)]
 
 
 def rewake(folder, args):
@@ -182,7 +196,8 @@ def column_wakeup(folder, args):
               ("ready_delay_ns", ready_delay_ns(t, en, ready)),
               ("ready_error_pct", max(figure[2] for figure in figures))]
     result += [(f"t_wake_{name}_ns", wake) for name, wake, _ in figures]
-    return result + _supply(folder, [config.COLUMN_WAKEUP_SUPPLY_FILE])
+    return (result + _supply(folder, [config.COLUMN_WAKEUP_SUPPLY_FILE])
+            + _sequence(folder, [config.COLUMN_WAKEUP_SEQ_FILE]))
 
 
 def logic_off(folder, args):

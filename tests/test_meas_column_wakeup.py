@@ -36,6 +36,12 @@ def write_column(folder, taus_ns, en_at=50 * NS, delay=100 * NS, ready_after=320
     fast = np.where((t >= en_at + 20 * NS) & (t < en_at + 120 * NS), VDD, 0.0)
     write_wrdata(folder / config.COLUMN_WAKEUP_SUPPLY_FILE, {"time": t, "en": columns["en"], "ready": columns["ready"],
                                                              "ivdd": ivdd, "fast": fast})
+    # the sequencer: CLK at 50 MHz rising at 9 ns + n 20 ns (off READY's edge); VDD_OK dips to 1.0 V for 3 ns, 12 ns after EN
+    phase = np.mod(t - 9 * NS, 20 * NS)
+    clk = VDD * np.clip(np.minimum(phase, 10.5 * NS - phase) / (0.5 * NS), 0, 1)
+    vdd_ok = np.where((t >= en_at + 12 * NS) & (t < en_at + 15 * NS), 1.0, VDD)
+    write_wrdata(folder / config.COLUMN_WAKEUP_SEQ_FILE, {"time": t, "en": columns["en"], "clk": clk,
+                                                          "ready": columns["ready"], "vdd_ok": vdd_ok})
 
 
 def figures(capsys):
@@ -58,6 +64,9 @@ def test_slow_tap_sets_the_figure(tmp_path, monkeypatch, capsys):
     assert result["worst_output"] == 8
     assert result["t_wake_tap1_ns"] == pytest.approx(expected_ns(30), abs=0.1)
     assert result["t_wake_bus_ns"] < result["t_wake_tap8_ns"]
+    # EN at 50.25 ns, READY at 370.25 ns: CLK rises at 69..369 ns
+    assert result["clk_rises"] == 16
+    assert result["vdd_ok_min_pct"] == pytest.approx(1.0 / VDD * 100)
     assert result["ready_delay_ns"] == pytest.approx(320, abs=0.01)
 
 

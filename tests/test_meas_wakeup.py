@@ -252,11 +252,20 @@ def write_supply(folder, name, t, en, ready, peak=2e-3):
     write_wrdata(folder / name, {"time": t, "en": en, "ready": ready, "ivdd": ivdd, "fast": fast})
 
 
+def write_sequence(folder, name, t, en, ready):
+    """CLK at 50 MHz, rising at 9 ns + n 20 ns (off the records' READY edges), and VDD_OK steady at VDD."""
+    clk = VDD * np.clip(np.minimum(np.mod(t - 9 * NS, 20 * NS), 10.5 * NS - np.mod(t - 9 * NS, 20 * NS))
+                        / (0.5 * NS), 0, 1)
+    write_wrdata(folder / name, {"time": t, "en": en, "clk": clk, "ready": ready, "vdd_ok": np.full_like(t, VDD)})
+
+
 def write_records(folder, taus=(40, 25, 30, 35)):
-    for name, supply, tau in zip(config.WAKEUP_FILES, config.WAKEUP_SUPPLY_FILES, taus):
+    for name, supply, sequence, tau in zip(config.WAKEUP_FILES, config.WAKEUP_SUPPLY_FILES, config.WAKEUP_SEQ_FILES,
+                                           taus):
         t, en, ready, out = record(tau=tau * NS, seed=tau)
         write_wrdata(folder / name, {"time": t, "en": en, "ready": ready, "out": out})
         write_supply(folder, supply, t, en, ready)
+        write_sequence(folder, sequence, t, en, ready)
 
 
 def printed(capsys):
@@ -270,7 +279,10 @@ def test_front_end(tmp_path, monkeypatch, capsys):
     assert main(["wakeup"]) == 0
     figures = printed(capsys)
     assert list(figures) == ["t_wake_ns", "ready_delay_ns", "ready_error_pct", "clamped_peak_pct", "inrush_ma",
-                             "wake_charge_pc", "fast_current_ua"]
+                             "wake_charge_pc", "fast_current_ua", "clk_rises", "vdd_ok_min_pct"]
+    # CLK rises at 109..489 ns from EN (100.25 ns) to READY (500.25 ns)
+    assert float(figures["clk_rises"]) == 20
+    assert float(figures["vdd_ok_min_pct"]) == pytest.approx(100.0)
     assert float(figures["inrush_ma"]) == pytest.approx(2.0, rel=1e-3)
     # 4 ns at 2 mA, 196 ns at 0.5 mA, 200 ns at 0.3 mA from EN (100.25 ns) to READY (500.25 ns)
     assert float(figures["wake_charge_pc"]) == pytest.approx(3.75 * 2 + 196 * 0.5 + 200.25 * 0.3, rel=2e-3)
@@ -286,13 +298,17 @@ def test_front_end(tmp_path, monkeypatch, capsys):
 def test_front_end_prints_the_worst_ready_delay(tmp_path, monkeypatch, capsys, delays):
     # READY 300..450 ns after EN over the four EN phases: the figure is the latest, wherever it stands
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    for name, supply, delay in zip(config.WAKEUP_FILES, config.WAKEUP_SUPPLY_FILES, delays):
+    for name, supply, sequence, delay in zip(config.WAKEUP_FILES, config.WAKEUP_SUPPLY_FILES, config.WAKEUP_SEQ_FILES,
+                                             delays):
         t, en, ready, out = record(ready_after=delay * NS, seed=delay)
         write_wrdata(tmp_path / name, {"time": t, "en": en, "ready": ready, "out": out})
         write_supply(tmp_path, supply, t, en, ready)
+        write_sequence(tmp_path, sequence, t, en, ready)
     assert main(["wakeup", "--fs-on", str(FS)]) == 0
     figures = printed(capsys)
     assert float(figures["ready_delay_ns"]) == pytest.approx(450.0, abs=1e-3)
+    # READY at 550.25 ns: CLK rises at 109..549 ns
+    assert float(figures["clk_rises"]) == 23
     assert float(figures["t_wake_ns"]) == pytest.approx(expected_ns(), abs=0.01)
 
 
