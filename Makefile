@@ -278,6 +278,20 @@ column-wake-phases: all
 	    { echo "column-wake-phases: a run at $$corner gave no figure"; exit 1; }; \
 	done
 
+# The supply monitor alone at the five corners (benches/monitor.sp): its threshold, current asleep and awake, its
+# response to a VDD step awake, its hold of a wake begun with VDD low, and OK at a wake; under a minute a corner, not
+# run by CI. A run with no figure fails. Results go to $(MONITOR_OUT); the datasheet records them.
+MONITOR_OUT ?= build/monitor
+.PHONY: monitor
+monitor: all
+	@mkdir -p $(MONITOR_OUT)
+	@for corner in tt ss_cold sf_cold ss_hot ff_hot; do \
+	  signoff sim signoff/stailgm.toml monitor --corner $$corner --samples 0 -j 1 --out $(MONITOR_OUT)/$$corner \
+	    > $(MONITOR_OUT)/$$corner.log 2>&1; cat $(MONITOR_OUT)/$$corner.log; \
+	  grep -q "^monitor $$corner: .*vdd_ok_min_pct=" $(MONITOR_OUT)/$$corner.log || \
+	    { echo "monitor: the run at $$corner gave no figure"; exit 1; }; \
+	done
+
 # Full scale over temperature and supply at tt (design review R103): benches/fs_temp.sp, 0, 27, 55 and 85 C at 1.62,
 # 1.8 and 1.98 V, and the coefficients from stailgm_meas.post fs_temp; about 2 minutes on one core, not run by CI. A
 # run with no figure fails. Results go to $(FS_TEMP_OUT); the datasheet records them.

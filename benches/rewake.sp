@@ -61,12 +61,16 @@ wrdata wakeup_fs.txt fs_on
 alterparam enlevel = 0
 reset
 save v(en) v(ready) i(vmp) i(vmn) v(xdut.xcell.xc.vdda) v(xdut.xcell.xc.xsteer_qs) v(xdut.xcell.xc.xsteer_qsr)
-+ v(xdut.xcell.xc.ta1) v(xdut.xcell.xc.vcas) v(xdut.xcell.xc.xcas_fgv) v(xdut.xcell.xc.pbias) v(xdut.xcell.gp)
++ v(clk) v(xdut.vdd_ok) v(xdut.xcell.xc.ta1) v(xdut.xcell.xc.vcas) v(xdut.xcell.xc.xcas_fgv) v(xdut.xcell.xc.pbias) v(xdut.xcell.gp)
 tran 0.2n 11.46u 0 5n
 let en = v(en)
 let ready = v(ready)
 let out = i(vmp) - i(vmn)
 wrdata rewake.txt en ready out
+* the sequencer: CLK at the pin and VDD_OK, the supply monitor's output as the sequencer takes it
+let clk = v(clk)
+let vdd_ok = v(xdut.vdd_ok)
+wrdata rewake_seq.txt en clk ready vdd_ok
 * the asleep state 1 ns before each rise, for the design notes (not a figure)
 echo "asleep state before each wake: vdda qs-vdda qsr-vdda ta1 vcas fgv pbias gp"
 foreach rise 1069n 1969n 3669n 9369n 10759n

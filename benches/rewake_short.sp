@@ -41,11 +41,15 @@ let fs_on = i(vmp) - i(vmn)
 wrdata wakeup_fs.txt fs_on
 alterparam enlevel = 0
 reset
-save v(en) v(ready) i(vmp) i(vmn)
+save v(en) v(ready) i(vmp) i(vmn) v(clk) v(xdut.vdd_ok)
 tran 0.2n 1.77u 0 5n
 let en = v(en)
 let ready = v(ready)
 let out = i(vmp) - i(vmn)
 wrdata rewake.txt en ready out
+* the sequencer: CLK at the pin and VDD_OK, the supply monitor's output as the sequencer takes it
+let clk = v(clk)
+let vdd_ok = v(xdut.vdd_ok)
+wrdata rewake_seq.txt en clk ready vdd_ok
 .endc
 .end

@@ -337,7 +337,7 @@ rtl/stailgm_wake.sv (PWR_EDGE, FASTC_END, FAST_END, RELEASE_EDGE, READY_EDGE):
      - FAST
      - CLAMP
      - READY
-   * - asleep (EN low, or VDD under 96% of VDD_LOGIC)
+   * - asleep (EN low, or VDD under 97% of VDD_LOGIC)
      - high: headers off, the cell's nodes held (below)
      - low
      - low
@@ -387,7 +387,10 @@ rtl/stailgm_wake.sv (PWR_EDGE, FASTC_END, FAST_END, RELEASE_EDGE, READY_EDGE):
      - low
      - high
 
-The specification's 16-cycle count holds: READY is registered on edge 16. The trickle header (pfet_01v8_hvt, two
+The specification's 16-cycle count holds: READY is registered on edge 16, and from EN's rise to READY's the CLK
+pin rises 16 times at every corner and EN phase run (rows ready_cycles and vdd_ok_wake: VDD_OK stays above 99.6% of
+VDD_LOGIC after EN, so the count never restarts; the same in each wake per part, the column's and the re-wakes, rows
+ready_cycles_mismatch, column_ready_cycles, rewake_cycles and their VDD_OK rows). The trickle header (pfet_01v8_hvt, two
 7 um fingers at L=0.15, its gate falling over about 7 ns through an RC) charges VDDA's 1 pF from EN; the main header (hvt W=100)
 turns on at edge 4 through 40 um of poly, by when VDDA is up. The bias block's fast copy is joined to NCORE from
 EN to edge 4, once NCORE is up, and runs on to edge 8 on its own line NCF, which carries the cells' fast outputs, so
@@ -395,9 +398,9 @@ NCORE settles on the bias core with only its IB outputs on it; the cells' slices
 drawn diodes then set PBIAS (four units, 32 uA at tt) and NBIAS (the Y side's replica leg drawn twice) for eight edges
 before READY. While the clamp is shut, two hvt diodes limit each mirror's
 gate line (its current is then capped at a multiple of its follower sink's), so the mirrors do not slew fully on
-behind the clamp. The wake-up is 292.6-321.4 ns after EN (row wakeup, limit 500 ns; the drawn cell extracted, the
-CI run the README names), READY rises about 321 ns after EN, and from READY on the output is within 1% FS of its
-on-state value (row ready_settled: 0.14-0.72%, worst at ss cold), nominal parts. The stretch goal of 200 ns is
+behind the clamp. The wake-up is 292.6-298.6 ns after EN (row wakeup, limit 500 ns; the drawn cell extracted, the
+CI run the README names), READY rises 320.7-321.5 ns after EN, and from READY on the output is within 1% FS of its
+on-state value (row ready_settled: 0.16-0.75%, worst at ss cold), nominal parts. The stretch goal of 200 ns is
 missed: what sets the wake node by node at ss cold is tabled in the design notes (the wake per part).
 
 Per part (rows wakeup_mismatch and ready_mismatch, bench wakeup_phase3, six fixed-seed samples at ss cold, EN phase
@@ -422,8 +425,8 @@ clocks (``make ready-max-clock``) were recorded before this revision (1.25% FS a
 again. With the clock stopped 1 us mid-wake (tt, the design review's R116 case, a scratch run on the new headers before the asleep holds were merged, not
 repeated)
 FAST stays on and VDD draws 787.5 uA through the stall, READY stays low, and the wake completes when the clock
-returns (READY's error 0.59%). READY does not fall in a supply dip shorter than the monitor's response; a VDD under
-97% of VDD_LOGIC while awake restarts the wake (below).
+returns (READY's error 0.59%). A VDD under 97% of VDD_LOGIC while awake restarts the wake once the monitor has
+responded (below); READY does not fall in a shorter dip.
 
 Supply current over a wake
 --------------------------
@@ -443,10 +446,15 @@ Supply order and the logic supply
   8.7 nA at ff hot (CI run), no junction forward (row logic_off_current, limit 1000 nA; logic_off_junctions, limit 300 mV).
   It was 101.6 uA (design review R98).
 - Awake, VDD_LOGIC - VDD must stay under about 30 mV: the supply monitor (xschem/stailgm_monitor.sch, on only
-  while EN is high, 10.4 uA at tt awake, 0.17 nA asleep: scratch runs of the monitor's first cut at 92%) holds the sequencer in reset and SLEEP high while VDD is
-  under 97% of VDD_LOGIC (its pair's 3 sigma offset is about 0.8% of that). So with EN high over a VDD ramp READY
+  while EN is high) holds the sequencer in reset and SLEEP high while VDD is under 97% of VDD_LOGIC (97.09-97.32%
+  over the five corners; its pair's 3 sigma offset is about 0.8% of that). So with EN high over a VDD ramp READY
   stays low until the output is valid: row supply_ramp_ready (0 to VDD over 10 us with VDD_LOGIC and EN up), the
   output within 1% from READY on.
+- The monitor (``make monitor``, the block alone with its buffer, schematic, five corners): 10.9 uA awake at tt
+  (6.8 uA of it from VDD_LOGIC), 7.9-13.6 uA over the corners; 0.026 nA asleep at tt, 0.28 nA at ff hot. Awake,
+  VDD_OK falls 15.7-31.7 ns after VDD steps to 95% of VDD_LOGIC and 7.3-15.6 ns after a step to 90%. Each wake
+  starts with VDD_OK high; a wake begun with VDD already under its range is held 45-81 ns after EN at 96% of
+  VDD_LOGIC and 21-35 ns at 90%: until then SLEEP is low and the count may pass edge 4 (PWR), and READY stays low.
 - The minimum EN pulse: any EN pulse longer than the gates' delay (about 1 ns) turns the trickle header on; the main
   header needs EN high through edge 4 (60-80 ns). A 5 ns EN glitch asleep at tt (design review R117, a scratch run before the asleep holds were merged)
   leaves READY low, and VDD's current back under 10 nA within 20 us (181 nA at 1 us, 63 nA at 3 us).

@@ -844,21 +844,41 @@ designed devices; gone since the macro takes the drawn cell) and stailgm_wake_ga
      - sch
    * - RB1, RB2
      - res_high_po_0p35
-     - 0.35 / 226.5, 0.35 / 213.5
-     - VB = 213.5/440 = 0.485 VDD_LOGIC
-     - OK falls under VDD = 0.97 VDD_LOGIC: at 0.91 READY came 300 ns early on a 10 us ramp; at 0.96 READY's
-       error after it 1.03% FS
-     - sch (CI run of e9f6b32, ss cold)
-   * - MSA, MSB
+     - 0.35 / 222.8, 0.35 / 213.5
+     - VB = 0.487 VDD_LOGIC, from PB (MSB's drain) to VSS
+     - OK falls under VDD = 0.971-0.973 VDD_LOGIC (make monitor): at 0.91 READY came 300 ns early on a 10 us ramp; at
+       0.96 READY's error after it 1.03% FS; RB1 3.7 um shorter than with the switch at the foot, for MSB's 10 mV
+     - sch (CI run of e9f6b32, ss cold; make monitor)
+   * - MSA
      - nfet_01v8
      - 1 / 0.15
-     - divider switches, open asleep
-     - about 1 kOhm on, 0.4% of a divider, alike in both
+     - the VDD divider's switch at its foot, open asleep
+     - about 1 kOhm on, 0.2% of the divider
      - sch
+   * - MSB
+     - pfet_01v8_hvt
+     - 2 / 0.15
+     - the VDD_LOGIC divider's switch at its top, gate ENB: VB rests at VSS asleep
+     - 10 mV drop at 1.62 V (9.3-10.1 over the corners); hvt: a regular-VT W=2 leaked 80 nA into the divider asleep
+       at ff hot, the hvt 0.05 nA
+     - sch (scratch runs of the block alone)
+   * - MPI, MNI
+     - pfet_01v8, nfet_01v8
+     - 0.42 / 0.15, 0.42 / 0.5
+     - ENB for MSB
+     - one gate load; MNI at L=0.5 for its leakage asleep, when ENB is high
+     - sch
+   * - CVB
+     - cap_mim_m3_1
+     - 4 x 4
+     - VB's soft start (34 fF)
+     - M2 takes little of the tail until D1 is down; OK's dip at a wake went with 3 x 3 over the corners (0.35 V
+       at 1 x 1, 0.15 V at 2 x 2, at ss hot); a wake begun with VDD at 90% is held 21-35 ns after EN
+     - sch (scratch runs of the block alone; make monitor)
    * - M1, M2
      - nfet_01v8
      - 4 / 1
-     - comparator pair
+     - comparator pair: M1 on VA feeds D1, M2 on VB the output
      - a few mV of offset (0.5% of the threshold)
      - sch
    * - MTL
@@ -871,13 +891,14 @@ designed devices; gone since the macro takes the drawn cell) and stailgm_wake_ga
      - pfet_01v8
      - 2 / 1
      - mirror load
-     - no reason recorded
-     - sch
+     - area for matching; D1 (about 40 fF) comes down from about 1.25 V asleep to 0.63 V in about 20 ns at ss hot,
+       which is why VB must lag
+     - sch (scratch runs of the block alone)
    * - MPOK
      - pfet_01v8
      - 0.42 / 0.15
-     - OUTC high asleep
-     - no reason recorded
+     - OK high asleep
+     - minimum: VDD_OK is high from EN on
      - sch
 
 Failures met and their fixes
@@ -4306,3 +4327,88 @@ two switches at half their width (W=2.5, m=2, their junctions halved and half th
 outputs taken off, in a copy of the CI run of 897af07's ff hot folder) reads 1.12%: the clamp alone does not bring
 the row under 1%. What is left to try: the clamp smaller and drawn with its two nets apart together with the
 mirror's output wiring redrawn, or a lower-impedance summing node.
+
+
+The supply monitor at the start of a wake: a start-up race (rows ready_cycles and vdd_ok_wake)
+---------------------------------------------------------------------------------------------
+
+Failed (``signoff sim`` of the wakeup bench on d49d7b5, the drawn cell extracted, the monitor a schematic): 18 CLK
+rises from EN to READY at ss hot and 17 at sf cold, against the specification's 16; VDD_OK at 0 V for a few ns
+after EN there (0.02 and -0.11% of VDD_LOGIC at its lowest), with VDD = VDD_LOGIC; 16 and 99.8% at tt. The count
+restarted and READY came 346.4 ns after EN at ss hot and 336.3 ns at sf cold. The column at ss hot (column_wakeup):
+17 rises, VDD_OK down to 0.1%, 317.5 ns. No row had counted the rises or watched VDD_OK after EN; the wakeup row had
+room for two lost cycles.
+
+Cause: asleep, both dividers were open at their foot, so VA sat at VDD and VB at VDD_LOGIC. At EN the two inputs
+fell together and the tail's current split into both halves. M2's half pulled OK, a small node, down before the
+mirror's diode D1 (about 40 fF, from about 1.25 V asleep to 0.63 V) was low enough for MP2 to hold it: a start-up
+race, not a threshold error. The block alone (benches/monitor.sp run on a copy of d49d7b5): OK dipped 49-64% of
+VDD_LOGIC at each of the five corners, and the buffer passed the dip on at sf cold and ss hot. Scratch runs of the
+block with its buffer and the sequencer's and2 (EN through 1 kOhm into 60 fF) passed it on at fs cold and at sf
+1.62 V 85 C too, and in 54 of 80 mismatch samples (16 each at ss hot, sf 85 C, sf cold, fs cold and ss cold: 12, 14,
+13, 12, 3). 3 fF more on OK kept the buffer from passing it at those five corners, nominal parts: the race was won or
+lost by a few fF.
+
+Fix: the order in which the inputs come up. The VDD_LOGIC divider is switched at its top (MSB, pfet_01v8_hvt W=2,
+gate ENB from a two-device inverter MPI, MNI) and goes straight to VSS, so VB rests at VSS asleep; CVB (MIM 4 x 4 um,
+34 fF) gives VB a 6-8 ns rise against VA's 2 ns. At a wake the whole tail runs through M1 first, D1 is down within
+9-17 ns, and only then does M2 take its share. The output, its polarity, its asleep hold (MPOK), the pair, the
+mirror, the tail and the buffer are as before. In the scratch runs OK no longer dips below its settled level at
+eight corners, nor in any of 80 mismatch samples; the dip went with CVB at 3 x 3 um (0.35 V at 1 x 1 and 0.15 V at
+2 x 2 at ss hot), so 4 x 4 has about twice the capacitance that it needs.
+
+Not taken: a capacitor from OK to VDD_LOGIC (about 50 fF cleared the four failing corners in a trial): it slows the
+response to a low VDD awake by the same ratio and leaves the race to a ratio of capacitances. The output on the
+pair's other side (low while VDD is good, with an inverter after it): its good level is the tail's, 0.3-0.45 V, at
+the buffer's input. A three times larger tail: more current for a smaller effect than CVB.
+
+Failures of the first cut, fixed:
+
+- MSB at regular VT (pfet_01v8 W=2 L=0.15) leaked 80 nA into the divider asleep at ff hot (VB 18 mV); the hvt
+  device leaks 0.05 nA. The block asleep: 0.020-0.28 nA over the corners (make monitor; 0.018-0.29 nA before).
+- With the switch's drop at the top RB1 had to be shorter. At 223.2 um the threshold read 0.0-0.13% under the old
+  one (make monitor) and, on the 10 us supply ramp at ss cold, READY came one edge sooner (10.092 us against 10.112):
+  supply_ramp_ready 0.728% FS against 0.332%. At 222.8 um the threshold reads 97.09-97.32% of VDD_LOGIC over the
+  five corners (97.01-97.30% before) and the ramp 0.320% (``signoff sim``, ss cold). That row moves by a whole clock
+  edge for 0.1% of threshold at ss cold: its margin there is the threshold's, not the output's.
+
+After the fix (``signoff sim``, the drawn cell extracted; RB1 at 223.2 um in these runs, the CI run the README names
+has 222.8):
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - before (d49d7b5)
+     - after
+   * - wakeup, ss hot: t_wake / READY after EN / CLK rises / VDD_OK lowest
+     - 321.4 ns / 346.4 ns / 18 / 0.02%
+     - 296.4 ns / 321.4 ns / 16 / 99.77%
+   * - wakeup, sf cold
+     - 310.7 ns / 336.3 ns / 17 / -0.11%
+     - 296.0 ns / 321.3 ns / 16 / 99.69%
+   * - wakeup, sf cold: READY's error
+     - 0.402% FS
+     - 0.684% FS (READY one cycle sooner)
+   * - wakeup, tt / ss cold / ff hot: CLK rises
+     - 16 (tt)
+     - 16 / 16 / 16
+   * - column_wakeup, ss hot: t_wake / CLK rises / VDD_OK lowest
+     - 317.5 ns / 17 / 0.10%
+     - 297.6 ns / 16 / 99.77%
+   * - wakeup_phase3 per part, ss cold, 6 seeds: t_wake / READY's error / CLK rises
+     - (CI run of 5ed4622) 295.5-306.1 ns / 0.099-0.758%
+     - 296.1-302.8 ns / 0.154-0.481% / 16
+   * - make ready-mismatch, sf cold and ff hot, 4 seeds each
+     - 295.9-309.7 and 296.7-302.2 ns; 0.154-0.781 and 0.112-0.547%
+     - 295.9-307.8 and 296.8-300.5 ns; 0.208-0.502 and 0.117-0.377%; 16 rises
+   * - rewake, ss cold: CLK rises and VDD_OK lowest, each full wake
+     - not counted
+     - 16; 99.74%
+
+The block alone (make monitor, RB1 222.8 um, five corners): threshold 97.09-97.32% of VDD_LOGIC; 7.9-13.6 uA awake
+(10.9 uA at tt, 6.8 of it from VDD_LOGIC); 0.020-0.28 nA asleep; VDD_OK falls 15.7-31.7 ns after VDD steps to 95% of
+VDD_LOGIC awake and 7.3-15.6 ns after a step to 90%; a wake begun with VDD at 96% or 90% of VDD_LOGIC is held
+45.4-81.0 ns or 21.4-35.4 ns after EN (before the fix 7.8-17.9 ns, which was the race itself); OK's dip at a wake 0.
+A wake begun with VDD under its range is thus let go for up to 81 ns: SLEEP falls, the trickle header turns on and
+the count may reach PWR's edge 4 before the monitor holds it; READY needs 16 edges and stays low.

@@ -1016,7 +1016,8 @@ finger form for the mirror (MIN and MOUT nf=4, as drawn). The cell is not assemb
      - M
      - VDD_OK into the sequencer from a supply monitor: the count restarts while VDD is low
      - row supply_ramp_ready (tt, ss cold): the monitor at 97% of VDD_LOGIC (at 91% READY read 99.8% off at ss
-       cold, at 96% 1.03%)
+       cold, at 96% 1.03%); rows ready_cycles and vdd_ok_wake, with their per-part, column and re-wake forms: the
+       monitor's output stays high from EN with VDD in range, and READY comes 16 CLK rises after EN
    * - R116
      - the clock stopped mid-wake: FAST stays on, 780.7 uA
      - M

@@ -228,7 +228,10 @@ Built: the headers, the supply and the edges
   bias block's six wake lines go through the same kind of gate.
 - While the clamp is shut, hvt diodes (W=3.5 L=0.75) on each mirror gate line cap the mirrors' current, which had
   slewed fully on behind the clamp and set the column's second inrush peak.
-- The supply monitor compares VDD / 2 with 0.485 VDD_LOGIC while EN is high (97%): at 96% READY read 1.03% FS off
-  after a 10 us ramp at ss cold.
+- The supply monitor compares VDD / 2 with 0.487 VDD_LOGIC while EN is high (97%): at 96% READY read 1.03% FS off
+  after a 10 us ramp at ss cold. Asleep its reference divider is open at the top, so VB rests at VSS and comes up
+  after VA: each wake starts with VDD_OK high and the pair's mirror biased before the reference takes its share, and
+  the count runs 16 CLK rises from EN to READY (rows ready_cycles and vdd_ok_wake, in the column and the re-wakes
+  too).
 - ON gates the column's lines in each cell (kit gates on VDD_LOGIC); no output switch.
 - Open (signoff/pending): none of the wake's rows.

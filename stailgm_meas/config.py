@@ -28,6 +28,7 @@ WAKEUP_SEQ_COLUMNS = ("time", "en", "clk", "ready", "vdd_ok")
 REWAKE_FILE = "rewake.txt"
 REWAKE_COLUMNS = ("time", "en", "ready", "out")
 REWAKE_MIN_AWAKE = 500e-9  # an EN-high stretch this long is a full wake; shorter ones are drops mid-wake
+REWAKE_SEQ_FILE = "rewake_seq.txt"  # columns as WAKEUP_SEQ_COLUMNS
 
 COLUMN_CELLS = 8
 COLUMN_WAKEUP_FILE = "column_wakeup.txt"

@@ -568,6 +568,26 @@ def rewake_figures(t, en, ready, out, fs_on, min_awake=config.REWAKE_MIN_AWAKE):
     return figures
 
 
+def rewake_sequences(t, en, clk, ready, vdd_ok, min_awake=config.REWAKE_MIN_AWAKE):
+    """Each full wake of a record, the first too, from the middle of the sleep before it (the record's start for the
+    first) to 2 ns before EN falls: (CLK rises from EN to READY, VDD_OK's lowest level after EN in % of EN's)."""
+    t, en, clk, ready, vdd_ok = _vectors(t, en, clk, ready, vdd_ok)
+    full, stretches = wake_windows(t, en, min_awake)
+    if not full:
+        raise MeasurementError("no full wake in the record")
+    figures = []
+    for rise, fall in full:
+        before = [f for _, f in stretches if f < rise]
+        start = (before[-1] + rise) / 2 if before else t[0]
+        keep = (t >= start) & (t <= fall - 2e-9)
+        try:
+            figures.append((clk_rises(t[keep], en[keep], clk[keep], ready[keep]),
+                            lowest_after_enable_pct(t[keep], en[keep], vdd_ok[keep])))
+        except MeasurementError as err:
+            raise MeasurementError(f"wake at {rise:.4g} s: {err}") from None
+    return figures
+
+
 # Stability: phase margin of a broken loop.
 
 def _loop_vectors(f, gain):

@@ -16,8 +16,9 @@ from .column import (cell_fits, check_vectors, column_linearity, crosstalk, dot_
                      full_scale_ratio, ystep)
 from .measure import (MeasurementError, calibration_interval, clk_rises, grid_error, junction_forward, linearity,
                       lowest_after_enable_pct, plane_fit, positive_loop_margin, read_raw, read_wrdata,
-                      ready_delay_ns, rising_crossing, ready_error_pct, rewake_figures, steer_law, supply_figures,
-                      temperature_coefficient, thd_dbc, value_at, wake_ns, worst_phase_margin, worst_wake)
+                      ready_delay_ns, rising_crossing, ready_error_pct, rewake_figures, rewake_sequences,
+                      steer_law, supply_figures, temperature_coefficient, thd_dbc, value_at, wake_ns,
+                      worst_phase_margin, worst_wake)
 
 
 def _positive_full_scale(fs):
@@ -129,7 +130,10 @@ def rewake(folder, args):
     figures = [("t_wake_ns", max(w for _, w, _ in wakes)), ("ready_error_pct", max(e for _, _, e in wakes))]
     for k, (sleep, wake, error) in enumerate(wakes, start=1):
         figures += [(f"sleep_{k}_ns", sleep), (f"t_wake_{k}_ns", wake), (f"ready_error_{k}_pct", error)]
-    return figures
+    sequence = read_wrdata(folder / config.REWAKE_SEQ_FILE, config.WAKEUP_SEQ_COLUMNS)
+    counts = rewake_sequences(*(sequence[name] for name in config.WAKEUP_SEQ_COLUMNS))
+    return figures + [("clk_rises", float(max(rises for rises, _ in counts))),
+                      ("vdd_ok_min_pct", min(lowest for _, lowest in counts))]
 
 
 def column_rewake(folder, args):

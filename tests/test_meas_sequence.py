@@ -1,9 +1,10 @@
-# Rows ready_cycles and vdd_ok_wake: CLK rises from EN to READY, and VDD_OK's lowest level after EN.
+# Rows ready_cycles and vdd_ok_wake (and their re-wake forms): CLK rises from EN to READY, and VDD_OK's lowest level
+# after EN.
 import numpy as np
 import pytest
 
 from stailgm_meas import config
-from stailgm_meas.measure import MeasurementError, clk_rises, lowest_after_enable_pct, write_wrdata
+from stailgm_meas.measure import MeasurementError, clk_rises, lowest_after_enable_pct, rewake_sequences, write_wrdata
 from stailgm_meas.post import _sequence
 
 NS = 1e-9
@@ -126,3 +127,51 @@ def test_missing_column_fails(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(MeasurementError, match="cannot read"):
         _sequence(tmp_path, config.WAKEUP_SEQ_FILES[:1])
+
+
+# The re-wake record: each full wake's count and VDD_OK, an EN drop mid-wake skipped.
+
+def rewake_record(wakes, dips=(), end=3200 * NS):
+    """EN high over each (rise, fall, edges) of wakes; READY 0.5 ns after the edges-th CLK rise after the rise
+    (none if edges is 0: an EN drop), low again with EN; VDD_OK at VDD but for each (start, width, depth) of dips."""
+    t = np.arange(0, end, 0.1 * NS)
+    en, ready = np.zeros_like(t), np.zeros_like(t)
+    rises = 10.25 * NS + 20 * NS * np.arange(200)
+    for rise, fall, edges in wakes:
+        en += VDD * (ramp(t, rise) - ramp(t, fall))
+        if edges:
+            ready_at = rises[rises > rise + 0.25 * NS][edges - 1] + 0.25 * NS
+            ready += VDD * (ramp(t, ready_at) - ramp(t, fall))
+    vdd_ok = np.full_like(t, VDD)
+    for start, width, depth in dips:
+        vdd_ok[(t >= start) & (t < start + width)] = VDD - depth
+    return t, en, clock(t), ready, vdd_ok
+
+
+def test_each_full_wake_is_counted_and_a_drop_is_skipped():
+    # wakes of 16 and 18 rises, an EN drop 200 ns into a wake (no READY), then one of 16
+    wakes = [(100 * NS, 800 * NS, 16), (860 * NS, 1560 * NS, 18), (1760 * NS, 1960 * NS, 0),
+             (2160 * NS, 2860 * NS, 16)]
+    counts = rewake_sequences(*rewake_record(wakes))
+    assert [rises for rises, _ in counts] == [16, 18, 16]
+    assert all(lowest == pytest.approx(100.0) for _, lowest in counts)
+
+
+@pytest.mark.parametrize("late", [0, 1], ids=["first_late", "second_late"])
+def test_rewake_figures_stay_with_their_wake(late):
+    wakes = [(100 * NS, 800 * NS, 17 if late == 0 else 16), (1000 * NS, 1700 * NS, 17 if late == 1 else 16)]
+    # VDD_OK dips to 0.62 V 10 ns into the other wake, and to 0 V asleep between them (not counted)
+    dip_at = wakes[1 - late][0] + 10 * NS
+    counts = rewake_sequences(*rewake_record(wakes, dips=[(dip_at, 3 * NS, 1.0), (900 * NS, 5 * NS, VDD)]))
+    assert [rises for rises, _ in counts] == [17 - late, 16 + late]
+    lowest = [value for _, value in counts]
+    assert lowest[1 - late] == pytest.approx(0.62 / VDD * 100, rel=1e-9)
+    assert lowest[late] == pytest.approx(100.0)
+
+
+def test_rewake_without_ready_fails():
+    wakes = [(100 * NS, 800 * NS, 16), (1000 * NS, 1700 * NS, 16)]
+    t, en, clk, ready, vdd_ok = rewake_record(wakes)
+    ready[t > 900 * NS] = 0
+    with pytest.raises(MeasurementError, match="wake at 1e-06 s"):
+        rewake_sequences(t, en, clk, ready, vdd_ok)

@@ -493,3 +493,19 @@ def test_rewake_needs_two_full_wakes_and_a_sleep_first():
     en[0] = VDD
     with pytest.raises(MeasurementError, match="high at the record's start"):
         rewake_figures(t, en, ready, out, FS)
+
+
+def test_rewake_front_end_counts_each_wake(tmp_path, monkeypatch, capsys):
+    # READY 320 ns after each rise: CLK (rising at 9 ns + n 20 ns) rises 16 times in each window
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    t, en, ready, out = rewake_record(SCHEDULE, (0.0,) * 5)
+    write_wrdata(tmp_path / config.REWAKE_FILE, {"time": t, "en": en, "ready": ready, "out": out})
+    write_wrdata(tmp_path / config.WAKEUP_FS_FILE, {"fs_on": [FS]})
+    write_sequence(tmp_path, config.REWAKE_SEQ_FILE, t, en, ready)
+    assert main(["rewake"]) == 0
+    figures = printed(capsys)
+    assert float(figures["clk_rises"]) == 16
+    assert float(figures["vdd_ok_min_pct"]) == pytest.approx(100.0)
+    (tmp_path / config.REWAKE_SEQ_FILE).unlink()
+    assert main(["rewake"]) == 1
+    assert config.REWAKE_SEQ_FILE in capsys.readouterr().err
