@@ -491,9 +491,9 @@ Offset, feedthrough, supply and noise
   the product goes as the square root of the pairs' and the quad's transconductance factors, so it follows the
   mobility (its coefficient and the tile's calibration: "Scale factor over temperature and its calibration" below).
   Full scale over mismatch seeds (the plane bench's fitted product k X_FS Y_FS, CI run, 10 seeds): 6.97-7.14
-  uA at tt (sigma 0.79%, nominal 7.06 uA) and 8.58-8.86 uA at sf cold (sigma 0.97%; 1.47 and 1.88% on the draw
-  before); a column trims gain per cell or
-  accepts it.
+  uA at tt (nominal 7.06 uA) and 8.58-8.86 uA at sf cold. Sigma of a cell's full scale 0.8-1.9% over two draws of
+  10 seeds (0.79 / 0.97% at tt / sf cold; 1.47 / 1.88% on the draw before); the +-5% gain trim covers about 3 sigma
+  of the upper figure. A column trims gain per cell or accepts it.
 - Output noise (benches/noise.sp, tt, an estimate from ngspice .noise: there is no periodic noise analysis, and
   the sequencer is static in it): at X = Y = +200 mV 58.2 / 8.9 / 7.6 pA/sqrt(Hz) at 1 kHz / 100 kHz / 1 MHz, 32.5
   nA rms over 1 kHz - 20 MHz, a brick-wall band; at X = Y = 0 55.8 / 8.3 / 6.5 pA/sqrt(Hz), 29.4 nA rms. SNR
@@ -722,8 +722,9 @@ schematic):
   devices were merged 2.6-5.2%, 0.64-1.26%, 0.80-1.91% and 0.45-1.19%).
 
 Accuracy budget and trims. The column's output is sum(k_i X_i Y_i + a_i X_i + b_i Y_i) + c (design review
-C13-C16). Per part: k_i spreads 2.9-5.6% across the eight cells (above; sigma of a cell's full scale 0.8-1.0%
-from the macro's plane runs on this draw of 10 seeds, 1.5-1.9% on the draw before); a_i and b_i reach 1-2% of a cell's full scale, move with each cell's inputs, and no
+C13-C16). Per part: k_i spreads 2.9-5.6% across the eight cells (above; sigma of a cell's full scale 0.8-1.9%
+over two draws of 10 seeds of the macro's plane runs (0.79 / 0.97% at tt / sf cold; 1.47 / 1.88% on the draw
+before); the +-5% gain trim covers about 3 sigma of the upper figure); a_i and b_i reach 1-2% of a cell's full scale, move with each cell's inputs, and no
 column offset trim removes them; c is each cell's static offset summed (the macro's offset row: 3 sigma about 40%
 of a cell's full scale, about 15% of the column's for eight cells) plus the tile's diode pair. Over temperature the
 common gain moves with the mobility (the column's full scale in the dot-product runs: 68 uA at ss 0 C, 57 uA at tt, 41-45 uA at 85 C), and a
