@@ -40,7 +40,7 @@ build/extracted/column_cells.done: build/extracted/seq_cells.done
 # monitor's buffer, extracted as the sequencer's cells are; the command benches that include kit cells themselves
 # read the list.
 WAKE_GATE_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__or2_1 sky130_fd_sc_hd__and2_1 sky130_fd_sc_hd__nand2_1 \
-	sky130_fd_sc_hd__buf_2
+	sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__and3_1 sky130_fd_sc_hd__or3_1
 model: build/extracted/wake_gate_cells.txt
 build/extracted/wake_gate_cells.txt: build/extracted/seq_cells.done Makefile
 	signoff extract signoff/stailgm.toml $(WAKE_GATE_CELLS)

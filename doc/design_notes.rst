@@ -4376,6 +4376,18 @@ Failures of the first cut, fixed:
   rows offset_after_trim and offset_after_trim_fixed then had no figure). seq/done_nodeset.py sets both (and VB at
   0.487 VDD_LOGIC); copies of those two run folders with the new nodesets converge by Newton and read 1.32 and 3.28% FS.
 
+- The start-up row's ramps (EN high over a supply ramp from 0 V, CLK low: design review R20) leave the sequencer's
+  flops unreset, in whatever state they power up in; the reference must start in any of them. In the clean-clone CI
+  run of 7f3b3b3 they powered up with FASTC's end unset and FAST's set (FASTC on, FAST off: a state no count
+  reaches, since FASTC ends at edge 4 and FAST at 8), and at ss cold the 10 us ramp ended with the reference at
+  12.74 times its on-state value and the injector at 100% (row startup). In that state MNCF joins the copy's line NCF
+  to NCORE while the copy is off and NCF held at VSS (MNCO), and the copy's eight diode units load NCORE: with NCF
+  forced in a copy of the run (FASTC at VDD_LOGIC, FAST at 0 V) NCORE stays at 45 mV; with MNCO's hold cut it reaches
+  0.61 V with the injector still on. The other three states start (NCORE 0.720 V, SUG 5 mV). Fixed in the wake gate:
+  FASTC is FASTC and FAST (and3_1, or3_1 for FASTC_B), so that state reaches the bias block as its done state (NCORE
+  0.720 V, SUG 5 mV in the same forced copy; the startup bench at ss cold 0.99999-1). The earlier runs powered up in
+  the done state: the row had held by the order of numerical noise, which the monitor's nodesets changed.
+
 After the fix (``signoff sim``, the drawn cell extracted; RB1 at 223.2 um in these runs, the CI run the README names
 has 222.8):
 

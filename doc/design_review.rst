@@ -125,7 +125,9 @@ names.
      - M
      - port condition: EN low until VDD_LOGIC is valid
      - port table in doc/datasheet.rst; seq/tb/tb_reset.sv and tb_wake.sv start with EN low; the start-up
-       ramps (EN high by the row's definition) judge only the reference
+       ramps (EN high by the row's definition) judge only the reference, which starts in any state of the flops:
+       the wake gate passes FASTC only with FAST (an unreset FASTC with FAST ended kept it from starting at ss
+       cold, design notes, the supply monitor at the start of a wake)
    * - R21
      - a 1 ms ramp with the clock running is hours of simulation
      - M

@@ -133,6 +133,9 @@ xsleep SLEEP_IN LOGIC_ABSENT VSS VSS VDD VDD SLEEP sky130_fd_sc_hd__or2_1
 xsleep_b SLEEP_B_IN LOGIC_PRESENT VSS VSS VDD VDD SLEEP_B sky130_fd_sc_hd__and2_1
 xfast FAST_IN LOGIC_PRESENT VSS VSS VDD VDD FAST sky130_fd_sc_hd__and2_1
 xfast_b FAST_B_IN LOGIC_ABSENT VSS VSS VDD VDD FAST_B sky130_fd_sc_hd__or2_1
-xfastc FASTC_IN LOGIC_PRESENT VSS VSS VDD VDD FASTC sky130_fd_sc_hd__and2_1
-xfastc_b FASTC_B_IN LOGIC_ABSENT VSS VSS VDD VDD FASTC_B sky130_fd_sc_hd__or2_1
+* FASTC only with FAST: the sequencer ends FASTC first, but flops that power up unreset (EN high over a supply ramp)
+* can hold FASTC with FAST ended, and the copy's eight diodes joined to NCORE then kept the core from starting (the
+* start-up row's 10 us ramp at ss cold: the reference at 12.7 times its on-state value, the injector on)
+xfastc FASTC_IN FAST_IN LOGIC_PRESENT VSS VSS VDD VDD FASTC sky130_fd_sc_hd__and3_1
+xfastc_b FASTC_B_IN FAST_B_IN LOGIC_ABSENT VSS VSS VDD VDD FASTC_B sky130_fd_sc_hd__or3_1
 .ends stailgm_wake_gate
