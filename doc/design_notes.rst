@@ -4371,10 +4371,13 @@ Failures of the first cut, fixed:
   supply_ramp_ready 0.728% FS against 0.332%. At 222.8 um the threshold reads 97.09-97.32% of VDD_LOGIC over the
   five corners (97.01-97.30% before) and the ramp 0.320% (``signoff sim``, ss cold). That row moves by a whole clock
   edge for 0.1% of threshold at ss cold: its margin there is the threshold's, not the output's.
-- The new nodes PB and ENB had no nodeset: in the clean-clone CI run of bdcc0e9 two of offset_trim's 30 samples
-  (2 and 25) missed Newton at 1.62 V, fell to gmin stepping and left the sequencer out of its done state (the stretch
-  rows offset_after_trim and offset_after_trim_fixed then had no figure). seq/done_nodeset.py sets both (and VB at
-  0.487 VDD_LOGIC); copies of those two run folders with the new nodesets converge by Newton and read 1.32 and 3.28% FS.
+- The new node ENB had no nodeset: in the clean-clone CI run of bdcc0e9 two of offset_trim's 30 samples (2 and 25)
+  missed Newton at 1.62 V, fell to gmin stepping and left the sequencer out of its done state (the stretch rows
+  offset_after_trim and offset_after_trim_fixed then had no figure); copies of those two run folders with ENB set
+  converge by Newton (1.32 and 3.28% FS). A nodeset on PB as well (VDD_LOGIC - 10 mV, in 7f3b3b3) sent other samples
+  there (in the CI run of 326fe04, whose wake gate draws other parts: plane at sf cold sample 2, READY low; offset_trim
+  sample 25 at 0 C in a copy): without it both converge by Newton. seq/done_nodeset.py now sets ENB, VB at 0.487
+  VDD_LOGIC and the bias block's wake lines at the wake gate, not PB.
 
 - The start-up row's ramps (EN high over a supply ramp from 0 V, CLK low: design review R20) leave the sequencer's
   flops unreset, in whatever state they power up in; the reference must start in any of them. In the clean-clone CI

@@ -99,12 +99,19 @@ def main():
     # the supply monitor's output and its buffered copy, the sequencer's VDD_OK: high with VDD in range
     print(f".nodeset v({parent}.vdd_ok_a)={high} v({parent}.vdd_ok)={high}")
     # the monitor's own nodes at their awake levels (its dividers VDD / 2 and 0.487 VDD_LOGIC, the reference
-    # switch's drain PB and its gate ENB, the pair's mirror diode and tail): without them Newton misses in HSPICE
-    # mode and gmin stepping resets the flops (a DC run at fs cold with mismatch read READY low; without PB and ENB
-    # two of offset_trim's 30 samples did at 1.62 V)
+    # switch's gate ENB, the pair's mirror diode and tail): without them Newton misses in HSPICE mode and gmin
+    # stepping resets the flops (a DC run at fs cold with mismatch read READY low; without ENB two of offset_trim's
+    # 30 samples did at 1.62 V). No nodeset on the switch's drain PB: at VDD_LOGIC - 10 mV it sent a sample of
+    # offset_trim at 0 C and one of the plane at sf cold to gmin stepping.
     print(f".nodeset v({parent}.xmon.va)={{vdd/2}} v({parent}.xmon.vb)={{0.487*vdd_logic}} "
-          f"v({parent}.xmon.pb)={{vdd_logic-0.01}} v({parent}.xmon.enb)=0")
+          f"v({parent}.xmon.enb)=0")
     print(f".nodeset v({parent}.xmon.d1)={{vdd_logic-1.08}} v({parent}.xmon.tail)={{vdd/2-0.63}}")
+    # the bias block's wake lines through the VDD-level wake gate, and its logic-present pair: awake, fast paths
+    # off (without them a DC run of the plane at sf cold with mismatch fell to gmin stepping and read READY low)
+    print(f".nodeset v({parent}.bias_sleep)=0 v({parent}.bias_sleep_b)={{vdd}} v({parent}.bias_fast)=0 "
+          f"v({parent}.bias_fast_b)={{vdd}}")
+    print(f".nodeset v({parent}.bias_fastc)=0 v({parent}.bias_fastc_b)={{vdd}} "
+          f"v({parent}.xbias_gate.logic_absent)=0 v({parent}.xbias_gate.logic_present)={{vdd}}")
     # The lines the events drive: main header on, fast paths off, clamp open.
     print(f".nodeset v({parent}.pwr)={high} v({parent}.pwr_b)=0 v({parent}.fastc)=0 v({parent}.fastc_b)={high}")
     print(f".nodeset v({parent}.clamp)=0 v({parent}.clamp_b)={high} v({parent}.fast)=0 v({parent}.fast_b)={high}")

@@ -344,7 +344,8 @@ Open (signoff/pending, doc/design_review.rst):
     signoff run signoff/stailgm_column.toml # the 8-cell column on one bias block (all six: make signoff)
     make linearity-mismatch                 # 30 mismatch samples of the macro's linearity at tt and sf_cold (not in CI)
     make mismatch-hot                       # 10 mismatch samples of the plane at ff_hot and ss_hot (not in CI)
-    make ready-mismatch                     # 6 mismatch samples of the wake at ss_cold (not in CI)
+    make ready-mismatch                     # 4 mismatch samples of the wake at sf_cold and ff_hot (not in CI)
+    make monitor                            # the supply monitor alone at five corners: threshold, current, response (not in CI)
     make ready-max-clock                    # the wake at 55.6 and 62.5 MHz, ss_cold and sf_cold (not in CI)
     make cm-window                          # headroom and plane at the common-mode windows' ends (not in CI)
     make column-dot-long                    # the column's dot product, 500 vectors and 30 seeds at tt (not in CI)
@@ -363,7 +364,7 @@ of SIGNOFF PASS is signed off; SIGNOFF OPEN means all that failed is on the pend
 
 | folder | what |
 |---|---|
-| xschem/ | leaf cells: bias block, a cell's local bias, ELTP core, Y steering, mirror, cascode bias, header, clamp |
+| xschem/ | leaf cells: bias block, supply monitor, a cell's local bias, ELTP core, Y steering, mirror, cascode bias, header, clamp, asleep holds |
 | layout/ | the drawn blocks' layouts (core, Y side, clamp, header, cascode bias, mirror, asleep holds, local bias, headers' drive), Magic Tcl scripts |
 | model/ | the Verilog-A model and its block-simulation decks |
 | spice/ | the macro (stailgm.spice), the cell (stailgm_cell.spice) and the 8-cell column (stailgm_column.spice) |
