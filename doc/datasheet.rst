@@ -93,8 +93,8 @@ The paper's multiplier ran from +-2.5 V in 0.7 um CMOS. At 1.62 V:
   (so QSR follows QS at every Y), and the NBIAS diode MND, 58 unit fingers against each sink's 28 (29 per IP/3) in one
   common-centroid array. The leg is drawn twice the one-third copy it was so that NBIAS settles on twice the gm.
   IP/(3 IT) is a count of fingers drawn together plus the sinks' lower VDS: 1.052-1.061 over the macro corners
-  (ratio rows), sigma 0.47% at tt and 0.54% at sf cold over 10 seeds (CI run; 0.64 and 0.73% on the draw before
-  the parallel devices were merged: design notes, CI run time). MT at L=2, not 0.5: at a given current the
+  (ratio rows), sigma 0.72% at tt and 0.81% at sf cold over 10 seeds (CI run; 0.47 and 0.54% on the draw before,
+  0.64 and 0.73% before the parallel devices were merged: design notes, CI run time). MT at L=2, not 0.5: at a given current the
   VT part of a current ratio goes as 1/L (3.5% -> 0.71% in a scratch deck at L=3); L=2 rather than 3 for headroom,
   since L=1.5 left IP/(3 IT)'s spread on its bound and L=1.25 broke it (the design notes' seventh round).
 - Common modes: X 1.03 V and Y 0.34 V, where the low-VT quad (its drains are the core's tails) and its tail MT
@@ -301,7 +301,7 @@ stated windows are the tested ones; wider ones would need those runs of the plan
 Current budget (tt, 1.8 V, 27 C)
 ---------------------------------
 
-Active supply current at the macro's own pins (VDD + VDD_LOGIC, from a transient, CLK running, X = Y = 0): 339.6
+Active supply current at the macro's own pins (VDD + VDD_LOGIC, from a transient, CLK running, X = Y = 0): 339.7
 uA against 400 uA (row active_current, the CI run the README names; 290.5 uA before the seventh round: the replica
 leg drawn twice and PBIAS on four units of IB); in the column 316.4 uA a cell with its share of the shared blocks
 (row column_active); the column's mirror outputs in the bench fixture have their own supply (printed apart). The
@@ -399,15 +399,15 @@ drawn diodes then set PBIAS (four units, 32 uA at tt) and NBIAS (the Y side's re
 before READY. While the clamp is shut, two hvt diodes limit each mirror's
 gate line (its current is then capped at a multiple of its follower sink's), so the mirrors do not slew fully on
 behind the clamp. The wake-up is 292.6-298.6 ns after EN (row wakeup, limit 500 ns; the drawn cell extracted, the
-CI run the README names), READY rises 320.7-321.5 ns after EN, and from READY on the output is within 1% FS of its
-on-state value (row ready_settled: 0.16-0.75%, worst at ss cold), nominal parts. The stretch goal of 200 ns is
+CI run the README names), READY rises 320.6-321.5 ns after EN, and from READY on the output is within 1% FS of its
+on-state value (row ready_settled: 0.16-0.74%, worst at ss cold), nominal parts. The stretch goal of 200 ns is
 missed: what sets the wake node by node at ss cold is tabled in the design notes (the wake per part).
 
 Per part (rows wakeup_mismatch and ready_mismatch, bench wakeup_phase3, six fixed-seed samples at ss cold, EN phase
-3) the wake-up reads 295.5-306.1 ns and READY's error 0.099-0.758% FS, every sample within its limits (the CI run);
-at sf cold and ff hot (four seeds each, ``make ready-mismatch``) 295.9-309.7 ns and 0.154-0.781%, and 296.7-302.2
-ns and 0.112-0.547%. The column's taps at ss cold (three seeds) wake within 297.6-320.2 ns and READY's
-error reads 0.561-0.952% FS (the CI run). What is left of READY's error is the clamp's release two edges before
+3) the wake-up reads 295.3-312.2 ns and READY's error 0.055-0.694% FS, every sample within its limits (the CI run);
+at sf cold and ff hot (four seeds each, ``make ready-mismatch`` on a55789d) 296.4-314.2 ns and
+0.031-0.791%, and 296.7-299.7 ns and 0.119-0.176%. The column's taps at ss cold (three seeds)
+wake within 297.8-313.8 ns and READY's error reads 0.509-0.784% FS (the CI run). What is left of READY's error is the clamp's release two edges before
 READY and the PBIAS and NBIAS lines' last 0.03-0.04 mV.
 
 Every wake is like the first. Asleep (SLEEP high) every node of the switched rail is held, not left to leakage
@@ -465,35 +465,38 @@ Offset, feedthrough, supply and noise
 -------------------------------------
 
 - Static offset (benches/offset.sp, X = Y = 0, tt, 30 mismatch seeds; stretch row offset_mismatch), now as % of
-  out(X = Y = +200 mV) - out(0, 0): 3 sigma about the mean -44.0 / +40.3% (CI run; -36.1 / +42.5% on the draw before the
+  out(X = Y = +200 mV) - out(0, 0): 3 sigma about the mean -42.8 / +48.1% (CI run; -44.0 / +40.3% on the draw before, -36.1 / +42.5% before the
   parallel devices were merged, -45.8 / +29.4% before the split), against a stretch goal of +-5%; zero with no mismatch. The output mirrors carry the whole common-mode drain current, about 66 uA (six sinks less the quad tail) against a 7.1 uA full
   scale, so their VT mismatch is the main term. A column that sums cells needs a per-cell offset trim at X = Y = 0
   of about +-40% of one cell's full scale; the trim is not in this macro.
 - Offset left after a trim at 1.8 V 27 C (benches/offset_trim.sp, tt process, 30 seeds, each read again at 1.62
   and 1.98 V and at 0 and 85 C; stretch rows offset_after_trim and offset_after_trim_fixed, bound 1%): mean + 3
-  sigma 10.45% FS (CI run; 9.93% on the draw before, 10.6% before the split), each offset against its own full scale, set by the 85 C end (full scale falls 25% there
+  sigma 9.62% FS (CI run; 10.45% on the draw before, 10.6% before the split), each offset against its own full scale, set by the 85 C end (full scale falls 25% there
   while out(0) falls about 4%, so the residue scales with the untrimmed offset). With a trim current that does not
-  scale with full scale, (out(0) - out(0) at the trim point) / full scale: 2.35% (1.95% on the draw before, 2.23%
+  scale with full scale, (out(0) - out(0) at the trim point) / full scale: 2.23% (2.35% on the draw before, 2.23%
   before the split; the
   cascoded bias core takes most of the supply part: 0.05-0.20% over supply in four samples, against 0.05-0.79%). On the earlier draw of seeds
   (the bench's first run, before the cascode bias's three new devices): 8.78 and 1.72%, over supply alone 1.06%
   (1.19% at 1.62 V, 0.92% at 1.98 V, 0.45% at 0 C for the fixed trim). Poor: a trimmed cell does not hold 1% over temperature, because the
   offset, from the mirrors' common-mode current, does not track the product's mobility; a trim that tracks full
   scale, or a trim per temperature, is what a column needs.
-- X feedthrough at Y = 0 (row feedthrough, 30 seeds, tt): 3 sigma -1.79 / +1.48% FS (CI run; -1.78 / +1.94% on the draw before). Y feedthrough at X = 0 (project
-  row yfeedthrough, peak ``|out(Y) - out(0)|`` over Y, 30 seeds, tt): mean + 3 sigma 1.16% FS (CI run; 1.25% on the draw before); it is the X side's input
+- X feedthrough at Y = 0 (row feedthrough, 30 seeds, tt): 3 sigma -1.55 / +1.80% FS (CI run; -1.82 / +2.22% on the
+  draw before). Y feedthrough at X = 0 (project row yfeedthrough, peak ``|out(Y) - out(0)|`` over Y, 30 seeds, tt):
+  mean + 3 sigma 1.34% FS (CI run; 1.46% on the draw before); it is the X side's input
   offset times the Y slope, so the W=12 L=11 pairs set it. The plane rows assume a trim of gain, offset (c) and
   both feedthroughs (aX, bY): each seed is fitted with its own k X Y + a X + b Y + c.
 - Gain against supply (benches/supply.sp, tt 27 C, VDD and VDD_LOGIC together): full scale 7.09 / 7.12 / 7.14 uA at
   1.62 / 1.8 / 1.98 V, +1.9% per volt before the split; +1.60% per volt with the cascoded bias core (stretch row
   supply_sensitivity, CI run).
-- Full scale against temperature and corner (linearity bench): 8.5-8.8 uA at 0 C, 7.1 uA at tt, 4.9-5.6 uA at 85 C:
+- Full scale against temperature and corner (linearity bench, CI run): 6.8-7.8 uA at 0 C, 6.3 uA at tt, 4.4-4.9 uA at
+  85 C:
   the product goes as the square root of the pairs' and the quad's transconductance factors, so it follows the
   mobility (its coefficient and the tile's calibration: "Scale factor over temperature and its calibration" below).
-  Full scale over mismatch seeds (the plane bench's fitted product k X_FS Y_FS, CI run, 10 seeds): 6.97-7.14
-  uA at tt (nominal 7.06 uA) and 8.58-8.86 uA at sf cold. Sigma of a cell's full scale 0.8-1.9% over two draws of
-  10 seeds (0.79 / 0.97% at tt / sf cold; 1.47 / 1.88% on the draw before); the +-5% gain trim covers about 3 sigma
-  of the upper figure. A column trims gain per cell or accepts it.
+  Full scale over mismatch seeds (the plane bench's fitted product k X_FS Y_FS, CI run, 10 seeds): 6.12-6.53
+  uA at tt (nominal 6.29 uA) and 7.51-8.09 uA at sf cold (nominal 7.75 uA). Sigma of a cell's full scale 0.8-2.4%
+  over three draws of 10 seeds (2.03 / 2.35% at tt / sf cold in the CI run; 0.79 / 0.97% and 1.47 / 1.88% on the two
+  draws before); the +-5% gain trim covers about 2 sigma of the upper figure. A column trims gain per cell or
+  accepts it.
 - Output noise (benches/noise.sp, tt, an estimate from ngspice .noise: there is no periodic noise analysis, and
   the sequencer is static in it): at X = Y = +200 mV 58.2 / 8.9 / 7.6 pA/sqrt(Hz) at 1 kHz / 100 kHz / 1 MHz, 32.5
   nA rms over 1 kHz - 20 MHz, a brick-wall band; at X = Y = 0 55.8 / 8.3 / 6.5 pA/sqrt(Hz), 29.4 nA rms. SNR
@@ -717,19 +720,19 @@ schematic):
 - Cross-talk (row column_crosstalk, the victim at X = Y = +200 mV, the neighbour's X and Y stepped): 0.63% (tt) and
   0.67% (ff hot) of the victim's full scale, carried by the buses rather than the 5 fF route couplings.
 - Mismatch on the structured vectors (8 seeds at tt, stretch rows, printed): gain spread max k_i / min k_i - 1 =
-  2.9-5.6%, the dot product 0.46-1.02% of the column's full scale, the worst X-side feedthrough term ``|a_i|`` X_FS
-  1.03-1.56% and Y-side ``|b_i|`` Y_FS 0.38-1.42% of a cell's full scale (CI run; on the draw before the parallel
-  devices were merged 2.6-5.2%, 0.64-1.26%, 0.80-1.91% and 0.45-1.19%).
+  1.9-3.7%, the dot product 0.61-1.16% of the column's full scale, the worst X-side feedthrough term ``|a_i|`` X_FS
+  1.07-2.21% and Y-side ``|b_i|`` Y_FS 0.61-1.13% of a cell's full scale (CI run; on the draw before 2.1-6.6%,
+  0.52-1.09%, 0.73-1.53% and 0.59-1.26%).
 
 Accuracy budget and trims. The column's output is sum(k_i X_i Y_i + a_i X_i + b_i Y_i) + c (design review
-C13-C16). Per part: k_i spreads 2.9-5.6% across the eight cells (above; sigma of a cell's full scale 0.8-1.9%
-over two draws of 10 seeds of the macro's plane runs (0.79 / 0.97% at tt / sf cold; 1.47 / 1.88% on the draw
-before); the +-5% gain trim covers about 3 sigma of the upper figure); a_i and b_i reach 1-2% of a cell's full scale, move with each cell's inputs, and no
+C13-C16). Per part: k_i spreads 1.9-3.7% across the eight cells (above; sigma of a cell's full scale 0.8-2.4%
+over three draws of 10 seeds of the macro's plane runs (2.03 / 2.35% at tt / sf cold in the CI run; 0.79 / 0.97%
+and 1.47 / 1.88% on the two draws before); the +-5% gain trim covers about 2 sigma of the upper figure); a_i and b_i reach 1-2% of a cell's full scale, move with each cell's inputs, and no
 column offset trim removes them; c is each cell's static offset summed (the macro's offset row: 3 sigma about 40%
 of a cell's full scale, about 15% of the column's for eight cells) plus the tile's diode pair. Over temperature the
 common gain moves with the mobility (the column's full scale in the dot-product runs: 68 uA at ss 0 C, 57 uA at tt, 41-45 uA at 85 C), and a
-trimmed cell's offset returns by 10.5% of its full scale at 3 sigma (the macro's offset_after_trim row; 2.3% with
-a trim current that does not scale), about 3.7% of the column's for eight cells (root-sum). Trims the column needs,
+trimmed cell's offset returns by 9.6% of its full scale at 3 sigma (the macro's offset_after_trim row; 2.2% with
+a trim current that does not scale), about 3.4% of the column's for eight cells (root-sum). Trims the column needs,
 none built:
 
 .. list-table::
@@ -772,8 +775,15 @@ The column's wake and sleep after this revision (figures per corner in the READM
 - The wake record ends 1000 ns after EN, twice the wake-up limit, so a miss is measured.
 - The column's inrush (row column_inrush_peak): eight trickle headers with soft gates and the mirrors' gate-line
   limiters while the clamp is shut; before, 72.7 mA 1.3 ns after EN.
-- Per part (rows column_wakeup_mismatch, column_ready_mismatch, 3 samples at ss cold): 297.6-320.2 ns and
-  0.561-0.952% FS, met (the CI run the README names).
+- Per part (rows column_wakeup_mismatch, column_ready_mismatch, 3 samples at ss cold): 297.8-313.8 ns and
+  0.509-0.784% FS, met (the CI run the README names; 297.6-320.2 ns and 0.561-0.952% on the draw before).
+- EN's phase against CLK (``make column-wake-phases`` on a55789d, nominal parts): the wake is within 283.5-315.3 ns
+  and READY comes 16 CLK rises after EN at every phase and corner, but READY's error misses 1% at EN phases 1 and 2
+  at the cold corners: 0.886 and 1.387% FS at ss cold, 0.697 and 1.004% at sf cold (0.37-0.57% at phases 3 and 4;
+  0.10-0.33% at every phase at tt, ss hot and ff hot). Those phases release the count soonest after EN, so READY
+  comes about 15 ns sooner while the column is still settling. Not mended; a tile that reads the column at READY
+  with EN early in a CLK period at the cold end sees up to 1.4% (the worst tap against its own cell's full scale,
+  or the buses against the column's).
 
 Plots
 -----
@@ -1176,9 +1186,25 @@ The drawn cell (doc/layout_png.py from build/layout/stailgm_cell.gds).
      - ns
      - 292.6
      - 295.9
-     - 310.7
-     - 321.4
+     - 296
+     - 296.4
      - 298.6
+   * - cell_ready_cycles
+     - <= 16
+     - CLK rises
+     - 16
+     - 16
+     - 16
+     - 16
+     - 16
+   * - cell_vdd_ok_wake
+     - >= 90
+     - % VDD_LOGIC
+     - 99.78
+     - 99.74
+     - 99.69
+     - 99.77
+     - 99.8
    * - cell_powerdown
      - <= 250
      - nA
@@ -1186,11 +1212,11 @@ The drawn cell (doc/layout_png.py from build/layout/stailgm_cell.gds).
      - 
      - 
      - 
-     - 16.2
+     - 16.16
    * - cell_active
      - <= 400
      - uA
-     - 339.6
+     - 339.7
      - 
      - 
      - 

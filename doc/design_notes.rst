@@ -4431,3 +4431,21 @@ VDD_LOGIC awake and 7.3-15.6 ns after a step to 90%; a wake begun with VDD at 96
 45.4-81.0 ns or 21.4-35.4 ns after EN (before the fix 7.8-17.9 ns, which was the race itself); OK's dip at a wake 0.
 A wake begun with VDD under its range is thus let go for up to 81 ns: SLEEP falls, the trickle header turns on and
 the count may reach PWR's edge 4 before the monitor holds it; READY needs 16 edges and stays low.
+
+In the clean-clone CI run of a55789d (the README's; its wake gate and nodesets as above, so a new draw of parts)
+every row is met but column_crosstalk (pending before this revision): 16 CLK rises and VDD_OK at 99.69-99.81% of
+VDD_LOGIC in every wake row; per part at ss cold 295.3-312.2 ns and 0.055-0.694% FS (macro, six seeds) and
+297.8-313.8 ns and 0.509-0.784% (column, three seeds). ``make ready-mismatch`` on a55789d: sf cold 296.4-314.2 ns and
+0.031-0.791%, ff hot 296.7-299.7 ns and 0.119-0.176%.
+
+The column at the four EN phases (``make column-wake-phases`` on a55789d; not fixed). Every phase and corner reads
+16 CLK rises and a wake within 315.3 ns, but READY's error misses 1% at phases 1 and 2 at the cold corners: 0.886
+and 1.387% FS at ss cold, 0.697 and 1.004% at sf cold (0.417 and 0.368% at phase 3, which CI runs). Phases 1 and 2
+release the count soonest after EN (EN 10 and 5 ns before a CLK rise), so READY comes 15 ns sooner (306.5 ns after
+EN at phase 2 against 321.5 at phase 3) while the column is still settling: at ss cold phase 2 the worst tap leaves
+the 1% band 315.3 ns after EN, 9 ns after READY. The macro alone reads its worst phase at 0.74% (row ready_settled,
+all four phases). At ss cold phase 2 the column read 1.368% before the monitor's mend too (d49d7b5, 16 rises); at
+sf cold the restart had given it a cycle more (0.445% at 17 rises). Open as column_ready_phases on the pending list.
+What it needs is a column that settles about 10 ns sooner at the cold corners (the count cannot grow: READY is on
+the specification's 16th cycle); not tried here.
+

@@ -42,38 +42,41 @@ with a static ON input (an off cell sleeps while the column wakes and leaves the
 
 ## Results
 
-From the clean-clone run of `.ci/run` (an empty HOME, ../shared beside it, CI=true, 8 cores) on commit 5ed4622,
-started 23 December 03:11 UTC, exit 0. Verdicts: stailgm, stailgm_core, stailgm_fs, stailgm_res, stailgm_steer and
+From the clean-clone run of `.ci/run` (an empty HOME, ../shared beside it, CI=true, 8 cores) on commit a55789d,
+started 23 December 16:57 UTC, exit 0. Verdicts: stailgm, stailgm_core, stailgm_fs, stailgm_res, stailgm_steer and
 stailgm_cell SIGNOFF PASS; stailgm_column SIGNOFF OPEN (all that failed is on the pending list, below: its row
-column_crosstalk). Every planted fault is caught. The figures are from each
-configuration's build/signoff/NAME/spec/values.csv. The macro, its fs and res-low configurations and the column
-simulate the drawn cell extracted (signoff's flat extraction with wiring capacitance, its fingers merged), and
-stailgm_cell runs the specification's rows on the cell in its own configuration; the bias block and the supply
-monitor are transistor schematics ("schematic" in signoff's words, since a run with any schematic block is named
-so), the sequencer's and the wake gates' kit cells extracted from the kit layout. The commits after 5ed4622 change
-documents only, and the wording of the one pending row (its key unchanged); a clean-clone run of 897af07 (started
-03:54 UTC, exit 0) read the same values.csv in every configuration, in 41.2 minutes (stailgm 40.5 minutes of
-checks, stailgm_column 37.8, for the same runs).
+column_crosstalk). Every planted fault is caught. The figures are from each configuration's
+build/signoff/NAME/spec/values.csv. The macro, its fs and res-low configurations and the column simulate the drawn
+cell extracted (signoff's flat extraction with wiring capacitance, its fingers merged), and stailgm_cell runs the
+specification's rows on the cell in its own configuration; the bias block and the supply monitor are transistor
+schematics ("schematic" in signoff's words, since a run with any schematic block is named so), the sequencer's and
+the wake gates' kit cells extracted from the kit layout. The commits after a55789d change documents, the plots
+and the pending list (one open item with no row, column_ready_phases) only.
 
-This revision is the seventh round of the wake per part on the drawn cell (design notes, the seventh round on the
-drawn cell): the PBIAS family (MT, MPN, MPD) at L=2, the quad at W/L 3.75, the replica leg drawn twice, FAST's end
-at edge 8, the PBIAS diode at four units of IB (32 uA), the trickle header at two fingers and RB at 38.8 um. Every
-wake is within 500 ns and READY's error within 1% in every sample run: the macro at ss cold 295.5-306.1 ns and
-0.099-0.758% FS (six seeds; 395.8-499.5 ns and 1.02-4.93% before), the column at ss cold 297.6-320.2 ns and
-0.561-0.952% (three seeds; 469.8-539.0 ns and 3.82-5.97% before); at sf cold and ff hot `make ready-mismatch` (below).
-Its costs: active current 339.6 uA at tt (290.5 before; IB at 32 uA and the replica leg drawn twice), full scale
-6.34 uA at tt (7.12 before), and the cell 301.5 um wide (274.5 before).
+This revision mends the supply monitor's start-up race (design notes, the supply monitor at the start of a wake).
+At the start of every wake at ss hot and sf cold the monitor had pulled VDD_OK low for a few ns, the count had
+restarted, and READY came after 17 or 18 CLK rises (346.4 ns after EN at ss hot). The monitor's reference divider is
+now open at its top asleep, so its reference rests at VSS and comes up after the sensed VDD (a 34 fF MIM), and the
+pair's mirror is biased before the reference takes its share of the tail. New rows count the CLK rises from EN to
+READY (ready_cycles, at most the specification's 16) and watch VDD_OK after EN (vdd_ok_wake), at the macro's four EN
+phases and five corners, per part, in the column (phase 3; all four in `make column-wake-phases`), on the cell and in
+the re-wakes: 16 rises and VDD_OK at 99.7-99.8% of VDD_LOGIC everywhere, against 18 and 17 rises and 0 V at ss hot and sf cold before (signoff sim on d49d7b5). The wake-up is
+292.6-298.6 ns (321.4 ns at ss hot before) and READY comes 320.6-321.5 ns after EN at every corner. Two faults the
+change exposed are mended with it: done-state nodesets for the monitor's new nodes and the bias block's wake lines
+(without them three samples fell to gmin stepping in CI runs of this revision), and the wake gate, which now passes
+FASTC to the bias block only with FAST: the start-up row's ramps leave the flops unreset, and in the state FASTC on,
+FAST ended (reached only so) the reference did not start at ss cold. The mismatch draws follow instance order, so
+the new devices draw other parts: every per-part figure below is a new draw.
 
-CI time: 35.6 minutes (03:11:02 to 03:46:40), against the 30-minute aim. Time in each configuration's checks: stailgm
-35.1 minutes at -j 5 (its rows 33.2, the faults 1.9), stailgm_column 32.1 at -j 4, stailgm_fs 8.9 then stailgm_steer
-6.2, stailgm_core 2.5, stailgm_res 5.4 then stailgm_cell 14.5. The wake benches carry the macro's time: rewake,
-wakeup, junctions, supply_ramp and powerup take 3-4.6 minutes a corner on the drawn cell (about 73 of its 165
-run-minutes in the CI run of 5c07a02). Operating points that fell to gmin stepping: noise at tt (as before; not
-mended); offset_trim's 30 samples reached their figures by Newton. Two earlier clean-clone runs of this revision
-read the same but for the model: on 9687e71 (01:51 UTC, 35.7 minutes, exit 1) stailgm_core stopped on its core
-bench's own 5 uA dead-core guard at ff hot (the full scale there is 4.58 uA; the guard is 2 uA since); on 5c07a02
-(02:33 UTC, 36.6 minutes, exit 0) stailgm was OPEN, with the model fault b_tail_fingers_model on the pending list
-before the model's law took its it^3 term.
+CI time: 42.1 minutes (16:57:15 to 17:39:20), against the 30-minute aim; three other clean-clone runs of this
+revision's commits took 34.5 (bdcc0e9), 37.6 (7f3b3b3) and 43.5 minutes (326fe04). The runs of bdcc0e9 and a55789d
+had the machine to themselves and did nearly the same work, so its speed moves the figure by about a fifth; the
+other two shared it with scratch runs. Time in each configuration's checks: stailgm 41.5 minutes at -j 5 (its rows
+39.7, the faults 1.8), stailgm_column 37.3 at -j 4, stailgm_fs 10.8 then stailgm_steer 7.2, stailgm_core 3.0,
+stailgm_res 7.2 then stailgm_cell 17.7. The wake benches carry the macro's time (rewake, wakeup, junctions,
+supply_ramp and powerup, 3-4.6 minutes a corner on the drawn cell in the CI run of 5c07a02). Operating points that
+fell to gmin stepping: noise at tt (as before; not mended); every other operating point, the samples' included,
+converged by Newton.
 
 Corners: tt 1.8 V 27 C; ss, sf, fs 1.62 V 0 C (cold, res high); ss 1.62 V 85 C (res high); ff, fs 1.98 V 85 C (res
 low); ss_hot_rl and sf_cold_rl 1.62 V with res/cap low (configuration stailgm_res). Margin is at the worst corner,
@@ -88,11 +91,11 @@ The macro (signoff/stailgm.toml, stailgm_fs.toml, stailgm_res.toml):
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | linearity | <= 1 | 0.5592 | 0.6023 | 0.5773 | 0.5194 | 0.3863 | 0.6241 | 0.3365 | 0.3688 | 0.5529 | 38% |
 | bandwidth | >= 20 | 45.39 | 37.96 | 37.31 | 35.77 | 52.45 | 37.55 | 52.37 | 50.5 | 52.19 | 79% |
-| wakeup | <= 500 | 292.6 | 295.9 | 310.7 | 321.4 | 298.6 |  |  |  |  | 36% |
-| s wakeup_stretch | <= 200 | 292.6 | 295.9 | 310.7 | 321.4 | 298.6 |  |  |  |  | -61% |
-| powerdown_current | <= 250 |  |  |  |  | 16.2 |  |  |  |  | 94% |
-| active_current | <= 400 | 339.6 |  |  |  |  |  |  |  |  | 15% |
-| feedthrough | -3..3 | 3 sigma -1.815/2.215 |  |  |  |  |  |  |  |  |  |
+| wakeup | <= 500 | 292.6 | 295.9 | 296 | 296.4 | 298.6 |  |  |  |  | 40% |
+| s wakeup_stretch | <= 200 | 292.6 | 295.9 | 296 | 296.4 | 298.6 |  |  |  |  | -49% |
+| powerdown_current | <= 250 |  |  |  |  | 16.16 |  |  |  |  | 94% |
+| active_current | <= 400 | 339.7 |  |  |  |  |  |  |  |  | 15% |
+| feedthrough | -3..3 | 3 sigma -1.549/1.798 |  |  |  |  |  |  |  |  |  |
 | thd | <= -40 | -53.04 |  |  |  |  |  |  |  |  | 33% |
 | s thd_stretch | <= -50 | -53.04 |  |  |  |  |  |  |  |  | 6% |
 | model_agreement | -3..3 | -0.01255 | 0.02636 | 0.05831 | -0.01164 | -0.06646 |  |  |  |  |  |
@@ -115,66 +118,83 @@ The macro (signoff/stailgm.toml, stailgm_fs.toml, stailgm_res.toml):
 | steer_law_corners | <= 1 | 0.2684 | 0.2027 | 0.1002 | 0.4345 | 0.2322 | 0.09859 | 0.2228 | 0.4156 | 0.3342 | 57% |
 | s ratio | 1..1.1 | 1.056 | 1.06 | 1.054 | 1.054 | 1.052 | 1.062 | 1.058 | 1.057 | 1.055 |  |
 | s ratio_full_scale | 1..1.1 | 1.056 | 1.059 | 1.053 | 1.054 | 1.052 | 1.061 | 1.059 | 1.058 | 1.055 |  |
-| ready_settled | <= 1 | 0.1579 | 0.724 | 0.4021 | 0.1443 | 0.2067 |  |  |  |  | 28% |
-| wakeup_mismatch | <= 500 |  | [295.5-306.1] |  |  |  |  |  |  |  | 39% |
-| ready_mismatch | <= 1 |  | [0.09884-0.7579] |  |  |  |  |  |  |  | 24% |
-| inrush_peak | <= 2 | 1.206 | 0.8107 | 0.7806 | 1.044 | 1.534 |  |  |  |  | 23% |
-| rail_junctions_asleep | <= 100 | 15.8 | 31.68 | 14.02 | 33.86 | 14.96 |  |  |  |  | 66% |
-| rail_junctions_switching | <= 300 | 166.3 | 151.9 | 159.9 | 140.5 | 194.8 |  |  |  |  | 35% |
-| powerdown_settled | <= 2.5 |  | 0.0001731 |  |  | 0.005033 |  |  |  |  | 100% |
+| ready_settled | <= 1 | 0.158 | 0.7376 | 0.6692 | 0.1653 | 0.2067 |  |  |  |  | 26% |
+| wakeup_mismatch | <= 500 |  | [295.3-312.2] |  |  |  |  |  |  |  | 38% |
+| ready_mismatch | <= 1 |  | [0.05513-0.6937] |  |  |  |  |  |  |  | 31% |
+| ready_cycles | <= 16 | 16 | 16 | 16 | 16 | 16 |  |  |  |  | (a) |
+| vdd_ok_wake | >= 90 | 99.78 | 99.74 | 99.69 | 99.77 | 99.8 |  |  |  |  | (b) |
+| ready_cycles_mismatch | <= 16 |  | [16-16] |  |  |  |  |  |  |  | (a) |
+| vdd_ok_wake_mismatch | >= 90 |  | [99.69-99.76] |  |  |  |  |  |  |  | (b) |
+| inrush_peak | <= 2 | 1.211 | 0.8115 | 0.7887 | 1.04 | 1.535 |  |  |  |  | 23% |
+| rail_junctions_asleep | <= 100 | 15.79 | 31.68 | 14.02 | 33.86 | 14.96 |  |  |  |  | 66% |
+| rail_junctions_switching | <= 300 | 167 | 153.2 | 160.8 | 139.7 | 194.9 |  |  |  |  | 35% |
+| powerdown_settled | <= 2.5 |  | 0.007869 |  |  | 0.007356 |  |  |  |  | 100% |
 | powerdown_pins | <= 1 |  | 0.01193 |  |  | 0.0493 |  |  |  |  | 95% |
 | logic_off_current | <= 1000 | 0.551 |  |  |  | 9.459 |  |  |  |  | 99% |
-| logic_off_junctions | <= 300 | 1.37e-08 |  |  |  | 1.227e-07 |  |  |  |  | 100% |
-| supply_ramp_ready | <= 1 | 0.1212 | 0.3324 |  |  |  |  |  |  |  | 67% |
+| logic_off_junctions | <= 300 | 6.283e-08 |  |  |  | 1.064e-07 |  |  |  |  | 100% |
+| supply_ramp_ready | <= 1 | 0.1389 | 0.3161 |  |  |  |  |  |  |  | 68% |
 | startup_injector_on | <= 1 | 2.538e-06 | 1.857e-07 | 9.011e-07 | 4.3e-05 | 0.0001064 |  |  |  |  | 100% |
-| linearity_mismatch | <= 1 | [0.4757-0.7952] |  |  |  |  |  |  |  |  | 20% |
+| linearity_mismatch | <= 1 | [0.4752-0.7785] |  |  |  |  |  |  |  |  | 22% |
 | powerup_iref_ratio | 0.95..1.05 |  | 1 |  |  | 1 |  |  |  |  |  |
-| powerup_output_error | <= 1 |  | 0.4731 |  |  | 0.2108 |  |  |  |  | 53% |
+| powerup_output_error | <= 1 |  | 0.4669 |  |  | 0.2107 |  |  |  |  | 53% |
 | powerup_junctions_asleep | <= 100 |  | 0.02716 |  |  | 0.02218 |  |  |  |  | 100% |
-| s offset_mismatch | -5..5 | 3 sigma -45.35/35.74 |  |  |  |  |  |  |  |  |  |
+| s offset_mismatch | -5..5 | 3 sigma -42.75/48.07 |  |  |  |  |  |  |  |  |  |
 | plane | <= 2 | 0.8193 |  |  |  |  |  |  |  |  | 59% |
-| plane_mismatch | <= 2 | [0.8257-1.081] |  |  |  |  |  |  |  |  | 46% |
+| plane_mismatch | <= 2 | [0.7385-1.036] |  |  |  |  |  |  |  |  | 48% |
 | s supply_sensitivity | -25..25 | 1.468 |  |  |  |  |  |  |  |  |  |
-| s noise_snr | >= 40 | 46.14 |  |  |  |  |  |  |  |  | 15% |
-| ratio_mismatch_tt | 1.0266..1.09 | 3 sigma 1.05/1.062 |  |  |  |  |  |  |  |  |  |
-| ratio_mismatch_sf_cold | 1.0239..1.0873 |  |  | 3 sigma 1.047/1.061 |  |  |  |  |  |  |  |
-| plane_mismatch_cold | <= 3 |  |  | [0.6484-1.022] |  |  | [0.6824-1.021] |  |  |  | 66% |
-| yfeedthrough | <= 3 | 3 sigma -0.3946/1.458 |  |  |  |  |  |  |  |  | 51% |
+| s noise_snr | >= 40 | 45.95 |  |  |  |  |  |  |  |  | 15% |
+| ratio_mismatch_tt | 1.0266..1.09 | 3 sigma 1.036/1.081 |  |  |  |  |  |  |  |  |  |
+| ratio_mismatch_sf_cold | 1.0239..1.0873 |  |  | 3 sigma 1.03/1.082 |  |  |  |  |  |  |  |
+| plane_mismatch_cold | <= 3 |  |  | [0.5941-0.9338] |  |  | [0.6104-0.9513] |  |  |  | 68% |
+| yfeedthrough | <= 3 | 3 sigma -0.4885/1.342 |  |  |  |  |  |  |  |  | 55% |
 | s psrr_1mhz | 0..100 | 0.02759 | 0.05592 | 0.08116 | 0.04263 | 0.01476 |  |  |  |  |  |
 | s psrr_10mhz | 0..100 | 0.2878 | 0.5361 | 0.5165 | 0.5224 | 0.1518 |  |  |  |  |  |
 | s psrr_peak | 0..100 | 6.657 | 7.614 | 7.389 | 6.103 | 5.316 |  |  |  |  |  |
 | s thd_100k | <= -50 | -53.6 |  |  |  |  |  |  |  |  | 7% |
-| s noise_snr_1g | >= 0 | 33.66 |  |  |  |  |  |  |  |  |  |
-| s offset_after_trim | <= 1 | 3 sigma -3.058/9.487 |  |  |  |  |  |  |  |  | -849% |
-| s offset_after_trim_fixed | <= 1 | 3 sigma -0.6761/2.062 |  |  |  |  |  |  |  |  | -106% |
+| s noise_snr_1g | >= 0 | 30.18 |  |  |  |  |  |  |  |  |  |
+| s offset_after_trim | <= 1 | 3 sigma -2.579/9.623 |  |  |  |  |  |  |  |  | -862% |
+| s offset_after_trim_fixed | <= 1 | 3 sigma -0.6329/2.225 |  |  |  |  |  |  |  |  | -123% |
 | rewake_wakeup | <= 500 | 292.6 | 296 | 296 | 296.4 | 298.6 |  |  |  |  | 40% |
-| rewake_ready | <= 1 | 0.143 | 0.4621 | 0.4447 | 0.1203 | 0.1991 |  |  |  |  | 54% |
-| rewake_short_ready | <= 1 |  | 0.202 |  |  |  |  |  |  |  | 80% |
+| rewake_ready | <= 1 | 0.1428 | 0.4533 | 0.4337 | 0.1139 | 0.1992 |  |  |  |  | 55% |
+| rewake_cycles | <= 16 | 16 | 16 | 16 | 16 | 16 |  |  |  |  | (a) |
+| rewake_vdd_ok | >= 90 | 99.8 | 99.74 | 99.71 | 99.77 | 99.81 |  |  |  |  | (b) |
+| rewake_short_ready | <= 1 |  | 0.1982 |  |  |  |  |  |  |  | 80% |
 | s bias_loop_gain | >= 0 | 5.344 | 5.367 | 5.439 | 5.524 | 5.337 |  |  |  |  |  |
 | stability_corners | >= 60 |  |  |  |  |  | 69.53 | 67.96 | 68.46 | 68.19 | 13% |
 
 Every wake (doc/wake_scheme.rst, design review R93-R120 and W1-W9, R2-W1-R2-W7):
+- The count: from EN's 50% rise to READY's the CLK pin rises 16 times at each of the four EN phases and five
+  corners (ready_cycles), in each of the six seeds at ss cold (ready_cycles_mismatch), in the column at its five
+  corners and three seeds (column_ready_cycles), on the drawn cell's own configuration (cell_ready_cycles) and in
+  every full wake of the re-wake record (rewake_cycles); VDD_OK's lowest level after EN is 99.69-99.81% of
+  VDD_LOGIC in all of them (the vdd_ok rows). (a) marks a count, 16 by construction when nothing restarts it, whose
+  margin is not a fraction of its limit; (b) a logic level at its rail, whose margin is the monitor's own (`make
+  monitor`: OK never dips at a wake). Before the monitor's mend: 18 rises at ss hot and 17 at sf cold, VDD_OK at 0 V
+  after EN (signoff sim on d49d7b5). The monitor alone (`make monitor`, five corners, schematic): threshold
+  97.09-97.32% of VDD_LOGIC; 10.9 uA awake at tt, 0.026 nA asleep (0.28 nA at ff hot); VDD_OK falls 7.3-15.6 ns
+  after VDD steps to 90% of VDD_LOGIC awake; a wake begun with VDD at 90% or 96% of VDD_LOGIC is held 21-35 or 45-81
+  ns after EN.
 - A wake after a sleep: rewake_wakeup and rewake_ready read every wake after sleeps of 60 ns, 200 ns, 1 us and 5 us
   and after EN dropped 290 ns into a wake for 200 ns, in one transient (figures per sleep in each run's post.log):
-  0.20-0.23% FS after the four sleeps and 0.46% after the EN drop at ss cold, 0.10-0.23% and 0.44% at sf cold,
-  0.05-0.20% at tt, ss hot and ff hot; wake-up 292.6-298.6 ns. Before the asleep state's rounds the second wake at ss
+  0.20-0.23% FS after the four sleeps and 0.45% after the EN drop at ss cold, 0.21-0.22% and 0.43% at sf cold,
+  0.05-0.20% at tt, ss hot and ff hot; wake-up 286.3-298.6 ns. Before the asleep state's rounds the second wake at ss
   cold read 33.8-40.0% FS (the design review's runs).
-- The wake per part: wakeup_mismatch and ready_mismatch (six seeds at ss cold, EN phase 3) read 295.5-306.1 ns and
-  0.099-0.758% FS, every sample within 500 ns and 1%; the column's (three seeds) 297.6-320.2 ns and 0.561-0.952%. At
-  sf cold and ff hot (four seeds each, `make ready-mismatch` on 6b52551, 2 minutes at -j 8) 295.9-309.7 ns and
-  0.154-0.781%, and 296.7-302.2 ns and 0.112-0.547%. What is left of
-  READY's error: the clamp's release 40 ns before READY (a hump about 30 ns after it) and the bias lines' last
-  0.03-0.04 mV; seven rounds of attempts are in the design notes.
-- Inrush: the largest 1 ns mean of VDD's current over the wake, 0.78-1.53 mA over the five corners (23% margin, ff
-  hot) for the macro (limit 2 mA) and 3.94-8.90 mA (11% margin, ff hot; the main header's, 125 ns after EN) for the
+- The wake per part: wakeup_mismatch and ready_mismatch (six seeds at ss cold, EN phase 3) read 295.3-312.2 ns and
+  0.055-0.694% FS, every sample within 500 ns and 1%; the column's (three seeds) 297.8-313.8 ns and 0.509-0.784%. At
+  sf cold and ff hot (four seeds each) `make ready-mismatch` (below). What is left of READY's error: the clamp's
+  release 40 ns before READY (a hump about 30 ns after it) and the bias lines' last 0.03-0.04 mV; seven rounds of
+  attempts are in the design notes.
+- Inrush: the largest 1 ns mean of VDD's current over the wake, 0.79-1.54 mA over the five corners (23% margin, ff
+  hot) for the macro (limit 2 mA) and 4.10-8.90 mA (11% margin, ff hot; the main header's, 125 ns after EN) for the
   column (limit 10 mA), against 11.1 and 72.7 mA before the headers (R97). The wake's charge from EN to READY and
-  the current while FAST is on (wake_charge_pc, fast_current_ua): for the macro 138-221 pC and 498-943 uA (sf cold
-  to ff hot), for the column 782-1447 pC and 2.49-5.74 mA.
+  the current while FAST is on (wake_charge_pc, fast_current_ua): for the macro 135-221 pC and 501-943 uA (sf cold
+  to ff hot), for the column 836-1448 pC and 2.65-5.75 mA.
 - Supply orders: VDD up with VDD_LOGIC at 0 V, VDD draws 0.55 nA at tt and 9.46 nA at ff hot (logic_off_current,
   limit 1000 nA; 101.6 uA before, R98), no junction forward; with EN high over a 10 us VDD ramp the output is within
-  1% from READY on (supply_ramp_ready, 0.12% at tt, 0.33% at ss cold). The datasheet states the supply order, the
+  1% from READY on (supply_ramp_ready, 0.14% at tt, 0.32% at ss cold; at ss cold a release one clock edge sooner,
+  from 0.1% less of the monitor's threshold, reads 0.73%: design notes). The datasheet states the supply order, the
   minimum EN pulse and the stopped clock.
-- Junctions: rail_junctions_switching and rail_junctions_asleep at the macro's five corners (140.5-194.8 and
+- Junctions: rail_junctions_switching and rail_junctions_asleep at the macro's five corners (139.7-194.9 and
   14.0-33.9 mV), the asleep figure read at the asleep operating point and 60 ns and 5 us into a sleep.
 - The column's off cells: ON1..ON8 (the column's ports VDD VDD_LOGIC VSS X1P ... Y8N ON1 ... ON8 EN CLK OUTP OUTN
   READY); an off cell adds 0.0063 nA at tt and 0.020 nA at ff hot to each bus (column_off_cell, limit 1 nA) and
@@ -191,40 +211,52 @@ cells 1 and 8's mirrors, cascodes, cascode bias and followers over the linearity
 |---|---|---|---|---|---|---|---|
 | column_linearity | <= 1 | 0.5569 | 0.5988 | 0.5736 | 0.5172 | 0.385 | 40% |
 | column_bandwidth | >= 20 | 44.5 | 37.35 | 36.75 | 35.12 | 51.19 | 76% |
-| column_wakeup | <= 500 | 300.8 | 297.5 | 304.1 | 317.5 | 300.8 | 37% |
-| column_powerdown | <= 250 |  |  |  |  | 41.34 | 83% |
+| column_wakeup | <= 500 | 300.8 | 297.5 | 297.1 | 297.6 | 300.8 | 40% |
+| column_powerdown | <= 250 |  |  |  |  | 41.31 | 83% |
 | column_startup | 0.95..1.05 | [0.9927-1] | [0.9859-1] | [0.9835-1] | [0.9872-1] | [0.9943-1] |  |
 | column_stability | >= 60 | 68.57 | 69.85 | 69.96 | 70.58 | 67.42 | 12% |
-| column_dot_typical | <= 2 | 0.4197 |  |  |  |  | 79% |
-| column_dot_corners | <= 3 | 0.4197 | 0.4833 | 0.4832 | 0.4286 | 0.2779 | 84% |
+| column_dot_typical | <= 2 | 0.4193 |  |  |  |  | 79% |
+| column_dot_corners | <= 3 | 0.4193 | 0.4835 | 0.4834 | 0.4292 | 0.2785 | 84% |
 | column_headroom | >= 50 | 102.8 | 92.22 | 80.71 | 115.2 | 103.5 | 61% |
 | column_fs_ratio | 0.95..1.05 | 0.9997 | 0.9997 | 0.9998 | 0.9996 | 0.9997 |  |
-| s column_gain_spread | 0..10 | [2.143-6.618] |  |  |  |  |  |
-| s column_dot_mismatch | <= 2 | [0.5206-1.086] |  |  |  |  | 46% |
-| s column_xfeed | <= 1 | [0.7348-1.534] |  |  |  |  | -53% |
-| s column_yfeed | <= 1 | [0.588-1.259] |  |  |  |  | -26% |
+| s column_gain_spread | 0..10 | [1.946-3.651] |  |  |  |  |  |
+| s column_dot_mismatch | <= 2 | [0.6063-1.156] |  |  |  |  | 42% |
+| s column_xfeed | <= 1 | [1.069-2.21] |  |  |  |  | -121% |
+| s column_yfeed | <= 1 | [0.6089-1.129] |  |  |  |  | -13% |
 | column_crosstalk | <= 1 | 1.143 |  |  |  | 1.229 | -23% |
 | column_off_cell | <= 1 | 0.006321 |  |  |  | 0.02014 | 98% |
 | column_off_cell_vdd | <= 31.25 | 0.3862 |  |  |  | 2.281 | 93% |
-| column_inrush_peak | <= 10 | 7.683 | 4.168 | 3.936 | 6.7 | 8.901 | 11% |
+| column_inrush_peak | <= 10 | 7.683 | 4.161 | 4.095 | 6.877 | 8.901 | 11% |
 | column_rewake_wakeup | <= 500 |  | 297.4 |  |  | 300.8 | 40% |
-| column_rewake_ready | <= 1 |  | 0.409 |  |  | 0.1752 | 59% |
-| column_wakeup_mismatch | <= 500 |  | [297.9-321.2] |  |  |  | 36% |
-| column_ready_mismatch | <= 1 |  | [0.6243-0.995] |  |  |  | 1% |
+| column_rewake_ready | <= 1 |  | 0.417 |  |  | 0.1754 | 58% |
+| column_wakeup_mismatch | <= 500 |  | [297.8-313.8] |  |  |  | 37% |
+| column_ready_mismatch | <= 1 |  | [0.5085-0.7842] |  |  |  | 22% |
+| column_ready_cycles | <= 16 | 16 | 16 | 16 | 16 | 16 | (a) |
+| column_vdd_ok_wake | >= 90 | 99.8 | 99.74 | 99.71 | 99.77 | 99.81 | (b) |
+| column_ready_cycles_mismatch | <= 16 |  | [16-16] |  |  |  | (a) |
+| column_vdd_ok_wake_mismatch | >= 90 |  | [99.69-99.76] |  |  |  | (b) |
 | column_active | <= 400 | 316.4 |  |  |  |  | 21% |
 
-The long records below predate this revision (its circuits changed the wake, the asleep state and the headers); they
-were not run again except where said (`make ready-mismatch` is this revision's):
-Long records (make targets, not in CI; the shipped design, `signoff sim`, the cores not shared with CI; all run
-before each group of parallel devices was simulated as one instance, whose nominal figures are the same):
-- `make ready-mismatch`, the macro's wake per part at sf cold and ff hot, four samples each, EN phase 3, on 6b52551
-  (this revision): sf cold 295.9 / 296.7 / 309.7 / 308.0 ns and 0.532 / 0.781 / 0.154 / 0.180% FS, ff hot 298.1 /
-  298.1 / 296.7 / 302.2 ns and 0.166 / 0.154 / 0.112 / 0.547% (limits 500 ns and 1%: all met; 22% margin at sf cold).
-- `make column-wake-phases`, the column's wake at the four EN phases and five corners (ns, phases 1 / 2 / 3 / 4):
-  tt 273.0 / 268.0 / 283.0 / 278.0; ss cold 285.5 / 285.6 / 311.8 / 308.2; sf cold 273.4 / 268.8 / 283.2 / 278.3;
-  ss hot 280.8 / 280.7 / 286.6 / 283.4; ff hot 272.7 / 267.7 / 282.7 / 277.7 (limit 500; worst 311.8 ns at ss cold,
-  38% margin). Phase 3, where EN meets a clock edge and the release comes latest, is the worst at every corner,
-  and the macro's worst at tt; column_wakeup runs phase 3, and the CI run above reads this record's phase 3.
+The long records below predate this revision unless they name its commit a55789d:
+Long records (make targets, not in CI; the shipped design, `signoff sim`, the cores not shared with CI; those
+before this revision were run before each group of parallel devices was simulated as one instance, whose nominal
+figures are the same):
+- `make monitor` (the supply monitor alone, five corners, on bdcc0e9, whose monitor is this revision's): the
+  figures in "Every wake" above.
+- `make ready-mismatch`, the macro's wake per part at sf cold and ff hot, four samples each, EN phase 3, on a55789d:
+  sf cold 296.6 / 314.2 / 296.4 / 296.4 ns and 0.031 / 0.791 / 0.393 / 0.137% FS, ff hot 299.7 / 296.8 / 296.7 /
+  298.6 ns and 0.176 / 0.135 / 0.119 / 0.161%; 16 CLK rises and VDD_OK at 99.69-99.81% of VDD_LOGIC in every sample
+  (limits 500 ns, 1%, 16 rises: all met; 21% margin at sf cold).
+- `make column-wake-phases`, the column's wake at the four EN phases and five corners, on a55789d (phases 1 / 2 / 3
+  / 4): t_wake tt 290.8 / 285.8 / 300.8 / 295.8 ns, ss cold 307.8 / 315.3 / 297.5 / 292.9, sf cold 287.2 / 306.3 /
+  297.1 / 292.1, ss hot 288.0 / 283.5 / 297.6 / 292.7, ff hot 290.8 / 285.8 / 300.8 / 295.8 (limit 500 ns: met, 37%
+  margin); 16 CLK rises from EN to READY and VDD_OK at 99.71-99.81% at every phase and corner. READY's error (the
+  worst tap or the buses) misses 1% at the cold corners' early phases: ss cold 0.886 / 1.387 / 0.417 / 0.567%, sf
+  cold 0.697 / 1.004 / 0.368 / 0.504%, against 0.10-0.33% at tt, ss hot and ff hot. Phases 1 and 2 release the
+  count soonest after EN, so READY comes 10-15 ns sooner (306.5 ns at phase 2 against 321.5 ns at phase 3), and
+  the column's wake (phase 2 at ss cold: 315.3 ns to the 1% band) is still settling then. CI's column rows run phase
+  3. Before the monitor's mend (d49d7b5) phase 2 read 1.368% at ss cold (16 rises, the same), and 0.445% at sf cold,
+  where the restart (17 rises) had given the wake a cycle more. Open, on the pending list (column_ready_phases).
 - `make column-crosstalk-all`, every neighbour pair and victim cell 4 against every other cell, at tt and (in a
   later run, `COLUMN_CROSSTALK_CORNERS=ff_hot`) at ff hot: at tt 0.598-0.656% of the victim's full scale for the
   14 neighbour pairs and 0.669-0.693% for victim 4 against cells 1, 2, 6, 7, 8; at ff hot 0.636-0.695% and
@@ -271,9 +303,11 @@ block, the monitor and the sequencer as the macro has them.
 |---|---|---|---|---|---|---|---|
 | cell_linearity | <= 1 | 0.5592 | 0.6023 | 0.5773 | 0.5194 | 0.3863 | 40% |
 | cell_bandwidth | >= 20 | 45.39 | 37.96 | 37.31 | 35.77 | 52.45 | 79% |
-| cell_wakeup | <= 500 | 292.6 | 295.9 | 310.7 | 321.4 | 298.6 | 36% |
-| cell_powerdown | <= 250 |  |  |  |  | 16.2 | 94% |
-| cell_active | <= 400 | 339.6 |  |  |  |  | 15% |
+| cell_wakeup | <= 500 | 292.6 | 295.9 | 296 | 296.4 | 298.6 | 40% |
+| cell_ready_cycles | <= 16 | 16 | 16 | 16 | 16 | 16 | (a) |
+| cell_vdd_ok_wake | >= 90 | 99.78 | 99.74 | 99.69 | 99.77 | 99.8 | (b) |
+| cell_powerdown | <= 250 |  |  |  |  | 16.16 | 94% |
+| cell_active | <= 400 | 339.7 |  |  |  |  | 15% |
 | cell_thd | <= -40 | -53.04 |  |  |  |  | 33% |
 | cell_multiply_typical | <= 2 | 0.499 |  |  |  |  | 75% |
 | cell_multiply_corners | <= 3 | 0.499 | 0.561 | 0.5661 | 0.4656 | 0.3618 | 81% |
@@ -312,9 +346,9 @@ Planted faults, each a patch in tests/faults applied to a copy (the core's and t
   term, so the characterisation finishes with the slip: design notes).
 - mirror_hold_vss (the asleep holds MGPH and MGNH of the mirror gate lines on VSS instead of VDDA, in the schematic
   and the layout alike, since the cell is simulated from its layout) fails rewake_short_ready, the 60 ns re-wake at
-  ss cold: 1.26% FS against 0.20% without it.
+  ss cold: 1.24% FS against 0.20% without it.
 - tail_holds_off (the six tail holds' held-node strip on VSS, in the schematic and the layout alike, so they hold
-  nothing) fails rewake_short_ready: 14.8% FS.
+  nothing) fails rewake_short_ready: 14.7% FS.
 - terminal_count (every event one edge late) and ready_from_release fail sequencer_bench.
 - core_drain_swap (the drains of A1M and B1M swapped in the drawn core) fails the core's LVS.
 - steer_replica_open (the drain of one of MPN's fingers left off its track in the drawn Y side) fails the Y side's
@@ -326,12 +360,17 @@ Open (signoff/pending, doc/design_review.rst):
 - column_crosstalk: 1.14% (tt) and 1.23% (ff hot) of the victim's full scale against 1% on the drawn cell: the
   outputs' capacitance (about 80 fF a side, 50 fF of it wiring) under a neighbour's step on the buses; three
   attempts on the routes, and what is left, in the design notes and the pending row.
-- CI time: 35.6 minutes against the 30-minute aim (R111).
-- Margins under 30% at the worst corner (gating rows): column_ready_mismatch 5% (0.952% FS at ss cold, sample 1),
-  column_inrush_peak 11%, stability, cell_stability and column_stability 12%, headroom 13% (sf cold res low),
-  stability_corners 13%, active_current and cell_active 15%, linearity_mismatch 20%, column_active 21%,
-  inrush_peak 23%, ready_mismatch 24%, ready_settled 28%. The wake per part took the active current's margin (27%
-  before) and part of the inrush's.
+- column_ready_phases: READY's error in the column at EN phases 1 and 2 at ss cold and sf cold, nominal parts, up to
+  1.39% (`make column-wake-phases`, above); no row runs those phases.
+- CI time: 42.1 minutes against the 30-minute aim (R111; 34.5-43.5 minutes over this revision's four clean-clone
+  runs).
+- Margins under 30% at the worst corner (gating rows): column_inrush_peak 11%, stability, cell_stability and
+  column_stability 12%, headroom 13% (sf cold res low), stability_corners 13%, active_current and cell_active 15%,
+  column_active 21%, column_ready_mismatch and linearity_mismatch 22%, inrush_peak 23%, ready_settled 26%. The wake
+  per part took the active current's margin (27% before) and part of the inrush's. On the draw before this one
+  column_ready_mismatch read 0.952% (5%): a draw of three seeds moves it by a factor of two.
+- Not run: the wake rows at fs cold, fs hot and the res-low corners (their configurations run the signal path only;
+  the monitor alone was run at fs cold and sf 1.62 V 85 C in scratch runs, design notes).
 
 ## Commands
 
