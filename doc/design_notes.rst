@@ -891,8 +891,8 @@ designed devices; gone since the macro takes the drawn cell) and stailgm_wake_ga
      - pfet_01v8
      - 2 / 1
      - mirror load
-     - area for matching; D1 (about 40 fF) comes down from about 1.25 V asleep to 0.63 V in about 20 ns at ss hot,
-       which is why VB must lag
+     - area for matching; D1 (about 40 fF) comes down from about 1.25 V asleep to 0.63 V at a wake, 9-17 ns on the
+       whole tail while VB is low and about 20 ns at ss hot on half of it, which is why VB must lag
      - sch (scratch runs of the block alone)
    * - MPOK
      - pfet_01v8

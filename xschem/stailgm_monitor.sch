@@ -33,7 +33,7 @@ T {RB1 RB2: VB = 213.5/436.3 VDD_LOGIC less MSB's 10 mV: OK falls under VDD = 0.
 corners (make monitor), as it did with the switch at the foot and RB1 at 226.5; 3.7 um less for MSB at the top.
 At 0.91 a 10 us ramp at ss cold released the wake at VDD = 1.49 V and READY came 300 ns before the output was valid
 (1.59 V); at 0.96 READY's error after the ramp read 1.03% FS (CI run of e9f6b32); the pair's 3 sigma offset, about
-0.8% of the threshold, leaves VDD_LOGIC - VDD up to about 30 mV awake}} 740 50 0 0 0.15 0.15 {}
+0.8% of the threshold, leaves VDD_LOGIC - VDD up to about 30 mV awake} 740 50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=RB2 W=0.35 L=213.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 -30 0 1 {name=l10 lab=VB}
 C {devices/lab_pin.sym} 1200 30 0 1 {name=l11 lab=VSS}
@@ -77,7 +77,8 @@ C {devices/lab_pin.sym} 380 600 0 0 {name=l34 lab=D1}
 C {devices/lab_pin.sym} 420 630 0 1 {name=l35 lab=D1}
 C {devices/lab_pin.sym} 420 600 0 1 {name=l36 lab=VDD_LOGIC}
 T {MP1 MP2 (W=2 L=1): the mirror load, area for matching; D1 (about 40 fF with M1's drain) comes down from
-about 1.25 V asleep to 0.63 V in about 20 ns at ss hot on half the tail, which is why VB must lag} 340 650 0 0 0.15 0.15 {}
+about 1.25 V asleep to 0.63 V at a wake: 9-17 ns on the whole tail while VB is low, about 20 ns at ss hot on half of
+it, which is why VB must lag} 340 650 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=MP2 W=2 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 570 0 1 {name=l37 lab=VDD_LOGIC}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l38 lab=D1}
