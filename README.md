@@ -50,8 +50,9 @@ build/signoff/NAME/spec/values.csv. The macro, its fs and res-low configurations
 cell extracted (signoff's flat extraction with wiring capacitance, its fingers merged), and stailgm_cell runs the
 specification's rows on the cell in its own configuration; the bias block and the supply monitor are transistor
 schematics ("schematic" in signoff's words, since a run with any schematic block is named so), the sequencer's and
-the wake gates' kit cells extracted from the kit layout. The commits after a55789d change documents, the plots
-and the pending list (one open item with no row, column_ready_phases) only.
+the wake gates' kit cells extracted from the kit layout. The commits after a55789d change documents, the plots,
+the pending list (one open item with no row, column_ready_phases) and two notes in the monitor's schematic (its
+netlist unchanged) only.
 
 This revision mends the supply monitor's start-up race (design notes, the supply monitor at the start of a wake).
 At the start of every wake at ss hot and sf cold the monitor had pulled VDD_OK low for a few ns, the count had
