@@ -114,23 +114,23 @@ ready-max-clock: all
 	    { echo "ready-max-clock: a run at $$corner gave no figure"; exit 1; }; \
 	done
 
-# The wake per part at the corners CI does not sample (design review R94): rows wakeup_mismatch, ready_mismatch,
-# ready_cycles_mismatch and vdd_ok_wake_mismatch (EN phase 3) with 4 fixed-seed samples at sf_cold and ff_hot; CI
-# runs them with 6 at ss_cold. About 10 minutes on 3 cores, not run by CI. A missed sample is a result; a sample with no figure fails. Results go to
-# build/ready_mismatch/.
+# The wake per part at the corners CI does not sample (design review R94): rows wakeup_mismatch,
+# ready_cycles_mismatch and vdd_ok_wake_mismatch (EN phase 3) and ready_mismatch (EN phase 2) with 4 fixed-seed
+# samples at sf_cold and ff_hot; CI runs them with 6 at ss_cold. About 20 minutes on 3 cores, not run by CI. A missed
+# sample is a result; a sample with no figure fails. Results go to build/ready_mismatch/CORNER_phaseP/.
 READY_JOBS ?= 3
 READY_CORNERS := sf_cold ff_hot
 .PHONY: ready-mismatch
 ready-mismatch: all
 	@mkdir -p build/ready_mismatch
-	@for corner in $(READY_CORNERS); do \
-	  signoff sim signoff/stailgm.toml wakeup_phase3 --corner $$corner --samples 4 --at one_phase=3 -j $(READY_JOBS) \
-	    --out build/ready_mismatch/$$corner > build/ready_mismatch/$$corner.log 2>&1; \
-	  cat build/ready_mismatch/$$corner.log; \
-	  for run in build/ready_mismatch/$$corner/spec/wakeup_phase3/$${corner}_one_phase_3.0_sample_[1-4]; do \
+	@for corner in $(READY_CORNERS); do for phase in 3 2; do out=build/ready_mismatch/$${corner}_phase$$phase; \
+	  signoff sim signoff/stailgm.toml wakeup_phase$$phase --corner $$corner --samples 4 --at one_phase=$$phase \
+	    -j $(READY_JOBS) --out $$out > $$out.log 2>&1; \
+	  cat $$out.log; \
+	  for run in $$out/spec/wakeup_phase$$phase/$${corner}_one_phase_$$phase.0_sample_[1-4]; do \
 	    grep -q 'ready_error_pct' $$run/post.log 2>/dev/null || { echo "ready-mismatch: $$run gave no figure"; exit 1; }; \
 	    echo "$$run: $$(grep -o 't_wake_ns = [^ ]*\|ready_error_pct = [^ ]*\|clk_rises = [^ ]*\|vdd_ok_min_pct = [^ ]*' $$run/post.log | tr '\n' ' ')"; done; \
-	done
+	done; done
 
 # Headroom and plane at each end of the common-mode windows, the other common mode nominal, at the headroom row's
 # worst corners (the mirror at sf cold res low, the sinks at fs hot, ss hot res low) and tt (design review R62,

@@ -403,10 +403,12 @@ CI run the README names), READY rises 320.6-321.5 ns after EN, and from READY on
 on-state value (row ready_settled: 0.16-0.74%, worst at ss cold), nominal parts. The stretch goal of 200 ns is
 missed: what sets the wake node by node at ss cold is tabled in the design notes (the wake per part).
 
-Per part (rows wakeup_mismatch and ready_mismatch, bench wakeup_phase3, six fixed-seed samples at ss cold, EN phase
-3) the wake-up reads 295.3-312.2 ns and READY's error 0.055-0.694% FS, every sample within its limits (the CI run);
-at sf cold and ff hot (four seeds each, ``make ready-mismatch`` on a55789d) 296.4-314.2 ns and
-0.031-0.791%, and 296.7-299.7 ns and 0.119-0.176%. The column's taps at ss cold (three seeds)
+Per part (six fixed-seed samples at ss cold) the wake-up reads 295.3-312.2 ns at EN phase 3, its latest (row
+wakeup_mismatch, the CI run), and READY's error 0.419-1.348% FS at EN phase 2, its worst (row ready_mismatch,
+``signoff sim`` of 4270ea5): one part in six is 1.35% off at READY, not within the 1% that a nominal part meets
+(0.74% at phase 2). At phase 3 the same parts read 0.055-0.694%. At sf cold and ff hot (four seeds each, ``make
+ready-mismatch``) the wake-up reads 296.4-314.2 and 296.7-299.7 ns, and READY's error at phase 2 0.42-1.30% and
+0.13-0.19% (one part over 1% at sf cold). The column's taps at ss cold (three seeds)
 wake within 297.8-313.8 ns and READY's error reads 0.509-0.784% FS (the CI run). What is left of READY's error is the clamp's release two edges before
 READY and the PBIAS and NBIAS lines' last 0.03-0.04 mV.
 

@@ -4389,7 +4389,10 @@ Failures of the first cut, fixed:
   0.61 V with the injector still on. The other three states start (NCORE 0.720 V, SUG 5 mV). Fixed in the wake gate:
   FASTC is FASTC and FAST (and3_1, or3_1 for FASTC_B), so that state reaches the bias block as its done state (NCORE
   0.720 V, SUG 5 mV in the same forced copy; the startup bench at ss cold 0.99999-1). The earlier runs powered up in
-  the done state: the row had held by the order of numerical noise, which the monitor's nodesets changed.
+  the done state: the row had held by the order of numerical noise, which the monitor's nodesets changed. On the
+  final netlist (copies of the CI run of a55789d's start-up folders, FASTC and FAST forced to each of their four
+  states over the 10 us and the 1 ms ramp) the reference ends at 0.99999-1 of its on-state value and the injector
+  under 0.0002% at each of the five corners in every state.
 
 After the fix (``signoff sim``, the drawn cell extracted; RB1 at 223.2 um in these runs, the CI run the README names
 has 222.8):
@@ -4448,4 +4451,14 @@ all four phases). At ss cold phase 2 the column read 1.368% before the monitor's
 sf cold the restart had given it a cycle more (0.445% at 17 rises). Open as column_ready_phases on the pending list.
 What it needs is a column that settles about 10 ns sooner at the cold corners (the count cannot grow: READY is on
 the specification's 16th cycle); not tried here.
+
+READY's error per part at EN phase 2 (found at review; not fixed). The macro's four phases read READY's error at
+ss cold 0.47 / 0.74 / 0.23 / 0.32% FS (CI run of a55789d's wakeup folder, each phase's record measured alone): phase
+3, which the per-part row ready_mismatch ran, is the mildest, phase 2 the worst. The same six seeds at phase 2
+(``signoff sim`` of 4270ea5, bench wakeup_phase2): 0.546 / 1.348 / 0.920 / 0.600 / 0.472 / 0.419%, sample 2 over the
+limit; at sf cold (four seeds) 0.423 / 1.304 / 0.907 / 0.557%, at ff hot 0.13-0.19%. In sample 2 at ss cold the
+output leaves the 1% band 313.3 ns after EN and READY rises at 306.5 ns: the same wake as the column's at phase 2,
+on one cell. ready_mismatch now runs phase 2 (its own bench, wakeup_phase2; wakeup_mismatch stays at phase 3, where
+the wake-up is latest) and stands on the pending list. The row had been met at phase 3 in every run since the
+seventh round; the phase was chosen for the wake-up time and taken for READY's error too.
 

@@ -941,8 +941,11 @@ finger form for the mirror (MIN and MOUT nf=4, as drawn). The cell is not assemb
        edge 8) re-applied on the drawn cell, and the PBIAS diode at four units (MPD and IB), so the line settles on
        twice the gm after the slices let go; the trickle header at two fingers for column_startup
      - rows wakeup_mismatch and ready_mismatch (six seeds at ss cold) and column_wakeup_mismatch and
-       column_ready_mismatch (three seeds at ss cold), met on the drawn cell extracted (the CI run the README
-       names; design notes, the seventh round on the drawn cell, with sf cold and ff hot from ``signoff sim``);
+       column_ready_mismatch (three seeds at ss cold), met on the drawn cell extracted at EN phase 3 (the CI run of
+       a55789d; design notes, the seventh round on the drawn cell, with sf cold and ff hot from ``signoff sim``);
+       ready_mismatch now runs EN phase 2, READY's worst phase, and misses in one sample of six at ss cold (1.35%)
+       and one of four at sf cold (1.30%): pending; the column at phase 2 misses with nominal parts (1.39% at ss
+       cold, pending column_ready_phases);
        before: rows wakeup_mismatch (305.6-513.1 ns, 1 of 6 over) and ready_mismatch (0.97-3.12%), column_wakeup_mismatch
        and column_ready_mismatch (3 samples at ss cold: 472.4-553.8 ns, 3.20-5.83%), all pending (CI run of
        4ff53bc); five rounds of attempts in the design notes; sf cold and ff hot (4 samples, `make ready-mismatch` on 45a9f0a): 1.12-3.19%

@@ -180,9 +180,10 @@ Every wake (doc/wake_scheme.rst, design review R93-R120 and W1-W9, R2-W1-R2-W7):
   0.20-0.23% FS after the four sleeps and 0.45% after the EN drop at ss cold, 0.21-0.22% and 0.43% at sf cold,
   0.05-0.20% at tt, ss hot and ff hot; wake-up 286.3-298.6 ns. Before the asleep state's rounds the second wake at ss
   cold read 33.8-40.0% FS (the design review's runs).
-- The wake per part: wakeup_mismatch and ready_mismatch (six seeds at ss cold, EN phase 3) read 295.3-312.2 ns and
-  0.055-0.694% FS, every sample within 500 ns and 1%; the column's (three seeds) 297.8-313.8 ns and 0.509-0.784%. At
-  sf cold and ff hot (four seeds each) `make ready-mismatch` (below). What is left of READY's error: the clamp's
+- The wake per part (six seeds at ss cold): wakeup_mismatch at EN phase 3, the latest wake, 295.3-312.2 ns (limit
+  500); ready_mismatch at EN phase 2, READY's worst phase, 0.419-1.348% FS, one sample over 1% (pending; at phase 3,
+  where the row ran until this revision, the same seeds read 0.055-0.694%); the column's (three seeds, phase 3)
+  297.8-313.8 ns and 0.509-0.784%. At sf cold and ff hot (four seeds each) `make ready-mismatch` (below). What is left of READY's error: the clamp's
   release 40 ns before READY (a hump about 30 ns after it) and the bias lines' last 0.03-0.04 mV; seven rounds of
   attempts are in the design notes.
 - Inrush: the largest 1 ns mean of VDD's current over the wake, 0.79-1.54 mA over the five corners (23% margin, ff
@@ -247,7 +248,9 @@ figures are the same):
 - `make ready-mismatch`, the macro's wake per part at sf cold and ff hot, four samples each, EN phase 3, on a55789d:
   sf cold 296.6 / 314.2 / 296.4 / 296.4 ns and 0.031 / 0.791 / 0.393 / 0.137% FS, ff hot 299.7 / 296.8 / 296.7 /
   298.6 ns and 0.176 / 0.135 / 0.119 / 0.161%; 16 CLK rises and VDD_OK at 99.69-99.81% of VDD_LOGIC in every sample
-  (limits 500 ns, 1%, 16 rises: all met; 21% margin at sf cold).
+  (limits 500 ns, 1%, 16 rises: all met at phase 3; 21% margin at sf cold). At EN phase 2 (row ready_mismatch's phase
+  since, `signoff sim` of 4270ea5): READY's error at sf cold 0.423 / 1.304 / 0.907 / 0.557% (one sample over 1%),
+  at ff hot 0.187 / 0.153 / 0.129 / 0.176%.
 - `make column-wake-phases`, the column's wake at the four EN phases and five corners, on a55789d (phases 1 / 2 / 3
   / 4): t_wake tt 290.8 / 285.8 / 300.8 / 295.8 ns, ss cold 307.8 / 315.3 / 297.5 / 292.9, sf cold 287.2 / 306.3 /
   297.1 / 292.1, ss hot 288.0 / 283.5 / 297.6 / 292.7, ff hot 290.8 / 285.8 / 300.8 / 295.8 (limit 500 ns: met, 37%
@@ -361,6 +364,8 @@ Open (signoff/pending, doc/design_review.rst):
 - column_crosstalk: 1.14% (tt) and 1.23% (ff hot) of the victim's full scale against 1% on the drawn cell: the
   outputs' capacitance (about 80 fF a side, 50 fF of it wiring) under a neighbour's step on the buses; three
   attempts on the routes, and what is left, in the design notes and the pending row.
+- ready_mismatch: READY's error per part at EN phase 2, 1.348% FS at ss cold in one seed of six (1.304% at sf cold in
+  one of four); no attempt yet (design notes, READY's error per part at EN phase 2).
 - column_ready_phases: READY's error in the column at EN phases 1 and 2 at ss cold and sf cold, nominal parts, up to
   1.39% (`make column-wake-phases`, above); no row runs those phases.
 - CI time: 42.1 minutes against the 30-minute aim (R111; 34.5-43.5 minutes over this revision's four clean-clone
@@ -371,7 +376,8 @@ Open (signoff/pending, doc/design_review.rst):
   per part took the active current's margin (27% before) and part of the inrush's. On the draw before this one
   column_ready_mismatch read 0.952% (5%): a draw of three seeds moves it by a factor of two.
 - Not run: the wake rows at fs cold, fs hot and the res-low corners (their configurations run the signal path only;
-  the monitor alone was run at fs cold and sf 1.62 V 85 C in scratch runs, design notes).
+  the monitor alone was run at fs cold and sf 1.62 V 85 C in scratch runs, design notes); the re-wakes per part (the
+  re-wake rows run nominal parts); the planted-fault set has no case on the monitor or the wake gate.
 
 ## Commands
 
