@@ -4462,3 +4462,9 @@ on one cell. ready_mismatch now runs phase 2 (its own bench, wakeup_phase2; wake
 the wake-up is latest) and stands on the pending list. The row had been met at phase 3 in every run since the
 seventh round; the phase was chosen for the wake-up time and taken for READY's error too.
 
+The clean-clone CI run of d41dd08 (the README's, with ready_mismatch at phase 2): exit 0, stailgm OPEN on
+ready_mismatch (1.348% at ss cold, sample 2) and stailgm_column OPEN on column_crosstalk. Its values.csv equals
+a55789d's but for ready_mismatch and column_startup at ss cold, which read 0.9859-1 there and 0.9994-1 here on the
+same netlist: the column's start-up ramps, like the macro's, leave the flops in whatever state they power up in, and
+that state moved between two runs. Both are within 0.95-1.05; which state a run lands in is not controlled.
+

@@ -42,17 +42,18 @@ with a static ON input (an off cell sleeps while the column wakes and leaves the
 
 ## Results
 
-From the clean-clone run of `.ci/run` (an empty HOME, ../shared beside it, CI=true, 8 cores) on commit a55789d,
-started 23 December 16:57 UTC, exit 0. Verdicts: stailgm, stailgm_core, stailgm_fs, stailgm_res, stailgm_steer and
-stailgm_cell SIGNOFF PASS; stailgm_column SIGNOFF OPEN (all that failed is on the pending list, below: its row
-column_crosstalk). Every planted fault is caught. The figures are from each configuration's
-build/signoff/NAME/spec/values.csv. The macro, its fs and res-low configurations and the column simulate the drawn
-cell extracted (signoff's flat extraction with wiring capacitance, its fingers merged), and stailgm_cell runs the
-specification's rows on the cell in its own configuration; the bias block and the supply monitor are transistor
-schematics ("schematic" in signoff's words, since a run with any schematic block is named so), the sequencer's and
-the wake gates' kit cells extracted from the kit layout. The commits after a55789d change documents, the plots,
-the pending list (one open item with no row, column_ready_phases) and two notes in the monitor's schematic (its
-netlist unchanged) only.
+From the clean-clone run of `.ci/run` (an empty HOME, ../shared beside it, CI=true, 8 cores) on commit d41dd08,
+started 23 December 18:15 UTC, exit 0. Verdicts: stailgm_core, stailgm_fs, stailgm_res, stailgm_steer and
+stailgm_cell SIGNOFF PASS; stailgm SIGNOFF OPEN and stailgm_column SIGNOFF OPEN (all that failed is on the pending
+list, below: ready_mismatch, now judged at EN phase 2, and column_crosstalk). Every planted fault is caught. The
+figures are from each configuration's build/signoff/NAME/spec/values.csv. The macro, its fs and res-low
+configurations and the column simulate the drawn cell extracted (signoff's flat extraction with wiring capacitance,
+its fingers merged), and stailgm_cell runs the specification's rows on the cell in its own configuration; the bias
+block and the supply monitor are transistor schematics ("schematic" in signoff's words, since a run with any
+schematic block is named so), the sequencer's and the wake gates' kit cells extracted from the kit layout. The
+commits after d41dd08 change documents only. The run of a55789d before it (16:57 UTC, exit 0, 42.1 minutes) read
+the same values.csv but for ready_mismatch, then at EN phase 3 (0.055-0.694%, met), and column_startup at ss cold
+(0.9859-1 there, 0.9994-1 here).
 
 This revision mends the supply monitor's start-up race (design notes, the supply monitor at the start of a wake).
 At the start of every wake at ss hot and sf cold the monitor had pulled VDD_OK low for a few ns, the count had
@@ -69,22 +70,22 @@ FASTC to the bias block only with FAST: the start-up row's ramps leave the flops
 FAST ended (reached only so) the reference did not start at ss cold. The mismatch draws follow instance order, so
 the new devices draw other parts: every per-part figure below is a new draw.
 
-CI time: 42.1 minutes (16:57:15 to 17:39:20), against the 30-minute aim; three other clean-clone runs of this
-revision's commits took 34.5 (bdcc0e9), 37.6 (7f3b3b3) and 43.5 minutes (326fe04). The runs of bdcc0e9 and a55789d
-had the machine to themselves and did nearly the same work, so its speed moves the figure by about a fifth; the
-other two shared it with scratch runs. Time in each configuration's checks: stailgm 41.5 minutes at -j 5 (its rows
-39.7, the faults 1.8), stailgm_column 37.3 at -j 4, stailgm_fs 10.8 then stailgm_steer 7.2, stailgm_core 3.0,
-stailgm_res 7.2 then stailgm_cell 17.7. The wake benches carry the macro's time (rewake, wakeup, junctions,
-supply_ramp and powerup, 3-4.6 minutes a corner on the drawn cell in the CI run of 5c07a02). Operating points that
-fell to gmin stepping: noise at tt (as before; not mended); every other operating point, the samples' included,
-converged by Newton.
+CI time: 47.3 minutes (18:15:42 to 19:03:02), against the 30-minute aim; four other clean-clone runs of this
+revision's commits took 34.5 (bdcc0e9), 37.6 (7f3b3b3), 43.5 (326fe04) and 42.1 minutes (a55789d). The runs of
+bdcc0e9, a55789d and d41dd08 had the machine to themselves and did nearly the same work (d41dd08 six more wake runs),
+so its speed moves the figure by about a third; the other two shared it with scratch runs. Time in each
+configuration's checks: stailgm 46.6 minutes at -j 5, stailgm_column 42.3 at -j 4, stailgm_fs 14.2 then
+stailgm_steer 9.7, stailgm_core 3.6, stailgm_res 9.2 then stailgm_cell 20.5. The wake benches carry the macro's time
+(rewake, wakeup, junctions, supply_ramp and powerup, 3-4.6 minutes a corner on the drawn cell in the CI run of
+5c07a02). Operating points that fell to gmin stepping: noise at tt (as before; not mended); every other operating
+point, the samples' included, converged by Newton.
 
 Corners: tt 1.8 V 27 C; ss, sf, fs 1.62 V 0 C (cold, res high); ss 1.62 V 85 C (res high); ff, fs 1.98 V 85 C (res
 low); ss_hot_rl and sf_cold_rl 1.62 V with res/cap low (configuration stailgm_res). Margin is at the worst corner,
 against the limit: (limit - worst) / |limit|, or the inverse for a lower bound. "s" marks a stretch row (printed,
 gates nothing). Ranges in brackets are over the mismatch samples; "3 sigma a/b" is the samples' mean less and plus
-three sigma, each judged against the limit. The one row that misses is on signoff/pending ("Open", below):
-column_crosstalk.
+three sigma, each judged against the limit. The two rows that miss are on signoff/pending ("Open", below):
+ready_mismatch and column_crosstalk.
 
 The macro (signoff/stailgm.toml, stailgm_fs.toml, stailgm_res.toml):
 
@@ -121,7 +122,7 @@ The macro (signoff/stailgm.toml, stailgm_fs.toml, stailgm_res.toml):
 | s ratio_full_scale | 1..1.1 | 1.056 | 1.059 | 1.053 | 1.054 | 1.052 | 1.061 | 1.059 | 1.058 | 1.055 |  |
 | ready_settled | <= 1 | 0.158 | 0.7376 | 0.6692 | 0.1653 | 0.2067 |  |  |  |  | 26% |
 | wakeup_mismatch | <= 500 |  | [295.3-312.2] |  |  |  |  |  |  |  | 38% |
-| ready_mismatch | <= 1 |  | [0.05513-0.6937] |  |  |  |  |  |  |  | 31% |
+| ready_mismatch | <= 1 |  | [0.419-1.348] |  |  |  |  |  |  |  | -35% |
 | ready_cycles | <= 16 | 16 | 16 | 16 | 16 | 16 |  |  |  |  | (a) |
 | vdd_ok_wake | >= 90 | 99.78 | 99.74 | 99.69 | 99.77 | 99.8 |  |  |  |  | (b) |
 | ready_cycles_mismatch | <= 16 |  | [16-16] |  |  |  |  |  |  |  | (a) |
@@ -215,7 +216,7 @@ cells 1 and 8's mirrors, cascodes, cascode bias and followers over the linearity
 | column_bandwidth | >= 20 | 44.5 | 37.35 | 36.75 | 35.12 | 51.19 | 76% |
 | column_wakeup | <= 500 | 300.8 | 297.5 | 297.1 | 297.6 | 300.8 | 40% |
 | column_powerdown | <= 250 |  |  |  |  | 41.31 | 83% |
-| column_startup | 0.95..1.05 | [0.9927-1] | [0.9859-1] | [0.9835-1] | [0.9872-1] | [0.9943-1] |  |
+| column_startup | 0.95..1.05 | [0.9927-1] | [0.9994-1] | [0.9835-1] | [0.9872-1] | [0.9943-1] |  |
 | column_stability | >= 60 | 68.57 | 69.85 | 69.96 | 70.58 | 67.42 | 12% |
 | column_dot_typical | <= 2 | 0.4193 |  |  |  |  | 79% |
 | column_dot_corners | <= 3 | 0.4193 | 0.4835 | 0.4834 | 0.4292 | 0.2785 | 84% |
@@ -368,7 +369,7 @@ Open (signoff/pending, doc/design_review.rst):
   one of four); no attempt yet (design notes, READY's error per part at EN phase 2).
 - column_ready_phases: READY's error in the column at EN phases 1 and 2 at ss cold and sf cold, nominal parts, up to
   1.39% (`make column-wake-phases`, above); no row runs those phases.
-- CI time: 42.1 minutes against the 30-minute aim (R111; 34.5-43.5 minutes over this revision's four clean-clone
+- CI time: 47.3 minutes against the 30-minute aim (R111; 34.5-47.3 minutes over this revision's five clean-clone
   runs).
 - Margins under 30% at the worst corner (gating rows): column_inrush_peak 11%, stability, cell_stability and
   column_stability 12%, headroom 13% (sf cold res low), stability_corners 13%, active_current and cell_active 15%,
